@@ -1,0 +1,30 @@
+# hydrofeed-ring-pll
+
+PYTHON ?= python3
+CONFIG = signoff/pll.toml
+RUNS = build/signoff/pll/spec
+
+.PHONY: setup test check signoff loop ring divider preset tuning
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+test: setup check signoff
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	cat signoff/pending
+	signoff run $(CONFIG)
+
+# whole loop at tt, with the lock-transient plot
+loop: setup
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/lock_plot.py $(RUNS)/loop/tt doc/img/lock_tt.png
+
+ring divider preset: setup
+	signoff sim $(CONFIG) $@ --corner tt
+
+tuning: setup
+	$(PYTHON) benches/tuning_plot.py

@@ -1,0 +1,184 @@
+"""Whole-loop bench on transistors: band scan, open-loop preset run, then the locked run."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 50e6
+T_REF = 1 / F_REF
+N_CODE = 7
+N_DIV = 8 + N_CODE
+ICP_CODE = 6
+REF_LEAD = 0.5e-9
+RING_START = 2e-9
+OPEN_CYCLES = 20
+SETTLE = 2e-6
+LOCKED_CYCLES = 10
+MAX_STEP = 27e-12
+SCAN_STOP = 60e-9
+SCAN_FROM = 20e-9
+JITTER_LIMIT = 20e-12
+PERIOD_LIMIT = 1e-3
+
+# bench driver: two inverters of kit devices between a source and a pin
+DRIVER = """
+.subckt loop_driver vdd vss in out
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends loop_driver
+"""
+
+PINS = ["ref", "en_bias", "bias_fast", "en_ring", "en_cp", "preset", "b3", "b2", "b1", "b0",
+        "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0"]
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def deck(vdd, band, stop, ref_delay, close_at=None, save=("ref", "fb", "clk_out")):
+    """One transient of the whole loop. Without close_at the preset holds vctrl at vmid throughout."""
+    levels = dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
+    levels |= dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(ICP_CODE, 4)))
+    levels |= dict(zip(["n2", "n1", "n0"], bits(N_CODE, 3)))
+    levels |= {"en_bias": 1, "bias_fast": 0}
+    sources = []
+
+    # drivers invert twice, so each source carries the level that the pin gets
+    for pin, level in levels.items():
+        sources.append(f"vs_{pin} s_{pin} 0 {vdd * level}")
+    sources.append(f"vs_en_ring s_en_ring 0 pwl(0 0 {RING_START} 0 {RING_START + 100e-12} {vdd})")
+    if close_at is None:
+        sources.append(f"vs_preset s_preset 0 {vdd}")
+        sources.append("vs_en_cp s_en_cp 0 0")
+    else:
+        sources.append(f"vs_preset s_preset 0 pwl(0 {vdd} {close_at} {vdd} {close_at + 100e-12} 0)")
+        sources.append(f"vs_en_cp s_en_cp 0 pwl(0 0 {close_at} 0 {close_at + 100e-12} {vdd})")
+    high = T_REF / 2 - 100e-12
+    sources.append(f"vs_ref s_ref 0 pulse(0 {vdd} {ref_delay} 100p 100p {high} {T_REF})")
+    drivers = [f"xd_{pin} vdrv 0 s_{pin} {pin} loop_driver" for pin in PINS]
+    vectors = " ".join(f"v({name})" for name in save)
+    return f"""* whole loop, band {band}
+{spicerun.include_lines()}
+.include "{ROOT / 'spice' / 'div.spice'}"
+.include "{ROOT / 'spice' / 'pll.spice'}"
+{DRIVER}
+vsup vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+{chr(10).join(sources)}
+{chr(10).join(drivers)}
+xpll vdd 0 {" ".join(PINS)} clk_out fb pll
+cload clk_out 0 100f
+.options method=trap
+.save {vectors} i(vsup)
+.control
+tran 10p {stop} 0 {MAX_STEP}
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt {vectors} i(vsup)
+.endc
+.end
+"""
+
+
+def scan_deck(vdd, ref_delay):
+    """Every band at the preset, one short transient each, in a single ngspice session."""
+    text = deck(vdd, 0, SCAN_STOP, ref_delay, save=("clk_out",))
+    lines, control = text.split("\n.control\n")[0].split("\n"), []
+    for band in range(16):
+        for pin, level in zip(["b3", "b2", "b1", "b0"], bits(band, 4)):
+            control.append(f"alter vs_{pin} dc = {vdd * level}")
+        control += [f"tran 10p {SCAN_STOP} 0 {MAX_STEP}", "set wr_singlescale", "set wr_vecnames",
+                    f"wrdata scan{band}.txt v(clk_out)", "destroy all"]
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def scan_bands(folder, vdd):
+    spicerun.run(scan_deck(vdd, 10e-9), folder, "scan")
+    found = []
+    for band in range(16):
+        wave = spicerun.read_wrdata(folder / f"scan{band}.txt", ["v(clk_out)"])
+        found.append(measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=SCAN_FROM))
+    return found
+
+
+def edges(wave, name, vdd):
+    return measure.crossings(wave["time"], wave[name], vdd / 2, "rise")
+
+
+def main():
+    if sys.argv[1:] != ["loop"]:
+        sys.exit("usage: loop.py loop")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    target = N_DIV * F_REF
+
+    # band nearest the target at the preset
+    scan = scan_bands(folder, vdd)
+    band = int(np.argmin([abs(f - target) for f in scan]))
+    for index, frequency in enumerate(scan):
+        print(f"f_scan{index}_mhz = {frequency / 1e6:.3f}")
+    print(f"band = {band}")
+
+    # open loop at the preset, 20 reference cycles
+    open_stop = RING_START + OPEN_CYCLES * T_REF
+    log = spicerun.run(deck(vdd, band, open_stop, 10e-9), folder, "open")
+    wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)"])
+    f_open = measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=open_stop / 2)
+    print(f"f_preset_mhz = {f_open / 1e6:.4f}")
+    print(f"preset_error_pct = {100 * (f_open / target - 1):.3f}")
+
+    # reference placed 0.5 ns ahead of the first fb edge after the preset is released
+    ref_edges, fb_edges = edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd)
+    fb_period = np.mean(np.diff(fb_edges[len(fb_edges) // 2:]))
+    close_at = open_stop - T_REF / 2
+    ahead = fb_edges[-1] + np.ceil((close_at - fb_edges[-1]) / fb_period) * fb_period
+    wanted = ahead - REF_LEAD
+    shift = (wanted - ref_edges[-1]) % T_REF
+    ref_delay = (10e-9 + shift) % T_REF
+
+    # closed loop
+    stop = close_at + SETTLE + (LOCKED_CYCLES + 1) * T_REF
+    closed = deck(vdd, band, stop, ref_delay, close_at, save=("ref", "fb", "clk_out", "xpll.vctrl"))
+    log = spicerun.run(closed, folder, "closed")
+    wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vctrl)", "i(vsup)"])
+    np.savetxt(folder / "vctrl.txt", np.column_stack([wave["time"], wave["v(xpll.vctrl)"]])[::20])
+    ref_edges, fb_edges = edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd)
+    ref_edges = ref_edges[ref_edges > close_at]
+    errors = np.array(measure.phase_errors(ref_edges, fb_edges))
+    np.savetxt(folder / "phase_error.txt", errors)
+    last = errors[-LOCKED_CYCLES:]
+    window = (stop - LOCKED_CYCLES * T_REF, stop)
+    out_edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
+    out_edges = out_edges[(out_edges >= window[0]) & (out_edges <= window[1])]
+    out_period = (out_edges[-1] - out_edges[0]) / (len(out_edges) - 1)
+    period_error = out_period / (T_REF / N_DIV) - 1
+    wander = np.ptp(last)
+    locked = int(wander < JITTER_LIMIT and abs(period_error) < PERIOD_LIMIT)
+    stats = spicerun.stats(log)
+
+    print(f"first_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"wander_ps = {wander * 1e12:.3f}")
+    print(f"period_error_pct = {100 * period_error:.4f}")
+    print(f"locked = {locked}")
+    print(f"spe_ps = {abs(np.mean(last)) * 1e12:.2f}")
+    print(f"power_mw = {measure.power_mw(wave['time'], wave['i(vsup)'], vdd, *window):.3f}")
+    print(f"time_steps = {stats['steps']}")
+    print(f"cpu_s = {stats['cpu_s']:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"loop bench failed: {error}")

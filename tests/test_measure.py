@@ -1,0 +1,229 @@
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+
+def square(period, duty, cycles, rise=20e-12, points_per_cycle=400, delay=0.0):
+    """Trapezoid wave from 0 to 1 with finite edges, high for duty * period at the 0.5 level."""
+    t = np.linspace(0.0, cycles * period, cycles * points_per_cycle + 1)
+    phase = np.mod(t - delay, period)
+    high = duty * period
+    v = np.clip(np.minimum((phase + rise / 2) / rise, (high + rise / 2 - phase) / rise), 0.0, 1.0)
+    return t, v
+
+
+# crossings
+
+def test_crossings_interpolate_linearly():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 0.0, 4.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([0.25, 3.0625])
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([1.75])
+
+
+def test_rise_and_fall_are_not_swapped():
+    t, v = square(2e-9, 0.4, 5, delay=0.3e-9)
+    rises = measure.crossings(t, v, 0.5, "rise")
+    falls = measure.crossings(t, v, 0.5, "fall")
+    assert rises[:3] == pytest.approx([0.3e-9, 2.3e-9, 4.3e-9], abs=1e-13)
+    assert falls[:3] == pytest.approx([1.1e-9, 3.1e-9, 5.1e-9], abs=1e-13)
+    assert measure.edges is measure.crossings
+
+
+def test_sample_on_the_level_gives_one_edge():
+    t = np.arange(6.0)
+    v = np.array([0.0, 0.5, 1.0, 0.5, 0.0, 1.0])
+    assert measure.crossings(t, v, 0.5, "rise") == pytest.approx([1.0, 4.5])
+    assert measure.crossings(t, v, 0.5, "fall") == pytest.approx([3.0])
+
+
+def test_crossings_reject_bad_edge_name():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+# frequency
+
+def test_frequency_of_750_mhz_sine():
+    t = np.linspace(0.0, 40e-9, 40001)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 750e6 * t + 0.3)
+    assert measure.frequency(t, v, 0.9) == pytest.approx(750e6, rel=1e-4)
+
+
+def test_frequency_skips_start_up():
+    slow_t, slow_v = square(2.5e-9, 0.5, 8)
+    fast_t, fast_v = square(1 / 750e6, 0.5, 30)
+    t = np.concatenate((slow_t, slow_t[-1] + fast_t[1:]))
+    v = np.concatenate((slow_v, fast_v[1:]))
+    assert measure.frequency(t, v, 0.5, start=20.1e-9) == pytest.approx(750e6, rel=1e-4)
+    assert measure.frequency(t, v, 0.5) < 700e6
+
+
+def test_frequency_needs_three_crossings():
+    t, v = square(1e-9, 0.5, 2)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, v, 0.5)
+    t, v = square(1e-9, 0.5, 10)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, v, 0.5, start=8.5e-9)
+
+
+# duty
+
+def test_duty_reads_high_share():
+    t, v = square(1 / 600e6, 0.4, 20, delay=0.2e-9)
+    assert measure.duty_pct(t, v, 0.5) == pytest.approx(40.0, abs=0.05)
+    assert measure.duty_pct(t, 1.0 - v, 0.5) == pytest.approx(60.0, abs=0.05)
+
+
+def test_duty_from_start():
+    first_t, first_v = square(2e-9, 0.25, 10)
+    second_t, second_v = square(2e-9, 0.55, 10)
+    t = np.concatenate((first_t, first_t[-1] + second_t[1:]))
+    v = np.concatenate((first_v, second_v[1:]))
+    assert measure.duty_pct(t, v, 0.5, start=19.9e-9) == pytest.approx(55.0, abs=0.05)
+
+
+def test_duty_needs_a_whole_period():
+    t, v = square(2e-9, 0.5, 1)
+    with pytest.raises(MeasureError):
+        measure.duty_pct(t, v, 0.5)
+
+
+# phase error
+
+REF = 20e-9 * np.arange(1, 11)
+
+
+def test_lagging_feedback_is_positive():
+    assert measure.phase_errors(REF, REF + 30e-12) == pytest.approx([30e-12] * 10, abs=1e-16)
+    assert measure.phase_errors(REF, REF - 45e-12) == pytest.approx([-45e-12] * 10, abs=1e-16)
+
+
+def test_phase_errors_pick_nearest_and_skip_unpaired():
+    fb = np.sort(np.concatenate((REF[:4] + 30e-12, REF[:4] + 3e-9, [REF[6] - 12e-12])))
+    assert measure.phase_errors(REF, fb) == pytest.approx([30e-12] * 4 + [-12e-12], abs=1e-16)
+
+
+def test_phase_errors_fail_when_nothing_pairs():
+    with pytest.raises(MeasureError):
+        measure.phase_errors(REF, [REF[-1] + 10.5e-9, REF[-1] + 30e-9])
+    with pytest.raises(MeasureError):
+        measure.phase_errors(REF, [])
+    with pytest.raises(MeasureError):
+        measure.phase_errors(REF[:1], REF[:1])
+
+
+# band overlap
+
+def bands(overlaps, width=100.0):
+    """Equal-width bands where band k+1 starts overlaps[k] percent below the top of band k."""
+    low = [400.0]
+    for share in overlaps:
+        low.append(low[-1] + width * (1 - share / 100.0))
+    low = np.array(low)
+    return low, low + width
+
+
+@pytest.mark.parametrize("overlaps", [[20, 45, 60, 35], [45, 60, 35, 20], [60, 35, 45, 25]])
+def test_band_overlap_is_the_worst_pair(overlaps):
+    low, high = bands(overlaps)
+    assert measure.band_overlap_pct(low, high) == pytest.approx(min(overlaps))
+
+
+def test_band_overlap_uses_narrower_band():
+    low = np.array([400.0, 450.0])
+    high = np.array([500.0, 700.0])
+    assert measure.band_overlap_pct(low, high) == pytest.approx(50.0)
+    assert measure.band_overlap_pct(low, [500.0, 520.0]) == pytest.approx(50 / 0.7)
+
+
+def test_band_gap_is_negative():
+    assert measure.band_overlap_pct([400.0, 510.0], [500.0, 610.0]) == pytest.approx(-10.0)
+
+
+def test_swapped_bands_score_minus_100():
+    low, high = bands([30, 30, 30, 30])
+    low[[1, 2]] = low[[2, 1]]
+    high[[1, 2]] = high[[2, 1]]
+    assert measure.band_overlap_pct(low, high) == -100.0
+    assert measure.band_overlap_pct([400.0, 450.0], [600.0, 590.0]) == -100.0
+    assert measure.band_overlap_pct([400.0, 400.0], [600.0, 650.0]) == -100.0
+
+
+@pytest.mark.parametrize("low, high", [
+    ([400.0, 450.0, 500.0], [500.0, 550.0]),
+    ([400.0], [500.0]),
+    ([], []),
+    ([400.0, np.nan], [500.0, 550.0]),
+    ([400.0, 450.0], [500.0, 440.0]),
+    ([400.0, 450.0], [400.0, 550.0]),
+])
+def test_band_overlap_rejects_bad_input(low, high):
+    with pytest.raises(MeasureError):
+        measure.band_overlap_pct(low, high)
+
+
+# power
+
+def test_power_of_constant_current():
+    t = np.linspace(0.0, 10e-9, 11)
+    i = np.full(t.shape, -2e-3)
+    assert measure.power_mw(t, i, 1.8, 1e-9, 9e-9) == pytest.approx(3.6)
+
+
+def test_power_window_is_interpolated():
+    t = np.array([0.0, 4e-9, 10e-9])
+    i = np.array([0.0, -4e-3, -10e-3])
+    # the current ramps at -1 mA/ns, so 2.5 to 7.5 ns averages -5 mA
+    assert measure.power_mw(t, i, 1.0, 2.5e-9, 7.5e-9) == pytest.approx(5.0)
+    assert measure.power_mw(t, i, np.full(3, 2.0), 2.5e-9, 7.5e-9) == pytest.approx(10.0)
+
+
+def test_power_rejects_wrong_sign_and_window():
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.power_mw(t, np.full(t.shape, 1e-3), 1.8, 0.0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.power_mw(t, np.full(t.shape, -1e-3), 1.8, 5e-9, 11e-9)
+    with pytest.raises(MeasureError):
+        measure.power_mw(t, np.full(t.shape, -1e-3), 1.8, 6e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.power_mw(t, np.full(t.shape, -1e-3), np.ones(4), 1e-9, 5e-9)
+
+
+# garbled waveforms
+
+GOOD_T = np.linspace(0.0, 10e-9, 101)
+GOOD_V = np.sin(2 * np.pi * 1e9 * GOOD_T)
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    (GOOD_T, GOOD_V[:-1]),
+    (GOOD_T, np.where(GOOD_T > 5e-9, np.nan, GOOD_V)),
+    (GOOD_T[::-1], GOOD_V),
+    (np.concatenate((GOOD_T[:50], GOOD_T[49:-1])), GOOD_V),
+    (GOOD_T, None),
+    (GOOD_T, ["high"] * GOOD_T.size),
+])
+def test_garbled_waveform_raises(t, v):
+    for call in (
+        lambda: measure.crossings(t, v, 0.0),
+        lambda: measure.frequency(t, v, 0.0),
+        lambda: measure.duty_pct(t, v, 0.0),
+        lambda: measure.power_mw(t, v, 1.8, 1e-9, 2e-9),
+    ):
+        with pytest.raises(MeasureError):
+            call()
+
+
+def test_nan_level_or_edges_raise():
+    with pytest.raises(MeasureError):
+        measure.crossings(GOOD_T, GOOD_V, float("nan"))
+    with pytest.raises(MeasureError):
+        measure.phase_errors(REF, [np.nan])
+    with pytest.raises(MeasureError):
+        measure.phase_errors(REF[::-1], REF)

@@ -1,0 +1,143 @@
+import os
+
+import numpy as np
+import pytest
+
+import spicerun
+from spicerun import SimulationError
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+RC_DECK = """rc step
+V1 in 0 PULSE(0 1 1n 100p 100p 5n 10n)
+R1 in out 1k
+C1 out 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 30n
+wrdata rc.dat v(in) v(out)
+rusage all
+.endc
+.end
+"""
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+# wrdata files
+
+def test_read_wrdata_of_real_file():
+    data = spicerun.read_wrdata(os.path.join(CASES, "rc_wrdata.dat"), ["V(OUT)", "v(in)"])
+    assert list(data) == ["time", "V(OUT)", "v(in)"]
+    assert data["time"].size == 20
+    assert data["time"][0] == pytest.approx(1.355e-9)
+    assert data["V(OUT)"][-1] == pytest.approx(0.390175672)
+    assert np.all(data["v(in)"] == 1.0)
+
+
+GOOD_HEADER = " time v(a) v(b)\n"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    GOOD_HEADER,
+    GOOD_HEADER + " 0 1 2\n",
+    GOOD_HEADER + " 0 1 2\n 1e-9 1 nan\n",
+    GOOD_HEADER + " 0 1 2\n 1e-9 1 x\n",
+    GOOD_HEADER + " 0 1 2\n 1e-9 1\n",
+    GOOD_HEADER + " 0 1 2\n 2e-9 1 2\n 1e-9 1 2\n",
+    GOOD_HEADER + " 0 1 2\n 0 1 2\n",
+    " v(a) v(b)\n 1 2\n 3 4\n",
+])
+def test_read_wrdata_rejects_garbled_file(tmp_path, text):
+    with pytest.raises(SimulationError):
+        spicerun.read_wrdata(write(tmp_path / "bad.dat", text), ["v(a)"])
+
+
+def test_read_wrdata_missing_file_or_column(tmp_path):
+    with pytest.raises(SimulationError):
+        spicerun.read_wrdata(str(tmp_path / "none.dat"), ["v(a)"])
+    path = write(tmp_path / "ok.dat", GOOD_HEADER + " 0 1 2\n 1e-9 3 4\n")
+    assert spicerun.read_wrdata(path, ["v(b)"])["v(b)"] == pytest.approx([2, 4])
+    with pytest.raises(SimulationError):
+        spicerun.read_wrdata(path, ["v(c)"])
+
+
+# include lines
+
+def test_include_lines(tmp_path, monkeypatch):
+    header = write(tmp_path / "header.spice", "* models\n")
+    netlist = write(tmp_path / "netlist.spice", "* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", header)
+    monkeypatch.setenv("SIGNOFF_NETLIST", netlist)
+    assert spicerun.include_lines() == f'.include "{header}"\n.include "{netlist}"'
+
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(SimulationError):
+        spicerun.include_lines()
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(SimulationError):
+        spicerun.include_lines()
+
+
+# rusage figures
+
+def test_stats_from_real_log():
+    with open(os.path.join(CASES, "rc_rusage.log")) as handle:
+        figures = spicerun.stats(handle.read())
+    assert figures == {"steps": 4056, "cpu_s": pytest.approx(0.027)}
+
+
+def test_stats_prefers_cpu_line_and_raises_when_absent():
+    log = "Total elapsed time (seconds) = 9.5\nTotal CPU time (seconds) = 7.25\nTransient timepoints = 12\n"
+    assert spicerun.stats(log) == {"steps": 12, "cpu_s": 7.25}
+    with pytest.raises(SimulationError):
+        spicerun.stats("No. of Data Rows : 59\n")
+
+
+# ngspice runs
+
+def test_run_rc_deck(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    folder = str(tmp_path / "run")
+    log = spicerun.run(RC_DECK, folder, "rc")
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+    assert spicerun.stats(log)["steps"] > 100
+
+    # the RC output must reach 1 - exp(-5) by the end of the 5 ns pulse
+    data = spicerun.read_wrdata(os.path.join(folder, "rc.dat"), ["v(in)", "v(out)"])
+    end_of_pulse = np.interp(6.1e-9, data["time"], data["v(out)"])
+    assert end_of_pulse == pytest.approx(1 - np.exp(-5.0), abs=0.01)
+
+
+def test_run_keeps_given_init_folder(tmp_path, monkeypatch):
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    spicerun.run(RC_DECK, str(tmp_path / "run"), "rc")
+    assert not (tmp_path / "run" / ".spiceinit").exists()
+
+
+@pytest.mark.parametrize("deck", [
+    "bad model\nM1 d g 0 0 nosuchmodel W=1u L=1u\nV1 d 0 1\nV2 g 0 1\n"
+    ".control\ntran 1n 10n\n.endc\n.end\n",
+    "no analysis\nR1 a 0 1k\nV1 a 0 1\n.end\n",
+    "missing vector\nR1 a 0 1k\nV1 a 0 1\n.control\ntran 1n 10n\nwrdata x.dat v(b)\n.endc\n.end\n",
+])
+def test_run_bad_deck_raises(tmp_path, monkeypatch, deck):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(SimulationError) as failure:
+        spicerun.run(deck, str(tmp_path), "bad")
+    assert "bad.log" in str(failure.value)
+
+
+def test_run_past_bound_is_a_failure(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    slow = RC_DECK.replace("tran 10p 30n", "tran 1f 10u 0 1f")
+    with pytest.raises(SimulationError, match="ran past"):
+        spicerun.run(slow, str(tmp_path), "slow", max_minutes=0.01)
