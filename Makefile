@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG = signoff/pll.toml
-RUNS = build/signoff/pll/spec
+RUNS = build/signoff/pll.sim.loop/spec
 
 .PHONY: setup test check signoff loop ring divider preset tuning
 

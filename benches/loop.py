@@ -19,11 +19,11 @@ ICP_CODE = 6
 REF_LEAD = 0.5e-9
 RING_START = 2e-9
 OPEN_CYCLES = 20
-SETTLE = 2e-6
+SETTLE = 2.4e-6
 LOCKED_CYCLES = 10
 MAX_STEP = 27e-12
-SCAN_STOP = 60e-9
-SCAN_FROM = 20e-9
+SCAN_STOP = 30e-9
+SCAN_FROM = 12e-9
 JITTER_LIMIT = 20e-12
 PERIOD_LIMIT = 1e-3
 
@@ -47,15 +47,14 @@ def bits(value, width):
 
 def deck(vdd, band, stop, ref_delay, close_at=None, save=("ref", "fb", "clk_out")):
     """One transient of the whole loop. Without close_at the preset holds vctrl at vmid throughout."""
-    levels = dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
-    levels |= dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(ICP_CODE, 4)))
-    levels |= dict(zip(["n2", "n1", "n0"], bits(N_CODE, 3)))
-    levels |= {"en_bias": 1, "bias_fast": 0}
-    sources = []
+    static = dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(ICP_CODE, 4)))
+    static |= dict(zip(["n2", "n1", "n0"], bits(N_CODE, 3)))
+    static |= {"en_bias": 1, "bias_fast": 0}
+    tie = {pin: ("tie_high" if level else "tie_low") for pin, level in static.items()}
 
-    # drivers invert twice, so each source carries the level that the pin gets
-    for pin, level in levels.items():
-        sources.append(f"vs_{pin} s_{pin} 0 {vdd * level}")
+    # drivers invert twice, so each source carries the level that its pins get
+    sources = [f"vs_high s_high 0 {vdd}", "vs_low s_low 0 0"]
+    sources += [f"vs_{pin} s_{pin} 0 {vdd * level}" for pin, level in zip(["b3", "b2", "b1", "b0"], bits(band, 4))]
     sources.append(f"vs_en_ring s_en_ring 0 pwl(0 0 {RING_START} 0 {RING_START + 100e-12} {vdd})")
     if close_at is None:
         sources.append(f"vs_preset s_preset 0 {vdd}")
@@ -65,7 +64,9 @@ def deck(vdd, band, stop, ref_delay, close_at=None, save=("ref", "fb", "clk_out"
         sources.append(f"vs_en_cp s_en_cp 0 pwl(0 0 {close_at} 0 {close_at + 100e-12} {vdd})")
     high = T_REF / 2 - 100e-12
     sources.append(f"vs_ref s_ref 0 pulse(0 {vdd} {ref_delay} 100p 100p {high} {T_REF})")
-    drivers = [f"xd_{pin} vdrv 0 s_{pin} {pin} loop_driver" for pin in PINS]
+    driven = ["high", "low", "b3", "b2", "b1", "b0", "en_ring", "preset", "en_cp", "ref"]
+    drivers = [f"xd_{pin} vdrv 0 s_{pin} {'tie_' + pin if pin in ('high', 'low') else pin} loop_driver" for pin in driven]
+    ports = " ".join(tie.get(pin, pin) for pin in PINS)
     vectors = " ".join(f"v({name})" for name in save)
     return f"""* whole loop, band {band}
 {spicerun.include_lines()}
@@ -76,7 +77,7 @@ vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 {chr(10).join(sources)}
 {chr(10).join(drivers)}
-xpll vdd 0 {" ".join(PINS)} clk_out fb pll
+xpll vdd 0 {ports} clk_out fb pll
 cload clk_out 0 100f
 .options method=trap
 .save {vectors} i(vsup)
@@ -91,25 +92,25 @@ wrdata loop.txt {vectors} i(vsup)
 """
 
 
-def scan_deck(vdd, ref_delay):
-    """Every band at the preset, one short transient each, in a single ngspice session."""
-    text = deck(vdd, 0, SCAN_STOP, ref_delay, save=("clk_out",))
-    lines, control = text.split("\n.control\n")[0].split("\n"), []
-    for band in range(16):
-        for pin, level in zip(["b3", "b2", "b1", "b0"], bits(band, 4)):
-            control.append(f"alter vs_{pin} dc = {vdd * level}")
-        control += [f"tran 10p {SCAN_STOP} 0 {MAX_STEP}", "set wr_singlescale", "set wr_vecnames",
-                    f"wrdata scan{band}.txt v(clk_out)", "destroy all"]
-    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+def band_frequency(folder, vdd, band):
+    spicerun.run(deck(vdd, band, SCAN_STOP, 10e-9, save=("clk_out",)), folder, f"scan{band}")
+    wave = spicerun.read_wrdata(folder / "loop.txt", ["v(clk_out)"])
+    return measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=SCAN_FROM)
 
 
-def scan_bands(folder, vdd):
-    spicerun.run(scan_deck(vdd, 10e-9), folder, "scan")
-    found = []
-    for band in range(16):
-        wave = spicerun.read_wrdata(folder / f"scan{band}.txt", ["v(clk_out)"])
-        found.append(measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=SCAN_FROM))
-    return found
+def search_band(folder, vdd, target):
+    """The logic's search at the preset: MSB first, then the nearer of the result and the band above."""
+    found, band = {}, 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        found[trial] = band_frequency(folder, vdd, trial)
+        if found[trial] < target:
+            band = trial
+    for trial in (band, band + 1):
+        if trial not in found and trial <= 15:
+            found[trial] = band_frequency(folder, vdd, trial)
+    nearer = min((trial for trial in (band, band + 1) if trial in found), key=lambda trial: abs(found[trial] - target))
+    return nearer, found
 
 
 def edges(wave, name, vdd):
@@ -123,11 +124,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = N_DIV * F_REF
 
-    # band nearest the target at the preset
-    scan = scan_bands(folder, vdd)
-    band = int(np.argmin([abs(f - target) for f in scan]))
-    for index, frequency in enumerate(scan):
-        print(f"f_scan{index}_mhz = {frequency / 1e6:.3f}")
+    # band search at the preset
+    band, found = search_band(folder, vdd, target)
+    for trial, frequency in sorted(found.items()):
+        print(f"f_band{trial}_mhz = {frequency / 1e6:.3f}")
     print(f"band = {band}")
 
     # open loop at the preset, 20 reference cycles

@@ -3,25 +3,25 @@
 .subckt buffer vdd vss in clk_out clk_div
 
 * input coupling and self-bias
-XCc in gate sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 fF, several times the gate load so most of the ring swing reaches the gate
-XRfb first gate vss sky130_fd_pr__res_high_po w=0.35 l=150  $ about 140 kohm, puts the high-pass corner well below 360 MHz after Miller division
-XMp1 first gate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P/N of 2 repeated in every stage keeps trip points matched
-XMn1 first gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small to keep the load on the ring low
+XCc in gate sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 fF, several times the gate load, so most of the ring swing reaches the gate
+XRfb first gate vss sky130_fd_pr__res_high_po w=0.35 l=150  $ about 140 kohm, high-pass corner well below 360 MHz even after Miller division
+XMp1 first gate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P/N of 2 in every stage, so each stage trips near the bias of the one before
+XMn1 first gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, since this gate is the ring's load
 
 * restoring stage
-XMp2 second first vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp2 second first vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the first stage, same trip point
 XMn2 second first vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output driver
-XMp3o out_pre second vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMp3o out_pre second vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ fan-out of 3
 XMn3o out_pre second vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMp4o clk_out out_pre vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ fan-out of 3, edges near 80 ps into 100 fF
 XMn4o clk_out out_pre vss vss sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * divider driver
-XMp3d div_pre second vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp3d div_pre second vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum-ratio copy, keeps the load on the restoring stage light
 XMn3d div_pre second vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMp4d clk_div div_pre vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sharp edges on the first divider cell at 1.7 GHz
+XMp4d clk_div div_pre vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 20 fF of TSPC clock gates, sharp edges at 2 GHz
 XMn4d clk_div div_pre vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates

@@ -1,0 +1,147 @@
+"""Divider bench: buffer and divider chain counting every modulus at the fastest test clock."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Fastest ring frequency at ff, to be replaced by the ring bench's figure once it exists
+F_RING_MAX_FF = 1300e6
+F_TEST = 1.3 * F_RING_MAX_FF
+T_TEST = 1 / F_TEST
+
+RING_HIGH = 1.2
+SOURCE_OHMS = 1000
+EDGE_SHARE = 0.3
+# The source starts at 0 V, so the buffer's coupled input needs about 10 ns at ss to centre on
+# its trip point. Counting starts after that, then skips two feedback periods for the chain.
+START = 15e-9
+SETTLE_PERIODS = 2
+FB_PERIODS = 4
+MAX_STEP = T_TEST / 50
+MODULI = range(8)
+
+DRIVER = """
+.subckt divider_driver vdd vss in out
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends divider_driver
+
+.subckt divider_pfd_input vdd vss in
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends divider_pfd_input
+"""
+
+VECTORS = "v(in) v(clk_div) v(fb) i(vbuf) i(vdiv)"
+
+
+def code_levels(code, vdd):
+    return {f"n{bit}": vdd * ((code >> bit) & 1) for bit in (2, 1, 0)}
+
+
+def deck(vdd):
+    edge = EDGE_SHARE * T_TEST
+    flat = T_TEST / 2 - edge
+    sources = [f"vs_{pin} s_{pin} 0 0" for pin in ("n2", "n1", "n0")]
+    drivers = [f"xd_{pin} vdd 0 s_{pin} {pin} divider_driver" for pin in ("n2", "n1", "n0")]
+
+    # one transient a modulus, codes changed between them
+    control = []
+    for code in MODULI:
+        stop = START + (SETTLE_PERIODS + FB_PERIODS + 1) * (8 + code) * T_TEST
+        for pin, level in code_levels(code, vdd).items():
+            control.append(f"alter vs_{pin} dc = {level}")
+        control += [f"tran {T_TEST / 200:.4g} {stop:.4g} 0 {MAX_STEP:.4g}",
+                    "set wr_singlescale", "set wr_vecnames",
+                    f"wrdata count{code}.txt {VECTORS}", "destroy all"]
+
+    return f"""* divider count at {F_TEST / 1e6:.0f} MHz
+{spicerun.include_lines()}
+.include "{ROOT / 'spice' / 'div.spice'}"
+{DRIVER}
+vsup vdd 0 {vdd}
+vbuf vdd_buf vdd 0
+vdiv vdd_div vdd 0
+{chr(10).join(sources)}
+{chr(10).join(drivers)}
+
+* ring-like input through a source resistance
+vring ring 0 pulse(0 {RING_HIGH} 0 {edge:.4g} {edge:.4g} {flat:.4g} {T_TEST:.4g})
+rsource ring in {SOURCE_OHMS}
+
+xbuffer vdd_buf 0 in clk_out clk_div buffer
+cload clk_out 0 100f
+xdiv vdd_div 0 clk_div n2 n1 n0 fb div
+xpfd_input vdd 0 fb divider_pfd_input
+.options method=trap
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def count_periods(wave, vdd):
+    clock = measure.crossings(wave["time"], wave["v(in)"], RING_HIGH / 2, "rise")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb >= START]
+    counts = [int(np.count_nonzero((clock > begin) & (clock <= end)))
+              for begin, end in zip(fb[:-1], fb[1:])]
+    return counts[SETTLE_PERIODS:]
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR") or not os.environ.get("SIGNOFF_VDD"):
+        sys.exit("divider bench: SIGNOFF_DIR and SIGNOFF_VDD must be set (run it through signoff sim)")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    try:
+        spicerun.run(deck(vdd), folder, "divider")
+    except spicerun.SimulationError as err:
+        sys.exit(f"divider bench: simulation failed: {err}")
+
+    miscounts = 0
+    currents = []
+    for code in MODULI:
+        expected = 8 + code
+        try:
+            wave = spicerun.read_wrdata(folder / f"count{code}.txt", VECTORS.split())
+            counts = count_periods(wave, vdd)
+            stop = wave["time"][-1]
+            currents.append([measure.power_mw(wave["time"], wave[name], vdd, START, stop) / vdd
+                             for name in ("i(vbuf)", "i(vdiv)")])
+        except (spicerun.SimulationError, measure.MeasureError) as err:
+            sys.exit(f"divider bench: modulus {expected}: {err}")
+
+        # too few feedback periods counts as a miss, since a stuck chain gives none
+        wrong = [count for count in counts if count != expected]
+        if wrong:
+            shown = wrong[0]
+        elif len(counts) < FB_PERIODS - 1:
+            shown = 0
+        else:
+            shown = expected
+        if shown != expected:
+            miscounts += 1
+        print(f"divide_by_{expected} = {shown}")
+
+    buffer_ma, div_ma = np.mean(currents, axis=0)
+    print(f"f_test_mhz = {F_TEST / 1e6:.1f}")
+    print(f"i_buffer_test_ma = {buffer_ma:.3f}")
+    print(f"i_div_test_ma = {div_ma:.3f}")
+    print(f"miscounts = {miscounts}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,199 @@
+"""Ring bench: band table, vmid reach and source headroom at 940 MHz."""
+
+import os
+import sys
+
+import numpy as np
+
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, BENCHES)
+
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+
+ROOT = os.path.dirname(BENCHES)
+DIV_NETLIST = os.path.join(ROOT, "spice", "div.spice")
+
+BANDS = range(16)
+VCTRL_LOW = 0.45
+HEADROOM_MHZ = 940.0
+SEARCH_RUNS = 4
+CYCLES = 10
+STEPS_PER_CYCLE = 50
+EN_RISE = 0.5e-9
+
+# The gate line takes about 8 ns to come down from vdd after en, so every run skips this much first
+START_SKIP = 9e-9
+
+# The project's reltol of 1e-4 makes the step control take about 140 steps a cycle here, three
+# times the bench's CPU budget. At 1e-3 it takes about 55 and the frequency moves by 0.1%.
+OPTIONS = "\n.options method=trap reltol=1e-3\n"
+
+SOURCE_LEG = "xring.xbase1"
+SOURCE_DEVICE = "@m.xring.xbase1.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]"
+
+
+def static_pair(name, source, vdd):
+    """DC level into two inverters, as a logic line would arrive."""
+    return f"""v{name}_src {name}_src 0 {source}
+XMp{name}_a {name}_b {name}_src vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn{name}_a {name}_b {name}_src 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp{name}_b {name} {name}_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn{name}_b {name} {name}_b 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+"""
+
+
+def deck_head(vdd, temp, includes):
+    en_pulse = f"pulse(0 {vdd} {EN_RISE} 50p 50p 1 2)"
+    lines = [
+        "* ring bench",
+        includes,
+        f'.include "{DIV_NETLIST}"',
+        f".temp {temp}",
+        f"vdd vdd 0 {vdd}",
+        "vctrl vctrl 0 0.9",
+        static_pair("en_bias", vdd, vdd),
+        static_pair("fast", 0, vdd),
+        static_pair("en", en_pulse, vdd),
+        static_pair("b0", 0, vdd),
+        static_pair("b1", 0, vdd),
+        static_pair("b2", 0, vdd),
+        static_pair("b3", 0, vdd),
+        static_pair("nsel", 0, vdd),
+        "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
+        "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        "xvi vdd 0 en i_vi vctrl vgp vi",
+        "xring vdd 0 en b3 b2 b1 b0 vgp tap ring_osc",
+        "xbuffer vdd 0 tap clk_out clk_div buffer",
+        "cload_clk_out clk_out 0 100f",
+        "xdiv vdd 0 clk_div nsel nsel nsel fb div",
+        "cwire_vgp vgp 0 10f",
+        f".save v(tap) v(xring.vring) v(clk_div) v(vdd) v({SOURCE_LEG}.mid) {SOURCE_DEVICE}",
+    ]
+    return "\n".join(lines)
+
+
+def expected_frequency(band, vctrl, vdd):
+    """Rough ring frequency, only to size each run's length and time step."""
+    share = 0.76 + 0.56 * (vctrl - VCTRL_LOW) / (vdd - 0.5 - VCTRL_LOW)
+    return 750e6 * ((4 + band) * share / 14.0) ** 0.85
+
+
+def point_commands(name, index, band, vctrl, vdd, slow=1.0):
+    estimate = expected_frequency(band, vctrl, vdd)
+    step = 1.0 / (STEPS_PER_CYCLE * 1.1 * estimate)
+    stop = START_SKIP + slow * (CYCLES + 2) / (0.9 * estimate)
+    commands = [f"alter v{name}_src dc={vdd if (band >> bit) & 1 else 0}"
+                for bit, name in enumerate(("b0", "b1", "b2", "b3"))]
+    commands += [
+        f"alter vctrl dc={vctrl:.4f}",
+        f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
+        f"wrdata {name}_{index}.txt v(tap) v(xring.vring) v(vdd) v({SOURCE_LEG}.mid) {SOURCE_DEVICE}",
+        "destroy all",
+    ]
+    return commands
+
+
+def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None):
+    """One deck that starts the ring through en at every (band, vctrl) point."""
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, (band, vctrl) in enumerate(points):
+        control += point_commands(name, index, band, vctrl, vdd, slow)
+    control += [".endc", ".end"]
+    if includes is None:
+        includes = spicerun.include_lines()
+    deck = deck_head(vdd, temp, includes) + OPTIONS + "\n".join(control) + "\n"
+    spicerun.run(deck, folder, name)
+
+    results = []
+    columns = ["v(tap)", "v(xring.vring)", "v(vdd)", f"v({SOURCE_LEG}.mid)", SOURCE_DEVICE]
+    for index in range(len(points)):
+        data = spicerun.read_wrdata(os.path.join(folder, f"{name}_{index}.txt"), columns)
+        results.append(analyse(data, columns))
+    return results
+
+
+def analyse(data, columns):
+    tap, vring, supply, mid, vdsat = (data[column] for column in columns)
+    time = data["time"]
+    window = time >= START_SKIP
+    if np.count_nonzero(window) < 2:
+        raise measure.MeasureError("run ended before the start-up skip")
+    vring_mean = float(np.mean(vring[window]))
+    frequency = measure.frequency(time, tap, 0.5 * vring_mean, start=START_SKIP)
+    cycles = frequency * (time[-1] - START_SKIP)
+    margin = float(np.mean((supply - mid - np.abs(vdsat))[window]))
+    return {"f": frequency, "cycles": cycles, "vring": vring_mean, "margin": margin}
+
+
+def headroom_point(band15, vdd, temp, folder):
+    """Search vctrl for 940 MHz in band 15, by secant steps from the table."""
+    known = sorted(band15, key=lambda item: item[0])
+    result = None
+    for attempt in range(SEARCH_RUNS):
+        below = [item for item in known if item[1]["f"] <= HEADROOM_MHZ * 1e6]
+        above = [item for item in known if item[1]["f"] > HEADROOM_MHZ * 1e6]
+        if not below or not above:
+            raise SystemExit(f"ring bench: 940 MHz is outside band 15's reach "
+                             f"({known[0][1]['f'] / 1e6:.0f} to {known[-1][1]['f'] / 1e6:.0f} MHz)")
+        (v_low, r_low), (v_high, r_high) = below[-1], above[0]
+        target = HEADROOM_MHZ * 1e6
+        vctrl = v_low + (target - r_low["f"]) * (v_high - v_low) / (r_high["f"] - r_low["f"])
+
+        # The curve bends where the transconductor turns on, so later steps go halfway to the midpoint
+        if attempt:
+            vctrl = 0.5 * (vctrl + 0.5 * (v_low + v_high))
+        result = run_points([(15, vctrl)], vdd, temp, folder, f"headroom{attempt}")[0]
+        known = sorted(known + [(vctrl, result)], key=lambda item: item[0])
+        if abs(result["f"] / target - 1.0) < 0.005:
+            break
+    return vctrl, result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("ring bench: SIGNOFF_DIR is not set (run it through signoff sim)")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vmid = 0.486 * vdd
+    vctrl_high = vdd - 0.5
+
+    points = [(band, vctrl) for band in BANDS for vctrl in (VCTRL_LOW, vctrl_high)]
+    points += [(0, vmid), (15, vmid)]
+    results = run_points(points, vdd, temp, folder, "table")
+
+    # A run that came out far slower than its estimate is rerun longer, once
+    short = [index for index, result in enumerate(results) if result["cycles"] < CYCLES]
+    if short:
+        rerun = run_points([points[index] for index in short], vdd, temp, folder, "table_long", slow=3.0)
+        for index, result in zip(short, rerun):
+            results[index] = result
+
+    table = dict(zip(points, results))
+    f_min = [table[(band, VCTRL_LOW)]["f"] for band in BANDS]
+    f_max = [table[(band, vctrl_high)]["f"] for band in BANDS]
+    overlap = measure.band_overlap_pct(f_min, f_max)
+
+    band15 = [(VCTRL_LOW, table[(15, VCTRL_LOW)]), (vmid, table[(15, vmid)]),
+              (vctrl_high, table[(15, vctrl_high)])]
+    vctrl_940, headroom = headroom_point(band15, vdd, temp, folder)
+
+    for band in BANDS:
+        print(f"# band {band:2d}: {f_min[band] / 1e6:7.1f} to {f_max[band] / 1e6:7.1f} MHz")
+    print(f"f_low_mhz = {min(f_min) / 1e6:.1f}")
+    print(f"f_high_mhz = {max(f_max) / 1e6:.1f}")
+    print(f"overlap_pct = {overlap:.1f}")
+    print(f"f0_vmid_mhz = {table[(0, vmid)]['f'] / 1e6:.1f}")
+    print(f"f15_vmid_mhz = {table[(15, vmid)]['f'] / 1e6:.1f}")
+    print(f"vctrl_940_v = {vctrl_940:.3f}")
+    print(f"f_940_mhz = {headroom['f'] / 1e6:.1f}")
+    print(f"vring_v = {headroom['vring']:.3f}")
+    print(f"triode_margin_v = {headroom['margin']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, measure.MeasureError) as error:
+        raise SystemExit(f"ring bench failed: {error}")

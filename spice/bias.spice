@@ -1,0 +1,176 @@
+* bias: temperature-compensated unit currents for vi and cp, and the buffered vmid
+
+* 5 uA nfet unit. The source resistor cuts the noise of the unfiltered sinks about three times.
+.subckt bias_unit d g s
+XM d g x s sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ W/L = 20, so Vgs stays low enough for the nfet switches on vf at 1.71 V and -40 C
+XR x s s sky130_fd_pr__res_high_po w=0.35 l=15  $ 15 kohm, 75 mV at 5 uA, saturated from 0.2 V
+.ends bias_unit
+
+.subckt bias vdd vss en fast i_vi i_cp vmid
+
+* enable
+XMi_p enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static logic, minimum size
+XMi_n enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ptat beta multiplier
+XMp_a nd pg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ W/L = 8 keeps Vsg near 1.1 V, since the pfet threshold is about 1 V here
+XMp_b pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMn_1 nd nd vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ L = 2 for matching against Mn_2
+XMn_2_1 pg nd ns vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ K = 4 as repeated units
+XMn_2_2 pg nd ns vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn_2_3 pg nd ns vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn_2_4 pg nd ns vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRs ns vss vss sky130_fd_pr__res_high_po w=0.35 l=16.1  $ 15.9 kohm, 3.7 uA a branch at 27 C
+
+* ctat branch
+* Mc_x repeats the Vgs of Mc_2 at its source, so Rc carries about Vgs(Mc_1)/Rc.
+* This is open loop on purpose: a closed Vgs/R loop here needed a large compensation cap.
+XMc_i cg pg vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ quarter ptat copy, so Mc_1 sits deep in weak inversion
+XMc_2 cg cg cm vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ a quarter of Mc_x at about a quarter of its current
+XMc_1 cm cm vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ W/L = 80 at under 1 uA, deep weak inversion, so its Vgs falls about 1 mV/K
+XMc_x cpg cg cs vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ drain sits near vdd - 1.1 V, still saturated in weak inversion
+XRc cs vss vss sky130_fd_pr__res_high_po w=0.35 l=158  $ 148 kohm, 3.2 uA at 27 C
+XMc_d cpg cpg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches the ptat mirror
+
+* start-up
+XMs_up st enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, well under 1 uA once running
+XMs_sense st nd vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pulls st down hard once nd is up
+XMs_kick pg st vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few uA into the core is enough
+
+* disable
+XMd_pg pg en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamps, minimum size
+XMd_cpg cpg en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd_nd nd enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMd_cm cm enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMd_st st enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMd_sd sd enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMd_vf vf enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMd_og og enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMd_vmid vmid enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* sum, ptat plus ctat
+XMp_sum_1 sd pg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one ptat and two ctat units set the temperature balance
+XMc_sum_1 sd cpg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMc_sum_2 sd cpg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XUsum_1 sd sd vss bias_unit  $ two units, 10 uA
+XUsum_2 sd sd vss bias_unit
+
+* pump unit current
+XUcp_1 i_cp sd vss bias_unit  $ two units, 10 uA
+XUcp_2 i_cp sd vss bias_unit
+
+* fast boost
+* While fast is high, Cf is charged from a copy of the sum branch at twice its current, which
+* holds the same Vgs as sd. This keeps the 9 pF off sd, which also biases the vmid buffer.
+XMb_gate_p pg fast bpg vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switches gates, not current, so a weak switch is fine
+XMb_gate_c cpg fast bcg vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb_off_p bpg fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb_off_c bcg fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb_ptat_1 bx bpg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMb_ptat_2 bx bpg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMb_ctat_1 bx bcg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMb_ctat_2 bx bcg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMb_ctat_3 bx bcg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMb_ctat_4 bx bcg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XUboost_1 bx bx vss bias_unit
+XUboost_2 bx bx vss bias_unit
+XUboost_3 bx bx vss bias_unit
+XUboost_4 bx bx vss bias_unit
+
+* vi line filter
+XRf_1 sd rf1 vss sky130_fd_pr__res_high_po w=0.35 l=230  $ six segments, 1.29 Mohm in all
+XRf_2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=230
+XRf_3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=230
+XRf_4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=230
+XRf_5 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=230
+XRf_6 rf5 vf vss sky130_fd_pr__res_high_po w=0.35 l=230
+XCf vf vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67  $ 9 pF, corner 12.5 kHz at tt and 16.5 kHz with passives low; MIM so it can sit over the resistors
+XMf_bypass bx fast vf vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, because it passes 0.7 V with little overdrive at ss and -40 C
+
+* vi unit current
+XUvi_1 i_vi vf vss bias_unit  $ four units, 20 uA
+XUvi_2 i_vi vf vss bias_unit
+XUvi_3 i_vi vf vss bias_unit
+XUvi_4 i_vi vf vss bias_unit
+
+* vmid divider
+* 20 of 41 units below vref give 0.4878 vdd, which is 0.486 vdd plus the systematic offset of the
+* amplifier below (about 4 mV, because og sits 0.9 V above vo1).
+XRd_01 vdd dv1 vss sky130_fd_pr__res_high_po w=0.35 l=10.8  $ 11 kohm units at 4 uA
+XRd_02 dv1 dv2 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_03 dv2 dv3 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_04 dv3 dv4 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_05 dv4 dv5 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_06 dv5 dv6 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_07 dv6 dv7 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_08 dv7 dv8 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_09 dv8 dv9 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_10 dv9 dv10 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_11 dv10 dv11 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_12 dv11 dv12 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_13 dv12 dv13 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_14 dv13 dv14 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_15 dv14 dv15 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_16 dv15 dv16 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_17 dv16 dv17 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_18 dv17 dv18 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_19 dv18 dv19 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_20 dv19 dv20 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_21 dv20 vref vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_22 vref dv22 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_23 dv22 dv23 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_24 dv23 dv24 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_25 dv24 dv25 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_26 dv25 dv26 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_27 dv26 dv27 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_28 dv27 dv28 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_29 dv28 dv29 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_30 dv29 dv30 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_31 dv30 dv31 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_32 dv31 dv32 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_33 dv32 dv33 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_34 dv33 dv34 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_35 dv34 dv35 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_36 dv35 dv36 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_37 dv36 dv37 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_38 dv37 dv38 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_39 dv38 dv39 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_40 dv39 dv40 vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XRd_41 dv40 dbot vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+XMv_bottom dbot en vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 300 ohm, under 0.1% of the string
+
+* vmid amplifier
+XUtail vtail sd vss bias_unit  $ one unit, 5 uA
+XMv_inp vo1 vref vtail vss sky130_fd_pr__nfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ long pair for gain and matching
+XMv_inn og vrep vtail vss sky130_fd_pr__nfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMv_ld1 vo1 vo1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so Mv_ld2 stays saturated with og 0.25 V below vdd
+XMv_ld2 og vo1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMv_cc vss og vss vss sky130_fd_pr__nfet_01v8 W=10 L=12 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 1 pF compensation
+
+* replica follower
+XMv_rep vdd og vrep vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide for a low Vgs, so og stays 0.2 V below vdd
+XUrep vrep sd vss bias_unit  $ one unit
+
+* output follower
+* The loop closes around the replica only, so any load on vmid is stable. The output itself is
+* open loop (about 1.3 kohm), so vmid sags while it charges the loop filter and comes back to the
+* replica voltage as the current falls.
+XMv_out_1 vdd og vmid vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ replica copies at the replica current each
+XMv_out_2 vdd og vmid vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMv_out_3 vdd og vmid vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMv_out_4 vdd og vmid vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XUout_1 vmid sd vss bias_unit
+XUout_2 vmid sd vss bias_unit
+XUout_3 vmid sd vss bias_unit
+XUout_4 vmid sd vss bias_unit
+
+* wire estimates
+cwire_pg pg vss 3f
+cwire_cpg cpg vss 3f
+cwire_nd nd vss 2f
+cwire_sd sd vss 5f
+cwire_vf vf vss 5f
+cwire_og og vss 3f
+cwire_vref vref vss 3f
+cwire_vmid vmid vss 10f
+.ends bias
