@@ -12,8 +12,8 @@ import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Fastest ring frequency at ff, to be replaced by the ring bench's figure once it exists
-F_RING_MAX_FF = 1300e6
+# fastest ring frequency at ff: the ring bench gave f_high_mhz = 1486.4 (schematic)
+F_RING_MAX_FF = 1490e6
 F_TEST = 1.3 * F_RING_MAX_FF
 T_TEST = 1 / F_TEST
 

@@ -23,7 +23,7 @@ MAX_STEP = 1e-9
 # code 6, near the nominal 21 uA
 ICP_CODE = 6
 
-VECTORS = "v(vctrl) v(vc1) v(vmid) i(vsup)"
+VECTORS = "v(vctrl) v(vc1) v(vmid) v(i_cp) i(vsup)"
 
 DRIVER = """
 .subckt preset_driver vdd vss in out
@@ -107,6 +107,7 @@ def main():
     print(f"vctrl_error_mv = {1e3 * np.max(vctrl_error[window]):.4f}")
     print(f"vc1_error_mv = {1e3 * np.max(vc1_error[window]):.4f}")
     print(f"vctrl_ready_us = {1e6 * settle:.3f}")
+    print(f"icp_port_v = {np.mean(wave['v(i_cp)'][window]):.4f}")
     print(f"supply_ma = {1e3 * np.mean(supply):.4f}")
 
 

@@ -77,9 +77,9 @@ Second review of the plan
      - A band chosen at -40 °C can't hold lock once the die reaches 125 °C, because a plain beta multiplier's current rises 1.7 to 2.2 times while the ring needs about the same current, and the VI only spans ±30%.
      - serious
      - The bias current is made temperature-compensated, and I_0 and I_cp come from that one current.
-     - See ``doc/notes/bias-temperature.md`` for the run. The project row for a band chosen cold and held hot (and the reverse) is not built yet (pending ``review_band_temperature``).
+     - The bias current now holds within 0.7% from -40 to 125 °C at tt (bias bench, schematic, in ``doc/notes/bias-design.md``). A run of band 10 at vmid with bias, VI and ring (``doc/notes/ring-temperature.md``) still moves 23.7% from -40 to 125 °C, because the ring runs faster hot at the same current. A band chosen at vmid at -40 °C then needs vctrl near 0.52 V at 125 °C, just inside the 0.45 V edge. The case is still open, and the row for a band chosen cold and held hot, and the reverse, is not built yet (pending ``review_band_temperature``).
    * - 2
      - Lock asserts on a saturated loop. With band 15 0.5% slow, fb slips one edge in 200 cycles, four clean windows come well within 500 cycles, and cal_fail never rises.
      - serious
      - A phase test restarts the lock windows whenever UP and DN differ by more than about 1 ns in a cycle. An exhaustion case runs with band 15 saturated 0.5% slow.
-     - Rule placed in the logic's description. Waits for the logic (pending ``review_saturated_lock``).
+     - The rule is written into the logic's description (``doc/logic.md``). The case waits for the logic (pending ``review_saturated_lock``).

@@ -1,5 +1,6 @@
 * cp: current-steering charge pump with replica bias and preset switches
 
+* static logic, minimum size
 .subckt cp_inv vdd vss a y
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn y a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -12,8 +13,8 @@ xmna y a n1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmnb n1 b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cp_nand2
 
-* Rail-to-rail transconductor: an NMOS and a PMOS five-transistor stage share the output,
-* so one of them works wherever vctrl sits between 0.3 V and vdd - 0.3 V.
+* An NMOS and a PMOS five-transistor stage share the output, so one of them stays on
+* over the whole vctrl range.
 .subckt cp_gm vdd vss inp inn out pbias nbias
 xmtp tp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit
 xmp1 pa inp tp tp sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ body on the tail lowers the threshold for headroom
@@ -42,6 +43,7 @@ xrep2 vdd vss icp2 rep2b cp_inv
 xrep3 vdd vss icp3 rep3b cp_inv
 
 * reference diode, five 2 uA units from the 10 uA bias sink
+* L=2 units match across the DAC, and W=4 gives about 0.2 V overdrive.
 xmdio1 i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdio2 i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdio3 i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,16 +78,18 @@ xms2 u2 sel2b upc vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58
 xms3 u3 sel3b upc vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * main UP steering, upb low sends the current to vctrl
+* W=3 keeps the drop near 30 mV at 38 uA with little gate charge.
 xmsu1 upc upb vctrl vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmsu2 upc up dump vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * main DN steering, enable and sink
+* The steering pair is half the PMOS width for equal gate charge, and the enable switch is wide to drop under 10 mV.
 xmsd1 vctrl dn dnc vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmsd2 dump dnb dnc vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmend dnc en dns vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn dns vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 38 uA at code 15 with about 0.2 V overdrive
 
-* replica UP with its switches held on
+* replica UP, the same units with its switches held on
 xmrf_1 rf i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrf_2 rf i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrf_3 rf i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -112,18 +116,19 @@ xmrs2 r2 rep2b rupc vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.
 xmrs3 r3 rep3b rupc vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrsu rupc vss rep vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* replica DN
+* replica DN, a copy of the main path
 xmrsd rep vdd rdnc vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmren rdnc vdd rdns vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrdn rdns vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* amplifier bias
+* amplifier bias, one 2 uA unit into the nbias diode
 xmnb nbias i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnbd nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* replica loop: vbn moves until rep sits at vctrl, so DN equals UP at that voltage
+* replica loop
+* vbn moves until rep sits at vctrl, which makes DN equal UP at that voltage.
 xgrep vdd vss rep vctrl vbn i_cp nbias cp_gm
-* Miller capacitor across the sinks keeps the two-stage loop stable
+* 1 pF Miller capacitor across the sinks keeps the two-stage loop stable
 xccomp vbn rep sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * dump follower, five transconductors in parallel for 10 uA of drive
@@ -132,11 +137,12 @@ xgdump2 vdd vss vctrl dump dump i_cp nbias cp_gm
 xgdump3 vdd vss vctrl dump dump i_cp nbias cp_gm
 xgdump4 vdd vss vctrl dump dump i_cp nbias cp_gm
 xgdump5 vdd vss vctrl dump dump i_cp nbias cp_gm
-* reservoir for the dump current during one-sided pulses
+* 2 pF reservoir for the dump current during one-sided pulses
 xcdump1 dump vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcdump2 dump vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * preset switches to vmid
+* The vc1 gate is four times wider because it charges C1 (20 pF), and the vctrl gate sees only C2.
 xmpvn vctrl preset vmid vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpvp vctrl presetb vmid vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1n vc1 preset vmid vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,5 +1,6 @@
 * pfd: tri-state NAND phase-frequency detector with reset delay
 
+* minimum inverter
 .subckt pfd_inv vdd vss a y
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn y a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -11,12 +12,13 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmn y a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pfd_drv
 
-* slow inverter for the reset delay
+* reset delay inverter, W=3/1.5 puts the shortest pulse near 210 ps at tt
 .subckt pfd_dly vdd vss a y
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn y a vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends pfd_dly
 
+* minimum NAND2
 .subckt pfd_nand2 vdd vss a b y
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -24,6 +26,8 @@ xmna y a n1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmnb n1 b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pfd_nand2
 
+* The output NAND3 has a W=3 pull-down so the late side's pulse is fully formed before the
+* reset arrives. A weaker one made the detector gain 1.5 near zero offset.
 .subckt pfd_nand3 vdd vss a b c y
 xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

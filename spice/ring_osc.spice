@@ -3,7 +3,7 @@
 * One source leg: the unit current device, then a series switch into the core node
 .subckt ring_osc_leg vdd vgp sel vring
 XMsrc mid vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 13 um2 of gate for flicker, L bounded by the vgp pole
-XMsw vring sel mid vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ about 50 mV drop at the top current
+XMsw vring sel mid vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide so its drop stays small next to the source headroom
 .ends ring_osc_leg
 
 .subckt ring_osc vdd vss en b3 b2 b1 b0 vgp tap

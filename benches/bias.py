@@ -258,5 +258,5 @@ if __name__ == "__main__":
     try:
         main()
     except spicerun.SimulationError as err:
-        print(f"bias_check failed: {err}", file=sys.stderr)
+        print(f"bias bench failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -40,7 +40,7 @@ While fast is high the boost adds 20 uA, and the peak current while vmid charges
 
 ## Results
 
-Figures are from the schematic, from the dev bench benches/bias_check.py with the PMOS diodes of vi and cp as loads and the preset switches into lf closed together with en. The decks used the kit's continuous models with the corner's FET, resistor and capacitor parameter files. "Settle" is the time from en until I_VI stays within 1% of its final value. The vmid error is against 0.486 vdd, and the vc1 error is vc1 at 1 us minus the final vmid.
+Figures are from the schematic, from the dev bench benches/bias.py (the bias bench) with the PMOS diodes of vi and cp as loads and the preset switches into lf closed together with en. The decks used the kit's continuous models with the corner's FET, resistor and capacitor parameter files. "Settle" is the time from en until I_VI stays within 1% of its final value. The vmid error is against 0.486 vdd, and the vc1 error is vc1 at 1 us minus the final vmid.
 
 | Corner | vdd (V) | T (C) | I_VI (uA) | I_CP (uA) | Settle (ns) | vmid error (mV) | vc1 at 1 us (mV) | Filter (kHz) | Supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -64,11 +64,4 @@ The project's preset bench (`signoff sim signoff/pll.toml preset --corner CORNER
 
 ## Running the bench
 
-The bench is not yet wired into signoff/pll.toml. It reads the usual bench variables, so it can be run by hand with a header for the corner and a netlist file that includes spice/bias.spice and spice/lf.spice:
-
-```
-SIGNOFF_HEADER=header.spice SIGNOFF_NETLIST=netlist.spice SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
-SIGNOFF_DIR=/tmp/bias_tt python3 benches/bias_check.py
-```
-
-Once wired, the entry would be a command bench with `cell = ["bias", "lf"]`. It takes a few seconds a corner.
+The bench is the bias bench of signoff/pll.toml (`signoff sim signoff/pll.toml bias --corner tt`), with the cells bias and lf. It takes a few seconds a corner, and its settle_ns is held by the project's row bias_settled at every corner.

@@ -4,7 +4,7 @@ The vi line filter removes the noise of the reference and the sum branch above 1
 
 ## What the schematic gives
 
-The figures below are fractional noise densities of I_VI, (i_n/I_VI)^2, from a .noise analysis of the schematic in benches/bias_check.py (port held at vdd - 0.8 V). They are dominated by the sink units: thermal noise of the 15 kohm source resistors and of the nfets, with the nfet flicker noise taking over below a few hundred kilohertz.
+The figures below are fractional noise densities of I_VI, (i_n/I_VI)^2, from a .noise analysis of the schematic in benches/bias.py (the bias bench) (port held at vdd - 0.8 V). They are dominated by the sink units: thermal noise of the 15 kohm source resistors and of the nfets, with the nfet flicker noise taking over below a few hundred kilohertz.
 
 | Corner | 10 kHz (1/Hz) | 1 MHz (1/Hz) | 10 MHz (1/Hz) |
 |---|---|---|---|
