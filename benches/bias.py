@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun  # noqa: E402
+import stimulus  # noqa: E402
 
 VMID_RATIO = 0.486
 TEMPERATURES = (-40, 27, 125)
@@ -28,23 +29,15 @@ def environment():
     return folder, vdd, temp
 
 
-def inverter_pair(name, source, out):
-    return "\n".join([
-        f"x{name}1 {out}_b {source} vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"x{name}2 {out}_b {source} 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
-        f"x{name}3 {out} {out}_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        f"x{name}4 {out} {out}_b 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
-    ])
-
-
 def common(vdd, temp, ac=""):
     return f"""{spicerun.include_lines()}
 .option temp={temp:g}
 vsup vdd 0 {vdd}
 vload vddl 0 {vdd}
 vbias vddb 0 dc {vdd} {ac}
-{inverter_pair("en", "en_src", "en")}
-{inverter_pair("fa", "fast_src", "fast")}
+{stimulus.DRIVER}
+{stimulus.driver("en", "en_src")}
+{stimulus.driver("fast", "fast_src")}
 xdut vddb 0 en fast i_vi i_cp vmid bias
 """
 
@@ -163,6 +156,8 @@ def echoed(log_text):
             values[match.group(1)] = float(match.group(2))
         except ValueError:
             raise spicerun.SimulationError(f"figure {match.group(1)} is not a number ({match.group(2)})")
+        if not np.isfinite(values[match.group(1)]):
+            raise spicerun.SimulationError(f"figure {match.group(1)} is not a number ({match.group(2)})")
     return values
 
 
@@ -171,10 +166,15 @@ def window_mean(time, values, start, stop):
     mask = (time >= start) & (time <= stop)
     if not mask.any():
         raise spicerun.SimulationError(f"no samples between {start:g} and {stop:g} s")
+    if not np.all(np.isfinite(values[mask])):
+        raise spicerun.SimulationError(f"NaN or infinite samples between {start:g} and {stop:g} s")
     return float(np.mean(values[mask]))
 
 
 def settle_time(time, values, final, tolerance):
+    if final == 0 or not np.isfinite(final) or not np.all(np.isfinite(values)):
+        raise spicerun.SimulationError(f"I_VI has no trace to settle (final {final:g} A)")
+
     # A trailing 10-sample average keeps the one-step spike at the fast edge out of the figure.
     smooth = np.convolve(values, np.ones(10) / 10, mode="valid")
     time = time[9:]
@@ -194,6 +194,8 @@ def noise_fraction(path, current, frequencies):
         raise spicerun.SimulationError(f"cannot read {path} ({err})")
     if table.ndim != 2 or table.shape[1] < 2 or len(table) < 10:
         raise spicerun.SimulationError(f"{path}: no noise spectrum")
+    if not np.all(np.isfinite(table)):
+        raise spicerun.SimulationError(f"{path}: NaN or infinite values")
     frequency, density = table[:, 0], table[:, 1]
     if frequencies[0] < frequency[0] or frequencies[-1] > frequency[-1]:
         raise spicerun.SimulationError(f"{path}: spectrum does not cover {frequencies}")

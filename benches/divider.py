@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
+import stimulus  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -28,14 +29,8 @@ FB_PERIODS = 4
 MAX_STEP = T_TEST / 50
 MODULI = range(8)
 
-DRIVER = """
-.subckt divider_driver vdd vss in out
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends divider_driver
-
+# the PFD's input inverter, as fb's load
+PFD_INPUT = """
 .subckt divider_pfd_input vdd vss in
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -52,8 +47,7 @@ def code_levels(code, vdd):
 def deck(vdd):
     edge = EDGE_SHARE * T_TEST
     flat = T_TEST / 2 - edge
-    sources = [f"vs_{pin} s_{pin} 0 0" for pin in ("n2", "n1", "n0")]
-    drivers = [f"xd_{pin} vdd 0 s_{pin} {pin} divider_driver" for pin in ("n2", "n1", "n0")]
+    codes = [stimulus.line(pin, 0) for pin in ("n2", "n1", "n0")]
 
     # one transient a modulus, codes changed between them
     control = []
@@ -68,12 +62,12 @@ def deck(vdd):
     return f"""* divider count at {F_TEST / 1e6:.0f} MHz
 {spicerun.include_lines()}
 .include "{ROOT / 'spice' / 'div.spice'}"
-{DRIVER}
+{stimulus.DRIVER}
+{PFD_INPUT}
 vsup vdd 0 {vdd}
 vbuf vdd_buf vdd 0
 vdiv vdd_div vdd 0
-{chr(10).join(sources)}
-{chr(10).join(drivers)}
+{chr(10).join(codes)}
 
 * ring-like input through a source resistance
 vring ring 0 pulse(0 {RING_HIGH} 0 {edge:.4g} {edge:.4g} {flat:.4g} {T_TEST:.4g})

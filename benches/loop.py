@@ -1,6 +1,7 @@
 """Whole-loop bench on transistors: band scan, open-loop preset run, then the locked run."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
+import stimulus  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 50e6
@@ -27,16 +29,6 @@ SCAN_FROM = 12e-9
 JITTER_LIMIT = 20e-12
 PERIOD_LIMIT = 1e-3
 
-# bench driver: two inverters of kit devices between a source and a pin
-DRIVER = """
-.subckt loop_driver vdd vss in out
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends loop_driver
-"""
-
 PINS = ["ref", "en_bias", "bias_fast", "en_ring", "en_cp", "preset", "b3", "b2", "b1", "b0",
         "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0"]
 
@@ -52,31 +44,27 @@ def deck(vdd, band, stop, ref_delay, close_at=None, save=("ref", "fb", "clk_out"
     static |= {"en_bias": 1, "bias_fast": 0}
     tie = {pin: ("tie_high" if level else "tie_low") for pin, level in static.items()}
 
-    # drivers invert twice, so each source carries the level that its pins get
-    sources = [f"vs_high s_high 0 {vdd}", "vs_low s_low 0 0"]
-    sources += [f"vs_{pin} s_{pin} 0 {vdd * level}" for pin, level in zip(["b3", "b2", "b1", "b0"], bits(band, 4))]
-    sources.append(f"vs_en_ring s_en_ring 0 pwl(0 0 {RING_START} 0 {RING_START + 100e-12} {vdd})")
+    lines = [stimulus.line("high", vdd, "tie_high", "vdrv"), stimulus.line("low", 0, "tie_low", "vdrv")]
+    lines += [stimulus.line(pin, vdd * level, supply="vdrv") for pin, level in zip(["b3", "b2", "b1", "b0"], bits(band, 4))]
+    lines.append(stimulus.line("en_ring", f"pwl(0 0 {RING_START} 0 {RING_START + 100e-12} {vdd})", supply="vdrv"))
     if close_at is None:
-        sources.append(f"vs_preset s_preset 0 {vdd}")
-        sources.append("vs_en_cp s_en_cp 0 0")
+        lines.append(stimulus.line("preset", vdd, supply="vdrv"))
+        lines.append(stimulus.line("en_cp", 0, supply="vdrv"))
     else:
-        sources.append(f"vs_preset s_preset 0 pwl(0 {vdd} {close_at} {vdd} {close_at + 100e-12} 0)")
-        sources.append(f"vs_en_cp s_en_cp 0 pwl(0 0 {close_at} 0 {close_at + 100e-12} {vdd})")
+        lines.append(stimulus.line("preset", f"pwl(0 {vdd} {close_at} {vdd} {close_at + 100e-12} 0)", supply="vdrv"))
+        lines.append(stimulus.line("en_cp", f"pwl(0 0 {close_at} 0 {close_at + 100e-12} {vdd})", supply="vdrv"))
     high = T_REF / 2 - 100e-12
-    sources.append(f"vs_ref s_ref 0 pulse(0 {vdd} {ref_delay} 100p 100p {high} {T_REF})")
-    driven = ["high", "low", "b3", "b2", "b1", "b0", "en_ring", "preset", "en_cp", "ref"]
-    drivers = [f"xd_{pin} vdrv 0 s_{pin} {'tie_' + pin if pin in ('high', 'low') else pin} loop_driver" for pin in driven]
+    lines.append(stimulus.line("ref", f"pulse(0 {vdd} {ref_delay} 100p 100p {high} {T_REF})", supply="vdrv"))
     ports = " ".join(tie.get(pin, pin) for pin in PINS)
     vectors = " ".join(f"v({name})" for name in save)
     return f"""* whole loop, band {band}
 {spicerun.include_lines()}
 .include "{ROOT / 'spice' / 'div.spice'}"
 .include "{ROOT / 'spice' / 'pll.spice'}"
-{DRIVER}
+{stimulus.DRIVER}
 vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
-{chr(10).join(sources)}
-{chr(10).join(drivers)}
+{chr(10).join(lines)}
 xpll vdd 0 {ports} clk_out fb pll
 cload clk_out 0 100f
 .options method=trap
@@ -165,7 +153,10 @@ def main():
     period_error = out_period / (T_REF / N_DIV) - 1
     wander = np.ptp(last)
     locked = int(wander < JITTER_LIMIT and abs(period_error) < PERIOD_LIMIT)
-    stats = spicerun.stats(log)
+    steps = spicerun.stats(log)["steps"]
+
+    # CPU of every ngspice run of this bench: search, open loop and closed loop
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
     print(f"wander_ps = {wander * 1e12:.3f}")
@@ -173,8 +164,8 @@ def main():
     print(f"locked = {locked}")
     print(f"spe_ps = {abs(np.mean(last)) * 1e12:.2f}")
     print(f"power_mw = {measure.power_mw(wave['time'], wave['i(vsup)'], vdd, *window):.3f}")
-    print(f"time_steps = {stats['steps']}")
-    print(f"cpu_s = {stats['cpu_s']:.1f}")
+    print(f"time_steps = {steps}")
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import stimulus  # noqa: E402
 
 T_REF = 20e-9
 T_ENABLE = 10e-9
@@ -25,16 +26,6 @@ ICP_CODE = 6
 
 VECTORS = "v(vctrl) v(vc1) v(vmid) v(i_cp) i(vsup)"
 
-DRIVER = """
-.subckt preset_driver vdd vss in out
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends preset_driver
-"""
-
-
 def deck(vdd):
     def ns(seconds):
         return f"{seconds * 1e9:.3f}n"
@@ -46,18 +37,15 @@ def deck(vdd):
     static = {"en_cp": 0, "up": 0, "upb": vdd, "dn": 0, "dnb": vdd}
     static.update({f"icp{bit}": vdd * ((ICP_CODE >> bit) & 1) for bit in range(4)})
 
-    sources = [f"vs_en_bias s_en_bias 0 {rise}", f"vs_preset s_preset 0 {rise}", f"vs_fast s_fast 0 {fast}"]
-    sources += [f"vs_{pin} s_{pin} 0 {level}" for pin, level in static.items()]
-    drivers = [f"xd_{pin} vdd 0 s_{pin} {pin} preset_driver"
-               for pin in ["en_bias", "preset", "fast", *static]]
+    lines = [stimulus.line("en_bias", rise), stimulus.line("preset", rise), stimulus.line("fast", fast)]
+    lines += [stimulus.line(pin, level) for pin, level in static.items()]
 
     return f"""* preset from 0 V, vctrl and vc1 against vmid
 {spicerun.include_lines()}
-{DRIVER}
+{stimulus.DRIVER}
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 0.1
-{chr(10).join(sources)}
-{chr(10).join(drivers)}
+{chr(10).join(lines)}
 
 xbias vdd 0 en_bias fast i_vi i_cp vmid bias
 xcp vdd 0 en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp

@@ -10,6 +10,7 @@ sys.path.insert(0, BENCHES)
 
 import measure  # noqa: E402
 import spicerun  # noqa: E402
+import stimulus  # noqa: E402
 
 ROOT = os.path.dirname(BENCHES)
 DIV_NETLIST = os.path.join(ROOT, "spice", "div.spice")
@@ -33,33 +34,24 @@ SOURCE_LEG = "xring.xbase1"
 SOURCE_DEVICE = "@m.xring.xbase1.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]"
 
 
-def static_pair(name, source, vdd):
-    """DC level into two inverters, as a logic line would arrive."""
-    return f"""v{name}_src {name}_src 0 {source}
-XMp{name}_a {name}_b {name}_src vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn{name}_a {name}_b {name}_src 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMp{name}_b {name} {name}_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn{name}_b {name} {name}_b 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-"""
-
-
 def deck_head(vdd, temp, includes):
     en_pulse = f"pulse(0 {vdd} {EN_RISE} 50p 50p 1 2)"
     lines = [
         "* ring bench",
         includes,
+        stimulus.DRIVER,
         f'.include "{DIV_NETLIST}"',
         f".temp {temp}",
         f"vdd vdd 0 {vdd}",
         "vctrl vctrl 0 0.9",
-        static_pair("en_bias", vdd, vdd),
-        static_pair("fast", 0, vdd),
-        static_pair("en", en_pulse, vdd),
-        static_pair("b0", 0, vdd),
-        static_pair("b1", 0, vdd),
-        static_pair("b2", 0, vdd),
-        static_pair("b3", 0, vdd),
-        static_pair("nsel", 0, vdd),
+        stimulus.line("en_bias", vdd),
+        stimulus.line("fast", 0),
+        stimulus.line("en", en_pulse),
+        stimulus.line("b0", 0),
+        stimulus.line("b1", 0),
+        stimulus.line("b2", 0),
+        stimulus.line("b3", 0),
+        stimulus.line("nsel", 0),
         "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
@@ -84,8 +76,8 @@ def point_commands(name, index, band, vctrl, vdd, slow=1.0):
     estimate = expected_frequency(band, vctrl, vdd)
     step = 1.0 / (STEPS_PER_CYCLE * 1.1 * estimate)
     stop = START_SKIP + slow * (CYCLES + 2) / (0.9 * estimate)
-    commands = [f"alter v{name}_src dc={vdd if (band >> bit) & 1 else 0}"
-                for bit, name in enumerate(("b0", "b1", "b2", "b3"))]
+    commands = [f"alter vs_{pin} dc={vdd if (band >> bit) & 1 else 0}"
+                for bit, pin in enumerate(("b0", "b1", "b2", "b3"))]
     commands += [
         f"alter vctrl dc={vctrl:.4f}",
         f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
@@ -124,19 +116,20 @@ def analyse(data, columns):
     frequency = measure.frequency(time, tap, 0.5 * vring_mean, start=START_SKIP)
     cycles = frequency * (time[-1] - START_SKIP)
     margin = float(np.mean((supply - mid - np.abs(vdsat))[window]))
+    if not np.isfinite(margin):
+        raise measure.MeasureError("vdd, mid or vdsat holds NaN")
     return {"f": frequency, "cycles": cycles, "vring": vring_mean, "margin": margin}
 
 
 def headroom_point(band15, vdd, temp, folder):
-    """Search vctrl for 940 MHz in band 15, by secant steps from the table."""
+    """Search vctrl for 940 MHz in band 15, by secant steps from the table. None when band 15 can't reach it."""
     known = sorted(band15, key=lambda item: item[0])
     result = None
     for attempt in range(SEARCH_RUNS):
         below = [item for item in known if item[1]["f"] <= HEADROOM_MHZ * 1e6]
         above = [item for item in known if item[1]["f"] > HEADROOM_MHZ * 1e6]
         if not below or not above:
-            raise SystemExit(f"ring bench: 940 MHz is outside band 15's reach "
-                             f"({known[0][1]['f'] / 1e6:.0f} to {known[-1][1]['f'] / 1e6:.0f} MHz)")
+            return None
         (v_low, r_low), (v_high, r_high) = below[-1], above[0]
         target = HEADROOM_MHZ * 1e6
         vctrl = v_low + (target - r_low["f"]) * (v_high - v_low) / (r_high["f"] - r_low["f"])
@@ -178,7 +171,7 @@ def main():
 
     band15 = [(VCTRL_LOW, table[(15, VCTRL_LOW)]), (vmid, table[(15, vmid)]),
               (vctrl_high, table[(15, vctrl_high)])]
-    vctrl_940, headroom = headroom_point(band15, vdd, temp, folder)
+    found = headroom_point(band15, vdd, temp, folder)
 
     for band in BANDS:
         print(f"# band {band:2d}: {f_min[band] / 1e6:7.1f} to {f_max[band] / 1e6:7.1f} MHz")
@@ -187,6 +180,14 @@ def main():
     print(f"overlap_pct = {overlap:.1f}")
     print(f"f0_vmid_mhz = {table[(0, vmid)]['f'] / 1e6:.1f}")
     print(f"f15_vmid_mhz = {table[(15, vmid)]['f'] / 1e6:.1f}")
+
+    # without a 940 MHz point the headroom rows get no value, so they fail as not measured
+    if found is None:
+        reach = sorted(result["f"] / 1e6 for _, result in band15)
+        print(f"# 940 MHz is outside band 15's reach ({reach[0]:.0f} to {reach[-1]:.0f} MHz): "
+              "vring_v and triode_margin_v not measured")
+        return
+    vctrl_940, headroom = found
     print(f"vctrl_940_v = {vctrl_940:.3f}")
     print(f"f_940_mhz = {headroom['f'] / 1e6:.1f}")
     print(f"vring_v = {headroom['vring']:.3f}")

@@ -119,14 +119,9 @@ def include_lines():
 
 
 def stats(log_text):
-    """Time points and CPU seconds from `rusage all` placed after the analysis."""
+    """Time points and elapsed seconds from `rusage all` placed after the analysis."""
     steps = re.findall(r"^\s*Transient timepoints\s*=\s*(\d+)", log_text, re.M)
-
-    # This ngspice build prints no CPU line, only elapsed time, which matches
-    # CPU time for a one-thread batch run.
-    cpu = re.findall(r"^\s*Total CPU time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text, re.M)
-    if not cpu:
-        cpu = re.findall(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text, re.M)
-    if not steps or not cpu:
+    elapsed = re.findall(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text, re.M)
+    if not steps or not elapsed:
         raise SimulationError("no rusage figures in the log (put `rusage all` after the analysis)")
-    return {"steps": int(steps[-1]), "cpu_s": float(cpu[-1])}
+    return {"steps": int(steps[-1]), "elapsed_s": float(elapsed[-1])}

@@ -89,12 +89,13 @@ def test_include_lines(tmp_path, monkeypatch):
 def test_stats_from_real_log():
     with open(os.path.join(CASES, "rc_rusage.log")) as handle:
         figures = spicerun.stats(handle.read())
-    assert figures == {"steps": 4056, "cpu_s": pytest.approx(0.027)}
+    assert figures == {"steps": 4056, "elapsed_s": pytest.approx(0.027)}
 
 
-def test_stats_prefers_cpu_line_and_raises_when_absent():
-    log = "Total elapsed time (seconds) = 9.5\nTotal CPU time (seconds) = 7.25\nTransient timepoints = 12\n"
-    assert spicerun.stats(log) == {"steps": 12, "cpu_s": 7.25}
+def test_stats_takes_last_run_and_raises_when_absent():
+    log = ("Total elapsed time (seconds) = 9.5\nTransient timepoints = 12\n"
+           "Total elapsed time (seconds) = 7.25\nTransient timepoints = 30\n")
+    assert spicerun.stats(log) == {"steps": 30, "elapsed_s": 7.25}
     with pytest.raises(SimulationError):
         spicerun.stats("No. of Data Rows : 59\n")
 

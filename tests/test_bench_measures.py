@@ -1,0 +1,249 @@
+import os
+import runpy
+
+import numpy as np
+import pytest
+
+import bias
+import divider
+import loop
+import preset
+import ring
+import spicerun
+from measure import MeasureError
+from spicerun import SimulationError
+
+
+def pulses(t, rises, width, high):
+    """Level high for width seconds after each rise, 0 elsewhere."""
+    rises = np.asarray(rises)
+    return high * ((t[:, None] >= rises) & (t[:, None] < rises + width)).any(axis=1)
+
+
+# importing a bench
+
+@pytest.mark.parametrize("name", ["divider", "bias", "ring", "preset", "loop"])
+def test_import_does_not_run_main(monkeypatch, capsys, name):
+    for variable in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(variable, raising=False)
+    namespace = runpy.run_path(os.path.join(os.path.dirname(divider.__file__), name + ".py"), run_name="imported")
+    assert callable(namespace["main"])
+    assert capsys.readouterr() == ("", "")
+
+
+# divider counts
+
+def divider_wave(fb_index, vdd=1.8):
+    period = divider.T_TEST
+    t = np.arange(0.0, (fb_index[-1] + 3) * period, period / 40)
+    clock_rises = (np.arange(fb_index[-1] + 3) + 0.25) * period
+    fb_rises = clock_rises[fb_index] + 0.2 * period
+
+    # a runt under vdd / 2 must not split a feedback period
+    fb = pulses(t, fb_rises, period, vdd) + pulses(t, [fb_rises[-2] + 5 * period], period, 0.8)
+    return {"time": t, "v(in)": pulses(t, clock_rises, period / 2, divider.RING_HIGH), "v(fb)": fb}
+
+
+def test_divider_counts_after_start_and_settling():
+    # the fb edge at clock 28 comes before START, so the short period up to clock 30 is never counted
+    fb_index = [4, 8, 12, 16, 20, 24, 28, 30, 39, 48, 61, 71, 85]
+    assert divider.count_periods(divider_wave(fb_index), 1.8) == [13, 10, 14]
+
+
+def test_divider_stuck_chain_gives_no_counts():
+    wave = divider_wave([4, 8, 30, 39])
+    wave["v(fb)"][wave["time"] > 16e-9] = 0.0
+    assert divider.count_periods(wave, 1.8) == []
+
+
+def test_divider_rejects_garbled_wave():
+    wave = divider_wave([30, 39, 48, 57])
+    with pytest.raises(KeyError):
+        divider.count_periods({"time": wave["time"], "v(in)": wave["v(in)"]}, 1.8)
+    wave["v(in)"][100] = np.nan
+    with pytest.raises(MeasureError):
+        divider.count_periods(wave, 1.8)
+
+
+# bias
+
+TIME = np.linspace(0.0, 6e-6, 6001)
+
+
+def test_window_mean_of_ramp():
+    assert bias.window_mean(TIME, 2 * TIME, 1e-6, 3e-6) == pytest.approx(4e-6)
+    for start, stop in [(3e-6, 1e-6), (7e-6, 8e-6)]:
+        with pytest.raises(SimulationError):
+            bias.window_mean(TIME, TIME, start, stop)
+
+
+@pytest.mark.parametrize("final", [20e-6, -20e-6])
+def test_settle_time_of_exponential(final):
+    tau = 150e-9
+    values = final * (1 - np.exp(-np.clip(TIME - bias.EN_RISE, 0.0, None) / tau))
+
+    # the spike is averaged away, and the trailing average lags by about 4.5 samples
+    values[4000] += 0.05 * final
+    assert bias.settle_time(TIME, values, final, 0.01) == pytest.approx(tau * np.log(100) + 4.5e-9, abs=2e-9)
+    with pytest.raises(SimulationError):
+        bias.settle_time(TIME, values, 1.1 * final, 0.01)
+
+
+def test_echoed_figures():
+    log = ("Circuit: bias static checks\nfig vmid_free 8.748e-01\n"
+           "fig i_vi_-40 -2.1e-05  \n  fig idd_on 1\nfig filter_hz\n")
+    assert bias.echoed(log) == {"vmid_free": pytest.approx(0.8748), "i_vi_-40": pytest.approx(-2.1e-5)}
+    with pytest.raises(SimulationError):
+        bias.echoed("fig filter_hz $&filter_hz\n")
+
+
+def noise_file(folder, density=None, rows=51):
+    frequency = np.logspace(3, 8, rows)
+    density = 1e-12 + 1e-19 * frequency if density is None else density
+    path = folder / f"noise{rows}.dat"
+    np.savetxt(path, np.column_stack((frequency, density)), header="frequency onoise_spectrum", comments="")
+    return str(path)
+
+
+def test_noise_fraction_is_squared_ratio(tmp_path):
+    fractions = bias.noise_fraction(noise_file(tmp_path), 20e-6, (1e4, 1e6, 1e7))
+    assert fractions == pytest.approx([(1.001e-12 / 20e-6) ** 2, (1.1e-12 / 20e-6) ** 2, 1e-14], rel=1e-6)
+
+
+def test_noise_fraction_rejects_bad_file(tmp_path):
+    (tmp_path / "text.dat").write_text("frequency onoise_spectrum\n" + "1e3 abc\n" * 20)
+    for path, frequencies in [(tmp_path / "none.dat", (1e4, 1e6)), (tmp_path / "text.dat", (1e4, 1e6)),
+                              (noise_file(tmp_path, rows=5), (1e4, 1e6)), (noise_file(tmp_path), (1e2, 1e6)),
+                              (noise_file(tmp_path), (1e4, 1e9))]:
+        with pytest.raises(SimulationError):
+            bias.noise_fraction(str(path), 20e-6, frequencies)
+
+
+# ring
+
+RING_COLUMNS = ["v(tap)", "v(xring.vring)", "v(vdd)", "v(xring.xbase1.mid)", ring.SOURCE_DEVICE]
+
+
+def ring_data(stop=30e-9):
+    t = np.arange(0.0, stop, 5e-12)
+    early = t < ring.START_SKIP
+
+    # start-up runs slower from a higher vring, which the skip must leave out
+    tap = np.where(early, pulses(t, np.arange(0.3e-9, stop, 2.5e-9), 1.25e-9, 1.6),
+                   pulses(t, np.arange(0.1e-9, stop, 1.25e-9), 0.625e-9, 1.1))
+    return {"time": t, "v(tap)": tap, "v(xring.vring)": np.where(early, 1.6, 1.1), "v(vdd)": np.full(t.size, 1.8),
+            "v(xring.xbase1.mid)": np.full(t.size, 1.45), ring.SOURCE_DEVICE: np.full(t.size, -0.2)}
+
+
+def test_ring_analyse_after_skip():
+    result = ring.analyse(ring_data(), RING_COLUMNS)
+    assert result == pytest.approx({"f": 800e6, "cycles": 16.8, "vring": 1.1, "margin": 0.15}, rel=1e-3)
+
+
+def test_ring_analyse_rejects_short_or_missing():
+    with pytest.raises(MeasureError):
+        ring.analyse(ring_data(stop=8e-9), RING_COLUMNS)
+    with pytest.raises(KeyError):
+        ring.analyse({"time": np.arange(3.0)}, RING_COLUMNS)
+
+
+def test_expected_frequency():
+    assert ring.expected_frequency(10, 0.75, 1.65) == pytest.approx(750e6)
+    assert ring.expected_frequency(0, 0.75, 1.65) == pytest.approx(750e6 * (4 / 14) ** 0.85)
+    assert ring.expected_frequency(10, 1.15, 1.65) == pytest.approx(750e6 * 1.32 ** 0.85)
+
+
+def band15(curve, vdd=1.8):
+    return [(vctrl, {"f": curve(vctrl)}) for vctrl in (0.486 * vdd, ring.VCTRL_LOW, vdd - 0.5)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_search_reaches_940(monkeypatch, order):
+    def curve(vctrl):
+        return 600e6 + 500e6 * ((vctrl - 0.45) / 0.85) ** 2
+
+    runs = []
+    monkeypatch.setattr(ring, "run_points", lambda points, *rest: runs.append(points) or
+                        [{"f": curve(vctrl)} for _, vctrl in points])
+    vctrl, result = ring.headroom_point(band15(curve)[::order], 1.8, 27, "unused")
+    assert result["f"] == pytest.approx(940e6, rel=0.005)
+    assert vctrl == pytest.approx(0.45 + 0.85 * 0.68 ** 0.5, abs=5e-3)
+    assert all(points[0][0] == 15 for points in runs) and len(runs) <= ring.SEARCH_RUNS
+
+    # band 15 wholly below or wholly above 940 MHz gives no point, before any run
+    count = len(runs)
+    for shift in (-200e6, 400e6):
+        assert ring.headroom_point(band15(lambda vctrl: curve(vctrl) + shift)[::order], 1.8, 27, "unused") is None
+    assert len(runs) == count
+
+
+# preset, measured inline in main()
+
+def write_preset(folder, stop):
+    t = np.arange(0.0, stop, 1e-9)
+    vmid = np.full(t.size, 0.875)
+    vctrl = vmid * np.clip((t - preset.T_ENABLE) / 0.5e-6, 0.0, 1.0)
+    vctrl += np.select([t > preset.COUNT_START + 200e-9, t > preset.COUNT_START + 100e-9], [2e-3, -5e-3])
+    vc1 = vmid + np.where(t > preset.COUNT_START + 300e-9, 7e-3, -1e-3)
+    columns = {"time": t, "v(vctrl)": vctrl, "v(vc1)": vc1, "v(vmid)": vmid,
+               "v(i_cp)": np.full(t.size, 1.0), "i(vsup)": np.full(t.size, -2.5e-3)}
+    np.savetxt(os.path.join(folder, "preset.txt"), np.column_stack(list(columns.values())),
+               header=" ".join(columns), comments="")
+
+
+@pytest.fixture
+def run_preset(monkeypatch, tmp_path):
+    """main() with ngspice replaced by a made-up preset.txt that ends at stop."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(spicerun, "include_lines", lambda: "")
+
+    def run(stop):
+        monkeypatch.setattr(spicerun, "run", lambda deck, folder, name: write_preset(folder, stop))
+        preset.main()
+    return run
+
+
+def test_preset_figures(capsys, run_preset):
+    run_preset(preset.STOP)
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures == pytest.approx({"vmid_v": 0.875, "vctrl_error_mv": 5.0, "vc1_error_mv": 7.0, "icp_port_v": 1.0,
+                                     "vctrl_ready_us": 0.5 * (1 - 0.010 / 0.875), "supply_ma": 2.5}, abs=1e-3)
+
+
+def test_preset_short_run_stops(run_preset):
+    with pytest.raises(SystemExit, match="count window"):
+        run_preset(preset.COUNT_STOP - 50e-9)
+
+
+# loop
+
+def test_loop_edges_rise_at_half_vdd():
+    t = np.linspace(0.0, 4e-9, 401)
+    wave = {"time": t, "v(fb)": np.interp(t, [0, 2e-9, 4e-9], [0.0, 2.0, 0.0])}
+    assert loop.edges(wave, "v(fb)", 1.8) == pytest.approx([0.9e-9])
+
+
+# NaN or dead inputs must raise
+
+def nan_supply_ring(folder):
+    data = ring_data()
+    data["v(vdd)"][-10] = np.nan
+    return ring.analyse(data, RING_COLUMNS)
+
+
+BAD_INPUTS = {
+    "window_mean_nan": lambda folder: bias.window_mean(TIME, np.where(TIME > 2e-6, np.nan, 1.0), 1e-6, 3e-6),
+    "settle_time_dead": lambda folder: bias.settle_time(TIME, np.zeros_like(TIME), 0.0, 0.01),
+    "settle_time_nan": lambda folder: bias.settle_time(TIME, np.full_like(TIME, np.nan), 20e-6, 0.01),
+    "echoed_nan": lambda folder: bias.echoed("fig filter_hz nan\n"),
+    "noise_fraction_nan": lambda folder: bias.noise_fraction(noise_file(folder, np.full(51, np.nan)), 20e-6, (1e4, 1e6)),
+    "analyse_nan": nan_supply_ring,
+}
+
+
+@pytest.mark.parametrize("name", sorted(BAD_INPUTS))
+def test_nan_or_dead_input_raises(tmp_path, name):
+    with pytest.raises((SimulationError, MeasureError)):
+        BAD_INPUTS[name](tmp_path)
