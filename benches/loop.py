@@ -1,4 +1,4 @@
-"""Whole-loop bench on transistors: band scan, open-loop preset run, then the locked run."""
+"""Whole-loop bench on transistors: band search, open-loop preset run, then the locked run."""
 
 import os
 import resource
@@ -41,6 +41,7 @@ def deck(vdd, band, stop, ref_delay, close_at=None, save=("ref", "fb", "clk_out"
     """One transient of the whole loop. Without close_at the preset holds vctrl at vmid throughout."""
     static = dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(ICP_CODE, 4)))
     static |= dict(zip(["n2", "n1", "n0"], bits(N_CODE, 3)))
+    # The operating point starts with the bias settled, so bias_fast stays low and the filter stays in
     static |= {"en_bias": 1, "bias_fast": 0}
     tie = {pin: ("tie_high" if level else "tie_low") for pin, level in static.items()}
 
@@ -101,6 +102,17 @@ def search_band(folder, vdd, target):
     return nearer, found
 
 
+def lock_figures(errors, out_period):
+    """Lock test over the last 10 reference cycles: fb wander and the mean output period."""
+    if len(errors) < LOCKED_CYCLES:
+        raise measure.MeasureError(f"only {len(errors)} phase errors, the lock test needs {LOCKED_CYCLES}")
+    last = np.asarray(errors[-LOCKED_CYCLES:], dtype=float)
+    wander = float(np.ptp(last))
+    period_error = out_period / (T_REF / N_DIV) - 1
+    locked = int(wander < JITTER_LIMIT and abs(period_error) < PERIOD_LIMIT)
+    return {"wander": wander, "period_error": period_error, "locked": locked, "spe": abs(float(np.mean(last)))}
+
+
 def edges(wave, name, vdd):
     return measure.crossings(wave["time"], wave[name], vdd / 2, "rise")
 
@@ -120,7 +132,7 @@ def main():
 
     # open loop at the preset, 20 reference cycles
     open_stop = RING_START + OPEN_CYCLES * T_REF
-    log = spicerun.run(deck(vdd, band, open_stop, 10e-9), folder, "open")
+    spicerun.run(deck(vdd, band, open_stop, 10e-9), folder, "open")
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)"])
     f_open = measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=open_stop / 2)
     print(f"f_preset_mhz = {f_open / 1e6:.4f}")
@@ -145,24 +157,19 @@ def main():
     ref_edges = ref_edges[ref_edges > close_at]
     errors = np.array(measure.phase_errors(ref_edges, fb_edges))
     np.savetxt(folder / "phase_error.txt", errors)
-    last = errors[-LOCKED_CYCLES:]
     window = (stop - LOCKED_CYCLES * T_REF, stop)
-    out_edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
-    out_edges = out_edges[(out_edges >= window[0]) & (out_edges <= window[1])]
-    out_period = (out_edges[-1] - out_edges[0]) / (len(out_edges) - 1)
-    period_error = out_period / (T_REF / N_DIV) - 1
-    wander = np.ptp(last)
-    locked = int(wander < JITTER_LIMIT and abs(period_error) < PERIOD_LIMIT)
+    out_period = 1 / measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=window[0])
+    lock = lock_figures(errors, out_period)
     steps = spicerun.stats(log)["steps"]
 
     # CPU of every ngspice run of this bench: search, open loop and closed loop
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"wander_ps = {wander * 1e12:.3f}")
-    print(f"period_error_pct = {100 * period_error:.4f}")
-    print(f"locked = {locked}")
-    print(f"spe_ps = {abs(np.mean(last)) * 1e12:.2f}")
+    print(f"wander_ps = {lock['wander'] * 1e12:.3f}")
+    print(f"period_error_pct = {100 * lock['period_error']:.4f}")
+    print(f"locked = {lock['locked']}")
+    print(f"spe_ps = {lock['spe'] * 1e12:.2f}")
     print(f"power_mw = {measure.power_mw(wave['time'], wave['i(vsup)'], vdd, *window):.3f}")
     print(f"time_steps = {steps}")
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")

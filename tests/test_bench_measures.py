@@ -225,6 +225,27 @@ def test_loop_edges_rise_at_half_vdd():
     assert loop.edges(wave, "v(fb)", 1.8) == pytest.approx([0.9e-9])
 
 
+def test_loop_lock_figures_hold_the_limits():
+    period = loop.T_REF / loop.N_DIV
+    settled = [-30e-12, -25e-12] + [5e-12, 24e-12] * 5
+    figures = loop.lock_figures(settled, period)
+    assert figures["locked"] == 1
+    assert figures["wander"] == pytest.approx(19e-12)
+    assert figures["spe"] == pytest.approx(14.5e-12)
+
+    # a wider wander, either order, or a period 0.11% off fails
+    assert loop.lock_figures([5e-12, 26e-12] * 5, period)["locked"] == 0
+    assert loop.lock_figures([26e-12, 5e-12] * 5, period)["locked"] == 0
+    assert loop.lock_figures(settled, period * 1.0011)["locked"] == 0
+    assert loop.lock_figures(settled, period * 0.9989)["locked"] == 0
+    assert loop.lock_figures([-e for e in settled], period)["spe"] == pytest.approx(14.5e-12)
+
+
+def test_loop_lock_figures_need_ten_cycles():
+    with pytest.raises(MeasureError):
+        loop.lock_figures([1e-12] * 9, loop.T_REF / loop.N_DIV)
+
+
 # NaN or dead inputs must raise
 
 def nan_supply_ring(folder):

@@ -16,7 +16,32 @@ The loop is a tri-state PFD, a current-steering charge pump with replica bias, a
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/pll.toml` (through `make test` in a clean clone) on the schematic, at the three corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low).
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Loop locked at 750 MHz, N = 15 | 1 | 1 | 1 | **0** (open) | loop |
+| Static phase error (ps) | ≤ 150 | 14.4 | 9.5 | 2.7 | loop |
+| fb wander over the last 10 cycles (ps) | < 20 | 5.0 | 2.3 | **31.3** | loop |
+| Power at 750 MHz (mW) | ≤ 14 (tt) | 3.49 | 3.24 | 3.83 | loop |
+| Lowest frequency, band 0 (MHz) | ≤ 400 | 203.5 | 200.9 | 227.7 | ring |
+| Highest frequency, band 15 (MHz) | ≥ 750 | 1213.3 | 1059.6 | 1486.4 | ring |
+| Least band overlap (%) | ≥ 10 | 63.3 | 57.0 | 68.5 | ring |
+| Band 0 at vmid (MHz) | ≤ 377 | 258.5 | 246.9 | 299.1 | ring |
+| Band 15 at vmid (MHz) | ≥ 795 | 982.8 | 890.3 | 1170.4 | ring |
+| VRING at 940 MHz (V) | ≤ 1.26 (ss) | 1.115 | 1.076 | 1.119 | ring |
+| Source V_SD − V_DSAT at 940 MHz (V) | ≥ 0.1 | 0.321 | 0.217 | 0.447 | ring |
+| Divider miscounts, N = 8 to 15 at 1937 MHz | 0 | 0 | 0 | 0 | divider |
+| vctrl − vmid at the first band count (mV) | ≤ 10 | 0.0001 | 0.0007 | 0.0007 | preset |
+| Bias settling after en, fast high (ns) | ≤ 1000 | 697 | 869 | 550 | bias |
+
+The loop counts as locked at tt and ss. At ff the simulated ring picks up numerical jitter from the 27 ps time step, and the fb edge wanders 31 ps, so the ff corner is still open (`doc/notes/loop-ff-wander.md`). The planted slip of the DAC's 8 leg (`tests/faults/dac_leg_once.patch`) fails range_high in the same run, as it must.
+
+![Lock transient at tt](doc/img/lock_tt.png)
+
+The lock transient above is the loop bench at tt in the same run, drawn by `benches/lock_plot.py` (`make loop` runs the bench at tt and redraws it, schematic). The band search left the ring 2.1% fast at vmid, so the first cycles after the preset release pull vctrl well down before the loop settles (`doc/notes/loop-preset-release.md`). The tuning curves below are from `make tuning` (`benches/tuning_plot.py`, schematic, tt).
+
+![Tuning curves at tt](doc/img/tuning_tt.png)
 
 Every figure above is from the schematic (transistors with junction areas and estimated wire loads), and names the run that made it. Nothing here is from an extracted layout, and the behavioural model is not built yet. The specification's rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -56,6 +81,10 @@ make test     # measurement tests, then signoff run signoff/pll.toml
 ```
 
 Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make divider` and `make preset` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`.
+
+## Development deck
+
+`dev/behavioural_loop.cir` is a development deck, not part of the product. It closes the same loop (24 kΩ, 20 pF, 0.5 pF, 21 µA, N = 15) on behavioural stand-ins: a phase-integrating oscillator of 390 MHz/V, an XSPICE PFD with 200 ps of reset delay, and an ideal pump. We used it before any transistor existed, to check the loop's polarity, the preset at vmid and the lock test. Run with the oscillator 2.2% slow at the preset (`f0=733.8e6`, with `ngspice -b`, model), the phase error falls from 2 ns to under 20 ps peak to peak over 10 cycles within about 110 reference cycles, and then stays at about −9 ps.
 
 ## Documents
 
