@@ -67,6 +67,7 @@ Every figure above is from the schematic (transistors with junction areas and es
 | ring | `benches/ring.py` | f_low_mhz, f_high_mhz, overlap_pct over 16 bands at vctrl 0.45 V and vdd − 0.5 V; f0_vmid_mhz, f15_vmid_mhz; vring_v and triode_margin_v at 940 MHz |
 | divider | `benches/divider.py` | miscounts over N = 8 to 15 at 1.3 times the ring's fastest frequency at ff |
 | preset | `benches/preset.py` | vctrl_error_mv at the first band count, from every node at 0 V |
+| bias | `benches/bias.py` | settle_ns after en with fast high, the unit currents over temperature, vmid, the vi line's filter corner and noise |
 | loop | `benches/loop.py loop` | band scan at vmid, f_preset_mhz open loop, then locked, spe_ps, power_mw, time_steps, cpu_s |
 
 The loop bench picks the band nearest 750 MHz at vctrl = vmid with its own scan, runs the ring, buffer and divider open-loop at the preset for 20 reference cycles, and then releases the preset with the reference 0.5 ns ahead of fb. The loop counts as locked when the fb edge moves less than 20 ps peak to peak over the last 10 reference cycles and the mean output period is within 0.1% of 20 ns / 15. Until the logic exists, the band, pump code, N and enables come from DC sources through transistor drivers.
@@ -80,7 +81,7 @@ make loop     # the whole loop at tt: lock figures, and doc/img/lock_tt.png
 make test     # measurement tests, then signoff run signoff/pll.toml
 ```
 
-Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make divider` and `make preset` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`.
+Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make divider`, `make preset` and `make bias` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`.
 
 ## Development deck
 

@@ -7,6 +7,6 @@ Two more cuts brought the bench within its budget. The band scan of all 16 bands
 | Run | tt | ss | ff |
 |---|---|---|---|
 | closed-loop time points | 118,184 | 113,580 | 122,786 |
-| CPU of the whole bench (search, open loop, closed loop), s | 1141 | 1139 | 1203 |
+| CPU of the whole bench (search, open loop, closed loop), s | 1141 to 1186 | 1082 to 1139 | 1203 to 1337 |
 
-These figures are from `signoff run signoff/pll.toml` in a clean clone, on the schematic, with the three corners and the other benches running side by side on eight cores. The bench is under 20 CPU-minutes at tt and ss and just over it at ff. A 9 ps step, which the ff corner needs (`doc/notes/loop-ff-wander.md`), would take it well past that. The closed run holds 2.4 µs of settling after the preset release and then 11 reference cycles, with trap steps of at most 27 ps.
+These figures are from two runs of `signoff run signoff/pll.toml` in clean clones, on the schematic, with the three corners and the other benches running side by side on eight cores. The time points were the same in both runs, and the CPU time moved by up to 11% with the load. The bench is near 20 CPU-minutes at tt and ss and 20 to 22 at ff, over the 20-minute aim. A 9 ps step, which the ff corner needs (`doc/notes/loop-ff-wander.md`), would take it well past that. The closed run holds 2.4 µs of settling after the preset release and then 11 reference cycles, with trap steps of at most 27 ps.
