@@ -2,7 +2,7 @@
 
 The first loop run at tt used the project's reltol of 1e-4 for every simulation. Its 400 ns open-loop stretch took 42,811 time points (106 a nanosecond, 12,207 of them rejected) and 430 s, so the closed run of 2.8 µs would have needed about 50 minutes. A 40 ns stretch of the same deck took 1,563 time points at ngspice's default reltol of 1e-3, which puts the 27 ps step limit in charge. The project option was dropped, so every bench now runs at the default reltol. KLU in place of the default sparse solver gave no gain (15.6 s against 15.2 s on the 30 ns profile deck), because device evaluation of about 370 BSIM4 transistors takes most of the time.
 
-Two more cuts brought the bench within its budget. The band scan of all 16 bands was replaced by the logic's own search (four steps from the MSB and one comparison, five or six short runs of 30 ns). The static codes and enables share two bench drivers (high and low), which took 28 transistors out of the deck.
+Two more cuts brought the bench close to its budget. The band scan of all 16 bands was replaced by the logic's own search (four steps from the MSB and one comparison, five or six short runs of 30 ns). The static codes and enables share two bench drivers (high and low), which took 28 transistors out of the deck.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
