@@ -26,8 +26,8 @@ EN_RISE = 0.5e-9
 # The gate line takes about 8 ns to come down from vdd after en, so every run skips this much first
 START_SKIP = 9e-9
 
-# The project's reltol of 1e-4 makes the step control take about 140 steps a cycle here, three
-# times the bench's CPU budget. At 1e-3 it takes about 55 and the frequency moves by 0.1%.
+# reltol is pinned at 1e-3 here. At 1e-4 the step control takes about 140 steps a cycle, three
+# times the bench's CPU budget, against about 55 at 1e-3 for a 0.1% move in frequency.
 OPTIONS = "\n.options method=trap reltol=1e-3\n"
 
 SOURCE_LEG = "xring.xbase1"
