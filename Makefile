@@ -9,7 +9,9 @@ RUNS = build/signoff/pll.sim.loop/spec
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-test: setup check signoff
+# the CPU total covers the tests and every signoff bench, and must stay under 180 CPU-minutes
+test: setup
+	$(PYTHON) tools/cpu_total.py $(MAKE) --no-print-directory check signoff
 
 check:
 	$(PYTHON) -m pytest -q tests
