@@ -363,6 +363,19 @@ module pll_ctrl_tb;
         loss_case("loss_without_recal", 0);
         loss_case("loss_with_recal", 1);
 
+        // a loss in a band at the end of the range fails instead of searching again
+        begin_case("loss_in_edge_band", 15, scale_for(15, $sqrt(f15_mid * f15_high)));
+        write_reg(CTRL, START | AUTO_RECAL);
+        wait_outcome(OUTCOME_CYCLES, taken);
+        check("lock", lock === 1'b1 && dut.edge_band === 1'b1, $sformatf("lock %b edge %b", lock, dut.edge_band));
+        cycles(100);
+        model.kick(3.0);
+        cycles(20);
+        check("cal_fail", cal_fail === 1'b1 && lock === 1'b0, $sformatf("cal_fail %b lock %b", cal_fail, lock));
+        cycles(600);
+        check("no_search", searches == 1 && lock === 1'b0, $sformatf("%0d searches, lock %b", searches, lock));
+        check_status("status_lost_fail", 8'h1B, 8'h1A);
+
         // reset in mid-search
         begin_case("reset_mid_search", 10, 1.0);
         write_reg(CTRL, START);
