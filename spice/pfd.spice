@@ -54,13 +54,20 @@ xmnd2 m2 d m3 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58
 xmnb2 m3 b vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends pfd_nand4
 
+* late-tap lag inverter, L=1.05 and W=1.2/0.5 bring four stages to about 1 ns at tt
+* with the rising output edge, which the logic samples on
+.subckt pfd_lag vdd vss a y
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=1.05 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmn y a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1.05 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends pfd_lag
+
 * always-on transmission gate, matches one inverter delay
 .subckt pfd_pass vdd vss a y
 xmp y vss a vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn y vdd a vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends pfd_pass
 
-.subckt pfd vdd vss ref fb up upb dn dnb
+.subckt pfd vdd vss ref fb up upb dn dnb ref_late fb_late
 
 * input inverters, identical on both sides
 xinref vdd vss ref refb pfd_inv
@@ -93,9 +100,22 @@ xdno vdd vss dnt dn pfd_drv
 xdni vdd vss dnn dnc pfd_inv
 xdnbo vdd vss dnc dnb pfd_drv
 
+* late taps for the logic's phase test, identical on both sides; the minimum first stage
+* keeps the extra load on ref and fb to one inverter gate
+xlref1 vdd vss ref lref1 pfd_inv
+xlref2 vdd vss lref1 lref2 pfd_lag
+xlref3 vdd vss lref2 lref3 pfd_lag
+xlref4 vdd vss lref3 ref_late pfd_inv
+xlfb1 vdd vss fb lfb1 pfd_inv
+xlfb2 vdd vss lfb1 lfb2 pfd_lag
+xlfb3 vdd vss lfb2 lfb3 pfd_lag
+xlfb4 vdd vss lfb3 fb_late pfd_inv
+
 cwire_rstd rstd vss 2f
 cwire_up up vss 3f
 cwire_upb upb vss 3f
 cwire_dn dn vss 3f
 cwire_dnb dnb vss 3f
+cwire_ref_late ref_late vss 2f
+cwire_fb_late fb_late vss 2f
 .ends pfd

@@ -2,7 +2,7 @@
 
 .subckt pll vdd vss ref en_bias bias_fast en_ring en_cp preset b3 b2 b1 b0 icp3 icp2 icp1 icp0 n2 n1 n0 clk_out fb
 xbias vdd vss en_bias bias_fast i_vi i_cp vmid bias
-xpfd vdd vss ref fb up upb dn dnb pfd
+xpfd vdd vss ref fb up upb dn dnb ref_late fb_late pfd
 xcp vdd vss en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp
 xlf vctrl vc1 vss lf
 xvi vdd vss en_ring i_vi vctrl vgp vi
@@ -14,4 +14,8 @@ xdiv vdd vss clk_div n2 n1 n0 fb div
 cwire_vctrl vctrl vss 5f
 cwire_vgp vgp vss 10f
 cwire_fb fb vss 5f
+
+* the logic's inputs on the late taps
+cload_ref_late ref_late vss 3f
+cload_fb_late fb_late vss 3f
 .ends pll
