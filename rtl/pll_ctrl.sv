@@ -48,6 +48,7 @@ module pll_ctrl (
     logic             edge_band;
     logic             cal_busy;
     logic [3:0]       table_icp;
+    logic [3:0]       band_select;
 
     pll_reset_sync reset_sync (
         .clk      (\ref ),
@@ -129,8 +130,11 @@ module pll_ctrl (
         .icp_value    (icp_value)
     );
 
+    // The table reads the band before its register, so band and icp change in the same cycle
+    assign band_select = band_override ? band_value : search_band;
+
     pll_icp_table icp_table (
-        .band(band),
+        .band(band_select),
         .n   (n),
         .icp (table_icp)
     );
@@ -142,7 +146,7 @@ module pll_ctrl (
             icp  <= '0;
             n    <= '0;
         end else begin
-            band <= band_override ? band_value : search_band;
+            band <= band_select;
             icp  <= icp_override ? icp_value : table_icp;
             if (!en_cp) n <= div_value;
         end

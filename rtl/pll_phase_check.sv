@@ -34,12 +34,14 @@ module pll_phase_check (
         if (!rst_n) begin
             up_sync <= 2'b00;
             dn_sync <= 2'b00;
-            error   <= 1'b0;
         end else begin
             up_sync <= {up_sync[0], up_seen};
             dn_sync <= {dn_sync[0], dn_seen};
-            error   <= up_sync[1] | dn_sync[1];
         end
     end
+
+    // Left unregistered so that an error reaches the lock windows in the same cycle as the fb
+    // count of that reference edge, two cycles after it.
+    assign error = up_sync[1] | dn_sync[1];
 
 endmodule
