@@ -90,12 +90,18 @@ module pll_ctrl_tb;
     // monitors
     int         searches = 0;
     int         lock_drops = 0;
+    int         lock_rises = 0;
+    int         closed_cycles = 0;
+    int         closed_at_fail = -1;
     logic [2:0] last_state = 3'd0;
     logic       last_lock = 1'b0;
 
     always @(posedge ref_clk) begin
         if (dut.state == SEARCH && last_state != SEARCH) searches++;
         if (last_lock === 1'b1 && lock === 1'b0) lock_drops++;
+        if (last_lock === 1'b0 && lock === 1'b1) lock_rises++;
+        closed_cycles = en_cp === 1'b1 ? closed_cycles + 1 : 0;
+        if (cal_fail === 1'b1 && closed_at_fail < 0) closed_at_fail = closed_cycles;
         last_state <= dut.state;
         last_lock <= lock;
     end
@@ -166,6 +172,8 @@ module pll_ctrl_tb;
         write_reg(DIV, 8'(n_total - 8));
         searches = 0;
         lock_drops = 0;
+        lock_rises = 0;
+        closed_at_fail = -1;
     endtask
 
     task automatic wait_outcome(input int limit, output int taken);
@@ -218,7 +226,7 @@ module pll_ctrl_tb;
 
     // a case that must end in cal_fail with the search at one end of the range
     task automatic fail_case(input string name, input int n_total, input real scale, input logic [7:0] control,
-                             input int run, input int expected_band);
+                             input int run, input int expected_band, input bit never_lock, input int fail_limit);
         int fail_cycles;
         begin_case(name, n_total, scale);
         write_reg(CTRL, control);
@@ -228,21 +236,26 @@ module pll_ctrl_tb;
             fail_cycles++;
         end
         cycles(run - fail_cycles);
-        $display("# %s: band %0d, lost %b, %0d lock drops, cal_fail after %0d cycles", name, band, dut.lost,
-                 lock_drops, fail_cycles);
+        $display("# %s: band %0d, lost %b, lock asserted %0d times, cal_fail %0d cycles after start, %0d after closing",
+                 name, band, dut.lost, lock_rises, fail_cycles, closed_at_fail);
         check("cal_fail", cal_fail === 1'b1, $sformatf("cal_fail %b", cal_fail));
         check("no_lock_at_end", lock === 1'b0, $sformatf("lock %b", lock));
         check("band", band == 4'(expected_band), $sformatf("band %0d", band));
         check("searched_once", searches == 1, $sformatf("%0d searches", searches));
+        check("cal_fail_in_time", closed_at_fail >= 0 && closed_at_fail <= fail_limit,
+              $sformatf("cal_fail %0d cycles after the loop closed", closed_at_fail));
+        if (never_lock) check("never_locked", lock_rises == 0, $sformatf("lock asserted %0d times", lock_rises));
         check_status("status_edge_fail", 8'h19, 8'h18);
     endtask
 
     // fb at a fixed offset from ref, through the same sequence
-    task automatic offset_case(input string name, input real offset_ns, input bit expect_lock, input int windows);
+    task automatic offset_case(input string name, input real offset_ns, input real jitter_ns, input bit expect_lock,
+                               input int windows);
         int taken;
         begin_case(name, 12, 1.0);
         model.ideal = 1;
         model.ideal_offset_ns = offset_ns;
+        model.ideal_jitter_ns = jitter_ns;
         write_reg(CTRL, START);
         wait_outcome(OUTCOME_CYCLES, taken);
         if (expect_lock) begin
@@ -344,20 +357,23 @@ module pll_ctrl_tb;
         check("edge_set", dut.edge_band === 1'b1, "edge clear");
 
         // target above band 15's reach
-        fail_case("above_reach", 15, scale_for(15, f15_high / 0.9), START, OUTCOME_CYCLES, 15);
+        fail_case("above_reach", 15, scale_for(15, f15_high / 0.9), START, OUTCOME_CYCLES, 15, 1, 502);
         exhaust_flagged = cal_fail === 1'b1;
 
         // band 15 saturated just short of the target, with auto_recal
-        fail_case("saturated_0p5pct", 15, scale_for(15, f15_high / 0.995), START | AUTO_RECAL, 2500, 15);
-        fail_case("saturated_0p05pct", 15, scale_for(15, f15_high / 0.9995), START | AUTO_RECAL, 3000, 15);
+        fail_case("saturated_0p5pct", 15, scale_for(15, f15_high / 0.995), START | AUTO_RECAL, 2500, 15, 1, 502);
+        // Here lock may assert for a while before the phase test sees the drift of 10 ps a cycle,
+        // so cal_fail may come up to 200 cycles after the lock limit.
+        fail_case("saturated_0p05pct", 15, scale_for(15, f15_high / 0.9995), START | AUTO_RECAL, 3000, 15, 0, 700);
 
-        // fb a few picoseconds from ref, both orders, over 200 windows
-        offset_case("fb_3ps_late", 0.003, 1, 200);
-        offset_case("fb_3ps_early", -0.003, 1, 200);
+        // fb a few picoseconds from ref, both orders, over 200 windows, with 5 ps of jitter so
+        // that edges fall on both sides of ref's
+        offset_case("fb_3ps_late", 0.003, 0.005, 1, 200);
+        offset_case("fb_3ps_early", -0.003, 0.005, 1, 200);
 
         // fb 2 ns off at the right frequency must never lock
-        offset_case("fb_2ns_late", 2.0, 0, 0);
-        offset_case("fb_2ns_early", -2.0, 0, 0);
+        offset_case("fb_2ns_late", 2.0, 0.0, 0, 0);
+        offset_case("fb_2ns_early", -2.0, 0.0, 0, 0);
 
         // loss of lock
         loss_case("loss_without_recal", 0);

@@ -36,6 +36,8 @@ module pll_loop_model (
     real scale = 1.0;
     bit  ideal = 0;
     real ideal_offset_ns = 0.0;
+    real ideal_jitter_ns = 0.0;
+    int  jitter_seed = 1;
 
     // state
     real vctrl = 0.0;
@@ -137,6 +139,8 @@ module pll_loop_model (
         last_pump_ns = $realtime;
         fb_loop = 1'b0;
         ideal = 0;
+        ideal_jitter_ns = 0.0;
+        jitter_seed = 1;
         scale = 1.0;
     endtask
 
@@ -167,11 +171,14 @@ module pll_loop_model (
         pump_now = pump_current();
     end
 
-    // an ideal fb a fixed offset from ref, for the phase test near zero
+    // An ideal fb at a fixed offset from ref, for the phase test near zero. A seeded uniform
+    // jitter moves each edge so that, near zero offset, it lands on either side of ref's edge.
     always @(posedge ref_clk) begin
+        real shift;
         if (ideal) begin
-            fb_ideal <= #(20.0 + ideal_offset_ns) 1'b1;
-            fb_ideal <= #(30.0 + ideal_offset_ns) 1'b0;
+            shift = ideal_offset_ns + ideal_jitter_ns * $dist_uniform(jitter_seed, -1000, 1000) / 1000.0;
+            fb_ideal <= #(20.0 + shift) 1'b1;
+            fb_ideal <= #(30.0 + shift) 1'b0;
         end
     end
 
