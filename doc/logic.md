@@ -104,7 +104,7 @@ python3 model/logic_table.py FIT.json tests/cases/logic_table_tt.txt
 
 The logic bench (`benches/logic.py`, bench `logic`) compiles the RTL with its testbench in Icarus and runs it once. The testbench (`tests/logic/`) closes the loop around a behavioural model: a tri-state PFD with the fit's reset pulse, a pump with the fit's currents, the 24 kΩ, 20 pF and 0.5 pF filter, and an oscillator whose phase integrates f(band, vctrl) from `tests/cases/logic_table_tt.txt`, divided by N. The model's late taps are 1 ns. Every check prints a line, and the bench prints failures, exhaust_flagged and reset_unknowns. A compile error, a crash, or a log line it can't place makes the bench fail.
 
-Result of `signoff sim signoff/pll.toml logic`, model with the provisional table at tt: 123 checks, failures = 0, exhaust_flagged = 1, reset_unknowns = 0, about 27 s of CPU.
+Result of `signoff sim signoff/pll.toml logic`, model with the provisional table at tt: 128 checks, failures = 0, exhaust_flagged = 1, reset_unknowns = 0, about 27 s of CPU.
 
 | Case | Expected | Seen |
 |---|---|---|
@@ -112,9 +112,10 @@ Result of `signoff sim signoff/pll.toml logic`, model with the provisional table
 | target below band 0 at vmid, inside its reach | band 0, edge, lock | as expected, 430 cycles |
 | target between bands 0 and 1 | band 0 or 1, no edge, lock | band 0, 428 cycles |
 | target between band 15 at vmid and at vdd − 0.5 V | band 15, edge, lock held 600 cycles | as expected, 385 cycles |
-| target 10% above band 15's reach | cal_fail, no lock, band 15, edge | cal_fail 766 cycles after start |
-| band 15 saturated 0.5% and 0.05% slow, auto_recal | no lock at the end, cal_fail, one search | as expected; neither ever locked |
-| fb 3 ps late and 3 ps early (ideal fb) for 200 windows | lock, never dropped, lost clear | as expected |
+| target 10% above band 15's reach | cal_fail within 500 cycles of closing, lock never asserted, band 15, edge | cal_fail 500 cycles after closing (766 after start) |
+| band 15 saturated 0.5% slow, auto_recal | as above, one search | as expected |
+| band 15 saturated 0.05% slow, auto_recal | no lock at the end, cal_fail within 700 cycles of closing, one search | cal_fail after 500 cycles, lock never asserted |
+| fb 3 ps late and 3 ps early with ±5 ps of seeded jitter (ideal fb), 200 windows | lock, never dropped, lost clear | as expected |
 | fb 2 ns late and 2 ns early at the right frequency | no lock, cal_fail | as expected |
 | phase step of 3 ns on a locked loop, without and with auto_recal | lost, relock; one search or two | as expected |
 | the same in band 15 with edge set, auto_recal | cal_fail, no second search | as expected |
@@ -124,6 +125,6 @@ Result of `signoff sim signoff/pll.toml logic`, model with the provisional table
 | writes of 0xFF to addresses 5 to 7 | reads 0; registers and outputs unchanged | as expected |
 | reset at time zero with the bus undriven, and while locked | no output X or Z | 0 unknown bits |
 
-The planted slip `tests/faults/band_search_inverted.patch` inverts the search's comparison. Applied to a copy by hand, it gave 49 failed checks on the same bench.
+The planted slip `tests/faults/band_search_inverted.patch` inverts the search's comparison. Applied to a copy by hand, it gave 51 failed checks on the same bench. Other changes we tried on a copy, and the checks they failed, are in `doc/notes/logic-first-cut.md`.
 
 The RTL reads cleanly in `verilator --lint-only -Wall` and in `yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl; check -assert"`, with no latches. The only note from Yosys is ABC's remark that a network it was given is combinational, which it prints for the purely combinational part of the design. The bench passes a default time unit to Icarus through `tests/logic/timescale.sv`, because the RTL carries no timescale of its own.
