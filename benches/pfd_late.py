@@ -86,7 +86,7 @@ def main():
     print(f"# falling edges: ref {ref_fall * 1e9:.3f} ns, fb {fb_fall * 1e9:.3f} ns")
     print(f"ref_late_ns = {ref_rise * 1e9:.3f}")
     print(f"fb_late_ns = {fb_rise * 1e9:.3f}")
-    print(f"late_skew_ps = {(fb_rise - ref_rise) * 1e12:.1f}")
+    print(f"late_mismatch_ps = {abs(fb_rise - ref_rise) * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -8,13 +8,15 @@ We first tried L = 0.5, 1, 1.5 and 2 µm with W = 1/0.5 µm at tt. L = 1 gave 0.
 
 Delays from the pfd_late bench (`signoff sim signoff/pll.toml pfd_late --corner C`), schematic with junction areas and wire loads, measured at vdd/2 from the input pin to the tap. The inputs come through the bench's inverter driver and the PFD outputs carry one steering gate each.
 
-| Corner | ref to ref_late, rising (ns) | fb to fb_late, rising (ns) | fb − ref skew (ps) |
+| Corner | ref to ref_late, rising (ns) | fb to fb_late, rising (ns) | fb − ref (ps) |
 |---|---|---|---|
 | tt | 1.001 | 1.001 | −0.1 |
 | ss | 1.297 | 1.297 | −0.2 |
 | ff | 0.760 | 0.760 | 0.0 |
 
 The falling edge at ff came to 0.597 ns. The logic never samples on it.
+
+The project rows late_tap (0.6 to 1.6 ns) and late_tap_mismatch (at most 20 ps, printed as the magnitude) hold these at every corner.
 
 With the PFD's reset pulse of 170 to 275 ps, the phase test therefore flags fb more than about 0.6 ns (ff) to 1.0 ns (ss) away from ref. A locked loop with its static phase error of tens of picoseconds stays clear of that, and a loop saturated 0.5% slow crosses it within about ten reference cycles.
 
