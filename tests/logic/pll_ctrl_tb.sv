@@ -360,6 +360,9 @@ module pll_ctrl_tb;
         fail_case("above_reach", 15, scale_for(15, f15_high / 0.9), START, OUTCOME_CYCLES, 15, 1, 502);
         exhaust_flagged = cal_fail === 1'b1;
 
+        // a ring that never starts counts nothing and ends like a target out of reach
+        fail_case("no_fb", 12, 0.0, START, OUTCOME_CYCLES, 15, 1, 502);
+
         // band 15 saturated just short of the target, with auto_recal
         fail_case("saturated_0p5pct", 15, scale_for(15, f15_high / 0.995), START | AUTO_RECAL, 2500, 15, 1, 502);
         // Here lock may assert for a while before the phase test sees the drift of 10 ps a cycle,

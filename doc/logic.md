@@ -104,7 +104,7 @@ python3 model/logic_table.py FIT.json tests/cases/logic_table_tt.txt
 
 The logic bench (`benches/logic.py`, bench `logic`) compiles the RTL with its testbench in Icarus and runs it once. The testbench (`tests/logic/`) closes the loop around a behavioural model: a tri-state PFD with the fit's reset pulse, a pump with the fit's currents, the 24 kΩ, 20 pF and 0.5 pF filter, and an oscillator whose phase integrates f(band, vctrl) from `tests/cases/logic_table_tt.txt`, divided by N. The model's late taps are 1 ns. Every check prints a line, and the bench prints failures, exhaust_flagged and reset_unknowns. A compile error, a crash, or a log line it can't place makes the bench fail.
 
-Result of `signoff sim signoff/pll.toml logic`, model with the provisional table at tt: 128 checks, failures = 0, exhaust_flagged = 1, reset_unknowns = 0, about 27 s of CPU.
+Result of `signoff sim signoff/pll.toml logic`, model with the provisional table at tt: 134 checks, failures = 0, exhaust_flagged = 1, reset_unknowns = 0, about 27 s of CPU.
 
 | Case | Expected | Seen |
 |---|---|---|
@@ -114,6 +114,7 @@ Result of `signoff sim signoff/pll.toml logic`, model with the provisional table
 | target between band 15 at vmid and at vdd − 0.5 V | band 15, edge, lock held 600 cycles | as expected, 385 cycles |
 | target 10% above band 15's reach | cal_fail within 500 cycles of closing, lock never asserted, band 15, edge | cal_fail 500 cycles after closing (766 after start) |
 | band 15 saturated 0.5% slow, auto_recal | as above, one search | as expected |
+| no fb at all (a ring that never starts) | as above | as expected |
 | band 15 saturated 0.05% slow, auto_recal | no lock at the end, cal_fail within 700 cycles of closing, one search | cal_fail after 500 cycles, lock never asserted |
 | fb 3 ps late and 3 ps early with ±5 ps of seeded jitter (ideal fb), 200 windows | lock, never dropped, lost clear | as expected |
 | fb 2 ns late and 2 ns early at the right frequency | no lock, cal_fail | as expected |
