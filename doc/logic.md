@@ -104,7 +104,7 @@ python3 model/logic_table.py FIT.json tests/cases/logic_table_tt.txt
 
 The logic bench (`benches/logic.py`, bench `logic`) compiles the RTL with its testbench in Icarus and runs it once. The testbench (`tests/logic/`) closes the loop around a behavioural model: a tri-state PFD with the fit's reset pulse, a pump with the fit's currents, the 24 kΩ, 20 pF and 0.5 pF filter, and an oscillator whose phase integrates f(band, vctrl) from `tests/cases/logic_table_tt.txt`, divided by N. The model's late taps are 1 ns. Every check prints a line, and the bench prints failures, exhaust_flagged and reset_unknowns. A compile error, a crash, or a log line it can't place makes the bench fail.
 
-Result of `signoff sim signoff/pll.toml logic`, model with the provisional table at tt: 134 checks, failures = 0, exhaust_flagged = 1, reset_unknowns = 0, about 27 s of CPU.
+Result of `signoff sim signoff/pll.toml logic`, model with the provisional table at tt: 135 checks, failures = 0, exhaust_flagged = 1, reset_unknowns = 0, about 27 s of CPU.
 
 | Case | Expected | Seen |
 |---|---|---|
