@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/pll.toml
 RUNS = build/signoff/pll.sim.loop/spec
 
-.PHONY: setup test check signoff loop ring divider preset bias tuning
+.PHONY: setup test check signoff loop ring divider preset bias tuning cosim
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -28,3 +28,7 @@ ring divider preset bias: setup
 
 tuning: setup
 	$(PYTHON) benches/tuning_plot.py
+
+# logic and bring-up code as build/cosim/pll_cosim.so, then the harness smoke run
+cosim:
+	$(PYTHON) firmware/cosim_smoke.py build/cosim

@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""Smoke test of pll_cosim.so in ngspice: ref and fb aligned, the bring-up code must reach lock."""
+
+import argparse
+import os
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+DECK = os.path.join(ROOT, "tests", "cases", "cosim_smoke.cir")
+
+sys.path.insert(0, HERE)
+import build_cosim  # noqa: E402
+
+OUTPUTS = ["en_bias", "bias_fast", "en_ring", "en_cp", "preset", "band3", "band2", "band1",
+           "band0", "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0", "lock", "cal_fail",
+           "rst_n", "fw_done", "fw_fail", "lock_seen"]
+
+# req in the deck, N = 12
+EXPECTED_N = {"n2": 1, "n1": 0, "n0": 0}
+
+LOAD_ERRORS = ("failed to load", "Cannot open shared library", "Error", "error:")
+
+
+class SmokeError(RuntimeError):
+    pass
+
+
+def parse_eprint(text):
+    """Event lists printed by eprint, as {node: [(time_s, state), ...]} with state 0, 1 or None."""
+    lines = text.splitlines()
+    events = {}
+    index = 0
+    while index < len(lines):
+        if lines[index].strip() != "Time or Step":
+            index += 1
+            continue
+
+        names = []
+        index += 1
+        while index < len(lines) and lines[index].strip():
+            names.append(lines[index].strip())
+            index += 1
+        while index < len(lines) and not lines[index].strip():
+            index += 1
+        if not names:
+            raise SmokeError("eprint table without node names")
+
+        rows = 0
+        while index < len(lines) and lines[index].strip():
+            fields = lines[index].split()
+            if len(fields) != len(names) + 1:
+                raise SmokeError(f"eprint row does not match {len(names)} nodes: {lines[index]!r}")
+            try:
+                time = float(fields[0])
+            except ValueError:
+                raise SmokeError(f"eprint row without a time: {lines[index]!r}")
+            for name, value in zip(names, fields[1:]):
+                if len(value) != 2 or value[0] not in "01U" or value[1] not in "srzu":
+                    raise SmokeError(f"unknown digital value {value!r} for {name}")
+                state = None if value[0] == "U" else int(value[0])
+                events.setdefault(name, []).append((time, state))
+            rows += 1
+            index += 1
+        if rows == 0:
+            raise SmokeError(f"eprint table for {names[0]} has no rows")
+    return events
+
+
+def first_changes(events):
+    """For each node: its state at the first row, and the time and state of its first change."""
+    changes = {}
+    for name, history in events.items():
+        start = history[0][1]
+        change = next(((time, state) for time, state in history[1:] if state != start), None)
+        changes[name] = (start, change)
+    return changes
+
+
+def rise_time(changes, name):
+    start, change = changes[name]
+    if start != 0 or change is None or change[1] != 1:
+        raise SmokeError(f"{name} never rose (start {start}, first change {change})")
+    return change[0]
+
+
+def check(events):
+    missing = [name for name in OUTPUTS if name not in events]
+    if missing:
+        raise SmokeError(f"no events printed for {', '.join(missing)}")
+    changes = first_changes(events)
+
+    for name in ("fw_fail", "cal_fail"):
+        if any(state != 0 for _, state in events[name]):
+            raise SmokeError(f"{name} was raised")
+
+    # sequence order: reset release, bias, loop closed, lock, lock read, return
+    order = ["rst_n", "en_bias", "en_cp", "lock", "lock_seen", "fw_done"]
+    times = [rise_time(changes, name) for name in order]
+    for (first, t_first), (second, t_second) in zip(zip(order, times), zip(order[1:], times[1:])):
+        if t_second < t_first:
+            raise SmokeError(f"{second} rose at {t_second * 1e9:.1f} ns, before {first} "
+                             f"at {t_first * 1e9:.1f} ns")
+    if times[-2] <= times[-3]:
+        raise SmokeError("lock_seen rose no later than lock")
+
+    preset_rise = rise_time(changes, "preset")
+    preset_fall = next((time for time, state in events["preset"] if time > preset_rise and state == 0), None)
+    if preset_fall is None or preset_fall > times[order.index("en_cp")] + 1e-9:
+        raise SmokeError(f"preset was not released when en_cp rose (fall at {preset_fall})")
+
+    final = {name: events[name][-1][1] for name in EXPECTED_N}
+    if final != EXPECTED_N:
+        raise SmokeError(f"n ended at {final}, expected {EXPECTED_N}")
+    return changes
+
+
+def report(changes):
+    lines = [f"{'output':<10} {'start':>5} {'first change (ns)':>18} {'to':>3}"]
+    for name in OUTPUTS:
+        start, change = changes[name]
+        when = f"{change[0] * 1e9:18.1f}" if change else f"{'never':>18}"
+        to = str(change[1]) if change else "-"
+        lines.append(f"{name:<10} {str(start):>5} {when} {to:>3}")
+    return "\n".join(lines)
+
+
+def simulate(folder):
+    folder = os.path.abspath(folder)
+    if not os.path.isfile(os.path.join(folder, "pll_cosim.so")):
+        raise SmokeError(f"no pll_cosim.so in {folder}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "cosim_smoke.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise SmokeError(f"ngspice exited with {result.returncode}")
+    for line in log.splitlines():
+        if any(word in line for word in LOAD_ERRORS):
+            raise SmokeError(f"ngspice: {line.strip()}")
+    return parse_eprint(log)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="build folder for pll_cosim.so and the log")
+    parser.add_argument("--rtl", default=os.path.join(ROOT, "rtl"))
+    parser.add_argument("--no-build", action="store_true", help="use the library already in folder")
+    args = parser.parse_args()
+    try:
+        if not args.no_build:
+            shared, _, seconds = build_cosim.build(args.folder, args.rtl)
+            print(f"built {shared} in {seconds:.1f} s")
+        changes = check(simulate(args.folder))
+    except (build_cosim.BuildError, SmokeError, OSError) as err:
+        print(f"cosim_smoke: FAIL: {err}", file=sys.stderr)
+        return 1
+    print(report(changes))
+    print("cosim_smoke: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+"""d_cosim harness: event-list parsing, the smoke checks, and one build and run in ngspice."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "firmware"))
+import cosim_smoke  # noqa: E402
+from cosim_smoke import SmokeError  # noqa: E402
+
+EPRINT = """
+**** Results Data ****
+
+Time or Step
+lock
+rst_n
+
+
+0.000000000e+00    0s    0s
+1.010460000e-07    0s    1s
+7.601046000e-06    1s    1s
+
+
+
+**** Messages ****
+
+Time or Step
+fw_done
+
+
+0.000000000e+00    Uz
+2.000000000e-06    0s
+7.681111000e-06    1r
+
+"""
+
+
+def test_parse_eprint_known_answer():
+    events = cosim_smoke.parse_eprint(EPRINT)
+    assert events["rst_n"] == [(0.0, 0), (1.01046e-07, 1), (7.601046e-06, 1)]
+    assert events["lock"][-1] == (7.601046e-06, 1)
+    assert events["fw_done"] == [(0.0, None), (2e-06, 0), (7.681111e-06, 1)]
+
+    changes = cosim_smoke.first_changes(events)
+    assert changes["rst_n"] == (0, (1.01046e-07, 1))
+    assert changes["lock"] == (0, (7.601046e-06, 1))
+    assert changes["fw_done"] == (None, (2e-06, 0))
+
+
+@pytest.mark.parametrize("text", [
+    EPRINT.replace("1.010460000e-07    0s    1s", "1.010460000e-07    0s"),
+    EPRINT.replace("7.601046000e-06    1s    1s", "7.601046000e-06    1s    Xs"),
+    EPRINT.replace("1.010460000e-07", "1.01O46e-07"),
+    "Time or Step\n\n\n0.0 0s\n",
+    "Time or Step\nlock\n\n\n",
+])
+def test_parse_eprint_refuses_garbled_tables(text):
+    with pytest.raises(SmokeError):
+        cosim_smoke.parse_eprint(text)
+
+
+def good_events():
+    """A clean bring-up: every output settles low except those the sequence raises."""
+    rises = {"rst_n": 100e-9, "n2": 220e-9, "en_bias": 240e-9, "bias_fast": 240e-9,
+             "en_ring": 240e-9, "band3": 1.5e-6, "en_cp": 6.3e-6, "lock": 7.6e-6,
+             "lock_seen": 7.64e-6, "fw_done": 7.68e-6}
+    events = {name: [(0.0, 0)] for name in cosim_smoke.OUTPUTS}
+    for name, time in rises.items():
+        events[name].append((time, 1))
+    events["preset"] = [(0.0, 0), (240e-9, 1), (6.3e-6, 0)]
+    return events
+
+
+def test_check_passes_a_clean_sequence():
+    changes = cosim_smoke.check(good_events())
+    assert changes["lock_seen"][1] == (7.64e-6, 1)
+    assert "lock_seen" in cosim_smoke.report(changes)
+
+
+def bad(edit):
+    events = good_events()
+    edit(events)
+    return events
+
+
+@pytest.mark.parametrize("events", [
+    bad(lambda e: e.pop("lock_seen")),
+    bad(lambda e: e.__setitem__("fw_fail", [(0.0, 0), (7.68e-6, 1)])),
+    bad(lambda e: e.__setitem__("cal_fail", [(0.0, 0), (7.0e-6, 1)])),
+    bad(lambda e: e.__setitem__("lock_seen", [(0.0, 0), (7.5e-6, 1)])),
+    bad(lambda e: e.__setitem__("lock_seen", [(0.0, 0), (7.6e-6, 1)])),
+    bad(lambda e: e.__setitem__("fw_done", [(0.0, 0)])),
+    bad(lambda e: e.__setitem__("preset", [(0.0, 0), (240e-9, 1)])),
+    bad(lambda e: (e.__setitem__("n2", [(0.0, 0)]), e.__setitem__("n0", [(0.0, 0), (220e-9, 1)]))),
+    bad(lambda e: e.__setitem__("rst_n", [(0.0, 0), (300e-9, 1)])),
+])
+def test_check_refuses_a_broken_sequence(events):
+    with pytest.raises(SmokeError):
+        cosim_smoke.check(events)
+
+
+def test_smoke_run_in_ngspice(tmp_path):
+    """Builds pll_cosim.so from rtl/ and runs the smoke deck; a missing tool or file fails."""
+    cosim_smoke.build_cosim.build(str(tmp_path), os.path.join(cosim_smoke.ROOT, "rtl"))
+    changes = cosim_smoke.check(cosim_smoke.simulate(str(tmp_path)))
+    print(cosim_smoke.report(changes))
