@@ -1,0 +1,84 @@
+# Bring-up code and its co-simulation harness
+
+The bring-up code is a small C99 library (`firmware/bringup.c`, `firmware/pll.h`) that takes the PLL from reset to lock through the register bus of the logic. It sits on a platform layer of four functions (`firmware/platform.h`), so the same code runs on a host against a mock, and in ngspice against the model, where the logic and the code are built together into one library for XSPICE's d_cosim.
+
+## Sequence
+
+`pll_bringup(n, auto_recal, &report)` does the following:
+
+1. It refuses N outside 8 to 15 and returns `PLL_ERR_N_RANGE` before it touches the platform at all (no reset, no wait, no bus access).
+2. It pulls rst_n low for 4 reference cycles, releases it, and waits 4 more cycles for the logic's reset synchroniser.
+3. It writes DIV with N − 8, then CTRL with start, and with auto_recal when asked. DIV comes first because the logic passes n to the divider only while the loop is open.
+4. It reads STATUS up to `PLL_POLL_LIMIT` times (256), with 6 idle cycles between reads, so one poll takes 8 cycles and the whole poll at most 2048 cycles (41 µs). cal_fail is tested before lock, so a failed calibration is never reported as lock. lost on its own does not stop the poll, because with auto_recal the logic searches again.
+5. It reads BAND once the poll has ended, whatever the outcome, and returns.
+
+The worst case that must end in cal_fail and not in a time-out is a target beyond band 15: 64 cycles of bias wait, six 40-cycle counts, then 500 cycles without lock, about 820 cycles in all. The poll limit leaves room for one restart of the search on top of that.
+
+## Interface
+
+| Function | Use |
+|---|---|
+| `int pll_bringup(unsigned n, bool auto_recal, struct pll_report *report)` | the whole sequence; `report` may be NULL |
+| `void bus_write(uint8_t addr, uint8_t data)` | platform: one register write |
+| `uint8_t bus_read(uint8_t addr)` | platform: one register read |
+| `void pll_reset(int level)` | platform: drives rst_n (0 holds the logic in reset) |
+| `void wait_cycles(unsigned cycles)` | platform: idles for that many reference cycles |
+
+| Return code | Value | Meaning |
+|---|---|---|
+| `PLL_OK` | 0 | lock read in STATUS |
+| `PLL_ERR_N_RANGE` | 1 | N outside 8 to 15, nothing was done |
+| `PLL_ERR_CAL_FAIL` | 2 | cal_fail read in STATUS |
+| `PLL_ERR_TIMEOUT` | 3 | neither within `PLL_POLL_LIMIT` reads |
+
+`struct pll_report` holds the last STATUS value, the band read at the end and the number of STATUS reads. `pll.h` also holds the register addresses and the bit masks of CTRL and STATUS.
+
+## Co-simulation harness
+
+`firmware/pll_cosim.sv` is the top that ngspice loads. It contains the logic (`pll_ctrl`) and `firmware/bus_master.sv`, which runs the bring-up code as a coroutine. At every rising edge of ref the bus master calls the DPI function `fw_step`, which resumes the code until it next waits for a clock edge, and the returned bus request is registered onto the bus. The code therefore runs in step with the simulated reference, in one thread, and every run is deterministic. The coroutine uses ucontext (`firmware/cosim_platform.c`) with its own 64 KiB stack.
+
+Bus timing follows the logic's bus. A write occupies one cycle: the request goes out at one edge and the logic takes it at the next. A read takes two: bus_rdata is loaded at the edge that ends the request cycle, and the code sees it one edge later. The requested N is read from the req inputs at the first rising edge of ref, and auto_recal is set (parameter `AUTO_RECAL` of `bus_master`). rst_n starts low, so the logic is held in reset until the code releases it.
+
+Because vlnggen-style builds reorder the ports of the top, `pll_cosim` has exactly one input vector and one output vector. In a d_cosim instance the first node is the vector's MSB.
+
+| Vector | Bit | Node | Meaning |
+|---|---|---|---|
+| pins_in | 8 | ref | 50 MHz reference |
+| | 7 | fb | divider output |
+| | 6, 5 | up, dn | PFD outputs |
+| | 4, 3 | ref_late, fb_late | ref and fb delayed about 1 ns by the pfd block |
+| | 2 to 0 | req2 req1 req0 | N − 8 that the code is asked to set |
+| pins_out | 21 to 17 | en_bias bias_fast en_ring en_cp preset | analog enables |
+| | 16 to 13 | band3 to band0 | band code |
+| | 12 to 9 | icp3 to icp0 | pump code |
+| | 8 to 6 | n2 n1 n0 | divider code |
+| | 5, 4 | lock, cal_fail | logic status |
+| | 3 | rst_n | the logic's reset as the code drives it |
+| | 2 | fw_done | the code has returned |
+| | 1 | fw_fail | high with fw_done when the code returned a failure |
+| | 0 | lock_seen | the code has read STATUS with lock set |
+
+A model deck instantiates it like this (one instance a deck, because the C side and ngspice's shim keep static state):
+
+```
+afirmware [ref fb up dn ref_late fb_late req2 req1 req0]
++ [en_bias bias_fast en_ring en_cp preset band3 band2 band1 band0 icp3 icp2 icp1 icp0
++ n2 n1 n0 lock cal_fail rst_n fw_done fw_fail lock_seen] pll_logic
+.model pll_logic d_cosim simulation="/path/to/cosim/pll_cosim.so" delay=10p
+```
+
+ref must start low, so that the first rising edge is seen as an edge. The bridges that feed the instance need their own delays set, since XSPICE defaults to 1 ns.
+
+## Building
+
+```
+python3 firmware/build_cosim.py OUTPUT_FOLDER
+```
+
+This writes `OUTPUT_FOLDER/pll_cosim.so`, with Verilator's work files in `OUTPUT_FOLDER/pll_cosim_obj_dir`. It follows the steps of ngspice's own `vlnggen` script: Verilator translates the top, the harness and every file in `rtl/`, the port tables for ngspice's shim are written from the generated class header, Verilator builds the model with the shim from ngspice's installation, and g++ links the shim, Verilator's runtime, the model and the bring-up code (compiled by gcc as C99) into one shared library. The script then loads the library once, so that an unresolved symbol fails the build. `make cosim` builds into `build/cosim` and runs the smoke test below.
+
+## Tests
+
+`tests/test_firmware.py` compiles the bring-up code with a mock platform (`tests/firmware/mock_platform.c`) that logs every call and answers STATUS reads from a script. It checks the order (reset first, DIV before start), the CTRL bits, the poll bound at exactly `PLL_POLL_LIMIT` reads, the BAND read, each return code, and that N = 0, 7, 16 and 255 are refused with no call at all.
+
+`firmware/cosim_smoke.py` builds the library and runs `tests/cases/cosim_smoke.cir` in ngspice. The deck feeds ref and fb at 50 MHz with the same edges, their 1 ns late copies, up and dn low and N = 12, all through adc_bridge with 1 ps delays. The script prints when each output first changed and fails unless rst_n, en_bias, en_cp, lock, lock_seen and fw_done rise in that order, preset falls by the time en_cp rises, n ends at 4, and neither cal_fail nor fw_fail is ever raised. This tests the harness, not the loop. `tests/test_cosim.py` runs it under pytest.
