@@ -21,10 +21,10 @@ module bus_master #(
     import "DPI-C" function void fw_step(
         input int req, input int auto_recal, input int rdata,
         output int rst_n, output int addr, output int wdata,
-        output int we, output int re, output int done, output int fail);
+        output int we, output int re, output int done, output int fail,
+        output int lock_seen);
 
-    int step_rst_n, step_addr, step_wdata, step_we, step_re, step_done, step_fail;
-    logic status_pending;
+    int step_rst_n, step_addr, step_wdata, step_we, step_re, step_done, step_fail, step_lock_seen;
 
     initial begin
         fw_init();
@@ -36,12 +36,12 @@ module bus_master #(
         fw_done = 1'b0;
         fw_fail = 1'b0;
         lock_seen = 1'b0;
-        status_pending = 1'b0;
     end
 
     always_ff @(posedge ref_clk) begin
         fw_step({29'd0, req}, {31'd0, AUTO_RECAL}, {24'd0, bus_rdata},
-                step_rst_n, step_addr, step_wdata, step_we, step_re, step_done, step_fail);
+                step_rst_n, step_addr, step_wdata, step_we, step_re, step_done, step_fail,
+                step_lock_seen);
         rst_n <= step_rst_n[0];
         bus_addr <= step_addr[2:0];
         bus_wdata <= step_wdata[7:0];
@@ -49,10 +49,6 @@ module bus_master #(
         bus_re <= step_re[0];
         fw_done <= step_done[0];
         fw_fail <= step_fail[0];
-
-        // the code sees bus_rdata two edges after it raised bus_re for STATUS
-        status_pending <= bus_re && bus_addr == 3'd2;
-        if (status_pending && bus_rdata[0])
-            lock_seen <= 1'b1;
+        lock_seen <= step_lock_seen[0];
     end
 endmodule

@@ -27,6 +27,7 @@ static struct {
     int we;
     int re;
     int rdata;
+    int lock_seen;
 } harness;
 
 /* one reference cycle */
@@ -53,6 +54,8 @@ uint8_t bus_read(uint8_t addr)
     yield_cycle();
     harness.re = 0;
     yield_cycle();
+    if (addr == PLL_REG_STATUS && (harness.rdata & PLL_STATUS_LOCK))
+        harness.lock_seen = 1;
     return (uint8_t)harness.rdata;
 }
 
@@ -83,7 +86,7 @@ void fw_init(void)
 /* DPI: one call per rising edge of ref */
 void fw_step(int req, int auto_recal, int rdata,
              int *rst_n, int *addr, int *wdata, int *we, int *re,
-             int *done, int *fail)
+             int *done, int *fail, int *lock_seen)
 {
     harness.rdata = rdata & 0xff;
 
@@ -107,4 +110,5 @@ void fw_step(int req, int auto_recal, int rdata,
     *re = harness.re;
     *done = harness.finished;
     *fail = harness.finished && harness.result != PLL_OK;
+    *lock_seen = harness.lock_seen;
 }

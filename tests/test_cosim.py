@@ -105,3 +105,33 @@ def test_smoke_run_in_ngspice(tmp_path):
     cosim_smoke.build_cosim.build(str(tmp_path), os.path.join(cosim_smoke.ROOT, "rtl"))
     changes = cosim_smoke.check(cosim_smoke.simulate(str(tmp_path)))
     print(cosim_smoke.report(changes))
+
+
+CLASS_HEADER = """class alignas(VL_CACHE_LINE_BYTES) Vlng VL_NOT_FINAL : public VerilatedModel {
+    VL_IN16(&pins_in,8,0);
+    VL_OUT(&pins_out,21,0);
+"""
+
+
+def test_port_tables_from_class_header(tmp_path):
+    (tmp_path / "Vlng.h").write_text(CLASS_HEADER)
+    ports = cosim_smoke.build_cosim.port_headers(str(tmp_path))
+    assert ports["IN"] == ["VL_DATA(16,pins_in,8,0)"]
+    assert (tmp_path / "outputs.h").read_text().splitlines()[1] == "VL_DATA(,pins_out,21,0)"
+    assert (tmp_path / "inouts.h").read_text().count("VL_DATA") == 0
+
+
+@pytest.mark.parametrize("header", [
+    CLASS_HEADER.replace("VL_OUT(&pins_out,21,0);", ""),
+    CLASS_HEADER + "    VL_IN8(&req,2,0);\n",
+    CLASS_HEADER + "    VL_INOUT8(&pad,0,0);\n",
+])
+def test_port_tables_refuse_split_ports(tmp_path, header):
+    (tmp_path / "Vlng.h").write_text(header)
+    with pytest.raises(cosim_smoke.build_cosim.BuildError):
+        cosim_smoke.build_cosim.port_headers(str(tmp_path))
+
+
+def test_port_tables_need_the_class_header(tmp_path):
+    with pytest.raises(OSError):
+        cosim_smoke.build_cosim.port_headers(str(tmp_path))
