@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Smoke test of pll_cosim.so in ngspice: ref and fb aligned, the bring-up code must reach lock."""
+"""Smoke runs of pll_cosim.so in ngspice: fb aligned must lock, fb slow at every band must fail."""
 
 import argparse
 import os
@@ -8,7 +8,9 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-DECK = os.path.join(ROOT, "tests", "cases", "cosim_smoke.cir")
+CASES = os.path.join(ROOT, "tests", "cases")
+DECKS = {"lock": os.path.join(CASES, "cosim_smoke.cir"),
+         "exhaust": os.path.join(CASES, "cosim_exhaust.cir")}
 
 sys.path.insert(0, HERE)
 import build_cosim  # noqa: E402
@@ -85,11 +87,21 @@ def rise_time(changes, name):
     return change[0]
 
 
-def check(events):
+def checked_changes(events):
     missing = [name for name in OUTPUTS if name not in events]
     if missing:
         raise SmokeError(f"no events printed for {', '.join(missing)}")
-    changes = first_changes(events)
+    return first_changes(events)
+
+
+def final_n(events):
+    final = {name: events[name][-1][1] for name in EXPECTED_N}
+    if final != EXPECTED_N:
+        raise SmokeError(f"n ended at {final}, expected {EXPECTED_N}")
+
+
+def check_lock(events):
+    changes = checked_changes(events)
 
     for name in ("fw_fail", "cal_fail"):
         if any(state != 0 for _, state in events[name]):
@@ -110,10 +122,30 @@ def check(events):
     if preset_fall is None or preset_fall > times[order.index("en_cp")] + 1e-9:
         raise SmokeError(f"preset was not released when en_cp rose (fall at {preset_fall})")
 
-    final = {name: events[name][-1][1] for name in EXPECTED_N}
-    if final != EXPECTED_N:
-        raise SmokeError(f"n ended at {final}, expected {EXPECTED_N}")
+    final_n(events)
     return changes
+
+
+def check_exhaust(events):
+    changes = checked_changes(events)
+
+    for name in ("lock", "lock_seen"):
+        if any(state != 0 for _, state in events[name]):
+            raise SmokeError(f"{name} was raised with fb slow at every band")
+
+    order = ["rst_n", "en_bias", "en_cp", "cal_fail", "fw_done"]
+    times = [rise_time(changes, name) for name in order]
+    for (first, t_first), (second, t_second) in zip(zip(order, times), zip(order[1:], times[1:])):
+        if t_second < t_first:
+            raise SmokeError(f"{second} rose at {t_second * 1e9:.1f} ns, before {first} "
+                             f"at {t_first * 1e9:.1f} ns")
+    if rise_time(changes, "fw_fail") != times[-1]:
+        raise SmokeError("fw_fail did not rise with fw_done")
+    final_n(events)
+    return changes
+
+
+CHECKS = {"lock": check_lock, "exhaust": check_exhaust}
 
 
 def report(changes):
@@ -126,17 +158,17 @@ def report(changes):
     return "\n".join(lines)
 
 
-def simulate(folder):
+def simulate(folder, case):
     folder = os.path.abspath(folder)
     if not os.path.isfile(os.path.join(folder, "pll_cosim.so")):
         raise SmokeError(f"no pll_cosim.so in {folder}")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=folder)
-    result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=env,
+    result = subprocess.run(["ngspice", "-b", DECKS[case]], cwd=folder, env=env,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, "cosim_smoke.log"), "w") as handle:
+    with open(os.path.join(folder, f"cosim_{case}.log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0:
         raise SmokeError(f"ngspice exited with {result.returncode}")
@@ -156,13 +188,22 @@ def main():
         if not args.no_build:
             shared, _, seconds = build_cosim.build(args.folder, args.rtl)
             print(f"built {shared} in {seconds:.1f} s")
-        changes = check(simulate(args.folder))
-    except (build_cosim.BuildError, SmokeError, OSError) as err:
+    except (build_cosim.BuildError, OSError) as err:
         print(f"cosim_smoke: FAIL: {err}", file=sys.stderr)
         return 1
-    print(report(changes))
-    print("cosim_smoke: PASS")
-    return 0
+
+    failures = 0
+    for case, check in CHECKS.items():
+        try:
+            changes = check(simulate(args.folder, case))
+        except (SmokeError, OSError) as err:
+            print(f"cosim_smoke: {case}: FAIL: {err}", file=sys.stderr)
+            failures += 1
+            continue
+        print(f"\n{case} ({os.path.basename(DECKS[case])})")
+        print(report(changes))
+        print(f"cosim_smoke: {case}: PASS")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

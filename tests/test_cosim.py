@@ -73,7 +73,7 @@ def good_events():
 
 
 def test_check_passes_a_clean_sequence():
-    changes = cosim_smoke.check(good_events())
+    changes = cosim_smoke.check_lock(good_events())
     assert changes["lock_seen"][1] == (7.64e-6, 1)
     assert "lock_seen" in cosim_smoke.report(changes)
 
@@ -97,14 +97,48 @@ def bad(edit):
 ])
 def test_check_refuses_a_broken_sequence(events):
     with pytest.raises(SmokeError):
-        cosim_smoke.check(events)
+        cosim_smoke.check_lock(events)
 
 
-def test_smoke_run_in_ngspice(tmp_path):
-    """Builds pll_cosim.so from rtl/ and runs the smoke deck; a missing tool or file fails."""
+def exhausted_events():
+    events = {name: [(0.0, 0)] for name in cosim_smoke.OUTPUTS}
+    for name, time in {"rst_n": 100e-9, "n2": 220e-9, "en_bias": 240e-9, "en_cp": 6.3e-6,
+                       "cal_fail": 16.3e-6, "fw_done": 16.4e-6, "fw_fail": 16.4e-6}.items():
+        events[name].append((time, 1))
+    return events
+
+
+def test_check_exhaust_passes_a_reported_failure():
+    changes = cosim_smoke.check_exhaust(exhausted_events())
+    assert changes["fw_fail"] == (0, (16.4e-6, 1))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda e: e.__setitem__("fw_fail", [(0.0, 0)]),
+    lambda e: e.__setitem__("fw_fail", [(0.0, 0), (16.5e-6, 1)]),
+    lambda e: e.__setitem__("lock_seen", [(0.0, 0), (10e-6, 1)]),
+    lambda e: e.__setitem__("lock", [(0.0, 0), (10e-6, 1), (10.3e-6, 0)]),
+    lambda e: e.__setitem__("cal_fail", [(0.0, 0), (16.5e-6, 1)]),
+    lambda e: e.pop("cal_fail"),
+])
+def test_check_exhaust_refuses_a_missed_failure(edit):
+    events = exhausted_events()
+    edit(events)
+    with pytest.raises(SmokeError):
+        cosim_smoke.check_exhaust(events)
+
+
+def test_lock_check_refuses_an_exhausted_run():
+    with pytest.raises(SmokeError):
+        cosim_smoke.check_lock(exhausted_events())
+
+
+def test_smoke_runs_in_ngspice(tmp_path):
+    """Builds pll_cosim.so from rtl/ and runs both decks; a missing tool or file fails."""
     cosim_smoke.build_cosim.build(str(tmp_path), os.path.join(cosim_smoke.ROOT, "rtl"))
-    changes = cosim_smoke.check(cosim_smoke.simulate(str(tmp_path)))
-    print(cosim_smoke.report(changes))
+    for case, check in cosim_smoke.CHECKS.items():
+        print(case)
+        print(cosim_smoke.report(check(cosim_smoke.simulate(str(tmp_path), case))))
 
 
 CLASS_HEADER = """class alignas(VL_CACHE_LINE_BYTES) Vlng VL_NOT_FINAL : public VerilatedModel {
