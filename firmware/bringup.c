@@ -1,4 +1,4 @@
-/* PLL bring-up: reset, divider, start, poll for lock, read the band */
+/* PLL bring-up over the register bus */
 #include "pll.h"
 #include "platform.h"
 
