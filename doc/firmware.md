@@ -82,3 +82,20 @@ This writes `OUTPUT_FOLDER/pll_cosim.so`, with Verilator's work files in `OUTPUT
 `tests/test_firmware.py` compiles the bring-up code with a mock platform (`tests/firmware/mock_platform.c`) that logs every call and answers STATUS reads from a script. It checks the order (reset first, DIV before start), the CTRL bits, the poll bound at exactly `PLL_POLL_LIMIT` reads, the BAND read, each return code, and that N = 0, 7, 16 and 255 are refused with no call at all.
 
 `firmware/cosim_smoke.py` builds the library and runs two decks in ngspice, with every stimulus through adc_bridge with 1 ps delays, up and dn low and N = 12. In `tests/cases/cosim_smoke.cir` ref and fb run at 50 MHz with the same edges, and the late copies trail by 1 ns. The script prints when each output first changed, and fails unless rst_n, en_bias, en_cp, lock, lock_seen and fw_done rise in that order, preset falls by the time en_cp rises, n ends at 4, and neither cal_fail nor fw_fail is ever raised. In `tests/cases/cosim_exhaust.cir` fb runs at 45.45 MHz whatever the band, so the search runs out of codes, and the script fails unless cal_fail rises, fw_done and fw_fail rise together after it, and lock and lock_seen never rise. These decks test the harness, not the loop. `tests/test_cosim.py` runs both under pytest.
+
+## Results
+
+Both decks pass against the logic in `rtl/`, run with `python3 firmware/cosim_smoke.py build/cosim` (digital simulation in ngspice, no analog blocks). The build took 28 s. The times are when each output first rose.
+
+| Output | fb aligned (ns) | fb slow at every band (ns) |
+|---|---|---|
+| rst_n | 101 | 101 |
+| en_bias, bias_fast, preset | 281 | 281 |
+| en_cp | 5561 | 5561 |
+| lock | 6881 | never |
+| lock_seen | 7001 | never |
+| cal_fail | never | 15541 |
+| fw_done | 7041 | 15681 |
+| fw_fail | never | 15681 |
+
+lock_seen follows lock by 6 cycles here, the gap between two STATUS reads, and fw_done comes 2 cycles later, after the BAND read.
