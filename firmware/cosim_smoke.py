@@ -29,6 +29,10 @@ class SmokeError(RuntimeError):
     pass
 
 
+class SimulationError(SmokeError):
+    pass
+
+
 def parse_eprint(text):
     """Event lists printed by eprint, as {node: [(time_s, state), ...]} with state 0, 1 or None."""
     lines = text.splitlines()
@@ -161,7 +165,7 @@ def report(changes):
 def simulate(folder, case):
     folder = os.path.abspath(folder)
     if not os.path.isfile(os.path.join(folder, "pll_cosim.so")):
-        raise SmokeError(f"no pll_cosim.so in {folder}")
+        raise SimulationError(f"no pll_cosim.so in {folder}")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
     env = dict(os.environ, SPICE_USERINIT_DIR=folder)
@@ -171,39 +175,64 @@ def simulate(folder, case):
     with open(os.path.join(folder, f"cosim_{case}.log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0:
-        raise SmokeError(f"ngspice exited with {result.returncode}")
+        raise SimulationError(f"ngspice exited with {result.returncode}")
     for line in log.splitlines():
         if any(word in line for word in LOAD_ERRORS):
-            raise SmokeError(f"ngspice: {line.strip()}")
-    return parse_eprint(log)
+            raise SimulationError(f"ngspice: {line.strip()}")
+    try:
+        return parse_eprint(log)
+    except SmokeError as err:
+        raise SimulationError(str(err))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="build folder for pll_cosim.so and the log")
+    parser.add_argument("folder", nargs="?",
+                        help="build folder for pll_cosim.so and the logs (default $SIGNOFF_DIR/cosim)")
     parser.add_argument("--rtl", default=os.path.join(ROOT, "rtl"))
     parser.add_argument("--no-build", action="store_true", help="use the library already in folder")
+    parser.add_argument("--figures", action="store_true",
+                        help="exit 0 when a check fails, leaving its figure at 0 (for signoff)")
     args = parser.parse_args()
+    folder = args.folder
+    if not folder:
+        if not os.environ.get("SIGNOFF_DIR"):
+            print("cosim_smoke: no folder given and no SIGNOFF_DIR", file=sys.stderr)
+            return 1
+        folder = os.path.join(os.environ["SIGNOFF_DIR"], "cosim")
+
     try:
         if not args.no_build:
-            shared, _, seconds = build_cosim.build(args.folder, args.rtl)
+            shared, _, seconds = build_cosim.build(folder, args.rtl)
             print(f"built {shared} in {seconds:.1f} s")
     except (build_cosim.BuildError, OSError) as err:
         print(f"cosim_smoke: FAIL: {err}", file=sys.stderr)
         return 1
 
-    failures = 0
+    figures = {}
     for case, check in CHECKS.items():
         try:
-            changes = check(simulate(args.folder, case))
-        except (SmokeError, OSError) as err:
-            print(f"cosim_smoke: {case}: FAIL: {err}", file=sys.stderr)
-            failures += 1
+            events = simulate(folder, case)
+        except (SimulationError, OSError) as err:
+            print(f"cosim_smoke: {case}: simulation failed: {err}", file=sys.stderr)
+            return 1
+        try:
+            changes = check(events)
+        except SmokeError as err:
+            print(f"cosim_smoke: {case}: FAIL: {err}")
+            figures[case] = 0
             continue
         print(f"\n{case} ({os.path.basename(DECKS[case])})")
         print(report(changes))
         print(f"cosim_smoke: {case}: PASS")
-    return 1 if failures else 0
+        figures[case] = 1
+
+    print()
+    for case, passed in figures.items():
+        print(f"{case}_passed = {passed}")
+    if all(figures.values()) or args.figures:
+        return 0
+    return 1
 
 
 if __name__ == "__main__":

@@ -83,6 +83,8 @@ This writes `OUTPUT_FOLDER/pll_cosim.so`, with Verilator's work files in `OUTPUT
 
 `firmware/cosim_smoke.py` builds the library and runs two decks in ngspice, with every stimulus through adc_bridge with 1 ps delays, up and dn low and N = 12. In `tests/cases/cosim_smoke.cir` ref and fb run at 50 MHz with the same edges, and the late copies trail by 1 ns. The script prints when each output first changed, and fails unless rst_n, en_bias, en_cp, lock, lock_seen and fw_done rise in that order, preset falls by the time en_cp rises, n ends at 4, and neither cal_fail nor fw_fail is ever raised. In `tests/cases/cosim_exhaust.cir` fb runs at 45.45 MHz whatever the band, so the search runs out of codes, and the script fails unless cal_fail rises, fw_done and fw_fail rise together after it, and lock and lock_seen never rise. These decks test the harness, not the loop. `tests/test_cosim.py` runs both under pytest.
 
+The same script is the command bench `cosim` of `signoff/pll.toml`, which builds into `$SIGNOFF_DIR/cosim` and prints `lock_passed` and `exhaust_passed` (1 or 0) for the project's rows cosim_lock and cosim_exhaust. It has no corners, because no analog block takes part.
+
 ## Results
 
 Both decks pass against the logic in `rtl/`, run with `python3 firmware/cosim_smoke.py build/cosim` (digital simulation in ngspice, no analog blocks). The build took 28 s. The times are when each output first rose.
