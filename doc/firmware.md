@@ -7,7 +7,7 @@ The bring-up code is a small C99 library (`firmware/bringup.c`, `firmware/pll.h`
 `pll_bringup(n, auto_recal, &report)` does the following:
 
 1. It refuses N outside 8 to 15 and returns `PLL_ERR_N_RANGE` before it touches the platform at all (no reset, no wait, no bus access).
-2. It pulls rst_n low for 4 reference cycles, releases it, and waits 4 more cycles for the logic's reset synchroniser.
+2. It holds rst_n low for 5 reference cycles, releases it, and leaves 5 more cycles for the logic's two-stage reset synchroniser before the first bus access. Each `pll_reset` call takes one cycle, and `PLL_RESET_HOLD` and `PLL_RESET_RELEASE` (4 each) add the rest.
 3. It writes DIV with N − 8, then CTRL with start, and with auto_recal when asked. DIV comes first because the logic passes n to the divider only while the loop is open.
 4. It reads STATUS up to `PLL_POLL_LIMIT` times (256), with 6 idle cycles between reads, so one poll takes 8 cycles and the whole poll at most 2048 cycles (41 µs). cal_fail is tested before lock, so a failed calibration is never reported as lock. lost on its own does not stop the poll, because with auto_recal the logic searches again.
 5. It reads BAND once the poll has ended, whatever the outcome, and returns.
