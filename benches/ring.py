@@ -55,7 +55,7 @@ def deck_head(vdd, temp, includes):
         "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        "xvi vdd 0 en i_vi vctrl vgp vi",
+        "xvi vdd 0 en fast i_vi vctrl vgp vi",
         "xring vdd 0 en b3 b2 b1 b0 vgp tap ring_osc",
         "xbuffer vdd 0 tap clk_out clk_div buffer",
         "cload_clk_out clk_out 0 100f",

@@ -1,36 +1,83 @@
 * vi: control voltage to the ring source's gate line
 
-.subckt vi vdd vss en i_vi vctrl vgp
+* One reference unit: a copy of I_VI into an NMOS diode with the fixed share's degeneration
+.subckt vi_reference vdd vss gate out
+XMcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the i_vi diode, so I_VI
+XMn out out s vss sky130_fd_pr__nfet_01v8 W=14.5 L=4 ad=4.205 as=4.205 pd=29.58 ps=29.58  $ 1/16.5 of Mfix, so Mfix sinks about 16.5 x I_VI
+XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=8.4  $ 8.1 kohm, 16.5 times Rfix
+.ends vi_reference
 
-* bias input and fixed share
-XMref i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long channel for a quiet mirror, about 0.25 V overdrive at 20 uA
-XMfix sum i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=9.6 L=1 ad=2.784 as=2.784 pd=19.78 ps=19.78  $ 1.2 x I_VI, the fixed share of I_unit
+.subckt vi vdd vss en fast i_vi vctrl vgp
+
+* bias input
+XMref i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ keeps i_vi near 0.5 V, 0.2 V above the bias sinks' compliance
+xref vdd vss i_vi nref vi_reference
+
+* fixed share's gate filter
+* fast shorts the resistor while the bias settles, because the 12 kHz corner would take some 50 us from a rail.
+XRf_1 nref rf1 vss sky130_fd_pr__res_high_po w=0.35 l=230  $ eight segments, about 1.7 Mohm
+XRf_2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=230
+XRf_3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=230
+XRf_4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=230
+XRf_5 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=230
+XRf_6 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l=230
+XRf_7 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=230
+XRf_8 rf7 gfix vss sky130_fd_pr__res_high_po w=0.35 l=230
+XCf gfix vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, with Mfix's gate about 7.5 pF
+XMfast nref fast gfix vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so its charge at the fall of fast moves gfix under 0.3 mV
+
+* fast boost
+* The reference's 20 uA would take about 1 us to charge the 11 pF of gfix, so while fast is high eight more
+* reference units drive gfix through their own switch. Repeated units keep their gate voltage equal to nref's.
+XMb_gate bgate fast i_vi vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switches a gate, so a weak switch is fine
+XMb_off bgate fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xboost1 vdd vss bgate nboost vi_reference
+xboost2 vdd vss bgate nboost vi_reference
+xboost3 vdd vss bgate nboost vi_reference
+xboost4 vdd vss bgate nboost vi_reference
+xboost5 vdd vss bgate nboost vi_reference
+xboost6 vdd vss bgate nboost vi_reference
+xboost7 vdd vss bgate nboost vi_reference
+xboost8 vdd vss bgate nboost vi_reference
+XMb_switch nboost fast gfix vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low Vt and wide, because it passes about 0.95 V with fast at 1.71 V
+
+* fixed share, sunk from the gate line
+XMfix sink gfix fs vss sky130_fd_pr__nfet_01v8 W=240 L=4 ad=69.6 as=69.6 pd=480.6 ps=480.6  $ 960 um2 of gate for flicker, 0.2 V overdrive at 0.33 mA
+XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=8  $ 490 ohm, 0.16 V of degeneration, about all the gate line's headroom allows
 
 * transconductor
-XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ wide so it turns on near 0.55 V, L=1 for flicker
-XRgm gms gmb vss sky130_fd_pr__res_high_po w=0.5 l=40  $ about 27 kohm, sets G_m
-XMgmen gmb en vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tens of ohms against the degeneration
+XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ low Vt and wide, so it turns on near 0.5 V
+XRgm gms gmb vss sky130_fd_pr__res_high_po w=1 l=2.5  $ about 1.1 kohm, sets G_m
+XMgmen gmb en vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ a few ohm against the degeneration
 
-* fold to the sum node
-* The transconductor's drain must sit near 0.9 V at the top of vctrl, so the fold mirror uses short PMOS (|Vt| about 0.75 V against 1 V at L=1).
-XMfold gmd gmd vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion keeps V_SG low
-XMfoldo sum gmd vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* fold
+* The transconductor's drain must stay near 0.8 V at the top of vctrl, so the fold uses low-Vt PMOS.
+XMfold gmd gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ short, so the gmd pole stays near 700 MHz
+XMfoldo gsum gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* sum mirror into the gate line
-XMsum sum sum vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18  $ about 0.2 V overdrive at 32 uA, L held short for the mirror pole
-XMsumo sumd sum vss vss sky130_fd_pr__nfet_01v8 W=28 L=0.7 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ x10, stays saturated with vgp near 0.45 V
-* The switch cuts the gate-line current but leaves the sum mirror biased, so the ring starts about 8 ns sooner after en.
-XMsumsw vgp en sumd vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 15 mV drop
+* transconductor share into the gate line, 1:1
+XMgsum gsum gsum gss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ L=1 keeps the gsum pole above 300 MHz
+XRgss gss vss vss sky130_fd_pr__res_high_po w=1 l=1.6  $ 0.1 V at vmid, as much as the top of vctrl leaves
+XMgout sink gsum gos vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRgos gos vss vss sky130_fd_pr__res_high_po w=1 l=1.6
 
-* gate-line diode, four units of the ring's source leg
+* gate-line switch
+* The sinks stay biased while en is low, so the gate line comes down within a few ns of en.
+XMsw vgp en sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ about 10 mV at 0.6 mA
+
+* gate-line diode, units of the ring's source leg
 XMd1 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMd2 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMd3 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMd4 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd5 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd6 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMoff vgp en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
-cwire_sum sum vss 3f
-cwire_gmd gmd vss 2f
+cwire_sink sink vss 20f
+cwire_gmd gmd vss 5f
+cwire_gsum gsum vss 5f
+cwire_gfix gfix vss 10f
 cwire_vgp vgp vss 10f
 .ends vi
