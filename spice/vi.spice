@@ -48,7 +48,9 @@ XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=8  $ 490 ohm, 0.16 V of dege
 * transconductor
 XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ low Vt and wide, so it turns on near 0.5 V
 XRgm gms gmb vss sky130_fd_pr__res_high_po w=1 l=2.5  $ about 1.1 kohm, sets G_m
-XMgmen gmb en vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ a few ohm against the degeneration
+* The transconductor is switched by the bias (nref sits near 0.95 V while the bias runs), not by en, so its share
+* runs into the park diode too and the sinks' drain does not move when en rises.
+XMgmen gmb nref vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ tens of ohm against the degeneration
 
 * fold
 * The transconductor's drain must stay near 0.8 V at the top of vctrl, so the fold uses low-Vt PMOS.
@@ -62,8 +64,14 @@ XMgout sink gsum gos vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58
 XRgos gos vss vss sky130_fd_pr__res_high_po w=1 l=1.6
 
 * gate-line switch
-* The sinks stay biased while en is low, so the gate line comes down within a few ns of en.
+* While en is low the sinks run into a park diode of the gate line's size, so their drain stays near its
+* running voltage. Mfix's drain falling into deep triode would kick gfix by about 0.2 V through the channel
+* charge, and the filter would take some 100 us to recover.
+XMen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static logic, minimum size
+XMen_n enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMsw vgp en sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ about 10 mV at 0.6 mA
+XMpark_sw park enb sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same drop as XMsw
+XMpark park park vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=0.8 ad=27.84 as=27.84 pd=192.6 ps=192.6  $ six source units in one, so the same V_SG as the gate line
 
 * gate-line diode, units of the ring's source leg
 XMd1 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -76,6 +84,7 @@ XMoff vgp en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 
 
 * wire estimates
 cwire_sink sink vss 20f
+cwire_park park vss 5f
 cwire_gmd gmd vss 5f
 cwire_gsum gsum vss 5f
 cwire_gfix gfix vss 10f

@@ -22,7 +22,7 @@ def pulses(t, rises, width, high):
 
 # importing a bench
 
-@pytest.mark.parametrize("name", ["divider", "bias", "ring", "preset", "loop"])
+@pytest.mark.parametrize("name", ["divider", "bias", "ring", "preset", "loop", "pathnoise"])
 def test_import_does_not_run_main(monkeypatch, capsys, name):
     for variable in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(variable, raising=False)
@@ -185,8 +185,9 @@ def write_preset(folder, stop):
     vctrl = vmid * np.clip((t - preset.T_ENABLE) / 0.5e-6, 0.0, 1.0)
     vctrl += np.select([t > preset.COUNT_START + 200e-9, t > preset.COUNT_START + 100e-9], [2e-3, -5e-3])
     vc1 = vmid + np.where(t > preset.COUNT_START + 300e-9, 7e-3, -1e-3)
+    core = 1.12e-3 * np.where(t > preset.COUNT_START + 250e-9, 0.996, 1.0)
     columns = {"time": t, "v(vctrl)": vctrl, "v(vc1)": vc1, "v(vmid)": vmid,
-               "v(i_cp)": np.full(t.size, 1.0), "i(vsup)": np.full(t.size, -2.5e-3)}
+               "v(i_cp)": np.full(t.size, 1.0), "i(vsup)": np.full(t.size, -2.5e-3), "i(vcore)": core}
     np.savetxt(os.path.join(folder, "preset.txt"), np.column_stack(list(columns.values())),
                header=" ".join(columns), comments="")
 
@@ -198,8 +199,14 @@ def run_preset(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(spicerun, "include_lines", lambda: "")
 
+    def fake_run(deck, folder, name, stop):
+        if name == "settled":
+            return "fig i_core 1.12e-03\n"
+        write_preset(folder, stop)
+        return ""
+
     def run(stop):
-        monkeypatch.setattr(spicerun, "run", lambda deck, folder, name: write_preset(folder, stop))
+        monkeypatch.setattr(spicerun, "run", lambda deck, folder, name: fake_run(deck, folder, name, stop))
         preset.main()
     return run
 
@@ -209,7 +216,8 @@ def test_preset_figures(capsys, run_preset):
     figures = {name: float(value) for name, value in
                (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
     assert figures == pytest.approx({"vmid_v": 0.875, "vctrl_error_mv": 5.0, "vc1_error_mv": 7.0, "icp_port_v": 1.0,
-                                     "vctrl_ready_us": 0.5 * (1 - 0.010 / 0.875), "supply_ma": 2.5}, abs=1e-3)
+                                     "vctrl_ready_us": 0.5 * (1 - 0.010 / 0.875), "supply_ma": 2.5,
+                                     "i_unit_ua": 80.0, "i_unit_error_pct": 0.4}, abs=1e-3)
 
 
 def test_preset_short_run_stops(run_preset):

@@ -1,0 +1,176 @@
+import numpy as np
+import pytest
+
+import pathnoise
+import preset
+from pathnoise import NoiseError
+from spicerun import SimulationError
+
+FREQUENCY = np.logspace(3, 8, 101)
+
+# amplitude densities (A/sqrt(Hz)) of made-up generators
+FLICKER = 1e-9 * np.sqrt(1e6 / FREQUENCY)
+FLAT = np.full(FREQUENCY.size, 2e-9)
+SMALL = np.full(FREQUENCY.size, 1e-10)
+
+
+def generators(bias_device="onoise.m.xbias.xuvi_1.xm.msky130_fd_pr__nfet_01v8"):
+    """A noise1 plot: one bias device, one vi device and one source leg, with device totals."""
+    vectors = {
+        "frequency": FREQUENCY,
+        "inoise_spectrum": FLAT,
+        bias_device: np.hypot(FLICKER, SMALL),
+        bias_device + ".1overf": FLICKER,
+        bias_device + ".id": SMALL,
+        "onoise_r.xvi.xrfix.rbody": FLAT,
+        "onoise_r.xvi.xrfix.rbody_thermal": FLAT,
+        "onoise_r.xvi.xrfix.rbody_1overf": np.zeros(FREQUENCY.size),
+        "onoise.m.xleg3.xmsrc.msky130_fd_pr__pfet_01v8.id": SMALL,
+    }
+    total = np.sqrt(FLICKER ** 2 + SMALL ** 2 + FLAT ** 2 + SMALL ** 2)
+    vectors["onoise_spectrum"] = total
+    return vectors
+
+
+def write_raw(path, vectors, points=None):
+    names = list(vectors)
+    points = len(FREQUENCY) if points is None else points
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for row in range(points):
+        lines.append(f" {row}\t{vectors[names[0]][row]:.15e}")
+        lines += [f"\t{vectors[name][row]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_known_spectra_split_by_group(tmp_path):
+    vectors = pathnoise.read_raw(write_raw(tmp_path / "noise.raw", generators()))
+    result = pathnoise.fractional_split(vectors, 1e-3)
+    frequency, groups = result["frequency"], result["groups"]
+
+    # (1e-9 / 1e-3)^2 of flicker and (1e-10 / 1e-3)^2 flat at 1 MHz for the bias device
+    assert pathnoise.at(frequency, groups["bias"], 1e6) == pytest.approx(1e-12 + 1e-14, rel=1e-4)
+    assert pathnoise.at(frequency, groups["bias"], 1e4) == pytest.approx(1e-10 + 1e-14, rel=1e-4)
+    assert pathnoise.at(frequency, groups["vi_source"], 1e6) == pytest.approx(4e-12 + 1e-14, rel=1e-4)
+    assert sorted(result["devices"]) == ["xbias.xuvi_1.xm", "xleg3.xmsrc", "xvi.xrfix"]
+    assert pathnoise.at(frequency, result["devices"]["xvi.xrfix"], 1e6) == pytest.approx(4e-12, rel=1e-4)
+
+
+def test_group_follows_the_instance(tmp_path):
+    # the same device moved under the VI leaves the bias group at zero
+    vectors = generators("onoise.m.xvi.xmfix.msky130_fd_pr__nfet_01v8")
+    result = pathnoise.fractional_split(vectors, 1e-3)
+    assert np.all(result["groups"]["bias"] == 0)
+    assert pathnoise.at(FREQUENCY, result["groups"]["vi_source"], 1e6) == pytest.approx(5e-12 + 2e-14, rel=1e-4)
+
+
+def test_fraction_scales_with_core_current():
+    small = pathnoise.fractional_split(generators(), 1e-3)["groups"]["vi_source"]
+    large = pathnoise.fractional_split(generators(), 2e-3)["groups"]["vi_source"]
+    assert large == pytest.approx(small / 4)
+
+
+def test_at_interpolates_log_log():
+    spectrum = 1e-12 * 1e6 / FREQUENCY
+    assert pathnoise.at(FREQUENCY, spectrum, 2e6) == pytest.approx(5e-13, rel=1e-9)
+    with pytest.raises(NoiseError):
+        pathnoise.at(FREQUENCY, spectrum, 5e8)
+    with pytest.raises(NoiseError):
+        pathnoise.at(FREQUENCY, np.zeros(FREQUENCY.size), 1e6)
+
+
+def test_missing_or_unmatched_vectors_fail():
+    vectors = generators()
+    del vectors["onoise_spectrum"]
+    with pytest.raises(NoiseError):
+        pathnoise.fractional_split(vectors, 1e-3)
+
+    # a generator lost on the way no longer adds up to the total
+    vectors = generators()
+    del vectors["onoise.m.xleg3.xmsrc.msky130_fd_pr__pfet_01v8.id"]
+    vectors["onoise_r.xvi.xrfix.rbody"] = FLAT * 1.5
+    vectors["onoise_r.xvi.xrfix.rbody_thermal"] = FLAT * 1.5
+    with pytest.raises(NoiseError):
+        pathnoise.fractional_split(vectors, 1e-3)
+
+    only_totals = {name: value for name, value in generators().items() if not name.startswith("onoise.m")
+                   and not name.startswith("onoise_r")}
+    with pytest.raises(NoiseError):
+        pathnoise.fractional_split(only_totals, 1e-3)
+
+
+def test_unknown_device_and_bad_current_fail():
+    vectors = generators("onoise.m.xpump.xm1.msky130_fd_pr__nfet_01v8")
+    with pytest.raises(NoiseError):
+        pathnoise.fractional_split(vectors, 1e-3)
+    for current in (0.0, np.nan):
+        with pytest.raises(NoiseError):
+            pathnoise.fractional_split(generators(), current)
+
+
+def test_garbled_raw_files_fail(tmp_path):
+    with pytest.raises(NoiseError):
+        pathnoise.read_raw(str(tmp_path / "none.raw"))
+
+    short = write_raw(tmp_path / "short.raw", generators(), points=50)
+    text = (tmp_path / "short.raw").read_text().replace("No. Points: 50", "No. Points: 101")
+    (tmp_path / "short.raw").write_text(text)
+    with pytest.raises(NoiseError):
+        pathnoise.read_raw(short)
+
+    bad = write_raw(tmp_path / "bad.raw", generators())
+    (tmp_path / "bad.raw").write_text((tmp_path / "bad.raw").read_text().replace("e-09", "e-0x", 1))
+    with pytest.raises(NoiseError):
+        pathnoise.read_raw(bad)
+
+    nan = generators()
+    nan["inoise_spectrum"] = FLAT.copy()
+    nan["inoise_spectrum"][7] = np.nan
+    with pytest.raises(NoiseError):
+        pathnoise.read_raw(write_raw(tmp_path / "nan.raw", nan))
+
+
+def test_echoed_figures():
+    log = "Circuit: x\nfig i_core 1.1e-03\nfig i_supply_vi $&i(vvi)\n"
+    assert pathnoise.echoed(log, "i_core") == pytest.approx(1.1e-3)
+    for name in ("i_supply_vi", "gate_hz"):
+        with pytest.raises(NoiseError):
+            pathnoise.echoed(log, name)
+
+
+# preset bench: I_unit at the first band count
+
+def test_unit_current_error_takes_the_worst_sample():
+    time = np.linspace(0.0, 3e-6, 3001)
+    current = np.full(time.size, 1.0e-3)
+    current[(time > 1.6e-6) & (time < 1.7e-6)] = 1.02e-3
+    current[(time > 2.0e-6) & (time < 2.1e-6)] = 0.97e-3
+    assert preset.unit_current_error_pct(time, current, 1e-3, 1.5e-6, 2.2e-6) == pytest.approx(3.0)
+    assert preset.unit_current_error_pct(time, current, 1e-3, 1.5e-6, 1.9e-6) == pytest.approx(2.0)
+    assert preset.unit_current_error_pct(time, current[::-1], 1e-3, 0.8e-6, 1.5e-6) == pytest.approx(3.0)
+
+    # a settled value twice as large reads as 50% low
+    assert preset.unit_current_error_pct(time, current, 2e-3, 0.1e-6, 1.5e-6) == pytest.approx(50.0)
+
+
+def test_unit_current_error_rejects_bad_input():
+    time = np.linspace(0.0, 3e-6, 3001)
+    current = np.full(time.size, 1.0e-3)
+    for settled in (0.0, np.nan):
+        with pytest.raises(SimulationError):
+            preset.unit_current_error_pct(time, current, settled, 1.5e-6, 2.2e-6)
+    with pytest.raises(SimulationError):
+        preset.unit_current_error_pct(time, current, 1e-3, 4e-6, 5e-6)
+    current[1800] = np.nan
+    with pytest.raises(SimulationError):
+        preset.unit_current_error_pct(time, current, 1e-3, 1.5e-6, 2.2e-6)
+
+
+def test_settled_current_from_log():
+    assert preset.settled_current("x\nfig i_core 1.17e-03\n") == pytest.approx(1.17e-3)
+    for log in ("x\n", "fig i_core $&i(vcore)\n", "fig i_core 0\n"):
+        with pytest.raises(SimulationError):
+            preset.settled_current(log)
