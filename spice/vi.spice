@@ -3,8 +3,8 @@
 * One reference unit: a copy of I_VI into an NMOS diode with the fixed share's degeneration
 .subckt vi_reference vdd vss gate out
 XMcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the i_vi diode, so I_VI
-XMn out out s vss sky130_fd_pr__nfet_01v8 W=14.5 L=4 ad=4.205 as=4.205 pd=29.58 ps=29.58  $ 1/16.5 of Mfix, so Mfix sinks about 16.5 x I_VI
-XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=8.4  $ 8.1 kohm, 16.5 times Rfix
+XMn out out s vss sky130_fd_pr__nfet_01v8 W=13.2 L=4 ad=3.828 as=3.828 pd=26.98 ps=26.98  $ 1/18 of Mfix, so Mfix sinks about 18 x I_VI
+XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=9.4  $ 8.9 kohm, 18 times Rfix
 .ends vi_reference
 
 .subckt vi vdd vss en fast i_vi vctrl vgp
@@ -42,12 +42,12 @@ xboost8 vdd vss bgate nboost vi_reference
 XMb_switch nboost fast gfix vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low Vt and wide, because it passes about 0.95 V with fast at 1.71 V
 
 * fixed share, sunk from the gate line
-XMfix sink gfix fs vss sky130_fd_pr__nfet_01v8 W=240 L=4 ad=69.6 as=69.6 pd=480.6 ps=480.6  $ 960 um2 of gate for flicker, 0.2 V overdrive at 0.33 mA
-XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=8  $ 490 ohm, 0.16 V of degeneration, about all the gate line's headroom allows
+XMfix sink gfix fs vss sky130_fd_pr__nfet_01v8 W=240 L=4 ad=69.6 as=69.6 pd=480.6 ps=480.6  $ 960 um2 of gate for flicker, 0.2 V overdrive at 0.36 mA
+XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=8  $ 490 ohm, 0.18 V of degeneration, about all the gate line's headroom allows
 
 * transconductor
-XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ low Vt and wide, so it turns on near 0.5 V
-XRgm gms gmb vss sky130_fd_pr__res_high_po w=1 l=2.5  $ about 1.1 kohm, sets G_m
+XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ wide, so it turns on near 0.6 V with a steep slope after
+XRgm gms gmb vss sky130_fd_pr__res_high_po w=1 l=1.5  $ about 0.8 kohm, sets G_m
 * The transconductor is switched by the bias (nref sits near 0.95 V while the bias runs), not by en, so its share
 * runs into the park diode too and the sinks' drain does not move when en rises.
 XMgmen gmb nref vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ tens of ohm against the degeneration
@@ -58,10 +58,10 @@ XMfold gmd gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd
 XMfoldo gsum gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * transconductor share into the gate line, 1:1
-XMgsum gsum gsum gss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ L=1 keeps the gsum pole above 300 MHz
-XRgss gss vss vss sky130_fd_pr__res_high_po w=1 l=1.6  $ 0.1 V at vmid, as much as the top of vctrl leaves
-XMgout sink gsum gos vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRgos gos vss vss sky130_fd_pr__res_high_po w=1 l=1.6
+XMgsum gsum gsum gss vss sky130_fd_pr__nfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ L=1 keeps the gsum pole near 300 MHz
+XRgss gss vss vss sky130_fd_pr__res_high_po w=1 l=1.3  $ 0.1 V at vmid, as much as the top of vctrl leaves
+XMgout sink gsum gos vss sky130_fd_pr__nfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XRgos gos vss vss sky130_fd_pr__res_high_po w=1 l=1.3
 
 * gate-line switch
 * While en is low the sinks run into a park diode of the gate line's size, so their drain stays near its
