@@ -226,6 +226,7 @@ def tuning_deck(vdd, temp, includes, vctrl_points):
         "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
         "xvi vdd 0 en fast i_vi vctrl vgp vi",
         "cwire_vgp vgp 0 10f",
+        "ifilter i_vi 0 dc 0 ac 0",
         *legs,
         f"vcore core 0 {VRING_SHARE * vdd:.4f}",
         ".control",
@@ -234,6 +235,13 @@ def tuning_deck(vdd, temp, includes, vctrl_points):
         "let gain_low = gain[0]",
         "meas ac gate_hz when gain=gain_low*0.7071 fall=1",
         'echo "fig gate_hz $&gate_hz"',
+        "* the fixed share's filter, driven by a small current on the bias line",
+        "alter vctrl ac=0",
+        "alter ifilter ac=1e-7",
+        "ac dec 40 100 10meg",
+        "let ratio = mag(v(xvi.gfix) / v(xvi.nref))",
+        "meas ac filter_hz when ratio=0.7071 fall=1",
+        'echo "fig filter_hz $&filter_hz"',
     ]
     for index, value in enumerate(vctrl_points):
         lines += [f"alter vctrl dc={value:.4f}", "op", f'echo "fig i_core_{index} $&i(vcore)"']
@@ -275,6 +283,7 @@ def main():
     print(f"i_unit_low_ratio = {currents[0] / currents[1]:.4f}")
     print(f"i_unit_high_ratio = {currents[2] / currents[1]:.4f}")
     print(f"gate_line_mhz = {1e-6 * echoed(log_text, 'gate_hz'):.1f}")
+    print(f"filter_khz = {1e-3 * echoed(log_text, 'filter_hz'):.2f}")
 
 
 if __name__ == "__main__":

@@ -3,8 +3,8 @@
 * One reference unit: a copy of I_VI into an NMOS diode with the fixed share's degeneration
 .subckt vi_reference vdd vss gate out
 XMcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the i_vi diode, so I_VI
-XMn out out s vss sky130_fd_pr__nfet_01v8 W=13.2 L=4 ad=3.828 as=3.828 pd=26.98 ps=26.98  $ 1/18 of Mfix, so Mfix sinks about 18 x I_VI
-XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=9.4  $ 8.9 kohm, 18 times Rfix
+XMn out out s vss sky130_fd_pr__nfet_01v8 W=13.45 L=4 ad=3.9 as=3.9 pd=27.48 ps=27.48  $ 1/17.8 of Mfix, so Mfix sinks about 17.8 x I_VI
+XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=9.2  $ 8.8 kohm, about 17.8 times Rfix
 .ends vi_reference
 
 .subckt vi vdd vss en fast i_vi vctrl vgp
@@ -47,7 +47,7 @@ XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=8  $ 490 ohm, 0.18 V of dege
 
 * transconductor
 XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ wide, so it turns on near 0.6 V with a steep slope after
-XRgm gms gmb vss sky130_fd_pr__res_high_po w=1 l=1.5  $ about 0.8 kohm, sets G_m
+XRgm gms gmb vss sky130_fd_pr__res_high_po w=1 l=1.4  $ about 0.8 kohm, sets G_m
 * The transconductor is switched by the bias (nref sits near 0.95 V while the bias runs), not by en, so its share
 * runs into the park diode too and the sinks' drain does not move when en rises.
 XMgmen gmb nref vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ tens of ohm against the degeneration
@@ -58,10 +58,10 @@ XMfold gmd gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd
 XMfoldo gsum gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * transconductor share into the gate line, 1:1
-XMgsum gsum gsum gss vss sky130_fd_pr__nfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ L=1 keeps the gsum pole near 300 MHz
-XRgss gss vss vss sky130_fd_pr__res_high_po w=1 l=1.3  $ 0.1 V at vmid, as much as the top of vctrl leaves
-XMgout sink gsum gos vss sky130_fd_pr__nfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XRgos gos vss vss sky130_fd_pr__res_high_po w=1 l=1.3
+XMgsum gsum gsum gss vss sky130_fd_pr__nfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ L=1 keeps the gsum pole near 300 MHz
+XRgss gss vss vss sky130_fd_pr__res_high_po w=1 l=1.5  $ 0.1 V at vmid, as much as the top of vctrl leaves
+XMgout sink gsum gos vss sky130_fd_pr__nfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XRgos gos vss vss sky130_fd_pr__res_high_po w=1 l=1.5
 
 * gate-line switch
 * While en is low the sinks run into a park diode of the gate line's size, so their drain stays near its
