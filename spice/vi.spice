@@ -14,7 +14,7 @@ XMref i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58
 xref vdd vss i_vi nref vi_reference
 
 * fixed share's gate filter
-* fast shorts the resistor while the bias settles, because the 12 kHz corner would take some 50 us from a rail.
+* fast shorts the resistor while the bias settles, because the 10 kHz corner would take some 50 us from a rail.
 XRf_1 nref rf1 vss sky130_fd_pr__res_high_po w=0.35 l=230  $ eight segments, about 1.7 Mohm
 XRf_2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=230
 XRf_3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=230
@@ -23,11 +23,11 @@ XRf_5 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=230
 XRf_6 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l=230
 XRf_7 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=230
 XRf_8 rf7 gfix vss sky130_fd_pr__res_high_po w=0.35 l=230
-XCf gfix vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, with Mfix's gate about 7.5 pF
+XCf gfix vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, about 10 pF with Mfix's gate
 XMfast nref fast gfix vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so its charge at the fall of fast moves gfix under 0.3 mV
 
 * fast boost
-* The reference's 20 uA would take about 1 us to charge the 11 pF of gfix, so while fast is high eight more
+* The reference's 20 uA would take about 1 us to charge the 10 pF of gfix, so while fast is high eight more
 * reference units drive gfix through their own switch. Repeated units keep their gate voltage equal to nref's.
 XMb_gate bgate fast i_vi vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switches a gate, so a weak switch is fine
 XMb_off bgate fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,7 +54,7 @@ XMgmen gmb nref vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=8
 
 * fold
 * The transconductor's drain must stay near 0.8 V at the top of vctrl, so the fold uses low-Vt PMOS.
-XMfold gmd gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ short, so the gmd pole stays near 700 MHz
+XMfold gmd gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ short, so the gmd pole stays above 600 MHz
 XMfoldo gsum gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * transconductor share into the gate line, 1:1

@@ -4,7 +4,7 @@ Each note gives what failed, why, and what we changed. All runs were on the sche
 
 ## Fixed share 13% low at the first band count
 
-With only the filter resistor shorted by fast, the fixed share's gate line (about 11 pF, half of it Mfix's own gate) was charged by the 20 uA reference unit. The preset bench (`signoff sim signoff/pll.toml preset --corner tt`) read I_unit 13.4% low over the first count, because the line was still rising when fast fell at 1 us and then froze behind the 12 kHz filter. A boost branch now drives gfix while fast is high, at eight times the reference current.
+With only the filter resistor shorted by fast, the fixed share's gate line (about 10 pF, half of it Mfix's own gate) was charged by the 20 uA reference unit. The preset bench (`signoff sim signoff/pll.toml preset --corner tt`) read I_unit 13.4% low over the first count, because the line was still rising when fast fell at 1 us and then froze behind the 10 kHz filter. A boost branch now drives gfix while fast is high, at eight times the reference current.
 
 ## Boost copy off by 3.5%
 
@@ -12,7 +12,7 @@ The boost was first one PMOS of eight times XMcopy's width into one NMOS diode o
 
 ## Boost switch too weak at ss
 
-The boost switch was an NMOS of W = 2 um. At ss, 125 C and 1.71 V it passes about 0.95 V with little overdrive, and gfix still lagged the boost node by 17 mV at 1 us, 3.3% of I_unit on the preset bench at ss. A low-Vt NMOS of W = 8 um gives 0.3%. Its larger charge at the fall of fast moves gfix by well under a millivolt, because gfix holds 11 pF.
+The boost switch was an NMOS of W = 2 um. At ss, 125 C and 1.71 V it passes about 0.95 V with little overdrive, and gfix still lagged the boost node by 17 mV at 1 us, 3.3% of I_unit on the preset bench at ss. A low-Vt NMOS of W = 8 um gives 0.3%. Its larger charge at the fall of fast moves gfix by well under a millivolt, because gfix holds about 10 pF.
 
 ## Gate-line kick when en rises
 
