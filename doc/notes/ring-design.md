@@ -4,6 +4,8 @@ The ring core is fed from a PMOS current source on the gate line vgp. Every sour
 
 The VI sums a fixed share, copied at 1.2 times the 20 uA that the bias sinks at i_vi, with a degenerated NMOS transconductor on vctrl (27 kohm of res_high_po). The sum is mirrored x10 into vgp. The transconductor is folded through a short PMOS mirror because the long-channel PMOS threshold is near 1 V, which leaves vgp at only 0.41 to 0.53 V (see the fold note). With en low, vgp is pulled to vdd and the x10 mirror is switched off. The i_vi diode sits at about 0.53 V at tt, so the bias sink keeps about 0.2 V above the 0.3 V it needs.
 
+This VI was later replaced, because its sum mirror set most of the ring's current noise (vi-noise.md). The figures below are from the first VI.
+
 ## Results
 
 Figures from `signoff sim signoff/pll.toml ring --corner X` on the schematic, with the bias cell, buffer and divider chain in the deck. At ff the 940 MHz search ended at 934 MHz after its four runs, because band 15 reaches 940 MHz there only in the bend near 0.6 V.
