@@ -37,7 +37,7 @@ The VI now, from `signoff sim signoff/pll.toml noise --corner X` and `signoff si
 |---|---|---|---|
 | bias_noise | 0.0014 | 0.0015 | 0.0010 |
 | vi_source_noise | 0.941 | 1.148 | 0.806 |
-| largest device, share of the total | XMgout, 10.1% | XMgout, 9.3% | XMgsum, 10.7% |
+| largest device, share of the total | XMgout, 10.1% | XMgout, 9.3% | XMgout, 10.7% |
 | I_unit at vmid (uA) | 84.8 | 72.5 | 102.8 |
 | I_unit at 0.45 V, against vmid | 0.709 | 0.732 | 0.685 |
 | I_unit at vdd − 0.5 V, against vmid | 1.288 | 1.267 | 1.312 |
@@ -46,7 +46,7 @@ The VI now, from `signoff sim signoff/pll.toml noise --corner X` and `signoff si
 | VI supply current (mA) | 0.875 | 0.740 | 1.083 |
 | i_unit_error_pct over the first count | 0.13 | 0.37 | 0.16 |
 
-At ss the VI and the legs are 4% inside their line. The six diode units give about a quarter of it and the fourteen legs about an eighth, and neither changes without changing the source unit. The transconductor share (fold pair, share mirror and XMgm) gives about 45%, and the fixed share about 8%.
+At ss the VI and the legs are 4% inside their line. The six diode units give 26% of it and the fourteen legs 13%, and neither changes without changing the source unit. The transconductor share (XMgm, the fold pair and the share mirror with their resistors) gives 48%, the fixed share (XMfix and XRfix) 13%, and the reference unit and filter what is left (split from the same ss run through `current_path_noise`).
 
 ## What was not run
 
