@@ -50,4 +50,4 @@ At ss the VI and the legs are 4% inside their line. The six diode units give 26%
 
 ## What was not run
 
-The loop and the other benches were not rerun at every corner with this VI, and nothing here comes from an extracted layout. The noise figures are small-signal `.noise` at one bias point, not a jitter estimate.
+The loop bench was started once at tt with this VI (`signoff sim signoff/pll.toml loop --corner tt`) and was stopped by its 30-minute limit during the closed run, so lock, static phase error and power with this VI are not known yet. A 40 ns stretch of the same open-loop deck took 28.5 s with this VI and 27.9 s with the first one (6,436 against 6,228 iterations), so the VI itself adds little. The open-loop stretch of that run took 16.7 ms a time point, about twice the rate in loop-runtime.md, while other simulations shared the machine. Nothing here comes from an extracted layout, and the noise figures are small-signal `.noise` at one bias point, not a jitter estimate.
