@@ -64,6 +64,7 @@ def deck(vdd, temp, band, vctrl, includes, raw_name):
         "op",
         'echo "fig i_core $&i(vcore)"',
         'echo "fig i_supply_vi $&i(vvi)"',
+        "* the default sparse solver stays on, because KLU breaks .noise",
         "noise v(core_out) vctrl dec 20 1k 100meg 1",
         "setplot noise1",
         "set filetype=ascii",
