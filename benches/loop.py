@@ -118,8 +118,12 @@ def edges(wave, name, vdd):
 
 
 def main():
+    if sys.argv[1:] == ["model"]:
+        import modelfit
+        modelfit.model_bench()
+        return
     if sys.argv[1:] != ["loop"]:
-        sys.exit("usage: loop.py loop")
+        sys.exit("usage: loop.py loop | loop.py model")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = N_DIV * F_REF
@@ -178,5 +182,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, measure.MeasureError) as error:
+    except (spicerun.SimulationError, measure.MeasureError, ValueError) as error:
         sys.exit(f"loop bench failed: {error}")

@@ -1,0 +1,704 @@
+"""Behavioural loop model: block fits at the corner, loop gain, and the model deck."""
+
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ring  # noqa: E402
+import spicerun  # noqa: E402
+import stimulus  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCES = ("vco", "pump")
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+N_RANGE = range(8, 16)
+VMID_RATIO = 0.486
+VCTRL_LOW = 0.45
+HEADROOM = 0.5
+TARGET_BW = 2.1e6
+ICP_CODES = range(16)
+
+# vctrl points in the bands that N = 8 and 15 pick, besides vmid itself
+SHAPE_OFFSETS = (-0.2, -0.08, 0.08, 0.2)
+
+PFD_OFFSETS = (0.0, -20e-12, 20e-12)
+PFD_CYCLE = 20e-9
+PFD_FIRST = 5e-9
+PFD_CYCLES = 3
+
+AC_POINTS = (1e3, 1e6, 1e9)
+
+
+class FitError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------
+# tuning curve
+
+def shape_coefficients(vctrl, freq, vmid, f_vmid):
+    """Least-squares a1..a3 of f / f_vmid - 1 = a1 dv + a2 dv^2 + a3 dv^3, with the vmid point held exactly."""
+    v = np.asarray(vctrl, dtype=float)
+    f = np.asarray(freq, dtype=float)
+    if v.size != f.size or v.ndim != 1:
+        raise FitError("vctrl and frequency lists differ in length")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))) or np.any(f <= 0) or not f_vmid > 0:
+        raise FitError("tuning points must be finite and positive")
+    dv = v - vmid
+    use = np.abs(dv) > 1e-6
+    if np.count_nonzero(use) < 3:
+        raise FitError(f"{np.count_nonzero(use)} tuning points off vmid, the cubic needs 3")
+    basis = np.column_stack([dv[use], dv[use] ** 2, dv[use] ** 3])
+    coefficients, *_ = np.linalg.lstsq(basis, f[use] / f_vmid - 1, rcond=None)
+    return [float(c) for c in coefficients]
+
+
+class Fit:
+    """The fitted model of one corner, read from the fit.json dictionary.
+
+    frequency(band, vctrl) and kvco(band, vctrl) give the ring frequency (Hz) and its slope (Hz/V)
+    as the model's oscillator has them. search_band(n) is the logic's search at vmid for N = 8 + n,
+    and lock_voltage(band, f_target) the vctrl at which that band gives f_target.
+    """
+
+    def __init__(self, data):
+        try:
+            self.data = data
+            self.vdd = float(data["vdd"])
+            self.vmid = float(data["vmid"])
+            self.v_low = float(data["vctrl_low"])
+            self.v_high = float(data["vctrl_high"])
+            bands = sorted(data["bands"], key=lambda entry: entry["band"])
+            self.f_vmid = []
+            for index, entry in enumerate(bands):
+                if entry["band"] != index:
+                    raise FitError(f"band {index} missing from the fit")
+                v, f = np.asarray(entry["vctrl"], dtype=float), np.asarray(entry["freq_hz"], dtype=float)
+                if v.size != f.size or v.size == 0 or np.any(np.diff(v) <= 0):
+                    raise FitError(f"band {index}: vctrl must be ascending and match freq_hz")
+                at_vmid = np.nonzero(np.abs(v - self.vmid) < 1e-6)[0]
+                if at_vmid.size != 1:
+                    raise FitError(f"band {index} has no point at vmid")
+                self.f_vmid.append(float(f[at_vmid[0]]))
+            if len(self.f_vmid) != 16:
+                raise FitError(f"{len(self.f_vmid)} bands in the fit, need 16")
+            shape = data["shape"]
+            self.band_lo, self.band_hi = int(shape["band_lo"]), int(shape["band_hi"])
+            self.a_lo = [float(x) for x in shape["a_lo"]]
+            self.a_hi = [float(x) for x in shape["a_hi"]]
+            self.icp_a = [float(x) for x in data["icp_a"]]
+            if len(self.icp_a) != 16 or min(self.icp_a) <= 0:
+                raise FitError("icp_a needs 16 positive currents")
+            self.r = float(data["r_ohm"])
+            self.c1 = float(data["c1_f"])
+            self.c2 = float(data["c2_f"])
+            self.reset = float(data["pfd_reset_s"])
+            self.mismatch = float(data["pump_mismatch"])
+        except (KeyError, TypeError, ValueError) as error:
+            if isinstance(error, FitError):
+                raise
+            raise FitError(f"fit data incomplete or garbled: {error!r}")
+        if len(self.a_lo) != 3 or len(self.a_hi) != 3:
+            raise FitError("shape needs three coefficients a band")
+        if not (self.r > 0 and self.c1 > 0 and self.c2 > 0 and self.reset > 0):
+            raise FitError("filter and reset values must be positive")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            with open(path) as handle:
+                return cls(json.load(handle))
+        except (OSError, json.JSONDecodeError) as error:
+            raise FitError(f"cannot read fit {path}: {error}")
+
+    def _coefficients(self, band):
+        if self.band_hi > self.band_lo:
+            weight = min(max((band - self.band_lo) / (self.band_hi - self.band_lo), 0.0), 1.0)
+        else:
+            weight = 0.0
+        return [lo + weight * (hi - lo) for lo, hi in zip(self.a_lo, self.a_hi)]
+
+    def frequency(self, band, vctrl):
+        a1, a2, a3 = self._coefficients(band)
+        dv = min(max(vctrl, self.v_low), self.v_high) - self.vmid
+        return self.f_vmid[band] * (1 + dv * (a1 + dv * (a2 + dv * a3)))
+
+    def kvco(self, band, vctrl):
+        if not self.v_low <= vctrl <= self.v_high:
+            return 0.0
+        a1, a2, a3 = self._coefficients(band)
+        dv = vctrl - self.vmid
+        return self.f_vmid[band] * (a1 + 2 * a2 * dv + 3 * a3 * dv * dv)
+
+    def search_band(self, n):
+        """Band search at vmid for N = 8 + n: MSB first, then the nearer of the result and the band above."""
+        target = (8 + n) * F_REF
+        band = 0
+        for bit in (8, 4, 2, 1):
+            if self.f_vmid[band | bit] < target:
+                band |= bit
+        trials = [band] + ([band + 1] if band < 15 else [])
+        return min(trials, key=lambda trial: abs(self.f_vmid[trial] - target))
+
+    def lock_voltage(self, band, f_target):
+        """vctrl at which band gives f_target, by bisection over the compliance range."""
+        low, high = self.v_low, self.v_high
+        f_low, f_high = self.frequency(band, low) - f_target, self.frequency(band, high) - f_target
+        if f_low * f_high > 0:
+            raise FitError(f"band {band} does not reach {f_target / 1e6:.2f} MHz inside "
+                           f"{low:.3f} to {high:.3f} V")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            f_middle = self.frequency(band, middle) - f_target
+            if f_middle * f_low > 0:
+                low, f_low = middle, f_middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def operating_point(self, n, icp_code=None):
+        """Band, lock voltage, Kvco and pump code for N = 8 + n."""
+        divide = 8 + n
+        band = self.search_band(n)
+        v_lock = self.lock_voltage(band, divide * F_REF)
+        kvco = self.kvco(band, v_lock)
+        if icp_code is None:
+            icp_code = pick_icp(self.icp_a, kvco, divide, self.r, self.c1, self.c2)
+        return {"n": divide, "band": band, "vctrl": v_lock, "kvco": kvco, "icp_code": icp_code,
+                "icp": self.icp_a[icp_code]}
+
+
+# ---------------------------------------------------------------------------------------------
+# loop gain
+
+def open_loop_gain(frequency, icp, kvco, divide, r, c1, c2, t_ref=T_REF):
+    """Open-loop gain of the charge-pump loop at frequency (Hz), with the PFD's half-period sampling delay."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    return icp * kvco * impedance / (divide * s) * np.exp(-s * t_ref / 2)
+
+
+def crossover(icp, kvco, divide, r, c1, c2, t_ref=T_REF):
+    """Unity-gain frequency (Hz) and phase margin (degrees) of the open-loop gain."""
+    for name, value in (("icp", icp), ("kvco", kvco), ("divide", divide), ("r", r), ("c1", c1), ("c2", c2)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise FitError(f"{name} = {value!r} must be a positive number")
+
+    def magnitude(f):
+        return abs(open_loop_gain(f, icp, kvco, divide, r, c1, c2, t_ref))
+
+    # |G| falls monotonically for this network, so bisect on a log scale
+    low, high = 1e2, 1e10
+    if magnitude(low) < 1 or magnitude(high) > 1:
+        raise FitError("no unity-gain crossing between 100 Hz and 10 GHz")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    f_c = math.sqrt(low * high)
+    phase = np.angle(open_loop_gain(f_c, icp, kvco, divide, r, c1, c2, t_ref), deg=True)
+    margin = 180 + float(phase)
+    if margin > 180:
+        margin -= 360
+    return f_c, margin
+
+
+def pick_icp(icp_a, kvco, divide, r, c1, c2, target=TARGET_BW):
+    """Pump code whose crossover is nearest target."""
+    gaps = [abs(crossover(current, kvco, divide, r, c1, c2)[0] - target) for current in icp_a]
+    return int(np.argmin(gaps))
+
+
+# ---------------------------------------------------------------------------------------------
+# filter values from small-signal admittance
+
+def filter_from_admittance(points):
+    """R, C1 and C2 from the admittance Y(f) seen at vctrl: [(f, Y), ...] with one point well below
+    the zero, one near it and one far above the pole."""
+    if len(points) < 3:
+        raise FitError("filter fit needs three admittance points")
+    points = sorted((float(f), complex(y)) for f, y in points)
+    for f, y in points:
+        if not (f > 0 and math.isfinite(y.real) and math.isfinite(y.imag)):
+            raise FitError(f"bad admittance point at {f} Hz")
+    (f_low, y_low), (f_mid, y_mid), (f_high, y_high) = points[0], points[len(points) // 2], points[-1]
+    w_low, w_mid, w_high = (2 * math.pi * f for f in (f_low, f_mid, f_high))
+    if y_low.imag <= 0 or y_high.real <= 0:
+        raise FitError("admittance is not that of a series RC with a shunt C")
+
+    total = y_low.imag / w_low
+    c2 = 0.0
+    r = c1 = None
+    for _ in range(20):
+        series = 1 / (y_mid - 1j * w_mid * c2)
+        r = series.real
+        c1 = -1 / (w_mid * series.imag)
+        c2 = y_high.imag / w_high - c1 / (1 + (w_high * r * c1) ** 2)
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise FitError(f"filter fit gave R = {r}, C1 = {c1}, C2 = {c2}")
+    if abs((c1 + c2) / total - 1) > 0.05:
+        raise FitError(f"C1 + C2 = {c1 + c2:.3e} F disagrees with the low-frequency {total:.3e} F")
+    return r, c1, c2
+
+
+# ---------------------------------------------------------------------------------------------
+# block runs
+
+def environment():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise spicerun.SimulationError(f"SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP must be set ({error})")
+    return folder, vdd, temp
+
+
+def echoed(log_text, tag):
+    """Values printed by `echo TAG key... value` lines in a log."""
+    rows = []
+    for line in log_text.splitlines():
+        words = line.split()
+        if words and words[0] == tag:
+            try:
+                rows.append((words[1:-1], float(words[-1])))
+            except ValueError:
+                raise spicerun.SimulationError(f"garbled line in the log: {line.strip()}")
+    return rows
+
+
+def pump_deck(vdd, temp):
+    static = {"en_bias": vdd, "fast": 0, "en_cp": vdd, "preset": 0,
+              "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "icp3": 0, "icp2": 0, "icp1": 0, "icp0": 0}
+    lines = [stimulus.line(pin, level) for pin, level in static.items()]
+    control = ["op", "let vm = v(vmid)", "echo fitpoint vmid $&vm"]
+    for code in ICP_CODES:
+        control += [f"alter vs_icp{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(4)]
+        for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            control += [f"alter vs_up dc={vdd * up}", f"alter vs_upb dc={vdd * (1 - up)}",
+                        f"alter vs_dn dc={vdd * dn}", f"alter vs_dnb dc={vdd * (1 - dn)}",
+                        "op", "let ih = i(vhold)", f"echo fitpoint {side} {code} $&ih"]
+    return f"""* pump current per code, vctrl held at vmid
+{spicerun.include_lines()}
+{stimulus.DRIVER}
+.temp {temp}
+vdd vdd 0 {vdd}
+{chr(10).join(lines)}
+xbias vdd 0 en_bias fast i_vi i_cp vmid bias
+xcp vdd 0 en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp
+xlf vctrl vc1 0 lf
+* the VI's input diode on i_vi
+xvi_load i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vhold vctrl 0 {VMID_RATIO * vdd:.4f}
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def fit_pump(folder, vdd, temp):
+    """Pump current by code (mean of UP and DN), the mismatch by code, and vmid from the bias block."""
+    log = spicerun.run(pump_deck(vdd, temp), folder, "fit_pump")
+    rows = echoed(log, "fitpoint")
+    vmid = [value for key, value in rows if key == ["vmid"]]
+    currents = {(key[0], int(key[1])): value for key, value in rows if len(key) == 2}
+    if len(vmid) != 1 or len(currents) != 2 * len(ICP_CODES):
+        raise spicerun.SimulationError(f"pump fit printed {len(rows)} of {2 * len(ICP_CODES) + 1} points")
+
+    # UP pushes current into the held node, so it reads positive and DN negative
+    icp, mismatch = [], []
+    for code in ICP_CODES:
+        up, dn = currents[("up", code)], -currents[("dn", code)]
+        if not (up > 0 and dn > 0):
+            raise measure.MeasureError(f"pump code {code}: UP {up:.3e} A, DN {dn:.3e} A, not both sourcing and sinking")
+        icp.append(0.5 * (up + dn))
+        mismatch.append((up - dn) / dn)
+    return vmid[0], icp, mismatch
+
+
+def filter_deck(vmid, temp):
+    control = []
+    for f in AC_POINTS:
+        control += [f"ac lin 1 {f:g} {f:g}", "let yr = -real(i(vac))", "let yi = -imag(i(vac))",
+                    f"echo fitpoint {f:g} $&yr", f"echo fitpointi {f:g} $&yi"]
+    return f"""* loop filter admittance at vctrl
+{spicerun.include_lines()}
+.temp {temp}
+vac vctrl 0 dc {vmid:.4f} ac 1
+xlf vctrl vc1 0 lf
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def fit_filter(folder, vmid, temp):
+    log = spicerun.run(filter_deck(vmid, temp), folder, "fit_filter")
+    real = {float(key[0]): value for key, value in echoed(log, "fitpoint")}
+    imag = {float(key[0]): value for key, value in echoed(log, "fitpointi")}
+    if sorted(real) != sorted(AC_POINTS) or sorted(imag) != sorted(AC_POINTS):
+        raise spicerun.SimulationError("filter fit did not print every AC point")
+    return filter_from_admittance([(f, complex(real[f], imag[f])) for f in AC_POINTS])
+
+
+def pfd_deck(vdd, temp):
+    stop = PFD_FIRST + PFD_CYCLES * PFD_CYCLE
+    high = PFD_CYCLE / 2
+    lines, saves = [], []
+    for index, offset in enumerate(PFD_OFFSETS):
+        lines.append(stimulus.line(f"ref{index}", f"pulse(0 {vdd} {PFD_FIRST} 50p 50p {high} {PFD_CYCLE})"))
+        lines.append(stimulus.line(f"fb{index}", f"pulse(0 {vdd} {PFD_FIRST + offset} 50p 50p {high} {PFD_CYCLE})"))
+        lines.append(f"xpfd{index} vdd 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} pfd")
+
+        # each output drives one steering gate of the pump
+        for pin, kind in (("up", "pfet"), ("upb", "pfet"), ("dn", "nfet"), ("dnb", "nfet")):
+            width = 3 if kind == "pfet" else 1.5
+            bulk = "vdd" if kind == "pfet" else "0"
+            lines.append(f"xload_{pin}{index} load_{pin}{index} {pin}{index} load_{pin}{index} {bulk} "
+                         f"sky130_fd_pr__{kind}_01v8 W={width} L=0.15 ad={0.29 * width:.3f} "
+                         f"as={0.29 * width:.3f} pd={2 * width + 0.58:.2f} ps={2 * width + 0.58:.2f}")
+        saves += [f"v(up{index})", f"v(dn{index})"]
+    return f"""* pfd reset pulse and gain near zero offset
+{spicerun.include_lines()}
+{stimulus.DRIVER}
+.temp {temp}
+vdd vdd 0 {vdd}
+{chr(10).join(lines)}
+.options method=trap
+.control
+tran 2p {stop:.4g} 0 4p
+set wr_singlescale
+set wr_vecnames
+wrdata fit_pfd.txt {' '.join(saves)}
+.endc
+.end
+""", saves
+
+
+def pulse_widths(t, v, level, start):
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    widths = []
+    for rise in rises[rises >= start]:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(after[0] - rise)
+    if not widths:
+        raise measure.MeasureError("no complete pulse after the start")
+    return float(np.mean(widths))
+
+
+def fit_pfd(folder, vdd, temp):
+    """Reset pulse (the shorter of UP and DN at zero offset) and d(UP - DN)/d(offset) near zero."""
+    deck, saves = pfd_deck(vdd, temp)
+    spicerun.run(deck, folder, "fit_pfd")
+    wave = spicerun.read_wrdata(folder / "fit_pfd.txt", saves)
+    start = PFD_FIRST + PFD_CYCLE - 1e-9
+    net = []
+    widths0 = None
+    for index in range(len(PFD_OFFSETS)):
+        up = pulse_widths(wave["time"], wave[f"v(up{index})"], vdd / 2, start)
+        dn = pulse_widths(wave["time"], wave[f"v(dn{index})"], vdd / 2, start)
+        net.append(up - dn)
+        if index == 0:
+            widths0 = (up, dn)
+    gain = (net[2] - net[1]) / (PFD_OFFSETS[2] - PFD_OFFSETS[1])
+    return min(widths0), gain
+
+
+def shape_vctrl(vmid, vdd):
+    low, high = VCTRL_LOW, vdd - HEADROOM
+    points = [min(max(vmid + offset, low), high) for offset in SHAPE_OFFSETS]
+    return sorted(set(points) - {vmid})
+
+
+def ring_points(points, vdd, temp, folder, name):
+    results = ring.run_points(points, vdd, temp, str(folder), name)
+    short = [index for index, result in enumerate(results) if result["cycles"] < ring.CYCLES]
+    if short:
+        rerun = ring.run_points([points[index] for index in short], vdd, temp, str(folder), name + "_long", slow=3.0)
+        for index, result in zip(short, rerun):
+            results[index] = result
+    return [result["f"] for result in results]
+
+
+def make_fit(folder, vdd, temp, corner="tt"):
+    """Every block run of the fit, written to folder/fit.json. Returns the dictionary."""
+    vmid, icp, mismatch = fit_pump(folder, vdd, temp)
+    r, c1, c2 = fit_filter(folder, vmid, temp)
+    reset, pfd_gain = fit_pfd(folder, vdd, temp)
+
+    # every band at vmid, for the search
+    f_vmid = ring_points([(band, vmid) for band in range(16)], vdd, temp, folder, "fit_vmid")
+    table = {band: {vmid: f} for band, f in enumerate(f_vmid)}
+    partial = {"vdd": vdd, "vmid": vmid, "vctrl_low": VCTRL_LOW, "vctrl_high": vdd - HEADROOM,
+               "bands": [{"band": b, "vctrl": [vmid], "freq_hz": [f]} for b, f in enumerate(f_vmid)],
+               "shape": {"band_lo": 0, "band_hi": 0, "a_lo": [0, 0, 0], "a_hi": [0, 0, 0]},
+               "icp_a": icp, "pump_mismatch": 0.0, "r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset}
+    searched = sorted({Fit(partial).search_band(n - 8) for n in (N_RANGE[0], N_RANGE[-1])})
+
+    # tuning curve in the bands that N = 8 and 15 pick
+    extra = [(band, v) for band in searched for v in shape_vctrl(vmid, vdd)]
+    for (band, v), f in zip(extra, ring_points(extra, vdd, temp, folder, "fit_shape")):
+        table[band][v] = f
+    shapes = {band: shape_coefficients(list(table[band]), list(table[band].values()), vmid, table[band][vmid])
+              for band in searched}
+    residual = 0.0
+    for band in searched:
+        a1, a2, a3 = shapes[band]
+        for v, f in table[band].items():
+            dv = v - vmid
+            residual = max(residual, abs(table[band][vmid] * (1 + dv * (a1 + dv * (a2 + dv * a3))) / f - 1))
+
+    code = int(np.argmin([abs(current - 21e-6) for current in icp]))
+    data = {
+        "corner": corner, "vdd": vdd, "temp": temp, "vmid": vmid,
+        "vctrl_low": VCTRL_LOW, "vctrl_high": vdd - HEADROOM,
+        "bands": [{"band": band, "vctrl": sorted(table[band]), "freq_hz": [table[band][v] for v in sorted(table[band])]}
+                  for band in range(16)],
+        "icp_a": icp, "pump_mismatch": mismatch[code], "pump_mismatch_by_code": mismatch,
+        "r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset, "pfd_gain": pfd_gain,
+        "shape": {"band_lo": searched[0], "band_hi": searched[-1],
+                  "a_lo": shapes[searched[0]], "a_hi": shapes[searched[-1]]},
+        "shape_residual": residual,
+    }
+    with open(Path(folder) / "fit.json", "w") as handle:
+        json.dump(data, handle, indent=1)
+    return data
+
+
+# ---------------------------------------------------------------------------------------------
+# model deck
+
+def compile_models(folder):
+    """Build the Verilog-A models into folder. Returns {name: path of the .osdi}."""
+    compiler = shutil.which("openvaf")
+    if compiler is None:
+        raise spicerun.SimulationError("openvaf is not installed")
+    built = {}
+    for name in MODEL_SOURCES:
+        source = ROOT / "model" / f"{name}.va"
+        target = Path(folder) / f"{name}.osdi"
+        result = subprocess.run([compiler, str(source), "-o", str(target)], capture_output=True, text=True)
+        if result.returncode != 0 or not target.is_file():
+            raise spicerun.SimulationError(f"openvaf failed on {source}: {(result.stderr or result.stdout).strip()[-300:]}")
+        built[name] = target
+    return built
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def model_cards(fit, scale=1.0, phase0=-0.25):
+    vco = [f"f{band}={f:.6e}" for band, f in enumerate(fit.f_vmid)]
+    vco += [f"vmid={fit.vmid:.5f}", f"vlow={fit.v_low:.4f}", f"vhigh={fit.v_high:.4f}",
+            f"band_lo={fit.band_lo}", f"band_hi={fit.band_hi}"]
+    vco += [f"a{k + 1}_lo={a:.6e}" for k, a in enumerate(fit.a_lo)]
+    vco += [f"a{k + 1}_hi={a:.6e}" for k, a in enumerate(fit.a_hi)]
+    vco += [f"scale={scale:.9f}", f"vdd={fit.vdd}", f"phase0={phase0:.6f}"]
+    pump = [f"i{code}={current:.6e}" for code, current in enumerate(fit.icp_a)]
+    pump += [f"mismatch={fit.mismatch:.6e}", f"vmid={fit.vmid:.5f}", f"vdd={fit.vdd}"]
+    return (".model vco_fit vco " + " ".join(vco) + "\n.model pump_fit pump " + " ".join(pump))
+
+
+# Every XSPICE delay is set here in picoseconds. The flip-flops and bridges get 1 ps, and the
+# reset gate carries the rest of the measured reset pulse.
+DFF_DELAY = 1e-12
+
+
+def pfd_lines(fit):
+    and_delay = max(fit.reset - 2 * DFF_DELAY, DFF_DELAY)
+    return f"""aedges [ref_a fb] [ref fbd] adc_edge
+.model adc_edge adc_bridge(in_low={fit.vdd / 2} in_high={fit.vdd / 2} rise_delay={DFF_DELAY} fall_delay={DFF_DELAY})
+aup one ref zero rst up upn pfd_ff
+adn one fbd zero rst dn dnn pfd_ff
+.model pfd_ff d_dff(clk_delay={DFF_DELAY} set_delay={DFF_DELAY} reset_delay={DFF_DELAY} rise_delay={DFF_DELAY} fall_delay={DFF_DELAY})
+arst [up dn] rst pfd_reset
+.model pfd_reset d_and(rise_delay={and_delay:.4e} fall_delay={DFF_DELAY})
+aone one logic_high
+azero zero logic_low
+.model logic_high d_pullup
+.model logic_low d_pulldown
+apump [up dn] [up_a dn_a] to_analog
+.model to_analog dac_bridge(out_low=0 out_high=1 t_rise=10e-12 t_fall=10e-12)"""
+
+
+def fixed_code_deck(fit, osdi, band, icp_code, n, stop, max_step, ref_delay, vctrl0, vc10,
+                    release=None, scale=1.0, phase0=-0.25, save="model.txt"):
+    """The model with its codes tied. Without release the pump runs from t = 0 with no preset;
+    with release (s) the preset holds vctrl and vc1 at vmid until then and the pump starts there."""
+    static = dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
+    static |= dict(zip(["c3", "c2", "c1", "c0"], bits(icp_code, 4)))
+    static |= dict(zip(["n2", "n1", "n0"], bits(n - 8, 3)))
+    sources = [f"v{pin} {pin} 0 {level}" for pin, level in static.items()]
+    if release is None:
+        sources += ["vpreset preset 0 0", "ven_cp en_cp 0 1"]
+    else:
+        sources += [f"vpreset preset 0 pwl(0 1 {release} 1 {release + 10e-12} 0)",
+                    f"ven_cp en_cp 0 pwl(0 0 {release} 0 {release + 10e-12} 1)"]
+    high = T_REF / 2 - 50e-12
+    return f"""* loop model, fixed codes
+vref ref_a 0 pulse(0 {fit.vdd} {ref_delay:.6e} 50p 50p {high:.4e} {T_REF})
+vone on 0 1
+{chr(10).join(sources)}
+{pfd_lines(fit)}
+npump up_a dn_a en_cp preset on c3 c2 c1 c0 vctrl vc1 pump_fit
+rfilter vctrl vc1 {fit.r:.6e}
+cfilter1 vc1 0 {fit.c1:.6e}
+cfilter2 vctrl 0 {fit.c2:.6e}
+nvco vctrl on b3 b2 b1 b0 n2 n1 n0 fb vco_fit
+{model_cards(fit, scale, phase0)}
+.ic v(vctrl)={vctrl0:.6f} v(vc1)={vc10:.6f}
+.options method=trap
+.control
+pre_osdi {osdi['vco']}
+pre_osdi {osdi['pump']}
+tran 20p {stop:.6e} 0 {max_step:.4e} uic
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata {save} v(ref_a) v(fb) v(vctrl)
+.endc
+.end
+"""
+
+
+def edge_errors(wave, vdd, after=0.0):
+    """Reference rising edges after `after` and fb minus ref at each, paired within half a period."""
+    ref = measure.crossings(wave["time"], wave["v(ref_a)"], vdd / 2, "rise")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
+    ref = ref[ref > after]
+    if ref.size < 2 or fb.size < 1:
+        raise measure.MeasureError("too few reference or fb edges in the model run")
+    times, errors = [], []
+    for edge in ref:
+        nearest = fb[np.argmin(np.abs(fb - edge))]
+        if abs(nearest - edge) <= T_REF / 2:
+            times.append(float(edge))
+            errors.append(float(nearest - edge))
+    return np.array(times), np.array(errors)
+
+
+def phase_step(folder, fit, band, v_lock, f_open_hz, ref_lead_s, n, stop_s, max_step_s, icp_code=None):
+    """Phase-step response of the model with fixed codes.
+
+    folder: a work folder. fit: a Fit, or the fit.json dictionary. band, n: the band code and the
+    division ratio N (8 to 15). v_lock: vctrl and vc1 at the start (V). f_open_hz: the output
+    frequency that the oscillator is moved to at v_lock. ref_lead_s: how far the reference leads
+    fb from the first edge on. stop_s, max_step_s: run length and largest time step (s). icp_code:
+    the pump code, by default the one whose crossover is nearest 2.1 MHz.
+
+    The preset is off and the pump is on from t = 0. Returns (times, errors): each reference edge
+    (s) and fb minus ref there (s), so the step starts near -ref_lead_s.
+    """
+    fit = fit if isinstance(fit, Fit) else Fit(fit)
+    folder = Path(folder)
+    osdi = compile_models(folder)
+    f_fit = fit.frequency(band, v_lock)
+    if not f_open_hz > 0:
+        raise FitError("f_open_hz must be positive")
+    if icp_code is None:
+        icp_code = pick_icp(fit.icp_a, fit.kvco(band, v_lock), n, fit.r, fit.c1, fit.c2)
+
+    # the oscillator starts a quarter fb cycle before its first rising edge
+    first_fb = 0.25 * n / f_open_hz
+    ref_delay = first_fb - ref_lead_s
+    if ref_delay <= 0:
+        raise FitError(f"ref_lead_s = {ref_lead_s} s leaves no room before the first fb edge")
+    phase0 = -0.25
+    deck = fixed_code_deck(fit, osdi, band, icp_code, n, stop_s, max_step_s, ref_delay, v_lock, v_lock,
+                           scale=f_open_hz / f_fit, phase0=phase0, save="phase_step.txt")
+    spicerun.run(deck, folder, "phase_step")
+    wave = spicerun.read_wrdata(folder / "phase_step.txt", ["v(ref_a)", "v(fb)", "v(vctrl)"])
+    return edge_errors(wave, fit.vdd)
+
+
+# ---------------------------------------------------------------------------------------------
+# model bench
+
+RELEASE_AT = 1.3e-6
+RELEASE_STOP = 12e-6
+RELEASE_STEP = 200e-12
+LOCK_WINDOW = 64
+LOCK_TOLERANCE = 1e-9
+
+
+def first_lock(times, errors, cycles=LOCK_WINDOW, tolerance=LOCK_TOLERANCE):
+    """Time of the reference edge that ends the first run of `cycles` edges all within tolerance."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.size != errors.size or times.size == 0:
+        raise measure.MeasureError("edge times and phase errors differ in length or are empty")
+    run = 0
+    for time, error in zip(times, errors):
+        run = run + 1 if abs(error) < tolerance else 0
+        if run >= cycles:
+            return float(time)
+    return None
+
+
+def release_run(folder, fit, osdi, point, name):
+    """Preset at vmid in the searched band, then the pump released, with the codes tied."""
+    deck = fixed_code_deck(fit, osdi, point["band"], point["icp_code"], point["n"], RELEASE_STOP, RELEASE_STEP,
+                           10e-9, 0.0, 0.0, release=RELEASE_AT, save=f"{name}.txt")
+    spicerun.run(deck, folder, name)
+    wave = spicerun.read_wrdata(folder / f"{name}.txt", ["v(ref_a)", "v(fb)", "v(vctrl)"])
+    times, errors = edge_errors(wave, fit.vdd, after=RELEASE_AT)
+    locked = first_lock(times, errors)
+    final = float(np.mean(wave["v(vctrl)"][wave["time"] > RELEASE_STOP - 10 * T_REF]))
+    return locked, final, errors
+
+
+def model_bench():
+    folder, vdd, temp = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    data = make_fit(folder, vdd, temp, corner)
+    fit = Fit(data)
+
+    print(f"vmid_v = {fit.vmid:.4f}")
+    print(f"r_kohm = {fit.r / 1e3:.3f}")
+    print(f"c1_pf = {fit.c1 * 1e12:.3f}")
+    print(f"c2_pf = {fit.c2 * 1e12:.4f}")
+    print(f"pfd_reset_ps = {fit.reset * 1e12:.1f}")
+    print(f"pfd_gain = {data['pfd_gain']:.3f}")
+    print(f"pump_mismatch_ppm = {1e6 * fit.mismatch:.1f}")
+    print(f"shape_residual_pct = {100 * data['shape_residual']:.3f}")
+
+    # bandwidth and margin where the search leaves N = 8 and 15
+    points = {}
+    for divide in (8, 15):
+        point = fit.operating_point(divide - 8)
+        f_c, margin = crossover(point["icp"], point["kvco"], divide, fit.r, fit.c1, fit.c2)
+        points[divide] = point
+        print(f"band{divide} = {point['band']}")
+        print(f"vlock{divide}_v = {point['vctrl']:.4f}")
+        print(f"kvco{divide}_mhz_per_v = {point['kvco'] / 1e6:.2f}")
+        print(f"icp{divide}_code = {point['icp_code']}")
+        print(f"icp{divide}_ua = {point['icp'] * 1e6:.2f}")
+        print(f"bw{divide}_mhz = {f_c / 1e6:.3f}")
+        print(f"pm{divide}_deg = {margin:.2f}")
+
+    # preset release with tied codes
+    osdi = compile_models(folder)
+    for divide, point in points.items():
+        locked, final, errors = release_run(folder, fit, osdi, point, f"release{divide}")
+        if locked is None:
+            print(f"# N = {divide}: no 64 clean cycles within {RELEASE_STOP * 1e6:.0f} us of the release")
+        else:
+            print(f"release_lock{divide}_us = {(locked - RELEASE_AT) * 1e6:.3f}")
+        print(f"release_vctrl{divide}_v = {final:.4f}")
+        print(f"release_spe{divide}_ps = {abs(np.mean(errors[-10:])) * 1e12:.2f}")
