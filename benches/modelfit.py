@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -26,10 +27,12 @@ VMID_RATIO = 0.486
 VCTRL_LOW = 0.45
 HEADROOM = 0.5
 TARGET_BW = 2.1e6
+COUNT_CYCLES = 32
 ICP_CODES = range(16)
 
 # vctrl points in the bands that N = 8 and 15 pick, besides vmid itself
 SHAPE_OFFSETS = (-0.2, -0.08, 0.08, 0.2)
+SLOPE_OFFSET = 0.08
 
 PFD_OFFSETS = (0.0, -20e-12, 20e-12)
 PFD_CYCLE = 20e-9
@@ -61,6 +64,20 @@ def shape_coefficients(vctrl, freq, vmid, f_vmid):
     basis = np.column_stack([dv[use], dv[use] ** 2, dv[use] ** 3])
     coefficients, *_ = np.linalg.lstsq(basis, f[use] / f_vmid - 1, rcond=None)
     return [float(c) for c in coefficients]
+
+
+def curvature(band, band_lo, band_hi, a_lo, a_hi):
+    """Shape coefficients at band, taken linearly between the two fitted bands and held outside them."""
+    weight = min(max((band - band_lo) / (band_hi - band_lo), 0.0), 1.0) if band_hi > band_lo else 0.0
+    return [lo + weight * (hi - lo) for lo, hi in zip(a_lo, a_hi)]
+
+
+def slope_from_point(f_vmid, vctrl, freq, vmid, a2, a3):
+    """a1 of a band from its vmid point and one more, with the curvature a2, a3 given."""
+    dv = vctrl - vmid
+    if abs(dv) < 1e-3 or not (f_vmid > 0 and freq > 0):
+        raise FitError(f"slope point at {vctrl} V, {freq} Hz is unusable")
+    return (freq / f_vmid - 1 - a2 * dv * dv - a3 * dv ** 3) / dv
 
 
 class Fit:
@@ -96,6 +113,7 @@ class Fit:
             self.band_lo, self.band_hi = int(shape["band_lo"]), int(shape["band_hi"])
             self.a_lo = [float(x) for x in shape["a_lo"]]
             self.a_hi = [float(x) for x in shape["a_hi"]]
+            self.slope = [float(x) for x in shape["slope"]]
             self.icp_a = [float(x) for x in data["icp_a"]]
             if len(self.icp_a) != 16 or min(self.icp_a) <= 0:
                 raise FitError("icp_a needs 16 positive currents")
@@ -108,8 +126,8 @@ class Fit:
             if isinstance(error, FitError):
                 raise
             raise FitError(f"fit data incomplete or garbled: {error!r}")
-        if len(self.a_lo) != 3 or len(self.a_hi) != 3:
-            raise FitError("shape needs three coefficients a band")
+        if len(self.a_lo) != 3 or len(self.a_hi) != 3 or len(self.slope) != 16:
+            raise FitError("shape needs three coefficients at each end and a slope for every band")
         if not (self.r > 0 and self.c1 > 0 and self.c2 > 0 and self.reset > 0):
             raise FitError("filter and reset values must be positive")
 
@@ -122,11 +140,8 @@ class Fit:
             raise FitError(f"cannot read fit {path}: {error}")
 
     def _coefficients(self, band):
-        if self.band_hi > self.band_lo:
-            weight = min(max((band - self.band_lo) / (self.band_hi - self.band_lo), 0.0), 1.0)
-        else:
-            weight = 0.0
-        return [lo + weight * (hi - lo) for lo, hi in zip(self.a_lo, self.a_hi)]
+        _, a2, a3 = curvature(band, self.band_lo, self.band_hi, self.a_lo, self.a_hi)
+        return self.slope[band], a2, a3
 
     def frequency(self, band, vctrl):
         a1, a2, a3 = self._coefficients(band)
@@ -141,14 +156,25 @@ class Fit:
         return self.f_vmid[band] * (a1 + 2 * a2 * dv + 3 * a3 * dv * dv)
 
     def search_band(self, n):
-        """Band search at vmid for N = 8 + n: MSB first, then the nearer of the result and the band above."""
-        target = (8 + n) * F_REF
+        """The logic's band search at vmid for N = 8 + n, on counts of fb edges over 32 reference cycles.
+
+        A trial bit is kept while the count is at most 32. The result and the band above are then
+        counted again and the band above is kept only if its count is strictly nearer 32. Counts
+        are taken as the nearest whole number, so a band within half an edge of a tie can come out
+        either way in the logic itself.
+        """
+        divide = 8 + n
+
+        def count(band):
+            return round(COUNT_CYCLES * self.f_vmid[band] / (divide * F_REF))
+
         band = 0
         for bit in (8, 4, 2, 1):
-            if self.f_vmid[band | bit] < target:
+            if count(band | bit) <= COUNT_CYCLES:
                 band |= bit
-        trials = [band] + ([band + 1] if band < 15 else [])
-        return min(trials, key=lambda trial: abs(self.f_vmid[trial] - target))
+        if band < 15 and abs(count(band + 1) - COUNT_CYCLES) < abs(count(band) - COUNT_CYCLES):
+            band += 1
+        return band
 
     def lock_voltage(self, band, f_target):
         """vctrl at which band gives f_target, by bisection over the compliance range."""
@@ -447,16 +473,26 @@ def make_fit(folder, vdd, temp, corner="tt"):
     table = {band: {vmid: f} for band, f in enumerate(f_vmid)}
     partial = {"vdd": vdd, "vmid": vmid, "vctrl_low": VCTRL_LOW, "vctrl_high": vdd - HEADROOM,
                "bands": [{"band": b, "vctrl": [vmid], "freq_hz": [f]} for b, f in enumerate(f_vmid)],
-               "shape": {"band_lo": 0, "band_hi": 0, "a_lo": [0, 0, 0], "a_hi": [0, 0, 0]},
+               "shape": {"band_lo": 0, "band_hi": 0, "a_lo": [0, 0, 0], "a_hi": [0, 0, 0], "slope": [0] * 16},
                "icp_a": icp, "pump_mismatch": 0.0, "r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset}
     searched = sorted({Fit(partial).search_band(n - 8) for n in (N_RANGE[0], N_RANGE[-1])})
 
     # tuning curve in the bands that N = 8 and 15 pick
+    # Every other band gets one more point, so the pump table has a slope in each band
     extra = [(band, v) for band in searched for v in shape_vctrl(vmid, vdd)]
+    extra += [(band, vmid + SLOPE_OFFSET) for band in range(16) if band not in searched]
     for (band, v), f in zip(extra, ring_points(extra, vdd, temp, folder, "fit_shape")):
         table[band][v] = f
     shapes = {band: shape_coefficients(list(table[band]), list(table[band].values()), vmid, table[band][vmid])
               for band in searched}
+    slope = []
+    for band in range(16):
+        if band in shapes:
+            slope.append(shapes[band][0])
+        else:
+            _, a2, a3 = curvature(band, searched[0], searched[-1], shapes[searched[0]], shapes[searched[-1]])
+            v = vmid + SLOPE_OFFSET
+            slope.append(slope_from_point(table[band][vmid], v, table[band][v], vmid, a2, a3))
     residual = 0.0
     for band in searched:
         a1, a2, a3 = shapes[band]
@@ -473,7 +509,7 @@ def make_fit(folder, vdd, temp, corner="tt"):
         "icp_a": icp, "pump_mismatch": mismatch[code], "pump_mismatch_by_code": mismatch,
         "r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset, "pfd_gain": pfd_gain,
         "shape": {"band_lo": searched[0], "band_hi": searched[-1],
-                  "a_lo": shapes[searched[0]], "a_hi": shapes[searched[-1]]},
+                  "a_lo": shapes[searched[0]], "a_hi": shapes[searched[-1]], "slope": slope},
         "shape_residual": residual,
     }
     with open(Path(folder) / "fit.json", "w") as handle:
@@ -508,8 +544,9 @@ def model_cards(fit, scale=1.0, phase0=-0.25):
     vco = [f"f{band}={f:.6e}" for band, f in enumerate(fit.f_vmid)]
     vco += [f"vmid={fit.vmid:.5f}", f"vlow={fit.v_low:.4f}", f"vhigh={fit.v_high:.4f}",
             f"band_lo={fit.band_lo}", f"band_hi={fit.band_hi}"]
-    vco += [f"a{k + 1}_lo={a:.6e}" for k, a in enumerate(fit.a_lo)]
-    vco += [f"a{k + 1}_hi={a:.6e}" for k, a in enumerate(fit.a_hi)]
+    vco += [f"k{band}={a:.6e}" for band, a in enumerate(fit.slope)]
+    vco += [f"a{k + 1}_lo={a:.6e}" for k, a in enumerate(fit.a_lo) if k]
+    vco += [f"a{k + 1}_hi={a:.6e}" for k, a in enumerate(fit.a_hi) if k]
     vco += [f"scale={scale:.9f}", f"vdd={fit.vdd}", f"phase0={phase0:.6f}"]
     pump = [f"i{code}={current:.6e}" for code, current in enumerate(fit.icp_a)]
     pump += [f"mismatch={fit.mismatch:.6e}", f"vmid={fit.vmid:.5f}", f"vdd={fit.vdd}"]
@@ -539,18 +576,13 @@ apump [up dn] [up_a dn_a] to_analog
 
 
 def fixed_code_deck(fit, osdi, band, icp_code, n, stop, max_step, ref_delay, vctrl0, vc10,
-                    release=None, scale=1.0, phase0=-0.25, save="model.txt"):
-    """The model with its codes tied. Without release the pump runs from t = 0 with no preset;
-    with release (s) the preset holds vctrl and vc1 at vmid until then and the pump starts there."""
+                    scale=1.0, phase0=-0.25, save="model.txt"):
+    """The model with its codes tied, the preset off and the pump on from t = 0."""
     static = dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
     static |= dict(zip(["c3", "c2", "c1", "c0"], bits(icp_code, 4)))
     static |= dict(zip(["n2", "n1", "n0"], bits(n - 8, 3)))
     sources = [f"v{pin} {pin} 0 {level}" for pin, level in static.items()]
-    if release is None:
-        sources += ["vpreset preset 0 0", "ven_cp en_cp 0 1"]
-    else:
-        sources += [f"vpreset preset 0 pwl(0 1 {release} 1 {release + 10e-12} 0)",
-                    f"ven_cp en_cp 0 pwl(0 0 {release} 0 {release + 10e-12} 1)"]
+    sources += ["vpreset preset 0 0", "ven_cp en_cp 0 1"]
     high = T_REF / 2 - 50e-12
     return f"""* loop model, fixed codes
 vref ref_a 0 pulse(0 {fit.vdd} {ref_delay:.6e} 50p 50p {high:.4e} {T_REF})
@@ -604,7 +636,7 @@ def phase_step(folder, fit, band, v_lock, f_open_hz, ref_lead_s, n, stop_s, max_
     the pump code, by default the one whose crossover is nearest 2.1 MHz.
 
     The preset is off and the pump is on from t = 0. Returns (times, errors): each reference edge
-    (s) and fb minus ref there (s), so the step starts near -ref_lead_s.
+    (s) and fb minus ref there (s), so the step starts near +ref_lead_s (fb late).
     """
     fit = fit if isinstance(fit, Fit) else Fit(fit)
     folder = Path(folder)
@@ -624,43 +656,187 @@ def phase_step(folder, fit, band, v_lock, f_open_hz, ref_lead_s, n, stop_s, max_
     deck = fixed_code_deck(fit, osdi, band, icp_code, n, stop_s, max_step_s, ref_delay, v_lock, v_lock,
                            scale=f_open_hz / f_fit, phase0=phase0, save="phase_step.txt")
     spicerun.run(deck, folder, "phase_step")
-    wave = spicerun.read_wrdata(folder / "phase_step.txt", ["v(ref_a)", "v(fb)", "v(vctrl)"])
+    wave = read_wave(folder / "phase_step.txt", ["v(ref_a)", "v(fb)", "v(vctrl)"])
     return edge_errors(wave, fit.vdd)
+
+
+# ---------------------------------------------------------------------------------------------
+# cold start with the logic and the bring-up code
+
+HARNESS_OUTPUTS = ["en_bias", "bias_fast", "en_ring", "en_cp", "preset", "b3", "b2", "b1", "b0",
+                   "c3", "c2", "c1", "c0", "n2", "n1", "n0", "lock", "cal_fail", "rst_n",
+                   "fw_done", "fw_fail", "lock_seen"]
+WATCHED = ["rst_n", "lock", "cal_fail", "fw_done", "fw_fail", "lock_seen"]
+CODES = ["b3", "b2", "b1", "b0", "c3", "c2", "c1", "c0"]
+COLD_STOP = 30e-6
+COLD_STEP = 200e-12
+LATE_DELAY = 1e-9
+
+
+def build_logic(folder):
+    """The logic and the bring-up code as folder/pll_cosim.so, by the firmware's own build rule."""
+    sys.path.insert(0, str(ROOT / "firmware"))
+    try:
+        import build_cosim
+    except ImportError as error:
+        raise spicerun.SimulationError(f"the d_cosim build rule is missing: {error}")
+    try:
+        shared, _, _ = build_cosim.build(str(folder), str(ROOT / "rtl"))
+    except (build_cosim.BuildError, OSError) as error:
+        raise spicerun.SimulationError(f"d_cosim build failed: {error}")
+    return Path(shared)
+
+
+def logic_icp_code(band, divide, path=ROOT / "rtl" / "pll_icp_table.sv"):
+    """The pump code that the logic's table gives for a band and N."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FitError(f"cannot read the logic's pump table: {error}")
+    found = re.findall(r"\{4'd(\d+),\s*3'd(\d+)\}\s*:\s*icp\s*=\s*4'd(\d+)", text)
+    table = {(int(b), int(n)): int(code) for b, n, code in found}
+    if len(table) != 128:
+        raise FitError(f"{path}: {len(table)} entries in the pump table, need 128")
+    return table[(band, divide - 8)]
+
+
+def cold_start_deck(fit, osdi, library, divide, scale=1.0, stop=COLD_STOP, save="cold.txt"):
+    """Reset released by the bring-up code, every analog node at 0 V, codes from the logic."""
+    request = dict(zip(["req2", "req1", "req0"], bits(divide - 8, 3)))
+    constants = "\n".join(f"a{pin} {pin} {'logic_high' if level else 'logic_low'}" for pin, level in request.items())
+    analog = " ".join(f"{pin}_a" for pin in HARNESS_OUTPUTS)
+    digital = " ".join(HARNESS_OUTPUTS)
+    watched = " ".join(f"v({pin}_a)" for pin in WATCHED + CODES)
+    high = T_REF / 2 - 50e-12
+    return f"""* loop model, cold start under the bring-up code
+vref ref_a 0 pulse(0 {fit.vdd} 10n 50p 50p {high:.4e} {T_REF})
+{pfd_lines(fit)}
+{constants}
+alate_ref ref ref_late late
+alate_fb fbd fb_late late
+.model late d_buffer(rise_delay={LATE_DELAY} fall_delay={LATE_DELAY})
+afirmware [ref fbd up dn ref_late fb_late req2 req1 req0] [{digital}] pll_logic
+.model pll_logic d_cosim simulation="{library}" delay=10p
+aoutputs [{digital}] [{analog}] to_analog
+npump up_a dn_a en_cp_a preset_a en_bias_a c3_a c2_a c1_a c0_a vctrl vc1 pump_fit
+rfilter vctrl vc1 {fit.r:.6e}
+cfilter1 vc1 0 {fit.c1:.6e}
+cfilter2 vctrl 0 {fit.c2:.6e}
+nvco vctrl en_ring_a b3_a b2_a b1_a b0_a n2_a n1_a n0_a fb vco_fit
+{model_cards(fit, scale)}
+.ic v(vctrl)=0 v(vc1)=0
+.options method=trap
+.control
+pre_osdi {osdi['vco']}
+pre_osdi {osdi['pump']}
+tran 20p {stop:.6e} 0 {COLD_STEP:.4e} uic
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata {save} v(ref_a) v(fb) v(vctrl) {watched}
+.endc
+.end
+"""
+
+
+def read_wave(path, names):
+    """wrdata columns, with any repeated time point dropped. XSPICE events can repeat a time point,
+    and the later row holds the settled values."""
+    path = Path(path)
+    if not path.is_file():
+        raise spicerun.SimulationError(f"no wrdata file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise spicerun.SimulationError(f"{path}: empty")
+        try:
+            table = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise spicerun.SimulationError(f"{path}: garbled rows ({error})")
+    if table.shape[0] < 2 or table.shape[1] != len(header) or not header or header[0].lower() != "time":
+        raise spicerun.SimulationError(f"{path}: header and rows do not match")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise spicerun.SimulationError(f"{path}: time runs backwards")
+    keep = np.append(np.diff(time) > 0, True)
+    clean = path.with_suffix(".clean.txt")
+    np.savetxt(clean, table[keep], header=" ".join(header), comments="")
+    return spicerun.read_wrdata(clean, names)
+
+
+def first_rise(time, values, level=0.5):
+    above = np.nonzero(np.asarray(values) > level)[0]
+    return float(time[above[0]]) if above.size else None
+
+
+def cold_start(folder, fit, osdi, library, divide, scale=1.0, name="cold"):
+    """One cold start. Returns when rst_n, lock, cal_fail, fw_done, fw_fail and lock_seen first rose
+    (None if never), with vctrl, the band and the pump code at the end of the run."""
+    spicerun.run(cold_start_deck(fit, osdi, library, divide, scale, save=f"{name}.txt"), folder, name)
+    columns = ["v(ref_a)", "v(fb)", "v(vctrl)"] + [f"v({pin}_a)" for pin in WATCHED + CODES]
+    wave = read_wave(Path(folder) / f"{name}.txt", columns)
+    events = {pin: first_rise(wave["time"], wave[f"v({pin}_a)"]) for pin in WATCHED}
+    events["vctrl_end"] = float(wave["v(vctrl)"][-1])
+    final = [int(wave[f"v({pin}_a)"][-1] > 0.5) for pin in CODES]
+    events["band"] = final[0] * 8 + final[1] * 4 + final[2] * 2 + final[3]
+    events["icp_code"] = final[4] * 8 + final[5] * 4 + final[6] * 2 + final[7]
+    return events
 
 
 # ---------------------------------------------------------------------------------------------
 # model bench
 
-RELEASE_AT = 1.3e-6
-RELEASE_STOP = 12e-6
-RELEASE_STEP = 200e-12
-LOCK_WINDOW = 64
-LOCK_TOLERANCE = 1e-9
+# exhaust cases: band 15 at the top of vctrl this far under the N = 15 target, and band 0 at the
+# bottom this far over the N = 8 target
+OUT_OF_REACH = 0.8
+SATURATED = 0.995
+TOO_FAST = 1.25
 
 
-def first_lock(times, errors, cycles=LOCK_WINDOW, tolerance=LOCK_TOLERANCE):
-    """Time of the reference edge that ends the first run of `cycles` edges all within tolerance."""
-    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
-    if times.size != errors.size or times.size == 0:
-        raise measure.MeasureError("edge times and phase errors differ in length or are empty")
-    run = 0
-    for time, error in zip(times, errors):
-        run = run + 1 if abs(error) < tolerance else 0
-        if run >= cycles:
-            return float(time)
-    return None
+def locked_cleanly(events):
+    return (events["lock_seen"] is not None and events["fw_done"] is not None
+            and events["fw_fail"] is None and events["cal_fail"] is None)
 
 
-def release_run(folder, fit, osdi, point, name):
-    """Preset at vmid in the searched band, then the pump released, with the codes tied."""
-    deck = fixed_code_deck(fit, osdi, point["band"], point["icp_code"], point["n"], RELEASE_STOP, RELEASE_STEP,
-                           10e-9, 0.0, 0.0, release=RELEASE_AT, save=f"{name}.txt")
-    spicerun.run(deck, folder, name)
-    wave = spicerun.read_wrdata(folder / f"{name}.txt", ["v(ref_a)", "v(fb)", "v(vctrl)"])
-    times, errors = edge_errors(wave, fit.vdd, after=RELEASE_AT)
-    locked = first_lock(times, errors)
-    final = float(np.mean(wave["v(vctrl)"][wave["time"] > RELEASE_STOP - 10 * T_REF]))
-    return locked, final, errors
+def failure_reported(events):
+    return events["fw_done"] is not None and events["fw_fail"] is not None and events["lock_seen"] is None
+
+
+def bringup_figures(starts, exhausts):
+    """lock_us (the worse of the cold starts, None unless every one locked), fw_locked and
+    fw_exhaust_reported, from the events of each cold start and each exhaust case."""
+    if not starts or not exhausts:
+        raise measure.MeasureError("bring-up figures need cold starts and exhaust cases")
+    times = []
+    for events in starts.values():
+        if locked_cleanly(events):
+            if events["rst_n"] is None or events["lock_seen"] < events["rst_n"]:
+                raise measure.MeasureError("lock_seen before the reset was released")
+            times.append(events["lock_seen"] - events["rst_n"])
+    locked = len(times) == len(starts)
+    return {"lock_us": max(times) * 1e6 if locked else None, "fw_locked": int(locked),
+            "fw_exhaust_reported": int(all(failure_reported(events) for events in exhausts.values()))}
+
+
+def exhaust_scales(fit):
+    """Oscillator scales for a ring out of reach (slow at N = 15, fast at N = 8) and band 15 saturated 0.5% slow."""
+    top = fit.frequency(15, fit.v_high)
+    bottom = fit.frequency(0, fit.v_low)
+    return {"slow": (15, OUT_OF_REACH * 15 * F_REF / top), "fast": (8, TOO_FAST * 8 * F_REF / bottom),
+            "saturated": (15, SATURATED * 15 * F_REF / top)}
+
+
+def jitter_figures(folder, fit, points):
+    """rj_ps and ripple_jitter_ps from the jitter estimate, where benches/jitter.py has one."""
+    try:
+        import jitter
+    except ImportError:
+        return None
+    point = points[15]
+    loop = {"f_out": 15 * F_REF, "n": 15, "band": point["band"], "vctrl": point["vctrl"],
+            "kvco_hz_per_v": point["kvco"], "icp_a": point["icp"], "r_ohm": fit.r, "c1_f": fit.c1,
+            "c2_f": fit.c2, "pfd_reset_s": fit.reset}
+    return jitter.estimate(folder, fit.vdd, float(fit.data["temp"]), loop)
 
 
 def model_bench():
@@ -677,28 +853,56 @@ def model_bench():
     print(f"pfd_gain = {data['pfd_gain']:.3f}")
     print(f"pump_mismatch_ppm = {1e6 * fit.mismatch:.1f}")
     print(f"shape_residual_pct = {100 * data['shape_residual']:.3f}")
+    for band in range(16):
+        print(f"# band {band:2d} at vmid: {fit.f_vmid[band] / 1e6:7.1f} MHz")
 
-    # bandwidth and margin where the search leaves N = 8 and 15
+    # cold starts under the bring-up code
+    osdi = compile_models(folder)
+    library = build_logic(folder)
+    starts = {divide: cold_start(folder, fit, osdi, library, divide, name=f"cold{divide}") for divide in (8, 15)}
+
+    # bandwidth and margin in the band and pump code that the logic chose
     points = {}
-    for divide in (8, 15):
-        point = fit.operating_point(divide - 8)
-        f_c, margin = crossover(point["icp"], point["kvco"], divide, fit.r, fit.c1, fit.c2)
+    for divide, events in starts.items():
+        band, code = events["band"], events["icp_code"]
+        point = {"n": divide, "band": band, "icp_code": code, "icp": fit.icp_a[code]}
+        point["vctrl"] = fit.lock_voltage(band, divide * F_REF)
+        point["kvco"] = fit.kvco(band, point["vctrl"])
         points[divide] = point
-        print(f"band{divide} = {point['band']}")
+        f_c, margin = crossover(point["icp"], point["kvco"], divide, fit.r, fit.c1, fit.c2)
+        if band != fit.search_band(divide - 8):
+            print(f"# N = {divide}: the logic chose band {band}, the fit's search band {fit.search_band(divide - 8)}")
+        if band not in (fit.band_lo, fit.band_hi):
+            print(f"# N = {divide}: band {band} has its own slope at vmid, its curvature is interpolated")
+        print(f"band{divide} = {band}")
         print(f"vlock{divide}_v = {point['vctrl']:.4f}")
         print(f"kvco{divide}_mhz_per_v = {point['kvco'] / 1e6:.2f}")
-        print(f"icp{divide}_code = {point['icp_code']}")
+        print(f"icp{divide}_code = {code}")
         print(f"icp{divide}_ua = {point['icp'] * 1e6:.2f}")
         print(f"bw{divide}_mhz = {f_c / 1e6:.3f}")
         print(f"pm{divide}_deg = {margin:.2f}")
+        print(f"cold{divide}_vctrl_v = {events['vctrl_end']:.4f}")
 
-    # preset release with tied codes
-    osdi = compile_models(folder)
-    for divide, point in points.items():
-        locked, final, errors = release_run(folder, fit, osdi, point, f"release{divide}")
-        if locked is None:
-            print(f"# N = {divide}: no 64 clean cycles within {RELEASE_STOP * 1e6:.0f} us of the release")
+    for divide, events in starts.items():
+        if locked_cleanly(events):
+            print(f"lock{divide}_us = {(events['lock_seen'] - events['rst_n']) * 1e6:.3f}")
         else:
-            print(f"release_lock{divide}_us = {(locked - RELEASE_AT) * 1e6:.3f}")
-        print(f"release_vctrl{divide}_v = {final:.4f}")
-        print(f"release_spe{divide}_ps = {abs(np.mean(errors[-10:])) * 1e12:.2f}")
+            print(f"# N = {divide}: no lock from the bring-up code ({events})")
+
+    # cases that the bring-up code must report as failures
+    exhausts = {}
+    for case, (divide, scale) in exhaust_scales(fit).items():
+        exhausts[case] = cold_start(folder, fit, osdi, library, divide, scale, name=f"exhaust_{case}")
+        print(f"exhaust_{case}_reported = {int(failure_reported(exhausts[case]))}")
+
+    summary = bringup_figures(starts, exhausts)
+    if summary["lock_us"] is not None:
+        print(f"lock_us = {summary['lock_us']:.3f}")
+    print(f"fw_locked = {summary['fw_locked']}")
+    print(f"fw_exhaust_reported = {summary['fw_exhaust_reported']}")
+
+    figures = jitter_figures(folder, fit, points)
+    if figures is not None:
+        for name in ("rj_ps", "ripple_jitter_ps"):
+            if name in figures:
+                print(f"{name} = {figures[name]:.3f}")

@@ -25,16 +25,32 @@ module vco(vctrl, en, b3, b2, b1, b0, n2, n1, n0, fb);
   parameter real f14 = 810e6;
   parameter real f15 = 850e6;
 
-  // tuning shape f/f(vmid) = 1 + a1 dv + a2 dv^2 + a3 dv^3, given at two bands and interpolated
+  // slope a1 of each band, f/f(vmid) = 1 + a1 dv + a2 dv^2 + a3 dv^3
+  parameter real k0 = 0.6;
+  parameter real k1 = 0.6;
+  parameter real k2 = 0.6;
+  parameter real k3 = 0.6;
+  parameter real k4 = 0.6;
+  parameter real k5 = 0.6;
+  parameter real k6 = 0.6;
+  parameter real k7 = 0.6;
+  parameter real k8 = 0.6;
+  parameter real k9 = 0.6;
+  parameter real k10 = 0.6;
+  parameter real k11 = 0.6;
+  parameter real k12 = 0.6;
+  parameter real k13 = 0.6;
+  parameter real k14 = 0.6;
+  parameter real k15 = 0.6;
+
+  // curvature a2, a3, given at two bands and interpolated between them
   parameter real vmid = 0.8748;
   parameter real vlow = 0.45;
   parameter real vhigh = 1.3;
   parameter real band_lo = 0;
   parameter real band_hi = 15;
-  parameter real a1_lo = 0.6;
   parameter real a2_lo = 0;
   parameter real a3_lo = 0;
-  parameter real a1_hi = 0.6;
   parameter real a2_hi = 0;
   parameter real a3_hi = 0;
 
@@ -52,29 +68,28 @@ module vco(vctrl, en, b3, b2, b1, b0, n2, n1, n0, fb);
     divide = 8 + (V(n2) > vth ? 4 : 0) + (V(n1) > vth ? 2 : 0) + (V(n0) > vth ? 1 : 0);
 
     case (band)
-      0: fvmid = f0;
-      1: fvmid = f1;
-      2: fvmid = f2;
-      3: fvmid = f3;
-      4: fvmid = f4;
-      5: fvmid = f5;
-      6: fvmid = f6;
-      7: fvmid = f7;
-      8: fvmid = f8;
-      9: fvmid = f9;
-      10: fvmid = f10;
-      11: fvmid = f11;
-      12: fvmid = f12;
-      13: fvmid = f13;
-      14: fvmid = f14;
-      default: fvmid = f15;
+      0: begin fvmid = f0; a1 = k0; end
+      1: begin fvmid = f1; a1 = k1; end
+      2: begin fvmid = f2; a1 = k2; end
+      3: begin fvmid = f3; a1 = k3; end
+      4: begin fvmid = f4; a1 = k4; end
+      5: begin fvmid = f5; a1 = k5; end
+      6: begin fvmid = f6; a1 = k6; end
+      7: begin fvmid = f7; a1 = k7; end
+      8: begin fvmid = f8; a1 = k8; end
+      9: begin fvmid = f9; a1 = k9; end
+      10: begin fvmid = f10; a1 = k10; end
+      11: begin fvmid = f11; a1 = k11; end
+      12: begin fvmid = f12; a1 = k12; end
+      13: begin fvmid = f13; a1 = k13; end
+      14: begin fvmid = f14; a1 = k14; end
+      default: begin fvmid = f15; a1 = k15; end
     endcase
 
     if (band_hi > band_lo)
       weight = min(max((band - band_lo) / (band_hi - band_lo), 0), 1);
     else
       weight = 0;
-    a1 = a1_lo + weight * (a1_hi - a1_lo);
     a2 = a2_lo + weight * (a2_hi - a2_lo);
     a3 = a3_lo + weight * (a3_hi - a3_lo);
 
@@ -85,7 +100,7 @@ module vco(vctrl, en, b3, b2, b1, b0, n2, n1, n0, fb);
       freq = 0;
 
     // phase in cycles of fb
-    I(phase) <+ V(phase) - idt(freq / divide, phase0);
+    I(phase) <+ V(phase) - phase0 - idt(freq / divide, 0);
 
     // The small output capacitance makes the step control follow each fb edge
     wave = 0.5 * vdd * (1 + tanh(sharpness * sin(2 * `M_PI * V(phase))));

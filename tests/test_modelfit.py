@@ -1,0 +1,313 @@
+import copy
+import math
+
+import numpy as np
+import pytest
+
+import modelfit
+from measure import MeasureError
+from modelfit import FitError
+from spicerun import SimulationError
+
+VMID = 0.8748
+SHAPE = (0.6, -0.1, 0.05)
+
+
+def curve(f_vmid, v, shape=SHAPE):
+    dv = np.asarray(v) - VMID
+    return f_vmid * (1 + dv * (shape[0] + dv * (shape[1] + dv * shape[2])))
+
+
+def fit_data(f_vmid=None):
+    """A fit of made-up bands, 40 MHz apart at vmid from 250 MHz, all with the same shape."""
+    f_vmid = f_vmid or [250e6 + 40e6 * band for band in range(16)]
+    bands = []
+    for band, f in enumerate(f_vmid):
+        v = [0.45, VMID, 1.3] if band in (3, 12) else [VMID, VMID + 0.08]
+        bands.append({"band": band, "vctrl": v, "freq_hz": list(curve(f, v))})
+    return {"corner": "tt", "vdd": 1.8, "temp": 27, "vmid": VMID, "vctrl_low": 0.45, "vctrl_high": 1.3,
+            "bands": bands, "shape": {"band_lo": 3, "band_hi": 12, "a_lo": list(SHAPE), "a_hi": list(SHAPE),
+                      "slope": [SHAPE[0]] * 16},
+            "icp_a": [(8 + 2 * code) * 1e-6 for code in range(16)], "pump_mismatch": 0.01,
+            "r_ohm": 24e3, "c1_f": 20e-12, "c2_f": 0.5e-12, "pfd_reset_s": 210e-12}
+
+
+# tuning curve
+
+def test_shape_of_a_known_cubic_is_recovered():
+    v = [0.45, 0.7, 1.0, 1.3]
+    a = modelfit.shape_coefficients(v, curve(500e6, v), VMID, 500e6)
+    assert a == pytest.approx(SHAPE, abs=1e-9)
+
+
+def test_slope_from_one_point_with_known_curvature():
+    v = VMID + 0.08
+    a1 = modelfit.slope_from_point(500e6, v, curve(500e6, v, (0.45, -0.1, 0.05)), VMID, -0.1, 0.05)
+    assert a1 == pytest.approx(0.45, abs=1e-9)
+    with pytest.raises(FitError):
+        modelfit.slope_from_point(500e6, VMID, 500e6, VMID, 0, 0)
+
+
+def test_curvature_is_interpolated_and_held_outside():
+    assert modelfit.curvature(6, 2, 10, [0, 0, 0], [1, 2, 4]) == pytest.approx([0.5, 1, 2])
+    assert modelfit.curvature(0, 2, 10, [0, 0, 0], [1, 2, 4]) == pytest.approx([0, 0, 0])
+    assert modelfit.curvature(15, 2, 10, [0, 0, 0], [1, 2, 4]) == pytest.approx([1, 2, 4])
+
+
+def test_kvco_is_the_slope_of_the_curve():
+    fit = modelfit.Fit(fit_data())
+    assert fit.kvco(5, VMID) == pytest.approx(450e6 * 0.6)
+    v = 1.05
+    numeric = (fit.frequency(5, v + 1e-5) - fit.frequency(5, v - 1e-5)) / 2e-5
+    assert fit.kvco(5, v) == pytest.approx(numeric, rel=1e-6)
+    assert fit.kvco(5, v) > 0
+
+
+def test_frequency_is_flat_outside_the_compliance_range():
+    fit = modelfit.Fit(fit_data())
+    assert fit.frequency(7, 1.7) == pytest.approx(fit.frequency(7, 1.3))
+    assert fit.frequency(7, 0.0) == pytest.approx(fit.frequency(7, 0.45))
+    assert fit.kvco(7, 1.5) == 0
+
+
+@pytest.mark.parametrize("v, f", [([0.45, 0.7], [1e8, 2e8]), ([0.45, 0.7, 1.0], [1e8, np.nan, 3e8]),
+                                  ([0.45, 0.7, 1.0, 1.3], [1e8, 2e8, 3e8]), ([0.45, 0.7, 1.0], [1e8, -2e8, 3e8])])
+def test_shape_rejects_short_or_garbled_points(v, f):
+    with pytest.raises(FitError):
+        modelfit.shape_coefficients(v, f, VMID, 2e8)
+
+
+def test_lock_voltage_inverts_the_curve():
+    fit = modelfit.Fit(fit_data())
+    v = fit.lock_voltage(10, 700e6)
+    assert fit.frequency(10, v) == pytest.approx(700e6, rel=1e-9)
+
+
+def test_lock_voltage_side_follows_the_band():
+    fit = modelfit.Fit(fit_data())
+    assert fit.lock_voltage(10, 700e6) > VMID
+    assert fit.lock_voltage(12, 700e6) < VMID
+
+
+def test_lock_voltage_out_of_reach_fails():
+    with pytest.raises(FitError):
+        modelfit.Fit(fit_data()).lock_voltage(0, 750e6)
+
+
+def test_search_band_follows_the_counts():
+    fit = modelfit.Fit(fit_data())
+    # N = 14: band 11 gives 690 MHz, a count of 31.5 that reads 32, and band 12 reads 33
+    assert fit.search_band(6) == 11
+    # N = 8: band 4 reads 33 and is cleared, band 3 reads 30, so the band above is nearer
+    assert fit.search_band(0) == 4
+
+
+def test_search_band_keeps_the_lower_band_on_a_tie():
+    # counts of 30 and 34 at N = 8 are equally far from 32
+    f = [250e6 + 40e6 * band for band in range(16)]
+    f[2], f[3] = 375e6, 425e6
+    assert modelfit.Fit(fit_data(f)).search_band(0) == 2
+
+
+@pytest.mark.parametrize("damage", ["no_band", "short_icp", "no_vmid", "descending", "bad_r"])
+def test_garbled_fit_fails(damage):
+    data = fit_data()
+    if damage == "no_band":
+        del data["bands"][7]
+    elif damage == "short_icp":
+        data["icp_a"] = data["icp_a"][:15]
+    elif damage == "no_vmid":
+        data["bands"][4]["vctrl"] = [0.5, 0.6]
+    elif damage == "descending":
+        data["bands"][3]["vctrl"] = [1.3, VMID, 0.45]
+    else:
+        data["r_ohm"] = "24k"
+    with pytest.raises(FitError):
+        modelfit.Fit(data)
+
+
+def test_missing_key_fails():
+    data = fit_data()
+    del data["c1_f"]
+    with pytest.raises(FitError):
+        modelfit.Fit(data)
+
+
+# loop gain
+
+@pytest.mark.parametrize("r, f_c, margin", [(1e4, 516.03e3, 16.107), (1e5, 1599.41e3, 78.559)])
+def test_crossover_of_a_hand_computed_loop(r, f_c, margin):
+    # With C2 negligible, |G| = 1 at w^2 = (a^2 t^2 + sqrt(a^4 t^4 + 4 a^2)) / 2, a = I K / (N C1),
+    # t = R C1, and the margin is atan(w t) less w T_ref / 2
+    found, pm = modelfit.crossover(10e-6, 100e6, 10, r, 10e-12, 1e-22)
+    assert found == pytest.approx(f_c, rel=1e-4)
+    assert pm == pytest.approx(margin, abs=0.01)
+
+
+def test_crossover_scales_and_delay_costs_margin():
+    base, pm = modelfit.crossover(20e-6, 400e6, 15, 24e3, 20e-12, 0.5e-12)
+    double, _ = modelfit.crossover(40e-6, 400e6, 15, 24e3, 20e-12, 0.5e-12)
+    assert 1.8 < double / base < 2.1
+    _, no_delay = modelfit.crossover(20e-6, 400e6, 15, 24e3, 20e-12, 0.5e-12, t_ref=1e-15)
+    assert no_delay - pm == pytest.approx(math.degrees(2 * math.pi * base * 10e-9), abs=0.5)
+
+
+def test_filter_resistor_a_tenth_loses_margin():
+    _, pm = modelfit.crossover(20e-6, 400e6, 15, 24e3, 20e-12, 0.5e-12)
+    _, low = modelfit.crossover(20e-6, 400e6, 15, 2.4e3, 20e-12, 0.5e-12)
+    assert pm > 55 and low < 35
+
+
+@pytest.mark.parametrize("bad", [0, -1e-6, float("nan"), "20u"])
+def test_crossover_rejects_bad_input(bad):
+    with pytest.raises(FitError):
+        modelfit.crossover(bad, 400e6, 15, 24e3, 20e-12, 0.5e-12)
+
+
+def test_pick_icp_takes_the_nearest_bandwidth():
+    icp = [(8 + 2 * code) * 1e-6 for code in range(16)]
+    code = modelfit.pick_icp(icp, 400e6, 15, 24e3, 20e-12, 0.5e-12)
+    gaps = [abs(modelfit.crossover(i, 400e6, 15, 24e3, 20e-12, 0.5e-12)[0] - 2.1e6) for i in icp]
+    assert gaps[code] == min(gaps)
+    assert modelfit.pick_icp(icp, 800e6, 15, 24e3, 20e-12, 0.5e-12) < code
+
+
+# filter from admittance
+
+def admittance(r, c1, c2, frequencies=modelfit.AC_POINTS):
+    points = []
+    for f in frequencies:
+        s = 2j * math.pi * f
+        points.append((f, s * c2 + 1 / (r + 1 / (s * c1))))
+    return points
+
+
+@pytest.mark.parametrize("r, c1, c2", [(24e3, 20e-12, 0.5e-12), (2.4e3, 20e-12, 0.5e-12), (31e3, 26e-12, 0.65e-12)])
+def test_filter_values_are_recovered(r, c1, c2):
+    assert modelfit.filter_from_admittance(admittance(r, c1, c2)) == pytest.approx((r, c1, c2), rel=1e-3)
+
+
+def test_filter_points_in_any_order():
+    points = admittance(24e3, 20e-12, 0.5e-12)[::-1]
+    assert modelfit.filter_from_admittance(points)[0] == pytest.approx(24e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("points", [
+    admittance(24e3, 20e-12, 0.5e-12)[:2],
+    [(f, -y) for f, y in admittance(24e3, 20e-12, 0.5e-12)],
+    [(f, complex(float("nan"), 1)) for f, _ in admittance(24e3, 20e-12, 0.5e-12)],
+])
+def test_filter_fit_rejects_garbled_points(points):
+    with pytest.raises(FitError):
+        modelfit.filter_from_admittance(points)
+
+
+# block-run parsing
+
+def test_echoed_values_and_garbled_line():
+    log = "noise\nfitpoint up 3 1.5e-05\nfitpoint vmid 0.87\n"
+    assert modelfit.echoed(log, "fitpoint") == [(["up", "3"], 1.5e-5), (["vmid"], 0.87)]
+    with pytest.raises(SimulationError):
+        modelfit.echoed("fitpoint up 3 abc\n", "fitpoint")
+
+
+def test_pulse_width_of_known_pulses():
+    t = np.linspace(0, 100e-9, 100001)
+    v = np.where((t % 20e-9 > 5e-9) & (t % 20e-9 < 5.21e-9), 1.8, 0.0)
+    assert modelfit.pulse_widths(t, v, 0.9, 10e-9) == pytest.approx(210e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        modelfit.pulse_widths(t, np.zeros_like(t), 0.9, 10e-9)
+
+
+def test_read_wave_drops_repeated_times(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(a)\n0 0\n1e-9 1\n1e-9 2\n2e-9 3\n")
+    wave = modelfit.read_wave(path, ["v(a)"])
+    assert list(wave["time"]) == [0, 1e-9, 2e-9]
+    assert list(wave["v(a)"]) == [0, 2, 3]
+
+
+@pytest.mark.parametrize("text", ["time v(a)\n0 0\n2e-9 1\n1e-9 2\n", "time v(a)\n0 0\n1e-9 x\n", ""])
+def test_read_wave_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        modelfit.read_wave(path, ["v(a)"])
+
+
+def test_read_wave_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        modelfit.read_wave(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_logic_table_is_read_and_checked(tmp_path):
+    lines = [f"{{4'd{b}, 3'd{n}}}: icp = 4'd{(b + n) % 16};" for b in range(16) for n in range(8)]
+    path = tmp_path / "table.sv"
+    path.write_text("\n".join(lines))
+    assert modelfit.logic_icp_code(5, 10, path) == 7
+    path.write_text("\n".join(lines[:100]))
+    with pytest.raises(FitError):
+        modelfit.logic_icp_code(5, 10, path)
+
+
+# phase errors and bring-up outcomes
+
+def test_edge_errors_sign_and_pairing():
+    t = np.linspace(0, 200e-9, 200001)
+    ref = np.where((t - 10e-9) % 20e-9 < 10e-9, 1.8, 0.0) * (t >= 10e-9)
+    fb = np.where((t - 10.1e-9) % 20e-9 < 10e-9, 1.8, 0.0) * (t >= 10.1e-9)
+    times, errors = modelfit.edge_errors({"time": t, "v(ref_a)": ref, "v(fb)": fb}, 1.8)
+    assert errors == pytest.approx(np.full(errors.size, 100e-12), abs=2e-12)
+    assert times[0] == pytest.approx(10e-9, abs=2e-12)
+    _, swapped = modelfit.edge_errors({"time": t, "v(ref_a)": fb, "v(fb)": ref}, 1.8)
+    assert swapped[1] == pytest.approx(-100e-12, abs=2e-12)
+
+
+def events(lock_seen=None, fail=False, rst=0.1e-6):
+    done = (lock_seen or 16e-6) + 0.05e-6
+    return {"rst_n": rst, "lock": lock_seen, "cal_fail": 15e-6 if fail else None, "fw_done": done,
+            "fw_fail": done if fail else None, "lock_seen": lock_seen}
+
+
+@pytest.mark.parametrize("order", [(8, 15), (15, 8)])
+def test_lock_time_is_the_worse_start_in_either_order(order):
+    times = {8: 9.1e-6, 15: 7.1e-6}
+    starts = {divide: events(times[divide]) for divide in order}
+    figures = modelfit.bringup_figures(starts, {"slow": events(fail=True)})
+    assert figures["lock_us"] == pytest.approx(9.0)
+    assert figures["fw_locked"] == 1
+    assert figures["fw_exhaust_reported"] == 1
+
+
+def test_one_failed_start_gives_no_lock_time():
+    starts = {8: events(9e-6), 15: events(fail=True)}
+    figures = modelfit.bringup_figures(starts, {"slow": events(fail=True), "saturated": events(12e-6)})
+    assert figures["lock_us"] is None
+    assert figures["fw_locked"] == 0
+    assert figures["fw_exhaust_reported"] == 0
+
+
+def test_bringup_figures_need_runs():
+    with pytest.raises(MeasureError):
+        modelfit.bringup_figures({}, {"slow": events(fail=True)})
+    with pytest.raises(MeasureError):
+        modelfit.bringup_figures({8: events(0.05e-6, rst=0.1e-6)}, {"slow": events(fail=True)})
+
+
+def test_exhaust_scales_put_the_ring_where_asked():
+    fit = modelfit.Fit(fit_data())
+    scales = modelfit.exhaust_scales(fit)
+    divide, scale = scales["saturated"]
+    assert scale * fit.frequency(15, 1.3) == pytest.approx(0.995 * 750e6)
+    divide, scale = scales["fast"]
+    assert divide == 8 and scale * fit.frequency(0, 0.45) == pytest.approx(1.25 * 400e6)
+    assert scales["slow"][1] * fit.frequency(15, 1.3) < 750e6
+
+
+def test_fit_load_rejects_bad_json(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text("{not json")
+    with pytest.raises(FitError):
+        modelfit.Fit.load(path)
+    path.write_text(__import__("json").dumps(copy.deepcopy(fit_data())))
+    assert modelfit.Fit.load(path).search_band(6) == 11
