@@ -1,0 +1,80 @@
+"""Phase noise by source from a jitter run's phase_noise.json, as a small PNG."""
+
+import json
+import math
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+LABELS = {
+    "ring_flicker": "ring, flicker",
+    "ring_white": "ring, white",
+    "bias": "bias",
+    "vi_source": "vi and source",
+    "pump": "pump",
+    "resistor": "filter resistor",
+}
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except (OSError, ValueError) as err:
+        raise SystemExit(f"phase noise plot: cannot read {path} ({err})")
+    for key in ("corner", "run", "freq", "spectra", "f_low", "f_high"):
+        if key not in record:
+            raise SystemExit(f"phase noise plot: {path} has no {key}")
+    freq = np.asarray(record["freq"], dtype=float)
+    missing = [name for name in LABELS if name not in record["spectra"]]
+    if missing:
+        raise SystemExit(f"phase noise plot: {path} lacks the spectra {', '.join(missing)}")
+    for name in LABELS:
+        values = np.asarray(record["spectra"][name], dtype=float)
+        if values.shape != freq.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise SystemExit(f"phase noise plot: spectrum {name} is garbled")
+    return record, freq
+
+
+def plot(record, freq, out):
+    band = (freq >= record["f_low"] * 0.999) & (freq <= record["f_high"] * 1.001)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    total = np.zeros(freq.size)
+    for name, label in LABELS.items():
+        density = np.asarray(record["spectra"][name], dtype=float)
+        total += density
+        # L(f) = S_phi / 2 in dBc/Hz
+        axes.semilogx(freq[band], 10 * np.log10(np.maximum(density[band] / 2, 1e-30)), label=label)
+    axes.semilogx(freq[band], 10 * np.log10(total[band] / 2), "k", linewidth=2, label="sum")
+
+    figures = record.get("figures", {})
+    title = f"Phase noise at 750 MHz, {record['corner']} (model, estimate)"
+    if "rj_ps" in figures:
+        title += f", rj {figures['rj_ps']:.2f} ps"
+    axes.set_title(f"{title}\n{record['run']}", fontsize=9)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.grid(True, which="both", alpha=0.3)
+    peak = 10 * math.log10(max(total[band]) / 2)
+    axes.set_ylim(peak - 60, peak + 5)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: phase_noise_plot.py RUN/phase_noise.json OUT.png")
+    record, freq = load(sys.argv[1])
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[2])), exist_ok=True)
+    plot(record, freq, sys.argv[2])
+
+
+if __name__ == "__main__":
+    main()

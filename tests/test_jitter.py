@@ -1,0 +1,125 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import numpy as np
+import pytest
+
+import jitter
+from jitter import EstimateError
+
+# Laid out as ngspice 45 writes a noise1 plot with filetype=ascii
+RAW = """Title: * frozen pair
+Date: Mon Dec 21 22:27:37  2026
+Command: ngspice-45
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: {count}
+No. Points: 2
+Variables:
+{variables}
+Values:
+{values}
+"""
+
+NAMES = [
+    "frequency", "inoise_spectrum",
+    "onoise.m.xn0.msky130_fd_pr__nfet_01v8", "onoise.m.xn0.msky130_fd_pr__nfet_01v8.1overf",
+    "onoise.m.xn0.msky130_fd_pr__nfet_01v8.id",
+    "onoise.m.xp0.msky130_fd_pr__pfet_01v8", "onoise.m.xp0.msky130_fd_pr__pfet_01v8.1overf",
+    "onoise.m.xp0.msky130_fd_pr__pfet_01v8.id",
+    "onoise_r.xbias.xrs.rbody", "onoise_r.xbias.xrs.rbody_1overf", "onoise_r.xbias.xrs.rbody_thermal",
+    "onoise_spectrum",
+]
+
+
+def raw_text(columns, names=NAMES, count=None):
+    variables = "\n".join(f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names))
+    rows = []
+    for point in range(len(columns[0])):
+        rows.append(f" {point}\t{columns[0][point]:.15e}")
+        rows += [f"\t{column[point]:.15e}" for column in columns[1:]]
+    return RAW.format(count=len(names) if count is None else count, variables=variables, values="\n".join(rows))
+
+
+def pair_columns():
+    # densities in V/sqrt(Hz): n = 3 (flicker 2, thermal sqrt(5)), p = 4, resistor = 12
+    nfet = [3.0, 3.0]
+    pfet = [4.0, 4.0]
+    resistor = [12.0, 12.0]
+    total = [13.0, 13.0]
+    return [[1e3, 1e4], [0.0, 0.0], nfet, [2.0, 2.0], [5 ** 0.5] * 2, pfet, [1.0, 1.0], [15 ** 0.5] * 2,
+            resistor, [0.0, 0.0], resistor, total]
+
+
+def test_read_raw_and_noise_tree(tmp_path):
+    path = tmp_path / "pair.raw"
+    path.write_text(raw_text(pair_columns()))
+    vectors = jitter.read_raw(str(path))
+    assert vectors["frequency"] == pytest.approx([1e3, 1e4])
+    devices = jitter.noise_tree(vectors)
+    assert sorted(devices) == ["m.xn0.msky130_fd_pr__nfet_01v8", "m.xp0.msky130_fd_pr__pfet_01v8",
+                               "r.xbias.xrs.rbody"]
+    assert devices["m.xn0.msky130_fd_pr__nfet_01v8"]["total"] == pytest.approx([9.0, 9.0])
+    assert devices["m.xn0.msky130_fd_pr__nfet_01v8"]["flicker"] == pytest.approx([4.0, 4.0])
+    assert devices["m.xp0.msky130_fd_pr__pfet_01v8"]["flicker"] == pytest.approx([1.0, 1.0])
+    assert devices["r.xbias.xrs.rbody"]["total"] == pytest.approx([144.0, 144.0])
+
+
+def test_noise_tree_fails_when_a_device_is_missing(tmp_path):
+    columns = pair_columns()
+    columns[-1] = [14.0, 14.0]
+    path = tmp_path / "short.raw"
+    path.write_text(raw_text(columns))
+    with pytest.raises(EstimateError):
+        jitter.noise_tree(jitter.read_raw(str(path)))
+
+
+def test_noise_tree_needs_device_contributions():
+    with pytest.raises(EstimateError):
+        jitter.noise_tree({"frequency": np.ones(2), "onoise_spectrum": np.ones(2)})
+
+
+def test_garbled_raw_files_fail(tmp_path):
+    with pytest.raises(EstimateError):
+        jitter.read_raw(str(tmp_path / "absent.raw"))
+
+    wrong_count = tmp_path / "count.raw"
+    wrong_count.write_text(raw_text(pair_columns(), count=len(NAMES) + 1))
+    with pytest.raises(EstimateError):
+        jitter.read_raw(str(wrong_count))
+
+    cut = tmp_path / "cut.raw"
+    cut.write_text(raw_text(pair_columns()).rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(EstimateError):
+        jitter.read_raw(str(cut))
+
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(raw_text(pair_columns()).replace("1.300000000000000e+01", "thirteen", 1))
+    with pytest.raises(EstimateError):
+        jitter.read_raw(str(garbled))
+
+    complex_data = tmp_path / "complex.raw"
+    complex_data.write_text(raw_text(pair_columns()).replace("Flags: real", "Flags: complex"))
+    with pytest.raises(EstimateError):
+        jitter.read_raw(str(complex_data))
+
+
+def test_loop_description_is_checked():
+    loop = jitter.NOMINAL | {"band": 10, "vctrl": 0.87, "pfd_reset_s": 215e-12}
+    jitter.check_loop(loop)
+    with pytest.raises(EstimateError):
+        jitter.check_loop({key: value for key, value in loop.items() if key != "pfd_reset_s"})
+    with pytest.raises(EstimateError):
+        jitter.check_loop(loop | {"vctrl": float("nan")})
+    with pytest.raises(EstimateError):
+        jitter.check_loop(loop | {"icp_a": "20u"})
+    with pytest.raises(EstimateError):
+        jitter.check_loop([loop])
+
+
+def test_band_bits_and_range():
+    assert jitter.band_bits(10) == {"b0": 0, "b1": 1, "b2": 0, "b3": 1}
+    assert jitter.band_bits(1) == {"b0": 1, "b1": 0, "b2": 0, "b3": 0}
+    with pytest.raises(EstimateError):
+        jitter.band_bits(16)
