@@ -38,7 +38,7 @@ CLK_DIV_LOAD = "20f"
 # impulse sensitivity
 ISF_STEPS = 100
 RING_KICKS = 32
-DOUBLE_PHASES = (0.0, 0.25, 0.5, 0.75)
+DOUBLE_EVERY = 8
 KICK_SPACING = 5
 SETTLE_PERIODS = 2
 KICK_CHARGE = 4e-15
@@ -197,10 +197,6 @@ def ring_deck(vdd, temp, band, vctrl, body, title):
     return "\n".join(lines) + "\n"
 
 
-def period_estimate(f_out):
-    return 1.0 / f_out
-
-
 def sensitivity_runs(folder, vdd, temp, band, vctrl, f_out):
     """Frequency, I_core and VRING at the operating point and at vctrl and vdd moved either way."""
     points = {
@@ -208,7 +204,7 @@ def sensitivity_runs(folder, vdd, temp, band, vctrl, f_out):
         "vctrl_low": (vdd, vctrl - VCTRL_STEP), "vctrl_high": (vdd, vctrl + VCTRL_STEP),
         "vdd_low": (vdd - VDD_STEP, vctrl), "vdd_high": (vdd + VDD_STEP, vctrl),
     }
-    period = period_estimate(f_out)
+    period = 1.0 / f_out
     step = period / SENSE_STEPS
     stop = START + (SENSE_CYCLES + 3) * period * 1.1
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
@@ -254,9 +250,13 @@ def kick_schedule(period):
     The node kicks stand for the NMOS, whose channel noise flows from the node to ground, and the
     pair kicks for the PMOS, whose channel noise moves charge from VRING into the node.
     """
-    plan = [("node", KICK_CHARGE, k / RING_KICKS) for k in range(RING_KICKS)]
+    plan = []
+    for k in range(RING_KICKS):
+        plan.append(("node", KICK_CHARGE, k / RING_KICKS))
+        # a doubled kick right after its single partner, at the same point of the cycle
+        if k % DOUBLE_EVERY == 0:
+            plan.append(("double", 2 * KICK_CHARGE, k / RING_KICKS))
     plan += [("pair", KICK_CHARGE, k / RING_KICKS) for k in range(RING_KICKS)]
-    plan += [("node", 2 * KICK_CHARGE, phase) for phase in DOUBLE_PHASES]
     first = START + 3 * period
     return [{"time": first + (k * KICK_SPACING + phase) * period, "family": family, "charge": charge}
             for k, (family, charge, phase) in enumerate(plan)]
@@ -280,7 +280,7 @@ def isf_run(folder, vdd, temp, band, vctrl, f_ring):
     kicks = kick_schedule(period)
     stop = kicks[-1]["time"] + (KICK_SPACING + 1) * period
     step = period / ISF_STEPS
-    sources = [kick_source("ikick_node", "0", "xring.ring3", [k for k in kicks if k["family"] == "node"]),
+    sources = [kick_source("ikick_node", "0", "xring.ring3", [k for k in kicks if k["family"] != "pair"]),
                kick_source("ikick_pair", "xring.vring", "xring.ring3", [k for k in kicks if k["family"] == "pair"])]
     vectors = "v(tap) v(xring.ring2) v(xring.ring3) v(xring.vring)"
     body = "\n".join(sources + [
@@ -303,12 +303,12 @@ def analyse_isf(data, kicks, period):
     times = np.array([kick["time"] for kick in kicks])
     shifts, phases, residual = phasenoise.kick_shifts(rises, times, SETTLE_PERIODS * period)
 
-    def select(family, charge):
-        return np.array([k for k, kick in enumerate(kicks) if kick["family"] == family and kick["charge"] == charge])
+    def select(family):
+        return np.array([k for k, kick in enumerate(kicks) if kick["family"] == family])
 
-    result = {"linearity": None, "residual_s": residual, "rises": int(rises.size)}
+    result = {"residual_s": residual, "rises": int(rises.size)}
     for family in ("node", "pair"):
-        chosen = select(family, KICK_CHARGE)
+        chosen = select(family)
         # bias points just before each kick
         before = times[chosen] - 0.5 * KICK_TOP - KICK_EDGE - 1e-12
         result[family] = {
@@ -316,11 +316,9 @@ def analyse_isf(data, kicks, period):
             "bias": {name: np.interp(before, time, data[f"v(xring.{name})"]) for name in ("ring2", "ring3", "vring")},
         }
 
-    # Linearity: the doubled kicks against the single kick nearest in phase, as one regression
-    single_index = select("node", KICK_CHARGE)
-    double = select("node", 2 * KICK_CHARGE)
-    nearest = [single_index[np.argmin(np.abs(((phases[single_index] - phases[k] + 0.5) % 1) - 0.5))] for k in double]
-    single = shifts[nearest]
+    # Linearity: each doubled kick against the single kick just before it, as one regression
+    double = select("double")
+    single = shifts[double - 1]
     result["linearity"] = float(np.dot(shifts[double], single) / (2 * np.dot(single, single)))
     return result
 
@@ -419,7 +417,10 @@ def current_path_noise(folder, vdd, temp, loop, vring):
         "hsense out 0 vheld 1",
         ".control", "op", 'echo "fig i_core $&i(vheld)"',
         f"noise v(out) vctrl {NOISE_SWEEP} 1", "setplot previous", "set filetype=ascii",
-        "write path_noise.raw", ".endc", ".end",
+        "write path_noise.raw",
+        "* the feed's answer to vdd at the ripple frequency, with every filter in place",
+        "alter vctrl acmag=0", "alter vdd acmag=1", f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}",
+        'let per_vdd = mag(i(vheld))', 'echo "fig i_core_per_vdd $&per_vdd"', ".endc", ".end",
     ]
     log = spicerun.run("\n".join(lines) + "\n", folder, "path_noise")
     i_core = echoed(log, "i_core")
@@ -431,11 +432,14 @@ def current_path_noise(folder, vdd, temp, loop, vring):
     for name, device in devices.items():
         group = "bias" if ".xbias." in f".{name}" else "vi_source"
         groups[group] = groups[group] + device["total"]
-    worst = sorted(devices, key=lambda name: -float(np.interp(1e6, vectors["frequency"], devices[name]["total"])))
-    return {"freq": vectors["frequency"], "i_core": i_core,
-            "groups": {name: value / i_core ** 2 for name, value in groups.items()},
-            "top": [(name, float(np.interp(1e6, vectors["frequency"], devices[name]["total"])) / i_core ** 2)
-                    for name in worst[:5]]}
+    at_1mhz = {name: float(np.interp(1e6, vectors["frequency"], device["total"])) / i_core ** 2
+               for name, device in devices.items()}
+    top = []
+    for group in groups:
+        members = [name for name in at_1mhz if (".xbias." in f".{name}") == (group == "bias")]
+        top += [(group, name, at_1mhz[name]) for name in sorted(members, key=lambda name: -at_1mhz[name])[:3]]
+    return {"freq": vectors["frequency"], "i_core": i_core, "per_vdd": echoed(log, "i_core_per_vdd"),
+            "groups": {name: value / i_core ** 2 for name, value in groups.items()}, "top": top}
 
 
 def pump_noise(folder, vdd, temp, loop):
@@ -604,6 +608,7 @@ def estimate(folder, vdd, temp, loop):
         "path_bias_1mhz_per_hz": float(np.interp(1e6, freq, path["groups"]["bias"])),
         "path_vi_source_1mhz_per_hz": float(np.interp(1e6, freq, path["groups"]["vi_source"])),
         "path_i_core_ma": path["i_core"] * 1e3,
+        "kvdd_path_1mhz_mhz_per_v": alpha * f_out * path["per_vdd"] / path["i_core"] / 1e6,
         "pump_net_ua": pump["i_net"] * 1e6,
         "cpu_s": cpu,
     }
@@ -627,8 +632,8 @@ def report(result):
     print("# random jitter at 750 MHz, 10 kHz to 25 MHz: an estimate from .noise and the ring's")
     print("# impulse sensitivity (ngspice devices are silent in transient); divider and buffers are")
     print(f"# the budget's {DIVIDER_ALLOWANCE_PS} ps allowance, not simulated")
-    for name, value in result["path_top"]:
-        print(f"# current path, 1 MHz: {name} {value:.3g}/Hz")
+    for group, name, value in result["path_top"]:
+        print(f"# current path at 1 MHz, {group}: {name} {value:.3g}/Hz")
     print(f"# largest group: {result['largest']}; largest single source: {result['largest_source']}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
@@ -640,7 +645,7 @@ def report(result):
 # bench, and the PFD's reset pulse from its note.
 NOMINAL = {"f_out": 750e6, "n": 15, "kvco_hz_per_v": 440e6, "icp_a": 20e-6, "r_ohm": 24e3,
            "c1_f": 20e-12, "c2_f": 0.5e-12}
-START_POINT = {"tt": (10, 0.87, 215e-12), "ss": (12, 0.87, 272e-12), "ff": (8, 0.87, 172e-12)}
+START_POINT = {"tt": (10, 0.87, 215e-12), "ss": (11, 0.86, 272e-12), "ff": (7, 0.87, 172e-12)}
 SEARCH_RUNS = 4
 
 

@@ -123,3 +123,67 @@ def test_band_bits_and_range():
     assert jitter.band_bits(1) == {"b0": 1, "b1": 0, "b2": 0, "b3": 0}
     with pytest.raises(EstimateError):
         jitter.band_bits(16)
+
+
+def test_doubled_kicks_follow_their_partner():
+    period = 1 / 750e6
+    kicks = jitter.kick_schedule(period)
+    families = [kick["family"] for kick in kicks]
+    assert families.count("node") == jitter.RING_KICKS
+    assert families.count("pair") == jitter.RING_KICKS
+    for k, kick in enumerate(kicks):
+        if kick["family"] == "double":
+            partner = kicks[k - 1]
+            assert partner["family"] == "node"
+            assert kick["charge"] == pytest.approx(2 * partner["charge"])
+            # same point of the cycle, one spacing later
+            assert (kick["time"] - partner["time"]) / period == pytest.approx(jitter.KICK_SPACING)
+    assert np.all(np.diff([kick["time"] for kick in kicks]) > 0)
+
+
+def synthetic_ring(kicks, period, sensitivity):
+    """A tap waveform whose edges move by sensitivity(phase, family) * charge at each kick."""
+    time = np.arange(0, kicks[-1]["time"] + 8 * period, period / 200)
+    offset = np.zeros(time.size)
+    shift = 0.0
+    for kick in kicks:
+        # the point of the cycle as the shifted waveform has it
+        phase = ((kick["time"] - shift) / period) % 1.0
+        step = sensitivity(phase, kick["family"]) * kick["charge"]
+        offset[time > kick["time"]] += step
+        shift += step
+    tap = 0.5 + 0.5 * np.sin(2 * np.pi * (time - offset) / period)
+    level = np.ones(time.size)
+    return {"time": time, "v(tap)": tap, "v(xring.vring)": level,
+            "v(xring.ring2)": 0.3 * level, "v(xring.ring3)": 0.7 * level}
+
+
+def test_isf_analysis_recovers_both_families_and_linearity():
+    period = 1 / 750e6
+
+    def sensitivity(phase, family):
+        if family == "pair":
+            return 400.0 + 300.0 * np.sin(2 * np.pi * phase)
+        return -350.0 + 500.0 * np.cos(2 * np.pi * phase)
+
+    kicks = jitter.kick_schedule(period)
+    result = jitter.analyse_isf(synthetic_ring(kicks, period, sensitivity), kicks, period)
+    node, pair = result["node"], result["pair"]
+    expected_node = [sensitivity(phase, "node") for phase in node["phase"]]
+    expected_pair = [sensitivity(phase, "pair") for phase in pair["phase"]]
+    assert node["h"] == pytest.approx(expected_node, rel=0.02, abs=5.0)
+    assert pair["h"] == pytest.approx(expected_pair, rel=0.02, abs=5.0)
+    assert result["linearity"] == pytest.approx(1.0, abs=0.02)
+    assert node["bias"]["ring3"] == pytest.approx(np.full(jitter.RING_KICKS, 0.7))
+
+
+def test_isf_analysis_sees_a_kick_that_is_not_linear():
+    period = 1 / 750e6
+
+    def sensitivity(phase, family):
+        # the doubled kick moves the edge by only half of twice the single step
+        return -250.0 if family == "double" else -500.0
+
+    kicks = jitter.kick_schedule(period)
+    result = jitter.analyse_isf(synthetic_ring(kicks, period, sensitivity), kicks, period)
+    assert result["linearity"] == pytest.approx(0.5, abs=0.02)
