@@ -826,8 +826,12 @@ def exhaust_scales(fit):
             "saturated": (15, SATURATED * 15 * F_REF / top)}
 
 
+JITTER_FIGURES = ("rj_ps", "rj_ring_ps", "rj_bias_ps", "rj_vi_source_ps", "rj_pump_filter_ps", "ripple_jitter_ps")
+
+
 def jitter_figures(folder, fit, points):
-    """rj_ps and ripple_jitter_ps from the jitter estimate, where benches/jitter.py has one."""
+    """The jitter estimate at N = 15 in the band and pump code of the cold start, where
+    benches/jitter.py has one. Its simulation failures end the bench like any other."""
     try:
         import jitter
     except ImportError:
@@ -836,7 +840,10 @@ def jitter_figures(folder, fit, points):
     loop = {"f_out": 15 * F_REF, "n": 15, "band": point["band"], "vctrl": point["vctrl"],
             "kvco_hz_per_v": point["kvco"], "icp_a": point["icp"], "r_ohm": fit.r, "c1_f": fit.c1,
             "c2_f": fit.c2, "pfd_reset_s": fit.reset}
-    return jitter.estimate(folder, fit.vdd, float(fit.data["temp"]), loop)
+    try:
+        return jitter.estimate(str(Path(folder) / "jitter"), fit.vdd, float(fit.data["temp"]), loop)["figures"]
+    except jitter.EstimateError as error:
+        raise spicerun.SimulationError(f"jitter estimate: {error}")
 
 
 def model_bench():
@@ -901,8 +908,8 @@ def model_bench():
     print(f"fw_locked = {summary['fw_locked']}")
     print(f"fw_exhaust_reported = {summary['fw_exhaust_reported']}")
 
+    # random jitter is an estimate from .noise and the ring's impulse sensitivity
     figures = jitter_figures(folder, fit, points)
     if figures is not None:
-        for name in ("rj_ps", "ripple_jitter_ps"):
-            if name in figures:
-                print(f"{name} = {figures[name]:.3f}")
+        for name in JITTER_FIGURES:
+            print(f"{name} = {figures[name]:.3f}")
