@@ -311,3 +311,22 @@ def test_fit_load_rejects_bad_json(tmp_path):
         modelfit.Fit.load(path)
     path.write_text(__import__("json").dumps(copy.deepcopy(fit_data())))
     assert modelfit.Fit.load(path).search_band(6) == 11
+
+
+# model deck
+
+def test_phase_step_starts_at_the_lead_and_settles(tmp_path):
+    fit = modelfit.Fit(fit_data())
+    v_lock = fit.lock_voltage(12, 750e6)
+    times, errors = modelfit.phase_step(tmp_path, fit, 12, v_lock, 750e6, 0.5e-9, 15, 2e-6, 20e-12, icp_code=6)
+    assert errors[0] == pytest.approx(0.5e-9, abs=30e-12)
+    assert errors[3] < errors[1] < errors[0]
+    assert np.ptp(errors[-10:]) < 10e-12
+    assert abs(errors[-1]) < 30e-12
+    assert np.all(np.diff(times) == pytest.approx(20e-9, rel=1e-3))
+
+
+def test_phase_step_rejects_a_lead_past_the_first_edge(tmp_path):
+    fit = modelfit.Fit(fit_data())
+    with pytest.raises(FitError):
+        modelfit.phase_step(tmp_path, fit, 12, 0.9, 750e6, 6e-9, 15, 1e-6, 20e-12, icp_code=6)
