@@ -26,7 +26,6 @@ N_RANGE = range(8, 16)
 VMID_RATIO = 0.486
 VCTRL_LOW = 0.45
 HEADROOM = 0.5
-TARGET_BW = 2.1e6
 COUNT_CYCLES = 32
 ICP_CODES = range(16)
 
@@ -46,7 +45,6 @@ class FitError(ValueError):
     pass
 
 
-# ---------------------------------------------------------------------------------------------
 # tuning curve
 
 def shape_coefficients(vctrl, freq, vmid, f_vmid):
@@ -85,7 +83,8 @@ class Fit:
 
     frequency(band, vctrl) and kvco(band, vctrl) give the ring frequency (Hz) and its slope (Hz/V)
     as the model's oscillator has them. search_band(n) is the logic's search at vmid for N = 8 + n,
-    and lock_voltage(band, f_target) the vctrl at which that band gives f_target.
+    lock_voltage(band, f_target) the vctrl at which that band gives f_target, and
+    operating_point(n) both of them with Kvco and the pump code there.
     """
 
     def __init__(self, data):
@@ -193,18 +192,17 @@ class Fit:
         return 0.5 * (low + high)
 
     def operating_point(self, n, icp_code=None):
-        """Band, lock voltage, Kvco and pump code for N = 8 + n."""
+        """Band of the fit's search, lock voltage, Kvco and the logic's pump code for N = 8 + n."""
         divide = 8 + n
         band = self.search_band(n)
         v_lock = self.lock_voltage(band, divide * F_REF)
         kvco = self.kvco(band, v_lock)
         if icp_code is None:
-            icp_code = pick_icp(self.icp_a, kvco, divide, self.r, self.c1, self.c2)
+            icp_code = logic_icp_code(band, divide)
         return {"n": divide, "band": band, "vctrl": v_lock, "kvco": kvco, "icp_code": icp_code,
                 "icp": self.icp_a[icp_code]}
 
 
-# ---------------------------------------------------------------------------------------------
 # loop gain
 
 def open_loop_gain(frequency, icp, kvco, divide, r, c1, c2, t_ref=T_REF):
@@ -241,13 +239,6 @@ def crossover(icp, kvco, divide, r, c1, c2, t_ref=T_REF):
     return f_c, margin
 
 
-def pick_icp(icp_a, kvco, divide, r, c1, c2, target=TARGET_BW):
-    """Pump code whose crossover is nearest target."""
-    gaps = [abs(crossover(current, kvco, divide, r, c1, c2)[0] - target) for current in icp_a]
-    return int(np.argmin(gaps))
-
-
-# ---------------------------------------------------------------------------------------------
 # filter values from small-signal admittance
 
 def filter_from_admittance(points):
@@ -279,7 +270,6 @@ def filter_from_admittance(points):
     return r, c1, c2
 
 
-# ---------------------------------------------------------------------------------------------
 # block runs
 
 def environment():
@@ -517,7 +507,6 @@ def make_fit(folder, vdd, temp, corner="tt"):
     return data
 
 
-# ---------------------------------------------------------------------------------------------
 # model deck
 
 def compile_models(folder):
@@ -633,7 +622,7 @@ def phase_step(folder, fit, band, v_lock, f_open_hz, ref_lead_s, n, stop_s, max_
     division ratio N (8 to 15). v_lock: vctrl and vc1 at the start (V). f_open_hz: the output
     frequency that the oscillator is moved to at v_lock. ref_lead_s: how far the reference leads
     fb from the first edge on. stop_s, max_step_s: run length and largest time step (s). icp_code:
-    the pump code, by default the one whose crossover is nearest 2.1 MHz.
+    the pump code, by default the one that the logic's table gives for band and n.
 
     The preset is off and the pump is on from t = 0. Returns (times, errors): each reference edge
     (s) and fb minus ref there (s), so the step starts near +ref_lead_s (fb late).
@@ -645,7 +634,7 @@ def phase_step(folder, fit, band, v_lock, f_open_hz, ref_lead_s, n, stop_s, max_
     if not f_open_hz > 0:
         raise FitError("f_open_hz must be positive")
     if icp_code is None:
-        icp_code = pick_icp(fit.icp_a, fit.kvco(band, v_lock), n, fit.r, fit.c1, fit.c2)
+        icp_code = logic_icp_code(band, n)
 
     # the oscillator starts a quarter fb cycle before its first rising edge
     first_fb = 0.25 * n / f_open_hz
@@ -660,7 +649,6 @@ def phase_step(folder, fit, band, v_lock, f_open_hz, ref_lead_s, n, stop_s, max_
     return edge_errors(wave, fit.vdd)
 
 
-# ---------------------------------------------------------------------------------------------
 # cold start with the logic and the bring-up code
 
 HARNESS_OUTPUTS = ["en_bias", "bias_fast", "en_ring", "en_cp", "preset", "b3", "b2", "b1", "b0",
@@ -783,7 +771,6 @@ def cold_start(folder, fit, osdi, library, divide, scale=1.0, name="cold"):
     return events
 
 
-# ---------------------------------------------------------------------------------------------
 # model bench
 
 # exhaust cases: band 15 at the top of vctrl this far under the N = 15 target, and band 0 at the

@@ -164,14 +164,6 @@ def test_crossover_rejects_bad_input(bad):
         modelfit.crossover(bad, 400e6, 15, 24e3, 20e-12, 0.5e-12)
 
 
-def test_pick_icp_takes_the_nearest_bandwidth():
-    icp = [(8 + 2 * code) * 1e-6 for code in range(16)]
-    code = modelfit.pick_icp(icp, 400e6, 15, 24e3, 20e-12, 0.5e-12)
-    gaps = [abs(modelfit.crossover(i, 400e6, 15, 24e3, 20e-12, 0.5e-12)[0] - 2.1e6) for i in icp]
-    assert gaps[code] == min(gaps)
-    assert modelfit.pick_icp(icp, 800e6, 15, 24e3, 20e-12, 0.5e-12) < code
-
-
 # filter from admittance
 
 def admittance(r, c1, c2, frequencies=modelfit.AC_POINTS):
@@ -302,6 +294,13 @@ def test_exhaust_scales_put_the_ring_where_asked():
     divide, scale = scales["fast"]
     assert divide == 8 and scale * fit.frequency(0, 0.45) == pytest.approx(1.25 * 400e6)
     assert scales["slow"][1] * fit.frequency(15, 1.3) < 750e6
+
+
+def test_operating_point_uses_the_logic_table():
+    point = modelfit.Fit(fit_data()).operating_point(7)
+    assert point["band"] == 12
+    assert point["icp_code"] == modelfit.logic_icp_code(12, 15)
+    assert point["kvco"] > 0 and point["vctrl"] > VMID
 
 
 def test_fit_load_rejects_bad_json(tmp_path):

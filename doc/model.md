@@ -47,7 +47,7 @@ G(s) = I_cp·K_vco·Z(s)/(N·s)·exp(−s·T_ref/2), with Z(s) = (1 + sRC1)/(s(C
 
 with K_vco in Hz/V, which is why there is no 2π. The exponential is the PFD's sampling delay of half a reference period. bw8_mhz and bw15_mhz are the unity-gain frequencies of G, and pm8_deg and pm15_deg are 180° plus its phase there. They are taken at N = 8 and 15 in the band and pump code that the logic chose in the cold start, at the vctrl where the fitted curve gives N·50 MHz. The band is read from the cold start because the logic's counts of fb edges can tie between two bands, and which one wins depends on where the edges fall in the count window.
 
-For example, at tt (run below) the logic chose band 10 for N = 15, where the fit puts the lock at 0.842 V with K_vco = 460 MHz/V. With code 6 (19.9 µA), R = 24.0 kΩ, C1 = 20.0 pF and C2 = 0.51 pF, the crossover is 2.27 MHz and the margin 63.9°.
+For example, at tt (run below) the logic chose band 10 for N = 15, where the fit puts the lock at 0.843 V with K_vco = 467 MHz/V. With code 6 (19.9 µA), R = 24.0 kΩ, C1 = 20.0 pF and C2 = 0.51 pF, the crossover is 2.30 MHz and the margin 63.8°.
 
 ## Runs
 
