@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import pfd_late  # noqa: E402
 import ring  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
@@ -121,6 +122,7 @@ class Fit:
             self.c2 = float(data["c2_f"])
             self.reset = float(data["pfd_reset_s"])
             self.mismatch = float(data["pump_mismatch"])
+            self.late = [float(x) for x in data["pfd_late_s"]]
         except (KeyError, TypeError, ValueError) as error:
             if isinstance(error, FitError):
                 raise
@@ -129,6 +131,8 @@ class Fit:
             raise FitError("shape needs three coefficients at each end and a slope for every band")
         if not (self.r > 0 and self.c1 > 0 and self.c2 > 0 and self.reset > 0):
             raise FitError("filter and reset values must be positive")
+        if len(self.late) != 2 or min(self.late) <= 0:
+            raise FitError("pfd_late_s needs the ref and fb tap delays")
 
     @classmethod
     def load(cls, path):
@@ -378,7 +382,9 @@ def pfd_deck(vdd, temp):
     for index, offset in enumerate(PFD_OFFSETS):
         lines.append(stimulus.line(f"ref{index}", f"pulse(0 {vdd} {PFD_FIRST} 50p 50p {high} {PFD_CYCLE})"))
         lines.append(stimulus.line(f"fb{index}", f"pulse(0 {vdd} {PFD_FIRST + offset} 50p 50p {high} {PFD_CYCLE})"))
-        lines.append(f"xpfd{index} vdd 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} pfd")
+        lines.append(f"xpfd{index} vdd 0 ref{index} fb{index} up{index} upb{index} dn{index} dnb{index} "
+                     f"ref_late{index} fb_late{index} pfd")
+        lines += [f"cload_ref_late{index} ref_late{index} 0 3f", f"cload_fb_late{index} fb_late{index} 0 3f"]
 
         # each output drives one steering gate of the pump
         for pin, kind in (("up", "pfet"), ("upb", "pfet"), ("dn", "nfet"), ("dnb", "nfet")):
@@ -388,6 +394,7 @@ def pfd_deck(vdd, temp):
                          f"sky130_fd_pr__{kind}_01v8 W={width} L=0.15 ad={0.29 * width:.3f} "
                          f"as={0.29 * width:.3f} pd={2 * width + 0.58:.2f} ps={2 * width + 0.58:.2f}")
         saves += [f"v(up{index})", f"v(dn{index})"]
+    saves += ["v(ref0)", "v(fb0)", "v(ref_late0)", "v(fb_late0)"]
     return f"""* pfd reset pulse and gain near zero offset
 {spicerun.include_lines()}
 {stimulus.DRIVER}
@@ -419,7 +426,8 @@ def pulse_widths(t, v, level, start):
 
 
 def fit_pfd(folder, vdd, temp):
-    """Reset pulse (the shorter of UP and DN at zero offset) and d(UP - DN)/d(offset) near zero."""
+    """Reset pulse (the shorter of UP and DN at zero offset), d(UP - DN)/d(offset) near zero, and the
+    rising delays of the ref and fb late taps."""
     deck, saves = pfd_deck(vdd, temp)
     spicerun.run(deck, folder, "fit_pfd")
     wave = spicerun.read_wrdata(folder / "fit_pfd.txt", saves)
@@ -433,7 +441,9 @@ def fit_pfd(folder, vdd, temp):
         if index == 0:
             widths0 = (up, dn)
     gain = (net[2] - net[1]) / (PFD_OFFSETS[2] - PFD_OFFSETS[1])
-    return min(widths0), gain
+    late = [pfd_late.tap_delay(wave["time"], wave[f"v({pin}0)"], wave[f"v({pin}_late0)"], vdd / 2, "rise")
+            for pin in ("ref", "fb")]
+    return min(widths0), gain, late
 
 
 def shape_vctrl(vmid, vdd):
@@ -456,7 +466,7 @@ def make_fit(folder, vdd, temp, corner="tt"):
     """Every block run of the fit, written to folder/fit.json. Returns the dictionary."""
     vmid, icp, mismatch = fit_pump(folder, vdd, temp)
     r, c1, c2 = fit_filter(folder, vmid, temp)
-    reset, pfd_gain = fit_pfd(folder, vdd, temp)
+    reset, pfd_gain, late = fit_pfd(folder, vdd, temp)
 
     # every band at vmid, for the search
     f_vmid = ring_points([(band, vmid) for band in range(16)], vdd, temp, folder, "fit_vmid")
@@ -464,7 +474,8 @@ def make_fit(folder, vdd, temp, corner="tt"):
     partial = {"vdd": vdd, "vmid": vmid, "vctrl_low": VCTRL_LOW, "vctrl_high": vdd - HEADROOM,
                "bands": [{"band": b, "vctrl": [vmid], "freq_hz": [f]} for b, f in enumerate(f_vmid)],
                "shape": {"band_lo": 0, "band_hi": 0, "a_lo": [0, 0, 0], "a_hi": [0, 0, 0], "slope": [0] * 16},
-               "icp_a": icp, "pump_mismatch": 0.0, "r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset}
+               "icp_a": icp, "pump_mismatch": 0.0, "r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset,
+               "pfd_late_s": late}
     searched = sorted({Fit(partial).search_band(n - 8) for n in (N_RANGE[0], N_RANGE[-1])})
 
     # tuning curve in the bands that N = 8 and 15 pick
@@ -497,7 +508,7 @@ def make_fit(folder, vdd, temp, corner="tt"):
         "bands": [{"band": band, "vctrl": sorted(table[band]), "freq_hz": [table[band][v] for v in sorted(table[band])]}
                   for band in range(16)],
         "icp_a": icp, "pump_mismatch": mismatch[code], "pump_mismatch_by_code": mismatch,
-        "r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset, "pfd_gain": pfd_gain,
+        "r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset, "pfd_gain": pfd_gain, "pfd_late_s": late,
         "shape": {"band_lo": searched[0], "band_hi": searched[-1],
                   "a_lo": shapes[searched[0]], "a_hi": shapes[searched[-1]], "slope": slope},
         "shape_residual": residual,
@@ -658,7 +669,6 @@ WATCHED = ["rst_n", "lock", "cal_fail", "fw_done", "fw_fail", "lock_seen"]
 CODES = ["b3", "b2", "b1", "b0", "c3", "c2", "c1", "c0"]
 COLD_STOP = 30e-6
 COLD_STEP = 200e-12
-LATE_DELAY = 1e-9
 
 
 def build_logic(folder):
@@ -700,9 +710,10 @@ def cold_start_deck(fit, osdi, library, divide, scale=1.0, stop=COLD_STOP, save=
 vref ref_a 0 pulse(0 {fit.vdd} 10n 50p 50p {high:.4e} {T_REF})
 {pfd_lines(fit)}
 {constants}
-alate_ref ref ref_late late
-alate_fb fbd fb_late late
-.model late d_buffer(rise_delay={LATE_DELAY} fall_delay={LATE_DELAY})
+alate_ref ref ref_late late_ref
+alate_fb fbd fb_late late_fb
+.model late_ref d_buffer(rise_delay={fit.late[0]:.4e} fall_delay={fit.late[0]:.4e})
+.model late_fb d_buffer(rise_delay={fit.late[1]:.4e} fall_delay={fit.late[1]:.4e})
 afirmware [ref fbd up dn ref_late fb_late req2 req1 req0] [{digital}] pll_logic
 .model pll_logic d_cosim simulation="{library}" delay=10p
 aoutputs [{digital}] [{analog}] to_analog
@@ -845,6 +856,8 @@ def model_bench():
     print(f"c2_pf = {fit.c2 * 1e12:.4f}")
     print(f"pfd_reset_ps = {fit.reset * 1e12:.1f}")
     print(f"pfd_gain = {data['pfd_gain']:.3f}")
+    print(f"ref_late_ns = {fit.late[0] * 1e9:.3f}")
+    print(f"fb_late_ns = {fit.late[1] * 1e9:.3f}")
     print(f"pump_mismatch_ppm = {1e6 * fit.mismatch:.1f}")
     print(f"shape_residual_pct = {100 * data['shape_residual']:.3f}")
     for band in range(16):

@@ -29,7 +29,8 @@ def fit_data(f_vmid=None):
             "bands": bands, "shape": {"band_lo": 3, "band_hi": 12, "a_lo": list(SHAPE), "a_hi": list(SHAPE),
                       "slope": [SHAPE[0]] * 16},
             "icp_a": [(8 + 2 * code) * 1e-6 for code in range(16)], "pump_mismatch": 0.01,
-            "r_ohm": 24e3, "c1_f": 20e-12, "c2_f": 0.5e-12, "pfd_reset_s": 210e-12}
+            "r_ohm": 24e3, "c1_f": 20e-12, "c2_f": 0.5e-12, "pfd_reset_s": 210e-12,
+            "pfd_late_s": [1.0e-9, 1.01e-9]}
 
 
 # tuning curve
@@ -109,7 +110,7 @@ def test_search_band_keeps_the_lower_band_on_a_tie():
     assert modelfit.Fit(fit_data(f)).search_band(0) == 2
 
 
-@pytest.mark.parametrize("damage", ["no_band", "short_icp", "no_vmid", "descending", "bad_r"])
+@pytest.mark.parametrize("damage", ["no_band", "short_icp", "no_vmid", "descending", "bad_r", "no_late"])
 def test_garbled_fit_fails(damage):
     data = fit_data()
     if damage == "no_band":
@@ -120,8 +121,10 @@ def test_garbled_fit_fails(damage):
         data["bands"][4]["vctrl"] = [0.5, 0.6]
     elif damage == "descending":
         data["bands"][3]["vctrl"] = [1.3, VMID, 0.45]
-    else:
+    elif damage == "bad_r":
         data["r_ohm"] = "24k"
+    else:
+        data["pfd_late_s"] = [1e-9]
     with pytest.raises(FitError):
         modelfit.Fit(data)
 

@@ -7,7 +7,7 @@ The bring-up code is a small C99 library (`firmware/bringup.c`, `firmware/pll.h`
 `pll_bringup(n, auto_recal, &report)` does the following:
 
 1. It refuses N outside 8 to 15 and returns `PLL_ERR_N_RANGE` before it touches the platform at all (no reset, no wait, no bus access).
-2. It pulls rst_n low for 4 reference cycles, releases it, and waits 4 more cycles for the logic's reset synchroniser.
+2. It holds rst_n low for 5 reference cycles, releases it, and leaves 5 more cycles for the logic's two-stage reset synchroniser before the first bus access. Each `pll_reset` call takes one cycle, and `PLL_RESET_HOLD` and `PLL_RESET_RELEASE` (4 each) add the rest.
 3. It writes DIV with N − 8, then CTRL with start, and with auto_recal when asked. DIV comes first because the logic passes n to the divider only while the loop is open.
 4. It reads STATUS up to `PLL_POLL_LIMIT` times (256), with 6 idle cycles between reads, so one poll takes 8 cycles and the whole poll at most 2048 cycles (41 µs). cal_fail is tested before lock, so a failed calibration is never reported as lock. lost on its own does not stop the poll, because with auto_recal the logic searches again.
 5. It reads BAND once the poll has ended, whatever the outcome, and returns.
@@ -82,3 +82,22 @@ This writes `OUTPUT_FOLDER/pll_cosim.so`, with Verilator's work files in `OUTPUT
 `tests/test_firmware.py` compiles the bring-up code with a mock platform (`tests/firmware/mock_platform.c`) that logs every call and answers STATUS reads from a script. It checks the order (reset first, DIV before start), the CTRL bits, the poll bound at exactly `PLL_POLL_LIMIT` reads, the BAND read, each return code, and that N = 0, 7, 16 and 255 are refused with no call at all.
 
 `firmware/cosim_smoke.py` builds the library and runs two decks in ngspice, with every stimulus through adc_bridge with 1 ps delays, up and dn low and N = 12. In `tests/cases/cosim_smoke.cir` ref and fb run at 50 MHz with the same edges, and the late copies trail by 1 ns. The script prints when each output first changed, and fails unless rst_n, en_bias, en_cp, lock, lock_seen and fw_done rise in that order, preset falls by the time en_cp rises, n ends at 4, and neither cal_fail nor fw_fail is ever raised. In `tests/cases/cosim_exhaust.cir` fb runs at 45.45 MHz whatever the band, so the search runs out of codes, and the script fails unless cal_fail rises, fw_done and fw_fail rise together after it, and lock and lock_seen never rise. These decks test the harness, not the loop. `tests/test_cosim.py` runs both under pytest.
+
+The same script is the command bench `cosim` of `signoff/pll.toml`, which builds into `$SIGNOFF_DIR/cosim` and prints `lock_passed` and `exhaust_passed` (1 or 0) for the project's rows cosim_lock and cosim_exhaust. It has no corners, because no analog block takes part.
+
+## Results
+
+Both decks pass against the logic in `rtl/`, run with `python3 firmware/cosim_smoke.py build/cosim` (digital simulation in ngspice, no analog blocks). The build took 28 s. The times are when each output first rose.
+
+| Output | fb aligned (ns) | fb slow at every band (ns) |
+|---|---|---|
+| rst_n | 101 | 101 |
+| en_bias, bias_fast, preset | 281 | 281 |
+| en_cp | 5561 | 5561 |
+| lock | 6881 | never |
+| lock_seen | 7001 | never |
+| cal_fail | never | 15541 |
+| fw_done | 7041 | 15681 |
+| fw_fail | never | 15681 |
+
+lock_seen follows lock by 6 cycles here, the gap between two STATUS reads, and fw_done comes 2 cycles later, after the BAND read.
