@@ -7,7 +7,7 @@ The model is an ngspice deck that closes the loop on behavioural blocks fitted, 
 | Block | Model | Parameters |
 |---|---|---|
 | Ring, buffer and divider | `model/vco.va`: dφ/dt = f(band, vctrl)/N, fb = vdd/2·(1 + tanh(30·sin 2πφ)) through a 20 ps RC | f(band, vmid) for all 16 bands, slope a1 per band, curvature a2, a3 |
-| PFD | XSPICE d_dff pair with a d_and reset | reset delay; every other gate and bridge delay is 1 ps |
+| PFD | XSPICE d_dff pair with a d_and reset, and d_buffer copies of ref and fb for the logic's late inputs | reset delay and the two late-tap delays; every other gate and bridge delay is 1 ps |
 | Pump | `model/pump.va`: I_up·up − I_dn·dn into vctrl, preset as 2 kΩ to vmid on vctrl and vc1 | I_cp for each of the 16 codes, UP/DN mismatch, vmid |
 | Filter | plain R, C1 and C2 elements | R, C1, C2 as measured |
 | Logic and bring-up code | d_cosim of `firmware/pll_cosim.sv` with `rtl/` and the C code, built by `firmware/build_cosim.py` | none |
@@ -30,12 +30,12 @@ Every fit is a transistor run at the corner through `$SIGNOFF_HEADER` and `$SIGN
 |---|---|---|
 | vmid, I_cp per code, mismatch | bias, cp and lf, vctrl held at 0.486·vdd, one operating point for UP and one for DN at each code | vmid from the bias block; I_cp as the mean of UP and DN; (I_up − I_dn)/I_dn |
 | R, C1, C2 | lf alone, AC at 1 kHz, 1 MHz and 1 GHz at vctrl = vmid | the admittance at vctrl, solved for R, C1 and C2 and checked against C1 + C2 at 1 kHz |
-| PFD reset delay | pfd with its outputs loaded by steering gates, edges 0 and ±20 ps apart | the shorter of UP and DN at zero offset; d(UP − DN)/d(offset) is printed as pfd_gain |
+| PFD reset delay, late taps | pfd with its outputs loaded by steering gates and its late taps by 3 fF, edges 0 and ±20 ps apart | the shorter of UP and DN at zero offset; d(UP − DN)/d(offset) is printed as pfd_gain; the rising delay from ref to ref_late and from fb to fb_late |
 | f(band, vmid) | `benches/ring.py`'s run_points, all 16 bands at vmid | frequency at the tap |
 | shape | the same, in the bands the search picks for N = 8 and 15, at vmid − 0.2, − 0.08, + 0.08 and + 0.2 V | a1, a2, a3 by least squares with the vmid point held; the worst misfit is printed as shape_residual_pct |
 | slope of the other bands | the same, at vmid + 0.08 V | a1 |
 
-The fit is written to `$SIGNOFF_DIR/fit.json` in the project's fit format, with the shape coefficients and the PFD gain as extra keys.
+The fit is written to `$SIGNOFF_DIR/fit.json` in the project's fit format, with the shape coefficients, the PFD gain and the late-tap delays as extra keys.
 
 The PFD's gain near zero offset is 1.22 in the transistor run (see the PFD note), and the model's is 1. It only shows as a slightly faster phase-step response near lock, and bandwidth and margin are computed without it.
 
