@@ -75,7 +75,7 @@ All figures are from the model (behavioural loop fitted to the schematic), from 
 | Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.303 | 2.057 | 2.506 |
 | Phase margin at N = 8 (°) | ≥ 50 | 63.32 | 63.28 | 63.35 |
 | Phase margin at N = 15 (°) | ≥ 50 | 63.80 | 64.09 | 63.01 |
-| Cold start to lock_seen, worse of N = 8 and 15 (µs) | ≤ 25 | 8.34 | 8.34 | 8.50 |
+| Cold start to lock_seen, worse of N = 8 and 15 (µs) | ≤ 25 | 8.34 | 8.02 | 8.50 |
 | Bring-up code locks at N = 8 and 15 | 1 | 1 | 1 | 1 |
 | Bring-up code reports all three exhaust cases | 1 | 1 | 1 | 1 |
 | Random jitter at 750 MHz, estimate (ps) | ≤ 12 (ss) | **33.1** | **33.8** | **29.9** |
@@ -91,11 +91,12 @@ The operating points and fitted values behind them:
 | Pump code from the logic's table (µA) | 6 (19.94) | 6 (17.77) | 7 (25.26) |
 | R (kΩ), C1 (pF), C2 (pF) | 23.99, 20.01, 0.506 | 28.73, 22.50, 0.571 | 20.04, 17.66, 0.445 |
 | PFD reset pulse (ps) | 214.2 | 272.3 | 170.6 |
+| Late-tap delay, ref and fb (ns) | 1.001, 1.001 | 1.297, 1.297 | 0.760, 0.760 |
 | vmid (V) | 0.8742 | 0.8309 | 0.9177 |
 | Static UP/DN mismatch at vmid (ppm) | 13.7 | 14.1 | 14.5 |
 | Worst misfit of the tuning curve (%) | 0.019 | 0.009 | 0.146 |
 
-The jitter row is not met. The estimate puts nearly all of it in the VI and its current source (29 to 32 ps), with the bias next (6 to 9 ps), as finding 22 of the design review of the architecture expects. It is not a property of the model. The bench took 11.1, 11.3 and 14.3 CPU-minutes at tt, ss and ff on a shared machine, of which the jitter estimate took about 3 minutes (169 s of ngspice time at ff). The rest is mostly the 38 ring runs of the fit and about a minute for the Verilator build and the five cold starts.
+The jitter row is not met. The estimate puts nearly all of it in the VI and its current source (29 to 32 ps), with the bias next (6 to 9 ps), as finding 22 of the design review of the architecture expects. It is not a property of the model. The bench took 10.7, 10.6 and 11.7 CPU-minutes at tt, ss and ff on a shared machine, of which the jitter estimate took about 3 minutes (169 s of ngspice time at ff). The rest is mostly the 38 ring runs of the fit and about a minute for the Verilator build and the five cold starts.
 
 ## Faults
 
