@@ -96,7 +96,7 @@ The operating points and fitted values behind them:
 | Static UP/DN mismatch at vmid (ppm) | 13.7 | 14.1 | 14.5 |
 | Worst misfit of the tuning curve (%) | 0.019 | 0.009 | 0.146 |
 
-The jitter row is not met. The estimate puts nearly all of it in the VI and its current source (29 to 32 ps), with the bias next (6 to 9 ps), as finding 22 of the design review of the architecture expects. It is not a property of the model. The bench took 10.7, 10.6 and 11.7 CPU-minutes at tt, ss and ff on a shared machine, of which the jitter estimate took about 3 minutes (169 s of ngspice time at ff). The rest is mostly the 38 ring runs of the fit and about a minute for the Verilator build and the five cold starts.
+The jitter row is not met. The estimate puts nearly all of it in the VI and its current source (29 to 32 ps), with the bias next (6 to 9 ps), as finding 22 of the design review of the architecture expects. It is not a property of the model. The bench took 10.7, 10.6 and 11.7 CPU-minutes at tt, ss and ff on a shared machine, of which the jitter estimate took about 3 minutes. The rest is mostly the 38 ring runs of the fit and about a minute for the Verilator build and the five cold starts.
 
 ## Faults
 
