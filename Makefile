@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/pll.toml
 RUNS = build/signoff/pll.sim.loop/spec
 
-.PHONY: setup test check signoff loop ring divider preset bias noise tuning cosim
+.PHONY: setup test check signoff loop ring divider preset bias noise model phase-noise tuning cosim
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -25,8 +25,13 @@ loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/lock_plot.py $(RUNS)/loop/tt doc/img/lock_tt.png
 
-ring divider preset bias noise: setup
+ring divider preset bias noise model: setup
 	signoff sim $(CONFIG) $@ --corner tt
+
+# model bench at ss, with the phase-noise plot by source
+phase-noise: setup
+	signoff sim $(CONFIG) model --corner ss
+	$(PYTHON) benches/phase_noise_plot.py build/signoff/pll.sim.model/spec/model/ss/phase_noise.json doc/img/phase_noise_ss.png
 
 tuning: setup
 	$(PYTHON) benches/tuning_plot.py
