@@ -19,9 +19,11 @@ signoff:
 	signoff run $(CONFIG)
 
 # whole loop at tt, with the lock-transient plot
+# The plot is drawn even when signoff sim fails, and the target then names the rows that were not met.
 loop: setup
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/lock_plot.py $(RUNS)/loop/tt doc/img/lock_tt.png
+	status=0; signoff sim $(CONFIG) loop --corner tt || status=$$?; \
+	$(PYTHON) benches/lock_plot.py $(RUNS) doc/img/lock_tt.png || status=1; \
+	exit $$status
 
 ring divider preset bias: setup
 	signoff sim $(CONFIG) $@ --corner tt

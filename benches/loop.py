@@ -18,16 +18,33 @@ T_REF = 1 / F_REF
 N_CODE = 7
 N_DIV = 8 + N_CODE
 ICP_CODE = 6
+VMID_RATIO = 0.486
 REF_LEAD = 0.5e-9
 RING_START = 2e-9
 OPEN_CYCLES = 20
-SETTLE = 2.4e-6
+CLOSE_AFTER = 60e-9
+SETTLE = 1.4e-6
 LOCKED_CYCLES = 10
-MAX_STEP = 27e-12
 SCAN_STOP = 30e-9
 SCAN_FROM = 12e-9
+SCAN_STEP = 27e-12
 JITTER_LIMIT = 20e-12
 PERIOD_LIMIT = 1e-3
+
+# Largest trap step per corner that adds under 0.3 ps rms of period jitter open loop (doc/notes/loop-step.md)
+MAX_STEP = {"tt": 12e-12, "ss": 12e-12, "ff": 9e-12}
+
+# Open-loop step runs: (max step, reltol or None for the default)
+SWEEP = [(27e-12, None), (18e-12, None), (12e-12, None), (9e-12, None), (27e-12, 1e-4)]
+SWEEP_STOP = 250e-9
+SWEEP_FROM = 30e-9
+SWEEP_REFERENCE = 9e-12
+
+# Stand-in for the lock voltage, a secant on vctrl in short open-loop runs
+GAIN_GUESS = 400e6
+SECANT_STOP = 40e-9
+SECANT_RUNS = 5
+SECANT_TOLERANCE = 1e-4
 
 PINS = ["ref", "en_bias", "bias_fast", "en_ring", "en_cp", "preset", "b3", "b2", "b1", "b0",
         "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0"]
@@ -37,27 +54,32 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def deck(vdd, band, stop, ref_delay, close_at=None, save=("ref", "fb", "clk_out")):
-    """One transient of the whole loop. Without close_at the preset holds vctrl at vmid throughout."""
+def deck(vdd, band, stop, step, vctrl=None, ref_delay=10e-9, close_at=None,
+         save=("ref", "fb", "clk_out"), reltol=None):
+    """One transient of the whole loop.
+
+    Without vctrl the preset holds vctrl at vmid. With vctrl, the preset is low, vctrl and vc1 start
+    there by .ic and hold on the filter while the pump is off, and close_at enables the pump.
+    """
     static = dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(ICP_CODE, 4)))
     static |= dict(zip(["n2", "n1", "n0"], bits(N_CODE, 3)))
     # The operating point starts with the bias settled, so bias_fast stays low and the filter stays in
-    static |= {"en_bias": 1, "bias_fast": 0}
+    static |= {"en_bias": 1, "bias_fast": 0, "preset": int(vctrl is None)}
+    if close_at is None:
+        static["en_cp"] = 0
     tie = {pin: ("tie_high" if level else "tie_low") for pin, level in static.items()}
 
     lines = [stimulus.line("high", vdd, "tie_high", "vdrv"), stimulus.line("low", 0, "tie_low", "vdrv")]
     lines += [stimulus.line(pin, vdd * level, supply="vdrv") for pin, level in zip(["b3", "b2", "b1", "b0"], bits(band, 4))]
     lines.append(stimulus.line("en_ring", f"pwl(0 0 {RING_START} 0 {RING_START + 100e-12} {vdd})", supply="vdrv"))
-    if close_at is None:
-        lines.append(stimulus.line("preset", vdd, supply="vdrv"))
-        lines.append(stimulus.line("en_cp", 0, supply="vdrv"))
-    else:
-        lines.append(stimulus.line("preset", f"pwl(0 {vdd} {close_at} {vdd} {close_at + 100e-12} 0)", supply="vdrv"))
+    if close_at is not None:
         lines.append(stimulus.line("en_cp", f"pwl(0 0 {close_at} 0 {close_at + 100e-12} {vdd})", supply="vdrv"))
     high = T_REF / 2 - 100e-12
     lines.append(stimulus.line("ref", f"pulse(0 {vdd} {ref_delay} 100p 100p {high} {T_REF})", supply="vdrv"))
     ports = " ".join(tie.get(pin, pin) for pin in PINS)
     vectors = " ".join(f"v({name})" for name in save)
+    start = "" if vctrl is None else f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f}"
+    options = "method=trap" + ("" if reltol is None else f" reltol={reltol:g}")
     return f"""* whole loop, band {band}
 {spicerun.include_lines()}
 .include "{ROOT / 'spice' / 'div.spice'}"
@@ -68,10 +90,11 @@ vdrv vdrv 0 {vdd}
 {chr(10).join(lines)}
 xpll vdd 0 {ports} clk_out fb pll
 cload clk_out 0 100f
-.options method=trap
+{start}
+.options {options}
 .save {vectors} i(vsup)
 .control
-tran 10p {stop} 0 {MAX_STEP}
+tran 10p {stop} 0 {step}
 rusage all
 set wr_singlescale
 set wr_vecnames
@@ -81,75 +104,135 @@ wrdata loop.txt {vectors} i(vsup)
 """
 
 
-def band_frequency(folder, vdd, band):
-    spicerun.run(deck(vdd, band, SCAN_STOP, 10e-9, save=("clk_out",)), folder, f"scan{band}")
+def open_frequency(folder, vdd, band, step, vctrl=None, stop=SCAN_STOP, name="scan"):
+    spicerun.run(deck(vdd, band, stop, step, vctrl, save=("clk_out",)), folder, name)
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(clk_out)"])
     return measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=SCAN_FROM)
 
 
-def search_band(folder, vdd, target):
+# Temporary stand-ins for the model's fit.search_band(n) and fit.lock_voltage(band, f_target), which
+# replace these two once the model lands. They run the transistor ring, buffer and divider open loop.
+
+def search_band(folder, vdd, target, step):
     """The logic's search at the preset: MSB first, then the nearer of the result and the band above."""
     found, band = {}, 0
     for bit in (8, 4, 2, 1):
         trial = band | bit
-        found[trial] = band_frequency(folder, vdd, trial)
+        found[trial] = open_frequency(folder, vdd, trial, step, name=f"scan{trial}")
         if found[trial] < target:
             band = trial
     for trial in (band, band + 1):
         if trial not in found and trial <= 15:
-            found[trial] = band_frequency(folder, vdd, trial)
+            found[trial] = open_frequency(folder, vdd, trial, step, name=f"scan{trial}")
     nearer = min((trial for trial in (band, band + 1) if trial in found), key=lambda trial: abs(found[trial] - target))
     return nearer, found
 
 
+def lock_voltage(folder, vdd, band, target, step, f_vmid):
+    """vctrl for the target frequency in the band: two steps of a guessed gain from vmid, then a secant."""
+    vctrl = VMID_RATIO * vdd + (target - f_vmid) / GAIN_GUESS
+    points = []
+    for run in range(SECANT_RUNS):
+        frequency = open_frequency(folder, vdd, band, step, vctrl, SECANT_STOP, f"secant{run}")
+        points.append((vctrl, frequency))
+        if abs(frequency / target - 1) < SECANT_TOLERANCE:
+            return vctrl, points
+        if run == 0:
+            vctrl += (target - frequency) / GAIN_GUESS
+            continue
+        (v0, f0), (v1, f1) = points[-2:]
+        if f1 == f0:
+            raise measure.MeasureError(f"the ring did not move between vctrl {v0:.4f} and {v1:.4f} V")
+        vctrl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+    return vctrl, points
+
+
+def operating_point(folder, vdd, target, step):
+    band, found = search_band(folder, vdd, target, SCAN_STEP)
+    vctrl, points = lock_voltage(folder, vdd, band, target, step, found[band])
+    for trial, frequency in sorted(found.items()):
+        print(f"f_band{trial}_mhz = {frequency / 1e6:.3f}")
+    for run, (voltage, frequency) in enumerate(points):
+        print(f"secant{run}_v = {voltage:.5f}")
+        print(f"secant{run}_mhz = {frequency / 1e6:.4f}")
+    print(f"band = {band}")
+    print(f"vctrl_lock_v = {vctrl:.5f}")
+    return band, vctrl
+
+
 def lock_figures(errors, out_period):
-    """Lock test over the last 10 reference cycles: fb wander and the mean output period."""
+    """Lock test over the last 10 reference cycles: fb wander, the mean output period and the error's slope."""
     if len(errors) < LOCKED_CYCLES:
         raise measure.MeasureError(f"only {len(errors)} phase errors, the lock test needs {LOCKED_CYCLES}")
     last = np.asarray(errors[-LOCKED_CYCLES:], dtype=float)
     wander = float(np.ptp(last))
     period_error = out_period / (T_REF / N_DIV) - 1
     locked = int(wander < JITTER_LIMIT and abs(period_error) < PERIOD_LIMIT)
-    return {"wander": wander, "period_error": period_error, "locked": locked, "spe": abs(float(np.mean(last)))}
+    return {"wander": wander, "period_error": period_error, "locked": locked, "spe": abs(float(np.mean(last))),
+            "slope": measure.slope_per_cycle(last)}
 
 
 def edges(wave, name, vdd):
     return measure.crossings(wave["time"], wave[name], vdd / 2, "rise")
 
 
-def main():
-    if sys.argv[1:] != ["loop"]:
-        sys.exit("usage: loop.py loop")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def reference_delay(ref_edges, fb_edges, ref_delay=10e-9):
+    """Pump enable time and the ref delay that put a ref edge REF_LEAD ahead of the first fb edge after CLOSE_AFTER.
+
+    Both edge trains come from the open-loop run, whose ref pulse started at ref_delay, so the driver's
+    latency is taken from its own edges.
+    """
+    later = fb_edges[fb_edges > CLOSE_AFTER]
+    if later.size == 0 or ref_edges.size == 0:
+        raise measure.MeasureError(f"no fb or ref edge after {CLOSE_AFTER * 1e9:g} ns in the open-loop run")
+    latency = (ref_edges[-1] - ref_delay) % T_REF
+    first_ref = later[0] - REF_LEAD
+    return first_ref - T_REF / 2, (first_ref - latency) % T_REF
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
+def step_sweep(folder, vdd):
+    """Open loop at the lock point with each step setting: per-period jitter, frequency and CPU."""
     target = N_DIV * F_REF
+    band, vctrl = operating_point(folder, vdd, target, SWEEP_REFERENCE)
+    for step, reltol in SWEEP:
+        label = f"{step * 1e12:.0f}ps" + ("" if reltol is None else f"_reltol{reltol:g}")
+        before = cpu_seconds()
+        closed = deck(vdd, band, SWEEP_STOP, step, vctrl, save=("fb", "clk_out"), reltol=reltol)
+        log = spicerun.run(closed, folder, f"sweep_{label}")
+        cpu = cpu_seconds() - before
+        wave = spicerun.read_wrdata(folder / "loop.txt", ["v(fb)", "v(clk_out)"])
+        clock = edges(wave, "v(clk_out)", vdd)
+        clock = clock[clock > SWEEP_FROM]
+        feedback = edges(wave, "v(fb)", vdd)
+        feedback = feedback[feedback > SWEEP_FROM]
+        print(f"jitter_{label}_ps = {measure.period_jitter(clock, N_DIV) * 1e12:.3f}")
+        print(f"fb_jitter_{label}_ps = {measure.period_jitter(feedback) * 1e12:.3f}")
+        print(f"period_{label}_ps = {np.mean(np.diff(clock)) * 1e12:.2f}")
+        print(f"steps_{label} = {spicerun.stats(log)['steps']}")
+        print(f"cpu_per_ns_{label} = {cpu / (SWEEP_STOP * 1e9):.3f}")
 
-    # band search at the preset
-    band, found = search_band(folder, vdd, target)
-    for trial, frequency in sorted(found.items()):
-        print(f"f_band{trial}_mhz = {frequency / 1e6:.3f}")
-    print(f"band = {band}")
 
-    # open loop at the preset, 20 reference cycles
+def lock_run(folder, vdd, step):
+    target = N_DIV * F_REF
+    band, vctrl = operating_point(folder, vdd, target, step)
+
+    # open loop at the lock voltage, 20 reference cycles
     open_stop = RING_START + OPEN_CYCLES * T_REF
-    spicerun.run(deck(vdd, band, open_stop, 10e-9), folder, "open")
+    spicerun.run(deck(vdd, band, open_stop, step, vctrl), folder, "open")
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)"])
-    f_open = measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=open_stop / 2)
+    f_open = measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=SCAN_FROM)
     print(f"f_preset_mhz = {f_open / 1e6:.4f}")
-    print(f"preset_error_pct = {100 * (f_open / target - 1):.3f}")
+    print(f"preset_error_pct = {100 * (f_open / target - 1):.4f}")
 
-    # reference placed 0.5 ns ahead of the first fb edge after the preset is released
-    ref_edges, fb_edges = edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd)
-    fb_period = np.mean(np.diff(fb_edges[len(fb_edges) // 2:]))
-    close_at = open_stop - T_REF / 2
-    ahead = fb_edges[-1] + np.ceil((close_at - fb_edges[-1]) / fb_period) * fb_period
-    wanted = ahead - REF_LEAD
-    shift = (wanted - ref_edges[-1]) % T_REF
-    ref_delay = (10e-9 + shift) % T_REF
-
-    # closed loop
+    # closed loop from the same start, pump on half a cycle before a ref edge REF_LEAD ahead of fb
+    close_at, ref_delay = reference_delay(edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd))
     stop = close_at + SETTLE + (LOCKED_CYCLES + 1) * T_REF
-    closed = deck(vdd, band, stop, ref_delay, close_at, save=("ref", "fb", "clk_out", "xpll.vctrl"))
+    closed = deck(vdd, band, stop, step, vctrl, ref_delay, close_at, save=("ref", "fb", "clk_out", "xpll.vctrl"))
     log = spicerun.run(closed, folder, "closed")
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vctrl)", "i(vsup)"])
     np.savetxt(folder / "vctrl.txt", np.column_stack([wave["time"], wave["v(xpll.vctrl)"]])[::20])
@@ -160,19 +243,33 @@ def main():
     window = (stop - LOCKED_CYCLES * T_REF, stop)
     out_period = 1 / measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=window[0])
     lock = lock_figures(errors, out_period)
-    steps = spicerun.stats(log)["steps"]
 
-    # CPU of every ngspice run of this bench: search, open loop and closed loop
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-
+    print(f"max_step_ps = {step * 1e12:.0f}")
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
     print(f"wander_ps = {lock['wander'] * 1e12:.3f}")
     print(f"period_error_pct = {100 * lock['period_error']:.4f}")
     print(f"locked = {lock['locked']}")
     print(f"spe_ps = {lock['spe'] * 1e12:.2f}")
+    print(f"spe_slope_ps = {lock['slope'] * 1e12:.4f}")
     print(f"power_mw = {measure.power_mw(wave['time'], wave['i(vsup)'], vdd, *window):.3f}")
-    print(f"time_steps = {steps}")
-    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"time_steps = {spicerun.stats(log)['steps']}")
+
+    # CPU of every ngspice run of this bench: search, secant, open loop and closed loop
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def main():
+    if sys.argv[1:] not in (["loop"], ["step"]):
+        sys.exit("usage: loop.py loop|step")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    if sys.argv[1] == "step":
+        step_sweep(folder, vdd)
+    elif corner not in MAX_STEP:
+        sys.exit(f"loop bench failed: no time step chosen for corner {corner}")
+    else:
+        lock_run(folder, vdd, MAX_STEP[corner])
 
 
 if __name__ == "__main__":

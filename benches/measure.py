@@ -153,3 +153,28 @@ def power_mw(t, i_supply, vdd, start, stop):
     if not result > 0:
         raise MeasureError(f"average supply power {result:g} mW is not positive")
     return float(result)
+
+
+def period_jitter(edge_times, pattern=1):
+    """Rms period jitter of an edge train, after removing a repeating pattern of periods and a linear drift."""
+    edges = _increasing(_vector(edge_times, "edges", 2), "edges")
+    if isinstance(pattern, bool) or not isinstance(pattern, (int, np.integer)) or pattern < 1:
+        raise MeasureError(f"pattern must be a whole number of periods, not {pattern!r}")
+    periods = np.diff(edges)
+    whole = periods.size // pattern
+    if whole < 3:
+        raise MeasureError(f"{periods.size} periods hold {whole} whole patterns of {pattern}, need 3")
+
+    # Whole patterns only, with the position means and the drift fitted together
+    periods = periods[:whole * pattern]
+    index = np.arange(periods.size)
+    design = np.column_stack([(index % pattern == k).astype(float) for k in range(pattern)] + [index - index.mean()])
+    fit, *_ = np.linalg.lstsq(design, periods, rcond=None)
+    residual = periods - design @ fit
+    return float(np.sqrt(np.sum(residual ** 2) / (periods.size - pattern - 1)))
+
+
+def slope_per_cycle(values):
+    """Least-squares slope of values taken once a cycle, in units per cycle."""
+    series = _vector(values, "values", 2)
+    return float(np.polyfit(np.arange(series.size), series, 1)[0])

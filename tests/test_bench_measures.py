@@ -241,6 +241,24 @@ def test_loop_lock_figures_hold_the_limits():
     assert loop.lock_figures([-e for e in settled], period)["spe"] == pytest.approx(14.5e-12)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_loop_lock_figures_slope(sign):
+    settling = [sign * (20e-12 - 0.3e-12 * k) for k in range(12)]
+    assert loop.lock_figures(settling, loop.T_REF / loop.N_DIV)["slope"] == pytest.approx(-sign * 0.3e-12)
+
+
+def test_loop_reference_leads_fb_after_close():
+    fb = np.arange(40) * 19.99e-9 + 3.2e-9
+    ref = np.arange(30) * loop.T_REF + 10e-9 + 80e-12
+    close_at, delay = loop.reference_delay(ref, fb)
+    first = fb[fb > loop.CLOSE_AFTER][0] - loop.REF_LEAD
+    assert close_at == pytest.approx(first - loop.T_REF / 2)
+    # the pulse delay plus the driver's 80 ps lands on a whole number of periods before the wanted edge
+    assert ((first - delay - 80e-12) / loop.T_REF) == pytest.approx(round((first - delay - 80e-12) / loop.T_REF), abs=1e-6)
+    with pytest.raises(MeasureError):
+        loop.reference_delay(ref, fb[fb < loop.CLOSE_AFTER])
+
+
 def test_loop_lock_figures_need_ten_cycles():
     with pytest.raises(MeasureError):
         loop.lock_figures([1e-12] * 9, loop.T_REF / loop.N_DIV)

@@ -227,3 +227,48 @@ def test_nan_level_or_edges_raise():
         measure.phase_errors(REF, [np.nan])
     with pytest.raises(MeasureError):
         measure.phase_errors(REF[::-1], REF)
+
+
+# period jitter
+
+def edge_train(jitter, cycles=200, pattern=15, drift=0.0, seed=3):
+    """Edges of a 1.333 ns clock with a 15-period pattern of up to 6 ps, a period drift and random period jitter."""
+    rng = np.random.default_rng(seed)
+    shape = 6e-12 * np.sin(2 * np.pi * np.arange(pattern) / pattern)
+    count = cycles * pattern
+    periods = 20e-9 / 15 + np.tile(shape, cycles) + drift * np.arange(count) + jitter * rng.standard_normal(count)
+    return np.concatenate(([0.0], np.cumsum(periods)))
+
+
+@pytest.mark.parametrize("jitter", [0.3e-12, 2.8e-12])
+def test_period_jitter_of_known_train(jitter):
+    assert measure.period_jitter(edge_train(jitter, drift=1e-16), 15) == pytest.approx(jitter, rel=0.05)
+
+
+def test_period_jitter_removes_pattern_only_when_told():
+    edges = edge_train(0.3e-12)
+    assert measure.period_jitter(edges, 15) == pytest.approx(0.3e-12, rel=0.05)
+    assert measure.period_jitter(edges, 1) > 10 * 0.3e-12
+
+
+def test_period_jitter_of_clean_train_is_zero():
+    assert measure.period_jitter(edge_train(0.0, drift=1e-16), 15) < 1e-16
+
+
+def test_period_jitter_rejects_bad_input():
+    edges = edge_train(0.3e-12, cycles=4)
+    for bad, pattern in [(edges[:40], 15), (edges[::-1], 15), (np.where(np.arange(edges.size) == 7, np.nan, edges), 15),
+                         (edges, 0), (edges, 1.5), (["a"] * 60, 1)]:
+        with pytest.raises(MeasureError):
+            measure.period_jitter(bad, pattern)
+
+
+# slope
+
+def test_slope_sign_and_size():
+    assert measure.slope_per_cycle([3.0, 2.5, 2.0, 1.5]) == pytest.approx(-0.5)
+    assert measure.slope_per_cycle([1.5, 2.0, 2.5, 3.0]) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        measure.slope_per_cycle([1.0])
+    with pytest.raises(MeasureError):
+        measure.slope_per_cycle([1.0, np.nan, 2.0])
