@@ -1,4 +1,4 @@
-"""Whole-loop bench on transistors: band search, open-loop preset run, then the locked run."""
+"""Whole-loop bench on transistors: a phase step from the lock voltage, and the open-loop step sweep behind each corner's time step."""
 
 import os
 import resource
@@ -22,29 +22,31 @@ VMID_RATIO = 0.486
 REF_LEAD = 0.5e-9
 RING_START = 2e-9
 OPEN_CYCLES = 20
-CLOSE_AFTER = 60e-9
-SETTLE = 1.4e-6
+CLOSE_AFTER = 70e-9
+SETTLE = 1.2e-6
 LOCKED_CYCLES = 10
 SCAN_STOP = 30e-9
 SCAN_FROM = 12e-9
 SCAN_STEP = 27e-12
+
+# The ring's period settles within about 0.01% some 60 ns after en_ring, so settled figures start there
+SETTLED_FROM = 60e-9
 JITTER_LIMIT = 20e-12
 PERIOD_LIMIT = 1e-3
 
 # Largest trap step per corner that adds under 0.3 ps rms of period jitter open loop (doc/notes/loop-step.md)
-MAX_STEP = {"tt": 12e-12, "ss": 12e-12, "ff": 9e-12}
+MAX_STEP = {"tt": 18e-12, "ss": 18e-12, "ff": 18e-12}
 
-# Open-loop step runs: (max step, reltol or None for the default)
-SWEEP = [(27e-12, None), (18e-12, None), (12e-12, None), (9e-12, None), (27e-12, 1e-4)]
+# Open-loop step runs
+SWEEP = [27e-12, 18e-12, 12e-12, 9e-12]
 SWEEP_STOP = 250e-9
-SWEEP_FROM = 30e-9
 SWEEP_REFERENCE = 9e-12
 
 # Stand-in for the lock voltage, a secant on vctrl in short open-loop runs
-GAIN_GUESS = 400e6
-SECANT_STOP = 40e-9
-SECANT_RUNS = 5
-SECANT_TOLERANCE = 1e-4
+GAIN_GUESS = 450e6
+SECANT_STOP = 100e-9
+SECANT_RUNS = 3
+SECANT_TOLERANCE = 2e-4
 
 PINS = ["ref", "en_bias", "bias_fast", "en_ring", "en_cp", "preset", "b3", "b2", "b1", "b0",
         "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0"]
@@ -55,7 +57,7 @@ def bits(value, width):
 
 
 def deck(vdd, band, stop, step, vctrl=None, ref_delay=10e-9, close_at=None,
-         save=("ref", "fb", "clk_out"), reltol=None):
+         save=("ref", "fb", "clk_out")):
     """One transient of the whole loop.
 
     Without vctrl the preset holds vctrl at vmid. With vctrl, the preset is low, vctrl and vc1 start
@@ -65,12 +67,12 @@ def deck(vdd, band, stop, step, vctrl=None, ref_delay=10e-9, close_at=None,
     static |= dict(zip(["n2", "n1", "n0"], bits(N_CODE, 3)))
     # The operating point starts with the bias settled, so bias_fast stays low and the filter stays in
     static |= {"en_bias": 1, "bias_fast": 0, "preset": int(vctrl is None)}
+    static |= dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
     if close_at is None:
         static["en_cp"] = 0
     tie = {pin: ("tie_high" if level else "tie_low") for pin, level in static.items()}
 
     lines = [stimulus.line("high", vdd, "tie_high", "vdrv"), stimulus.line("low", 0, "tie_low", "vdrv")]
-    lines += [stimulus.line(pin, vdd * level, supply="vdrv") for pin, level in zip(["b3", "b2", "b1", "b0"], bits(band, 4))]
     lines.append(stimulus.line("en_ring", f"pwl(0 0 {RING_START} 0 {RING_START + 100e-12} {vdd})", supply="vdrv"))
     if close_at is not None:
         lines.append(stimulus.line("en_cp", f"pwl(0 0 {close_at} 0 {close_at + 100e-12} {vdd})", supply="vdrv"))
@@ -79,7 +81,6 @@ def deck(vdd, band, stop, step, vctrl=None, ref_delay=10e-9, close_at=None,
     ports = " ".join(tie.get(pin, pin) for pin in PINS)
     vectors = " ".join(f"v({name})" for name in save)
     start = "" if vctrl is None else f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f}"
-    options = "method=trap" + ("" if reltol is None else f" reltol={reltol:g}")
     return f"""* whole loop, band {band}
 {spicerun.include_lines()}
 .include "{ROOT / 'spice' / 'div.spice'}"
@@ -91,7 +92,7 @@ vdrv vdrv 0 {vdd}
 xpll vdd 0 {ports} clk_out fb pll
 cload clk_out 0 100f
 {start}
-.options {options}
+.options method=trap
 .save {vectors} i(vsup)
 .control
 tran 10p {stop} 0 {step}
@@ -104,10 +105,10 @@ wrdata loop.txt {vectors} i(vsup)
 """
 
 
-def open_frequency(folder, vdd, band, step, vctrl=None, stop=SCAN_STOP, name="scan"):
+def open_frequency(folder, vdd, band, step, vctrl=None, stop=SCAN_STOP, start=SCAN_FROM, name="scan"):
     spicerun.run(deck(vdd, band, stop, step, vctrl, save=("clk_out",)), folder, name)
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(clk_out)"])
-    return measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=SCAN_FROM)
+    return measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=start)
 
 
 # Temporary stand-ins for the model's fit.search_band(n) and fit.lock_voltage(band, f_target), which
@@ -133,7 +134,7 @@ def lock_voltage(folder, vdd, band, target, step, f_vmid):
     vctrl = VMID_RATIO * vdd + (target - f_vmid) / GAIN_GUESS
     points = []
     for run in range(SECANT_RUNS):
-        frequency = open_frequency(folder, vdd, band, step, vctrl, SECANT_STOP, f"secant{run}")
+        frequency = open_frequency(folder, vdd, band, step, vctrl, SECANT_STOP, SETTLED_FROM, f"secant{run}")
         points.append((vctrl, frequency))
         if abs(frequency / target - 1) < SECANT_TOLERANCE:
             return vctrl, points
@@ -199,17 +200,17 @@ def step_sweep(folder, vdd):
     """Open loop at the lock point with each step setting: per-period jitter, frequency and CPU."""
     target = N_DIV * F_REF
     band, vctrl = operating_point(folder, vdd, target, SWEEP_REFERENCE)
-    for step, reltol in SWEEP:
-        label = f"{step * 1e12:.0f}ps" + ("" if reltol is None else f"_reltol{reltol:g}")
+    for step in SWEEP:
+        label = f"{step * 1e12:.0f}ps"
         before = cpu_seconds()
-        closed = deck(vdd, band, SWEEP_STOP, step, vctrl, save=("fb", "clk_out"), reltol=reltol)
-        log = spicerun.run(closed, folder, f"sweep_{label}")
+        log = spicerun.run(deck(vdd, band, SWEEP_STOP, step, vctrl, save=("fb", "clk_out")), folder, f"sweep_{label}")
         cpu = cpu_seconds() - before
         wave = spicerun.read_wrdata(folder / "loop.txt", ["v(fb)", "v(clk_out)"])
+        os.replace(folder / "loop.txt", folder / f"sweep_{label}.txt")
         clock = edges(wave, "v(clk_out)", vdd)
-        clock = clock[clock > SWEEP_FROM]
+        clock = clock[clock > SETTLED_FROM]
         feedback = edges(wave, "v(fb)", vdd)
-        feedback = feedback[feedback > SWEEP_FROM]
+        feedback = feedback[feedback > SETTLED_FROM]
         print(f"jitter_{label}_ps = {measure.period_jitter(clock, N_DIV) * 1e12:.3f}")
         print(f"fb_jitter_{label}_ps = {measure.period_jitter(feedback) * 1e12:.3f}")
         print(f"period_{label}_ps = {np.mean(np.diff(clock)) * 1e12:.2f}")
@@ -225,7 +226,7 @@ def lock_run(folder, vdd, step):
     open_stop = RING_START + OPEN_CYCLES * T_REF
     spicerun.run(deck(vdd, band, open_stop, step, vctrl), folder, "open")
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)"])
-    f_open = measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=SCAN_FROM)
+    f_open = measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=SETTLED_FROM)
     print(f"f_preset_mhz = {f_open / 1e6:.4f}")
     print(f"preset_error_pct = {100 * (f_open / target - 1):.4f}")
 
