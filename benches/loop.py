@@ -23,6 +23,8 @@ REF_LEAD = 0.5e-9
 RING_START = 2e-9
 OPEN_CYCLES = 20
 CLOSE_AFTER = 70e-9
+REF_START = 10e-9
+STEP_CHECK = 50e-12
 SETTLE = 1.2e-6
 LOCKED_CYCLES = 10
 SCAN_STOP = 30e-9
@@ -56,28 +58,31 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def deck(vdd, band, stop, step, vctrl=None, ref_delay=10e-9, close_at=None,
+def deck(vdd, band, stop, step, vctrl=None, ref_rises=None, close_at=None,
          save=("ref", "fb", "clk_out")):
     """One transient of the whole loop.
 
     Without vctrl the preset holds vctrl at vmid. With vctrl, the preset is low, vctrl and vc1 start
     there by .ic and hold on the filter while the pump is off, and close_at enables the pump.
     """
+    if ref_rises is None:
+        ref_rises = REF_START + T_REF * np.arange(int(stop / T_REF) + 1)
     static = dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(ICP_CODE, 4)))
     static |= dict(zip(["n2", "n1", "n0"], bits(N_CODE, 3)))
     # The operating point starts with the bias settled, so bias_fast stays low and the filter stays in
     static |= {"en_bias": 1, "bias_fast": 0, "preset": int(vctrl is None)}
     static |= dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
-    if close_at is None:
+    if vctrl is None:
         static["en_cp"] = 0
     tie = {pin: ("tie_high" if level else "tie_low") for pin, level in static.items()}
 
     lines = [stimulus.line("high", vdd, "tie_high", "vdrv"), stimulus.line("low", 0, "tie_low", "vdrv")]
     lines.append(stimulus.line("en_ring", f"pwl(0 0 {RING_START} 0 {RING_START + 100e-12} {vdd})", supply="vdrv"))
-    if close_at is not None:
-        lines.append(stimulus.line("en_cp", f"pwl(0 0 {close_at} 0 {close_at + 100e-12} {vdd})", supply="vdrv"))
-    high = T_REF / 2 - 100e-12
-    lines.append(stimulus.line("ref", f"pulse(0 {vdd} {ref_delay} 100p 100p {high} {T_REF})", supply="vdrv"))
+    if vctrl is not None:
+        # The pump line is there even when it stays off, so that the open and closed decks are the same until close
+        enable = stop + 1e-9 if close_at is None else close_at
+        lines.append(stimulus.line("en_cp", f"pwl(0 0 {enable} 0 {enable + 100e-12} {vdd})", supply="vdrv"))
+    lines.append(stimulus.line("ref", reference_wave(ref_rises, vdd), supply="vdrv"))
     ports = " ".join(tie.get(pin, pin) for pin in PINS)
     vectors = " ".join(f"v({name})" for name in save)
     start = "" if vctrl is None else f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f}"
@@ -177,18 +182,37 @@ def edges(wave, name, vdd):
     return measure.crossings(wave["time"], wave[name], vdd / 2, "rise")
 
 
-def reference_delay(ref_edges, fb_edges, ref_delay=10e-9):
-    """Pump enable time and the ref delay that put a ref edge REF_LEAD ahead of the first fb edge after CLOSE_AFTER.
+def reference_wave(rises, vdd):
+    """PWL of 100 ps edges, high for half a reference period after each rise."""
+    high = T_REF / 2 - 100e-12
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.6e} 0", f"{rise + 100e-12:.6e} {vdd}", f"{rise + 100e-12 + high:.6e} {vdd}",
+                   f"{rise + 200e-12 + high:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
 
-    Both edge trains come from the open-loop run, whose ref pulse started at ref_delay, so the driver's
-    latency is taken from its own edges.
+
+def phase_step(ref_edges, fb_edges, rises, stop):
+    """Pump enable time and the ref rises of the closed run, from the edges of the open run.
+
+    The open run's ref starts before the ring, so the PFD pairs each ref edge with the next fb edge and is
+    idle from an fb edge until the next ref edge. The closed run keeps the ref rises up to the first fb
+    edge after CLOSE_AFTER, drops the next one, and restarts the train REF_LEAD ahead of the fb edge after
+    that. The pump is enabled in the idle half cycle before the new train.
     """
+    if ref_edges.size == 0 or ref_edges.size > rises.size:
+        raise measure.MeasureError(f"{ref_edges.size} ref edges in the open-loop run for {rises.size} rises")
+    latency = float(np.mean(ref_edges - rises[:ref_edges.size]))
     later = fb_edges[fb_edges > CLOSE_AFTER]
-    if later.size == 0 or ref_edges.size == 0:
-        raise measure.MeasureError(f"no fb or ref edge after {CLOSE_AFTER * 1e9:g} ns in the open-loop run")
-    latency = (ref_edges[-1] - ref_delay) % T_REF
-    first_ref = later[0] - REF_LEAD
-    return first_ref - T_REF / 2, (first_ref - latency) % T_REF
+    if later.size < 2:
+        raise measure.MeasureError(f"fewer than two fb edges after {CLOSE_AFTER * 1e9:g} ns in the open-loop run")
+    idle_from, target = later[:2]
+    if fb_edges[0] <= ref_edges[0] or not 0 < idle_from - ref_edges[ref_edges <= idle_from][-1] < T_REF:
+        raise measure.MeasureError("the open-loop run's PFD does not pair each ref edge with the next fb edge")
+    first = target - REF_LEAD
+    kept = rises[rises + latency <= idle_from]
+    new = first - latency + T_REF * np.arange(int((stop - first) / T_REF) + 2)
+    return first - T_REF / 2, np.concatenate((kept, new))
 
 
 def cpu_seconds():
@@ -224,16 +248,17 @@ def lock_run(folder, vdd, step):
 
     # open loop at the lock voltage, 20 reference cycles
     open_stop = RING_START + OPEN_CYCLES * T_REF
-    spicerun.run(deck(vdd, band, open_stop, step, vctrl), folder, "open")
+    rises = REF_START + T_REF * np.arange(int(open_stop / T_REF) + 1)
+    spicerun.run(deck(vdd, band, open_stop, step, vctrl, rises), folder, "open")
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)"])
     f_open = measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=SETTLED_FROM)
     print(f"f_preset_mhz = {f_open / 1e6:.4f}")
     print(f"preset_error_pct = {100 * (f_open / target - 1):.4f}")
 
-    # closed loop from the same start, pump on half a cycle before a ref edge REF_LEAD ahead of fb
-    close_at, ref_delay = reference_delay(edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd))
-    stop = close_at + SETTLE + (LOCKED_CYCLES + 1) * T_REF
-    closed = deck(vdd, band, stop, step, vctrl, ref_delay, close_at, save=("ref", "fb", "clk_out", "xpll.vctrl"))
+    # closed loop, the same deck until the reference jumps to REF_LEAD ahead of fb
+    stop = CLOSE_AFTER + SETTLE + (LOCKED_CYCLES + 3) * T_REF
+    close_at, rises = phase_step(edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd), rises, stop)
+    closed = deck(vdd, band, stop, step, vctrl, rises, close_at, save=("ref", "fb", "clk_out", "xpll.vctrl"))
     log = spicerun.run(closed, folder, "closed")
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vctrl)", "i(vsup)"])
     np.savetxt(folder / "vctrl.txt", np.column_stack([wave["time"], wave["v(xpll.vctrl)"]])[::20])
@@ -241,6 +266,8 @@ def lock_run(folder, vdd, step):
     ref_edges = ref_edges[ref_edges > close_at]
     errors = np.array(measure.phase_errors(ref_edges, fb_edges))
     np.savetxt(folder / "phase_error.txt", errors)
+    if abs(errors[0] - REF_LEAD) > STEP_CHECK:
+        raise measure.MeasureError(f"the phase step started at {errors[0] * 1e12:.0f} ps, not {REF_LEAD * 1e12:.0f} ps")
     window = (stop - LOCKED_CYCLES * T_REF, stop)
     out_period = 1 / measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=window[0])
     lock = lock_figures(errors, out_period)

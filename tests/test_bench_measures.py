@@ -247,16 +247,47 @@ def test_loop_lock_figures_slope(sign):
     assert loop.lock_figures(settling, loop.T_REF / loop.N_DIV)["slope"] == pytest.approx(-sign * 0.3e-12)
 
 
-def test_loop_reference_leads_fb_after_close():
-    fb = np.arange(40) * 19.99e-9 + 3.2e-9
-    ref = np.arange(30) * loop.T_REF + 10e-9 + 80e-12
-    close_at, delay = loop.reference_delay(ref, fb)
-    first = fb[fb > loop.CLOSE_AFTER][0] - loop.REF_LEAD
-    assert close_at == pytest.approx(first - loop.T_REF / 2)
-    # the pulse delay plus the driver's 80 ps lands on a whole number of periods before the wanted edge
-    assert ((first - delay - 80e-12) / loop.T_REF) == pytest.approx(round((first - delay - 80e-12) / loop.T_REF), abs=1e-6)
+def open_edges(fb_offset):
+    rises = loop.REF_START + loop.T_REF * np.arange(21)
+    return rises + 80e-12, fb_offset + np.arange(20) * 19.99e-9, rises
+
+
+@pytest.mark.parametrize("fb_offset", [13.94e-9, 29.5e-9])
+def test_loop_phase_step_keeps_the_open_run_until_close(fb_offset):
+    ref, fb, rises = open_edges(fb_offset)
+    close_at, closed = loop.phase_step(ref, fb, rises, 1e-6)
+    idle_from, target = fb[fb > loop.CLOSE_AFTER][:2]
+    first = target - loop.REF_LEAD
+    assert idle_from < close_at == pytest.approx(first - loop.T_REF / 2)
+
+    # the rises up to the idle fb edge are the open run's, then the train restarts 0.5 ns ahead of fb
+    kept = closed[closed + 80e-12 <= idle_from]
+    assert kept == pytest.approx(rises[:kept.size])
+    new = closed[kept.size:]
+    assert new[0] + 80e-12 == pytest.approx(first)
+    assert np.diff(new) == pytest.approx(loop.T_REF)
+    assert new[-1] > 1e-6 and new[0] - kept[-1] > loop.T_REF / 2
+
+
+def test_loop_phase_step_rejects_short_or_unpaired_runs():
+    ref, fb, rises = open_edges(13.94e-9)
     with pytest.raises(MeasureError):
-        loop.reference_delay(ref, fb[fb < loop.CLOSE_AFTER])
+        loop.phase_step(ref, fb[fb < loop.CLOSE_AFTER + 5e-9], rises, 1e-6)
+    with pytest.raises(MeasureError):
+        loop.phase_step(ref[:0], fb, rises, 1e-6)
+
+    # fb ahead of every ref edge: the PFD never paired them as the closed run assumes
+    with pytest.raises(MeasureError):
+        loop.phase_step(ref + 30e-9, fb, rises + 30e-9, 1e-6)
+
+
+def test_reference_wave_is_high_half_a_period():
+    text = loop.reference_wave([10e-9, 30e-9], 1.8)
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    assert levels == [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0]
+    assert times[3] - times[1] == pytest.approx(loop.T_REF / 2)
 
 
 def test_loop_lock_figures_need_ten_cycles():
