@@ -9,5 +9,3 @@ The bench placed the reference from the fb edges of the open-loop run and then s
 ## Fix
 
 The reference is now a PWL source built from a list of rises. The open run and the closed run are the same deck, with the same reference rises and a pump-enable line in both, up to the first fb edge after 70 ns. From there the closed run drops the next reference rise, enables the pump in the idle half cycle, and restarts the reference 0.5 ns ahead of the next fb edge. The solver's path is then the same in both runs until the ring has settled. The bench also fails when the first phase error of the closed run is more than 50 ps away from 0.5 ns.
-
-The earlier bench had the same weakness, and it may explain why its first error varied from run to run.
