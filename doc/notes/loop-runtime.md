@@ -10,3 +10,14 @@ Two more cuts brought the bench close to its budget. The band scan of all 16 ban
 | CPU of the whole bench (search, open loop, closed loop), s | 1141 to 1186 | 1082 to 1139 | 1203 to 1337 |
 
 These figures are from two runs of `signoff run signoff/pll.toml` in clean clones, on the schematic, with the three corners and the other benches running side by side on eight cores. The time points were the same in both runs, and the CPU time moved by up to 11% with the load. The bench is near 20 CPU-minutes at tt and ss and 20 to 22 at ff, over the 20-minute aim. A 9 ps step, which the ff corner needs (`doc/notes/loop-ff-wander.md`), would take it well past that. The closed run holds 2.4 µs of settling after the preset release and then 11 reference cycles, with trap steps of at most 27 ps.
+
+## Started at the lock voltage
+
+The bench now starts the closed run from the lock voltage, so the run is a 0.5 ns phase step and not a frequency acquisition, with the trap step of `doc/notes/loop-step.md` (18 ps at every corner). Before it, the band search runs at 27 ps, a secant of two or three 100 ns open-loop runs finds the lock voltage, and the open-loop run of 20 reference cycles measures f_preset. The search and the secant stand in for the behavioural model's band and lock voltage, which will replace them.
+
+| Run (schematic) | Settling | Closed-run time points | Closed run (CPU s) | Open run (CPU s) | Search and secant (CPU s) | Whole bench (CPU s) |
+|---|---|---|---|---|---|---|
+| tt | 1.2 µs | 85,995 | 1046 | 315 | 233 | 1595 |
+| ss | 1.2 µs | 85,995 | 1009 | 317 | 311 | 1637 |
+
+The CPU times are ngspice's own elapsed times in each log, and the whole-bench figure is the bench's cpu_s, from `signoff sim signoff/pll.toml loop --corner X` with other simulations sharing the machine. Both runs ended before the phase error's tail had flattened (slope 0.107 and 0.225 ps a cycle against the 0.1 of the spe_settled row), so the settling time was raised to 1.5 µs. That adds about 0.3 µs, some 200 CPU-s, to the closed run.
