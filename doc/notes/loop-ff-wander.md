@@ -58,3 +58,7 @@ MAX_STEP = 9e-12
 ```
 
 This costs about 2.2 times the CPU time. From the near-lock runs, the full ff closed run would grow from 15 to about 35 CPU-minutes, over the 30 minutes a corner that a whole transistor run may take, so the step can't simply be cut for the whole run. Finer steps only where they matter (the last locked cycles), or the two-run scheme that the specification allows, are the ways to look at next. Tightening reltol to 1e-4 also removes the jitter, but it was slower than the 9 ps limit in the open-loop runs (0.8 against 0.6 CPU-s per ns). The band scan and open-loop decks share MAX_STEP, so their ff frequencies will come out about 0.2% lower. This does not change the band choice (band 7 at 732 MHz against band 8 at 790 MHz). We have not yet rerun the full ff sign-off at 9 ps. That run must show a wander under 20 ps before the ff corner counts as locked.
+
+## Outcome
+
+The loop bench now starts the closed run at the lock voltage, as a 0.5 ns phase step, and runs every corner with an 18 ps step, chosen from open-loop runs (`doc/notes/loop-step.md`). At ff the step adds 0.29 ps rms of period jitter, against 1.1 ps at 27 ps. In `signoff sim signoff/pll.toml loop --corner ff` (schematic) the loop locked, with the fb edge moving 1.0 ps peak to peak over the last 10 cycles, a static phase error of 10.6 ps and a slope of 0.014 ps a cycle.
