@@ -249,6 +249,55 @@ def test_loop_lock_figures_hold_the_limits():
     assert loop.lock_figures([-e for e in settled], period)["spe"] == pytest.approx(14.5e-12)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_loop_lock_figures_slope(sign):
+    settling = [sign * (20e-12 - 0.3e-12 * k) for k in range(12)]
+    assert loop.lock_figures(settling, loop.T_REF / loop.N_DIV)["slope"] == pytest.approx(-sign * 0.3e-12)
+
+
+def open_edges(fb_offset):
+    rises = loop.REF_START + loop.T_REF * np.arange(21)
+    return rises + 80e-12, fb_offset + np.arange(20) * 19.99e-9, rises
+
+
+@pytest.mark.parametrize("fb_offset", [13.94e-9, 29.5e-9])
+def test_loop_phase_step_keeps_the_open_run_until_close(fb_offset):
+    ref, fb, rises = open_edges(fb_offset)
+    close_at, closed = loop.phase_step(ref, fb, rises, 1e-6)
+    idle_from, target = fb[fb > loop.CLOSE_AFTER][:2]
+    first = target - loop.REF_LEAD
+    assert idle_from < close_at == pytest.approx(first - loop.T_REF / 2)
+
+    # the rises up to the idle fb edge are the open run's, then the train restarts 0.5 ns ahead of fb
+    kept = closed[closed + 80e-12 <= idle_from]
+    assert kept == pytest.approx(rises[:kept.size])
+    new = closed[kept.size:]
+    assert new[0] + 80e-12 == pytest.approx(first)
+    assert np.diff(new) == pytest.approx(loop.T_REF)
+    assert new[-1] > 1e-6 and new[0] - kept[-1] > loop.T_REF / 2
+
+
+def test_loop_phase_step_rejects_short_or_unpaired_runs():
+    ref, fb, rises = open_edges(13.94e-9)
+    with pytest.raises(MeasureError):
+        loop.phase_step(ref, fb[fb < loop.CLOSE_AFTER + 5e-9], rises, 1e-6)
+    with pytest.raises(MeasureError):
+        loop.phase_step(ref[:0], fb, rises, 1e-6)
+
+    # fb ahead of every ref edge: the PFD never paired them as the closed run assumes
+    with pytest.raises(MeasureError):
+        loop.phase_step(ref + 30e-9, fb, rises + 30e-9, 1e-6)
+
+
+def test_reference_wave_is_high_half_a_period():
+    text = loop.reference_wave([10e-9, 30e-9], 1.8)
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    assert levels == [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0]
+    assert times[3] - times[1] == pytest.approx(loop.T_REF / 2)
+
+
 def test_loop_lock_figures_need_ten_cycles():
     with pytest.raises(MeasureError):
         loop.lock_figures([1e-12] * 9, loop.T_REF / loop.N_DIV)
