@@ -1,0 +1,183 @@
+import os
+import runpy
+
+import numpy as np
+import pytest
+
+import temperature
+from measure import MeasureError
+
+
+def power_law(scale=300e6, alpha=0.85):
+    return scale * ((4.0 + np.arange(16)) / 4.0) ** alpha
+
+
+def test_import_does_not_run_main(monkeypatch, capsys):
+    for variable in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(variable, raising=False)
+    namespace = runpy.run_path(os.path.join(os.path.dirname(temperature.__file__), "temperature.py"),
+                               run_name="imported")
+    assert callable(namespace["main"])
+    assert capsys.readouterr() == ("", "")
+
+
+# band search
+
+def test_search_keeps_the_nearer_of_two_bands():
+    # bands 1 and 2 sit at 363.6 and 422.8 MHz
+    table = power_law()
+    assert temperature.search_band(table, 400e6) == (2, (1, 2))
+    assert temperature.search_band(table, 380e6) == (1, (1, 2))
+
+
+def test_search_edges():
+    table = power_law()
+    assert temperature.search_band(table, 250e6) == (0, (0, 1))
+    assert temperature.search_band(table, 2e9) == (15, (15,))
+
+
+def test_search_tie_keeps_the_lower_band():
+    table = np.arange(16) * 10e6 + 100e6
+    assert temperature.search_band(table, 155e6) == (5, (5, 6))
+
+
+@pytest.mark.parametrize("table", [power_law()[:15], np.full(16, np.nan), "sixteen", np.zeros(16)])
+def test_search_rejects_garbled_table(table):
+    with pytest.raises(MeasureError):
+        temperature.search_band(table, 400e6)
+
+
+def test_interpolation_is_exact_on_a_power_law():
+    table = power_law()
+    known = {band: table[band] for band in (0, 5, 10, 15)}
+    assert temperature.interpolate_bands(known) == pytest.approx(table, rel=1e-9)
+
+    # beyond the known bands it follows the end segments
+    known = {band: table[band] for band in (5, 10)}
+    assert temperature.interpolate_bands(known) == pytest.approx(table, rel=1e-9)
+
+
+@pytest.mark.parametrize("known", [{3: 400e6}, {0: 300e6, 5: 290e6}, {0: 300e6, 5: np.nan},
+                                   {0: 300e6, 16: 900e6}, {0: 300e6, 2.5: 400e6}])
+def test_interpolation_rejects_garbled_input(known):
+    with pytest.raises(MeasureError):
+        temperature.interpolate_bands(known)
+
+
+def test_choose_band_simulates_the_deciding_bands():
+    # a table that bends away from the power law, so the first interpolation points at the wrong pair
+    truth = power_law() * (1.0 + 0.06 * np.sin(np.arange(16) / 2.5))
+    truth = np.maximum.accumulate(truth)
+    asked = []
+
+    def simulate(bands):
+        asked.append(list(bands))
+        return {band: truth[band] for band in bands}
+
+    known = {band: truth[band] for band in (0, 5, 10, 15)}
+    for target in (400e6, 750e6, 520e6):
+        band, seen = temperature.choose_band(known, target, simulate)
+        assert band == temperature.search_band(truth, target)[0]
+        assert all(item in seen for item in temperature.search_band(truth, target)[1])
+    assert len(asked) <= 6
+
+
+# vctrl search
+
+def tuning(vctrl):
+    """A made-up band: I_unit 30% up over 0.425 V above vmid, f as I^0.85, flat below 0.55 V."""
+    return 400e6 * (1.0 + 0.7 * (max(vctrl, 0.55) - 0.875)) ** 0.85
+
+
+@pytest.mark.parametrize("target", [380e6, 430e6, 470e6])
+def test_solve_vctrl_known_answer(target):
+    runs = []
+    start = (0.875, tuning(0.875))
+    second = temperature.first_guess(start[1], target, 0.875, 1.8)
+    vctrl, inside = temperature.solve_vctrl(lambda v: runs.append(v) or tuning(v), target, start, second, 0.35, 1.4)
+    answer = 0.875 + ((target / 400e6) ** (1 / 0.85) - 1) / 0.7
+    assert inside
+    assert vctrl == pytest.approx(answer, abs=1e-3)
+    assert len(runs) <= temperature.SEARCH_RUNS
+
+
+@pytest.mark.parametrize("target, edge", [(300e6, 0.35), (560e6, 1.4)])
+def test_solve_vctrl_out_of_reach_stops_at_the_edge(target, edge):
+    runs = []
+    start = (0.875, tuning(0.875))
+    vctrl, inside = temperature.solve_vctrl(lambda v: runs.append(v) or tuning(v), target, start,
+                                            temperature.first_guess(start[1], target, 0.875, 1.8), 0.35, 1.4)
+    assert (vctrl, inside) == (edge, False)
+    assert len(runs) <= temperature.SEARCH_RUNS
+
+
+@pytest.mark.parametrize("frequency", [np.nan, "fast", None])
+def test_solve_vctrl_rejects_garbled_run(frequency):
+    with pytest.raises(MeasureError):
+        temperature.solve_vctrl(lambda v: frequency, 400e6, (0.875, 390e6), 0.9, 0.35, 1.4)
+
+
+def test_solve_vctrl_rejects_empty_window():
+    with pytest.raises(MeasureError):
+        temperature.solve_vctrl(tuning, 400e6, (0.875, 400e6), 0.9, 1.4, 0.35)
+
+
+# margin
+
+def test_hold_margin_takes_the_least_distance_in_either_order():
+    assert temperature.hold_margin_mv([0.60, 1.20], 0.45, 1.30) == pytest.approx(100.0)
+    assert temperature.hold_margin_mv([1.20, 0.60], 0.45, 1.30) == pytest.approx(100.0)
+    assert temperature.hold_margin_mv([0.52, 1.10], 0.45, 1.30) == pytest.approx(70.0)
+    assert temperature.hold_margin_mv([1.10, 0.52], 0.45, 1.30) == pytest.approx(70.0)
+
+
+def test_hold_margin_is_negative_outside():
+    assert temperature.hold_margin_mv([0.40, 0.90], 0.45, 1.30) == pytest.approx(-50.0)
+    assert temperature.hold_margin_mv([0.90, 1.45], 0.45, 1.30) == pytest.approx(-150.0)
+
+
+@pytest.mark.parametrize("values, low, high", [([], 0.45, 1.3), ([np.nan], 0.45, 1.3), ("0.9", 0.45, 1.3),
+                                               ([0.9], 1.3, 0.45), ([0.9], None, 1.3)])
+def test_hold_margin_rejects_garbled_input(values, low, high):
+    with pytest.raises(MeasureError):
+        temperature.hold_margin_mv(values, low, high)
+
+
+# ring at a fixed current
+
+def test_speedup_and_alpha_known_answer():
+    cold = [(0.5e-3, 400e6 * 0.5 ** 0.8), (1.0e-3, 400e6)]
+    hot = [(0.52e-3, 460e6 * 0.52 ** 0.8), (1.04e-3, 460e6 * 1.04 ** 0.8)]
+    speedup, alpha, reference = temperature.speedup_at_fixed_current(cold, hot)
+    assert speedup == pytest.approx(1.15)
+    assert alpha == pytest.approx(0.8)
+    assert reference == pytest.approx(np.sqrt(np.sqrt(0.5 * 1.0 * 0.52 * 1.04)) * 1e-3)
+
+    # hot and cold swapped gives the inverse, not the same figure
+    assert temperature.speedup_at_fixed_current(hot, cold)[0] == pytest.approx(1 / 1.15)
+
+
+@pytest.mark.parametrize("cold", [[(1e-3, 400e6)], [(1e-3, 400e6), (1e-3, 420e6)], [(1e-3, 400e6), (-2e-3, 500e6)],
+                                  [(1e-3, 400e6), (2e-3, np.nan)]])
+def test_speedup_rejects_garbled_points(cold):
+    with pytest.raises(MeasureError):
+        temperature.speedup_at_fixed_current(cold, [(1e-3, 450e6), (2e-3, 800e6)])
+
+
+def fixed_wave(stop=40e-9, period=2e-9):
+    t = np.arange(0.0, stop, period / 100)
+    tap = np.where((t % period) < period / 2, 1.0, 0.0)
+    current = np.where(t < temperature.ring.START_SKIP, -3e-3, -1e-3 + 2e-4 * np.sin(2 * np.pi * t / period))
+    return {"time": t, "v(tap)": tap, "v(xring.vring)": np.full(t.size, 1.1), "i(vcore)": current}
+
+
+def test_core_point_known_answer():
+    point = temperature.core_point(fixed_wave())
+    assert point["f"] == pytest.approx(500e6, rel=1e-3)
+    assert point["i_core"] == pytest.approx(1e-3, rel=1e-3)
+    assert point["vring"] == pytest.approx(1.1)
+
+
+def test_core_point_rejects_short_run():
+    with pytest.raises(MeasureError):
+        temperature.core_point(fixed_wave(stop=12e-9))
