@@ -6,9 +6,9 @@ XM d g x s sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ W
 XR x s s sky130_fd_pr__res_high_po w=0.35 l=15  $ 15 kohm, 75 mV at 5 uA, saturated from 0.2 V
 .ends bias_unit
 
-* Quarter of the 16/2 mirror unit, the step of the sum branch's temperature mix
+* Quarter of the ctat diode Mc_d, the step of the sum branch's temperature mix
 .subckt bias_quarter d g s
-XM d g s s sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM d g s s sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends bias_quarter
 
 * Eighth of the ptat current, sunk from a diode node against the nfet diode Mn_1
@@ -36,11 +36,11 @@ XRs ns vss vss sky130_fd_pr__res_high_po w=0.35 l=16.1  $ 15.9 kohm, 3.7 uA a br
 * Mc_x repeats the Vgs of Mc_2 at its source, so Rc carries about Vgs(Mc_1)/Rc.
 * This is open loop on purpose: a closed Vgs/R loop here needed a large compensation cap.
 XMc_i cg pg vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ quarter ptat copy, so Mc_1 sits deep in weak inversion
-XMc_2 cg cg cm vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ a quarter of Mc_x at about a quarter of its current
+XMc_2 cg cg cm vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ a sixth of Mc_x at about a fifth of its current
 XMc_1 cm cm vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ W/L = 80 at under 1 uA, deep weak inversion, so its Vgs falls about 1 mV/K
-XMc_x cpg cg cs vss sky130_fd_pr__nfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ drain sits near vdd - 1.1 V, still saturated in weak inversion
-XRc cs vss vss sky130_fd_pr__res_high_po w=0.35 l=105  $ 148 kohm, 3.2 uA at 27 C
-XMc_d cpg cpg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matches the ptat mirror
+XMc_x cpg cg cs vss sky130_fd_pr__nfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ drain sits near vdd - 1.1 V, still saturated in weak inversion; W follows the ctat current so its Vgs still matches Mc_2
+XRc cs vss vss sky130_fd_pr__res_high_po w=0.35 l=105  $ 98 kohm, 4.7 uA at 27 C; at 148 kohm the ctat gate line slewed too slowly for the fast boost
+XMc_d cpg cpg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ L = 1 leaves Mc_x 0.1 V more drain room at ss and -40 C, and halves the gate load of the quarters
 
 * start-up
 XMs_up st enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, well under 1 uA once running
@@ -60,9 +60,10 @@ XMd_vmid vmid enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145
 
 * sum, ctat less a little ptat
 * The mix sets I_unit's temperature slope at vmid, which cancels the ring's own speed-up at a fixed
-* current. At tt each ctat quarter adds 1.13, 1.00 and 0.80 uA at -40, 27 and 125 C, and each ptat
-* eighth takes away 0.35, 0.42 and 0.52 uA, so one more eighth steepens the slope by about 1.5%
-* and one more quarter raises the level by 7%. The boost below must hold exactly twice the mix.
+* current. At tt each ctat quarter adds 1.80, 1.53 and 1.22 uA at -40, 27 and 125 C, and each ptat
+* eighth takes away 0.35, 0.42 and 0.52 uA. One more eighth makes I_unit's fall from -40 to 125 C
+* about 1.3% steeper and lowers it by 2.5%; one more quarter raises it by about 10%.
+* The boost below must hold exactly twice both counts.
 XUc_sum_1 sd cpg vdd bias_quarter
 XUc_sum_2 sd cpg vdd bias_quarter
 XUc_sum_3 sd cpg vdd bias_quarter
@@ -71,11 +72,9 @@ XUc_sum_5 sd cpg vdd bias_quarter
 XUc_sum_6 sd cpg vdd bias_quarter
 XUc_sum_7 sd cpg vdd bias_quarter
 XUc_sum_8 sd cpg vdd bias_quarter
-XUc_sum_9 sd cpg vdd bias_quarter
 XUp_sub_1 sd nd vss bias_eighth
 XUp_sub_2 sd nd vss bias_eighth
-XUp_sub_3 sd nd vss bias_eighth
-XUsum_1 sd sd vss bias_unit  $ two units, about 11 uA
+XUsum_1 sd sd vss bias_unit  $ two units, about 12 uA at 27 C
 XUsum_2 sd sd vss bias_unit
 
 * pump unit current
@@ -103,14 +102,10 @@ XUb_ctat_13 bx bcg vdd bias_quarter
 XUb_ctat_14 bx bcg vdd bias_quarter
 XUb_ctat_15 bx bcg vdd bias_quarter
 XUb_ctat_16 bx bcg vdd bias_quarter
-XUb_ctat_17 bx bcg vdd bias_quarter
-XUb_ctat_18 bx bcg vdd bias_quarter
 XUb_sub_1 bx nd vss bias_eighth
 XUb_sub_2 bx nd vss bias_eighth
 XUb_sub_3 bx nd vss bias_eighth
 XUb_sub_4 bx nd vss bias_eighth
-XUb_sub_5 bx nd vss bias_eighth
-XUb_sub_6 bx nd vss bias_eighth
 XUboost_1 bx bx vss bias_unit
 XUboost_2 bx bx vss bias_unit
 XUboost_3 bx bx vss bias_unit
