@@ -1,6 +1,6 @@
-* bias: temperature-compensated unit currents for vi and cp, and the buffered vmid
+* bias: unit currents for vi and cp with a designed temperature slope, and the buffered vmid
 
-* 5 uA nfet unit. The source resistor cuts the noise of the unfiltered sinks about three times.
+* nfet unit, about 5.7 uA at tt and 27 C. The source resistor cuts the noise of the unfiltered sinks about three times.
 .subckt bias_unit d g s
 XM d g x s sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ W/L = 20, so Vgs stays low enough for the nfet switches on vf at 1.71 V and -40 C
 XR x s s sky130_fd_pr__res_high_po w=0.35 l=15  $ 15 kohm, 75 mV at 5 uA, saturated from 0.2 V

@@ -25,3 +25,7 @@ With two output follower units, vc1 was 3 to 6 mV short of the final vmid at 1 u
 ## Current spikes in the start-up run
 
 The current through the 0 V sense sources rang under trap integration and read up to 8% off for whole stretches of the run while the node voltages were flat. The bench averages currents over a window and smooths the settling test over ten samples.
+
+## Slow ctat gate line after the temperature mix
+
+The first sum branch with a temperature slope took thirteen ctat quarters of W/L = 4/2 and three ptat eighths, and its boost copy twice that. At ss the ctat gate line cpg then carried about 3 pF of gate, slewed from vdd by the 3 uA of Mc_x, and sd reached its value only 0.6 us after en. The boost had too little time left to charge Cf, vf was 6% short when fast fell, and the bias bench gave settle_ns = 3770 at ss. We raised the ctat current to 4.7 uA (Rc of 98 kohm, Mc_x widened to match), which needs fewer quarters, and moved the ctat mirror to L = 1, which halves its gate area and gives Mc_x 0.1 V more drain room at ss and -40 C. settle_ns is now 654, 899 and 476 ns at tt, ss and ff (bias bench, schematic).
