@@ -181,3 +181,58 @@ def test_core_point_known_answer():
 def test_core_point_rejects_short_run():
     with pytest.raises(MeasureError):
         temperature.core_point(fixed_wave(stop=12e-9))
+
+
+# the whole bench on a made-up ring
+
+VMID = 0.486 * 1.8
+
+
+def made_up(band, vctrl, temp):
+    """Bands as I^0.85, I_unit 30% up over 0.425 V, 10% faster at 125 C than at -40 C."""
+    hot = 1.1 if temp > 0 else 1.0
+    return 300e6 * hot * ((4 + band) / 4) ** 0.85 * (1 + 0.7 * (max(vctrl, 0.55) - VMID)) ** 0.85
+
+
+@pytest.fixture
+def bench_output(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(temperature.spicerun, "include_lines", lambda: "")
+    fixed = {-40.0: [(0.5e-3, 350e6), (1.0e-3, 350e6 * 2 ** 0.85)],
+             125.0: [(0.5e-3, 402.5e6), (1.0e-3, 402.5e6 * 2 ** 0.85)]}
+    monkeypatch.setattr(temperature, "run_fixed", lambda vdd, temp, folder, includes: [
+        {"i_core": current, "f": frequency, "vring": 1.0} for current, frequency in fixed[temp]])
+    runs = []
+
+    def frequencies(self, points, temp):
+        runs.extend(points)
+        return [made_up(band, vctrl, temp) for band, vctrl in points]
+
+    monkeypatch.setattr(temperature.Chain, "frequencies", frequencies)
+    temperature.main()
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    return {name: float(value) for name, value in figures.items()}, runs
+
+
+def test_bench_known_answer(bench_output):
+    figures, runs = bench_output
+    assert figures["ring_speedup_pct"] == pytest.approx(15.0)
+    assert figures["ring_alpha"] == pytest.approx(0.85)
+    assert figures["vmid_drift_band9_pct"] == pytest.approx(10.0)
+
+    # by hand: N = 8 picks band 2 cold and band 1 hot, N = 15 band 8 cold and band 7 hot
+    # and holds them at 465.1, 362.6, 839.7 and 708.3 MHz at vmid; 0.2% in frequency is about 3 mV
+    cases = {"n8_m40c_to_125c": (2, 125), "n8_125c_to_m40c": (1, -40),
+             "n15_m40c_to_125c": (8, 125), "n15_125c_to_m40c": (7, -40)}
+    vctrls = []
+    for case, (band, held_at) in cases.items():
+        target = 400e6 if case.startswith("n8") else 750e6
+        vctrl = VMID + ((target / made_up(band, VMID, held_at)) ** (1 / 0.85) - 1) / 0.7
+        vctrls.append(vctrl)
+        assert figures[f"band_{case}"] == band
+        assert figures[f"vctrl_{case}_v"] == pytest.approx(vctrl, abs=3e-3)
+    assert min(vctrls) == pytest.approx(0.6405, abs=1e-4)
+    assert figures["hold_margin_mv"] == pytest.approx(190.5, abs=3.0)
+    assert len(runs) <= 30
