@@ -1,13 +1,62 @@
-# ring: frequency against temperature in one band
+# ring: frequency against temperature
 
-We ran band 10 at tt and 1.8 V with the bias cell, the VI, the ring, the buffer and the divider chain, at vctrl of 0.775, 0.875 (vmid) and 0.975 V, at -40, 27 and 125 C. The ring was started through en in each run and the frequency was measured on the tap with the ring bench's own deck code. All figures are from the schematic.
+The ring runs faster when hot at the same core current, because VRING falls with the thresholds. The band search picks a band at vctrl = vmid, and the loop must then hold that band wherever the die temperature goes. We therefore give I_unit a designed negative temperature slope, through the bias block's sum branch, so that the frequency at vmid stays nearly flat from -40 to 125 C. I_CP comes from the same branch and follows it.
 
-| Temperature | f at vmid (MHz) | I_unit at vmid (uA) | Kvco at vmid (MHz/V) | vctrl that gives 765 MHz (V) |
+All figures below are from the schematic (transistors with junction areas and wire loads), from the temperature bench (`signoff sim signoff/pll.toml temperature --corner CORNER`) and the bias bench, at each corner's process and supply. The temperature bench runs -40 and 125 C at every corner, whatever the corner's own temperature.
+
+## The ring alone at a fixed current
+
+The temperature bench first feeds the ring, buffer and divider from a bench current into a copy of the VI's gate-line diode, in band 10, with the ring on its own supply source so that I_core is measured directly. Two currents at each temperature give the speed-up at one I_core (the geometric mean of the four, 0.75 to 0.77 mA) and alpha = d ln f / d ln I.
+
+| Corner | I_core (mA) | f at -40 C (MHz) | f at 125 C (MHz) | VRING at -40 / 125 C (V) |
 |---|---|---|---|---|
-| -40 C | 690.8 | 74.7 | 431 | 1.05 |
-| 27 C | 765.0 | 79.3 | 459 | 0.875 |
-| 125 C | 854.8 | 83.7 | 461 | 0.68 |
+| tt, 1.80 V | 0.54 | 380.6 | 460.5 | 1.101 / 0.878 |
+| tt, 1.80 V | 1.07 | 699.6 | 800.8 | 1.160 / 0.968 |
+| ss, 1.71 V | 0.54 | 356.4 | 424.9 | 1.149 / 0.935 |
+| ss, 1.71 V | 1.06 | 653.9 | 741.8 | 1.210 / 1.025 |
+| ff, 1.89 V | 0.55 | 416.4 | 501.2 | 1.036 / 0.817 |
+| ff, 1.89 V | 1.08 | 763.7 | 863.8 | 1.094 / 0.910 |
 
-The frequency at vmid rises by 23.7% from -40 to 125 C. About half of that is I_unit, which rises by 12% (the bias current and the transconductor's falling threshold), and the other half is the ring itself, which runs faster at the same current when hot because VRING falls from 1.16 to 0.98 V.
+| Corner | Speed-up, -40 to 125 C | alpha | I_unit slope that cancels it |
+|---|---|---|---|
+| tt | 16.0% | 0.85 | -16.0% |
+| ss | 14.5% | 0.86 | -14.7% |
+| ff | 14.9% | 0.84 | -15.2% |
 
-A loop locked at 765 MHz at 27 C holds the same band over the whole range, with vctrl moving from 1.05 V at -40 C to 0.68 V at 125 C. The hard case is a band chosen at one extreme and carried to the other. A band chosen at vmid at -40 C needs vctrl near 0.52 V at 125 C, which is where the transconductor turns off and the gain falls towards zero. The cure is to let I_unit fall by about 10% from -40 to 125 C, which would centre both ends. It can come from the bias current's temperature coefficient or from the VI's fixed share.
+The speed-up is larger at low current (about 19% near 400 MHz and 13% near 750 MHz at tt), so one slope can only centre both ends roughly. The earlier estimate of about 11% came from a run in which I_unit moved as well.
+
+## The slope
+
+The bias block now sums eight quarter copies of its CTAT current and takes away two eighths of its PTAT current (bias-design.md). The bias bench gives I_VI of 27.6, 23.0 and 17.7 uA at -40, 27 and 125 C at tt (-36%), 23.3, 21.2 and 16.5 uA at ss (-29%), and 30.9, 25.7 and 19.6 uA at ff (-37%). I_unit at vmid falls by only about half as much, because the VI's transconductor current at vmid rises with temperature as its threshold falls. From the drift below and the ring's speed-up, I_unit falls by about 19% at tt.
+
+The counts were chosen against the vmid coverage rows as well. A steeper slope raises band 0 at vmid at ff (-40 C) and lowers band 15 at vmid at ss (125 C), and the eight-and-two mix leaves room on both (ring bench figures in the table below).
+
+With the slope, the frequency at vmid moves as follows from -40 to 125 C (temperature bench).
+
+| Corner | Band 2 at vmid | Band 9 at vmid |
+|---|---|---|
+| tt | +1.8% | -3.7% |
+| ss | +6.1% | +1.0% |
+| ff | +3.4% | -3.8% |
+
+The first schematic moved by +23.7% in band 10 at tt.
+
+## A band held from one extreme to the other
+
+For N = 8 (400 MHz) and N = 15 (750 MHz) the bench picks the band that the search would choose at vmid at one extreme and finds, by secant steps, the vctrl that gives the target in that band at the other. hold_margin_mv is the least distance of those four vctrl values inside 0.45 V to vdd - 0.5 V, and the project's row band_temperature asks for at least 50 mV at every corner.
+
+| Corner | N = 8, chosen cold, held hot | N = 8, chosen hot, held cold | N = 15, chosen cold, held hot | N = 15, chosen hot, held cold | hold_margin_mv |
+|---|---|---|---|---|---|
+| tt | band 2, 0.853 V | band 2, 0.883 V | band 8, 0.963 V | band 9, 0.772 V | 321.9 |
+| ss | band 4, 0.746 V | band 4, 0.808 V | band 12, 0.855 V | band 12, 0.854 V | 296.4 |
+| ff | band 1, 0.745 V | band 0, 1.172 V | band 5, 0.984 V | band 5, 0.990 V | 217.7 |
+
+With the earlier flat bias current, the same bench at tt found band 4 chosen cold for N = 8 needing vctrl below 0.35 V at 125 C, and band 1 chosen hot needing more than 1.40 V at -40 C, both outside the search window (hold_margin_mv = -150, the window edge).
+
+The bench models the search as the count does it but without the count's 3% resolution. Where two bands straddle the target almost equally, the logic may keep the other of the two, which moves vctrl by about half a band step (up to about 150 mV in the low bands).
+
+## Side effects
+
+I_CP falls with I_VI (36% at tt) while I_unit falls by about 19%, so the loop's crossover, which goes as I_CP/I_unit, is about a fifth lower at 125 C than at -40 C. The pump table over band and N does not see temperature, so the model's bandwidth rows must be read at both extremes once the model exists.
+
+The slope will move when the VI changes, because the VI's transconductor share sets how much of the bias slope reaches I_unit. The knob is the two counts in the sum branch and, twice over, in the fast boost.
