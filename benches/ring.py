@@ -121,8 +121,15 @@ def analyse(data, columns):
     return {"f": frequency, "cycles": cycles, "vring": vring_mean, "margin": margin}
 
 
-def headroom_point(band15, vdd, temp, folder):
-    """Search vctrl for 940 MHz in band 15, by secant steps from the table. None when band 15 can't reach it."""
+def headroom_band(f_min, f_max):
+    """The highest band whose range holds 940 MHz, or None."""
+    target = HEADROOM_MHZ * 1e6
+    inside = [band for band in range(len(f_min)) if f_min[band] <= target < f_max[band]]
+    return max(inside) if inside else None
+
+
+def headroom_point(band15, vdd, temp, folder, band=15):
+    """Search vctrl for 940 MHz in the band, by secant steps from the table. None when the band can't reach it."""
     known = sorted(band15, key=lambda item: item[0])
     result = None
     for attempt in range(SEARCH_RUNS):
@@ -137,7 +144,7 @@ def headroom_point(band15, vdd, temp, folder):
         # The curve bends where the transconductor turns on, so later steps go halfway to the midpoint
         if attempt:
             vctrl = 0.5 * (vctrl + 0.5 * (v_low + v_high))
-        result = run_points([(15, vctrl)], vdd, temp, folder, f"headroom{attempt}")[0]
+        result = run_points([(band, vctrl)], vdd, temp, folder, f"headroom{attempt}")[0]
         known = sorted(known + [(vctrl, result)], key=lambda item: item[0])
         if abs(result["f"] / target - 1.0) < 0.005:
             break
@@ -173,6 +180,15 @@ def main():
               (vctrl_high, table[(15, vctrl_high)])]
     found = headroom_point(band15, vdd, temp, folder)
 
+    # Fast and cold, band 15 can start above 940 MHz. The same core current is then set up in the
+    # highest band that reaches it, where each source leg carries more, so its margin is the lesser one.
+    headroom_in = 15
+    if found is None:
+        headroom_in = headroom_band(f_min, f_max)
+        if headroom_in is not None:
+            edges = [(VCTRL_LOW, table[(headroom_in, VCTRL_LOW)]), (vctrl_high, table[(headroom_in, vctrl_high)])]
+            found = headroom_point(edges, vdd, temp, folder, headroom_in)
+
     for band in BANDS:
         print(f"# band {band:2d}: {f_min[band] / 1e6:7.1f} to {f_max[band] / 1e6:7.1f} MHz")
     print(f"f_low_mhz = {min(f_min) / 1e6:.1f}")
@@ -182,12 +198,16 @@ def main():
     print(f"f15_vmid_mhz = {table[(15, vmid)]['f'] / 1e6:.1f}")
 
     # without a 940 MHz point the headroom rows get no value, so they fail as not measured
+    reach = sorted(result["f"] / 1e6 for _, result in band15)
     if found is None:
-        reach = sorted(result["f"] / 1e6 for _, result in band15)
         print(f"# 940 MHz is outside band 15's reach ({reach[0]:.0f} to {reach[-1]:.0f} MHz): "
               "vring_v and triode_margin_v not measured")
         return
     vctrl_940, headroom = found
+    if headroom_in != 15:
+        print(f"# 940 MHz is outside band 15's reach ({reach[0]:.0f} to {reach[-1]:.0f} MHz), "
+              f"so it is set up in band {headroom_in}")
+    print(f"band_940 = {headroom_in}")
     print(f"vctrl_940_v = {vctrl_940:.3f}")
     print(f"f_940_mhz = {headroom['f'] / 1e6:.1f}")
     print(f"vring_v = {headroom['vring']:.3f}")

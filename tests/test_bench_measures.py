@@ -268,3 +268,13 @@ BAD_INPUTS = {
 def test_nan_or_dead_input_raises(tmp_path, name):
     with pytest.raises((SimulationError, MeasureError)):
         BAD_INPUTS[name](tmp_path)
+
+
+def test_headroom_band_is_the_highest_that_holds_940():
+    f_min = np.linspace(300e6, 1130e6, 16)
+    f_max = f_min * 1.5
+    # bands 6 to 11 hold 940 MHz, so 11; reversed, the same bands are numbered 4 to 9
+    assert ring.headroom_band(f_min, f_max) == 11
+    assert ring.headroom_band(f_min[::-1], f_max[::-1]) == 9
+    assert ring.headroom_band(f_min * 0.5, f_max * 0.5) is None
+    assert ring.headroom_band(f_min * 4, f_max * 4) is None

@@ -29,7 +29,19 @@ The speed-up is larger at low current (about 19% near 400 MHz and 13% near 750 M
 
 The bias block now sums eight quarter copies of its CTAT current and takes away two eighths of its PTAT current (bias-design.md). The bias bench gives I_VI of 27.6, 23.0 and 17.7 uA at -40, 27 and 125 C at tt (-36%), 23.3, 21.2 and 16.5 uA at ss (-29%), and 30.9, 25.7 and 19.6 uA at ff (-37%). I_unit at vmid falls by only about half as much, because the VI's transconductor current at vmid rises with temperature as its threshold falls. From the drift below and the ring's speed-up, I_unit falls by about 19% at tt.
 
-The counts were chosen against the vmid coverage rows as well. A steeper slope raises band 0 at vmid at ff (-40 C) and lowers band 15 at vmid at ss (125 C), and the eight-and-two mix leaves room on both (ring bench figures in the table below).
+The counts were chosen against the vmid coverage rows as well. A steeper slope or a higher level raises band 0 at vmid at ff (-40 C), and a steeper slope or a lower level lowers band 15 at vmid at ss (125 C). The eight-and-two mix leaves 6% on both (ring bench, at each corner's own temperature).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Band 0 at vmid (MHz) | at most 377 | 278.8 | 234.3 | 352.9 |
+| Band 15 at vmid (MHz) | at least 795 | 1051.7 | 847.6 | 1363.4 |
+| Lowest frequency (MHz) | at most 400 | 225.9 | 187.0 | 287.5 |
+| Highest frequency (MHz) | at least 750 | 1270.5 | 1024.7 | 1647.4 |
+| Least band overlap (%) | at least 10 | 58.3 | 61.7 | 57.2 |
+| VRING at 940 MHz (V) | at most 1.26 at ss | 1.114 | 1.076 | 1.121 |
+| Source V_SD - V_DSAT at 940 MHz (V) | at least 0.1 | 0.322 | 0.216 | 0.398 |
+
+Cold, the unit current at the bottom of the compliance range is now about 30% higher than before, so at ff band 15 starts at 1127 MHz and no longer reaches 940 MHz. The ring bench then sets up 940 MHz in the highest band that reaches it (band 11 at ff, where the search stopped at 951 MHz), where each source leg carries more current than it would in band 15.
 
 With the slope, the frequency at vmid moves as follows from -40 to 125 C (temperature bench).
 
