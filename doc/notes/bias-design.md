@@ -27,40 +27,27 @@ The bias block (spice/bias.spice) gives the VI and the charge pump their unit cu
 
 ## Supply current at tt
 
-| Branch | Current (uA) |
-|---|---|
-| PTAT core, two branches | 7.4 |
-| CTAT stack and branch | 4.1 |
-| Sum branch | 10.1 |
-| vmid divider | 4.4 |
-| vmid amplifier, replica and output follower | 30 |
-| Total, simulated | 57 |
-
-While fast is high the boost adds 20 uA, and the peak current while vmid charges the 20.5 pF preset load is about 0.2 mA at tt.
+The block draws 64.7 uA at tt and 27 C (bias bench), against 57 uA with the earlier flat mix. The CTAT branch now runs at 4.7 uA and the sum branch at about 11.3 uA, and every unit on sd (pump, vmid amplifier, replica and output follower) follows the sum branch, so the total falls from 72.8 uA at -40 C to 55.5 uA at 125 C. While fast is high the boost adds about 23 uA, and the peak current while vmid charges the 20.5 pF preset load is about 0.2 mA at tt.
 
 ## Results
 
-Figures are from the schematic, from the dev bench benches/bias.py (the bias bench) with the PMOS diodes of vi and cp as loads and the preset switches into lf closed together with en. The decks used the kit's continuous models with the corner's FET, resistor and capacitor parameter files. "Settle" is the time from en until I_VI stays within 1% of its final value. The vmid error is against 0.486 vdd, and the vc1 error is vc1 at 1 us minus the final vmid.
+Figures are from the schematic, from the bias bench (benches/bias.py) with the PMOS diodes of vi and cp as loads and the preset switches into lf closed together with en, run as `signoff sim signoff/pll.toml bias --corner CORNER`, and for the crossings with `--at temp=T` (and `--at vdd=1.71`). "Settle" is the time from en until I_VI stays within 1% of its final value. The vmid error is against 0.486 vdd, and the vc1 error is vc1 at 1 us minus the final vmid.
 
 | Corner | vdd (V) | T (C) | I_VI (uA) | I_CP (uA) | Settle (ns) | vmid error (mV) | vc1 at 1 us (mV) | Filter (kHz) | Supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | -40 | 19.86 | 9.99 | 712 | -1.5 | -0.05 | 12.8 | 56.0 |
-| tt | 1.80 | 27 | 19.99 | 10.05 | 699 | -0.6 | -0.02 | 12.5 | 57.1 |
-| tt | 1.80 | 125 | 19.67 | 9.93 | 719 | +0.4 | -0.01 | 12.6 | 57.6 |
-| ss | 1.71 | 125 | 17.70 | 8.94 | 870 | -0.2 | -0.70 | 9.6 | 51.4 |
-| ff | 1.89 | -40 | 23.04 | 11.59 | 551 | -0.8 | 0.00 | 16.3 | 65.3 |
-| ss | 1.71 | -40 | 16.32 | 8.24 | 906 | -2.8 | -7.8 | 10.4 | 46.5 |
-| ff | 1.71 | 125 | 21.91 | 11.14 | 620 | 0.0 | +0.02 | 14.6 | 64.8 |
-| tt, passives high | 1.80 | 27 | 17.17 | 8.65 | 855 | -0.5 | -0.22 | 9.8 | 49.2 |
-| tt, passives low | 1.80 | 27 | 24.13 | 12.14 | 547 | -0.7 | 0.00 | 16.4 | 68.7 |
-| sf | 1.80 | 27 | 19.20 | 9.66 | 701 | -0.5 | -0.01 | 12.5 | 55.2 |
-| fs | 1.80 | 27 | 20.78 | 10.45 | 705 | -0.8 | -0.04 | 12.5 | 58.9 |
+| tt | 1.80 | -40 | 27.02 | 13.58 | 607 | -2.0 | -0.00 | 12.8 | 72.8 |
+| tt | 1.80 | 27 | 22.59 | 11.36 | 654 | -0.7 | -0.01 | 12.5 | 64.7 |
+| tt | 1.80 | 125 | 17.46 | 8.81 | 761 | +0.5 | -0.14 | 11.7 | 55.5 |
+| ss | 1.71 | 125 | 16.17 | 8.17 | 899 | -0.1 | -2.46 | 9.5 | 50.3 |
+| ff | 1.89 | -40 | 30.25 | 15.20 | 476 | -1.1 | -0.00 | 16.3 | 82.8 |
+| ss | 1.71 | -40 | 22.70 | 11.43 | 812 | -3.9 | -4.29 | 10.5 | 61.2 |
+| ff | 1.71 | 125 | 18.87 | 9.57 | 638 | +0.1 | -0.01 | 14.9 | 61.3 |
 
-I_VI moves by -0.6% and +0.7% around its 27 C value from -40 to 125 C at tt. Across corners it follows the resistor, from 17.2 uA with passives high to 24.1 uA with passives low. With en low the block draws 0.1 nA at tt and under 10 nA at 125 C.
+The crossings with passives high and low and the sf and fs corners were run with the earlier flat mix only, and are not repeated here. I_VI falls by 35% from -40 to 125 C at tt, by design (ring-temperature.md). With en low the block draws 0.1 nA at tt.
 
-At ss and -40 C, vc1 is 7.8 mV short at 1 us, although vmid itself is within 1.8 mV. The preset switches pass vmid (0.83 V) there with the nfet barely on and the pfet off, so most of the lag is in the switch. The same sizes are used in spice/cp.spice.
+At ss and -40 C, vc1 is 4.3 mV short at 1 us, although vmid itself is within 3.9 mV. The preset switches pass vmid (0.83 V) there with the nfet barely on and the pfet off, so most of the lag is in the switch. The same sizes are used in spice/cp.spice.
 
-The project's preset bench (`signoff sim signoff/pll.toml preset --corner CORNER`, schematic of bias, cp and lf) gave vctrl within 0.001 mV of vmid at the first count at tt, ss and ff, with vctrl ready after 0.61, 0.72 and 0.53 us.
+The project's preset bench (`signoff sim signoff/pll.toml preset --corner CORNER`, schematic of bias, cp and lf) gave vctrl within 0.003 mV of vmid at the first count at tt, ss and ff, with vctrl ready after 0.56, 0.78 and 0.42 us.
 
 ## Running the bench
 
