@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/pll.toml
 RUNS = build/signoff/pll.sim.loop/spec
 
-.PHONY: setup test check signoff loop ring divider preset bias tuning
+.PHONY: setup test check signoff loop ring divider preset bias temperature tuning
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -23,7 +23,7 @@ loop: setup
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/lock_plot.py $(RUNS)/loop/tt doc/img/lock_tt.png
 
-ring divider preset bias: setup
+ring divider preset bias temperature: setup
 	signoff sim $(CONFIG) $@ --corner tt
 
 tuning: setup
