@@ -96,6 +96,15 @@ def choose_band(known, target, simulate, rounds=CHECK_ROUNDS):
     raise measure.MeasureError(f"band search for {target / 1e6:.0f} MHz did not settle in {rounds} rounds")
 
 
+def count_alternative(known, band, deciding, target):
+    """The other band of the deciding pair when the two sit within one count (1/32) of the same distance."""
+    other = [item for item in deciding if item != band]
+    if not other:
+        return None
+    step = abs(abs(known[other[0]] - target) - abs(known[band] - target))
+    return other[0] if step < target / 32 else None
+
+
 # vctrl that holds the target in a given band
 
 def solve_vctrl(evaluate, target, start, second, low, high, runs=SEARCH_RUNS, tolerance=SEARCH_TOLERANCE):
@@ -321,31 +330,40 @@ def main():
               f"{known[HOT][band] / 1e6:.1f} MHz at {HOT:g} C")
         print(f"vmid_drift_band{band}_pct = {100 * (known[HOT][band] / known[COLD][band] - 1):.2f}")
 
+    window = (low - SEARCH_REACH, high + SEARCH_REACH)
+
+    def hold(band, temp, target):
+        if band not in known[temp]:
+            known[temp].update(chain.vmid_bands([band], temp))
+        f_vmid = known[temp][band]
+        second = first_guess(f_vmid, target, vmid, vdd)
+        return solve_vctrl(lambda vctrl: chain.frequencies([(band, vctrl)], temp)[0], target,
+                           (vmid, f_vmid), second, *window)
+
     vctrls = []
     for divide, target in TARGETS.items():
         for chosen_at, held_at in ((COLD, HOT), (HOT, COLD)):
             band, known[chosen_at] = choose_band(
                 known[chosen_at], target,
                 lambda bands, temp=chosen_at: chain.vmid_bands(bands, temp))
-            if band not in known[held_at]:
-                known[held_at].update(chain.vmid_bands([band], held_at))
-            f_vmid = known[held_at][band]
-
-            def evaluate(vctrl, band=band, temp=held_at):
-                return chain.frequencies([(band, vctrl)], temp)[0]
-
-            second = first_guess(f_vmid, target, vmid, vdd)
-            window = (low - SEARCH_REACH, high + SEARCH_REACH)
-            vctrl, inside = solve_vctrl(evaluate, target, (vmid, f_vmid), second, *window)
-            vctrls.append(vctrl)
-            margin = hold_margin_mv([vctrl], low, high)
-            reach = "" if inside else " (target beyond the search window, margin at most this)"
-            print(f"# N = {divide}, {target / 1e6:.0f} MHz: band {band} chosen at {chosen_at:g} C "
-                  f"({known[chosen_at][band] / 1e6:.1f} MHz at vmid), held at {held_at:g} C with "
-                  f"vctrl {vctrl:.3f} V, {margin:.0f} mV inside{reach}")
             case = f"n{divide}_{label(chosen_at)}_to_{label(held_at)}"
-            print(f"band_{case} = {band}")
-            print(f"vctrl_{case}_v = {vctrl:.4f}")
+
+            # within one count the logic may keep either band of the pair, so both are held
+            deciding = search_band(interpolate_bands(known[chosen_at]), target)[1]
+            other = count_alternative(known[chosen_at], band, deciding, target)
+            for kept, suffix in ((band, ""), (other, "_alt")):
+                if kept is None:
+                    continue
+                vctrl, inside = hold(kept, held_at, target)
+                vctrls.append(vctrl)
+                margin = hold_margin_mv([vctrl], low, high)
+                reach = "" if inside else " (target beyond the search window, margin at most this)"
+                chosen = "chosen" if kept == band else "within a count of the chosen band"
+                print(f"# N = {divide}, {target / 1e6:.0f} MHz: band {kept} {chosen} at {chosen_at:g} C "
+                      f"({known[chosen_at][kept] / 1e6:.1f} MHz at vmid), held at {held_at:g} C with "
+                      f"vctrl {vctrl:.3f} V, {margin:.0f} mV inside{reach}")
+                print(f"band_{case}{suffix} = {kept}")
+                print(f"vctrl_{case}{suffix}_v = {vctrl:.4f}")
 
     print(f"# compliance range {low:.2f} to {high:.2f} V, {chain.runs} chain decks")
     print(f"hold_margin_mv = {hold_margin_mv(vctrls, low, high):.1f}")

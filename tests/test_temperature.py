@@ -82,6 +82,18 @@ def test_choose_band_simulates_the_deciding_bands():
     assert len(asked) <= 6
 
 
+def test_count_alternative_within_one_count():
+    known = {6: 719.0e6, 7: 779.1e6}
+    assert temperature.count_alternative(known, 7, (6, 7), 750e6) == 6
+    assert temperature.count_alternative(known, 6, (6, 7), 750e6) == 7
+
+    # 28.3 MHz apart in distance is more than one count of 23.4 MHz
+    known = {7: 708.3e6, 8: 763.4e6}
+    assert temperature.count_alternative(known, 8, (7, 8), 750e6) is None
+    assert temperature.count_alternative(known, 7, (7, 8), 750e6) is None
+    assert temperature.count_alternative({15: 700e6}, 15, (15,), 750e6) is None
+
+
 # vctrl search
 
 def tuning(vctrl):
@@ -234,5 +246,12 @@ def test_bench_known_answer(bench_output):
         assert figures[f"band_{case}"] == band
         assert figures[f"vctrl_{case}_v"] == pytest.approx(vctrl, abs=3e-3)
     assert min(vctrls) == pytest.approx(0.6405, abs=1e-4)
-    assert figures["hold_margin_mv"] == pytest.approx(190.5, abs=3.0)
+
+    # hot, N = 15 sits 31.0 and 29.1 MHz from bands 6 and 7, within one count, so band 6 is held too
+    assert figures["band_n15_125c_to_m40c_alt"] == 6
+    alternative = VMID + ((750e6 / made_up(6, VMID, -40)) ** (1 / 0.85) - 1) / 0.7
+    assert figures["vctrl_n15_125c_to_m40c_alt_v"] == pytest.approx(alternative, abs=3e-3)
+    assert not any(name.endswith("_alt") for name in figures if not name.startswith("band_n15_125c"))
+    assert figures["hold_margin_mv"] == pytest.approx(1e3 * (1.3 - alternative), abs=3.0)
+    assert figures["hold_margin_mv"] == pytest.approx(174.5, abs=3.0)
     assert len(runs) <= 30

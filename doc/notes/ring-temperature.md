@@ -65,7 +65,7 @@ For N = 8 (400 MHz) and N = 15 (750 MHz) the bench picks the band that the searc
 
 With the earlier flat bias current, the same bench at tt (then searching 0.15 V past each compliance edge) found band 4 chosen cold for N = 8 needing vctrl below 0.30 V at 125 C, and band 1 chosen hot needing more than 1.45 V at -40 C. Both lay outside the search window, so the bench printed the window edge (hold_margin_mv = -150). The N = 15 cases were 122 and 40 mV inside.
 
-The bench models the search as the count does it but without the count's 3% resolution. Where two bands straddle the target almost equally, the logic may keep the other of the two, which moves vctrl by about half a band step (up to about 150 mV in the low bands).
+The search counts to a resolution of 1/32. Where the two bands of its final compare sit within one count of the same distance from the target, the logic may keep either, so the bench holds both and takes both into hold_margin_mv (printed as the _alt figures).
 
 ## Side effects
 
