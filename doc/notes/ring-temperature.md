@@ -55,13 +55,15 @@ The first schematic moved by +23.7% in band 10 at tt.
 
 ## A band held from one extreme to the other
 
-For N = 8 (400 MHz) and N = 15 (750 MHz) the bench picks the band that the search would choose at vmid at one extreme and finds, by secant steps, the vctrl that gives the target in that band at the other. hold_margin_mv is the least distance of those four vctrl values inside 0.45 V to vdd - 0.5 V, and the project's row band_temperature asks for at least 50 mV at every corner.
+For N = 8 (400 MHz) and N = 15 (750 MHz) the bench picks the band that the search would choose at vmid at one extreme and finds, by secant steps, the vctrl that gives the target in that band at the other. hold_margin_mv is the least distance of those vctrl values inside 0.45 V to vdd - 0.5 V, and the project's row band_temperature asks for at least 50 mV at every corner.
 
 | Corner | N = 8, chosen cold, held hot | N = 8, chosen hot, held cold | N = 15, chosen cold, held hot | N = 15, chosen hot, held cold | hold_margin_mv |
 |---|---|---|---|---|---|
-| tt | band 2, 0.853 V | band 2, 0.883 V | band 8, 0.963 V | band 9, 0.772 V | 321.9 |
-| ss | band 4, 0.746 V | band 4, 0.808 V | band 12, 0.855 V | band 12, 0.854 V | 296.4 |
-| ff | band 1, 0.745 V | band 0, 1.172 V | band 5, 0.984 V | band 5, 0.990 V | 217.7 |
+| tt | band 2, 0.853 V | band 2, 0.883 V | band 8, 0.963 V (band 9, 0.857 V) | band 9, 0.772 V | 321.9 |
+| ss | band 4, 0.746 V | band 4, 0.808 V (band 3, 1.064 V) | band 12, 0.855 V | band 12, 0.854 V (band 13, 0.750 V) | 145.7 |
+| ff | band 1, 0.745 V | band 0, 1.172 V | band 5, 0.984 V (band 6, 0.851 V) | band 5, 0.990 V (band 6, 0.813 V) | 217.7 |
+
+A band in parentheses is the other band of the search's final compare, which the logic may keep because it sits within one count of the same distance (below). The least margin is at ss, where band 3, chosen at 125 C for N = 8, needs 1.064 V at -40 C against the 1.21 V edge. The whole bench took 113, 147 and 168 s at tt, ss and ff on the shared machine.
 
 With the earlier flat bias current, the same bench at tt (then searching 0.15 V past each compliance edge) found band 4 chosen cold for N = 8 needing vctrl below 0.30 V at 125 C, and band 1 chosen hot needing more than 1.45 V at -40 C. Both lay outside the search window, so the bench printed the window edge (hold_margin_mv = -150). The N = 15 cases were 122 and 40 mV inside.
 
