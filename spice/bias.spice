@@ -6,14 +6,14 @@ XM d g x s sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ W
 XR x s s sky130_fd_pr__res_high_po w=0.35 l=15  $ 15 kohm, 75 mV at 5 uA, saturated from 0.2 V
 .ends bias_unit
 
-* Quarter of the ctat diode Mc_d, the step of the sum branch's temperature mix
+* Quarter-width copy of the ctat diode Mc_d, the step of the sum branch's temperature mix
 .subckt bias_quarter d g s
-XM d g s s sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM d g s s sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries about a third of Mc_d's current, because narrow pfets run denser here
 .ends bias_quarter
 
 * Eighth of the ptat current, sunk from a diode node against the nfet diode Mn_1
 .subckt bias_eighth d g s
-XM d g s s sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM d g s s sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ an eighth of Mn_1's width at the same L, about 0.42 uA at 27 C
 .ends bias_eighth
 
 .subckt bias vdd vss en fast i_vi i_cp vmid
@@ -78,7 +78,7 @@ XUsum_1 sd sd vss bias_unit  $ two units, about 12 uA at 27 C
 XUsum_2 sd sd vss bias_unit
 
 * pump unit current
-XUcp_1 i_cp sd vss bias_unit  $ two units, 10 uA
+XUcp_1 i_cp sd vss bias_unit  $ two units, about 11 uA at 27 C
 XUcp_2 i_cp sd vss bias_unit
 
 * fast boost
