@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/pll.toml
 RUNS = build/signoff/pll.sim.loop/spec
 
-.PHONY: setup test check signoff loop loopstep ring divider preset bias noise model phase-noise tuning cosim
+.PHONY: setup test check signoff loop loopstep ring divider preset bias noise temperature model phase-noise tuning cosim
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -31,7 +31,7 @@ loop: setup
 loopstep: setup
 	for corner in tt ss ff; do signoff sim $(CONFIG) loopstep --corner $$corner || exit 1; done
 
-ring divider preset bias noise model: setup
+ring divider preset bias noise temperature model: setup
 	signoff sim $(CONFIG) $@ --corner tt
 
 # model bench at ss, with the phase-noise plot by source
