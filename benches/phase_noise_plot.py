@@ -43,7 +43,7 @@ def load(path):
 
 def plot(record, freq, out):
     band = (freq >= record["f_low"] * 0.999) & (freq <= record["f_high"] * 1.001)
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.0, 3.8), dpi=90)
     total = np.zeros(freq.size)
     for name, label in LABELS.items():
         density = np.asarray(record["spectra"][name], dtype=float)
@@ -61,8 +61,11 @@ def plot(record, freq, out):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", alpha=0.3)
     peak = 10 * math.log10(max(total[band]) / 2)
-    axes.set_ylim(peak - 60, peak + 5)
+    axes.set_ylim(peak - 70, peak + 5)
     axes.legend(fontsize=7, loc="lower left")
+    if "rj_divider_ps" in figures:
+        axes.text(0.99, 0.97, f"divider and buffers: {figures['rj_divider_ps']:.1f} ps allowance, not drawn",
+                  transform=axes.transAxes, ha="right", va="top", fontsize=7)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

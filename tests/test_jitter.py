@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 
@@ -6,6 +7,7 @@ import numpy as np
 import pytest
 
 import jitter
+import phase_noise_plot
 from jitter import EstimateError
 
 # Laid out as ngspice 45 writes a noise1 plot with filetype=ascii
@@ -187,3 +189,24 @@ def test_isf_analysis_sees_a_kick_that_is_not_linear():
     kicks = jitter.kick_schedule(period)
     result = jitter.analyse_isf(synthetic_ring(kicks, period, sensitivity), kicks, period)
     assert result["linearity"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_plot_refuses_a_garbled_spectrum_file(tmp_path):
+    good = {"corner": "ss", "run": "a run", "f_low": 1e4, "f_high": 2.5e7, "freq": [1e4, 1e6, 2.5e7],
+            "spectra": {name: [1e-10, 1e-11, 1e-13] for name in phase_noise_plot.LABELS}}
+    path = tmp_path / "good.json"
+    path.write_text(json.dumps(good))
+    record, freq = phase_noise_plot.load(str(path))
+    assert freq.size == 3
+    phase_noise_plot.plot(record, freq, str(tmp_path / "good.png"))
+    assert (tmp_path / "good.png").stat().st_size > 0
+
+    for broken in ({k: v for k, v in good.items() if k != "corner"},
+                   good | {"spectra": {"ring_white": [1e-10, 1e-11, 1e-13]}},
+                   good | {"spectra": {name: [1e-10, float("nan"), 1e-13] for name in phase_noise_plot.LABELS}}):
+        path.write_text(json.dumps(broken))
+        with pytest.raises(SystemExit):
+            phase_noise_plot.load(str(path))
+    path.write_text("{not json")
+    with pytest.raises(SystemExit):
+        phase_noise_plot.load(str(path))

@@ -1,0 +1,84 @@
+# Random-jitter estimate and supply ripple
+
+ngspice has no periodic noise analysis, and its devices are silent in transient. Every jitter figure below is therefore an estimate, made from simulated sensitivities and device noise, and none comes from a noisy run. The estimate is `estimate(folder, vdd, temp, loop)` in `benches/jitter.py`, with the arithmetic in `benches/phasenoise.py`. The model bench is meant to call it with its fitted loop. Until then it runs as the bench `jitter` in `signoff/pll.toml`, which looks up the vctrl for 750 MHz in a fixed band and uses the nominal loop (N = 15, Kvco = 440 MHz/V, I_cp = 20 µA, 24 kΩ, 20 pF, 0.5 pF).
+
+## How it is made
+
+**Ring sensitivities.** The deck holds bias, vi and ring_osc with the real current feed, the buffer on the tap, and 20 fF standing for the divider's clock input. VRING is left free, so the current-fed suppression (Grözing and Berroth, "Reduction of CMOS Inverter Ring Oscillator Close-In Phase Noise by Current Mode Instead of Voltage Mode Supply", section II.B) is part of every response. Five short runs give the frequency, I_core and VRING at the operating point, α = d ln f / d ln I_core from vctrl ± 10 mV, and the supply sensitivity from vdd ± 10 mV. I_core is the ring's own supply current, which feeds every source leg.
+
+**Impulse sensitivity.** One transient at the operating point, at 100 steps a cycle, carries 68 kicks of 4 fC (about 1% of the ring node's charge swing), five periods apart:
+
+- 32 kicks of charge into ring3, spread over the cycle;
+- 32 kicks that move the same charge from VRING into ring3;
+- 4 kicks of twice the charge, each right after a single kick at the same point of the cycle, to check linearity.
+
+The tap's rising edges from two periods after a kick to the next kick lie on a line. Each kick's step comes from one fit of the segments before and after it, with a shared slope and two offsets, so a slow drift of the period does not enter. The sensitivity h is the step over the charge, in s/C.
+
+**Device noise over the cycle.** Stage 3's NMOS and PMOS are copied into a .noise deck and frozen with DC sources at the terminal voltages that the transient had just before each kick, one copy for every kick. We chose the kick points over eight evenly spaced points, because both the sensitivity and the noise change fastest across the edges, and 64 frozen copies still cost a single .noise run with no interpolation between the two. ngspice reports each device's flicker part apart from its thermal and resistor parts, so the two are combined separately:
+
+- white: S_φ = f_out² · mean(h² · S) / f²;
+- flicker: S_φ = f_out² · mean(h · √S)² / f², the sensitivity's DC value weighted by the noise.
+
+The NMOS takes the ring-node kicks with the sign turned, because its channel noise leaves the node. The PMOS takes the VRING-to-node kicks, because its channel moves charge from VRING into the node. The five stages are taken as equal, so stage 3's share is multiplied by five (the tap stage's extra buffer load is ignored).
+
+**Current path.** A .noise of bias, vi and the 4 + band source legs (the kit's `ring_osc_leg` cells) into VRING held at its operating voltage gives the noise of the held source's current. Divided by I_core squared, this is the fractional noise S_I, which is split by device into bias and vi with the source legs. It reaches the output as S_φ = (α · f_out)² · S_I / f². `current_path_noise` is the one place where a dedicated current-path bench can be swapped in, since it returns the frequency grid, I_core and S_I by group.
+
+**Pump, filter and divider.** A .noise of the pump with its bias, with UP and DN both on (as during the PFD's reset pulse) and vctrl held at the operating point, gives the output current noise. The white part is scaled by the reset pulse's share of the reference period and the flicker part by its square, because flicker is slow against the pulse train. The filter resistor adds 4kTR in series with R. Both reach the output through the closed loop, whose open-loop gain includes the PFD's half-period sampling delay. Every ring and current-path spectrum goes through the loop's error transfer 1/(1 + G). The divider and buffers are not simulated for noise, and their 2 ps line of the budget is carried into the total as an allowance.
+
+Spectra are integrated from 10 kHz to 25 MHz at 750 MHz, each segment between .noise points as an exact power law.
+
+## Checks in every run
+
+| Check | tt | ss |
+|---|---|---|
+| VRING's sensitivity (node kicks minus pair kicks, DC value), s/C | −764 | −725 |
+| The same from −α / I_core, s/C | −766 | −729 |
+| Doubled kick over twice the single kick | 1.005 | 1.06 |
+| rms residual of the edge fits, ps | 0.018 | 0.014 |
+
+A steady current into VRING is a change of I_core, so its sensitivity must equal −α / I_core. The two agree within 0.5% at both corners, which ties the kick measurement to the two frequency runs. The per-device noise must also add up to ngspice's total within 2%, or the run fails.
+
+## Results
+
+The runs are `signoff sim signoff/pll.toml jitter --corner tt` and `--corner ss` on the schematic (estimate, no model fit), with band 10 at vctrl = 0.839 V at tt and band 11 at 0.852 V at ss. The reset pulse is 215 ps at tt and 272 ps at ss, from the PFD note.
+
+| Source (rms, 10 kHz to 25 MHz) | tt (ps) | ss (ps) | Budget at ss (ps) |
+|---|---|---|---|
+| Ring, flicker | 0.085 | 0.21 | |
+| Ring, white | 0.65 | 0.78 | |
+| Ring, together | 0.65 | 0.81 | 5 |
+| Bias | 8.56 | 8.93 | 3 |
+| VI and source legs | 33.1 | 30.0 | 3 |
+| Pump | 1.18 | 1.40 | |
+| Filter resistor | 1.69 | 1.95 | |
+| Pump and filter | 2.06 | 2.40 | 3 |
+| Divider and buffers (allowance) | 2.0 | 2.0 | 2 |
+| Total (rss) | 34.4 | 31.5 | 12 (specification) |
+
+The fractional I_core noise at 1 MHz is 4.6e-15/Hz from the bias and 9.5e-14/Hz from vi and the legs at tt (5.5e-15 and 8.2e-14/Hz at ss). The VI's sum-mirror input device gives 7.7e-14/Hz of it at tt, as the design review found after the first transistor loop. The four I_VI sink units in the bias give 5.7e-16/Hz each. α is 0.83 at tt and 0.79 at ss.
+
+![Phase noise by source at ss](../img/phase_noise_ss.png)
+
+The plot is drawn by `benches/phase_noise_plot.py` from the ss run's `phase_noise.json` (model, estimate, schematic).
+
+The estimate took 168 CPU-seconds at tt and 208 at ss, plus two or three short runs of the vctrl search.
+
+## Ring device length
+
+The ring's own flicker is not the largest share. It is the smallest source at both corners (0.085 ps at tt and 0.21 ps at ss), and the whole ring gives under 0.1% of the variance. The estimate therefore gives no reason to take the ring devices to twice the minimum length, and they stay as drawn.
+
+The sensitivity shows why the ring's noise is so small. While ring3 is high, its sensitivity is that of VRING (about −800 s/C), because a charge on a node held to VRING by its PMOS is charge on the core node. While ring3 is low it is near zero, because the NMOS passes the charge to ground. The NMOS carries most of its noise while the node sits low, where the sensitivity is near zero. The PMOS sees the node's sensitivity minus VRING's, which is near zero while the node sits high. Only the edges are left, which is the current-fed suppression of section II.B of the paper cited above, seen cycle by cycle.
+
+The total is set by the current path. Should the VI meet its 1.2e-15/Hz line with its spectrum keeping its shape, its share would fall to about 4 ps, and the bias (8.6 to 8.9 ps, against its 3 ps line) would lead. The ring would still be under 1 ps, so the length question should be asked again only if a new ring or feed changes the ring's share by an order of magnitude.
+
+## Supply ripple
+
+The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two runs at vdd ± 10 mV, with the whole current path). Nearly all of it comes through I_core, which rises about 0.48% for 10 mV at tt. An .ac of the held current path at 1 MHz, with every filter in place, gives 267 and 239 MHz/V, so the static pair is not inflated by a slow path. A sine of 20 mV amplitude at 1 MHz, through the error transfer |1/(1 + G)| = 0.48 of the nominal loop, gives 437 ps rms of time deviation at tt and 376 ps at ss. This is the stretch row ripple_jitter_ps, which is printed and gates nothing. The feed has no supply rejection of its own, so any figure much below this needs a supply filter or a feed referred to vdd.
+
+## What the estimate leaves out
+
+- The divider and buffers are an allowance, not a simulation.
+- The frozen devices give channel thermal, flicker and body-resistance noise as the kit's model has them, and follow the bias instantly. Noise in the wire loads and the tap stage's extra load is not counted.
+- With 32 points a period the ring's own figures carry about 25% of sampling error. A development run at 200 steps a cycle, where the kicks fell on slightly different points of the edges, gave 0.83 ps for the ring at tt against 0.65 ps, with the sensitivity's DC and rms values within 1%.
+- Outside the reset pulse the pump steers its currents into the dump node, and that noise is taken not to reach vctrl.
+- The loop is the nominal one, not the model's fit, and the supply sensitivity is static.
