@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/pll.toml
 RUNS = build/signoff/pll.sim.loop/spec
 
-.PHONY: setup test check signoff loop ring divider preset bias tuning
+.PHONY: setup test check signoff loop ring divider preset bias tuning jitter
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -28,3 +28,8 @@ ring divider preset bias: setup
 
 tuning: setup
 	$(PYTHON) benches/tuning_plot.py
+
+# jitter estimate at ss, with the phase-noise plot
+jitter: setup
+	signoff sim $(CONFIG) jitter --corner ss
+	$(PYTHON) benches/phase_noise_plot.py build/signoff/pll.sim.jitter/spec/jitter/ss/phase_noise.json doc/img/phase_noise_ss.png

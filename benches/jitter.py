@@ -46,6 +46,7 @@ KICK_EDGE = 4e-12
 KICK_TOP = 6e-12
 STAGES = 5
 
+# supply ripple, amplitude of the sine
 RIPPLE_V = 0.02
 RIPPLE_HZ = 1e6
 
@@ -245,7 +246,7 @@ def ring_point(data):
 
 
 def kick_schedule(period):
-    """Kicks into the ring node, kicks moving charge from VRING into it, then doubled node kicks.
+    """Kicks into the ring node, each eighth one followed by a doubled kick, then kicks from VRING into it.
 
     The node kicks stand for the NMOS, whose channel noise flows from the node to ground, and the
     pair kicks for the PMOS, whose channel noise moves charge from VRING into the node.

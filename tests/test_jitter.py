@@ -210,3 +210,22 @@ def test_plot_refuses_a_garbled_spectrum_file(tmp_path):
     path.write_text("{not json")
     with pytest.raises(SystemExit):
         phase_noise_plot.load(str(path))
+
+
+def test_ring_point_of_a_known_wave():
+    time = np.arange(0, 60e-9, 5e-12)
+    tap = 0.54 + 0.54 * np.sin(2 * np.pi * 750e6 * time)
+    data = {"time": time, "v(tap)": tap, "v(xring.vring)": np.full(time.size, 1.08),
+            "i(vcore)": 1.1e-3 + 0.2e-3 * np.sin(2 * np.pi * 1.5e9 * time)}
+    point = jitter.ring_point(data)
+    assert point["f"] == pytest.approx(750e6, rel=1e-4)
+    assert point["i_core"] == pytest.approx(1.1e-3, rel=2e-3)
+    assert point["vring"] == pytest.approx(1.08)
+
+
+def test_ring_point_fails_on_a_stopped_ring():
+    time = np.arange(0, 60e-9, 5e-12)
+    data = {"time": time, "v(tap)": np.full(time.size, 0.1), "v(xring.vring)": np.full(time.size, 1.08),
+            "i(vcore)": np.full(time.size, 1e-3)}
+    with pytest.raises((EstimateError, jitter.measure.MeasureError)):
+        jitter.ring_point(data)

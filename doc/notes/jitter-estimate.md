@@ -21,7 +21,7 @@ The tap's rising edges from two periods after a kick to the next kick lie on a l
 
 The NMOS takes the ring-node kicks with the sign turned, because its channel noise leaves the node. The PMOS takes the VRING-to-node kicks, because its channel moves charge from VRING into the node. The five stages are taken as equal, so stage 3's share is multiplied by five (the tap stage's extra buffer load is ignored).
 
-**Current path.** A .noise of bias, vi and the 4 + band source legs (the kit's `ring_osc_leg` cells) into VRING held at its operating voltage gives the noise of the held source's current. Divided by I_core squared, this is the fractional noise S_I, which is split by device into bias and vi with the source legs. It reaches the output as S_φ = (α · f_out)² · S_I / f². `current_path_noise` is the one place where a dedicated current-path bench can be swapped in, since it returns the frequency grid, I_core and S_I by group.
+**Current path.** A .noise of bias, vi and the 4 + band source legs (the ring's own `ring_osc_leg` subcircuit) into VRING held at its operating voltage gives the noise of the held source's current. Divided by I_core squared, this is the fractional noise S_I, which is split by device into bias and vi with the source legs. It reaches the output as S_φ = (α · f_out)² · S_I / f². `current_path_noise` is the one place where a dedicated current-path bench can be swapped in, since it returns the frequency grid, I_core and S_I by group.
 
 **Pump, filter and divider.** A .noise of the pump with its bias, with UP and DN both on (as during the PFD's reset pulse) and vctrl held at the operating point, gives the output current noise. The white part is scaled by the reset pulse's share of the reference period and the flicker part by its square, because flicker is slow against the pulse train. The filter resistor adds 4kTR in series with R. Both reach the output through the closed loop, whose open-loop gain includes the PFD's half-period sampling delay. Every ring and current-path spectrum goes through the loop's error transfer 1/(1 + G). The divider and buffers are not simulated for noise, and their 2 ps line of the budget is carried into the total as an allowance.
 
@@ -55,11 +55,11 @@ The runs are `signoff sim signoff/pll.toml jitter --corner tt` and `--corner ss`
 | Divider and buffers (allowance) | 2.0 | 2.0 | 2 |
 | Total (rss) | 34.4 | 31.5 | 12 (specification) |
 
-The fractional I_core noise at 1 MHz is 4.6e-15/Hz from the bias and 9.5e-14/Hz from vi and the legs at tt (5.5e-15 and 8.2e-14/Hz at ss). The VI's sum-mirror input device gives 7.7e-14/Hz of it at tt, as the design review found after the first transistor loop. The four I_VI sink units in the bias give 5.7e-16/Hz each. α is 0.83 at tt and 0.79 at ss.
+The fractional I_core noise at 1 MHz is 4.6e-15/Hz from the bias and 9.5e-14/Hz from vi and the legs at tt (5.5e-15 and 8.2e-14/Hz at ss). The VI's sum-mirror input device gives 7.7e-14/Hz of it at tt, as finding 22 of the design review of the architecture found. The four I_VI sink units in the bias give 5.7e-16/Hz each. α is 0.83 at tt and 0.79 at ss.
 
 ![Phase noise by source at ss](../img/phase_noise_ss.png)
 
-The plot is drawn by `benches/phase_noise_plot.py` from the ss run's `phase_noise.json` (model, estimate, schematic).
+The plot is drawn by `benches/phase_noise_plot.py` from the ss run's `phase_noise.json` (model, estimate, schematic), and `make jitter` repeats the run and the plot.
 
 The estimate took 168 CPU-seconds at tt and 208 at ss, plus two or three short runs of the vctrl search.
 
@@ -73,7 +73,7 @@ The total is set by the current path. Should the VI meet its 1.2e-15/Hz line wit
 
 ## Supply ripple
 
-The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two runs at vdd ± 10 mV, with the whole current path). Nearly all of it comes through I_core, which rises about 0.48% for 10 mV at tt. An .ac of the held current path at 1 MHz, with every filter in place, gives 267 and 239 MHz/V, so the static pair is not inflated by a slow path. A sine of 20 mV amplitude at 1 MHz, through the error transfer |1/(1 + G)| = 0.48 of the nominal loop, gives 437 ps rms of time deviation at tt and 376 ps at ss. This is the stretch row ripple_jitter_ps, which is printed and gates nothing. The feed has no supply rejection of its own, so any figure much below this needs a supply filter or a feed referred to vdd.
+The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two runs at vdd ± 10 mV, with the whole current path). Nearly all of it comes through I_core, which rises about 0.48% for 10 mV at tt. An .ac of the held current path at 1 MHz, with every filter in place, gives 267 and 239 MHz/V, so the static pair is not inflated by a slow path. A sine of 20 mV amplitude at 1 MHz, through the error transfer |1/(1 + G)| = 0.48 of the nominal loop, gives 437 ps rms of time deviation at tt and 376 ps at ss. This is the stretch row ripple_jitter_ps, which is printed and gates nothing.
 
 ## What the estimate leaves out
 
