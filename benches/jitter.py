@@ -528,6 +528,10 @@ def estimate(folder, vdd, temp, loop):
              / math.log(points["vctrl_high"]["i_core"] / points["vctrl_low"]["i_core"]))
     kvdd = (points["vdd_high"]["f"] - points["vdd_low"]["f"]) / (2 * VDD_STEP)
 
+    # Grözing and Berroth's R = I/(g_m V) of the ring's own current law, from the same pair
+    reduction = (math.log(points["vctrl_high"]["vring"] / points["vctrl_low"]["vring"])
+                 / math.log(points["vctrl_high"]["i_core"] / points["vctrl_low"]["i_core"]))
+
     # impulse sensitivity and device noise over the cycle
     isf, isf_stats = isf_run(folder, vdd, temp, band, vctrl, op["f"])
     node, pair = isf["node"], isf["pair"]
@@ -596,6 +600,7 @@ def estimate(folder, vdd, temp, loop):
         "i_core_ma": op["i_core"] * 1e3,
         "vring_v": op["vring"],
         "alpha": alpha,
+        "current_mode_r": reduction,
         "kvdd_mhz_per_v": kvdd / 1e6,
         "isf_dc_s_per_c": h_dc,
         "isf_rms_s_per_c": h_rms,

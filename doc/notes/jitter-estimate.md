@@ -65,19 +65,20 @@ The estimate took 168 CPU-seconds at tt and 208 at ss, plus two or three short r
 
 ## Ring device length
 
-The ring's own flicker is not the largest share. It is the smallest source at both corners (0.085 ps at tt and 0.21 ps at ss), and the whole ring gives under 0.1% of the variance. The estimate therefore gives no reason to take the ring devices to twice the minimum length, and they stay as drawn.
+The ring's own flicker is not the largest share. It is the smallest source at both corners (0.085 ps at tt and 0.21 ps at ss), and the whole ring gives under 0.1% of the variance. The estimate therefore gives no reason to take the ring devices to twice the minimum length, and they stay at the minimum length.
 
-The sensitivity shows why the ring's noise is so small. While ring3 is high, its sensitivity is that of VRING (about −800 s/C), because a charge on a node held to VRING by its PMOS is charge on the core node. While ring3 is low it is near zero, because the NMOS passes the charge to ground. The NMOS carries most of its noise while the node sits low, where the sensitivity is near zero. The PMOS sees the node's sensitivity minus VRING's, which is near zero while the node sits high. Only the edges are left, which is the current-fed suppression of section II.B of the paper cited above, seen cycle by cycle.
+The sensitivity shows why the ring's noise is so small. While ring3 is high, its sensitivity is close to that of VRING (−590 to −950 s/C at tt, against −765 s/C for VRING), because a charge on a node tied to VRING by its PMOS is charge on the core node. While ring3 is low it is within ±50 s/C of zero, because the NMOS passes the charge to ground. The PMOS sees the node's sensitivity minus VRING's, which is near zero while the node sits high. The flicker of each device follows its drain current, so it is large only on the edge that the device drives, and there the sensitivity that it sees is small: −2 to 90 s/C for the NMOS on the falling edge and −26 to −180 s/C for the PMOS on the rising edge at tt. This is the current-fed suppression of section II.B of the paper cited above, seen point by point over the cycle. The ring's own current law is steep at this point: a 1.5% step of I_core moves VRING by only 1.9 mV at tt, so the paper's reduction factor R = I_D/(g_m·V_DD), read as d ln V / d ln I, is 0.12 at tt and 0.15 at ss (current_mode_r), against 1/2 for a square law.
 
 The total is set by the current path. Should the VI meet its 1.2e-15/Hz line with its spectrum keeping its shape, its share would fall to about 4 ps, and the bias (8.6 to 8.9 ps, against its 3 ps line) would lead. The ring would still be under 1 ps, so the length question should be asked again only if a new ring or feed changes the ring's share by an order of magnitude.
 
 ## Supply ripple
 
-The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two runs at vdd ± 10 mV, with the whole current path). Nearly all of it comes through I_core, which rises about 0.48% for 10 mV at tt. An .ac of the held current path at 1 MHz, with every filter in place, gives 267 and 239 MHz/V, so the static pair is not inflated by a slow path. A sine of 20 mV amplitude at 1 MHz, through the error transfer |1/(1 + G)| = 0.48 of the nominal loop, gives 437 ps rms of time deviation at tt and 376 ps at ss. This is the stretch row ripple_jitter_ps, which is printed and gates nothing.
+The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two runs at vdd ± 10 mV, with the whole current path). Nearly all of it comes through I_core, which rises 0.47% for 10 mV at tt while the frequency rises 0.40%. An .ac of the held current path at 1 MHz, with every filter in place, gives 267 and 239 MHz/V, so the static pair is not inflated by a slow path. A sine of 20 mV amplitude at 1 MHz, through the error transfer |1/(1 + G)| = 0.48 of the nominal loop, gives 437 ps rms of time deviation at tt and 376 ps at ss. This is the stretch row ripple_jitter_ps, which is printed and gates nothing.
 
 ## What the estimate leaves out
 
 - The divider and buffers are an allowance, not a simulation.
+- With VRING held, the whole noise current of the path is counted. In the ring, a part of it returns through the legs' output resistance (at least 2 kΩ, from the 1 MHz supply run) instead of the ring's own 116 Ω, so the path figures are high by at most about 5%.
 - The frozen devices give channel thermal, flicker and body-resistance noise as the kit's model has them, and follow the bias instantly. Noise in the wire loads and the tap stage's extra load is not counted.
 - With 32 points a period the ring's own figures carry about 25% of sampling error. A development run at 200 steps a cycle, where the kicks fell on slightly different points of the edges, gave 0.83 ps for the ring at tt against 0.65 ps, with the sensitivity's DC and rms values within 1%.
 - Outside the reset pulse the pump steers its currents into the dump node, and that noise is taken not to reach vctrl.
