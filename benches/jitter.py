@@ -386,7 +386,11 @@ def ring_device_lines():
 
 
 def current_path_noise(folder, vdd, temp, loop, vring):
-    """Fractional I_core noise (1/Hz) of bias, and of vi with the source legs, with VRING held."""
+    """Fractional I_core noise (1/Hz) of bias, and of vi with the source legs, with VRING held.
+
+    Returns freq (Hz), i_core (A), per_vdd (I_core's change per volt of vdd at 1 MHz, A/V), groups
+    (bias and vi_source, each a fractional density on freq) and top (group, device, 1/Hz at 1 MHz).
+    """
     bits = band_bits(loop["band"])
     nets = {"vdd": "vdd", "vss": "0", "en": "hi", "fast": "lo", "i_vi": "i_vi", "i_cp": "i_cp",
             "vmid": "vmid", "vctrl": "vctrl", "vgp": "vgp"}
@@ -441,6 +445,23 @@ def current_path_noise(folder, vdd, temp, loop, vring):
         top += [(group, name, at_1mhz[name]) for name in sorted(members, key=lambda name: -at_1mhz[name])[:3]]
     return {"freq": vectors["frequency"], "i_core": i_core, "per_vdd": echoed(log, "i_core_per_vdd"),
             "groups": {name: value / i_core ** 2 for name, value in groups.items()}, "top": top}
+
+
+def check_path_noise(path):
+    if not isinstance(path, dict):
+        raise EstimateError("the current-path noise is not a dict")
+    missing = [key for key in ("freq", "i_core", "per_vdd", "groups", "top") if key not in path]
+    if missing:
+        raise EstimateError(f"the current-path noise lacks {', '.join(missing)}")
+    if sorted(path["groups"]) != ["bias", "vi_source"]:
+        raise EstimateError(f"the current-path groups are {sorted(path['groups'])}, not bias and vi_source")
+    freq = np.asarray(path["freq"], dtype=float)
+    for group, density in path["groups"].items():
+        phasenoise.spectrum(freq, density, f"current-path group {group}")
+    for key in ("i_core", "per_vdd"):
+        if not isinstance(path[key], (int, float)) or not math.isfinite(path[key]) or path[key] < 0:
+            raise EstimateError(f"current-path {key} = {path[key]!r} is not a usable number")
+    return path
 
 
 def pump_noise(folder, vdd, temp, loop):
@@ -509,11 +530,12 @@ def check_loop(loop):
             raise EstimateError(f"loop {key} = {value!r} is not a usable number")
 
 
-def estimate(folder, vdd, temp, loop):
+def estimate(folder, vdd, temp, loop, path_noise=None):
     """Random jitter at f_out by source, and the ripple jitter, for the loop described in loop.
 
     loop holds f_out, n, band, vctrl, kvco_hz_per_v, icp_a, r_ohm, c1_f, c2_f and pfd_reset_s.
-    The simulations run in folder through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+    The simulations run in folder through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. path_noise, when
+    given, replaces current_path_noise with the same arguments and the same keys in its result.
     """
     check_loop(loop)
     os.makedirs(folder, exist_ok=True)
@@ -550,7 +572,7 @@ def estimate(folder, vdd, temp, loop):
     }
 
     # current path
-    path = current_path_noise(folder, vdd, temp, loop, op["vring"])
+    path = check_path_noise((path_noise or current_path_noise)(folder, vdd, temp, loop, op["vring"]))
     if not np.allclose(path["freq"], freq, rtol=1e-9):
         raise EstimateError("the noise runs did not use one frequency grid")
     for group, fractional in path["groups"].items():
@@ -665,11 +687,16 @@ def find_vctrl(folder, vdd, temp, band, vctrl, f_target):
         if abs(f / f_target - 1) < 0.002:
             return vctrl
         if len(known) == 1:
-            vctrl += (f_target - f) / 400e6
+            vctrl += (f_target - f) / NOMINAL["kvco_hz_per_v"]
         else:
             (v1, f1), (v2, f2) = known[-2], known[-1]
+            if f2 == f1:
+                break
             vctrl = v2 + (f_target - f2) * (v2 - v1) / (f2 - f1)
-    return vctrl
+        if not 0.3 < vctrl < vdd - 0.3:
+            break
+    raise EstimateError(f"no vctrl gives {f_target / 1e6:.0f} MHz in band {band} "
+                        f"(last {known[-1][1] / 1e6:.1f} MHz at {known[-1][0]:.3f} V)")
 
 
 def sensitivity_point(folder, vdd, temp, band, vctrl, f_out, name):

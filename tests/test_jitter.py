@@ -229,3 +229,17 @@ def test_ring_point_fails_on_a_stopped_ring():
             "i(vcore)": np.full(time.size, 1e-3)}
     with pytest.raises((EstimateError, jitter.measure.MeasureError)):
         jitter.ring_point(data)
+
+
+def test_current_path_result_is_checked():
+    freq = np.logspace(3, 8, 11)
+    good = {"freq": freq, "i_core": 1.08e-3, "per_vdd": 4.8e-4, "top": [],
+            "groups": {"bias": np.full(11, 5e-15), "vi_source": np.full(11, 9e-14)}}
+    assert jitter.check_path_noise(good) is good
+    for broken in ({k: v for k, v in good.items() if k != "per_vdd"},
+                   good | {"groups": {"bias": np.full(11, 5e-15)}},
+                   good | {"groups": {"bias": np.full(11, 5e-15), "vi_source": np.full(10, 9e-14)}},
+                   good | {"groups": {"bias": np.full(11, -5e-15), "vi_source": np.full(11, 9e-14)}},
+                   good | {"i_core": float("nan")}):
+        with pytest.raises((EstimateError, jitter.phasenoise.NoiseError)):
+            jitter.check_path_noise(broken)

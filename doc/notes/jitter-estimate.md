@@ -21,7 +21,7 @@ The tap's rising edges from two periods after a kick to the next kick lie on a l
 
 The NMOS takes the ring-node kicks with the sign turned, because its channel noise leaves the node. The PMOS takes the VRING-to-node kicks, because its channel moves charge from VRING into the node. The five stages are taken as equal, so stage 3's share is multiplied by five (the tap stage's extra buffer load is ignored).
 
-**Current path.** A .noise of bias, vi and the 4 + band source legs (the ring's own `ring_osc_leg` subcircuit) into VRING held at its operating voltage gives the noise of the held source's current. Divided by I_core squared, this is the fractional noise S_I, which is split by device into bias and vi with the source legs. It reaches the output as S_φ = (α · f_out)² · S_I / f². `current_path_noise` is the one place where a dedicated current-path bench can be swapped in, since it returns the frequency grid, I_core and S_I by group.
+**Current path.** A .noise of bias, vi and the 4 + band source legs (the ring's own `ring_osc_leg` subcircuit) into VRING held at its operating voltage gives the noise of the held source's current. Divided by I_core squared, this is the fractional noise S_I, which is split by device into bias and vi with the source legs. It reaches the output as S_φ = (α · f_out)² · S_I / f². A dedicated current-path function can take the place of `current_path_noise` through the `path_noise` argument of `estimate`, as long as it returns the same keys (frequency grid, I_core, its supply response and S_I by group).
 
 **Pump, filter and divider.** A .noise of the pump with its bias, with UP and DN both on (as during the PFD's reset pulse) and vctrl held at the operating point, gives the output current noise. The white part is scaled by the reset pulse's share of the reference period and the flicker part by its square, because flicker is slow against the pulse train. The filter resistor adds 4kTR in series with R. Both reach the output through the closed loop, whose open-loop gain includes the PFD's half-period sampling delay. Every ring and current-path spectrum goes through the loop's error transfer 1/(1 + G). The divider and buffers are not simulated for noise, and their 2 ps line of the budget is carried into the total as an allowance.
 
@@ -61,7 +61,7 @@ The fractional I_core noise at 1 MHz is 4.6e-15/Hz from the bias and 9.5e-14/Hz 
 
 The plot is drawn by `benches/phase_noise_plot.py` from the ss run's `phase_noise.json` (model, estimate, schematic), and `make jitter` repeats the run and the plot.
 
-The estimate took 168 CPU-seconds at tt and 208 at ss, plus two or three short runs of the vctrl search.
+The estimate took 170 to 210 CPU-seconds a corner in these runs, with other simulations sharing the machine, plus two or three short runs of the vctrl search. The impulse-sensitivity transient (36,780 time points) is most of it.
 
 ## Ring device length
 
