@@ -235,11 +235,15 @@ def ring_point(data):
         raise EstimateError(f"only {rises.size} ring cycles after {START:g} s")
     frequency = (rises.size - 1) / (rises[-1] - rises[0])
 
-    # I_core over whole cycles, so the ripple at the ring frequency averages out
-    window = (time >= rises[0]) & (time <= rises[-1])
-    current = data["i(vcore)"]
-    i_core = float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
-    vring = float(np.trapezoid(data["v(xring.vring)"][window], time[window]) / (time[window][-1] - time[window][0]))
+    # Means over whole cycles, from rise to rise. The supply pin also carries the n-well's edge
+    # currents, which cancel only when both ends of the window fall at the same point of the cycle.
+    def cycle_mean(values):
+        charge = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+        return float((np.interp(rises[-1], time, charge) - np.interp(rises[0], time, charge))
+                     / (rises[-1] - rises[0]))
+
+    i_core = cycle_mean(data["i(vcore)"])
+    vring = cycle_mean(data["v(xring.vring)"])
     if not i_core > 0:
         raise EstimateError(f"I_core of {i_core:g} A is not positive")
     return {"f": frequency, "i_core": i_core, "vring": vring}

@@ -219,7 +219,7 @@ def test_ring_point_of_a_known_wave():
             "i(vcore)": 1.1e-3 + 0.2e-3 * np.sin(2 * np.pi * 1.5e9 * time)}
     point = jitter.ring_point(data)
     assert point["f"] == pytest.approx(750e6, rel=1e-4)
-    assert point["i_core"] == pytest.approx(1.1e-3, rel=2e-3)
+    assert point["i_core"] == pytest.approx(1.1e-3, rel=2e-5)
     assert point["vring"] == pytest.approx(1.08)
 
 
