@@ -31,55 +31,55 @@ Spectra are integrated from 10 kHz to 25 MHz at 750 MHz, each segment between .n
 
 | Check | tt | ss |
 |---|---|---|
-| VRING's sensitivity (node kicks minus pair kicks, DC value), s/C | −764 | −725 |
-| The same from −α / I_core, s/C | −766 | −729 |
-| Doubled kick over twice the single kick | 1.005 | 1.06 |
-| rms residual of the edge fits, ps | 0.018 | 0.014 |
+| VRING's sensitivity (node kicks minus pair kicks, DC value), s/C | −770 | −731 |
+| The same from −α / I_core, s/C | −773 | −735 |
+| Doubled kick over twice the single kick | 1.013 | 1.016 |
+| rms residual of the edge fits, ps | 0.016 | 0.014 |
 
-A steady current into VRING is a change of I_core, so its sensitivity must equal −α / I_core. The two agree within 0.5% at both corners, which ties the kick measurement to the two frequency runs. The per-device noise must also add up to ngspice's total within 2%, or the run fails.
+A steady current into VRING is a change of I_core, so its sensitivity must equal −α / I_core. The two agree within 0.7% at both corners, which ties the kick measurement to the two frequency runs. The per-device noise must also add up to ngspice's total within 2%, or the run fails.
 
 ## Results
 
-The runs are `signoff sim signoff/pll.toml jitter --corner tt` and `--corner ss` on the schematic (estimate, no model fit), with band 10 at vctrl = 0.839 V at tt and band 11 at 0.852 V at ss. The reset pulse is 215 ps at tt and 272 ps at ss, from the PFD note.
+The runs are `signoff sim signoff/pll.toml jitter --corner tt` and `--corner ss` on the schematic (estimate, no model fit), with band 10 at vctrl = 0.839 V at tt and band 11 at 0.853 V at ss. The reset pulse is 215 ps at tt and 272 ps at ss, from the PFD note.
 
 | Source (rms, 10 kHz to 25 MHz) | tt (ps) | ss (ps) | Budget at ss (ps) |
 |---|---|---|---|
-| Ring, flicker | 0.085 | 0.21 | |
-| Ring, white | 0.65 | 0.78 | |
-| Ring, together | 0.65 | 0.81 | 5 |
-| Bias | 8.56 | 8.93 | 3 |
-| VI and source legs | 33.1 | 30.0 | 3 |
+| Ring, flicker | 0.093 | 0.18 | |
+| Ring, white | 0.75 | 0.76 | |
+| Ring, together | 0.75 | 0.78 | 5 |
+| Bias | 8.65 | 9.01 | 3 |
+| VI and source legs | 33.4 | 30.3 | 3 |
 | Pump | 1.18 | 1.40 | |
 | Filter resistor | 1.69 | 1.95 | |
 | Pump and filter | 2.06 | 2.40 | 3 |
 | Divider and buffers (allowance) | 2.0 | 2.0 | 2 |
-| Total (rss) | 34.4 | 31.5 | 12 (specification) |
+| Total (rss) | 34.7 | 31.7 | 12 (specification) |
 
-The fractional I_core noise at 1 MHz is 4.6e-15/Hz from the bias and 9.5e-14/Hz from vi and the legs at tt (5.5e-15 and 8.2e-14/Hz at ss). The VI's sum-mirror input device gives 7.7e-14/Hz of it at tt, as finding 22 of the design review of the architecture found. The four I_VI sink units in the bias give 5.7e-16/Hz each. α is 0.83 at tt and 0.79 at ss.
+The fractional I_core noise at 1 MHz is 4.6e-15/Hz from the bias and 9.5e-14/Hz from vi and the legs at tt (5.5e-15 and 8.2e-14/Hz at ss). The VI's sum-mirror input device gives 7.7e-14/Hz of it at tt, as finding 22 of the design review of the architecture found. The four I_VI sink units in the bias give 5.7e-16/Hz each. α is 0.84 at tt and 0.80 at ss.
 
 ![Phase noise by source at ss](../img/phase_noise_ss.png)
 
 The plot is drawn by `benches/phase_noise_plot.py` from the ss run's `phase_noise.json` (model, estimate, schematic), and `make jitter` repeats the run and the plot.
 
-The estimate took 170 to 210 CPU-seconds a corner in these runs, with other simulations sharing the machine, plus two or three short runs of the vctrl search. The impulse-sensitivity transient (36,780 time points) is most of it.
+The estimate took 160 CPU-seconds a corner in these runs (170 to 210 in earlier runs with more simulations sharing the machine), plus two or three short runs of the vctrl search. The impulse-sensitivity transient (36,780 time points) is most of it.
 
 ## Ring device length
 
-The ring's own flicker is not the largest share. It is the smallest source at both corners (0.085 ps at tt and 0.21 ps at ss), and the whole ring gives under 0.1% of the variance. The estimate therefore gives no reason to take the ring devices to twice the minimum length, and they stay at the minimum length.
+The ring's own flicker is not the largest share. It is the smallest source at both corners (0.09 ps at tt and 0.18 ps at ss), and the whole ring gives under 0.1% of the variance. The estimate therefore gives no reason to take the ring devices to twice the minimum length, and they stay at the minimum length.
 
-The sensitivity shows why the ring's noise is so small. While ring3 is high, its sensitivity is close to that of VRING (−590 to −950 s/C at tt, against −765 s/C for VRING), because a charge on a node tied to VRING by its PMOS is charge on the core node. While ring3 is low it is within ±50 s/C of zero, because the NMOS passes the charge to ground. The PMOS sees the node's sensitivity minus VRING's, which is near zero while the node sits high. The flicker of each device follows its drain current, so it is large only on the edge that the device drives, and there the sensitivity that it sees is small: −2 to 90 s/C for the NMOS on the falling edge and −26 to −180 s/C for the PMOS on the rising edge at tt. This is the current-fed suppression of section II.B of the paper cited above, seen point by point over the cycle. The ring's own current law is steep at this point: a 1.5% step of I_core moves VRING by only 1.9 mV at tt, so the paper's reduction factor R = I_D/(g_m·V_DD), read as d ln V / d ln I, is 0.12 at tt and 0.15 at ss (current_mode_r), against 1/2 for a square law.
+The sensitivity shows why the ring's noise is so small. While ring3 sits high, its sensitivity is close to that of VRING (−770 s/C at tt), because a charge on a node tied to VRING by its PMOS is charge on the core node. While it sits low the sensitivity is within about ±50 s/C of zero, because the NMOS passes the charge to ground. The PMOS sees the node's sensitivity minus VRING's, which is near zero while the node sits high. The flicker of each device follows its drain current, so it is large only on the edge that the device drives, and there the sensitivity that it sees is small: −15 to 80 s/C for the NMOS on the falling edge and −35 to −195 s/C for the PMOS on the rising edge at tt. This is the current-fed suppression of section II.B of the paper cited above, seen point by point over the cycle. The ring's own current law is steep at this point: a 1.5% step of I_core moves VRING by only 1.8 mV at tt, so the paper's reduction factor R = I_D/(g_m·V_DD), read as d ln V / d ln I, is 0.12 at tt and 0.15 at ss (current_mode_r), against 1/2 for a square law.
 
-The total is set by the current path. Should the VI meet its 1.2e-15/Hz line with its spectrum keeping its shape, its share would fall to about 4 ps, and the bias (8.6 to 8.9 ps, against its 3 ps line) would lead. The ring would still be under 1 ps, so the length question should be asked again only if a new ring or feed changes the ring's share by an order of magnitude.
+The total is set by the current path. Should the VI meet its 1.2e-15/Hz line with its spectrum keeping its shape, its share would fall to about 4 ps, and the bias (8.6 to 9.0 ps, against its 3 ps line) would lead. The ring would still be under 1 ps, so the length question should be asked again only if a new ring or feed changes the ring's share by an order of magnitude.
 
 ## Supply ripple
 
-The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two runs at vdd ± 10 mV, with the whole current path). Nearly all of it comes through I_core, which rises 0.47% for 10 mV at tt while the frequency rises 0.40%. An .ac of the held current path at 1 MHz, with every filter in place, gives 267 and 239 MHz/V, so the static pair is not inflated by a slow path. A sine of 20 mV amplitude at 1 MHz, through the error transfer |1/(1 + G)| = 0.48 of the nominal loop, gives 437 ps rms of time deviation at tt and 376 ps at ss. This is the stretch row ripple_jitter_ps, which is printed and gates nothing.
+The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two runs at vdd ± 10 mV, with the whole current path). Nearly all of it comes through I_core, which rises 0.47% for 10 mV at tt while the frequency rises 0.40%. An .ac of the held current path at 1 MHz, with every filter in place, gives 269 and 242 MHz/V, so the static pair is not inflated by a slow path. A sine of 20 mV amplitude at 1 MHz, through the error transfer |1/(1 + G)| = 0.48 of the nominal loop, gives 437 ps rms of time deviation at tt and 376 ps at ss. This is the stretch row ripple_jitter_ps, which is printed and gates nothing.
 
 ## What the estimate leaves out
 
 - The divider and buffers are an allowance, not a simulation.
-- With VRING held, the whole noise current of the path is counted. In the ring, a part of it returns through the legs' output resistance (at least 2 kΩ, from the 1 MHz supply run) instead of the ring's own 116 Ω, so the path figures are high by at most about 5%.
-- The frozen devices give channel thermal, flicker and body-resistance noise as the kit's model has them, and follow the bias instantly. Noise in the wire loads and the tap stage's extra load is not counted.
-- With 32 points a period the ring's own figures carry about 25% of sampling error. A development run at 200 steps a cycle, where the kicks fell on slightly different points of the edges, gave 0.83 ps for the ring at tt against 0.65 ps, with the sensitivity's DC and rms values within 1%.
+- With VRING held, the whole noise current of the path is counted. In the ring, a small part of it returns through the legs' output resistance, which is at least 2 kΩ (from the 1 MHz supply run) against the ring's own 117 Ω at VRING (from the vctrl pair), so the path figures are high by at most about 5%.
+- The frozen devices give channel thermal, flicker and body-resistance noise as the kit's model has them, and follow the bias instantly. The tap stage's extra load is not counted.
+- With 32 points a period the ring's own figures carry about 25% of sampling error. Runs at tt whose kicks fell on slightly different points of the edges gave 0.65 and 0.75 ps for the ring, and a development run at 200 steps a cycle gave 0.83 ps, with the sensitivity's DC and rms values within 1% of each other.
 - Outside the reset pulse the pump steers its currents into the dump node, and that noise is taken not to reach vctrl.
-- The loop is the nominal one, not the model's fit, and the supply sensitivity is static.
+- The loop is the nominal one, not the model's fit, and the ripple figure uses the static supply sensitivity.
