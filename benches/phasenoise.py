@@ -123,17 +123,6 @@ def periodic_mean(phase, values):
     return np.sum(0.5 * (wrapped[1:] + wrapped[:-1]) * widths.reshape(shape), axis=0)
 
 
-def periodic_interp(phase, values, at):
-    """Values of a periodic function, sampled at phase, linearly interpolated to the phases at."""
-    phase = _array(phase, "phase", 2)
-    values = _array(values, "values", 2)
-    order = np.argsort(phase)
-    phase, values = phase[order], values[order]
-    ends = np.concatenate((phase[-1:] - 1.0, phase, phase[:1] + 1.0))
-    wrapped = np.concatenate((values[-1:], values, values[:1]))
-    return np.interp(np.mod(_array(at, "phases to interpolate"), 1.0), ends, wrapped)
-
-
 def isf_stats(phase, sensitivity):
     """DC value and rms of a sampled impulse sensitivity over one period."""
     sensitivity = _array(sensitivity, "sensitivity", 2)
@@ -246,7 +235,7 @@ def transfers(freq, loop):
     """Closed-loop transfers to the output phase (rad), as complex arrays.
 
     vco: from the oscillator's own phase. pump: from a current (A) into vctrl. resistor: from a
-    voltage (V) in series with R. divider: from a timing error at fb, in output time per fb time.
+    voltage (V) in series with R.
     """
     values = _loop_values(loop)
     freq = _array(freq, "frequencies")
@@ -255,12 +244,11 @@ def transfers(freq, loop):
     error = 1 / (1 + gain)
     r, c1, c2 = values["r_ohm"], values["c1_f"], values["c2_f"]
     kv = 2 * math.pi * values["kvco_hz_per_v"]
-    divider_to_vctrl = c1 / (c1 + c2 + s * r * c1 * c2)
+    resistor_to_vctrl = c1 / (c1 + c2 + s * r * c1 * c2)
     return {
         "vco": error,
         "pump": filter_impedance(s, r, c1, c2) * kv / s * error,
-        "resistor": divider_to_vctrl * kv / s * error,
-        "divider": gain * error,
+        "resistor": resistor_to_vctrl * kv / s * error,
     }
 
 

@@ -243,3 +243,13 @@ def test_current_path_result_is_checked():
                    good | {"i_core": float("nan")}):
         with pytest.raises((EstimateError, jitter.phasenoise.NoiseError)):
             jitter.check_path_noise(broken)
+
+
+def test_import_does_not_run_main(monkeypatch, capsys):
+    import runpy
+
+    for variable in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(variable, raising=False)
+    namespace = runpy.run_path(jitter.__file__, run_name="imported")
+    assert callable(namespace["main"]) and callable(namespace["estimate"])
+    assert capsys.readouterr() == ("", "")

@@ -87,12 +87,6 @@ def test_isf_with_repeated_or_outside_phase_fails():
         phasenoise.isf_stats([0.1, 0.5], [1.0, 2.0, 3.0])
 
 
-def test_periodic_interpolation_wraps():
-    phase = np.array([0.0, 0.25, 0.5, 0.75])
-    values = np.array([0.0, 1.0, 2.0, 3.0])
-    assert phasenoise.periodic_interp(phase, values, [0.875, 0.125, 1.125]) == pytest.approx([1.5, 0.5, 0.5])
-
-
 def test_white_noise_through_a_constant_isf():
     phase = np.arange(16) / 16
     freq = np.array([1e5, 1e6])
@@ -199,12 +193,13 @@ def test_sampling_delay_turns_phase_only():
 def test_closed_loop_transfers_at_the_ends():
     low, high = 1e3, 1e9
     transfer = phasenoise.transfers([low, high], LOOP)
-    # VCO noise is suppressed in band and passes above it, and the divider the other way round
+    # VCO noise is suppressed in band and passes above it
     assert abs(transfer["vco"][0]) < 1e-3
     assert abs(transfer["vco"][1]) == pytest.approx(1.0, abs=0.01)
-    assert abs(transfer["divider"][0]) == pytest.approx(1.0, abs=1e-3)
     # pump current in band: N * 2 pi / I_cp rad per A
     assert abs(transfer["pump"][0]) == pytest.approx(15 * 2 * math.pi / 20e-6, rel=1e-3)
+    # resistor in band: the loop cancels it, leaving 2 pi N omega C1 / I_cp = 0.5922 rad/V at 1 kHz
+    assert abs(transfer["resistor"][0]) == pytest.approx(0.5922, rel=0.01)
 
 
 def test_ripple_jitter_far_above_the_loop():
