@@ -699,8 +699,13 @@ def find_vctrl(folder, vdd, temp, band, vctrl, f_target):
             vctrl = v2 + (f_target - f2) * (v2 - v1) / (f2 - f1)
         if not 0.3 < vctrl < vdd - 0.3:
             break
+
+    # The estimate scales to f_target, so the nearest run will do when it is within 1%
+    best_vctrl, best_f = min(known, key=lambda point: abs(point[1] - f_target))
+    if abs(best_f / f_target - 1) < 0.01:
+        return best_vctrl
     raise EstimateError(f"no vctrl gives {f_target / 1e6:.0f} MHz in band {band} "
-                        f"(last {known[-1][1] / 1e6:.1f} MHz at {known[-1][0]:.3f} V)")
+                        f"(nearest {best_f / 1e6:.1f} MHz at {best_vctrl:.3f} V)")
 
 
 def sensitivity_point(folder, vdd, temp, band, vctrl, f_out, name):
