@@ -55,6 +55,8 @@ The runs are `signoff sim signoff/pll.toml jitter --corner tt` and `--corner ss`
 | Divider and buffers (allowance) | 2.0 | 2.0 | 2 |
 | Total (rss) | 34.7 | 31.7 | 12 (specification) |
 
+A run at ff (band 7 at vctrl = 0.952 V) gave 33.7 ps in all, with 32.9 ps from vi and the legs, 6.9 ps from the bias and 0.87 ps from the ring.
+
 The fractional I_core noise at 1 MHz is 4.6e-15/Hz from the bias and 9.5e-14/Hz from vi and the legs at tt (5.5e-15 and 8.2e-14/Hz at ss). The VI's sum-mirror input device gives 7.7e-14/Hz of it at tt, as finding 22 of the design review of the architecture found. The four I_VI sink units in the bias give 5.7e-16/Hz each. α is 0.84 at tt and 0.80 at ss.
 
 ![Phase noise by source at ss](../img/phase_noise_ss.png)
