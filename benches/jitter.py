@@ -46,6 +46,7 @@ KICK_EDGE = 4e-12
 KICK_TOP = 6e-12
 STAGES = 5
 
+# supply ripple, amplitude of the sine
 RIPPLE_V = 0.02
 RIPPLE_HZ = 1e6
 
@@ -234,18 +235,22 @@ def ring_point(data):
         raise EstimateError(f"only {rises.size} ring cycles after {START:g} s")
     frequency = (rises.size - 1) / (rises[-1] - rises[0])
 
-    # I_core over whole cycles, so the ripple at the ring frequency averages out
-    window = (time >= rises[0]) & (time <= rises[-1])
-    current = data["i(vcore)"]
-    i_core = float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
-    vring = float(np.trapezoid(data["v(xring.vring)"][window], time[window]) / (time[window][-1] - time[window][0]))
+    # Means over whole cycles, from rise to rise. The supply pin also carries the n-well's edge
+    # currents, which cancel only when both ends of the window fall at the same point of the cycle.
+    def cycle_mean(values):
+        charge = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+        return float((np.interp(rises[-1], time, charge) - np.interp(rises[0], time, charge))
+                     / (rises[-1] - rises[0]))
+
+    i_core = cycle_mean(data["i(vcore)"])
+    vring = cycle_mean(data["v(xring.vring)"])
     if not i_core > 0:
         raise EstimateError(f"I_core of {i_core:g} A is not positive")
     return {"f": frequency, "i_core": i_core, "vring": vring}
 
 
 def kick_schedule(period):
-    """Kicks into the ring node, kicks moving charge from VRING into it, then doubled node kicks.
+    """Kicks into the ring node, each eighth one followed by a doubled kick, then kicks from VRING into it.
 
     The node kicks stand for the NMOS, whose channel noise flows from the node to ground, and the
     pair kicks for the PMOS, whose channel noise moves charge from VRING into the node.
@@ -385,7 +390,11 @@ def ring_device_lines():
 
 
 def current_path_noise(folder, vdd, temp, loop, vring):
-    """Fractional I_core noise (1/Hz) of bias, and of vi with the source legs, with VRING held."""
+    """Fractional I_core noise (1/Hz) of bias, and of vi with the source legs, with VRING held.
+
+    Returns freq (Hz), i_core (A), per_vdd (I_core's change per volt of vdd at 1 MHz, A/V), groups
+    (bias and vi_source, each a fractional density on freq) and top (group, device, 1/Hz at 1 MHz).
+    """
     bits = band_bits(loop["band"])
     nets = {"vdd": "vdd", "vss": "0", "en": "hi", "fast": "lo", "i_vi": "i_vi", "i_cp": "i_cp",
             "vmid": "vmid", "vctrl": "vctrl", "vgp": "vgp"}
@@ -440,6 +449,23 @@ def current_path_noise(folder, vdd, temp, loop, vring):
         top += [(group, name, at_1mhz[name]) for name in sorted(members, key=lambda name: -at_1mhz[name])[:3]]
     return {"freq": vectors["frequency"], "i_core": i_core, "per_vdd": echoed(log, "i_core_per_vdd"),
             "groups": {name: value / i_core ** 2 for name, value in groups.items()}, "top": top}
+
+
+def check_path_noise(path):
+    if not isinstance(path, dict):
+        raise EstimateError("the current-path noise is not a dict")
+    missing = [key for key in ("freq", "i_core", "per_vdd", "groups", "top") if key not in path]
+    if missing:
+        raise EstimateError(f"the current-path noise lacks {', '.join(missing)}")
+    if sorted(path["groups"]) != ["bias", "vi_source"]:
+        raise EstimateError(f"the current-path groups are {sorted(path['groups'])}, not bias and vi_source")
+    freq = np.asarray(path["freq"], dtype=float)
+    for group, density in path["groups"].items():
+        phasenoise.spectrum(freq, density, f"current-path group {group}")
+    for key in ("i_core", "per_vdd"):
+        if not isinstance(path[key], (int, float)) or not math.isfinite(path[key]) or path[key] < 0:
+            raise EstimateError(f"current-path {key} = {path[key]!r} is not a usable number")
+    return path
 
 
 def pump_noise(folder, vdd, temp, loop):
@@ -508,11 +534,12 @@ def check_loop(loop):
             raise EstimateError(f"loop {key} = {value!r} is not a usable number")
 
 
-def estimate(folder, vdd, temp, loop):
+def estimate(folder, vdd, temp, loop, path_noise=None):
     """Random jitter at f_out by source, and the ripple jitter, for the loop described in loop.
 
     loop holds f_out, n, band, vctrl, kvco_hz_per_v, icp_a, r_ohm, c1_f, c2_f and pfd_reset_s.
-    The simulations run in folder through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+    The simulations run in folder through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. path_noise, when
+    given, replaces current_path_noise with the same arguments and the same keys in its result.
     """
     check_loop(loop)
     os.makedirs(folder, exist_ok=True)
@@ -526,6 +553,10 @@ def estimate(folder, vdd, temp, loop):
     alpha = (math.log(points["vctrl_high"]["f"] / points["vctrl_low"]["f"])
              / math.log(points["vctrl_high"]["i_core"] / points["vctrl_low"]["i_core"]))
     kvdd = (points["vdd_high"]["f"] - points["vdd_low"]["f"]) / (2 * VDD_STEP)
+
+    # Grözing and Berroth's R = I/(g_m V) of the ring's own current law, from the same pair
+    reduction = (math.log(points["vctrl_high"]["vring"] / points["vctrl_low"]["vring"])
+                 / math.log(points["vctrl_high"]["i_core"] / points["vctrl_low"]["i_core"]))
 
     # impulse sensitivity and device noise over the cycle
     isf, isf_stats = isf_run(folder, vdd, temp, band, vctrl, op["f"])
@@ -545,7 +576,7 @@ def estimate(folder, vdd, temp, loop):
     }
 
     # current path
-    path = current_path_noise(folder, vdd, temp, loop, op["vring"])
+    path = check_path_noise((path_noise or current_path_noise)(folder, vdd, temp, loop, op["vring"]))
     if not np.allclose(path["freq"], freq, rtol=1e-9):
         raise EstimateError("the noise runs did not use one frequency grid")
     for group, fractional in path["groups"].items():
@@ -595,6 +626,7 @@ def estimate(folder, vdd, temp, loop):
         "i_core_ma": op["i_core"] * 1e3,
         "vring_v": op["vring"],
         "alpha": alpha,
+        "current_mode_r": reduction,
         "kvdd_mhz_per_v": kvdd / 1e6,
         "isf_dc_s_per_c": h_dc,
         "isf_rms_s_per_c": h_rms,
@@ -659,11 +691,21 @@ def find_vctrl(folder, vdd, temp, band, vctrl, f_target):
         if abs(f / f_target - 1) < 0.002:
             return vctrl
         if len(known) == 1:
-            vctrl += (f_target - f) / 400e6
+            vctrl += (f_target - f) / NOMINAL["kvco_hz_per_v"]
         else:
             (v1, f1), (v2, f2) = known[-2], known[-1]
+            if f2 == f1:
+                break
             vctrl = v2 + (f_target - f2) * (v2 - v1) / (f2 - f1)
-    return vctrl
+        if not 0.3 < vctrl < vdd - 0.3:
+            break
+
+    # The estimate scales to f_target, so the nearest run will do when it is within 1%
+    best_vctrl, best_f = min(known, key=lambda point: abs(point[1] - f_target))
+    if abs(best_f / f_target - 1) < 0.01:
+        return best_vctrl
+    raise EstimateError(f"no vctrl gives {f_target / 1e6:.0f} MHz in band {band} "
+                        f"(nearest {best_f / 1e6:.1f} MHz at {best_vctrl:.3f} V)")
 
 
 def sensitivity_point(folder, vdd, temp, band, vctrl, f_out, name):

@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 
@@ -6,6 +7,7 @@ import numpy as np
 import pytest
 
 import jitter
+import phase_noise_plot
 from jitter import EstimateError
 
 # Laid out as ngspice 45 writes a noise1 plot with filetype=ascii
@@ -187,3 +189,67 @@ def test_isf_analysis_sees_a_kick_that_is_not_linear():
     kicks = jitter.kick_schedule(period)
     result = jitter.analyse_isf(synthetic_ring(kicks, period, sensitivity), kicks, period)
     assert result["linearity"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_plot_refuses_a_garbled_spectrum_file(tmp_path):
+    good = {"corner": "ss", "run": "a run", "f_low": 1e4, "f_high": 2.5e7, "freq": [1e4, 1e6, 2.5e7],
+            "spectra": {name: [1e-10, 1e-11, 1e-13] for name in phase_noise_plot.LABELS}}
+    path = tmp_path / "good.json"
+    path.write_text(json.dumps(good))
+    record, freq = phase_noise_plot.load(str(path))
+    assert freq.size == 3
+    phase_noise_plot.plot(record, freq, str(tmp_path / "good.png"))
+    assert (tmp_path / "good.png").stat().st_size > 0
+
+    for broken in ({k: v for k, v in good.items() if k != "corner"},
+                   good | {"spectra": {"ring_white": [1e-10, 1e-11, 1e-13]}},
+                   good | {"spectra": {name: [1e-10, float("nan"), 1e-13] for name in phase_noise_plot.LABELS}}):
+        path.write_text(json.dumps(broken))
+        with pytest.raises(SystemExit):
+            phase_noise_plot.load(str(path))
+    path.write_text("{not json")
+    with pytest.raises(SystemExit):
+        phase_noise_plot.load(str(path))
+
+
+def test_ring_point_of_a_known_wave():
+    time = np.arange(0, 60e-9, 5e-12)
+    tap = 0.54 + 0.54 * np.sin(2 * np.pi * 750e6 * time)
+    data = {"time": time, "v(tap)": tap, "v(xring.vring)": np.full(time.size, 1.08),
+            "i(vcore)": 1.1e-3 + 0.2e-3 * np.sin(2 * np.pi * 1.5e9 * time)}
+    point = jitter.ring_point(data)
+    assert point["f"] == pytest.approx(750e6, rel=1e-4)
+    assert point["i_core"] == pytest.approx(1.1e-3, rel=2e-5)
+    assert point["vring"] == pytest.approx(1.08)
+
+
+def test_ring_point_fails_on_a_stopped_ring():
+    time = np.arange(0, 60e-9, 5e-12)
+    data = {"time": time, "v(tap)": np.full(time.size, 0.1), "v(xring.vring)": np.full(time.size, 1.08),
+            "i(vcore)": np.full(time.size, 1e-3)}
+    with pytest.raises((EstimateError, jitter.measure.MeasureError)):
+        jitter.ring_point(data)
+
+
+def test_current_path_result_is_checked():
+    freq = np.logspace(3, 8, 11)
+    good = {"freq": freq, "i_core": 1.08e-3, "per_vdd": 4.8e-4, "top": [],
+            "groups": {"bias": np.full(11, 5e-15), "vi_source": np.full(11, 9e-14)}}
+    assert jitter.check_path_noise(good) is good
+    for broken in ({k: v for k, v in good.items() if k != "per_vdd"},
+                   good | {"groups": {"bias": np.full(11, 5e-15)}},
+                   good | {"groups": {"bias": np.full(11, 5e-15), "vi_source": np.full(10, 9e-14)}},
+                   good | {"groups": {"bias": np.full(11, -5e-15), "vi_source": np.full(11, 9e-14)}},
+                   good | {"i_core": float("nan")}):
+        with pytest.raises((EstimateError, jitter.phasenoise.NoiseError)):
+            jitter.check_path_noise(broken)
+
+
+def test_import_does_not_run_main(monkeypatch, capsys):
+    import runpy
+
+    for variable in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(variable, raising=False)
+    namespace = runpy.run_path(jitter.__file__, run_name="imported")
+    assert callable(namespace["main"]) and callable(namespace["estimate"])
+    assert capsys.readouterr() == ("", "")
