@@ -9,7 +9,11 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import modelfit  # noqa: E402
+
 F_REF = 50e6
+CURVE_POINTS = 33
 N_VALUES = range(8, 16)
 BANDS = 16
 TARGET_CROSSOVER = 2.1e6
@@ -51,6 +55,21 @@ def check_fit(fit):
 
 
 def band_curve(fit, band):
+    """The band's tuning curve: the model's fitted curve over the compliance range where the fit
+    carries one, otherwise the measured points as they stand."""
+    if "shape" in fit:
+        model = modelfit.Fit(fit)
+        grid = np.linspace(model.v_low, model.v_high, CURVE_POINTS)
+        freq = np.array([model.frequency(band, vctrl) for vctrl in grid])
+
+        # The cubic is fitted within about 0.2 V of vmid and can turn over towards the ends of the
+        # range, so past its last rising point it is carried on at the slope it had there.
+        for index in range(1, CURVE_POINTS):
+            if freq[index] <= freq[index - 1]:
+                step = freq[index - 1] - freq[index - 2]
+                freq[index:] = freq[index - 1] + step * np.arange(1, CURVE_POINTS - index + 1)
+                break
+        return grid, freq
     for entry in fit["bands"]:
         if entry["band"] == band:
             return np.asarray(entry["vctrl"], dtype=float), np.asarray(entry["freq_hz"], dtype=float)

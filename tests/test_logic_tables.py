@@ -3,13 +3,13 @@ import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 
 import icp_table  # noqa: E402
 import logic_table  # noqa: E402
-import provisional_fit  # noqa: E402
 
 VMID = 0.8748
 
@@ -115,39 +115,26 @@ def test_logic_table_needs_the_whole_range():
         logic_table.render(fit, "fit.json")
 
 
-# provisional fit from the ring bench
 
-RING_LOG = "\n".join(
-    [f"# band {band:2d}: {200 + 40 * band:7.1f} to {320 + 60 * band:7.1f} MHz" for band in range(16)]
-    + ["f_low_mhz = 200.0", "f0_vmid_mhz = 250.0", "f15_vmid_mhz = 950.0"])
+# curve from the model's fit
 
+class TurningFit:
+    """A made-up fitted curve that rises 100 MHz/V and turns over past 1.0 V."""
 
-def test_provisional_fit_points():
-    bands, f0_vmid, f15_vmid = provisional_fit.parse_ring_log(RING_LOG)
-    assert bands[7] == (480e6, 740e6)
-    fit = provisional_fit.build_fit(bands, f0_vmid, f15_vmid)
-    assert fit["bands"][0]["freq_hz"] == pytest.approx([200e6, 250e6, 320e6])
-    assert fit["bands"][15]["freq_hz"] == pytest.approx([800e6, 950e6, 1220e6])
-    share0 = math.log(250 / 200) / math.log(320 / 200)
-    share15 = math.log(950 / 800) / math.log(1220 / 800)
-    share7 = share0 + (share15 - share0) * 7 / 15
-    assert fit["bands"][7]["freq_hz"][1] == pytest.approx(480e6 * (740 / 480) ** share7)
-    icp_table.check_fit(json.loads(json.dumps(fit)))
+    def __init__(self, data):
+        self.v_low, self.v_high = 0.5, 1.3
+
+    def frequency(self, band, vctrl):
+        rise = min(vctrl, 1.0) - 0.5
+        fall = max(vctrl - 1.0, 0.0)
+        return 500e6 + 100e6 * rise - 300e6 * fall
 
 
-def test_provisional_fit_missing_band_fails():
-    text = "\n".join(line for line in RING_LOG.splitlines() if not line.startswith("# band  9"))
-    with pytest.raises(provisional_fit.RingLogError):
-        provisional_fit.parse_ring_log(text)
-
-
-def test_provisional_fit_missing_vmid_fails():
-    text = RING_LOG.replace("f15_vmid_mhz = 950.0", "f15_vmid_mhz = ?")
-    with pytest.raises(provisional_fit.RingLogError):
-        provisional_fit.parse_ring_log(text)
-
-
-def test_provisional_fit_vmid_outside_band_fails():
-    bands, _, f15_vmid = provisional_fit.parse_ring_log(RING_LOG)
-    with pytest.raises(provisional_fit.RingLogError):
-        provisional_fit.build_fit(bands, 400e6, f15_vmid)
+def test_model_curve_carried_on_past_its_turn(monkeypatch):
+    monkeypatch.setattr(icp_table.modelfit, "Fit", TurningFit)
+    monkeypatch.setattr(icp_table, "CURVE_POINTS", 9)
+    vctrl, freq = icp_table.band_curve({"shape": {}}, 3)
+    assert vctrl == pytest.approx(np.linspace(0.5, 1.3, 9))
+    assert np.all(np.diff(freq) > 0)
+    assert freq[5] == pytest.approx(550e6)
+    assert freq[-1] == pytest.approx(550e6 + 3 * 10e6)
