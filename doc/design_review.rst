@@ -76,10 +76,114 @@ Second review of the plan
    * - 1
      - A band chosen at -40 °C can't hold lock once the die reaches 125 °C, because a plain beta multiplier's current rises 1.7 to 2.2 times while the ring needs about the same current, and the VI only spans ±30%.
      - serious
-     - The bias current is made temperature-compensated, and I_0 and I_cp come from that one current.
-     - The bias current now holds within 0.7% from -40 to 125 °C at tt (bias bench, schematic, in ``doc/notes/bias-design.md``). A run of band 10 at vmid with bias, VI and ring (``doc/notes/ring-temperature.md``) still moves 23.7% from -40 to 125 °C, because the ring runs faster hot at the same current. A band chosen at vmid at -40 °C then needs vctrl near 0.52 V at 125 °C, just inside the 0.45 V edge. The case is still open, and the row for a band chosen cold and held hot, and the reverse, is not built yet (pending ``review_band_temperature``).
+     - The bias current was first made temperature-compensated. The ring itself still runs 14.5 to 16% faster hot at a fixed current (temperature bench), so the bias now gives I_unit a falling slope (eight CTAT quarter units less two PTAT eighths in its sum branch), and I_cp follows the same branch.
+     - Project row ``band_temperature`` (temperature bench) at every corner, at N = 8 and 15, both directions. See findings 12 and 18 below.
    * - 2
      - Lock asserts on a saturated loop. With band 15 0.5% slow, fb slips one edge in 200 cycles, four clean windows come well within 500 cycles, and cal_fail never rises.
      - serious
      - A phase test restarts the lock windows whenever UP and DN differ by more than about 1 ns in a cycle. An exhaustion case runs with band 15 saturated 0.5% slow.
      - Logic-bench cases with band 15 saturated 0.5% and 0.05% slow, with auto_recal set (row ``logic_bench``), and the model's saturated exhaust case under the bring-up code (row ``firmware_exhaust``).
+
+Review after the first transistor loop
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - At ff the 27 ps trap step adds 2.8 ps rms of numerical period jitter, the fb edge wanders 31 ps and the loop fails the lock test.
+     - serious
+     - The transistor loop starts at N = 15 in the band that the model's fit picks, with vctrl and vc1 at the fitted lock voltage and the reference 0.5 ns early, so the run is a short phase step. Each corner runs at a step that an open-loop run shows to add under 0.3 ps rms (18 ps at every corner, ``doc/notes/loop-step.md``).
+     - Rows ``lock_typical`` and ``lock_corners`` (loop bench) at tt, ss and ff. The open-loop step runs are the ``loopstep`` bench (``make loopstep``), kept in the note.
+   * - 11
+     - .noise of the bias gave 1.2e-14/Hz of fractional I_VI noise at 1 MHz at ss after the 20 kHz filter, about 10 ps of jitter on its own.
+     - serious
+     - The VI filters its fixed share's gate line after the bias sinks (8 to 13 kHz), so the sinks reach I_core only below that corner.
+     - Project rows ``bias_current_noise`` and ``vi_current_noise`` (noise bench, .noise at every corner), and the model's jitter estimate split by source.
+   * - 12
+     - Band 10 at vmid ran 23.7% faster at 125 °C than at -40 °C, so a band chosen cold needed vctrl near 0.52 V hot.
+     - serious
+     - I_unit at vmid gets a falling slope from the bias block, sized from the ring's own speed-up at a fixed current (finding 18), and I_cp keeps coming from the same branch.
+     - Project row ``band_temperature`` at every corner (temperature bench).
+   * - 13
+     - With band 15 saturated 0.5% slow, most 16-cycle windows read 16, lock asserts and auto_recal repeats the search for ever.
+     - serious
+     - A phase test samples up on ref_late and dn on fb_late (about 1 ns taps in the pfd block) and restarts the lock windows on any error.
+     - Logic-bench cases at 0.5% and 0.05% slow with auto_recal (row ``logic_bench``), the model's saturated exhaust case under the bring-up code (row ``firmware_exhaust``), and project rows ``late_tap`` and ``late_tap_mismatch`` (pfd_late bench).
+   * - 14
+     - The ring's devices are at minimum length while its range and power leave room.
+     - to decide
+     - Decided from the jitter estimate. The ring's own flicker is the smallest share of all (0.09 ps at tt and 0.18 ps at ss with the first VI), so the ring stays at the minimum length.
+     - The model's jitter estimate split by source, in ``doc/notes/jitter-estimate.md``.
+   * - 15
+     - At ss the phase error still moved 0.3 ps a cycle at the end of the run, so spe_ps was a point on the tail.
+     - minor
+     - The run starts near lock and ends 1.5 µs after the step.
+     - Project row ``spe_settled`` (loop bench, slope over the last ten cycles).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The VI's new 20 kHz filter had no fast path, so the band search counted before I_unit existed.
+     - serious
+     - vi has a fast port, driven by bias_fast, that shorts the filter resistor and adds eight reference units while the bias settles.
+     - Project row ``preset_unit_current`` (preset bench, I_unit's error at the first band count from every node at 0 V) at every corner.
+   * - 17
+     - The source's headroom was only checked hot; at ss, 1.71 V and -40 °C the ring needs more core voltage.
+     - serious
+     - The headroom rule holds at the slow-and-cold crossing too.
+     - Not run yet: it belongs with the crossings and the extracted ring (pending ``headroom_slow_cold``).
+   * - 18
+     - The temperature slope was set against the whole 23.7%, half of which was I_unit's own rise.
+     - serious
+     - The ring's speed-up at a fixed current was measured on the temperature bench (16.0% at tt, 14.5% at ss, 14.9% at ff, α of 0.84 to 0.86) and the slope sized from it.
+     - Row ``band_temperature`` at N = 8 and 15, and ``doc/notes/ring-temperature.md``.
+   * - 19
+     - A loop saturated by under 0.08% passed the windows, asserted lock, slipped much later and restarted the search for ever.
+     - serious
+     - The phase test keeps running after lock, and a loss of lock while edge is set raises cal_fail.
+     - Logic-bench case of a loss of lock in band 15 with edge set, and the 0.05% case (row ``logic_bench``).
+   * - 20
+     - Once the ring is drawn, a DAC slip in the schematic alone no longer moves the ring bench.
+     - minor
+     - The patch will change the layout script as well.
+     - Waits for the drawn ring (pending ``cell_ring_osc``).
+   * - 21
+     - A 100 µA front end does not meet the VI's own noise line.
+     - minor
+     - The VI sums at the gate line at the full diode current (about 0.5 mA at tt), with degenerated sinks.
+     - Row ``vi_current_noise``.
+
+Noise of the current path
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - .noise gave 9.6e-14/Hz of fractional I_core noise at 1 MHz at tt, 77% of it from the VI's small sum-mirror input device copied ten times into the gate line.
+     - serious
+     - The VI was redesigned. No small device copies into the gate line with gain. The fixed share is one large degenerated NMOS on a filtered gate, and the transconductor share is folded and copied 1:1 by a degenerated pair.
+     - Rows ``vi_current_noise`` and ``bias_current_noise``, and the model's jitter estimate (row ``jitter``). Before and after in ``doc/notes/vi-noise.md``.
