@@ -74,6 +74,8 @@ XUc_sum_7 sd cpg vdd bias_quarter
 XUc_sum_8 sd cpg vdd bias_quarter
 XUp_sub_1 sd nd vss bias_eighth
 XUp_sub_2 sd nd vss bias_eighth
+XUp_sub_3 sd nd vss bias_eighth
+XUp_sub_4 sd nd vss bias_eighth  $ four eighths since the VI redesign, see retune-vi-bias.md
 XUsum_1 sd sd vss bias_unit  $ two units, about 12 uA at 27 C
 XUsum_2 sd sd vss bias_unit
 
@@ -106,6 +108,10 @@ XUb_sub_1 bx nd vss bias_eighth
 XUb_sub_2 bx nd vss bias_eighth
 XUb_sub_3 bx nd vss bias_eighth
 XUb_sub_4 bx nd vss bias_eighth
+XUb_sub_5 bx nd vss bias_eighth
+XUb_sub_6 bx nd vss bias_eighth
+XUb_sub_7 bx nd vss bias_eighth
+XUb_sub_8 bx nd vss bias_eighth
 XUboost_1 bx bx vss bias_unit
 XUboost_2 bx bx vss bias_unit
 XUboost_3 bx bx vss bias_unit

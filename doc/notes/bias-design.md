@@ -15,11 +15,11 @@ The bias block (spice/bias.spice) gives the VI and the charge pump their unit cu
 
 ## How it works
 
-**Reference.** A plain beta multiplier (Mn_1 against four units Mn_2 over Rs) gives a current that rises with temperature. We add a current that falls with temperature: a quarter copy of the PTAT current biases a wide device Mc_1 deep in weak inversion, and Mc_x repeats its Vgs across Rc, so Rc carries about Vgs/Rc (4.7 uA at tt and 27 C). The sum branch takes eight quarter copies of the CTAT current (bias_quarter) and gives back two eighths of the PTAT current through nfet copies of Mn_1 (bias_eighth), into the diode sd. The result falls by 36% from -40 to 125 C at tt, which is the slope I_unit needs (ring-temperature.md). The two counts are the knob: one more eighth steepens I_unit's fall by about 1.3% and one more quarter raises its level by about 10%. Note that the pfet threshold in this kit is near 1 V, so every PMOS diode sits about 1.1 V below vdd. This is why the CTAT branch is open loop and its mirror uses L = 1. The closed Vgs/R loops we tried first ran out of headroom or oscillated (see bias-failures.md).
+**Reference.** A plain beta multiplier (Mn_1 against four units Mn_2 over Rs) gives a current that rises with temperature. We add a current that falls with temperature: a quarter copy of the PTAT current biases a wide device Mc_1 deep in weak inversion, and Mc_x repeats its Vgs across Rc, so Rc carries about Vgs/Rc (4.7 uA at tt and 27 C). The sum branch takes eight quarter copies of the CTAT current (bias_quarter) and gives back four eighths of the PTAT current through nfet copies of Mn_1 (bias_eighth), into the diode sd. The result falls with temperature by the amount I_unit needs once the VI's own drift is added (ring-temperature.md, retune-vi-bias.md). The figures below were taken with two eighths, before the retune. The two counts are the knob: one more eighth steepens I_unit's fall by about 1.3% and one more quarter raises its level by about 10%. Note that the pfet threshold in this kit is near 1 V, so every PMOS diode sits about 1.1 V below vdd. This is why the CTAT branch is open loop and its mirror uses L = 1. The closed Vgs/R loops we tried first ran out of headroom or oscillated (see bias-failures.md).
 
 **Unit sinks.** Every NMOS unit (about 5.7 uA at tt and 27 C) is the nested cell bias_unit, an nfet of W/L = 20/1 over a 15 kohm source resistor. I_CP is two units on sd. I_VI is four units on vf, the filtered copy of sd. The units stay in saturation down to about 0.25 V at the port, and the current falls 3% from vdd - 0.8 V to 0.3 V.
 
-**vi line filter.** Rf (six segments, 1.29 Mohm) and Cf (9 pF MIM) filter sd into vf, with the corner at 12.5 kHz at tt and 16.5 kHz with passives low. Cf can sit over the resistors. While fast is high, Cf is charged from bx, a copy of the sum branch at twice its current (sixteen quarters less four eighths) into four more units, so bx holds the same Vgs as sd. The boost is turned on and off at its PMOS gates, so no switch sits in its current path. When fast falls, vf is left within 0.4% of its final value, and the rest settles through Rf with a time constant of about 12 us. Without fast, vf charges through Rf alone and I_VI needs about 60 us. The sink units themselves sit after the filter, and their own noise is the subject of bias-noise.md.
+**vi line filter.** Rf (six segments, 1.29 Mohm) and Cf (9 pF MIM) filter sd into vf, with the corner at 12.5 kHz at tt and 16.5 kHz with passives low. Cf can sit over the resistors. While fast is high, Cf is charged from bx, a copy of the sum branch at twice its current (sixteen quarters less eight eighths) into four more units, so bx holds the same Vgs as sd. The boost is turned on and off at its PMOS gates, so no switch sits in its current path. When fast falls, vf is left within 0.4% of its final value, and the rest settles through Rf with a time constant of about 12 us. Without fast, vf charges through Rf alone and I_VI needs about 60 us. The sink units themselves sit after the filter, and their own noise is the subject of bias-noise.md.
 
 **vmid.** A string of 41 equal res_high_po units (20 below the tap) makes vref = 0.4878 vdd. A five-transistor amplifier drives og, the gate of a replica follower (one unit) and of the output follower (four replicas, four units), and closes its loop around the replica only. The ratio is set 0.4% high to cancel the amplifier's systematic offset (about 4 mV), which comes from og sitting 0.9 V above the diode side. Because the loop does not include vmid, any load on vmid is stable, but the output is open loop with about 1.3 kohm of output resistance. For example, a steady 18 uA drawn from vmid lowers it by 23 mV at tt. In the preset the charging current has died away well before 1 us, so vmid has returned to within a millivolt by then.
 

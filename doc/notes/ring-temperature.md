@@ -27,7 +27,7 @@ The speed-up is larger at low current (about 19% near 400 MHz and 13% near 750 M
 
 ## The slope
 
-The bias block now sums eight quarter copies of its CTAT current and takes away two eighths of its PTAT current (bias-design.md). The bias bench gives I_VI of 27.6, 23.0 and 17.7 uA at -40, 27 and 125 C at tt (-36%), 23.3, 21.2 and 16.5 uA at ss (-29%), and 30.9, 25.7 and 19.6 uA at ff (-37%). I_unit at vmid falls by only about half as much, because the VI's transconductor current at vmid rises with temperature as its threshold falls. From the drift below and the ring's speed-up, I_unit falls by about 19% at tt.
+The bias block sums eight quarter copies of its CTAT current and takes away some eighths of its PTAT current (bias-design.md). The figures in this note were taken with two eighths and the earlier VI. The present count of four was set after the VI redesign (retune-vi-bias.md). The bias bench gives I_VI of 27.6, 23.0 and 17.7 uA at -40, 27 and 125 C at tt (-36%), 23.3, 21.2 and 16.5 uA at ss (-29%), and 30.9, 25.7 and 19.6 uA at ff (-37%). I_unit at vmid falls by only about half as much, because the VI's transconductor current at vmid rises with temperature as its threshold falls. From the drift below and the ring's speed-up, I_unit falls by about 19% at tt.
 
 The counts were chosen against the vmid coverage rows as well. A steeper slope or a higher level raises band 0 at vmid at ff (-40 C), and a steeper slope or a lower level lowers band 15 at vmid at ss (125 C). The eight-and-two mix leaves 6% on both (ring bench, at each corner's own temperature).
 
