@@ -33,3 +33,30 @@ Two more bias_eighth units on sd, and four more on bx so that the boost still ho
 | Drift at vmid, band 9 | | -5.1% | +6.0% | -11.7% |
 
 At ss the search now chooses band 4 for N = 8 at 125 C, which needs 0.926 V at -40 C. The least margin at ss is N = 15, band 14 chosen cold and held hot at 0.778 V. At ff the least margin is N = 8, band 0 chosen cold and held hot at 1.051 V.
+
+### 2. Three PTAT eighths in the sum branch (six in the boost)
+
+Half the step of attempt 1, to see whether a smaller change is enough. Only the two rows that limit it were run.
+
+| Figure | Limit | ss | ff |
+|---|---|---|---|
+| band0_vmid (MHz) | at most 377 | | 376.7 |
+| band_temperature (mV) | at least 50 | -100 | |
+| Drift at vmid, band 2 / band 9 | | +13.9% / +8.3% | |
+
+Band 0 at ff is met by only 0.3 MHz. At ss the search for N = 8 at 125 C now sits within one count of the same distance for bands 3 and 4, so the logic may keep band 3, which needs 1.31 V at -40 C (N = 8, band 3 chosen hot, the _alt figure). The bench's search for it ran out of its window, so it printed -100 mV. Attempt 1 is kept.
+
+## The kept design on the other benches
+
+Attempt 1 was also run through the bias, preset and noise benches at tt, ss and ff. Every row is met except vi_current_noise at ss, which was already missed at the merge (1.350 on the same bench before the change).
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bias_settled (ns) | at most 1000 | 672.8 | 923.8 | 487.1 |
+| preset_settled (mV) | at most 10 | 0.0001 | 0.0058 | 0.0002 |
+| preset_unit_current (%) | at most 1 | 0.11 | 0.70 | 0.10 |
+| bias_current_noise (1e-15/Hz) | at most 1.2 | 0.0010 | 0.0053 | 0.0003 |
+| vi_current_noise (1e-15/Hz) | at most 1.2 | 0.861 | 1.578 | 0.544 |
+| I_unit at vmid on the noise bench (uA) | | 87.4 | 64.1 | 117.5 |
+
+The noise bench reads ss at 125 C, where the lower level hurts most. I_unit there fell from 68.4 to 64.1 uA, and the noise rose by 17%, more than the current alone explains, because the transconductor share (about half of the noise at ss) now carries a larger part of I_unit. The hold margin at ss and this row pull against each other. The hold margin came back because a lower I_unit at ss and 125 C moves the band chosen for N = 8 one band up, while the noise needs a higher I_unit at that same point. The band 0 row at ff leaves no room to raise the level everywhere, so a fix has to lower the VI's own noise at ss and is not a count change.
