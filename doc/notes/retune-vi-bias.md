@@ -7,7 +7,7 @@ The redesigned VI (fixed share of 17.8 x I_VI, about 70% of the diode current at
 | band0_vmid at ff | at most 377 MHz | 382.9 MHz |
 | band_temperature at ss | at least 50 mV | -65.6 mV |
 
-I_unit's temperature slope is the fixed share's slope (that of I_VI) weighted by its share, plus the transconductor share's own drift. The transconductor on vctrl rises with temperature as its threshold falls, and at ss it sits closest to its turn-on (vmid is only 0.83 V at 1.71 V, and its degeneration resistor is high), so there it rises most. From the temperature bench's drift figures, I_unit at vmid fell by only about 3% from -40 to 125 C at ss, against about 15% at tt and 22% at ff. The frequency at vmid therefore rose by 16% (band 2) at ss, and N = 8 with band 3 chosen at 125 C needed 1.276 V at -40 C.
+I_unit's temperature slope is the fixed share's slope (that of I_VI) weighted by its share, plus the transconductor share's own drift. The transconductor on vctrl rises with temperature as its threshold falls, and at ss it sits closest to its turn-on (vmid is only 0.83 V at 1.71 V, and its degeneration resistor is high), so there it rises most. Estimated from the temperature bench's drift figures and the ring's own speed-up, I_unit at vmid fell by only about 3% from -40 to 125 C at ss, against about 15% at tt and 22% at ff. The frequency at vmid therefore rose by 16% (band 2) at ss, and N = 8 with band 3 chosen at 125 C needed 1.276 V at -40 C.
 
 Both rows pull the same way at ff and ss. Band 0 at ff is read at -40 C and falls with a lower level or a shallower slope. Band 15 at ss is read at 125 C, where it was 865 MHz against at least 795, so the level there could come down by about 8%. A steeper slope helps the hold margin at ss, and a lower level at ss also moves the band chosen hot for N = 8 one band up, which removes most of the cold shortfall.
 
@@ -59,4 +59,4 @@ Attempt 1 was also run through the bias, preset and noise benches at tt, ss and 
 | vi_current_noise (1e-15/Hz) | at most 1.2 | 0.861 | 1.578 | 0.544 |
 | I_unit at vmid on the noise bench (uA) | | 87.4 | 64.1 | 117.5 |
 
-The noise bench reads ss at 125 C, where the lower level hurts most. I_unit there fell from 68.4 to 64.1 uA, and the noise rose by 17%, more than the current alone explains, because the transconductor share (about half of the noise at ss) now carries a larger part of I_unit. The hold margin at ss and this row pull against each other. The hold margin came back because a lower I_unit at ss and 125 C moves the band chosen for N = 8 one band up, while the noise needs a higher I_unit at that same point. The band 0 row at ff leaves no room to raise the level everywhere, so a fix has to lower the VI's own noise at ss and is not a count change.
+The noise bench reads ss at 125 C, where the lower level hurts most. I_unit there fell from 68.4 to 64.1 uA, and the noise rose by 17%, more than the current alone explains. The likely cause, not split out by a run, is that the transconductor share (about half of the noise at ss in vi-noise.md) now carries a larger part of I_unit. The hold margin at ss and this row pull against each other. The hold margin came back because a lower I_unit at ss and 125 C moves the band chosen for N = 8 one band up, while the noise needs a higher I_unit at that same point. The band 0 row at ff leaves no room to raise the level everywhere, so a fix has to lower the VI's own noise at ss and is not a count change.
