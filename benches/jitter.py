@@ -470,9 +470,9 @@ def check_path_noise(path):
 
 def pump_noise(folder, vdd, temp, loop):
     """Output current noise of the pump with UP and DN both on, vctrl held at the operating point."""
-    code = int(round((float(loop["icp_a"]) * 1e6 - 8) / 2))
-    if not 0 <= code <= 15:
-        raise EstimateError(f"pump current {loop['icp_a']:g} A has no code")
+    code = loop["icp_code"]
+    if code not in range(16):
+        raise EstimateError(f"pump code {code!r} is not 0 to 15")
     nets = {"vdd": "vdd", "vss": "0", "en": "hi", "fast": "lo", "preset": "lo", "i_vi": "i_vi",
             "i_cp": "i_cp", "vmid": "vmid", "up": "hi", "upb": "lo", "dn": "hi", "dnb": "lo",
             "vctrl": "vctrl_held", "vc1": "vc1_held"}
@@ -522,7 +522,8 @@ def echoed(log_text, name):
 # estimate
 
 def check_loop(loop):
-    needed = ("f_out", "n", "band", "vctrl", "kvco_hz_per_v", "icp_a", "r_ohm", "c1_f", "c2_f", "pfd_reset_s")
+    needed = ("f_out", "n", "band", "vctrl", "kvco_hz_per_v", "icp_a", "icp_code", "r_ohm", "c1_f", "c2_f",
+              "pfd_reset_s")
     if not isinstance(loop, dict):
         raise EstimateError("loop must be a dict")
     missing = [key for key in needed if key not in loop]
@@ -537,7 +538,7 @@ def check_loop(loop):
 def estimate(folder, vdd, temp, loop, path_noise=None):
     """Random jitter at f_out by source, and the ripple jitter, for the loop described in loop.
 
-    loop holds f_out, n, band, vctrl, kvco_hz_per_v, icp_a, r_ohm, c1_f, c2_f and pfd_reset_s.
+    loop holds f_out, n, band, vctrl, kvco_hz_per_v, icp_a, icp_code, r_ohm, c1_f, c2_f and pfd_reset_s.
     The simulations run in folder through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. path_noise, when
     given, replaces current_path_noise with the same arguments and the same keys in its result.
     """
@@ -675,7 +676,7 @@ def report(result):
 
 # Nominal loop for a run outside the model bench. The band and the first vctrl come from the ring
 # bench, and the PFD's reset pulse from its note.
-NOMINAL = {"f_out": 750e6, "n": 15, "kvco_hz_per_v": 440e6, "icp_a": 20e-6, "r_ohm": 24e3,
+NOMINAL = {"f_out": 750e6, "n": 15, "kvco_hz_per_v": 440e6, "icp_a": 20e-6, "icp_code": 6, "r_ohm": 24e3,
            "c1_f": 20e-12, "c2_f": 0.5e-12}
 START_POINT = {"tt": (10, 0.87, 215e-12), "ss": (11, 0.86, 272e-12), "ff": (7, 0.87, 172e-12)}
 SEARCH_RUNS = 4

@@ -835,7 +835,7 @@ def jitter_figures(folder, fit, points):
 
     point = points[15]
     loop = {"f_out": 15 * F_REF, "n": 15, "band": point["band"], "vctrl": point["vctrl"],
-            "kvco_hz_per_v": point["kvco"], "icp_a": point["icp"], "r_ohm": fit.r, "c1_f": fit.c1,
+            "kvco_hz_per_v": point["kvco"], "icp_a": point["icp"], "icp_code": point["icp_code"], "r_ohm": fit.r, "c1_f": fit.c1,
             "c2_f": fit.c2, "pfd_reset_s": fit.reset}
     try:
         result = jitter.estimate(str(Path(folder) / "jitter"), fit.vdd, float(fit.data["temp"]), loop)

@@ -14,6 +14,7 @@ import modelfit  # noqa: E402
 
 F_REF = 50e6
 CURVE_POINTS = 33
+CENTRAL = 0.2
 N_VALUES = range(8, 16)
 BANDS = 16
 TARGET_CROSSOVER = 2.1e6
@@ -89,7 +90,13 @@ def crossover(current, r_ohm, kappa):
 
 def pick_code(fit, band, n_total):
     vctrl, freq = band_curve(fit, band)
-    kappa = relative_gain(vctrl, freq, n_total * F_REF)
+    target = n_total * F_REF
+
+    # The search picks the band that locks nearest vmid at the corner in use, so a band that would lock
+    # far from vmid at the fit's corner is only chosen at another corner, where it locks near vmid.
+    # Its kappa is therefore taken no further than CENTRAL from vmid, inside the fitted span.
+    span = np.interp([fit["vmid"] - CENTRAL, fit["vmid"] + CENTRAL], vctrl, freq)
+    kappa = relative_gain(vctrl, freq, min(max(target, span[0]), span[1]))
     errors = [abs(crossover(current, fit["r_ohm"], kappa) - TARGET_CROSSOVER) for current in fit["icp_a"]]
     return int(np.argmin(errors))
 

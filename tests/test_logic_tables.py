@@ -29,12 +29,12 @@ def linear_fit(slope=305.45e6, low=300e6, step=50e6, r_ohm=24e3):
 # pump code table
 
 def test_code_for_known_crossover():
-    # kappa = slope / 500 MHz = 0.6109/V, so 18 uA (code 5) gives 2.1 MHz at N = 10
+    # kappa = slope / 500 MHz = 0.6109/V, so 18 uA (code 5) gives 2.1 MHz at N = 10 (band 2 locks at 0.777 V)
     fit = linear_fit()
-    kappa = icp_table.relative_gain(*icp_table.band_curve(fit, 4), 500e6)
+    kappa = icp_table.relative_gain(*icp_table.band_curve(fit, 2), 500e6)
     assert kappa == pytest.approx(305.45e6 / 500e6, rel=1e-6)
     assert icp_table.crossover(18e-6, 24e3, kappa) == pytest.approx(2.1e6, rel=1e-3)
-    assert icp_table.pick_code(fit, 4, 10) == 5
+    assert icp_table.pick_code(fit, 2, 10) == 5
     # 600 MHz needs 21.6 uA: code 7 (22 uA), not 6 (20 uA)
     assert icp_table.pick_code(fit, 4, 12) == 7
 
@@ -55,6 +55,19 @@ def test_target_above_band_is_clamped_to_its_top():
     assert icp_table.relative_gain(vctrl, freq, 100e6) == pytest.approx(305.45e6 / bottom, rel=1e-6)
 
 
+def test_far_lock_takes_kappa_inside_the_central_span():
+    # band 0 tops out at 559.6 MHz, so N = 15 takes kappa at vmid + 0.2 V, where band 0 runs at
+    # 490.7 MHz: 0.6225/V, so 17.6 uA is wanted and code 5 (18 uA) beats code 4 (16 uA)
+    fit = linear_fit()
+    edge = 300e6 + 305.45e6 * (VMID + 0.2 - 0.45)
+    kappa = 305.45e6 / edge
+    wanted = 2.1e6 * 2 * math.pi / (24e3 * kappa * 50e6)
+    assert wanted == pytest.approx(17.6e-6, rel=0.01)
+    assert icp_table.pick_code(fit, 0, 15) == 5
+    # band 15 starts at 1050 MHz, so its kappa comes from vmid - 0.2 V and wants the top code
+    assert icp_table.pick_code(fit, 15, 15) == 15
+
+
 def test_rendered_table():
     fit = linear_fit()
     text = icp_table.render(icp_table.build_table(fit), "fit.json", "tt")
@@ -63,7 +76,7 @@ def test_rendered_table():
     assert "module pll_icp_table (" in lines
     rows = [line for line in lines if line.strip().startswith("{4'd")]
     assert len(rows) == 128
-    assert "{4'd4, 3'd2}: icp = 4'd5;" in text
+    assert "{4'd2, 3'd2}: icp = 4'd5;" in text
     assert "{4'd4, 3'd4}: icp = 4'd7;" in text
 
 
