@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import modelfit  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -17,8 +18,6 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_CODE = 7
 N_DIV = 8 + N_CODE
-ICP_CODE = 6
-VMID_RATIO = 0.486
 REF_LEAD = 0.5e-9
 RING_START = 2e-9
 OPEN_CYCLES = 20
@@ -27,9 +26,7 @@ REF_START = 10e-9
 STEP_CHECK = 50e-12
 SETTLE = 1.5e-6
 LOCKED_CYCLES = 10
-SCAN_STOP = 30e-9
-SCAN_FROM = 12e-9
-SCAN_STEP = 27e-12
+MODEL_STEP = 20e-12
 
 # The ring's period settles within about 0.01% some 60 ns after en_ring, so settled figures start there
 SETTLED_FROM = 60e-9
@@ -42,13 +39,6 @@ MAX_STEP = {"tt": 18e-12, "ss": 18e-12, "ff": 18e-12}
 # Open-loop step runs
 SWEEP = [27e-12, 18e-12, 12e-12, 9e-12]
 SWEEP_STOP = 250e-9
-SWEEP_REFERENCE = 9e-12
-
-# Stand-in for the lock voltage, a secant on vctrl in short open-loop runs
-GAIN_GUESS = 450e6
-SECANT_STOP = 100e-9
-SECANT_RUNS = 3
-SECANT_TOLERANCE = 2e-4
 
 PINS = ["ref", "en_bias", "bias_fast", "en_ring", "en_cp", "preset", "b3", "b2", "b1", "b0",
         "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0"]
@@ -58,35 +48,31 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def deck(vdd, band, stop, step, vctrl=None, ref_rises=None, close_at=None,
+def deck(vdd, band, icp_code, vctrl, stop, step, ref_rises=None, close_at=None,
          save=("ref", "fb", "clk_out")):
     """One transient of the whole loop.
 
-    Without vctrl the preset holds vctrl at vmid. With vctrl, the preset is low, vctrl and vc1 start
-    there by .ic and hold on the filter while the pump is off, and close_at enables the pump.
+    The preset is low, vctrl and vc1 start at vctrl by .ic and hold on the filter while the pump is
+    off, and close_at enables the pump (never, without it).
     """
     if ref_rises is None:
         ref_rises = REF_START + T_REF * np.arange(int(stop / T_REF) + 1)
-    static = dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(ICP_CODE, 4)))
+    static = dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(icp_code, 4)))
     static |= dict(zip(["n2", "n1", "n0"], bits(N_CODE, 3)))
     # The operating point starts with the bias settled, so bias_fast stays low and the filter stays in
-    static |= {"en_bias": 1, "bias_fast": 0, "preset": int(vctrl is None)}
+    static |= {"en_bias": 1, "bias_fast": 0, "preset": 0}
     static |= dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
-    if vctrl is None:
-        static["en_cp"] = 0
     tie = {pin: ("tie_high" if level else "tie_low") for pin, level in static.items()}
 
     lines = [stimulus.line("high", vdd, "tie_high", "vdrv"), stimulus.line("low", 0, "tie_low", "vdrv")]
     lines.append(stimulus.line("en_ring", f"pwl(0 0 {RING_START} 0 {RING_START + 100e-12} {vdd})", supply="vdrv"))
-    if vctrl is not None:
-        # The pump line is there even when it stays off, so that the open and closed decks are the same until close
-        enable = stop + 1e-9 if close_at is None else close_at
-        lines.append(stimulus.line("en_cp", f"pwl(0 0 {enable} 0 {enable + 100e-12} {vdd})", supply="vdrv"))
+    # The pump line is there even when it stays off, so that the open and closed decks are the same until close
+    enable = stop + 1e-9 if close_at is None else close_at
+    lines.append(stimulus.line("en_cp", f"pwl(0 0 {enable} 0 {enable + 100e-12} {vdd})", supply="vdrv"))
     lines.append(stimulus.line("ref", reference_wave(ref_rises, vdd), supply="vdrv"))
     ports = " ".join(tie.get(pin, pin) for pin in PINS)
     vectors = " ".join(f"v({name})" for name in save)
-    start = "" if vctrl is None else f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f}"
-    return f"""* whole loop, band {band}
+    return f"""* whole loop, band {band}, pump code {icp_code}
 {spicerun.include_lines()}
 .include "{ROOT / 'spice' / 'div.spice'}"
 .include "{ROOT / 'spice' / 'pll.spice'}"
@@ -96,7 +82,7 @@ vdrv vdrv 0 {vdd}
 {chr(10).join(lines)}
 xpll vdd 0 {ports} clk_out fb pll
 cload clk_out 0 100f
-{start}
+.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f}
 .options method=trap
 .save {vectors} i(vsup)
 .control
@@ -110,60 +96,22 @@ wrdata loop.txt {vectors} i(vsup)
 """
 
 
-def open_frequency(folder, vdd, band, step, vctrl=None, stop=SCAN_STOP, start=SCAN_FROM, name="scan"):
-    spicerun.run(deck(vdd, band, stop, step, vctrl, save=("clk_out",)), folder, name)
-    wave = spicerun.read_wrdata(folder / "loop.txt", ["v(clk_out)"])
-    return measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=start)
-
-
-# Temporary stand-ins for the model's fit.search_band(n) and fit.lock_voltage(band, f_target), which
-# replace these two once the model lands. They run the transistor ring, buffer and divider open loop.
-
-def search_band(folder, vdd, target, step):
-    """The logic's search at the preset: MSB first, then the nearer of the result and the band above."""
-    found, band = {}, 0
-    for bit in (8, 4, 2, 1):
-        trial = band | bit
-        found[trial] = open_frequency(folder, vdd, trial, step, name=f"scan{trial}")
-        if found[trial] < target:
-            band = trial
-    for trial in (band, band + 1):
-        if trial not in found and trial <= 15:
-            found[trial] = open_frequency(folder, vdd, trial, step, name=f"scan{trial}")
-    nearer = min((trial for trial in (band, band + 1) if trial in found), key=lambda trial: abs(found[trial] - target))
-    return nearer, found
-
-
-def lock_voltage(folder, vdd, band, target, step, f_vmid):
-    """vctrl for the target frequency in the band: two steps of a guessed gain from vmid, then a secant."""
-    vctrl = VMID_RATIO * vdd + (target - f_vmid) / GAIN_GUESS
-    points = []
-    for run in range(SECANT_RUNS):
-        frequency = open_frequency(folder, vdd, band, step, vctrl, SECANT_STOP, SETTLED_FROM, f"secant{run}")
-        points.append((vctrl, frequency))
-        if abs(frequency / target - 1) < SECANT_TOLERANCE:
-            return vctrl, points
-        if run == 0:
-            vctrl += (target - frequency) / GAIN_GUESS
-            continue
-        (v0, f0), (v1, f1) = points[-2:]
-        if f1 == f0:
-            raise measure.MeasureError(f"the ring did not move between vctrl {v0:.4f} and {v1:.4f} V")
-        vctrl = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-    return vctrl, points
-
-
-def operating_point(folder, vdd, target, step):
-    band, found = search_band(folder, vdd, target, SCAN_STEP)
-    vctrl, points = lock_voltage(folder, vdd, band, target, step, found[band])
-    for trial, frequency in sorted(found.items()):
-        print(f"f_band{trial}_mhz = {frequency / 1e6:.3f}")
-    for run, (voltage, frequency) in enumerate(points):
-        print(f"secant{run}_v = {voltage:.5f}")
-        print(f"secant{run}_mhz = {frequency / 1e6:.4f}")
-    print(f"band = {band}")
-    print(f"vctrl_lock_v = {vctrl:.5f}")
-    return band, vctrl
+def operating_point(folder, vdd, temp, corner):
+    """Band, lock voltage and pump code at N = 15 from the model's fit of this corner's blocks."""
+    data = modelfit.make_search_fit(folder, vdd, temp, corner, N_DIV)
+    fit = modelfit.Fit(data)
+    point = fit.operating_point(N_CODE)
+    for entry in data["bands"]:
+        print(f"f_band{entry['band']}_vmid_mhz = {fit.at_vmid(entry['band']) / 1e6:.3f}")
+    print(f"vmid_v = {fit.vmid:.4f}")
+    print(f"shape_residual_pct = {100 * data['shape_residual']:.3f}")
+    print(f"pump_mismatch_ppm = {1e6 * fit.mismatch:.1f}")
+    print(f"band = {point['band']}")
+    print(f"vctrl_lock_v = {point['vctrl']:.5f}")
+    print(f"kvco_mhz_per_v = {point['kvco'] / 1e6:.2f}")
+    print(f"icp_code = {point['icp_code']}")
+    print(f"icp_ua = {point['icp'] * 1e6:.2f}")
+    return fit, point
 
 
 def lock_figures(errors, out_period):
@@ -220,14 +168,14 @@ def cpu_seconds():
     return children.ru_utime + children.ru_stime
 
 
-def step_sweep(folder, vdd):
+def step_sweep(folder, vdd, temp, corner):
     """Open loop at the lock point with each step setting: per-period jitter, frequency and CPU."""
-    target = N_DIV * F_REF
-    band, vctrl = operating_point(folder, vdd, target, SWEEP_REFERENCE)
+    _, point = operating_point(folder, vdd, temp, corner)
+    band, vctrl, code = point["band"], point["vctrl"], point["icp_code"]
     for step in SWEEP:
         label = f"{step * 1e12:.0f}ps"
         before = cpu_seconds()
-        log = spicerun.run(deck(vdd, band, SWEEP_STOP, step, vctrl, save=("fb", "clk_out")), folder, f"sweep_{label}")
+        log = spicerun.run(deck(vdd, band, code, vctrl, SWEEP_STOP, step, save=("fb", "clk_out")), folder, f"sweep_{label}")
         cpu = cpu_seconds() - before
         wave = spicerun.read_wrdata(folder / "loop.txt", ["v(fb)", "v(clk_out)"])
         os.replace(folder / "loop.txt", folder / f"sweep_{label}.txt")
@@ -242,14 +190,15 @@ def step_sweep(folder, vdd):
         print(f"cpu_per_ns_{label} = {cpu / (SWEEP_STOP * 1e9):.3f}")
 
 
-def lock_run(folder, vdd, step):
+def lock_run(folder, vdd, temp, corner, step):
     target = N_DIV * F_REF
-    band, vctrl = operating_point(folder, vdd, target, step)
+    fit, point = operating_point(folder, vdd, temp, corner)
+    band, vctrl, code = point["band"], point["vctrl"], point["icp_code"]
 
     # open loop at the lock voltage, 20 reference cycles
     open_stop = RING_START + OPEN_CYCLES * T_REF
     rises = REF_START + T_REF * np.arange(int(open_stop / T_REF) + 1)
-    spicerun.run(deck(vdd, band, open_stop, step, vctrl, rises), folder, "open")
+    spicerun.run(deck(vdd, band, code, vctrl, open_stop, step, rises), folder, "open")
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)"])
     f_open = measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=SETTLED_FROM)
     print(f"f_preset_mhz = {f_open / 1e6:.4f}")
@@ -258,7 +207,7 @@ def lock_run(folder, vdd, step):
     # closed loop, the same deck until the reference jumps to REF_LEAD ahead of fb
     stop = CLOSE_AFTER + SETTLE + (LOCKED_CYCLES + 3) * T_REF
     close_at, rises = phase_step(edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd), rises, stop)
-    closed = deck(vdd, band, stop, step, vctrl, rises, close_at, save=("ref", "fb", "clk_out", "xpll.vctrl"))
+    closed = deck(vdd, band, code, vctrl, stop, step, rises, close_at, save=("ref", "fb", "clk_out", "xpll.vctrl"))
     log = spicerun.run(closed, folder, "closed")
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vctrl)", "i(vsup)"])
     np.savetxt(folder / "vctrl.txt", np.column_stack([wave["time"], wave["v(xpll.vctrl)"]])[::20])
@@ -282,30 +231,41 @@ def lock_run(folder, vdd, step):
     print(f"power_mw = {measure.power_mw(wave['time'], wave['i(vsup)'], vdd, *window):.3f}")
     print(f"time_steps = {spicerun.stats(log)['steps']}")
 
-    # CPU of every ngspice run of this bench: search, secant, open loop and closed loop
+    # the model's phase step from the same start, trimmed to the transistor run's edges
+    _, model = modelfit.phase_step(folder, fit, band, vctrl, f_open, REF_LEAD, N_DIV, stop, MODEL_STEP, code)
+    if model.size < errors.size:
+        raise measure.MeasureError(f"the model gave {model.size} phase errors, the transistor run {errors.size}")
+    model = model[:errors.size]
+    if abs(model[0] - REF_LEAD) > STEP_CHECK:
+        raise measure.MeasureError(f"the model's step started at {model[0] * 1e12:.0f} ps, not {REF_LEAD * 1e12:.0f} ps")
+    np.savetxt(folder / "model_phase_error.txt", model)
+    settled = model[-LOCKED_CYCLES:]
+    print(f"model_spe_ps = {abs(float(np.mean(settled))) * 1e12:.2f}")
+    print(f"model_spe_slope_ps = {measure.slope_per_cycle(settled) * 1e12:.4f}")
+    print(f"agree_pct = {measure.trajectory_gap_pct(errors, model, REF_LEAD, LOCKED_CYCLES):.2f}")
+
+    # CPU of every run of this bench: fit, open loop, closed loop and model
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 def main():
     if sys.argv[1:] == ["model"]:
-        import modelfit
         modelfit.model_bench()
         return
     if sys.argv[1:] not in (["loop"], ["step"]):
         sys.exit("usage: loop.py loop|step|model")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, vdd, temp = modelfit.environment()
     corner = os.environ["SIGNOFF_CORNER"]
     if sys.argv[1] == "step":
-        step_sweep(folder, vdd)
+        step_sweep(folder, vdd, temp, corner)
     elif corner not in MAX_STEP:
         sys.exit(f"loop bench failed: no time step chosen for corner {corner}")
     else:
-        lock_run(folder, vdd, MAX_STEP[corner])
+        lock_run(folder, vdd, temp, corner, MAX_STEP[corner])
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, measure.MeasureError, ValueError) as error:
+    except (spicerun.SimulationError, measure.MeasureError, modelfit.FitError, ValueError) as error:
         sys.exit(f"loop bench failed: {error}")

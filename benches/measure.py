@@ -178,3 +178,18 @@ def slope_per_cycle(values):
     """Least-squares slope of values taken once a cycle, in units per cycle."""
     series = _vector(values, "values", 2)
     return float(np.polyfit(np.arange(series.size), series, 1)[0])
+
+
+def trajectory_gap_pct(first, second, step, settled=10):
+    """Largest gap between two phase-error trajectories sampled at the same reference edges, in % of step.
+
+    Each trajectory is taken from its own settled value, its mean over the last `settled` samples.
+    """
+    a = _vector(first, "first trajectory", settled + 1)
+    b = _vector(second, "second trajectory", settled + 1)
+    if a.size != b.size:
+        raise MeasureError(f"trajectories of {a.size} and {b.size} edges cannot be compared")
+    if not (np.isfinite(step) and step > 0):
+        raise MeasureError(f"step {step!r} must be positive")
+    gap = (a - np.mean(a[-settled:])) - (b - np.mean(b[-settled:]))
+    return float(100 * np.max(np.abs(gap)) / step)

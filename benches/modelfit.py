@@ -95,25 +95,27 @@ class Fit:
             self.vmid = float(data["vmid"])
             self.v_low = float(data["vctrl_low"])
             self.v_high = float(data["vctrl_high"])
-            bands = sorted(data["bands"], key=lambda entry: entry["band"])
-            self.f_vmid = []
-            for index, entry in enumerate(bands):
-                if entry["band"] != index:
-                    raise FitError(f"band {index} missing from the fit")
+            self.partial = bool(data.get("partial", False))
+            self.f_vmid = [None] * 16
+            for entry in data["bands"]:
+                index = int(entry["band"])
+                if not 0 <= index < 16 or self.f_vmid[index] is not None:
+                    raise FitError(f"band {entry['band']} out of range or repeated")
                 v, f = np.asarray(entry["vctrl"], dtype=float), np.asarray(entry["freq_hz"], dtype=float)
                 if v.size != f.size or v.size == 0 or np.any(np.diff(v) <= 0):
                     raise FitError(f"band {index}: vctrl must be ascending and match freq_hz")
                 at_vmid = np.nonzero(np.abs(v - self.vmid) < 1e-6)[0]
                 if at_vmid.size != 1:
                     raise FitError(f"band {index} has no point at vmid")
-                self.f_vmid.append(float(f[at_vmid[0]]))
-            if len(self.f_vmid) != 16:
-                raise FitError(f"{len(self.f_vmid)} bands in the fit, need 16")
+                self.f_vmid[index] = float(f[at_vmid[0]])
+            missing = [band for band, f in enumerate(self.f_vmid) if f is None]
+            if missing and not self.partial:
+                raise FitError(f"bands {missing} missing from the fit")
             shape = data["shape"]
             self.band_lo, self.band_hi = int(shape["band_lo"]), int(shape["band_hi"])
             self.a_lo = [float(x) for x in shape["a_lo"]]
             self.a_hi = [float(x) for x in shape["a_hi"]]
-            self.slope = [float(x) for x in shape["slope"]]
+            self.slope = [None if x is None else float(x) for x in shape["slope"]]
             self.icp_a = [float(x) for x in data["icp_a"]]
             if len(self.icp_a) != 16 or min(self.icp_a) <= 0:
                 raise FitError("icp_a needs 16 positive currents")
@@ -129,6 +131,9 @@ class Fit:
             raise FitError(f"fit data incomplete or garbled: {error!r}")
         if len(self.a_lo) != 3 or len(self.a_hi) != 3 or len(self.slope) != 16:
             raise FitError("shape needs three coefficients at each end and a slope for every band")
+        for band in (self.band_lo, self.band_hi):
+            if not 0 <= band < 16 or self.f_vmid[band] is None or self.slope[band] is None:
+                raise FitError(f"shape band {band} has no fitted curve")
         if not (self.r > 0 and self.c1 > 0 and self.c2 > 0 and self.reset > 0):
             raise FitError("filter and reset values must be positive")
         if len(self.late) != 2 or min(self.late) <= 0:
@@ -142,14 +147,22 @@ class Fit:
         except (OSError, json.JSONDecodeError) as error:
             raise FitError(f"cannot read fit {path}: {error}")
 
+    def at_vmid(self, band):
+        if not 0 <= band < 16 or self.f_vmid[band] is None:
+            raise FitError(f"band {band} was not fitted")
+        return self.f_vmid[band]
+
     def _coefficients(self, band):
+        self.at_vmid(band)
+        if self.slope[band] is None:
+            raise FitError(f"band {band} has no fitted slope")
         _, a2, a3 = curvature(band, self.band_lo, self.band_hi, self.a_lo, self.a_hi)
         return self.slope[band], a2, a3
 
     def frequency(self, band, vctrl):
         a1, a2, a3 = self._coefficients(band)
         dv = min(max(vctrl, self.v_low), self.v_high) - self.vmid
-        return self.f_vmid[band] * (1 + dv * (a1 + dv * (a2 + dv * a3)))
+        return self.at_vmid(band) * (1 + dv * (a1 + dv * (a2 + dv * a3)))
 
     def kvco(self, band, vctrl):
         if not self.v_low <= vctrl <= self.v_high:
@@ -159,25 +172,8 @@ class Fit:
         return self.f_vmid[band] * (a1 + 2 * a2 * dv + 3 * a3 * dv * dv)
 
     def search_band(self, n):
-        """The logic's band search at vmid for N = 8 + n, on counts of fb edges over 32 reference cycles.
-
-        A trial bit is kept while the count is at most 32. The result and the band above are then
-        counted again and the band above is kept only if its count is strictly nearer 32. Counts
-        are taken as the nearest whole number, so a band within half an edge of a tie can come out
-        either way in the logic itself.
-        """
-        divide = 8 + n
-
-        def count(band):
-            return round(COUNT_CYCLES * self.f_vmid[band] / (divide * F_REF))
-
-        band = 0
-        for bit in (8, 4, 2, 1):
-            if count(band | bit) <= COUNT_CYCLES:
-                band |= bit
-        if band < 15 and abs(count(band + 1) - COUNT_CYCLES) < abs(count(band) - COUNT_CYCLES):
-            band += 1
-        return band
+        """The logic's band search at vmid for N = 8 + n (see search_path)."""
+        return search_path(n, self.at_vmid)
 
     def lock_voltage(self, band, f_target):
         """vctrl at which band gives f_target, by bisection over the compliance range."""
@@ -205,6 +201,29 @@ class Fit:
             icp_code = logic_icp_code(band, divide)
         return {"n": divide, "band": band, "vctrl": v_lock, "kvco": kvco, "icp_code": icp_code,
                 "icp": self.icp_a[icp_code]}
+
+
+def search_path(n, at_vmid):
+    """The logic's band search at vmid for N = 8 + n, on counts of fb edges over 32 reference cycles.
+
+    at_vmid(band) gives a band's frequency at vmid and is asked only for the bands that the search
+    counts. A trial bit is kept while the count is at most 32. The result and the band above are
+    then counted again and the band above is kept only if its count is strictly nearer 32. Counts
+    are taken as the nearest whole number, so a band within half an edge of a tie can come out
+    either way in the logic itself.
+    """
+    divide = 8 + n
+
+    def count(band):
+        return round(COUNT_CYCLES * at_vmid(band) / (divide * F_REF))
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if count(band | bit) <= COUNT_CYCLES:
+            band |= bit
+    if band < 15 and abs(count(band + 1) - COUNT_CYCLES) < abs(count(band) - COUNT_CYCLES):
+        band += 1
+    return band
 
 
 # loop gain
@@ -462,21 +481,55 @@ def ring_points(points, vdd, temp, folder, name):
     return [result["f"] for result in results]
 
 
-def make_fit(folder, vdd, temp, corner="tt"):
-    """Every block run of the fit, written to folder/fit.json. Returns the dictionary."""
+def fit_blocks(folder, vdd, temp):
+    """Pump, filter and PFD runs: every entry of the fit besides the ring's."""
     vmid, icp, mismatch = fit_pump(folder, vdd, temp)
     r, c1, c2 = fit_filter(folder, vmid, temp)
     reset, pfd_gain, late = fit_pfd(folder, vdd, temp)
+    return {"vdd": vdd, "temp": temp, "vmid": vmid, "vctrl_low": VCTRL_LOW, "vctrl_high": vdd - HEADROOM,
+            "icp_a": icp, "pump_mismatch_by_code": mismatch, "r_ohm": r, "c1_f": c1, "c2_f": c2,
+            "pfd_reset_s": reset, "pfd_gain": pfd_gain, "pfd_late_s": late}
+
+
+def band_shape(table, band, vmid):
+    """Shape coefficients of a band's points and the largest misfit of the cubic among them."""
+    points = table[band]
+    a1, a2, a3 = shape_coefficients(list(points), list(points.values()), vmid, points[vmid])
+    residual = 0.0
+    for v, f in points.items():
+        dv = v - vmid
+        residual = max(residual, abs(points[vmid] * (1 + dv * (a1 + dv * (a2 + dv * a3))) / f - 1))
+    return [a1, a2, a3], residual
+
+
+def assemble(corner, blocks, table, searched, shapes, slope, residual, mismatch_code, partial=False):
+    """The fit dictionary from the block runs and the ring's points {band: {vctrl: f}}."""
+    data = {"corner": corner, **blocks,
+            "bands": [{"band": band, "vctrl": sorted(table[band]),
+                       "freq_hz": [table[band][v] for v in sorted(table[band])]} for band in sorted(table)],
+            "pump_mismatch": blocks["pump_mismatch_by_code"][mismatch_code],
+            "shape": {"band_lo": searched[0], "band_hi": searched[-1],
+                      "a_lo": shapes[searched[0]], "a_hi": shapes[searched[-1]], "slope": slope},
+            "shape_residual": residual}
+    if partial:
+        data["partial"] = True
+    return data
+
+
+def save_fit(folder, data):
+    with open(Path(folder) / "fit.json", "w") as handle:
+        json.dump(data, handle, indent=1)
+
+
+def make_fit(folder, vdd, temp, corner="tt"):
+    """Every block run of the fit, written to folder/fit.json. Returns the dictionary."""
+    blocks = fit_blocks(folder, vdd, temp)
+    vmid = blocks["vmid"]
 
     # every band at vmid, for the search
     f_vmid = ring_points([(band, vmid) for band in range(16)], vdd, temp, folder, "fit_vmid")
     table = {band: {vmid: f} for band, f in enumerate(f_vmid)}
-    partial = {"vdd": vdd, "vmid": vmid, "vctrl_low": VCTRL_LOW, "vctrl_high": vdd - HEADROOM,
-               "bands": [{"band": b, "vctrl": [vmid], "freq_hz": [f]} for b, f in enumerate(f_vmid)],
-               "shape": {"band_lo": 0, "band_hi": 0, "a_lo": [0, 0, 0], "a_hi": [0, 0, 0], "slope": [0] * 16},
-               "icp_a": icp, "pump_mismatch": 0.0, "r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset,
-               "pfd_late_s": late}
-    searched = sorted({Fit(partial).search_band(n - 8) for n in (N_RANGE[0], N_RANGE[-1])})
+    searched = sorted({search_path(n - 8, lambda band: table[band][vmid]) for n in (N_RANGE[0], N_RANGE[-1])})
 
     # tuning curve in the bands that N = 8 and 15 pick
     # Every other band gets one more point, so the pump table has a slope in each band
@@ -484,8 +537,10 @@ def make_fit(folder, vdd, temp, corner="tt"):
     extra += [(band, vmid + SLOPE_OFFSET) for band in range(16) if band not in searched]
     for (band, v), f in zip(extra, ring_points(extra, vdd, temp, folder, "fit_shape")):
         table[band][v] = f
-    shapes = {band: shape_coefficients(list(table[band]), list(table[band].values()), vmid, table[band][vmid])
-              for band in searched}
+    shapes, residual = {}, 0.0
+    for band in searched:
+        shapes[band], misfit = band_shape(table, band, vmid)
+        residual = max(residual, misfit)
     slope = []
     for band in range(16):
         if band in shapes:
@@ -494,27 +549,43 @@ def make_fit(folder, vdd, temp, corner="tt"):
             _, a2, a3 = curvature(band, searched[0], searched[-1], shapes[searched[0]], shapes[searched[-1]])
             v = vmid + SLOPE_OFFSET
             slope.append(slope_from_point(table[band][vmid], v, table[band][v], vmid, a2, a3))
-    residual = 0.0
-    for band in searched:
-        a1, a2, a3 = shapes[band]
-        for v, f in table[band].items():
-            dv = v - vmid
-            residual = max(residual, abs(table[band][vmid] * (1 + dv * (a1 + dv * (a2 + dv * a3))) / f - 1))
 
-    code = int(np.argmin([abs(current - 21e-6) for current in icp]))
-    data = {
-        "corner": corner, "vdd": vdd, "temp": temp, "vmid": vmid,
-        "vctrl_low": VCTRL_LOW, "vctrl_high": vdd - HEADROOM,
-        "bands": [{"band": band, "vctrl": sorted(table[band]), "freq_hz": [table[band][v] for v in sorted(table[band])]}
-                  for band in range(16)],
-        "icp_a": icp, "pump_mismatch": mismatch[code], "pump_mismatch_by_code": mismatch,
-        "r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset, "pfd_gain": pfd_gain, "pfd_late_s": late,
-        "shape": {"band_lo": searched[0], "band_hi": searched[-1],
-                  "a_lo": shapes[searched[0]], "a_hi": shapes[searched[-1]], "slope": slope},
-        "shape_residual": residual,
-    }
-    with open(Path(folder) / "fit.json", "w") as handle:
-        json.dump(data, handle, indent=1)
+    code = int(np.argmin([abs(current - 21e-6) for current in blocks["icp_a"]]))
+    data = assemble(corner, blocks, table, searched, shapes, slope, residual, code)
+    save_fit(folder, data)
+    return data
+
+
+def make_search_fit(folder, vdd, temp, corner, divide):
+    """The part of the fit that one operating point uses, written to folder/fit.json.
+
+    The ring runs at vmid one band at a time along the search for N = divide, then at the shape
+    points of the band that the search ends in. The pump mismatch is the one at the pump code that
+    the logic's table gives there. Returns the dictionary, marked partial.
+    """
+    blocks = fit_blocks(folder, vdd, temp)
+    vmid = blocks["vmid"]
+
+    # bands at vmid as the search asks for them
+    table = {}
+
+    def at_vmid(band):
+        if band not in table:
+            table[band] = {vmid: ring_points([(band, vmid)], vdd, temp, folder, f"fit_vmid{band}")[0]}
+        return table[band][vmid]
+
+    band = search_path(divide - 8, at_vmid)
+
+    # tuning curve of that band
+    extra = [(band, v) for v in shape_vctrl(vmid, vdd)]
+    for (_, v), f in zip(extra, ring_points(extra, vdd, temp, folder, "fit_shape")):
+        table[band][v] = f
+    shape, residual = band_shape(table, band, vmid)
+    slope = [shape[0] if trial == band else None for trial in range(16)]
+
+    code = logic_icp_code(band, divide)
+    data = assemble(corner, blocks, table, [band], {band: shape}, slope, residual, code, partial=True)
+    save_fit(folder, data)
     return data
 
 
@@ -541,10 +612,10 @@ def bits(value, width):
 
 
 def model_cards(fit, scale=1.0, phase0=-0.25):
-    vco = [f"f{band}={f:.6e}" for band, f in enumerate(fit.f_vmid)]
+    vco = [f"f{band}={f:.6e}" for band, f in enumerate(fit.f_vmid) if f is not None]
     vco += [f"vmid={fit.vmid:.5f}", f"vlow={fit.v_low:.4f}", f"vhigh={fit.v_high:.4f}",
             f"band_lo={fit.band_lo}", f"band_hi={fit.band_hi}"]
-    vco += [f"k{band}={a:.6e}" for band, a in enumerate(fit.slope)]
+    vco += [f"k{band}={a:.6e}" for band, a in enumerate(fit.slope) if a is not None]
     vco += [f"a{k + 1}_lo={a:.6e}" for k, a in enumerate(fit.a_lo) if k]
     vco += [f"a{k + 1}_hi={a:.6e}" for k, a in enumerate(fit.a_hi) if k]
     vco += [f"scale={scale:.9f}", f"vdd={fit.vdd}", f"phase0={phase0:.6f}"]

@@ -272,3 +272,52 @@ def test_slope_sign_and_size():
         measure.slope_per_cycle([1.0])
     with pytest.raises(MeasureError):
         measure.slope_per_cycle([1.0, np.nan, 2.0])
+
+
+# model agreement
+
+def settling(cycles=60, settled=-15e-12):
+    """A damped phase step from 500 ps that ends at a settled error."""
+    k = np.arange(cycles)
+    return settled + (0.5e-9 - settled) * np.exp(-k / 8) * np.cos(k / 6)
+
+
+def test_equal_trajectories_agree_fully():
+    errors = settling()
+    assert measure.trajectory_gap_pct(errors, errors.copy(), 0.5e-9) == 0
+
+
+def test_a_constant_offset_is_not_a_gap():
+    errors = settling()
+    assert measure.trajectory_gap_pct(errors, errors + 40e-12, 0.5e-9) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_known_gap_is_its_share_of_the_step(order):
+    errors = settling()
+    other = errors.copy()
+    other[5] += 100e-12
+    other[20] -= 30e-12
+    pair = (errors, other) if order == 0 else (other, errors)
+    assert measure.trajectory_gap_pct(*pair, 0.5e-9) == pytest.approx(20.0, rel=1e-6)
+
+
+def test_gap_in_the_settled_window_moves_the_reference():
+    errors = np.zeros(30)
+    other = errors.copy()
+    other[-10:] += 10e-12
+    # the other's own settled value absorbs the shift, so its early samples sit 10 ps below it
+    assert measure.trajectory_gap_pct(errors, other, 0.5e-9) == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second, step", [
+    (settling(60), settling(59), 0.5e-9),
+    (settling(8), settling(8), 0.5e-9),
+    (np.where(np.arange(60) == 9, np.nan, settling()), settling(), 0.5e-9),
+    (["a"] * 60, settling(), 0.5e-9),
+    (settling(), settling(), 0.0),
+    (settling(), settling(), -0.5e-9),
+])
+def test_agreement_rejects_bad_input(first, second, step):
+    with pytest.raises(MeasureError):
+        measure.trajectory_gap_pct(first, second, step)

@@ -332,3 +332,58 @@ def test_phase_step_rejects_a_lead_past_the_first_edge(tmp_path):
     fit = modelfit.Fit(fit_data())
     with pytest.raises(FitError):
         modelfit.phase_step(tmp_path, fit, 12, 0.9, 750e6, 6e-9, 15, 1e-6, 20e-12, icp_code=6)
+
+
+# partial fits
+
+def partial_data(keep=(8, 12, 13, 14)):
+    data = fit_data()
+    data["bands"] = [entry for entry in data["bands"] if entry["band"] in keep]
+    data["shape"] = {"band_lo": 12, "band_hi": 12, "a_lo": list(SHAPE), "a_hi": list(SHAPE),
+                     "slope": [SHAPE[0] if band == 12 else None for band in range(16)]}
+    data["partial"] = True
+    return data
+
+
+def test_search_path_asks_only_for_the_bands_it_counts():
+    f_vmid = [250e6 + 40e6 * band for band in range(16)]
+    asked = []
+
+    def at_vmid(band):
+        asked.append(band)
+        return f_vmid[band]
+
+    # N = 15: counts of 24, 31, 35 and 33, then 33 above against 31, a tie kept low
+    assert modelfit.search_path(7, at_vmid) == 12
+    assert asked == [8, 12, 14, 13, 13, 12]
+
+
+def test_partial_fit_serves_its_band_and_refuses_others():
+    fit = modelfit.Fit(partial_data())
+    assert fit.search_band(7) == 12 and fit.operating_point(7)["band"] == 12
+    with pytest.raises(FitError):
+        fit.frequency(3, VMID)
+    with pytest.raises(FitError):
+        fit.frequency(14, VMID)
+    with pytest.raises(FitError):
+        fit.search_band(0)
+    with pytest.raises(FitError):
+        modelfit.Fit(partial_data(keep=(8, 12, 14))).search_band(7)
+
+
+def test_partial_fit_needs_its_mark_and_a_curve():
+    data = partial_data()
+    del data["partial"]
+    with pytest.raises(FitError):
+        modelfit.Fit(data)
+    data = partial_data(keep=(8, 14))
+    with pytest.raises(FitError):
+        modelfit.Fit(data)
+
+
+def test_phase_step_on_a_partial_fit(tmp_path):
+    fit = modelfit.Fit(partial_data())
+    v_lock = fit.lock_voltage(12, 750e6)
+    times, errors = modelfit.phase_step(tmp_path, fit, 12, v_lock, 750e6, 0.5e-9, 15, 1e-6, 20e-12, icp_code=6)
+    assert errors[0] == pytest.approx(0.5e-9, abs=30e-12)
+    assert abs(errors[-1]) < 0.2 * errors[0]
