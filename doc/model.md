@@ -37,6 +37,8 @@ Every fit is a transistor run at the corner through `$SIGNOFF_HEADER` and `$SIGN
 
 The fit is written to `$SIGNOFF_DIR/fit.json` in the project's fit format, with the shape coefficients, the PFD gain and the late-tap delays as extra keys.
 
+The transistor loop bench fits only what its operating point uses (`modelfit.make_search_fit`). It makes the same pump, filter and PFD runs, runs the ring at vmid one band at a time as the search for N = 15 asks for them, and then measures the shape of the band the search ends in. Its pump mismatch is the one at the pump code that the logic's table gives there. That fit is marked partial, and `Fit` refuses any band that it does not hold.
+
 The PFD's gain near zero offset is 1.22 in the transistor run (see the PFD note), and the model's is 1. It only shows as a slightly faster phase-step response near lock, and bandwidth and margin are computed without it.
 
 ## Bandwidth and margin

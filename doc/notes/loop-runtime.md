@@ -25,3 +25,5 @@ The bench now starts the closed run from the lock voltage, so the run is a 0.5 n
 The CPU times are ngspice's own elapsed times in each log, and the whole-bench figure is the bench's cpu_s, from `signoff sim signoff/pll.toml loop --corner X` with other simulations sharing the machine. Both runs ended before the phase error's tail had flattened (slope 0.107 and 0.225 ps a cycle against the 0.1 of the spe_settled row), so the settling time was raised to 1.5 µs. That adds about 0.3 µs, some 200 CPU-s, to the closed run. At 1.5 µs the ss run still ends on the tail (0.13 ps a cycle, the error creeping from −27.9 to −23.7 ps over the last 25 cycles), while ff is flat (0.014 ps a cycle). tt has not been run at 1.5 µs.
 
 With 1.5 µs the closed run takes 20 to 21 CPU-minutes and the whole bench 29 to 30, of which 4 to 5 are the stand-in search and secant. Without them the bench would be 25 to 26 CPU-minutes, at its 25-minute aim, under this machine load.
+
+The stand-in search and secant are gone, and the bench now starts from the model's fit (`doc/notes/loop-agreement.md`). Its first tt run with the fit took 1714 CPU-s, still over the aim, because the closed run alone took 1353 s.

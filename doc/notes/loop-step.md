@@ -4,7 +4,7 @@ The transistor loop bench (benches/loop.py) runs trap with a maximum step per co
 
 ## Open-loop step runs
 
-The runs come from the bench's step mode (`python3 benches/loop.py step`, run by signoff sim as the loopstep bench at each corner, schematic). It first finds the operating point. This is the band that the search picks at vmid for N = 15 (with a 27 ps step) and the vctrl that gives 750 MHz in that band (a secant of 100 ns runs with a 9 ps step). Then it runs the whole loop deck open loop from that vctrl (held on the filter by `.ic`, preset low, pump off) for 250 ns at each step. The printed figures use the edges after 60 ns, because the ring's period is still settling for about 60 ns after en_ring. When en_ring rises, vctrl dips by about 13 mV (tt, closed run of the loop bench) and recovers within about 100 ns, and the ring follows it.
+The runs come from the bench's step mode (`python3 benches/loop.py step`, run by signoff sim as the loopstep bench at each corner, schematic). It first finds the operating point. For the runs in the table below this was the band that the search picks at vmid for N = 15 (open-loop whole-loop runs with a 27 ps step) and the vctrl that gives 750 MHz in that band (a secant of 100 ns runs with a 9 ps step). The bench now takes both from the model's fit instead, like the loop bench (`doc/notes/loop-agreement.md`), so a rerun can land a few millivolts away. Then it runs the whole loop deck open loop from that vctrl (held on the filter by `.ic`, preset low, pump off) for 250 ns at each step. The printed figures use the edges after 60 ns, because the ring's period is still settling for about 60 ns after en_ring. When en_ring rises, vctrl dips by about 13 mV (tt, closed run of the loop bench) and recovers within about 100 ns, and the ring follows it.
 
 The per-period jitter is the rms of the clk_out periods after the divider's 15-period pattern and a linear drift are fitted out (`measure.period_jitter`). The fb column is the rms of the fb periods over the same window. It holds only nine periods, so it is rough. The column "from 100 ns" applies the same function to the saved waveform of each run, from 100 ns on.
 
@@ -37,4 +37,4 @@ The tt and ff runs drove the band bits through their own bench drivers, and the 
 | ss | 18 ps | 0.16 ps | 0.37 ps |
 | ff | 18 ps | 0.29 ps (marginal, see above) | 1.14 ps |
 
-The table is MAX_STEP in benches/loop.py. The secant for the lock voltage and the open and closed runs use it, while the band search runs at 27 ps because it only compares bands. If the ff figure is judged over the limit, ff moves to 12 ps.
+The table is MAX_STEP in benches/loop.py. The open and closed runs use it. If the ff figure is judged over the limit, ff moves to 12 ps.
