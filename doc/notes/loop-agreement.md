@@ -10,26 +10,28 @@ After the closed run the bench runs `modelfit.phase_step` with the same band, st
 
 ## Results
 
-From `signoff sim signoff/pll.toml loop --corner CORNER`, schematic for the transistor run and the model fitted to the schematic for the model run, one run at each corner, with other simulations sharing the machine.
+From `signoff sim signoff/pll.toml loop --corner CORNER`, schematic for the transistor run and the model fitted to the schematic for the model run, one run at each corner, with other simulations sharing the machine. ff has not been run with the fitted starting point.
 
-| Figure | tt |
-|---|---|
-| band, start voltage | 9, 0.85807 V |
-| pump code | 7 (21.94 µA) |
-| f_open error against 750 MHz | 0.018% |
-| locked | 1 |
-| fb wander over the last 10 cycles | 0.58 ps |
-| spe_ps (transistors) | 12.43 |
-| slope over the last 10 cycles, transistors | 0.064 ps a cycle |
-| model_spe_ps | 7.57 |
-| slope over the last 10 cycles, model | 0.64 ps a cycle |
-| agree_pct | 12.25 |
-| cpu_s (whole bench) | 1714 |
+| Figure | tt | ss |
+|---|---|---|
+| band, start voltage | 9, 0.85807 V | 11, 0.82763 V |
+| pump code | 7 (21.94 µA) | 6 (17.77 µA) |
+| f_open error against 750 MHz | 0.018% | 0.136% |
+| locked | 1 | 1 |
+| fb wander over the last 10 cycles | 0.58 ps | 2.16 ps |
+| spe_ps (transistors) | 12.43 | 25.49 |
+| slope over the last 10 cycles, transistors | 0.064 ps a cycle | 0.242 ps a cycle |
+| model_spe_ps | 7.57 | 12.89 |
+| slope over the last 10 cycles, model | 0.64 ps a cycle | −0.14 ps a cycle |
+| agree_pct | 12.25 | 11.11 |
+| cpu_s (whole bench) | 1714 | 1502 |
 
 At tt the largest gap is at the fifth edge after the step. The transistor loop undershoots to −97 ps there, while the model reaches only −50 ps, two edges later. The transistor PFD's gain near zero offset is 1.22 against the model's 1 (see the model document), which fits a faster and less damped transistor response. From the tenth edge on, the two stay within 11 ps of each other.
 
-The model's tail is not flat at the end of the run. Its error rises from −10.1 to −4.4 ps over the last 10 edges, faster towards the end, while the transistor run moves by only 0.6 ps there. We have not found the cause. Its settled value, and so agree_pct, is therefore uncertain by a few picoseconds, about 1% of the step.
+At ss the largest gap is again at the fifth edge (56 ps). The transistor loop undershoots to −160 ps and the model to −106 ps, and from the tenth edge on they stay within 20 ps. The transistor run still ends on the tail (0.24 ps a cycle against the 0.1 of the spe_settled row), as in `doc/notes/loop-runtime.md`. The f_open error is larger at ss because the fit's ring runs use the ring bench's deck, and the loop deck's buffer and divider load the ring a little differently. The model starts from the measured f_open, so this does not enter agree_pct.
+
+At tt the model's tail is not flat at the end of the run. Its error rises from −10.1 to −4.4 ps over the last 10 edges, faster towards the end, while the transistor run moves by only 0.6 ps there. At ss the model's last 10 edges scatter between −11.5 and −14.8 ps without a trend. We have not found the cause of either. Its settled value, and so agree_pct, is therefore uncertain by a few picoseconds, about 1% of the step.
 
 ## Run time
 
-At tt the bench took 1714 CPU-s (28.6 minutes), over its 25-minute aim. The closed run took 1353 s (ngspice's elapsed time in its log) and the open-loop run 254 s. The fit, the model build and the model run took the remaining 107 s, against 233 to 311 s for the former stand-in (`doc/notes/loop-runtime.md`). The closed run is longer than the 1223 s of the earlier ss run at the same settling time, with less load on the machine, and we have not found why.
+At tt the bench took 1714 CPU-s (28.6 minutes), over its 25-minute aim, and at ss 1502 CPU-s (closed run 1115 s, open run 233 s, fit and model 154 s), just over it. The closed run took 1353 s (ngspice's elapsed time in its log) and the open-loop run 254 s. The fit, the model build and the model run took the remaining 107 s, against 233 to 311 s for the former stand-in (`doc/notes/loop-runtime.md`). The closed run is longer than the 1223 s of the earlier ss run at the same settling time, with less load on the machine, and we have not found why.
