@@ -34,4 +34,4 @@ At tt the model's tail is not flat at the end of the run. Its error rises from â
 
 ## Run time
 
-At tt the bench took 1714 CPU-s (28.6 minutes), over its 25-minute aim, and at ss 1502 CPU-s (closed run 1115 s, open run 233 s, fit and model 154 s), just over it. The closed run took 1353 s (ngspice's elapsed time in its log) and the open-loop run 254 s. The fit, the model build and the model run took the remaining 107 s, against 233 to 311 s for the former stand-in (`doc/notes/loop-runtime.md`). The closed run is longer than the 1223 s of the earlier ss run at the same settling time, with less load on the machine, and we have not found why.
+At tt the bench took 1714 CPU-s (28.6 minutes), over its 25-minute aim. Its closed run took 1353 s (ngspice's elapsed time in its log), the open-loop run 254 s, and the fit, the model build and the model run the remaining 107 s. At ss the bench took 1502 CPU-s, just over the aim (closed run 1115 s, open run 233 s, fit and model 154 s). The fit costs less than the former stand-in's 233 to 311 s (`doc/notes/loop-runtime.md`). The tt closed run is longer than the 1223 s of the earlier ss run at the same settling time, and we have not found why.

@@ -26,4 +26,4 @@ The CPU times are ngspice's own elapsed times in each log, and the whole-bench f
 
 With 1.5 µs the closed run takes 20 to 21 CPU-minutes and the whole bench 29 to 30, of which 4 to 5 are the stand-in search and secant. Without them the bench would be 25 to 26 CPU-minutes, at its 25-minute aim, under this machine load.
 
-The stand-in search and secant are gone, and the bench now starts from the model's fit (`doc/notes/loop-agreement.md`). Its first tt run with the fit took 1714 CPU-s, still over the aim, because the closed run alone took 1353 s.
+The stand-in search and secant are gone, and the bench now starts from the model's fit (`doc/notes/loop-agreement.md`). Its first runs with the fit took 1714 CPU-s at tt and 1502 at ss, still over the aim at tt, because the closed run alone took 1353 s there.
