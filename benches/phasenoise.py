@@ -1,39 +1,22 @@
 """Phase-noise arithmetic for the jitter estimate: spectra, impulse sensitivity and loop transfers."""
 
 import math
+import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 F_REF = 50e6
 
 
-class NoiseError(ValueError):
-    pass
-
-
-def _array(values, what, min_length=1):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise NoiseError(f"{what} is not numeric")
-    if array.ndim != 1:
-        raise NoiseError(f"{what} must be one-dimensional")
-    if array.size < min_length:
-        raise NoiseError(f"{what} has {array.size} values, needs at least {min_length}")
-    if not np.all(np.isfinite(array)):
-        raise NoiseError(f"{what} holds NaN or infinite values")
-    return array
-
-
-def _number(value, what):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise NoiseError(f"{what} is not a number")
-    if not math.isfinite(number):
-        raise NoiseError(f"{what} is not finite")
-    return number
+# Spectra and sensitivities are checked as the waveform measurements are, and fail the same way
+NoiseError = measure.MeasureError
+_array = measure._vector
+_number = measure._scalar
 
 
 def spectrum(freq, density, what="spectrum"):
