@@ -1,0 +1,24 @@
+# Pump table: bandwidth at ff from a table fitted at tt
+
+The pump code table (`rtl/pll_icp_table.sv`, from `model/icp_table.py`) is computed from the model's fit at tt alone. For each band and N it takes κ = Kvco/f_out at the lock voltage and picks the code nearest a 2.1 MHz crossover. A band that locks far from vmid at tt is only chosen at another corner, where it locks near vmid, so the generator takes κ no further than a central span from vmid.
+
+With that span at 0.2 V the sign-off run (the clean-clone `make test` that the README's results come from, model fitted to the schematic) gave these crossovers in the bands that the logic chose:
+
+| Corner | N = 8 | N = 15 |
+|---|---|---|
+| tt | band 2, code 2, 2.06 MHz, 64.7° | band 8, code 3, 2.16 MHz, 64.4° |
+| ss | band 4, code 2, 1.89 MHz, 65.0° | band 13, code 3, 2.04 MHz, 64.2° |
+| ff | band 0, code 6, 2.82 MHz, 62.0° | band 5, code 7, 3.72 MHz, 58.2° |
+
+At ff band 5 locks near vmid, but at tt it would lock about 0.3 V above vmid, where the fitted curve flattens. The table therefore took κ at vmid + 0.2 V, gave it code 7, and the crossover at ff came out above the specification's 3.5 MHz.
+
+We then recomputed the crossovers offline from the same run's fit files (each corner's `fit.json`, the model's `crossover` function, the bands above), with only the span changed. No simulation was rerun.
+
+| Span | tt, N = 8 / 15 (MHz) | ss (MHz) | ff (MHz) |
+|---|---|---|---|
+| 0.2 V | 2.06 / 2.16 | 1.89 / 2.04 | 2.82 / 3.72 |
+| 0.1 V | 2.06 / 2.16 | 1.89 / 1.76 | 2.01 / 2.42 |
+| 0.05 V | 2.06 / 2.16 | 1.89 / 1.76 | 1.74 / 2.42 |
+| 0 (κ at vmid) | 2.06 / 1.86 | 1.89 / 1.76 | 1.74 / 2.09 |
+
+A span of 0.1 V puts every case between 1.76 and 2.42 MHz with at least 63° of margin. The change is small, but it also moves the transistor loop's pump code at ff (from 7 to 3), so it has to go through a whole sign-off run before it replaces the present table. Until then bandwidth_n15 stays on the pending list at ff.
