@@ -5,90 +5,119 @@ hydrofeed-ring-pll is a clock-multiplying PLL for the PHY of a stacked-memory in
 ```
  ref ──┐      up,upb  ┌────┐ vctrl ┌────┐ vgp ┌──────────────────────┐ vring  ┌────────┐ clk_out
        ├─►[pfd]──────►│ cp ├───┬──►│ vi ├────►│ ring_osc             ├───────►│ buffer ├────────►
- fb ───┘      dn,dnb  └────┘  [lf] └────┘     │ source + DAC + ring  │  tap   └───┬────┘
-  ▲                     ▲ icp    ▲ preset       └──────▲ band─────────┘            │ clk_div
-  │                     │        │                     │                           ▼
+ fb ───┘   │  up,dn   └────┘  [lf] └────┘     │ source + DAC + ring  │  tap   └───┬────┘
+  ▲        │ ref_late,fb_late ▲ icp, preset   └──────▲ band─────────┘            │ clk_div
+  │        ▼                  │                      │                           ▼
+  │     logic (ref domain): sequencer, band search, icp table, lock ◄── registers ◄── C bring-up
   └──── fb ◄──────────────────────────── [div: 3 × div23] ◄─────────────────────────┘
               bias: beta multiplier → unit currents for vi and cp, vmid for the preset
 ```
 
-The loop is a tri-state PFD, a current-steering charge pump with replica bias, and a second-order passive filter (24 kΩ, 20 pF, 0.5 pF). The filter voltage sets the ring's current through a V-to-I converter, and a 4-bit DAC of extra source legs picks one of 16 bands, so the core current is (4 + band) units. A level-restoring buffer brings the ring to full rail, and three TSPC 2/3 cells divide it back to the reference.
+The loop is a tri-state PFD, a current-steering charge pump with replica bias, and a second-order passive filter (24 kΩ, 20 pF, 0.5 pF). The filter voltage sets the ring's current through a V-to-I converter, and a 4-bit DAC of extra source legs picks one of 16 bands, so the core current is (4 + band) units. A level-restoring buffer brings the ring to full rail, and three TSPC 2/3 cells divide it back to the reference. Synthesisable logic clocked by the reference brings the loop up, searches the band, sets the pump current from a table over band and N, and watches lock with a count and a phase test. C bring-up code drives it through a small register bus.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/pll.toml` (through `make test` in a clean clone) on the schematic, at the three corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low).
+All figures below come from one run of `make test` in a clean clone (`signoff run signoff/pll.toml`) at the three corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). The source column says whether a figure is from the schematic (transistors with junction areas and estimated wire loads) or from the behavioural model fitted to the schematic at that corner. Nothing here is from an extracted layout.
 
-| Figure | Limit | tt | ss | ff | Bench |
+| Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Loop locked at 750 MHz, N = 15 | 1 | 1 | 1 | **0** (open) | loop |
-| Static phase error (ps) | ≤ 150 | 14.4 | 9.5 | 2.7 | loop |
-| fb wander over the last 10 cycles (ps) | < 20 | 5.0 | 2.3 | **31.3** | loop |
-| Power at 750 MHz (mW) | ≤ 14 (tt) | 3.49 | 3.24 | 3.83 | loop |
-| Lowest frequency, band 0 (MHz) | ≤ 400 | 203.5 | 200.9 | 227.7 | ring |
-| Highest frequency, band 15 (MHz) | ≥ 750 | 1213.3 | 1059.6 | 1486.4 | ring |
-| Least band overlap (%) | ≥ 10 | 63.3 | 57.0 | 68.5 | ring |
-| Band 0 at vmid (MHz) | ≤ 377 | 258.5 | 246.9 | 299.1 | ring |
-| Band 15 at vmid (MHz) | ≥ 795 | 982.8 | 890.3 | 1170.4 | ring |
-| VRING at 940 MHz (V) | ≤ 1.26 (ss) | 1.115 | 1.076 | 1.119 | ring |
-| Source V_SD − V_DSAT at 940 MHz (V) | ≥ 0.1 | 0.321 | 0.217 | 0.447 | ring |
-| Divider miscounts, N = 8 to 15 at 1937 MHz | 0 | 0 | 0 | 0 | divider |
-| vctrl − vmid at the first band count (mV) | ≤ 10 | 0.0001 | 0.0007 | 0.0007 | preset |
-| Bias settling after en, fast high (ns) | ≤ 1000 | 697 | 869 | 550 | bias |
+| Lowest frequency, band 0 at 0.45 V (MHz) | ≤ 400 | 209.7 | 164.4 | 279.2* | schematic, ring |
+| Highest frequency, band 15 at vdd − 0.5 V (MHz) | ≥ 750 | 1282.8 | 1022.2 | 1684.2* | schematic, ring |
+| Least band overlap (%) | ≥ 10 | 66.5 | 71.8 | 63.1* | schematic, ring |
+| Band 0 at vmid (MHz) | ≤ 377 | 282.0 | 226.1 | 370.4* | schematic, ring |
+| Band 15 at vmid (MHz) | ≥ 795 | 1063.1 | 822.0 | 1419.8* | schematic, ring |
+| VRING at 940 MHz (V) | ≤ 1.26 (ss) | 1.116 | 1.076 | 1.122* | schematic, ring |
+| Source V_SD − V_DSAT at 940 MHz (V) | ≥ 0.1 | 0.320 | 0.216 | 0.395* | schematic, ring |
+| Band held from one temperature extreme to the other, least vctrl margin (mV) | ≥ 50 | 342.2 | 263.1 | 326.3 | schematic, temperature |
+| Fractional I_core noise at 1 MHz, bias (1e-15/Hz) | ≤ 1.2 | 0.0010 | 0.0053 | 0.0003 | schematic, noise |
+| Fractional I_core noise at 1 MHz, VI and source (1e-15/Hz) | ≤ 1.2 | 0.8613 | 1.5776 | 0.5436 | schematic, noise |
+| Divider miscounts, N = 8 to 15 at 1.3 × f_max(ff) | 0 | 0 | 0 | 0 | schematic, divider |
+| vctrl − vmid at the first band count (mV) | ≤ 10 | 0.0001 | 0.0058 | 0.0002 | schematic, preset |
+| I_unit error at the first band count (%) | ≤ 1 | 0.1126 | 0.7041 | 0.1029 | schematic, preset |
+| Bias settling after en, fast high (ns) | ≤ 1000 | 672.8 | 923.8 | 487.1 | schematic, bias |
+| Late tap delay (ns) | 0.6 to 1.6 | 1.001 | 1.297 | 0.760 | schematic, pfd_late |
+| Loop locked at 750 MHz, N = 15 | 1 | not measured | not measured | not measured | schematic, loop |
+| Static phase error (ps) | ≤ 150 | not measured | not measured | not measured | schematic, loop |
+| Phase error slope over the last 10 cycles (ps a cycle) | within ±0.1 | not measured | not measured | not measured | schematic, loop |
+| Power at 750 MHz (mW) | ≤ 14 (tt) | not measured | not measured | not measured | schematic, loop |
+| Model against transistors, phase step (%) | ≤ 20 | not measured | not measured | not measured | schematic and model, loop |
+| Bandwidth at N = 8 (MHz) | 1.5 to 3.5 | 2.061 | 1.891 | 2.820 | model |
+| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.159 | 2.039 | 3.722 | model |
+| Phase margin at N = 8 (°) | ≥ 50 | 64.73 | 65.01 | 62.03 | model |
+| Phase margin at N = 15 (°) | ≥ 50 | 64.37 | 64.19 | 58.22 | model |
+| Cold start to lock, bring-up code (µs) | ≤ 25 | 8.500 | 8.340 | 8.500 | model |
+| Bring-up code locks at N = 8 and 15 | 1 | 1 | 1 | 1 | model |
+| Bring-up code reports an exhausted search | 1 | 1 | 1 | 1 | model |
+| Random jitter at 750 MHz, 10 kHz to 25 MHz (ps) | ≤ 12 (ss), stretch ≤ 10 (tt) | 4.888 | 6.657 | not run | model, estimate |
+| Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 402.075 | 275.070 | not run | model, estimate |
+| Logic bench failed checks / exhaust flagged / reset unknowns | 0 / 1 / 0 | 0 / 1 / 0 | – | – | Icarus, tt only |
 
-The loop counts as locked at tt and ss. At ff the simulated ring picks up numerical jitter from the 27 ps time step, and the fb edge wanders 31 ps, so the ff corner is still open (`doc/notes/loop-ff-wander.md`). The planted slip of the DAC's 8 leg (`tests/faults/dac_leg_once.patch`) fails range_high in the same run, as it must.
+Figures marked * are from `signoff sim signoff/pll.toml ring --corner ff` on the same netlists, run alone: in the whole run the ring bench at ff went past its 10-minute wall-time limit with every corner's benches sharing eight cores, and the limit is now 25 minutes. The loop bench at ff stopped after its open-loop run, because the start-phase check in `benches/loop.py` refuses a start whose fb drifts against ref (the fitted start is 0.225% slow at ff), so its rows at ff are not measured; they are on the pending list with the figures of the earlier transistor start. The jitter estimate runs at tt and ss only, where its rows are set. At ff the pump code from the table fitted at tt puts the N = 15 crossover at 3.72 MHz, over the specification's 3.5 MHz (`doc/notes/icp-table-corners.md`).
+
+The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The plot below is drawn by `benches/phase_noise_plot.py` from the model bench's run at ss in the same run (`make phase-noise` redraws it).
+
+![Phase noise by source at ss (model, estimate)](doc/img/phase_noise_ss.png)
+
+The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which CI prints. The two main open rows are the static phase error's slope at ss, where the transistor run still ends on the R·C1 tail, and the VI's current noise at ss, which rose above its line when the bias slope was steepened to hold a band over temperature (`doc/notes/retune-vi-bias.md`).
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
-The lock transient above is the loop bench at tt in the same run, drawn by `benches/lock_plot.py` (`make loop` runs the bench at tt and redraws it, schematic). The band search left the ring 2.1% fast at vmid, so the first cycles after the preset release pull vctrl well down before the loop settles (`doc/notes/loop-preset-release.md`). The tuning curves below are from `make tuning` (`benches/tuning_plot.py`, schematic, tt).
+The lock transient above is the transistor loop bench at tt in the same run, drawn by `benches/lock_plot.py` (`make loop`, schematic). The loop starts at N = 15 in the band that the model's fit picks, with vctrl and vc1 at the fitted lock voltage and the reference 0.5 ns ahead of fb, and the model runs the same phase step for the agreement figure. The tuning curves below are from `make tuning` (`benches/tuning_plot.py`, schematic, tt), run on the present VI and bias. The dotted line is vmid.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
-
-Every figure above is from the schematic (transistors with junction areas and estimated wire loads), and names the run that made it. Nothing here is from an extracted layout, and the behavioural model is not built yet. The specification's rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
 | bias | `spice/bias.spice` | vdd vss en fast i_vi i_cp vmid |
-| pfd | `spice/pfd.spice` | vdd vss ref fb up upb dn dnb |
+| pfd | `spice/pfd.spice` | vdd vss ref fb up upb dn dnb ref_late fb_late |
 | cp | `spice/cp.spice` | vdd vss en preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 |
 | lf | `spice/lf.spice` | vctrl vc1 vss |
-| vi | `spice/vi.spice` | vdd vss en i_vi vctrl vgp |
+| vi | `spice/vi.spice` | vdd vss en fast i_vi vctrl vgp |
 | ring_osc | `spice/ring_osc.spice` | vdd vss en b3 b2 b1 b0 vgp tap |
 | buffer | `spice/buffer.spice` | vdd vss in clk_out clk_div |
 | div23 | `spice/div23.spice` | vdd vss clk p modin modout out |
 
-`spice/div.spice` chains the three 2/3 cells (N = 8 + 4·n2 + 2·n1 + n0) and `spice/pll.spice` is the whole loop. Both are included by the benches and are not cells of their own.
+`spice/div.spice` chains the three 2/3 cells (N = 8 + 4·n2 + 2·n1 + n0) and `spice/pll.spice` is the whole analog loop. Both are included by the benches and are not cells of their own. The pfd's late taps are ref and fb delayed about 1 ns, for the logic's phase test.
+
+The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-up code and its co-simulation harness in `firmware/` (`doc/firmware.md`), and the behavioural model in `model/` and `benches/modelfit.py` (`doc/model.md`).
 
 ## Benches
 
 | Bench | Script | What it prints |
 |---|---|---|
 | ring | `benches/ring.py` | f_low_mhz, f_high_mhz, overlap_pct over 16 bands at vctrl 0.45 V and vdd − 0.5 V; f0_vmid_mhz, f15_vmid_mhz; vring_v and triode_margin_v at 940 MHz |
+| temperature | `benches/temperature.py` | the ring's speed-up at a fixed current from −40 to 125 °C, and hold_margin_mv for a band chosen at vmid at one temperature extreme and held at the other, at N = 8 and 15 |
+| noise | `benches/pathnoise.py` | fractional I_core noise at 1 MHz from the bias and from the VI with the source legs (.noise), and the largest device |
 | divider | `benches/divider.py` | miscounts over N = 8 to 15 at 1.3 times the ring's fastest frequency at ff |
-| preset | `benches/preset.py` | vctrl_error_mv at the first band count, from every node at 0 V |
-| bias | `benches/bias.py` | settle_ns after en with fast high, the unit currents over temperature, vmid, the vi line's filter corner and noise |
-| loop | `benches/loop.py loop` | band scan at vmid, f_preset_mhz open loop, then locked, spe_ps, power_mw, time_steps, cpu_s |
+| preset | `benches/preset.py` | vctrl_error_mv and i_unit_error_pct at the first band count, from every node at 0 V |
+| bias | `benches/bias.py` | settle_ns after en with fast high, the unit currents over temperature, vmid |
+| pfd_late | `benches/pfd_late.py` | the late taps' delay and their mismatch |
+| model | `benches/loop.py model` | bandwidth and phase margin at N = 8 and 15, lock_us from a cold start under the bring-up code, fw_locked, fw_exhaust_reported, and at tt and ss the jitter estimate by source and ripple_jitter_ps |
+| loop | `benches/loop.py loop` | the transistor loop's phase step at N = 15: locked, spe_ps, spe_slope_ps, power_mw, and agree_pct against the model's run of the same step |
+| logic | `benches/logic.py` | failures, exhaust_flagged and reset_unknowns from the logic's self-checking testbench in Icarus |
+| cosim | `firmware/cosim_smoke.py` | the bring-up code in its d_cosim harness with digital stimuli, logic only |
 
-The loop bench picks the band nearest 750 MHz at vctrl = vmid with its own scan, runs the ring, buffer and divider open-loop at the preset for 20 reference cycles, and then releases the preset with the reference 0.5 ns ahead of fb. The loop counts as locked when the fb edge moves less than 20 ps peak to peak over the last 10 reference cycles and the mean output period is within 0.1% of 20 ns / 15. Until the logic exists, the band, pump code, N and enables come from DC sources through transistor drivers.
+Every bench simulates the blocks at the corner through the netlists that signoff hands it, so the model's fit moves with any change to a block. Each command bench exits non-zero when a simulation fails or a figure can't be read.
 
 ## Running it
 
-The project needs the `signoff` command, which is installed on the design machines and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
+The project needs the `signoff` command, which is installed on the design machines and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog, Verilator, OpenVAF, Yosys, a C compiler and the SKY130 PDK under `$PDK_ROOT`.
 
 ```
-make loop     # the whole loop at tt: lock figures, and doc/img/lock_tt.png
-make test     # measurement tests, then signoff run signoff/pll.toml
+make loop     # the whole transistor loop at tt: lock figures, and doc/img/lock_tt.png
+make test     # measurement tests, then signoff run signoff/pll.toml, with the CPU time it took
 ```
 
-Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make divider`, `make preset` and `make bias` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`.
+`make loop` always draws the plot when the run left its files, and then exits non-zero, naming the rows, if any row was missed or not measured. Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make temperature`, `make noise`, `make divider`, `make preset`, `make bias` and `make model` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`. `make phase-noise` runs the model bench at ss and redraws the phase-noise plot, `make loopstep` repeats the open-loop time-step runs of `doc/notes/loop-step.md`, and `make cosim` builds the harness into `build/cosim` and runs its smoke decks.
 
 ## Development deck
 
-`dev/behavioural_loop.cir` is a development deck, not part of the product. It closes the same loop (24 kΩ, 20 pF, 0.5 pF, 21 µA, N = 15) on behavioural stand-ins: a phase-integrating oscillator of 390 MHz/V, an XSPICE PFD with 200 ps of reset delay, and an ideal pump. We used it before any transistor existed, to check the loop's polarity, the preset at vmid and the lock test. Run with the oscillator 2.2% slow at the preset (`f0=733.8e6`, with `ngspice -b`, model), the phase error falls from 2 ns to under 20 ps peak to peak over 10 cycles within about 110 reference cycles, and then stays at about −9 ps.
+`dev/behavioural_loop.cir` is a development deck, not part of the product. It closes the same loop on behavioural stand-ins and was used before any transistor existed, to check the loop's polarity, the preset at vmid and the lock test.
 
 ## Documents
 
 - `doc/design_review.rst` keeps the findings of the reviews of the plan and what covers each.
-- `doc/logic.md` holds the rules for the logic, which is not written yet.
-- `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
+- `doc/logic.md`, `doc/firmware.md` and `doc/model.md` describe the logic, the bring-up code and the model.
+- `doc/notes/` holds a short note for each design failure met so far, with its cause and fix, and the records of the runs behind the design choices.
