@@ -69,36 +69,23 @@ rj_ps and ripple_jitter_ps come from `benches/jitter.py`'s estimate, called with
 
 ## Results
 
-All figures are from the model (behavioural loop fitted to the schematic), from `signoff sim signoff/pll.toml model --corner CORNER`, one run at each corner.
+All figures are from the model (behavioural loop fitted to the schematic), from the model bench in the clean-clone `make test` run that the README's results come from, with the redesigned VI, the bias temperature mix and the pump table fitted at tt.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Bandwidth at N = 8 (MHz) | 1.5 to 3.5 | 2.413 | 2.191 | 2.368 |
-| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.303 | 2.057 | 2.506 |
-| Phase margin at N = 8 (°) | ≥ 50 | 63.32 | 63.28 | 63.35 |
-| Phase margin at N = 15 (°) | ≥ 50 | 63.80 | 64.09 | 63.01 |
-| Cold start to lock_seen, worse of N = 8 and 15 (µs) | ≤ 25 | 8.34 | 8.02 | 8.50 |
+| Bandwidth at N = 8 (MHz) | 1.5 to 3.5 | 2.061 | 1.891 | 2.820 |
+| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.159 | 2.039 | **3.722** |
+| Phase margin at N = 8 (°) | ≥ 50 | 64.73 | 65.01 | 62.03 |
+| Phase margin at N = 15 (°) | ≥ 50 | 64.37 | 64.19 | 58.22 |
+| Cold start to lock_seen, worse of N = 8 and 15 (µs) | ≤ 25 | 8.50 | 8.34 | 8.50 |
 | Bring-up code locks at N = 8 and 15 | 1 | 1 | 1 | 1 |
 | Bring-up code reports all three exhaust cases | 1 | 1 | 1 | 1 |
-| Random jitter at 750 MHz, estimate (ps) | ≤ 12 (ss) | **33.1** | **33.8** | **29.9** |
-| Jitter for 20 mV ripple at 1 MHz, estimate (ps) | printed | 414.9 | 396.1 | 555.8 |
+| Random jitter at 750 MHz, estimate (ps) | ≤ 12 (ss) | 4.89 | 6.66 | not run |
+| Jitter for 20 mV ripple at 1 MHz, estimate (ps) | printed | 402.1 | 275.1 | not run |
+| Band and pump code at N = 8 | | 2, code 2 | 4, code 2 | 0, code 6 |
+| Band and pump code at N = 15 | | 8, code 3 | 13, code 3 | 5, code 7 |
 
-The operating points and fitted values behind them:
-
-| Fit | tt | ss | ff |
-|---|---|---|---|
-| Band chosen at N = 8 and 15 | 3, 10 | 3, 11 | 1, 7 |
-| Lock vctrl at N = 8 and 15 (V) | 0.786, 0.843 | 0.842, 0.858 | 1.061, 0.950 |
-| K_vco at N = 8 and 15 (MHz/V) | 261.6, 467.1 | 225.1, 394.7 | 238.9, 475.2 |
-| Pump code from the logic's table (µA) | 6 (19.94) | 6 (17.77) | 7 (25.26) |
-| R (kΩ), C1 (pF), C2 (pF) | 23.99, 20.01, 0.506 | 28.73, 22.50, 0.571 | 20.04, 17.66, 0.445 |
-| PFD reset pulse (ps) | 214.2 | 272.3 | 170.6 |
-| Late-tap delay, ref and fb (ns) | 1.001, 1.001 | 1.297, 1.297 | 0.760, 0.760 |
-| vmid (V) | 0.8742 | 0.8309 | 0.9177 |
-| Static UP/DN mismatch at vmid (ppm) | 13.7 | 14.1 | 14.5 |
-| Worst misfit of the tuning curve (%) | 0.019 | 0.009 | 0.146 |
-
-The jitter row is not met. The estimate puts nearly all of it in the VI and its current source (29 to 32 ps), with the bias next (6 to 9 ps), as finding 22 of the design review of the architecture expects. It is not a property of the model. The bench took 10.7, 10.6 and 11.7 CPU-minutes at tt, ss and ff on a shared machine, of which the jitter estimate took about 3 minutes. The rest is mostly the 38 ring runs of the fit and about a minute for the Verilator build and the five cold starts.
+The crossover at ff for N = 15 is over the limit, because the table fitted at tt gives band 5 code 7 (`doc/notes/icp-table-corners.md`). The jitter estimate runs at tt and ss, where its rows are set. An earlier set of runs with the first VI gave 29.9 to 33.8 ps of jitter, nearly all from the VI's sum mirror (finding 22 of the design review of the architecture).
 
 ## Faults
 

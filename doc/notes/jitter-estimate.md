@@ -85,3 +85,18 @@ The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two
 - With 32 points a period the ring's own figures carry about 25% of sampling error. Runs at tt whose kicks fell on slightly different points of the edges gave 0.65 and 0.75 ps for the ring, and a development run at 200 steps a cycle gave 0.83 ps, with the sensitivity's DC and rms values within 1% of each other.
 - Outside the reset pulse the pump steers its currents into the dump node, and that noise is taken not to reach vctrl.
 - The loop is the nominal one, not the model's fit, and the ripple figure uses the static supply sensitivity.
+
+## After the VI redesign
+
+The figures above were taken with the first VI. The clean-clone `make test` run that the README's results come from ran the same estimate inside the model bench, with the redesigned VI, the bias temperature mix and the fitted loop (band 8 at tt and band 13 at ss for N = 15, pump codes from the logic's table). Schematic plus estimate:
+
+| Source (rms, 10 kHz to 25 MHz) | tt (ps) | ss (ps) |
+|---|---|---|
+| ring | 0.70 | 0.86 |
+| bias | 0.19 | 0.35 |
+| vi and source legs | 3.47 | 4.89 |
+| pump and filter resistor | 2.70 | 3.95 |
+| divider and buffers (allowance) | 2.0 | 2.0 |
+| total | 4.89 | 6.66 |
+
+The VI with its source legs is still the largest share, and the pump and resistor come next now that the loop runs at a lower pump current. The ring's own share stays under 1 ps, so the ring devices stay at the minimum length.
