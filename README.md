@@ -17,7 +17,7 @@ The loop is a tri-state PFD, a current-steering charge pump with replica bias, a
 
 ## Results
 
-All figures below come from one run of `make test` in a clean clone (`signoff run signoff/pll.toml`) at the three corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). The source column says whether a figure is from the schematic (transistors with junction areas and estimated wire loads) or from the behavioural model fitted to the schematic at that corner. Nothing here is from an extracted layout.
+All figures below come from one run of `make test` in a clean clone (`signoff run signoff/pll.toml`) at the three corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). Figures in bold miss their limit and stand on the pending list. The source column says whether a figure is from the schematic (transistors with junction areas and estimated wire loads) or from the behavioural model fitted to the schematic at that corner. Nothing here is from an extracted layout.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -30,19 +30,19 @@ All figures below come from one run of `make test` in a clean clone (`signoff ru
 | Source V_SD − V_DSAT at 940 MHz (V) | ≥ 0.1 | 0.320 | 0.216 | 0.395* | schematic, ring |
 | Band held from one temperature extreme to the other, least vctrl margin (mV) | ≥ 50 | 342.2 | 263.1 | 326.3 | schematic, temperature |
 | Fractional I_core noise at 1 MHz, bias (1e-15/Hz) | ≤ 1.2 | 0.0010 | 0.0053 | 0.0003 | schematic, noise |
-| Fractional I_core noise at 1 MHz, VI and source (1e-15/Hz) | ≤ 1.2 | 0.8613 | 1.5776 | 0.5436 | schematic, noise |
+| Fractional I_core noise at 1 MHz, VI and source (1e-15/Hz) | ≤ 1.2 | 0.8613 | **1.5776** | 0.5436 | schematic, noise |
 | Divider miscounts, N = 8 to 15 at 1.3 × f_max(ff) | 0 | 0 | 0 | 0 | schematic, divider |
 | vctrl − vmid at the first band count (mV) | ≤ 10 | 0.0001 | 0.0058 | 0.0002 | schematic, preset |
 | I_unit error at the first band count (%) | ≤ 1 | 0.1126 | 0.7041 | 0.1029 | schematic, preset |
 | Bias settling after en, fast high (ns) | ≤ 1000 | 672.8 | 923.8 | 487.1 | schematic, bias |
 | Late tap delay (ns) | 0.6 to 1.6 | 1.001 | 1.297 | 0.760 | schematic, pfd_late |
-| Loop locked at 750 MHz, N = 15 | 1 | not measured | not measured | not measured | schematic, loop |
-| Static phase error (ps) | ≤ 150 | not measured | not measured | not measured | schematic, loop |
-| Phase error slope over the last 10 cycles (ps a cycle) | within ±0.1 | not measured | not measured | not measured | schematic, loop |
-| Power at 750 MHz (mW) | ≤ 14 (tt) | not measured | not measured | not measured | schematic, loop |
-| Model against transistors, phase step (%) | ≤ 20 | not measured | not measured | not measured | schematic and model, loop |
+| Loop locked at 750 MHz, N = 15 | 1 | 1 | 1 | not measured | schematic, loop |
+| Static phase error (ps) | ≤ 150 | 14.83 | 26.58 | not measured | schematic, loop |
+| Phase error slope over the last 10 cycles (ps a cycle) | within ±0.1 | 0.0536 | **0.3095** | not measured | schematic, loop |
+| Power at 750 MHz (mW) | ≤ 14 (tt) | 4.532 | 3.759 | not measured | schematic, loop |
+| Model against transistors, phase step (%) | ≤ 20 | 9.05 | 9.39 | not measured | schematic and model, loop |
 | Bandwidth at N = 8 (MHz) | 1.5 to 3.5 | 2.061 | 1.891 | 2.820 | model |
-| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.159 | 2.039 | 3.722 | model |
+| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.159 | 2.039 | **3.722** | model |
 | Phase margin at N = 8 (°) | ≥ 50 | 64.73 | 65.01 | 62.03 | model |
 | Phase margin at N = 15 (°) | ≥ 50 | 64.37 | 64.19 | 58.22 | model |
 | Cold start to lock, bring-up code (µs) | ≤ 25 | 8.500 | 8.340 | 8.500 | model |
@@ -52,7 +52,7 @@ All figures below come from one run of `make test` in a clean clone (`signoff ru
 | Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 402.075 | 275.070 | not run | model, estimate |
 | Logic bench failed checks / exhaust flagged / reset unknowns | 0 / 1 / 0 | 0 / 1 / 0 | – | – | Icarus, tt only |
 
-Figures marked * are from `signoff sim signoff/pll.toml ring --corner ff` on the same netlists, run alone: in the whole run the ring bench at ff went past its 10-minute wall-time limit with every corner's benches sharing eight cores, and the limit is now 25 minutes. The loop bench at ff stopped after its open-loop run, because the start-phase check in `benches/loop.py` refuses a start whose fb drifts against ref (the fitted start is 0.225% slow at ff), so its rows at ff are not measured; they are on the pending list with the figures of the earlier transistor start. The jitter estimate runs at tt and ss only, where its rows are set. At ff the pump code from the table fitted at tt puts the N = 15 crossover at 3.72 MHz, over the specification's 3.5 MHz (`doc/notes/icp-table-corners.md`).
+Figures marked * are from `signoff sim signoff/pll.toml ring --corner ff` on the same netlists, run alone: in the whole run the ring bench at ff went past its 10-minute wall-time limit with every corner's benches sharing eight cores, and the limit is now 25 minutes. The loop bench took 40 CPU-minutes at tt and 39 at ss in this run, with every bench sharing the machine. At ff it stopped after its open-loop run, because the start-phase check in `benches/loop.py` refuses a start whose fb drifts against ref (the fitted start is 0.225% slow at ff), so its rows at ff are not measured; they are on the pending list with the figures of the earlier transistor start. The jitter estimate runs at tt and ss only, where its rows are set. At ff the pump code from the table fitted at tt puts the N = 15 crossover at 3.72 MHz, over the specification's 3.5 MHz (`doc/notes/icp-table-corners.md`).
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The plot below is drawn by `benches/phase_noise_plot.py` from the model bench's run at ss in the same run (`make phase-noise` redraws it).
 
