@@ -14,7 +14,7 @@ import modelfit  # noqa: E402
 
 F_REF = 50e6
 CURVE_POINTS = 33
-CENTRAL = 0.2
+CENTRAL = 0.1
 N_VALUES = range(8, 16)
 BANDS = 16
 TARGET_CROSSOVER = 2.1e6

@@ -56,15 +56,15 @@ def test_target_above_band_is_clamped_to_its_top():
 
 
 def test_far_lock_takes_kappa_inside_the_central_span():
-    # band 0 tops out at 559.6 MHz, so N = 15 takes kappa at vmid + 0.2 V, where band 0 runs at
-    # 490.7 MHz: 0.6225/V, so 17.6 uA is wanted and code 5 (18 uA) beats code 4 (16 uA)
+    # band 0 tops out at 559.6 MHz, so N = 15 takes kappa at vmid + 0.1 V, where band 0 runs at
+    # 460.3 MHz: 0.6636/V, so 16.6 uA is wanted and code 4 (16 uA) beats code 5 (18 uA)
     fit = linear_fit()
-    edge = 300e6 + 305.45e6 * (VMID + 0.2 - 0.45)
+    edge = 300e6 + 305.45e6 * (VMID + 0.1 - 0.45)
     kappa = 305.45e6 / edge
     wanted = 2.1e6 * 2 * math.pi / (24e3 * kappa * 50e6)
-    assert wanted == pytest.approx(17.6e-6, rel=0.01)
-    assert icp_table.pick_code(fit, 0, 15) == 5
-    # band 15 starts at 1050 MHz, so its kappa comes from vmid - 0.2 V and wants the top code
+    assert wanted == pytest.approx(16.6e-6, rel=0.01)
+    assert icp_table.pick_code(fit, 0, 15) == 4
+    # band 15 starts at 1050 MHz, so its kappa comes from vmid - 0.1 V and wants the top code
     assert icp_table.pick_code(fit, 15, 15) == 15
 
 
