@@ -39,25 +39,30 @@ def legs_for(band):
     return 4 + band
 
 
-def deck(vdd, temp, band, vctrl, includes, raw_name):
-    legs = [f"xleg{index} vdd_vi vgp 0 core ring_osc_leg" for index in range(1, legs_for(band) + 1)]
-    lines = [
-        "* current-path noise of bias, vi and the source legs",
-        includes,
-        stimulus.DRIVER,
-        f".temp {temp}",
-        f"vdd vdd 0 {vdd}",
-        f"vvi vdd_vi 0 {vdd}",
+def circuit(vdd, temp, includes, vctrl, legs, vi_supply):
+    """Bias, pump load, VI and source legs into a held core node; vctrl carries the AC drive."""
+    lines = [includes, stimulus.DRIVER, f".temp {temp}", f"vdd vdd 0 {vdd}"]
+    if vi_supply != "vdd":
+        lines.append(f"vvi {vi_supply} 0 {vdd}")
+    lines += [
         f"vctrl vctrl 0 dc {vctrl:.4f} ac 1",
         stimulus.line("en", vdd),
         stimulus.line("fast", 0),
         "xbias vdd 0 en fast i_vi i_cp vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        "xvi vdd_vi 0 en fast i_vi vctrl vgp vi",
+        f"xvi {vi_supply} 0 en fast i_vi vctrl vgp vi",
         "cwire_vgp vgp 0 10f",
-        *legs,
-        f"vcore core 0 {VRING_SHARE * vdd:.4f}",
+    ]
+    lines += [f"xleg{index} {vi_supply} vgp 0 core ring_osc_leg" for index in range(1, legs + 1)]
+    lines.append(f"vcore core 0 {VRING_SHARE * vdd:.4f}")
+    return lines
+
+
+def deck(vdd, temp, band, vctrl, includes, raw_name):
+    lines = [
+        "* current-path noise of bias, vi and the source legs",
+        *circuit(vdd, temp, includes, vctrl, legs_for(band), "vdd_vi"),
         "* I_core as a voltage for the noise analysis",
         "hcore core_out 0 vcore 1",
         ".control",
@@ -213,23 +218,10 @@ def current_path_noise(folder, vdd, temp, band=BAND, vctrl=None, includes=None, 
 
 def tuning_deck(vdd, temp, includes, vctrl_points):
     """I_unit over vctrl, and the gate line's -3 dB from vctrl with every leg on."""
-    legs = [f"xleg{index} vdd vgp 0 core ring_osc_leg" for index in range(1, legs_for(15) + 1)]
     lines = [
         "* vi tuning and gate-line bandwidth",
-        includes,
-        stimulus.DRIVER,
-        f".temp {temp}",
-        f"vdd vdd 0 {vdd}",
-        f"vctrl vctrl 0 dc {VMID_RATIO * vdd:.4f} ac 1",
-        stimulus.line("en", vdd),
-        stimulus.line("fast", 0),
-        "xbias vdd 0 en fast i_vi i_cp vmid bias",
-        "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        "xvi vdd 0 en fast i_vi vctrl vgp vi",
-        "cwire_vgp vgp 0 10f",
+        *circuit(vdd, temp, includes, VMID_RATIO * vdd, legs_for(15), "vdd"),
         "ifilter i_vi 0 dc 0 ac 0",
-        *legs,
-        f"vcore core 0 {VRING_SHARE * vdd:.4f}",
         ".control",
         "ac dec 40 1meg 2g",
         "let gain = mag(i(vcore))",
