@@ -22,16 +22,25 @@ class TableError(ValueError):
 def draw(run, target):
     vctrl = np.loadtxt(run / "vctrl.txt", ndmin=2)
     errors = np.loadtxt(run / "phase_error.txt", ndmin=1)
+    transistor_errors = transistor_vctrl = None
+    if (run / "tr_phase_error.txt").is_file() and (run / "tr_vctrl.txt").is_file():
+        transistor_errors = np.loadtxt(run / "tr_phase_error.txt", ndmin=1)
+        transistor_vctrl = np.loadtxt(run / "tr_vctrl.txt", ndmin=2)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=False)
-    top.plot(vctrl[:, 0] * 1e6, vctrl[:, 1], lw=0.8)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    top.plot(vctrl[:, 0] * 1e6, vctrl[:, 1], lw=0.8, label="settling run")
+    bottom.plot(np.arange(len(errors)) * T_REF_NS / 1e3, errors * 1e12, ".-", ms=2, lw=0.6, label="settling run")
+    if transistor_errors is not None:
+        top.plot(transistor_vctrl[:, 0] * 1e6, transistor_vctrl[:, 1], lw=0.8, color="tab:red", label="transistor run")
+        bottom.plot(np.arange(len(transistor_errors)) * T_REF_NS / 1e3, transistor_errors * 1e12, "o", ms=3,
+                    mfc="none", color="tab:red", label="transistor run")
+        bottom.legend(fontsize=7)
     top.set_ylabel("vctrl (V)")
-    top.set_xlabel("time (µs)")
-    bottom.plot(np.arange(len(errors)) * T_REF_NS / 1e3, errors * 1e12, ".-", ms=2, lw=0.6)
     bottom.set_ylabel("fb − ref (ps)")
     bottom.set_xlabel("time after the pump is enabled (µs)")
     bottom.axhline(0, color="grey", lw=0.5)
-    top.set_title("Phase step of 0.5 ns, transistors, tt, N = 15 (loop bench)", fontsize=9)
+    top.set_title("Phase step of 0.5 ns at tt, N = 15 (loop bench): settling run with the fitted oscillator\n"
+                  "and divider, and the transistor run's cycles (schematic)", fontsize=8)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)

@@ -193,3 +193,34 @@ def trajectory_gap_pct(first, second, step, settled=10):
         raise MeasureError(f"step {step!r} must be positive")
     gap = (a - np.mean(a[-settled:])) - (b - np.mean(b[-settled:]))
     return float(100 * np.max(np.abs(gap)) / step)
+
+
+def rise_time(t, v, low, high, start=None):
+    """Mean time from a rising crossing of low to the next rising crossing of high."""
+    low, high = _scalar(low, "low level"), _scalar(high, "high level")
+    if not low < high:
+        raise MeasureError(f"low level {low} is not below high level {high}")
+    begins = _rises_after(t, v, low, start)
+    ends = crossings(t, v, high, "rise")
+    times = []
+    for begin in begins:
+        after = ends[ends > begin]
+        if after.size:
+            times.append(after[0] - begin)
+    if not times:
+        raise MeasureError(f"no rise from {low} to {high} after start")
+    return float(np.mean(times))
+
+
+def offset_gap_pct(first, second, step, first_settled, second_settled):
+    """Largest gap between two phase-error trajectories at the same reference edges, in % of step,
+    each taken from a settled value given from outside (for a run too short to settle on its own)."""
+    a = _vector(first, "first trajectory", 2)
+    b = _vector(second, "second trajectory", 2)
+    if a.size != b.size:
+        raise MeasureError(f"trajectories of {a.size} and {b.size} edges cannot be compared")
+    step = _scalar(step, "step")
+    if not step > 0:
+        raise MeasureError(f"step {step!r} must be positive")
+    gap = (a - _scalar(first_settled, "first settled value")) - (b - _scalar(second_settled, "second settled value"))
+    return float(100 * np.max(np.abs(gap)) / step)

@@ -260,12 +260,12 @@ def open_edges(fb_offset):
     return rises + 80e-12, fb_offset + np.arange(20) * 19.99e-9, rises
 
 
-@pytest.mark.parametrize("fb_offset", [13.94e-9, 29.5e-9])
+@pytest.mark.parametrize("fb_offset", [13.94e-9, 9.5e-9])
 def test_loop_phase_step_keeps_the_open_run_until_close(fb_offset):
     ref, fb, rises = open_edges(fb_offset)
-    close_at, closed = loop.phase_step(ref, fb, rises, 1e-6)
-    idle_from, target = fb[fb > loop.CLOSE_AFTER][:2]
-    first = target - loop.REF_LEAD
+    close_at, closed = loop.phase_step(ref, fb, fb, rises, 1e-6, 19.99e-9)
+    idle_from = fb[fb > loop.CLOSE_AFTER][0]
+    first = idle_from + 19.99e-9 - loop.REF_LEAD
     assert idle_from < close_at == pytest.approx(first - loop.T_REF / 2)
 
     # the rises up to the idle fb edge are the open run's, then the train restarts 0.5 ns ahead of fb
@@ -277,16 +277,99 @@ def test_loop_phase_step_keeps_the_open_run_until_close(fb_offset):
     assert new[-1] > 1e-6 and new[0] - kept[-1] > loop.T_REF / 2
 
 
+def test_loop_phase_step_skips_a_busy_fb_edge():
+    ref, fb, rises = open_edges(13.94e-9)
+    later = fb[fb > loop.CLOSE_AFTER]
+    close_at, _ = loop.phase_step(ref, fb, fb[fb != later[0]], rises, 1e-6, 19.99e-9)
+    assert close_at == pytest.approx(later[1] + 19.99e-9 - loop.REF_LEAD - loop.T_REF / 2)
+
+
 def test_loop_phase_step_rejects_short_or_unpaired_runs():
     ref, fb, rises = open_edges(13.94e-9)
+    short = fb[fb <= loop.CLOSE_AFTER]
     with pytest.raises(MeasureError):
-        loop.phase_step(ref, fb[fb < loop.CLOSE_AFTER + 5e-9], rises, 1e-6)
+        loop.phase_step(ref, short, short, rises, 1e-6, 19.99e-9)
     with pytest.raises(MeasureError):
-        loop.phase_step(ref[:0], fb, rises, 1e-6)
+        loop.phase_step(ref[:0], fb, fb, rises, 1e-6, 19.99e-9)
+    with pytest.raises(MeasureError):
+        loop.phase_step(ref, fb, fb, rises, 1e-6, 2 * 19.99e-9)
 
-    # fb ahead of every ref edge: the PFD never paired them as the closed run assumes
+    # an idle edge with no ref edge in the cycle before it was never paired
     with pytest.raises(MeasureError):
-        loop.phase_step(ref + 30e-9, fb, rises + 30e-9, 1e-6)
+        loop.phase_step(ref + 80e-9, fb, fb, rises + 80e-9, 1e-6, 19.99e-9)
+
+
+def pfd_outputs(busy_after):
+    """UP high from each ref rise to the fb edge after it, with DN held after the fb edges in busy_after."""
+    t = np.linspace(0.0, 120e-9, 12001)
+    ref = 1e-9 + loop.T_REF * np.arange(6)
+    fb = ref + 4e-9
+    up = pulses(t, ref, 4e-9, 1.8)
+    dn = pulses(t, [edge for edge in fb if edge in busy_after], 5e-9, 1.8)
+    return t, fb, up, dn
+
+
+def test_idle_edges_drop_busy_and_late_edges():
+    t, fb, up, dn = pfd_outputs([])
+    assert loop.idle_edges(fb, t, up, dn, 1.8) == pytest.approx(fb)
+    t, fb, up, dn = pfd_outputs([fb[2] for fb in [pfd_outputs([])[1]]])
+    assert loop.idle_edges(fb, t, up, dn, 1.8) == pytest.approx(np.delete(fb, 2))
+
+    # up held high past the fb edge, or no data IDLE_CHECK after the edge
+    assert loop.idle_edges(fb, t, up + pulses(t, [fb[3]], 2e-9, 1.8), dn, 1.8).size == fb.size - 2
+    assert loop.idle_edges(np.append(fb, 119.5e-9), t, up, dn, 1.8).size == fb.size - 1
+
+
+def test_count_check_finds_slips_and_period():
+    period = loop.T_REF / loop.N_DIV
+    ref = 100e-9 + loop.T_REF * np.arange(11)
+    fb = ref + np.linspace(0.5e-9, -0.05e-9, 11)
+    assert loop.count_check(ref, fb, period)["ok"] == 1
+    assert loop.count_check(ref, fb, period * 1.0011)["ok"] == 0
+    assert loop.count_check(ref, fb, period * 0.9989)["ok"] == 0
+
+    # a missing fb edge, an extra one, or one that slipped a cycle
+    assert loop.count_check(ref, np.delete(fb, 5), period)["ok"] == 0
+    assert loop.count_check(ref, np.sort(np.append(fb, fb[5] + 1e-9)), period)["ok"] == 0
+    slipped = fb.copy()
+    slipped[6:] += 10.5e-9
+    assert loop.count_check(ref, slipped, period)["ok"] == 0
+    with pytest.raises(MeasureError):
+        loop.count_check(ref[:1], fb, period)
+
+
+def correction(sign, kvco_sign, move):
+    """Phase errors from a step of sign * 500 ps toward zero, and vctrl stepping by move at the first edge."""
+    ref = 100e-9 + loop.T_REF * np.arange(11)
+    errors = sign * 0.5e-9 * np.exp(-np.arange(11) / 3)
+    t = np.linspace(80e-9, 320e-9, 24001)
+    vctrl = 0.9 + move * (t >= ref[0])
+    return errors, t, vctrl, ref, kvco_sign * 600e6
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("kvco_sign", [1, -1])
+def test_sign_check_needs_both_directions_right(sign, kvco_sign):
+    errors, t, vctrl, ref, kvco = correction(sign, kvco_sign, sign * kvco_sign * 2e-3)
+    result = loop.sign_check(errors, t, vctrl, ref, kvco)
+    assert result["ok"] == 1 and result["vctrl_move"] == pytest.approx(sign * kvco_sign * 2e-3)
+
+    # vctrl the wrong way, or an error that grows or stalls
+    assert loop.sign_check(errors, t, 1.8 - vctrl, ref, kvco)["ok"] == 0
+    assert loop.sign_check(errors[::-1], t, vctrl, ref, kvco)["ok"] == 0
+    stalled = errors.copy()
+    stalled[2:] = stalled[1]
+    assert loop.sign_check(stalled, t, vctrl, ref, kvco)["ok"] == 0
+
+
+def test_sign_check_rejects_bad_input():
+    errors, t, vctrl, ref, kvco = correction(1, 1, 2e-3)
+    with pytest.raises(MeasureError):
+        loop.sign_check(errors[:3], t, vctrl, ref, kvco)
+    with pytest.raises(MeasureError):
+        loop.sign_check(errors, t, vctrl, ref, 0.0)
+    with pytest.raises(MeasureError):
+        loop.sign_check(errors, t, vctrl, ref + 1e-6, kvco)
 
 
 def test_reference_wave_is_high_half_a_period():

@@ -321,3 +321,69 @@ def test_gap_in_the_settled_window_moves_the_reference():
 def test_agreement_rejects_bad_input(first, second, step):
     with pytest.raises(MeasureError):
         measure.trajectory_gap_pct(first, second, step)
+
+
+# gap against settled values given from outside
+
+def test_offset_gap_takes_each_run_from_its_given_value():
+    errors = settling(12, settled=-15e-12)
+    model = errors + 6e-12
+    assert measure.offset_gap_pct(errors, model, 0.5e-9, -15e-12, -9e-12) == pytest.approx(0, abs=1e-9)
+
+    # the run's own offset is a gap when the given values do not take it out
+    assert measure.offset_gap_pct(errors, errors + 40e-12, 0.5e-9, 0.0, 0.0) == pytest.approx(8.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_gap_known_answer_either_order_and_sign(order, sign):
+    errors = settling(12)
+    other = errors.copy()
+    other[4] += sign * 100e-12
+    other[9] -= sign * 30e-12
+    pair = (errors, other) if order == 0 else (other, errors)
+    assert measure.offset_gap_pct(*pair, 0.5e-9, 0.0, 0.0) == pytest.approx(20.0, rel=1e-6)
+    assert measure.offset_gap_pct(*pair, 1e-9, 0.0, 0.0) == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second, step, settled", [
+    (settling(12), settling(11), 0.5e-9, 0.0),
+    (settling(1), settling(1), 0.5e-9, 0.0),
+    (np.where(np.arange(12) == 3, np.nan, settling(12)), settling(12), 0.5e-9, 0.0),
+    (settling(12), settling(12), 0.0, 0.0),
+    (settling(12), settling(12), 0.5e-9, np.nan),
+    (settling(12), settling(12), 0.5e-9, "x"),
+])
+def test_offset_gap_rejects_bad_input(first, second, step, settled):
+    with pytest.raises(MeasureError):
+        measure.offset_gap_pct(first, second, step, settled, 0.0)
+
+
+# rise time
+
+@pytest.mark.parametrize("rise", [40e-12, 80e-12])
+def test_rise_time_of_trapezoid(rise):
+    t = np.linspace(0.0, 60e-9, 60001)
+    starts = [5e-9, 25e-9, 45e-9]
+    corners = sorted([0.0, 60e-9] + [s for s in starts] + [s + rise for s in starts] + [s + 10e-9 for s in starts]
+                     + [s + 10e-9 + rise for s in starts])
+    levels = [0.0] + [0.0, 1.0, 1.0, 0.0] * 3 + [0.0]
+    v = np.interp(t, corners, levels)
+    assert measure.rise_time(t, v, 0.1, 0.9) == pytest.approx(0.8 * rise, rel=0.01)
+
+
+def test_rise_time_ignores_falls_and_early_edges():
+    t = np.linspace(0.0, 40e-9, 40001)
+    v = np.interp(t, [0, 5e-9, 5.1e-9, 15e-9, 15.2e-9, 25e-9, 25.4e-9, 40e-9], [0, 0, 1, 1, 0, 0, 1, 1])
+    assert measure.rise_time(t, v, 0.1, 0.9) == pytest.approx(0.5 * (80e-12 + 320e-12), rel=1e-3)
+    assert measure.rise_time(t, v, 0.1, 0.9, start=10e-9) == pytest.approx(320e-12, rel=1e-3)
+
+
+def test_rise_time_rejects_bad_input():
+    t = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.rise_time(t, np.zeros_like(t), 0.1, 0.9)
+    with pytest.raises(MeasureError):
+        measure.rise_time(t, np.linspace(0, 1, 101), 0.9, 0.1)
+    with pytest.raises(MeasureError):
+        measure.rise_time(t, np.linspace(0, 1, 100), 0.1, 0.9)
