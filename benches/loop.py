@@ -35,9 +35,9 @@ TR_PERIOD_CYCLES = 5
 IDLE_CHECK = 1e-9
 
 # settling run
-SETTLE_STEP = 50e-12
+SETTLE_STEP = 1e-9
 FB_SHARPNESS = 200
-FB_TAU = 20e-12
+FB_TAU = 10e-12
 FB_RISE_LIMIT = 100e-12
 
 # The ring's period settles within about 0.01% some 60 ns after en_ring, so settled figures start there
@@ -147,8 +147,8 @@ def reference_wave(rises, vdd):
     high = T_REF / 2 - 100e-12
     points = ["0 0"]
     for rise in rises:
-        points += [f"{rise:.6e} 0", f"{rise + 100e-12:.6e} {vdd}", f"{rise + 100e-12 + high:.6e} {vdd}",
-                   f"{rise + 200e-12 + high:.6e} 0"]
+        points += [f"{rise:.9e} 0", f"{rise + 100e-12:.9e} {vdd}", f"{rise + 100e-12 + high:.9e} {vdd}",
+                   f"{rise + 200e-12 + high:.9e} 0"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -300,7 +300,9 @@ cwire_fb fb 0 5f
 cload_ref_late ref_late 0 3f
 cload_fb_late fb_late 0 3f
 .ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f}
-.options method=trap
+* A vctrl error of 1 mV held for one cycle moves fb by some 16 ps, and the default reltol lets vctrl
+* settle only to about 1 mV, so the tail wandered by several ps. Tighter tolerances keep it smooth.
+.options method=trap reltol=1e-4 vntol=1e-7
 .control
 pre_osdi {osdi['vco']}
 tran 10p {stop:.6e} 0 {SETTLE_STEP:.4e}
@@ -330,7 +332,8 @@ def settling_run(folder, fit, point, f_open, latency, vdd):
     stop = close_at + SETTLE + (LOCKED_CYCLES + 3) * T_REF
     train = first_fb + fb_period - REF_LEAD - latency
     rises = np.concatenate(([first_fb - REF_LEAD - latency], train + T_REF * np.arange(int((stop - train) / T_REF) + 1)))
-    log = spicerun.run(settling_deck(fit, osdi, vdd, band, code, vctrl, scale, stop, rises, close_at), folder, "settle")
+    deck = settling_deck(fit, osdi, vdd, band, code, vctrl, scale, stop, rises, close_at)
+    log = spicerun.run(deck, folder, "settle")
     wave = spicerun.read_wrdata(folder / "settle.txt", ["v(ref)", "v(fb)", "v(vctrl)"])
     ref_edges, fb_edges = edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd)
     errors = np.array(measure.phase_errors(ref_edges[ref_edges > close_at], fb_edges))
