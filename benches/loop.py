@@ -30,7 +30,7 @@ RING_START = 2e-9
 CLOSE_AFTER = 70e-9
 
 # transistor run
-TR_CYCLES = 10
+TR_CYCLES = 12
 TR_PERIOD_CYCLES = 5
 IDLE_CHECK = 1e-9
 
@@ -346,7 +346,7 @@ def settling_run(folder, fit, point, f_open, latency, vdd):
     if rise > FB_RISE_LIMIT or swing[0] > 0.05 * vdd or swing[1] < 0.95 * vdd:
         raise measure.MeasureError(f"the model's fb edge is not sane: {rise * 1e12:.0f} ps rise, {swing[0]:.3f} to {swing[1]:.3f} V")
 
-    window = stop - LOCKED_CYCLES * T_REF
+    window = float(wave["time"][-1]) - LOCKED_CYCLES * T_REF
     out_period = 1 / (N_DIV * measure.frequency(wave["time"], wave["v(fb)"], vdd / 2, start=window))
     time = wave["time"] - close_at
     keep = time >= -T_REF
@@ -394,8 +394,9 @@ def transistor_run(folder, fit, point, vdd, step):
     errors = np.array(measure.phase_errors(ref_edges, fb_edges))
     if abs(errors[0] - REF_LEAD) > STEP_CHECK:
         raise measure.MeasureError(f"the transistor run's step started at {errors[0] * 1e12:.0f} ps, not {REF_LEAD * 1e12:.0f} ps")
-    window = (stop - TR_PERIOD_CYCLES * T_REF, stop)
-    out_period = 1 / measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=window[0])
+    # ngspice can end a hair short of stop, so the windows end at the last time point
+    end = float(wave["time"][-1])
+    out_period = 1 / measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=end - TR_PERIOD_CYCLES * T_REF)
     count = count_check(ref_edges, fb_edges, out_period)
     sign = sign_check(errors, wave["time"], wave["v(xpll.vctrl)"], ref_edges, point["kvco"])
     time = wave["time"] - close_at
@@ -403,7 +404,7 @@ def transistor_run(folder, fit, point, vdd, step):
     np.savetxt(folder / "tr_vctrl.txt", np.column_stack([time[keep], wave["v(xpll.vctrl)"][keep]])[::20])
     np.savetxt(folder / "tr_phase_error.txt", errors)
     return {"f_open": f_open, "latency": latency, "errors": errors, "count": count, "sign": sign, "stop": stop,
-            "power": measure.power_mw(wave["time"], wave["i(vsup)"], vdd, stop - LOCKED_CYCLES * T_REF, stop),
+            "power": measure.power_mw(wave["time"], wave["i(vsup)"], vdd, end - LOCKED_CYCLES * T_REF, end),
             "fb_rise": measure.rise_time(wave["time"], wave["v(fb)"], 0.1 * vdd, 0.9 * vdd, start=close_at),
             "steps": spicerun.stats(log)["steps"], "open_cpu": open_cpu, "closed_cpu": closed_cpu}
 

@@ -59,3 +59,16 @@ def test_main_without_transient_draws_nothing(tmp_path, capsys):
     assert lock_plot.main(folder, target) == 0
     assert not target.exists()
     assert "not drawn" in capsys.readouterr().out
+
+
+def test_main_marks_the_transistor_run(tmp_path):
+    folder = spec_folder(tmp_path)
+    run = folder / "loop" / "tt"
+    t = np.linspace(-2e-8, 2.2e-7, 50)
+    np.savetxt(run / "tr_vctrl.txt", np.column_stack([t, 0.95 + 0.002 * (t > 0)]))
+    np.savetxt(run / "tr_phase_error.txt", 5e-10 * np.exp(-np.arange(11) / 3.0))
+    target = tmp_path / "lock.png"
+    lock_plot.main(folder, target)
+    plain = tmp_path / "plain.png"
+    lock_plot.draw(spec_folder(tmp_path / "other") / "loop" / "tt", plain)
+    assert target.stat().st_size > 1000 and target.read_bytes() != plain.read_bytes()
