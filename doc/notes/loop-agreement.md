@@ -35,3 +35,5 @@ At tt the model's tail is not flat at the end of the run. Its error rises from â
 ## Run time
 
 At tt the bench took 1714 CPU-s (28.6 minutes), over its 25-minute aim. Its closed run took 1353 s (ngspice's elapsed time in its log), the open-loop run 254 s, and the fit, the model build and the model run the remaining 107 s. At ss the bench took 1502 CPU-s, just over the aim (closed run 1115 s, open run 233 s, fit and model 154 s). The fit costs less than the former stand-in's 233 to 311 s (`doc/notes/loop-runtime.md`). The tt closed run is longer than the 1223 s of the earlier ss run at the same settling time, and we have not found why.
+
+The transistor run is now 12 reference cycles long, and agree_pct compares the model with those cycles only, each taken from a settled value given from outside (`doc/notes/loop-two-runs.md`).

@@ -27,3 +27,16 @@ The CPU times are ngspice's own elapsed times in each log, and the whole-bench f
 With 1.5 µs the closed run takes 20 to 21 CPU-minutes and the whole bench 29 to 30, of which 4 to 5 are the stand-in search and secant. Without them the bench would be 25 to 26 CPU-minutes, at its 25-minute aim, under this machine load.
 
 The stand-in search and secant are gone, and the bench now starts from the model's fit (`doc/notes/loop-agreement.md`). Its first runs with the fit took 1714 CPU-s at tt and 1502 at ss, still over the aim at tt, because the closed run alone took 1353 s there.
+
+## Two runs in place of the whole closed run
+
+In the clean-clone run the bench took about 40 CPU-minutes a corner under CI's load (fit about 290 s, open run of 20 cycles 487 s, closed run of 1.83 µs 1640 s, model 1 s), which is 120 of the 320 CPU-minutes that `make test` printed. The closed transistor run is now replaced by the two runs that the specification allows (`doc/notes/loop-two-runs.md`). The open run is cut to 111 ns and the closed transistor run to 12 reference cycles after the step, and the settling run of 2.5 µs uses the fitted oscillator and divider.
+
+| Run (s, with other simulations sharing the machine) | tt | ss | ff |
+|---|---|---|---|
+| fit | 288 | SS_FIT | 391 |
+| transistor open and closed runs | 655 | SS_TR | 692 |
+| settling run | 427 | SS_SETTLE | 271 (1.5 µs) |
+| whole bench | 1374 | SS_CPU | 1356 |
+
+That is 20 to 23 CPU-minutes a corner under this load, still over the 12-minute aim. The transistor runs are the largest part. The closed run must repeat the open run's first 90 ns, because the divider's start makes fb's phase depend on the whole path from en_ring (`doc/notes/loop-start-phase.md`).
