@@ -155,10 +155,8 @@ def reference_wave(rises, vdd):
 def idle_edges(fb_edges, time, up, dn, vdd):
     """The fb edges after which the PFD is idle: UP and DN both low IDLE_CHECK later."""
     fb = np.asarray(fb_edges, dtype=float)
+    fb = fb[fb + IDLE_CHECK <= time[-1]]
     later = fb + IDLE_CHECK
-    if fb.size == 0 or later[-1] > time[-1]:
-        fb = fb[later <= time[-1]]
-        later = fb + IDLE_CHECK
     quiet = (np.interp(later, time, up) < vdd / 2) & (np.interp(later, time, dn) < vdd / 2)
     return fb[quiet]
 
@@ -381,8 +379,8 @@ def transistor_run(folder, fit, point, vdd, step):
     print(f"open_first_fb_ns = {fb_edges[0] * 1e9:.3f}")
 
     # closed, the same deck until the reference jumps to REF_LEAD ahead of fb
-    stop = CLOSE_AFTER + 3 * T_REF + TR_CYCLES * T_REF
-    close_at, rises = phase_step(ref_edges, fb_edges, idle, rises, stop, N_DIV / f_open)
+    train_stop = open_stop + (TR_CYCLES + 2) * T_REF
+    close_at, rises = phase_step(ref_edges, fb_edges, idle, rises, train_stop, N_DIV / f_open)
     stop = close_at + T_REF / 2 + TR_CYCLES * T_REF + T_REF / 4
     before = cpu_seconds()
     log = spicerun.run(deck(vdd, band, code, vctrl, stop, step, rises, close_at,
