@@ -34,9 +34,9 @@ In the clean-clone run the bench took about 40 CPU-minutes a corner under CI's l
 
 | Run (s, with other simulations sharing the machine) | tt | ss | ff |
 |---|---|---|---|
-| fit | 288 | SS_FIT | 391 |
-| transistor open and closed runs | 655 | SS_TR | 692 |
-| settling run | 427 | SS_SETTLE | 271 (1.5 µs) |
-| whole bench | 1374 | SS_CPU | 1356 |
+| fit | 288 | 262 | 391 |
+| transistor open and closed runs | 655 | 554 | 692 |
+| settling run | 427 (2.5 µs) | 336 (2.5 µs) | 271 (1.5 µs) |
+| whole bench | 1374 | 1155 | 1356 |
 
-That is 20 to 23 CPU-minutes a corner under this load, still over the 12-minute aim. The transistor runs are the largest part. The closed run must repeat the open run's first 90 ns, because the divider's start makes fb's phase depend on the whole path from en_ring (`doc/notes/loop-start-phase.md`).
+That is 19 to 23 CPU-minutes a corner under this load, still over the 12-minute aim. The transistor runs are the largest part. The closed run must repeat the open run's first 90 ns, because the divider's start makes fb's phase depend on the whole path from en_ring (`doc/notes/loop-start-phase.md`).

@@ -15,7 +15,7 @@ At ss a run of 10 cycles failed the count check. Its last five cycles were 0.124
 
 ## Settling run
 
-The bias, pfd, cp and lf subcircuits are the ones in `spice/`, connected as in `spice/pll.spice`. The oscillator, buffer and divider are replaced by `model/vco.va` with the fit's cards, and its `scale` is set so that at the lock voltage it runs at the f_open of the transistor run. The VI is replaced too, but its loads stay. The VI's input diode sits on i_vi, and a copy of its transconductor branch (XMgm, XRgm and the fold diode) sits on vctrl, because that gate is most of the capacitance on vctrl besides the filter. The model's fb drives the transistor PFD directly with its sharpness raised to 200 and its output time constant cut to 10 ps. Its rise time from 10% to 90% is then 57 to 62 ps, against 57 to 71 ps for the divider in the transistor run, and the bench stops if it exceeds 100 ps or does not reach the rails within 5%.
+The bias, pfd, cp and lf subcircuits are the ones in `spice/`, connected as in `spice/pll.spice`. The oscillator, buffer and divider are replaced by `model/vco.va` with the fit's cards, and its `scale` is set so that at the lock voltage it runs at the f_open of the transistor run. The VI is replaced too, but its loads stay. The VI's input diode sits on i_vi, and a copy of its transconductor branch (XMgm, XRgm and the fold diode) sits on vctrl, because that gate is most of the capacitance on vctrl besides the filter. The model's fb drives the transistor PFD directly with its sharpness raised to 200 and its output time constant cut to 10 ps. Its rise time from 10% to 90% is then 57 to 60 ps, against 50 to 71 ps for the divider in the transistor run, and the bench stops if it exceeds 100 ps or does not reach the rails within 5%.
 
 The oscillator holds its frequency while the pump is off, so its fb edges are known before the run. One reference edge 0.5 ns ahead of the first fb edge brings the PFD to idle, the pump is enabled half a cycle later, and the reference then runs 0.5 ns ahead of the second fb edge. The run lasts 2.5 µs after the pump is enabled and then ten more reference cycles, and the lock test of the old bench (`lock_figures`) reads its last ten cycles.
 
@@ -32,7 +32,7 @@ This run needs tighter tolerances than the transistor run. At ngspice's default 
 | agree_pct | model against the transistor run |
 | settle_agree_pct | model against the settling run, printed only |
 
-agree_pct compares the model's phase step with the transistor run's 13 errors, edge by edge, as a share of the 0.5 ns step (`measure.offset_gap_pct`). Each trajectory is taken from a settled value first. The transistor run is far too short to settle, so its settled value is the mean of the settling run's last ten errors, which comes from the same PFD and pump. The model's is the mean of its own last ten. The largest gap is in the first cycles of the step in every run so far, so it is the dynamic agreement that the row reads.
+agree_pct compares the model's phase step with the transistor run's 13 errors, edge by edge, as a share of the 0.5 ns step (`measure.offset_gap_pct`). Each trajectory is taken from a settled value first. The transistor run is far too short to settle, so its settled value is the mean of the settling run's last ten errors, which comes from the same PFD and pump. The model's is the mean of its own last ten. The largest gap comes at the eighth edge at tt and ss (40 and 48 ps, where the transistor loop's undershoot is deeper than the model's) and at the second edge at ff (49 ps), all well inside the 13 edges, so the row reads the step response and not the settled tail.
 
 ## Results
 
@@ -47,13 +47,13 @@ All figures are from `signoff sim signoff/pll.toml loop --corner CORNER` in this
 | tr_count_ok, last five cycles' period | 1, −0.018% | 1, −0.039% | 1, −0.045% |
 | tr_sign_ok, vctrl move | 1, +6.8 mV | 1, +4.3 mV | 1, +8.5 mV |
 | power_mw (transistor run) | 4.543 | 3.765 | 5.210 |
-| locked | 1 | SS_LOCKED | 1 |
-| spe_ps (settling run) | 16.24 | SS_SPE | 11.66 |
-| spe_slope_ps (settling run) | 0.0003 | SS_SLOPE | 0.0006 |
-| wander over the last ten cycles (settling run) | 0.33 ps | SS_WANDER | 0.06 ps |
-| model_spe_ps | 7.43 | SS_MODEL | 17.01 |
-| agree_pct | 8.04 | SS_AGREE | 9.85 |
-| settle_agree_pct | 7.96 | SS_SAGREE | 11.93 |
+| locked | 1 | 1 | 1 |
+| spe_ps (settling run) | 16.24 | 15.64 | 11.66 |
+| spe_slope_ps (settling run) | 0.0003 | 0.0230 | 0.0006 |
+| wander over the last ten cycles (settling run) | 0.33 ps | 0.21 ps | 0.06 ps |
+| model_spe_ps | 7.43 | 10.43 | 17.01 |
+| agree_pct | 8.04 | 9.49 | 9.85 |
+| settle_agree_pct | 7.96 | 16.37 | 11.93 |
 
 The ff column comes from a run with a settling time of 1.5 µs, made before the settling time was raised to 2.5 µs. Its tail was already flat (0.0006 ps a cycle), so the longer run would change its figures by a fraction of a picosecond, but it has not been run. The transistor runs, the fit and f_open do not depend on the settling time, and at tt they came out the same in both runs to the last printed digit. With 1.5 µs the tt run gave spe_ps 17.12, a slope of 0.1078 ps a cycle (over the row's 0.1), and agree_pct 8.70, and the ss run gave spe_ps 24.40, a slope of 0.4907 ps a cycle and agree_pct 8.46.
 
@@ -61,11 +61,11 @@ The transistor run and the settling run agree closely over the step itself. At t
 
 | CPU (s) | tt | ss | ff |
 |---|---|---|---|
-| fit | 288 | SS_FIT | 391 |
-| transistor open run (111 ns) | 163 | SS_OPEN | 173 |
-| transistor closed run (about 340 ns) | 492 | SS_CLOSED | 519 |
-| settling run | 427 (2.5 µs) | SS_SETTLE | 271 (1.5 µs) |
-| model | 4 | SS_MODELCPU | 3 |
-| whole bench (cpu_s) | 1374 | SS_CPU | 1356 |
+| fit | 288 | 262 | 391 |
+| transistor open run (111 ns) | 163 | 153 | 173 |
+| transistor closed run (about 340 ns) | 492 | 400 | 519 |
+| settling run | 427 (2.5 µs) | 336 (2.5 µs) | 271 (1.5 µs) |
+| model | 4 | 4 | 3 |
+| whole bench (cpu_s) | 1374 | 1155 | 1356 |
 
-These are the bench's own figures for each part (CPU of its child processes) with three to eight simulations sharing the machine, so they sit well above what the same runs take alone. The ss run at 1.5 µs took 1072 s in all (fit 242, open 173, closed 409, settling 246). The whole bench is near 20 to 23 CPU-minutes under this load, against 40 for the whole transistor loop under CI's load, and still above the 12-minute aim. The two transistor runs cost 650 to 690 s of it, because the closed run must repeat the open run's first 90 ns, and the settling run of 2.5 µs costs about 430 s. The settling run takes about 11,000 time points a microsecond at reltol 1e-4, against about 57,000 for the transistor runs at their 18 ps step, and each of its points costs a little over half as much.
+These are the bench's own figures for each part (CPU of its child processes) with three to eight simulations sharing the machine, so they sit well above what the same runs take alone. The ss run at 1.5 µs took 1072 s in all (fit 242, open 173, closed 409, settling 246). The whole bench is near 19 to 23 CPU-minutes under this load, against 40 for the whole transistor loop under CI's load, and still above the 12-minute aim. The two transistor runs cost 550 to 690 s of it, because the closed run must repeat the open run's first 90 ns, and the settling run of 2.5 µs costs 340 to 430 s. The settling run takes about 11,000 time points a microsecond at reltol 1e-4, against about 57,000 for the transistor runs at their 18 ps step, and each of its points costs a little over half as much.
