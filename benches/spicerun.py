@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -48,6 +49,7 @@ def run(deck_text, folder, name, max_minutes=30):
         env["SPICE_USERINIT_DIR"] = os.path.abspath(folder)
 
     command = ["ngspice", "-b", "-o", name + ".log", name + ".cir"]
+    before = child_cpu_seconds()
     try:
         result = subprocess.run(command, cwd=folder, env=env, capture_output=True,
                                 text=True, timeout=max_minutes * 60)
@@ -55,6 +57,10 @@ def run(deck_text, folder, name, max_minutes=30):
         raise SimulationError(f"{name}: ngspice ran past {max_minutes} min, see {log_path}")
     except OSError as err:
         raise SimulationError(f"{name}: cannot start ngspice ({err})")
+
+    # CPU of this run alone, for tools/bench_cpu.py
+    with open(os.path.join(folder, name + ".cpu"), "w") as handle:
+        handle.write(f"{child_cpu_seconds() - before:.2f}\n")
 
     if not os.path.exists(log_path):
         detail = (result.stderr or result.stdout).strip().splitlines()
@@ -70,6 +76,11 @@ def run(deck_text, folder, name, max_minutes=30):
     if "No. of Data Rows" not in log_text:
         raise SimulationError(f"{name}: no analysis ran, see {log_path}")
     return log_text
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_wrdata(path, names):
