@@ -19,12 +19,13 @@ BANDS = range(16)
 VCTRL_LOW = 0.45
 HEADROOM_MHZ = 940.0
 SEARCH_RUNS = 4
-CYCLES = 10
+SKIP_CYCLES = 3
+CYCLES = 6
 STEPS_PER_CYCLE = 50
-EN_RISE = 0.5e-9
 
-# The gate line takes about 8 ns to come down from vdd after en, so every run skips this much first
-START_SKIP = 9e-9
+# The ring starts from an operating point with en high and every other node settled, held off its
+# metastable point by ring1 at 0 V. Its period is within 0.15% of the settled one from the third cycle.
+START_NODE = "xring.ring1"
 
 # reltol is pinned at 1e-3 here. At 1e-4 the step control takes about 140 steps a cycle, three
 # times the bench's CPU budget, against about 55 at 1e-3 for a 0.1% move in frequency.
@@ -35,7 +36,6 @@ SOURCE_DEVICE = "@m.xring.xbase1.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]"
 
 
 def deck_head(vdd, temp, includes):
-    en_pulse = f"pulse(0 {vdd} {EN_RISE} 50p 50p 1 2)"
     lines = [
         "* ring bench",
         includes,
@@ -46,7 +46,7 @@ def deck_head(vdd, temp, includes):
         "vctrl vctrl 0 0.9",
         stimulus.line("en_bias", vdd),
         stimulus.line("fast", 0),
-        stimulus.line("en", en_pulse),
+        stimulus.line("en", vdd),
         stimulus.line("b0", 0),
         stimulus.line("b1", 0),
         stimulus.line("b2", 0),
@@ -61,7 +61,8 @@ def deck_head(vdd, temp, includes):
         "cload_clk_out clk_out 0 100f",
         "xdiv vdd 0 clk_div nsel nsel nsel fb div",
         "cwire_vgp vgp 0 10f",
-        f".save v(tap) v(xring.vring) v(clk_div) v(vdd) v({SOURCE_LEG}.mid) {SOURCE_DEVICE}",
+        f".ic v({START_NODE})=0",
+        f".save v(tap) v(xring.vring) v(vdd) v({SOURCE_LEG}.mid) {SOURCE_DEVICE}",
     ]
     return "\n".join(lines)
 
@@ -72,10 +73,14 @@ def expected_frequency(band, vctrl, vdd):
     return 750e6 * ((4 + band) * share / 14.0) ** 0.85
 
 
-def point_commands(name, index, band, vctrl, vdd, slow=1.0):
-    estimate = expected_frequency(band, vctrl, vdd)
-    step = 1.0 / (STEPS_PER_CYCLE * 1.1 * estimate)
-    stop = START_SKIP + slow * (CYCLES + 2) / (0.9 * estimate)
+def run_length(estimate, cycles=CYCLES, slow=1.0, fast=1.0):
+    """Time step and stop time for a run whose ring is expected near estimate (Hz), or up to fast times it."""
+    step = 1.0 / (STEPS_PER_CYCLE * 1.1 * fast * estimate)
+    stop = slow * (SKIP_CYCLES + cycles + 1) / (0.9 * estimate)
+    return step, stop
+
+
+def point_commands(name, index, band, vctrl, vdd, step, stop):
     commands = [f"alter vs_{pin} dc={vdd if (band >> bit) & 1 else 0}"
                 for bit, pin in enumerate(("b0", "b1", "b2", "b3"))]
     commands += [
@@ -87,38 +92,81 @@ def point_commands(name, index, band, vctrl, vdd, slow=1.0):
     return commands
 
 
-def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None):
-    """One deck that starts the ring through en at every (band, vctrl) point."""
+# Measured over expected frequency, by (vdd, temp), from the first run of this bench process
+_speed = {}
+
+
+def simulate(points, lengths, vdd, temp, folder, name, includes):
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, (band, vctrl) in enumerate(points):
-        control += point_commands(name, index, band, vctrl, vdd, slow)
+    for index, ((band, vctrl), (step, stop)) in enumerate(zip(points, lengths)):
+        control += point_commands(name, index, band, vctrl, vdd, step, stop)
     control += [".endc", ".end"]
-    if includes is None:
-        includes = spicerun.include_lines()
     deck = deck_head(vdd, temp, includes) + OPTIONS + "\n".join(control) + "\n"
     spicerun.run(deck, folder, name)
 
     results = []
     columns = ["v(tap)", "v(xring.vring)", "v(vdd)", f"v({SOURCE_LEG}.mid)", SOURCE_DEVICE]
-    for index in range(len(points)):
+    for index, (step, _) in enumerate(lengths):
         data = spicerun.read_wrdata(os.path.join(folder, f"{name}_{index}.txt"), columns)
-        results.append(analyse(data, columns))
+        results.append(analyse(data, columns, step))
     return results
 
 
-def analyse(data, columns):
-    tap, vring, supply, mid, vdsat = (data[column] for column in columns)
-    time = data["time"]
-    window = time >= START_SKIP
-    if np.count_nonzero(window) < 2:
-        raise measure.MeasureError("run ended before the start-up skip")
-    vring_mean = float(np.mean(vring[window]))
-    frequency = measure.frequency(time, tap, 0.5 * vring_mean, start=START_SKIP)
-    cycles = frequency * (time[-1] - START_SKIP)
+def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=CYCLES):
+    """Start the ring at every (band, vctrl) point, in one deck, and measure at least cycles periods.
+
+    A run that counted fewer periods, or took fewer than STEPS_PER_CYCLE steps a period, is rerun once
+    sized from its own frequency.
+    """
+    if includes is None:
+        includes = spicerun.include_lines()
+    points = list(points)
+
+    # The first run, sized for a ring 0.6 to 1.4 times the rough estimate, scales every later one
+    key = (vdd, temp)
+    results = []
+    if key not in _speed:
+        band, vctrl = points[0]
+        guess = expected_frequency(band, vctrl, vdd)
+        length = run_length(guess, cycles, slow / 0.6, fast=1.4)
+        results = simulate(points[:1], [length], vdd, temp, folder, name + "_first", includes)
+        _speed[key] = results[0]["f"] / guess
+    rest = points[len(results):]
+    if rest:
+        lengths = [run_length(_speed[key] * expected_frequency(band, vctrl, vdd), cycles, slow) for band, vctrl in rest]
+        results += simulate(rest, lengths, vdd, temp, folder, name, includes)
+
+    retry = [index for index, result in enumerate(results)
+             if result["cycles"] < cycles or result["steps_per_cycle"] < STEPS_PER_CYCLE]
+    if retry:
+        lengths = [run_length(results[index]["f"], cycles, 1.2 * slow) for index in retry]
+        again = simulate([points[index] for index in retry], lengths, vdd, temp, folder, name + "_again", includes)
+        for index, result in zip(retry, again):
+            if result["cycles"] < cycles or result["steps_per_cycle"] < STEPS_PER_CYCLE:
+                raise measure.MeasureError(f"{name}: band {points[index][0]} at {points[index][1]:.3f} V counted "
+                                           f"{result['cycles']} periods at {result['steps_per_cycle']:.0f} steps "
+                                           "a period after a rerun")
+            results[index] = result
+    return results
+
+
+def analyse(data, columns, step):
+    """Frequency over the whole periods after SKIP_CYCLES rises, and VRING and the source margin over them."""
+    time = measure._vector(data["time"], "time", 2)
+    tap, vring, supply, mid, vdsat = (measure._vector(data[column], column, time.size) for column in columns)
+    late = time >= 0.5 * time[-1]
+    if np.count_nonzero(late) < 2:
+        raise measure.MeasureError("run too short to set the crossing level")
+    rises = measure.crossings(time, tap, 0.5 * float(np.mean(vring[late])), "rise")
+    if rises.size < SKIP_CYCLES + 2:
+        raise measure.MeasureError(f"{rises.size} rising crossings, need {SKIP_CYCLES + 2}")
+    first, last = rises[SKIP_CYCLES], rises[-1]
+    cycles = rises.size - 1 - SKIP_CYCLES
+    frequency = cycles / (last - first)
+    window = (time >= first) & (time <= last)
     margin = float(np.mean((supply - mid - np.abs(vdsat))[window]))
-    if not np.isfinite(margin):
-        raise measure.MeasureError("vdd, mid or vdsat holds NaN")
-    return {"f": frequency, "cycles": cycles, "vring": vring_mean, "margin": margin}
+    return {"f": frequency, "cycles": cycles, "vring": float(np.mean(vring[window])), "margin": margin,
+            "steps_per_cycle": 1.0 / (frequency * measure._scalar(step, "time step"))}
 
 
 def headroom_band(f_min, f_max):
@@ -128,22 +176,33 @@ def headroom_band(f_min, f_max):
     return max(inside) if inside else None
 
 
+def next_vctrl(known, target):
+    """Inverse quadratic through the three points nearest the target, kept inside the bracket; a secant otherwise."""
+    below = [item for item in known if item[1]["f"] <= target]
+    above = [item for item in known if item[1]["f"] > target]
+    (v_low, r_low), (v_high, r_high) = below[-1], above[0]
+    vctrl = v_low + (target - r_low["f"]) * (v_high - v_low) / (r_high["f"] - r_low["f"])
+    nearest = sorted(known, key=lambda item: abs(item[1]["f"] - target))[:3]
+    frequencies = [result["f"] for _, result in nearest]
+    if len(nearest) == 3 and len(set(frequencies)) == 3:
+        guess = 0.0
+        for k, (v, _) in enumerate(nearest):
+            others = [f for j, f in enumerate(frequencies) if j != k]
+            guess += v * np.prod([(target - f) / (frequencies[k] - f) for f in others])
+        if v_low < guess < v_high:
+            vctrl = guess
+    return vctrl
+
+
 def headroom_point(band15, vdd, temp, folder, band=15):
-    """Search vctrl for 940 MHz in the band, by secant steps from the table. None when the band can't reach it."""
+    """Search vctrl for 940 MHz in the band, from the table's points. None when the band can't reach it."""
     known = sorted(band15, key=lambda item: item[0])
+    target = HEADROOM_MHZ * 1e6
     result = None
     for attempt in range(SEARCH_RUNS):
-        below = [item for item in known if item[1]["f"] <= HEADROOM_MHZ * 1e6]
-        above = [item for item in known if item[1]["f"] > HEADROOM_MHZ * 1e6]
-        if not below or not above:
+        if not any(item[1]["f"] <= target for item in known) or not any(item[1]["f"] > target for item in known):
             return None
-        (v_low, r_low), (v_high, r_high) = below[-1], above[0]
-        target = HEADROOM_MHZ * 1e6
-        vctrl = v_low + (target - r_low["f"]) * (v_high - v_low) / (r_high["f"] - r_low["f"])
-
-        # The curve bends where the transconductor turns on, so later steps go halfway to the midpoint
-        if attempt:
-            vctrl = 0.5 * (vctrl + 0.5 * (v_low + v_high))
+        vctrl = next_vctrl(known, target)
         result = run_points([(band, vctrl)], vdd, temp, folder, f"headroom{attempt}")[0]
         known = sorted(known + [(vctrl, result)], key=lambda item: item[0])
         if abs(result["f"] / target - 1.0) < 0.005:
@@ -163,14 +222,6 @@ def main():
     points = [(band, vctrl) for band in BANDS for vctrl in (VCTRL_LOW, vctrl_high)]
     points += [(0, vmid), (15, vmid)]
     results = run_points(points, vdd, temp, folder, "table")
-
-    # A run that came out far slower than its estimate is rerun longer, once
-    short = [index for index, result in enumerate(results) if result["cycles"] < CYCLES]
-    if short:
-        rerun = run_points([points[index] for index in short], vdd, temp, folder, "table_long", slow=3.0)
-        for index, result in zip(short, rerun):
-            results[index] = result
-
     table = dict(zip(points, results))
     f_min = [table[(band, VCTRL_LOW)]["f"] for band in BANDS]
     f_max = [table[(band, vctrl_high)]["f"] for band in BANDS]

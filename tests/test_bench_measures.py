@@ -126,25 +126,85 @@ RING_COLUMNS = ["v(tap)", "v(xring.vring)", "v(vdd)", "v(xring.xbase1.mid)", rin
 
 def ring_data(stop=30e-9):
     t = np.arange(0.0, stop, 5e-12)
-    early = t < ring.START_SKIP
 
-    # start-up runs slower from a higher vring, which the skip must leave out
-    tap = np.where(early, pulses(t, np.arange(0.3e-9, stop, 2.5e-9), 1.25e-9, 1.6),
-                   pulses(t, np.arange(0.1e-9, stop, 1.25e-9), 0.625e-9, 1.1))
+    # the first three periods run slow from a higher vring, which the skip must leave out
+    rises = np.concatenate((0.3e-9 + 2.5e-9 * np.arange(3), 7.8e-9 + 1.25e-9 * np.arange(40)))
+    early = t < 7.8e-9
+    tap = np.where(early, pulses(t, rises[:3], 1.25e-9, 1.6), pulses(t, rises[3:], 0.625e-9, 1.1))
     return {"time": t, "v(tap)": tap, "v(xring.vring)": np.where(early, 1.6, 1.1), "v(vdd)": np.full(t.size, 1.8),
-            "v(xring.xbase1.mid)": np.full(t.size, 1.45), ring.SOURCE_DEVICE: np.full(t.size, -0.2)}
+            "v(xring.xbase1.mid)": np.full(t.size, np.where(early, 1.3, 1.45)), ring.SOURCE_DEVICE: np.full(t.size, -0.2)}
 
 
 def test_ring_analyse_after_skip():
-    result = ring.analyse(ring_data(), RING_COLUMNS)
-    assert result == pytest.approx({"f": 800e6, "cycles": 16.8, "vring": 1.1, "margin": 0.15}, rel=1e-3)
+    # rises at 0.3, 2.8, 5.3, then every 1.25 ns from 7.8 ns: 17 whole periods up to 29.05 ns
+    result = ring.analyse(ring_data(), RING_COLUMNS, 20e-12)
+    assert result == pytest.approx({"f": 800e6, "cycles": 17, "vring": 1.1, "margin": 0.15,
+                                    "steps_per_cycle": 62.5}, rel=1e-3)
+
+
+def test_ring_analyse_counts_whole_periods_only():
+    assert ring.analyse(ring_data(stop=20e-9), RING_COLUMNS, 20e-12)["cycles"] == 9
 
 
 def test_ring_analyse_rejects_short_or_missing():
     with pytest.raises(MeasureError):
-        ring.analyse(ring_data(stop=8e-9), RING_COLUMNS)
+        ring.analyse(ring_data(stop=8e-9), RING_COLUMNS, 20e-12)
     with pytest.raises(KeyError):
-        ring.analyse({"time": np.arange(3.0)}, RING_COLUMNS)
+        ring.analyse({"time": np.arange(3.0)}, RING_COLUMNS, 20e-12)
+    with pytest.raises(MeasureError):
+        ring.analyse(ring_data(), RING_COLUMNS, "20p")
+
+
+def fake_simulate(frequency):
+    """A stand-in for one deck: every run counts the periods that fit, at the step it was given."""
+    calls = []
+
+    def simulate(points, lengths, vdd, temp, folder, name, includes):
+        calls.append((name, list(points), list(lengths)))
+        results = []
+        for (band, vctrl), (step, stop) in zip(points, lengths):
+            f = frequency(band, vctrl)
+            results.append({"f": f, "cycles": int(stop * f - 0.5) - ring.SKIP_CYCLES, "vring": 1.1, "margin": 0.3,
+                            "steps_per_cycle": 1 / (f * step)})
+        return results
+    return simulate, calls
+
+
+@pytest.mark.parametrize("speed", [0.75, 1.0, 1.35])
+def test_run_points_scales_from_the_first_run(monkeypatch, speed):
+    simulate, calls = fake_simulate(lambda band, vctrl: speed * ring.expected_frequency(band, vctrl, 1.8))
+    monkeypatch.setattr(ring, "simulate", simulate)
+    monkeypatch.setattr(ring, "_speed", {})
+    points = [(0, 0.45), (15, 1.3), (8, 0.87)]
+    results = ring.run_points(points, 1.8, 27, "unused", "table", includes="")
+    assert [call[0] for call in calls] == ["table_first", "table"]
+    assert ring._speed[(1.8, 27)] == pytest.approx(speed)
+    assert all(result["cycles"] >= ring.CYCLES and result["steps_per_cycle"] >= ring.STEPS_PER_CYCLE
+               for result in results)
+
+    # a later call at the same supply and temperature needs no first run
+    ring.run_points(points[:1], 1.8, 27, "unused", "again", includes="")
+    assert [call[0] for call in calls] == ["table_first", "table", "again"]
+
+
+def test_run_points_reruns_a_point_far_off_the_estimate(monkeypatch):
+    # band 15 comes out twice as fast as the others suggest, so its step was too long
+    simulate, calls = fake_simulate(lambda band, vctrl: (2.0 if band == 15 else 1.0) * ring.expected_frequency(band, vctrl, 1.8))
+    monkeypatch.setattr(ring, "simulate", simulate)
+    monkeypatch.setattr(ring, "_speed", {})
+    results = ring.run_points([(0, 0.45), (8, 0.87), (15, 1.3)], 1.8, 27, "unused", "table", includes="")
+    assert [call[0] for call in calls] == ["table_first", "table", "table_again"]
+    assert calls[-1][1] == [(15, 1.3)]
+    assert results[2]["steps_per_cycle"] >= ring.STEPS_PER_CYCLE
+
+
+def test_run_points_fails_when_the_rerun_falls_short(monkeypatch):
+    def simulate(points, lengths, *rest):
+        return [{"f": 1e9, "cycles": 2, "vring": 1.1, "margin": 0.3, "steps_per_cycle": 55} for _ in points]
+    monkeypatch.setattr(ring, "simulate", simulate)
+    monkeypatch.setattr(ring, "_speed", {})
+    with pytest.raises(MeasureError):
+        ring.run_points([(0, 0.45)], 1.8, 27, "unused", "table", includes="")
 
 
 def test_expected_frequency():
@@ -308,7 +368,7 @@ def test_loop_lock_figures_need_ten_cycles():
 def nan_supply_ring(folder):
     data = ring_data()
     data["v(vdd)"][-10] = np.nan
-    return ring.analyse(data, RING_COLUMNS)
+    return ring.analyse(data, RING_COLUMNS, 20e-12)
 
 
 BAD_INPUTS = {
