@@ -36,8 +36,10 @@ SLOPE_OFFSET = 0.08
 
 PFD_OFFSETS = (0.0, -20e-12, 20e-12)
 PFD_CYCLE = 20e-9
-PFD_FIRST = 5e-9
-PFD_CYCLES = 3
+PFD_FIRST = 1e-9
+# The first cycle starts from the operating point and is left out. The second is measured, and the run
+# ends once its pulses and late taps are over, since cycles after it repeat it to 0.07 ps.
+PFD_TAIL = 3e-9
 
 AC_POINTS = (1e3, 1e6, 1e9)
 
@@ -395,7 +397,7 @@ def fit_filter(folder, vmid, temp):
 
 
 def pfd_deck(vdd, temp):
-    stop = PFD_FIRST + PFD_CYCLES * PFD_CYCLE
+    stop = PFD_FIRST + PFD_CYCLE + PFD_TAIL
     high = PFD_CYCLE / 2
     lines, saves = [], []
     for index, offset in enumerate(PFD_OFFSETS):
@@ -829,9 +831,7 @@ def read_wave(path, names):
     if np.any(np.diff(time) < 0):
         raise spicerun.SimulationError(f"{path}: time runs backwards")
     keep = np.append(np.diff(time) > 0, True)
-    clean = path.with_suffix(".clean.txt")
-    np.savetxt(clean, table[keep], header=" ".join(header), comments="")
-    return spicerun.read_wrdata(clean, names)
+    return spicerun.wrdata_columns(path, header, table[keep], names)
 
 
 def first_rise(time, values, level=0.5):

@@ -90,16 +90,20 @@ def read_wrdata(path, names):
         lines = [line.split() for line in handle if line.strip()]
     if len(lines) < 3:
         raise SimulationError(f"{path}: fewer than 2 data rows")
-
-    header = [word.lower() for word in lines[0]]
-    if header[0] != "time":
-        raise SimulationError(f"{path}: first column is {lines[0][0]}, not time "
-                              "(set wr_singlescale and wr_vecnames)")
     try:
         table = np.array(lines[1:], dtype=float)
     except ValueError:
         raise SimulationError(f"{path}: ragged or non-numeric rows")
-    if table.ndim != 2 or table.shape[1] != len(header):
+    return wrdata_columns(path, lines[0], table, names)
+
+
+def wrdata_columns(path, header, table, names):
+    """The named columns and time of a wrdata table already read, after the same checks as read_wrdata."""
+    header = [word.lower() for word in header]
+    if not header or header[0] != "time":
+        raise SimulationError(f"{path}: first column is {header[0] if header else 'missing'}, not time "
+                              "(set wr_singlescale and wr_vecnames)")
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(header):
         raise SimulationError(f"{path}: rows do not match the header")
     if not np.all(np.isfinite(table)):
         raise SimulationError(f"{path}: NaN or infinite values")
@@ -112,7 +116,7 @@ def read_wrdata(path, names):
     for name in names:
         key = name.lower()
         if key not in header:
-            raise SimulationError(f"{path}: no column {name} (have {' '.join(lines[0])})")
+            raise SimulationError(f"{path}: no column {name} (have {' '.join(header)})")
         data[name] = table[:, header.index(key)]
     return data
 

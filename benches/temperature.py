@@ -20,8 +20,7 @@ TARGETS = {8: 400e6, 15: 750e6}
 SCAN_BANDS = (2, 9)
 CHECK_ROUNDS = 4
 
-# Each chain run measures about 6 cycles, against 10 on the ring bench, because 0.2% is plenty here
-CHAIN_LENGTH = 0.6
+# Each chain run measures 5 periods, against 6 on the ring bench, because 0.2% is plenty here
 CHAIN_CYCLES = 5
 VMID_RATIO = 0.486
 HEADROOM_BELOW_VDD = 0.5
@@ -191,7 +190,7 @@ def fixed_deck(vdd, temp, includes, currents):
         f"vdd vdd 0 {vdd}",
         "* the ring's own supply, so its current is I_core",
         f"vcore vdd_core 0 {vdd}",
-        stimulus.line("en", f"pulse(0 {vdd} {ring.EN_RISE} 50p 50p 1 2)"),
+        stimulus.line("en", vdd),
         *band_lines,
         stimulus.line("nsel", 0),
         "* bench current into four source units in place of the bias and VI",
@@ -202,12 +201,13 @@ def fixed_deck(vdd, temp, includes, currents):
         "cload_clk_out clk_out 0 100f",
         "xdiv vdd 0 clk_div nsel nsel nsel fb div",
         "cwire_vgp vgp 0 10f",
+        f".ic v({ring.START_NODE})=0",
     ]
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, current in enumerate(currents):
         estimate = 750e6 * (current / 1.1e-3) ** 0.85
-        step = 1.0 / (ring.STEPS_PER_CYCLE * 1.1 * estimate)
-        stop = ring.START_SKIP + (CHAIN_CYCLES + 3) / (0.8 * estimate)
+        step = 1.0 / (ring.STEPS_PER_CYCLE * 1.2 * estimate)
+        stop = (ring.SKIP_CYCLES + CHAIN_CYCLES + 2) / (0.8 * estimate)
         diode_current = current * 4 / (4 + FIXED_BAND)
         control += [
             f"alter isink dc={diode_current:.4e}",
@@ -220,15 +220,14 @@ def fixed_deck(vdd, temp, includes, currents):
 
 
 def core_point(data):
-    """Frequency, mean I_core over whole cycles, and mean VRING of one fixed-current run."""
+    """Frequency, mean I_core and mean VRING over the whole cycles after the ring's first SKIP_CYCLES."""
     time, tap, vring = data["time"], data["v(tap)"], data["v(xring.vring)"]
     current = -data["i(vcore)"]
-    window = time >= ring.START_SKIP
-    if np.count_nonzero(window) < 2:
-        raise measure.MeasureError("run ended before the start-up skip")
-    level = 0.5 * float(np.mean(vring[window]))
-    rises = measure.crossings(time, tap, level, "rise")
-    rises = rises[rises >= ring.START_SKIP]
+    late = time >= 0.5 * time[-1]
+    if np.count_nonzero(late) < 2:
+        raise measure.MeasureError("run too short to set the crossing level")
+    level = 0.5 * float(np.mean(vring[late]))
+    rises = measure.crossings(time, tap, level, "rise")[ring.SKIP_CYCLES:]
     if rises.size < 3:
         raise measure.MeasureError(f"{rises.size} rising crossings after the skip, need 3")
     inside = (time >= rises[0]) & (time <= rises[-1])
@@ -236,7 +235,7 @@ def core_point(data):
     charge = np.sum(0.5 * (flow[1:] + flow[:-1]) * np.diff(span))
     return {"f": (rises.size - 1) / (rises[-1] - rises[0]),
             "i_core": float(charge / (span[-1] - span[0])),
-            "vring": float(np.mean(vring[window]))}
+            "vring": float(np.mean(vring[inside]))}
 
 
 def speedup_at_fixed_current(cold, hot):
@@ -280,14 +279,8 @@ class Chain:
     def frequencies(self, points, temp):
         self.runs += 1
         name = f"chain{self.runs:02d}"
-        results = ring.run_points(points, self.vdd, temp, self.folder, name, slow=CHAIN_LENGTH,
-                                  includes=self.includes)
-        short = [index for index, result in enumerate(results) if result["cycles"] < CHAIN_CYCLES]
-        if short:
-            rerun = ring.run_points([points[index] for index in short], self.vdd, temp, self.folder,
-                                    name + "_long", slow=3 * CHAIN_LENGTH, includes=self.includes)
-            for index, result in zip(short, rerun):
-                results[index] = result
+        results = ring.run_points(points, self.vdd, temp, self.folder, name, includes=self.includes,
+                                  cycles=CHAIN_CYCLES)
         return [result["f"] for result in results]
 
     def vmid_bands(self, bands, temp):

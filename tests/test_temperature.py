@@ -179,7 +179,10 @@ def test_speedup_rejects_garbled_points(cold):
 def fixed_wave(stop=40e-9, period=2e-9):
     t = np.arange(0.0, stop, period / 100)
     tap = np.where((t % period) < period / 2, 1.0, 0.0)
-    current = np.where(t < temperature.ring.START_SKIP, -3e-3, -1e-3 + 2e-4 * np.sin(2 * np.pi * t / period))
+
+    # the first three cycles draw more, which the skip must leave out
+    early = t < temperature.ring.SKIP_CYCLES * period
+    current = np.where(early, -3e-3, -1e-3 + 2e-4 * np.sin(2 * np.pi * t / period))
     return {"time": t, "v(tap)": tap, "v(xring.vring)": np.full(t.size, 1.1), "i(vcore)": current}
 
 
@@ -192,7 +195,7 @@ def test_core_point_known_answer():
 
 def test_core_point_rejects_short_run():
     with pytest.raises(MeasureError):
-        temperature.core_point(fixed_wave(stop=12e-9))
+        temperature.core_point(fixed_wave(stop=9e-9))
 
 
 # the whole bench on a made-up ring
