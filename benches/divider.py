@@ -22,12 +22,15 @@ RING_HIGH = 1.2
 SOURCE_OHMS = 1000
 EDGE_SHARE = 0.3
 # The source starts at 0 V, so the buffer's coupled input needs about 10 ns at ss to centre on
-# its trip point. Counting starts after that, then skips two feedback periods for the chain.
+# its trip point. Counting starts after that.
 START = 15e-9
+# Every modulus runs in turn in one transient. Each one's first two feedback periods after the code
+# changes are left out, as the chain takes up the new code.
 SETTLE_PERIODS = 2
 FB_PERIODS = 4
 MAX_STEP = T_TEST / 50
 MODULI = range(8)
+CODE_EDGE = 100e-12
 
 # the PFD's input inverter, as fb's load
 PFD_INPUT = """
@@ -44,20 +47,30 @@ def code_levels(code, vdd):
     return {f"n{bit}": vdd * ((code >> bit) & 1) for bit in (2, 1, 0)}
 
 
+def segments():
+    """(code, begin, end) of each modulus in the one transient."""
+    bounds, begin = [], START
+    for code in MODULI:
+        end = begin + (SETTLE_PERIODS + FB_PERIODS + 1) * (8 + code) * T_TEST
+        bounds.append((code, begin, end))
+        begin = end
+    return bounds
+
+
+def code_wave(bit, vdd):
+    """PWL of one code bit, changing over CODE_EDGE at the start of each segment."""
+    points = [f"0 {code_levels(MODULI[0], vdd)[f'n{bit}']:g}"]
+    for code, begin, _ in segments()[1:]:
+        before = code_levels(code - 1, vdd)[f"n{bit}"]
+        points += [f"{begin - CODE_EDGE:.6e} {before:g}", f"{begin:.6e} {code_levels(code, vdd)[f'n{bit}']:g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def deck(vdd):
     edge = EDGE_SHARE * T_TEST
     flat = T_TEST / 2 - edge
-    codes = [stimulus.line(pin, 0) for pin in ("n2", "n1", "n0")]
-
-    # one transient a modulus, codes changed between them
-    control = []
-    for code in MODULI:
-        stop = START + (SETTLE_PERIODS + FB_PERIODS + 1) * (8 + code) * T_TEST
-        for pin, level in code_levels(code, vdd).items():
-            control.append(f"alter vs_{pin} dc = {level}")
-        control += [f"tran {T_TEST / 200:.4g} {stop:.4g} 0 {MAX_STEP:.4g}",
-                    "set wr_singlescale", "set wr_vecnames",
-                    f"wrdata count{code}.txt {VECTORS}", "destroy all"]
+    codes = [stimulus.line(f"n{bit}", code_wave(bit, vdd)) for bit in (2, 1, 0)]
+    stop = segments()[-1][2]
 
     return f"""* divider count at {F_TEST / 1e6:.0f} MHz
 {spicerun.include_lines()}
@@ -79,16 +92,20 @@ xdiv vdd_div 0 clk_div n2 n1 n0 fb div
 xpfd_input vdd 0 fb divider_pfd_input
 .options method=trap
 .control
-{chr(10).join(control)}
+tran {T_TEST / 200:.4g} {stop:.4g} 0 {MAX_STEP:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata count.txt {VECTORS}
 .endc
 .end
 """
 
 
-def count_periods(wave, vdd):
+def count_periods(wave, vdd, begin=START, end=np.inf):
+    """Clock periods in each whole feedback period from begin to end, the first SETTLE_PERIODS left out."""
     clock = measure.crossings(wave["time"], wave["v(in)"], RING_HIGH / 2, "rise")
     fb = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb >= START]
+    fb = fb[(fb >= begin) & (fb <= end)]
     counts = [int(np.count_nonzero((clock > begin) & (clock <= end)))
               for begin, end in zip(fb[:-1], fb[1:])]
     return counts[SETTLE_PERIODS:]
@@ -105,15 +122,18 @@ def main():
     except spicerun.SimulationError as err:
         sys.exit(f"divider bench: simulation failed: {err}")
 
+    try:
+        wave = spicerun.read_wrdata(folder / "count.txt", VECTORS.split())
+    except spicerun.SimulationError as err:
+        sys.exit(f"divider bench: {err}")
+
     miscounts = 0
     currents = []
-    for code in MODULI:
+    for code, begin, end in segments():
         expected = 8 + code
         try:
-            wave = spicerun.read_wrdata(folder / f"count{code}.txt", VECTORS.split())
-            counts = count_periods(wave, vdd)
-            stop = wave["time"][-1]
-            currents.append([measure.power_mw(wave["time"], wave[name], vdd, START, stop) / vdd
+            counts = count_periods(wave, vdd, begin, end)
+            currents.append([measure.power_mw(wave["time"], wave[name], vdd, begin, min(end, wave["time"][-1])) / vdd
                              for name in ("i(vbuf)", "i(vdiv)")])
         except (spicerun.SimulationError, measure.MeasureError) as err:
             sys.exit(f"divider bench: modulus {expected}: {err}")

@@ -122,14 +122,13 @@ def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=
         includes = spicerun.include_lines()
     points = list(points)
 
-    # The first run, sized for a ring 0.6 to 1.4 times the rough estimate, scales every later one
+    # The first run, on the rough estimate alone, scales every later one
     key = (vdd, temp)
     results = []
     if key not in _speed:
         band, vctrl = points[0]
         guess = expected_frequency(band, vctrl, vdd)
-        length = run_length(guess, cycles, slow / 0.6, fast=1.4)
-        results = simulate(points[:1], [length], vdd, temp, folder, name + "_first", includes)
+        results = simulate(points[:1], [run_length(guess, cycles, slow)], vdd, temp, folder, name + "_first", includes)
         _speed[key] = results[0]["f"] / guess
     rest = points[len(results):]
     if rest:

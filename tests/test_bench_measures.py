@@ -56,6 +56,33 @@ def test_divider_stuck_chain_gives_no_counts():
     assert divider.count_periods(wave, 1.8) == []
 
 
+def test_divider_counts_inside_a_window_only():
+    # periods of 9, 9 and 13 clocks from clock 30, then three of 9; the first window ends just after
+    # the fb edge at clock 61 and the second starts at clock 60
+    wave = divider_wave([4, 8, 30, 39, 48, 61, 70, 79, 88])
+    end = (61 + 0.5) * divider.T_TEST
+    assert divider.count_periods(wave, 1.8, divider.START, end) == [13]
+    assert divider.count_periods(wave, 1.8, 60 * divider.T_TEST, np.inf) == [9]
+
+
+def test_divider_segments_follow_each_other_with_the_right_codes():
+    bounds = divider.segments()
+    assert [code for code, _, _ in bounds] == list(range(8))
+    assert bounds[0][1] == divider.START
+    for (_, _, end), (_, begin, _) in zip(bounds[:-1], bounds[1:]):
+        assert begin == end
+    for code, begin, end in bounds:
+        assert end - begin == pytest.approx(7 * (8 + code) * divider.T_TEST)
+
+    # the PWL of each bit holds the segment's code from its start to its end
+    for bit in (2, 1, 0):
+        words = divider.code_wave(bit, 1.8)[4:-1].split()
+        times, levels = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+        for code, begin, end in bounds:
+            middle = np.interp(0.5 * (begin + end), times, levels)
+            assert middle == (1.8 if (code >> bit) & 1 else 0.0)
+
+
 def test_divider_rejects_garbled_wave():
     wave = divider_wave([30, 39, 48, 57])
     with pytest.raises(KeyError):
@@ -177,14 +204,19 @@ def test_run_points_scales_from_the_first_run(monkeypatch, speed):
     monkeypatch.setattr(ring, "_speed", {})
     points = [(0, 0.45), (15, 1.3), (8, 0.87)]
     results = ring.run_points(points, 1.8, 27, "unused", "table", includes="")
-    assert [call[0] for call in calls] == ["table_first", "table"]
     assert ring._speed[(1.8, 27)] == pytest.approx(speed)
     assert all(result["cycles"] >= ring.CYCLES and result["steps_per_cycle"] >= ring.STEPS_PER_CYCLE
                for result in results)
 
+    # only a first run far off the rough estimate is run again
+    names = ["table_first", "table"] + (["table_again"] if speed != 1.0 else [])
+    assert [call[0] for call in calls] == names
+    if speed != 1.0:
+        assert calls[-1][1] == points[:1]
+
     # a later call at the same supply and temperature needs no first run
-    ring.run_points(points[:1], 1.8, 27, "unused", "again", includes="")
-    assert [call[0] for call in calls] == ["table_first", "table", "again"]
+    ring.run_points(points[:1], 1.8, 27, "unused", "later", includes="")
+    assert [call[0] for call in calls] == names + ["later"]
 
 
 def test_run_points_reruns_a_point_far_off_the_estimate(monkeypatch):
