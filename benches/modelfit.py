@@ -34,6 +34,10 @@ ICP_CODES = range(16)
 SHAPE_OFFSETS = (-0.2, -0.08, 0.08, 0.2)
 SLOPE_OFFSET = 0.08
 
+# The whole fit counts four ring periods a point. Its frequencies come out within about 0.05% of a
+# six-period count, which moves the fitted gain by well under 1%, against margins of 25% on bandwidth.
+FIT_CYCLES = 4
+
 PFD_OFFSETS = (0.0, -20e-12, 20e-12)
 PFD_CYCLE = 20e-9
 PFD_FIRST = 1e-9
@@ -473,9 +477,9 @@ def shape_vctrl(vmid, vdd):
     return sorted(set(points) - {vmid})
 
 
-def ring_points(points, vdd, temp, folder, name):
-    results = ring.run_points(points, vdd, temp, str(folder), name)
-    short = [index for index, result in enumerate(results) if result["cycles"] < ring.CYCLES]
+def ring_points(points, vdd, temp, folder, name, cycles=ring.CYCLES):
+    results = ring.run_points(points, vdd, temp, str(folder), name, cycles=cycles)
+    short = [index for index, result in enumerate(results) if result["cycles"] < cycles]
     if short:
         rerun = ring.run_points([points[index] for index in short], vdd, temp, str(folder), name + "_long", slow=3.0)
         for index, result in zip(short, rerun):
@@ -529,7 +533,7 @@ def make_fit(folder, vdd, temp, corner="tt"):
     vmid = blocks["vmid"]
 
     # every band at vmid, for the search
-    f_vmid = ring_points([(band, vmid) for band in range(16)], vdd, temp, folder, "fit_vmid")
+    f_vmid = ring_points([(band, vmid) for band in range(16)], vdd, temp, folder, "fit_vmid", FIT_CYCLES)
     table = {band: {vmid: f} for band, f in enumerate(f_vmid)}
     searched = sorted({search_path(n - 8, lambda band: table[band][vmid]) for n in (N_RANGE[0], N_RANGE[-1])})
 
@@ -537,7 +541,7 @@ def make_fit(folder, vdd, temp, corner="tt"):
     # Every other band gets one more point, so the pump table has a slope in each band
     extra = [(band, v) for band in searched for v in shape_vctrl(vmid, vdd)]
     extra += [(band, vmid + SLOPE_OFFSET) for band in range(16) if band not in searched]
-    for (band, v), f in zip(extra, ring_points(extra, vdd, temp, folder, "fit_shape")):
+    for (band, v), f in zip(extra, ring_points(extra, vdd, temp, folder, "fit_shape", FIT_CYCLES)):
         table[band][v] = f
     shapes, residual = {}, 0.0
     for band in searched:
