@@ -114,6 +114,9 @@ def test_run_rc_deck(tmp_path, monkeypatch):
     end_of_pulse = np.interp(6.1e-9, data["time"], data["v(out)"])
     assert end_of_pulse == pytest.approx(1 - np.exp(-5.0), abs=0.01)
 
+    # the run's own CPU time, a few seconds at most for this deck
+    assert 0 < float((tmp_path / "run" / "rc.cpu").read_text()) < 10
+
 
 def test_run_keeps_given_init_folder(tmp_path, monkeypatch):
     init = tmp_path / "init"
