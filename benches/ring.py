@@ -176,37 +176,49 @@ def headroom_band(f_min, f_max):
 
 
 def next_vctrl(known, target):
-    """Inverse quadratic through the three points nearest the target, kept inside the bracket; a secant otherwise."""
+    """vctrl to try next for the target frequency, from the (vctrl, result) points known so far.
+
+    A quadratic through the two points either side of the target and the next nearest one in vctrl is
+    solved inside that bracket, or a secant is taken when it has no root there. The step is kept out
+    of the outer tenth of the bracket, so the bracket shrinks even where the curve is flat.
+    """
     below = [item for item in known if item[1]["f"] <= target]
     above = [item for item in known if item[1]["f"] > target]
     (v_low, r_low), (v_high, r_high) = below[-1], above[0]
+    low, high = sorted((v_low, v_high))
     vctrl = v_low + (target - r_low["f"]) * (v_high - v_low) / (r_high["f"] - r_low["f"])
-    nearest = sorted(known, key=lambda item: abs(item[1]["f"] - target))[:3]
-    frequencies = [result["f"] for _, result in nearest]
-    if len(nearest) == 3 and len(set(frequencies)) == 3:
-        guess = 0.0
-        for k, (v, _) in enumerate(nearest):
-            others = [f for j, f in enumerate(frequencies) if j != k]
-            guess += v * np.prod([(target - f) / (frequencies[k] - f) for f in others])
-        if v_low < guess < v_high:
-            vctrl = guess
-    return vctrl
+
+    others = [item for item in known if item[0] not in (v_low, v_high)]
+    if others:
+        third = min(others, key=lambda item: min(abs(item[0] - v_low), abs(item[0] - v_high)))
+        chosen = [(v_low, r_low), (v_high, r_high), third]
+        curve = np.polyfit([v for v, _ in chosen], [result["f"] for _, result in chosen], 2)
+        roots = [root.real for root in np.roots(curve - np.array([0.0, 0.0, target]))
+                 if abs(root.imag) < 1e-12 and low < root.real < high]
+        if roots:
+            vctrl = roots[0]
+    margin = 0.1 * (high - low)
+    return float(np.clip(vctrl, low + margin, high - margin))
 
 
 def headroom_point(band15, vdd, temp, folder, band=15):
-    """Search vctrl for 940 MHz in the band, from the table's points. None when the band can't reach it."""
+    """Search vctrl for 940 MHz in the band, from the table's points, and return the run nearest to it.
+    None when the band can't reach it."""
     known = sorted(band15, key=lambda item: item[0])
     target = HEADROOM_MHZ * 1e6
-    result = None
+    runs = []
     for attempt in range(SEARCH_RUNS):
         if not any(item[1]["f"] <= target for item in known) or not any(item[1]["f"] > target for item in known):
-            return None
+            break
         vctrl = next_vctrl(known, target)
         result = run_points([(band, vctrl)], vdd, temp, folder, f"headroom{attempt}")[0]
+        runs.append((vctrl, result))
         known = sorted(known + [(vctrl, result)], key=lambda item: item[0])
         if abs(result["f"] / target - 1.0) < 0.005:
             break
-    return vctrl, result
+    if not runs:
+        return None
+    return min(runs, key=lambda item: abs(item[1]["f"] / target - 1.0))
 
 
 def main():

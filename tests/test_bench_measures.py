@@ -262,6 +262,18 @@ def test_headroom_search_reaches_940(monkeypatch, order):
     assert vctrl == pytest.approx(0.45 + 0.85 * 0.68 ** 0.5, abs=5e-3)
     assert all(points[0][0] == 15 for points in runs) and len(runs) <= ring.SEARCH_RUNS
 
+    # a curve that is flat until the transconductor turns on, as band 11 is at ff
+    def knee(vctrl):
+        return 896e6 + 700e6 * max(vctrl - 0.6, 0.0) ** 1.2
+
+    runs.clear()
+    monkeypatch.setattr(ring, "run_points", lambda points, *rest: runs.append(points) or
+                        [{"f": knee(vctrl)} for _, vctrl in points])
+    edges = [(vctrl, {"f": knee(vctrl)}) for vctrl in (0.45, 1.39)][::order]
+    vctrl, result = ring.headroom_point(edges, 1.89, -40, "unused", band=11)
+    assert result["f"] == pytest.approx(940e6, rel=0.005)
+    assert len(runs) <= ring.SEARCH_RUNS and all(points[0][0] == 11 for points in runs)
+
     # band 15 wholly below or wholly above 940 MHz gives no point, before any run
     count = len(runs)
     for shift in (-200e6, 400e6):
