@@ -1,0 +1,106 @@
+# Bench CPU: ring, temperature, divider and model benches
+
+`make test` took 320 CPU-minutes against its 180-minute line. A fault reruns its bench at every corner, so the ring bench runs six times (again under `dac_leg_once`) and the model bench six times (again under `lf_resistor_tenth`). This note records where those two benches and the temperature and divider benches spent their CPU, what was cut, and how far each figure moved.
+
+Every ngspice run now leaves `NAME.cpu` beside its log with the CPU-seconds of that run alone (`benches/spicerun.py`), and `tools/bench_cpu.py RUN_FOLDER` lists them with the time points that each log reports. The whole-bench figures below are the user and system time of `signoff sim signoff/pll.toml BENCH --corner X` under `/usr/bin/time`.
+
+All runs were made on the shared eight-core machine with three to four other simulations running, so none of them is unloaded. The CPU of one deck moves a lot with that load. The model bench's impulse-sensitivity run took 155, 243 and 286 CPU-seconds in three runs with the same 36,785 time points, and the ring table took 10.5 to 13 ms a time point. Time points are therefore listed beside the CPU, as the measure of work that does not depend on the load. Where a before and an after run were started together, the table says so.
+
+## Where the CPU went (tt, before)
+
+| Bench | Run | CPU (s) | Time points |
+|---|---|---|---|
+| ring | table: 34 points, en start, 9 ns skip, 10 periods | 568 | 37,020 |
+| ring | headroom search, 4 runs | 83 | 4,812 |
+| ring | whole bench | 657 | 41,832 |
+| model | fit_pump: 33 operating points | 36 | |
+| model | fit_pfd: three PFDs over three 20 ns cycles at 4 ps | 108 | 16,367 |
+| model | fit_vmid: 16 bands at vmid | 257 | 17,396 |
+| model | fit_shape: 22 points | 363 | 23,799 |
+| model | five cold starts and exhaust cases | 39 | 1,081,000 |
+| model | jitter: five sensitivity runs | 69 | 18,350 |
+| model | jitter: impulse sensitivity | 155 | 36,785 |
+| model | jitter: three .noise runs | 5 | |
+| model | whole bench (the rest is mostly Python reading the cold-start waves) | 1088 | |
+| temperature | 2 fixed-current decks and 17 chain decks of one or two points | 178 | |
+| temperature | whole bench | 181 | |
+
+Each ring run costs about 1.25 CPU-seconds in its operating point (gmin stepping every time) and about 1 s to read the deck and models, on top of its time points. The chain decks of the temperature bench hold one point each, so that overhead is a third of each deck.
+
+## What was cut
+
+**Ring start.** The ring used to be started through en, and every run skipped the first 9 ns while the gate line came down from vdd. Now en is high in the operating point, so bias, VI and gate line start settled, and ring1 is held at 0 V by .ic to keep the ring off its metastable point. The run leaves out three rising edges and measures whole periods after them (six on the ring bench, four in the model's fit, five on the temperature bench). VRING and the source margin are averaged over the same periods. This is `ring.run_points`, which the ring bench, the model's fit, the temperature bench and `make tuning` share.
+
+**Run length.** The rough frequency estimate was off by up to 1.37 times at ff, which gave the top bands about 40 steps a period there. The first run of a bench process now scales the estimate for every later run at the same supply and temperature, and a run that counted too few periods or took fewer than 50 steps a period is run again at its own frequency. The step stays at 1/55 of the expected period and trap is kept.
+
+**Headroom search.** The search for 940 MHz took four runs at tt and did not converge in band 11 at ff. It now solves a quadratic through the bracketing points and the next one, kept inside the bracket, and reports the run nearest 940 MHz. It takes three runs on the recorded curves.
+
+**PFD fit.** The fit's three PFDs ran three 20 ns cycles at 4 ps. The second and third cycles give the same pulse widths to 0.03 ps at tt and 0.07 ps at ss, so the run now ends 3 ns after the second cycle's edge, and the first edge comes at 1 ns instead of 5 ns.
+
+**Cold-start waves.** `read_wave` wrote each deduplicated 70 MB wave back to disk and parsed it again, about 6 s of Python for each of the five runs. It now checks the table in memory with the same checks as `read_wrdata`.
+
+**Divider.** The eight moduli ran as eight transients, each with its own operating point and 15 ns input start. They now run as one transient with the code stepped by PWL between them, and the first two feedback periods after each change are left out as before.
+
+## Tried and left out
+
+- The jitter estimate's sensitivity runs at 50 steps a period instead of 100 gave the supply sensitivity 7% lower and α 2.6% lower (tt, band 8 at 0.9079 V). Started from the settled operating point at 50 steps, they gave 2% and 1.4%. Both would have moved the ripple and current-path jitter, so the jitter runs are as they were.
+- `.options noopiter` and `itl1=10` did not shorten the operating point (4.0, 4.2 and 5.1 s for three of them).
+
+## Results
+
+CPU is user and system time of the whole bench in seconds, and time points are the sum over its ngspice runs. "Paired" means that the before and after runs were started together on the same machine load. The before figures are the clean-clone run's (`/work/ci/main`, the same sources) unless the table says otherwise.
+
+### Ring bench
+
+| Corner | CPU before | CPU after | Time points before | Time points after | Runs |
+|---|---|---|---|---|---|
+| tt | 657 | 255 | 41,832 | 24,201 | separate, similar load |
+| ss | not run | 336 | 40,428 | 24,077 | |
+| ff | 877 | 534 | 44,296 | 24,533 | paired |
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| f_low_mhz | 209.7 | 209.6 | 164.4 | 164.7 | 279.2 | 278.3 |
+| f_high_mhz | 1282.8 | 1282.1 | 1022.2 | 1022.2 | 1684.2 | 1681.8 |
+| overlap_pct | 66.5 | 66.5 | 71.8 | 71.6 | 63.1 | 63.3 |
+| f0_vmid_mhz | 282.0 | 281.7 | 226.1 | 226.2 | 370.4 | 368.9 |
+| f15_vmid_mhz | 1063.1 | 1062.1 | 822.0 | 822.1 | 1419.8 | 1417.3 |
+| band_940 | 15 | 15 | 15 | 15 | 11 | 11 |
+| f_940_mhz | 941.5 | 939.3 | 944.0 | 939.4 | 957.0 | 937.8 |
+| vring_v | 1.116 | 1.115 | 1.076 | 1.075 | 1.122 | 1.119 |
+| triode_margin_v | 0.320 | 0.320 | 0.216 | 0.218 | 0.395 | 0.402 |
+
+The ff before column is our own run of the old bench, paired with the after run, because the clean-clone run timed out there; its figures match the ones printed in the README. The tt and ss after runs were made before the headroom search took its present form, with the inverse quadratic that failed at ff, and their table runs are those of the present code.
+
+At tt and ss every frequency moved by 0.18% or less. The overlap at ss moved by 0.28% of its value, because it is a difference of band edges about 2.3 times smaller than the edges themselves, so a 0.1% move in one edge becomes about 0.25% of the overlap. At ff, f_low_mhz and f0_vmid_mhz moved by 0.32% and 0.40%. Most of that is the old bench's time step: its rough estimate was 1.37 times low at ff, so band 0 ran at about 40 steps a period. The old en start at 55 steps a period gives 278.5 and 369.4 MHz for those two points (a dev run, `ring.py` of the clean clone with the step set from the measured frequency), within 0.06% and 0.13% of the new figures. The headroom figures at ff moved because the old search stopped at 957 MHz, 1.8% off 940 MHz, after its four runs.
+
+The ring bench is at 39% of its CPU at tt and 61% at ff (paired), and at 55 to 58% of its time points at every corner. At ff the whole gain is in time points, because the top bands now get their 50 steps a period.
+
+### Temperature bench
+
+| Corner | CPU before | CPU after | Time points before | Time points after | ngspice runs before | after |
+|---|---|---|---|---|---|---|
+| tt | 181 | 176 | 17,899 | 12,272 | 19 | 21 |
+| ss | not run | 343 | 22,597 | 18,270 | 22 | 25 |
+
+The tt runs were paired. The bench gains little, because most of its decks hold one point, and each deck pays about 2.3 s of deck reading and operating point besides its time points. The first run at each temperature now also costs a deck of its own, and at ss the rough estimate was off enough for those first runs to be run again.
+
+| Figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| hold_margin_mv | 342.2 | 342.0 | 263.1 | 261.3 |
+| ring_speedup_pct | 16.01 | 16.02 | 14.51 | 14.49 |
+| ring_alpha | 0.850 | 0.849 | 0.855 | 0.854 |
+| vmid_drift_band2_pct | 0.01 | 0.21 | 11.49 | 11.39 |
+| vmid_drift_band9_pct | −5.05 | −5.02 | 6.01 | 6.13 |
+| vctrl of the case that sets the margin (V) | 0.9578 | 0.9580 | 0.7131 | 0.7113 |
+| largest vctrl move of any case (mV) | | 3.0 | | 2.6 |
+
+hold_margin_mv moved by 0.2 mV at tt and 1.8 mV at ss, inside the 2 mV line. Two cases that do not set the margin moved by 3.0 mV (tt, band 2 chosen at 125 °C and held at −40 °C) and 2.6 mV (ss, band 4 held at −40 °C). Both are low bands at −40 °C, where the period creeps most after either start (`doc/notes/ring-bench-runtime.md`): band 2 at vmid came out at 397.2 MHz with the en start and 396.6 MHz with the settled start, against about 396.8 MHz after 40 ns.
+
+### Divider bench
+
+| Corner | CPU before | CPU after | Time points before | Time points after |
+|---|---|---|---|---|
+| tt | 149 | 123 | 54,410 | 41,784 |
+
+Every modulus counts right before and after, and the two supply currents print the same (0.698 and 0.167 mA).
