@@ -21,7 +21,7 @@ All runs were made on the shared eight-core machine with three to four other sim
 | model | jitter: five sensitivity runs | 69 | 18,350 |
 | model | jitter: impulse sensitivity | 155 | 36,785 |
 | model | jitter: three .noise runs | 5 | |
-| model | whole bench (the rest is mostly Python reading the cold-start waves) | 1088 | |
+| model | whole bench (the rest is mostly Python reading the cold-start waves, and the OpenVAF and Verilator builds) | 1088 | |
 | temperature | 2 fixed-current decks and 17 chain decks of one or two points | 178 | |
 | temperature | whole bench | 181 | |
 
@@ -104,3 +104,30 @@ hold_margin_mv moved by 0.2 mV at tt and 1.8 mV at ss, inside the 2 mV line. Two
 | tt | 149 | 123 | 54,410 | 41,784 |
 
 Every modulus counts right before and after, and the two supply currents print the same (0.698 and 0.167 mA).
+
+### Model bench
+
+| Corner | CPU before | CPU after | Runs |
+|---|---|---|---|
+| tt | 1326 | 980 | paired, heavier load than the profile above |
+| tt | 1088 | 889 | separate, the after run under heavier load |
+| ss | 1053 | SS_AFTER | separate |
+| ff | not run | FF_AFTER | |
+
+| Part (tt, paired) | CPU before | CPU after | Time points before | Time points after |
+|---|---|---|---|---|
+| fit_pump | 44 | 43 | 33 operating points | the same |
+| fit_pfd | 92 | 46 | 16,367 | 6,061 |
+| fit_vmid (16 bands) | 293 | 153 | 17,396 | 8,074 |
+| fit_shape (22 points) | 368 | not kept | 23,799 | 11,117 |
+| cold starts and exhaust cases | 59 | not kept | 1,081,246 | 1,078,769 |
+| jitter sensitivity runs | 123 | 116 | 18,350 | 18,350 |
+| jitter impulse sensitivity and .noise | 263 | not kept | 37,094 | 37,094 |
+
+The paired after run's folder was emptied by the next run before its table was kept, so three of its lines are missing. Their time points are those of the earlier after run, which had the same code.
+
+The fit and the PFD run now cost less than half of what they did, but the jitter estimate is unchanged and is now 40% of the bench at tt and ss, so the bench as a whole is at about 74% of its CPU at tt. Its impulse-sensitivity and sensitivity runs move by several percent with the step or the start (see above), so they need a study of their own before they are cut.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+FIGURES
