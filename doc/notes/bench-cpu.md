@@ -131,3 +131,5 @@ The fit and the PFD run now cost less than half of what they did, but the jitter
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
 FIGURES
+
+At tt the fitted gains moved by 0.3 to 0.4% and the lock voltages by 1 to 2 mV, from band frequencies that moved by up to about 0.1% with the new start and the four-period count. Bandwidth and phase margin moved by 0.3% and 0.03° against margins of about 25% and 14°. lock8_us and lock15_us moved by 0.32 and 0.16 µs (16 and 8 reference cycles), and lock_us, the larger of the two, stayed at 8.5 µs. The lock test counts in whole windows of the logic, so the cold start's lock time moves in such steps. The jitter code is unchanged, and rj_ps moved by 0.4%, but its ring part moved from 0.704 to 0.567 ps. That part is 1 to 2% of the total. The only inputs of the jitter runs that changed are the lock voltage (1.1 mV higher) and the fitted gain (0.3% lower), so the ring part of the estimate is that sensitive to its operating point.
