@@ -74,7 +74,7 @@ The ff before column is our own run of the old bench, paired with the after run,
 
 At tt and ss every frequency moved by 0.18% or less. The overlap at ss moved by 0.28% of its value, because it is a difference of band edges about 2.3 times smaller than the edges themselves, so a 0.1% move in one edge becomes about 0.25% of the overlap. At ff, f_low_mhz and f0_vmid_mhz moved by 0.32% and 0.40%. Most of that is the old bench's time step: its rough estimate was 1.37 times low at ff, so band 0 ran at about 40 steps a period. The old en start at 55 steps a period gives 278.5 and 369.4 MHz for those two points (a dev run, `ring.py` of the clean clone with the step set from the measured frequency), within 0.06% and 0.13% of the new figures. The headroom figures at ff moved because the old search stopped at 957 MHz, 1.8% off 940 MHz, after its four runs.
 
-The ring bench is at 39% of its CPU at tt and 61% at ff (paired), and at 55 to 58% of its time points at every corner. At ff the whole gain is in time points, because the top bands now get their 50 steps a period.
+The paired ff runs put the ring bench at 61% of its CPU and 55% of its time points. The tt runs were not paired, and the before run took 15 ms a time point against 10.5 ms in the after run, so its 39% overstates the cut. By time points the bench is at 58% at tt and 60% at ss. Each of its 37 runs still pays an operating point and about 600 time points, and at ff the top bands now take the 50 steps a period that the old runs skipped.
 
 ### Temperature bench
 
