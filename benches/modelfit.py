@@ -34,9 +34,9 @@ ICP_CODES = range(16)
 SHAPE_OFFSETS = (-0.2, -0.08, 0.08, 0.2)
 SLOPE_OFFSET = 0.08
 
-# The whole fit counts four ring periods a point. Its frequencies come out within about 0.05% of a
-# six-period count, which moves the fitted gain by well under 1%, against margins of 25% on bandwidth.
-FIT_CYCLES = 4
+# Four ring periods a point moved the fitted gain by under 1%, but at ff they bent band 15's
+# extrapolated curve enough for the saturated exhaust case to lock, so the fit counts six.
+FIT_CYCLES = 6
 
 PFD_OFFSETS = (0.0, -20e-12, 20e-12)
 PFD_CYCLE = 20e-9
