@@ -29,7 +29,7 @@ Each ring run costs about 1.25 CPU-seconds in its operating point (gmin stepping
 
 ## What was cut
 
-**Ring start.** The ring used to be started through en, and every run skipped the first 9 ns while the gate line came down from vdd. Now en is high in the operating point, so bias, VI and gate line start settled, and ring1 is held at 0 V by .ic to keep the ring off its metastable point. The run leaves out three rising edges and measures whole periods after them (six on the ring bench, four in the model's fit, five on the temperature bench). VRING and the source margin are averaged over the same periods. This is `ring.run_points`, which the ring bench, the model's fit, the temperature bench and `make tuning` share.
+**Ring start.** The ring used to be started through en, and every run skipped the first 9 ns while the gate line came down from vdd. Now en is high in the operating point, so bias, VI and gate line start settled, and ring1 is held at 0 V by .ic to keep the ring off its metastable point. The run leaves out three rising edges and measures whole periods after them (six on the ring bench and in the model's fit, five on the temperature bench). VRING and the source margin are averaged over the same periods. This is `ring.run_points`, which the ring bench, the model's fit, the temperature bench and `make tuning` share.
 
 **Run length.** The rough frequency estimate was off by up to 1.37 times at ff, which gave the top bands about 40 steps a period there. The first run of a bench process now scales the estimate for every later run at the same supply and temperature, and a run that counted too few periods or took fewer than 50 steps a period is run again at its own frequency. The step stays at 1/55 of the expected period and trap is kept.
 
@@ -107,14 +107,17 @@ Every modulus counts right before and after, and the two supply currents print t
 
 ### Model bench
 
-| Corner | CPU before | CPU after | Runs |
-|---|---|---|---|
-| tt | 1326 | 980 | paired, heavier load than the profile above |
-| tt | 1088 | 889 | separate, the after run under heavier load |
-| ss | 1053 | SS_AFTER | separate |
-| ff | not run | FF_AFTER | |
+The fit first counted four periods a point. At ff that let the saturated exhaust case lock, so fw_exhaust_reported fell to 0 there (below). The fit now counts six periods, as the ring bench does. The CPU and figures below are labelled with the count they were run with.
 
-| Part (tt, paired) | CPU before | CPU after | Time points before | Time points after |
+| Corner | Fit periods | CPU before | CPU after | Runs |
+|---|---|---|---|---|
+| tt | 4 | 1326 | 980 | paired, heavier load than the profile above |
+| tt | 6 | 1088 | 806 | separate, similar load |
+| ss | 4 | 1053 | SS_AFTER | separate |
+| ff | 4 | not run | 641 | |
+| ff | 6 | not run | FF_AFTER | |
+
+| Part (tt, paired, four periods) | CPU before | CPU after | Time points before | Time points after |
 |---|---|---|---|---|
 | fit_pump | 44 | 43 | 33 operating points | the same |
 | fit_pfd | 92 | 46 | 16,367 | 6,061 |
@@ -124,12 +127,29 @@ Every modulus counts right before and after, and the two supply currents print t
 | jitter sensitivity runs | 123 | 116 | 18,350 | 18,350 |
 | jitter impulse sensitivity and .noise | 263 | not kept | 37,094 | 37,094 |
 
-The paired after run's folder was emptied by the next run before its table was kept, so three of its lines are missing. Their time points are those of the earlier after run, which had the same code.
+The paired after run's folder was emptied by the next run before its table was kept, so three of its lines are missing. Their time points are those of the earlier after run, which had the same code. With six periods the fit takes 24,732 time points at tt instead of 19,191 (41,195 before).
 
-The fit and the PFD run now cost less than half of what they did, but the jitter estimate is unchanged and is now 40% of the bench at tt and ss, so the bench as a whole is at about 74% of its CPU at tt. Its impulse-sensitivity and sensitivity runs move by several percent with the step or the start (see above), so they need a study of their own before they are cut.
+The fit and the PFD run now cost about half of what they did, but the jitter estimate is unchanged and is about 40% of the bench at tt and ss, so the bench as a whole stays at about three quarters of its CPU there. Its sensitivity runs move by several percent with the step or the start (see above), so they need a study of their own before they are cut. At ff, where the jitter estimate does not run, the cut is larger.
 
-| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+| Figure | tt before | tt, 6 periods | tt, 4 periods | ff before | ff, 4 periods | ff, 6 periods |
 |---|---|---|---|---|---|---|
-FIGURES
+| bw8_mhz | 2.061 | 2.061 | 2.054 | 2.820 | 2.801 | FF6 |
+| bw15_mhz | 2.159 | 2.153 | 2.153 | 3.722 | 3.717 | FF6 |
+| pm8_deg | 64.73 | 64.72 | 64.75 | 62.03 | 62.10 | FF6 |
+| pm15_deg | 64.37 | 64.40 | 64.40 | 58.22 | 58.25 | FF6 |
+| kvco15_mhz_per_v | 595.20 | 593.42 | 593.27 | 585.84 | 585.04 | FF6 |
+| vlock15_v | 0.9079 | 0.9089 | 0.9090 | 0.9066 | 0.9101 | FF6 |
+| band8, band15 | 2, 8 | 2, 8 | 2, 8 | 0, 5 | 0, 5 | FF6 |
+| lock_us | 8.500 | 8.340 | 8.500 | 8.500 | 8.500 | FF6 |
+| fw_locked | 1 | 1 | 1 | 1 | 1 | FF6 |
+| fw_exhaust_reported | 1 | 1 | 1 | 1 | **0** | FF6 |
+| rj_ps | 4.888 | 4.867 | 4.868 | | | |
+| ripple_jitter_ps | 402.075 | 404.321 | 404.399 | | | |
+| pfd_reset_ps | 214.2 | 214.2 | 214.2 | 170.6 | 170.6 | FF6 |
+| shape_residual_pct | 0.022 | 0.051 | 0.048 | 0.056 | 0.085 | FF6 |
 
-At tt the fitted gains moved by 0.3 to 0.4% and the lock voltages by 1 to 2 mV, from band frequencies that moved by up to about 0.1% with the new start and the four-period count. Bandwidth and phase margin moved by 0.3% and 0.03° against margins of about 25% and 14°. lock8_us and lock15_us moved by 0.32 and 0.16 µs (16 and 8 reference cycles), and lock_us, the larger of the two, stayed at 8.5 µs. The lock test counts in whole windows of the logic, so the cold start's lock time moves in such steps. The jitter code is unchanged, and rj_ps moved by 0.4%, but its ring part moved from 0.704 to 0.567 ps. That part is 1 to 2% of the total. The only inputs of the jitter runs that changed are the lock voltage (1.1 mV higher) and the fitted gain (0.3% lower), so the ring part of the estimate is that sensitive to its operating point.
+The tt six-period run sized the fit's first point for 1.4 times its estimate, where the present code sizes it on the estimate alone, so band 0 at vmid may differ from it by a few hundredths of a percent.
+
+At tt the fitted gains moved by up to 0.4% and the lock voltages by 1 to 2 mV, from band frequencies that moved by up to about 0.1%. Bandwidth and phase margin moved by at most 0.3% and 0.03°, against margins of about 25% and 14°. lock_us moved by 0.16 µs (8 reference cycles) in the six-period run. The lock test counts in whole windows of the logic, so the cold start's lock time moves in such steps. The jitter code is unchanged, and rj_ps moved by 0.4%, but its ring part moved from 0.704 to 0.557 ps. That part is 1 to 2% of the total. The only inputs of the jitter runs that changed are the lock voltage (1 mV higher) and the fitted gain (0.3% lower), so the ring part of the estimate is that sensitive to its operating point.
+
+At ff with four periods, band 15's curve, which is extrapolated from the curvature of bands 0 and 5 and one slope point out to vdd − 0.5 V, came out different enough that the model reached 750 MHz in the saturated case (band 15 set 0.5% slow at the top of vctrl by the fit's own curve), so the bring-up code locked where it must report failure. This is the weakness of `model_curve_ends` on the pending list: a 0.5% case on a cubic carried 0.47 V beyond its points turns on the fit's last few hundredths of a percent.
