@@ -113,7 +113,7 @@ The fit first counted four periods a point. At ff that let the saturated exhaust
 |---|---|---|---|---|
 | tt | 4 | 1326 | 980 | paired, heavier load than the profile above |
 | tt | 6 | 1088 | 806 | separate, similar load |
-| ss | 4 | 1053 | SS_AFTER | separate |
+| ss | 4 | 1053 | 879 | separate, heavier load |
 | ff | 4 | not run | 641 | |
 | ff | 6 | not run | FF_AFTER | |
 
@@ -147,6 +147,8 @@ The fit and the PFD run now cost about half of what they did, but the jitter est
 | ripple_jitter_ps | 402.075 | 404.321 | 404.399 | | | |
 | pfd_reset_ps | 214.2 | 214.2 | 214.2 | 170.6 | 170.6 | FF6 |
 | shape_residual_pct | 0.022 | 0.051 | 0.048 | 0.056 | 0.085 | FF6 |
+
+At ss with four periods every figure stayed within the same bounds: bw8_mhz 1.891 to 1.882, bw15_mhz 2.039 to 2.038, pm8_deg 65.01 to 65.05, pm15_deg 64.19 to 64.20, the same bands and pump codes, lock_us 8.340 to 8.020 (one 16-cycle window), fw_locked and fw_exhaust_reported 1, rj_ps 6.657 to 6.654 and ripple_jitter_ps 275.070 to 275.121.
 
 The tt six-period run sized the fit's first point for 1.4 times its estimate, where the present code sizes it on the estimate alone, so band 0 at vmid may differ from it by a few hundredths of a percent.
 
