@@ -115,7 +115,7 @@ The fit first counted four periods a point. At ff that let the saturated exhaust
 | tt | 6 | 1088 | 806 | separate, similar load |
 | ss | 4 | 1053 | 879 | separate, heavier load |
 | ff | 4 | not run | 641 | |
-| ff | 6 | not run | FF_AFTER | |
+| ff | 6 | not run | 640 | |
 
 | Part (tt, paired, four periods) | CPU before | CPU after | Time points before | Time points after |
 |---|---|---|---|---|
@@ -133,25 +133,27 @@ The fit and the PFD run now cost about half of what they did, but the jitter est
 
 | Figure | tt before | tt, 6 periods | tt, 4 periods | ff before | ff, 4 periods | ff, 6 periods |
 |---|---|---|---|---|---|---|
-| bw8_mhz | 2.061 | 2.061 | 2.054 | 2.820 | 2.801 | FF6 |
-| bw15_mhz | 2.159 | 2.153 | 2.153 | 3.722 | 3.717 | FF6 |
-| pm8_deg | 64.73 | 64.72 | 64.75 | 62.03 | 62.10 | FF6 |
-| pm15_deg | 64.37 | 64.40 | 64.40 | 58.22 | 58.25 | FF6 |
-| kvco15_mhz_per_v | 595.20 | 593.42 | 593.27 | 585.84 | 585.04 | FF6 |
-| vlock15_v | 0.9079 | 0.9089 | 0.9090 | 0.9066 | 0.9101 | FF6 |
-| band8, band15 | 2, 8 | 2, 8 | 2, 8 | 0, 5 | 0, 5 | FF6 |
-| lock_us | 8.500 | 8.340 | 8.500 | 8.500 | 8.500 | FF6 |
-| fw_locked | 1 | 1 | 1 | 1 | 1 | FF6 |
-| fw_exhaust_reported | 1 | 1 | 1 | 1 | **0** | FF6 |
+| bw8_mhz | 2.061 | 2.061 | 2.054 | 2.820 | 2.801 | 2.796 |
+| bw15_mhz | 2.159 | 2.153 | 2.153 | 3.722 | 3.717 | 3.750 |
+| pm8_deg | 64.73 | 64.72 | 64.75 | 62.03 | 62.10 | 62.12 |
+| pm15_deg | 64.37 | 64.40 | 64.40 | 58.22 | 58.25 | 58.09 |
+| kvco15_mhz_per_v | 595.20 | 593.42 | 593.27 | 585.84 | 585.04 | 590.55 |
+| vlock15_v | 0.9079 | 0.9089 | 0.9090 | 0.9066 | 0.9101 | 0.9103 |
+| band8, band15 | 2, 8 | 2, 8 | 2, 8 | 0, 5 | 0, 5 | 0, 5 |
+| lock_us | 8.500 | 8.340 | 8.500 | 8.500 | 8.500 | 8.340 |
+| fw_locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| fw_exhaust_reported | 1 | 1 | 1 | 1 | **0** | 1 |
 | rj_ps | 4.888 | 4.867 | 4.868 | | | |
 | ripple_jitter_ps | 402.075 | 404.321 | 404.399 | | | |
-| pfd_reset_ps | 214.2 | 214.2 | 214.2 | 170.6 | 170.6 | FF6 |
-| shape_residual_pct | 0.022 | 0.051 | 0.048 | 0.056 | 0.085 | FF6 |
+| pfd_reset_ps | 214.2 | 214.2 | 214.2 | 170.6 | 170.6 | 170.6 |
+| shape_residual_pct | 0.022 | 0.051 | 0.048 | 0.056 | 0.085 | 0.099 |
 
 At ss with four periods every figure stayed within the same bounds: bw8_mhz 1.891 to 1.882, bw15_mhz 2.039 to 2.038, pm8_deg 65.01 to 65.05, pm15_deg 64.19 to 64.20, the same bands and pump codes, lock_us 8.340 to 8.020 (one 16-cycle window), fw_locked and fw_exhaust_reported 1, rj_ps 6.657 to 6.654 and ripple_jitter_ps 275.070 to 275.121.
 
 The tt six-period run sized the fit's first point for 1.4 times its estimate, where the present code sizes it on the estimate alone, so band 0 at vmid may differ from it by a few hundredths of a percent.
 
 At tt the fitted gains moved by up to 0.4% and the lock voltages by 1 to 2 mV, from band frequencies that moved by up to about 0.1%. Bandwidth and phase margin moved by at most 0.3% and 0.03°, against margins of about 25% and 14°. lock_us moved by 0.16 µs (8 reference cycles) in the six-period run. The lock test counts in whole windows of the logic, so the cold start's lock time moves in such steps. The jitter code is unchanged, and rj_ps moved by 0.4%, but its ring part moved from 0.704 to 0.557 ps. That part is 1 to 2% of the total. The only inputs of the jitter runs that changed are the lock voltage (1 mV higher) and the fitted gain (0.3% lower), so the ring part of the estimate is that sensitive to its operating point.
+
+At ff with six periods the saturated case is reported again. There the fitted gains moved by about 0.8% (bw15_mhz 3.722 to 3.750, already over its 3.5 MHz line and on the pending list, and bw8_mhz 2.820 to 2.796), more than at tt, because bands 0 and 5, which the fit shapes at ff, sit on the steep part of their curves. The old bench took about 40 steps a period at ff, so part of this is its step.
 
 At ff with four periods, band 15's curve, which is extrapolated from the curvature of bands 0 and 5 and one slope point out to vdd − 0.5 V, came out different enough that the model reached 750 MHz in the saturated case (band 15 set 0.5% slow at the top of vctrl by the fit's own curve), so the bring-up code locked where it must report failure. This is the weakness of `model_curve_ends` on the pending list: a 0.5% case on a cubic carried 0.47 V beyond its points turns on the fit's last few hundredths of a percent.
