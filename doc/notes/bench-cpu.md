@@ -154,6 +154,6 @@ The tt six-period run sized the fit's first point for 1.4 times its estimate, wh
 
 At tt the fitted gains moved by up to 0.4% and the lock voltages by 1 to 2 mV, from band frequencies that moved by up to about 0.1%. Bandwidth and phase margin moved by at most 0.3% and 0.03°, against margins of about 25% and 14°. lock_us moved by 0.16 µs (8 reference cycles) in the six-period run. The lock test counts in whole windows of the logic, so the cold start's lock time moves in such steps. The jitter code is unchanged, and rj_ps moved by 0.4%, but its ring part moved from 0.704 to 0.557 ps. That part is 1 to 2% of the total. The only inputs of the jitter runs that changed are the lock voltage (1 mV higher) and the fitted gain (0.3% lower), so the ring part of the estimate is that sensitive to its operating point.
 
-At ff with six periods the saturated case is reported again. There the fitted gains moved by about 0.8% (bw15_mhz 3.722 to 3.750, already over its 3.5 MHz line and on the pending list, and bw8_mhz 2.820 to 2.796), more than at tt, because bands 0 and 5, which the fit shapes at ff, sit on the steep part of their curves. The old bench took about 40 steps a period at ff, so part of this is its step.
+At ff with six periods the saturated case is reported again. There the fitted gains moved by about 0.8% (bw15_mhz 3.722 to 3.750, already over its 3.5 MHz line and on the pending list, and bw8_mhz 2.820 to 2.796), more than at tt. The old fit's ring runs took about 40 steps a period at ff, as the old ring bench's did, so part of this is their step, but the split was not measured.
 
 At ff with four periods, band 15's curve, which is extrapolated from the curvature of bands 0 and 5 and one slope point out to vdd − 0.5 V, came out different enough that the model reached 750 MHz in the saturated case (band 15 set 0.5% slow at the top of vctrl by the fit's own curve), so the bring-up code locked where it must report failure. This is the weakness of `model_curve_ends` on the pending list: a 0.5% case on a cubic carried 0.47 V beyond its points turns on the fit's last few hundredths of a percent.
