@@ -34,10 +34,16 @@ ICP_CODES = range(16)
 SHAPE_OFFSETS = (-0.2, -0.08, 0.08, 0.2)
 SLOPE_OFFSET = 0.08
 
+# Four ring periods a point moved the fitted gain by under 1%, but at ff they bent band 15's
+# extrapolated curve enough for the saturated exhaust case to lock, so the fit counts six.
+FIT_CYCLES = 6
+
 PFD_OFFSETS = (0.0, -20e-12, 20e-12)
 PFD_CYCLE = 20e-9
-PFD_FIRST = 5e-9
-PFD_CYCLES = 3
+PFD_FIRST = 1e-9
+# The first cycle starts from the operating point and is left out. The second is measured, and the run
+# ends once its pulses and late taps are over, since cycles after it repeat it to 0.07 ps.
+PFD_TAIL = 3e-9
 
 AC_POINTS = (1e3, 1e6, 1e9)
 
@@ -395,7 +401,7 @@ def fit_filter(folder, vmid, temp):
 
 
 def pfd_deck(vdd, temp):
-    stop = PFD_FIRST + PFD_CYCLES * PFD_CYCLE
+    stop = PFD_FIRST + PFD_CYCLE + PFD_TAIL
     high = PFD_CYCLE / 2
     lines, saves = [], []
     for index, offset in enumerate(PFD_OFFSETS):
@@ -471,9 +477,9 @@ def shape_vctrl(vmid, vdd):
     return sorted(set(points) - {vmid})
 
 
-def ring_points(points, vdd, temp, folder, name):
-    results = ring.run_points(points, vdd, temp, str(folder), name)
-    short = [index for index, result in enumerate(results) if result["cycles"] < ring.CYCLES]
+def ring_points(points, vdd, temp, folder, name, cycles=ring.CYCLES):
+    results = ring.run_points(points, vdd, temp, str(folder), name, cycles=cycles)
+    short = [index for index, result in enumerate(results) if result["cycles"] < cycles]
     if short:
         rerun = ring.run_points([points[index] for index in short], vdd, temp, str(folder), name + "_long", slow=3.0)
         for index, result in zip(short, rerun):
@@ -527,7 +533,7 @@ def make_fit(folder, vdd, temp, corner="tt"):
     vmid = blocks["vmid"]
 
     # every band at vmid, for the search
-    f_vmid = ring_points([(band, vmid) for band in range(16)], vdd, temp, folder, "fit_vmid")
+    f_vmid = ring_points([(band, vmid) for band in range(16)], vdd, temp, folder, "fit_vmid", FIT_CYCLES)
     table = {band: {vmid: f} for band, f in enumerate(f_vmid)}
     searched = sorted({search_path(n - 8, lambda band: table[band][vmid]) for n in (N_RANGE[0], N_RANGE[-1])})
 
@@ -535,7 +541,7 @@ def make_fit(folder, vdd, temp, corner="tt"):
     # Every other band gets one more point, so the pump table has a slope in each band
     extra = [(band, v) for band in searched for v in shape_vctrl(vmid, vdd)]
     extra += [(band, vmid + SLOPE_OFFSET) for band in range(16) if band not in searched]
-    for (band, v), f in zip(extra, ring_points(extra, vdd, temp, folder, "fit_shape")):
+    for (band, v), f in zip(extra, ring_points(extra, vdd, temp, folder, "fit_shape", FIT_CYCLES)):
         table[band][v] = f
     shapes, residual = {}, 0.0
     for band in searched:
@@ -829,9 +835,7 @@ def read_wave(path, names):
     if np.any(np.diff(time) < 0):
         raise spicerun.SimulationError(f"{path}: time runs backwards")
     keep = np.append(np.diff(time) > 0, True)
-    clean = path.with_suffix(".clean.txt")
-    np.savetxt(clean, table[keep], header=" ".join(header), comments="")
-    return spicerun.read_wrdata(clean, names)
+    return spicerun.wrdata_columns(path, header, table[keep], names)
 
 
 def first_rise(time, values, level=0.5):
