@@ -28,8 +28,8 @@ First review of the plan
    * - 3
      - The model-agreement row measured the fit error at the preset. A starting error of 0.16% alone uses up the 20% agreement.
      - serious
-     - The loop bench runs the transistor ring, buffer and divider open-loop at the preset for 20 reference cycles and prints that frequency (``f_preset_mhz``). The model will start from it.
-     - The loop bench prints the open-loop figure, and the model's ``phase_step`` starts from it. The agreement figure and the 5 mV preset case are not run yet (pending ``pll:spec:model_agreement``).
+     - The loop bench runs the whole transistor loop open at the lock voltage for 111 ns and prints that frequency (``f_preset_mhz``). The model's phase step and the settling run start from it.
+     - Row ``model_agreement`` at every corner (loop bench, the model against the transistor run's 13 edges, ``doc/notes/loop-two-runs.md``). The 5 mV preset case is not run.
    * - 4
      - The planted DAC slip (an 8 leg drawn with 4 units) failed no row.
      - serious
@@ -100,7 +100,7 @@ Review after the first transistor loop
      - At ff the 27 ps trap step adds 2.8 ps rms of numerical period jitter, the fb edge wanders 31 ps and the loop fails the lock test.
      - serious
      - The transistor loop starts at N = 15 in the band that the model's fit picks, with vctrl and vc1 at the fitted lock voltage and the reference 0.5 ns early, so the run is a short phase step. Each corner runs at a step that an open-loop run shows to add under 0.3 ps rms (18 ps at every corner, ``doc/notes/loop-step.md``).
-     - Rows ``lock_typical`` and ``lock_corners`` (loop bench) at tt, ss and ff. The open-loop step runs are the ``loopstep`` bench (``make loopstep``), kept in the note.
+     - Rows ``lock_typical`` and ``lock_corners`` (loop bench) at tt, ss and ff. The whole-loop run is now the two runs that the specification allows, a settling run with the fitted oscillator and divider and a 12-cycle transistor run at 18 ps (``doc/notes/loop-two-runs.md``). The open-loop step runs are the ``loopstep`` bench (``make loopstep``), kept in the note.
    * - 11
      - .noise of the bias gave 1.2e-14/Hz of fractional I_VI noise at 1 MHz at ss after the 20 kHz filter, about 10 ps of jitter on its own.
      - serious
@@ -124,8 +124,8 @@ Review after the first transistor loop
    * - 15
      - At ss the phase error still moved 0.3 ps a cycle at the end of the run, so spe_ps was a point on the tail.
      - minor
-     - The run starts near lock and ends 1.5 µs after the step.
-     - Project row ``spe_settled`` (loop bench, slope over the last ten cycles).
+     - The run starts near lock. The settling run (transistor bias, pfd, cp and lf with the fitted oscillator and divider) ends 2.5 µs after the step, at reltol 1e-4.
+     - Project row ``spe_settled`` (loop bench, slope over the settling run's last ten cycles).
 
 Review of the revised plan
 --------------------------
