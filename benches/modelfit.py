@@ -891,10 +891,23 @@ def bringup_figures(starts, exhausts):
             "fw_exhaust_reported": int(all(failure_reported(events) for events in exhausts.values()))}
 
 
+REACH_POINTS = 201
+
+
+def band_reach(fit, band):
+    """Lowest and highest frequency of a band over the compliance range."""
+    freq = [fit.frequency(band, vctrl) for vctrl in np.linspace(fit.v_low, fit.v_high, REACH_POINTS)]
+    return min(freq), max(freq)
+
+
 def exhaust_scales(fit):
-    """Oscillator scales for a ring out of reach (slow at N = 15, fast at N = 8) and band 15 saturated 0.5% slow."""
-    top = fit.frequency(15, fit.v_high)
-    bottom = fit.frequency(0, fit.v_low)
+    """Oscillator scales for a ring out of reach (slow at N = 15, fast at N = 8) and band 15 saturated 0.5% slow.
+
+    The cubic can turn over inside the compliance range, so the reach is the curve's extreme there and
+    not its value at the end; otherwise the saturated case can still lock on the hump.
+    """
+    top = band_reach(fit, 15)[1]
+    bottom = band_reach(fit, 0)[0]
     return {"slow": (15, OUT_OF_REACH * 15 * F_REF / top), "fast": (8, TOO_FAST * 8 * F_REF / bottom),
             "saturated": (15, SATURATED * 15 * F_REF / top)}
 

@@ -299,6 +299,27 @@ def test_exhaust_scales_put_the_ring_where_asked():
     assert scales["slow"][1] * fit.frequency(15, 1.3) < 750e6
 
 
+class HumpedBands:
+    """Band 15 peaks at 800 MHz at 1.0 V and falls to 760 MHz at 1.3 V; band 0 dips to 380 MHz at 0.6 V."""
+    v_low, v_high = 0.45, 1.3
+
+    def frequency(self, band, vctrl):
+        if band == 15:
+            return 800e6 - 40e6 * ((vctrl - 1.0) / 0.3) ** 2
+        return 380e6 + 20e6 * ((vctrl - 0.6) / 0.15) ** 2
+
+
+def test_exhaust_scales_take_the_hump_not_the_end():
+    fit = HumpedBands()
+    assert fit.frequency(15, 1.3) == pytest.approx(760e6)
+    assert modelfit.band_reach(fit, 15)[1] == pytest.approx(800e6, rel=1e-5)
+    assert modelfit.band_reach(fit, 0)[0] == pytest.approx(380e6, rel=1e-5)
+    scales = modelfit.exhaust_scales(fit)
+    assert scales["saturated"][1] * 800e6 == pytest.approx(0.995 * 750e6, rel=1e-5)
+    assert scales["fast"][1] * 380e6 == pytest.approx(1.25 * 400e6, rel=1e-5)
+    assert scales["slow"][1] * 800e6 < 750e6
+
+
 def test_operating_point_uses_the_logic_table():
     point = modelfit.Fit(fit_data()).operating_point(7)
     assert point["band"] == 12
