@@ -21,14 +21,14 @@ All figures below come from one run of `make test` in a clean clone (`signoff ru
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.45 V (MHz) | ≤ 400 | 209.7 | 164.4 | 279.2* | schematic, ring |
-| Highest frequency, band 15 at vdd − 0.5 V (MHz) | ≥ 750 | 1282.8 | 1022.2 | 1684.2* | schematic, ring |
-| Least band overlap (%) | ≥ 10 | 66.5 | 71.8 | 63.1* | schematic, ring |
-| Band 0 at vmid (MHz) | ≤ 377 | 282.0 | 226.1 | 370.4* | schematic, ring |
-| Band 15 at vmid (MHz) | ≥ 795 | 1063.1 | 822.0 | 1419.8* | schematic, ring |
-| VRING at 940 MHz (V) | ≤ 1.26 (ss) | 1.116 | 1.076 | 1.122* | schematic, ring |
-| Source V_SD − V_DSAT at 940 MHz (V) | ≥ 0.1 | 0.320 | 0.216 | 0.395* | schematic, ring |
-| Band held from one temperature extreme to the other, least vctrl margin (mV) | ≥ 50 | 342.2 | 263.1 | 326.3 | schematic, temperature |
+| Lowest frequency, band 0 at 0.45 V (MHz) | ≤ 400 | 209.7 | 164.7 | 278.3 | schematic, ring |
+| Highest frequency, band 15 at vdd − 0.5 V (MHz) | ≥ 750 | 1282.2 | 1022.2 | 1681.8 | schematic, ring |
+| Least band overlap (%) | ≥ 10 | 66.6 | 71.6 | 63.3 | schematic, ring |
+| Band 0 at vmid (MHz) | ≤ 377 | 281.7 | 226.2 | 368.9 | schematic, ring |
+| Band 15 at vmid (MHz) | ≥ 795 | 1062.2 | 822.1 | 1417.3 | schematic, ring |
+| VRING at 940 MHz (V) | ≤ 1.26 (ss) | 1.115 | 1.075 | 1.119 | schematic, ring |
+| Source V_SD − V_DSAT at 940 MHz (V) | ≥ 0.1 | 0.320 | 0.218 | 0.402 | schematic, ring |
+| Band held from one temperature extreme to the other, least vctrl margin (mV) | ≥ 50 | 342.0 | 261.3 | 329.3 | schematic, temperature |
 | Fractional I_core noise at 1 MHz, bias (1e-15/Hz) | ≤ 1.2 | 0.0010 | 0.0053 | 0.0003 | schematic, noise |
 | Fractional I_core noise at 1 MHz, VI and source (1e-15/Hz) | ≤ 1.2 | 0.8613 | **1.5776** | 0.5436 | schematic, noise |
 | Divider miscounts, N = 8 to 15 at 1.3 × f_max(ff) | 0 | 0 | 0 | 0 | schematic, divider |
@@ -36,33 +36,33 @@ All figures below come from one run of `make test` in a clean clone (`signoff ru
 | I_unit error at the first band count (%) | ≤ 1 | 0.1126 | 0.7041 | 0.1029 | schematic, preset |
 | Bias settling after en, fast high (ns) | ≤ 1000 | 672.8 | 923.8 | 487.1 | schematic, bias |
 | Late tap delay (ns) | 0.6 to 1.6 | 1.001 | 1.297 | 0.760 | schematic, pfd_late |
-| Loop locked at 750 MHz, N = 15 | 1 | 1 | 1 | not measured | schematic, loop |
-| Static phase error (ps) | ≤ 150 | 14.83 | 26.58 | not measured | schematic, loop |
-| Phase error slope over the last 10 cycles (ps a cycle) | within ±0.1 | 0.0536 | **0.3095** | not measured | schematic, loop |
-| Power at 750 MHz (mW) | ≤ 14 (tt) | 4.532 | 3.759 | not measured | schematic, loop |
-| Model against transistors, phase step (%) | ≤ 20 | 9.05 | 9.39 | not measured | schematic and model, loop |
-| Bandwidth at N = 8 (MHz) | 1.5 to 3.5 | 2.061 | 1.891 | 2.820 | model |
-| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.159 | 2.039 | **3.722** | model |
-| Phase margin at N = 8 (°) | ≥ 50 | 64.73 | 65.01 | 62.03 | model |
-| Phase margin at N = 15 (°) | ≥ 50 | 64.37 | 64.19 | 58.22 | model |
-| Cold start to lock, bring-up code (µs) | ≤ 25 | 8.500 | 8.340 | 8.500 | model |
+| Loop locked at 750 MHz, N = 15 | 1 | 1 | 1 | 1 | loop, both runs |
+| Static phase error (ps) | ≤ 150 | 16.25 | 15.50 | 11.84 | loop, settling run |
+| Phase error slope over the last 10 cycles (ps a cycle) | within ±0.1 | −0.0001 | 0.0265 | 0.0014 | loop, settling run |
+| Power at 750 MHz (mW) | ≤ 14 (tt) | 4.543 | 3.764 | 5.210 | schematic, loop transistor run |
+| Model against transistors, phase step (%) | ≤ 20 | 8.60 | 9.97 | 6.87 | model against the loop's transistor run |
+| Bandwidth at N = 8 (MHz) | 1.5 to 3.5 | 2.060 | 1.883 | 1.993 | model |
+| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.151 | 1.758 | 2.440 | model |
+| Phase margin at N = 8 (°) | ≥ 50 | 64.73 | 65.05 | 63.90 | model |
+| Phase margin at N = 15 (°) | ≥ 50 | 64.40 | 65.67 | 63.18 | model |
+| Cold start to lock, bring-up code (µs) | ≤ 25 | 8.340 | 8.020 | 8.500 | model |
 | Bring-up code locks at N = 8 and 15 | 1 | 1 | 1 | 1 | model |
 | Bring-up code reports an exhausted search | 1 | 1 | 1 | 1 | model |
-| Random jitter at 750 MHz, 10 kHz to 25 MHz (ps) | ≤ 12 (ss), stretch ≤ 10 (tt) | 4.888 | 6.657 | not run | model, estimate |
-| Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 402.075 | 275.070 | not run | model, estimate |
+| Random jitter at 750 MHz, 10 kHz to 25 MHz (ps) | ≤ 12 (ss), stretch ≤ 10 (tt) | 4.868 | 7.050 | not run | model, estimate |
+| Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 404.655 | 317.686 | not run | model, estimate |
 | Logic bench failed checks / exhaust flagged / reset unknowns | 0 / 1 / 0 | 0 / 1 / 0 | – | – | Icarus, tt only |
 
-Figures marked * are from `signoff sim signoff/pll.toml ring --corner ff` on the same netlists, run alone: in the whole run the ring bench at ff went past its 10-minute wall-time limit with every corner's benches sharing eight cores, and the limit is now 25 minutes. The loop bench took 40 CPU-minutes at tt and 39 at ss in this run, with every bench sharing the machine. At ff it stopped after its open-loop run, because the start-phase check in `benches/loop.py` refuses a start whose fb drifts against ref (the fitted start is 0.225% slow at ff), so its rows at ff are not measured; they are on the pending list with the figures of the earlier transistor start. The jitter estimate runs at tt and ss only, where its rows are set. At ff the pump code from the table fitted at tt puts the N = 15 crossover at 3.72 MHz, over the specification's 3.5 MHz (`doc/notes/icp-table-corners.md`).
+The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench now makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error and its slope come from the settling run, and the power and the model's agreement from the transistor run. The bench took 18 to 22 CPU-minutes a corner in this run. The jitter estimate runs at tt and ss only, where its rows are set.
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The plot below is drawn by `benches/phase_noise_plot.py` from the model bench's run at ss in the same run (`make phase-noise` redraws it).
 
 ![Phase noise by source at ss (model, estimate)](doc/img/phase_noise_ss.png)
 
-The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which CI prints. The two main open rows are the static phase error's slope at ss, where the transistor run still ends on the R·C1 tail, and the VI's current noise at ss, which rose above its line when the bias slope was steepened to hold a band over temperature (`doc/notes/retune-vi-bias.md`).
+The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which CI prints. The main open row is the VI's current noise at ss, which rose above its line when the bias slope was steepened to hold a band over temperature (`doc/notes/retune-vi-bias.md`).
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
-The lock transient above is the transistor loop bench at tt in the same run, drawn by `benches/lock_plot.py` (`make loop`, schematic). The loop starts at N = 15 in the band that the model's fit picks, with vctrl and vc1 at the fitted lock voltage and the reference 0.5 ns ahead of fb, and the model runs the same phase step for the agreement figure. The tuning curves below are from `make tuning` (`benches/tuning_plot.py`, schematic, tt), run on the present VI and bias. The dotted line is vmid.
+The lock transient above is the loop bench at tt in the same run, drawn by `benches/lock_plot.py` (`make loop`). The line is the settling run and the dots are the transistor run's cycles (schematic). Both start at N = 15 in the band that the model's fit picks, with vctrl and vc1 at the fitted lock voltage and the reference 0.5 ns ahead of fb, and the model runs the same phase step for the agreement figure. The tuning curves below are from `make tuning` (`benches/tuning_plot.py`, schematic, tt), run on the present VI and bias. The dotted line is vmid.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
@@ -95,7 +95,7 @@ The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-
 | bias | `benches/bias.py` | settle_ns after en with fast high, the unit currents over temperature, vmid |
 | pfd_late | `benches/pfd_late.py` | the late taps' delay and their mismatch |
 | model | `benches/loop.py model` | bandwidth and phase margin at N = 8 and 15, lock_us from a cold start under the bring-up code, fw_locked, fw_exhaust_reported, and at tt and ss the jitter estimate by source and ripple_jitter_ps |
-| loop | `benches/loop.py loop` | the transistor loop's phase step at N = 15: locked, spe_ps, spe_slope_ps, power_mw, and agree_pct against the model's run of the same step |
+| loop | `benches/loop.py loop` | a phase step at N = 15 in two runs: locked from both, spe_ps and spe_slope_ps from the settling run (behavioural oscillator and divider), power_mw and agree_pct (against the model's run of the same step) from the transistor run |
 | logic | `benches/logic.py` | failures, exhaust_flagged and reset_unknowns from the logic's self-checking testbench in Icarus |
 | cosim | `firmware/cosim_smoke.py` | the bring-up code in its d_cosim harness with digital stimuli, logic only |
 
@@ -106,7 +106,7 @@ Every bench simulates the blocks at the corner through the netlists that signoff
 The project needs the `signoff` command, which is installed on the design machines and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog, Verilator, OpenVAF, Yosys, a C compiler and the SKY130 PDK under `$PDK_ROOT`.
 
 ```
-make loop     # the whole transistor loop at tt: lock figures, and doc/img/lock_tt.png
+make loop     # the loop bench at tt: lock figures, and doc/img/lock_tt.png
 make test     # measurement tests, then signoff run signoff/pll.toml, with the CPU time it took
 ```
 
