@@ -187,12 +187,7 @@ def trajectory_gap_pct(first, second, step, settled=10):
     """
     a = _vector(first, "first trajectory", settled + 1)
     b = _vector(second, "second trajectory", settled + 1)
-    if a.size != b.size:
-        raise MeasureError(f"trajectories of {a.size} and {b.size} edges cannot be compared")
-    if not (np.isfinite(step) and step > 0):
-        raise MeasureError(f"step {step!r} must be positive")
-    gap = (a - np.mean(a[-settled:])) - (b - np.mean(b[-settled:]))
-    return float(100 * np.max(np.abs(gap)) / step)
+    return offset_gap_pct(a, b, step, np.mean(a[-settled:]), np.mean(b[-settled:]))
 
 
 def rise_time(t, v, low, high, start=None):
