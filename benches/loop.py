@@ -253,15 +253,29 @@ def step_sweep(folder, vdd, temp, corner):
         print(f"cpu_per_ns_{label} = {cpu / (SWEEP_STOP * 1e9):.3f}")
 
 
-# The VI's transconductor gate is the main load on vctrl, so the settling run keeps its input branch
-VI_INPUT = """
-.subckt vi_input vdd vss vctrl
-XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ the VI's XMgm
-XRgm gms vss vss sky130_fd_pr__res_high_po w=1 l=1.4  $ the VI's XRgm, with its enable switch of tens of ohm left out
-XMfold gmd gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ the VI's fold diode
-cwire_gmd gmd vss 5f
-.ends vi_input
-"""
+# The VI's transconductor gate is the main load on vctrl, so the settling run keeps its input branch and
+# the input diode on i_vi: these devices of spice/vi.spice, with the transconductor's enable switch of
+# tens of ohm left out.
+VI_INPUT_DEVICES = ("XMref", "XMgm", "XRgm", "XMfold")
+
+
+def vi_input(path=ROOT / "spice" / "vi.spice"):
+    """The VI's input branch as a subcircuit of its own, read from the VI's netlist so that it follows it."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] in VI_INPUT_DEVICES:
+            if fields[0] in found:
+                raise measure.MeasureError(f"{path} has {fields[0]} twice")
+            found[fields[0]] = line
+    missing = [name for name in VI_INPUT_DEVICES if name not in found]
+    if missing:
+        raise measure.MeasureError(f"{path} has no {', '.join(missing)}")
+    resistor = found["XRgm"].split()
+    if resistor[1:3] != ["gms", "gmb"]:
+        raise measure.MeasureError(f"XRgm in {path} runs {' to '.join(resistor[1:3])}, not gms to gmb")
+    found["XRgm"] = found["XRgm"].replace(" gmb ", " vss ", 1)
+    return "\n".join([".subckt vi_input vdd vss vctrl i_vi", *found.values(), "cwire_gmd gmd vss 5f", ".ends vi_input"])
 
 
 def settling_deck(fit, osdi, vdd, band, icp_code, vctrl, scale, stop, rises, close_at):
@@ -280,7 +294,7 @@ def settling_deck(fit, osdi, vdd, band, icp_code, vctrl, scale, stop, rises, clo
     return f"""* loop settling run, band {band}, pump code {icp_code}, fitted oscillator and divider
 {spicerun.include_lines()}
 {stimulus.DRIVER}
-{VI_INPUT}
+{vi_input()}
 vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 {chr(10).join(lines)}
@@ -289,8 +303,7 @@ xpfd vdd 0 ref fb up upb dn dnb ref_late fb_late pfd
 xcp vdd 0 en_cp tie_low {pump_codes} i_cp vmid up upb dn dnb vctrl vc1 cp
 xlf vctrl vc1 0 lf
 * the VI's input diode on i_vi and its transconductor on vctrl
-xvi_load i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xvi_input vdd 0 vctrl vi_input
+xvi_input vdd 0 vctrl i_vi vi_input
 nvco vctrl tie_high {oscillator_codes} fb vco_fit
 {cards}
 cwire_vctrl vctrl 0 5f

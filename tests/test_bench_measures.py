@@ -416,7 +416,7 @@ def pfd_outputs(busy_after):
 def test_idle_edges_drop_busy_and_late_edges():
     t, fb, up, dn = pfd_outputs([])
     assert loop.idle_edges(fb, t, up, dn, 1.8) == pytest.approx(fb)
-    t, fb, up, dn = pfd_outputs([fb[2] for fb in [pfd_outputs([])[1]]])
+    t, fb, up, dn = pfd_outputs([pfd_outputs([])[1][2]])
     assert loop.idle_edges(fb, t, up, dn, 1.8) == pytest.approx(np.delete(fb, 2))
 
     # up held high past the fb edge, or no data IDLE_CHECK after the edge
@@ -474,6 +474,37 @@ def test_sign_check_rejects_bad_input():
         loop.sign_check(errors, t, vctrl, ref, 0.0)
     with pytest.raises(MeasureError):
         loop.sign_check(errors, t, vctrl, ref + 1e-6, kvco)
+
+
+def test_vi_input_follows_the_vi_netlist(tmp_path):
+    text = loop.vi_input()
+    vi = (loop.ROOT / "spice" / "vi.spice").read_text().splitlines()
+    for name in loop.VI_INPUT_DEVICES:
+        own = [line for line in vi if line.split()[:1] == [name]][0]
+        if name == "XRgm":
+            own = own.replace(" gmb ", " vss ")
+        assert own in text.splitlines()
+    assert text.startswith(".subckt vi_input vdd vss vctrl i_vi") and " gmb " not in text
+
+    # a wider transconductor in the VI's netlist reaches the settling run
+    wider = tmp_path / "vi.spice"
+    wider.write_text("\n".join(line.replace("W=60 L=1", "W=90 L=1") if line.startswith("XMgm ") else line for line in vi))
+    assert "XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8 W=90 L=1" in loop.vi_input(wider)
+
+
+@pytest.mark.parametrize("edit", ["drop", "twice", "moved"])
+def test_vi_input_rejects_a_changed_branch(tmp_path, edit):
+    lines = (loop.ROOT / "spice" / "vi.spice").read_text().splitlines()
+    if edit == "drop":
+        lines = [line for line in lines if not line.startswith("XMfold ")]
+    elif edit == "twice":
+        lines += [line for line in lines if line.startswith("XMgm ")]
+    else:
+        lines = [line.replace("gms gmb", "gms vss") if line.startswith("XRgm ") else line for line in lines]
+    path = tmp_path / "vi.spice"
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        loop.vi_input(path)
 
 
 def test_reference_wave_is_high_half_a_period():
