@@ -254,27 +254,34 @@ def step_sweep(folder, vdd, temp, corner):
 
 
 # The VI's transconductor gate is the main load on vctrl, so the settling run keeps its input branch and
-# the input diode on i_vi: these devices of spice/vi.spice, with the transconductor's enable switch of
-# tens of ohm left out.
-VI_INPUT_DEVICES = ("XMref", "XMgm", "XRgm", "XMfold")
+# the input diode on i_vi: these devices of the VI in the netlist that signoff simulates, with the
+# transconductor's enable switch of tens of ohm left out.
+VI_INPUT_DEVICES = ("xmref", "xmgm", "xrgm", "xmfold")
 
 
-def vi_input(path=ROOT / "spice" / "vi.spice"):
-    """The VI's input branch as a subcircuit of its own, read from the VI's netlist so that it follows it."""
-    found = {}
+def vi_input(path=None):
+    """The VI's input branch as a subcircuit of its own, read from the VI in $SIGNOFF_NETLIST (or path)."""
+    path = path or os.environ.get("SIGNOFF_NETLIST")
+    if not path or not os.path.isfile(path):
+        raise measure.MeasureError("SIGNOFF_NETLIST is not set or missing (run through signoff sim)")
+    found, inside = {}, False
     for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0] in VI_INPUT_DEVICES:
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", "vi"]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            break
+        elif inside and fields and fields[0] in VI_INPUT_DEVICES:
             if fields[0] in found:
-                raise measure.MeasureError(f"{path} has {fields[0]} twice")
-            found[fields[0]] = line
+                raise measure.MeasureError(f"the VI in {path} has {fields[0]} twice")
+            found[fields[0]] = line.split("$")[0].rstrip()
     missing = [name for name in VI_INPUT_DEVICES if name not in found]
     if missing:
-        raise measure.MeasureError(f"{path} has no {', '.join(missing)}")
-    resistor = found["XRgm"].split()
-    if resistor[1:3] != ["gms", "gmb"]:
+        raise measure.MeasureError(f"the VI in {path} has no {', '.join(missing)}")
+    resistor = found["xrgm"].split()
+    if [node.lower() for node in resistor[1:3]] != ["gms", "gmb"]:
         raise measure.MeasureError(f"XRgm in {path} runs {' to '.join(resistor[1:3])}, not gms to gmb")
-    found["XRgm"] = found["XRgm"].replace(" gmb ", " vss ", 1)
+    found["xrgm"] = " ".join(resistor[:2] + ["vss"] + resistor[3:])
     return "\n".join([".subckt vi_input vdd vss vctrl i_vi", *found.values(), "cwire_gmd gmd vss 5f", ".ends vi_input"])
 
 

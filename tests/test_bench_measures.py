@@ -476,35 +476,59 @@ def test_sign_check_rejects_bad_input():
         loop.sign_check(errors, t, vctrl, ref + 1e-6, kvco)
 
 
-def test_vi_input_follows_the_vi_netlist(tmp_path):
-    text = loop.vi_input()
-    vi = (loop.ROOT / "spice" / "vi.spice").read_text().splitlines()
+VI_NETLIST = loop.ROOT / "spice" / "vi.spice"
+
+
+def test_vi_input_follows_the_vi_netlist(tmp_path, monkeypatch):
+    text = loop.vi_input(VI_NETLIST)
+    vi = VI_NETLIST.read_text().splitlines()
+    devices = [line.split("$")[0].split() for line in text.splitlines()]
     for name in loop.VI_INPUT_DEVICES:
-        own = [line for line in vi if line.split()[:1] == [name]][0]
-        if name == "XRgm":
-            own = own.replace(" gmb ", " vss ")
-        assert own in text.splitlines()
+        own = [line.split("$")[0].split() for line in vi if line.lower().split()[:1] == [name]][0]
+        if name == "xrgm":
+            own[2] = "vss"
+        assert own in devices
     assert text.startswith(".subckt vi_input vdd vss vctrl i_vi") and " gmb " not in text
 
-    # a wider transconductor in the VI's netlist reaches the settling run
-    wider = tmp_path / "vi.spice"
+    # a wider transconductor in the VI's netlist reaches the settling run, read from $SIGNOFF_NETLIST
+    wider = tmp_path / "cells.spice"
     wider.write_text("\n".join(line.replace("W=60 L=1", "W=90 L=1") if line.startswith("XMgm ") else line for line in vi))
-    assert "XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8 W=90 L=1" in loop.vi_input(wider)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(wider))
+    assert "XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8 W=90 L=1" in loop.vi_input()
 
 
-@pytest.mark.parametrize("edit", ["drop", "twice", "moved"])
+def test_vi_input_reads_only_the_vi(tmp_path):
+    # a device of the same name in another block is not the VI's
+    other = ".subckt other a b\nXMgm a b a b sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends other\n"
+    path = tmp_path / "cells.spice"
+    path.write_text(other + VI_NETLIST.read_text())
+    assert "W=1 L=1" not in loop.vi_input(path) and "W=60 L=1" in loop.vi_input(path)
+
+
+@pytest.mark.parametrize("edit", ["drop", "twice", "moved", "no_vi"])
 def test_vi_input_rejects_a_changed_branch(tmp_path, edit):
-    lines = (loop.ROOT / "spice" / "vi.spice").read_text().splitlines()
+    lines = VI_NETLIST.read_text().splitlines()
     if edit == "drop":
         lines = [line for line in lines if not line.startswith("XMfold ")]
     elif edit == "twice":
-        lines += [line for line in lines if line.startswith("XMgm ")]
-    else:
+        at = next(k for k, line in enumerate(lines) if line.startswith("XMgm "))
+        lines.insert(at, lines[at])
+    elif edit == "moved":
         lines = [line.replace("gms gmb", "gms vss") if line.startswith("XRgm ") else line for line in lines]
-    path = tmp_path / "vi.spice"
+    else:
+        lines = [line.replace(".subckt vi ", ".subckt vi2 ") for line in lines]
+    path = tmp_path / "cells.spice"
     path.write_text("\n".join(lines))
     with pytest.raises(MeasureError):
         loop.vi_input(path)
+
+
+def test_vi_input_needs_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasureError):
+        loop.vi_input()
+    with pytest.raises(MeasureError):
+        loop.vi_input(tmp_path / "missing.spice")
 
 
 def test_reference_wave_is_high_half_a_period():
