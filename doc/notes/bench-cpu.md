@@ -45,6 +45,7 @@ Each ring run costs about 1.25 CPU-seconds in its operating point (gmin stepping
 
 - The jitter estimate's sensitivity runs at 50 steps a period instead of 100 gave the supply sensitivity 7% lower and α 2.6% lower (tt, band 8 at 0.9079 V). Started from the settled operating point at 50 steps, they gave 2% and 1.4%. Both would have moved the ripple and current-path jitter, so the jitter runs are as they were.
 - `.options noopiter` and `itl1=10` did not shorten the operating point (4.0, 4.2 and 5.1 s for three of them).
+- Runs side by side within a bench. The loop bench's closed, settling and model runs, the ring points dealt over three decks, and the model bench's cold starts and sensitivity runs were run in threads, one ngspice process each. At tt the printed figures were identical, and the wall time fell from 304 to 222 s (loop), 276 to 148 s (model) and 109 to 46 s (ring), with the same CPU. It was dropped, because signoff gives a command bench one core and the bench must make its runs one after another. Its extra processes would have taken cores that signoff hands to other benches.
 
 ## Results
 
