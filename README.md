@@ -52,7 +52,7 @@ All figures below come from one run of `make test` in a clean clone (`signoff ru
 | Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 404.655 | 317.686 | not run | model, estimate |
 | Logic bench failed checks / exhaust flagged / reset unknowns | 0 / 1 / 0 | 0 / 1 / 0 | – | – | Icarus, tt only |
 
-The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench now makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error and its slope come from the settling run, and the power and the model's agreement from the transistor run. The bench took 16 to 19 CPU-minutes a corner in this run, and the whole of `make test` 197.6 CPU-minutes, over its 180-minute line. A second clean-clone run, of 4f31075 with nothing else on the machine, gave the same figures in every row and took 169.3 CPU-minutes and 35.5 minutes on 8 cores, just over the 35-minute line (listed as ci_cpu_time). The jitter estimate runs at tt and ss only, where its rows are set.
+The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench now makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error and its slope come from the settling run, and the power and the model's agreement from the transistor run. Later clean-clone runs of 4f31075, 8076bf2 and 85954d2 gave the same figures in every row. In the run of 85954d2 the loop bench took 5.4 to 6.0 CPU-minutes a corner, and the whole of `make test` 66.9 CPU-minutes and about 16 minutes on 8 cores, under its lines of 180 CPU-minutes and 35 minutes. The same benches took 172.5 CPU-minutes and 36.3 minutes in the run of 8076bf2 on a host where every ngspice run cost about 2.8 times as much CPU, so on such a host the 35-minute line is missed (listed as ci_time_slow_host). The jitter estimate runs at tt and ss only, where its rows are set.
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The plot below is drawn by `benches/phase_noise_plot.py` from the model bench's run at ss in the same run (`make phase-noise` redraws it).
 

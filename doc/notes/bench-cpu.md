@@ -158,3 +158,9 @@ At tt the fitted gains moved by up to 0.4% and the lock voltages by 1 to 2 mV, f
 At ff with six periods the saturated case is reported again. There the fitted gains moved by about 0.8% (bw15_mhz 3.722 to 3.750, already over its 3.5 MHz line and on the pending list, and bw8_mhz 2.820 to 2.796), more than at tt. The old fit's ring runs took about 40 steps a period at ff, as the old ring bench's did, so part of this is their step, but the split was not measured.
 
 At ff with four periods, band 15's curve, which is extrapolated from the curvature of bands 0 and 5 and one slope point out to vdd − 0.5 V, came out different enough that the model reached 750 MHz in the saturated case (band 15 set 0.5% slow at the top of vctrl by the fit's own curve), so the bring-up code locked where it must report failure. This is the weakness of `model_curve_ends` on the pending list: a 0.5% case on a cubic carried 0.47 V beyond its points turns on the fit's last few hundredths of a percent.
+
+## The host sets the wall time
+
+The clean-clone runs of 8076bf2 and 85954d2 hold the same benches, and both printed the same figures in every row. The first took 172.5 CPU-minutes and 36.3 minutes on eight cores, the second 66.9 CPU-minutes and about 16 minutes (spec stage 461 s, faults 481 s, 965 s for the whole of `.ci/run`). The loop bench took 937 to 956 CPU-seconds a corner in the run of 4f31075, on the first host, and 324 to 362 in that of 85954d2. Each ngspice run therefore cost about 2.8 times as much CPU on the first host, for the same time points.
+
+The load of the benches themselves does not explain it. Eight copies of the loop's open run side by side on the second host took 34 to 42 CPU-seconds each, against 33 s for one copy alone. On a host like the first one, `make test` stays under 180 CPU-minutes but misses 35 minutes by about a minute, so that case stays on the pending list as ci_time_slow_host.
