@@ -1,10 +1,12 @@
 # hydrofeed-ring-pll
 
 PYTHON ?= python3
+# the klayout module comes with the EDA install's Python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/pll.toml
 RUNS = build/signoff/pll.sim.loop/spec
 
-.PHONY: setup test check signoff loop loopstep ring divider preset bias noise temperature model phase-noise tuning cosim
+.PHONY: setup test check signoff loop loopstep ring divider preset bias noise temperature model phase-noise tuning cosim gds layout-image
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -45,3 +47,10 @@ tuning: setup
 # logic and bring-up code as build/cosim/pll_cosim.so, then the harness smoke run
 cosim:
 	$(PYTHON) firmware/cosim_smoke.py build/cosim
+
+# ring core layout, drawn afresh each time (about a second), then its picture for the docs
+gds:
+	$(LAYOUT_PYTHON) layout/ring_osc.py build/gds/ring_osc.gds
+
+layout-image: gds
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/ring_osc.gds doc/img/ring_osc_layout.png
