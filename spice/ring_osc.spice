@@ -59,13 +59,4 @@ XMnr5 tap ring4 vss vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 ad=13.92 as=13.92 pd
 * start hold
 * With en low the source is off and vring sags, so ring1 is clamped low to leave the ring in one known state.
 XMhold ring1 enb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire estimates
-cwire_vring vring vss 20f
-cwire_vgp vgp vss 20f
-cwire_ring1 ring1 vss 8f
-cwire_ring2 ring2 vss 8f
-cwire_ring3 ring3 vss 8f
-cwire_ring4 ring4 vss 8f
-cwire_tap tap vss 12f
 .ends ring_osc
