@@ -18,7 +18,7 @@ I_UNIT = 80e-6
 LEG_SOURCE = "sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58"
 
 BANDS = (0, 15)
-GUESS_HZ = {0: 300e6, 15: 1000e6}
+GUESS_HZ = {0: 240e6, 15: 900e6}
 RELEASE_NS = 1.0
 SKIP_CYCLES = ring.SKIP_CYCLES
 CYCLES = ring.CYCLES
@@ -103,8 +103,8 @@ def span_ratio(f_band0, f_band15):
     return high / low
 
 
-def run_bands(vdd, temp, vgp, folder, includes, guesses, name):
-    lengths = [ring.run_length(guesses[band], CYCLES) for band in BANDS]
+def run_bands(vdd, temp, vgp, folder, includes, guesses, name, fast=1.0):
+    lengths = [ring.run_length(guesses[band], CYCLES, fast=fast) for band in BANDS]
     spicerun.run(band_deck(vdd, temp, vgp, includes, lengths), folder, name)
     results = {}
     for band, (step, _) in zip(BANDS, lengths):
@@ -126,7 +126,7 @@ def main():
     vgp = echoed(log, "vgp_op")
 
     # A run that counted too few periods, or too few steps a period, is rerun sized from what it measured
-    results = run_bands(vdd, temp, vgp, folder, includes, GUESS_HZ, "bands")
+    results = run_bands(vdd, temp, vgp, folder, includes, GUESS_HZ, "bands", fast=1.2)
     if any(result["cycles"] < CYCLES or result["steps_per_cycle"] < ring.STEPS_PER_CYCLE for result in results.values()):
         measured = {band: result["f"] for band, result in results.items()}
         results = run_bands(vdd, temp, vgp, folder, includes, measured, "bands_again")
