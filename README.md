@@ -98,6 +98,7 @@ The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-
 | loop | `benches/loop.py loop` | a phase step at N = 15 in two runs: locked from both, spe_ps and spe_slope_ps from the settling run (behavioural oscillator and divider), power_mw and agree_pct (against the model's run of the same step) from the transistor run |
 | logic | `benches/logic.py` | failures, exhaust_flagged and reset_unknowns from the logic's self-checking testbench in Icarus |
 | cosim | `firmware/cosim_smoke.py` | the bring-up code in its d_cosim harness with digital stimuli, logic only |
+| ringcore | `benches/ringcore.py` | span_ratio of band 15 over band 0 on the extracted ring core alone, vgp held at the voltage of one source leg at 80 uA, with f0_mhz, f15_mhz and vgp_v (`signoff/ring_osc.toml`) |
 
 Every bench simulates the blocks at the corner through the netlists that signoff hands it, so the model's fit moves with any change to a block. Each command bench exits non-zero when a simulation fails or a figure can't be read.
 
@@ -111,6 +112,12 @@ make test     # measurement tests, then signoff run signoff/pll.toml, with the C
 ```
 
 `make loop` always draws the plot when the run left its files, and then exits non-zero, naming the rows, if any row was missed or not measured. Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make temperature`, `make noise`, `make divider`, `make preset`, `make bias` and `make model` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`. `make phase-noise` runs the model bench at ss and redraws the phase-noise plot, `make loopstep` repeats the open-loop time-step runs of `doc/notes/loop-step.md`, and `make cosim` builds the harness into `build/cosim` and runs its smoke decks.
+
+## Layout
+
+ring_osc is the one drawn block. `make gds` draws it into `build/gds/ring_osc.gds` from `layout/ring_osc.py`, and `signoff run signoff/ring_osc.toml` (after `make gds`) runs DRC, LVS and extraction on it and the ringcore bench on the extracted core. The drawing, its results and the failures met on the way are in `doc/notes/ring-layout.md`. The loop configuration does not use the layout yet, so every figure in the results above is still from schematics.
+
+![ring_osc layout](doc/img/ring_osc_layout.png)
 
 ## Development deck
 
