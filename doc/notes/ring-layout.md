@@ -57,7 +57,7 @@ From `signoff run signoff/ring_osc.toml` on this drawing. The ringcore bench hol
 | ss | 0.463 | 268.7 | 956.5 | 3.560 |
 | ff | 0.494 | 251.8 | 992.7 | 3.943 |
 
-The same bench on the schematic gives band 15 at 974.2, 960.2 and 1013.9 MHz with the old wire-load capacitors, and 1007.8, 991.5 and 1050.9 MHz without them. The extracted core therefore runs at 0.979 to 0.996 of the wire-loaded schematic and 0.945 to 0.965 of the bare one, above the 0.8 to 0.95 that the architecture (Layout section) allowed for. If that ratio holds at vmid, band 15 on the extracted ring keeps about 3% over the 795 MHz row at ss, as the schematic did.
+The same bench on the schematic gives band 15 at 974.2, 960.2 and 1013.9 MHz with the old wire-load capacitors, and 1007.8, 991.5 and 1050.9 MHz without them. The extracted core therefore runs at 0.979 to 0.996 of the wire-loaded schematic and 0.945 to 0.965 of the bare one, above the 0.8 to 0.95 that the architecture (Layout section) allowed for. To check this in the loop, the ring bench was run once at ss in a scratch copy with the loop configuration pointed at this layout and its probe moved to a leg net that the extraction names. Band 15 at vmid came out at 818.7 MHz against the 795 MHz row (822.1 MHz on the wire-loaded schematic), and band 0 at vmid at 225.3 MHz against 377, so the 3% margin at ss holds.
 
 ## Failures and fixes
 
@@ -71,4 +71,6 @@ LVS matched at the first extraction.
 
 ## Open points
 
-The loop benches in `signoff/pll.toml` still simulate the schematic of ring_osc, now without its wire loads, because that configuration has no layout key for the cell yet. Before it gets one, `benches/ring.py` and `benches/pathnoise.py` need changing: they probe the first base leg's inner node and source device (`xring.xbase1.mid`, `@m.xring.xbase1.xmsrc...`) and instantiate `ring_osc_leg` on its own, and the flat extracted netlist has neither the leg subcircuit nor those device names.
+The loop benches in `signoff/pll.toml` still simulate the schematic of ring_osc, now without its wire loads, because that configuration has no layout key for the cell yet. Before it gets one, `benches/ring.py` and `benches/pathnoise.py` need changing: they probe the first base leg's inner node and source device (`xring.xbase1.mid`, `@m.xring.xbase1.xmsrc...`) and instantiate `ring_osc_leg` on its own, and the flat extracted netlist has neither the leg subcircuit nor those device names. Its devices are renumbered, and of the 19 leg mid nets only one (`xleg0a_mid`, the band 0 leg) keeps its schematic name, because netgen can't tell the other legs of a group apart. The triode margin will need the source device's V_DSAT found another way, for example from a copy of the leg device in the testbench at the measured voltages.
+
+Magic gives four extraction warnings, one for each device of the two dummy legs, whose terminals are all on vdd. LVS drops those devices as intended.
