@@ -73,4 +73,4 @@ LVS matched at the first extraction.
 
 The loop benches in `signoff/pll.toml` still simulate the schematic of ring_osc, now without its wire loads, because that configuration has no layout key for the cell yet. Before it gets one, `benches/ring.py` and `benches/pathnoise.py` need changing: they probe the first base leg's inner node and source device (`xring.xbase1.mid`, `@m.xring.xbase1.xmsrc...`) and instantiate `ring_osc_leg` on its own, and the flat extracted netlist has neither the leg subcircuit nor those device names. Its devices are renumbered, and of the 19 leg mid nets only one (`xleg0a_mid`, the band 0 leg) keeps its schematic name, because netgen can't tell the other legs of a group apart. The triode margin will need the source device's V_DSAT found another way, for example from a copy of the leg device in the testbench at the measured voltages.
 
-Magic gives four extraction warnings, one for each device of the two dummy legs, whose terminals are all on vdd. LVS drops those devices as intended.
+Magic's extraction gives four warnings, placed on the four devices of the two dummy legs, whose terminals are all on vdd. LVS drops those devices as intended.
