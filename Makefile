@@ -4,6 +4,8 @@ PYTHON ?= python3
 # the klayout module comes with the EDA install's Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/pll.toml
+# every configuration in signoff/, the locked limits files aside
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS = build/signoff/pll.sim.loop/spec
 
 .PHONY: setup test check signoff loop loopstep ring divider preset bias noise temperature model phase-noise tuning cosim gds layout-image
@@ -18,26 +20,26 @@ test: setup
 check:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # whole loop at tt, with the lock-transient plot
 # The plot is drawn even when signoff sim fails, and the target then names the rows that were not met.
-loop: setup
+loop: setup gds
 	status=0; signoff sim $(CONFIG) loop --corner tt || status=$$?; \
 	$(PYTHON) benches/lock_plot.py $(RUNS) doc/img/lock_tt.png || status=1; \
 	exit $$status
 
 # open-loop step runs at every corner (doc/notes/loop-step.md)
-loopstep: setup
+loopstep: setup gds
 	for corner in tt ss ff; do signoff sim $(CONFIG) loopstep --corner $$corner || exit 1; done
 
-ring divider preset bias noise temperature model: setup
+ring divider preset bias noise temperature model: setup gds
 	signoff sim $(CONFIG) $@ --corner tt
 
 # model bench at ss, with the phase-noise plot by source
-phase-noise: setup
+phase-noise: setup gds
 	signoff sim $(CONFIG) model --corner ss
 	$(PYTHON) benches/phase_noise_plot.py build/signoff/pll.sim.model/spec/model/ss/phase_noise.json doc/img/phase_noise_ss.png
 

@@ -374,11 +374,17 @@ def device_noise(folder, vdd, temp, node_bias, pair_bias):
     return result
 
 
-def ring_device_lines():
-    """Stage 3's NMOS and PMOS lines, copied from the ring netlist with their nodes replaced."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    with open(path) as handle:
-        text = handle.read()
+def ring_device_lines(path=stimulus.LEG_SCHEMATIC):
+    """Stage 3's NMOS and PMOS lines, copied from the ring's schematic with their nodes replaced.
+
+    The extracted ring splits each stage into renumbered fingers, so the device as designed comes
+    from the schematic.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise EstimateError(f"cannot read the ring's schematic: {error}")
     lines = {}
     for kind, label in (("n", "xmnr3"), ("p", "xmpr3")):
         match = re.search(rf"^{label}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", text, re.M | re.I)
@@ -403,10 +409,13 @@ def current_path_noise(folder, vdd, temp, loop, vring):
     selects = ["lo"] * 4
     for bit, count in enumerate((1, 2, 4, 8)):
         selects += ["lo" if bits[f"b{bit}"] else "hi"] * count
-    legs = [f"xleg{k} vdd vgp {select} vring_held ring_osc_leg" for k, select in enumerate(selects)]
+    legs = [f"xleg{k} vdd vgp {select} vring_held {stimulus.LEG_COPY}" for k, select in enumerate(selects)]
     if len(legs) != LEGS:
         raise EstimateError("leg count does not match the ring")
-    subckt_ports("ring_osc_leg")
+    try:
+        legs.insert(0, stimulus.leg_copy())
+    except stimulus.LegError as error:
+        raise EstimateError(str(error))
 
     lines = [
         "* current path into the core node held at its operating voltage",

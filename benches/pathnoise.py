@@ -54,7 +54,8 @@ def circuit(vdd, temp, includes, vctrl, legs, vi_supply):
         f"xvi {vi_supply} 0 en fast i_vi vctrl vgp vi",
         "cwire_vgp vgp 0 10f",
     ]
-    lines += [f"xleg{index} {vi_supply} vgp 0 core ring_osc_leg" for index in range(1, legs + 1)]
+    lines.append(stimulus.leg_copy())
+    lines += [f"xleg{index} {vi_supply} vgp 0 core {stimulus.LEG_COPY}" for index in range(1, legs + 1)]
     lines.append(f"vcore core 0 {VRING_SHARE * vdd:.4f}")
     return lines
 
@@ -282,6 +283,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, NoiseError) as error:
+    except (spicerun.SimulationError, NoiseError, stimulus.LegError) as error:
         print(f"pathnoise bench failed: {error}", file=sys.stderr)
         sys.exit(1)

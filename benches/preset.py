@@ -49,7 +49,7 @@ def deck(vdd, settled=False):
     lines = [stimulus.line("en_bias", rise), stimulus.line("preset", rise), stimulus.line("fast", fast),
              stimulus.line("en_ring", rise)]
     lines += [stimulus.line(pin, level) for pin, level in static.items()]
-    legs = [f"xleg{index} vdd vgp 0 core ring_osc_leg" for index in range(1, LEGS + 1)]
+    legs = [stimulus.leg_copy()] + [f"xleg{index} vdd vgp 0 core {stimulus.LEG_COPY}" for index in range(1, LEGS + 1)]
 
     if settled:
         analysis = ["op", 'echo "fig i_core $&i(vcore)"']
@@ -117,7 +117,7 @@ def main():
         spicerun.run(deck(vdd), folder, "preset")
         wave = spicerun.read_wrdata(folder / "preset.txt", VECTORS.split())
         i_core_settled = settled_current(spicerun.run(deck(vdd, settled=True), folder, "settled"))
-    except spicerun.SimulationError as err:
+    except (spicerun.SimulationError, stimulus.LegError) as err:
         sys.exit(f"preset bench: simulation failed: {err}")
 
     time = wave["time"]

@@ -1,6 +1,7 @@
 """Ring bench: band table, vmid reach and source headroom at 940 MHz."""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -31,8 +32,9 @@ START_NODE = "xring.ring1"
 # times the bench's CPU budget, against about 55 at 1e-3 for a 0.1% move in frequency.
 OPTIONS = "\n.options method=trap reltol=1e-3\n"
 
-SOURCE_LEG = "xring.xbase1"
-SOURCE_DEVICE = "@m.xring.xbase1.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]"
+# The extracted ring keeps no leg's inner node, so the source's margin comes from a copy of one leg
+# at the run's mean vgp and VRING
+COLUMNS = ["v(tap)", "v(xring.vring)", "v(vdd)", "v(vgp)"]
 
 
 def deck_head(vdd, temp, includes):
@@ -62,7 +64,7 @@ def deck_head(vdd, temp, includes):
         "xdiv vdd 0 clk_div nsel nsel nsel fb div",
         "cwire_vgp vgp 0 10f",
         f".ic v({START_NODE})=0",
-        f".save v(tap) v(xring.vring) v(vdd) v({SOURCE_LEG}.mid) {SOURCE_DEVICE}",
+        f".save {' '.join(COLUMNS)}",
     ]
     return "\n".join(lines)
 
@@ -86,7 +88,7 @@ def point_commands(name, index, band, vctrl, vdd, step, stop):
     commands += [
         f"alter vctrl dc={vctrl:.4f}",
         f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
-        f"wrdata {name}_{index}.txt v(tap) v(xring.vring) v(vdd) v({SOURCE_LEG}.mid) {SOURCE_DEVICE}",
+        f"wrdata {name}_{index}.txt {' '.join(COLUMNS)}",
         "destroy all",
     ]
     return commands
@@ -105,7 +107,7 @@ def simulate(points, lengths, vdd, temp, folder, name, includes):
     spicerun.run(deck, folder, name)
 
     results = []
-    columns = ["v(tap)", "v(xring.vring)", "v(vdd)", f"v({SOURCE_LEG}.mid)", SOURCE_DEVICE]
+    columns = COLUMNS
     for index, (step, _) in enumerate(lengths):
         data = spicerun.read_wrdata(os.path.join(folder, f"{name}_{index}.txt"), columns)
         results.append(analyse(data, columns, step))
@@ -150,9 +152,9 @@ def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=
 
 
 def analyse(data, columns, step):
-    """Frequency over the whole periods after SKIP_CYCLES rises, and VRING and the source margin over them."""
+    """Frequency over the whole periods after SKIP_CYCLES rises, and the means of VRING and vgp over them."""
     time = measure._vector(data["time"], "time", 2)
-    tap, vring, supply, mid, vdsat = (measure._vector(data[column], column, time.size) for column in columns)
+    tap, vring, supply, vgp = (measure._vector(data[column], column, time.size) for column in columns)
     late = time >= 0.5 * time[-1]
     if np.count_nonzero(late) < 2:
         raise measure.MeasureError("run too short to set the crossing level")
@@ -163,9 +165,43 @@ def analyse(data, columns, step):
     cycles = rises.size - 1 - SKIP_CYCLES
     frequency = cycles / (last - first)
     window = (time >= first) & (time <= last)
-    margin = float(np.mean((supply - mid - np.abs(vdsat))[window]))
-    return {"f": frequency, "cycles": cycles, "vring": float(np.mean(vring[window])), "margin": margin,
+    return {"f": frequency, "cycles": cycles, "vring": float(np.mean(vring[window])),
+            "vgp": float(np.mean(vgp[window])), "vdd": float(np.mean(supply[window])),
             "steps_per_cycle": 1.0 / (frequency * measure._scalar(step, "time step"))}
+
+
+def margin_deck(vdd, temp, vgp, vring, includes):
+    """One source leg, switch on, between vdd and a held VRING with its gate at vgp."""
+    return "\n".join([
+        "* source leg at the ring's operating point",
+        includes,
+        stimulus.leg_copy(),
+        f".temp {temp}",
+        f"vdd vdd 0 {vdd:.5f}",
+        f"vgp vgp 0 {vgp:.5f}",
+        f"vring vring 0 {vring:.5f}",
+        f"xleg vdd vgp 0 vring {stimulus.LEG_COPY}",
+        ".control",
+        "op",
+        'echo "fig mid $&v(xleg.mid)"',
+        'echo "fig vdsat $&@m.xleg.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def source_margin(result, temp, folder, name, includes=None):
+    """V_SD - |V_DSAT| of the source device in a copy of one leg at the run's mean vgp and VRING (V)."""
+    if includes is None:
+        includes = spicerun.include_lines()
+    log = spicerun.run(margin_deck(result["vdd"], temp, result["vgp"], result["vring"], includes), folder, name)
+    figures = {}
+    for label in ("mid", "vdsat"):
+        found = re.findall(rf"^fig {label} (\S+)", log, re.M)
+        if len(found) != 1:
+            raise measure.MeasureError(f"{name}: the log has {len(found)} values of {label}")
+        figures[label] = measure._scalar(float(found[0]), label)
+    return result["vdd"] - figures["mid"] - abs(figures["vdsat"])
 
 
 def headroom_band(f_min, f_max):
@@ -273,11 +309,12 @@ def main():
     print(f"vctrl_940_v = {vctrl_940:.3f}")
     print(f"f_940_mhz = {headroom['f'] / 1e6:.1f}")
     print(f"vring_v = {headroom['vring']:.3f}")
-    print(f"triode_margin_v = {headroom['margin']:.3f}")
+    print(f"vgp_940_v = {headroom['vgp']:.4f}")
+    print(f"triode_margin_v = {source_margin(headroom, temp, folder, 'margin'):.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, measure.MeasureError) as error:
+    except (spicerun.SimulationError, measure.MeasureError, stimulus.LegError) as error:
         raise SystemExit(f"ring bench failed: {error}")

@@ -1,5 +1,14 @@
 """Logic lines for benches: a source into two inverters of kit devices, as a logic output would arrive."""
 
+import os
+
+LEG_SCHEMATIC = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "ring_osc.spice")
+LEG_COPY = "ring_osc_leg_copy"
+
+
+class LegError(ValueError):
+    pass
+
 DRIVER = """
 .subckt bench_driver vdd vss in out
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -18,3 +27,36 @@ def driver(pin, source, out=None, supply="vdd"):
 def line(pin, value, out=None, supply="vdd"):
     """Source vs_PIN of the given value or waveform, then its driver. Two inversions keep the level."""
     return f"vs_{pin} s_{pin} 0 {value}\n" + driver(pin, f"s_{pin}", out, supply)
+
+
+def leg_copy(path=LEG_SCHEMATIC):
+    """The ring's source leg from its schematic, as subckt LEG_COPY.
+
+    The extracted ring is flat, so benches that need the source legs on their own (noise into a held
+    core node, the preset's load, the source's saturation margin) take the leg's devices from here.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise LegError(f"cannot read the ring's schematic: {error}")
+    body, inside = [], False
+    for line in text.splitlines():
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", "ring_osc_leg"]:
+            inside = True
+            body.append(" ".join([".subckt", LEG_COPY] + line.split()[2:]))
+        elif inside and fields[:1] == [".subckt"]:
+            raise LegError(f"subckt ring_osc_leg in {path} has no .ends before the next subckt")
+        elif inside and fields[:1] == [".ends"]:
+            if fields[1:2] not in ([], ["ring_osc_leg"]):
+                raise LegError(f"subckt ring_osc_leg in {path} ends as {fields[1]}")
+            body.append(f".ends {LEG_COPY}")
+            break
+        elif inside and fields and not line.lstrip().startswith("*"):
+            body.append(line.split("$")[0].rstrip())
+    if not body or body[-1] != f".ends {LEG_COPY}":
+        raise LegError(f"no whole subckt ring_osc_leg in {path}")
+    if len(body) < 3:
+        raise LegError(f"subckt ring_osc_leg in {path} has no devices")
+    return "\n".join(body)

@@ -365,5 +365,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, measure.MeasureError) as error:
+    except (spicerun.SimulationError, measure.MeasureError, stimulus.LegError) as error:
         raise SystemExit(f"temperature bench failed: {error}")

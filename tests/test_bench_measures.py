@@ -10,6 +10,7 @@ import loop
 import preset
 import ring
 import spicerun
+import stimulus
 from measure import MeasureError
 from spicerun import SimulationError
 
@@ -148,7 +149,7 @@ def test_noise_fraction_rejects_bad_file(tmp_path):
 
 # ring
 
-RING_COLUMNS = ["v(tap)", "v(xring.vring)", "v(vdd)", "v(xring.xbase1.mid)", ring.SOURCE_DEVICE]
+RING_COLUMNS = ring.COLUMNS
 
 
 def ring_data(stop=30e-9):
@@ -159,13 +160,13 @@ def ring_data(stop=30e-9):
     early = t < 7.8e-9
     tap = np.where(early, pulses(t, rises[:3], 1.25e-9, 1.6), pulses(t, rises[3:], 0.625e-9, 1.1))
     return {"time": t, "v(tap)": tap, "v(xring.vring)": np.where(early, 1.6, 1.1), "v(vdd)": np.full(t.size, 1.8),
-            "v(xring.xbase1.mid)": np.full(t.size, np.where(early, 1.3, 1.45)), ring.SOURCE_DEVICE: np.full(t.size, -0.2)}
+            "v(vgp)": np.where(early, 0.3, 0.45)}
 
 
 def test_ring_analyse_after_skip():
     # rises at 0.3, 2.8, 5.3, then every 1.25 ns from 7.8 ns: 17 whole periods up to 29.05 ns
     result = ring.analyse(ring_data(), RING_COLUMNS, 20e-12)
-    assert result == pytest.approx({"f": 800e6, "cycles": 17, "vring": 1.1, "margin": 0.15,
+    assert result == pytest.approx({"f": 800e6, "cycles": 17, "vring": 1.1, "vgp": 0.45, "vdd": 1.8,
                                     "steps_per_cycle": 62.5}, rel=1e-3)
 
 
@@ -577,3 +578,69 @@ def test_headroom_band_is_the_highest_that_holds_940():
     assert ring.headroom_band(f_min[::-1], f_max[::-1]) == 9
     assert ring.headroom_band(f_min * 0.5, f_max * 0.5) is None
     assert ring.headroom_band(f_min * 4, f_max * 4) is None
+
+
+# source margin from a copy of one leg
+
+def margin_log(mid, vdsat):
+    return f"Circuit: source leg\nfig mid {mid}\nfig vdsat {vdsat}\n"
+
+
+@pytest.mark.parametrize("vdsat", [-0.2, 0.2])
+def test_source_margin_from_the_leg_copy(monkeypatch, vdsat):
+    # V_SD 1.8 - 1.45 = 0.35 V less |V_DSAT| 0.2 V, whatever sign the model gives V_DSAT
+    decks = []
+    monkeypatch.setattr(ring.spicerun, "run", lambda deck, folder, name: decks.append(deck) or margin_log(1.45, vdsat))
+    result = {"vdd": 1.8, "vgp": 0.47, "vring": 1.1}
+    assert ring.source_margin(result, 27, "unused", "margin", includes="") == pytest.approx(0.15)
+    assert "vgp vgp 0 0.47000" in decks[0] and "vring vring 0 1.10000" in decks[0]
+    assert f"xleg vdd vgp 0 vring {stimulus.LEG_COPY}" in decks[0]
+
+
+@pytest.mark.parametrize("log", ["fig mid 1.45\n", margin_log(1.45, -0.2) + "fig mid 1.40\n",
+                                 "fig mid 1.45\nfig vdsat nan\n"])
+def test_source_margin_rejects_a_missing_or_doubled_value(monkeypatch, log):
+    monkeypatch.setattr(ring.spicerun, "run", lambda deck, folder, name: log)
+    with pytest.raises(MeasureError):
+        ring.source_margin({"vdd": 1.8, "vgp": 0.47, "vring": 1.1}, 27, "unused", "margin", includes="")
+
+
+LEG_SCHEMATIC = """* a ring
+.subckt ring_osc_leg vdd vgp sel vring
+* the source
+XMsrc mid vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8  $ flicker
+XMsw vring sel mid vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15
+.ends ring_osc_leg
+
+.subckt ring_osc vdd vss
+XMsrc a b c d sky130_fd_pr__pfet_01v8 W=1 L=1
+.ends ring_osc
+"""
+
+
+def test_leg_copy_renames_the_leg_and_keeps_its_devices(tmp_path):
+    path = tmp_path / "ring_osc.spice"
+    path.write_text(LEG_SCHEMATIC)
+    assert stimulus.leg_copy(str(path)).splitlines() == [
+        f".subckt {stimulus.LEG_COPY} vdd vgp sel vring",
+        "XMsrc mid vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8",
+        "XMsw vring sel mid vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15",
+        f".ends {stimulus.LEG_COPY}",
+    ]
+
+
+def test_leg_copy_of_the_project_schematic():
+    text = stimulus.leg_copy()
+    assert text.startswith(f".subckt {stimulus.LEG_COPY} vdd vgp sel vring")
+    assert "W=16 L=0.8" in text
+
+
+@pytest.mark.parametrize("text", ["* no leg\n", LEG_SCHEMATIC.replace(".ends ring_osc_leg", ""),
+                                  ".subckt ring_osc_leg vdd vgp sel vring\n.ends\n"])
+def test_leg_copy_fails_without_a_whole_leg(tmp_path, text):
+    path = tmp_path / "ring_osc.spice"
+    path.write_text(text)
+    with pytest.raises(stimulus.LegError):
+        stimulus.leg_copy(str(path))
+    with pytest.raises(stimulus.LegError):
+        stimulus.leg_copy(str(tmp_path / "missing.spice"))
