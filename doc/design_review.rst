@@ -148,7 +148,7 @@ Review of the revised plan
      - The source's headroom was only checked hot; at ss, 1.71 V and -40 °C the ring needs more core voltage.
      - serious
      - The headroom rule holds at the slow-and-cold crossing too.
-     - Not run yet: it belongs with the crossings and the extracted ring (pending ``headroom_slow_cold``).
+     - Run once on the extracted ring at ss, 1.71 V and -40 °C: 750 MHz at VRING 1.224 V with the source 0.178 V out of triode (``doc/notes/ring-extracted.md``).
    * - 18
      - The temperature slope was set against the whole 23.7%, half of which was I_unit's own rise.
      - serious
@@ -162,8 +162,8 @@ Review of the revised plan
    * - 20
      - Once the ring is drawn, a DAC slip in the schematic alone no longer moves the ring bench.
      - minor
-     - The patch will change the layout script as well.
-     - Waits for the drawn ring (pending ``cell_ring_osc``).
+     - The patch changes the layout script as well, where the seven missing legs are left undrawn, and the fault redraws the GDS before its runs.
+     - ``[[fault]] dac_leg_once`` on the extracted ring, which must fail ``range_high``.
    * - 21
      - A 100 µA front end does not meet the VI's own noise line.
      - minor
