@@ -79,17 +79,38 @@ def frequency(t, v, level, start=None):
     return (rises.size - 1) / (rises[-1] - rises[0])
 
 
-def duty_pct(t, v, level, start=None):
+def period_duties(t, v, level, start=None):
+    """High share of each whole period, from one rising crossing to the next, in %."""
     rises = _rises_after(t, v, level, start)
-    if rises.size < 2:
-        raise MeasureError(f"{rises.size} rising crossings of {level} after start, need 2")
     falls = crossings(t, v, level, "fall")
 
     shares = []
     for begin, end in zip(rises[:-1], rises[1:]):
-        fall = falls[np.searchsorted(falls, begin)]
-        shares.append((fall - begin) / (end - begin))
-    return 100.0 * float(np.mean(shares))
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling crossings between the rises at {begin:g} and {end:g} s")
+        shares.append(100.0 * (inside[0] - begin) / (end - begin))
+    return np.array(shares)
+
+
+def duty_pct(t, v, level, start=None, periods=1):
+    """Mean high share over the whole periods after start, in %; fewer than `periods` of them fail."""
+    shares = period_duties(t, v, level, start)
+    if shares.size < max(periods, 1):
+        raise MeasureError(f"{shares.size} whole periods of {level} after start, need {max(periods, 1)}")
+    return float(np.mean(shares))
+
+
+def average(t, v, start, stop):
+    """Time average of v from start to stop, with the ends interpolated."""
+    t, v = _waveform(t, v)
+    start, stop = _scalar(start, "start"), _scalar(stop, "stop")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the data ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
 
 
 def phase_errors(ref_edges, fb_edges):

@@ -92,6 +92,53 @@ def test_duty_needs_a_whole_period():
         measure.duty_pct(t, v, 0.5)
 
 
+def test_duty_does_not_depend_on_the_starting_level():
+    # the first crossing is a fall when the wave starts high, a rise when it starts low
+    period = 1 / 750e6
+    for delay in (0.0, 0.3 * period, 0.7 * period):
+        t, v = square(period, 0.45, 12, delay=delay, points_per_cycle=4000)
+        assert measure.duty_pct(t, v, 0.5) == pytest.approx(45.0, abs=0.05)
+        assert measure.duty_pct(t, 1.0 - v, 0.5) == pytest.approx(55.0, abs=0.05)
+
+
+def test_period_duties_follow_each_period():
+    first_t, first_v = square(2e-9, 0.3, 3)
+    second_t, second_v = square(2e-9, 0.7, 3)
+    t = np.concatenate((first_t, first_t[-1] + second_t[1:]))
+    v = np.concatenate((first_v, second_v[1:]))
+    assert measure.period_duties(t, v, 0.5) == pytest.approx([30.0] * 3 + [70.0] * 3, abs=0.05)
+
+    # inverted, the period across the change runs from 4.6 to 7.4 ns and is high up to 6 ns
+    assert measure.period_duties(t, 1.0 - v, 0.5) == pytest.approx([70.0, 70.0, 50.0, 30.0, 30.0], abs=0.05)
+
+
+def test_duty_needs_the_periods_asked_for():
+    t, v = square(2e-9, 0.5, 6, delay=0.5e-9)
+    assert measure.duty_pct(t, v, 0.5, periods=5) == pytest.approx(50.0, abs=0.05)
+    with pytest.raises(MeasureError):
+        measure.duty_pct(t, v, 0.5, periods=6)
+    with pytest.raises(MeasureError):
+        measure.duty_pct(t, v, 0.5, start=8.6e-9, periods=3)
+    with pytest.raises(MeasureError):
+        measure.duty_pct(t, np.zeros(t.size), 0.5)
+
+
+# average
+
+def test_average_of_a_ramp_and_a_square():
+    t = np.linspace(0.0, 10e-9, 11)
+    assert measure.average(t, t * 1e9, 2.5e-9, 7.5e-9) == pytest.approx(5.0)
+    t, v = square(1e-9, 0.25, 8, rise=1e-12, points_per_cycle=4000)
+    assert measure.average(t, 1.2 * v, 1e-9, 7e-9) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_average_rejects_a_window_outside_the_data():
+    t = np.linspace(0.0, 10e-9, 11)
+    for start, stop in ((-1e-9, 5e-9), (5e-9, 11e-9), (6e-9, 5e-9)):
+        with pytest.raises(MeasureError):
+            measure.average(t, t, start, stop)
+
+
 # phase error
 
 REF = 20e-9 * np.arange(1, 11)
@@ -214,6 +261,7 @@ def test_garbled_waveform_raises(t, v):
         lambda: measure.crossings(t, v, 0.0),
         lambda: measure.frequency(t, v, 0.0),
         lambda: measure.duty_pct(t, v, 0.0),
+        lambda: measure.average(t, v, 1e-9, 2e-9),
         lambda: measure.power_mw(t, v, 1.8, 1e-9, 2e-9),
     ):
         with pytest.raises(MeasureError):
