@@ -26,7 +26,6 @@ FINAL_RUNS = 3
 
 # The ring's frequency at one vctrl goes about as (4 + band) ** 0.85 (ring bench, bands 0 and 15 at vmid)
 BAND_EXPONENT = 0.85
-BANDS = range(16)
 
 # The buffer's coupling capacitor settles with a time constant of about 10 ns (7.5 periods), so the
 # duty is read over DUTY_CYCLES periods after SETTLE_CYCLES. Both halves of that window must agree.
