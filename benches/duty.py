@@ -22,14 +22,18 @@ TOLERANCE = 0.005
 # The short runs stop within 1% of 750 MHz, and the final run aims from all of them
 SEARCH_TOLERANCE = 0.01
 SEARCH_RUNS = 6
+
+# A lone short run near 750 MHz gets a partner this far off, for the slope, since a closer one would
+# read mostly time-step noise (about 0.05% a run)
+SLOPE_STEP = 0.03
 FINAL_RUNS = 3
 
 # The ring's frequency at one vctrl goes about as (4 + band) ** 0.85 (ring bench, bands 0 and 15 at vmid)
 BAND_EXPONENT = 0.85
 
-# The buffer's coupling capacitor settles with a time constant of about 10 ns (7.5 periods), so the
+# The buffer's coupling capacitor settles with a time constant of 7 to 10 periods (tt and ss), so the
 # duty is read over DUTY_CYCLES periods after SETTLE_CYCLES. Both halves of that window must agree.
-SETTLE_CYCLES = 24
+SETTLE_CYCLES = 32
 DUTY_CYCLES = 16
 DRIFT_PCT = 0.05
 
@@ -195,9 +199,9 @@ def step_from(vctrl, frequency, slope, vdd):
 def next_vctrl(known, vdd, guess=None):
     """vctrl to try next for 750 MHz, from the measured (vctrl, result) points of one band.
 
-    Inside a bracket the ring bench's search step is taken, and outside it a straight step from the
-    point nearest the target (or from a guess (vctrl, f) with no point yet). A band that can't reach
-    750 MHz inside the compliance range fails.
+    Inside a bracket the ring bench's search step is taken. Outside it, a straight step is taken from
+    the point nearest the target (or from a guess (vctrl, f) before the first), with the slope through
+    the two nearest points. A band that can't reach 750 MHz inside the compliance range fails.
     """
     known = sorted(known, key=lambda item: item[0])
     if any(result["f"] <= TARGET_HZ for _, result in known) and any(result["f"] > TARGET_HZ for _, result in known):
@@ -215,6 +219,15 @@ def next_vctrl(known, vdd, guess=None):
     if edge:
         raise measure.MeasureError(f"the band reaches only {edge[0][1]['f'] / 1e6:.1f} MHz at vctrl = {target:.3f} V")
     return target
+
+
+def slope_partner(point, vdd):
+    """A second vctrl SLOPE_STEP beyond a lone point near 750 MHz, on the target's side where the range allows."""
+    vctrl, result = point
+    step = SLOPE_STEP if result["f"] < TARGET_HZ else -SLOPE_STEP
+    if not modelfit.VCTRL_LOW <= vctrl + step <= vdd - modelfit.HEADROOM:
+        step = -step
+    return vctrl + step
 
 
 def search(runs):
@@ -237,11 +250,15 @@ def search(runs):
     else:
         guess = (vmid, scaled_band(first, result["f"])(band))
 
-    while not known or abs(error(nearest_first(known)[0][1]["f"])) >= SEARCH_TOLERANCE:
+    # Two points at least, so that the final run steps on a measured slope. The rough one was 35% low.
+    while len(known) < 2 or abs(error(nearest_first(known)[0][1]["f"])) >= SEARCH_TOLERANCE:
         if len(runs.log) >= SEARCH_RUNS:
             raise measure.MeasureError(f"no short run within {100 * SEARCH_TOLERANCE:g}% of "
                                        f"{TARGET_HZ / 1e6:g} MHz after {SEARCH_RUNS} runs")
-        vctrl = next_vctrl(known, vdd, guess)
+        if len(known) == 1 and abs(error(known[0][1]["f"])) < SEARCH_TOLERANCE:
+            vctrl = slope_partner(known[0], vdd)
+        else:
+            vctrl = next_vctrl(known, vdd, guess)
         result = runs.run(f"search{len(runs.log)}", band, vctrl, runs.log[-1][2]["tap_mean"], TARGET_HZ)
         known.append((vctrl, result))
     return band, known
@@ -250,7 +267,8 @@ def search(runs):
 def final_run(runs, band, known):
     """Long runs at the vctrl that the points give for 750 MHz, until clk_out is within 0.5% and settled."""
     settle = SETTLE_CYCLES
-    vctrl = next_vctrl(known, runs.vdd)
+    nearest = nearest_first(known)[0]
+    vctrl = step_from(nearest[0], nearest[1]["f"], local_slope(known, runs.vdd), runs.vdd)
     tap_start = min(known, key=lambda item: abs(item[0] - vctrl))[1]["tap_mean"]
     for attempt in range(FINAL_RUNS):
         result = runs.run(f"final{attempt}", band, vctrl, tap_start, TARGET_HZ, settle, DUTY_CYCLES)

@@ -196,9 +196,12 @@ def test_search_and_final_reach_750_mhz(speed):
     assert runs.calls[-1][0] == "final0"
     assert runs.calls[-1][4] == duty.SETTLE_CYCLES
 
-    # every run starts tap at the mean of the run before, the first at the fixed share
+    # a short run starts tap at the mean of the run before (the first at the fixed share), and the
+    # final run at that of the short run nearest in vctrl
     assert runs.calls[0][3] == pytest.approx(duty.TAP_START_SHARE * VDD)
-    assert [call[3] for call in runs.calls[1:]] == pytest.approx([0.5 + 0.01 * k for k in range(len(runs.calls) - 1)])
+    assert [call[3] for call in runs.calls[1:-1]] == pytest.approx([0.5 + 0.01 * k for k in range(len(runs.calls) - 2)])
+    nearest = min(known, key=lambda item: abs(item[0] - vctrl))
+    assert runs.calls[-1][3] == nearest[1]["tap_mean"]
 
 
 def test_final_steps_again_when_the_settled_ring_is_faster():
@@ -225,6 +228,28 @@ def test_final_fails_when_it_never_settles():
     band, known = duty.search(runs)
     with pytest.raises(MeasureError):
         duty.final_run(runs, band, known)
+
+
+def test_lone_point_near_the_target_gets_a_partner_for_the_slope():
+    # vmid is 0.8748 V, where the ring runs within 0.5% of 750 MHz in the band first tried
+    vmid = modelfit.VMID_RATIO * VDD
+    first = duty.search_band(lambda band: ring.expected_frequency(band, vmid, VDD))
+    speed = 750e6 * 1.004 / ring.expected_frequency(first, vmid, VDD)
+    runs = FakeRuns(speed)
+    band, known = duty.search(runs)
+    assert band == first
+    assert [round(v, 4) for v, _ in known] == [round(vmid, 4), round(vmid - duty.SLOPE_STEP, 4)]
+
+    # and the other way, and away from the top of the range
+    assert duty.slope_partner((0.9, {"f": 740e6}), VDD) == pytest.approx(0.9 + duty.SLOPE_STEP)
+    assert duty.slope_partner((1.29, {"f": 740e6}), VDD) == pytest.approx(1.29 - duty.SLOPE_STEP)
+
+
+def test_final_aims_on_the_line_through_the_two_nearest():
+    runs = FakeRuns()
+    known = [(v, dict(result, tap_mean=0.52)) for v, result in points(0.85, 0.88, 0.5)]
+    duty.final_run(runs, 8, known)
+    assert runs.calls[0][2] == pytest.approx(0.9, abs=1e-9)
 
 
 def test_search_fails_when_no_band_reaches():
