@@ -23,6 +23,10 @@ TOLERANCE = 0.005
 SEARCH_TOLERANCE = 0.01
 SEARCH_RUNS = 6
 
+# d ln f / d vctrl near 750 MHz, for a step from one point. The first runs of this bench measured 0.75
+# to 0.94 per volt at ff, tt and ss, and the ring bench's rough estimate gives 0.54.
+PRIOR_SLOPE = 0.8
+
 # A lone short run near 750 MHz gets a partner this far off, for the slope, since a closer one would
 # read mostly time-step noise (about 0.05% a run)
 SLOPE_STEP = 0.03
@@ -167,22 +171,14 @@ def scaled_band(band, frequency):
     return lambda other: frequency * ((4 + other) / (4 + band)) ** BAND_EXPONENT
 
 
-def model_slope(vctrl, vdd):
-    """d ln f / d vctrl of the ring bench's rough estimate, the same in every band."""
-    delta = 0.01
-    up = ring.expected_frequency(0, vctrl + delta, vdd)
-    down = ring.expected_frequency(0, vctrl - delta, vdd)
-    return np.log(up / down) / (2 * delta)
-
-
 def nearest_first(known):
     return sorted(known, key=lambda item: abs(np.log(item[1]["f"] / TARGET_HZ)))
 
 
-def local_slope(known, vdd):
-    """d ln f / d vctrl through the two points nearest 750 MHz, or the rough estimate's with fewer."""
+def local_slope(known):
+    """d ln f / d vctrl through the two points nearest 750 MHz, or PRIOR_SLOPE with fewer."""
     if len(known) < 2:
-        return model_slope(known[0][0] if known else modelfit.VMID_RATIO * vdd, vdd)
+        return PRIOR_SLOPE
     (v_one, r_one), (v_two, r_two) = nearest_first(known)[:2]
     slope = np.log(r_two["f"] / r_one["f"]) / (v_two - v_one)
     if not slope > 0:
@@ -214,7 +210,7 @@ def next_vctrl(known, vdd, guess=None):
         vctrl, frequency = guess
     else:
         raise measure.MeasureError("no point to step from")
-    target = step_from(vctrl, frequency, local_slope(known, vdd), vdd)
+    target = step_from(vctrl, frequency, local_slope(known), vdd)
     edge = [item for item in known if item[0] == target]
     if edge:
         raise measure.MeasureError(f"the band reaches only {edge[0][1]['f'] / 1e6:.1f} MHz at vctrl = {target:.3f} V")
@@ -250,7 +246,7 @@ def search(runs):
     else:
         guess = (vmid, scaled_band(first, result["f"])(band))
 
-    # Two points at least, so that the final run steps on a measured slope. The rough one was 35% low.
+    # Two points at least, so that the final run steps on a measured slope
     while len(known) < 2 or abs(error(nearest_first(known)[0][1]["f"])) >= SEARCH_TOLERANCE:
         if len(runs.log) >= SEARCH_RUNS:
             raise measure.MeasureError(f"no short run within {100 * SEARCH_TOLERANCE:g}% of "
@@ -268,14 +264,14 @@ def final_run(runs, band, known):
     """Long runs at the vctrl that the points give for 750 MHz, until clk_out is within 0.5% and settled."""
     settle = SETTLE_CYCLES
     nearest = nearest_first(known)[0]
-    vctrl = step_from(nearest[0], nearest[1]["f"], local_slope(known, runs.vdd), runs.vdd)
+    vctrl = step_from(nearest[0], nearest[1]["f"], local_slope(known), runs.vdd)
     tap_start = min(known, key=lambda item: abs(item[0] - vctrl))[1]["tap_mean"]
     for attempt in range(FINAL_RUNS):
         result = runs.run(f"final{attempt}", band, vctrl, tap_start, TARGET_HZ, settle, DUTY_CYCLES)
         tap_start = result["tap_mean"]
         if abs(error(result["f"])) > TOLERANCE:
             # Stepped from on its own, because the short runs need not agree with the settled ring exactly
-            vctrl = step_from(vctrl, result["f"], local_slope(known, runs.vdd), runs.vdd)
+            vctrl = step_from(vctrl, result["f"], local_slope(known), runs.vdd)
         elif abs(result["drift"]) > DRIFT_PCT:
             # still settling, so the same point again with twice the periods before the window
             settle *= 2

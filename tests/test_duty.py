@@ -125,9 +125,7 @@ def test_step_outside_takes_the_two_nearest_points():
 
 
 def test_step_from_one_point_goes_the_right_way():
-    slope = duty.model_slope(0.8, VDD)
-    assert 0.3 < slope < 1.0
-    assert duty.next_vctrl(points(0.8), VDD) == pytest.approx(0.8 + np.log(750e6 / curve(0.8)) / slope)
+    assert duty.next_vctrl(points(0.8), VDD) == pytest.approx(0.8 + np.log(750e6 / curve(0.8)) / duty.PRIOR_SLOPE)
     assert duty.next_vctrl(points(1.0), VDD) < 1.0
     assert duty.next_vctrl([], VDD, guess=(0.8, 700e6)) > 0.8
     assert duty.next_vctrl([], VDD, guess=(0.8, 800e6)) < 0.8
