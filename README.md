@@ -32,6 +32,7 @@ All figures below come from one run of `make test` in a clean clone (`signoff ru
 | Fractional I_core noise at 1 MHz, bias (1e-15/Hz) | ≤ 1.2 | 0.0010 | 0.0053 | 0.0003 | schematic, noise |
 | Fractional I_core noise at 1 MHz, VI and source (1e-15/Hz) | ≤ 1.2 | 0.8613 | **1.5776** | 0.5436 | schematic, noise |
 | Divider miscounts, N = 8 to 15 at 1.3 × f_max(ff) | 0 | 0 | 0 | 0 | schematic, divider |
+| clk_out duty cycle at 750 MHz, least to greatest over 10 mismatch samples (%) | 45 to 55 | 47.55 to 48.26 | 47.62 to 48.53 | 47.69 to 48.33 | schematic, buffer (runs of d8e44a1) |
 | vctrl − vmid at the first band count (mV) | ≤ 10 | 0.0001 | 0.0058 | 0.0002 | schematic, preset |
 | I_unit error at the first band count (%) | ≤ 1 | 0.1126 | 0.7041 | 0.1029 | schematic, preset |
 | Bias settling after en, fast high (ns) | ≤ 1000 | 672.8 | 923.8 | 487.1 | schematic, bias |
@@ -53,6 +54,8 @@ All figures below come from one run of `make test` in a clean clone (`signoff ru
 | Logic bench failed checks / exhaust flagged / reset unknowns | 0 / 1 / 0 | 0 / 1 / 0 | – | – | Icarus, tt only |
 
 The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench now makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error and its slope come from the settling run, and the power and the model's agreement from the transistor run. Later clean-clone runs of 4f31075, 8076bf2 and 85954d2 gave the same figures in every row. In the run of 85954d2 the loop bench took 5.4 to 6.0 CPU-minutes a corner, and the whole of `make test` 66.9 CPU-minutes and about 16 minutes on 8 cores, under its lines of 180 CPU-minutes and 35 minutes. The same benches took 172.5 CPU-minutes and 36.3 minutes in the run of 8076bf2 on a host where every ngspice run cost about 2.8 times as much CPU, so on such a host the 35-minute line is missed (listed as ci_time_slow_host). The jitter estimate runs at tt and ss only, where its rows are set.
+
+The duty row comes from `signoff sim signoff/pll.toml buffer --corner X` at each corner at d8e44a1, made after the clean-clone runs, with its 10 mismatch samples (`doc/notes/buffer-duty.md`). clk_div read 47.69 to 49.36% over the same samples. The bench took 13.3 to 24.0 CPU-seconds a sample and 8.2 CPU-minutes for its 30 runs, which the CPU figures above do not include.
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The plot below is drawn by `benches/phase_noise_plot.py` from the model bench's run at ss in the same run (`make phase-noise` redraws it).
 
@@ -90,6 +93,7 @@ The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-
 | ring | `benches/ring.py` | f_low_mhz, f_high_mhz, overlap_pct over 16 bands at vctrl 0.45 V and vdd − 0.5 V; f0_vmid_mhz, f15_vmid_mhz; vring_v and triode_margin_v at 940 MHz |
 | temperature | `benches/temperature.py` | the ring's speed-up at a fixed current from −40 to 125 °C, and hold_margin_mv for a band chosen at vmid at one temperature extreme and held at the other, at N = 8 and 15 |
 | noise | `benches/pathnoise.py` | fractional I_core noise at 1 MHz from the bias and from the VI with the source legs (.noise), and the largest device |
+| buffer | `benches/duty.py` | duty_pct of clk_out at 750 MHz (N = 15) in the band that the search picks, found by a vctrl search, with f_out_mhz, band, vctrl_v, div_duty_pct for clk_div and cpu_s |
 | divider | `benches/divider.py` | miscounts over N = 8 to 15 at 1.3 times the ring's fastest frequency at ff |
 | preset | `benches/preset.py` | vctrl_error_mv and i_unit_error_pct at the first band count, from every node at 0 V |
 | bias | `benches/bias.py` | settle_ns after en with fast high, the unit currents over temperature, vmid |
@@ -111,7 +115,7 @@ make loop     # the loop bench at tt: lock figures, and doc/img/lock_tt.png
 make test     # measurement tests, then signoff run signoff/pll.toml, with the CPU time it took
 ```
 
-`make loop` always draws the plot when the run left its files, and then exits non-zero, naming the rows, if any row was missed or not measured. Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make temperature`, `make noise`, `make divider`, `make preset`, `make bias` and `make model` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`. `make phase-noise` runs the model bench at ss and redraws the phase-noise plot, `make loopstep` repeats the open-loop time-step runs of `doc/notes/loop-step.md`, and `make cosim` builds the harness into `build/cosim` and runs its smoke decks.
+`make loop` always draws the plot when the run left its files, and then exits non-zero, naming the rows, if any row was missed or not measured. Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make temperature`, `make noise`, `make buffer`, `make divider`, `make preset`, `make bias` and `make model` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`. `make phase-noise` runs the model bench at ss and redraws the phase-noise plot, `make loopstep` repeats the open-loop time-step runs of `doc/notes/loop-step.md`, and `make cosim` builds the harness into `build/cosim` and runs its smoke decks.
 
 ## Layout
 
