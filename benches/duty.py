@@ -22,6 +22,7 @@ TOLERANCE = 0.005
 # The short runs stop within 1% of 750 MHz, and the final run aims from all of them
 SEARCH_TOLERANCE = 0.01
 SEARCH_RUNS = 6
+FINAL_RUNS = 3
 
 # d ln f / d vctrl near 750 MHz, for a step from one point. The first runs of this bench measured 0.75
 # to 0.94 per volt at ff, tt and ss, and the ring bench's rough estimate gives 0.54.
@@ -30,7 +31,6 @@ PRIOR_SLOPE = 0.8
 # A lone short run near 750 MHz gets a partner this far off, for the slope, since a closer one would
 # read mostly time-step noise (about 0.05% a run)
 SLOPE_STEP = 0.03
-FINAL_RUNS = 3
 
 # The ring's frequency at one vctrl goes about as (4 + band) ** 0.85 (ring bench, bands 0 and 15 at vmid)
 BAND_EXPONENT = 0.85
