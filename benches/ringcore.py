@@ -12,10 +12,10 @@ sys.path.insert(0, BENCHES)
 import measure  # noqa: E402
 import ring  # noqa: E402
 import spicerun  # noqa: E402
+import stimulus  # noqa: E402
 
 # One source leg's current at the gate voltage used, near band 10's share at 750 MHz
 I_UNIT = 80e-6
-LEG_SOURCE = "sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58"
 
 BANDS = (0, 15)
 GUESS_HZ = {0: 240e6, 15: 900e6}
@@ -31,7 +31,7 @@ def gate_deck(vdd, temp, includes):
         includes,
         f".temp {temp}",
         f"vdd vdd 0 {vdd}",
-        f"XMdiode vgp vgp vdd vdd {LEG_SOURCE}",
+        f"XMdiode vgp vgp vdd vdd {stimulus.leg_device('xmsrc')}",
         f"iunit vgp 0 {I_UNIT}",
         ".control",
         "op",
@@ -144,5 +144,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, measure.MeasureError) as error:
+    except (spicerun.SimulationError, measure.MeasureError, stimulus.LegError) as error:
         raise SystemExit(f"ringcore bench failed: {error}")

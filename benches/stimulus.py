@@ -60,3 +60,14 @@ def leg_copy(path=LEG_SCHEMATIC):
     if len(body) < 3:
         raise LegError(f"subckt ring_osc_leg in {path} has no devices")
     return "\n".join(body)
+
+
+def leg_device(name, path=LEG_SCHEMATIC):
+    """Model and parameters of one device of the leg, such as xmsrc, for a copy of it alone."""
+    for line in leg_copy(path).splitlines()[1:-1]:
+        fields = line.split()
+        if fields[0].lower() == name.lower():
+            if len(fields) < 7:
+                raise LegError(f"device {fields[0]} of the leg in {path} has no model")
+            return " ".join(fields[5:])
+    raise LegError(f"the leg in {path} has no device {name}")

@@ -644,3 +644,13 @@ def test_leg_copy_fails_without_a_whole_leg(tmp_path, text):
         stimulus.leg_copy(str(path))
     with pytest.raises(stimulus.LegError):
         stimulus.leg_copy(str(tmp_path / "missing.spice"))
+
+
+def test_leg_device_gives_model_and_sizes(tmp_path):
+    path = tmp_path / "ring_osc.spice"
+    path.write_text(LEG_SCHEMATIC)
+    assert stimulus.leg_device("xmsrc", str(path)) == "sky130_fd_pr__pfet_01v8 W=16 L=0.8"
+    assert stimulus.leg_device("XMsw", str(path)) == "sky130_fd_pr__pfet_01v8 W=12 L=0.15"
+    with pytest.raises(stimulus.LegError):
+        stimulus.leg_device("xmnone", str(path))
+    assert stimulus.leg_device("xmsrc").startswith("sky130_fd_pr__pfet_01v8 W=16 L=0.8 ")
