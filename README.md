@@ -112,14 +112,16 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ```
 make loop     # the loop bench at tt: lock figures, and doc/img/lock_tt.png
-make test     # measurement tests, then signoff run signoff/pll.toml, with the CPU time it took
+make test     # measurement tests, the GDS, then signoff run on every configuration in signoff/, with the CPU time it took
 ```
 
 `make loop` always draws the plot when the run left its files, and then exits non-zero, naming the rows, if any row was missed or not measured. Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make temperature`, `make noise`, `make buffer`, `make divider`, `make preset`, `make bias` and `make model` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`. `make phase-noise` runs the model bench at ss and redraws the phase-noise plot, `make loopstep` repeats the open-loop time-step runs of `doc/notes/loop-step.md`, and `make cosim` builds the harness into `build/cosim` and runs its smoke decks.
 
 ## Layout
 
-ring_osc is the one drawn block. `make gds` draws it into `build/gds/ring_osc.gds` from `layout/ring_osc.py`, and `signoff run signoff/ring_osc.toml` (after `make gds`) runs DRC, LVS and extraction on it and the ringcore bench on the extracted core. The drawing, its results and the failures met on the way are in `doc/notes/ring-layout.md`. The loop configuration does not use the layout yet, so every figure in the results above is still from schematics.
+ring_osc is the one drawn block. `make gds` draws it into `build/gds/ring_osc.gds` from `layout/ring_osc.py`, and `signoff run signoff/ring_osc.toml` (after `make gds`) runs DRC, LVS and extraction on it and the ringcore bench on the extracted core. The drawing, its results and the failures met on the way are in `doc/notes/ring-layout.md`.
+
+The loop configuration simulates the extracted ring in every bench that holds it. The extracted ring runs at 0.992 to 0.993 of the wire-loaded schematic at tt in bands 0, 7 and 15, so the bands, the pump table and the fit were kept (`doc/notes/ring-extracted.md`). Benches that need a source leg alone take it from the ring's schematic, because the extraction is flat.
 
 ![ring_osc layout](doc/img/ring_osc_layout.png)
 
