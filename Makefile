@@ -8,7 +8,7 @@ CONFIG = signoff/pll.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS = build/signoff/pll.sim.loop/spec
 
-.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model phase-noise tuning cosim gds layout-image
+.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise tuning cosim gds layout-image
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -35,7 +35,7 @@ loop: setup gds
 loopstep: setup gds
 	for corner in tt ss ff; do signoff sim $(CONFIG) loopstep --corner $$corner || exit 1; done
 
-ring buffer divider preset bias noise temperature model: setup gds
+ring buffer divider preset bias noise temperature model pump: setup gds
 	signoff sim $(CONFIG) $@ --corner tt
 
 # model bench at ss, with the phase-noise plot by source

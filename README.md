@@ -17,7 +17,7 @@ The loop is a tri-state PFD, a current-steering charge pump with replica bias, a
 
 ## Results
 
-All figures below come from one run of `make test` in a clean clone (`signoff run signoff/pll.toml`) at the three corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). Figures in bold miss their limit and stand on the pending list. The source column says whether a figure is from the schematic (transistors with junction areas and estimated wire loads) or from the behavioural model fitted to the schematic at that corner. Nothing here is from an extracted layout.
+All figures below, except the reference spur, come from one run of `make test` in a clean clone (`signoff run signoff/pll.toml`) at the three corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). Figures in bold miss their limit and stand on the pending list. The source column says whether a figure is from the schematic (transistors with junction areas and estimated wire loads) or from the behavioural model fitted to the schematic at that corner. Nothing here is from an extracted layout.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -38,6 +38,7 @@ All figures below come from one run of `make test` in a clean clone (`signoff ru
 | Bias settling after en, fast high (ns) | ≤ 1000 | 672.8 | 923.8 | 487.1 | schematic, bias |
 | Late tap delay (ns) | 0.6 to 1.6 | 1.001 | 1.297 | 0.760 | schematic, pfd_late |
 | Loop locked at 750 MHz, N = 15 | 1 | 1 | 1 | 1 | loop, both runs |
+| Reference spur at 750 MHz, worst of 8 mismatch samples (dBc) | ≤ −35 | −90.36 | −89.18 | −91.99 | schematic, pump |
 | Static phase error (ps) | ≤ 150 | 16.25 | 15.50 | 11.84 | loop, settling run |
 | Phase error slope over the last 10 cycles (ps a cycle) | within ±0.1 | −0.0001 | 0.0265 | 0.0014 | loop, settling run |
 | Power at 750 MHz (mW) | ≤ 14 (tt) | 4.543 | 3.764 | 5.210 | schematic, loop transistor run |
@@ -52,6 +53,8 @@ All figures below come from one run of `make test` in a clean clone (`signoff ru
 | Random jitter at 750 MHz, 10 kHz to 25 MHz (ps) | ≤ 12 (ss), stretch ≤ 10 (tt) | 4.868 | 7.050 | not run | model, estimate |
 | Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 404.655 | 317.686 | not run | model, estimate |
 | Logic bench failed checks / exhaust flagged / reset unknowns | 0 / 1 / 0 | 0 / 1 / 0 | – | – | Icarus, tt only |
+
+The spur row comes from the pump bench alone (`signoff sim signoff/pll.toml pump --corner CORNER` on a7eee3a), which has not been through a clean-clone run yet. It combines the ring's Kvco at 750 MHz with the vctrl ripple at 50 MHz at the phase offset where the pump's net charge is zero, both on transistors in each sample's mismatch (`doc/notes/pump-bench.md`).
 
 The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench now makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error and its slope come from the settling run, and the power and the model's agreement from the transistor run. Later clean-clone runs of 4f31075, 8076bf2 and 85954d2 gave the same figures in every row. In the run of 85954d2 the loop bench took 5.4 to 6.0 CPU-minutes a corner, and the whole of `make test` 66.9 CPU-minutes and about 16 minutes on 8 cores, under its lines of 180 CPU-minutes and 35 minutes. The same benches took 172.5 CPU-minutes and 36.3 minutes in the run of 8076bf2 on a host where every ngspice run cost about 2.8 times as much CPU, so on such a host the 35-minute line is missed (listed as ci_time_slow_host). The jitter estimate runs at tt and ss only, where its rows are set.
 
@@ -100,6 +103,7 @@ The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-
 | pfd_late | `benches/pfd_late.py` | the late taps' delay and their mismatch |
 | model | `benches/loop.py model` | bandwidth and phase margin at N = 8 and 15, lock_us from a cold start under the bring-up code, fw_locked, fw_exhaust_reported, and at tt and ss the jitter estimate by source and ripple_jitter_ps |
 | loop | `benches/loop.py loop` | a phase step at N = 15 in two runs: locked from both, spe_ps and spe_slope_ps from the settling run (behavioural oscillator and divider), power_mw and agree_pct (against the model's run of the same step) from the transistor run |
+| pump | `benches/pump.py` | spur_dbc over 8 mismatch samples from kvco_mhz_per_v (in the band that the search picks for N = 15) and ripple_uv at phase_offset_ps, where the pump's net charge is zero, with cpu_s |
 | logic | `benches/logic.py` | failures, exhaust_flagged and reset_unknowns from the logic's self-checking testbench in Icarus |
 | cosim | `firmware/cosim_smoke.py` | the bring-up code in its d_cosim harness with digital stimuli, logic only |
 | ringcore | `benches/ringcore.py` | span_ratio of band 15 over band 0 on the extracted ring core alone, vgp held at the voltage of one source leg at 80 uA, with f0_mhz, f15_mhz and vgp_v (`signoff/ring_osc.toml`) |
@@ -115,7 +119,7 @@ make loop     # the loop bench at tt: lock figures, and doc/img/lock_tt.png
 make test     # measurement tests, the GDS, then signoff run on every configuration in signoff/, with the CPU time it took
 ```
 
-`make loop` always draws the plot when the run left its files, and then exits non-zero, naming the rows, if any row was missed or not measured. Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make temperature`, `make noise`, `make buffer`, `make divider`, `make preset`, `make bias` and `make model` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`. `make phase-noise` runs the model bench at ss and redraws the phase-noise plot, `make loopstep` repeats the open-loop time-step runs of `doc/notes/loop-step.md`, and `make cosim` builds the harness into `build/cosim` and runs its smoke decks.
+`make loop` always draws the plot when the run left its files, and then exits non-zero, naming the rows, if any row was missed or not measured. Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make temperature`, `make noise`, `make buffer`, `make divider`, `make preset`, `make bias`, `make model` and `make pump` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`. `make phase-noise` runs the model bench at ss and redraws the phase-noise plot, `make loopstep` repeats the open-loop time-step runs of `doc/notes/loop-step.md`, and `make cosim` builds the harness into `build/cosim` and runs its smoke decks.
 
 ## Layout
 

@@ -1,0 +1,67 @@
+# Pump bench: reference spur
+
+The reference spur comes from the ripple that the PFD and pump leave on vctrl at 50 MHz in lock, taken to the output through the ring's gain. For a ripple of amplitude A at f_ref on a control input of gain Kvco, narrow-band FM puts each sideband at
+
+spur = 20·log10(Kvco·A / (2·f_ref)) dBc.
+
+With Kvco = 600 MHz/V, a ripple of 5 µV gives −90.5 dBc, and the specification's −35 dBc would need about 3 mV. The bench (`benches/pump.py`, cells bias, pfd, cp, lf, vi and ring_osc) measures both factors on transistors at the corner and in the sample's mismatch.
+
+## Kvco
+
+The ring runs with the bias and the VI, and a 10 fF capacitor on the tap stands in for the buffer's input. The band is the one that the logic's search picks for N = 15 at vmid (`modelfit.search_path`), with the VI's input wired to the bias's vmid as the preset holds it. Each count of the search is one transient of three periods after the ring's first three. In that band, vctrl is then stepped to a guess and 40 mV either side of it, a quadratic through the three points nearest 750 MHz gives the lock voltage, and its slope there is Kvco.
+
+## Ripple at zero net charge
+
+The transistor PFD, pump and filter run with the VI's input branch on vctrl (the same branch that the loop bench's settling run uses), the pump code from the logic's table for that band and N = 15, and vctrl and vc1 started at the lock voltage. ref and fb come from the bench drivers at 50 MHz. In lock the loop sits at the phase offset where the pump's net charge over a cycle is zero, and the pump's own mismatch sets that offset, so the bench finds it rather than trimming the pump. One transient steps fb through three offsets 15 ps apart (−21, −6 and +9 ps at the source). Each is settled for four cycles (three after a step) and then measured over two whole cycles:
+
+| Quantity | How |
+|---|---|
+| offset | fb minus ref at vdd/2, at the PFD's inputs, so the drivers' mismatch is included |
+| net charge | drift of vc1 in one cycle, from the means of the first and last measured cycle |
+| ripple | complex amplitude of vctrl at 50 MHz over the two cycles, with the drift removed |
+
+The drift and the ripple are fitted as quadratics in the offset, the zero of the drift gives the offset of zero net charge, and the ripple there is A. The bench fails if the charge does not rise as fb moves later, and runs again centred on the zero if it lies more than a quarter of the span outside the three offsets.
+
+The bench prints band, vctrl_lock_v, kvco_mhz_per_v, icp_code, each offset with its drift and ripple, phase_offset_ps, ripple_uv, spur_dbc and cpu_s.
+
+## Results
+
+Schematic, 8 mismatch samples at each corner, from `signoff sim signoff/pll.toml pump --corner CORNER` on commit a7eee3a.
+
+| Corner | spur_dbc, worst | spur_dbc, best | ripple_uv | Band | kvco_mhz_per_v | phase_offset_ps | CPU a sample (s) |
+|---|---|---|---|---|---|---|---|
+| tt | −90.36 | −110.43 | 0.50 to 5.06 | 8, 9 | 574 to 638 | −26.6 to +11.6 | 28 to 36, 49 with a second pump run |
+| ss | −89.18 | −100.33 | 1.50 to 5.15 | 12, 13 | 618 to 694 | −39.3 to +8.6 | 27 to 35, 47 and 57 with a second pump run |
+| ff | −91.99 | −109.05 | 0.60 to 4.22 | 4, 5 | 468 to 619 | −27.8 to +7.9 | 33 to 34, 53 with a second pump run |
+
+The 24 runs took 13.9 CPU-minutes. Five of them needed a second pump run, because the zero lay beyond the three offsets, and each of those cost about 20 s more.
+
+The worst samples agree with the design review's estimate of about −90 dBc for 5% pump mismatch. At zero net charge the ripple is a doublet of the UP and DN pulses, so it grows with the mismatch of the currents and with the reset pulse that both overlap in.
+
+## Accuracy
+
+The ripple is some 1e-6 of vctrl's level, so the figure depends on the tolerances and on the fit. Nominal tt, band 8, pump code 3, the ripple at zero charge:
+
+| Run | Ripple (µV) |
+|---|---|
+| two offsets 12 ps apart, reltol 1e-5, five settling cycles | 1.66 |
+| the same, reltol 1e-6 and 200 ps largest step | 1.64 |
+| the same, nine and seven settling cycles, three measured | 1.61 |
+| two offsets 3 ps apart | 1.56 |
+| three offsets 12 ps apart, reltol 3e-5, four settling cycles | 1.77 |
+
+In tt sample 6 (pump code 2), reltol 1e-4, 5e-5, 3e-5, 2e-5 and 1e-5 gave 1.45, 1.28, 1.32, 1.32 and 1.33 µV, and eight and six settling cycles gave 1.32 µV against 1.33 µV with four and three. Three and two settling cycles gave 1.68 µV, so four and three are kept. The figure is therefore good to about 1 dB near −100 dBc. Below about 1 µV the fit's own error takes over: tt sample 4 gave 0.27 µV with offsets 12 ps apart and 0.50 µV with 15 ps, −116 against −110 dBc. The worst samples, which set the row, moved by 0.1 dB.
+
+The ring and pump decks are separate ngspice runs, and each draws its own mismatch from the sample's seed, as the loop bench's runs do. Kvco stayed within about ±5% over the tt samples (574 to 638 MHz/V), under 0.5 dB, so the figure does not depend on the two draws being the same die.
+
+## Failures met
+
+**A figure of −59 dBc from a trapezoid sum.** The first Fourier sum used the trapezoid rule on vctrl's time points, and the ripple came out at 224 µV against 37 µV. With steps of up to 1 ns the rule leaves some 1e-4 of the 0.9 V level at 50 MHz. The integral is now exact for the straight lines between time points, after the mean is taken out. A figure within a few tens of dB of the line should be read as this kind of fault first.
+
+**The PFD came out of the operating point with a pulse set.** Both latches of the PFD are bistable with ref and fb low. In tt sample 6 the operating point had UP high, so the pump drove vctrl 36 mV up before the first edges and the dump node fell 110 mV below it. vctrl then took more than five cycles to settle and the drift was not linear in the offset. Samples 2 and 5 started with a jump of the same kind and stopped with the charge falling as fb moved later. Enabling the pump after the first edges avoided that, but the DN sink's drain then kicked the replica loop's gate, which took about ten cycles to settle. The latches now start reset by .ic on upn, u1, dnn and d1, as they are between edges in lock, and the bench fails if UP or DN is high at the first time point. The run then settles within three cycles.
+
+**Ring runs rerun at the same length.** A ring run that took 49.4 steps a period was rerun from the same estimate and failed again (tt samples 3, 4 and 7). The rerun is now sized from the frequency that the first run measured.
+
+## Limits
+
+The buffer's input is a capacitor, the VI is its input branch, and fb comes from a bench driver rather than the divider. The spur is the first sideband from the fundamental of the ripple only, and the ring's supply is ideal, so the supply coupling of the reference is not in it.
