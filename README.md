@@ -17,48 +17,49 @@ The loop is a tri-state PFD, a current-steering charge pump with replica bias, a
 
 ## Results
 
-All figures below, except the reference spur, come from one run of `make test` in a clean clone (`signoff run signoff/pll.toml`) at the three corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). Figures in bold miss their limit and stand on the pending list. The source column says whether a figure is from the schematic (transistors with junction areas and estimated wire loads) or from the behavioural model fitted to the schematic at that corner. Nothing here is from an extracted layout.
+All figures below come from one run of `make test` in a clean clone of aa2b020 (`signoff run` on each configuration) at the three corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). Figures in bold miss their limit and stand on the pending list. The source column says where a figure comes from: the extracted layout (the drawn ring core's extraction with the other blocks as schematics), the schematic (transistors with junction areas and estimated wire loads), or the behavioural model fitted at that corner to blocks that include the extracted ring. The noise and preset benches hold the source legs alone, which they take from the ring's schematic.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.45 V (MHz) | ≤ 400 | 209.7 | 164.7 | 278.3 | schematic, ring |
-| Highest frequency, band 15 at vdd − 0.5 V (MHz) | ≥ 750 | 1282.2 | 1022.2 | 1681.8 | schematic, ring |
-| Least band overlap (%) | ≥ 10 | 66.6 | 71.6 | 63.3 | schematic, ring |
-| Band 0 at vmid (MHz) | ≤ 377 | 281.7 | 226.2 | 368.9 | schematic, ring |
-| Band 15 at vmid (MHz) | ≥ 795 | 1062.2 | 822.1 | 1417.3 | schematic, ring |
-| VRING at 940 MHz (V) | ≤ 1.26 (ss) | 1.115 | 1.075 | 1.119 | schematic, ring |
-| Source V_SD − V_DSAT at 940 MHz (V) | ≥ 0.1 | 0.320 | 0.218 | 0.402 | schematic, ring |
-| Band held from one temperature extreme to the other, least vctrl margin (mV) | ≥ 50 | 342.0 | 261.3 | 329.3 | schematic, temperature |
+| Lowest frequency, band 0 at 0.45 V (MHz) | ≤ 400 | 208.1 | 164.1 | 272.9 | extracted layout, ring |
+| Highest frequency, band 15 at vdd − 0.5 V (MHz) | ≥ 750 | 1272.0 | 1018.4 | 1644.7 | extracted layout, ring |
+| Least band overlap (%) | ≥ 10 | 66.5 | 71.6 | 63.2 | extracted layout, ring |
+| Band 0 at vmid (MHz) | ≤ 377 | 279.7 | 225.3 | 361.8 | extracted layout, ring |
+| Band 15 at vmid (MHz) | ≥ 795 | 1053.7 | 818.7 | 1386.8 | extracted layout, ring |
+| VRING at 940 MHz (V) | ≤ 1.26 (ss) | 1.113 | 1.079 | 1.118 | extracted layout, ring |
+| Source V_SD − V_DSAT at 940 MHz (V) | ≥ 0.1 | 0.320 | 0.214 | 0.410 | extracted layout, ring (one leg from the schematic at the run's vgp and VRING) |
+| Band held from one temperature extreme to the other, least vctrl margin (mV) | ≥ 50 | 292.7 | 265.4 | 275.5 | extracted layout, temperature |
+| Ring core alone, band 15 over band 0 at one gate voltage | ≥ 1.875 | 3.792 | 3.560 | 3.943 | extracted layout, ringcore (`signoff/ring_osc.toml`) |
 | Fractional I_core noise at 1 MHz, bias (1e-15/Hz) | ≤ 1.2 | 0.0010 | 0.0053 | 0.0003 | schematic, noise |
 | Fractional I_core noise at 1 MHz, VI and source (1e-15/Hz) | ≤ 1.2 | 0.8613 | **1.5776** | 0.5436 | schematic, noise |
 | Divider miscounts, N = 8 to 15 at 1.3 × f_max(ff) | 0 | 0 | 0 | 0 | schematic, divider |
-| clk_out duty cycle at 750 MHz, least to greatest over 10 mismatch samples (%) | 45 to 55 | 47.55 to 48.26 | 47.62 to 48.53 | 47.69 to 48.33 | schematic, buffer (runs of d8e44a1) |
+| clk_out duty cycle at 750 MHz, least to greatest over 10 mismatch samples (%) | 45 to 55 | 47.93 to 48.93 | 48.17 to 49.39 | 48.06 to 48.91 | extracted layout, buffer |
 | vctrl − vmid at the first band count (mV) | ≤ 10 | 0.0001 | 0.0058 | 0.0002 | schematic, preset |
 | I_unit error at the first band count (%) | ≤ 1 | 0.1126 | 0.7041 | 0.1029 | schematic, preset |
 | Bias settling after en, fast high (ns) | ≤ 1000 | 672.8 | 923.8 | 487.1 | schematic, bias |
 | Late tap delay (ns) | 0.6 to 1.6 | 1.001 | 1.297 | 0.760 | schematic, pfd_late |
 | Loop locked at 750 MHz, N = 15 | 1 | 1 | 1 | 1 | loop, both runs |
-| Reference spur at 750 MHz, worst of 8 mismatch samples (dBc) | ≤ −35 | −90.36 | −89.18 | −91.99 | schematic, pump |
-| Static phase error (ps) | ≤ 150 | 16.25 | 15.50 | 11.84 | loop, settling run |
-| Phase error slope over the last 10 cycles (ps a cycle) | within ±0.1 | −0.0001 | 0.0265 | 0.0014 | loop, settling run |
-| Power at 750 MHz (mW) | ≤ 14 (tt) | 4.543 | 3.764 | 5.210 | schematic, loop transistor run |
-| Model against transistors, phase step (%) | ≤ 20 | 8.60 | 9.97 | 6.87 | model against the loop's transistor run |
-| Bandwidth at N = 8 (MHz) | 1.5 to 3.5 | 2.060 | 1.883 | 1.993 | model |
-| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.151 | 1.758 | 2.440 | model |
-| Phase margin at N = 8 (°) | ≥ 50 | 64.73 | 65.05 | 63.90 | model |
-| Phase margin at N = 15 (°) | ≥ 50 | 64.40 | 65.67 | 63.18 | model |
-| Cold start to lock, bring-up code (µs) | ≤ 25 | 8.340 | 8.020 | 8.500 | model |
+| Reference spur at 750 MHz, worst of 8 mismatch samples (dBc) | ≤ −35 | −90.14 | −88.75 | −91.75 | extracted layout (Kvco), pump |
+| Static phase error (ps) | ≤ 150 | 16.42 | 15.69 | 12.72 | loop, settling run |
+| Phase error slope over the last 10 cycles (ps a cycle) | within ±0.1 | 0.0088 | 0.0134 | −0.0315 | loop, settling run |
+| Power at 750 MHz (mW) | ≤ 14 (tt) | 4.593 | 3.784 | 5.362 | extracted layout, loop transistor run |
+| Model against transistors, phase step (%) | ≤ 20 | 9.29 | 9.73 | 6.23 | model against the loop's transistor run |
+| Bandwidth at N = 8 (MHz) | 1.5 to 3.5 | 2.038 | 1.876 | 1.807 | model |
+| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.119 | 1.752 | 2.353 | model |
+| Phase margin at N = 8 (°) | ≥ 50 | 64.80 | 65.09 | 63.88 | model |
+| Phase margin at N = 15 (°) | ≥ 50 | 64.52 | 65.70 | 63.39 | model |
+| Cold start to lock, bring-up code (µs) | ≤ 25 | 8.660 | 8.020 | 8.500 | model |
 | Bring-up code locks at N = 8 and 15 | 1 | 1 | 1 | 1 | model |
 | Bring-up code reports an exhausted search | 1 | 1 | 1 | 1 | model |
-| Random jitter at 750 MHz, 10 kHz to 25 MHz (ps) | ≤ 12 (ss), stretch ≤ 10 (tt) | 4.868 | 7.050 | not run | model, estimate |
-| Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 404.655 | 317.686 | not run | model, estimate |
+| Random jitter at 750 MHz, 10 kHz to 25 MHz (ps) | ≤ 12 (ss), stretch ≤ 10 (tt) | 4.890 | 7.061 | not run | model, estimate |
+| Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 411.143 | 312.906 | not run | model, estimate |
 | Logic bench failed checks / exhaust flagged / reset unknowns | 0 / 1 / 0 | 0 / 1 / 0 | – | – | Icarus, tt only |
 
-The spur row comes from the pump bench alone (`signoff sim signoff/pll.toml pump --corner CORNER` on a7eee3a), which has not been through a clean-clone run yet. It combines the ring's Kvco at 750 MHz with the vctrl ripple at 50 MHz at the phase offset where the pump's net charge is zero, both on transistors in each sample's mismatch (`doc/notes/pump-bench.md`).
+The spur row combines the ring's Kvco at 750 MHz with the vctrl ripple at 50 MHz at the phase offset where the pump's net charge is zero, both on transistors in each sample's mismatch (`doc/notes/pump-bench.md`).
 
-The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench now makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error and its slope come from the settling run, and the power and the model's agreement from the transistor run. Later clean-clone runs of 4f31075, 8076bf2 and 85954d2 gave the same figures in every row. In the run of 85954d2 the loop bench took 5.4 to 6.0 CPU-minutes a corner, and the whole of `make test` 66.9 CPU-minutes and about 16 minutes on 8 cores, under its lines of 180 CPU-minutes and 35 minutes. The same benches took 172.5 CPU-minutes and 36.3 minutes in the run of 8076bf2 on a host where every ngspice run cost about 2.8 times as much CPU, so on such a host the 35-minute line is missed (listed as ci_time_slow_host). The jitter estimate runs at tt and ss only, where its rows are set.
+The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench now makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error and its slope come from the settling run, and the power and the model's agreement from the transistor run. In this run `make test` took 109.6 CPU-minutes, and the whole of `.ci/run` 1405 s on 8 cores, under the lines of 180 CPU-minutes and 35 minutes. The loop bench took 366 s a corner on average, the buffer bench 24 CPU-seconds a sample and the pump bench 39. An earlier host ran every ngspice run at about 2.8 times this CPU (172.5 CPU-minutes and 36.3 minutes for the benches of 8076bf2, against 66.9 and about 16 here), and on such a host the present benches would pass 180 CPU-minutes (listed as ci_time_slow_host). The jitter estimate runs at tt and ss only, where its rows are set.
 
-The duty row comes from `signoff sim signoff/pll.toml buffer --corner X` at each corner at d8e44a1, made after the clean-clone runs, with its 10 mismatch samples (`doc/notes/buffer-duty.md`). clk_div read 47.69 to 49.36% over the same samples. The bench took 13.3 to 24.0 CPU-seconds a sample and 8.2 CPU-minutes for its 30 runs, which the CPU figures above do not include.
+The duty row is the clk_out duty cycle at 750 MHz in the band that the search picks, after a vctrl search, with the ring, buffer and first divider cell fed by bias and VI (`doc/notes/buffer-duty.md`).
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The plot below is drawn by `benches/phase_noise_plot.py` from the model bench's run at ss in the same run (`make phase-noise` redraws it).
 

@@ -69,7 +69,7 @@ rj_ps and ripple_jitter_ps come from `benches/jitter.py`'s estimate, called with
 
 ## Results
 
-All figures are from the model (behavioural loop fitted to the schematic), from the model bench in the clean-clone `make test` run that the README's results come from, with the redesigned VI, the bias temperature mix and the pump table fitted at tt.
+All figures are from the model (behavioural loop fitted to the schematic), from the model bench in an earlier clean-clone `make test` run, made before the pump table's span moved to 0.1 V (the README gives the present figures), with the redesigned VI, the bias temperature mix and the pump table fitted at tt.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|

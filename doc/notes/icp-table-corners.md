@@ -2,7 +2,7 @@
 
 The pump code table (`rtl/pll_icp_table.sv`, from `model/icp_table.py`) is computed from the model's fit at tt alone. For each band and N it takes κ = Kvco/f_out at the lock voltage and picks the code nearest a 2.1 MHz crossover. A band that locks far from vmid at tt is only chosen at another corner, where it locks near vmid, so the generator takes κ no further than a central span from vmid.
 
-With that span at 0.2 V the sign-off run (the clean-clone `make test` that the README's results come from, model fitted to the schematic) gave these crossovers in the bands that the logic chose:
+With that span at 0.2 V the sign-off run (an earlier clean-clone `make test`, model fitted to the schematic) gave these crossovers in the bands that the logic chose:
 
 | Corner | N = 8 | N = 15 |
 |---|---|---|

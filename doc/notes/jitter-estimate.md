@@ -88,7 +88,7 @@ The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two
 
 ## After the VI redesign
 
-The figures above were taken with the first VI. The clean-clone `make test` run that the README's results come from ran the same estimate inside the model bench, with the redesigned VI, the bias temperature mix and the fitted loop (band 8 at tt and band 13 at ss for N = 15, pump codes from the logic's table). Schematic plus estimate:
+The figures above were taken with the first VI. An earlier clean-clone `make test` run, made before the pump table's span moved to 0.1 V, ran the same estimate inside the model bench, with the redesigned VI, the bias temperature mix and the fitted loop (band 8 at tt and band 13 at ss for N = 15, pump codes from the logic's table). Schematic plus estimate:
 
 | Source (rms, 10 kHz to 25 MHz) | tt (ps) | ss (ps) |
 |---|---|---|

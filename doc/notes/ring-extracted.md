@@ -4,13 +4,15 @@ Every bench of `signoff/pll.toml` that holds ring_osc now simulates the netlist 
 
 ## Frequency against the schematic
 
-The ratios below are the ring bench's band edges on the extracted ring over the same edges on the wire-loaded schematic. The schematic figures come from the clean-clone `make test` run of 85954d2, the extracted ones from `signoff sim signoff/pll.toml ring --corner tt` on 18d3feb.
+The ratios below are the ring bench's band edges on the extracted ring over the same edges on the wire-loaded schematic. The schematic figures come from the clean-clone `make test` run of 85954d2, the extracted ones from the clean-clone `make test` run of aa2b020.
 
 | Corner | Band 0, 0.45 V | Band 0, vdd − 0.5 V | Band 7, 0.45 V | Band 7, vdd − 0.5 V | Band 15, 0.45 V | Band 15, vdd − 0.5 V |
 |---|---|---|---|---|---|---|
 | tt | 0.992 | 0.993 | 0.993 | 0.993 | 0.992 | 0.992 |
+| ss | 0.996 | 0.996 | 0.996 | 0.996 | 0.996 | 0.996 |
+| ff | 0.981 | 0.981 | 0.980 | 0.980 | 0.979 | 0.978 |
 
-The drawn ring's nodes carry 26 to 29 fF of wiring against the 8 fF that the schematic assumed, but the stages' own gate and junction capacitance is several times larger, so the ring slows by under 1%. The ring layout note gives the core alone at each corner.
+The drawn ring's nodes carry 26 to 29 fF of wiring against the 8 fF that the schematic assumed, but the stages' own gate and junction capacitance is several times larger, so the ring slows by under 1% at tt and ss and about 2% at ff. The ring layout note gives the core alone at each corner.
 
 ## Rows at tt
 
