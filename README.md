@@ -126,7 +126,15 @@ make test     # measurement tests, the GDS, then signoff run on every configurat
 
 ring_osc is the one drawn block. `make gds` draws it into `build/gds/ring_osc.gds` from `layout/ring_osc.py`, and `signoff run signoff/ring_osc.toml` (after `make gds`) runs DRC, LVS and extraction on it and the ringcore bench on the extracted core. The drawing, its results and the failures met on the way are in `doc/notes/ring-layout.md`.
 
-The loop configuration simulates the extracted ring in every bench that holds it. The extracted ring runs at 0.992 to 0.993 of the wire-loaded schematic at tt in bands 0, 7 and 15, so the bands, the pump table and the fit were kept (`doc/notes/ring-extracted.md`). Benches that need a source leg alone take it from the ring's schematic, because the extraction is flat.
+The loop configuration simulates the extracted ring in every bench that holds it. The ring bench's band edges on the extracted ring, over the same edges on the wire-loaded schematic (clean-clone runs of aa2b020 and 85954d2):
+
+| Corner | Band 0 | Band 7 | Band 15 |
+|---|---|---|---|
+| tt | 0.992 to 0.993 | 0.993 | 0.992 |
+| ss | 0.996 | 0.996 | 0.996 |
+| ff | 0.981 | 0.980 | 0.978 to 0.979 |
+
+The ring moved by at most 2.2%, so the bands, the pump table and the fit were kept (`doc/notes/ring-extracted.md`). Benches that need a source leg alone take it from the ring's schematic, because the extraction is flat.
 
 ![ring_osc layout](doc/img/ring_osc_layout.png)
 
