@@ -69,7 +69,7 @@ The rows that are not met yet, and the parts that are not built yet, are listed 
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
-The lock transient above is the loop bench at tt in the same run, drawn by `benches/lock_plot.py` (`make loop`). The line is the settling run and the dots are the transistor run's cycles (schematic). Both start at N = 15 in the band that the model's fit picks, with vctrl and vc1 at the fitted lock voltage and the reference 0.5 ns ahead of fb, and the model runs the same phase step for the agreement figure. The tuning curves below are from `make tuning` (`benches/tuning_plot.py`, schematic, tt), run on the present VI and bias. The dotted line is vmid.
+The lock transient above is the loop bench at tt from `make loop` in the same clean clone of aa2b020, drawn by `benches/lock_plot.py`. The line is the settling run and the dots are the transistor run's cycles (extracted ring, the other blocks as schematics). Both start at N = 15 in the band that the model's fit picks, with vctrl and vc1 at the fitted lock voltage and the reference 0.5 ns ahead of fb, and the model runs the same phase step for the agreement figure. The tuning curves below are from `make tuning` (`benches/tuning_plot.py`, schematic, tt), run on the present VI and bias. The dotted line is vmid.
 
 ![Tuning curves at tt](doc/img/tuning_tt.png)
 
