@@ -1,7 +1,6 @@
 """Buffer bench: duty cycle of clk_out at 750 MHz, with the ring fed by bias and VI as in the loop."""
 
 import os
-import resource
 import sys
 
 import numpy as np
@@ -281,11 +280,6 @@ def final_run(runs, band, known):
                                f"and settled to {DRIFT_PCT:g} points after {FINAL_RUNS} runs")
 
 
-def cpu_seconds():
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(usage.ru_utime + usage.ru_stime for usage in used)
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -307,7 +301,7 @@ def main():
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"div_duty_pct = {result['div_duty']:.2f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spicerun.bench_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

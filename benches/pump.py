@@ -2,7 +2,6 @@
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -438,12 +437,6 @@ def pump_ripple(folder, vdd, code, vctrl):
     raise measure.MeasureError(f"no zero of the net charge within reach after {PUMP_TRIES} runs")
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -451,7 +444,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     gain = ring_gain(folder, vdd)
-    ring_cpu = cpu_seconds()
+    ring_cpu = spicerun.bench_cpu_seconds()
     print(f"band = {gain['band']}")
     print(f"vmid_v = {gain['vmid']:.4f}")
     print(f"f_vmid_mhz = {gain['f_vmid'] / 1e6:.2f}")
@@ -468,7 +461,7 @@ def main():
     print(f"ripple_uv = {abs(ripple) * 1e6:.4f}")
     print(f"spur_dbc = {spur_dbc(gain['kvco'], abs(ripple)):.2f}")
     print(f"ring_cpu_s = {ring_cpu:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spicerun.bench_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

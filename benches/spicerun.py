@@ -78,6 +78,12 @@ def run(deck_text, folder, name, max_minutes=30):
     return log_text
 
 
+def bench_cpu_seconds():
+    """CPU seconds of this process and of every child it has waited for."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime

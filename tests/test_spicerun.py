@@ -145,3 +145,12 @@ def test_run_past_bound_is_a_failure(tmp_path, monkeypatch):
     slow = RC_DECK.replace("tran 10p 30n", "tran 1f 10u 0 1f")
     with pytest.raises(SimulationError, match="ran past"):
         spicerun.run(slow, str(tmp_path), "slow", max_minutes=0.01)
+
+
+def test_bench_cpu_counts_waited_children():
+    import subprocess
+    import sys
+    before = spicerun.bench_cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
+                   check=True)
+    assert spicerun.bench_cpu_seconds() - before >= 0.25
