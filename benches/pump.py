@@ -158,6 +158,10 @@ def lock_point(points, target):
     return float(vctrl), kvco
 
 
+class ZeroOutOfReach(measure.MeasureError):
+    """The net charge's zero lies too far outside the offsets that were run."""
+
+
 def zero_charge(points):
     """Phase offset at which the pump's net charge over a cycle is zero, and the ripple there.
 
@@ -201,7 +205,7 @@ def zero_charge(points):
         offset = min(roots, key=lambda root: abs(root - linear))
     position = (offset - x[0]) / span
     if not -EXTRAPOLATION <= position <= 1 + EXTRAPOLATION:
-        raise measure.MeasureError(f"zero charge at {offset * 1e12:.2f} ps lies too far outside "
+        raise ZeroOutOfReach(f"zero charge at {offset * 1e12:.2f} ps lies too far outside "
                                    f"{x[0] * 1e12:.2f} to {x[-1] * 1e12:.2f} ps")
     degree = count - 1
     ripple = complex(np.polyval(np.polyfit(x - x[0], z.real, degree), offset - x[0]),
@@ -308,7 +312,7 @@ class Ring:
 def ring_gain(folder, vdd):
     """Band of the search for N = 15 at vmid, vctrl for 750 MHz in it, and Kvco there."""
     rings = Ring(vdd, folder)
-    vmid_level = 0.486 * vdd
+    vmid_level = modelfit.VMID_RATIO * vdd
     table = {}
 
     def at_vmid(band):
@@ -429,9 +433,7 @@ def pump_ripple(folder, vdd, code, vctrl):
                   f"vc1 drift {drift * 1e6:+.4f} uV a cycle, ripple {abs(ripple) * 1e6:.3f} uV")
         try:
             return zero_charge(points), attempt + 1
-        except measure.MeasureError as error:
-            if "too far outside" not in str(error):
-                raise
+        except ZeroOutOfReach:
             (a, da, _), _, (b, db, _) = points
             centre = a - da * (b - a) / (db - da)
     raise measure.MeasureError(f"no zero of the net charge within reach after {PUMP_TRIES} runs")
