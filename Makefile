@@ -8,7 +8,7 @@ CONFIG = signoff/pll.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS = build/signoff/pll.sim.loop/spec
 
-.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise tuning cosim gds layout-image
+.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise tuning cosim gds layout-image crossings
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -56,3 +56,7 @@ gds:
 
 layout-image: gds
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/ring_osc.gds doc/img/ring_osc_layout.png
+
+# each block's shortest bench at the crossings outside the sign-off corners (doc/crossings.md)
+crossings: setup gds
+	$(PYTHON) tools/crossings.py -j 4
