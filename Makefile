@@ -7,8 +7,12 @@ CONFIG = signoff/pll.toml
 # every configuration in signoff/, the locked limits files aside
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS = build/signoff/pll.sim.loop/spec
+MODEL_RUN = build/signoff/pll.sim.model
+TUNING_RUN = build/signoff/pll.sim.tuning
+# the commit that a run is made at, taken before it starts, for its plots
+STAMP = commit=$$($(PYTHON) tools/run_stamp.py)
 
-.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise tuning cosim gds layout-image crossings
+.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise cold-start tuning datasheet-plots cosim gds layout-image crossings
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -38,13 +42,38 @@ loopstep: setup gds
 ring buffer divider preset bias noise temperature model pump: setup gds
 	signoff sim $(CONFIG) $@ --corner tt
 
-# model bench at ss, with the phase-noise plot by source
+# model bench at tt and ss, with the phase-noise plots by source
 phase-noise: setup gds
-	signoff sim $(CONFIG) model --corner ss
-	$(PYTHON) benches/phase_noise_plot.py build/signoff/pll.sim.model/spec/model/ss/phase_noise.json doc/img/phase_noise_ss.png
+	$(STAMP) && signoff sim $(CONFIG) model --corner tt,ss && \
+	for corner in tt ss; do \
+	  $(PYTHON) benches/phase_noise_plot.py $(MODEL_RUN) doc/img/phase_noise_$$corner.png \
+	    --corner $$corner --target "make $@" --commit $$commit || exit 1; \
+	done
 
-tuning: setup
-	$(PYTHON) benches/tuning_plot.py
+# model bench at tt, with the cold start to lock at N = 15
+cold-start: setup gds
+	$(STAMP) && signoff sim $(CONFIG) model --corner tt && \
+	$(PYTHON) benches/cold_start_plot.py $(MODEL_RUN) doc/img/cold_start_tt.png \
+	  --corner tt --target "make $@" --commit $$commit
+
+# tuning bench at every corner on the extracted ring, with its plot
+tuning: setup gds
+	$(STAMP) && signoff sim $(CONFIG) tuning --corner tt,ss,ff && \
+	$(PYTHON) benches/tuning_plot.py plot $(TUNING_RUN) doc/img/tuning_corners.png \
+	  --target "make $@" --commit $$commit
+
+# every datasheet plot, from one model run at tt and ss and one tuning run
+datasheet-plots: setup gds
+	$(STAMP) && signoff sim $(CONFIG) model --corner tt,ss && \
+	signoff sim $(CONFIG) tuning --corner tt,ss,ff && \
+	for corner in tt ss; do \
+	  $(PYTHON) benches/phase_noise_plot.py $(MODEL_RUN) doc/img/phase_noise_$$corner.png \
+	    --corner $$corner --target "make $@" --commit $$commit || exit 1; \
+	done && \
+	$(PYTHON) benches/cold_start_plot.py $(MODEL_RUN) doc/img/cold_start_tt.png \
+	  --corner tt --target "make $@" --commit $$commit && \
+	$(PYTHON) benches/tuning_plot.py plot $(TUNING_RUN) doc/img/tuning_corners.png \
+	  --target "make $@" --commit $$commit
 
 # logic and bring-up code as build/cosim/pll_cosim.so, then the harness smoke run
 cosim:

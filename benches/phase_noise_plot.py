@@ -1,5 +1,6 @@
 """Phase noise by source from a jitter run's phase_noise.json, as a small PNG."""
 
+import argparse
 import json
 import math
 import os
@@ -41,7 +42,7 @@ def load(path):
     return record, freq
 
 
-def plot(record, freq, out):
+def plot(record, freq, out, caption=None):
     band = (freq >= record["f_low"] * 0.999) & (freq <= record["f_high"] * 1.001)
     figure, axes = plt.subplots(figsize=(6.0, 3.8), dpi=90)
     total = np.zeros(freq.size)
@@ -56,7 +57,7 @@ def plot(record, freq, out):
     title = f"Phase noise at 750 MHz, {record['corner']} (model, estimate)"
     if "rj_ps" in figures:
         title += f", rj {figures['rj_ps']:.2f} ps"
-    axes.set_title(f"{title}\n{record['run']}", fontsize=9)
+    axes.set_title(f"{title}\n{caption or record['run']}", fontsize=9)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", alpha=0.3)
@@ -71,13 +72,23 @@ def plot(record, freq, out):
     plt.close(figure)
 
 
-def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: phase_noise_plot.py RUN/phase_noise.json OUT.png")
-    record, freq = load(sys.argv[1])
-    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[2])), exist_ok=True)
-    plot(record, freq, sys.argv[2])
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run_folder", help="the signoff sim folder (its --out) of the model bench")
+    parser.add_argument("image")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--target", required=True, help="the make target of the run")
+    parser.add_argument("--commit", required=True, help="the commit the run was made at")
+    args = parser.parse_args(argv)
+
+    path = os.path.join(args.run_folder, "spec", "model", args.corner, "phase_noise.json")
+    record, freq = load(path)
+    if record["corner"] != args.corner:
+        raise SystemExit(f"phase noise plot: {path} is a run at {record['corner']}, not {args.corner}")
+    os.makedirs(os.path.dirname(os.path.abspath(args.image)), exist_ok=True)
+    plot(record, freq, args.image, f"{args.target} at {args.commit}, {record['run']}")
+    print(f"phase noise plot: drew {args.image} from {path}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])
