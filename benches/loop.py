@@ -92,7 +92,7 @@ def deck(vdd, band, icp_code, vctrl, stop, step, ref_rises=None, close_at=None,
 vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 {chr(10).join(lines)}
-xpll vdd 0 {ports} clk_out fb pll
+xpll vdd 0 {ports} clk_out fb up dn ref_late fb_late pll
 cload clk_out 0 100f
 .ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f}
 .options method=trap
@@ -385,14 +385,14 @@ def transistor_run(folder, fit, point, vdd, step):
     rises = REF_START + T_REF * np.arange(int(open_stop / T_REF) + 1)
     before = cpu_seconds()
     spicerun.run(deck(vdd, band, code, vctrl, open_stop, step, rises,
-                      save=("ref", "fb", "clk_out", "xpll.up", "xpll.dn")), folder, "open")
+                      save=("ref", "fb", "clk_out", "up", "dn")), folder, "open")
     open_cpu = cpu_seconds() - before
-    wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.up)", "v(xpll.dn)"])
+    wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "v(up)", "v(dn)"])
     os.replace(folder / "loop.txt", folder / "open.txt")
     f_open = measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=SETTLED_FROM)
     ref_edges, fb_edges = edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd)
     latency = float(np.mean(ref_edges - rises[:ref_edges.size]))
-    idle = idle_edges(fb_edges, wave["time"], wave["v(xpll.up)"], wave["v(xpll.dn)"], vdd)
+    idle = idle_edges(fb_edges, wave["time"], wave["v(up)"], wave["v(dn)"], vdd)
     print(f"f_preset_mhz = {f_open / 1e6:.4f}")
     print(f"preset_error_pct = {100 * (f_open / target - 1):.4f}")
     print(f"open_first_ref_ns = {ref_edges[0] * 1e9:.3f}")

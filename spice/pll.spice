@@ -1,6 +1,6 @@
 * hydrofeed-ring-pll analog loop
 
-.subckt pll vdd vss ref en_bias bias_fast en_ring en_cp preset b3 b2 b1 b0 icp3 icp2 icp1 icp0 n2 n1 n0 clk_out fb
+.subckt pll vdd vss ref en_bias bias_fast en_ring en_cp preset b3 b2 b1 b0 icp3 icp2 icp1 icp0 n2 n1 n0 clk_out fb up dn ref_late fb_late
 xbias vdd vss en_bias bias_fast i_vi i_cp vmid bias
 xpfd vdd vss ref fb up upb dn dnb ref_late fb_late pfd
 xcp vdd vss en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp
