@@ -1,4 +1,4 @@
-"""Ring bench: band table, vmid reach and source headroom at 940 MHz."""
+"""Ring bench: band table, vmid reach and source headroom at 940 and 750 MHz."""
 
 import os
 import re
@@ -19,6 +19,7 @@ DIV_NETLIST = os.path.join(ROOT, "spice", "div.spice")
 BANDS = range(16)
 VCTRL_LOW = 0.45
 HEADROOM_MHZ = 940.0
+OUTPUT_MHZ = 750.0
 SEARCH_RUNS = 4
 SKIP_CYCLES = 3
 CYCLES = 6
@@ -204,9 +205,9 @@ def source_margin(result, temp, folder, name, includes=None):
     return result["vdd"] - figures["mid"] - abs(figures["vdsat"])
 
 
-def headroom_band(f_min, f_max):
-    """The highest band whose range holds 940 MHz, or None."""
-    target = HEADROOM_MHZ * 1e6
+def headroom_band(f_min, f_max, target_mhz=HEADROOM_MHZ):
+    """The highest band whose range holds the target (940 MHz unless given), or None."""
+    target = target_mhz * 1e6
     inside = [band for band in range(len(f_min)) if f_min[band] <= target < f_max[band]]
     return max(inside) if inside else None
 
@@ -237,17 +238,17 @@ def next_vctrl(known, target):
     return float(np.clip(vctrl, low + margin, high - margin))
 
 
-def headroom_point(band15, vdd, temp, folder, band=15):
-    """Search vctrl for 940 MHz in the band, from the table's points, and return the run nearest to it.
-    None when the band can't reach it."""
+def headroom_point(band15, vdd, temp, folder, band=15, target_mhz=HEADROOM_MHZ):
+    """Search vctrl for the target (940 MHz unless given) in the band, from the table's points, and
+    return the run nearest to it. None when the band can't reach it."""
     known = sorted(band15, key=lambda item: item[0])
-    target = HEADROOM_MHZ * 1e6
+    target = target_mhz * 1e6
     runs = []
     for attempt in range(SEARCH_RUNS):
         if not any(item[1]["f"] <= target for item in known) or not any(item[1]["f"] > target for item in known):
             break
         vctrl = next_vctrl(known, target)
-        result = run_points([(band, vctrl)], vdd, temp, folder, f"headroom{attempt}")[0]
+        result = run_points([(band, vctrl)], vdd, temp, folder, f"headroom{target_mhz:.0f}_{attempt}")[0]
         runs.append((vctrl, result))
         known = sorted(known + [(vctrl, result)], key=lambda item: item[0])
         if abs(result["f"] / target - 1.0) < 0.005:
@@ -276,16 +277,22 @@ def main():
 
     band15 = [(VCTRL_LOW, table[(15, VCTRL_LOW)]), (vmid, table[(15, vmid)]),
               (vctrl_high, table[(15, vctrl_high)])]
-    found = headroom_point(band15, vdd, temp, folder)
 
-    # Fast and cold, band 15 can start above 940 MHz. The same core current is then set up in the
-    # highest band that reaches it, where each source leg carries more, so its margin is the lesser one.
-    headroom_in = 15
-    if found is None:
-        headroom_in = headroom_band(f_min, f_max)
-        if headroom_in is not None:
-            edges = [(VCTRL_LOW, table[(headroom_in, VCTRL_LOW)]), (vctrl_high, table[(headroom_in, vctrl_high)])]
-            found = headroom_point(edges, vdd, temp, folder, headroom_in)
+    def headroom(target_mhz):
+        found = headroom_point(band15, vdd, temp, folder, target_mhz=target_mhz)
+        # Fast and cold, band 15 can start above the target. The same core current is then set up in the
+        # highest band that reaches it, where each source leg carries more, so its margin is the lesser one.
+        band = 15
+        if found is None:
+            band = headroom_band(f_min, f_max, target_mhz)
+            if band is not None:
+                edges = [(VCTRL_LOW, table[(band, VCTRL_LOW)]), (vctrl_high, table[(band, vctrl_high)])]
+                found = headroom_point(edges, vdd, temp, folder, band, target_mhz)
+        return band, found
+
+    headroom_in, found = headroom(HEADROOM_MHZ)
+    # The slow-and-cold crossing's own rule is at 750 MHz, where band 15 may not reach 940 MHz at all
+    band_750, found_750 = headroom(OUTPUT_MHZ)
 
     for band in BANDS:
         print(f"# band {band:2d}: {f_min[band] / 1e6:7.1f} to {f_max[band] / 1e6:7.1f} MHz")
@@ -294,6 +301,12 @@ def main():
     print(f"overlap_pct = {overlap:.1f}")
     print(f"f0_vmid_mhz = {table[(0, vmid)]['f'] / 1e6:.1f}")
     print(f"f15_vmid_mhz = {table[(15, vmid)]['f'] / 1e6:.1f}")
+
+    if found_750 is not None:
+        print(f"band_750 = {band_750}")
+        print(f"f_750_mhz = {found_750[1]['f'] / 1e6:.1f}")
+        print(f"vring_750_v = {found_750[1]['vring']:.3f}")
+        print(f"triode_margin_750_v = {source_margin(found_750[1], temp, folder, 'margin750'):.3f}")
 
     # without a 940 MHz point the headroom rows get no value, so they fail as not measured
     reach = sorted(result["f"] / 1e6 for _, result in band15)

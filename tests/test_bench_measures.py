@@ -654,3 +654,22 @@ def test_leg_device_gives_model_and_sizes(tmp_path):
     with pytest.raises(stimulus.LegError):
         stimulus.leg_device("xmnone", str(path))
     assert stimulus.leg_device("xmsrc").startswith("sky130_fd_pr__pfet_01v8 W=16 L=0.8 ")
+
+
+def test_headroom_band_takes_its_target():
+    f_min = np.linspace(300e6, 1130e6, 16)
+    f_max = f_min * 1.5
+    # 750 MHz lies in bands 4 to 8 of this table, numbered 7 to 11 when reversed
+    assert ring.headroom_band(f_min, f_max, 750.0) == 8
+    assert ring.headroom_band(f_min[::-1], f_max[::-1], 750.0) == 11
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_search_reaches_750(monkeypatch, order):
+    def curve(vctrl):
+        return 600e6 + 500e6 * ((vctrl - 0.45) / 0.85) ** 2
+
+    monkeypatch.setattr(ring, "run_points", lambda points, *rest: [{"f": curve(vctrl)} for _, vctrl in points])
+    vctrl, result = ring.headroom_point(band15(curve)[::order], 1.8, 27, "unused", target_mhz=750.0)
+    assert result["f"] == pytest.approx(750e6, rel=0.005)
+    assert vctrl == pytest.approx(0.45 + 0.85 * 0.3 ** 0.5, abs=5e-3)

@@ -44,3 +44,13 @@ def test_every_crossing_is_a_corner():
         text = handle.read()
     for _, _, _, corner in crossings.RUNS:
         assert f'name = "{corner}"' in text
+
+
+def test_mismatch_run():
+    log = ("buffer sf mismatch: duty_pct=48.89..49.91(sigma 0.297), cpu_s=21.4..27.6(sigma 2.05)\n"
+           "row duty, met on the schematic: 48.89 % (at least 45, at most 55) at sf sample 3; "
+           "10 values from 48.89 to 49.91\n")
+    figures, rows = crossings.parse_log(log, "buffer", "sf")
+    assert figures.startswith("duty_pct=48.89..49.91")
+    assert rows == [("duty", "met on the schematic",
+                     "48.89 % (at least 45, at most 55), worst sample; 10 values from 48.89 to 49.91")]

@@ -27,7 +27,7 @@ RUNS = (
     + [(CORE, "ringcore", "ring_osc (drawn)", corner) for corner in RANGE_CROSSINGS]
 )
 
-ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.+) at (\w+)$")
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.+?) at (\w+)(?: sample \d+; (.+))?$")
 
 
 class CrossingError(RuntimeError):
@@ -38,19 +38,20 @@ def parse_log(text, bench, corner):
     """The bench's figure line and signoff's row lines from one signoff sim log."""
     figures = None
     rows = []
-    prefix = f"{bench} {corner}:"
+    prefixes = (f"{bench} {corner}:", f"{bench} {corner} mismatch:")
     for line in text.splitlines():
         line = line.strip()
-        if line.startswith(prefix):
+        prefix = next((prefix for prefix in prefixes if line.startswith(prefix)), None)
+        if prefix:
             figures = line[len(prefix):].strip()
         elif line.startswith("row "):
             match = ROW_LINE.match(line)
             if not match:
                 raise CrossingError(f"unreadable row line: {line}")
-            name, status, value, where = match.groups()
+            name, status, value, where, spread = match.groups()
             if where != corner:
                 raise CrossingError(f"row {name} is at {where}, not {corner}")
-            rows.append((name, status, value))
+            rows.append((name, status, f"{value}, worst sample; {spread}" if spread else value))
     if figures is None:
         raise CrossingError(f"no figure line for {bench} at {corner}")
     if not rows:
