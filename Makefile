@@ -12,7 +12,7 @@ TUNING_RUN = build/signoff/pll.sim.tuning
 # the commit that a run is made at, taken before it starts, for its plots
 STAMP = commit=$$($(PYTHON) tools/run_stamp.py)
 
-.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise cold-start tuning datasheet-plots cosim gds layout-image crossings
+.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise cold-start tuning datasheet-plots cosim gds layout-image crossings flow
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -78,6 +78,10 @@ datasheet-plots: setup gds
 # logic and bring-up code as build/cosim/pll_cosim.so, then the harness smoke run
 cosim:
 	$(PYTHON) firmware/cosim_smoke.py build/cosim
+
+# logic through the stock OpenROAD flow (benches/flow.py)
+flow:
+	signoff sim $(CONFIG) flow
 
 # ring core layout, drawn afresh each time (about a second), then its picture for the docs
 gds:
