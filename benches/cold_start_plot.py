@@ -96,6 +96,9 @@ def draw(start, lock, target, corner, caption):
     bottom.set_ylabel("code", fontsize=8)
     bottom.set_xlabel("time (µs)", fontsize=8)
     bottom.legend(fontsize=6, loc="lower right")
+    # the trace stays flat after the last event, so the time axis stops a little past it
+    last = max(at for at in start["events"].values() if at is not None) * 1e6
+    bottom.set_xlim(0, min(time_us[-1], 1.25 * last))
     for axes in (top, bottom):
         axes.tick_params(labelsize=7)
         axes.grid(True, linewidth=0.3)
