@@ -54,3 +54,14 @@ def test_mismatch_run():
     assert figures.startswith("duty_pct=48.89..49.91")
     assert rows == [("duty", "met on the schematic",
                      "48.89 % (at least 45, at most 55), worst sample; 10 values from 48.89 to 49.91")]
+
+
+def test_unmeasured_row():
+    log = ("ring ss_cold: f_low_mhz=168.4, f_high_mhz=938.2\n"
+           "row vring_headroom, not measured: 1 of 1 runs gave no value: at ss_cold, no line 'vring_v = number' "
+           "was printed\n")
+    _, rows = crossings.parse_log(log, "ring", "ss_cold")
+    assert rows == [("vring_headroom", "not measured",
+                     "1 of 1 runs gave no value: at ss_cold, no line 'vring_v = number' was printed")]
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_log(log.replace("at ss_cold,", "at tt,"), "ring", "ss_cold")

@@ -27,6 +27,7 @@ RUNS = (
     + [(CORE, "ringcore", "ring_osc (drawn)", corner) for corner in RANGE_CROSSINGS]
 )
 
+UNMEASURED_LINE = re.compile(r"^row (\w+), (not measured): (.+)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.+?) at (\w+)(?: sample \d+; (.+))?$")
 
 
@@ -45,6 +46,12 @@ def parse_log(text, bench, corner):
         if prefix:
             figures = line[len(prefix):].strip()
         elif line.startswith("row "):
+            unmeasured = UNMEASURED_LINE.match(line)
+            if unmeasured:
+                if f"at {corner}," not in line:
+                    raise CrossingError(f"unmeasured row line of another corner: {line}")
+                rows.append(unmeasured.groups())
+                continue
             match = ROW_LINE.match(line)
             if not match:
                 raise CrossingError(f"unreadable row line: {line}")
