@@ -26,11 +26,11 @@ Every row of every bench is met at every crossing except the three cases below. 
 
 **Slow and cold, the ring's 940 MHz point.** At ss_cold band 15 tops out at 938.2 MHz on the extracted ring, so the ring bench's 940 MHz point does not exist and vring_headroom and source_saturation print no value. The 940 MHz point stands in for 750 MHz on an extracted ring that ran slower than the schematic. At this crossing the rule is taken at the current that gives 750 MHz on the extracted ring, and there it holds: VRING is 1.224 V against vdd − 0.45 V = 1.26 V, and the source is 0.178 V out of triode against 0.1 V (band 15, 753 MHz). The ring bench now prints that point at every corner (vring_750_v, triode_margin_750_v). Band 15 at vmid gives 796.9 MHz against 795, which is met with 1.9 MHz to spare.
 
-**Slow and cold, the VI's fast port.** At ss_cold I_unit is 7.99% off its settled value at the first band count (preset_unit_current, 1% line). The boost switch and XMfast are cut off while passing about 1.08 V, so the filtered gate ends low and recovers over some 17 µs, which the search would count through. The preset itself is fine there: vctrl is 0.35 mV and vc1 0.44 mV from vmid at the first count, so the preset switches do pass vmid in time. This is listed in `signoff/pending` as crossing_fast_port. The repair is a low-threshold PMOS half on the boost switch (Design review of the architecture, finding 27).
+**Slow and cold, the VI's fast port.** At ss_cold I_unit is 7.99% off its settled value at the first band count (preset_unit_current, 1% line). The design review of the architecture traced this case to the VI's boost switch and XMfast, which are cut off there while passing about 1.08 V, so the filtered gate ends low and recovers over some 17 µs, and gave a low-threshold PMOS half on the boost switch as the repair (finding 27). The cause was not traced again in this run. The preset itself is fine at this crossing: vctrl is 0.35 mV and vc1 0.44 mV from vmid at the first band count, so the preset switches do pass vmid in time. The miss is listed in `signoff/pending` as crossing_fast_port.
 
 **Fast, hot and low supply, the VI's noise.** At ff_hot_low the fractional I_core noise from the VI and the source legs is 1.382e-15/Hz against the 1.2 line. It is the same row that is open at ss (1.578e-15/Hz), from the VI's own thermal noise at 125 °C. It is listed with that row in `signoff/pending`.
 
-The buffer's duty cycle stays between 47.13% (ss_cold) and 49.91% (ff_hot_low) over 10 samples at each crossing, and 47.74 to 49.31% at sf and fs. The divider counts every modulus at its 1937 MHz test clock at every crossing, which is above 1.3 times the ring's fastest frequency at each of them (1685 MHz at ff_hot_low and 1784 MHz at tt_rc_low). The bias settles within 815.7 ns at worst (ss_cold), and the late taps stay between 1.001 and 1.21 ns.
+Over 10 samples at each crossing the buffer's duty cycle stays between 47.13% (ss_cold) and 49.91% (ff_hot_low), and 47.74 to 49.31% at sf and fs. The divider counts every modulus at its 1937 MHz test clock at every crossing, which is above 1.3 times the ring's fastest frequency at each of them (1685 MHz at ff_hot_low and 1784 MHz at tt_rc_low). The bias settles within 815.7 ns at worst (ss_cold), and the late taps stay between 1.001 and 1.21 ns.
 
 ## Every result
 
