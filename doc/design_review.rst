@@ -143,12 +143,12 @@ Review of the revised plan
      - The VI's new 20 kHz filter had no fast path, so the band search counted before I_unit existed.
      - serious
      - vi has a fast port, driven by bias_fast, that shorts the filter resistor and adds eight reference units while the bias settles.
-     - Project row ``preset_unit_current`` (preset bench, I_unit's error at the first band count from every node at 0 V) at every corner.
+     - Project row ``preset_unit_current`` (preset bench, I_unit's error at the first band count from every node at 0 V) at every corner. At ss, 1.71 V and -40 °C it misses (7.99%, ``doc/crossings.md``), listed as ``crossing_fast_port``.
    * - 17
      - The source's headroom was only checked hot; at ss, 1.71 V and -40 °C the ring needs more core voltage.
      - serious
      - The headroom rule holds at the slow-and-cold crossing too.
-     - Run once on the extracted ring at ss, 1.71 V and -40 °C: 750 MHz at VRING 1.224 V with the source 0.178 V out of triode (``doc/notes/ring-extracted.md``).
+     - The ring bench prints VRING and the source's margin at 750 MHz at every corner (``vring_750_v``, ``triode_margin_750_v``), and ``make crossings`` runs it at ss, 1.71 V and -40 °C on the extracted ring: 753 MHz at VRING 1.224 V with the source 0.178 V out of triode (``doc/crossings.md``).
    * - 18
      - The temperature slope was set against the whole 23.7%, half of which was I_unit's own rise.
      - serious
