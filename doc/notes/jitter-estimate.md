@@ -61,7 +61,7 @@ The fractional I_core noise at 1 MHz is 4.6e-15/Hz from the bias and 9.5e-14/Hz 
 
 ![Phase noise by source at ss](../img/phase_noise_ss.png)
 
-The plot is drawn by `benches/phase_noise_plot.py` from the ss run's `phase_noise.json` (model, estimate, schematic), and `make jitter` repeats the run and the plot.
+The plot is no longer that of the run in the tables above. It is drawn by `benches/phase_noise_plot.py` from the `phase_noise.json` of the model bench at ss on 39bd66e, with the extracted ring and the present VI and bias (model, estimate, 7.06 ps in all), and `make phase-noise` repeats the run and redraws it with its tt twin.
 
 The estimate took 160 CPU-seconds a corner in these runs (170 to 210 in earlier runs with more simulations sharing the machine), plus two or three short runs of the vctrl search. The impulse-sensitivity transient (36,780 time points) is most of it.
 
