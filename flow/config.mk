@@ -16,6 +16,9 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and repair
+# buffer_ports would pick a delay cell (clkdlybuf4s15_1, 0.33 ns at slow) for every port,
+# and on up and dn that delay lowers the phase test's threshold, so it gets buf_2.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
 export HOLD_SLACK_MARGIN = 0.1
