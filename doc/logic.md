@@ -128,4 +128,6 @@ Result of `signoff sim signoff/pll.toml logic` with the first, provisional table
 
 The planted slip `tests/faults/band_search_inverted.patch` inverts the search's comparison. Applied to a copy by hand, it gave 51 failed checks on the same bench. Other changes we tried on a copy, and the checks they failed, are in `doc/notes/logic-first-cut.md`.
 
+The logic also goes through the stock OpenROAD-flow-scripts flow on sky130hd (bench `flow`, `make flow`), with only a short config and the SDC in `flow/`. The flow repairs and times a slow and a fast corner with a 5% derate, early and late, and the bench reads the routed design's DRC count, the worst setup and hold slack of both corners, and the derate that the timer applied. The SDC times fb at 200 MHz, because the band search counts it in every band, and bounds every crossing with a max delay rather than a false path. In the run of 8b6b44f the routed design had no violations, the worst setup slack was 0.315 ns and the worst hold slack 0.086 ns, in 3.5 CPU-minutes. The setup, constraints and figures are in `doc/notes/logic-flow.md`.
+
 The RTL reads cleanly in `verilator --lint-only -Wall` and in `yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl; check -assert"`, with no latches. The only note from Yosys is ABC's remark that a network it was given is combinational, which it prints for the purely combinational part of the design. The bench passes a default time unit to Icarus through `tests/logic/timescale.sv`, because the RTL carries no timescale of its own.
