@@ -31,8 +31,8 @@ signoff: gds
 # whole loop at tt, with the lock-transient plot
 # The plot is drawn even when signoff sim fails, and the target then names the rows that were not met.
 loop: setup gds
-	status=0; signoff sim $(CONFIG) loop --corner tt || status=$$?; \
-	$(PYTHON) benches/lock_plot.py $(RUNS) doc/img/lock_tt.png || status=1; \
+	$(STAMP) || exit 1; status=0; signoff sim $(CONFIG) loop --corner tt || status=$$?; \
+	$(PYTHON) benches/lock_plot.py $(RUNS) doc/img/lock_tt.png "make $@ at $$commit" || status=1; \
 	exit $$status
 
 # open-loop step runs at every corner (doc/notes/loop-step.md)
@@ -88,7 +88,7 @@ gds:
 	$(LAYOUT_PYTHON) layout/ring_osc.py build/gds/ring_osc.gds
 
 layout-image: gds
-	$(LAYOUT_PYTHON) layout/plot.py build/gds/ring_osc.gds doc/img/ring_osc_layout.png
+	$(STAMP) && $(LAYOUT_PYTHON) layout/plot.py build/gds/ring_osc.gds doc/img/ring_osc_layout.png "make $@ at $$commit"
 
 # each block's shortest bench at the crossings outside the sign-off corners (doc/crossings.md)
 crossings: setup gds

@@ -19,7 +19,7 @@ class TableError(ValueError):
     pass
 
 
-def draw(run, target):
+def draw(run, target, caption=None):
     vctrl = np.loadtxt(run / "vctrl.txt", ndmin=2)
     errors = np.loadtxt(run / "phase_error.txt", ndmin=1)
     transistor_errors = transistor_vctrl = None
@@ -40,8 +40,10 @@ def draw(run, target):
     bottom.set_xlabel("time after the pump is enabled (µs)")
     bottom.axhline(0, color="grey", lw=0.5)
     top.set_title("Phase step of 0.5 ns at tt, N = 15 (loop bench): settling run with the fitted oscillator\n"
-                  "and divider, and the transistor run's cycles (schematic)", fontsize=8)
-    figure.tight_layout()
+                  "and divider, and the transistor run's cycles (extracted ring, other blocks schematic)", fontsize=8)
+    if caption:
+        figure.text(0.5, 0.005, caption, ha="center", va="bottom", fontsize=7, color="dimgrey")
+    figure.tight_layout(rect=(0, 0.03 if caption else 0, 1, 1))
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)
 
@@ -79,11 +81,11 @@ def failing_rows(table_path):
     return failing
 
 
-def main(spec_folder, target):
+def main(spec_folder, target, caption=None):
     spec_folder = Path(spec_folder)
     run = spec_folder / RUN
     if (run / "vctrl.txt").is_file() and (run / "phase_error.txt").is_file():
-        draw(run, target)
+        draw(run, target, caption)
         print(f"lock_plot: drew {target} from {run}")
     else:
         print(f"lock_plot: the loop run left no lock transient in {run}, so {target} was not drawn")
@@ -100,6 +102,6 @@ def main(spec_folder, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: lock_plot.py SPEC_FOLDER OUTPUT.png")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: lock_plot.py SPEC_FOLDER OUTPUT.png [CAPTION]")
     sys.exit(main(*sys.argv[1:]))

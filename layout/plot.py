@@ -25,7 +25,7 @@ def with_note(png, text):
     return png[:header_end] + chunk + png[header_end:]
 
 
-def main(gds, png):
+def main(gds, png, run=None):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(LAYER_PROPERTIES)
@@ -50,11 +50,11 @@ def main(gds, png):
     with open(png, "rb") as handle:
         image = handle.read()
     with open(png, "wb") as handle:
-        handle.write(with_note(image, NOTE))
+        handle.write(with_note(image, NOTE + (f" Drawn by {run}." if run else "")))
     print(f"wrote {png} ({len(image) // 1024} kB)")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot.py LAYOUT.gds IMAGE.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot.py LAYOUT.gds IMAGE.png [RUN]")
+    main(*sys.argv[1:])
