@@ -912,9 +912,8 @@ def exhaust_scales(fit):
             "saturated": (15, SATURATED * 15 * F_REF / top)}
 
 
-# The jitter row is set at ss and its stretch row at tt. The supply-ripple stretch row is printed
-# where the estimate runs, and at ff the estimate's three CPU-minutes are saved.
-JITTER_CORNERS = ("tt", "ss")
+# The jitter row is set at ss and its stretch row at tt, but the supply-ripple stretch row is printed
+# at every corner, so the estimate runs at every corner.
 JITTER_FIGURES = ("rj_ps", "rj_ring_ps", "rj_bias_ps", "rj_vi_source_ps", "rj_pump_filter_ps", "ripple_jitter_ps")
 
 
@@ -1002,9 +1001,6 @@ def model_bench():
     print(f"fw_exhaust_reported = {summary['fw_exhaust_reported']}")
 
     # random jitter is an estimate from .noise and the ring's impulse sensitivity
-    if corner not in JITTER_CORNERS:
-        print(f"# jitter estimate not run at {corner}: its rows are set at {' and '.join(JITTER_CORNERS)}")
-        return
     figures = jitter_figures(folder, fit, points)
     for name in JITTER_FIGURES:
         print(f"{name} = {figures[name]:.3f}")

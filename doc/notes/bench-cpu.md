@@ -130,7 +130,7 @@ The fit first counted four periods a point. At ff that let the saturated exhaust
 
 The paired after run's folder was emptied by the next run before its table was kept, so three of its lines are missing. Their time points are those of the earlier after run, which had the same code. With six periods the fit takes 24,732 time points at tt instead of 19,191 (41,195 before).
 
-The fit and the PFD run now cost about half of what they did, but the jitter estimate is unchanged and is about 40% of the bench at tt and ss, so the bench as a whole stays at about three quarters of its CPU there. Its sensitivity runs move by several percent with the step or the start (see above), so they need a study of their own before they are cut. At ff, where the jitter estimate does not run, the cut is larger.
+The fit and the PFD run now cost about half of what they did, but the jitter estimate is unchanged and is about 40% of the bench at tt and ss, so the bench as a whole stays at about three quarters of its CPU there. Its sensitivity runs move by several percent with the step or the start (see above), so they need a study of their own before they are cut. At ff, where the jitter estimate did not run then, the cut was larger. The estimate now runs at ff as well, because the supply-ripple stretch row is printed at every corner.
 
 | Figure | tt before | tt, 6 periods | tt, 4 periods | ff before | ff, 4 periods | ff, 6 periods |
 |---|---|---|---|---|---|---|
