@@ -15,63 +15,27 @@ hydrofeed-ring-pll is a clock-multiplying PLL for the PHY of a stacked-memory in
 
 The loop is a tri-state PFD, a current-steering charge pump with replica bias, and a second-order passive filter (24 kΩ, 20 pF, 0.5 pF). The filter voltage sets the ring's current through a V-to-I converter, and a 4-bit DAC of extra source legs picks one of 16 bands, so the core current is (4 + band) units. A level-restoring buffer brings the ring to full rail, and three TSPC 2/3 cells divide it back to the reference. Synthesisable logic clocked by the reference brings the loop up, searches the band, sets the pump current from a table over band and N, and watches lock with a count and a phase test. C bring-up code drives it through a small register bus.
 
+The datasheet (`doc/datasheet.md`) gives the pins, registers, bring-up sequence, operating conditions and every row with its figure at each corner. The crossings of the specified ranges that no sign-off corner holds are recorded in `doc/crossings.md`, and the release check in `doc/release.md`.
+
 ## Results
 
-All figures below come from one run of `make test` in a clean clone of aa2b020 (`signoff run` on each configuration) at the three corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). Figures in bold miss their limit and stand on the pending list. The source column says where a figure comes from: the extracted layout (the drawn ring core's extraction with the other blocks as schematics), the schematic (transistors with junction areas and estimated wire loads), or the behavioural model fitted at that corner to blocks that include the extracted ring. The noise and preset benches hold the source legs alone, which they take from the ring's schematic.
+The figures below come from `signoff run --release` on both configurations in a clean clone of RELCOMMIT, at the three corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). They are the specification's rows. The datasheet holds the project's own rows too. A figure in bold misses its limit and stands on the pending list. The source column says where a figure comes from: the extracted layout (the drawn ring core's extraction, with the other blocks as schematics), the schematic (transistors with junction areas and estimated wire loads), or the behavioural model fitted at that corner to blocks that include the extracted ring.
 
-| Figure | Limit | tt | ss | ff | Source, bench |
-|---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.45 V (MHz) | ≤ 400 | 208.1 | 164.1 | 272.9 | extracted layout, ring |
-| Highest frequency, band 15 at vdd − 0.5 V (MHz) | ≥ 750 | 1272.0 | 1018.4 | 1644.7 | extracted layout, ring |
-| Least band overlap (%) | ≥ 10 | 66.5 | 71.6 | 63.2 | extracted layout, ring |
-| Band 0 at vmid (MHz) | ≤ 377 | 279.7 | 225.3 | 361.8 | extracted layout, ring |
-| Band 15 at vmid (MHz) | ≥ 795 | 1053.7 | 818.7 | 1386.8 | extracted layout, ring |
-| VRING at 940 MHz (V) | ≤ 1.26 (ss) | 1.113 | 1.079 | 1.118 | extracted layout, ring |
-| Source V_SD − V_DSAT at 940 MHz (V) | ≥ 0.1 | 0.320 | 0.214 | 0.410 | extracted layout, ring (one leg from the schematic at the run's vgp and VRING) |
-| Band held from one temperature extreme to the other, least vctrl margin (mV) | ≥ 50 | 292.7 | 265.4 | 275.5 | extracted layout, temperature |
-| Ring core alone, band 15 over band 0 at one gate voltage | ≥ 1.875 | 3.792 | 3.560 | 3.943 | extracted layout, ringcore (`signoff/ring_osc.toml`) |
-| Fractional I_core noise at 1 MHz, bias (1e-15/Hz) | ≤ 1.2 | 0.0010 | 0.0053 | 0.0003 | schematic, noise |
-| Fractional I_core noise at 1 MHz, VI and source (1e-15/Hz) | ≤ 1.2 | 0.8613 | **1.5776** | 0.5436 | schematic, noise |
-| Divider miscounts, N = 8 to 15 at 1.3 × f_max(ff) | 0 | 0 | 0 | 0 | schematic, divider |
-| clk_out duty cycle at 750 MHz, least to greatest over 10 mismatch samples (%) | 45 to 55 | 47.93 to 48.93 | 48.17 to 49.39 | 48.06 to 48.91 | extracted layout, buffer |
-| vctrl − vmid at the first band count (mV) | ≤ 10 | 0.0001 | 0.0058 | 0.0002 | schematic, preset |
-| I_unit error at the first band count (%) | ≤ 1 | 0.1126 | 0.7041 | 0.1029 | schematic, preset |
-| Bias settling after en, fast high (ns) | ≤ 1000 | 672.8 | 923.8 | 487.1 | schematic, bias |
-| Late tap delay (ns) | 0.6 to 1.6 | 1.001 | 1.297 | 0.760 | schematic, pfd_late |
-| Loop locked at 750 MHz, N = 15 | 1 | 1 | 1 | 1 | loop, both runs |
-| Reference spur at 750 MHz, worst of 8 mismatch samples (dBc) | ≤ −35 | −90.14 | −88.75 | −91.75 | extracted layout (Kvco), pump |
-| Static phase error (ps) | ≤ 150 | 16.42 | 15.69 | 12.72 | loop, settling run |
-| Phase error slope over the last 10 cycles (ps a cycle) | within ±0.1 | 0.0088 | 0.0134 | −0.0315 | loop, settling run |
-| Power at 750 MHz (mW) | ≤ 14 (tt) | 4.593 | 3.784 | 5.362 | extracted layout, loop transistor run |
-| Model against transistors, phase step (%) | ≤ 20 | 9.29 | 9.73 | 6.23 | model against the loop's transistor run |
-| Bandwidth at N = 8 (MHz) | 1.5 to 3.5 | 2.038 | 1.876 | 1.807 | model |
-| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.119 | 1.752 | 2.353 | model |
-| Phase margin at N = 8 (°) | ≥ 50 | 64.80 | 65.09 | 63.88 | model |
-| Phase margin at N = 15 (°) | ≥ 50 | 64.52 | 65.70 | 63.39 | model |
-| Cold start to lock, bring-up code (µs) | ≤ 25 | 8.660 | 8.020 | 8.500 | model |
-| Bring-up code locks at N = 8 and 15 | 1 | 1 | 1 | 1 | model |
-| Bring-up code reports an exhausted search | 1 | 1 | 1 | 1 | model |
-| Random jitter at 750 MHz, 10 kHz to 25 MHz (ps) | ≤ 12 (ss), stretch ≤ 10 (tt) | 4.890 | 7.061 | not run | model, estimate |
-| Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 411.143 | 312.906 | not run | model, estimate |
-| Logic bench failed checks / exhaust flagged / reset unknowns | 0 / 1 / 0 | 0 / 1 / 0 | – | – | Icarus, tt only |
+RESULTS_TABLE
 
-The spur row combines the ring's Kvco at 750 MHz with the vctrl ripple at 50 MHz at the phase offset where the pump's net charge is zero, both on transistors in each sample's mismatch (`doc/notes/pump-bench.md`).
+The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error comes from the settling run, and the power and the model's agreement from the transistor run.
 
-The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench now makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error and its slope come from the settling run, and the power and the model's agreement from the transistor run. In this run `make test` took 109.6 CPU-minutes, and the whole of `.ci/run` 1405 s on 8 cores, under the lines of 180 CPU-minutes and 35 minutes. The loop bench took 366 s a corner on average, the buffer bench 24 CPU-seconds a sample and the pump bench 39. An earlier host ran every ngspice run at about 2.8 times this CPU (172.5 CPU-minutes and 36.3 minutes for the benches of 8076bf2, against 66.9 and about 16 here), and on such a host the present benches would pass 180 CPU-minutes (listed as ci_time_slow_host). The jitter estimate runs at tt and ss only, where its rows are set.
+The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The supply-ripple figure is large because the ring moves about 300 MHz/V with vdd through the VI's sinks, which is listed as supply_sensitivity.
 
-The duty row is the clk_out duty cycle at 750 MHz in the band that the search picks, after a vctrl search, with the ring, buffer and first divider cell fed by bias and VI (`doc/notes/buffer-duty.md`).
-
-The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The plot below is drawn by `benches/phase_noise_plot.py` from the model bench's run at ss in the same run (`make phase-noise` redraws it).
-
-![Phase noise by source at ss (model, estimate)](doc/img/phase_noise_ss.png)
-
-The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which CI prints. The main open row is the VI's current noise at ss, which rose above its line when the bias slope was steepened to hold a band over temperature (`doc/notes/retune-vi-bias.md`).
+CPU_PARAGRAPH
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
-The lock transient above is the loop bench at tt from `make loop` in the same clean clone of aa2b020, drawn by `benches/lock_plot.py`. The line is the settling run and the dots are the transistor run's cycles (extracted ring, the other blocks as schematics). Both start at N = 15 in the band that the model's fit picks, with vctrl and vc1 at the fitted lock voltage and the reference 0.5 ns ahead of fb, and the model runs the same phase step for the agreement figure. The tuning curves below are from `make tuning` (`benches/tuning_plot.py`, schematic, tt), run on the present VI and bias. The dotted line is vmid.
+![Phase noise by source at ss (model, estimate)](doc/img/phase_noise_ss.png)
 
-![Tuning curves at tt](doc/img/tuning_tt.png)
+![Tuning curves at tt, ss and ff on the extracted ring](doc/img/tuning_corners.png)
+
+The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which CI prints. The one open row of the specification's configuration is the VI's current noise at ss, which rose above its line when the bias slope was steepened to hold a band over temperature (`doc/notes/retune-vi-bias.md`). The datasheet's plots section explains each plot and adds phase noise at tt and the cold start.
 
 ## Blocks
 
@@ -86,7 +50,7 @@ The lock transient above is the loop bench at tt from `make loop` in the same cl
 | buffer | `spice/buffer.spice` | vdd vss in clk_out clk_div |
 | div23 | `spice/div23.spice` | vdd vss clk p modin modout out |
 
-`spice/div.spice` chains the three 2/3 cells (N = 8 + 4·n2 + 2·n1 + n0) and `spice/pll.spice` is the whole analog loop. Both are included by the benches and are not cells of their own. The pfd's late taps are ref and fb delayed about 1 ns, for the logic's phase test.
+`spice/div.spice` chains the three 2/3 cells (N = 8 + 4·n2 + 2·n1 + n0) and `spice/pll.spice` is the whole analog loop. Both are included by the benches and are not cells of their own. The pfd's late taps are ref and fb delayed about 1 ns, for the logic's phase test, and pll brings them out with up, dn and fb for the logic (its pins are in the datasheet).
 
 The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-up code and its co-simulation harness in `firmware/` (`doc/firmware.md`), and the behavioural model in `model/` and `benches/modelfit.py` (`doc/model.md`).
 
@@ -94,7 +58,7 @@ The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-
 
 | Bench | Script | What it prints |
 |---|---|---|
-| ring | `benches/ring.py` | f_low_mhz, f_high_mhz, overlap_pct over 16 bands at vctrl 0.45 V and vdd − 0.5 V; f0_vmid_mhz, f15_vmid_mhz; vring_v and triode_margin_v at 940 MHz |
+| ring | `benches/ring.py` | f_low_mhz, f_high_mhz, overlap_pct over 16 bands at vctrl 0.45 V and vdd − 0.5 V; f0_vmid_mhz, f15_vmid_mhz; vring_v and triode_margin_v at 940 MHz, and vring_750_v and triode_margin_750_v at 750 MHz |
 | temperature | `benches/temperature.py` | the ring's speed-up at a fixed current from −40 to 125 °C, and hold_margin_mv for a band chosen at vmid at one temperature extreme and held at the other, at N = 8 and 15 |
 | noise | `benches/pathnoise.py` | fractional I_core noise at 1 MHz from the bias and from the VI with the source legs (.noise), and the largest device |
 | buffer | `benches/duty.py` | duty_pct of clk_out at 750 MHz (N = 15) in the band that the search picks, found by a vctrl search, with f_out_mhz, band, vctrl_v, div_duty_pct for clk_div and cpu_s |
@@ -102,25 +66,42 @@ The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-
 | preset | `benches/preset.py` | vctrl_error_mv and i_unit_error_pct at the first band count, from every node at 0 V |
 | bias | `benches/bias.py` | settle_ns after en with fast high, the unit currents over temperature, vmid |
 | pfd_late | `benches/pfd_late.py` | the late taps' delay and their mismatch |
-| model | `benches/loop.py model` | bandwidth and phase margin at N = 8 and 15, lock_us from a cold start under the bring-up code, fw_locked, fw_exhaust_reported, and at tt and ss the jitter estimate by source and ripple_jitter_ps |
+| model | `benches/loop.py model` | bandwidth and phase margin at N = 8 and 15, lock_us from a cold start under the bring-up code, fw_locked, fw_exhaust_reported, and the jitter estimate by source and ripple_jitter_ps |
 | loop | `benches/loop.py loop` | a phase step at N = 15 in two runs: locked from both, spe_ps and spe_slope_ps from the settling run (behavioural oscillator and divider), power_mw and agree_pct (against the model's run of the same step) from the transistor run |
 | pump | `benches/pump.py` | spur_dbc over 8 mismatch samples from kvco_mhz_per_v (in the band that the search picks for N = 15) and ripple_uv at phase_offset_ps, where the pump's net charge is zero, with cpu_s |
 | logic | `benches/logic.py` | failures, exhaust_flagged and reset_unknowns from the logic's self-checking testbench in Icarus |
 | cosim | `firmware/cosim_smoke.py` | the bring-up code in its d_cosim harness with digital stimuli, logic only |
+| flow | `benches/flow.py` | route_violations, setup_slack_ns, hold_slack_ns and derate_pct of the logic after the stock OpenROAD flow on sky130hd, at its slow and fast corners (`doc/notes/logic-flow.md`) |
+| tuning | `benches/tuning_plot.py bench` | the tuning curves of bands 0, 3, 7, 11 and 15 for the datasheet plot; no row uses it, so `signoff run` leaves it out |
 | ringcore | `benches/ringcore.py` | span_ratio of band 15 over band 0 on the extracted ring core alone, vgp held at the voltage of one source leg at 80 uA, with f0_mhz, f15_mhz and vgp_v (`signoff/ring_osc.toml`) |
 
 Every bench simulates the blocks at the corner through the netlists that signoff hands it, so the model's fit moves with any change to a block. Each command bench exits non-zero when a simulation fails or a figure can't be read.
 
 ## Running it
 
-The project needs the `signoff` command, which is installed on the design machines and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog, Verilator, OpenVAF, Yosys, a C compiler and the SKY130 PDK under `$PDK_ROOT`.
+The project needs the `signoff` command, which is installed on the design machines and is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog, Verilator, OpenVAF, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module, a C compiler and the SKY130 PDK under `$PDK_ROOT`.
 
 ```
 make loop     # the loop bench at tt: lock figures, and doc/img/lock_tt.png
 make test     # measurement tests, the GDS, then signoff run on every configuration in signoff/, with the CPU time it took
 ```
 
-`make loop` always draws the plot when the run left its files, and then exits non-zero, naming the rows, if any row was missed or not measured. Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make temperature`, `make noise`, `make buffer`, `make divider`, `make preset`, `make bias`, `make model` and `make pump` (typical corner), or `signoff sim signoff/pll.toml BENCH --corner ss`. `make phase-noise` runs the model bench at ss and redraws the phase-noise plot, `make loopstep` repeats the open-loop time-step runs of `doc/notes/loop-step.md`, and `make cosim` builds the harness into `build/cosim` and runs its smoke decks.
+`make loop` always draws the plot when the run left its files, and then exits non-zero, naming the rows, if any row was missed or not measured. Both install the Python packages of `requirements.txt` first. `.ci/run` calls `make test`. Single benches run with `make ring`, `make temperature`, `make noise`, `make buffer`, `make divider`, `make preset`, `make bias`, `make model` and `make pump` (typical corner), `make flow`, or `signoff sim signoff/pll.toml BENCH --corner ss`.
+
+These targets are run outside CI and their results are recorded in the documents:
+
+| Target | What it does |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specified ranges (`doc/crossings.md`) |
+| `make tuning` | the tuning bench at tt, ss and ff, and `doc/img/tuning_corners.png` |
+| `make phase-noise` | the model bench at tt and ss, and the phase-noise plots by source |
+| `make cold-start` | the model bench at tt, and the cold-start plot |
+| `make datasheet-plots` | the three above from one model run at tt and ss and one tuning run |
+| `make layout-image` | the GDS, and `doc/img/ring_osc_layout.png` |
+| `make loopstep` | the open-loop time-step runs of `doc/notes/loop-step.md` |
+| `make cosim` | the d_cosim harness in `build/cosim`, and its smoke decks |
+
+Each plot names the make target and the commit it was drawn at.
 
 ## Layout
 
@@ -144,6 +125,8 @@ The ring moved by at most 2.2%, so the bands, the pump table and the fit were ke
 
 ## Documents
 
+- `doc/datasheet.md` is the IP's datasheet, with every row's figure at each corner and the plots.
+- `doc/crossings.md` records the crossings runs, and `doc/release.md` the release check.
 - `doc/design_review.rst` keeps the findings of the reviews of the plan and what covers each.
-- `doc/logic.md`, `doc/firmware.md` and `doc/model.md` describe the logic, the bring-up code and the model.
+- `doc/logic.md`, `doc/firmware.md` and `doc/model.md` describe the logic, the bring-up code and the model, and `doc/notes/logic-flow.md` the logic's flow.
 - `doc/notes/` holds a short note for each design failure met so far, with its cause and fix, and the records of the runs behind the design choices.
