@@ -187,3 +187,164 @@ Noise of the current path
      - serious
      - The VI was redesigned. No small device copies into the gate line with gain. The fixed share is one large degenerated NMOS on a filtered gate, and the transconductor share is folded and copied 1:1 by a degenerated pair.
      - Rows ``vi_current_noise`` and ``bias_current_noise``, and the model's jitter estimate (row ``jitter``). Before and after in ``doc/notes/vi-noise.md``.
+
+The findings below came after the logic, the model and the drawn ring had landed. Their fixes are planned and mostly not built yet, so each names the key under which ``signoff/pending`` lists it.
+
+Review of the landed design at the crossings
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - vdd ± 10 mV with vctrl at vmid, band 10 and VRING held: I_core moves 0.41/V at tt and 0.54/V at 1 MHz, about 280 MHz/V of ring frequency at tt and 1350 MHz/V at ss, −40 °C and 1.71 V. The VI's sinks set it, not the source legs (0.065/V).
+     - serious
+     - Planned: raise the gate line with low-threshold source legs and diodes, then cascode the legs through a W = 48 µm band switch. Not built yet.
+     - Project row supply_sensitivity (d ln f/d vdd at most 0.05/V at 750 MHz), not built yet, pending ``supply_sensitivity``. ripple_jitter is printed at every corner meanwhile.
+   * - 24
+     - At −40 °C and 1.71 V the pump's DN current dies above about 1.27 V of vctrl, because cp_gm's NMOS pair loses its load's headroom.
+     - serious
+     - Planned: low-threshold loads in cp_gm. Not built yet.
+     - Pump rows of UP and DN within 5% up to vdd − 0.4 V and a model case from vctrl parked high, not built yet, pending ``review_pump_top``.
+   * - 25
+     - XMfix is 0.10 to 0.14 V into triode at −40 °C and 1.71 V on every process, and I_unit spans 0.81 to 1.22 of its vmid value.
+     - serious
+     - Planned: the raised gate line of finding 23. Not built yet.
+     - Project row vi_sink_margin, not built yet, pending ``review_vi_sinks``, and ``vi_tuning_span``.
+   * - 26
+     - The bias's CTAT branch leaves saturation at −40 °C and 1.71 V, so I_VI and I_CP move 1.2 to 1.7% per 10 mV of supply.
+     - serious
+     - Planned: low-threshold Mc_d and longer quarter devices. Not built yet.
+     - A bias row on d ln I_VI/d vdd, not built yet, pending ``review_bias_ctat``.
+   * - 27
+     - At ss, −40 °C and 1.71 V the VI's fast port is cut off and I_unit is off at the first band count.
+     - serious
+     - Planned: a low-threshold PMOS half on the boost switch. Not built yet.
+     - Preset bench at the crossing (``make crossings``): 7.99% against 1% (``doc/crossings.md``), pending ``crossing_fast_port``.
+   * - 28
+     - Kvco falls at both ends of vctrl, where a band held across the temperature range locks.
+     - moderate
+     - Planned: bandwidth and margin read at the lock voltage of a band held from the other extreme. Not built yet.
+     - Model rows at those lock points, not built yet, pending ``review_kvco_ends``.
+   * - 29
+     - With band 15 saturated 0.05% slow, lock is high for 36 cycles and the bring-up code reports success before cal_fail rises.
+     - serious
+     - Planned: lock held off while edge is set, or the bring-up code keeps polling for a slip period. Not built yet.
+     - The logic bench's 0.05% case checks that lock is off at its end and that cal_fail rises. The review's case, with lock high for 36 cycles and the bring-up code reading it, is not run yet. Pending ``review_saturated_report``.
+   * - 30
+     - A DIV written while locked with auto_recal set is applied by the next hardware search after a loss of lock.
+     - serious
+     - Planned: DIV copied into the running N only on start. Not built yet.
+     - The n_while_locked logic case with auto_recal set, not built yet, pending ``review_div_while_locked``.
+   * - 31
+     - The divider bench clocks at a fixed 1937 MHz, 1.18 times f_high at ff, not 1.3 times.
+     - moderate
+     - Planned: the test clock from a ring run at the corner. Not built yet.
+     - divider_counts at a fixed 1937 MHz, which is above 1.3 times f_high at every crossing run (``doc/crossings.md``) but not at ff. Pending ``review_divider_clock``.
+   * - 32
+     - The spur is interpolated from three runs, never simulated at its offset.
+     - moderate
+     - Planned: a fourth run at the found offset gives the figure. Not built yet.
+     - Pending ``review_spur_offset``.
+   * - 33
+     - Benches load i_cp with a copy that differs from the pump's diode, and write vmid by hand.
+     - minor
+     - Planned: the benches take the pump's diode and the bias's vmid from the blocks.
+     - Pending ``pump_diode_copies``.
+   * - 34
+     - The buffer has no enable, so with the ring stopped it and the divider draw 0.23 to 0.57 mA.
+     - minor
+     - Planned: an enable that parks the outputs low.
+     - Pending ``review_buffer_enable``.
+   * - 35
+     - The ring's share of the jitter estimate has no independent check.
+     - moderate
+     - Planned: a transient with seeded noise currents sized from .noise, compared with the estimate's ring term.
+     - Pending ``review_ring_noise_check``.
+   * - 36
+     - The model's filter is plain elements where the specification names a Verilog-A filter.
+     - minor
+     - Planned: a Verilog-A filter with the fitted R, C1 and C2.
+     - Pending ``review_model_filter``.
+
+Review of the supply rejection, fallback mode and quadrature output
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 37
+     - A 3:1 interpolator on ring2 and ring4 gives about 74°, and its front ends slow the ring by 2.6%.
+     - serious
+     - The quadrature output is planned as a delay-locked line on clk_out. Not built yet.
+     - Pending ``quadrature_output``.
+   * - 38
+     - vmode through the VI's en pulls vgp to vdd and loads the OTA with about 2 mS.
+     - serious
+     - Planned: a vmode input of vi, and the ring's band inputs at 15 in vmode. Not built yet.
+     - Pending ``fallback_mode``.
+   * - 39
+     - A vmode reference from a bias sink is noisy and follows vdd.
+     - serious
+     - Planned: a filtered ladder reference with a fast bypass, and the body term printed on its own. Not built yet.
+     - Pending ``fallback_mode``.
+   * - 40
+     - Neither cascode width first planned keeps the source out of triode at ss.
+     - serious
+     - Planned: a W = 48 µm band switch, with VRING's capacitance checked against 2 pF. Not built yet.
+     - source_saturation at every corner as now, and pending ``supply_sensitivity``.
+   * - 41
+     - The new benches would pass the 180 CPU-minute line.
+     - serious
+     - Planned: vmode in a bench of its own within 25 CPU-minutes, and the quadrature line's samples from open-loop points.
+     - make test prints its CPU total. Pending ``fallback_mode`` and ``quadrature_output``.
+
+Review of the delay-locked quadrature line
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 42
+     - Start-up can stick at the shortest delay when a clk edge reaches the detector first.
+     - serious
+     - Planned: the detector's clk side held until the first line edge after en.
+     - Pending ``quadrature_output``.
+   * - 43
+     - The delay range allows a lock at two periods.
+     - serious
+     - Planned: two ranges picked from N, en dropped on a loss of lock, and a self-check.
+     - Pending ``quadrature_output``.
+   * - 44
+     - Only the first cell carries the tap's load.
+     - serious
+     - Planned: a copy of the driver's input on cells 2 to 4.
+     - Pending ``quadrature_output``.
+   * - 45
+     - Nothing holds the falling edge at 90°.
+     - serious
+     - Planned: cells of two equal inverters, angle rows on both edges, duties within 0.8%.
+     - Pending ``quadrature_output``.
+   * - 46
+     - Locked mismatch samples do not fit in CI.
+     - serious
+     - Planned: each sample's lock control from open-loop points, one closed-loop run a corner.
+     - Pending ``quadrature_output``.
