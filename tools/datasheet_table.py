@@ -33,11 +33,11 @@ SOURCES = {
 
 # rows whose figure comes from one of the loop bench's two runs, or is an estimate
 NOTES = {
-    "static_phase_error": "settling run: transistor bias, pfd, cp and lf with the fitted oscillator and divider",
-    "spe_settled": "settling run",
-    "jitter": "model, estimate",
-    "jitter_typical": "model, estimate",
-    "ripple_jitter": "model, estimate",
+    "static_phase_error": "loop bench's settling run: transistor bias, pfd, cp and lf with the fitted oscillator and divider",
+    "spe_settled": "loop bench's settling run",
+    "jitter": "model fitted at the corner, estimate (model bench)",
+    "jitter_typical": "model fitted at the corner, estimate (model bench)",
+    "ripple_jitter": "model fitted at the corner, estimate (model bench)",
 }
 
 

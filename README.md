@@ -19,15 +19,35 @@ The datasheet (`doc/datasheet.md`) gives the pins, registers, bring-up sequence,
 
 ## Results
 
-The figures below come from `signoff run --release` on both configurations in a clean clone of RELCOMMIT, at the three corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). They are the specification's rows. The datasheet holds the project's own rows too. A figure in bold misses its limit and stands on the pending list. The source column says where a figure comes from: the extracted layout (the drawn ring core's extraction, with the other blocks as schematics), the schematic (transistors with junction areas and estimated wire loads), or the behavioural model fitted at that corner to blocks that include the extracted ring.
+The figures below come from `signoff run --release` on both configurations in a clean clone of 50145e4, at the three corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). They are the specification's rows, with the one project row that is missed and the drawn core's own row. The datasheet holds every row. A figure in bold misses its limit and stands on the pending list. The source column says where a figure comes from: the extracted layout (the drawn ring core's extraction, with the other blocks as schematics), the schematic (transistors with junction areas and estimated wire loads), or the behavioural model fitted at that corner to blocks that include the extracted ring.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 at 0.45 V (MHz) | ≤ 400 | 208.1 | 164.1 | 272.9 | extracted layout, ring bench |
+| Highest frequency, band 15 at vdd − 0.5 V (MHz) | ≥ 750 | 1272.0 | 1018.4 | 1644.7 | extracted layout, ring bench |
+| Least band overlap (%) | ≥ 10 | 66.5 | 71.6 | 63.2 | extracted layout, ring bench |
+| Random jitter at 750 MHz, 10 kHz to 25 MHz (ps) | ≤ 12 (ss), stretch ≤ 10 (tt) | 4.890 | 7.061 | – | model, estimate |
+| Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 411.1 | 312.9 | 472.9 | model, estimate |
+| Power at 750 MHz (mW) | ≤ 14 (tt) | 4.593 | – | – | extracted layout, loop's transistor run |
+| Reference spur at 750 MHz, worst of 8 mismatch samples (dBc) | ≤ −35 | −90.14 | −88.75 | −91.75 | extracted layout (Kvco), pump bench |
+| Static phase error (ps) | ≤ 150 | 16.42 | 15.69 | 12.72 | schematic, loop's settling run |
+| Bandwidth at N = 8 and 15 (MHz) | 1.5 to 3.5 | 2.038, 2.119 | 1.876, 1.752 | 1.807, 2.353 | model |
+| Phase margin at N = 8 and 15 (°) | ≥ 50 | 64.80, 64.52 | 65.09, 65.70 | 63.88, 63.39 | model |
+| Cold start to lock, bring-up code (µs) | ≤ 25 | 8.66 | 8.02 | 8.50 | model |
+| clk_out duty cycle at 750 MHz, over 10 mismatch samples (%) | 45 to 55 | 47.93 to 48.93 | 48.17 to 49.39 | 48.06 to 48.91 | extracted layout, buffer bench |
+| Loop locked on transistors at 750 MHz, N = 15 | 1 | 1 | 1 | 1 | loop, both runs |
+| Model against transistors, phase step (%) | ≤ 20 | 9.29 | 9.73 | 6.23 | model against the loop's transistor run |
+| Bring-up code locks at N = 8 and 15, and reports an exhausted search | 1, 1 | 1, 1 | 1, 1 | 1, 1 | model |
+| Logic bench failed checks, exhaust flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | – | – | Icarus |
+| Logic after the stock flow: violations, setup and hold slack (ns), derate (%) | 0, ≥ 0, ≥ 0, ≥ 5 | 0, 0.315, 0.086, 5.0 | – | – | OpenROAD flow, its slow and fast corners |
+| Fractional I_core noise at 1 MHz, VI and source (1e-15/Hz) | ≤ 1.2 | 0.861 | **1.578** | 0.544 | schematic, noise bench (project row) |
+| Ring core alone, band 15 over band 0 at one gate voltage | ≥ 1.875 | 3.792 | 3.560 | 3.943 | extracted layout, ringcore bench |
 
 The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error comes from the settling run, and the power and the model's agreement from the transistor run.
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The supply-ripple figure is large because the ring moves about 300 MHz/V with vdd through the VI's sinks, which is listed as supply_sensitivity.
 
-CPU_PARAGRAPH
+The release run took 140.4 CPU-minutes for the loop's configuration and 0.4 for the ring core, and 1751 s on 8 cores for both. Under that run's load the loop bench's simulations took 7.2 CPU-minutes a corner on average and the model bench's 4.3, and the flow 3.7 CPU-minutes. `make test` adds the measurement tests and prints its own CPU total, which must stay under 180 CPU-minutes, so that a machine of 2 cores still finishes inside CI's 120 minutes. An earlier host ran every ngspice run at about 2.8 times the CPU of this one, and on such a host the benches would pass the 180 CPU-minute line (listed as ci_time_slow_host).
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 

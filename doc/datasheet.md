@@ -33,7 +33,7 @@ The analog macro `pll` (`spice/pll.spice`):
 | b3 to b0 | in | controller band | band code, b3 the MSB |
 | icp3 to icp0 | in | controller icp | pump code, I_cp = 8 + 2·icp µA |
 | n2 to n0 | in | controller n | N − 8 |
-| clk_out | out | PHY clock tree | 400 to 750 MHz, rated for 100 fF |
+| clk_out | out | PHY clock tree | 400 to 750 MHz, benches load it with 100 fF |
 | fb | out | controller fb | divider output, 50 MHz in lock |
 | up, dn | out | controller up, dn | PFD outputs for the phase test |
 | ref_late, fb_late | out | controller ref_late, fb_late | ref and fb delayed about 1 ns |
@@ -71,7 +71,7 @@ edge is set when the loop was closed in band 0 or 15 off its count target. With 
 4. poll STATUS every 8 cycles, at most 256 times, testing cal_fail before lock;
 5. read BAND and return `PLL_OK`, `PLL_ERR_CAL_FAIL` or `PLL_ERR_TIMEOUT`.
 
-A first lock takes about 370 reference cycles from the start write in the controller's own timing. The cold start figure in the table below runs from the release of reset with every analog node discharged to the lock bit read by the code.
+In the controller's own timing, lock comes 368 reference cycles after the start write at the earliest. The cold start figure in the table below runs from the release of reset with every analog node discharged to the lock bit read by the code.
 
 ## Operating conditions
 
@@ -89,12 +89,94 @@ The sign-off corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and
 ## Performance
 
 <!-- results table: written by tools/datasheet_table.py -->
+Figures of `signoff run --release` on each configuration in a clean clone of 50145e4 (tt, ss and ff; the least to the greatest of the samples where a row has a mismatch run).
+
+| Row | What | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| range_low | lowest frequency reached, over all bands | ≤ 400 MHz | 208.1 | 164.1 | 272.9 | extracted ring, other blocks schematic (ring bench) |
+| range_high | highest frequency reached, over all bands | ≥ 750 MHz | 1272 | 1018 | 1645 | extracted ring, other blocks schematic (ring bench) |
+| band_overlap | least overlap of adjacent bands, as a share of a band's span | ≥ 10 % | 66.5 | 71.6 | 63.2 | extracted ring, other blocks schematic (ring bench) |
+| jitter | integrated random jitter at 750 MHz, 10 kHz to 25 MHz | ≤ 12 ps | – | 7.061 | – | model fitted at the corner, estimate (model bench) |
+| jitter_typical | integrated random jitter at 750 MHz, typical corner | ≤ 10 ps (stretch) | 4.89 | – | – | model fitted at the corner, estimate (model bench) |
+| ripple_jitter | jitter for 20 mV of supply ripple at 1 MHz, printed | printed (stretch) | 411.1 | 312.9 | 472.9 | model fitted at the corner, estimate (model bench) |
+| power | power at 750 MHz, whole loop in lock | ≤ 14 mW | 4.593 | – | – | transistors, extracted ring (loop bench) |
+| spur | reference spur at 750 MHz | ≤ −35 dBc | −113 to −90.14 | −99.89 to −88.75 | −111.3 to −91.75 | schematic pump and filter, extracted ring's gain (pump bench) |
+| static_phase_error | static phase error at the PFD inputs, magnitude | ≤ 150 ps | 16.42 | 15.69 | 12.72 | loop bench's settling run: transistor bias, pfd, cp and lf with the fitted oscillator and divider |
+| bandwidth_n8 | loop bandwidth at N = 8 | 1.5 to 3.5 MHz | 2.038 | 1.876 | 1.807 | model fitted at the corner (model bench) |
+| bandwidth_n15 | loop bandwidth at N = 15 | 1.5 to 3.5 MHz | 2.119 | 1.752 | 2.353 | model fitted at the corner (model bench) |
+| phase_margin_n8 | phase margin at N = 8 | ≥ 50 deg | 64.8 | 65.09 | 63.88 | model fitted at the corner (model bench) |
+| phase_margin_n15 | phase margin at N = 15 | ≥ 50 deg | 64.52 | 65.7 | 63.39 | model fitted at the corner (model bench) |
+| cold_start | cold start to lock, driven by the bring-up code | ≤ 25 us | 8.66 | 8.02 | 8.5 | model fitted at the corner (model bench) |
+| duty | output duty cycle at 750 MHz | 45 to 55 % | 47.93 to 48.93 | 48.17 to 49.39 | 48.06 to 48.91 | extracted ring, other blocks schematic (buffer bench) |
+| lock_typical | whole loop on transistors reaches and holds lock at 750 MHz, typical corner | ≥ 1 | 1 | – | – | transistors, extracted ring (loop bench) |
+| lock_corners | whole loop on transistors reaches and holds lock at 750 MHz | ≥ 1 | 1 | 1 | 1 | transistors, extracted ring (loop bench) |
+| model_agreement | largest gap between the model's and the transistors' phase-step responses, as a share of the step | ≤ 20 % | 9.29 | 9.73 | 6.23 | transistors, extracted ring (loop bench) |
+| firmware_lock | the bring-up code locks the model at N = 8 and N = 15 | ≥ 1 | 1 | 1 | 1 | model fitted at the corner (model bench) |
+| firmware_exhaust | the bring-up code reports failure when the band search runs out of codes | ≥ 1 | 1 | 1 | 1 | model fitted at the corner (model bench) |
+| logic_bench | failed checks in the logic's self-checking bench, closed around the model | ≤ 0 | 0 | – | – | RTL in Icarus (logic bench) |
+| logic_exhaust | the bench's case where calibration can't succeed raises the failure flag | ≥ 1 | 1 | – | – | RTL in Icarus (logic bench) |
+| logic_reset | outputs unknown after reset | ≤ 0 | 0 | – | – | RTL in Icarus (logic bench) |
+| flow_violations | routing and DRC violations after the stock OpenROAD flow | ≤ 0 | 0 | – | – | stock OpenROAD flow (flow bench) |
+| flow_setup | worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.3147 | – | – | stock OpenROAD flow (flow bench) |
+| flow_hold | worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.0863 | – | – | stock OpenROAD flow (flow bench) |
+| flow_derate | on-chip variation derate that the timer reports it applied | ≥ 5 % | 5 | – | – | stock OpenROAD flow (flow bench) |
+| band0_vmid | band 0 at vctrl = vmid, so the search never needs the compliance edges | ≤ 377 MHz | 279.7 | 225.3 | 361.8 | extracted ring, other blocks schematic (ring bench) |
+| band15_vmid | band 15 at vctrl = vmid | ≥ 795 MHz | 1054 | 818.7 | 1387 | extracted ring, other blocks schematic (ring bench) |
+| vring_headroom | core node voltage at 940 MHz | ≤ 1.26 V | – | 1.079 | – | extracted ring, other blocks schematic (ring bench) |
+| source_saturation | the current source's V_SD - V_DSAT at 940 MHz | ≥ 0.1 V | 0.32 | 0.214 | 0.41 | extracted ring, other blocks schematic (ring bench) |
+| band_temperature | least distance of vctrl inside 0.45 V to vdd - 0.5 V when the band chosen at vmid at -40 C is held at 125 C and the reverse, at N = 8 and 15 | ≥ 50 mV | 292.7 | 265.4 | 275.5 | extracted ring, other blocks schematic (temperature bench) |
+| divider_counts | moduli of 8 to 15 that count wrong at 1.3 times the ring's fastest frequency at ff | ≤ 0 | 0 | 0 | 0 | schematic (divider bench) |
+| preset_settled | vctrl's distance from vmid at the first band count, from every node at 0 V | ≤ 10 mV | 0.0001 | 0.0058 | 0.0002 | schematic (preset bench) |
+| bias_settled | the VI's unit current within 1% of its final value after en, with fast high | ≤ 1000 ns | 672.8 | 923.8 | 487.1 | schematic (bias bench) |
+| late_tap | ref to ref_late in the pfd block; less the reset pulse, it is the phase test's threshold, which must stay clear of the static phase error | 0.6 to 1.6 ns | 1.001 | 1.297 | 0.76 | schematic (pfd_late bench) |
+| late_tap_mismatch | difference between the ref and fb late taps, so the phase test is alike for fb late and early | ≤ 20 ps | 0.1 | 0.2 | 0 | schematic (pfd_late bench) |
+| bias_current_noise | fractional I_core noise density at 1 MHz from the bias devices, band 10 at vmid | ≤ 1.2 1e-15/Hz | 0.001 | 0.0053 | 0.0003 | schematic, .noise (noise bench) |
+| vi_current_noise | fractional I_core noise density at 1 MHz from the VI and the source legs, band 10 at vmid | ≤ 1.2 1e-15/Hz | 0.8613 | 1.578 | 0.5436 | schematic, .noise (noise bench) |
+| preset_unit_current | I_unit's distance from its settled value over the first band count, from every node at 0 V | ≤ 1 % | 0.1126 | 0.7041 | 0.1029 | schematic (preset bench) |
+| spe_settled | slope of the phase error over the last 10 reference cycles of the settling run, ps per cycle | −0.1 to 0.1 ps | 0.0088 | 0.0134 | −0.0315 | loop bench's settling run |
+| cosim_lock | with fb aligned to ref, the bring-up code in the d_cosim harness reads lock and returns success | ≥ 1 | 1 | – | – | RTL and bring-up code in ngspice (cosim bench) |
+| cosim_exhaust | with fb slow in every band, the bring-up code in the d_cosim harness returns a failure after cal_fail | ≥ 1 | 1 | – | – | RTL and bring-up code in ngspice (cosim bench) |
+| core_span | frequency of band 15 over that of band 0 on the drawn core alone, with its gate line held at one voltage | ≥ 1.875 | 3.792 | 3.56 | 3.943 | extracted ring core alone (ringcore bench) |
 <!-- end of results table -->
+
+A dash marks a corner where the row is not set. The spur and duty rows give the least and greatest of their mismatch samples, so the spur's worst is the greatest. The random-jitter estimate also runs at ff, where it gave 3.998 ps in the same run, but no row is set there. The crossings of the specified range that no sign-off corner holds are in `doc/crossings.md`, where every row is met except the VI's fast port at ss, −40 °C and 1.71 V and the VI's noise at ff, 1.71 V and 125 °C. At ss, −40 °C and 1.71 V band 15 stops at 938.2 MHz, so the ring's 940 MHz headroom point does not exist there, and the source's headroom holds at 750 MHz instead (VRING 1.224 V, 0.178 V out of triode).
 
 ## Plots
 
-<!-- plots -->
+Each plot is drawn by a committed script, and its caption names the make target and commit of the run it was drawn from.
+
+![Tuning curves at tt, ss and ff on the extracted ring](img/tuning_corners.png)
+
+The tuning curves of bands 0, 3, 7, 11 and 15 at the three corners, on the extracted ring with the bias, VI, buffer and divider as schematics (`make tuning`, `benches/tuning_plot.py`). The dotted line is vmid, where the band search decides, and the shaded strip is the 400 to 750 MHz range.
+
+![Lock transient at tt](img/lock_tt.png)
+
+The loop bench at tt (`make loop`, `benches/lock_plot.py`): a 0.5 ns phase step at N = 15. The line is the settling run (transistor bias, pfd, cp and lf with the oscillator and divider fitted at the corner) and the dots are the cycles of the transistor run (every block as transistors, the ring extracted).
+
+![Phase noise by source at ss](img/phase_noise_ss.png)
+
+![Phase noise by source at tt](img/phase_noise_tt.png)
+
+Phase noise at 750 MHz by source at ss and tt (`make phase-noise`, `benches/phase_noise_plot.py`). These are estimates from the model bench. ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's impulse sensitivity comes from small charge kicks and the device noise from .noise at bias points across the cycle, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as a 2 ps allowance and are not drawn.
+
+![Cold start at tt](img/cold_start_tt.png)
+
+A cold start at tt with N = 15 under the bring-up code, on the model (`make cold-start`, `benches/cold_start_plot.py`). Every analog node starts discharged. The preset holds vctrl at vmid while the search tries bands 8, 12, 10 and 9 and then compares band 8 with band 9. The loop closes in band 8 at about 6.4 µs, and the bring-up code reads lock 8.66 µs after reset is released.
+
+![ring_osc layout](img/ring_osc_layout.png)
+
+The drawn ring core, 1842.9 µm² (`make layout-image`, `layout/plot.py`, from the GDS that `layout/ring_osc.py` draws). DRC is clean, LVS matches, and its extraction is what every bench holding the ring simulates (`doc/notes/ring-layout.md`).
 
 ## Open items
 
-<!-- open items -->
+The release check (`doc/release.md`) signs off the drawn ring core and leaves the loop's configuration open on one row, the fractional I_core noise from the VI and the source legs at ss (1.578e-15/Hz against 1.2). Every other row of the specification and of the project is met at tt, ss and ff. `signoff/pending` lists the open row, the findings of the later design reviews whose fixes are not built yet, and the later work of the specification. The ones an integrator should know about are these:
+
+| Item | Effect |
+|---|---|
+| VI noise at ss (and 1.382e-15/Hz at ff, 1.71 V and 125 °C) | its share of the jitter estimate is 5.3 ps at ss, inside the 12 ps row |
+| supply sensitivity | the ring moves about 300 MHz/V with vdd through the VI's sinks, so 20 mV of ripple at 1 MHz gives hundreds of picoseconds (ripple_jitter); the supply needs filtering until the raised gate line and cascoded legs are built |
+| the fast port at ss, −40 °C and 1.71 V | I_unit is 7.99% off its settled value at the first band count, while the search counts; the search and lock have not been run at that crossing |
+| the pump at the top of vctrl at −40 °C and 1.71 V | DN fades above about 1.27 V, and a loop pushed there stays (design review, finding 24) |
+| buffer enable | the buffer and divider draw 0.23 to 0.57 mA with the ring stopped |
+| phase-test threshold after the flow | the port buffers of the placed logic lower the threshold to about 0.8 ns at ss and 0.55 ns at ff, still well clear of the static phase error |
+| voltage-fed fallback mode and quadrature output | later work, not built |

@@ -85,7 +85,7 @@ All figures are from the model (behavioural loop fitted to the schematic), from 
 | Band and pump code at N = 8 | | 2, code 2 | 4, code 2 | 0, code 6 |
 | Band and pump code at N = 15 | | 8, code 3 | 13, code 3 | 5, code 7 |
 
-The crossover at ff for N = 15 is over the limit, because the table fitted at tt gives band 5 code 7 (`doc/notes/icp-table-corners.md`). The jitter estimate runs at every corner, because the supply-ripple stretch row is printed at every corner, although the random-jitter rows are set at ss and tt alone (3.998 ps and 472.9 ps of ripple jitter at ff in `signoff sim signoff/pll.toml model --corner ff` on the tree of the commit that made the change). An earlier set of runs with the first VI gave 29.9 to 33.8 ps of jitter, nearly all from the VI's sum mirror (finding 22 of the design review of the architecture).
+The crossover at ff for N = 15 is over the limit, because the table fitted at tt gives band 5 code 7 (`doc/notes/icp-table-corners.md`). The jitter estimate runs at every corner, because the supply-ripple stretch row is printed at every corner, although the random-jitter rows are set at ss and tt alone (3.998 ps of random jitter and 472.9 ps of ripple jitter at ff in the release run of 50145e4, `doc/release.md`). An earlier set of runs with the first VI gave 29.9 to 33.8 ps of jitter, nearly all from the VI's sum mirror (finding 22 of the design review of the architecture).
 
 ## Faults
 
