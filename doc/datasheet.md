@@ -143,7 +143,7 @@ A dash marks a corner where the row is not set. The spur and duty rows give the 
 
 ## Plots
 
-Each plot is drawn by a committed script, and its caption names the make target and commit of the run it was drawn from.
+Each plot is drawn by a committed script, and its caption names the run it was drawn from, by its command or make target and its commit. The lock, phase-noise and cold-start plots come from the release run of 50145e4, and the tuning curves from `make tuning` at 39bd66e, which holds the same ring, VI and bias.
 
 ![Tuning curves at tt, ss and ff on the extracted ring](img/tuning_corners.png)
 
@@ -151,17 +151,17 @@ The tuning curves of bands 0, 3, 7, 11 and 15 at the three corners, on the extra
 
 ![Lock transient at tt](img/lock_tt.png)
 
-The loop bench at tt (`make loop`, `benches/lock_plot.py`): a 0.5 ns phase step at N = 15. The line is the settling run (transistor bias, pfd, cp and lf with the oscillator and divider fitted at the corner) and the dots are the cycles of the transistor run (every block as transistors, the ring extracted).
+The loop bench at tt (`benches/lock_plot.py`, which `make loop` also runs): a 0.5 ns phase step at N = 15. The line is the settling run (transistor bias, pfd, cp and lf with the oscillator and divider fitted at the corner) and the dots are the cycles of the transistor run (every block as transistors, the ring extracted).
 
 ![Phase noise by source at ss](img/phase_noise_ss.png)
 
 ![Phase noise by source at tt](img/phase_noise_tt.png)
 
-Phase noise at 750 MHz by source at ss and tt (`make phase-noise`, `benches/phase_noise_plot.py`). These are estimates from the model bench. ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's impulse sensitivity comes from small charge kicks and the device noise from .noise at bias points across the cycle, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as a 2 ps allowance and are not drawn.
+Phase noise at 750 MHz by source at ss and tt (`benches/phase_noise_plot.py`, which `make phase-noise` also runs). These are estimates from the model bench. ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's impulse sensitivity comes from small charge kicks and the device noise from .noise at bias points across the cycle, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as a 2 ps allowance and are not drawn.
 
 ![Cold start at tt](img/cold_start_tt.png)
 
-A cold start at tt with N = 15 under the bring-up code, on the model (`make cold-start`, `benches/cold_start_plot.py`). Every analog node starts discharged. The preset holds vctrl at vmid while the search tries bands 8, 12, 10 and 9 and then compares band 8 with band 9. The loop closes in band 8 at about 6.4 µs, and the bring-up code reads lock 8.66 µs after reset is released.
+A cold start at tt with N = 15 under the bring-up code, on the model (`benches/cold_start_plot.py`, which `make cold-start` also runs). Every analog node starts discharged. The preset holds vctrl at vmid while the search tries bands 8, 12, 10 and 9 and then compares band 8 with band 9. The loop closes in band 8 at about 6.4 µs, and the bring-up code reads lock 8.66 µs after reset is released.
 
 ![ring_osc layout](img/ring_osc_layout.png)
 
