@@ -13,6 +13,7 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
 import measure  # noqa: E402
+import modelfit  # noqa: E402
 import ring  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -25,7 +26,6 @@ BANDS = [0, 3, 7, 11, 15]
 VCTRL_POINTS = 9
 CORNERS = ["tt", "ss", "ff"]
 RECORD = "tuning.json"
-VMID_RATIO = 0.486
 OUTPUT_MHZ = (400, 750)
 
 
@@ -132,7 +132,7 @@ def draw(runs, target, caption):
     for panel, data in zip(np.atleast_1d(axes), runs):
         for band, row in zip(data["bands"], data["f_mhz"]):
             panel.plot(data["vctrl"], row, marker="o", markersize=2.5, linewidth=1, label=f"band {band}")
-        panel.axvline(VMID_RATIO * data["vdd"], color="grey", linestyle=":", linewidth=1)
+        panel.axvline(modelfit.VMID_RATIO * data["vdd"], color="grey", linestyle=":", linewidth=1)
         panel.axhspan(*OUTPUT_MHZ, color="tab:green", alpha=0.1)
         panel.set_title(f"{data['corner']}, {data['vdd']:.2f} V, {data['temp']:g} °C", fontsize=9)
         panel.set_xlabel("vctrl (V)", fontsize=8)
