@@ -42,38 +42,33 @@ loopstep: setup gds
 ring buffer divider preset bias noise temperature model pump: setup gds
 	signoff sim $(CONFIG) $@ --corner tt
 
-# model bench at tt and ss, with the phase-noise plots by source
-phase-noise: setup gds
-	$(STAMP) && signoff sim $(CONFIG) model --corner tt,ss && \
-	for corner in tt ss; do \
+# plots from the model and tuning runs, each naming the target and the commit in $$commit
+DRAW_PHASE_NOISE = for corner in tt ss; do \
 	  $(PYTHON) benches/phase_noise_plot.py $(MODEL_RUN) doc/img/phase_noise_$$corner.png \
 	    --corner $$corner --target "make $@" --commit $$commit || exit 1; \
 	done
+DRAW_COLD_START = $(PYTHON) benches/cold_start_plot.py $(MODEL_RUN) doc/img/cold_start_tt.png \
+	  --corner tt --target "make $@" --commit $$commit
+DRAW_TUNING = $(PYTHON) benches/tuning_plot.py plot $(TUNING_RUN) doc/img/tuning_corners.png \
+	  --target "make $@" --commit $$commit
+
+# model bench at tt and ss, with the phase-noise plots by source
+phase-noise: setup gds
+	$(STAMP) && signoff sim $(CONFIG) model --corner tt,ss && $(DRAW_PHASE_NOISE)
 
 # model bench at tt, with the cold start to lock at N = 15
 cold-start: setup gds
-	$(STAMP) && signoff sim $(CONFIG) model --corner tt && \
-	$(PYTHON) benches/cold_start_plot.py $(MODEL_RUN) doc/img/cold_start_tt.png \
-	  --corner tt --target "make $@" --commit $$commit
+	$(STAMP) && signoff sim $(CONFIG) model --corner tt && $(DRAW_COLD_START)
 
 # tuning bench at every corner on the extracted ring, with its plot
 tuning: setup gds
-	$(STAMP) && signoff sim $(CONFIG) tuning --corner tt,ss,ff && \
-	$(PYTHON) benches/tuning_plot.py plot $(TUNING_RUN) doc/img/tuning_corners.png \
-	  --target "make $@" --commit $$commit
+	$(STAMP) && signoff sim $(CONFIG) tuning --corner tt,ss,ff && $(DRAW_TUNING)
 
 # every datasheet plot, from one model run at tt and ss and one tuning run
 datasheet-plots: setup gds
 	$(STAMP) && signoff sim $(CONFIG) model --corner tt,ss && \
 	signoff sim $(CONFIG) tuning --corner tt,ss,ff && \
-	for corner in tt ss; do \
-	  $(PYTHON) benches/phase_noise_plot.py $(MODEL_RUN) doc/img/phase_noise_$$corner.png \
-	    --corner $$corner --target "make $@" --commit $$commit || exit 1; \
-	done && \
-	$(PYTHON) benches/cold_start_plot.py $(MODEL_RUN) doc/img/cold_start_tt.png \
-	  --corner tt --target "make $@" --commit $$commit && \
-	$(PYTHON) benches/tuning_plot.py plot $(TUNING_RUN) doc/img/tuning_corners.png \
-	  --target "make $@" --commit $$commit
+	$(DRAW_PHASE_NOISE) && $(DRAW_COLD_START) && $(DRAW_TUNING)
 
 # logic and bring-up code as build/cosim/pll_cosim.so, then the harness smoke run
 cosim:
