@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bias block bench: start-up into the preset load, sink compliance, filter corner and temperature."""
+"""Bias block bench: start-up into the preset load, sink compliance, filter corner, temperature and supply."""
 
 import os
 import re
@@ -17,6 +17,17 @@ EN_RISE = 10e-9
 FAST_FALL = 1.01e-6
 STOP = 6e-6
 COMPLIANCE_V = 0.3
+SUPPLY_RANGE = (1.71, 1.89)
+SUPPLY_STEP = 0.01
+
+
+# reference diodes of vi and cp
+LOADS = """xload_vi i_vi_load i_vi_load vddl vddl sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_cp1 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_cp2 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_cp3 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_cp4 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_cp5 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"""
 
 
 def environment():
@@ -54,12 +65,7 @@ vfast fast_src 0 PWL(0 0 {rise:g}n 0 {rise + 0.1:g}n {vdd} {fall:g}n {vdd} {fall
 * reference diodes of vi and cp
 vsense_vi i_vi_load i_vi 0
 vsense_cp i_cp_load i_cp 0
-xload_vi i_vi_load i_vi_load vddl vddl sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_cp1 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_cp2 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_cp3 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_cp4 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_cp5 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+{LOADS}
 
 * preset switches into the loop filter, closed with en
 xsw1 vmid en vctrl 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -147,6 +153,86 @@ echo "fig i_cp_off $&i(vport_cp)"
 .endc
 .end
 """
+
+
+def supply_deck(vdd, temp):
+    """Every supply swept together with the reference diodes as loads, for the unit currents' slope."""
+    low, high = SUPPLY_RANGE[0] - SUPPLY_STEP, SUPPLY_RANGE[1] + SUPPLY_STEP
+    return f"""* bias supply sweep
+{spicerun.include_lines()}
+.option temp={temp:g}
+vsup vdd 0 {vdd}
+vload vddl vdd 0
+vbias vddb vdd 0
+ven en vdd 0
+vfast fast 0 0
+xdut vddb 0 en fast i_vi i_cp vmid bias
+
+vsense_vi i_vi_load i_vi 0
+vsense_cp i_cp_load i_cp 0
+{LOADS}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+echo "fig mc_x_vds $&@m.xdut.xmc_x.msky130_fd_pr__nfet_01v8[vds]"
+echo "fig mc_x_vdsat $&@m.xdut.xmc_x.msky130_fd_pr__nfet_01v8[vdsat]"
+echo "fig quarter_vds $&@m.xdut.xuc_sum_1.xm.msky130_fd_pr__pfet_01v8_lvt[vds]"
+echo "fig quarter_vdsat $&@m.xdut.xuc_sum_1.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
+dc vsup {low:.3f} {high:.3f} {SUPPLY_STEP}
+wrdata supply.dat i(vsense_vi) i(vsense_cp)
+.endc
+.end
+"""
+
+
+def read_sweep(path, names):
+    """Columns of a wrdata file from a dc sweep, whose first column is v-sweep."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+        table = np.array(lines[1:], dtype=float)
+    except (OSError, ValueError) as err:
+        raise spicerun.SimulationError(f"cannot read {path} ({err})")
+    header = [word.lower() for word in lines[0]] if lines else []
+    if not header or header[0] != "v-sweep":
+        raise spicerun.SimulationError(f"{path}: first column is not v-sweep")
+    if table.ndim != 2 or table.shape[0] < 3 or table.shape[1] != len(header):
+        raise spicerun.SimulationError(f"{path}: rows do not match the header")
+    data = {"v-sweep": table[:, 0]}
+    for name in names:
+        if name.lower() not in header:
+            raise spicerun.SimulationError(f"{path}: no column {name}")
+        data[name] = table[:, header.index(name.lower())]
+    return data
+
+
+def supply_slopes(vdd, current, nominal):
+    """d ln I/d vdd at the nominal supply, and the one of largest size over SUPPLY_RANGE.
+
+    Each slope is a central difference over the neighbouring points of the sweep.
+    """
+    vdd = np.asarray(vdd, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    if vdd.ndim != 1 or vdd.shape != current.shape or len(vdd) < 3:
+        raise spicerun.SimulationError("supply sweep: too few points or unequal columns")
+    if not (np.all(np.isfinite(vdd)) and np.all(np.isfinite(current))):
+        raise spicerun.SimulationError("supply sweep: NaN or infinite values")
+    if np.any(np.diff(vdd) <= 0):
+        raise spicerun.SimulationError("supply sweep: vdd does not rise")
+    if np.any(current < 1e-9):
+        raise spicerun.SimulationError("supply sweep: a unit current is off")
+    slope = (np.log(current[2:]) - np.log(current[:-2])) / (vdd[2:] - vdd[:-2])
+    inner = vdd[1:-1]
+    tolerance = 1e-6
+    inside = (inner >= SUPPLY_RANGE[0] - tolerance) & (inner <= SUPPLY_RANGE[1] + tolerance)
+    if inner[0] > SUPPLY_RANGE[0] + tolerance or inner[-1] < SUPPLY_RANGE[1] - tolerance:
+        raise spicerun.SimulationError(f"supply sweep does not cover {SUPPLY_RANGE[0]} to {SUPPLY_RANGE[1]} V")
+    here = np.nonzero(np.abs(inner - nominal) < tolerance)[0]
+    if len(here) != 1:
+        raise spicerun.SimulationError(f"supply sweep has no point at {nominal} V")
+    worst = slope[inside][np.argmax(np.abs(slope[inside]))]
+    return float(slope[here[0]]), float(worst)
 
 
 def echoed(log_text):
@@ -251,6 +337,21 @@ def main():
     figures["i_vi_noise_10k_per_hz"] = noise[0]
     figures["i_vi_noise_1m_per_hz"] = noise[1]
     figures["i_vi_noise_10m_per_hz"] = noise[2]
+
+    log_text = spicerun.run(supply_deck(vdd, temp), folder, "supply")
+    values = echoed(log_text)
+    missing = [name for name in ("mc_x_vds", "mc_x_vdsat", "quarter_vds", "quarter_vdsat") if name not in values]
+    if missing:
+        raise spicerun.SimulationError(f"supply deck gave no {', '.join(missing)}")
+    figures["mc_x_margin_mv"] = 1e3 * (abs(values["mc_x_vds"]) - abs(values["mc_x_vdsat"]))
+    figures["quarter_margin_mv"] = 1e3 * (abs(values["quarter_vds"]) - abs(values["quarter_vdsat"]))
+    sweep = read_sweep(os.path.join(folder, "supply.dat"), ["i(vsense_vi)", "i(vsense_cp)"])
+    worst = []
+    for port in ("vi", "cp"):
+        here, extreme = supply_slopes(sweep["v-sweep"], sweep[f"i(vsense_{port})"], vdd)
+        figures[f"i_{port}_supply_per_v"] = here
+        worst.append(abs(extreme))
+    figures["supply_slope_per_v"] = max(worst)
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

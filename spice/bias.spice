@@ -6,9 +6,9 @@ XM d g x s sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ W
 XR x s s sky130_fd_pr__res_high_po w=0.35 l=15  $ 15 kohm, 75 mV at 5 uA, saturated from 0.2 V
 .ends bias_unit
 
-* Quarter-width copy of the ctat diode Mc_d, the step of the sum branch's temperature mix
+* A quarter of the ctat diode Mc_d, which is four of these, and the step of the sum branch's temperature mix
 .subckt bias_quarter d g s
-XM d g s s sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries about a third of Mc_d's current, because narrow pfets run denser here
+XM d g s s sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low Vt, so the ctat gate line sits only 0.3 to 0.76 V below vdd
 .ends bias_quarter
 
 * Eighth of the ptat current, sunk from a diode node against the nfet diode Mn_1
@@ -37,10 +37,23 @@ XRs ns vss vss sky130_fd_pr__res_high_po w=0.35 l=16.1  $ 15.9 kohm, 3.7 uA a br
 * This is open loop on purpose: a closed Vgs/R loop here needed a large compensation cap.
 XMc_i cg pg vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ quarter ptat copy, so Mc_1 sits deep in weak inversion
 XMc_2 cg cg cm vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ a sixth of Mc_x at about a fifth of its current
-XMc_1 cm cm vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ W/L = 80 at under 1 uA, deep weak inversion, so its Vgs falls about 1 mV/K
-XMc_x cpg cg cs vss sky130_fd_pr__nfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ drain sits near vdd - 1.1 V, still saturated in weak inversion; W follows the ctat current so its Vgs still matches Mc_2
-XRc cs vss vss sky130_fd_pr__res_high_po w=0.35 l=105  $ 98 kohm, 4.7 uA at 27 C; at 148 kohm the ctat gate line slewed too slowly for the fast boost
-XMc_d cpg cpg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ L = 1 leaves Mc_x 0.1 V more drain room at ss and -40 C, and halves the gate load of the quarters
+XMc_1 cm cm vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6  $ W/L = 160 at about 1 uA, deep weak inversion; this width gives the quarters about the curvature of the old mix
+XMc_x vcp cg cs vss sky130_fd_pr__nfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ W follows the ctat current so its Vgs still matches Mc_2
+XRc cs vss vss sky130_fd_pr__res_high_po w=0.35 l=110  $ 103 kohm, 4.3 uA at 27 C; at 148 kohm the ctat gate line slewed too slowly for the fast boost
+
+* ctat mirror
+* A low-voltage cascode mirror on low-Vt pfets, so Mc_x keeps 0.19 V or more out of saturation
+* at 1.71 V and -40 C. Rc_shift holds the cascode gates vcp about 0.1 V under cpg, so Mc_d and
+* every quarter sit at the same V_SD whatever vdd does. The low-Vt pfets need this, because
+* their drain conductance is several times that of the standard ones. With no cascodes the
+* quarters' share of Mc_d moved 0.08/V with vdd, and with the quarters alone cascoded it moved
+* 13% over temperature.
+XMc_d_1 ca cpg vdd bias_quarter
+XMc_d_2 ca cpg vdd bias_quarter
+XMc_d_3 ca cpg vdd bias_quarter
+XMc_d_4 ca cpg vdd bias_quarter
+XMc_dc cpg vcp ca vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ a quarter of the quarters' current density, so Mc_d has room under it
+XRc_shift cpg vcp vss sky130_fd_pr__res_high_po w=0.35 l=26  $ 25 kohm; more puts Mc_dc in triode at fs and 125 C, less does the same to Mc_d
 
 * start-up
 XMs_up st enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, well under 1 uA once running
@@ -60,22 +73,31 @@ XMd_vmid vmid enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145
 
 * sum, ctat less a little ptat
 * The mix sets I_unit's temperature slope at vmid, which cancels the ring's own speed-up at a fixed
-* current. At tt each ctat quarter adds 1.80, 1.53 and 1.22 uA at -40, 27 and 125 C, and each ptat
+* current. At tt each ctat quarter adds 1.25, 1.10 and 0.90 uA at -40, 27 and 125 C, and each ptat
 * eighth takes away 0.35, 0.42 and 0.52 uA. One more eighth makes I_unit's fall from -40 to 125 C
-* about 1.3% steeper and lowers it by 2.5%; one more quarter raises it by about 10%.
-* The boost below must hold exactly twice both counts.
-XUc_sum_1 sd cpg vdd bias_quarter
-XUc_sum_2 sd cpg vdd bias_quarter
-XUc_sum_3 sd cpg vdd bias_quarter
-XUc_sum_4 sd cpg vdd bias_quarter
-XUc_sum_5 sd cpg vdd bias_quarter
-XUc_sum_6 sd cpg vdd bias_quarter
-XUc_sum_7 sd cpg vdd bias_quarter
-XUc_sum_8 sd cpg vdd bias_quarter
+* about 1.5% steeper and lowers it by 4%; one more quarter raises it by about 10%.
+* The boost below must hold exactly twice both counts, and one cascode for every four quarters.
+XUc_sum_1 sq cpg vdd bias_quarter
+XUc_sum_2 sq cpg vdd bias_quarter
+XUc_sum_3 sq cpg vdd bias_quarter
+XUc_sum_4 sq cpg vdd bias_quarter
+XUc_sum_5 sq cpg vdd bias_quarter
+XUc_sum_6 sq cpg vdd bias_quarter
+XUc_sum_7 sq cpg vdd bias_quarter
+XUc_sum_8 sq cpg vdd bias_quarter
+XUc_sum_9 sq cpg vdd bias_quarter
+XUc_sum_10 sq cpg vdd bias_quarter
+XUc_sum_11 sq cpg vdd bias_quarter
+XUc_sum_12 sq cpg vdd bias_quarter
+XMc_sum_1 sd vcp sq vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ same density as Mc_dc
+XMc_sum_2 sd vcp sq vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMc_sum_3 sd vcp sq vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XUp_sub_1 sd nd vss bias_eighth
 XUp_sub_2 sd nd vss bias_eighth
 XUp_sub_3 sd nd vss bias_eighth
-XUp_sub_4 sd nd vss bias_eighth  $ four eighths since the VI redesign, see retune-vi-bias.md
+XUp_sub_4 sd nd vss bias_eighth
+XUp_sub_5 sd nd vss bias_eighth
+XUp_sub_6 sd nd vss bias_eighth  $ six eighths with the low-Vt mirror
 XUsum_1 sd sd vss bias_unit  $ two units, about 12 uA at 27 C
 XUsum_2 sd sd vss bias_unit
 
@@ -86,24 +108,42 @@ XUcp_2 i_cp sd vss bias_unit
 * fast boost
 * While fast is high, Cf is charged from a copy of the sum branch at twice its current, which
 * holds the same Vgs as sd. This keeps the 9 pF off sd, which also biases the vmid buffer.
+* cpg sits within 0.3 V of vdd when hot, where an nfet alone no longer passes it, so the gate switch is a transmission gate.
+XMi_fp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static logic, minimum size
+XMi_fn fastb fast vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMb_gate_c cpg fast bcg vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switches a gate, not current, so a weak switch is fine
+XMb_gate_p cpg fastb bcg vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low Vt, so it still conducts with cpg 0.76 V below vdd
 XMb_off_c bcg fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XUb_ctat_1 bx bcg vdd bias_quarter
-XUb_ctat_2 bx bcg vdd bias_quarter
-XUb_ctat_3 bx bcg vdd bias_quarter
-XUb_ctat_4 bx bcg vdd bias_quarter
-XUb_ctat_5 bx bcg vdd bias_quarter
-XUb_ctat_6 bx bcg vdd bias_quarter
-XUb_ctat_7 bx bcg vdd bias_quarter
-XUb_ctat_8 bx bcg vdd bias_quarter
-XUb_ctat_9 bx bcg vdd bias_quarter
-XUb_ctat_10 bx bcg vdd bias_quarter
-XUb_ctat_11 bx bcg vdd bias_quarter
-XUb_ctat_12 bx bcg vdd bias_quarter
-XUb_ctat_13 bx bcg vdd bias_quarter
-XUb_ctat_14 bx bcg vdd bias_quarter
-XUb_ctat_15 bx bcg vdd bias_quarter
-XUb_ctat_16 bx bcg vdd bias_quarter
+XUb_ctat_1 bq bcg vdd bias_quarter
+XUb_ctat_2 bq bcg vdd bias_quarter
+XUb_ctat_3 bq bcg vdd bias_quarter
+XUb_ctat_4 bq bcg vdd bias_quarter
+XUb_ctat_5 bq bcg vdd bias_quarter
+XUb_ctat_6 bq bcg vdd bias_quarter
+XUb_ctat_7 bq bcg vdd bias_quarter
+XUb_ctat_8 bq bcg vdd bias_quarter
+XUb_ctat_9 bq bcg vdd bias_quarter
+XUb_ctat_10 bq bcg vdd bias_quarter
+XUb_ctat_11 bq bcg vdd bias_quarter
+XUb_ctat_12 bq bcg vdd bias_quarter
+XUb_ctat_13 bq bcg vdd bias_quarter
+XUb_ctat_14 bq bcg vdd bias_quarter
+XUb_ctat_15 bq bcg vdd bias_quarter
+XUb_ctat_16 bq bcg vdd bias_quarter
+XUb_ctat_17 bq bcg vdd bias_quarter
+XUb_ctat_18 bq bcg vdd bias_quarter
+XUb_ctat_19 bq bcg vdd bias_quarter
+XUb_ctat_20 bq bcg vdd bias_quarter
+XUb_ctat_21 bq bcg vdd bias_quarter
+XUb_ctat_22 bq bcg vdd bias_quarter
+XUb_ctat_23 bq bcg vdd bias_quarter
+XUb_ctat_24 bq bcg vdd bias_quarter
+XMb_cas_1 bx vcp bq vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ left on vcp while the boost is off, when their quarters carry nothing
+XMb_cas_2 bx vcp bq vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMb_cas_3 bx vcp bq vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMb_cas_4 bx vcp bq vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMb_cas_5 bx vcp bq vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMb_cas_6 bx vcp bq vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XUb_sub_1 bx nd vss bias_eighth
 XUb_sub_2 bx nd vss bias_eighth
 XUb_sub_3 bx nd vss bias_eighth
@@ -112,6 +152,10 @@ XUb_sub_5 bx nd vss bias_eighth
 XUb_sub_6 bx nd vss bias_eighth
 XUb_sub_7 bx nd vss bias_eighth
 XUb_sub_8 bx nd vss bias_eighth
+XUb_sub_9 bx nd vss bias_eighth
+XUb_sub_10 bx nd vss bias_eighth
+XUb_sub_11 bx nd vss bias_eighth
+XUb_sub_12 bx nd vss bias_eighth
 XUboost_1 bx bx vss bias_unit
 XUboost_2 bx bx vss bias_unit
 XUboost_3 bx bx vss bias_unit
@@ -207,6 +251,9 @@ XUout_4 vmid sd vss bias_unit
 * wire estimates
 cwire_pg pg vss 3f
 cwire_cpg cpg vss 3f
+cwire_vcp vcp vss 3f
+cwire_sq sq vss 2f
+cwire_bq bq vss 2f
 cwire_nd nd vss 2f
 cwire_sd sd vss 5f
 cwire_vf vf vss 5f
