@@ -108,11 +108,13 @@ XUcp_2 i_cp sd vss bias_unit
 * fast boost
 * While fast is high, Cf is charged from a copy of the sum branch at twice its current, which
 * holds the same Vgs as sd. This keeps the 9 pF off sd, which also biases the vmid buffer.
-* cpg sits within 0.3 V of vdd when hot, where an nfet alone no longer passes it, so the gate switch is a transmission gate.
+* cpg sits 0.3 to 0.76 V below vdd, which neither kind of switch passes over the whole range, so
+* the gate switch is a transmission gate. Its pfet must be standard Vt, because a low-Vt one leaked
+* enough from bcg into cpg at ff and 125 C to lower the sum current by 3% once fast fell.
 XMi_fp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static logic, minimum size
 XMi_fn fastb fast vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMb_gate_c cpg fast bcg vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switches a gate, not current, so a weak switch is fine
-XMb_gate_p cpg fastb bcg vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low Vt, so it still conducts with cpg 0.76 V below vdd
+XMb_gate_c cpg fast bcg vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low Vt, for cpg near 0.95 V at ss and -40 C
+XMb_gate_p cpg fastb bcg vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switches a gate, not current, so a weak switch is fine
 XMb_off_c bcg fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUb_ctat_1 bq bcg vdd bias_quarter
 XUb_ctat_2 bq bcg vdd bias_quarter
