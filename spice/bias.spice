@@ -8,7 +8,7 @@ XR x s s sky130_fd_pr__res_high_po w=0.35 l=15  $ 15 kohm, 75 mV at 5 uA, satura
 
 * A quarter of the ctat diode Mc_d, which is four of these, and the step of the sum branch's temperature mix
 .subckt bias_quarter d g s
-XM d g s s sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low Vt, so the ctat gate line sits only 0.3 to 0.76 V below vdd
+XM d g s s sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low Vt, so the ctat gate line sits only 0.3 to 0.76 V below vdd; L = 2 halves the drift with vdd that the cascode leaves
 .ends bias_quarter
 
 * Eighth of the ptat current, sunk from a diode node against the nfet diode Mn_1
@@ -37,12 +37,12 @@ XRs ns vss vss sky130_fd_pr__res_high_po w=0.35 l=16.1  $ 15.9 kohm, 3.7 uA a br
 * This is open loop on purpose: a closed Vgs/R loop here needed a large compensation cap.
 XMc_i cg pg vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ quarter ptat copy, so Mc_1 sits deep in weak inversion
 XMc_2 cg cg cm vss sky130_fd_pr__nfet_01v8 W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ a sixth of Mc_x at about a fifth of its current
-XMc_1 cm cm vss vss sky130_fd_pr__nfet_01v8 W=80 L=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6  $ W/L = 160 at about 1 uA, deep weak inversion; this width gives the quarters about the curvature of the old mix
+XMc_1 cm cm vss vss sky130_fd_pr__nfet_01v8 W=100 L=0.5 ad=29 as=29 pd=200.6 ps=200.6  $ W/L = 200 at about 1 uA, deep weak inversion; W sets how the ctat current bends over temperature
 XMc_x vcp cg cs vss sky130_fd_pr__nfet_01v8 W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ W follows the ctat current so its Vgs still matches Mc_2
-XRc cs vss vss sky130_fd_pr__res_high_po w=0.35 l=110  $ 103 kohm, 4.3 uA at 27 C; at 148 kohm the ctat gate line slewed too slowly for the fast boost
+XRc cs vss vss sky130_fd_pr__res_high_po w=0.35 l=107.5  $ 101 kohm, 4.35 uA at 27 C; at 148 kohm the ctat gate line slewed too slowly for the fast boost
 
 * ctat mirror
-* A low-voltage cascode mirror on low-Vt pfets, so Mc_x keeps 0.19 V or more out of saturation
+* A low-voltage cascode mirror on low-Vt pfets, so Mc_x keeps 0.22 V or more out of saturation
 * at 1.71 V and -40 C. Rc_shift holds the cascode gates vcp about 0.1 V under cpg, so Mc_d and
 * every quarter sit at the same V_SD whatever vdd does. The low-Vt pfets need this, because
 * their drain conductance is several times that of the standard ones. With no cascodes the
@@ -59,6 +59,9 @@ XRc_shift cpg vcp vss sky130_fd_pr__res_high_po w=0.35 l=26  $ 25 kohm; more put
 XMs_up st enb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, well under 1 uA once running
 XMs_sense st nd vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ pulls st down hard once nd is up
 XMs_kick pg st vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few uA into the core is enough
+* cpg carries up to 6 pF of quarter gates, which Mc_x alone pulls down from vdd too slowly for
+* the boost at ss, so cpg is kicked too. Pulled below its value it recovers through Mc_d at once.
+XMs_kick_c cpg st vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * disable
 XMd_pg pg en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamps, minimum size
@@ -73,9 +76,9 @@ XMd_vmid vmid enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145
 
 * sum, ctat less a little ptat
 * The mix sets I_unit's temperature slope at vmid, which cancels the ring's own speed-up at a fixed
-* current. At tt each ctat quarter adds 1.25, 1.10 and 0.90 uA at -40, 27 and 125 C, and each ptat
-* eighth takes away 0.35, 0.42 and 0.52 uA. One more eighth makes I_unit's fall from -40 to 125 C
-* about 1.5% steeper and lowers it by 4%; one more quarter raises it by about 10%.
+* current. At tt each ctat quarter adds 1.26, 1.10 and 0.88 uA at -40, 27 and 125 C, and each ptat
+* eighth takes away 0.35, 0.42 and 0.52 uA. One more eighth makes I_VI's fall from -40 to 125 C
+* about 2.4% steeper and lowers it by 4%; one more quarter raises it by about 10%.
 * The boost below must hold exactly twice both counts, and one cascode for every four quarters.
 XUc_sum_1 sq cpg vdd bias_quarter
 XUc_sum_2 sq cpg vdd bias_quarter
@@ -96,14 +99,22 @@ XUp_sub_1 sd nd vss bias_eighth
 XUp_sub_2 sd nd vss bias_eighth
 XUp_sub_3 sd nd vss bias_eighth
 XUp_sub_4 sd nd vss bias_eighth
-XUp_sub_5 sd nd vss bias_eighth
-XUp_sub_6 sd nd vss bias_eighth  $ six eighths with the low-Vt mirror
+XUp_sub_5 sd nd vss bias_eighth  $ five eighths with the low-Vt mirror
 XUsum_1 sd sd vss bias_unit  $ two units, about 12 uA at 27 C
 XUsum_2 sd sd vss bias_unit
 
+* sink cascode bias
+* The port follows vdd through the diode of vi or cp, and the units alone gave 0.05/V of I_VI
+* against vdd from their drain conductance. vcn sits a cascode Vgs above Rb's drop, so every sink
+* unit has about 0.2 V of drain, falling with temperature as the units' own drop does.
+XUcn vcn cpg vdd bias_quarter  $ one ctat quarter, so the drop across Rb falls hot
+XMcn vcn vcn rb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the cascodes' current density
+XRb rb vss vss sky130_fd_pr__res_high_po w=0.35 l=190  $ 178 kohm, 0.21 V at 27 C
+
 * pump unit current
-XUcp_1 i_cp sd vss bias_unit  $ two units, about 11 uA at 27 C
-XUcp_2 i_cp sd vss bias_unit
+XMcp_cas i_cp vcn cp_d vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ low Vt, so the port still works down to 0.3 V
+XUcp_1 cp_d sd vss bias_unit  $ two units, about 11 uA at 27 C
+XUcp_2 cp_d sd vss bias_unit
 
 * fast boost
 * While fast is high, Cf is charged from a copy of the sum branch at twice its current, which
@@ -113,8 +124,8 @@ XUcp_2 i_cp sd vss bias_unit
 * enough from bcg into cpg at ff and 125 C to lower the sum current by 3% once fast fell.
 XMi_fp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static logic, minimum size
 XMi_fn fastb fast vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMb_gate_c cpg fast bcg vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low Vt, for cpg near 0.95 V at ss and -40 C
-XMb_gate_p cpg fastb bcg vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switches a gate, not current, so a weak switch is fine
+XMb_gate_c cpg fast bcg vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low Vt, for cpg near 0.95 V at ss and -40 C
+XMb_gate_p cpg fastb bcg vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ W = 4 on both halves, since at 1 um the boost gates came too late at ss and -40 C
 XMb_off_c bcg fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUb_ctat_1 bq bcg vdd bias_quarter
 XUb_ctat_2 bq bcg vdd bias_quarter
@@ -156,8 +167,6 @@ XUb_sub_7 bx nd vss bias_eighth
 XUb_sub_8 bx nd vss bias_eighth
 XUb_sub_9 bx nd vss bias_eighth
 XUb_sub_10 bx nd vss bias_eighth
-XUb_sub_11 bx nd vss bias_eighth
-XUb_sub_12 bx nd vss bias_eighth
 XUboost_1 bx bx vss bias_unit
 XUboost_2 bx bx vss bias_unit
 XUboost_3 bx bx vss bias_unit
@@ -174,10 +183,12 @@ XCf vf vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67  $ 9 pF, corner 12.5 kHz at tt a
 XMf_bypass bx fast vf vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, because it passes 0.7 V with little overdrive at ss and -40 C
 
 * vi unit current
-XUvi_1 i_vi vf vss bias_unit  $ four units, 20 uA
-XUvi_2 i_vi vf vss bias_unit
-XUvi_3 i_vi vf vss bias_unit
-XUvi_4 i_vi vf vss bias_unit
+XMvi_cas_1 i_vi vcn vi_d vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ two, at the pump cascode's density
+XMvi_cas_2 i_vi vcn vi_d vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XUvi_1 vi_d vf vss bias_unit  $ four units, 20 uA
+XUvi_2 vi_d vf vss bias_unit
+XUvi_3 vi_d vf vss bias_unit
+XUvi_4 vi_d vf vss bias_unit
 
 * vmid divider
 * 20 of 41 units below vref give 0.4878 vdd, which is 0.486 vdd plus the systematic offset of the
@@ -256,6 +267,7 @@ cwire_cpg cpg vss 3f
 cwire_vcp vcp vss 3f
 cwire_sq sq vss 2f
 cwire_bq bq vss 2f
+cwire_vcn vcn vss 3f
 cwire_nd nd vss 2f
 cwire_sd sd vss 5f
 cwire_vf vf vss 5f
