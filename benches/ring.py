@@ -172,20 +172,23 @@ def analyse(data, columns, step):
 
 
 def margin_deck(vdd, temp, vgp, vring, includes):
-    """One source leg, switch on, between vdd and a held VRING with its gate at vgp."""
+    """One source leg, switch on at the ring's cascode bias, between vdd and a held VRING with its gate at vgp."""
+    model = stimulus.leg_device("xmsrc").split()[0]
     return "\n".join([
         "* source leg at the ring's operating point",
         includes,
         stimulus.leg_copy(),
+        stimulus.cascode_copy(),
         f".temp {temp}",
         f"vdd vdd 0 {vdd:.5f}",
         f"vgp vgp 0 {vgp:.5f}",
         f"vring vring 0 {vring:.5f}",
-        f"xleg vdd vgp 0 vring {stimulus.LEG_COPY}",
+        f"xcascode vdd 0 vgp vcas {stimulus.CASCODE_COPY}",
+        f"xleg vdd vgp vcas vring {stimulus.LEG_COPY}",
         ".control",
         "op",
         'echo "fig mid $&v(xleg.mid)"',
-        'echo "fig vdsat $&@m.xleg.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]"',
+        f'echo "fig vdsat $&@m.xleg.xmsrc.m{model}[vdsat]"',
         ".endc",
         ".end",
     ]) + "\n"

@@ -4,6 +4,7 @@ import os
 
 LEG_SCHEMATIC = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "ring_osc.spice")
 LEG_COPY = "ring_osc_leg_copy"
+CASCODE_COPY = "ring_osc_cascode_copy"
 
 
 class LegError(ValueError):
@@ -29,8 +30,8 @@ def line(pin, value, out=None, supply="vdd"):
     return f"vs_{pin} s_{pin} 0 {value}\n" + driver(pin, f"s_{pin}", out, supply)
 
 
-def leg_copy(path=LEG_SCHEMATIC):
-    """The ring's source leg from its schematic, as subckt LEG_COPY.
+def leg_copy(path=LEG_SCHEMATIC, name="ring_osc_leg", copy=LEG_COPY):
+    """The ring's source leg from its schematic, as subckt LEG_COPY (or another subckt of the ring as copy).
 
     The extracted ring is flat, so benches that need the source legs on their own (noise into a held
     core node, the preset's load, the source's saturation margin) take the leg's devices from here.
@@ -43,23 +44,28 @@ def leg_copy(path=LEG_SCHEMATIC):
     body, inside = [], False
     for line in text.splitlines():
         fields = line.lower().split()
-        if fields[:2] == [".subckt", "ring_osc_leg"]:
+        if fields[:2] == [".subckt", name]:
             inside = True
-            body.append(" ".join([".subckt", LEG_COPY] + line.split()[2:]))
+            body.append(" ".join([".subckt", copy] + line.split()[2:]))
         elif inside and fields[:1] == [".subckt"]:
-            raise LegError(f"subckt ring_osc_leg in {path} has no .ends before the next subckt")
+            raise LegError(f"subckt {name} in {path} has no .ends before the next subckt")
         elif inside and fields[:1] == [".ends"]:
-            if fields[1:2] not in ([], ["ring_osc_leg"]):
-                raise LegError(f"subckt ring_osc_leg in {path} ends as {fields[1]}")
-            body.append(f".ends {LEG_COPY}")
+            if fields[1:2] not in ([], [name]):
+                raise LegError(f"subckt {name} in {path} ends as {fields[1]}")
+            body.append(f".ends {copy}")
             break
         elif inside and fields and not line.lstrip().startswith("*"):
             body.append(line.split("$")[0].rstrip())
-    if not body or body[-1] != f".ends {LEG_COPY}":
-        raise LegError(f"no whole subckt ring_osc_leg in {path}")
+    if not body or body[-1] != f".ends {copy}":
+        raise LegError(f"no whole subckt {name} in {path}")
     if len(body) < 3:
-        raise LegError(f"subckt ring_osc_leg in {path} has no devices")
+        raise LegError(f"subckt {name} in {path} has no devices")
     return "\n".join(body)
+
+
+def cascode_copy(path=LEG_SCHEMATIC):
+    """The legs' cascode gate bias from the ring's schematic, as subckt CASCODE_COPY (vdd vss vgp vcas)."""
+    return leg_copy(path, "ring_osc_cascode", CASCODE_COPY)
 
 
 def leg_device(name, path=LEG_SCHEMATIC):

@@ -1,30 +1,43 @@
 * ring_osc: current-fed five-stage ring with PMOS source and band DAC
 
-* One source leg: the unit current device, then a series switch into the core node
+* One source leg: the unit current device, then the band switch as its cascode
+* sel sits at vcas while the leg is selected and at vdd while it is not.
 .subckt ring_osc_leg vdd vgp sel vring
-XMsrc mid vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 13 um2 of gate for flicker, L bounded by the vgp pole
-XMsw vring sel mid vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide so its drop stays small next to the source headroom
+XMsrc mid vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 13 um2 of gate for flicker, low Vt to lift vgp clear of the VI sinks
+XMsw vring sel mid vdd sky130_fd_pr__pfet_01v8 W=48 L=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ about 0.13 V of V_DSAT at 125 C, so it fits over the source's margin under VRING
 .ends ring_osc_leg
+
+.subckt ring_osc_cascode vdd vss vgp vcas
+* vcas follows vgp about 0.55 V down at every corner, so each source keeps its V_SD as vdd moves.
+* The capacitor to vdd takes the switch gates' charge when a band is selected.
+XMcas vdd vgp vcas vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ follower, V_GS near 0.55 V and flat over temperature
+XRcas vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=23  $ about 22 kohm, 18 uA
+XCcas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
+.ends ring_osc_cascode
 
 .subckt ring_osc vdd vss en b3 b2 b1 b0 vgp tap
 
 * enable and band inverters
 XMpen enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnen enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The band inverters pull low to vcas, not to vss, so a selected switch runs as the leg's cascode.
 XMp0 sel0 b0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn0 sel0 b0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn0 sel0 b0 vcas vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp1 sel1 b1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn1 sel1 b1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn1 sel1 b1 vcas vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp2 sel2 b2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMn2 sel2 b2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMn2 sel2 b2 vcas vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp3 sel3 b3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives eight switch gates
-XMn3 sel3 b3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn3 sel3 b3 vcas vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascode gate bias
+xcascode vdd vss vgp vcas ring_osc_cascode
 
 * base legs, always on
-xbase1 vdd vgp vss vring ring_osc_leg
-xbase2 vdd vgp vss vring ring_osc_leg
-xbase3 vdd vgp vss vring ring_osc_leg
-xbase4 vdd vgp vss vring ring_osc_leg
+xbase1 vdd vgp vcas vring ring_osc_leg
+xbase2 vdd vgp vcas vring ring_osc_leg
+xbase3 vdd vgp vcas vring ring_osc_leg
+xbase4 vdd vgp vcas vring ring_osc_leg
 
 * band legs
 xleg0a vdd vgp sel0 vring ring_osc_leg

@@ -71,15 +71,15 @@ XMen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 XMen_n enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMsw vgp en sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ about 10 mV at 0.6 mA
 XMpark_sw park enb sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same drop as XMsw
-XMpark park park vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=0.8 ad=27.84 as=27.84 pd=192.6 ps=192.6  $ six source units in one, so the same V_SG as the gate line
+XMpark park park vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.8 ad=27.84 as=27.84 pd=192.6 ps=192.6  $ six source units in one, so the same V_SG as the gate line
 
 * gate-line diode, units of the ring's source leg
-XMd1 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd2 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd3 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd4 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd5 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd6 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd1 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd2 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd3 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd4 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd5 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd6 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMoff vgp en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates

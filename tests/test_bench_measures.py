@@ -594,7 +594,9 @@ def test_source_margin_from_the_leg_copy(monkeypatch, vdsat):
     result = {"vdd": 1.8, "vgp": 0.47, "vring": 1.1}
     assert ring.source_margin(result, 27, "unused", "margin", includes="") == pytest.approx(0.15)
     assert "vgp vgp 0 0.47000" in decks[0] and "vring vring 0 1.10000" in decks[0]
-    assert f"xleg vdd vgp 0 vring {stimulus.LEG_COPY}" in decks[0]
+    assert f"xleg vdd vgp vcas vring {stimulus.LEG_COPY}" in decks[0]
+    assert f"xcascode vdd 0 vgp vcas {stimulus.CASCODE_COPY}" in decks[0]
+    assert "@m.xleg.xmsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]" in decks[0]
 
 
 @pytest.mark.parametrize("log", ["fig mid 1.45\n", margin_log(1.45, -0.2) + "fig mid 1.40\n",
@@ -653,7 +655,18 @@ def test_leg_device_gives_model_and_sizes(tmp_path):
     assert stimulus.leg_device("XMsw", str(path)) == "sky130_fd_pr__pfet_01v8 W=12 L=0.15"
     with pytest.raises(stimulus.LegError):
         stimulus.leg_device("xmnone", str(path))
-    assert stimulus.leg_device("xmsrc").startswith("sky130_fd_pr__pfet_01v8 W=16 L=0.8 ")
+    assert stimulus.leg_device("xmsrc").startswith("sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ")
+
+
+def test_cascode_copy_of_the_project_schematic(tmp_path):
+    text = stimulus.cascode_copy()
+    assert text.startswith(f".subckt {stimulus.CASCODE_COPY} vdd vss vgp vcas")
+    assert text.rstrip().endswith(f".ends {stimulus.CASCODE_COPY}")
+    assert "XMcas vdd vgp vcas vss" in text
+    path = tmp_path / "ring_osc.spice"
+    path.write_text(LEG_SCHEMATIC)
+    with pytest.raises(stimulus.LegError):
+        stimulus.cascode_copy(str(path))
 
 
 def test_headroom_band_takes_its_target():
