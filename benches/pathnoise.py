@@ -14,6 +14,7 @@ import stimulus  # noqa: E402
 
 VMID_RATIO = 0.486
 VCTRL_LOW = 0.45
+VCTRL_HEADROOM = 0.5
 BAND = 10
 REPORT_HZ = 1e6
 UNIT = 1e-15
@@ -21,6 +22,11 @@ UNIT = 1e-15
 # The ring's core node sits near 0.6 vdd at 750 MHz (1.08 V at tt). The source legs are saturated there,
 # so the held voltage only sets their drain and barely moves I_core.
 VRING_SHARE = 0.6
+
+# VI sinks on the gate line, read over vctrl for their saturation margin
+SINKS = ("xmfix", "xmgout")
+SINK_MODEL = "msky130_fd_pr__nfet_01v8"
+MARGIN_POINTS = 9
 
 # Top-level instances of the noise deck and the group each one belongs to
 GROUPS = {"xbias": "bias", "xvi": "vi_source", "xleg": "vi_source", "xd_": "bench", "xmcp_load": "bench"}
@@ -54,8 +60,9 @@ def circuit(vdd, temp, includes, vctrl, legs, vi_supply):
         f"xvi {vi_supply} 0 en fast i_vi vctrl vgp vi",
         "cwire_vgp vgp 0 10f",
     ]
-    lines.append(stimulus.leg_copy())
-    lines += [f"xleg{index} {vi_supply} vgp 0 core {stimulus.LEG_COPY}" for index in range(1, legs + 1)]
+    lines += [stimulus.leg_copy(), stimulus.cascode_copy()]
+    lines.append(f"xleg_cascode vdd 0 vgp vcas {stimulus.CASCODE_COPY}")
+    lines += [f"xleg{index} {vi_supply} vgp vcas core {stimulus.LEG_COPY}" for index in range(1, legs + 1)]
     lines.append(f"vcore core 0 {VRING_SHARE * vdd:.4f}")
     return lines
 
@@ -217,8 +224,12 @@ def current_path_noise(folder, vdd, temp, band=BAND, vctrl=None, includes=None, 
     return result
 
 
-def tuning_deck(vdd, temp, includes, vctrl_points):
-    """I_unit over vctrl, and the gate line's -3 dB from vctrl with every leg on."""
+def margin_points(vdd):
+    return list(np.linspace(VCTRL_LOW, vdd - VCTRL_HEADROOM, MARGIN_POINTS))
+
+
+def tuning_deck(vdd, temp, includes, vctrl_points, margin_vctrl=()):
+    """I_unit over vctrl, the sinks' V_DS and V_DSAT over vctrl, and the gate line's -3 dB with every leg on."""
     lines = [
         "* vi tuning and gate-line bandwidth",
         *circuit(vdd, temp, includes, VMID_RATIO * vdd, legs_for(15), "vdd"),
@@ -239,8 +250,34 @@ def tuning_deck(vdd, temp, includes, vctrl_points):
     ]
     for index, value in enumerate(vctrl_points):
         lines += [f"alter vctrl dc={value:.4f}", "op", f'echo "fig i_core_{index} $&i(vcore)"']
+    for index, value in enumerate(margin_vctrl):
+        lines += [f"alter vctrl dc={value:.4f}", "op"]
+        for sink in SINKS:
+            device = f"@m.xvi.{sink}.{SINK_MODEL}"
+            lines.append(f'echo "fig {sink}_{index} $&{device}[vds] $&{device}[vdsat]"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def sink_margins(log_text, margin_vctrl):
+    """Least V_DS - V_DSAT of each sink over the vctrl points, with the vctrl where it falls."""
+    if not margin_vctrl:
+        raise NoiseError("no vctrl points for the sink margin")
+    worst = {}
+    for sink in SINKS:
+        for index, vctrl in enumerate(margin_vctrl):
+            match = re.search(rf"^fig {sink}_{index} (\S+) (\S+)\s*$", log_text, re.MULTILINE)
+            if not match:
+                raise NoiseError(f"the log has no V_DS and V_DSAT of {sink} at vctrl {vctrl:.3f} V")
+            try:
+                vds, vdsat = float(match.group(1)), float(match.group(2))
+            except ValueError:
+                raise NoiseError(f"V_DS or V_DSAT of {sink} is not a number ({match.group(0)})")
+            if not (np.isfinite(vds) and np.isfinite(vdsat)) or vdsat <= 0:
+                raise NoiseError(f"{sink} at vctrl {vctrl:.3f} V has V_DS {vds} and V_DSAT {vdsat}")
+            if sink not in worst or vds - vdsat < worst[sink][0]:
+                worst[sink] = (vds - vdsat, vctrl)
+    return worst
 
 
 def main():
@@ -261,13 +298,19 @@ def main():
     largest = max(shares, key=shares.get)
 
     # tuning and gate-line bandwidth
-    points = (VCTRL_LOW, VMID_RATIO * vdd, vdd - 0.5)
-    log_text = spicerun.run(tuning_deck(vdd, temp, spicerun.include_lines(), points), folder, "tuning")
+    points = (VCTRL_LOW, VMID_RATIO * vdd, vdd - VCTRL_HEADROOM)
+    margin_vctrl = margin_points(vdd)
+    log_text = spicerun.run(tuning_deck(vdd, temp, spicerun.include_lines(), points, margin_vctrl),
+                            folder, "tuning")
     currents = [echoed(log_text, f"i_core_{index}") for index in range(len(points))]
+    margins = sink_margins(log_text, margin_vctrl)
+    weakest = min(margins, key=lambda sink: margins[sink][0])
 
     for name in sorted(shares, key=shares.get, reverse=True)[:8]:
         print(f"# {name}: {shares[name] / UNIT:.3f}e-15/Hz, {100 * shares[name] / total:.1f}%")
     print(f"# largest device: {largest}")
+    for sink, (margin, vctrl) in margins.items():
+        print(f"# {sink}: V_DS - V_DSAT {margin:.3f} V at vctrl {vctrl:.3f} V")
     print(f"bias_noise = {bias / UNIT:.4f}")
     print(f"vi_source_noise = {vi_source / UNIT:.4f}")
     print(f"largest_device_pct = {100 * shares[largest] / total:.2f}")
@@ -278,6 +321,7 @@ def main():
     print(f"i_unit_high_ratio = {currents[2] / currents[1]:.4f}")
     print(f"gate_line_mhz = {1e-6 * echoed(log_text, 'gate_hz'):.1f}")
     print(f"filter_khz = {1e-3 * echoed(log_text, 'filter_hz'):.2f}")
+    print(f"vi_sink_margin_v = {margins[weakest][0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -174,3 +174,64 @@ def test_settled_current_from_log():
     for log in ("x\n", "fig i_core $&i(vcore)\n", "fig i_core 0\n"):
         with pytest.raises(SimulationError):
             preset.settled_current(log)
+
+
+def margin_log(rows):
+    return "".join(f"fig {sink}_{index} {vds} {vdsat}\n" for sink, index, vds, vdsat in rows)
+
+
+MARGIN_VCTRL = [0.45, 0.9, 1.3]
+
+
+def test_sink_margin_takes_each_sink_at_its_worst_point():
+    # xmfix is tightest at the top of vctrl, xmgout at the bottom
+    rows = [("xmfix", 0, 0.60, 0.20), ("xmfix", 1, 0.55, 0.20), ("xmfix", 2, 0.45, 0.20),
+            ("xmgout", 0, 0.40, 0.25), ("xmgout", 1, 0.60, 0.25), ("xmgout", 2, 0.70, 0.25)]
+    margins = pathnoise.sink_margins(margin_log(rows), MARGIN_VCTRL)
+    assert margins["xmfix"] == (pytest.approx(0.25), 1.3)
+    assert margins["xmgout"] == (pytest.approx(0.15), 0.45)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sink_margin_worst_sink_in_both_orders(order):
+    rows = [("xmfix", index, 0.5, 0.2) for index in range(3)] + [("xmgout", index, 0.3, 0.25) for index in range(3)]
+    margins = pathnoise.sink_margins(margin_log(rows[::order]), MARGIN_VCTRL)
+    assert min(margins.values())[0] == pytest.approx(0.05)
+    assert min(margins, key=lambda sink: margins[sink][0]) == "xmgout"
+
+
+def test_sink_margin_sign_of_triode():
+    rows = [(sink, index, 0.1, 0.3) for sink in pathnoise.SINKS for index in range(3)]
+    margins = pathnoise.sink_margins(margin_log(rows), MARGIN_VCTRL)
+    assert margins["xmfix"][0] == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    margin_log([("xmfix", index, 0.5, 0.2) for index in range(3)]),
+    margin_log([(sink, index, 0.5, 0.2) for sink in pathnoise.SINKS for index in range(2)]),
+    margin_log([(sink, index, 0.5, "nan") for sink in pathnoise.SINKS for index in range(3)]),
+    margin_log([(sink, index, 0.5, "x") for sink in pathnoise.SINKS for index in range(3)]),
+    margin_log([(sink, index, 0.5, 0.0) for sink in pathnoise.SINKS for index in range(3)]),
+])
+def test_sink_margin_missing_or_garbled_fails(text):
+    with pytest.raises(NoiseError):
+        pathnoise.sink_margins(text, MARGIN_VCTRL)
+
+
+def test_sink_margin_needs_points():
+    with pytest.raises(NoiseError):
+        pathnoise.sink_margins("fig xmfix_0 0.5 0.2\n", [])
+
+
+def test_margin_points_span_the_compliance_range():
+    points = pathnoise.margin_points(1.8)
+    assert points[0] == pytest.approx(0.45) and points[-1] == pytest.approx(1.3)
+    assert len(points) == pathnoise.MARGIN_POINTS
+
+
+def test_tuning_deck_reads_every_sink_at_every_point():
+    deck = pathnoise.tuning_deck(1.8, 27, "* models", (0.45, 0.875, 1.3), [0.45, 1.3])
+    for sink in pathnoise.SINKS:
+        for index in range(2):
+            assert f"fig {sink}_{index} $&@m.xvi.{sink}.{pathnoise.SINK_MODEL}[vds]" in deck
