@@ -25,6 +25,9 @@ XRf_7 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=230
 XRf_8 rf7 gfix vss sky130_fd_pr__res_high_po w=0.35 l=230
 XCf gfix vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, about 10 pF with Mfix's gate
 XMfast nref fast gfix vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so its charge at the fall of fast moves gfix under 0.3 mV
+XMfast_p nref fastb gfix vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes gfix near 1.1 V, where the NMOS half is cut off at -40 C and 1.71 V
+XMfinv_p fastb fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfinv_n fastb fast vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fast boost
 * The reference's 20 uA would take about 1 us to charge the 10 pF of gfix, so while fast is high eight more
@@ -40,6 +43,7 @@ xboost6 vdd vss bgate nboost vi_reference
 xboost7 vdd vss bgate nboost vi_reference
 xboost8 vdd vss bgate nboost vi_reference
 XMb_switch nboost fast gfix vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low Vt and wide, because it passes about 0.95 V with fast at 1.71 V
+XMb_switch_p nboost fastb gfix vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS half for the cold low-supply case, where gfix sits near 1.1 V
 
 * fixed share, sunk from the gate line
 XMfix sink gfix fs vss sky130_fd_pr__nfet_01v8 W=240 L=4 ad=69.6 as=69.6 pd=480.6 ps=480.6  $ 960 um2 of gate for flicker, 0.2 V overdrive at 0.36 mA
