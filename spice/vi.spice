@@ -4,7 +4,7 @@
 .subckt vi_reference vdd vss gate out
 XMcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the i_vi diode, so I_VI
 XMn out out s vss sky130_fd_pr__nfet_01v8 W=13.45 L=4 ad=3.9 as=3.9 pd=27.48 ps=27.48  $ 1/17.8 of Mfix, so Mfix sinks about 17.8 x I_VI
-XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=9.2  $ 8.8 kohm, about 17.8 times Rfix
+XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=18.4  $ about 17.6 kohm, 17.8 times Rfix
 .ends vi_reference
 
 .subckt vi vdd vss en fast i_vi vctrl vgp
@@ -47,7 +47,7 @@ XMb_switch_p nboost fastb gfix vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.3
 
 * fixed share, sunk from the gate line
 XMfix sink gfix fs vss sky130_fd_pr__nfet_01v8 W=240 L=4 ad=69.6 as=69.6 pd=480.6 ps=480.6  $ 960 um2 of gate for flicker, 0.2 V overdrive at 0.36 mA
-XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=8  $ 490 ohm, 0.18 V of degeneration, about all the gate line's headroom allows
+XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=16  $ about 980 ohm, 0.36 V of degeneration, which the raised gate line leaves room for
 
 * transconductor
 XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ wide, so it turns on near 0.6 V with a steep slope after
@@ -63,9 +63,9 @@ XMfoldo gsum gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 
 
 * transconductor share into the gate line, 1:1
 XMgsum gsum gsum gss vss sky130_fd_pr__nfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ L=1 keeps the gsum pole near 300 MHz
-XRgss gss vss vss sky130_fd_pr__res_high_po w=1 l=1.5  $ 0.1 V at vmid, as much as the top of vctrl leaves
+XRgss gss vss vss sky130_fd_pr__res_high_po w=1 l=2  $ 0.13 V at vmid, as much as the top of vctrl leaves
 XMgout sink gsum gos vss sky130_fd_pr__nfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XRgos gos vss vss sky130_fd_pr__res_high_po w=1 l=1.5
+XRgos gos vss vss sky130_fd_pr__res_high_po w=1 l=2
 
 * gate-line switch
 * While en is low the sinks run into a park diode of the gate line's size, so their drain stays near its
