@@ -75,7 +75,7 @@ The total is set by the current path. Should the VI meet its 1.2e-15/Hz line wit
 
 ## Supply ripple
 
-The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two runs at vdd ± 10 mV, with the whole current path). Nearly all of it comes through I_core, which rises 0.47% for 10 mV at tt while the frequency rises 0.40%. An .ac of the held current path at 1 MHz, with every filter in place, gives 269 and 242 MHz/V, so the static pair is not inflated by a slow path. A sine of 20 mV amplitude at 1 MHz, through the error transfer |1/(1 + G)| = 0.48 of the nominal loop, gives 437 ps rms of time deviation at tt and 376 ps at ss. This is the stretch row ripple_jitter_ps, which is printed and gates nothing.
+The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two runs at vdd ± 10 mV, with the whole current path). Nearly all of it comes through I_core, which rises 0.47% for 10 mV at tt while the frequency rises 0.40%. The cause was the VI's sinks, not the source legs: the gate line sat at 0.27 to 0.57 V, so XMfix was at the edge of triode and its drain conductance and gate-drain capacitance put vdd into I_core. With the raised gate line and the cascoded legs (vi-gate-line-raise.md) the schematic ring moves 0.20/V at tt and 0.21/V at ss, and the rest comes from the VI's input mirror, the legs' cascode bias and, at -40 C and 1.71 V, the bias. An .ac of the held current path at 1 MHz, with every filter in place, gives 269 and 242 MHz/V, so the static pair is not inflated by a slow path. A sine of 20 mV amplitude at 1 MHz, through the error transfer |1/(1 + G)| = 0.48 of the nominal loop, gives 437 ps rms of time deviation at tt and 376 ps at ss. This is the stretch row ripple_jitter_ps, which is printed and gates nothing.
 
 ## What the estimate leaves out
 
