@@ -7,15 +7,7 @@ XMsrc mid vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=
 XMsw vring sel mid vdd sky130_fd_pr__pfet_01v8 W=48 L=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ about 0.13 V of V_DSAT at 125 C, so it fits over the source's margin under VRING
 .ends ring_osc_leg
 
-.subckt ring_osc_cascode vdd vss vgp vcas
-* vcas follows vgp about 0.55 V down at every corner, so each source keeps its V_SD as vdd moves.
-* The capacitor to vdd takes the switch gates' charge when a band is selected.
-XMcas vdd vgp vcas vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ follower, V_GS near 0.55 V and flat over temperature
-XRcas vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=23  $ about 22 kohm, 18 uA
-XCcas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
-.ends ring_osc_cascode
-
-.subckt ring_osc vdd vss en b3 b2 b1 b0 vgp tap
+.subckt ring_osc vdd vss en b3 b2 b1 b0 vgp vcas tap
 
 * enable and band inverters
 XMpen enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,9 +21,6 @@ XMp2 sel2 b2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XMn2 sel2 b2 vcas vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMp3 sel3 b3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives eight switch gates
 XMn3 sel3 b3 vcas vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* cascode gate bias
-xcascode vdd vss vgp vcas ring_osc_cascode
 
 * base legs, always on
 xbase1 vdd vgp vcas vring ring_osc_leg
