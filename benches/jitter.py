@@ -168,8 +168,8 @@ def ring_deck(vdd, temp, band, vctrl, body, title):
     """Bias, vi and ring with the real feed, the buffer on the tap and the divider's input as a load."""
     bits = band_bits(band)
     nets = {"vdd": "vdd", "vss": "0", "en": "hi", "fast": "lo", "i_vi": "i_vi", "i_cp": "i_cp",
-            "vmid": "vmid", "vctrl": "vctrl", "vgp": "vgp"}
-    ring_nets = {"vdd": "vdd_ring", "vss": "0", "en": "en", "vgp": "vgp", "tap": "tap"}
+            "vmid": "vmid", "vctrl": "vctrl", "vgp": "vgp", "vcas": "vcas"}
+    ring_nets = {"vdd": "vdd_ring", "vss": "0", "en": "en", "vgp": "vgp", "vcas": "vcas", "tap": "tap"}
     ring_nets |= {name: ("hi" if level else "lo") for name, level in bits.items()}
     lines = [
         f"* {title}",
@@ -403,12 +403,12 @@ def current_path_noise(folder, vdd, temp, loop, vring):
     """
     bits = band_bits(loop["band"])
     nets = {"vdd": "vdd", "vss": "0", "en": "hi", "fast": "lo", "i_vi": "i_vi", "i_cp": "i_cp",
-            "vmid": "vmid", "vctrl": "vctrl", "vgp": "vgp"}
+            "vmid": "vmid", "vctrl": "vctrl", "vgp": "vgp", "vcas": "vcas"}
 
     # Legs in the ring's order: four base legs, then 1, 2, 4 and 8 for the band bits
-    selects = ["lo"] * 4
+    selects = ["vcas"] * 4
     for bit, count in enumerate((1, 2, 4, 8)):
-        selects += ["lo" if bits[f"b{bit}"] else "hi"] * count
+        selects += ["vcas" if bits[f"b{bit}"] else "hi"] * count
     legs = [f"xleg{k} vdd vgp {select} vring_held {stimulus.LEG_COPY}" for k, select in enumerate(selects)]
     if len(legs) != LEGS:
         raise EstimateError("leg count does not match the ring")

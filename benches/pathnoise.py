@@ -57,11 +57,10 @@ def circuit(vdd, temp, includes, vctrl, legs, vi_supply):
         "xbias vdd 0 en fast i_vi i_cp vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        f"xvi {vi_supply} 0 en fast i_vi vctrl vgp vi",
+        f"xvi {vi_supply} 0 en fast i_vi vctrl vgp vcas vi",
         "cwire_vgp vgp 0 10f",
     ]
-    lines += [stimulus.leg_copy(), stimulus.cascode_copy()]
-    lines.append(f"xleg_cascode vdd 0 vgp vcas {stimulus.CASCODE_COPY}")
+    lines.append(stimulus.leg_copy())
     lines += [f"xleg{index} {vi_supply} vgp vcas core {stimulus.LEG_COPY}" for index in range(1, legs + 1)]
     lines.append(f"vcore core 0 {VRING_SHARE * vdd:.4f}")
     return lines

@@ -49,7 +49,7 @@ def deck(vdd, settled=False):
     lines = [stimulus.line("en_bias", rise), stimulus.line("preset", rise), stimulus.line("fast", fast),
              stimulus.line("en_ring", rise)]
     lines += [stimulus.line(pin, level) for pin, level in static.items()]
-    legs = [stimulus.leg_copy()] + [f"xleg{index} vdd vgp 0 core {stimulus.LEG_COPY}" for index in range(1, LEGS + 1)]
+    legs = [stimulus.leg_copy()] + [f"xleg{index} vdd vgp vcas core {stimulus.LEG_COPY}" for index in range(1, LEGS + 1)]
 
     if settled:
         analysis = ["op", 'echo "fig i_core $&i(vcore)"']
@@ -67,7 +67,7 @@ rsup vdd_src vdd 0.1
 xbias vdd 0 en_bias fast i_vi i_cp vmid bias
 xcp vdd 0 en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp
 xlf vctrl vc1 0 lf
-xvi vdd 0 en_ring fast i_vi vctrl vgp vi
+xvi vdd 0 en_ring fast i_vi vctrl vgp vcas vi
 cwire_vctrl vctrl 0 5f
 cwire_vgp vgp 0 10f
 

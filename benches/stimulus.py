@@ -4,7 +4,8 @@ import os
 
 LEG_SCHEMATIC = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "ring_osc.spice")
 LEG_COPY = "ring_osc_leg_copy"
-CASCODE_COPY = "ring_osc_cascode_copy"
+# the legs' cascode gate bias in vi.spice (vdd vss vgp vcas), for decks that hold the ring without vi
+CASCODE = "vi_cascode"
 
 
 class LegError(ValueError):
@@ -61,11 +62,6 @@ def leg_copy(path=LEG_SCHEMATIC, name="ring_osc_leg", copy=LEG_COPY):
     if len(body) < 3:
         raise LegError(f"subckt {name} in {path} has no devices")
     return "\n".join(body)
-
-
-def cascode_copy(path=LEG_SCHEMATIC):
-    """The legs' cascode gate bias from the ring's schematic, as subckt CASCODE_COPY (vdd vss vgp vcas)."""
-    return leg_copy(path, "ring_osc_cascode", CASCODE_COPY)
 
 
 def leg_device(name, path=LEG_SCHEMATIC):

@@ -179,8 +179,8 @@ def fixed_deck(vdd, temp, includes, currents):
     """The ring, buffer and divider with the gate line set by a bench current into a copy of the gate-line diode."""
     band_lines = [stimulus.line(pin, vdd if (FIXED_BAND >> bit) & 1 else 0)
                   for bit, pin in enumerate(("b0", "b1", "b2", "b3"))]
-    diode = ["XMd{0} vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58"
-             .format(index) for index in range(1, 5)]
+    unit = stimulus.leg_device("xmsrc")
+    diode = [f"XMd{index} vgp vgp vdd vdd {unit}" for index in range(1, 5)]
     lines = [
         "* temperature bench, ring at a fixed current",
         includes,
@@ -196,7 +196,8 @@ def fixed_deck(vdd, temp, includes, currents):
         "* bench current into four source units in place of the bias and VI",
         *diode,
         "isink vgp 0 dc 100u",
-        "xring vdd_core 0 en b3 b2 b1 b0 vgp tap ring_osc",
+        f"xcascode vdd 0 vgp vcas {stimulus.CASCODE}",
+        "xring vdd_core 0 en b3 b2 b1 b0 vgp vcas tap ring_osc",
         "xbuffer vdd 0 tap clk_out clk_div buffer",
         "cload_clk_out clk_out 0 100f",
         "xdiv vdd 0 clk_div nsel nsel nsel fb div",

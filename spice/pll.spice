@@ -5,8 +5,8 @@ xbias vdd vss en_bias bias_fast i_vi i_cp vmid bias
 xpfd vdd vss ref fb up upb dn dnb ref_late fb_late pfd
 xcp vdd vss en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp
 xlf vctrl vc1 vss lf
-xvi vdd vss en_ring bias_fast i_vi vctrl vgp vi
-xring vdd vss en_ring b3 b2 b1 b0 vgp tap ring_osc
+xvi vdd vss en_ring bias_fast i_vi vctrl vgp vcas vi
+xring vdd vss en_ring b3 b2 b1 b0 vgp vcas tap ring_osc
 xbuffer vdd vss tap clk_out clk_div buffer
 xdiv vdd vss clk_div n2 n1 n0 fb div
 

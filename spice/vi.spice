@@ -7,6 +7,15 @@ XMn out out s vss sky130_fd_pr__nfet_01v8 W=13.45 L=4 ad=3.9 as=3.9 pd=27.48 ps=
 XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=18.4  $ about 17.6 kohm, 17.8 times Rfix
 .ends vi_reference
 
+* Cascode gate bias of the ring's source legs. Benches that hold legs without vi take vcas from here too.
+.subckt vi_cascode vdd vss vgp vcas
+* vcas follows vgp about 0.55 V down at every corner, so each source keeps its V_SD as vdd moves.
+* The capacitor to vdd takes the switch gates' charge when a band is selected.
+XMcas vdd vgp vcas vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ follower, V_GS near 0.55 V and flat over temperature
+XRcas vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=23  $ about 22 kohm, 18 uA
+XCcas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
+.ends vi_cascode
+
 .subckt vi vdd vss en fast i_vi vctrl vgp vcas
 
 * bias input
@@ -87,11 +96,7 @@ XMd6 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=3
 XMoff vgp en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode gate bias for the ring's source legs
-* vcas follows vgp about 0.55 V down at every corner, so each source keeps its V_SD as vdd moves.
-* The capacitor to vdd takes the switch gates' charge when a band is selected.
-XMcas vdd vgp vcas vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ follower, V_GS near 0.55 V and flat over temperature
-XRcas vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=23  $ about 22 kohm, 18 uA
-XCcas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
+xcascode vdd vss vgp vcas vi_cascode
 
 * wire estimates
 cwire_sink sink vss 20f

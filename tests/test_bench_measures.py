@@ -1,5 +1,6 @@
 import os
 import runpy
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -595,7 +596,7 @@ def test_source_margin_from_the_leg_copy(monkeypatch, vdsat):
     assert ring.source_margin(result, 27, "unused", "margin", includes="") == pytest.approx(0.15)
     assert "vgp vgp 0 0.47000" in decks[0] and "vring vring 0 1.10000" in decks[0]
     assert f"xleg vdd vgp vcas vring {stimulus.LEG_COPY}" in decks[0]
-    assert f"xcascode vdd 0 vgp vcas {stimulus.CASCODE_COPY}" in decks[0]
+    assert f"xcascode vdd 0 vgp vcas {stimulus.CASCODE}" in decks[0]
     assert "@m.xleg.xmsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]" in decks[0]
 
 
@@ -658,15 +659,39 @@ def test_leg_device_gives_model_and_sizes(tmp_path):
     assert stimulus.leg_device("xmsrc").startswith("sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ")
 
 
-def test_cascode_copy_of_the_project_schematic(tmp_path):
-    text = stimulus.cascode_copy()
-    assert text.startswith(f".subckt {stimulus.CASCODE_COPY} vdd vss vgp vcas")
-    assert text.rstrip().endswith(f".ends {stimulus.CASCODE_COPY}")
-    assert "XMcas vdd vgp vcas vss" in text
-    path = tmp_path / "ring_osc.spice"
-    path.write_text(LEG_SCHEMATIC)
-    with pytest.raises(stimulus.LegError):
-        stimulus.cascode_copy(str(path))
+def subckt_ports(path):
+    ports = {}
+    for line in path.read_text().splitlines():
+        fields = line.lower().split()
+        if fields[:1] == [".subckt"]:
+            ports[fields[1]] = fields[2:]
+    return ports
+
+
+def test_cascode_bias_is_defined_once_in_the_vi():
+    spice = Path(stimulus.LEG_SCHEMATIC).parent
+    ports = subckt_ports(spice / "vi.spice")
+    assert ports[stimulus.CASCODE] == ["vdd", "vss", "vgp", "vcas"]
+    assert ports["vi"][-2:] == ["vgp", "vcas"]
+    assert "vcas" in subckt_ports(spice / "ring_osc.spice")["ring_osc"]
+    for path in spice.glob("*.spice"):
+        if path.name != "vi.spice":
+            assert "xmcas" not in path.read_text().lower(), path.name
+
+
+def test_pll_instances_match_their_ports():
+    spice = Path(stimulus.LEG_SCHEMATIC).parent
+    ports = {}
+    for path in spice.glob("*.spice"):
+        ports |= subckt_ports(path)
+    nets = {}
+    for line in (spice / "pll.spice").read_text().splitlines():
+        fields = line.lower().split()
+        if fields and fields[0].startswith("x"):
+            assert len(fields) - 2 == len(ports[fields[-1]]), fields[0]
+            nets[fields[0]] = dict(zip(ports[fields[-1]], fields[1:-1]))
+    assert nets["xvi"]["vcas"] == nets["xring"]["vcas"] == "vcas"
+    assert nets["xvi"]["vgp"] == nets["xring"]["vgp"]
 
 
 def test_headroom_band_takes_its_target():

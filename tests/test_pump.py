@@ -206,7 +206,7 @@ def test_ring_period_fails_on_a_stopped_ring():
 
 def test_pump_deck_offsets_and_windows(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt vi vdd vss en fast i_vi vctrl vgp\n"
+    netlist.write_text(".subckt vi vdd vss en fast i_vi vctrl vgp vcas\n"
                        "XMref i_vi i_vi vdd vdd p w=8 l=1\nXMgm gmd vctrl gms vss n w=60 l=1\n"
                        "XRgm gms gmb vss r w=1 l=1.4\nXMfold gmd gmd vdd vdd p w=40 l=0.5\n.ends vi\n")
     header = tmp_path / "header.spice"

@@ -1,9 +1,11 @@
 import os
+import re
 import runpy
 
 import numpy as np
 import pytest
 
+import stimulus
 import temperature
 from measure import MeasureError
 
@@ -258,3 +260,11 @@ def test_bench_known_answer(bench_output):
     assert figures["hold_margin_mv"] == pytest.approx(1e3 * (1.3 - alternative), abs=3.0)
     assert figures["hold_margin_mv"] == pytest.approx(174.5, abs=3.0)
     assert len(runs) <= 30
+
+
+def test_fixed_deck_biases_the_ring_like_the_vi():
+    text = temperature.fixed_deck(1.8, 27, "* models", [1e-3])
+    assert f"xcascode vdd 0 vgp vcas {stimulus.CASCODE}" in text
+    assert "xring vdd_core 0 en b3 b2 b1 b0 vgp vcas tap ring_osc" in text
+    diodes = re.findall(r"^XMd\d vgp vgp vdd vdd (.*)$", text, re.M)
+    assert diodes == [stimulus.leg_device("xmsrc")] * 4
