@@ -2,7 +2,7 @@
 
 * One reference unit: a copy of I_VI into an NMOS diode with the fixed share's degeneration
 .subckt vi_reference vdd vss gate out
-XMcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ same as the i_vi diode, so I_VI, and long because its drain does not follow vdd
+XMcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the i_vi diode, so I_VI
 XMn out out s vss sky130_fd_pr__nfet_01v8 W=13.45 L=4 ad=3.9 as=3.9 pd=27.48 ps=27.48  $ 1/17.8 of Mfix, so Mfix sinks about 17.8 x I_VI
 XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=18.4  $ about 17.6 kohm, 17.8 times Rfix
 .ends vi_reference
@@ -19,7 +19,7 @@ XCcas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
 .subckt vi vdd vss en fast i_vi vctrl vgp vcas
 
 * bias input
-XMref i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ keeps i_vi near 0.5 V, 0.2 V above the bias sinks' compliance
+XMref i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ keeps i_vi near 0.5 V, 0.2 V above the bias sinks' compliance
 xref vdd vss i_vi nref vi_reference
 
 * fixed share's gate filter
@@ -67,8 +67,8 @@ XMgmen gmb nref vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=8
 
 * fold
 * The transconductor's drain must stay near 0.8 V at the top of vctrl, so the fold uses low-Vt PMOS.
-XMfold gmd gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ L=0.75 halves the supply pull of XMfoldo against L=0.5, and the gate line keeps its pole above 100 MHz
-XMfoldo gsum gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMfold gmd gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ short, so the gmd pole stays above 600 MHz
+XMfoldo gsum gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * transconductor share into the gate line, 1:1
 XMgsum gsum gsum gss vss sky130_fd_pr__nfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ L=1 keeps the gsum pole near 300 MHz
