@@ -58,8 +58,8 @@ def deck_head(vdd, temp, includes):
         "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        "xvi vdd 0 en fast i_vi vctrl vgp vi",
-        "xring vdd 0 en b3 b2 b1 b0 vgp tap ring_osc",
+        "xvi vdd 0 en fast i_vi vctrl vgp vcas vi",
+        "xring vdd 0 en b3 b2 b1 b0 vgp vcas tap ring_osc",
         "xbuffer vdd 0 tap clk_out clk_div buffer",
         "cload_clk_out clk_out 0 100f",
         "xdiv vdd 0 clk_div nsel nsel nsel fb div",
@@ -172,7 +172,8 @@ def analyse(data, columns, step):
 
 
 def margin_deck(vdd, temp, vgp, vring, includes):
-    """One source leg, switch on, between vdd and a held VRING with its gate at vgp."""
+    """One source leg, switch on at the ring's cascode bias, between vdd and a held VRING with its gate at vgp."""
+    model = stimulus.leg_device("xmsrc").split()[0]
     return "\n".join([
         "* source leg at the ring's operating point",
         includes,
@@ -181,11 +182,12 @@ def margin_deck(vdd, temp, vgp, vring, includes):
         f"vdd vdd 0 {vdd:.5f}",
         f"vgp vgp 0 {vgp:.5f}",
         f"vring vring 0 {vring:.5f}",
-        f"xleg vdd vgp 0 vring {stimulus.LEG_COPY}",
+        f"xcascode vdd 0 vgp vcas {stimulus.CASCODE}",
+        f"xleg vdd vgp vcas vring {stimulus.LEG_COPY}",
         ".control",
         "op",
         'echo "fig mid $&v(xleg.mid)"',
-        'echo "fig vdsat $&@m.xleg.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]"',
+        f'echo "fig vdsat $&@m.xleg.xmsrc.m{model}[vdsat]"',
         ".endc",
         ".end",
     ]) + "\n"

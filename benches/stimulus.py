@@ -4,6 +4,8 @@ import os
 
 LEG_SCHEMATIC = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice", "ring_osc.spice")
 LEG_COPY = "ring_osc_leg_copy"
+# the legs' cascode gate bias in vi.spice (vdd vss vgp vcas), for decks that hold the ring without vi
+CASCODE = "vi_cascode"
 
 
 class LegError(ValueError):
@@ -29,8 +31,8 @@ def line(pin, value, out=None, supply="vdd"):
     return f"vs_{pin} s_{pin} 0 {value}\n" + driver(pin, f"s_{pin}", out, supply)
 
 
-def leg_copy(path=LEG_SCHEMATIC):
-    """The ring's source leg from its schematic, as subckt LEG_COPY.
+def leg_copy(path=LEG_SCHEMATIC, name="ring_osc_leg", copy=LEG_COPY):
+    """The ring's source leg from its schematic, as subckt LEG_COPY (or another subckt of the ring as copy).
 
     The extracted ring is flat, so benches that need the source legs on their own (noise into a held
     core node, the preset's load, the source's saturation margin) take the leg's devices from here.
@@ -43,22 +45,22 @@ def leg_copy(path=LEG_SCHEMATIC):
     body, inside = [], False
     for line in text.splitlines():
         fields = line.lower().split()
-        if fields[:2] == [".subckt", "ring_osc_leg"]:
+        if fields[:2] == [".subckt", name]:
             inside = True
-            body.append(" ".join([".subckt", LEG_COPY] + line.split()[2:]))
+            body.append(" ".join([".subckt", copy] + line.split()[2:]))
         elif inside and fields[:1] == [".subckt"]:
-            raise LegError(f"subckt ring_osc_leg in {path} has no .ends before the next subckt")
+            raise LegError(f"subckt {name} in {path} has no .ends before the next subckt")
         elif inside and fields[:1] == [".ends"]:
-            if fields[1:2] not in ([], ["ring_osc_leg"]):
-                raise LegError(f"subckt ring_osc_leg in {path} ends as {fields[1]}")
-            body.append(f".ends {LEG_COPY}")
+            if fields[1:2] not in ([], [name]):
+                raise LegError(f"subckt {name} in {path} ends as {fields[1]}")
+            body.append(f".ends {copy}")
             break
         elif inside and fields and not line.lstrip().startswith("*"):
             body.append(line.split("$")[0].rstrip())
-    if not body or body[-1] != f".ends {LEG_COPY}":
-        raise LegError(f"no whole subckt ring_osc_leg in {path}")
+    if not body or body[-1] != f".ends {copy}":
+        raise LegError(f"no whole subckt {name} in {path}")
     if len(body) < 3:
-        raise LegError(f"subckt ring_osc_leg in {path} has no devices")
+        raise LegError(f"subckt {name} in {path} has no devices")
     return "\n".join(body)
 
 

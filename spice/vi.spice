@@ -4,10 +4,19 @@
 .subckt vi_reference vdd vss gate out
 XMcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the i_vi diode, so I_VI
 XMn out out s vss sky130_fd_pr__nfet_01v8 W=13.45 L=4 ad=3.9 as=3.9 pd=27.48 ps=27.48  $ 1/17.8 of Mfix, so Mfix sinks about 17.8 x I_VI
-XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=9.2  $ 8.8 kohm, about 17.8 times Rfix
+XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=18.4  $ about 17.6 kohm, 17.8 times Rfix
 .ends vi_reference
 
-.subckt vi vdd vss en fast i_vi vctrl vgp
+* Cascode gate bias of the ring's source legs. Benches that hold legs without vi take vcas from here too.
+.subckt vi_cascode vdd vss vgp vcas
+* vcas follows vgp about 0.55 V down at every corner, so each source keeps its V_SD as vdd moves.
+* The capacitor to vdd takes the switch gates' charge when a band is selected.
+XMcas vdd vgp vcas vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ follower, V_GS near 0.55 V and flat over temperature
+XRcas vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=23  $ about 22 kohm, 18 uA
+XCcas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
+.ends vi_cascode
+
+.subckt vi vdd vss en fast i_vi vctrl vgp vcas
 
 * bias input
 XMref i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ keeps i_vi near 0.5 V, 0.2 V above the bias sinks' compliance
@@ -25,6 +34,9 @@ XRf_7 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=230
 XRf_8 rf7 gfix vss sky130_fd_pr__res_high_po w=0.35 l=230
 XCf gfix vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, about 10 pF with Mfix's gate
 XMfast nref fast gfix vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, so its charge at the fall of fast moves gfix under 0.3 mV
+XMfast_p nref fastb gfix vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes gfix near 1.1 V, where the NMOS half is cut off at -40 C and 1.71 V
+XMfinv_p fastb fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfinv_n fastb fast vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fast boost
 * The reference's 20 uA would take about 1 us to charge the 10 pF of gfix, so while fast is high eight more
@@ -40,10 +52,11 @@ xboost6 vdd vss bgate nboost vi_reference
 xboost7 vdd vss bgate nboost vi_reference
 xboost8 vdd vss bgate nboost vi_reference
 XMb_switch nboost fast gfix vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low Vt and wide, because it passes about 0.95 V with fast at 1.71 V
+XMb_switch_p nboost fastb gfix vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS half for the cold low-supply case, where gfix sits near 1.1 V
 
 * fixed share, sunk from the gate line
 XMfix sink gfix fs vss sky130_fd_pr__nfet_01v8 W=240 L=4 ad=69.6 as=69.6 pd=480.6 ps=480.6  $ 960 um2 of gate for flicker, 0.2 V overdrive at 0.36 mA
-XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=8  $ 490 ohm, 0.18 V of degeneration, about all the gate line's headroom allows
+XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=16  $ about 980 ohm, 0.36 V of degeneration, which the raised gate line leaves room for
 
 * transconductor
 XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ wide, so it turns on near 0.6 V with a steep slope after
@@ -59,9 +72,9 @@ XMfoldo gsum gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 
 
 * transconductor share into the gate line, 1:1
 XMgsum gsum gsum gss vss sky130_fd_pr__nfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ L=1 keeps the gsum pole near 300 MHz
-XRgss gss vss vss sky130_fd_pr__res_high_po w=1 l=1.5  $ 0.1 V at vmid, as much as the top of vctrl leaves
+XRgss gss vss vss sky130_fd_pr__res_high_po w=1 l=2  $ 0.13 V at vmid, as much as the top of vctrl leaves
 XMgout sink gsum gos vss sky130_fd_pr__nfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XRgos gos vss vss sky130_fd_pr__res_high_po w=1 l=1.5
+XRgos gos vss vss sky130_fd_pr__res_high_po w=1 l=2
 
 * gate-line switch
 * While en is low the sinks run into a park diode of the gate line's size, so their drain stays near its
@@ -71,16 +84,19 @@ XMen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58
 XMen_n enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMsw vgp en sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ about 10 mV at 0.6 mA
 XMpark_sw park enb sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same drop as XMsw
-XMpark park park vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=0.8 ad=27.84 as=27.84 pd=192.6 ps=192.6  $ six source units in one, so the same V_SG as the gate line
+XMpark park park vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.8 ad=27.84 as=27.84 pd=192.6 ps=192.6  $ six source units in one, so the same V_SG as the gate line
 
 * gate-line diode, units of the ring's source leg
-XMd1 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd2 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd3 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd4 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd5 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd6 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd1 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd2 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd3 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd4 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd5 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd6 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMoff vgp en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascode gate bias for the ring's source legs
+xcascode vdd vss vgp vcas vi_cascode
 
 * wire estimates
 cwire_sink sink vss 20f
@@ -89,4 +105,5 @@ cwire_gmd gmd vss 5f
 cwire_gsum gsum vss 5f
 cwire_gfix gfix vss 10f
 cwire_vgp vgp vss 10f
+cwire_vcas vcas vss 10f
 .ends vi
