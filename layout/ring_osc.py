@@ -11,7 +11,7 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "ring_osc.gds")
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "lvtn": (125, 44),
 }
 LABEL_LAYERS = {"met1": (68, 5), "met2": (69, 5)}
 
@@ -97,8 +97,7 @@ WIDTH = 37.5
 N_BOTTOM, N_TOP = 1.0, 5.0             # ring NMOS row, fingers of 4 um
 P_BOTTOM, P_TOP = 7.0, 15.0            # ring PMOS row, fingers of 8 um
 BUS_BOTTOM, BUS_TOP = 15.12, 15.93     # VRING
-SWITCH_BOTTOM, SWITCH_TOP = 16.05, 28.05
-SOURCE_BOTTOM, SOURCE_TOP = 31.6, 47.6
+SWITCH_BOTTOM, SWITCH_TOP = 16.05, 40.05   # band switches, two fingers of 24 um
 WELL_BOTTOM = 6.0
 
 VDD_STRAP = (0.1, 0.6)
@@ -109,9 +108,16 @@ PITCH = 0.43                           # contacted pitch at L = 0.15
 STAGES, FINGERS = 5, 12
 
 ISLAND_X0, ISLAND_PITCH, ISLANDS = 3.6, 1.6, 21
-SWITCH_CONTACT_Y = 28.385
-SEL_TRACK_Y = [28.95, 29.35, 29.75, 30.15, 30.55]     # sel0 sel1 sel2 sel3 vss
-VGP_Y = 47.935
+JUMPER_Y = SWITCH_TOP + 0.305          # li1 between the switch's two mid columns
+SWITCH_CONTACT_Y = SWITCH_TOP + 0.75
+SEL_TRACK_Y = [SWITCH_CONTACT_Y + 0.565 + 0.4 * k for k in range(5)]     # sel0 sel1 sel2 sel3 vcas
+GAP_TAP_BOTTOM = SEL_TRACK_Y[-1] + 0.3
+SOURCE_BOTTOM = GAP_TAP_BOTTOM + 0.75
+SOURCE_TOP = SOURCE_BOTTOM + 16.0
+VGP_Y = SOURCE_TOP + 0.335
+TOP_TAP_BOTTOM = VGP_Y + 0.565
+HEIGHT = TOP_TAP_BOTTOM + 0.8
+VCAS_Y = 2.5                           # vcas line under the band inverters
 
 # Source legs in common centroid about island 10, dummies at both ends
 LEG_GROUPS = {1: 3, 2: "base", 3: 2, 4: 3, 5: 1, 6: 3, 7: "base", 8: 2, 9: 3}
@@ -127,7 +133,7 @@ def leg_group(island):
 
 # wells, implants and substrate ties
 
-rect("nwell", 0.0, WELL_BOTTOM, WIDTH, 49.3)
+rect("nwell", 0.0, WELL_BOTTOM, WIDTH, HEIGHT)
 rect("nsdm", 3.5, N_BOTTOM - 0.125, 37.25, N_TOP + 0.125)
 rect("psdm", 3.5, P_BOTTOM - 0.125, 37.25, P_TOP + 0.125)
 rect("psdm", 3.4, SWITCH_BOTTOM - 0.125, 37.25, SWITCH_TOP + 0.125)
@@ -149,14 +155,14 @@ rect("met1", 0.8, 0.2, 37.3, 0.85)
 label("met1", "vss", 20.0, 0.5)
 
 # Well ties above the ring PMOS, between the two leg rows and at the top, so every PMOS is within 15 um of one
-for y1, y2 in ((15.3, 15.75), (30.85, 31.3), (48.5, 48.95)):
-    tap_row("n", y1, y2, TAP_LEFT, TAP_RIGHT)
-for y in (15.525, 31.075):
+for y1 in (15.3, GAP_TAP_BOTTOM, TOP_TAP_BOTTOM):
+    tap_row("n", y1, y1 + 0.45, TAP_LEFT, TAP_RIGHT)
+for y in (15.525, GAP_TAP_BOTTOM + 0.225):
     rect("mcon", 0.265, y - 0.085, 0.435, y + 0.085)
-row("mcon", 48.725, 0.3, TAP_RIGHT - 0.1, 0.17, 0.19)
-rect("met1", 0.0, 48.4, WIDTH, 49.25)
-rect("met1", VDD_STRAP[0], 15.2, VDD_STRAP[1], 49.25)
-label("met1", "vdd", 20.0, 48.8)
+row("mcon", TOP_TAP_BOTTOM + 0.225, 0.3, TAP_RIGHT - 0.1, 0.17, 0.19)
+rect("met1", 0.0, TOP_TAP_BOTTOM - 0.1, WIDTH, HEIGHT - 0.05)
+rect("met1", VDD_STRAP[0], 15.2, VDD_STRAP[1], HEIGHT - 0.05)
+label("met1", "vdd", 20.0, TOP_TAP_BOTTOM + 0.3)
 
 # VRING
 rect("met1", ISLAND_X0 - 0.05, BUS_BOTTOM, TAP_RIGHT, BUS_TOP)
@@ -238,15 +244,19 @@ poly_contact(hold_contact, 5.985, hold_contact - 0.165, hold_gate + 0.075)
 
 # band and enable inverters
 
-def inverter(x, n_width, p_width, name, output_y):
-    """Inverter with its source column at x. Returns the output column's x."""
+def inverter(x, n_width, p_width, name, output_y, low="vss"):
+    """Inverter with its source column at x, its NMOS source on vss or on the vcas line. Returns the output column's x."""
     out = x + 0.43
     rect("diff", x - 0.125, N_TOP - n_width, x + 0.555, N_TOP)
     rect("diff", x - 0.125, P_BOTTOM, x + 0.555, P_BOTTOM + p_width)
     rect("poly", x + 0.14, N_TOP - n_width - 0.13, x + 0.29, P_BOTTOM + p_width + 0.13)
     diff_strip(x, N_TOP - n_width, N_TOP)
     diff_strip(x, P_BOTTOM, P_BOTTOM + p_width)
-    rect("li", x - 0.085, 0.4, x + 0.085, N_TOP - n_width)
+    if low == "vss":
+        rect("li", x - 0.085, 0.4, x + 0.085, N_TOP - n_width)
+    else:
+        rect("li", x - 0.085, VCAS_Y - 0.165, x + 0.085, N_TOP - n_width)
+        rect("mcon", x - 0.085, VCAS_Y - 0.085, x + 0.085, VCAS_Y + 0.085)
     rect("li", x - 0.085, P_BOTTOM + p_width, x + 0.085, 15.4)
     column("licon", out, N_TOP - n_width + 0.06, N_TOP - 0.06, 0.17, 0.17)
     column("licon", out, P_BOTTOM + 0.06, P_BOTTOM + p_width - 0.06, 0.17, 0.17)
@@ -262,10 +272,10 @@ def inverter(x, n_width, p_width, name, output_y):
     return out
 
 
-SEL_LINE_X = [3.0, 2.5, 2.0, 1.5, 1.0]     # sel0 sel1 sel2 sel3 vss
+SEL_LINE_X = [3.0, 2.5, 2.0, 1.5, 1.0]     # sel0 sel1 sel2 sel3 vcas
 SEL_OUT_Y = [6.6, 6.15, 5.7, 5.25]
 for bit, x in ((3, 3.8), (2, 5.1), (1, 6.4), (0, 7.7)):
-    out = inverter(x, 1.0 if bit == 3 else 0.5, 2.0 if bit == 3 else 1.0, f"b{bit}", SEL_OUT_Y[bit])
+    out = inverter(x, 1.0 if bit == 3 else 0.5, 2.0 if bit == 3 else 1.0, f"b{bit}", SEL_OUT_Y[bit], "vcas")
     line = SEL_LINE_X[bit]
     rect("met2", line - 0.13, SEL_OUT_Y[bit] - 0.13, out + 0.16, SEL_OUT_Y[bit] + 0.13)
     rect("met2", line - 0.13, SEL_OUT_Y[bit] - 0.13, line + 0.13, SEL_TRACK_Y[bit] + 0.13)
@@ -273,11 +283,13 @@ for bit, x in ((3, 3.8), (2, 5.1), (1, 6.4), (0, 7.7)):
 enable_out = inverter(9.0, 0.5, 1.0, "en", None)
 rect("li", enable_out - 0.085, 5.82, hold_contact + 0.095, 6.15)
 
-# base legs' switch gates sit on vss
+# vcas: the band inverters' NMOS sources and the base legs' switch gates
 line = SEL_LINE_X[4]
-via1(line, 0.525)
-rect("met1", line - 0.13, 0.2, line + 0.13, 0.85)
-rect("met2", line - 0.13, 0.365, line + 0.13, SEL_TRACK_Y[4] + 0.13)
+rect("met1", line - 0.16, VCAS_Y - 0.16, 7.7 + 0.13, VCAS_Y + 0.16)
+rect("met2", line - 0.16, VCAS_Y - 0.16, line + 0.16, VCAS_Y + 0.16)
+via1(line, VCAS_Y)
+rect("met2", line - 0.13, VCAS_Y - 0.13, line + 0.13, SEL_TRACK_Y[4] + 0.13)
+label("met2", "vcas", line, VCAS_Y + 1.0)
 
 for track, line in zip(SEL_TRACK_Y, SEL_LINE_X):
     rect("met2", line - 0.13, track - 0.13, ISLAND_X0 + ISLAND_PITCH * (ISLANDS - 1) + 0.6, track + 0.13)
@@ -286,10 +298,14 @@ for track, line in zip(SEL_TRACK_Y, SEL_LINE_X):
 # source legs
 
 def island(index):
-    """One leg: a 16/0.8 source over a 12/0.15 switch, vdd and VRING on the left column, mid on the right."""
+    """One leg: a 16/0.8 low-Vt source over a 48/0.15 switch in two fingers.
+
+    The source has vdd on its left column and mid on its right. The switch has VRING on its middle
+    column and mid on both outer ones, which are joined over the top on li1.
+    """
     x = ISLAND_X0 + ISLAND_PITCH * index
     group = leg_group(index)
-    left, right = x + 0.085, x + 1.165
+    left, middle, right = x + 0.085, x + 0.625, x + 1.165
 
     rect("diff", x - 0.04, SOURCE_BOTTOM, x + 1.29, SOURCE_TOP)
     rect("poly", x + 0.225, SOURCE_BOTTOM - 0.13, x + 1.025, VGP_Y + 0.165)
@@ -297,37 +313,44 @@ def island(index):
     diff_strip(left, SOURCE_BOTTOM, SOURCE_TOP)
     diff_strip(right, SOURCE_BOTTOM, SOURCE_TOP)
 
+    # The gates sit next to the VRING column, so its drain is as narrow as the contacts allow
     rect("diff", x - 0.04, SWITCH_BOTTOM, x + 1.29, SWITCH_TOP)
-    rect("poly", x + 0.225, SWITCH_BOTTOM - 0.13, x + 0.375, SWITCH_CONTACT_Y)
-    poly_contact(x + 0.385, SWITCH_CONTACT_Y, x + 0.22, x + 0.55)
-    diff_strip(left, SWITCH_BOTTOM, SWITCH_TOP)
-    diff_strip(right, SWITCH_BOTTOM, SWITCH_TOP)
+    for gate in (x + 0.33, x + 0.77):
+        rect("poly", gate, SWITCH_BOTTOM - 0.13, gate + 0.15, SWITCH_CONTACT_Y)
+    poly_contact(middle, SWITCH_CONTACT_Y, x + 0.33, x + 0.92)
+    for column_x in (left, middle, right):
+        diff_strip(column_x, SWITCH_BOTTOM, SWITCH_TOP)
+    for column_x in (left, right):
+        rect("li", column_x - 0.085, SWITCH_TOP, column_x + 0.085, JUMPER_Y + 0.085)
+    rect("li", left - 0.085, JUMPER_Y - 0.085, right + 0.085, JUMPER_Y + 0.085)
 
     if group is None:
         # dummy: every node on vdd under one met1 plate, so LVS drops both devices
         rect("li", x + 0.46, VGP_Y - 0.115, x + 0.79, VGP_Y + 0.115)
         rect("mcon", x + 0.54, VGP_Y - 0.085, x + 0.71, VGP_Y + 0.085)
-        rect("mcon", x + 0.3, SWITCH_CONTACT_Y - 0.085, x + 0.47, SWITCH_CONTACT_Y + 0.085)
+        rect("mcon", middle - 0.085, SWITCH_CONTACT_Y - 0.085, middle + 0.085, SWITCH_CONTACT_Y + 0.085)
         for column_x in (left, right):
             column("mcon", column_x, SOURCE_BOTTOM + 0.1, SOURCE_TOP - 0.1, 0.17, 0.19)
+        for column_x in (left, middle, right):
             column("mcon", column_x, SWITCH_BOTTOM + 0.1, SWITCH_TOP - 0.1, 0.17, 0.19)
-        rect("met1", x - 0.045, SWITCH_BOTTOM + 0.04, x + 1.295, 48.5)
+        rect("met1", x - 0.045, SWITCH_BOTTOM + 0.04, x + 1.295, TOP_TAP_BOTTOM)
         return
 
     # vdd up to the rail, mid through the gap, VRING down to the bus
     strap(left, SOURCE_BOTTOM + 0.04, SOURCE_TOP - 0.04)
-    rect("met1", left - 0.13, SOURCE_TOP - 0.1, left + 0.13, 48.5)
+    rect("met1", left - 0.13, SOURCE_TOP - 0.1, left + 0.13, TOP_TAP_BOTTOM)
     column("mcon", right, SOURCE_BOTTOM + 0.1, SOURCE_TOP - 0.1, 0.17, 0.19)
     column("mcon", right, SWITCH_BOTTOM + 0.1, SWITCH_TOP - 0.1, 0.17, 0.19)
     rect("met1", right - 0.13, SWITCH_BOTTOM + 0.04, right + 0.13, SOURCE_TOP - 0.04)
-    column("mcon", left, SWITCH_BOTTOM + 0.1, SWITCH_TOP - 0.1, 0.17, 0.19)
-    rect("met1", left - 0.13, BUS_BOTTOM + 0.2, left + 0.13, SWITCH_TOP - 0.04)
+    strap(left, SWITCH_BOTTOM + 0.04, SWITCH_TOP - 0.04)
+    column("mcon", middle, SWITCH_BOTTOM + 0.1, SWITCH_TOP - 0.1, 0.17, 0.19)
+    rect("met1", middle - 0.13, BUS_BOTTOM + 0.2, middle + 0.13, SWITCH_TOP - 0.04)
 
     # switch gate to its band's track
     track = SEL_TRACK_Y[TRACK_OF[group]]
-    rect("mcon", x + 0.3, SWITCH_CONTACT_Y - 0.085, x + 0.47, SWITCH_CONTACT_Y + 0.085)
-    rect("met1", x + 0.255, SWITCH_CONTACT_Y - 0.145, x + 0.515, track + 0.16)
-    via1(x + 0.385, track)
+    rect("mcon", middle - 0.085, SWITCH_CONTACT_Y - 0.085, middle + 0.085, SWITCH_CONTACT_Y + 0.085)
+    rect("met1", middle - 0.13, SWITCH_CONTACT_Y - 0.145, middle + 0.13, track + 0.16)
+    via1(middle, track)
 
     # gate line
     rect("mcon", x + 0.54, VGP_Y - 0.085, x + 0.71, VGP_Y + 0.085)
@@ -344,6 +367,9 @@ rect("npc", ISLAND_X0 + 0.44, VGP_Y - 0.185, last_leg + ISLAND_PITCH + 0.81, VGP
 rect("li", first_leg + 0.46, VGP_Y - 0.115, last_leg + 0.79, VGP_Y + 0.115)
 rect("met2", first_leg + 0.465, VGP_Y - 0.13, last_leg + 0.785, VGP_Y + 0.13)
 label("met2", "vgp", ISLAND_X0 + ISLAND_PITCH * (ISLANDS // 2) + 0.625, VGP_Y)
+
+# Low-Vt implant over the whole source row, dummies included, so every source sees the same edge
+rect("lvtn", ISLAND_X0 - 0.3, SOURCE_BOTTOM - 0.25, last_leg + ISLAND_PITCH + 1.55, SOURCE_TOP + 0.25)
 
 
 # merge each layer so the GDS holds plain polygons
