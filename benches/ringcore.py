@@ -14,6 +14,8 @@ import ring  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
+VI_SCHEMATIC = os.path.join(os.path.dirname(BENCHES), "spice", "vi.spice")
+
 # One source leg's current at the gate voltage used, near band 10's share at 750 MHz
 I_UNIT = 80e-6
 
@@ -23,19 +25,29 @@ RELEASE_NS = 1.0
 SKIP_CYCLES = ring.SKIP_CYCLES
 CYCLES = ring.CYCLES
 
+# This configuration holds ring_osc alone, so the cascode bias is a copy of the VI's own
+CASCODE_COPY = "vi_cascode_copy"
+
+
+def cascode_copy(path=VI_SCHEMATIC):
+    return stimulus.leg_copy(path, stimulus.CASCODE, CASCODE_COPY)
+
 
 def gate_deck(vdd, temp, includes):
-    """A diode-connected copy of one leg's source device at I_UNIT, for the gate voltage."""
+    """A diode-connected copy of one leg's source device at I_UNIT for vgp, and the VI's cascode bias on it for vcas."""
     return "\n".join([
         "* ringcore gate voltage",
         includes,
+        cascode_copy(),
         f".temp {temp}",
         f"vdd vdd 0 {vdd}",
         f"XMdiode vgp vgp vdd vdd {stimulus.leg_device('xmsrc')}",
         f"iunit vgp 0 {I_UNIT}",
+        f"xcascode vdd 0 vgp vcas {CASCODE_COPY}",
         ".control",
         "op",
         'echo "vgp_op = $&v(vgp)"',
+        'echo "vcas_op = $&v(vcas)"',
         ".endc",
         ".end",
         "",
@@ -49,16 +61,17 @@ def echoed(log_text, name):
     return measure._scalar(found[-1], name)
 
 
-def band_deck(vdd, temp, vgp, includes, lengths):
+def band_deck(vdd, temp, vgp, vcas, includes, lengths):
     lines = [
         "* ringcore bench",
         includes,
         f".temp {temp}",
         f"vdd vdd 0 {vdd}",
         f"vgp vgp 0 {vgp:.4f}",
+        f"vcas vcas 0 {vcas:.4f}",
         f"ven en 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.05}n {vdd})",
         *(f"v{pin} {pin} 0 0" for pin in ("b0", "b1", "b2", "b3")),
-        "xring vdd 0 en b3 b2 b1 b0 vgp tap ring_osc",
+        "xring vdd 0 en b3 b2 b1 b0 vgp vcas tap ring_osc",
         ".save v(tap)",
         ring.OPTIONS,
         ".control",
@@ -103,9 +116,9 @@ def span_ratio(f_band0, f_band15):
     return high / low
 
 
-def run_bands(vdd, temp, vgp, folder, includes, guesses, name, fast=1.0):
+def run_bands(vdd, temp, vgp, vcas, folder, includes, guesses, name, fast=1.0):
     lengths = [ring.run_length(guesses[band], CYCLES, fast=fast) for band in BANDS]
-    spicerun.run(band_deck(vdd, temp, vgp, includes, lengths), folder, name)
+    spicerun.run(band_deck(vdd, temp, vgp, vcas, includes, lengths), folder, name)
     results = {}
     for band, (step, _) in zip(BANDS, lengths):
         data = spicerun.read_wrdata(os.path.join(folder, f"band{band}.txt"), ["v(tap)"])
@@ -124,18 +137,20 @@ def main():
 
     log = spicerun.run(gate_deck(vdd, temp, includes), folder, "gate")
     vgp = echoed(log, "vgp_op")
+    vcas = echoed(log, "vcas_op")
 
     # A run that counted too few periods, or too few steps a period, is rerun sized from what it measured
-    results = run_bands(vdd, temp, vgp, folder, includes, GUESS_HZ, "bands", fast=1.2)
+    results = run_bands(vdd, temp, vgp, vcas, folder, includes, GUESS_HZ, "bands", fast=1.2)
     if any(result["cycles"] < CYCLES or result["steps_per_cycle"] < ring.STEPS_PER_CYCLE for result in results.values()):
         measured = {band: result["f"] for band, result in results.items()}
-        results = run_bands(vdd, temp, vgp, folder, includes, measured, "bands_again")
+        results = run_bands(vdd, temp, vgp, vcas, folder, includes, measured, "bands_again")
         for band, result in results.items():
             if result["cycles"] < CYCLES or result["steps_per_cycle"] < ring.STEPS_PER_CYCLE:
                 raise measure.MeasureError(f"band {band} counted {result['cycles']} periods at "
                                            f"{result['steps_per_cycle']:.0f} steps a period after a rerun")
 
     print(f"vgp_v = {vgp:.4f}")
+    print(f"vcas_v = {vcas:.4f}")
     print(f"f0_mhz = {results[0]['f'] / 1e6:.1f}")
     print(f"f15_mhz = {results[15]['f'] / 1e6:.1f}")
     print(f"span_ratio = {span_ratio(results[0]['f'], results[15]['f']):.3f}")

@@ -3,6 +3,7 @@ import pytest
 
 import ringcore
 import spicerun
+import stimulus
 from measure import MeasureError
 
 
@@ -84,8 +85,49 @@ def test_gate_voltage_must_be_echoed():
 
 
 def test_band_deck_sets_both_bands():
-    deck = ringcore.band_deck(1.8, 27, 0.46, "* includes", [(1e-11, 4e-8), (5e-12, 1e-8)])
+    deck = ringcore.band_deck(1.8, 27, 0.97, 0.41, "* includes", [(1e-11, 4e-8), (5e-12, 1e-8)])
     assert deck.count("alter vb3 dc=1.8") == 1
     assert "alter vb0 dc=0" in deck and "alter vb0 dc=1.8" in deck
     assert deck.index("wrdata band0.txt") < deck.index("wrdata band15.txt")
-    assert "vgp vgp 0 0.4600" in deck
+    assert "vgp vgp 0 0.9700" in deck
+    assert "vcas vcas 0 0.4100" in deck
+    assert "xring vdd 0 en b3 b2 b1 b0 vgp vcas tap ring_osc" in deck
+
+
+VI_TEXT = """* vi
+.subckt vi_cascode vdd vss vgp vcas
+* follower
+XMcas vdd vgp vcas vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1  $ follower
+XRcas vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=23
+.ends vi_cascode
+.subckt vi vdd vss en fast i_vi vctrl vgp vcas
+xcascode vdd vss vgp vcas vi_cascode
+.ends vi
+"""
+
+
+def test_cascode_bias_is_copied_from_the_vi(tmp_path):
+    path = tmp_path / "vi.spice"
+    path.write_text(VI_TEXT)
+    assert ringcore.cascode_copy(str(path)).splitlines() == [
+        ".subckt vi_cascode_copy vdd vss vgp vcas",
+        "XMcas vdd vgp vcas vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1",
+        "XRcas vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=23",
+        ".ends vi_cascode_copy",
+    ]
+
+
+def test_missing_cascode_bias_fails(tmp_path):
+    path = tmp_path / "vi.spice"
+    path.write_text(VI_TEXT.replace("vi_cascode", "vi_other"))
+    with pytest.raises(stimulus.LegError):
+        ringcore.cascode_copy(str(path))
+    with pytest.raises(stimulus.LegError):
+        ringcore.cascode_copy(str(tmp_path / "none.spice"))
+
+
+def test_gate_deck_echoes_both_biases():
+    deck = ringcore.gate_deck(1.8, 27, "* includes")
+    assert 'echo "vgp_op = $&v(vgp)"' in deck and 'echo "vcas_op = $&v(vcas)"' in deck
+    assert ".subckt vi_cascode_copy vdd vss vgp vcas" in deck
+    assert "xcascode vdd 0 vgp vcas vi_cascode_copy" in deck
