@@ -86,7 +86,7 @@ vdiv vdd_div vdd 0
 vring ring 0 pulse(0 {RING_HIGH} 0 {edge:.4g} {edge:.4g} {flat:.4g} {T_TEST:.4g})
 rsource ring in {SOURCE_OHMS}
 
-xbuffer vdd_buf 0 in clk_out clk_div buffer
+xbuffer vdd_buf 0 vdd in clk_out clk_div buffer
 cload clk_out 0 100f
 xdiv vdd_div 0 clk_div n2 n1 n0 fb div
 xpfd_input vdd 0 fb divider_pfd_input

@@ -1,6 +1,7 @@
 """Buffer bench: duty cycle of clk_out at 750 MHz, with the ring fed by bias and VI as in the loop."""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -50,6 +51,9 @@ TAP_START_SHARE = 0.29
 VECTORS = ("v(tap)", "v(clk_out)", "v(clk_div)")
 OPTIONS = ".options method=trap reltol=1e-3"
 
+# supply currents with en low, by the names that the off deck echoes
+OFF_CURRENTS = ("buffer", "divider")
+
 
 def deck(vdd, temp, includes, band, vctrl, step, stop, name, tap_start):
     """One run of ring, buffer and divider load from a settled operating point."""
@@ -76,7 +80,7 @@ def deck(vdd, temp, includes, band, vctrl, step, stop, name, tap_start):
         "xvi vdd 0 en fast i_vi vctrl vgp vi",
         "cwire_vgp vgp 0 10f",
         "xring vdd 0 en b3 b2 b1 b0 vgp tap ring_osc",
-        "xbuffer vdd 0 tap clk_out clk_div buffer",
+        "xbuffer vdd 0 en tap clk_out clk_div buffer",
         "cload_clk_out clk_out 0 100f",
         "* first cell of the divider chain, dividing by 2",
         "xdiv1 vdd 0 clk_div 0 0 div_modout div_out div23",
@@ -92,6 +96,50 @@ def deck(vdd, temp, includes, band, vctrl, step, stop, name, tap_start):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def off_deck(vdd, temp, includes):
+    """Operating point of the buffer and the whole divider chain with en low, each on a supply of its own."""
+    lines = [
+        "* buffer and divider with en low",
+        includes,
+        stimulus.DRIVER,
+        f'.include "{ring.DIV_NETLIST}"',
+        f".temp {temp}",
+        f"vdd vdd 0 {vdd}",
+        stimulus.line("en", 0),
+        stimulus.line("nsel", 0),
+        "* the stopped ring holds tap near 0 V",
+        "vtap tap_source 0 0",
+        "rtap tap_source tap 1k",
+        "vbuffer vdd_buffer vdd 0",
+        "vdivider vdd_divider vdd 0",
+        "xbuffer vdd_buffer 0 en tap clk_out clk_div buffer",
+        "cload_clk_out clk_out 0 100f",
+        "xdiv vdd_divider 0 clk_div nsel nsel nsel fb div",
+        ".control",
+        "op",
+        *[f"let {name}_current = -i(v{name})" for name in OFF_CURRENTS],
+        *[f'echo "off {name} $&{name}_current"' for name in OFF_CURRENTS],
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def off_figures(log_text):
+    """Supply currents (A) that the off deck echoed, one of each name exactly."""
+    currents = {}
+    for name in OFF_CURRENTS:
+        found = re.findall(rf"^off {name} (\S+)\s*$", log_text, re.M)
+        if len(found) != 1:
+            raise measure.MeasureError(f"the off run's log has {len(found)} values of the {name} current")
+        currents[name] = measure._scalar(found[0], f"the {name} current")
+    return currents
+
+
+def off_currents(vdd, temp, folder, includes):
+    return off_figures(spicerun.run(off_deck(vdd, temp, includes), folder, "off"))
 
 
 def analyse(data, vdd, step, skip):
@@ -290,6 +338,7 @@ def main():
 
     band, known = search(runs)
     vctrl, result = final_run(runs, band, known)
+    off = off_currents(vdd, temp, folder, runs.includes)
 
     for run_band, run_vctrl, run in runs.log:
         print(f"# band {run_band:2d} at {run_vctrl:.4f} V: {run['f'] / 1e6:7.2f} MHz over {run['cycles']} periods, "
@@ -301,6 +350,8 @@ def main():
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"div_duty_pct = {result['div_duty']:.2f}")
+    print(f"off_current_ua = {1e6 * off['buffer']:.4f}")
+    print(f"div_off_current_ua = {1e6 * off['divider']:.3f}")
     print(f"cpu_s = {spicerun.bench_cpu_seconds():.1f}")
 
 

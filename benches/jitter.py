@@ -187,7 +187,7 @@ def ring_deck(vdd, temp, band, vctrl, body, title):
         "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the pump's input diode",
         instance("xvi", "vi", nets | {"en": "en"}),
         instance("xring", "ring_osc", ring_nets),
-        "xbuffer vdd 0 tap clk_out clk_div buffer",
+        "xbuffer vdd 0 hi tap clk_out clk_div buffer",
         "cload_clk_out clk_out 0 100f",
         f"cload_clk_div clk_div 0 {CLK_DIV_LOAD}  $ the first divider cell's clock gates",
         "cwire_vgp vgp 0 10f",

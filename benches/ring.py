@@ -60,7 +60,7 @@ def deck_head(vdd, temp, includes):
         "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
         "xvi vdd 0 en fast i_vi vctrl vgp vi",
         "xring vdd 0 en b3 b2 b1 b0 vgp tap ring_osc",
-        "xbuffer vdd 0 tap clk_out clk_div buffer",
+        "xbuffer vdd 0 en tap clk_out clk_div buffer",
         "cload_clk_out clk_out 0 100f",
         "xdiv vdd 0 clk_div nsel nsel nsel fb div",
         "cwire_vgp vgp 0 10f",

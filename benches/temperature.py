@@ -197,7 +197,7 @@ def fixed_deck(vdd, temp, includes, currents):
         *diode,
         "isink vgp 0 dc 100u",
         "xring vdd_core 0 en b3 b2 b1 b0 vgp tap ring_osc",
-        "xbuffer vdd 0 tap clk_out clk_div buffer",
+        "xbuffer vdd 0 en tap clk_out clk_div buffer",
         "cload_clk_out clk_out 0 100f",
         "xdiv vdd 0 clk_div nsel nsel nsel fb div",
         "cwire_vgp vgp 0 10f",

@@ -7,7 +7,7 @@ xcp vdd vss en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 c
 xlf vctrl vc1 vss lf
 xvi vdd vss en_ring bias_fast i_vi vctrl vgp vi
 xring vdd vss en_ring b3 b2 b1 b0 vgp tap ring_osc
-xbuffer vdd vss tap clk_out clk_div buffer
+xbuffer vdd vss en_ring tap clk_out clk_div buffer
 xdiv vdd vss clk_div n2 n1 n0 fb div
 
 * top-level routing estimates

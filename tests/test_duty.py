@@ -307,7 +307,7 @@ def test_deck_sets_band_start_and_loads():
     assert re.search(r"^vs_b1 s_b1 0 0$", text, re.M) and re.search(r"^vs_b2 s_b2 0 0$", text, re.M)
     assert re.search(r"^vctrl vctrl 0 0.9123$", text, re.M)
     assert ".ic v(xring.ring1)=0 v(tap)=0.5200" in text
-    assert "xbuffer vdd 0 tap clk_out clk_div buffer" in text
+    assert "xbuffer vdd 0 en tap clk_out clk_div buffer" in text
     assert re.search(r"^cload_clk_out clk_out 0 100f$", text, re.M)
     assert len(re.findall(r"^x\S+ vdd 0 clk_div .* div23$", text, re.M)) == 1
     assert "ring_osc_leg" not in text and not re.search(r"\sm=", text, re.I)
@@ -325,3 +325,42 @@ def test_main_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         duty.main()
+
+
+# off currents
+
+OFF_LOG = "Circuit: buffer and divider with en low\noff buffer 2.1e-09\noff divider 4.79e-05 \nNo. of Data Rows : 1\n"
+
+
+def test_off_figures_read_both_currents():
+    assert duty.off_figures(OFF_LOG) == {"buffer": pytest.approx(2.1e-9), "divider": pytest.approx(4.79e-5)}
+
+
+@pytest.mark.parametrize("log", [
+    OFF_LOG.replace("off divider 4.79e-05 \n", ""),
+    OFF_LOG + "off buffer 3e-09\n",
+    OFF_LOG.replace("2.1e-09", "$&buffer_current"),
+    OFF_LOG.replace("4.79e-05", "nan"),
+])
+def test_off_figures_fail_on_missing_repeated_or_garbled(log):
+    with pytest.raises(MeasureError):
+        duty.off_figures(log)
+
+
+def test_off_deck_parks_the_buffer_with_each_supply_apart():
+    text = duty.off_deck(VDD, 125, "* includes")
+    assert re.search(r"^vs_en s_en 0 0$", text, re.M)
+    assert re.search(r"^xbuffer vdd_buffer 0 en tap clk_out clk_div buffer$", text, re.M)
+    assert re.search(r"^xdiv vdd_divider 0 clk_div nsel nsel nsel fb div$", text, re.M)
+    assert re.search(r"^vbuffer vdd_buffer vdd 0$", text, re.M) and re.search(r"^vdivider vdd_divider vdd 0$", text, re.M)
+    # a source delivering current reads negative, so the figures are its negative
+    assert "let buffer_current = -i(vbuffer)" in text and "let divider_current = -i(vdivider)" in text
+    assert re.search(r"^op$", text, re.M) and ".temp 125" in text
+
+
+def test_off_currents_come_from_the_off_run(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(spicerun, "run", lambda text, folder, name: calls.append(name) or OFF_LOG)
+    assert duty.off_currents(VDD, 27, str(tmp_path), "") == {"buffer": pytest.approx(2.1e-9),
+                                                             "divider": pytest.approx(4.79e-5)}
+    assert calls == ["off"]
