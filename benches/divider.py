@@ -1,4 +1,4 @@
-"""Divider bench: buffer and divider chain counting every modulus at the fastest test clock."""
+"""Divider bench: buffer and divider chain counting every modulus at 1.3 times the ring's fastest frequency."""
 
 import os
 import sys
@@ -8,15 +8,16 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import modelfit  # noqa: E402
+import ring  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# fastest ring frequency at ff: the ring bench gave f_high_mhz = 1486.4 (schematic)
-F_RING_MAX_FF = 1490e6
-F_TEST = 1.3 * F_RING_MAX_FF
-T_TEST = 1 / F_TEST
+# the ring's fastest point, band 15 at the top of the compliance range
+FASTEST_BAND = ring.BANDS[-1]
+TEST_RATIO = 1.3
 
 RING_HIGH = 1.2
 SOURCE_OHMS = 1000
@@ -28,7 +29,7 @@ START = 15e-9
 # changes are left out, as the chain takes up the new code.
 SETTLE_PERIODS = 2
 FB_PERIODS = 4
-MAX_STEP = T_TEST / 50
+STEPS_PER_PERIOD = 50
 MODULI = range(8)
 CODE_EDGE = 100e-12
 
@@ -47,32 +48,38 @@ def code_levels(code, vdd):
     return {f"n{bit}": vdd * ((code >> bit) & 1) for bit in (2, 1, 0)}
 
 
-def segments():
-    """(code, begin, end) of each modulus in the one transient."""
+def fastest_ring_hz(vdd, temp, folder):
+    """The ring's frequency in its fastest band at vdd - 0.5 V, from a short run of bias, VI and ring."""
+    point = (FASTEST_BAND, vdd - modelfit.HEADROOM)
+    return ring.run_points([point], vdd, temp, str(folder), "fastest")[0]["f"]
+
+
+def segments(period):
+    """(code, begin, end) of each modulus in the one transient, for a test clock of the given period."""
     bounds, begin = [], START
     for code in MODULI:
-        end = begin + (SETTLE_PERIODS + FB_PERIODS + 1) * (8 + code) * T_TEST
+        end = begin + (SETTLE_PERIODS + FB_PERIODS + 1) * (8 + code) * period
         bounds.append((code, begin, end))
         begin = end
     return bounds
 
 
-def code_wave(bit, vdd):
+def code_wave(bit, vdd, period):
     """PWL of one code bit, changing over CODE_EDGE at the start of each segment."""
     points = [f"0 {code_levels(MODULI[0], vdd)[f'n{bit}']:g}"]
-    for code, begin, _ in segments()[1:]:
+    for code, begin, _ in segments(period)[1:]:
         before = code_levels(code - 1, vdd)[f"n{bit}"]
         points += [f"{begin - CODE_EDGE:.6e} {before:g}", f"{begin:.6e} {code_levels(code, vdd)[f'n{bit}']:g}"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(vdd):
-    edge = EDGE_SHARE * T_TEST
-    flat = T_TEST / 2 - edge
-    codes = [stimulus.line(f"n{bit}", code_wave(bit, vdd)) for bit in (2, 1, 0)]
-    stop = segments()[-1][2]
+def deck(vdd, period):
+    edge = EDGE_SHARE * period
+    flat = period / 2 - edge
+    codes = [stimulus.line(f"n{bit}", code_wave(bit, vdd, period)) for bit in (2, 1, 0)]
+    stop = segments(period)[-1][2]
 
-    return f"""* divider count at {F_TEST / 1e6:.0f} MHz
+    return f"""* divider count at {1e-6 / period:.0f} MHz
 {spicerun.include_lines()}
 .include "{ROOT / 'spice' / 'div.spice'}"
 {stimulus.DRIVER}
@@ -83,7 +90,7 @@ vdiv vdd_div vdd 0
 {chr(10).join(codes)}
 
 * ring-like input through a source resistance
-vring ring 0 pulse(0 {RING_HIGH} 0 {edge:.4g} {edge:.4g} {flat:.4g} {T_TEST:.4g})
+vring ring 0 pulse(0 {RING_HIGH} 0 {edge:.4g} {edge:.4g} {flat:.4g} {period:.4g})
 rsource ring in {SOURCE_OHMS}
 
 xbuffer vdd_buf 0 vdd in clk_out clk_div buffer
@@ -92,7 +99,7 @@ xdiv vdd_div 0 clk_div n2 n1 n0 fb div
 xpfd_input vdd 0 fb divider_pfd_input
 .options method=trap
 .control
-tran {T_TEST / 200:.4g} {stop:.4g} 0 {MAX_STEP:.4g}
+tran {period / 200:.4g} {stop:.4g} 0 {period / STEPS_PER_PERIOD:.4g}
 set wr_singlescale
 set wr_vecnames
 wrdata count.txt {VECTORS}
@@ -112,13 +119,20 @@ def count_periods(wave, vdd, begin=START, end=np.inf):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR") or not os.environ.get("SIGNOFF_VDD"):
-        sys.exit("divider bench: SIGNOFF_DIR and SIGNOFF_VDD must be set (run it through signoff sim)")
+    if not all(os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")):
+        sys.exit("divider bench: SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP must be set (run it through signoff sim)")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
 
     try:
-        spicerun.run(deck(vdd), folder, "divider")
+        f_high = fastest_ring_hz(vdd, temp, folder)
+    except (spicerun.SimulationError, measure.MeasureError) as err:
+        sys.exit(f"divider bench: ring run failed: {err}")
+    period = 1 / (TEST_RATIO * f_high)
+
+    try:
+        spicerun.run(deck(vdd, period), folder, "divider")
     except spicerun.SimulationError as err:
         sys.exit(f"divider bench: simulation failed: {err}")
 
@@ -129,7 +143,7 @@ def main():
 
     miscounts = 0
     currents = []
-    for code, begin, end in segments():
+    for code, begin, end in segments(period):
         expected = 8 + code
         try:
             counts = count_periods(wave, vdd, begin, end)
@@ -151,7 +165,8 @@ def main():
         print(f"divide_by_{expected} = {shown}")
 
     buffer_ma, div_ma = np.mean(currents, axis=0)
-    print(f"f_test_mhz = {F_TEST / 1e6:.1f}")
+    print(f"f_high_mhz = {f_high / 1e6:.1f}")
+    print(f"f_test_mhz = {1e-6 / period:.1f}")
     print(f"i_buffer_test_ma = {buffer_ma:.3f}")
     print(f"i_div_test_ma = {div_ma:.3f}")
     print(f"miscounts = {miscounts}")

@@ -1,4 +1,5 @@
 import os
+import re
 import runpy
 
 import numpy as np
@@ -34,8 +35,12 @@ def test_import_does_not_run_main(monkeypatch, capsys, name):
 
 # divider counts
 
+# the test clock of 1.3 times 1490 MHz that the cases were first written for
+TEST_PERIOD = 1 / 1937e6
+
+
 def divider_wave(fb_index, vdd=1.8):
-    period = divider.T_TEST
+    period = TEST_PERIOD
     t = np.arange(0.0, (fb_index[-1] + 3) * period, period / 40)
     clock_rises = (np.arange(fb_index[-1] + 3) + 0.25) * period
     fb_rises = clock_rises[fb_index] + 0.2 * period
@@ -61,23 +66,23 @@ def test_divider_counts_inside_a_window_only():
     # periods of 9, 9 and 13 clocks from clock 30, then three of 9; the first window ends just after
     # the fb edge at clock 61 and the second starts at clock 60
     wave = divider_wave([4, 8, 30, 39, 48, 61, 70, 79, 88])
-    end = (61 + 0.5) * divider.T_TEST
+    end = (61 + 0.5) * TEST_PERIOD
     assert divider.count_periods(wave, 1.8, divider.START, end) == [13]
-    assert divider.count_periods(wave, 1.8, 60 * divider.T_TEST, np.inf) == [9]
+    assert divider.count_periods(wave, 1.8, 60 * TEST_PERIOD, np.inf) == [9]
 
 
 def test_divider_segments_follow_each_other_with_the_right_codes():
-    bounds = divider.segments()
+    bounds = divider.segments(TEST_PERIOD)
     assert [code for code, _, _ in bounds] == list(range(8))
     assert bounds[0][1] == divider.START
     for (_, _, end), (_, begin, _) in zip(bounds[:-1], bounds[1:]):
         assert begin == end
     for code, begin, end in bounds:
-        assert end - begin == pytest.approx(7 * (8 + code) * divider.T_TEST)
+        assert end - begin == pytest.approx(7 * (8 + code) * TEST_PERIOD)
 
     # the PWL of each bit holds the segment's code from its start to its end
     for bit in (2, 1, 0):
-        words = divider.code_wave(bit, 1.8)[4:-1].split()
+        words = divider.code_wave(bit, 1.8, TEST_PERIOD)[4:-1].split()
         times, levels = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
         for code, begin, end in bounds:
             middle = np.interp(0.5 * (begin + end), times, levels)
@@ -91,6 +96,44 @@ def test_divider_rejects_garbled_wave():
     wave["v(in)"][100] = np.nan
     with pytest.raises(MeasureError):
         divider.count_periods(wave, 1.8)
+
+
+def clock_period(deck_text):
+    fields = re.search(r"^vring ring 0 pulse\((.*)\)$", deck_text, re.M).group(1).split()
+    return float(fields[-1])
+
+
+@pytest.mark.parametrize("f_high", [1644.7e6, 1.1e9])
+def test_divider_clocks_at_1_3_times_the_ring_run(monkeypatch, tmp_path, capsys, f_high):
+    points, decks = [], []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setattr(ring, "run_points", lambda found, vdd, temp, folder, name: points.append((found, vdd, temp)) or [{"f": f_high}])
+    monkeypatch.setattr(spicerun, "include_lines", lambda: "* includes")
+    monkeypatch.setattr(spicerun, "run", lambda text, folder, name: decks.append(text))
+    # no count file is written, so the bench stops after its deck
+    with pytest.raises(SystemExit, match="no wrdata file"):
+        divider.main()
+
+    assert points == [([(15, pytest.approx(1.39))], 1.89, -40.0)]
+    assert clock_period(decks[0]) == pytest.approx(1 / (1.3 * f_high), rel=1e-3)
+    assert re.search(r"^xbuffer vdd_buf 0 vdd in clk_out clk_div buffer$", decks[0], re.M)
+
+
+def test_divider_fails_when_the_ring_run_fails(monkeypatch, tmp_path):
+    def fail(*args, **kwargs):
+        raise MeasureError("fastest: 2 rising crossings, need 5")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(ring, "run_points", fail)
+    monkeypatch.setattr(spicerun, "run", lambda text, folder, name: pytest.fail("divider deck run after a failed ring run"))
+    with pytest.raises(SystemExit, match="ring run failed"):
+        divider.main()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(SystemExit, match="SIGNOFF_TEMP"):
+        divider.main()
 
 
 # bias
