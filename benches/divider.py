@@ -170,6 +170,7 @@ def main():
     print(f"i_buffer_test_ma = {buffer_ma:.3f}")
     print(f"i_div_test_ma = {div_ma:.3f}")
     print(f"miscounts = {miscounts}")
+    print(f"cpu_s = {spicerun.bench_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -18,4 +18,4 @@ Both output stages (out and modout) were widened by half, to 3 µm PMOS and 2.25
 | ff, 1.89 V, −40 °C | 3000 | 0 |
 | ss, 1.71 V, 125 °C | 360 | 0 |
 
-The first three rows come from `signoff sim signoff/pll.toml divider` at each corner. The others are the same testbench run outside signoff with the test clock changed, all on the schematic. The test clock is 1.3 times the ring's fastest frequency at ff, which is taken as 1300 MHz until the ring testbench reports it. The chain therefore has room for a ring that reaches about 1.88 GHz at ff before the cells need to be faster. If it needs more, the next step is to fold the modulus gate into the first stage of the modout flop, which removes one gate delay from the path.
+The first three rows come from `signoff sim signoff/pll.toml divider` at each corner, at a fixed 1690 MHz from before the ring was drawn. The others are the same testbench run outside signoff with the test clock changed, all on the schematic. The divider bench now clocks at 1.3 times the fastest frequency of a ring run at the same corner (see the note on the divider test clock). The chain counted at 3000 MHz at ff, which leaves room for a ring that reaches about 2.3 GHz there before the cells need to be faster. If it needs more, the next step is to fold the modulus gate into the first stage of the modout flop, which removes one gate delay from the path.
