@@ -350,8 +350,8 @@ def main():
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"div_duty_pct = {result['div_duty']:.2f}")
-    print(f"off_current_ua = {1e6 * off['buffer']:.4f}")
-    print(f"div_off_current_ua = {1e6 * off['divider']:.3f}")
+    print(f"off_current_ua = {1e6 * off['buffer']:.4g}")
+    print(f"div_off_current_ua = {1e6 * off['divider']:.4g}")
     print(f"cpu_s = {spicerun.bench_cpu_seconds():.1f}")
 
 
