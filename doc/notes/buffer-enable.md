@@ -53,10 +53,10 @@ The buffer bench ends with an operating point of the buffer and the whole divide
 | tt | 0.0017 to 0.0021 | 44.4 to 50.4 |
 | ss | 0.029 to 0.034 | 41.0 to 45.9 |
 | ff | 0.0004 to 0.0005 | 131 to 230 |
-| ss_cold | under 0.0001 | 0.001 to 0.002 |
+| ss_cold | under 0.0001 (1.43e-05 in two samples) | 0.001 to 0.002 |
 | ff_hot_low | 1.43 to 1.59 | 83.8 to 90.8 |
 
-The sign-off corners are from the runs of the table above, and the crossings from `signoff sim crossings/pll.toml buffer --corner X`, all at 68533a5. That commit printed the buffer's current with four decimals, so ss_cold read 0.0000. The bench now prints four significant digits. At ff_hot_low the buffer's 1.5 µA is the subthreshold leakage of the devices that are off, mostly in the drivers. It does not come from the foot, since a dev deck with a W = 1 µm foot gave the same 1.51 µA (mismatch off).
+The sign-off corners are from the runs of the table above, and the crossings from `signoff sim crossings/pll.toml buffer --corner X`, all at 68533a5. That commit printed the buffer's current with four decimals, so ss_cold read 0.0000. The bench now prints four significant digits, and two samples at ss_cold on 015c7e1 read 1.43e-05 µA (14 pA) with the same duty cycles as before. At ff_hot_low the buffer's 1.5 µA is the subthreshold leakage of the devices that are off, mostly in the drivers. It does not come from the foot, since a dev deck with a W = 1 µm foot gave the same 1.51 µA (mismatch off).
 
 In the same operating point at tt the old buffer drew 186 µA and its divider 50 µA (dev deck with one mismatch sample, the ring stopped by its own en).
 
