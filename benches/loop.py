@@ -255,8 +255,8 @@ def step_sweep(folder, vdd, temp, corner):
 
 # The VI's transconductor gate is the main load on vctrl, so the settling run keeps its input branch and
 # the input diode on i_vi: these devices of the VI in the netlist that signoff simulates, with the
-# transconductor's enable switch of tens of ohm left out.
-VI_INPUT_DEVICES = ("xmref", "xmgm", "xrgm", "xmfold")
+# transconductor's enable switch of tens of ohm left out and its drain on vdd instead of the gate line.
+VI_INPUT_DEVICES = ("xmref", "xmgm", "xrgm")
 
 
 def vi_input(path=None):
@@ -282,7 +282,9 @@ def vi_input(path=None):
     if [node.lower() for node in resistor[1:3]] != ["gms", "gmb"]:
         raise measure.MeasureError(f"XRgm in {path} runs {' to '.join(resistor[1:3])}, not gms to gmb")
     found["xrgm"] = " ".join(resistor[:2] + ["vss"] + resistor[3:])
-    return "\n".join([".subckt vi_input vdd vss vctrl i_vi", *found.values(), "cwire_gmd gmd vss 5f", ".ends vi_input"])
+    transconductor = found["xmgm"].split()
+    found["xmgm"] = " ".join(transconductor[:1] + ["vdd"] + transconductor[2:])
+    return "\n".join([".subckt vi_input vdd vss vctrl i_vi", *found.values(), ".ends vi_input"])
 
 
 def settling_deck(fit, osdi, vdd, band, icp_code, vctrl, scale, stop, rises, close_at):

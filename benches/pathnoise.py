@@ -24,7 +24,7 @@ UNIT = 1e-15
 VRING_SHARE = 0.6
 
 # VI sinks on the gate line, read over vctrl for their saturation margin
-SINKS = ("xmfix", "xmgout")
+SINKS = ("xmfix", "xmgm")
 SINK_MODEL = "msky130_fd_pr__nfet_01v8"
 MARGIN_POINTS = 9
 

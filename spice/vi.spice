@@ -4,7 +4,7 @@
 .subckt vi_reference vdd vss gate out
 XMcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the i_vi diode, so I_VI
 XMn out out s vss sky130_fd_pr__nfet_01v8 W=13.45 L=4 ad=3.9 as=3.9 pd=27.48 ps=27.48  $ 1/17.8 of Mfix, so Mfix sinks about 17.8 x I_VI
-XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=18.4  $ about 17.6 kohm, 17.8 times Rfix
+XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=12  $ about 12.9 kohm, 19.5 times Rfix
 .ends vi_reference
 
 * Cascode gate bias of the ring's source legs. Benches that hold legs without vi take vcas from here too.
@@ -56,25 +56,16 @@ XMb_switch_p nboost fastb gfix vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.3
 
 * fixed share, sunk from the gate line
 XMfix sink gfix fs vss sky130_fd_pr__nfet_01v8 W=240 L=4 ad=69.6 as=69.6 pd=480.6 ps=480.6  $ 960 um2 of gate for flicker, 0.2 V overdrive at 0.36 mA
-XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=16  $ about 980 ohm, 0.36 V of degeneration, which the raised gate line leaves room for
+XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=10.4  $ about 660 ohm, 0.27 V at tt, so Mfix stays 0.1 V out of triode at ss, -40 C and 1.71 V
 
-* transconductor
-XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ wide, so it turns on near 0.6 V with a steep slope after
-XRgm gms gmb vss sky130_fd_pr__res_high_po w=1 l=1.4  $ about 0.8 kohm, sets G_m
-* The transconductor is switched by the bias (nref sits near 0.95 V while the bias runs), not by en, so its share
+* transconductor, sunk straight from the gate line
+* No fold or share mirror sits between XMgm and the gate line, because each of their devices added about
+* as much noise as XMgm itself. The raised gate line leaves XMgm 0.15 V out of triode at the top of vctrl.
+XMgm sink vctrl gms vss sky130_fd_pr__nfet_01v8 W=130 L=1 ad=37.7 as=37.7 pd=260.58 ps=260.58  $ wide, so it turns on near 0.6 V with a steep slope after
+XRgm gms gmb vss sky130_fd_pr__res_high_po w=1 l=2.2  $ about 1.1 kohm, sets G_m at vmid as the folded path did
+* The transconductor is switched by the bias (nref sits near 0.8 V while the bias runs), not by en, so its share
 * runs into the park diode too and the sinks' drain does not move when en rises.
 XMgmen gmb nref vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ tens of ohm against the degeneration
-
-* fold
-* The transconductor's drain must stay near 0.8 V at the top of vctrl, so the fold uses low-Vt PMOS.
-XMfold gmd gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ short, so the gmd pole stays above 600 MHz
-XMfoldo gsum gmd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* transconductor share into the gate line, 1:1
-XMgsum gsum gsum gss vss sky130_fd_pr__nfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ L=1 keeps the gsum pole near 300 MHz
-XRgss gss vss vss sky130_fd_pr__res_high_po w=1 l=2  $ 0.13 V at vmid, as much as the top of vctrl leaves
-XMgout sink gsum gos vss sky130_fd_pr__nfet_01v8 W=36 L=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XRgos gos vss vss sky130_fd_pr__res_high_po w=1 l=2
 
 * gate-line switch
 * While en is low the sinks run into a park diode of the gate line's size, so their drain stays near its
@@ -101,8 +92,6 @@ xcascode vdd vss vgp vcas vi_cascode
 * wire estimates
 cwire_sink sink vss 20f
 cwire_park park vss 5f
-cwire_gmd gmd vss 5f
-cwire_gsum gsum vss 5f
 cwire_gfix gfix vss 10f
 cwire_vgp vgp vss 10f
 cwire_vcas vcas vss 10f

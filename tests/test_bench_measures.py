@@ -489,14 +489,16 @@ def test_vi_input_follows_the_vi_netlist(tmp_path, monkeypatch):
         own = [line.split("$")[0].split() for line in vi if line.lower().split()[:1] == [name]][0]
         if name == "xrgm":
             own[2] = "vss"
+        if name == "xmgm":
+            own[1] = "vdd"
         assert own in devices
     assert text.startswith(".subckt vi_input vdd vss vctrl i_vi") and " gmb " not in text
 
     # a wider transconductor in the VI's netlist reaches the settling run, read from $SIGNOFF_NETLIST
     wider = tmp_path / "cells.spice"
-    wider.write_text("\n".join(line.replace("W=60 L=1", "W=90 L=1") if line.startswith("XMgm ") else line for line in vi))
+    wider.write_text("\n".join(line.replace("W=130 L=1", "W=160 L=1") if line.startswith("XMgm ") else line for line in vi))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(wider))
-    assert "XMgm gmd vctrl gms vss sky130_fd_pr__nfet_01v8 W=90 L=1" in loop.vi_input()
+    assert "XMgm vdd vctrl gms vss sky130_fd_pr__nfet_01v8 W=160 L=1" in loop.vi_input()
 
 
 def test_vi_input_reads_only_the_vi(tmp_path):
@@ -504,14 +506,14 @@ def test_vi_input_reads_only_the_vi(tmp_path):
     other = ".subckt other a b\nXMgm a b a b sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends other\n"
     path = tmp_path / "cells.spice"
     path.write_text(other + VI_NETLIST.read_text())
-    assert "W=1 L=1" not in loop.vi_input(path) and "W=60 L=1" in loop.vi_input(path)
+    assert "W=1 L=1" not in loop.vi_input(path) and "W=130 L=1" in loop.vi_input(path)
 
 
 @pytest.mark.parametrize("edit", ["drop", "twice", "moved", "no_vi"])
 def test_vi_input_rejects_a_changed_branch(tmp_path, edit):
     lines = VI_NETLIST.read_text().splitlines()
     if edit == "drop":
-        lines = [line for line in lines if not line.startswith("XMfold ")]
+        lines = [line for line in lines if not line.startswith("XMref ")]
     elif edit == "twice":
         at = next(k for k, line in enumerate(lines) if line.startswith("XMgm "))
         lines.insert(at, lines[at])

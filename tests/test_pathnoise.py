@@ -1,3 +1,4 @@
+import pathlib
 import re
 
 import numpy as np
@@ -187,20 +188,20 @@ MARGIN_VCTRL = [0.45, 0.9, 1.3]
 
 
 def test_sink_margin_takes_each_sink_at_its_worst_point():
-    # xmfix is tightest at the top of vctrl, xmgout at the bottom
+    # a made-up log where xmfix is tightest at the top of vctrl and xmgm at the bottom
     rows = [("xmfix", 0, 0.60, 0.20), ("xmfix", 1, 0.55, 0.20), ("xmfix", 2, 0.45, 0.20),
-            ("xmgout", 0, 0.40, 0.25), ("xmgout", 1, 0.60, 0.25), ("xmgout", 2, 0.70, 0.25)]
+            ("xmgm", 0, 0.40, 0.25), ("xmgm", 1, 0.60, 0.25), ("xmgm", 2, 0.70, 0.25)]
     margins = pathnoise.sink_margins(margin_log(rows), MARGIN_VCTRL)
     assert margins["xmfix"] == (pytest.approx(0.25), 1.3)
-    assert margins["xmgout"] == (pytest.approx(0.15), 0.45)
+    assert margins["xmgm"] == (pytest.approx(0.15), 0.45)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_sink_margin_worst_sink_in_both_orders(order):
-    rows = [("xmfix", index, 0.5, 0.2) for index in range(3)] + [("xmgout", index, 0.3, 0.25) for index in range(3)]
+    rows = [("xmfix", index, 0.5, 0.2) for index in range(3)] + [("xmgm", index, 0.3, 0.25) for index in range(3)]
     margins = pathnoise.sink_margins(margin_log(rows[::order]), MARGIN_VCTRL)
     assert min(margins.values())[0] == pytest.approx(0.05)
-    assert min(margins, key=lambda sink: margins[sink][0]) == "xmgout"
+    assert min(margins, key=lambda sink: margins[sink][0]) == "xmgm"
 
 
 def test_sink_margin_sign_of_triode():
@@ -256,3 +257,12 @@ def test_preset_legs_sit_at_the_cascode_bias_of_the_vi(monkeypatch, tmp_path):
     assert "xvi vdd 0 en_ring fast i_vi vctrl vgp vcas vi" in text
     legs = re.findall(rf"^xleg\d+ vdd vgp (\S+) core {stimulus.LEG_COPY}$", text, re.M)
     assert len(legs) == preset.LEGS and set(legs) == {"vcas"}
+
+
+def test_sinks_are_the_vi_devices_on_the_gate_line():
+    vi = (pathlib.Path(pathnoise.BENCHES).parent / "spice" / "vi.spice").read_text().lower()
+    body = vi.split(".subckt vi vdd")[1].split(".ends vi")[0]
+    for sink in pathnoise.SINKS:
+        fields = [line.split() for line in body.splitlines() if line.split()[:1] == [sink]]
+        assert len(fields) == 1, sink
+        assert fields[0][1] == "sink" and fields[0][5] == pathnoise.SINK_MODEL[1:]
