@@ -61,7 +61,7 @@ XRfix fs vss vss sky130_fd_pr__res_high_po w=5.73 l=10.4  $ about 660 ohm, 0.27 
 * transconductor, sunk straight from the gate line
 * No fold or share mirror sits between XMgm and the gate line, because each of their devices added about
 * as much noise as XMgm itself. The raised gate line leaves XMgm 0.15 V out of triode at the top of vctrl.
-XMgm sink vctrl gms vss sky130_fd_pr__nfet_01v8 W=130 L=1 ad=37.7 as=37.7 pd=260.58 ps=260.58  $ wide, so it turns on near 0.6 V with a steep slope after
+XMgm sink vctrl gms vss sky130_fd_pr__nfet_01v8 W=160 L=1 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ wide, so it turns on near 0.6 V with a steep slope after
 XRgm gms gmb vss sky130_fd_pr__res_high_po w=1 l=2.2  $ about 1.1 kohm, sets G_m at vmid as the folded path did
 * The transconductor is switched by the bias (nref sits near 0.8 V while the bias runs), not by en, so its share
 * runs into the park diode too and the sinks' drain does not move when en rises.

@@ -496,9 +496,9 @@ def test_vi_input_follows_the_vi_netlist(tmp_path, monkeypatch):
 
     # a wider transconductor in the VI's netlist reaches the settling run, read from $SIGNOFF_NETLIST
     wider = tmp_path / "cells.spice"
-    wider.write_text("\n".join(line.replace("W=130 L=1", "W=160 L=1") if line.startswith("XMgm ") else line for line in vi))
+    wider.write_text("\n".join(line.replace("W=160 L=1", "W=190 L=1") if line.startswith("XMgm ") else line for line in vi))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(wider))
-    assert "XMgm vdd vctrl gms vss sky130_fd_pr__nfet_01v8 W=160 L=1" in loop.vi_input()
+    assert "XMgm vdd vctrl gms vss sky130_fd_pr__nfet_01v8 W=190 L=1" in loop.vi_input()
 
 
 def test_vi_input_reads_only_the_vi(tmp_path):
@@ -506,7 +506,7 @@ def test_vi_input_reads_only_the_vi(tmp_path):
     other = ".subckt other a b\nXMgm a b a b sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends other\n"
     path = tmp_path / "cells.spice"
     path.write_text(other + VI_NETLIST.read_text())
-    assert "W=1 L=1" not in loop.vi_input(path) and "W=130 L=1" in loop.vi_input(path)
+    assert "W=1 L=1" not in loop.vi_input(path) and "W=160 L=1" in loop.vi_input(path)
 
 
 @pytest.mark.parametrize("edit", ["drop", "twice", "moved", "no_vi"])
