@@ -4,6 +4,8 @@ The ring's core current I_core is (4 + band) copies of the unit current I_unit, 
 
 ## The design now
 
+The fold pair and share mirror described here were later removed, and XMgm now sinks from the gate line itself (see the note on the transconductor straight onto the gate line).
+
 The gate line's diode is six source units, so at band 10 the diode branch is 6/14 of I_core and the VI sinks about 0.5 mA from the gate line at vmid (tt). Two sinks draw it, in parallel, through one switch:
 
 - **Fixed share.** XMfix (W = 240 um, L = 4 um, 0.2 V of overdrive, 0.18 V of degeneration) sinks about 17.8 × I_VI, about 70% of the diode current at vmid. Its gate line gfix comes from a reference unit (a copy of I_VI into an NMOS diode of 1/17.8 of XMfix with 17.8 times its degeneration), filtered by about 1.7 Mohm and 10 pF (5 pF of MIM plus XMfix's own gate). The bias sinks and the reference unit therefore reach I_core only below the filter corner, which is 8 to 13 kHz over the corners.
