@@ -48,6 +48,17 @@ OFFSET_STEP = 15e-12
 PUMP_TRIES = 3
 EXTRAPOLATION = 0.25
 
+# UP and DN match runs
+MATCH_LOW = 0.45
+MATCH_HEADROOM = 0.4
+MATCH_STEP = 0.01
+MATCH_OVERRUN = 0.05
+MATCH_SETTLE = 1e-6
+MATCH_RAMP = 4e-6
+MATCH_EDGE = 1e-9
+MATCH_MAX_STEP = 20e-9
+MATCH_OPTIONS = "method=trap reltol=1e-4"
+
 
 # measurement
 
@@ -211,6 +222,30 @@ def zero_charge(points):
     ripple = complex(np.polyval(np.polyfit(x - x[0], z.real, degree), offset - x[0]),
                      np.polyval(np.polyfit(x - x[0], z.imag, degree), offset - x[0]))
     return float(offset), ripple, float(position)
+
+
+def updn_mismatch(levels, up, dn):
+    """Worst |UP - DN| over their mean across a sweep of vctrl, as (fraction, vctrl there).
+
+    up and dn are the currents with UP or DN held on, both as magnitudes. A side that has died
+    reads near 0 and gives a mismatch near 200%.
+    """
+    levels, up = measure._waveform(levels, up)
+    _, dn = measure._waveform(levels, dn)
+    mean = 0.5 * (up + dn)
+    if np.any(mean <= 0):
+        raise measure.MeasureError("the mean of UP and DN is not positive: a sign swapped?")
+    mismatch = np.abs(up - dn) / mean
+    worst = int(np.argmax(mismatch))
+    return float(mismatch[worst]), float(levels[worst])
+
+
+def worst_match(sweeps):
+    """The worst of updn_mismatch over {code: (levels, up, dn)}, as (fraction, vctrl, code)."""
+    if not sweeps:
+        raise measure.MeasureError("no pump codes were swept")
+    found = [(*updn_mismatch(*sweep), code) for code, sweep in sweeps.items()]
+    return max(found, key=lambda item: item[0])
 
 
 # ring
@@ -422,8 +457,9 @@ def pump_segments(folder, vdd, code, vctrl, offsets, name):
 
 
 def pump_ripple(folder, vdd, code, vctrl):
-    """Ripple at the phase offset of zero net charge, from a run through three offsets around it.
-    A zero outside them is found again from a run centred on it."""
+    """Phase offset of zero net charge and the ripple interpolated there, from a run through three
+    offsets around it, with the run's points beside their offsets at the source. A zero outside
+    them is found again from a run centred on it."""
     centre = OFFSET_CENTRE
     for attempt in range(PUMP_TRIES):
         offsets = [centre + OFFSET_STEP * k for k in (-1, 0, 1)]
@@ -432,11 +468,135 @@ def pump_ripple(folder, vdd, code, vctrl):
             print(f"# offset {asked * 1e12:+.1f} ps at the source, {offset * 1e12:+.3f} ps at the PFD: "
                   f"vc1 drift {drift * 1e6:+.4f} uV a cycle, ripple {abs(ripple) * 1e6:.3f} uV")
         try:
-            return zero_charge(points), attempt + 1
+            return zero_charge(points), list(zip(points, offsets)), attempt + 1
         except ZeroOutOfReach:
             (a, da, _), _, (b, db, _) = points
             centre = a - da * (b - a) / (db - da)
     raise measure.MeasureError(f"no zero of the net charge within reach after {PUMP_TRIES} runs")
+
+
+def ripple_at_zero(folder, vdd, code, vctrl, offset, fitted):
+    """One run at the offset of zero charge, returning its (offset at the PFD, drift, ripple).
+
+    The drivers put their own skew between the source and the PFD inputs, so the source offset
+    is the found one less the mean skew of the fitted points.
+    """
+    skew = float(np.mean([measured - source for (measured, _, _), source in fitted]))
+    (point,) = pump_segments(folder, vdd, code, vctrl, [offset - skew], "pump_zero")
+    return point
+
+
+def ripple_gap_db(measured, interpolated):
+    """How far the measured ripple lies above the interpolated one, in dB."""
+    measured, interpolated = measure._scalar(measured, "measured ripple"), measure._scalar(interpolated, "interpolated ripple")
+    if not (measured > 0 and interpolated > 0):
+        raise measure.MeasureError(f"ripples {measured:g} and {interpolated:g} V must be positive")
+    return 20 * math.log10(measured / interpolated)
+
+
+# UP and DN match
+
+def table_codes():
+    """Lowest and highest pump code in the logic's table."""
+    codes = {modelfit.logic_icp_code(band, divide) for band in range(16) for divide in range(8, 16)}
+    return sorted({min(codes), max(codes)})
+
+
+def match_deck(vdd, codes, name):
+    """bias and cp with vctrl forced by a ramp, for each code up with UP held on and back down with DN.
+    Returns the deck and the ramps as (code, side, start, stop)."""
+    # the ramps run past both ends, so the replica loop is tracking at every level that is read
+    bottom, top = MATCH_LOW - MATCH_OVERRUN, vdd - MATCH_HEADROOM + MATCH_OVERRUN
+    held = {"up": {"up": vdd, "upb": 0, "dn": 0, "dnb": vdd}, "dn": {"up": 0, "upb": vdd, "dn": vdd, "dnb": 0}}
+    waves = {pin: [] for pin in ["vctrl", "up", "upb", "dn", "dnb"] + [f"icp{bit}" for bit in range(4)]}
+    ramps, time = [], 0.0
+
+    def hold(levels, length):
+        nonlocal time
+        for pin, level in levels.items():
+            if not waves[pin]:
+                waves[pin].append((0.0, level))
+            elif waves[pin][-1][1] != level:
+                waves[pin] += [(time, waves[pin][-1][1]), (time + MATCH_EDGE, level)]
+        time += length
+
+    for code in codes:
+        bits = {f"icp{bit}": vdd * ((code >> bit) & 1) for bit in range(4)}
+        for side in held:
+            hold({**bits, **held[side], "vctrl": bottom}, MATCH_SETTLE)
+            for start_level, stop_level in ((bottom, top), (top, bottom)):
+                if waves["vctrl"][-1] != (time, start_level):
+                    waves["vctrl"].append((time, start_level))
+                ramps.append((code, side, time, time + MATCH_RAMP))
+                time += MATCH_RAMP
+                waves["vctrl"].append((time, stop_level))
+    stop = time
+
+    def pwl(points):
+        return "pwl(" + " ".join(f"{t:.9e} {v:.5f}" for t, v in points) + ")"
+
+    lines = ["* pump bench, UP and DN over vctrl", spicerun.include_lines(), stimulus.DRIVER,
+             loop.vi_input(), f"vdd vdd 0 {vdd}",
+             f"vforce vctrl 0 {pwl(waves['vctrl'])}",
+             # vc1 follows on a source of its own, so C1 takes no current from vforce
+             f"vfollow vc1 0 {pwl(waves['vctrl'])}"]
+    static = [("en_bias", vdd), ("fast", 0), ("en_cp", vdd), ("preset", 0)]
+    lines += [stimulus.line(pin, level) for pin, level in static]
+    lines += [stimulus.line(pin, pwl(points)) for pin, points in waves.items() if pin != "vctrl"]
+    lines += [
+        "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
+        "xcp vdd 0 en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp",
+        "xvi_input vdd 0 vctrl i_vi vi_input",
+        "cwire_vctrl vctrl 0 5f",
+        f".options {MATCH_OPTIONS}",
+        ".save v(vctrl) i(vforce)",
+        ".control",
+        f"tran {MATCH_MAX_STEP:.3e} {stop:.6e} 0 {MATCH_MAX_STEP:.3e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(vctrl) i(vforce)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), ramps
+
+
+def ramp_current(time, level, current, start, stop, grid):
+    """current at each grid level of the ramp that level makes from start to stop."""
+    time, level = measure._waveform(time, level)
+    _, current = measure._waveform(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"the record holds no ramp from {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    ramp = np.concatenate(([np.interp(start, time, level)], level[inside], [np.interp(stop, time, level)]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    if ramp[-1] < ramp[0]:
+        ramp, values = ramp[::-1], values[::-1]
+    if np.any(np.diff(ramp) < -1e-6):
+        raise measure.MeasureError(f"vctrl is not monotonic from {start:g} to {stop:g} s")
+    grid = measure._vector(grid, "grid", 1)
+    if grid.min() < ramp[0] - 1e-6 or grid.max() > ramp[-1] + 1e-6:
+        raise measure.MeasureError(f"the ramp covers {ramp[0]:.3f} to {ramp[-1]:.3f} V, "
+                                   f"not {grid.min():.3f} to {grid.max():.3f} V")
+    return np.interp(grid, ramp, values)
+
+
+def pump_match(folder, vdd, codes):
+    """UP and DN over vctrl at each code, as {code: (levels, up, dn)}."""
+    name = "match"
+    deck, ramps = match_deck(vdd, codes, name)
+    spicerun.run(deck, folder, name)
+    wave = spicerun.read_wrdata(Path(folder) / f"{name}.txt", ["v(vctrl)", "i(vforce)"])
+    steps = int(round((vdd - MATCH_HEADROOM - MATCH_LOW) / MATCH_STEP))
+    grid = MATCH_LOW + MATCH_STEP * np.arange(steps + 1)
+    # Each side is read on a rising and a falling ramp and the two are averaged. The ramp charges
+    # the capacitance on vctrl and the Miller capacitor on the replica node, which moves each reading
+    # by some 2% at this rate but in opposite directions on the two ramps.
+    found = {(code, side): [] for code in codes for side in ("up", "dn")}
+    for code, side, start, stop in ramps:
+        found[code, side].append(ramp_current(wave["time"], wave["v(vctrl)"], wave["i(vforce)"], start, stop, grid))
+    return {code: (grid, np.mean(found[code, "up"], axis=0), -np.mean(found[code, "dn"], axis=0)) for code in codes}
 
 
 def main():
@@ -455,14 +615,36 @@ def main():
     print(f"kappa_per_v = {gain['kvco'] / TARGET:.4f}")
 
     code = modelfit.logic_icp_code(gain["band"], N_DIV)
-    (offset, ripple, position), runs = pump_ripple(folder, vdd, code, gain["vctrl"])
+    (offset, interpolated, position), fitted, runs = pump_ripple(folder, vdd, code, gain["vctrl"])
     print(f"icp_code = {code}")
     print(f"phase_offset_ps = {offset * 1e12:.3f}")
     print(f"offset_position = {position:.3f}")
     print(f"pump_runs = {runs}")
+
+    # The ripple at zero charge is a small difference of large ones, so the figure is the run at
+    # that offset, and the interpolation is printed only to show how far off it was.
+    fitting_cpu = spicerun.bench_cpu_seconds()
+    measured_offset, drift, ripple = ripple_at_zero(folder, vdd, code, gain["vctrl"], offset, fitted)
+    print(f"zero_run_offset_ps = {measured_offset * 1e12:.3f}")
+    print(f"zero_run_drift_uv = {drift * 1e6:.4f}")
     print(f"ripple_uv = {abs(ripple) * 1e6:.4f}")
+    print(f"ripple_interp_uv = {abs(interpolated) * 1e6:.4f}")
+    print(f"ripple_gap_db = {ripple_gap_db(abs(ripple), abs(interpolated)):.2f}")
     print(f"spur_dbc = {spur_dbc(gain['kvco'], abs(ripple)):.2f}")
+    zero_cpu = spicerun.bench_cpu_seconds() - fitting_cpu
+
+    match_start = spicerun.bench_cpu_seconds()
+    codes = table_codes()
+    mismatch, level, worst_code = worst_match(pump_match(folder, vdd, codes))
+    print(f"match_codes = {' '.join(str(value) for value in codes)}")
+    print(f"updn_mismatch_pct = {mismatch * 100:.3f}")
+    print(f"updn_worst_v = {level:.3f}")
+    print(f"updn_worst_code = {worst_code}")
+    match_cpu = spicerun.bench_cpu_seconds() - match_start
+
     print(f"ring_cpu_s = {ring_cpu:.1f}")
+    print(f"zero_run_cpu_s = {zero_cpu:.1f}")
+    print(f"match_cpu_s = {match_cpu:.1f}")
     print(f"cpu_s = {spicerun.bench_cpu_seconds():.1f}")
 
 
