@@ -232,3 +232,154 @@ def test_import_does_not_run_main(monkeypatch, capsys):
     namespace = runpy.run_path(os.path.join(os.path.dirname(pump.__file__), "pump.py"), run_name="imported")
     assert callable(namespace["main"])
     assert capsys.readouterr() == ("", "")
+
+
+# UP and DN match
+
+def match_sweep(up_scale=1.0, dn_scale=1.0, droop_from=1.2):
+    """UP and DN of 12 uA that fall slowly with vctrl, DN dropping fast above droop_from."""
+    levels = np.linspace(0.45, 1.31, 87)
+    up = 12e-6 * up_scale * (1 - 0.01 * (levels - 0.45))
+    dn = 12e-6 * dn_scale * (1 - 0.01 * (levels - 0.45)) * np.where(levels > droop_from, 1 - 2 * (levels - droop_from), 1)
+    return levels, up, dn
+
+
+def test_mismatch_of_a_known_droop():
+    levels, up, dn = match_sweep()
+    worst, at = pump.updn_mismatch(levels, up, dn)
+    shortfall = 2 * (1.31 - 1.2)
+    assert worst == pytest.approx(shortfall / (1 - shortfall / 2), rel=1e-9)
+    assert at == pytest.approx(1.31)
+
+
+def test_mismatch_of_twice_the_current_and_of_either_side_high():
+    levels, up, dn = match_sweep(droop_from=2.0)
+    assert pump.updn_mismatch(levels, 2 * up, dn)[0] == pytest.approx(2 / 3, rel=1e-9)
+    assert pump.updn_mismatch(levels, up, 2 * dn)[0] == pytest.approx(2 / 3, rel=1e-9)
+    assert pump.updn_mismatch(levels, up, dn)[0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_mismatch_of_a_dead_side_is_near_200_percent():
+    levels, up, dn = match_sweep(droop_from=2.0)
+    dn[-3:] = 1e-9
+    assert pump.updn_mismatch(levels, up, dn)[0] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_worst_match_picks_the_worse_code_in_either_order():
+    small = match_sweep(dn_scale=1.01, droop_from=2.0)
+    large = match_sweep(dn_scale=1.03, droop_from=2.0)
+    assert pump.worst_match({2: small, 4: large})[2] == 4
+    assert pump.worst_match({2: large, 4: small})[2] == 2
+    assert pump.worst_match({2: small, 4: large})[0] == pytest.approx(0.03 / 1.015, rel=1e-9)
+
+
+def test_mismatch_rejects_a_swapped_sign_or_garbled_sweeps():
+    levels, up, dn = match_sweep()
+    with pytest.raises(MeasureError, match="sign"):
+        pump.updn_mismatch(levels, -up, -dn)
+    with pytest.raises(MeasureError):
+        pump.updn_mismatch(levels, up, dn[:-1])
+    with pytest.raises(MeasureError):
+        pump.updn_mismatch(levels[::-1], up, dn)
+    bad = dn.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError):
+        pump.updn_mismatch(levels, up, bad)
+    with pytest.raises(MeasureError):
+        pump.worst_match({})
+
+
+def ramp_record():
+    """vctrl held, ramped up over 1 us, ramped down over 1 us, with a current of 10 uA + 2 uA/V."""
+    time = np.concatenate((np.linspace(0, 0.2e-6, 5), np.linspace(0.2e-6, 2.2e-6, 401)[1:]))
+    level = np.interp(time, [0, 0.2e-6, 1.2e-6, 2.2e-6], [0.4, 0.4, 1.4, 0.4])
+    return time, level, 10e-6 + 2e-6 * level
+
+
+def test_ramp_current_on_rising_and_falling_ramps():
+    time, level, current = ramp_record()
+    grid = np.array([0.45, 0.9, 1.31])
+    assert pump.ramp_current(time, level, current, 0.2e-6, 1.2e-6, grid) == pytest.approx(10e-6 + 2e-6 * grid, rel=1e-9)
+    assert pump.ramp_current(time, level, current, 1.2e-6, 2.2e-6, grid) == pytest.approx(10e-6 + 2e-6 * grid, rel=1e-9)
+
+
+def test_ramp_current_fails_outside_the_ramp_or_on_a_turn():
+    time, level, current = ramp_record()
+    with pytest.raises(MeasureError):
+        pump.ramp_current(time, level, current, 0.2e-6, 1.2e-6, [0.3, 0.9])
+    with pytest.raises(MeasureError, match="monotonic"):
+        pump.ramp_current(time, level, current, 0.2e-6, 2.2e-6, [0.9])
+    with pytest.raises(MeasureError):
+        pump.ramp_current(time, level, current, 0.2e-6, 3e-6, [0.9])
+    with pytest.raises(MeasureError):
+        pump.ramp_current(time, level, current[:-1], 0.2e-6, 1.2e-6, [0.9])
+
+
+def test_match_deck_ramps_each_side_both_ways(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vi vdd vss en fast i_vi vctrl vgp\n"
+                       "XMref i_vi i_vi vdd vdd p w=8 l=1\nXMgm gmd vctrl gms vss n w=60 l=1\n"
+                       "XRgm gms gmb vss r w=1 l=1.4\nXMfold gmd gmd vdd vdd p w=40 l=0.5\n.ends vi\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    deck, ramps = pump.match_deck(1.71, [2, 4], "trial")
+    assert [(code, side) for code, side, _, _ in ramps] == [(2, "up"), (2, "up"), (2, "dn"), (2, "dn"),
+                                                            (4, "up"), (4, "up"), (4, "dn"), (4, "dn")]
+    assert all(stop - start == pytest.approx(pump.MATCH_RAMP) for _, _, start, stop in ramps)
+    sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("v")}
+    points = [float(x) for x in sources["vforce"].split("pwl(")[1].rstrip(")").split()]
+    times, levels = np.array(points[0::2]), np.array(points[1::2])
+    assert np.all(np.diff(times) > 0)
+    for _, _, start, stop in ramps:
+        ends = np.interp([start, stop], times, levels)
+        assert sorted(ends) == pytest.approx([pump.MATCH_LOW - pump.MATCH_OVERRUN, 1.71 - pump.MATCH_HEADROOM + pump.MATCH_OVERRUN])
+
+    # the held side is UP in the first two ramps of each code and DN in the last two
+    def level(pin, moment):
+        wave = [float(x) for x in sources[f"vs_{pin}"].split("pwl(")[1].rstrip(")").split()]
+        return np.interp(moment, wave[0::2], wave[1::2])
+
+    for code, side, start, stop in ramps:
+        middle = 0.5 * (start + stop)
+        assert level("up", middle) == pytest.approx(1.71 if side == "up" else 0)
+        assert level("dn", middle) == pytest.approx(1.71 if side == "dn" else 0)
+        assert level("upb", middle) + level("up", middle) == pytest.approx(1.71)
+        assert level("icp1", middle) == pytest.approx(1.71 if code == 2 else 0)
+        assert level("icp2", middle) == pytest.approx(1.71 if code == 4 else 0)
+    assert " m=" not in deck.lower()
+
+
+def test_table_codes_are_the_ends_of_the_logic_table():
+    codes = pump.table_codes()
+    assert len(codes) in (1, 2) and codes == sorted(codes)
+    assert all(0 <= code <= 15 for code in codes)
+
+
+# spur from the run at zero charge
+
+def test_ripple_gap_of_known_ratios_and_order():
+    assert pump.ripple_gap_db(4.2e-6, 2.1e-6) == pytest.approx(6.0206, abs=1e-4)
+    assert pump.ripple_gap_db(2.1e-6, 4.2e-6) == pytest.approx(-6.0206, abs=1e-4)
+    assert pump.ripple_gap_db(46e-6, 2.1e-6) == pytest.approx(26.81, abs=0.01)
+
+
+@pytest.mark.parametrize("measured, interpolated", [(0.0, 2e-6), (2e-6, -1e-6), (float("nan"), 2e-6), ("none", 2e-6)])
+def test_ripple_gap_rejects_bad_ripples(measured, interpolated):
+    with pytest.raises(MeasureError):
+        pump.ripple_gap_db(measured, interpolated)
+
+
+def test_ripple_at_zero_runs_at_the_found_offset_less_the_drivers_skew(monkeypatch):
+    asked = []
+
+    def segments(folder, vdd, code, vctrl, offsets, name):
+        asked.append(list(offsets))
+        return [(offsets[0] + 1.5e-12, 1e-9, 2e-6 + 0j)]
+
+    monkeypatch.setattr(pump, "pump_segments", segments)
+    fitted = [((-19.5e-12, -1e-6, 1e-4), -21e-12), ((-4.5e-12, 1e-7, 4e-5), -6e-12), ((10.5e-12, 1e-6, 8e-5), 9e-12)]
+    point = pump.ripple_at_zero("folder", 1.8, 3, 0.9, -8e-12, fitted)
+    assert asked == [[pytest.approx(-9.5e-12, abs=1e-18)]]
+    assert point == (pytest.approx(-8e-12, abs=1e-18), 1e-9, 2e-6 + 0j)
