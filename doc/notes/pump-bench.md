@@ -20,9 +20,27 @@ The transistor PFD, pump and filter run with the VI's input branch on vctrl (the
 | net charge | drift of vc1 in one cycle, from the means of the first and last measured cycle |
 | ripple | complex amplitude of vctrl at 50 MHz over the two cycles, with the drift removed |
 
-The drift and the ripple are fitted as quadratics in the offset, the zero of the drift gives the offset of zero net charge, and the ripple there is A. The bench fails if the charge does not rise as fb moves later, and runs again centred on the zero if it lies more than a quarter of the span outside the three offsets.
+The drift is fitted as a quadratic in the offset, and its zero is the offset of zero net charge. The bench fails if the charge does not rise as fb moves later, and runs again centred on the zero if it lies more than a quarter of the span outside the three offsets.
 
-The bench prints band, vctrl_lock_v, kvco_mhz_per_v, icp_code, each offset with its drift and ripple, phase_offset_ps, ripple_uv, spur_dbc and cpu_s.
+The ripple at that offset is a small difference of large ones, because the three points each carry 20 to 80 times more. A quadratic through them can miss it by several dB, and a 1% error in one point moves it by about 6 dB. A fourth transient therefore runs fb at the found offset, settled for four cycles and measured over two, and its ripple is A. The drivers add a skew of their own between the sources and the PFD's inputs, so that run's source offset is the found offset less the mean skew of the three points. The quadratic's ripple at the offset is still printed beside the figure.
+
+## UP and DN match
+
+The same bench checks that DN follows UP over the whole range the loop can reach. The bias block feeds i_cp of the real pump, the VI's input branch loads i_vi, and a source forces vctrl. vc1 sits on a source of its own, so C1 takes no current from the one that is read. At the lowest and highest codes of the logic's table (2 and 4 today), UP is held on while vctrl ramps from 0.40 V to vdd − 0.35 V and back, 4 µs each way, and then DN. The ramps run 50 mV past the range, so the replica loop is tracking wherever a current is read.
+
+The forcing source's current is read every 10 mV from 0.45 V to vdd − 0.4 V. Each reading is the mean of the rising and the falling ramp. The ramp charges the capacitance on vctrl and the replica's Miller capacitor, which moves a single reading by up to 3% but in opposite directions on the two ramps. With the old pump at tt, the mean gave a worst mismatch of 0.31% where a DC sweep gave 0.14%. The figure updn_mismatch_pct is the worst |UP − DN| over their mean, across both codes, and the row pump_match holds it to 5% in every sample at tt, ss and ff.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| band, vctrl_lock_v, kvco_mhz_per_v | the search's band for N = 15, the lock voltage for 750 MHz and Kvco there |
+| icp_code, phase_offset_ps, offset_position, pump_runs | the table's code, the offset of zero charge at the PFD, where it lies among the three points (0 to 1) and the runs it took |
+| zero_run_offset_ps, zero_run_drift_uv | the offset and the vc1 drift a cycle in the run at the offset |
+| ripple_uv, spur_dbc | the ripple of that run and the spur from it |
+| ripple_interp_uv, ripple_gap_db | the quadratic's ripple at the offset, and 20·log10 of the measured over it |
+| match_code_low, match_code_high, updn_mismatch_pct, updn_worst_v, updn_worst_code | the codes swept, the worst mismatch and where it was |
+| ring_cpu_s, zero_run_cpu_s, match_cpu_s, cpu_s | CPU of the ring runs, of the run at the offset, of the match run and of the whole bench |
 
 ## Results
 
@@ -50,7 +68,7 @@ The ripple is some 1e-6 of vctrl's level, so the figure depends on the tolerance
 | two offsets 3 ps apart | 1.56 |
 | three offsets 12 ps apart, reltol 3e-5, four settling cycles | 1.77 |
 
-In tt sample 6 (pump code 2), reltol 1e-4, 5e-5, 3e-5, 2e-5 and 1e-5 gave 1.45, 1.28, 1.32, 1.32 and 1.33 µV, and eight and six settling cycles gave 1.32 µV against 1.33 µV with four and three. Three and two settling cycles gave 1.68 µV, so four and three are kept. The figure is therefore good to about 1 dB near −100 dBc. Below about 1 µV the fit's own error takes over: tt sample 4 gave 0.27 µV with offsets 12 ps apart and 0.50 µV with 15 ps, −116 against −110 dBc. The worst samples, which set the row, moved by 0.1 dB.
+In tt sample 6 (pump code 2), reltol 1e-4, 5e-5, 3e-5, 2e-5 and 1e-5 gave 1.45, 1.28, 1.32, 1.32 and 1.33 µV, and eight and six settling cycles gave 1.32 µV against 1.33 µV with four and three. Three and two settling cycles gave 1.68 µV, so four and three are kept. The figure is therefore good to about 1 dB near −100 dBc. Below about 1 µV the fit's own error took over: tt sample 4 gave 0.27 µV with offsets 12 ps apart and 0.50 µV with 15 ps, −116 against −110 dBc. This is one reason the figure now comes from a run at the offset.
 
 The ring and pump decks are separate ngspice runs, and each draws its own mismatch from the sample's seed, as the loop bench's runs do. Kvco stayed within about ±5% over the tt samples (574 to 638 MHz/V), under 0.5 dB, so the figure does not depend on the two draws being the same die.
 
@@ -61,6 +79,10 @@ The ring and pump decks are separate ngspice runs, and each draws its own mismat
 **The PFD came out of the operating point with a pulse set.** Both latches of the PFD are bistable with ref and fb low. In tt sample 6 the operating point had UP high, so the pump drove vctrl 36 mV up before the first edges and the dump node fell 110 mV below it. vctrl then took more than five cycles to settle and the drift was not linear in the offset. Samples 2 and 5 started with a jump of the same kind and stopped with the charge falling as fb moved later. Enabling the pump after the first edges avoided that, but the DN sink's drain then kicked the replica loop's gate, which took about ten cycles to settle. The latches now start reset by .ic on upn, u1, dnn and d1, as they are between edges in lock, and the bench fails if UP or DN is high at the first time point. The run then settles within three cycles.
 
 **Ring runs rerun at the same length.** A ring run that took 49.4 steps a period was rerun from the same estimate and failed again (tt samples 3, 4 and 7). The rerun is now sized from the frequency that the first run measured.
+
+**A DC sweep of the match that cost 136 s.** The first match run was a dc sweep of the forced vctrl, and every point of it fell back to gmin stepping. The five dump followers alone were enough to cause it, and so was the replica loop alone. A larger itl2, gmin or rshunt did not help. The ramped transient gives the same currents in about 6 s.
+
+**DN read high on a falling ramp.** At first UP was read on the rising ramp and DN on the falling one, and DN came out 1.6% above UP at tt. rep must follow vctrl down, so the replica DN also carries the Miller capacitor's current (1 pF at 0.24 V/µs), and the main DN copies it. Each side is now read both ways and averaged, and the ramps overrun the range by 50 mV because the reading just after a turn still carries the lag.
 
 ## Limits
 
