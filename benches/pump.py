@@ -538,7 +538,7 @@ def match_deck(vdd, codes, name):
     lines = ["* pump bench, UP and DN over vctrl", spicerun.include_lines(), stimulus.DRIVER,
              loop.vi_input(), f"vdd vdd 0 {vdd}",
              f"vforce vctrl 0 {pwl(waves['vctrl'])}",
-             # vc1 follows on a source of its own, so C1 takes no current from vforce
+             # the filter is left out, so vc1 follows on a source of its own rather than float
              f"vfollow vc1 0 {pwl(waves['vctrl'])}"]
     static = [("en_bias", vdd), ("fast", 0), ("en_cp", vdd), ("preset", 0)]
     lines += [stimulus.line(pin, level) for pin, level in static]
@@ -592,7 +592,7 @@ def pump_match(folder, vdd, codes):
     grid = MATCH_LOW + MATCH_STEP * np.arange(steps + 1)
     # Each side is read on a rising and a falling ramp and the two are averaged. The ramp charges
     # the capacitance on vctrl and the Miller capacitor on the replica node, which moves each reading
-    # by some 2% at this rate but in opposite directions on the two ramps.
+    # by up to 1.5% at this rate but in opposite directions on the two ramps.
     found = {(code, side): [] for code in codes for side in ("up", "dn")}
     for code, side, start, stop in ramps:
         found[code, side].append(ramp_current(wave["time"], wave["v(vctrl)"], wave["i(vforce)"], start, stop, grid))
