@@ -13,15 +13,17 @@ The replica amplifier (xgrep, a cp_gm) sets vbn, the gate of both DN sinks. Its 
 
 ## Results
 
-Figures from `signoff sim` of the pump bench (schematic of bias, pfd, cp, lf and vi with the extracted ring). The before column is the bench at 53aa703 with the old pump, the middle one is 2686a53 (loads only) and the last one is a3ceccf. Crossings and the before column are nominal runs (`--samples 0`).
+Figures from `signoff sim` of the pump bench (schematic of bias, pfd, cp, lf and vi with the extracted ring). The before column is the bench at 53aa703 with the old pump, the middle one is 2686a53 (loads only) and the last one is a3ceccf. The before column and the crossings are nominal runs (`--samples 0`), and the sign-off corners of the last column are 8 mismatch samples each.
 
 | Corner | updn_mismatch_pct before | loads only | final |
 |---|---|---|---|
-| tt | 0.313 | 0.384 to 5.647 (8 samples) | see the pump bench note |
-| ss | 0.329 | | see the pump bench note |
-| ff | 2.263 | | see the pump bench note |
-| ss_cold | 44.529 at 1.28 V | 0.402 | see the pump bench note |
-| ff_hot_low | 0.776 | 0.846 | see the pump bench note |
+| tt | 0.313 | 0.384 to 5.647 (8 samples) | 0.534 to 2.437 |
+| ss | 0.329 | | 0.518 to 2.295 |
+| ff | 2.263 at 1.49 V | | 0.555 to 2.477 |
+| ss_cold | 44.529 at 1.28 V | 0.402 | 0.416 |
+| ff_hot_low | 0.776 | 0.846 | 0.508 |
+
+The spur row holds at every corner (−88.99 dBc at worst, ff), and the preset bench still gives 0.0001 mV at tt, 0.35 mV at ss_cold and 0.0001 mV at ff_hot_low against 10 mV (a3ceccf). At ss_cold preset_unit_current misses by the same 7.99% that the crossings record puts on the VI's fast port.
 
 A short transient from vctrl and vc1 parked at 1.36 V at ss, −40 °C and 1.71 V, code 3, with fb 1 ns early, shows the recovery. Our own deck built from the bench's `pump_deck` (schematic, nominal) moved vc1 by −0.59 mV a cycle with the final pump, close to the 13 µA for 1 ns into 20.5 pF that we expect. The old pump moved it by +0.63 mV a cycle, away from lock. This case is not a bench figure.
 

@@ -44,17 +44,21 @@ The forcing source's current is read every 10 mV from 0.45 V to vdd − 0.4 V. E
 
 ## Results
 
-Schematic, 8 mismatch samples at each corner, from `signoff sim signoff/pll.toml pump --corner CORNER` on commit a7eee3a.
+Schematic of bias, pfd, cp, lf and vi with the extracted ring, 8 mismatch samples at each corner, from `signoff sim signoff/pll.toml pump --corner CORNER -j 1` on commit a3ceccf. The crossings are nominal runs of `signoff sim crossings/pll.toml pump --corner CORNER --samples 0` on the same commit.
 
-| Corner | spur_dbc, worst | spur_dbc, best | ripple_uv | Band | kvco_mhz_per_v | phase_offset_ps | CPU a sample (s) |
-|---|---|---|---|---|---|---|---|
-| tt | −90.36 | −110.43 | 0.50 to 5.06 | 8, 9 | 574 to 638 | −26.6 to +11.6 | 28 to 36, 49 with a second pump run |
-| ss | −89.18 | −100.33 | 1.50 to 5.15 | 12, 13 | 618 to 694 | −39.3 to +8.6 | 27 to 35, 47 and 57 with a second pump run |
-| ff | −91.99 | −109.05 | 0.60 to 4.22 | 4, 5 | 468 to 619 | −27.8 to +7.9 | 33 to 34, 53 with a second pump run |
+| Corner | spur_dbc, worst | spur_dbc, best | ripple_uv | ripple_gap_db | updn_mismatch_pct | CPU a sample (s) |
+|---|---|---|---|---|---|---|
+| tt | −90.84 | −114.24 | 0.33 to 4.88 | −2.1 to +1.0 | 0.53 to 2.44 | 60 to 83 |
+| ss | −89.95 | −107.16 | 0.67 to 4.74 | −2.3 to +7.4 | 0.52 to 2.30 | 47 to 77 |
+| ff | −88.99 | −106.28 | 0.87 to 6.29 | +0.1 to +17.4 | 0.56 to 2.48 | 63 to 80 |
+| ss_cold | −100.19 | | 1.75 | −1.1 | 0.42 | 74 |
+| ff_hot_low | −93.67 | | 3.03 | 0.0 | 0.51 | |
 
-The 24 runs took 13.9 CPU-minutes. Five of them needed a second pump run, because the zero lay beyond the three offsets, and each of those cost about 20 s more.
+The run at the offset took 8 to 15 s a sample and the match run 5 to 9 s, together 406 CPU-s over the 24 samples. The machine carried a load of about 15 on 8 cores during these runs, so every CPU figure here is high against the earlier runs of this bench (28 to 36 s a sample on a7eee3a). With all 8 samples of a corner side by side at that load, three ss samples that needed a second pump run passed the bench's 10-minute limit.
 
-The worst samples agree with the design review's estimate of about −90 dBc for 5% pump mismatch. At zero net charge the ripple is a doublet of the UP and DN pulses, so it grows with the mismatch of the currents and with the reset pulse that both overlap in.
+The worst mismatch lies at 0.59 to 0.94 V in every sample, where the replica amplifier hands over from its PMOS to its NMOS half, and it comes mostly from the two DN sinks. The interpolation is sometimes close and sometimes far off. In ff sample 4 it gave 0.24 µV where the run at the offset measured 1.79 µV.
+
+Note that the run at the offset does not land exactly on zero charge. zero_run_drift_uv stayed within ±0.25 µV a cycle in most samples, but reached −0.77 µV in ff sample 7. Near the zero each µV a cycle of drift comes with about 7.5 µV of ripple, so that sample's 6.29 µV (−88.99 dBc) is mostly the residual charge and overstates the spur. It is still 54 dB inside the line.
 
 ## Accuracy
 
