@@ -52,11 +52,11 @@ Schematic of bias, pfd, cp, lf and vi with the extracted ring, 8 mismatch sample
 | ss | −89.95 | −107.16 | 0.67 to 4.74 | −2.3 to +7.4 | 0.52 to 2.30 | 47 to 77 |
 | ff | −88.99 | −106.28 | 0.87 to 6.29 | +0.1 to +17.4 | 0.56 to 2.48 | 63 to 80 |
 | ss_cold | −100.19 | | 1.75 | −1.1 | 0.42 | 74 |
-| ff_hot_low | −93.67 | | 3.03 | 0.0 | 0.51 | |
+| ff_hot_low | −93.67 | | 3.03 | 0.0 | 0.51 | 74 |
 
 The run at the offset took 8 to 15 s a sample and the match run 5 to 9 s, together 406 CPU-s over the 24 samples. The machine carried a load of about 15 on 8 cores during these runs, so every CPU figure here is high against the earlier runs of this bench (28 to 36 s a sample on a7eee3a). With all 8 samples of a corner side by side at that load, three ss samples that needed a second pump run passed the bench's 10-minute limit.
 
-The worst mismatch lies at 0.59 to 0.94 V in every sample, where the replica amplifier hands over from its PMOS to its NMOS half, and it comes mostly from the two DN sinks. The interpolation is sometimes close and sometimes far off. In ff sample 4 it gave 0.24 µV where the run at the offset measured 1.79 µV.
+In every mismatch sample the worst mismatch lies at 0.59 to 0.94 V, where the replica amplifier hands over from its PMOS to its NMOS half. At ff_hot_low it lies at the top of the range, where the amplifier's output device is in triode. The interpolation is sometimes close and sometimes far off. In ff sample 4 it gave 0.24 µV where the run at the offset measured 1.79 µV.
 
 Note that the run at the offset does not land exactly on zero charge. zero_run_drift_uv stayed within ±0.25 µV a cycle in most samples, but reached −0.77 µV in ff sample 7. Near the zero each µV a cycle of drift comes with about 7.5 µV of ripple, so that sample's 6.29 µV (−88.99 dBc) is mostly the residual charge and overstates the spur. It is still 54 dB inside the line.
 
