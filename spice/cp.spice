@@ -24,7 +24,7 @@ xmpl2 out pa vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=
 xmtn tn nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA from the nbias diode
 xmn1 na inp tn vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn2 out inn tn vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnl1 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt lifts na about 0.3 V, so the pair stays saturated to vdd - 0.2 V at -40 C and 1.71 V
+xmnl1 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt lifts na about 0.45 V, so the pair stays saturated to vdd - 0.2 V at -40 C and 1.71 V
 xmnl2 out na vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends cp_gm
 

@@ -1,14 +1,14 @@
 # Pump at the top of vctrl
 
-At −40 °C and 1.71 V the pump's DN current collapsed a little above 1.27 V of vctrl, well inside the range that the loop must reach (0.45 V to vdd − 0.4 V). UP was unaffected. A loop that a preset release or a saturated band pushes up there can't pull vctrl back, because the only charge left is the UP half of the reset pulse. We mended it in two steps, and the second step came from the new match row failing in the mismatch run.
+At −40 °C and 1.71 V (the design review, finding 24) the pump's DN current collapsed a little above 1.27 V of vctrl, well inside the range that the loop must reach (0.45 V to vdd − 0.4 V). UP was unaffected. A loop that a preset release or a saturated band pushes up there can't pull vctrl back, because the only charge left is the UP half of the reset pulse. We mended it in two steps, and the second step came from the new match row failing in the mismatch run.
 
 ## Cause
 
-The replica amplifier (xgrep, a cp_gm) sets vbn, the gate of both DN sinks. Its PMOS half is off above about 0.7 V at −40 °C, because the tail then needs vctrl plus 1.1 V of source-gate voltage below vdd. Above that only the NMOS half works. Its standard-threshold diode loads (xmnl1, xmnl2) drop 0.9 to 1.0 V at −40 °C, so na sits near 0.75 V. The NMOS pair's source follows vctrl, and xmn1 runs out of drain voltage near 1.28 V. The amplifier's gain is then gone, vbn falls and DN dies. The five dump followers are the same cell and lose their NMOS half at the same voltage.
+The replica amplifier (xgrep, a cp_gm) sets vbn, the gate of both DN sinks. Its PMOS half is off above about 0.7 V at −40 °C, because the tail then needs vctrl plus 1.1 V of source-gate voltage below vdd. Above that only the NMOS half works. Its standard-threshold diode loads (xmnl1, xmnl2) drop about 1.2 V at −40 °C, so na sits near 0.5 V. The NMOS pair's source follows vctrl, and xmn1 runs out of drain voltage near 1.28 V. The amplifier's gain is then gone, vbn falls and DN dies. The five dump followers are the same cell and lose their NMOS half at the same voltage.
 
 ## Fix
 
-1. The loads xmnl1 and xmnl2 of cp_gm are now pfet_01v8_lvt at the same size (W = 2, L = 1). na rises by about 0.2 V, and at ss, −40 °C and 1.71 V xmn1 keeps 0.37 V of saturation margin at vctrl = 1.31 V. The match stays within 5% up to vdd − 0.2 V at every corner, where UP itself starts to fall because its sources leave saturation.
+1. The loads xmnl1 and xmnl2 of cp_gm are now pfet_01v8_lvt at the same size (W = 2, L = 1). na rises by about 0.45 V (0.52 to 0.96 V at vctrl = 1.0 V), and at ss, −40 °C and 1.71 V xmn1 keeps 0.37 V of saturation margin at vctrl = 1.31 V. The match stays within 5% up to vdd − 0.2 V at every corner, where UP itself starts to fall because its sources leave saturation.
 2. With only the loads changed, the match failed in the tt mismatch run (5.65% in sample 5, 0.38 to 5.65% over the 8 samples, flat over vctrl). The cause is the DN sinks (xmdn against xmrdn), which ran at W = 8, L = 1 with about 0.1 V of overdrive. Their current mismatch scales with 1/L, so both sinks are now W = 12, L = 4. At the table codes (2 to 4) they keep 0.21 V of saturation margin at vctrl = 0.45 V with DN on, and 0.08 V at code 15. The higher gate voltage also gives the replica amplifier's output device more room at the top.
 
 ## Results

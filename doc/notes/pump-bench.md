@@ -22,7 +22,7 @@ The transistor PFD, pump and filter run with the VI's input branch on vctrl (the
 
 The drift is fitted as a quadratic in the offset, and its zero is the offset of zero net charge. The bench fails if the charge does not rise as fb moves later, and runs again centred on the zero if it lies more than a quarter of the span outside the three offsets.
 
-The ripple at that offset is a small difference of large ones, because the three points each carry 20 to 80 times more. A quadratic through them can miss it by several dB, and a 1% error in one point moves it by about 6 dB. A fourth transient therefore runs fb at the found offset, settled for four cycles and measured over two, and its ripple is A. The drivers add a skew of their own between the sources and the PFD's inputs, so that run's source offset is the found offset less the mean skew of the three points. The quadratic's ripple at the offset is still printed beside the figure.
+The ripple at that offset is a small difference of large ones, because the three points each carry 20 to 80 times more. A quadratic through them can miss it by several dB, and a 1% error in one point moves it by about 6 dB (the design review, finding 32). A fourth transient therefore runs fb at the found offset, settled for four cycles and measured over two, and its ripple is A. The drivers add a skew of their own between the sources and the PFD's inputs, so that run's source offset is the found offset less the mean skew of the three points. The quadratic's ripple at the offset is still printed beside the figure.
 
 ## UP and DN match
 
