@@ -28,7 +28,7 @@ The ripple at that offset is a small difference of large ones, because the three
 
 The same bench checks that DN follows UP over the whole range the loop can reach. The bias block feeds i_cp of the real pump, the VI's input branch loads i_vi, and a source forces vctrl. The filter is left out and vc1 follows on a source of its own, so the current that is read is the pump's alone. At the lowest and highest codes of the logic's table (2 and 4 today), UP is held on while vctrl ramps from 0.40 V to vdd − 0.35 V and back, 4 µs each way, and then DN. The ramps run 50 mV past the range, so the replica loop is tracking wherever a current is read.
 
-The forcing source's current is read every 10 mV from 0.45 V to vdd − 0.4 V. Each reading is the mean of the rising and the falling ramp. The ramp charges the capacitance on vctrl and the replica's Miller capacitor, which moves a single reading by up to 1.5% but in opposite directions on the two ramps. With the old pump at tt, the mean gave a worst mismatch of 0.31% where a DC sweep gave 0.14%. The figure updn_mismatch_pct is the worst |UP − DN| over their mean, across both codes, and the row pump_match holds it to 5% in every sample at tt, ss and ff.
+The forcing source's current is read every 10 mV from 0.45 V to vdd − 0.4 V. Each reading is the mean of the rising and the falling ramp. The ramp charges the capacitance on vctrl and the replica's Miller capacitor, which moves a single reading by up to 1.5% but in opposite directions on the two ramps. With the old pump at tt, the mean gave a worst mismatch of 0.31% where a DC sweep gave 0.14%. The ramps read high where the replica amplifier hands over between its halves, because its gain and lag change there. In tt sample 5 of a3ceccf the bench read 2.44% at 0.71 V, and operating points of our own deck at the same seed give 1.63% there and 1.55% at 1.2 V. The figure updn_mismatch_pct is the worst |UP − DN| over their mean, across both codes, and the row pump_match holds it to 5% in every sample at tt, ss and ff.
 
 ## Figures
 
