@@ -19,7 +19,7 @@ import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL_SOURCES = ("vco", "pump")
+MODEL_SOURCES = ("vco", "pump", "filter")
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -630,6 +630,11 @@ def model_cards(fit, scale=1.0, phase0=-0.25):
     return (".model vco_fit vco " + " ".join(vco) + "\n.model pump_fit pump " + " ".join(pump))
 
 
+def filter_lines(fit):
+    return (f"nfilter vctrl vc1 0 filter_fit\n"
+            f".model filter_fit loop_filter r={fit.r:.6e} c1={fit.c1:.6e} c2={fit.c2:.6e}")
+
+
 # Every XSPICE delay is set here in picoseconds. The flip-flops and bridges get 1 ps, and the
 # reset gate carries the rest of the measured reset pulse.
 DFF_DELAY = 1e-12
@@ -667,9 +672,7 @@ vone on 0 1
 {chr(10).join(sources)}
 {pfd_lines(fit)}
 npump up_a dn_a en_cp preset on c3 c2 c1 c0 vctrl vc1 pump_fit
-rfilter vctrl vc1 {fit.r:.6e}
-cfilter1 vc1 0 {fit.c1:.6e}
-cfilter2 vctrl 0 {fit.c2:.6e}
+{filter_lines(fit)}
 nvco vctrl on b3 b2 b1 b0 n2 n1 n0 fb vco_fit
 {model_cards(fit, scale, phase0)}
 .ic v(vctrl)={vctrl0:.6f} v(vc1)={vc10:.6f}
@@ -677,6 +680,7 @@ nvco vctrl on b3 b2 b1 b0 n2 n1 n0 fb vco_fit
 .control
 pre_osdi {osdi['vco']}
 pre_osdi {osdi['pump']}
+pre_osdi {osdi['filter']}
 tran 20p {stop:.6e} 0 {max_step:.4e} uic
 rusage all
 set wr_singlescale
@@ -795,9 +799,7 @@ afirmware [ref fbd up dn ref_late fb_late req2 req1 req0] [{digital}] pll_logic
 .model pll_logic d_cosim simulation="{library}" delay=10p
 aoutputs [{digital}] [{analog}] to_analog
 npump up_a dn_a en_cp_a preset_a en_bias_a c3_a c2_a c1_a c0_a vctrl vc1 pump_fit
-rfilter vctrl vc1 {fit.r:.6e}
-cfilter1 vc1 0 {fit.c1:.6e}
-cfilter2 vctrl 0 {fit.c2:.6e}
+{filter_lines(fit)}
 nvco vctrl en_ring_a b3_a b2_a b1_a b0_a n2_a n1_a n0_a fb vco_fit
 {model_cards(fit, scale)}
 .ic v(vctrl)=0 v(vc1)=0
@@ -805,6 +807,7 @@ nvco vctrl en_ring_a b3_a b2_a b1_a b0_a n2_a n1_a n0_a fb vco_fit
 .control
 pre_osdi {osdi['vco']}
 pre_osdi {osdi['pump']}
+pre_osdi {osdi['filter']}
 tran 20p {stop:.6e} 0 {COLD_STEP:.4e} uic
 rusage all
 set wr_singlescale

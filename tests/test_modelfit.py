@@ -408,3 +408,34 @@ def test_phase_step_on_a_partial_fit(tmp_path):
     times, errors = modelfit.phase_step(tmp_path, fit, 12, v_lock, 750e6, 0.5e-9, 15, 1e-6, 20e-12, icp_code=6)
     assert errors[0] == pytest.approx(0.5e-9, abs=30e-12)
     assert abs(errors[-1]) < 0.2 * errors[0]
+
+
+# Verilog-A filter
+
+def test_filter_model_step_matches_the_network(tmp_path):
+    # 10 uA into vctrl from rest: a ramp on C1 + C2 plus R's step, which settles with R C1 C2 / (C1 + C2)
+    r, c1, c2, current = 24e3, 20e-12, 0.5e-12, 10e-6
+    osdi = modelfit.compile_models(tmp_path)
+    fit = modelfit.Fit(fit_data())
+    deck = f"""* filter step
+iin 0 vctrl pwl(0 0 1p {current})
+{modelfit.filter_lines(fit)}
+.control
+pre_osdi {osdi['filter']}
+tran 1p 200n 0 10p uic
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(vctrl) v(vc1)
+.endc
+.end
+"""
+    modelfit.spicerun.run(deck, tmp_path, "step")
+    wave = modelfit.read_wave(tmp_path / "step.txt", ["v(vctrl)", "v(vc1)"])
+    t = wave["time"]
+    tau = r * c1 * c2 / (c1 + c2)
+    expected = current * t / (c1 + c2) + current * r * (c1 / (c1 + c2)) ** 2 * (1 - np.exp(-t / tau))
+    late = t > 2e-9
+    assert wave["v(vctrl)"][late] == pytest.approx(expected[late], rel=0.01)
+    # settled, R carries C1's share of the current
+    assert wave["v(vctrl)"][-1] - wave["v(vc1)"][-1] == pytest.approx(current * r * c1 / (c1 + c2), rel=0.01)
+
