@@ -225,6 +225,17 @@ def sensitivity_runs(folder, vdd, temp, band, vctrl, f_out):
     return results
 
 
+def supply_sensitivity(points):
+    """d ln f / d vdd (1/V) from the ring runs at vdd - VDD_STEP and vdd + VDD_STEP."""
+    try:
+        low, high = points["vdd_low"]["f"], points["vdd_high"]["f"]
+    except (KeyError, TypeError):
+        raise EstimateError("the supply pair needs vdd_low and vdd_high runs with a frequency each")
+    if not all(isinstance(f, (int, float)) and math.isfinite(f) and f > 0 for f in (low, high)):
+        raise EstimateError(f"the supply pair's frequencies {low!r} and {high!r} are not usable")
+    return math.log(high / low) / (2 * VDD_STEP)
+
+
 def ring_point(data):
     time = data["time"]
     settled = time >= START
@@ -638,6 +649,7 @@ def estimate(folder, vdd, temp, loop, path_noise=None):
         "alpha": alpha,
         "current_mode_r": reduction,
         "kvdd_mhz_per_v": kvdd / 1e6,
+        "supply_sensitivity_per_v": supply_sensitivity(points),
         "isf_dc_s_per_c": h_dc,
         "isf_rms_s_per_c": h_rms,
         "isf_pair_dc_s_per_c": pair_dc,

@@ -1007,3 +1007,5 @@ def model_bench():
     figures = jitter_figures(folder, fit, points)
     for name in JITTER_FIGURES:
         print(f"{name} = {figures[name]:.3f}")
+    print(f"supply_sensitivity_per_v = {figures['supply_sensitivity_per_v']:.4f}")
+    print(f"cpu_s = {spicerun.bench_cpu_seconds():.1f}")

@@ -253,3 +253,21 @@ def test_import_does_not_run_main(monkeypatch, capsys):
     namespace = runpy.run_path(jitter.__file__, run_name="imported")
     assert callable(namespace["main"]) and callable(namespace["estimate"])
     assert capsys.readouterr() == ("", "")
+
+
+def test_supply_sensitivity_of_a_known_pair():
+    # 0.37/V over the 20 mV pair, and the other sign when the ring slows with vdd
+    high = 750e6 * np.exp(0.37 * jitter.VDD_STEP)
+    low = 750e6 * np.exp(-0.37 * jitter.VDD_STEP)
+    points = {"vdd_low": {"f": low}, "vdd_high": {"f": high}}
+    assert jitter.supply_sensitivity(points) == pytest.approx(0.37, rel=1e-9)
+    swapped = {"vdd_low": {"f": high}, "vdd_high": {"f": low}}
+    assert jitter.supply_sensitivity(swapped) == pytest.approx(-0.37, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [{"vdd_low": {"f": 7.5e8}}, {"vdd_low": {"f": 7.5e8}, "vdd_high": {"f": 0.0}},
+                                    {"vdd_low": {"f": float("nan")}, "vdd_high": {"f": 7.5e8}},
+                                    {"vdd_low": 7.5e8, "vdd_high": 7.5e8}])
+def test_supply_sensitivity_needs_both_runs(points):
+    with pytest.raises(EstimateError):
+        jitter.supply_sensitivity(points)
