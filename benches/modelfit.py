@@ -47,6 +47,14 @@ PFD_TAIL = 3e-9
 
 AC_POINTS = (1e3, 1e6, 1e9)
 
+# Pump currents over vctrl, at one code and as fractions of their value at vmid. The points below vmid
+# are absolute and those above it sit below vdd, densest near vdd - 0.4 V, where the top-start case
+# begins and where the DN side of cp_gm ran out of headroom at -40 C.
+PUMP_TABLE_CODE = 6
+PUMP_TABLE_LOW = (0.0, 0.15, 0.3, 0.45)
+PUMP_TABLE_HIGH = (0.6, 0.5, 0.45, 0.4, 0.35, 0.3, 0.2, 0.1, 0.0)
+PUMP_TABLE_SIZE = len(PUMP_TABLE_LOW) + 1 + len(PUMP_TABLE_HIGH)
+
 
 class FitError(ValueError):
     pass
@@ -131,6 +139,7 @@ class Fit:
             self.reset = float(data["pfd_reset_s"])
             self.mismatch = float(data["pump_mismatch"])
             self.late = [float(x) for x in data["pfd_late_s"]]
+            self.pump_table = self._pump_table(data.get("pump_table"))
         except (KeyError, TypeError, ValueError) as error:
             if isinstance(error, FitError):
                 raise
@@ -144,6 +153,19 @@ class Fit:
             raise FitError("filter and reset values must be positive")
         if len(self.late) != 2 or min(self.late) <= 0:
             raise FitError("pfd_late_s needs the ref and fb tap delays")
+
+    def _pump_table(self, table):
+        """The fitted table, or for a fit without one a pump that is full everywhere but at the rail it can't push past."""
+        if table is None:
+            vctrl = pump_table_vctrl(self.vdd)
+            full = [1.0] * PUMP_TABLE_SIZE
+            return {"vctrl": vctrl, "up": full[:-1] + [0.0], "dn": [0.0] + full[1:]}
+        vctrl, up, dn = ([float(x) for x in table[key]] for key in ("vctrl", "up", "dn"))
+        if not (len(vctrl) == len(up) == len(dn) == PUMP_TABLE_SIZE) or np.any(np.diff(vctrl) <= 0):
+            raise FitError(f"pump_table needs {PUMP_TABLE_SIZE} ascending points")
+        if min(up + dn) < 0 or not all(math.isfinite(x) for x in up + dn):
+            raise FitError("pump_table shares must be finite and not negative")
+        return {"vctrl": vctrl, "up": up, "dn": dn}
 
     @classmethod
     def load(cls, path):
@@ -324,7 +346,7 @@ def echoed(log_text, tag):
     return rows
 
 
-def pump_deck(vdd, temp):
+def pump_deck(vdd, temp, table=True):
     static = {"en_bias": vdd, "fast": 0, "en_cp": vdd, "preset": 0,
               "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "icp3": 0, "icp2": 0, "icp1": 0, "icp0": 0}
     lines = [stimulus.line(pin, level) for pin, level in static.items()]
@@ -335,7 +357,15 @@ def pump_deck(vdd, temp):
             control += [f"alter vs_up dc={vdd * up}", f"alter vs_upb dc={vdd * (1 - up)}",
                         f"alter vs_dn dc={vdd * dn}", f"alter vs_dnb dc={vdd * (1 - dn)}",
                         "op", "let ih = i(vhold)", f"echo fitpoint {side} {code} $&ih"]
-    return f"""* pump current per code, vctrl held at vmid
+    if table:
+        control += [f"alter vs_icp{bit} dc={vdd * ((PUMP_TABLE_CODE >> bit) & 1)}" for bit in range(4)]
+    for index, vctrl in enumerate(pump_table_vctrl(vdd) if table else []):
+        control.append(f"alter vhold dc={vctrl:.4f}")
+        for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            control += [f"alter vs_up dc={vdd * up}", f"alter vs_upb dc={vdd * (1 - up)}",
+                        f"alter vs_dn dc={vdd * dn}", f"alter vs_dnb dc={vdd * (1 - dn)}",
+                        "op", "let ih = i(vhold)", f"echo fittable {side} {index} $&ih"]
+    return f"""* pump current per code, vctrl held at vmid, and one code over vctrl
 {spicerun.include_lines()}
 {stimulus.DRIVER}
 .temp {temp}
@@ -354,10 +384,34 @@ vhold vctrl 0 {VMID_RATIO * vdd:.4f}
 """
 
 
-def fit_pump(folder, vdd, temp):
-    """Pump current by code (mean of UP and DN), the mismatch by code, and vmid from the bias block."""
-    log = spicerun.run(pump_deck(vdd, temp), folder, "fit_pump")
+def pump_table_vctrl(vdd):
+    return [*PUMP_TABLE_LOW, VMID_RATIO * vdd, *(vdd - offset for offset in PUMP_TABLE_HIGH)]
+
+
+def pump_table(vctrl, up, dn, vmid_index):
+    """UP and DN over vctrl as fractions of their values at the vmid point, from the held node's
+    current (UP positive, DN negative). A side that reverses reads as zero."""
+    v = np.asarray(vctrl, dtype=float)
+    up, dn = np.asarray(up, dtype=float), -np.asarray(dn, dtype=float)
+    if not (v.size == up.size == dn.size == PUMP_TABLE_SIZE) or np.any(np.diff(v) <= 0):
+        raise FitError(f"the pump table needs {PUMP_TABLE_SIZE} ascending points with UP and DN at each")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+        raise FitError("the pump table holds a current that is not finite")
+    if not (up[vmid_index] > 0 and dn[vmid_index] > 0):
+        raise FitError(f"the pump table's vmid point has UP {up[vmid_index]:.3e} A and DN {dn[vmid_index]:.3e} A")
+    return {"code": PUMP_TABLE_CODE, "vctrl": [float(x) for x in v],
+            "up": [float(x) for x in np.clip(up / up[vmid_index], 0, None)],
+            "dn": [float(x) for x in np.clip(dn / dn[vmid_index], 0, None)]}
+
+
+def fit_pump(folder, vdd, temp, table=True):
+    """Pump current by code (mean of UP and DN), the mismatch by code, vmid from the bias block, and
+    the table of UP and DN over vctrl at PUMP_TABLE_CODE (None when table is false)."""
+    log = spicerun.run(pump_deck(vdd, temp, table), folder, "fit_pump")
     rows = echoed(log, "fitpoint")
+    points = {(key[0], int(key[1])): value for key, value in echoed(log, "fittable")}
+    if len(points) != (2 * PUMP_TABLE_SIZE if table else 0):
+        raise spicerun.SimulationError(f"pump fit printed {len(points)} table points")
     vmid = [value for key, value in rows if key == ["vmid"]]
     currents = {(key[0], int(key[1])): value for key, value in rows if len(key) == 2}
     if len(vmid) != 1 or len(currents) != 2 * len(ICP_CODES):
@@ -371,7 +425,12 @@ def fit_pump(folder, vdd, temp):
             raise measure.MeasureError(f"pump code {code}: UP {up:.3e} A, DN {dn:.3e} A, not both sourcing and sinking")
         icp.append(0.5 * (up + dn))
         mismatch.append((up - dn) / dn)
-    return vmid[0], icp, mismatch
+    if not table:
+        return vmid[0], icp, mismatch, None
+    grid = range(PUMP_TABLE_SIZE)
+    shares = pump_table(pump_table_vctrl(vdd), [points[("up", k)] for k in grid], [points[("dn", k)] for k in grid],
+                        len(PUMP_TABLE_LOW))
+    return vmid[0], icp, mismatch, shares
 
 
 def filter_deck(vmid, temp):
@@ -489,12 +548,12 @@ def ring_points(points, vdd, temp, folder, name, cycles=ring.CYCLES):
 
 def fit_blocks(folder, vdd, temp):
     """Pump, filter and PFD runs: every entry of the fit besides the ring's."""
-    vmid, icp, mismatch = fit_pump(folder, vdd, temp)
+    vmid, icp, mismatch, shares = fit_pump(folder, vdd, temp)
     r, c1, c2 = fit_filter(folder, vmid, temp)
     reset, pfd_gain, late = fit_pfd(folder, vdd, temp)
     return {"vdd": vdd, "temp": temp, "vmid": vmid, "vctrl_low": VCTRL_LOW, "vctrl_high": vdd - HEADROOM,
-            "icp_a": icp, "pump_mismatch_by_code": mismatch, "r_ohm": r, "c1_f": c1, "c2_f": c2,
-            "pfd_reset_s": reset, "pfd_gain": pfd_gain, "pfd_late_s": late}
+            "icp_a": icp, "pump_mismatch_by_code": mismatch, "pump_table": shares, "r_ohm": r, "c1_f": c1,
+            "c2_f": c2, "pfd_reset_s": reset, "pfd_gain": pfd_gain, "pfd_late_s": late}
 
 
 def band_shape(table, band, vmid):
@@ -627,6 +686,8 @@ def model_cards(fit, scale=1.0, phase0=-0.25):
     vco += [f"scale={scale:.9f}", f"vdd={fit.vdd}", f"phase0={phase0:.6f}"]
     pump = [f"i{code}={current:.6e}" for code, current in enumerate(fit.icp_a)]
     pump += [f"mismatch={fit.mismatch:.6e}", f"vmid={fit.vmid:.5f}", f"vdd={fit.vdd}"]
+    for key, prefix in (("vctrl", "v"), ("up", "u"), ("dn", "d")):
+        pump += [f"{prefix}{k}={x:.6g}" for k, x in enumerate(fit.pump_table[key])]
     return (".model vco_fit vco " + " ".join(vco) + "\n.model pump_fit pump " + " ".join(pump))
 
 
@@ -915,6 +976,39 @@ def exhaust_scales(fit):
             "saturated": (15, SATURATED * 15 * F_REF / top)}
 
 
+# recovery from the top of vctrl
+
+TOP_HEADROOM = 0.4
+TOP_STOP = 10e-6
+LOCKED_CYCLES = 10
+LOCKED_WANDER = 20e-12
+
+
+def settled_lock(times, errors):
+    """Locked when the last LOCKED_CYCLES reference edges each have an fb edge and the phase error
+    moves by less than LOCKED_WANDER over them. Returns (locked, mean error of those edges)."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.size != errors.size or times.size < 2:
+        raise measure.MeasureError(f"{times.size} edge times for {errors.size} phase errors")
+    if errors.size < LOCKED_CYCLES or not np.all(np.isfinite(errors)):
+        return 0, None
+    last = errors[-LOCKED_CYCLES:]
+    paired = np.all(np.abs(np.diff(times[-LOCKED_CYCLES:]) / T_REF - 1) < 0.01)
+    return int(bool(paired) and np.ptp(last) < LOCKED_WANDER), float(np.mean(last))
+
+
+def top_start(folder, fit, osdi, band, icp_code, divide):
+    """The loop with tied codes, the pump on and vctrl and vc1 starting TOP_HEADROOM under vdd."""
+    start = fit.vdd - TOP_HEADROOM
+    deck = fixed_code_deck(fit, osdi, band, icp_code, divide, TOP_STOP, COLD_STEP, 10e-9, start, start,
+                           save="top_start.txt")
+    spicerun.run(deck, folder, "top_start")
+    wave = read_wave(Path(folder) / "top_start.txt", ["v(ref_a)", "v(fb)", "v(vctrl)"])
+    times, errors = edge_errors(wave, fit.vdd)
+    locked, error = settled_lock(times, errors)
+    return {"start": start, "locked": locked, "error": error, "vctrl_end": float(wave["v(vctrl)"][-1])}
+
+
 # The jitter row is set at ss and its stretch row at tt, but the supply-ripple stretch row is printed
 # at every corner, so the estimate runs at every corner.
 JITTER_FIGURES = ("rj_ps", "rj_ring_ps", "rj_bias_ps", "rj_vi_source_ps", "rj_pump_filter_ps", "ripple_jitter_ps")
@@ -996,6 +1090,14 @@ def model_bench():
     for case, (divide, scale) in exhaust_scales(fit).items():
         exhausts[case] = cold_start(folder, fit, osdi, library, divide, scale, name=f"exhaust_{case}")
         print(f"exhaust_{case}_reported = {int(failure_reported(exhausts[case]))}")
+
+    # recovery from vctrl and vc1 parked near the top
+    top = top_start(folder, fit, osdi, points[15]["band"], points[15]["icp_code"], 15)
+    print(f"top_start_vctrl_v = {top['start']:.3f}")
+    print(f"top_start_vctrl_end_v = {top['vctrl_end']:.4f}")
+    if top["error"] is not None:
+        print(f"top_start_error_ps = {top['error'] * 1e12:.1f}")
+    print(f"top_start_locked = {top['locked']}")
 
     summary = bringup_figures(starts, exhausts)
     if summary["lock_us"] is not None:

@@ -439,3 +439,98 @@ wrdata step.txt v(vctrl) v(vc1)
     # settled, R carries C1's share of the current
     assert wave["v(vctrl)"][-1] - wave["v(vc1)"][-1] == pytest.approx(current * r * c1 / (c1 + c2), rel=0.01)
 
+
+# pump over vctrl
+
+def table_currents(up_share, dn_share, full=20e-6):
+    grid = modelfit.pump_table_vctrl(1.8)
+    return grid, [full * s for s in up_share], [-full * s for s in dn_share]
+
+
+def test_pump_table_is_taken_against_vmid():
+    size = modelfit.PUMP_TABLE_SIZE
+    up = [1.1] * size
+    up[len(modelfit.PUMP_TABLE_LOW)] = 1.0
+    dn = [0.5] * size
+    dn[len(modelfit.PUMP_TABLE_LOW)] = 1.0
+    grid, i_up, i_dn = table_currents(up, dn)
+    table = modelfit.pump_table(grid, i_up, i_dn, len(modelfit.PUMP_TABLE_LOW))
+    assert table["up"][0] == pytest.approx(1.1) and table["dn"][0] == pytest.approx(0.5)
+    assert table["up"][len(modelfit.PUMP_TABLE_LOW)] == 1 and table["vctrl"] == pytest.approx(grid)
+
+
+def test_pump_table_reads_a_reversed_side_as_zero():
+    size = modelfit.PUMP_TABLE_SIZE
+    dn = [1.0] * size
+    dn[-1] = -0.2
+    grid, i_up, i_dn = table_currents([1.0] * size, dn)
+    assert modelfit.pump_table(grid, i_up, i_dn, len(modelfit.PUMP_TABLE_LOW))["dn"][-1] == 0
+
+
+@pytest.mark.parametrize("damage", ["short", "order", "nan", "dead_vmid"])
+def test_pump_table_rejects_garbled_points(damage):
+    size = modelfit.PUMP_TABLE_SIZE
+    grid, i_up, i_dn = table_currents([1.0] * size, [1.0] * size)
+    if damage == "short":
+        grid, i_up, i_dn = grid[:-1], i_up[:-1], i_dn[:-1]
+    elif damage == "order":
+        grid[3], grid[4] = grid[4], grid[3]
+    elif damage == "nan":
+        i_up[2] = float("nan")
+    else:
+        i_dn[len(modelfit.PUMP_TABLE_LOW)] = 0.0
+    with pytest.raises(FitError):
+        modelfit.pump_table(grid, i_up, i_dn, len(modelfit.PUMP_TABLE_LOW))
+
+
+def test_fit_without_a_pump_table_pushes_to_the_rails_only():
+    fit = modelfit.Fit(fit_data())
+    assert fit.pump_table["up"][-1] == 0 and fit.pump_table["dn"][0] == 0
+    assert min(fit.pump_table["up"][:-1] + fit.pump_table["dn"][1:]) == 1
+    data = fit_data()
+    data["pump_table"] = {"vctrl": [0.0, 1.0], "up": [1, 1], "dn": [1, 1]}
+    with pytest.raises(FitError):
+        modelfit.Fit(data)
+
+
+# recovery from the top of vctrl
+
+def test_settled_lock_needs_a_flat_paired_tail():
+    times = 20e-9 * np.arange(40)
+    flat = np.concatenate((np.linspace(2e-9, 0, 30), np.full(10, 5e-12)))
+    assert modelfit.settled_lock(times, flat) == (1, pytest.approx(5e-12))
+    # a ring 0.02% slow drifts by 4 ps a cycle
+    drifting = flat + 4e-12 * np.arange(40)
+    assert modelfit.settled_lock(times, drifting)[0] == 0
+    # an fb edge missing from the last cycles
+    assert modelfit.settled_lock(np.delete(times, 35), np.delete(flat, 35))[0] == 0
+    assert modelfit.settled_lock(times[:5], flat[:5]) == (0, None)
+    with pytest.raises(MeasureError):
+        modelfit.settled_lock(times, flat[:-1])
+
+
+def top_fit(dn_dies_above=None):
+    data = fit_data()
+    grid = modelfit.pump_table_vctrl(data["vdd"])
+    dn = [0.0] + [1.0] * (len(grid) - 1)
+    if dn_dies_above is not None:
+        dn = [share if v <= dn_dies_above else 0.01 for share, v in zip(dn, grid)]
+    data["pump_table"] = {"vctrl": grid, "up": [1.0] * (len(grid) - 1) + [0.0], "dn": dn}
+    return modelfit.Fit(data)
+
+
+def test_top_start_locks_with_a_full_pump(tmp_path):
+    fit = top_fit()
+    osdi = modelfit.compile_models(tmp_path)
+    result = modelfit.top_start(tmp_path, fit, osdi, 12, 6, 15)
+    assert result["start"] == pytest.approx(1.4)
+    assert result["locked"] == 1
+    assert result["vctrl_end"] == pytest.approx(fit.lock_voltage(12, 750e6), abs=5e-3)
+
+
+def test_top_start_fails_when_dn_dies_up_there(tmp_path):
+    osdi = modelfit.compile_models(tmp_path)
+    result = modelfit.top_start(tmp_path, top_fit(dn_dies_above=1.3), osdi, 12, 6, 15)
+    assert result["locked"] == 0
+    assert result["vctrl_end"] > 1.35
+
