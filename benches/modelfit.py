@@ -1009,6 +1009,139 @@ def top_start(folder, fit, osdi, band, icp_code, divide):
     return {"start": start, "locked": locked, "error": error, "vctrl_end": float(wave["v(vctrl)"][-1])}
 
 
+# bandwidth and margin in a band held from one temperature extreme to the other
+
+COLD, HOT = -40.0, 125.0
+# The specification's bandwidth row, for picking the held case with the least room
+BANDWIDTH_RANGE = (1.5e6, 3.5e6)
+HELD_NEAR_COUNTS = 3
+HELD_SEARCH_ROUNDS = 4
+HELD_DELTA = 0.02
+HELD_TOLERANCE = 0.005
+HELD_ROUNDS = 3
+HELD_REACH = 0.1
+
+
+def temperature_label(temp):
+    return f"m{abs(temp):g}c" if temp < 0 else f"{temp:g}c"
+
+
+def worst_bandwidth(values, low=BANDWIDTH_RANGE[0], high=BANDWIDTH_RANGE[1]):
+    """The crossover with the least room to either end of [low, high], as a ratio."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) and value > 0 for value in values):
+        raise measure.MeasureError(f"held crossovers {values!r} are not usable")
+    return min(values, key=lambda value: min(value / low, high / value))
+
+
+class HeldTemperature:
+    """One temperature extreme at this corner's process and supply: the pump and filter fitted
+    there, and the bands at vmid, simulated as the search asks for them and otherwise taken from
+    the corner's fit scaled by the measured drift of the nearest simulated bands."""
+
+    def __init__(self, folder, fit, temp):
+        self.folder, self.fit, self.temp = Path(folder), fit, temp
+        self.label = temperature_label(temp)
+        self.points = 0
+        if temp == float(fit.data["temp"]):
+            self.vmid, self.icp, self.filter = fit.vmid, fit.icp_a, (fit.r, fit.c1, fit.c2)
+            self.measured = dict(enumerate(fit.f_vmid))
+            return
+        sub = self.folder / f"held_{self.label}"
+        self.vmid, self.icp, _, _ = fit_pump(sub, fit.vdd, temp, table=False)
+        self.filter = fit_filter(sub, self.vmid, temp)
+        self.measured = {}
+
+    def ring(self, points, name):
+        self.points += len(points)
+        return ring_points(points, self.fit.vdd, self.temp, self.folder, f"held_{self.label}_{name}", FIT_CYCLES)
+
+    def estimate(self, band):
+        if band in self.measured:
+            return self.measured[band]
+        known = sorted(self.measured)
+        if not known:
+            return self.fit.at_vmid(band)
+        drift = np.interp(band, known, [self.measured[b] / self.fit.at_vmid(b) for b in known])
+        return float(drift) * self.fit.at_vmid(band)
+
+    def search(self, divide):
+        """The logic's search at vmid, with every band it counts near 32 simulated."""
+        for attempt in range(HELD_SEARCH_ROUNDS):
+            asked = []
+
+            def at_vmid(band):
+                asked.append(band)
+                return self.estimate(band)
+
+            band = search_path(divide - 8, at_vmid)
+            near = [b for b in dict.fromkeys(asked) if b not in self.measured
+                    and abs(COUNT_CYCLES * self.estimate(b) / (divide * F_REF) - COUNT_CYCLES) < HELD_NEAR_COUNTS]
+            if not near:
+                return band
+            for b, f in zip(near, self.ring([(b, self.vmid) for b in near], f"search{divide}_{attempt}")):
+                self.measured[b] = f
+        raise FitError(f"the band search at {self.temp:g} C for N = {divide} did not settle")
+
+
+def held_locks(state, cases):
+    """Lock voltage and Kvco of each case {key: (band, target)} at state's temperature, from ring
+    pairs HELD_DELTA either side of a guess, moved by secant until within HELD_TOLERANCE.
+    A case whose target lies beyond the compliance range by more than HELD_REACH is left out."""
+    fit = state.fit
+    low, high = fit.v_low - HELD_REACH, fit.v_high + HELD_REACH
+    guesses = {}
+    for key, (band, target) in cases.items():
+        scaled = target * fit.at_vmid(band) / state.estimate(band)
+        try:
+            guesses[key] = fit.lock_voltage(band, scaled)
+        except FitError:
+            guesses[key] = fit.v_high if scaled > fit.frequency(band, fit.vmid) else fit.v_low
+    found = {}
+    for attempt in range(HELD_ROUNDS):
+        open_cases = [key for key in guesses if key not in found]
+        if not open_cases:
+            break
+        points = [(cases[key][0], guesses[key] + side * HELD_DELTA) for key in open_cases for side in (-1, 1)]
+        freq = state.ring(points, f"lock{attempt}")
+        for index, key in enumerate(open_cases):
+            f_low, f_high = freq[2 * index], freq[2 * index + 1]
+            kvco = (f_high - f_low) / (2 * HELD_DELTA)
+            if not kvco > 0:
+                guesses.pop(key)
+                continue
+            v = guesses[key] + (cases[key][1] - 0.5 * (f_low + f_high)) / kvco
+            if abs(v - guesses[key]) <= HELD_TOLERANCE:
+                found[key] = {"vctrl": v, "kvco": kvco}
+            elif low <= v <= high:
+                guesses[key] = v
+            else:
+                guesses.pop(key)
+    return found
+
+
+def held_figures(folder, fit):
+    """Bandwidth and margin at N = 8 and 15 in the band that the search picks at one temperature
+    extreme, locked at the other. Returns the cases with their figures and the ring points run."""
+    states = {temp: HeldTemperature(folder, fit, temp) for temp in (COLD, HOT)}
+    cases = {}
+    for divide in (8, 15):
+        for chosen, held in ((COLD, HOT), (HOT, COLD)):
+            band = states[chosen].search(divide)
+            cases[(divide, chosen, held)] = band
+    results = {}
+    for held, state in states.items():
+        mine = {key: (band, key[0] * F_REF) for key, band in cases.items() if key[2] == held}
+        for key, lock in held_locks(state, mine).items():
+            band, divide = cases[key], key[0]
+            code = logic_icp_code(band, divide)
+            f_c, margin = crossover(state.icp[code], lock["kvco"], divide, *state.filter)
+            results[key] = {"band": band, "vctrl": lock["vctrl"], "offset": lock["vctrl"] - state.vmid,
+                            "kvco": lock["kvco"], "icp_code": code, "icp": state.icp[code], "bw": f_c, "pm": margin}
+    missing = [key for key in cases if key not in results]
+    return cases, results, missing, sum(state.points for state in states.values())
+
+
 # The jitter row is set at ss and its stretch row at tt, but the supply-ripple stretch row is printed
 # at every corner, so the estimate runs at every corner.
 JITTER_FIGURES = ("rj_ps", "rj_ring_ps", "rj_bias_ps", "rj_vi_source_ps", "rj_pump_filter_ps", "ripple_jitter_ps")
@@ -1098,6 +1231,28 @@ def model_bench():
     if top["error"] is not None:
         print(f"top_start_error_ps = {top['error'] * 1e12:.1f}")
     print(f"top_start_locked = {top['locked']}")
+
+    # a band chosen at one temperature extreme and held at the other
+    before = spicerun.child_cpu_seconds()
+    cases, held, missing, ring_runs = held_figures(folder, fit)
+    for (divide, chosen, kept), band in cases.items():
+        name = f"held{divide}_{temperature_label(chosen)}_to_{temperature_label(kept)}"
+        print(f"{name}_band = {band}")
+        if (divide, chosen, kept) in missing:
+            print(f"# {name}: band {band} does not reach {divide * F_REF / 1e6:.0f} MHz near the compliance range")
+            continue
+        case = held[(divide, chosen, kept)]
+        print(f"{name}_vctrl_v = {case['vctrl']:.4f}")
+        print(f"{name}_from_vmid_mv = {1e3 * case['offset']:.1f}")
+        print(f"{name}_kvco_mhz_per_v = {case['kvco'] / 1e6:.2f}")
+        print(f"{name}_icp_ua = {case['icp'] * 1e6:.2f}")
+        print(f"{name}_bw_mhz = {case['bw'] / 1e6:.3f}")
+        print(f"{name}_pm_deg = {case['pm']:.2f}")
+    print(f"held_ring_points = {ring_runs}")
+    print(f"held_cpu_s = {spicerun.child_cpu_seconds() - before:.1f}")
+    if not missing:
+        print(f"bw_held_mhz = {worst_bandwidth([case['bw'] for case in held.values()]) / 1e6:.3f}")
+        print(f"pm_held_deg = {min(case['pm'] for case in held.values()):.2f}")
 
     summary = bringup_figures(starts, exhausts)
     if summary["lock_us"] is not None:

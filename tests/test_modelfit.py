@@ -534,3 +534,56 @@ def test_top_start_fails_when_dn_dies_up_there(tmp_path):
     assert result["locked"] == 0
     assert result["vctrl_end"] > 1.35
 
+
+# held band
+
+def test_worst_bandwidth_takes_the_least_room_in_either_order():
+    assert modelfit.worst_bandwidth([2.0e6, 1.6e6, 3.0e6]) == 1.6e6
+    assert modelfit.worst_bandwidth([3.0e6, 1.6e6, 2.0e6]) == 1.6e6
+    # 3.4 MHz has less room to 3.5 than 1.6 has to 1.5
+    assert modelfit.worst_bandwidth([1.6e6, 3.4e6]) == 3.4e6
+    assert modelfit.worst_bandwidth([3.4e6, 1.6e6]) == 3.4e6
+    assert modelfit.worst_bandwidth([1.2e6, 3.6e6]) == 1.2e6
+    for bad in ([], [2e6, float("nan")], [2e6, -1e6]):
+        with pytest.raises(MeasureError):
+            modelfit.worst_bandwidth(bad)
+
+
+class FakeHeld(modelfit.HeldTemperature):
+    """A temperature extreme whose ring runs 4% faster than the fit at vmid and bends harder at the ends."""
+
+    def __init__(self, fit):
+        self.folder, self.fit, self.temp, self.label = None, fit, 125.0, "125c"
+        self.points, self.vmid, self.measured = 0, VMID, {}
+        self.runs = []
+
+    def true(self, band, v):
+        dv = v - VMID
+        return 1.04 * self.fit.at_vmid(band) * (1 + 0.6 * dv - 1.5 * dv * dv)
+
+    def ring(self, points, name):
+        self.points += len(points)
+        self.runs.append(list(points))
+        return [self.true(band, v) for band, v in points]
+
+
+def test_held_locks_find_the_lock_and_its_slope():
+    fit = modelfit.Fit(fit_data())
+    state = FakeHeld(fit)
+    state.measured = {12: state.true(12, VMID)}
+    found = modelfit.held_locks(state, {"fast": (12, 700e6), "slow": (12, 1.5 * 730e6)})
+    # 700 MHz against 1.04 * 730 at vmid: 0.6 dv - 1.5 dv^2 = 700 / 759.2 - 1
+    dv = (0.6 - math.sqrt(0.36 + 6 * (1 - 700 / (1.04 * 730)))) / 3
+    assert found["fast"]["vctrl"] == pytest.approx(VMID + dv, abs=1e-3)
+    slope = 1.04 * 730e6 * (0.6 - 3 * dv)
+    assert found["fast"]["kvco"] == pytest.approx(slope, rel=0.02)
+    assert "slow" not in found
+
+
+def test_held_search_simulates_the_bands_near_its_counts():
+    fit = modelfit.Fit(fit_data())
+    state = FakeHeld(fit)
+    band = state.search(15)
+    # 4% faster: band 12 is 759.2 MHz (count 32.4, kept) and band 13 800.8 MHz (count 34.2)
+    assert band == 12
+    assert {12, 13} <= set(state.measured) and 8 not in state.measured
