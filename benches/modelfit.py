@@ -1018,7 +1018,7 @@ HELD_NEAR_COUNTS = 3
 HELD_SEARCH_ROUNDS = 4
 HELD_DELTA = 0.02
 HELD_TOLERANCE = 0.005
-HELD_ROUNDS = 3
+HELD_ROUNDS = 5
 HELD_REACH = 0.1
 
 
@@ -1084,19 +1084,34 @@ class HeldTemperature:
         raise FitError(f"the band search at {self.temp:g} C for N = {divide} did not settle")
 
 
+def next_guess(points, target, centre, kvco):
+    """The next vctrl for a held lock: the Newton step from the last pair, or, where that leaves the
+    bracket that the points so far put around the target, the linear step between its ends."""
+    step = centre + (target - np.mean([f for v, f in points[-2:]])) / kvco
+    below = [(v, f) for v, f in points if f < target]
+    above = [(v, f) for v, f in points if f >= target]
+    if below and above:
+        # the band's frequency rises with vctrl, so the bracket is the highest point below and the lowest above
+        (v_low, f_low), (v_high, f_high) = max(below), min(above)
+        if v_low < v_high and not v_low < step < v_high:
+            return v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low)
+    return step
+
+
 def held_locks(state, cases):
     """Lock voltage and Kvco of each case {key: (band, target)} at state's temperature, from ring
-    pairs HELD_DELTA either side of a guess, moved by secant until within HELD_TOLERANCE.
+    pairs HELD_DELTA either side of a guess, moved as next_guess says until within HELD_TOLERANCE.
     A case whose target lies beyond the compliance range by more than HELD_REACH is left out."""
     fit = state.fit
     low, high = fit.v_low - HELD_REACH, fit.v_high + HELD_REACH
-    guesses = {}
+    guesses, known = {}, {}
     for key, (band, target) in cases.items():
         scaled = target * fit.at_vmid(band) / state.estimate(band)
         try:
             guesses[key] = fit.lock_voltage(band, scaled)
         except FitError:
             guesses[key] = fit.v_high if scaled > fit.frequency(band, fit.vmid) else fit.v_low
+        known[key] = [(state.vmid, state.measured[band])] if band in state.measured else []
     found = {}
     for attempt in range(HELD_ROUNDS):
         open_cases = [key for key in guesses if key not in found]
@@ -1106,12 +1121,14 @@ def held_locks(state, cases):
         freq = state.ring(points, f"lock{attempt}")
         for index, key in enumerate(open_cases):
             f_low, f_high = freq[2 * index], freq[2 * index + 1]
+            centre = guesses[key]
+            known[key] += [(centre - HELD_DELTA, f_low), (centre + HELD_DELTA, f_high)]
             kvco = (f_high - f_low) / (2 * HELD_DELTA)
             if not kvco > 0:
                 guesses.pop(key)
                 continue
-            v = guesses[key] + (cases[key][1] - 0.5 * (f_low + f_high)) / kvco
-            if abs(v - guesses[key]) <= HELD_TOLERANCE:
+            v = next_guess(sorted(known[key][:-2]) + known[key][-2:], cases[key][1], centre, kvco)
+            if abs(v - centre) <= HELD_TOLERANCE:
                 found[key] = {"vctrl": v, "kvco": kvco}
             elif low <= v <= high:
                 guesses[key] = v

@@ -587,3 +587,33 @@ def test_held_search_simulates_the_bands_near_its_counts():
     # 4% faster: band 12 is 759.2 MHz (count 32.4, kept) and band 13 800.8 MHz (count 34.2)
     assert band == 12
     assert {12, 13} <= set(state.measured) and 8 not in state.measured
+
+
+class FlatTopHeld(FakeHeld):
+    """A held band 10% slower at vmid than the fit and flat near both ends, like band 0 at 125 C at ff."""
+
+    def true(self, band, v):
+        return 0.9 * self.fit.at_vmid(band) * (1 + 0.5 * math.tanh((v - VMID) / 0.2))
+
+
+def test_held_lock_found_from_a_guess_on_the_flat_top():
+    fit = modelfit.Fit(fit_data())
+    state = FlatTopHeld(fit)
+    state.measured = {12: state.true(12, VMID)}
+    # the fit's own band 12 can't reach 900 / 0.9 MHz, so the first pair sits at the top of the range
+    found = modelfit.held_locks(state, {"held": (12, 900e6)})
+    assert state.runs[0][1][1] == pytest.approx(fit.v_high + modelfit.HELD_DELTA)
+    dv = 0.2 * math.atanh((900 / (0.9 * 730) - 1) / 0.5)
+    # the pair's mean sits a little off the curve where it bends, about 1.5 mV here
+    assert found["held"]["vctrl"] == pytest.approx(VMID + dv, abs=2.5e-3)
+    slope = 0.9 * 730e6 * 0.5 / 0.2 * (1 - math.tanh(dv / 0.2) ** 2)
+    assert found["held"]["kvco"] == pytest.approx(slope, rel=0.03)
+
+
+def test_next_guess_keeps_inside_the_bracket():
+    # a Newton step from a flat pair would land far below the bracket that 0.9 V and 1.2 V make
+    points = [(0.9, 600e6), (1.2, 950e6), (1.28, 976e6), (1.32, 980e6)]
+    guess = modelfit.next_guess(points, 900e6, 1.3, 1e8)
+    assert guess == pytest.approx(0.9 + 0.3 * 300 / 350)
+    # inside the bracket the Newton step stands
+    assert modelfit.next_guess([(0.9, 600e6), (1.0, 880e6), (1.02, 890e6)], 900e6, 1.01, 500e6) == pytest.approx(1.04)
