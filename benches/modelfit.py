@@ -1101,7 +1101,8 @@ def next_guess(points, target, centre, kvco):
 def held_locks(state, cases):
     """Lock voltage and Kvco of each case {key: (band, target)} at state's temperature, from ring
     pairs HELD_DELTA either side of a guess, moved as next_guess says until within HELD_TOLERANCE.
-    A case whose target lies beyond the compliance range by more than HELD_REACH is left out."""
+    A case is left out when its guess leaves the compliance range by more than HELD_REACH, its pair
+    has no positive slope, or it has not settled within HELD_ROUNDS."""
     fit = state.fit
     low, high = fit.v_low - HELD_REACH, fit.v_high + HELD_REACH
     guesses, known = {}, {}
@@ -1127,7 +1128,7 @@ def held_locks(state, cases):
             if not kvco > 0:
                 guesses.pop(key)
                 continue
-            v = next_guess(sorted(known[key][:-2]) + known[key][-2:], cases[key][1], centre, kvco)
+            v = next_guess(known[key], cases[key][1], centre, kvco)
             if abs(v - centre) <= HELD_TOLERANCE:
                 found[key] = {"vctrl": v, "kvco": kvco}
             elif low <= v <= high:
@@ -1148,8 +1149,8 @@ def held_figures(folder, fit):
             cases[(divide, chosen, held)] = band
     results = {}
     for held, state in states.items():
-        mine = {key: (band, key[0] * F_REF) for key, band in cases.items() if key[2] == held}
-        for key, lock in held_locks(state, mine).items():
+        held_here = {key: (band, key[0] * F_REF) for key, band in cases.items() if key[2] == held}
+        for key, lock in held_locks(state, held_here).items():
             band, divide = cases[key], key[0]
             code = logic_icp_code(band, divide)
             f_c, margin = crossover(state.icp[code], lock["kvco"], divide, *state.filter)

@@ -67,7 +67,7 @@ We run the few transistor points that these cases need rather than stretch the c
 3. The held band is run at a pair of points 20 mV either side of a guess, and the guess moves by the secant of that pair until it is within 5 mV of the lock. K_vco is the slope of the last pair. The first guess comes from the corner's curve scaled by the band's drift.
 4. The crossover and margin use the pump code that the logic's table gives for the band and N, with I_cp, R, C1 and C2 fitted at the held temperature.
 
-A corner whose own temperature is one of the extremes (ss at 125 °C, ff at −40 °C) takes the search and the pump there from its main fit, so only its held locks are run. bw_held_mhz is the crossover of the four with the least room to either end of the specification's 1.5 to 3.5 MHz, taken as a ratio, and pm_held_deg is the least margin. A case whose band can't reach its target within 0.1 V beyond the compliance range is printed as a comment and leaves both figures out, so their rows fail as not measured.
+A corner whose own temperature is one of the extremes (ss at 125 °C, ff at −40 °C) takes the search and the pump there from its main fit, so only its held locks are run. bw_held_mhz is the crossover of the four with the least room to either end of the specification's 1.5 to 3.5 MHz, taken as a ratio, and pm_held_deg is the least margin. A case whose lock is not found (the guess more than 0.1 V beyond the compliance range, a pair with no positive slope, or five rounds without settling) is printed as a comment and leaves both figures out, so their rows fail as not measured. Where two bands sit within one count of each other at vmid the logic can keep either (see the band-tie note), but the held cases take only the band of `modelfit.search_path`, to keep the ring runs few.
 
 ## Runs
 
