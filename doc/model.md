@@ -20,7 +20,7 @@ held flat outside the compliance range (0.45 V to vdd − 0.5 V). Because the cu
 
 The pump's UP and DN currents follow vctrl as the transistor pump does. The fit measures both sides at code 6 on a grid of 14 vctrl points and stores each as a share of its value at vmid, and the model interpolates linearly between the points and applies the same shares at every code. The grid is denser above vmid (vdd − 0.6, − 0.5, − 0.45, − 0.4, − 0.35, − 0.3, − 0.2, − 0.1 V and vdd) than below it (0, 0.15, 0.3, 0.45 V and vmid), because that is where cp_gm runs out of headroom. At tt (the run under Results) both sides stay within 1.3% of their vmid values up to vdd − 0.4 V, and UP falls to 0.658 at vdd − 0.1 V. A pump whose DN dies above 1.27 V, as in the design review's finding 24 at −40 °C and 1.71 V, will therefore stall the model there too. The same shares also stop a saturated loop just inside the supply. The preset pulls towards vmid only while en_bias is high, because vmid comes from the bias block.
 
-The table does move the fixed-code phase step that the loop bench compares with the transistors. In a scratch run of `modelfit.phase_step` on the tt fit of bcd82eb, with and without the table, the two traces stayed within 0.34 ps of each other (0.07% of the 0.5 ns step, as the table's 0.07% lower I_cp at that lock voltage predicts) at all but 8 of 150 reference edges. At those 8 they parted by more than 1 ps, and by 6.7 ps (1.34% of the step) at one of them. These are one-cycle blips in the numerics of the kind listed as model_phase_step_reltol, not a change of gain. agree_pct can move by about as much, and the loop bench has not been rerun.
+The table does move the fixed-code phase step that the loop bench compares with the transistors. In a scratch run of `modelfit.phase_step` on the tt fit of bcd82eb, with and without the table, the two traces stayed within 0.34 ps of each other (0.07% of the 0.5 ns step, as the table's 0.07% lower I_cp at that lock voltage predicts) at all but 8 of 150 reference edges. At those 8 they parted by more than 1 ps, and by 6.7 ps (1.34% of the step) at one of them. These are one-cycle blips in the numerics of the kind listed as model_phase_step_reltol, not a change of gain. The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`) gave agree_pct = 9.29% at bcd82eb and 9.30% at 7800d70, with settle_agree_pct 8.85 and 8.86% and model_spe_ps 8.96 and 8.69 ps. It was not rerun at ss and ff.
 
 The filter is a Verilog-A block with plain branch contributions (a resistor and two ddt charges), none of the operators that OpenVAF compiles but gets wrong. Against the plain R and C elements it used before, scratch cold-start decks on the tt fit of the bcd82eb model bench run gave the same lock_seen times at N = 8 and 15 (8.180 and 8.660 µs) and vctrl within 0.42 mV of them throughout.
 
