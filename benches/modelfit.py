@@ -19,7 +19,7 @@ import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL_SOURCES = ("vco", "pump")
+MODEL_SOURCES = ("vco", "pump", "filter")
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -46,6 +46,14 @@ PFD_FIRST = 1e-9
 PFD_TAIL = 3e-9
 
 AC_POINTS = (1e3, 1e6, 1e9)
+
+# Pump currents over vctrl, at one code and as fractions of their value at vmid. The points below vmid
+# are absolute and those above it sit below vdd, densest near vdd - 0.4 V, where the top-start case
+# begins and where the DN side of cp_gm ran out of headroom at -40 C.
+PUMP_TABLE_CODE = 6
+PUMP_TABLE_LOW = (0.0, 0.15, 0.3, 0.45)
+PUMP_TABLE_HIGH = (0.6, 0.5, 0.45, 0.4, 0.35, 0.3, 0.2, 0.1, 0.0)
+PUMP_TABLE_SIZE = len(PUMP_TABLE_LOW) + 1 + len(PUMP_TABLE_HIGH)
 
 
 class FitError(ValueError):
@@ -131,6 +139,7 @@ class Fit:
             self.reset = float(data["pfd_reset_s"])
             self.mismatch = float(data["pump_mismatch"])
             self.late = [float(x) for x in data["pfd_late_s"]]
+            self.pump_table = self._pump_table(data.get("pump_table"))
         except (KeyError, TypeError, ValueError) as error:
             if isinstance(error, FitError):
                 raise
@@ -144,6 +153,19 @@ class Fit:
             raise FitError("filter and reset values must be positive")
         if len(self.late) != 2 or min(self.late) <= 0:
             raise FitError("pfd_late_s needs the ref and fb tap delays")
+
+    def _pump_table(self, table):
+        """The fitted table, or for a fit without one a pump that is full everywhere but at the rail it can't push past."""
+        if table is None:
+            vctrl = pump_table_vctrl(self.vdd)
+            full = [1.0] * PUMP_TABLE_SIZE
+            return {"vctrl": vctrl, "up": full[:-1] + [0.0], "dn": [0.0] + full[1:]}
+        vctrl, up, dn = ([float(x) for x in table[key]] for key in ("vctrl", "up", "dn"))
+        if not (len(vctrl) == len(up) == len(dn) == PUMP_TABLE_SIZE) or np.any(np.diff(vctrl) <= 0):
+            raise FitError(f"pump_table needs {PUMP_TABLE_SIZE} ascending points")
+        if min(up + dn) < 0 or not all(math.isfinite(x) for x in up + dn):
+            raise FitError("pump_table shares must be finite and not negative")
+        return {"vctrl": vctrl, "up": up, "dn": dn}
 
     @classmethod
     def load(cls, path):
@@ -324,7 +346,7 @@ def echoed(log_text, tag):
     return rows
 
 
-def pump_deck(vdd, temp):
+def pump_deck(vdd, temp, table=True):
     static = {"en_bias": vdd, "fast": 0, "en_cp": vdd, "preset": 0,
               "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "icp3": 0, "icp2": 0, "icp1": 0, "icp0": 0}
     lines = [stimulus.line(pin, level) for pin, level in static.items()]
@@ -335,7 +357,15 @@ def pump_deck(vdd, temp):
             control += [f"alter vs_up dc={vdd * up}", f"alter vs_upb dc={vdd * (1 - up)}",
                         f"alter vs_dn dc={vdd * dn}", f"alter vs_dnb dc={vdd * (1 - dn)}",
                         "op", "let ih = i(vhold)", f"echo fitpoint {side} {code} $&ih"]
-    return f"""* pump current per code, vctrl held at vmid
+    if table:
+        control += [f"alter vs_icp{bit} dc={vdd * ((PUMP_TABLE_CODE >> bit) & 1)}" for bit in range(4)]
+    for index, vctrl in enumerate(pump_table_vctrl(vdd) if table else []):
+        control.append(f"alter vhold dc={vctrl:.4f}")
+        for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            control += [f"alter vs_up dc={vdd * up}", f"alter vs_upb dc={vdd * (1 - up)}",
+                        f"alter vs_dn dc={vdd * dn}", f"alter vs_dnb dc={vdd * (1 - dn)}",
+                        "op", "let ih = i(vhold)", f"echo fittable {side} {index} $&ih"]
+    return f"""* pump current per code, vctrl held at vmid, and one code over vctrl
 {spicerun.include_lines()}
 {stimulus.DRIVER}
 .temp {temp}
@@ -354,10 +384,34 @@ vhold vctrl 0 {VMID_RATIO * vdd:.4f}
 """
 
 
-def fit_pump(folder, vdd, temp):
-    """Pump current by code (mean of UP and DN), the mismatch by code, and vmid from the bias block."""
-    log = spicerun.run(pump_deck(vdd, temp), folder, "fit_pump")
+def pump_table_vctrl(vdd):
+    return [*PUMP_TABLE_LOW, VMID_RATIO * vdd, *(vdd - offset for offset in PUMP_TABLE_HIGH)]
+
+
+def pump_table(vctrl, up, dn, vmid_index):
+    """UP and DN over vctrl as fractions of their values at the vmid point, from the held node's
+    current (UP positive, DN negative). A side that reverses reads as zero."""
+    v = np.asarray(vctrl, dtype=float)
+    up, dn = np.asarray(up, dtype=float), -np.asarray(dn, dtype=float)
+    if not (v.size == up.size == dn.size == PUMP_TABLE_SIZE) or np.any(np.diff(v) <= 0):
+        raise FitError(f"the pump table needs {PUMP_TABLE_SIZE} ascending points with UP and DN at each")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+        raise FitError("the pump table holds a current that is not finite")
+    if not (up[vmid_index] > 0 and dn[vmid_index] > 0):
+        raise FitError(f"the pump table's vmid point has UP {up[vmid_index]:.3e} A and DN {dn[vmid_index]:.3e} A")
+    return {"code": PUMP_TABLE_CODE, "vctrl": [float(x) for x in v],
+            "up": [float(x) for x in np.clip(up / up[vmid_index], 0, None)],
+            "dn": [float(x) for x in np.clip(dn / dn[vmid_index], 0, None)]}
+
+
+def fit_pump(folder, vdd, temp, table=True):
+    """Pump current by code (mean of UP and DN), the mismatch by code, vmid from the bias block, and
+    the table of UP and DN over vctrl at PUMP_TABLE_CODE (None when table is false)."""
+    log = spicerun.run(pump_deck(vdd, temp, table), folder, "fit_pump")
     rows = echoed(log, "fitpoint")
+    points = {(key[0], int(key[1])): value for key, value in echoed(log, "fittable")}
+    if len(points) != (2 * PUMP_TABLE_SIZE if table else 0):
+        raise spicerun.SimulationError(f"pump fit printed {len(points)} table points")
     vmid = [value for key, value in rows if key == ["vmid"]]
     currents = {(key[0], int(key[1])): value for key, value in rows if len(key) == 2}
     if len(vmid) != 1 or len(currents) != 2 * len(ICP_CODES):
@@ -371,7 +425,12 @@ def fit_pump(folder, vdd, temp):
             raise measure.MeasureError(f"pump code {code}: UP {up:.3e} A, DN {dn:.3e} A, not both sourcing and sinking")
         icp.append(0.5 * (up + dn))
         mismatch.append((up - dn) / dn)
-    return vmid[0], icp, mismatch
+    if not table:
+        return vmid[0], icp, mismatch, None
+    grid = range(PUMP_TABLE_SIZE)
+    shares = pump_table(pump_table_vctrl(vdd), [points[("up", k)] for k in grid], [points[("dn", k)] for k in grid],
+                        len(PUMP_TABLE_LOW))
+    return vmid[0], icp, mismatch, shares
 
 
 def filter_deck(vmid, temp):
@@ -489,12 +548,12 @@ def ring_points(points, vdd, temp, folder, name, cycles=ring.CYCLES):
 
 def fit_blocks(folder, vdd, temp):
     """Pump, filter and PFD runs: every entry of the fit besides the ring's."""
-    vmid, icp, mismatch = fit_pump(folder, vdd, temp)
+    vmid, icp, mismatch, shares = fit_pump(folder, vdd, temp)
     r, c1, c2 = fit_filter(folder, vmid, temp)
     reset, pfd_gain, late = fit_pfd(folder, vdd, temp)
     return {"vdd": vdd, "temp": temp, "vmid": vmid, "vctrl_low": VCTRL_LOW, "vctrl_high": vdd - HEADROOM,
-            "icp_a": icp, "pump_mismatch_by_code": mismatch, "r_ohm": r, "c1_f": c1, "c2_f": c2,
-            "pfd_reset_s": reset, "pfd_gain": pfd_gain, "pfd_late_s": late}
+            "icp_a": icp, "pump_mismatch_by_code": mismatch, "pump_table": shares, "r_ohm": r, "c1_f": c1,
+            "c2_f": c2, "pfd_reset_s": reset, "pfd_gain": pfd_gain, "pfd_late_s": late}
 
 
 def band_shape(table, band, vmid):
@@ -627,7 +686,14 @@ def model_cards(fit, scale=1.0, phase0=-0.25):
     vco += [f"scale={scale:.9f}", f"vdd={fit.vdd}", f"phase0={phase0:.6f}"]
     pump = [f"i{code}={current:.6e}" for code, current in enumerate(fit.icp_a)]
     pump += [f"mismatch={fit.mismatch:.6e}", f"vmid={fit.vmid:.5f}", f"vdd={fit.vdd}"]
+    for key, prefix in (("vctrl", "v"), ("up", "u"), ("dn", "d")):
+        pump += [f"{prefix}{k}={x:.6g}" for k, x in enumerate(fit.pump_table[key])]
     return (".model vco_fit vco " + " ".join(vco) + "\n.model pump_fit pump " + " ".join(pump))
+
+
+def filter_lines(fit):
+    return (f"nfilter vctrl vc1 0 filter_fit\n"
+            f".model filter_fit loop_filter r={fit.r:.6e} c1={fit.c1:.6e} c2={fit.c2:.6e}")
 
 
 # Every XSPICE delay is set here in picoseconds. The flip-flops and bridges get 1 ps, and the
@@ -667,9 +733,7 @@ vone on 0 1
 {chr(10).join(sources)}
 {pfd_lines(fit)}
 npump up_a dn_a en_cp preset on c3 c2 c1 c0 vctrl vc1 pump_fit
-rfilter vctrl vc1 {fit.r:.6e}
-cfilter1 vc1 0 {fit.c1:.6e}
-cfilter2 vctrl 0 {fit.c2:.6e}
+{filter_lines(fit)}
 nvco vctrl on b3 b2 b1 b0 n2 n1 n0 fb vco_fit
 {model_cards(fit, scale, phase0)}
 .ic v(vctrl)={vctrl0:.6f} v(vc1)={vc10:.6f}
@@ -677,6 +741,7 @@ nvco vctrl on b3 b2 b1 b0 n2 n1 n0 fb vco_fit
 .control
 pre_osdi {osdi['vco']}
 pre_osdi {osdi['pump']}
+pre_osdi {osdi['filter']}
 tran 20p {stop:.6e} 0 {max_step:.4e} uic
 rusage all
 set wr_singlescale
@@ -795,9 +860,7 @@ afirmware [ref fbd up dn ref_late fb_late req2 req1 req0] [{digital}] pll_logic
 .model pll_logic d_cosim simulation="{library}" delay=10p
 aoutputs [{digital}] [{analog}] to_analog
 npump up_a dn_a en_cp_a preset_a en_bias_a c3_a c2_a c1_a c0_a vctrl vc1 pump_fit
-rfilter vctrl vc1 {fit.r:.6e}
-cfilter1 vc1 0 {fit.c1:.6e}
-cfilter2 vctrl 0 {fit.c2:.6e}
+{filter_lines(fit)}
 nvco vctrl en_ring_a b3_a b2_a b1_a b0_a n2_a n1_a n0_a fb vco_fit
 {model_cards(fit, scale)}
 .ic v(vctrl)=0 v(vc1)=0
@@ -805,6 +868,7 @@ nvco vctrl en_ring_a b3_a b2_a b1_a b0_a n2_a n1_a n0_a fb vco_fit
 .control
 pre_osdi {osdi['vco']}
 pre_osdi {osdi['pump']}
+pre_osdi {osdi['filter']}
 tran 20p {stop:.6e} 0 {COLD_STEP:.4e} uic
 rusage all
 set wr_singlescale
@@ -912,6 +976,190 @@ def exhaust_scales(fit):
             "saturated": (15, SATURATED * 15 * F_REF / top)}
 
 
+# recovery from the top of vctrl
+
+TOP_HEADROOM = 0.4
+TOP_STOP = 10e-6
+LOCKED_CYCLES = 10
+LOCKED_WANDER = 20e-12
+
+
+def settled_lock(times, errors):
+    """Locked when the last LOCKED_CYCLES reference edges each have an fb edge and the phase error
+    moves by less than LOCKED_WANDER over them. Returns (locked, mean error of those edges)."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.size != errors.size or times.size < 2:
+        raise measure.MeasureError(f"{times.size} edge times for {errors.size} phase errors")
+    if errors.size < LOCKED_CYCLES or not np.all(np.isfinite(errors)):
+        return 0, None
+    last = errors[-LOCKED_CYCLES:]
+    paired = np.all(np.abs(np.diff(times[-LOCKED_CYCLES:]) / T_REF - 1) < 0.01)
+    return int(bool(paired) and np.ptp(last) < LOCKED_WANDER), float(np.mean(last))
+
+
+def top_start(folder, fit, osdi, band, icp_code, divide):
+    """The loop with tied codes, the pump on and vctrl and vc1 starting TOP_HEADROOM under vdd."""
+    start = fit.vdd - TOP_HEADROOM
+    deck = fixed_code_deck(fit, osdi, band, icp_code, divide, TOP_STOP, COLD_STEP, 10e-9, start, start,
+                           save="top_start.txt")
+    spicerun.run(deck, folder, "top_start")
+    wave = read_wave(Path(folder) / "top_start.txt", ["v(ref_a)", "v(fb)", "v(vctrl)"])
+    times, errors = edge_errors(wave, fit.vdd)
+    locked, error = settled_lock(times, errors)
+    return {"start": start, "locked": locked, "error": error, "vctrl_end": float(wave["v(vctrl)"][-1])}
+
+
+# bandwidth and margin in a band held from one temperature extreme to the other
+
+COLD, HOT = -40.0, 125.0
+# The specification's bandwidth row, for picking the held case with the least room
+BANDWIDTH_RANGE = (1.5e6, 3.5e6)
+HELD_NEAR_COUNTS = 3
+HELD_SEARCH_ROUNDS = 4
+HELD_DELTA = 0.02
+HELD_TOLERANCE = 0.005
+HELD_ROUNDS = 5
+HELD_REACH = 0.1
+
+
+def temperature_label(temp):
+    return f"m{abs(temp):g}c" if temp < 0 else f"{temp:g}c"
+
+
+def worst_bandwidth(values, low=BANDWIDTH_RANGE[0], high=BANDWIDTH_RANGE[1]):
+    """The crossover with the least room to either end of [low, high], as a ratio."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) and value > 0 for value in values):
+        raise measure.MeasureError(f"held crossovers {values!r} are not usable")
+    return min(values, key=lambda value: min(value / low, high / value))
+
+
+class HeldTemperature:
+    """One temperature extreme at this corner's process and supply: the pump and filter fitted
+    there, and the bands at vmid, simulated as the search asks for them and otherwise taken from
+    the corner's fit scaled by the measured drift of the nearest simulated bands."""
+
+    def __init__(self, folder, fit, temp):
+        self.folder, self.fit, self.temp = Path(folder), fit, temp
+        self.label = temperature_label(temp)
+        self.points = 0
+        if temp == float(fit.data["temp"]):
+            self.vmid, self.icp, self.filter = fit.vmid, fit.icp_a, (fit.r, fit.c1, fit.c2)
+            self.measured = dict(enumerate(fit.f_vmid))
+            return
+        sub = self.folder / f"held_{self.label}"
+        self.vmid, self.icp, _, _ = fit_pump(sub, fit.vdd, temp, table=False)
+        self.filter = fit_filter(sub, self.vmid, temp)
+        self.measured = {}
+
+    def ring(self, points, name):
+        self.points += len(points)
+        return ring_points(points, self.fit.vdd, self.temp, self.folder, f"held_{self.label}_{name}", FIT_CYCLES)
+
+    def estimate(self, band):
+        if band in self.measured:
+            return self.measured[band]
+        known = sorted(self.measured)
+        if not known:
+            return self.fit.at_vmid(band)
+        drift = np.interp(band, known, [self.measured[b] / self.fit.at_vmid(b) for b in known])
+        return float(drift) * self.fit.at_vmid(band)
+
+    def search(self, divide):
+        """The logic's search at vmid, with every band it counts near 32 simulated."""
+        for attempt in range(HELD_SEARCH_ROUNDS):
+            asked = []
+
+            def at_vmid(band):
+                asked.append(band)
+                return self.estimate(band)
+
+            band = search_path(divide - 8, at_vmid)
+            near = [b for b in dict.fromkeys(asked) if b not in self.measured
+                    and abs(COUNT_CYCLES * self.estimate(b) / (divide * F_REF) - COUNT_CYCLES) < HELD_NEAR_COUNTS]
+            if not near:
+                return band
+            for b, f in zip(near, self.ring([(b, self.vmid) for b in near], f"search{divide}_{attempt}")):
+                self.measured[b] = f
+        raise FitError(f"the band search at {self.temp:g} C for N = {divide} did not settle")
+
+
+def next_guess(points, target, centre, kvco):
+    """The next vctrl for a held lock: the Newton step from the last pair, or, where that leaves the
+    bracket that the points so far put around the target, the linear step between its ends."""
+    step = centre + (target - np.mean([f for v, f in points[-2:]])) / kvco
+    below = [(v, f) for v, f in points if f < target]
+    above = [(v, f) for v, f in points if f >= target]
+    if below and above:
+        # the band's frequency rises with vctrl, so the bracket is the highest point below and the lowest above
+        (v_low, f_low), (v_high, f_high) = max(below), min(above)
+        if v_low < v_high and not v_low < step < v_high:
+            return v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low)
+    return step
+
+
+def held_locks(state, cases):
+    """Lock voltage and Kvco of each case {key: (band, target)} at state's temperature, from ring
+    pairs HELD_DELTA either side of a guess, moved as next_guess says until within HELD_TOLERANCE.
+    A case is left out when its guess leaves the compliance range by more than HELD_REACH, its pair
+    has no positive slope, or it has not settled within HELD_ROUNDS."""
+    fit = state.fit
+    low, high = fit.v_low - HELD_REACH, fit.v_high + HELD_REACH
+    guesses, known = {}, {}
+    for key, (band, target) in cases.items():
+        scaled = target * fit.at_vmid(band) / state.estimate(band)
+        try:
+            guesses[key] = fit.lock_voltage(band, scaled)
+        except FitError:
+            guesses[key] = fit.v_high if scaled > fit.frequency(band, fit.vmid) else fit.v_low
+        known[key] = [(state.vmid, state.measured[band])] if band in state.measured else []
+    found = {}
+    for attempt in range(HELD_ROUNDS):
+        open_cases = [key for key in guesses if key not in found]
+        if not open_cases:
+            break
+        points = [(cases[key][0], guesses[key] + side * HELD_DELTA) for key in open_cases for side in (-1, 1)]
+        freq = state.ring(points, f"lock{attempt}")
+        for index, key in enumerate(open_cases):
+            f_low, f_high = freq[2 * index], freq[2 * index + 1]
+            centre = guesses[key]
+            known[key] += [(centre - HELD_DELTA, f_low), (centre + HELD_DELTA, f_high)]
+            kvco = (f_high - f_low) / (2 * HELD_DELTA)
+            if not kvco > 0:
+                guesses.pop(key)
+                continue
+            v = next_guess(known[key], cases[key][1], centre, kvco)
+            if abs(v - centre) <= HELD_TOLERANCE:
+                found[key] = {"vctrl": v, "kvco": kvco}
+            elif low <= v <= high:
+                guesses[key] = v
+            else:
+                guesses.pop(key)
+    return found
+
+
+def held_figures(folder, fit):
+    """Bandwidth and margin at N = 8 and 15 in the band that the search picks at one temperature
+    extreme, locked at the other. Returns the cases with their figures and the ring points run."""
+    states = {temp: HeldTemperature(folder, fit, temp) for temp in (COLD, HOT)}
+    cases = {}
+    for divide in (8, 15):
+        for chosen, held in ((COLD, HOT), (HOT, COLD)):
+            band = states[chosen].search(divide)
+            cases[(divide, chosen, held)] = band
+    results = {}
+    for held, state in states.items():
+        held_here = {key: (band, key[0] * F_REF) for key, band in cases.items() if key[2] == held}
+        for key, lock in held_locks(state, held_here).items():
+            band, divide = cases[key], key[0]
+            code = logic_icp_code(band, divide)
+            f_c, margin = crossover(state.icp[code], lock["kvco"], divide, *state.filter)
+            results[key] = {"band": band, "vctrl": lock["vctrl"], "offset": lock["vctrl"] - state.vmid,
+                            "kvco": lock["kvco"], "icp_code": code, "icp": state.icp[code], "bw": f_c, "pm": margin}
+    missing = [key for key in cases if key not in results]
+    return cases, results, missing, sum(state.points for state in states.values())
+
+
 # The jitter row is set at ss and its stretch row at tt, but the supply-ripple stretch row is printed
 # at every corner, so the estimate runs at every corner.
 JITTER_FIGURES = ("rj_ps", "rj_ring_ps", "rj_bias_ps", "rj_vi_source_ps", "rj_pump_filter_ps", "ripple_jitter_ps")
@@ -994,6 +1242,36 @@ def model_bench():
         exhausts[case] = cold_start(folder, fit, osdi, library, divide, scale, name=f"exhaust_{case}")
         print(f"exhaust_{case}_reported = {int(failure_reported(exhausts[case]))}")
 
+    # recovery from vctrl and vc1 parked near the top
+    top = top_start(folder, fit, osdi, points[15]["band"], points[15]["icp_code"], 15)
+    print(f"top_start_vctrl_v = {top['start']:.3f}")
+    print(f"top_start_vctrl_end_v = {top['vctrl_end']:.4f}")
+    if top["error"] is not None:
+        print(f"top_start_error_ps = {top['error'] * 1e12:.1f}")
+    print(f"top_start_locked = {top['locked']}")
+
+    # a band chosen at one temperature extreme and held at the other
+    before = spicerun.child_cpu_seconds()
+    cases, held, missing, ring_runs = held_figures(folder, fit)
+    for (divide, chosen, kept), band in cases.items():
+        name = f"held{divide}_{temperature_label(chosen)}_to_{temperature_label(kept)}"
+        print(f"{name}_band = {band}")
+        if (divide, chosen, kept) in missing:
+            print(f"# {name}: band {band} does not reach {divide * F_REF / 1e6:.0f} MHz near the compliance range")
+            continue
+        case = held[(divide, chosen, kept)]
+        print(f"{name}_vctrl_v = {case['vctrl']:.4f}")
+        print(f"{name}_from_vmid_mv = {1e3 * case['offset']:.1f}")
+        print(f"{name}_kvco_mhz_per_v = {case['kvco'] / 1e6:.2f}")
+        print(f"{name}_icp_ua = {case['icp'] * 1e6:.2f}")
+        print(f"{name}_bw_mhz = {case['bw'] / 1e6:.3f}")
+        print(f"{name}_pm_deg = {case['pm']:.2f}")
+    print(f"held_ring_points = {ring_runs}")
+    print(f"held_cpu_s = {spicerun.child_cpu_seconds() - before:.1f}")
+    if not missing:
+        print(f"bw_held_mhz = {worst_bandwidth([case['bw'] for case in held.values()]) / 1e6:.3f}")
+        print(f"pm_held_deg = {min(case['pm'] for case in held.values()):.2f}")
+
     summary = bringup_figures(starts, exhausts)
     if summary["lock_us"] is not None:
         print(f"lock_us = {summary['lock_us']:.3f}")
@@ -1004,3 +1282,5 @@ def model_bench():
     figures = jitter_figures(folder, fit, points)
     for name in JITTER_FIGURES:
         print(f"{name} = {figures[name]:.3f}")
+    print(f"supply_sensitivity_per_v = {figures['supply_sensitivity_per_v']:.4f}")
+    print(f"cpu_s = {spicerun.bench_cpu_seconds():.1f}")

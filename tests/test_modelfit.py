@@ -408,3 +408,212 @@ def test_phase_step_on_a_partial_fit(tmp_path):
     times, errors = modelfit.phase_step(tmp_path, fit, 12, v_lock, 750e6, 0.5e-9, 15, 1e-6, 20e-12, icp_code=6)
     assert errors[0] == pytest.approx(0.5e-9, abs=30e-12)
     assert abs(errors[-1]) < 0.2 * errors[0]
+
+
+# Verilog-A filter
+
+def test_filter_model_step_matches_the_network(tmp_path):
+    # 10 uA into vctrl from rest: a ramp on C1 + C2 plus R's step, which settles with R C1 C2 / (C1 + C2)
+    r, c1, c2, current = 24e3, 20e-12, 0.5e-12, 10e-6
+    osdi = modelfit.compile_models(tmp_path)
+    fit = modelfit.Fit(fit_data())
+    deck = f"""* filter step
+iin 0 vctrl pwl(0 0 1p {current})
+{modelfit.filter_lines(fit)}
+.control
+pre_osdi {osdi['filter']}
+tran 1p 200n 0 10p uic
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(vctrl) v(vc1)
+.endc
+.end
+"""
+    modelfit.spicerun.run(deck, tmp_path, "step")
+    wave = modelfit.read_wave(tmp_path / "step.txt", ["v(vctrl)", "v(vc1)"])
+    t = wave["time"]
+    tau = r * c1 * c2 / (c1 + c2)
+    expected = current * t / (c1 + c2) + current * r * (c1 / (c1 + c2)) ** 2 * (1 - np.exp(-t / tau))
+    late = t > 2e-9
+    assert wave["v(vctrl)"][late] == pytest.approx(expected[late], rel=0.01)
+    # settled, R carries C1's share of the current
+    assert wave["v(vctrl)"][-1] - wave["v(vc1)"][-1] == pytest.approx(current * r * c1 / (c1 + c2), rel=0.01)
+
+
+# pump over vctrl
+
+def table_currents(up_share, dn_share, full=20e-6):
+    grid = modelfit.pump_table_vctrl(1.8)
+    return grid, [full * s for s in up_share], [-full * s for s in dn_share]
+
+
+def test_pump_table_is_taken_against_vmid():
+    size = modelfit.PUMP_TABLE_SIZE
+    up = [1.1] * size
+    up[len(modelfit.PUMP_TABLE_LOW)] = 1.0
+    dn = [0.5] * size
+    dn[len(modelfit.PUMP_TABLE_LOW)] = 1.0
+    grid, i_up, i_dn = table_currents(up, dn)
+    table = modelfit.pump_table(grid, i_up, i_dn, len(modelfit.PUMP_TABLE_LOW))
+    assert table["up"][0] == pytest.approx(1.1) and table["dn"][0] == pytest.approx(0.5)
+    assert table["up"][len(modelfit.PUMP_TABLE_LOW)] == 1 and table["vctrl"] == pytest.approx(grid)
+
+
+def test_pump_table_reads_a_reversed_side_as_zero():
+    size = modelfit.PUMP_TABLE_SIZE
+    dn = [1.0] * size
+    dn[-1] = -0.2
+    grid, i_up, i_dn = table_currents([1.0] * size, dn)
+    assert modelfit.pump_table(grid, i_up, i_dn, len(modelfit.PUMP_TABLE_LOW))["dn"][-1] == 0
+
+
+@pytest.mark.parametrize("damage", ["short", "order", "nan", "dead_vmid"])
+def test_pump_table_rejects_garbled_points(damage):
+    size = modelfit.PUMP_TABLE_SIZE
+    grid, i_up, i_dn = table_currents([1.0] * size, [1.0] * size)
+    if damage == "short":
+        grid, i_up, i_dn = grid[:-1], i_up[:-1], i_dn[:-1]
+    elif damage == "order":
+        grid[3], grid[4] = grid[4], grid[3]
+    elif damage == "nan":
+        i_up[2] = float("nan")
+    else:
+        i_dn[len(modelfit.PUMP_TABLE_LOW)] = 0.0
+    with pytest.raises(FitError):
+        modelfit.pump_table(grid, i_up, i_dn, len(modelfit.PUMP_TABLE_LOW))
+
+
+def test_fit_without_a_pump_table_pushes_to_the_rails_only():
+    fit = modelfit.Fit(fit_data())
+    assert fit.pump_table["up"][-1] == 0 and fit.pump_table["dn"][0] == 0
+    assert min(fit.pump_table["up"][:-1] + fit.pump_table["dn"][1:]) == 1
+    data = fit_data()
+    data["pump_table"] = {"vctrl": [0.0, 1.0], "up": [1, 1], "dn": [1, 1]}
+    with pytest.raises(FitError):
+        modelfit.Fit(data)
+
+
+# recovery from the top of vctrl
+
+def test_settled_lock_needs_a_flat_paired_tail():
+    times = 20e-9 * np.arange(40)
+    flat = np.concatenate((np.linspace(2e-9, 0, 30), np.full(10, 5e-12)))
+    assert modelfit.settled_lock(times, flat) == (1, pytest.approx(5e-12))
+    # a ring 0.02% slow drifts by 4 ps a cycle
+    drifting = flat + 4e-12 * np.arange(40)
+    assert modelfit.settled_lock(times, drifting)[0] == 0
+    # an fb edge missing from the last cycles
+    assert modelfit.settled_lock(np.delete(times, 35), np.delete(flat, 35))[0] == 0
+    assert modelfit.settled_lock(times[:5], flat[:5]) == (0, None)
+    with pytest.raises(MeasureError):
+        modelfit.settled_lock(times, flat[:-1])
+
+
+def top_fit(dn_dies_above=None):
+    data = fit_data()
+    grid = modelfit.pump_table_vctrl(data["vdd"])
+    dn = [0.0] + [1.0] * (len(grid) - 1)
+    if dn_dies_above is not None:
+        dn = [share if v <= dn_dies_above else 0.01 for share, v in zip(dn, grid)]
+    data["pump_table"] = {"vctrl": grid, "up": [1.0] * (len(grid) - 1) + [0.0], "dn": dn}
+    return modelfit.Fit(data)
+
+
+def test_top_start_locks_with_a_full_pump(tmp_path):
+    fit = top_fit()
+    osdi = modelfit.compile_models(tmp_path)
+    result = modelfit.top_start(tmp_path, fit, osdi, 12, 6, 15)
+    assert result["start"] == pytest.approx(1.4)
+    assert result["locked"] == 1
+    assert result["vctrl_end"] == pytest.approx(fit.lock_voltage(12, 750e6), abs=5e-3)
+
+
+def test_top_start_fails_when_dn_dies_up_there(tmp_path):
+    osdi = modelfit.compile_models(tmp_path)
+    result = modelfit.top_start(tmp_path, top_fit(dn_dies_above=1.3), osdi, 12, 6, 15)
+    assert result["locked"] == 0
+    assert result["vctrl_end"] > 1.35
+
+
+# held band
+
+def test_worst_bandwidth_takes_the_least_room_in_either_order():
+    assert modelfit.worst_bandwidth([2.0e6, 1.6e6, 3.0e6]) == 1.6e6
+    assert modelfit.worst_bandwidth([3.0e6, 1.6e6, 2.0e6]) == 1.6e6
+    # 3.4 MHz has less room to 3.5 than 1.6 has to 1.5
+    assert modelfit.worst_bandwidth([1.6e6, 3.4e6]) == 3.4e6
+    assert modelfit.worst_bandwidth([3.4e6, 1.6e6]) == 3.4e6
+    assert modelfit.worst_bandwidth([1.2e6, 3.6e6]) == 1.2e6
+    for bad in ([], [2e6, float("nan")], [2e6, -1e6]):
+        with pytest.raises(MeasureError):
+            modelfit.worst_bandwidth(bad)
+
+
+class FakeHeld(modelfit.HeldTemperature):
+    """A temperature extreme whose ring runs 4% faster than the fit at vmid and bends harder at the ends."""
+
+    def __init__(self, fit):
+        self.folder, self.fit, self.temp, self.label = None, fit, 125.0, "125c"
+        self.points, self.vmid, self.measured = 0, VMID, {}
+        self.runs = []
+
+    def true(self, band, v):
+        dv = v - VMID
+        return 1.04 * self.fit.at_vmid(band) * (1 + 0.6 * dv - 1.5 * dv * dv)
+
+    def ring(self, points, name):
+        self.points += len(points)
+        self.runs.append(list(points))
+        return [self.true(band, v) for band, v in points]
+
+
+def test_held_locks_find_the_lock_and_its_slope():
+    fit = modelfit.Fit(fit_data())
+    state = FakeHeld(fit)
+    state.measured = {12: state.true(12, VMID)}
+    found = modelfit.held_locks(state, {"fast": (12, 700e6), "slow": (12, 1.5 * 730e6)})
+    # 700 MHz against 1.04 * 730 at vmid: 0.6 dv - 1.5 dv^2 = 700 / 759.2 - 1
+    dv = (0.6 - math.sqrt(0.36 + 6 * (1 - 700 / (1.04 * 730)))) / 3
+    assert found["fast"]["vctrl"] == pytest.approx(VMID + dv, abs=1e-3)
+    slope = 1.04 * 730e6 * (0.6 - 3 * dv)
+    assert found["fast"]["kvco"] == pytest.approx(slope, rel=0.02)
+    assert "slow" not in found
+
+
+def test_held_search_simulates_the_bands_near_its_counts():
+    fit = modelfit.Fit(fit_data())
+    state = FakeHeld(fit)
+    band = state.search(15)
+    # 4% faster: band 12 is 759.2 MHz (count 32.4, kept) and band 13 800.8 MHz (count 34.2)
+    assert band == 12
+    assert {12, 13} <= set(state.measured) and 8 not in state.measured
+
+
+class FlatTopHeld(FakeHeld):
+    """A held band 10% slower at vmid than the fit and flat near both ends, like band 0 at 125 C at ff."""
+
+    def true(self, band, v):
+        return 0.9 * self.fit.at_vmid(band) * (1 + 0.5 * math.tanh((v - VMID) / 0.2))
+
+
+def test_held_lock_found_from_a_guess_on_the_flat_top():
+    fit = modelfit.Fit(fit_data())
+    state = FlatTopHeld(fit)
+    state.measured = {12: state.true(12, VMID)}
+    # the fit's own band 12 can't reach 900 / 0.9 MHz, so the first pair sits at the top of the range
+    found = modelfit.held_locks(state, {"held": (12, 900e6)})
+    assert state.runs[0][1][1] == pytest.approx(fit.v_high + modelfit.HELD_DELTA)
+    dv = 0.2 * math.atanh((900 / (0.9 * 730) - 1) / 0.5)
+    # the pair's mean sits a little off the curve where it bends, about 1.5 mV here
+    assert found["held"]["vctrl"] == pytest.approx(VMID + dv, abs=2.5e-3)
+    slope = 0.9 * 730e6 * 0.5 / 0.2 * (1 - math.tanh(dv / 0.2) ** 2)
+    assert found["held"]["kvco"] == pytest.approx(slope, rel=0.03)
+
+
+def test_next_guess_keeps_inside_the_bracket():
+    # a Newton step from a flat pair would land far below the bracket that 0.9 V and 1.2 V make
+    points = [(0.9, 600e6), (1.2, 950e6), (1.28, 976e6), (1.32, 980e6)]
+    guess = modelfit.next_guess(points, 900e6, 1.3, 1e8)
+    assert guess == pytest.approx(0.9 + 0.3 * 300 / 350)
+    # inside the bracket the Newton step stands
+    assert modelfit.next_guess([(0.9, 600e6), (1.0, 880e6), (1.02, 890e6)], 900e6, 1.01, 500e6) == pytest.approx(1.04)
