@@ -205,33 +205,33 @@ Review of the landed design at the crossings
    * - 23
      - vdd ± 10 mV with vctrl at vmid, band 10 and VRING held: I_core moves 0.41/V at tt and 0.54/V at 1 MHz, about 280 MHz/V of ring frequency at tt and 1350 MHz/V at ss, −40 °C and 1.71 V. The VI's sinks set it, not the source legs (0.065/V).
      - serious
-     - Planned: raise the gate line with low-threshold source legs and diodes, then cascode the legs through a W = 48 µm band switch. Not built yet.
-     - Project row supply_sensitivity (d ln f/d vdd at most 0.05/V at 750 MHz), not built yet, pending ``supply_sensitivity``. ripple_jitter is printed at every corner meanwhile.
+     - Built. The source legs, gate-line diodes and park diode are low-threshold PMOS, which lifts vgp to about 0.95 V at tt. The band switch is the leg's cascode at W = 48 µm, with its gate at vcas, a follower on vgp inside vi. The bias's sinks are cascoded (finding 26), and the VI's transconductor sinks straight from the gate line. d ln f/d vdd with band 10 at vmid on the schematic fell from 0.324, 0.241 and 0.465/V at tt, ss and ff (1.706/V at ss, −40 °C, 1.71 V) to 0.132, 0.105 and 0.162/V (0.230/V), which does not reach 0.05/V after the attempts recorded in ``doc/notes/vi-supply-rejection.md``.
+     - Project row supply_sensitivity (model bench, d ln f/d vdd from the jitter estimate's pair of runs at vdd ± 10 mV, at most 0.05/V at tt, ss and ff), unmet and listed as ``pll:spec:supply_sensitivity`` with its best figure. ripple_jitter is printed at every corner.
    * - 24
      - At −40 °C and 1.71 V the pump's DN current dies above about 1.27 V of vctrl, because cp_gm's NMOS pair loses its load's headroom.
      - serious
-     - Planned: low-threshold loads in cp_gm. Not built yet.
-     - Pump rows of UP and DN within 5% up to vdd − 0.4 V and a model case from vctrl parked high, not built yet, pending ``review_pump_top``.
+     - Built. The loads of cp_gm are low-threshold, and the DN sinks are W = 12 µm, L = 4 µm so the main and replica sinks match over the range (``doc/notes/cp-top-headroom.md``). At ss_cold the worst UP to DN gap is 0.42% against 44.5% at 1.28 V before.
+     - Project row pump_match (pump bench, UP and DN within 5% from 0.45 V to vdd − 0.4 V, 8 samples at every corner) and the model case top_start (vctrl and vc1 at vdd − 0.4 V must lock, row top_start). The recovery run at ss_cold on the model is in ``doc/crossings.md``.
    * - 25
      - XMfix is 0.10 to 0.14 V into triode at −40 °C and 1.71 V on every process, and I_unit spans 0.81 to 1.22 of its vmid value.
      - serious
-     - Planned: the raised gate line of finding 23. Not built yet.
-     - Project row vi_sink_margin, not built yet, pending ``review_vi_sinks``, and ``vi_tuning_span``.
+     - Built with finding 23. With the gate line raised, the transconductor sinks straight from the gate line next to XMfix, and the fold and share mirror are gone (``doc/notes/vi-direct-transconductor.md``). The least sink margin is 0.184, 0.176 and 0.219 V at tt, ss and ff and 0.125 V at ss, −40 °C, 1.71 V.
+     - Project row vi_sink_margin (noise bench, at least 0.1 V over 0.45 V to vdd − 0.5 V at every corner). I_unit spans 0.72 to 1.46 of its vmid value at tt, so the span row of the plan is met.
    * - 26
      - The bias's CTAT branch leaves saturation at −40 °C and 1.71 V, so I_VI and I_CP move 1.2 to 1.7% per 10 mV of supply.
      - serious
-     - Planned: low-threshold Mc_d and longer quarter devices. Not built yet.
-     - A bias row on d ln I_VI/d vdd, not built yet, pending ``review_bias_ctat``.
+     - Built. Mc_d and the quarters are low-threshold at W = 8 µm, L = 2 µm in a cascoded mirror, the I_VI and I_CP sinks are cascoded, and the counts are retuned to the old temperature table within 1.1% (``doc/notes/bias-supply.md``). Mc_x has 225 mV of margin at ss_cold against −78 mV before.
+     - Project row bias_supply_sensitivity (bias bench, the largest d ln I/d vdd over 1.71 to 1.89 V, at most 0.05/V at every corner): 0.034, 0.040 and 0.035/V, and 0.050/V at ss_cold.
    * - 27
      - At ss, −40 °C and 1.71 V the VI's fast port is cut off and I_unit is off at the first band count.
      - serious
-     - Planned: a low-threshold PMOS half on the boost switch. Not built yet.
-     - Preset bench at the crossing (``make crossings``): 7.99% against 1% (``doc/crossings.md``), pending ``crossing_fast_port``.
+     - Built. Low-threshold PMOS halves on the boost switch and on XMfast, driven by an inverter of fast.
+     - Preset bench at ss_cold: I_unit 0.65% off at the first band count against 7.99% before (``doc/crossings.md``).
    * - 28
      - Kvco falls at both ends of vctrl, where a band held across the temperature range locks.
      - moderate
-     - Planned: bandwidth and margin read at the lock voltage of a band held from the other extreme. Not built yet.
-     - Model rows at those lock points, not built yet, pending ``review_kvco_ends``.
+     - Built. The model bench finds the lock voltage of a band chosen at one temperature extreme and held at the other from ring points at both extremes, and reads bandwidth and margin there (``doc/model.md``). The direct transconductor of finding 25 also removed the droop of G_m/I_unit at the top of vctrl.
+     - Project rows bandwidth_held (1.5 to 3.5 MHz) and phase_margin_held (at least 50°) on the model bench.
    * - 29
      - With band 15 saturated 0.05% slow, lock is high for 36 cycles and the bring-up code reports success before cal_fail rises.
      - serious
@@ -245,33 +245,33 @@ Review of the landed design at the crossings
    * - 31
      - The divider bench clocks at a fixed 1937 MHz, 1.18 times f_high at ff, not 1.3 times.
      - moderate
-     - Planned: the test clock from a ring run at the corner. Not built yet.
-     - divider_counts at a fixed 1937 MHz, which is above 1.3 times f_high at every crossing run (``doc/crossings.md``) but not at ff. Pending ``review_divider_clock``.
+     - Built. The divider bench runs bias, vi and the drawn ring in band 15 at vdd − 0.5 V at its corner and clocks the divider at 1.3 times that frequency (``doc/notes/div-test-clock.md``).
+     - divider_counts at the measured clock, 2400.6 MHz at ff.
    * - 32
      - The spur is interpolated from three runs, never simulated at its offset.
      - moderate
-     - Planned: a fourth run at the found offset gives the figure. Not built yet.
-     - Pending ``review_spur_offset``.
+     - Built. A fourth run at the offset found by the interpolation gives the ripple and the spur, and the bench prints the interpolated ripple and the gap beside it. The gap reached 17.4 dB in one sample at ff.
+     - The spur row on the fourth run's ripple (pump bench, 8 samples at every corner).
    * - 33
      - Benches load i_cp with a copy that differs from the pump's diode, and write vmid by hand.
      - minor
-     - Planned: the benches take the pump's diode and the bias's vmid from the blocks.
-     - Pending ``pump_diode_copies``.
+     - Built. The benches load i_cp with a copy of the pump's own input diode taken from ``spice/cp.spice`` and read vmid from the bias's operating point in their own deck.
+     - The ring, temperature, noise, duty, pump and jitter benches rerun in CI.
    * - 34
      - The buffer has no enable, so with the ring stopped it and the divider draw 0.23 to 0.57 mA.
      - minor
-     - Planned: an enable that parks the outputs low.
-     - Pending ``review_buffer_enable``.
+     - Built. The buffer has an en input from en_ring. With en low its first stage's foot is open and the outputs park low (``doc/notes/buffer-enable.md``). The divider behind it still draws 41 to 230 µA with its clock parked, listed as ``divider_parked_current``.
+     - Project row buffer_off_current (buffer bench, at most 10 µA with en low, 10 samples at every corner).
    * - 35
      - The ring's share of the jitter estimate has no independent check.
      - moderate
-     - Planned: a transient with seeded noise currents sized from .noise, compared with the estimate's ring term.
-     - Pending ``review_ring_noise_check``.
+     - Built. ``make ring-noise`` runs the ring at tt with seeded noise currents on every ring device, sized from .noise, and compares its phase noise at 1 and 3 MHz with the estimate's ring term (``doc/notes/jitter-estimate.md``).
+     - ``make ring-noise``, outside CI, with its result recorded in the jitter note.
    * - 36
      - The model's filter is plain elements where the specification names a Verilog-A filter.
      - minor
-     - Planned: a Verilog-A filter with the fitted R, C1 and C2.
-     - Pending ``review_model_filter``.
+     - Built. ``model/filter.va`` holds the fitted R, C1 and C2, and the fit code lives in ``model/`` beside its Verilog-A.
+     - model_agreement 9.30% at tt, and the model bench's bandwidth and margin rows unchanged to their printed digits at tt.
 
 Review of the supply rejection, fallback mode and quadrature output
 -------------------------------------------------------------------
@@ -303,8 +303,8 @@ Review of the supply rejection, fallback mode and quadrature output
    * - 40
      - Neither cascode width first planned keeps the source out of triode at ss.
      - serious
-     - Planned: a W = 48 µm band switch, with VRING's capacitance checked against 2 pF. Not built yet.
-     - source_saturation at every corner as now, and pending ``supply_sensitivity``.
+     - Built with finding 23. The band switch is W = 48 µm, folded in two fingers in the drawn core. VRING carries 0.75, 1.20 and 0.69 pF on the extracted core at tt, ss and ff, under its 2 pF.
+     - source_saturation at every corner (ring bench), and the 750 MHz point at ss_cold in ``doc/crossings.md``.
    * - 41
      - The new benches would pass the 180 CPU-minute line.
      - serious
