@@ -16,8 +16,13 @@ CORE = "crossings/ring_osc.toml"
 RANGE_CROSSINGS = ["ss_cold", "ff_hot_low", "tt_rc_high", "tt_rc_low"]
 
 # bench, block it stands for, crossings; the longest first so the pool ends together
+# repairs of the design review at -40 C and 1.71 V: supply figure and top start on the model, the pump's match
+REPAIR_CROSSINGS = ["ss_cold", "ff_hot_low"]
+
 RUNS = (
-    [(LOOP, "ring", "ring_osc", corner) for corner in RANGE_CROSSINGS]
+    [(LOOP, "model", "model (current path, pump)", "ss_cold")]
+    + [(LOOP, "pump", "cp", corner) for corner in REPAIR_CROSSINGS]
+    + [(LOOP, "ring", "ring_osc", corner) for corner in RANGE_CROSSINGS]
     + [(LOOP, "buffer", "buffer", corner) for corner in RANGE_CROSSINGS + ["sf", "fs"]]
     + [(LOOP, "noise", "vi", corner) for corner in RANGE_CROSSINGS]
     + [(LOOP, "preset", "cp, lf", corner) for corner in RANGE_CROSSINGS]
