@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
+# vmid's design ratio, which every bench takes from here
 VMID_RATIO = 0.486
 TEMPERATURES = (-40, 27, 125)
 EN_RISE = 10e-9

@@ -10,6 +10,7 @@ sys.path.insert(0, BENCHES)
 
 import measure  # noqa: E402
 import modelfit  # noqa: E402
+import pumpdiode  # noqa: E402
 import ring  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
@@ -72,7 +73,7 @@ def deck(vdd, temp, includes, band, vctrl, step, stop, name, tap_start):
     lines += [
         "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
-        "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        *pumpdiode.diode_lines(),
         "xvi vdd 0 en fast i_vi vctrl vgp vi",
         "cwire_vgp vgp 0 10f",
         "xring vdd 0 en b3 b2 b1 b0 vgp tap ring_osc",
@@ -131,6 +132,12 @@ class Runs:
     def __init__(self, vdd, temp, folder, includes):
         self.vdd, self.temp, self.folder, self.includes = vdd, temp, folder, includes
         self.log = []
+        self.level = None
+
+    def vmid(self):
+        if self.level is None:
+            self.level = ring.bias_vmid(self.vdd, self.temp, self.folder, self.includes)
+        return self.level
 
     def run(self, name, band, vctrl, tap_start, estimate, skip=ring.SKIP_CYCLES, cycles=ring.CYCLES,
             margin=(1.0, 1.0)):
@@ -231,7 +238,7 @@ def search(runs):
     Returns the band and its measured (vctrl, result) points.
     """
     vdd = runs.vdd
-    vmid = modelfit.VMID_RATIO * vdd
+    vmid = runs.vmid()
 
     # first band from the rough estimate, then the search on its measured frequency scaled to the others
     first = search_band(lambda band: ring.expected_frequency(band, vmid, vdd))

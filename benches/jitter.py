@@ -18,6 +18,7 @@ sys.path.insert(0, BENCHES)
 
 import measure  # noqa: E402
 import phasenoise  # noqa: E402
+import pumpdiode  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -184,7 +185,8 @@ def ring_deck(vdd, temp, band, vctrl, body, title):
         stimulus.line("lo", 0),
         stimulus.line("en", f"pulse(0 {vdd} 0.5n 50p 50p 1 2)"),
         instance("xbias", "bias", nets),
-        "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the pump's input diode",
+        "* the pump's input diode",
+        *pumpdiode.diode_lines(),
         instance("xvi", "vi", nets | {"en": "en"}),
         instance("xring", "ring_osc", ring_nets),
         "xbuffer vdd 0 tap clk_out clk_div buffer",
@@ -427,7 +429,8 @@ def current_path_noise(folder, vdd, temp, loop, vring):
         stimulus.line("hi", vdd),
         stimulus.line("lo", 0),
         instance("xbias", "bias", nets),
-        "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the pump's input diode",
+        "* the pump's input diode",
+        *pumpdiode.diode_lines(),
         instance("xvi", "vi", nets),
         *legs,
         "cwire_vgp vgp 0 30f  $ the ring's and the route's estimates",

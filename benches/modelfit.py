@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from bias import VMID_RATIO  # noqa: E402
 import pfd_late  # noqa: E402
 import ring  # noqa: E402
 import spicerun  # noqa: E402
@@ -24,7 +25,6 @@ MODEL_SOURCES = ("vco", "pump")
 F_REF = 50e6
 T_REF = 1 / F_REF
 N_RANGE = range(8, 16)
-VMID_RATIO = 0.486
 VCTRL_LOW = 0.45
 HEADROOM = 0.5
 COUNT_CYCLES = 32
@@ -328,7 +328,7 @@ def pump_deck(vdd, temp):
     static = {"en_bias": vdd, "fast": 0, "en_cp": vdd, "preset": 0,
               "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "icp3": 0, "icp2": 0, "icp1": 0, "icp0": 0}
     lines = [stimulus.line(pin, level) for pin, level in static.items()]
-    control = ["op", "let vm = v(vmid)", "echo fitpoint vmid $&vm"]
+    control = ["op", "let vm = v(vmid)", "echo fitpoint vmid $&vm", "alter vhold dc = $&vm"]
     for code in ICP_CODES:
         control += [f"alter vs_icp{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(4)]
         for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
@@ -346,6 +346,7 @@ xcp vdd 0 en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp
 xlf vctrl vc1 0 lf
 * the VI's input diode on i_vi
 xvi_load i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* held at the design ratio until the first operating point reads the bias's own vmid
 vhold vctrl 0 {VMID_RATIO * vdd:.4f}
 .control
 {chr(10).join(control)}

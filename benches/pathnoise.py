@@ -9,10 +9,10 @@ import numpy as np
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, BENCHES)
 
+import pumpdiode  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
-VMID_RATIO = 0.486
 VCTRL_LOW = 0.45
 BAND = 10
 REPORT_HZ = 1e6
@@ -35,6 +35,10 @@ class NoiseError(RuntimeError):
     pass
 
 
+# vctrl onto the bias's own vmid at the operating point, for a deck given vctrl None
+AT_VMID = ["op", "let vm = v(vmid)", "alter vctrl dc = $&vm"]
+
+
 def legs_for(band):
     return 4 + band
 
@@ -45,12 +49,12 @@ def circuit(vdd, temp, includes, vctrl, legs, vi_supply):
     if vi_supply != "vdd":
         lines.append(f"vvi {vi_supply} 0 {vdd}")
     lines += [
-        f"vctrl vctrl 0 dc {vctrl:.4f} ac 1",
+        f"vctrl vctrl 0 dc {0.5 * vdd if vctrl is None else vctrl:.4f} ac 1",
         stimulus.line("en", vdd),
         stimulus.line("fast", 0),
         "xbias vdd 0 en fast i_vi i_cp vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
-        "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        *pumpdiode.diode_lines(),
         f"xvi {vi_supply} 0 en fast i_vi vctrl vgp vi",
         "cwire_vgp vgp 0 10f",
     ]
@@ -67,6 +71,7 @@ def deck(vdd, temp, band, vctrl, includes, raw_name):
         "* I_core as a voltage for the noise analysis",
         "hcore core_out 0 vcore 1",
         ".control",
+        *(AT_VMID if vctrl is None else []),
         "op",
         'echo "fig i_core $&i(vcore)"',
         'echo "fig i_supply_vi $&i(vvi)"',
@@ -204,8 +209,6 @@ def current_path_noise(folder, vdd, temp, band=BAND, vctrl=None, includes=None, 
     The result holds frequency (Hz), groups (bias, vi_source, bench) and devices, each a fractional
     spectrum in 1/Hz, with i_core and i_supply_vi in amperes.
     """
-    if vctrl is None:
-        vctrl = VMID_RATIO * vdd
     if includes is None:
         includes = spicerun.include_lines()
     raw_name = name + ".raw"
@@ -221,9 +224,10 @@ def tuning_deck(vdd, temp, includes, vctrl_points):
     """I_unit over vctrl, and the gate line's -3 dB from vctrl with every leg on."""
     lines = [
         "* vi tuning and gate-line bandwidth",
-        *circuit(vdd, temp, includes, VMID_RATIO * vdd, legs_for(15), "vdd"),
+        *circuit(vdd, temp, includes, None, legs_for(15), "vdd"),
         "ifilter i_vi 0 dc 0 ac 0",
         ".control",
+        *AT_VMID,
         "ac dec 40 1meg 2g",
         "let gain = mag(i(vcore))",
         "let gain_low = gain[0]",
@@ -238,7 +242,8 @@ def tuning_deck(vdd, temp, includes, vctrl_points):
         'echo "fig filter_hz $&filter_hz"',
     ]
     for index, value in enumerate(vctrl_points):
-        lines += [f"alter vctrl dc={value:.4f}", "op", f'echo "fig i_core_{index} $&i(vcore)"']
+        setting = "alter vctrl dc = $&vm" if value is None else f"alter vctrl dc={value:.4f}"
+        lines += [setting, "op", f'echo "fig i_core_{index} $&i(vcore)"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -261,7 +266,7 @@ def main():
     largest = max(shares, key=shares.get)
 
     # tuning and gate-line bandwidth
-    points = (VCTRL_LOW, VMID_RATIO * vdd, vdd - 0.5)
+    points = (VCTRL_LOW, None, vdd - 0.5)
     log_text = spicerun.run(tuning_deck(vdd, temp, spicerun.include_lines(), points), folder, "tuning")
     currents = [echoed(log_text, f"i_core_{index}") for index in range(len(points))]
 

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 import measure  # noqa: E402
 import modelfit  # noqa: E402
+import pumpdiode  # noqa: E402
 import ring  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
@@ -230,7 +231,7 @@ def ring_deck(vdd, runs, at_vmid, name):
     lines += [
         "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
-        "xmcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        *pumpdiode.diode_lines("xmcp_load"),
         f"xvi vdd 0 en fast i_vi {vctrl} vgp vi",
         "xring vdd 0 en b3 b2 b1 b0 vgp tap ring_osc",
         f"cbuffer_input tap 0 {BUFFER_INPUT:.3e}",

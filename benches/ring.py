@@ -10,6 +10,7 @@ BENCHES = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, BENCHES)
 
 import measure  # noqa: E402
+import pumpdiode  # noqa: E402
 import spicerun  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -57,7 +58,7 @@ def deck_head(vdd, temp, includes):
         stimulus.line("nsel", 0),
         "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
-        "XMcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        *pumpdiode.diode_lines(),
         "xvi vdd 0 en fast i_vi vctrl vgp vi",
         "xring vdd 0 en b3 b2 b1 b0 vgp tap ring_osc",
         "xbuffer vdd 0 tap clk_out clk_div buffer",
@@ -68,6 +69,24 @@ def deck_head(vdd, temp, includes):
         f".save {' '.join(COLUMNS)}",
     ]
     return "\n".join(lines)
+
+
+def bias_vmid(vdd, temp, folder, includes=None, name="vmid"):
+    """The bias's own vmid at the operating point of this bench's deck."""
+    if includes is None:
+        includes = spicerun.include_lines()
+    control = ["", ".save v(vmid)", ".control", "op", 'echo "fig vmid $&v(vmid)"', ".endc", ".end", ""]
+    log = spicerun.run(deck_head(vdd, temp, includes) + OPTIONS + "\n".join(control), folder, name)
+    found = re.findall(r"^fig vmid (\S+)", log, re.M)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{name}: the log has {len(found)} values of vmid")
+    try:
+        vmid = float(found[0])
+    except ValueError:
+        raise measure.MeasureError(f"{name}: vmid is not a number ({found[0]})")
+    if not 0.3 * vdd < vmid < 0.7 * vdd:
+        raise measure.MeasureError(f"{name}: vmid of {vmid:.4f} V is far from mid-supply")
+    return vmid
 
 
 def expected_frequency(band, vctrl, vdd):
@@ -264,7 +283,7 @@ def main():
         raise SystemExit("ring bench: SIGNOFF_DIR is not set (run it through signoff sim)")
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    vmid = 0.486 * vdd
+    vmid = bias_vmid(vdd, temp, folder)
     vctrl_high = vdd - 0.5
 
     points = [(band, vctrl) for band in BANDS for vctrl in (VCTRL_LOW, vctrl_high)]

@@ -22,7 +22,6 @@ CHECK_ROUNDS = 4
 
 # Each chain run measures 5 periods, against 6 on the ring bench, because 0.2% is plenty here
 CHAIN_CYCLES = 5
-VMID_RATIO = 0.486
 HEADROOM_BELOW_VDD = 0.5
 
 # vctrl search
@@ -275,6 +274,7 @@ class Chain:
         self.folder = folder
         self.includes = includes
         self.runs = 0
+        self.levels = {}
 
     def frequencies(self, points, temp):
         self.runs += 1
@@ -283,8 +283,13 @@ class Chain:
                                   cycles=CHAIN_CYCLES)
         return [result["f"] for result in results]
 
+    def vmid(self, temp):
+        if temp not in self.levels:
+            self.levels[temp] = ring.bias_vmid(self.vdd, temp, self.folder, self.includes, f"vmid_{label(temp)}")
+        return self.levels[temp]
+
     def vmid_bands(self, bands, temp):
-        vmid = VMID_RATIO * self.vdd
+        vmid = self.vmid(temp)
         return dict(zip(bands, self.frequencies([(band, vmid) for band in bands], temp)))
 
 
@@ -298,7 +303,6 @@ def main():
         raise SystemExit("temperature bench: SIGNOFF_DIR is not set (run it through signoff sim)")
     vdd = float(os.environ["SIGNOFF_VDD"])
     includes = spicerun.include_lines()
-    vmid = VMID_RATIO * vdd
     low, high = ring.VCTRL_LOW, vdd - HEADROOM_BELOW_VDD
 
     # ring alone at a fixed current
@@ -329,9 +333,9 @@ def main():
         if band not in known[temp]:
             known[temp].update(chain.vmid_bands([band], temp))
         f_vmid = known[temp][band]
-        second = first_guess(f_vmid, target, vmid, vdd)
+        second = first_guess(f_vmid, target, chain.vmid(temp), vdd)
         return solve_vctrl(lambda vctrl: chain.frequencies([(band, vctrl)], temp)[0], target,
-                           (vmid, f_vmid), second, *window)
+                           (chain.vmid(temp), f_vmid), second, *window)
 
     vctrls = []
     for divide, target in TARGETS.items():

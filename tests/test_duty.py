@@ -167,6 +167,9 @@ class FakeRuns:
         self.speed, self.settled, self.drifts, self.vdd = speed, settled, list(drifts), vdd
         self.log, self.calls = [], []
 
+    def vmid(self):
+        return modelfit.VMID_RATIO * self.vdd
+
     def run(self, name, band, vctrl, tap_start, estimate, skip=ring.SKIP_CYCLES, cycles=ring.CYCLES, margin=(1, 1)):
         self.calls.append((name, band, vctrl, tap_start, skip))
         frequency = self.speed * ring.expected_frequency(band, vctrl, self.vdd)

@@ -225,6 +225,7 @@ def bench_output(monkeypatch, capsys, tmp_path):
         return [made_up(band, vctrl, temp) for band, vctrl in points]
 
     monkeypatch.setattr(temperature.Chain, "frequencies", frequencies)
+    monkeypatch.setattr(temperature.Chain, "vmid", lambda self, temp: VMID)
     temperature.main()
     lines = capsys.readouterr().out.splitlines()
     figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
