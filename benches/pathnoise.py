@@ -77,7 +77,7 @@ def deck(vdd, temp, band, vctrl, includes, raw_name):
         'echo "fig i_supply_vi $&i(vvi)"',
         "* the default sparse solver stays on, because KLU breaks .noise",
         "noise v(core_out) vctrl dec 20 1k 100meg 1",
-        "setplot noise1",
+        "setplot previous",
         "set filetype=ascii",
         f"write {raw_name}",
         ".endc",
@@ -242,8 +242,8 @@ def tuning_deck(vdd, temp, includes, vctrl_points):
         'echo "fig filter_hz $&filter_hz"',
     ]
     for index, value in enumerate(vctrl_points):
-        setting = "alter vctrl dc = $&vm" if value is None else f"alter vctrl dc={value:.4f}"
-        lines += [setting, "op", f'echo "fig i_core_{index} $&i(vcore)"']
+        setting = AT_VMID if value is None else [f"alter vctrl dc={value:.4f}"]
+        lines += [*setting, "op", f'echo "fig i_core_{index} $&i(vcore)"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
