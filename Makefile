@@ -12,7 +12,7 @@ TUNING_RUN = build/signoff/pll.sim.tuning
 # the commit that a run is made at, taken before it starts, for its plots
 STAMP = commit=$$($(PYTHON) tools/run_stamp.py)
 
-.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise cold-start tuning datasheet-plots cosim gds layout-image crossings flow
+.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise cold-start tuning datasheet-plots cosim gds layout-image crossings flow ring-noise
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -69,6 +69,12 @@ datasheet-plots: setup gds
 	$(STAMP) && signoff sim $(CONFIG) model --corner tt,ss && \
 	signoff sim $(CONFIG) tuning --corner tt,ss,ff && \
 	$(DRAW_PHASE_NOISE) && $(DRAW_COLD_START) && $(DRAW_TUNING)
+
+# ring at tt with seeded device noise, against the jitter estimate's ring term (doc/notes/jitter-estimate.md)
+# BAND and VCTRL (both or neither) skip the band search, and PERIODS sets the record's length.
+ring-noise: setup gds
+	RING_NOISE_BAND=$(BAND) RING_NOISE_VCTRL=$(VCTRL) RING_NOISE_PERIODS=$(PERIODS) \
+	  signoff sim $(CONFIG) ring_noise --corner tt
 
 # logic and bring-up code as build/cosim/pll_cosim.so, then the harness smoke run
 cosim:
