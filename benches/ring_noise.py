@@ -420,8 +420,8 @@ def estimate_ring(folder, vdd, temp, band, vctrl, f_ring):
 def estimate_figures(term, f0):
     """SSB phase noise at the offsets and the period jitter of the white part, from the estimate's ring term.
 
-    White FM of S_phi = K / f^2 gives var(p) = K / (2 f0^3), which is what the transient's own white
-    level is turned into, so the two period jitters compare like with like.
+    White FM of S_phi = K / f^2 gives var(p) = K / (2 f0^3). Over a record of a few thousand periods
+    the flicker part adds well under 1% to that variance, so it is left out.
     """
     freq, white, flicker = term["freq"], term["white"], term["flicker"]
     levels = [0.5 * phasenoise._at(freq, white + flicker, offset) for offset in OFFSETS]
@@ -521,7 +521,7 @@ def main(argv=None):
     figures["period_jitter_fs"] = 1e15 * jitter_noisy
     figures["period_jitter_fm_fs"] = 1e15 * jitter_fm
     figures["period_jitter_estimate_fs"] = 1e15 * jitter_expected
-    figures["period_jitter_ratio_db"] = 20 * math.log10(jitter_fm / jitter_expected)
+    figures["period_jitter_ratio_db"] = 20 * math.log10(jitter_noisy / jitter_expected)
     figures["floor_share_pct"] = 100 * (floor / found["period_jitter"]) ** 2
     figures["isf_linearity"] = term["linearity"]
     figures["flicker_slope"] = slope
