@@ -73,6 +73,47 @@ The sensitivity shows why the ring's noise is so small. While ring3 sits high, i
 
 The total is set by the current path. Should the VI meet its 1.2e-15/Hz line with its spectrum keeping its shape, its share would fall to about 4 ps, and the bias (8.6 to 9.0 ps, against its 3 ps line) would lead. The ring would still be under 1 ps, so the length question should be asked again only if a new ring or feed changes the ring's share by an order of magnitude.
 
+## Transient cross-check of the ring term
+
+The ring term is the one part of the estimate that no simulator run had checked. It comes from stage 3 frozen at its bias points, weighted by the kick sensitivities and multiplied by five, and it implies a figure of merit near −166 dB for the ring core, which is as good as rings get, so `make ring-noise` (`benches/ring_noise.py`, bench `ring_noise` in `signoff/pll.toml`) puts the same device noise into a transient of the whole ring and measures the phase noise from the edges.
+
+The deck is `ring_deck` of `benches/jitter.py` at tt: bias, vi, the extracted ring_osc and the buffer on the tap. The band and vctrl are found as the model finds them. The band search for N = 15 runs at the bias's own vmid, and a few short runs then set vctrl for 750 MHz in that band. `make ring-noise BAND=8 VCTRL=0.9176` skips both, and `PERIODS=` sets the record length.
+
+The run goes like this:
+
+1. A noiseless transient of 300 periods at 64 steps a period gives the frequency, I_core, the node voltages over one cycle and the numerical floor of the period jitter.
+2. The estimate's ring term is computed at the same point with the functions of `benches/jitter.py` (the kick transient and the frozen stage 3), times five and without the loop.
+3. Each stage's NMOS and PMOS are frozen at 64 points of that stage's own cycle in one .noise run per stage, which gives a white and a flicker density for each of the ten devices at every point.
+4. Each device gets one noise current, from its drain node to ground for the NMOS and from VRING to its drain for the PMOS. It is a unit white sequence times the square root of the device's white density, plus a unit flicker sequence times that of its flicker density, each density looked up at the ring's present phase.
+5. A transient of 2000 periods carries the ten currents. The rising tap edges give the period deviations, and from them the phase noise and the period jitter.
+
+The phase used in step 4 must be the ring's own, not a clock's, because the noisy ring drifts away from any fixed time base. We take the angle of the phasor Σ (v_k − c_k)·e^(j·1.2π·k) over the five stage nodes, where node k lags tap by 0.6 k periods. One node alone sits flat for a fifth of the cycle and its angle against its neighbour then runs backwards, but the phasor turned strictly forwards at every time point of the noiseless run, with |z| within 1.62 to 1.72 V. The phasor is formed by two B-sources that only read the nodes, and each noise current is a B-source whose levels are `pwl()` tables over that angle.
+
+The sequences are seeded Gaussian samples made in Python (`white_sequence`, `flicker_sequence`), the white one at the time step (20.8 ps) and the flicker one, shaped to 1/f^0.92 as the frozen devices give it, at 0.25 ns. They reach ngspice through XSPICE `filesource` tables rather than PWL sources, because ngspice searches a PWL source's points from the start at every time point. A single PWL source of 200,000 points took 85 s on its own against 1 s for the same samples through `filesource`. The white samples, interpolated linearly, keep 96% of their density at five times the ring frequency.
+
+Note that the noise is raised by 10 dB in the noisy run and the results are scaled back. The numerical floor is then 0.02% of the measured period variance, and the jitter is still a small fraction of an edge, so the ring stays linear in the noise.
+
+We read the phase noise in two ways. The bins within a factor of two of each offset, each scaled to the offset as 1/f², give a direct mean. A fit of S_φ·f² = a + b/f over 0.3 to 30 MHz uses every bin and gives the figures below. The ± figures are approximate 90% half-widths from the bins' own scatter. With 2000 periods the bins are 375 kHz apart, so 1 MHz rests on few of them. The period jitter is the rms period deviation less the noiseless floor, and the estimate's is √(K/(2 f0³)) of its white level K = S_φ·f².
+
+### Result
+
+The run is `make ring-noise` at 6b4f7e4 (bench `ring_noise`, tt, extracted ring_osc with the schematic bias, vi and buffer). An earlier run at 12b1395 printed the same figures to the last digit, so the seeds fix the result. The model's search picked band 8, with vctrl = 0.9176 V for 750.1 MHz at the bias's vmid of 0.8742 V, and I_core = 1.094 mA.
+
+| Figure | Transient | Estimate's ring term | Transient over estimate |
+|---|---|---|---|
+| Phase noise at 1 MHz, fit (dBc/Hz) | −111.1 ± 2.1 | −111.5 | +0.3 dB |
+| Phase noise at 3 MHz, fit (dBc/Hz) | −122.7 ± 1.1 | −121.5 | −1.2 dB |
+| Phase noise at 1 MHz, bins from 0.5 to 2 MHz (dBc/Hz) | −112.7 ± 2.6 | −111.5 | −1.2 dB |
+| Phase noise at 3 MHz, bins from 1.5 to 6 MHz (dBc/Hz) | −122.4 ± 1.7 | −121.5 | −0.9 dB |
+| Period jitter (fs rms) | 119.8 | 117.7 (white part) | +0.15 dB |
+| Figure of merit at 1 MHz on I_core·vdd (dB) | −165.7 | −166.0 | |
+
+The two agree within the run's spread at both offsets, and the period jitter, which 2000 periods fix to about ±0.2 dB, agrees within 2%. The estimate's ring term therefore stands, and with it the figure of merit near −166 dB. The estimate's split at 1 MHz is −112.3 dBc/Hz white and −118.9 dBc/Hz flicker, with the flicker corner near 180 kHz. The fit cannot separate the two from 2000 periods. Its white level alone gives 90.2 fs of period jitter, 2.3 dB under the estimate, and its flicker term takes up the rest.
+
+What this run checks is the ring arithmetic: the kick sensitivities, stage 3 standing for five stages (the tap stage's own trajectory is in its tables here), the white and flicker sums over the cycle and VRING's share through the PMOS. It does not check the kit's noise models, which both sides take from the same .noise, nor the current path, because the source legs, vi and bias are silent in the transient. The noise densities follow the bias instantly in both.
+
+The bench took 1055 CPU-seconds at tt (1133 in the earlier run), 797 of them in the noisy transient (190,361 time points, 32,042 of them rejected) and 116 in the estimate's kick transient. The noiseless run of 300 periods took 91 s for 21,218 time points. The bench is outside CI. The measurement code has quick tests in `tests/test_ring_noise.py`.
+
 ## Supply ripple
 
 The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two runs at vdd ± 10 mV, with the whole current path). Nearly all of it comes through I_core, which rises 0.47% for 10 mV at tt while the frequency rises 0.40%. An .ac of the held current path at 1 MHz, with every filter in place, gives 269 and 242 MHz/V, so the static pair is not inflated by a slow path. A sine of 20 mV amplitude at 1 MHz, through the error transfer |1/(1 + G)| = 0.48 of the nominal loop, gives 437 ps rms of time deviation at tt and 376 ps at ss. This is the stretch row ripple_jitter_ps, which is printed and gates nothing.
