@@ -8,6 +8,7 @@ import numpy as np
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, BENCHES)
+sys.path.insert(0, os.path.join(os.path.dirname(BENCHES), "model"))
 
 import measure  # noqa: E402
 import modelfit  # noqa: E402

@@ -10,6 +10,7 @@ import numpy as np
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, BENCHES)
+sys.path.insert(0, os.path.join(os.path.dirname(BENCHES), "model"))
 
 import jitter  # noqa: E402
 import measure  # noqa: E402

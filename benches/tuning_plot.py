@@ -11,6 +11,7 @@ import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(BENCHES.parent / "model"))
 
 import measure  # noqa: E402
 import modelfit  # noqa: E402

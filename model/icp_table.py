@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import modelfit  # noqa: E402
 
 F_REF = 50e6

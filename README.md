@@ -72,7 +72,7 @@ The rows that are not met yet, and the parts that are not built yet, are listed 
 
 `spice/div.spice` chains the three 2/3 cells (N = 8 + 4·n2 + 2·n1 + n0) and `spice/pll.spice` is the whole analog loop. Both are included by the benches and are not cells of their own. The pfd's late taps are ref and fb delayed about 1 ns, for the logic's phase test, and pll brings them out with up, dn and fb for the logic (its pins are in the datasheet).
 
-The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-up code and its co-simulation harness in `firmware/` (`doc/firmware.md`), and the behavioural model in `model/` and `benches/modelfit.py` (`doc/model.md`).
+The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-up code and its co-simulation harness in `firmware/` (`doc/firmware.md`), and the behavioural model, its fit code and its Verilog-A, in `model/` (`doc/model.md`).
 
 ## Benches
 

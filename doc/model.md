@@ -1,6 +1,6 @@
 # Behavioural loop model
 
-The model is an ngspice deck that closes the loop on behavioural blocks fitted, at each corner, to transistor runs of the real blocks. It runs a 25 µs cold start in a few seconds because the oscillator never simulates the ring's edges: it integrates its frequency into a phase and divides by N itself, so the only edges in the run are those of ref and fb at 50 MHz. The logic and the bring-up code run inside it as one XSPICE d_cosim instance, so the same deck gives the lock time, the bring-up results and the exhaust cases. `python3 benches/loop.py model` (bench `model`) builds it, fits it and runs it. The code is in `benches/modelfit.py`, the Verilog-A in `model/`.
+The model is an ngspice deck that closes the loop on behavioural blocks fitted, at each corner, to transistor runs of the real blocks. It runs a 25 µs cold start in a few seconds because the oscillator never simulates the ring's edges: it integrates its frequency into a phase and divides by N itself, so the only edges in the run are those of ref and fb at 50 MHz. The logic and the bring-up code run inside it as one XSPICE d_cosim instance, so the same deck gives the lock time, the bring-up results and the exhaust cases. `python3 benches/loop.py model` (bench `model`) builds it, fits it and runs it. The fit code (`model/modelfit.py`) and the Verilog-A blocks (`model/*.va`) live together in `model/`.
 
 ## Blocks and equations
 
