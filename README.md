@@ -65,9 +65,9 @@ The rows that are not met yet, and the parts that are not built yet, are listed 
 | pfd | `spice/pfd.spice` | vdd vss ref fb up upb dn dnb ref_late fb_late |
 | cp | `spice/cp.spice` | vdd vss en preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 |
 | lf | `spice/lf.spice` | vctrl vc1 vss |
-| vi | `spice/vi.spice` | vdd vss en fast i_vi vctrl vgp |
-| ring_osc | `spice/ring_osc.spice` | vdd vss en b3 b2 b1 b0 vgp tap |
-| buffer | `spice/buffer.spice` | vdd vss in clk_out clk_div |
+| vi | `spice/vi.spice` | vdd vss en fast i_vi vctrl vgp vcas |
+| ring_osc | `spice/ring_osc.spice` | vdd vss en b3 b2 b1 b0 vgp vcas tap |
+| buffer | `spice/buffer.spice` | vdd vss en in clk_out clk_div |
 | div23 | `spice/div23.spice` | vdd vss clk p modin modout out |
 
 `spice/div.spice` chains the three 2/3 cells (N = 8 + 4·n2 + 2·n1 + n0) and `spice/pll.spice` is the whole analog loop. Both are included by the benches and are not cells of their own. The pfd's late taps are ref and fb delayed about 1 ns, for the logic's phase test, and pll brings them out with up, dn and fb for the logic (its pins are in the datasheet).
@@ -80,15 +80,15 @@ The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-
 |---|---|---|
 | ring | `benches/ring.py` | f_low_mhz, f_high_mhz, overlap_pct over 16 bands at vctrl 0.45 V and vdd − 0.5 V; f0_vmid_mhz, f15_vmid_mhz; vring_v and triode_margin_v at 940 MHz, and vring_750_v and triode_margin_750_v at 750 MHz |
 | temperature | `benches/temperature.py` | the ring's speed-up at a fixed current from −40 to 125 °C, and hold_margin_mv for a band chosen at vmid at one temperature extreme and held at the other, at N = 8 and 15 |
-| noise | `benches/pathnoise.py` | fractional I_core noise at 1 MHz from the bias and from the VI with the source legs (.noise), and the largest device |
-| buffer | `benches/duty.py` | duty_pct of clk_out at 750 MHz (N = 15) in the band that the search picks, found by a vctrl search, with f_out_mhz, band, vctrl_v, div_duty_pct for clk_div and cpu_s |
-| divider | `benches/divider.py` | miscounts over N = 8 to 15 at 1.3 times the ring's fastest frequency at ff |
+| noise | `benches/pathnoise.py` | fractional I_core noise at 1 MHz from the bias and from the VI with the source legs (.noise), the largest device, I_unit's span over the compliance range, the gate-line pole, and vi_sink_margin_v, the VI sinks' least V_DS − V_DSAT from 0.45 V to vdd − 0.5 V |
+| buffer | `benches/duty.py` | duty_pct of clk_out at 750 MHz (N = 15) in the band that the search picks, found by a vctrl search, with f_out_mhz, band, vctrl_v, div_duty_pct for clk_div, off_current_ua of the buffer with en low, and cpu_s |
+| divider | `benches/divider.py` | miscounts over N = 8 to 15 at 1.3 times the ring's fastest frequency, f_high_mhz from a ring run at the same corner |
 | preset | `benches/preset.py` | vctrl_error_mv and i_unit_error_pct at the first band count, from every node at 0 V |
-| bias | `benches/bias.py` | settle_ns after en with fast high, the unit currents over temperature, vmid |
+| bias | `benches/bias.py` | settle_ns after en with fast high, the unit currents over temperature, vmid, and the largest d ln I/d vdd of the unit currents over 1.71 to 1.89 V |
 | pfd_late | `benches/pfd_late.py` | the late taps' delay and their mismatch |
-| model | `benches/loop.py model` | bandwidth and phase margin at N = 8 and 15, lock_us from a cold start under the bring-up code, fw_locked, fw_exhaust_reported, and the jitter estimate by source and ripple_jitter_ps |
+| model | `benches/loop.py model` | bandwidth and phase margin at N = 8 and 15, and at the lock voltage of a band chosen at one temperature extreme and held at the other (bw_held_mhz, pm_held_deg), lock_us from a cold start under the bring-up code, fw_locked, fw_exhaust_reported, top_start_locked from vctrl at vdd − 0.4 V, the jitter estimate by source, ripple_jitter_ps and supply_sensitivity_per_v (d ln f/d vdd at 750 MHz) |
 | loop | `benches/loop.py loop` | a phase step at N = 15 in two runs: locked from both, spe_ps and spe_slope_ps from the settling run (behavioural oscillator and divider), power_mw and agree_pct (against the model's run of the same step) from the transistor run |
-| pump | `benches/pump.py` | spur_dbc over 8 mismatch samples from kvco_mhz_per_v (in the band that the search picks for N = 15) and ripple_uv at phase_offset_ps, where the pump's net charge is zero, with cpu_s |
+| pump | `benches/pump.py` | spur_dbc over 8 mismatch samples from kvco_mhz_per_v (in the band that the search picks for N = 15) and ripple_uv from a run at phase_offset_ps, where the pump's net charge is zero, beside the interpolated ripple; updn_mismatch_pct, the worst UP to DN gap from 0.45 V to vdd − 0.4 V; cpu_s |
 | logic | `benches/logic.py` | failures, exhaust_flagged and reset_unknowns from the logic's self-checking testbench in Icarus |
 | cosim | `firmware/cosim_smoke.py` | the bring-up code in its d_cosim harness with digital stimuli, logic only |
 | flow | `benches/flow.py` | route_violations, setup_slack_ns, hold_slack_ns and derate_pct of the logic after the stock OpenROAD flow on sky130hd, at its slow and fast corners (`doc/notes/logic-flow.md`) |
@@ -120,6 +120,7 @@ These targets are run outside CI and their results are recorded in the documents
 | `make layout-image` | the GDS, and `doc/img/ring_osc_layout.png` |
 | `make loopstep` | the open-loop time-step runs of `doc/notes/loop-step.md` |
 | `make cosim` | the d_cosim harness in `build/cosim`, and its smoke decks |
+| `make ring-noise` | the ring at tt with seeded device noise, against the jitter estimate's ring term (`doc/notes/jitter-estimate.md`) |
 
 Each plot names the make target and the commit it was drawn at.
 
@@ -127,15 +128,15 @@ Each plot names the make target and the commit it was drawn at.
 
 ring_osc is the one drawn block. `make gds` draws it into `build/gds/ring_osc.gds` from `layout/ring_osc.py`, and `signoff run signoff/ring_osc.toml` (after `make gds`) runs DRC, LVS and extraction on it and the ringcore bench on the extracted core. The drawing, its results and the failures met on the way are in `doc/notes/ring-layout.md`.
 
-The loop configuration simulates the extracted ring in every bench that holds it. The ring bench's band edges on the extracted ring, over the same edges on the wire-loaded schematic (clean-clone runs of aa2b020 and 85954d2):
+The loop configuration simulates the extracted ring in every bench that holds it. The drawn core carries low-threshold source legs and 48 µm cascode switches in two fingers, and its vcas pin comes from the VI. Its frequency over the wire-loaded schematic's, on the core alone at the same vgp and vcas (scratch decks at fea43c1, `doc/notes/ring-extracted.md`):
 
-| Corner | Band 0 | Band 7 | Band 15 |
+| Corner | Band 0 | Band 8 | Band 15 |
 |---|---|---|---|
-| tt | 0.992 to 0.993 | 0.993 | 0.992 |
-| ss | 0.996 | 0.996 | 0.996 |
-| ff | 0.981 | 0.980 | 0.978 to 0.979 |
+| tt | 0.957 | 0.958 | 0.959 |
+| ss | 0.963 | 0.964 | 0.965 |
+| ff | 0.944 | 0.944 | 0.944 |
 
-The ring moved by at most 2.2%, so the bands, the pump table and the fit were kept (`doc/notes/ring-extracted.md`). Benches that need a source leg alone take it from the ring's schematic, because the extraction is flat.
+The ring bench at ss gives the same 0.963 to 0.965 on f_low, f_high and the vmid figures. Benches that need a source leg alone take it from the ring's schematic, because the extraction is flat.
 
 ![ring_osc layout](doc/img/ring_osc_layout.png)
 
