@@ -9,11 +9,15 @@ XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=12  $ about 12.9 kohm, 19.5 time
 
 * Cascode gate bias of the ring's source legs. Benches that hold legs without vi take vcas from here too.
 .subckt vi_cascode vdd vss vgp vcas
-* vcas follows vgp about 0.55 V down at every corner, so each source keeps its V_SD as vdd moves.
+* vcas follows vgp about 0.55 V down. The follower's body sits on its own source (deep n-well) and it
+* runs on a current sink, so vcas tracks vdd with a gain near 0.97 and each source keeps its V_SD.
 * The capacitor to vdd takes the switch gates' charge when a band is selected.
-XMcas vdd vgp vcas vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ follower, V_GS near 0.55 V and flat over temperature
-XRcas vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=23  $ about 22 kohm, 18 uA
+XMcas vdd vgp vcas vcas sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ V_GS near 0.56 V at tt with no body effect
+XMcas_copy cas_n vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ an eighth of a leg, about 11 uA
+XMcas_diode cas_n cas_n vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMcas_sink vcas cas_n vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ wide for a low V_DSAT, because vcas falls near 0.11 V at ss, -40 C and 1.71 V
 XCcas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
+cwire_cas_n cas_n vss 2f
 .ends vi_cascode
 
 .subckt vi vdd vss en fast i_vi vctrl vgp vcas
