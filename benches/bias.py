@@ -22,7 +22,7 @@ SUPPLY_STEP = 0.01
 
 
 # reference diodes of vi and cp
-LOADS = """xload_vi i_vi_load i_vi_load vddl vddl sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+LOADS = """xload_vi i_vi_load i_vi_load vddl vddl sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_cp1 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cp2 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cp3 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -508,7 +508,7 @@ def pump_noise(folder, vdd, temp, loop):
         stimulus.line("hi", vdd),
         stimulus.line("lo", 0),
         instance("xbias", "bias", nets),
-        "XMvi_load i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the vi's input diode",
+        "XMvi_load i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ the vi's input diode",
         instance("xcp", "cp", nets),
         f"vheld vctrl_held 0 {loop['vctrl']:.5f}",
         f"vc1 vc1_held 0 {loop['vctrl']:.5f}",

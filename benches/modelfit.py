@@ -375,7 +375,7 @@ xbias vdd 0 en_bias fast i_vi i_cp vmid bias
 xcp vdd 0 en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp
 xlf vctrl vc1 0 lf
 * the VI's input diode on i_vi
-xvi_load i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xvi_load i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vhold vctrl 0 {VMID_RATIO * vdd:.4f}
 .control
 {chr(10).join(control)}

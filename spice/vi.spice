@@ -2,7 +2,7 @@
 
 * One reference unit: a copy of I_VI into an NMOS diode with the fixed share's degeneration
 .subckt vi_reference vdd vss gate out
-XMcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as the i_vi diode, so I_VI
+XMcopy out gate vdd vdd sky130_fd_pr__pfet_01v8 W=19.8 L=2 ad=5.742 as=5.742 pd=40.18 ps=40.18  $ the i_vi diode, 1% narrow for its lower V_SD, so I_VI
 XMn out out s vss sky130_fd_pr__nfet_01v8 W=13.45 L=4 ad=3.9 as=3.9 pd=27.48 ps=27.48  $ 1/17.8 of Mfix, so Mfix sinks about 17.8 x I_VI
 XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=12  $ about 12.9 kohm, 19.5 times Rfix
 .ends vi_reference
@@ -23,7 +23,7 @@ cwire_cas_n cas_n vss 2f
 .subckt vi vdd vss en fast i_vi vctrl vgp vcas
 
 * bias input
-XMref i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ keeps i_vi near 0.5 V, 0.2 V above the bias sinks' compliance
+XMref i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ keeps i_vi near 0.5 V, 0.2 V above the bias sinks' compliance; L = 2 halves the copies' drift with vdd
 xref vdd vss i_vi nref vi_reference
 
 * fixed share's gate filter
