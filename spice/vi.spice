@@ -23,7 +23,7 @@ cwire_cas_n cas_n vss 2f
 .subckt vi vdd vss en fast i_vi vctrl vgp vcas
 
 * bias input
-XMref i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ keeps i_vi near 0.5 V, 0.2 V above the bias sinks' compliance; L = 2 halves the copies' drift with vdd
+XMref i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ keeps i_vi near 0.5 V, 0.2 V above the bias sinks' compliance, and L = 2 halves the copies' drift with vdd
 xref vdd vss i_vi nref vi_reference
 
 * fixed share's gate filter
