@@ -83,7 +83,7 @@ The scratch deck holds bias, vi, the schematic ring_osc, the buffer and the divi
 | ss_cold | 730.2 | 0.230 | 0.235 | 738.8 | 0.216 |
 | ff_hot_low | 905.5 | 0.131 | | 899.7 | 0.097 |
 
-None reaches 0.05/V. The model bench's figure at 750 MHz was not run.
+None reaches 0.05/V. Nearer the row's 750 MHz, band 8 at vmid at tt runs at 761.8 MHz with 0.133/V at a544381 and at 762.5 MHz with 0.082/V at 55ada3e. The model bench's figure, which picks the band by search, was not run.
 
 ### The follower's shift
 
@@ -107,6 +107,8 @@ All are schematic operating points of the split deck (vdd ± 10 mV, all supplies
 2. A level shift built from two PMOS devices, a low-Vt source follower up from vgp and a standard-Vt diode down to vcas, so that the shift follows the two thresholds. Its gain was 0.92, but the top copy ran out of V_SD at the hot corners and the shift rose to 0.67 V at ff_hot_low, where d ln I_core/d vdd came out at 0.223/V. Not kept.
 3. The body on its source with the resistor load kept (W = 12 um). The gain rose only to 0.85 and tt gave 0.130/V. Half the current from a mirror and half from a resistor of twice the length gave a gain of 0.90 and 0.120/V at tt. The resistor limits the gain to about 1 − 1/(g_m·R), so neither was kept.
 4. The input mirror at W = 16 um, L = 2 um. The input mirror's part fell to 0.016 at tt, but i_vi fell by 25 mV (0.493 V at tt, 0.299 V at ss_cold) and the bias's sinks lost compliance, raising the bias's own part at ss_cold. W = 20 um keeps i_vi at 0.523 V and 0.327 V and was kept.
+5. A low-Vt PMOS cascode (W = 4 um, L = 1 um, gate on pg) under XMp_a in the bias's beta multiplier. The PTAT core's slope fell only from 0.121 to 0.097/V at tt, I_VI's rose from 0.030 to 0.033/V, and the PTAT current fell 2.7%. Not kept.
+6. A low-Vt NMOS cascode (W = 16 um, L = 1 um, gate on nd) over the four Mn_2 units. The PTAT core's slope fell from 0.121 to 0.035/V at tt and the CTAT current's from 0.030 to 0.017/V, but I_VI's stayed at 0.031/V (0.026 against 0.023 at ff), because the eighths no longer took back the quarters' share, and the PTAT current fell 8%. At tt each quarter moves 0.040/V and each eighth 0.118/V, which leaves 0.024/V on the sum diode after the subtraction, and the vi sinks add 0.006/V through vcn, which follows one quarter. Not kept.
 
 ### Checks
 
