@@ -38,6 +38,9 @@ NOTES = {
     "jitter": "model fitted at the corner, estimate (model bench)",
     "jitter_typical": "model fitted at the corner, estimate (model bench)",
     "ripple_jitter": "model fitted at the corner, estimate (model bench)",
+    "supply_sensitivity": "extracted ring, bias, vi and buffer schematic, free-running pair at vdd ± 10 mV (model bench)",
+    "bandwidth_held": "model fitted at the corner, held lock from ring runs at both temperature extremes (model bench)",
+    "phase_margin_held": "model fitted at the corner, held lock from ring runs at both temperature extremes (model bench)",
 }
 
 
