@@ -27,7 +27,6 @@ MODEL_STEP = 20e-12
 
 # The reference starts before the ring, so its first edge reaches the PFD ahead of the first fb edge
 REF_START = 1e-9
-RING_START = 2e-9
 CLOSE_AFTER = 70e-9
 
 # transistor run
@@ -41,7 +40,7 @@ FB_SHARPNESS = 200
 FB_TAU = 10e-12
 FB_RISE_LIMIT = 100e-12
 
-# The ring's period settles within about 0.01% some 60 ns after en_ring, so settled figures start there
+# The ring's period settles within about 0.01% some 60 ns after its start, so settled figures start there
 SETTLED_FROM = 60e-9
 JITTER_LIMIT = 20e-12
 PERIOD_LIMIT = 1e-3
@@ -78,7 +77,9 @@ def deck(vdd, band, icp_code, vctrl, stop, step, ref_rises=None, close_at=None,
     tie = {pin: ("tie_high" if level else "tie_low") for pin, level in static.items()}
 
     lines = [stimulus.line("high", vdd, "tie_high", "vdrv"), stimulus.line("low", 0, "tie_low", "vdrv")]
-    lines.append(stimulus.line("en_ring", f"pwl(0 0 {RING_START} 0 {RING_START + 100e-12} {vdd})", supply="vdrv"))
+    # en_ring is high in the operating point, because vcas takes a few hundred ns to come down from an
+    # en_ring edge, and ring1 held low by .ic starts the ring from the state that en_ring's clamp leaves
+    lines.append(stimulus.line("en_ring", vdd, supply="vdrv"))
     # The pump line is there even when it stays off, so that the open and closed decks are the same until close
     enable = stop + 1e-9 if close_at is None else close_at
     lines.append(stimulus.line("en_cp", f"pwl(0 0 {enable} 0 {enable + 100e-12} {vdd})", supply="vdrv"))
@@ -95,7 +96,7 @@ vdrv vdrv 0 {vdd}
 {chr(10).join(lines)}
 xpll vdd 0 {ports} clk_out fb up dn ref_late fb_late pll
 cload clk_out 0 100f
-.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f}
+.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f} v(xpll.xring.ring1)=0
 .options method=trap
 .save {vectors} i(vsup)
 .control
