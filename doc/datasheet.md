@@ -169,14 +169,13 @@ The drawn ring core, 1842.9 µm² (`make layout-image`, `layout/plot.py`, from t
 
 ## Open items
 
-The release check (`doc/release.md`) signs off the drawn ring core and leaves the loop's configuration open on one row, the fractional I_core noise from the VI and the source legs at ss (1.578e-15/Hz against 1.2). Every other row of the specification and of the project is met at tt, ss and ff. `signoff/pending` lists the open row, the findings of the later design reviews whose fixes are not built yet, and the later work of the specification. The ones an integrator should know about are these:
+The loop's configuration is open on one project row, the supply sensitivity. The ring's frequency moves 0.0705/V with vdd at tt on the free-running pair at 750 MHz (model bench at 05369f1, extracted ring with the bias, VI and buffer as schematics), against the project's 0.05/V, down from 0.365/V before the gate line was raised and the legs were cascoded. Every row of the specification is met at tt, ss and ff. `signoff/pending` lists the open row, the findings of the design reviews whose fixes are not built yet, and the later work of the specification. The ones an integrator should know about are these:
 
 | Item | Effect |
 |---|---|
-| VI noise at ss (and 1.382e-15/Hz at ff, 1.71 V and 125 °C) | its share of the jitter estimate is 5.3 ps at ss, inside the 12 ps row |
-| supply sensitivity | the ring moves about 300 MHz/V with vdd through the VI's sinks, so 20 mV of ripple at 1 MHz gives hundreds of picoseconds (ripple_jitter); the supply needs filtering until the raised gate line and cascoded legs are built |
-| the fast port at ss, −40 °C and 1.71 V | I_unit is 7.99% off its settled value at the first band count, while the search counts; the search and lock have not been run at that crossing |
-| the pump at the top of vctrl at −40 °C and 1.71 V | DN fades above about 1.27 V, and a loop pushed there stays (design review, finding 24) |
-| buffer enable | the buffer and divider draw 0.23 to 0.57 mA with the ring stopped |
+| supply sensitivity | 20 mV of ripple at 1 MHz gives about 71 ps of time deviation at tt (ripple_jitter, estimate), so the supply should still be filtered |
+| preset at ff, 125 °C and 1.71 V | I_unit is 1.38% off its settled value at the first band count, against 1% at the sign-off corners (`doc/crossings.md`) |
+| divider with the ring off | the buffer parks clk_div low, but the divider chain still draws 41 to 230 µA through floating TSPC nodes |
+| pump table | kept from the fit made before the raised gate line, because a table regenerated on the new fit would leave the held band at ff below 1.5 MHz (`doc/notes/icp-table-corners.md`) |
 | phase-test threshold after the flow | the port buffers of the placed logic lower the threshold to about 0.8 ns at ss and 0.55 ns at ff, still well clear of the static phase error |
 | voltage-fed fallback mode and quadrature output | later work, not built |
