@@ -205,18 +205,18 @@ Review of the landed design at the crossings
    * - 23
      - vdd ± 10 mV with vctrl at vmid, band 10 and VRING held: I_core moves 0.41/V at tt and 0.54/V at 1 MHz, about 280 MHz/V of ring frequency at tt and 1350 MHz/V at ss, −40 °C and 1.71 V. The VI's sinks set it, not the source legs (0.065/V).
      - serious
-     - Built. The source legs, gate-line diodes and park diode are low-threshold PMOS, which lifts vgp to about 0.95 V at tt. The band switch is the leg's cascode at W = 48 µm, with its gate at vcas, a follower on vgp inside vi. The bias's sinks are cascoded (finding 26), and the VI's transconductor sinks straight from the gate line. d ln f/d vdd with band 10 at vmid on the schematic fell from 0.324, 0.241 and 0.465/V at tt, ss and ff (1.706/V at ss, −40 °C, 1.71 V) to 0.132, 0.105 and 0.162/V (0.230/V), which does not reach 0.05/V after the attempts recorded in ``doc/notes/vi-supply-rejection.md``.
+     - Built. The source legs, gate-line diodes and park diode are low-threshold PMOS, which lifts vgp to about 0.95 V at tt. The band switch is the leg's cascode at W = 48 µm, with its gate at vcas from a follower in vi whose body sits on its source, so vcas follows vdd with a gain near 0.95. The bias's sinks are cascoded (finding 26), the VI's transconductor sinks straight from the gate line and its input mirror is longer. d ln f/d vdd at 750 MHz on the model bench fell from 0.365, 0.234 and 0.464/V at tt, ss and ff (1.682/V at ss, −40 °C, 1.71 V) to 0.0705, 0.0603 and 0.0982/V (0.215/V), which does not reach 0.05/V after the attempts recorded in ``doc/notes/vi-supply-rejection.md``.
      - Project row supply_sensitivity (model bench, d ln f/d vdd from the jitter estimate's pair of runs at vdd ± 10 mV, at most 0.05/V at tt, ss and ff), unmet and listed as ``pll:spec:supply_sensitivity`` with its best figure. ripple_jitter is printed at every corner.
    * - 24
      - At −40 °C and 1.71 V the pump's DN current dies above about 1.27 V of vctrl, because cp_gm's NMOS pair loses its load's headroom.
      - serious
-     - Built. The loads of cp_gm are low-threshold, and the DN sinks are W = 12 µm, L = 4 µm so the main and replica sinks match over the range (``doc/notes/cp-top-headroom.md``). At ss_cold the worst UP to DN gap is 0.42% against 44.5% at 1.28 V before.
+     - Built. The loads of cp_gm are low-threshold, and the DN sinks are W = 12 µm, L = 4 µm so the main and replica sinks match over the range (``doc/notes/cp-top-headroom.md``). At ss_cold the worst UP to DN gap is 2.89% over 8 samples against 44.5% at 1.28 V before.
      - Project row pump_match (pump bench, UP and DN within 5% from 0.45 V to vdd − 0.4 V, 8 samples at every corner) and the model case top_start (vctrl and vc1 at vdd − 0.4 V must lock, row top_start). The recovery run at ss_cold on the model is in ``doc/crossings.md``.
    * - 25
      - XMfix is 0.10 to 0.14 V into triode at −40 °C and 1.71 V on every process, and I_unit spans 0.81 to 1.22 of its vmid value.
      - serious
-     - Built with finding 23. With the gate line raised, the transconductor sinks straight from the gate line next to XMfix, and the fold and share mirror are gone (``doc/notes/vi-direct-transconductor.md``). The least sink margin is 0.184, 0.176 and 0.219 V at tt, ss and ff and 0.125 V at ss, −40 °C, 1.71 V.
-     - Project row vi_sink_margin (noise bench, at least 0.1 V over 0.45 V to vdd − 0.5 V at every corner). I_unit spans 0.72 to 1.46 of its vmid value at tt, so the span row of the plan is met.
+     - Built with finding 23. With the gate line raised, the transconductor sinks straight from the gate line next to XMfix, and the fold and share mirror are gone (``doc/notes/vi-direct-transconductor.md``). The least sink margin is 0.184, 0.176 and 0.219 V at tt, ss and ff and 0.121 V at ss, −40 °C, 1.71 V.
+     - Project row vi_sink_margin (noise bench, at least 0.1 V over 0.45 V to vdd − 0.5 V at every corner). I_unit spans 0.72 to 1.47 of its vmid value at tt, so its low end is 1.7 points short of the plan's ±30% (``vi_tuning_span``).
    * - 26
      - The bias's CTAT branch leaves saturation at −40 °C and 1.71 V, so I_VI and I_CP move 1.2 to 1.7% per 10 mV of supply.
      - serious
@@ -226,7 +226,7 @@ Review of the landed design at the crossings
      - At ss, −40 °C and 1.71 V the VI's fast port is cut off and I_unit is off at the first band count.
      - serious
      - Built. Low-threshold PMOS halves on the boost switch and on XMfast, driven by an inverter of fast.
-     - Preset bench at ss_cold: I_unit 0.65% off at the first band count against 7.99% before (``doc/crossings.md``).
+     - Preset bench at ss_cold: I_unit 0.72% off at the first band count against 7.99% before (``doc/crossings.md``).
    * - 28
      - Kvco falls at both ends of vctrl, where a band held across the temperature range locks.
      - moderate
@@ -270,8 +270,8 @@ Review of the landed design at the crossings
    * - 36
      - The model's filter is plain elements where the specification names a Verilog-A filter.
      - minor
-     - Built. ``model/filter.va`` holds the fitted R, C1 and C2, and the fit code lives in ``model/`` beside its Verilog-A.
-     - model_agreement 9.30% at tt, and the model bench's bandwidth and margin rows unchanged to their printed digits at tt.
+     - Built. ``model/filter.va`` holds the fitted R, C1 and C2, the fit code lives in ``model/modelfit.py`` beside its Verilog-A, and the vmid ratio is defined once, in the bias bench.
+     - The model bench's bandwidth, margin and lock rows unchanged to their printed digits at tt with and without the Verilog-A filter (bcd82eb), and model_agreement at every corner.
 
 Review of the supply rejection, fallback mode and quadrature output
 -------------------------------------------------------------------

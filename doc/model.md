@@ -89,38 +89,40 @@ rj_ps and ripple_jitter_ps come from `benches/jitter.py`'s estimate, called with
 
 ## Results
 
-All figures are from the model, fitted at each corner to the schematic of bias, pfd, cp, lf, vi, buffer and div23 with the extracted ring_osc, except supply_sensitivity_per_v, which comes from ring runs of that same schematic and extraction. They are from `signoff sim signoff/pll.toml model --corner tt` and `--corner ss` at 4b19e4e and `--corner ff` at 52d44ad (the held-lock fix of the flat-top note, which changes only the held cases at ff). The same runs at bcd82eb, before the Verilog-A filter and the pump table, gave the same bandwidths, margins and lock times at tt to every printed digit.
+All figures are from the model, fitted at each corner to the schematic of bias, pfd, cp, lf, vi, buffer and div23 with the extracted ring_osc, except supply_sensitivity_per_v, which comes from ring runs of that same schematic and extraction. They are from the model bench in the clean-clone CI run of 1ba1049, which holds the raised gate line, the cascoded legs and bias sinks, the pump's low-threshold loads and the Verilog-A filter. The filter alone was checked on bcd82eb, where the model bench at tt gave the same bandwidths, margins and lock times to every printed digit with and without it.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Bandwidth at N = 8 (MHz) | 1.5 to 3.5 | 2.038 | 1.876 | 1.807 |
-| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.119 | 1.752 | 2.353 |
-| Phase margin at N = 8 (°) | ≥ 50 | 64.80 | 65.09 | 63.88 |
-| Phase margin at N = 15 (°) | ≥ 50 | 64.52 | 65.70 | 63.39 |
-| Cold start to lock_seen, worse of N = 8 and 15 (µs) | ≤ 25 | 8.660 | 8.020 | 8.500 |
+| Bandwidth at N = 8 (MHz) | 1.5 to 3.5 | 2.148 | 1.907 | 2.670 |
+| Bandwidth at N = 15 (MHz) | 1.5 to 3.5 | 2.344 | 1.766 | 2.491 |
+| Phase margin at N = 8 (°) | ≥ 50 | 64.41 | 64.92 | 62.53 |
+| Phase margin at N = 15 (°) | ≥ 50 | 63.62 | 65.63 | 63.05 |
+| Cold start to lock_seen, worse of N = 8 and 15 (µs) | ≤ 25 | 8.50 | 8.66 | 8.50 |
 | Bring-up code locks at N = 8 and 15 | 1 | 1 | 1 | 1 |
 | Bring-up code reports all three exhaust cases | 1 | 1 | 1 | 1 |
-| Held band, bandwidth with the least room (MHz) | 1.5 to 3.5 | 1.667 | 1.807 | **1.355** |
-| Held band, least phase margin (°) | ≥ 50 | 64.43 | 64.77 | 61.60 |
+| Held band, bandwidth with the least room (MHz) | 1.5 to 3.5 | 1.721 | 1.705 | 1.619 |
+| Held band, least phase margin (°) | ≥ 50 | 63.45 | 63.62 | 61.64 |
 | Top start locks | 1 | 1 | 1 | 1 |
-| d ln f/d vdd at 750 MHz (1/V) | ±0.05 | **0.3648** | **0.2341** | **0.4644** |
-| Random jitter at 750 MHz, estimate (ps) | ≤ 12 (ss) | 4.890 | 7.061 | 3.998 |
-| Jitter for 20 mV ripple at 1 MHz, estimate (ps) | printed | 411.1 | 312.9 | 472.9 |
-| Band and pump code at N = 8 | | 2, code 2 | 4, code 2 | 0, code 3 |
-| Band and pump code at N = 15 | | 8, code 3 | 13, code 2 | 5, code 3 |
+| d ln f/d vdd at 750 MHz (1/V) | ±0.05 | **0.0705** | **0.0603** | **0.0982** |
+| Random jitter at 750 MHz, estimate (ps) | ≤ 12 (ss) | 4.371 | 5.959 | 3.715 |
+| Jitter for 20 mV ripple at 1 MHz, estimate (ps) | printed | 71.40 | 80.01 | 93.79 |
+| Band and pump code at N = 8 | | 2, code 2 | 4, code 2 | 1, code 3 |
+| Band and pump code at N = 15 | | 8, code 3 | 12, code 2 | 5, code 3 |
 
 The held cases behind the two held rows are these (N, the temperature the band is chosen at, then the one it is held at):
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| N = 8, −40 to 125 °C: band, lock from vmid (mV), crossover (MHz) | 2, +29.0, 1.678 | 5, −116.0, 1.936 | 0, +179.0, 1.355 |
-| N = 8, 125 to −40 °C | 2, +20.9, 2.144 | 4, +92.5, 1.907 | 0, +144.0, 1.780 |
-| N = 15, −40 to 125 °C | 8, +105.2, 1.667 | 14, −50.0, 1.807 | 5, +143.9, 1.432 |
-| N = 15, 125 to −40 °C | 9, −47.2, 2.060 | 13, +49.6, 1.931 | 6, −94.9, 2.938 |
+| N = 8, −40 to 125 °C: band, lock from vmid (mV), crossover (MHz) | 2, +30.4, 1.721 | 3, +83.4, 1.812 | 1, −55.2, 1.875 |
+| N = 8, 125 to −40 °C | 2, −17.4, 2.394 | 4, −114.4, 2.184 | 1, −86.9, 2.690 |
+| N = 15, −40 to 125 °C | 8, +104.1, 1.818 | 11, +90.2, 1.705 | 5, +142.1, 1.619 |
+| N = 15, 125 to −40 °C | 9, −78.7, 2.360 | 12, −82.0, 2.206 | 6, −65.1, 2.929 |
 
-The supply figure is 4.7 to 9.3 times its line. It measures the current path (bias, vi and the source legs) that the design review's finding 23 takes apart, not the model. The held bands lock nearer vmid than the 0.27 to 0.38 V of finding 28. At ff both cases with the band chosen at −40 °C and held at 125 °C fall below 1.5 MHz (1.355 and 1.432 MHz), because the band locks 0.14 to 0.18 V above vmid and I_cp at 125 °C is 40% below its value at −40 °C (11.93 against 19.76 µA at code 3). The row bandwidth_held is therefore listed as pending at ff.
+The supply figure is 1.2 to 2.0 times its line, down from 4.7 to 9.3 times before the current path was repaired. It measures the current path (bias, vi and the source legs) that the design review's finding 23 takes apart, not the model. As a check of the pair, the netlists of the model bench at tt on 05369f1 (which gave the same 0.0705/V) were run again in a scratch deck made by the ring bench's `deck_head`, as three separate runs of 40 periods each at vdd and vdd ± 10 mV (band 8, vctrl 0.9056 V). They gave 0.0773/V. The bench's own deck run 2.5 times longer gives 0.0705/V again, so the 9% gap lies in the difference between the two decks and not in the length of the runs. The ring bench's deck drives its logic inputs at the stepped vdd and carries the whole divider as load, and which of the two sets the gap was not traced.
 
-At the slow and cold crossing (`signoff sim crossings/pll.toml model --corner ss_cold` at 4b19e4e) the top start does not lock. The pump fit there has DN at 0.993 of its vmid value at 1.26 V and 0.004 at 1.31 V (vdd − 0.4 V), which is finding 24, so vctrl climbs to 1.391 V and stays. The same run gave 1.6816/V of supply sensitivity, 1.808 MHz and 64.77° for the held rows and 4.719 ps of random jitter.
+The held bands lock nearer vmid than the 0.27 to 0.38 V of finding 28. The least room is at ff with the band chosen at −40 °C and held at 125 °C (1.619 MHz), where the band locks 0.14 V above vmid and I_cp at 125 °C is 40% below its value at −40 °C. That case came out at 1.355 MHz on the VI of 52d44ad, before the transconductor was moved onto the gate line.
+
+At the slow and cold crossing (`make crossings` on 05369f1) the top start locks, the held rows give 1.71 MHz and 62.78°, and the supply figure is 0.215/V. Before the pump's repair (4b19e4e) the top start there did not lock, because the fitted DN fell from 0.993 of its vmid value at 1.26 V to 0.004 at 1.31 V and vctrl stayed at 1.391 V.
 
 The extra work costs 91 to 159 CPU-s a corner in the held cases (15 to 20 ring points and a pump and filter fit at each temperature that is not the corner's own, printed as held_cpu_s), about 7 s for the pump table and under 2 s for the top start. The model bench at tt took 584.5 CPU-s in all against 424.4 at bcd82eb, on a machine loaded to about twice its cores, where the unchanged ring fits alone took 27 s more.
 

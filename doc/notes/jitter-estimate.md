@@ -40,38 +40,36 @@ A steady current into VRING is a change of I_core, so its sensitivity must equal
 
 ## Results
 
-The runs are `signoff sim signoff/pll.toml jitter --corner tt` and `--corner ss` on the schematic (estimate, no model fit), with band 10 at vctrl = 0.839 V at tt and band 11 at 0.853 V at ss. The reset pulse is 215 ps at tt and 272 ps at ss, from the PFD note.
+The figures are the model bench's estimate in the clean-clone CI run of 1ba1049, on the extracted ring with the schematic bias, VI (transconductor on the gate line, low-threshold diodes, vcas follower) and buffer, at 750 MHz with N = 15 in the band that the search picks (band 8 at tt, 12 at ss, 5 at ff), through the fitted loop of each corner.
 
-| Source (rms, 10 kHz to 25 MHz) | tt (ps) | ss (ps) | Budget at ss (ps) |
-|---|---|---|---|
-| Ring, flicker | 0.093 | 0.18 | |
-| Ring, white | 0.75 | 0.76 | |
-| Ring, together | 0.75 | 0.78 | 5 |
-| Bias | 8.65 | 9.01 | 3 |
-| VI and source legs | 33.4 | 30.3 | 3 |
-| Pump | 1.18 | 1.40 | |
-| Filter resistor | 1.69 | 1.95 | |
-| Pump and filter | 2.06 | 2.40 | 3 |
-| Divider and buffers (allowance) | 2.0 | 2.0 | 2 |
-| Total (rss) | 34.7 | 31.7 | 12 (specification) |
+| Source (rms, 10 kHz to 25 MHz) | tt (ps) | ss (ps) | ff (ps) | Budget at ss (ps) |
+|---|---|---|---|---|
+| Ring, flicker | 0.100 | 0.246 | 0.186 | |
+| Ring, white | 0.563 | 0.785 | 0.786 | |
+| Ring, together | 0.571 | 0.823 | 0.808 | 5 |
+| Bias | 0.204 | 0.368 | 0.166 | 3 |
+| VI and source legs | 2.704 | 3.780 | 2.228 | 3 |
+| Pump | 1.353 | 2.045 | 0.952 | |
+| Filter resistor | 2.365 | 3.497 | 1.804 | |
+| Pump and filter | 2.725 | 4.052 | 2.040 | 3 |
+| Divider and buffers (allowance) | 2.0 | 2.0 | 2.0 | 2 |
+| Total (rss) | 4.371 | 5.959 | 3.715 | 12 (specification) |
 
-A run at ff (band 7 at vctrl = 0.952 V) gave 33.7 ps in all, with 32.9 ps from vi and the legs, 6.9 ps from the bias and 0.87 ps from the ring.
-
-The fractional I_core noise at 1 MHz is 4.6e-15/Hz from the bias and 9.5e-14/Hz from vi and the legs at tt (5.5e-15 and 8.2e-14/Hz at ss). The VI's sum-mirror input device gives 7.7e-14/Hz of it at tt, as finding 22 of the design review of the architecture found. The four I_VI sink units in the bias give 5.7e-16/Hz each. α is 0.84 at tt and 0.80 at ss.
+The VI and its legs and the pump with the filter resistor now give about the same share, 38 to 46% each, and the divider allowance most of the rest. Before the repairs of the design review's findings 23 to 27 the same bench gave 4.890 ps at tt and 7.061 ps at ss (50145e4). The bias's share fell from a few ps to under 0.4 ps when its sinks were cascoded, and the VI's from about 5.3 ps at ss when the transconductor was moved onto the gate line. α is 0.84 at tt, 0.80 at ss and 0.87 at ff, and R, read as d ln V/d ln I, is 0.12, 0.15 and 0.09.
 
 ![Phase noise by source at ss](../img/phase_noise_ss.png)
 
-The plot is no longer that of the run in the tables above. It is drawn by `benches/phase_noise_plot.py` from the `phase_noise.json` of the model bench at ss on 39bd66e, with the extracted ring and the present VI and bias (model, estimate, 7.06 ps in all), and `make phase-noise` repeats the run and redraws it with its tt twin.
+The plot is drawn by `benches/phase_noise_plot.py` from the `phase_noise.json` of a model bench run at ss (the run is named on the plot), and `make phase-noise` repeats the run and redraws it with its tt twin.
 
 The estimate took 160 CPU-seconds a corner in these runs (170 to 210 in earlier runs with more simulations sharing the machine), plus two or three short runs of the vctrl search. The impulse-sensitivity transient (36,780 time points) is most of it.
 
 ## Ring device length
 
-The ring's own flicker is not the largest share. It is the smallest source at both corners (0.09 ps at tt and 0.18 ps at ss), and the whole ring gives under 0.1% of the variance. The estimate therefore gives no reason to take the ring devices to twice the minimum length, and they stay at the minimum length.
+The ring's own flicker is not the largest share. It is the smallest source at every corner (0.10 ps at tt and 0.25 ps at ss), and the whole ring gives under 5% of the variance. The estimate therefore gives no reason to take the ring devices to twice the minimum length, and they stay at the minimum length.
 
 The sensitivity shows why the ring's noise is so small. While ring3 sits high, its sensitivity is close to that of VRING (−770 s/C at tt), because a charge on a node tied to VRING by its PMOS is charge on the core node. While it sits low the sensitivity is within about ±50 s/C of zero, because the NMOS passes the charge to ground. The PMOS sees the node's sensitivity minus VRING's, which is near zero while the node sits high. The flicker of each device follows its drain current, so it is large only on the edge that the device drives, and there the sensitivity that it sees is small: −15 to 80 s/C for the NMOS on the falling edge and −35 to −195 s/C for the PMOS on the rising edge at tt. This is the current-fed suppression of section II.B of the paper cited above, seen point by point over the cycle. The ring's own current law is steep at this point: a 1.5% step of I_core moves VRING by only 1.8 mV at tt, so the paper's reduction factor R = I_D/(g_m·V_DD), read as d ln V / d ln I, is 0.12 at tt and 0.15 at ss (current_mode_r), against 1/2 for a square law.
 
-The total is set by the current path. Should the VI meet its 1.2e-15/Hz line with its spectrum keeping its shape, its share would fall to about 4 ps, and the bias (8.6 to 9.0 ps, against its 3 ps line) would lead. The ring would still be under 1 ps, so the length question should be asked again only if a new ring or feed changes the ring's share by an order of magnitude.
+The total is set by the VI with its legs and by the pump with the filter resistor, at 2 to 4 ps each. The ring stays under 1 ps at every corner, so the length question should be asked again only if a new ring or feed changes the ring's share by an order of magnitude.
 
 ## Transient cross-check of the ring term
 
@@ -97,26 +95,26 @@ We read the phase noise in two ways. The bins within a factor of two of each off
 
 ### Result
 
-The run is `make ring-noise` at 6b4f7e4 (bench `ring_noise`, tt, extracted ring_osc with the schematic bias, vi and buffer). An earlier run at 12b1395 printed the same figures to the last digit, so the seeds fix the result. The model's search picked band 8, with vctrl = 0.9176 V for 750.1 MHz at the bias's vmid of 0.8742 V, and I_core = 1.094 mA.
+The run is `make ring-noise` at 7d617c7 (bench `ring_noise`, tt, extracted ring_osc with the low-threshold legs and cascode switches, and the schematic bias, vi and buffer). The model's search picked band 8, with vctrl = 0.9048 V for 750.0 MHz, and I_core = 1.094 mA.
 
 | Figure | Transient | Estimate's ring term | Transient over estimate |
 |---|---|---|---|
-| Phase noise at 1 MHz, fit (dBc/Hz) | −111.1 ± 2.1 | −111.5 | +0.3 dB |
-| Phase noise at 3 MHz, fit (dBc/Hz) | −122.7 ± 1.1 | −121.5 | −1.2 dB |
-| Phase noise at 1 MHz, bins from 0.5 to 2 MHz (dBc/Hz) | −112.7 ± 2.6 | −111.5 | −1.2 dB |
-| Phase noise at 3 MHz, bins from 1.5 to 6 MHz (dBc/Hz) | −122.4 ± 1.7 | −121.5 | −0.9 dB |
-| Period jitter (fs rms) | 119.8 | 117.7 (white part) | +0.15 dB |
-| Figure of merit at 1 MHz on I_core·vdd (dB) | −165.7 | −166.0 | |
+| Phase noise at 1 MHz, fit (dBc/Hz) | −113.3 ± 1.7 | −111.7 | −1.7 dB |
+| Phase noise at 3 MHz, fit (dBc/Hz) | −122.9 ± 0.8 | −121.4 | −1.5 dB |
+| Phase noise at 1 MHz, bins from 0.5 to 2 MHz (dBc/Hz) | −112.0 ± 2.6 | −111.7 | −0.3 dB |
+| Phase noise at 3 MHz, bins from 1.5 to 6 MHz (dBc/Hz) | −122.5 ± 1.7 | −121.4 | −1.1 dB |
+| Period jitter (fs rms) | 122.5 | 123.0 (white part) | −0.04 dB |
+| Figure of merit at 1 MHz on I_core·vdd (dB) | −167.9 | −166.2 | |
 
-The two agree within the run's spread at both offsets, and the period jitter, which 2000 periods fix to about ±0.2 dB, agrees within 2%. The estimate's ring term therefore stands, and with it the figure of merit near −166 dB. The estimate's split at 1 MHz is −112.3 dBc/Hz white and −118.9 dBc/Hz flicker, with the flicker corner near 180 kHz. The fit cannot separate the two from 2000 periods. Its white level alone gives 90.2 fs of period jitter, 2.3 dB under the estimate, and its flicker term takes up the rest.
+The two agree within the run's spread or just outside it at both offsets, with the transient up to 1.7 dB under the estimate, and the period jitter agrees within 0.5%. The estimate's ring term is therefore, if anything, slightly pessimistic, and the figure of merit near −166 dB stands. The same bench on the earlier ring (6b4f7e4, standard-threshold legs and 12 µm switches, vctrl 0.9176 V) gave −111.1 and −122.7 dBc/Hz against the estimate's −111.5 and −121.5, and 119.8 fs against 117.7 fs. The fit cannot separate white from flicker noise in 2000 periods, so its white level alone (104.8 fs of period jitter here) sits under the estimate and its flicker term takes up the rest.
 
 What this run checks is the ring arithmetic: the kick sensitivities, stage 3 standing for five stages (the tap stage's own trajectory is in its tables here), the white and flicker sums over the cycle and VRING's share through the PMOS. It does not check the kit's noise models, which both sides take from the same .noise, nor the current path, because the source legs, vi and bias are silent in the transient. The noise densities follow the bias instantly in both.
 
-The bench took 1055 CPU-seconds at tt (1133 in the earlier run), 797 of them in the noisy transient (190,361 time points, 32,042 of them rejected) and 116 in the estimate's kick transient. The noiseless run of 300 periods took 91 s for 21,218 time points. The bench is outside CI. The measurement code has quick tests in `tests/test_ring_noise.py`.
+The bench took 1249 CPU-seconds at tt on 7d617c7 and 1055 on 6b4f7e4, where 797 went to the noisy transient (190,361 time points, 32,042 of them rejected) and 116 to the estimate's kick transient. The noiseless run of 300 periods took 91 s for 21,218 time points. The bench is outside CI. The measurement code has quick tests in `tests/test_ring_noise.py`.
 
 ## Supply ripple
 
-The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two runs at vdd ± 10 mV, with the whole current path). Nearly all of it comes through I_core, which rises 0.47% for 10 mV at tt while the frequency rises 0.40%. The cause was the VI's sinks, not the source legs: the gate line sat at 0.27 to 0.57 V, so XMfix was at the edge of triode and its drain conductance and gate-drain capacitance put vdd into I_core. With the raised gate line and the cascoded legs (vi-gate-line-raise.md) the schematic ring moves 0.20/V at tt and 0.21/V at ss, and the rest comes from the VI's input mirror, the legs' cascode bias and, at -40 C and 1.71 V, the bias. An .ac of the held current path at 1 MHz, with every filter in place, gives 269 and 242 MHz/V, so the static pair is not inflated by a slow path. A sine of 20 mV amplitude at 1 MHz, through the error transfer |1/(1 + G)| = 0.48 of the nominal loop, gives 437 ps rms of time deviation at tt and 376 ps at ss. This is the stretch row ripple_jitter_ps, which is printed and gates nothing.
+The ring's frequency moves 52.9 MHz/V with vdd at tt, 45.3 at ss and 73.6 at ff (the two runs at vdd ± 10 mV, with the whole current path free), which is d ln f/d vdd of 0.0705, 0.0603 and 0.0982/V against the project's 0.05/V. Before the repairs it was 300 MHz/V at tt and 258 MHz/V at ss. The cause then was the VI's sinks, not the source legs: the gate line sat at 0.27 to 0.57 V, so XMfix was at the edge of triode and its drain conductance and gate-drain capacitance put vdd into I_core. The raised gate line, the cascoded legs with a vcas that follows vdd, the cascoded bias sinks and the longer VI input mirror took most of it out (`doc/notes/vi-supply-rejection.md`). With VRING held at 1.08 V on the schematic ring, what is left at tt is about 0.027/V of I_core from the bias's own drift, 0.015/V from the VI's input mirror and 0.043/V from the gate line, the sinks and the legs' finite cascode gain. An .ac of the held current path at 1 MHz, with every filter in place, gives 43.3, 40.4 and 53.5 MHz/V, so the static pair is not hiding a larger response at the ripple frequency. A sine of 20 mV amplitude at 1 MHz, through the error transfer of each corner's loop, gives 71.4 ps rms of time deviation at tt, 80.0 ps at ss and 93.8 ps at ff. This is the stretch row ripple_jitter_ps, which is printed and gates nothing.
 
 ## What the estimate leaves out
 
@@ -125,19 +123,4 @@ The ring's frequency moves 300 MHz/V with vdd at tt and 258 MHz/V at ss (the two
 - The frozen devices give channel thermal, flicker and body-resistance noise as the kit's model has them, and follow the bias instantly. The tap stage's extra load is not counted.
 - With 32 points a period the ring's own figures carry about 25% of sampling error. Runs at tt whose kicks fell on slightly different points of the edges gave 0.65 and 0.75 ps for the ring, and a development run at 200 steps a cycle gave 0.83 ps, with the sensitivity's DC and rms values within 1% of each other.
 - Outside the reset pulse the pump steers its currents into the dump node, and that noise is taken not to reach vctrl.
-- The loop is the nominal one, not the model's fit, and the ripple figure uses the static supply sensitivity.
-
-## After the VI redesign
-
-The figures above were taken with the first VI. An earlier clean-clone `make test` run, made before the pump table's span moved to 0.1 V, ran the same estimate inside the model bench, with the redesigned VI, the bias temperature mix and the fitted loop (band 8 at tt and band 13 at ss for N = 15, pump codes from the logic's table). Schematic plus estimate:
-
-| Source (rms, 10 kHz to 25 MHz) | tt (ps) | ss (ps) |
-|---|---|---|
-| ring | 0.70 | 0.86 |
-| bias | 0.19 | 0.35 |
-| vi and source legs | 3.47 | 4.89 |
-| pump and filter resistor | 2.70 | 3.95 |
-| divider and buffers (allowance) | 2.0 | 2.0 |
-| total | 4.89 | 6.66 |
-
-The VI with its source legs is still the largest share, and the pump and resistor come next now that the loop runs at a lower pump current. The ring's own share stays under 1 ps, so the ring devices stay at the minimum length.
+- The ripple figure uses the static supply sensitivity.
