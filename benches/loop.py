@@ -496,15 +496,29 @@ def lock_run(folder, vdd, temp, corner, step):
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
+def gain_figures(folder, vdd, temp, corner):
+    """Crossover and margin at N = 15 from the search fit alone, the short bench behind the filter fault."""
+    fit, point = operating_point(folder, vdd, temp, corner)
+    f_c, margin = modelfit.crossover(point["icp"], point["kvco"], N_DIV, fit.r, fit.c1, fit.c2)
+    print(f"r_kohm = {fit.r / 1e3:.3f}")
+    print(f"c1_pf = {fit.c1 * 1e12:.3f}")
+    print(f"c2_pf = {fit.c2 * 1e12:.4f}")
+    print(f"bw15_mhz = {f_c / 1e6:.3f}")
+    print(f"pm15_deg = {margin:.2f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
 def main():
     if sys.argv[1:] == ["model"]:
         modelfit.model_bench()
         return
-    if sys.argv[1:] not in (["loop"], ["step"]):
-        sys.exit("usage: loop.py loop|step|model")
+    if sys.argv[1:] not in (["loop"], ["step"], ["gain"]):
+        sys.exit("usage: loop.py loop|step|gain|model")
     folder, vdd, temp = modelfit.environment()
     corner = os.environ["SIGNOFF_CORNER"]
-    if sys.argv[1] == "step":
+    if sys.argv[1] == "gain":
+        gain_figures(folder, vdd, temp, corner)
+    elif sys.argv[1] == "step":
         step_sweep(folder, vdd, temp, corner)
     elif corner not in MAX_STEP:
         sys.exit(f"loop bench failed: no time step chosen for corner {corner}")

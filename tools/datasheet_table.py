@@ -26,6 +26,7 @@ SOURCES = {
     "noise": "schematic, .noise (noise bench)",
     "loop": "transistors, extracted ring (loop bench)",
     "model": "model fitted at the corner (model bench)",
+    "gain": "model's search fit at the corner (gain bench)",
     "logic": "RTL in Icarus (logic bench)",
     "cosim": "RTL and bring-up code in ngspice (cosim bench)",
     "flow": "stock OpenROAD flow (flow bench)",

@@ -48,7 +48,7 @@ The figures below come from `signoff run` on both configurations in the clean-cl
 | Held band: least room of the bandwidth (MHz), least margin (°) | 1.5 to 3.5, ≥ 50 | 1.721, 63.45 | 1.705, 63.62 | 1.619, 61.64 | model, held locks from ring runs at both extremes |
 | Loop locks from vctrl at vdd − 0.4 V | 1 | 1 | 1 | 1 | model |
 | Buffer current with en low, worst of 10 samples (µA) | ≤ 10 | 0.0021 | 0.034 | 0.0005 | schematic, buffer bench |
-| Ring core alone, band 15 over band 0 at one gate voltage | ≥ 1.875 | CORE_TT | CORE_SS | CORE_FF | extracted layout, ringcore bench |
+| Ring core alone, band 15 over band 0 at one gate voltage | ≥ 1.875 | 3.810 | 3.575 | 3.947 | extracted layout, ringcore bench |
 
 The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error comes from the settling run, and the power and the model's agreement from the transistor run.
 
@@ -94,6 +94,7 @@ The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-
 | bias | `benches/bias.py` | settle_ns after en with fast high, the unit currents over temperature, vmid, and the largest d ln I/d vdd of the unit currents over 1.71 to 1.89 V |
 | pfd_late | `benches/pfd_late.py` | the late taps' delay and their mismatch |
 | model | `benches/loop.py model` | bandwidth and phase margin at N = 8 and 15, and at the lock voltage of a band chosen at one temperature extreme and held at the other (bw_held_mhz, pm_held_deg), lock_us from a cold start under the bring-up code, fw_locked, fw_exhaust_reported, top_start_locked from vctrl at vdd − 0.4 V, the jitter estimate by source, ripple_jitter_ps and supply_sensitivity_per_v (d ln f/d vdd at 750 MHz) |
+| gain | `benches/loop.py gain` | bw15_mhz and pm15_deg at N = 15 in the band that the search picks, from the model's search fit alone (the fit of the loop bench), with the fitted R, C1 and C2; the short bench that the filter fault reruns |
 | loop | `benches/loop.py loop` | a phase step at N = 15 in two runs: locked from both, spe_ps and spe_slope_ps from the settling run (behavioural oscillator and divider), power_mw and agree_pct (against the model's run of the same step) from the transistor run |
 | pump | `benches/pump.py` | spur_dbc over 8 mismatch samples from kvco_mhz_per_v (in the band that the search picks for N = 15) and ripple_uv from a run at phase_offset_ps, where the pump's net charge is zero, beside the interpolated ripple; updn_mismatch_pct, the worst UP to DN gap from 0.45 V to vdd − 0.4 V; cpu_s |
 | logic | `benches/logic.py` | failures, exhaust_flagged and reset_unknowns from the logic's self-checking testbench in Icarus |

@@ -165,7 +165,7 @@ A cold start at tt with N = 15 under the bring-up code, on the model (`benches/c
 
 ![ring_osc layout](img/ring_osc_layout.png)
 
-The drawn ring core, 1842.9 µm² (`make layout-image`, `layout/plot.py`, from the GDS that `layout/ring_osc.py` draws). DRC is clean, LVS matches, and its extraction is what every bench holding the ring simulates (`doc/notes/ring-layout.md`).
+The drawn ring core, 37.5 × 61.6 µm, 2308.5 µm² (`make layout-image`, `layout/plot.py`, from the GDS that `layout/ring_osc.py` draws). DRC is clean, LVS matches, and its extraction is what every bench holding the ring simulates (`doc/notes/ring-layout.md`).
 
 ## Open items
 

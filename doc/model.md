@@ -85,6 +85,8 @@ The top-start case runs the loop at N = 15 with the band and pump code of the co
 
 rj_ps and ripple_jitter_ps come from `benches/jitter.py`'s estimate, called with the fitted loop at N = 15. They are estimates and say so. The same estimate runs the ring with bias, vi and the buffer at the lock voltage with vdd 10 mV either side, and supply_sensitivity_per_v is ln(f_high/f_low)/(20 mV) from that pair. It is a static figure of transistor runs, not an estimate.
 
+The gain bench (`python3 benches/loop.py gain`) makes only the loop bench's search fit, which runs the pump, filter and PFD fits and the ring at vmid in the bands that the search for N = 15 visits, and prints the crossover and margin there. It takes about 70 CPU-s a corner against 600 to 800 for the model bench, and the planted filter fault reruns it instead of the model bench. At tt on 05369f1 it gave 2.341 MHz and 63.63° against the model bench's 2.344 MHz and 63.62°, and with the fault's patch at ss 0.679 MHz and 15.37°.
+
 `modelfit.phase_step(...)` runs the same deck with tied codes for the model-agreement row: the preset off, vctrl and vc1 at a given voltage, the oscillator scaled to a measured open-loop frequency there, and the reference a given time ahead of fb from the first edge. Its docstring gives the arguments. `Fit.lock_voltage(band, f)` and `Fit.search_band(n)` give the fit's lock voltage and the search's band for the transistor loop to start from.
 
 ## Results
