@@ -143,7 +143,7 @@ A dash marks a corner where the row is not set. The spur and duty rows give the 
 
 ## Plots
 
-Each plot is drawn by a committed script, and its caption names the run it was drawn from, by its command or make target and its commit. The lock, phase-noise and cold-start plots come from the release run of 50145e4, and the tuning curves from `make tuning` at 39bd66e, which holds the same ring, VI and bias.
+Each plot is drawn by a committed script, and its caption names the run it was drawn from, by its command or make target and its commit. The lock, phase-noise and cold-start plots come from the clean-clone CI run of 1ba1049, and the tuning curves from the tuning bench at tt, ss and ff on 5976c97 (the command that `make tuning` runs), which holds the same ring, VI and bias.
 
 ![Tuning curves at tt, ss and ff on the extracted ring](img/tuning_corners.png)
 
