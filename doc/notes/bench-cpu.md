@@ -164,3 +164,23 @@ At ff with four periods, band 15's curve, which is extrapolated from the curvatu
 The clean-clone runs of 8076bf2 and 85954d2 hold the same benches, and both printed the same figures in every row. The first took 172.5 CPU-minutes and 36.3 minutes on eight cores, the second 66.9 CPU-minutes and about 16 minutes (spec stage 461 s, faults 481 s, 965 s for the whole of `.ci/run`). The loop bench took 937 to 956 CPU-seconds a corner in the run of 4f31075, on the first host, and 324 to 362 in that of 85954d2. Each ngspice run therefore cost about 2.8 times as much CPU on the first host, for the same time points.
 
 The load of the benches themselves does not explain it. Eight copies of the loop's open run side by side on the second host took 34 to 42 CPU-seconds each, against 33 s for one copy alone. On a host like the first one, `make test` stays under 180 CPU-minutes but misses 35 minutes by about a minute, so that case stays on the pending list as ci_time_slow_host.
+
+## After the repairs at −40 °C and 1.71 V
+
+The clean-clone CI run of 1ba1049 took 193.4 CPU-minutes and 40.5 minutes on eight cores, over both lines. The repairs added the pump bench's fourth run and match run (about 6.8 CPU-minutes over three corners of 8 samples), the model bench's held cases, pump table and top start (about 6.5 CPU-minutes), the divider's ring run and the buffer's off run (about 1 CPU-minute), and one vmid operating point in each ring, temperature and buffer deck (about 1.5 CPU-minutes). The largest share was not new, though: the filter fault reran the model bench at every corner, and the model bench had grown to 700 to 775 CPU-s a corner.
+
+The ngspice CPU of that run, summed from the `.cpu` files and the benches' own cpu_s, was:
+
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| model | 701 | 706 | 774 |
+| pump, 8 samples | 531 | 617 | 694 |
+| loop | 494 | 469 | 492 |
+| buffer, 10 samples | 357 | 353 | 421 |
+| ring | 301 | 404 | 416 |
+| temperature | 125 | 130 | 186 |
+| divider | 41 | 37 | 45 |
+| filter fault, model bench rerun | 540 | 557 | 615 |
+| DAC fault, ring bench rerun | 315 | 376 | 388 |
+
+The filter fault now reruns the gain bench instead (`benches/loop.py gain`), which makes only the loop bench's search fit and reads the crossover and margin at N = 15 there, in about 70 CPU-s a corner. It carries its own rows, gain_bandwidth and gain_margin, and the planted resistor takes its bandwidth to 0.679 MHz at ss. That saves about 28 CPU-minutes in the faults stage and costs about 3.5 in the spec stage, and it takes the three longest runs out of the faults stage, whose wall time had been set by the model bench at ff.
