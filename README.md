@@ -54,7 +54,7 @@ The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The supply-ripple figure follows the ring's supply sensitivity, which fell from 0.365/V at tt to 0.0705/V when the gate line was raised, the legs were cascoded and the bias's sinks were cascoded, but still misses the project's 0.05/V (`doc/notes/vi-supply-rejection.md`).
 
-The release run took 140.4 CPU-minutes for the loop's configuration and 0.4 for the ring core, and 1751 s on 8 cores for both. Under that run's load the loop bench's simulations took 7.2 CPU-minutes a corner on average and the model bench's 4.3, and the flow 3.7 CPU-minutes. `make test` adds the measurement tests and prints its own CPU total, which must stay under 180 CPU-minutes so that a machine of 2 cores still finishes inside CI's 120 minutes. In the clean-clone CI run of bbb89e5, with an empty HOME, it took 124.3 CPU-minutes, and the whole of `.ci/run` 1587 s on 8 cores, with the same figures as the release run. An earlier host ran every ngspice run at about 2.8 times the CPU of this one, and on such a host the benches would pass the 180 CPU-minute line (listed as ci_time_slow_host).
+In the clean-clone CI run of 6142972, with an empty HOME, `make test` took 181.5 CPU-minutes and the whole of `.ci/run` 35 min 4 s on 8 cores, both just over the 180 CPU-minute and 35-minute lines (listed as ci_budget). The filter fault reruns the short gain bench, and the longest remaining run is the DAC fault's ring bench at ff.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
