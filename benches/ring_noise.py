@@ -454,12 +454,7 @@ def arguments(argv):
 
 def main(argv=None):
     options = arguments(argv)
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        raise CheckError(f"SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP must be set ({error})")
+    folder, vdd, temp = modelfit.environment()
     gain = 10 ** (options.gain_db / 10)
 
     # operating point

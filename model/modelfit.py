@@ -692,6 +692,11 @@ def model_cards(fit, scale=1.0, phase0=-0.25):
     return (".model vco_fit vco " + " ".join(vco) + "\n.model pump_fit pump " + " ".join(pump))
 
 
+def osdi_loads(osdi):
+    """pre_osdi lines for the model's compiled Verilog-A blocks."""
+    return "\n".join(f"pre_osdi {osdi[name]}" for name in ("vco", "pump", "filter"))
+
+
 def filter_lines(fit):
     return (f"nfilter vctrl vc1 0 filter_fit\n"
             f".model filter_fit loop_filter r={fit.r:.6e} c1={fit.c1:.6e} c2={fit.c2:.6e}")
@@ -740,9 +745,7 @@ nvco vctrl on b3 b2 b1 b0 n2 n1 n0 fb vco_fit
 .ic v(vctrl)={vctrl0:.6f} v(vc1)={vc10:.6f}
 .options method=trap
 .control
-pre_osdi {osdi['vco']}
-pre_osdi {osdi['pump']}
-pre_osdi {osdi['filter']}
+{osdi_loads(osdi)}
 tran 20p {stop:.6e} 0 {max_step:.4e} uic
 rusage all
 set wr_singlescale
@@ -867,9 +870,7 @@ nvco vctrl en_ring_a b3_a b2_a b1_a b0_a n2_a n1_a n0_a fb vco_fit
 .ic v(vctrl)=0 v(vc1)=0
 .options method=trap
 .control
-pre_osdi {osdi['vco']}
-pre_osdi {osdi['pump']}
-pre_osdi {osdi['filter']}
+{osdi_loads(osdi)}
 tran 20p {stop:.6e} 0 {COLD_STEP:.4e} uic
 rusage all
 set wr_singlescale
