@@ -91,7 +91,9 @@ def bias_vmid(vdd, temp, folder, includes=None, name="vmid"):
 
 def expected_frequency(band, vctrl, vdd):
     """Rough ring frequency, only to size each run's length and time step."""
-    share = 0.76 + 0.56 * (vctrl - VCTRL_LOW) / (vdd - 0.5 - VCTRL_LOW)
+    # I_unit over the compliance range, 0.72 to 1.47 of its vmid value, as the noise bench prints it
+    x = (vctrl - VCTRL_LOW) / (vdd - 0.5 - VCTRL_LOW)
+    share = 1.04 * (0.717 + 0.379 * x + 0.374 * x * x)
     return 750e6 * ((4 + band) * share / 14.0) ** 0.85
 
 

@@ -285,9 +285,11 @@ def test_run_points_fails_when_the_rerun_falls_short(monkeypatch):
 
 
 def test_expected_frequency():
-    assert ring.expected_frequency(10, 0.75, 1.65) == pytest.approx(750e6)
-    assert ring.expected_frequency(0, 0.75, 1.65) == pytest.approx(750e6 * (4 / 14) ** 0.85)
-    assert ring.expected_frequency(10, 1.15, 1.65) == pytest.approx(750e6 * 1.32 ** 0.85)
+    # the ends and the middle of the compliance range, 0.45 V to vdd - 0.5 V
+    assert ring.expected_frequency(10, 0.45, 1.65) == pytest.approx(750e6 * (1.04 * 0.717) ** 0.85)
+    assert ring.expected_frequency(10, 0.8, 1.65) == pytest.approx(750e6 * 1.04 ** 0.85)
+    assert ring.expected_frequency(0, 0.8, 1.65) == pytest.approx(750e6 * (4 / 14 * 1.04) ** 0.85)
+    assert ring.expected_frequency(10, 1.15, 1.65) == pytest.approx(750e6 * (1.04 * 1.47) ** 0.85)
 
 
 def band15(curve, vdd=1.8):

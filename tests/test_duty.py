@@ -247,7 +247,7 @@ def test_lone_point_near_the_target_gets_a_partner_for_the_slope():
 
 
 def test_final_aims_on_the_line_through_the_two_nearest():
-    runs = FakeRuns()
+    runs = FakeRuns(speed=750e6 / ring.expected_frequency(8, 0.9, VDD))
     known = [(v, dict(result, tap_mean=0.52)) for v, result in points(0.85, 0.88, 0.5)]
     duty.final_run(runs, 8, known)
     assert runs.calls[0][2] == pytest.approx(0.9, abs=1e-9)
