@@ -323,8 +323,9 @@ cload_ref_late ref_late 0 3f
 cload_fb_late fb_late 0 3f
 .ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f}
 * A vctrl error of 1 mV held for one cycle moves fb by some 16 ps, and the default reltol lets vctrl
-* settle only to about 1 mV, so the tail wandered by several ps. Tighter tolerances keep it smooth.
-.options method=trap reltol=1e-4 vntol=1e-7
+* settle only to about 1 mV, so the tail wandered by several ps. At reltol 1e-4 the tail still moved
+* in steps of about 0.6 ps, enough to tip the slope of the last 10 cycles over 0.1 ps at ss.
+.options method=trap reltol=1e-5 vntol=1e-7
 .control
 pre_osdi {osdi['vco']}
 tran 10p {stop:.6e} 0 {SETTLE_STEP:.4e}
