@@ -89,12 +89,50 @@ def bias_vmid(vdd, temp, folder, includes=None, name="vmid"):
     return vmid
 
 
+# The ring's current is 4 units plus 1, 2, 4 and 8 for the DAC bits, and its frequency goes about
+# as the 0.85 power of the current
+BASE_UNITS = 4
+CURRENT_EXPONENT = 0.85
+
+# band 0 and one band for each DAC bit, run first so that later runs are sized from the bits' weights
+PROBE_BANDS = (0, 1, 2, 4, 8)
+
+
 def expected_frequency(band, vctrl, vdd):
     """Rough ring frequency, only to size each run's length and time step."""
     # I_unit over the compliance range, 0.72 to 1.47 of its vmid value, as the noise bench prints it
     x = (vctrl - VCTRL_LOW) / (vdd - 0.5 - VCTRL_LOW)
     share = 1.04 * (0.717 + 0.379 * x + 0.374 * x * x)
-    return 750e6 * ((4 + band) * share / 14.0) ** 0.85
+    return 750e6 * ((BASE_UNITS + band) * share / 14.0) ** CURRENT_EXPONENT
+
+
+def band_speeds(measured):
+    """Measured over rough frequency for every band, from that ratio at a few bands {band: ratio}.
+
+    Band 0 sets the scale, and each DAC bit's band gives that bit's weight in units, so a bit that is
+    weaker than drawn (a missing leg) slows every band that holds it. A bit not measured keeps its
+    drawn weight. Without band 0 the mean ratio scales every band.
+    """
+    ratios = {int(band): measure._scalar(ratio, f"band {band} speed") for band, ratio in measured.items()}
+    if not ratios or not all(ratio > 0 for ratio in ratios.values()) or not all(0 <= band < 16 for band in ratios):
+        raise measure.MeasureError(f"band speeds {measured!r} are not usable")
+    if 0 not in ratios:
+        scale = float(np.exp(np.mean(np.log(list(ratios.values())))))
+        return [scale] * 16
+    scale = ratios[0]
+    weights = []
+    for bit in range(4):
+        band = 1 << bit
+        if band in ratios:
+            units = (BASE_UNITS + band) * (ratios[band] / scale) ** (1 / CURRENT_EXPONENT)
+            weights.append(max(units - BASE_UNITS, 0.0))
+        else:
+            weights.append(float(band))
+    speeds = []
+    for band in range(16):
+        units = BASE_UNITS + sum(weight for bit, weight in enumerate(weights) if (band >> bit) & 1)
+        speeds.append(scale * (units / (BASE_UNITS + band)) ** CURRENT_EXPONENT)
+    return speeds
 
 
 def run_length(estimate, cycles=CYCLES, slow=1.0, fast=1.0):
@@ -126,7 +164,7 @@ def simulate(points, lengths, vdd, temp, folder, name, includes):
         control += point_commands(name, index, band, vctrl, vdd, step, stop)
     control += [".endc", ".end"]
     deck = deck_head(vdd, temp, includes) + OPTIONS + "\n".join(control) + "\n"
-    spicerun.run(deck, folder, name)
+    spicerun.run(spicerun.with_nodesets(deck, folder, name + "_op"), folder, name)
 
     results = []
     columns = COLUMNS
@@ -139,25 +177,35 @@ def simulate(points, lengths, vdd, temp, folder, name, includes):
 def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=CYCLES):
     """Start the ring at every (band, vctrl) point, in one deck, and measure at least cycles periods.
 
-    A run that counted fewer periods, or took fewer than STEPS_PER_CYCLE steps a period, is rerun once
-    sized from its own frequency.
+    The first call at a supply and temperature runs the first point of each band in PROBE_BANDS (or
+    the first point) in a deck of its own, and the rest are sized from them. A run that counted fewer
+    periods, or took fewer than STEPS_PER_CYCLE steps a period, is rerun once sized from its own
+    frequency.
     """
     if includes is None:
         includes = spicerun.include_lines()
     points = list(points)
 
-    # The first run, on the rough estimate alone, scales every later one
+    # The first runs, on the rough estimate alone, scale every later one
     key = (vdd, temp)
-    results = []
+    results = [None] * len(points)
     if key not in _speed:
-        band, vctrl = points[0]
-        guess = expected_frequency(band, vctrl, vdd)
-        results = simulate(points[:1], [run_length(guess, cycles, slow)], vdd, temp, folder, name + "_first", includes)
-        _speed[key] = results[0]["f"] / guess
-    rest = points[len(results):]
+        first = sorted({next(index for index, point in enumerate(points) if point[0] == band)
+                        for band in PROBE_BANDS if any(point[0] == band for point in points)}) or [0]
+        guesses = [expected_frequency(*points[index], vdd) for index in first]
+        found = simulate([points[index] for index in first], [run_length(guess, cycles, slow) for guess in guesses],
+                         vdd, temp, folder, name + "_first", includes)
+        for index, result in zip(first, found):
+            results[index] = result
+        _speed[key] = band_speeds({points[index][0]: result["f"] / guess
+                                   for index, result, guess in zip(first, found, guesses)})
+    rest = [index for index, result in enumerate(results) if result is None]
     if rest:
-        lengths = [run_length(_speed[key] * expected_frequency(band, vctrl, vdd), cycles, slow) for band, vctrl in rest]
-        results += simulate(rest, lengths, vdd, temp, folder, name, includes)
+        lengths = [run_length(_speed[key][points[index][0]] * expected_frequency(*points[index], vdd), cycles, slow)
+                   for index in rest]
+        found = simulate([points[index] for index in rest], lengths, vdd, temp, folder, name, includes)
+        for index, result in zip(rest, found):
+            results[index] = result
 
     retry = [index for index, result in enumerate(results)
              if result["cycles"] < cycles or result["steps_per_cycle"] < STEPS_PER_CYCLE]

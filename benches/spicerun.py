@@ -78,6 +78,77 @@ def run(deck_text, folder, name, max_minutes=30):
     return log_text
 
 
+# Operating points from nodesets
+
+# Circuit text of a deck, up to its .control block, and the .nodeset cards found for it
+_nodesets = {}
+
+IC_PAIR = re.compile(r"v\(([^)]+)\)\s*=\s*(\S+)", re.I)
+PRINTED = re.compile(r"^(\S+) = (\S+)$")
+
+
+def circuit_lines(deck_text):
+    """The lines of a deck before its .control block (or .end)."""
+    lines = deck_text.splitlines()
+    for index, line in enumerate(lines):
+        if line.split()[:1] and line.split()[0].lower() in (".control", ".end"):
+            return lines[:index], lines[index:]
+    raise SimulationError("the deck has no .control block or .end")
+
+
+def operating_point_deck(circuit):
+    """An op of the circuit with every .ic node held by a source at its value, printing every vector."""
+    lines, held = [], 0
+    for line in circuit:
+        word = line.split()[:1]
+        word = word[0].lower() if word else ""
+        if word == ".save":
+            continue
+        if word == ".ic":
+            pairs = IC_PAIR.findall(line)
+            if not pairs:
+                raise SimulationError(f"cannot read the initial condition {line.strip()}")
+            for node, value in pairs:
+                lines.append(f"vnodeset_hold{held} {node} 0 {value}")
+                held += 1
+            continue
+        lines.append(line)
+    return "\n".join(lines + [".control", "op", "print all", ".endc", ".end", ""])
+
+
+def nodeset_cards(log_text):
+    """.nodeset cards for the node voltages that `print all` wrote after an op."""
+    cards = []
+    for line in log_text.splitlines():
+        found = PRINTED.match(line.strip())
+        if not found or "#" in found.group(1):
+            continue
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise SimulationError(f"garbled operating point line: {line.strip()}")
+        cards.append(f".nodeset v({found.group(1)})={value:.7e}")
+    if not cards:
+        raise SimulationError("the operating point printed no node voltage")
+    return cards
+
+
+def with_nodesets(deck_text, folder, name):
+    """deck_text with a .nodeset card for every node, from an op of its circuit run once a process.
+
+    Without them every operating point of a run, and every op after an alter, starts cold and takes
+    some 1000 Newton iterations of gmin stepping, a quarter of a short ring run. From the nodesets
+    it takes under 20, and the solution is the same within the Newton tolerance. The .ic nodes are
+    held by sources in that op, as the transient's own operating point holds them.
+    """
+    circuit, rest = circuit_lines(deck_text)
+    key = "\n".join(circuit)
+    if key not in _nodesets:
+        log = run(operating_point_deck(circuit), folder, name)
+        _nodesets[key] = nodeset_cards(log)
+    return "\n".join(circuit + ["* operating point guess"] + _nodesets[key] + rest) + "\n"
+
+
 def bench_cpu_seconds():
     """CPU seconds of this process and of every child it has waited for."""
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

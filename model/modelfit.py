@@ -408,7 +408,7 @@ def pump_table(vctrl, up, dn, vmid_index):
 def fit_pump(folder, vdd, temp, table=True):
     """Pump current by code (mean of UP and DN), the mismatch by code, vmid from the bias block, and
     the table of UP and DN over vctrl at PUMP_TABLE_CODE (None when table is false)."""
-    log = spicerun.run(pump_deck(vdd, temp, table), folder, "fit_pump")
+    log = spicerun.run(spicerun.with_nodesets(pump_deck(vdd, temp, table), folder, "fit_pump_op"), folder, "fit_pump")
     rows = echoed(log, "fitpoint")
     points = {(key[0], int(key[1])): value for key, value in echoed(log, "fittable")}
     if len(points) != (2 * PUMP_TABLE_SIZE if table else 0):

@@ -243,25 +243,73 @@ def fake_simulate(frequency):
 
 
 @pytest.mark.parametrize("speed", [0.75, 1.0, 1.35])
-def test_run_points_scales_from_the_first_run(monkeypatch, speed):
+def test_run_points_scales_from_the_first_runs(monkeypatch, speed):
     simulate, calls = fake_simulate(lambda band, vctrl: speed * ring.expected_frequency(band, vctrl, 1.8))
     monkeypatch.setattr(ring, "simulate", simulate)
     monkeypatch.setattr(ring, "_speed", {})
-    points = [(0, 0.45), (15, 1.3), (8, 0.87)]
+    points = [(0, 0.45), (15, 1.3), (8, 0.87), (0, 1.3)]
     results = ring.run_points(points, 1.8, 27, "unused", "table", includes="")
-    assert ring._speed[(1.8, 27)] == pytest.approx(speed)
+    assert ring._speed[(1.8, 27)] == pytest.approx([speed] * 16)
     assert all(result["cycles"] >= ring.CYCLES and result["steps_per_cycle"] >= ring.STEPS_PER_CYCLE
                for result in results)
 
-    # only a first run far off the rough estimate is run again
+    # the first point of each probe band runs first, and only those far off the rough estimate run again
     names = ["table_first", "table"] + (["table_again"] if speed != 1.0 else [])
     assert [call[0] for call in calls] == names
+    assert calls[0][1] == [(0, 0.45), (8, 0.87)]
+    assert calls[1][1] == [(15, 1.3), (0, 1.3)]
     if speed != 1.0:
-        assert calls[-1][1] == points[:1]
+        assert calls[-1][1] == [(0, 0.45), (8, 0.87)]
 
     # a later call at the same supply and temperature needs no first run
     ring.run_points(points[:1], 1.8, 27, "unused", "later", includes="")
     assert [call[0] for call in calls] == names + ["later"]
+
+
+def test_run_points_without_a_probe_band_scales_from_the_first_point(monkeypatch):
+    simulate, calls = fake_simulate(lambda band, vctrl: 1.3 * ring.expected_frequency(band, vctrl, 1.8))
+    monkeypatch.setattr(ring, "simulate", simulate)
+    monkeypatch.setattr(ring, "_speed", {})
+    ring.run_points([(9, 0.9), (15, 1.3)], 1.8, 27, "unused", "fit", includes="")
+    assert [call[1] for call in calls] == [[(9, 0.9)], [(15, 1.3)], [(9, 0.9)]]
+    assert ring._speed[(1.8, 27)] == pytest.approx([1.3] * 16)
+
+
+def weak_bit(band, vctrl, weight=1.0):
+    """The rough ring with the DAC's 8 bit carrying weight units instead of 8."""
+    units = ring.BASE_UNITS + (band & 7) + (weight if band & 8 else 0)
+    return ring.expected_frequency(band, vctrl, 1.8) * (units / (ring.BASE_UNITS + band)) ** ring.CURRENT_EXPONENT
+
+
+def test_run_points_sizes_a_weak_bit_from_its_probe(monkeypatch):
+    # with seven of the eight legs of bit 3 missing only its probe, sized on the rough estimate, runs again
+    simulate, calls = fake_simulate(weak_bit)
+    monkeypatch.setattr(ring, "simulate", simulate)
+    monkeypatch.setattr(ring, "_speed", {})
+    points = [(band, vctrl) for band in range(16) for vctrl in (0.45, 1.3)]
+    results = ring.run_points(points, 1.8, 27, "unused", "table", includes="")
+    assert [call[0] for call in calls] == ["table_first", "table", "table_again"]
+    assert calls[0][1] == [(0, 0.45), (1, 0.45), (2, 0.45), (4, 0.45), (8, 0.45)]
+    assert calls[-1][1] == [(8, 0.45)]
+    assert all(result["cycles"] >= ring.CYCLES for result in results)
+
+
+def test_band_speeds_known_answer():
+    assert ring.band_speeds({0: 1.2, 1: 1.2, 2: 1.2, 4: 1.2, 8: 1.2}) == pytest.approx([1.2] * 16)
+    speeds = ring.band_speeds({band: weak_bit(band, 0.45) / ring.expected_frequency(band, 0.45, 1.8)
+                               for band in ring.PROBE_BANDS})
+    assert speeds == pytest.approx([weak_bit(band, 0.9) / ring.expected_frequency(band, 0.9, 1.8) for band in range(16)])
+    assert speeds[7] == pytest.approx(1.0)
+    assert speeds[8] == pytest.approx((5 / 12) ** 0.85)
+    # a bit not probed keeps its drawn weight, and no band 0 scales every band alike
+    assert ring.band_speeds({0: 2.0, 8: 2.0 * (5 / 12) ** 0.85})[3] == pytest.approx(2.0)
+    assert ring.band_speeds({4: 0.5, 8: 2.0}) == pytest.approx([1.0] * 16)
+
+
+@pytest.mark.parametrize("measured", [{}, {0: 0.0}, {0: -1.0}, {16: 1.0}, {0: float("nan")}, {0: "fast"}])
+def test_band_speeds_rejects_garbled_ratios(measured):
+    with pytest.raises(MeasureError):
+        ring.band_speeds(measured)
 
 
 def test_run_points_reruns_a_point_far_off_the_estimate(monkeypatch):

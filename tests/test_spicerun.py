@@ -154,3 +154,56 @@ def test_bench_cpu_counts_waited_children():
     subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"],
                    check=True)
     assert spicerun.bench_cpu_seconds() - before >= 0.25
+
+
+# nodesets from an operating point
+
+DIVIDER_DECK = """divider
+V1 in 0 1.8
+R1 in mid 1k
+R2 mid 0 2k
+R3 mid low 1k
+C1 low 0 1p
+.ic v(low)=0.3 v(mid)=0.5
+.save v(low)
+.control
+tran 10p 1n
+.endc
+.end
+"""
+
+
+def test_operating_point_deck_holds_the_initial_conditions():
+    circuit, rest = spicerun.circuit_lines(DIVIDER_DECK)
+    assert rest[0] == ".control" and circuit[-1] == ".save v(low)"
+    deck = spicerun.operating_point_deck(circuit).splitlines()
+    assert "vnodeset_hold0 low 0 0.3" in deck and "vnodeset_hold1 mid 0 0.5" in deck
+    assert not any(line.startswith((".ic", ".save")) for line in deck)
+    assert deck[-5:] == [".control", "op", "print all", ".endc", ".end"]
+
+
+def test_circuit_lines_needs_a_control_block_or_end():
+    with pytest.raises(SimulationError):
+        spicerun.circuit_lines("title\nR1 a 0 1k\n")
+
+
+def test_nodeset_cards_reads_node_voltages_only():
+    log = "Note: ok\nmid = 1.200000e+00\nv1#branch = -6.0e-04\nlow = 3.0e-01\nxr.a#body = 1\n"
+    assert spicerun.nodeset_cards(log) == [".nodeset v(mid)=1.2000000e+00", ".nodeset v(low)=3.0000000e-01"]
+    with pytest.raises(SimulationError):
+        spicerun.nodeset_cards("Note: nothing printed\n")
+    with pytest.raises(SimulationError):
+        spicerun.nodeset_cards("mid = 1.2x\n")
+
+
+def test_with_nodesets_runs_the_op_once_for_a_circuit(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicerun, "_nodesets", {})
+    first = spicerun.with_nodesets(DIVIDER_DECK, str(tmp_path), "guess")
+    # the held nodes read their held values, the free one its divider value
+    assert ".nodeset v(low)=3.0000000e-01" in first and ".nodeset v(mid)=5.0000000e-01" in first
+    assert ".nodeset v(in)=1.8000000e+00" in first
+    assert first.index(".nodeset") < first.index(".control")
+    (tmp_path / "guess.log").unlink()
+    again = spicerun.with_nodesets(DIVIDER_DECK.replace("tran 10p 1n", "tran 10p 2n"), str(tmp_path), "guess")
+    assert not (tmp_path / "guess.log").exists()
+    assert again.replace("tran 10p 2n", "tran 10p 1n") == first
