@@ -112,7 +112,7 @@ wrdata loop.txt {vectors} i(vsup)
 
 def operating_point(folder, vdd, temp, corner):
     """Band, lock voltage and pump code at N = 15 from the model's fit of this corner's blocks."""
-    data = modelfit.make_search_fit(folder, vdd, temp, corner, N_DIV)
+    data = modelfit.search_fit(folder, vdd, temp, corner, N_DIV)
     fit = modelfit.Fit(data)
     point = fit.operating_point(N_CODE)
     for entry in data["bands"]:

@@ -177,8 +177,9 @@ def simulate(points, lengths, vdd, temp, folder, name, includes):
 def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=CYCLES):
     """Start the ring at every (band, vctrl) point, in one deck, and measure at least cycles periods.
 
-    The first call at a supply and temperature runs the first point of each band in PROBE_BANDS (or
-    the first point) in a deck of its own, and the rest are sized from them. A run that counted fewer
+    The first call at a supply and temperature runs the first point of the lowest band in PROBE_BANDS
+    (or the first point) alone, then the first point of each other probe band sized from it, and the
+    rest are sized from all of them. A run that counted fewer
     periods, or took fewer than STEPS_PER_CYCLE steps a period, is rerun once sized from its own
     frequency.
     """
@@ -186,19 +187,26 @@ def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=
         includes = spicerun.include_lines()
     points = list(points)
 
-    # The first runs, on the rough estimate alone, scale every later one
+    # The first run, on the rough estimate alone, scales the probes of the other DAC bits, and
+    # those size every later run
     key = (vdd, temp)
     results = [None] * len(points)
     if key not in _speed:
-        first = sorted({next(index for index, point in enumerate(points) if point[0] == band)
-                        for band in PROBE_BANDS if any(point[0] == band for point in points)}) or [0]
-        guesses = [expected_frequency(*points[index], vdd) for index in first]
-        found = simulate([points[index] for index in first], [run_length(guess, cycles, slow) for guess in guesses],
-                         vdd, temp, folder, name + "_first", includes)
-        for index, result in zip(first, found):
-            results[index] = result
-        _speed[key] = band_speeds({points[index][0]: result["f"] / guess
-                                   for index, result, guess in zip(first, found, guesses)})
+        probes = sorted({next(index for index, point in enumerate(points) if point[0] == band)
+                         for band in PROBE_BANDS if any(point[0] == band for point in points)}) or [0]
+        guesses = {index: expected_frequency(*points[index], vdd) for index in probes}
+        lead = probes[0]
+        results[lead] = simulate([points[lead]], [run_length(guesses[lead], cycles, slow)], vdd, temp, folder,
+                                 name + "_first", includes)[0]
+        scale = results[lead]["f"] / guesses[lead]
+        bits = probes[1:]
+        if bits:
+            found = simulate([points[index] for index in bits],
+                             [run_length(scale * guesses[index], cycles, slow) for index in bits],
+                             vdd, temp, folder, name + "_bits", includes)
+            for index, result in zip(bits, found):
+                results[index] = result
+        _speed[key] = band_speeds({points[index][0]: results[index]["f"] / guesses[index] for index in probes})
     rest = [index for index, result in enumerate(results) if result is None]
     if rest:
         lengths = [run_length(_speed[key][points[index][0]] * expected_frequency(*points[index], vdd), cycles, slow)

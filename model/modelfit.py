@@ -1,5 +1,7 @@
 """Behavioural loop model: block fits at the corner, loop gain, and the model deck."""
 
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -582,6 +584,59 @@ def assemble(corner, blocks, table, searched, shapes, slope, residual, mismatch_
     return data
 
 
+# Sources whose change makes a shared fit stale
+SHARED_SOURCES = ("benches/*.py", "model/*.py", "model/*.va", "spice/*.spice")
+SHARED_FOLDER = ROOT / "build" / "shared_fits"
+
+
+def netlist_lines(path):
+    """A netlist's lines without comments, so the cells of two benches that differ only in their title compare equal."""
+    return [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
+
+
+def shared_key(kind, values):
+    """A digest of kind, values, the run's header and netlist and the project's sources, or None
+    outside signoff (no header or netlist set)."""
+    digest = hashlib.sha256(repr((kind, tuple(values))).encode())
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable)
+        if not path or not os.path.isfile(path):
+            return None
+        digest.update("\n".join(netlist_lines(path)).encode())
+    for pattern in SHARED_SOURCES:
+        for path in sorted(ROOT.glob(pattern)):
+            digest.update(path.name.encode() + path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def shared_fit(kind, values, make, folder=None):
+    """make() run once for the bench processes that ask for the same kind and values on the same
+    netlists and sources, so the model, loop and gain benches at a corner fit the blocks once and
+    the loop and gain benches share one search fit. The first process holds a lock while it makes
+    the dictionary, and the others wait and read the JSON it leaves.
+    """
+    key = shared_key(kind, values)
+    if key is None:
+        return make()
+    folder = Path(folder or SHARED_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = folder / f"{kind}_{key}.json"
+    with open(folder / f"{kind}_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.is_file():
+            try:
+                with open(result) as handle:
+                    return json.load(handle)
+            except (OSError, json.JSONDecodeError) as error:
+                raise FitError(f"cannot read the shared fit {result}: {error}")
+        data = make()
+        partial = result.with_suffix(".part")
+        with open(partial, "w") as handle:
+            json.dump(data, handle)
+        os.replace(partial, result)
+        return data
+
+
 def save_fit(folder, data):
     with open(Path(folder) / "fit.json", "w") as handle:
         json.dump(data, handle, indent=1)
@@ -589,7 +644,7 @@ def save_fit(folder, data):
 
 def make_fit(folder, vdd, temp, corner="tt"):
     """Every block run of the fit, written to folder/fit.json. Returns the dictionary."""
-    blocks = fit_blocks(folder, vdd, temp)
+    blocks = shared_fit("blocks", (vdd, temp), lambda: fit_blocks(folder, vdd, temp))
     vmid = blocks["vmid"]
 
     # every band at vmid, for the search
@@ -629,7 +684,7 @@ def make_search_fit(folder, vdd, temp, corner, divide):
     points of the band that the search ends in. The pump mismatch is the one at the pump code that
     the logic's table gives there. Returns the dictionary, marked partial.
     """
-    blocks = fit_blocks(folder, vdd, temp)
+    blocks = shared_fit("blocks", (vdd, temp), lambda: fit_blocks(folder, vdd, temp))
     vmid = blocks["vmid"]
 
     # bands at vmid as the search asks for them
@@ -651,6 +706,13 @@ def make_search_fit(folder, vdd, temp, corner, divide):
 
     code = logic_icp_code(band, divide)
     data = assemble(corner, blocks, table, [band], {band: shape}, slope, residual, code, partial=True)
+    save_fit(folder, data)
+    return data
+
+
+def search_fit(folder, vdd, temp, corner, divide):
+    """make_search_fit, shared by the bench processes that ask for the same one, in folder/fit.json."""
+    data = shared_fit("search", (vdd, temp, corner, divide), lambda: make_search_fit(folder, vdd, temp, corner, divide))
     save_fit(folder, data)
     return data
 

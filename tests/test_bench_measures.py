@@ -253,13 +253,12 @@ def test_run_points_scales_from_the_first_runs(monkeypatch, speed):
     assert all(result["cycles"] >= ring.CYCLES and result["steps_per_cycle"] >= ring.STEPS_PER_CYCLE
                for result in results)
 
-    # the first point of each probe band runs first, and only those far off the rough estimate run again
-    names = ["table_first", "table"] + (["table_again"] if speed != 1.0 else [])
+    # the first point alone, then the other probe band, and only the first run, far off the rough estimate, runs again
+    names = ["table_first", "table_bits", "table"] + (["table_again"] if speed != 1.0 else [])
     assert [call[0] for call in calls] == names
-    assert calls[0][1] == [(0, 0.45), (8, 0.87)]
-    assert calls[1][1] == [(15, 1.3), (0, 1.3)]
+    assert [call[1] for call in calls[:3]] == [[(0, 0.45)], [(8, 0.87)], [(15, 1.3), (0, 1.3)]]
     if speed != 1.0:
-        assert calls[-1][1] == [(0, 0.45), (8, 0.87)]
+        assert calls[-1][1] == [(0, 0.45)]
 
     # a later call at the same supply and temperature needs no first run
     ring.run_points(points[:1], 1.8, 27, "unused", "later", includes="")
@@ -288,8 +287,9 @@ def test_run_points_sizes_a_weak_bit_from_its_probe(monkeypatch):
     monkeypatch.setattr(ring, "_speed", {})
     points = [(band, vctrl) for band in range(16) for vctrl in (0.45, 1.3)]
     results = ring.run_points(points, 1.8, 27, "unused", "table", includes="")
-    assert [call[0] for call in calls] == ["table_first", "table", "table_again"]
-    assert calls[0][1] == [(0, 0.45), (1, 0.45), (2, 0.45), (4, 0.45), (8, 0.45)]
+    assert [call[0] for call in calls] == ["table_first", "table_bits", "table", "table_again"]
+    assert calls[0][1] == [(0, 0.45)]
+    assert calls[1][1] == [(1, 0.45), (2, 0.45), (4, 0.45), (8, 0.45)]
     assert calls[-1][1] == [(8, 0.45)]
     assert all(result["cycles"] >= ring.CYCLES for result in results)
 
@@ -318,7 +318,7 @@ def test_run_points_reruns_a_point_far_off_the_estimate(monkeypatch):
     monkeypatch.setattr(ring, "simulate", simulate)
     monkeypatch.setattr(ring, "_speed", {})
     results = ring.run_points([(0, 0.45), (8, 0.87), (15, 1.3)], 1.8, 27, "unused", "table", includes="")
-    assert [call[0] for call in calls] == ["table_first", "table", "table_again"]
+    assert [call[0] for call in calls] == ["table_first", "table_bits", "table", "table_again"]
     assert calls[-1][1] == [(15, 1.3)]
     assert results[2]["steps_per_cycle"] >= ring.STEPS_PER_CYCLE
 

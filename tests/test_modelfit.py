@@ -617,3 +617,71 @@ def test_next_guess_keeps_inside_the_bracket():
     assert guess == pytest.approx(0.9 + 0.3 * 300 / 350)
     # inside the bracket the Newton step stands
     assert modelfit.next_guess([(0.9, 600e6), (1.0, 880e6), (1.02, 890e6)], 900e6, 1.01, 500e6) == pytest.approx(1.04)
+
+
+# fits shared between bench processes
+
+@pytest.fixture
+def netlists(tmp_path, monkeypatch):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n.temp 27\n")
+    cells.write_text("* The cells of bench loop\n.subckt lf a b\nr1 a b 24k\n.ends lf\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return cells
+
+
+def counted(value):
+    calls = []
+
+    def make():
+        calls.append(1)
+        return {"r_ohm": value, "late": [1.5e-9, 1.25e-9]}
+    return make, calls
+
+
+def test_shared_fit_is_made_once_and_read_back_exactly(tmp_path, netlists):
+    make, calls = counted(0.1 + 0.2)
+    first = modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared")
+    # another bench's cells differ only in their title line
+    netlists.write_text(netlists.read_text().replace("bench loop", "bench gain"))
+    again = modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared")
+    assert calls == [1] and again == first and again["r_ohm"] == 0.1 + 0.2
+
+
+def test_shared_fit_is_made_again_for_other_netlists_or_values(tmp_path, netlists):
+    make, calls = counted(24e3)
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared")
+    modelfit.shared_fit("blocks", (1.71, 27.0), make, tmp_path / "shared")
+    modelfit.shared_fit("search", (1.8, 27.0), make, tmp_path / "shared")
+    netlists.write_text(netlists.read_text().replace("24k", "2.4k"))
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared")
+    assert len(calls) == 4
+
+
+def test_shared_fit_outside_signoff_is_made_every_time(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    make, calls = counted(24e3)
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared")
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared")
+    assert len(calls) == 2 and not (tmp_path / "shared").exists()
+
+
+def test_shared_fit_failure_leaves_nothing_to_read(tmp_path, netlists):
+    def broken():
+        raise SimulationError("fit_pump: no log written")
+    with pytest.raises(SimulationError):
+        modelfit.shared_fit("blocks", (1.8, 27.0), broken, tmp_path / "shared")
+    make, calls = counted(24e3)
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared")
+    assert calls == [1]
+
+
+def test_garbled_shared_fit_fails(tmp_path, netlists):
+    make, _ = counted(24e3)
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared")
+    for path in (tmp_path / "shared").glob("*.json"):
+        path.write_text('{"r_ohm": 24')
+    with pytest.raises(FitError):
+        modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared")
