@@ -174,12 +174,12 @@ def simulate(points, lengths, vdd, temp, folder, name, includes):
     return results
 
 
-def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=CYCLES):
+def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=CYCLES, by_bits=False):
     """Start the ring at every (band, vctrl) point, in one deck, and measure at least cycles periods.
 
-    The first call at a supply and temperature runs the first point of the lowest band in PROBE_BANDS
-    (or the first point) alone, then the first point of each other probe band sized from it, and the
-    rest are sized from all of them. A run that counted fewer
+    The first call at a supply and temperature runs the first point alone and sizes the rest from it.
+    With by_bits it runs the first point of the lowest band in PROBE_BANDS alone, then the first point
+    of each other probe band sized from it, and sizes the rest from the DAC bits' weights they give. A run that counted fewer
     periods, or took fewer than STEPS_PER_CYCLE steps a period, is rerun once sized from its own
     frequency.
     """
@@ -192,8 +192,10 @@ def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=
     key = (vdd, temp)
     results = [None] * len(points)
     if key not in _speed:
-        probes = sorted({next(index for index, point in enumerate(points) if point[0] == band)
-                         for band in PROBE_BANDS if any(point[0] == band for point in points)}) or [0]
+        probes = [0]
+        if by_bits:
+            probes = sorted({next(index for index, point in enumerate(points) if point[0] == band)
+                             for band in PROBE_BANDS if any(point[0] == band for point in points)}) or [0]
         guesses = {index: expected_frequency(*points[index], vdd) for index in probes}
         lead = probes[0]
         results[lead] = simulate([points[lead]], [run_length(guesses[lead], cycles, slow)], vdd, temp, folder,
@@ -348,7 +350,7 @@ def main():
 
     points = [(band, vctrl) for band in BANDS for vctrl in (VCTRL_LOW, vctrl_high)]
     points += [(0, vmid), (15, vmid)]
-    results = run_points(points, vdd, temp, folder, "table")
+    results = run_points(points, vdd, temp, folder, "table", by_bits=True)
     table = dict(zip(points, results))
     f_min = [table[(band, VCTRL_LOW)]["f"] for band in BANDS]
     f_max = [table[(band, vctrl_high)]["f"] for band in BANDS]

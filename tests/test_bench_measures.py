@@ -248,7 +248,7 @@ def test_run_points_scales_from_the_first_runs(monkeypatch, speed):
     monkeypatch.setattr(ring, "simulate", simulate)
     monkeypatch.setattr(ring, "_speed", {})
     points = [(0, 0.45), (15, 1.3), (8, 0.87), (0, 1.3)]
-    results = ring.run_points(points, 1.8, 27, "unused", "table", includes="")
+    results = ring.run_points(points, 1.8, 27, "unused", "table", includes="", by_bits=True)
     assert ring._speed[(1.8, 27)] == pytest.approx([speed] * 16)
     assert all(result["cycles"] >= ring.CYCLES and result["steps_per_cycle"] >= ring.STEPS_PER_CYCLE
                for result in results)
@@ -269,7 +269,7 @@ def test_run_points_without_a_probe_band_scales_from_the_first_point(monkeypatch
     simulate, calls = fake_simulate(lambda band, vctrl: 1.3 * ring.expected_frequency(band, vctrl, 1.8))
     monkeypatch.setattr(ring, "simulate", simulate)
     monkeypatch.setattr(ring, "_speed", {})
-    ring.run_points([(9, 0.9), (15, 1.3)], 1.8, 27, "unused", "fit", includes="")
+    ring.run_points([(9, 0.9), (15, 1.3)], 1.8, 27, "unused", "fit", includes="", by_bits=True)
     assert [call[1] for call in calls] == [[(9, 0.9)], [(15, 1.3)], [(9, 0.9)]]
     assert ring._speed[(1.8, 27)] == pytest.approx([1.3] * 16)
 
@@ -286,12 +286,22 @@ def test_run_points_sizes_a_weak_bit_from_its_probe(monkeypatch):
     monkeypatch.setattr(ring, "simulate", simulate)
     monkeypatch.setattr(ring, "_speed", {})
     points = [(band, vctrl) for band in range(16) for vctrl in (0.45, 1.3)]
-    results = ring.run_points(points, 1.8, 27, "unused", "table", includes="")
+    results = ring.run_points(points, 1.8, 27, "unused", "table", includes="", by_bits=True)
     assert [call[0] for call in calls] == ["table_first", "table_bits", "table", "table_again"]
     assert calls[0][1] == [(0, 0.45)]
     assert calls[1][1] == [(1, 0.45), (2, 0.45), (4, 0.45), (8, 0.45)]
     assert calls[-1][1] == [(8, 0.45)]
     assert all(result["cycles"] >= ring.CYCLES for result in results)
+
+
+def test_run_points_without_bits_scales_every_band_from_the_first_point(monkeypatch):
+    # the fits and the temperature bench keep the one scale of the first run
+    simulate, calls = fake_simulate(weak_bit)
+    monkeypatch.setattr(ring, "simulate", simulate)
+    monkeypatch.setattr(ring, "_speed", {})
+    ring.run_points([(0, 0.45), (1, 0.45), (8, 0.45)], 1.8, 27, "unused", "fit", includes="")
+    assert [call[1] for call in calls] == [[(0, 0.45)], [(1, 0.45), (8, 0.45)], [(8, 0.45)]]
+    assert ring._speed[(1.8, 27)] == pytest.approx([1.0] * 16)
 
 
 def test_band_speeds_known_answer():
@@ -318,7 +328,7 @@ def test_run_points_reruns_a_point_far_off_the_estimate(monkeypatch):
     monkeypatch.setattr(ring, "simulate", simulate)
     monkeypatch.setattr(ring, "_speed", {})
     results = ring.run_points([(0, 0.45), (8, 0.87), (15, 1.3)], 1.8, 27, "unused", "table", includes="")
-    assert [call[0] for call in calls] == ["table_first", "table_bits", "table", "table_again"]
+    assert [call[0] for call in calls] == ["table_first", "table", "table_again"]
     assert calls[-1][1] == [(15, 1.3)]
     assert results[2]["steps_per_cycle"] >= ring.STEPS_PER_CYCLE
 
