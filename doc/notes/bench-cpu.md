@@ -184,3 +184,64 @@ The ngspice CPU of that run, summed from the `.cpu` files and the benches' own c
 | DAC fault, ring bench rerun | 315 | 376 | 388 |
 
 The filter fault now reruns the gain bench instead (`benches/loop.py gain`), which makes only the loop bench's search fit and reads the crossover and margin at N = 15 there, in about 70 CPU-s a corner. It carries its own rows, gain_bandwidth and gain_margin, and the planted resistor takes its bandwidth to 0.679 MHz at ss. That saves about 28 CPU-minutes in the faults stage and costs about 3.5 in the spec stage, and it takes the three longest runs out of the faults stage, whose wall time had been set by the model bench at ff.
+
+## Operating points, the DAC fault's reruns and the shared fits
+
+The clean-clone CI run of 727ebe8 took 179.7 CPU-minutes and 35 min 46 s, and the settling deck's reltol of 1e-5 has since added about 4.7 CPU-minutes. Its ngspice CPU, summed from the `.cpu` files, was:
+
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| model | 667 | 697 | 747 |
+| pump, 8 samples | 576 | 605 | 622 |
+| loop | 555 | 509 | 567 |
+| buffer, 10 samples | 369 | 331 | 418 |
+| ring | 209 | 285 | 293 |
+| temperature | 162 | 175 | 255 |
+| gain | 91 | 101 | 119 |
+| divider | 39 | 56 | 53 |
+| DAC fault, ring bench rerun | 465 | 481 | 450 |
+| filter fault, gain bench rerun | 95 | 101 | 112 |
+
+Three kinds of work were paid twice or thrown away: the operating point of every ring run, the DAC fault's band table, which ran half its points again, and the search fit, which the loop and gain benches both made.
+
+### Operating points from nodesets
+
+Every transient starts from an operating point, and every `op` after an `alter` starts cold. On the ring decks ngspice's direct Newton fails there and falls back to dynamic gmin stepping, which took 1,022 Newton iterations in a one-point ring deck (tt, band 0 at 0.45 V) against 3,225 for its 736 time points. `spicerun.with_nodesets` now runs one `op` of a deck's circuit, with each `.ic` node held by a source as the transient's own operating point holds it, and gives the deck a `.nodeset` card for every node. The result is cached for the bench process by circuit text, so every later deck with the same circuit reuses it. The same run then took 7 iterations for its operating point, and 17 at band 15 and 1.3 V from the same cards (664 without them). The ring decks (`ring.run_points`, so the ring, model, loop, gain, temperature and divider benches) and the pump fit's 61 operating points use it.
+
+The operating point is the same within the Newton tolerance. Against the gmin-stepping one (tt, band 0 at vmid) the node voltages differ by at most 28 uV (the VI's transconductor gate), vgp by 7.7 uV and the supply current by 8 ppm. The pump fit's currents differ by at most 4.7 ppm, which moves the pump mismatch at code 9 from −79.2 to −82.8 ppm, and at every other code by less than 0.01 ppm. The fit's deck went from 22.1 to 13.7 CPU-s (tt, its op deck included), with gmin stepping in 9 of its 61 operating points.
+
+Ring frequencies moved by less than 2e-7, except band 0 at vmid, which went from 281.920 to 282.011 MHz (tt). That point counts only 7 periods at about 55 steps a period, and its time step sequence follows the start. The same run of the old bench with its time step changed by +0.1%, −0.1% and +0.3% gave 281.820, 281.948 and 281.896 MHz, so the move is of the size of the measurement's own discretization scatter. A ring start of 10 uV instead of 0 V gave 281.918 MHz.
+
+### The DAC fault's band table
+
+The first ring run of a bench process used to scale the rough estimate for every later run. Under `dac_leg_once` bands 8 to 15 carry 7 units fewer than the estimate assumes, so those runs ended too early and were run again, as were the headroom runs in band 15. The ring bench's band table (`run_points(..., by_bits=True)`) now runs band 0 at 0.45 V alone, then bands 1, 2, 4 and 8 sized from it, and `ring.band_speeds` turns those five runs into each DAC bit's weight in units and so into a speed for every band. Under the fault only band 8's probe runs again, and every later run is sized right. The fits and the temperature bench keep the one scale of their first run, so their runs are as they were.
+
+A first version ran the five probes in one deck on the rough estimate alone. At ss and ff all five then ran again (3,886 and 4,005 more data rows), because the estimate is about 15% off at those corners before any scale is known, so the probes are now sized from the first run.
+
+### Shared fits
+
+The loop and gain benches both made the same search fit of the blocks at N = 15, and the model bench made the same pump, filter and PFD fit as both. `modelfit.shared_fit` now makes such a fit once for the bench processes that ask for it with the same arguments, netlists (less their comment lines, which name the bench) and project sources. The first process holds a lock in `build/shared_fits/` while it makes the fit and leaves it as JSON, and the others wait and read it. Under `signoff run` the loop and gain benches at a corner therefore share one search fit, and the model bench the block fit. A bench run alone, or under a fault whose patch changes a netlist, makes its own. A JSON float reads back exactly, so the bench that reads the fit prints the same figures as the one that made it.
+
+## Results
+
+Runs are `signoff sim` of one bench at one corner on 29d9dc8 (the ring bench's runs are those of 35a3cd6, whose ring bench is the same). "Paired" means that the before and after runs were started together. Figures that are not listed printed the same digits before and after.
+
+| Bench and corner | Before (s) | After (s) | Data rows before | after | Runs |
+|---|---|---|---|---|---|
+| ring, tt (nodesets only) | 238.6 | 182.8 | 23,318 | 23,319 | paired |
+| ring, tt | 209 | 147 | 23,318 | 23,296 | CI run, lighter load after |
+| ring, ss | 285 | 210 | 24,637 | 24,632 | CI run |
+| DAC fault, ring bench at ff | 450 | 323 | 42,451 | 26,740 | CI run |
+| loop, ss | 555.8 | 494.0 | | | paired against a4be066 |
+| loop's fit, ss | 92.6 | 65.2 | 11,819 | 11,819 | the same pair |
+| gain, ss, beside the loop bench | 101 | 0.1 | 11,819 | 0 | CI run |
+
+| Figure | Before | After |
+|---|---|---|
+| ring.f0_vmid_mhz, tt | 281.9 | 282.0 |
+| ring.f15_vmid_mhz, ss | 835.5 | 835.6 |
+| ring.overlap_pct under the DAC fault, ff | −100.0 | −100.0 |
+| loop.spe_slope_ps, ss | 0.0475 | 0.0505 |
+| loop.agree_pct, ss | 13.94 | 13.95 |
+
+Every other row of the ring bench at tt and ss and of the gain bench at ss printed the same digits, and so did loop.spe_ps (30.14 ps), loop.locked and loop.power_mw at ss. The DAC fault still fails band_overlap, its frequencies moved by at most 0.2 MHz, and its VRING and source margin printed the same. spe_slope_ps follows the fit's last digits (here the pump mismatch's 1.1 ppm and f_preset's 2.4 ppm): the settling-tail note gives 0.040 for the same deck and corner on an earlier fit, so 0.003 is inside that scatter.
