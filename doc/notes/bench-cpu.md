@@ -231,10 +231,14 @@ Runs are `signoff sim` of one bench at one corner on 29d9dc8 (the ring bench's r
 | ring, tt (nodesets only) | 238.6 | 182.8 | 23,318 | 23,319 | paired |
 | ring, tt | 209 | 147 | 23,318 | 23,296 | CI run, lighter load after |
 | ring, ss | 285 | 210 | 24,637 | 24,632 | CI run |
+| ring, ff | 293 | 258 | 26,342 | 26,680 | CI run |
 | DAC fault, ring bench at ff | 450 | 323 | 42,451 | 26,740 | CI run |
 | loop, ss | 555.8 | 494.0 | | | paired against a4be066 |
 | loop's fit, ss | 92.6 | 65.2 | 11,819 | 11,819 | the same pair |
 | gain, ss, beside the loop bench | 101 | 0.1 | 11,819 | 0 | CI run |
+| gain, tt, alone | 71.9 | 60.9 | | | paired, before with a 0.1% finer ring step |
+| model, tt | 667 | 506 | | | CI run |
+| temperature, tt | 162 | 123 | 16,945 | 16,944 | CI run |
 
 | Figure | Before | After |
 |---|---|---|
@@ -243,5 +247,51 @@ Runs are `signoff sim` of one bench at one corner on 29d9dc8 (the ring bench's r
 | ring.overlap_pct under the DAC fault, ff | −100.0 | −100.0 |
 | loop.spe_slope_ps, ss | 0.0475 | 0.0505 |
 | loop.agree_pct, ss | 13.94 | 13.95 |
+| ring.f0_vmid_mhz, ff | 353.5 | 353.4 |
+| ring.f15_vmid_mhz, ff | 1355.7 | 1355.8 |
+| ring.vring_v, ff | 1.119 | 1.118 |
+| temperature.hold_margin_mv, tt | 263.4 | 263.3 |
+| model.bw8_mhz, tt | 2.140 | 2.143 |
+| model.pm8_deg, tt | 64.44 | 64.43 |
+| model.bw15_mhz, tt | 2.334 | 2.331 |
+| model.pm15_deg, tt | 63.66 | 63.68 |
+| model.pm_held_deg, tt | 63.40 | 63.41 |
+| model.rj_ps, tt | 4.370 | 4.371 |
+| model.ripple_jitter_ps, tt | 71.721 | 71.448 |
+| model.supply_sensitivity_per_v, tt | 0.0705 | 0.0701 |
 
 Every other row of the ring bench at tt and ss and of the gain bench at ss printed the same digits, and so did loop.spe_ps (30.14 ps), loop.locked and loop.power_mw at ss. The DAC fault still fails band_overlap, its frequencies moved by at most 0.2 MHz, and its VRING and source margin printed the same. spe_slope_ps follows the fit's last digits (here the pump mismatch's 1.1 ppm and f_preset's 2.4 ppm): the settling-tail note gives 0.040 for the same deck and corner on an earlier fit, so 0.003 is inside that scatter.
+
+The model bench's figures move because its fit's ring runs now start from a slightly different operating point, and a fitted gain is a difference of two ring frequencies 80 mV apart, so 1e-4 of scatter in a frequency becomes about 0.15% in Kvco. kvco15_mhz_per_v went from 631.14 to 630.42 MHz/V at tt, and the crossovers and margins followed it. To size that scatter, the gain bench (the same search fit) was run at tt on the old code with every ring step made 0.1% finer, against its CI figures, and on the new code alone:
+
+| Gain bench, tt | Old code (CI) | Old code, step 0.1% finer | New code |
+|---|---|---|---|
+| kvco_mhz_per_v | 631.06 | 633.26 | 630.55 |
+| vctrl_lock_v | 0.90547 | 0.90530 | 0.90550 |
+| bw15_mhz | 2.333 | 2.341 | 2.332 |
+| pm15_deg | 63.67 | 63.63 | 63.67 |
+
+The new code's move is a quarter of what a 0.1% change in the ring step gives, so it is well inside the fit's own scatter. The jitter runs are not changed, but they run at the lock voltage, which moved by 0.1 mV. supply_sensitivity_per_v is the log ratio of two ring runs 20 mV of supply apart, so its move of 0.0004/V is 8 ppm between two frequencies, far below the 1e-4 shown above, and ripple_jitter_ps follows it. lock_us, fw_locked, fw_exhaust_reported, top_start_locked and bw_held_mhz printed the same.
+
+### Saving per bench and corner
+
+The seconds below are estimates for a CI run on the load of 727ebe8's, taken from the CI figures and the cuts measured above (about 23% of a ring run's CPU from the nodesets, the DAC fault's time points, and the fits that are no longer made twice).
+
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| ring | −48 | −65 | −67 |
+| DAC fault, ring bench | −255 | −240 | −200 |
+| gain, beside the loop bench | −91 | −101 | −119 |
+| filter fault, gain bench | −25 | −27 | −30 |
+| loop | −27 | −27 | −30 |
+| model (its ring runs, pump fits and one block fit of the three) | −110 | −115 | −120 |
+| temperature | −15 | −15 | −25 |
+| divider (its one ring run now also pays the op deck) | +1.5 | +1.5 | +1.5 |
+
+That is about 1,550 CPU-s, or 26 CPU-minutes, of the 184 that `make test` would take with the settling deck at 1e-5, so it should take about 158. The faults stage's longest run, the DAC fault's ring bench at ff, falls from 42,451 to 26,740 data rows. The pump and buffer benches were left as they were, because their decks change their circuit text from run to run, so each would need its own op deck, and their mismatch samples were not rerun.
+
+## Tried and left out (nodesets and sharing)
+
+- Nodesets for the jitter estimate's sensitivity runs. The supply sensitivity is a difference of 8 ppm between two runs, so any move in their start would show in the row, and their five operating points are about 3% of the run.
+- Sharing the model bench's full fit with the loop and gain benches. The loop's search fit holds the same points, but the model runs them in other decks with other steps, so the figures would have moved by the fit's scatter in every bench.
+
