@@ -231,14 +231,14 @@ Runs are `signoff sim` of one bench at one corner on 29d9dc8 (the ring bench's r
 | ring, tt (nodesets only) | 238.6 | 182.8 | 23,318 | 23,319 | paired |
 | ring, tt | 209 | 147 | 23,318 | 23,296 | CI run, lighter load after |
 | ring, ss | 285 | 210 | 24,637 | 24,632 | CI run |
-| ring, ff | 293 | 258 | 26,342 | 26,680 | CI run |
+| ring, ff | 293 | 258 | 26,342 | 26,310 | CI run |
 | DAC fault, ring bench at ff | 450 | 323 | 42,451 | 26,740 | CI run |
 | loop, ss | 555.8 | 494.0 | | | paired against a4be066 |
 | loop's fit, ss | 92.6 | 65.2 | 11,819 | 11,819 | the same pair |
 | gain, ss, beside the loop bench | 101 | 0.1 | 11,819 | 0 | CI run |
 | gain, tt, alone | 71.9 | 60.9 | | | paired, before with a 0.1% finer ring step |
 | model, tt | 667 | 506 | | | CI run |
-| temperature, tt | 162 | 123 | 16,945 | 16,944 | CI run |
+| temperature, tt | 162 | 123 | 15,569 | 15,571 | CI run |
 
 | Figure | Before | After |
 |---|---|---|
