@@ -220,7 +220,7 @@ A first version ran the five probes in one deck on the rough estimate alone. At 
 
 ### Shared fits
 
-The loop and gain benches both made the same search fit of the blocks at N = 15, and the model bench made the same pump, filter and PFD fit as both. `modelfit.shared_fit` now makes such a fit once for the bench processes that ask for it with the same arguments, netlists (less their comment lines, which name the bench) and project sources. The first process holds a lock in `build/shared_fits/` while it makes the fit and leaves it as JSON, and the others wait and read it. Under `signoff run` the loop and gain benches at a corner therefore share one search fit, and the model bench the block fit. A bench run alone, or under a fault whose patch changes a netlist, makes its own. A JSON float reads back exactly, so the bench that reads the fit prints the same figures as the one that made it. In the ss run below the gain bench started 20 s after the loop bench, waited 28 s for its fit and then took 0.1 CPU-s of ngspice. The key holds neither the ngspice nor the PDK version, so after an update of either `build/shared_fits/` must be removed by hand. A fresh clone has none.
+The loop and gain benches both made the same search fit of the blocks at N = 15, and the model bench made the same pump, filter and PFD fit as both. `modelfit.shared_fit` now makes such a fit once for the bench processes that ask for it with the same arguments, netlists (less their comment lines, which name the bench) and project sources. The first process holds a lock in `build/shared_fits/` while it makes the fit and leaves it as JSON, and the others wait and read it. Under `signoff run` the loop and gain benches at a corner therefore share one search fit, and the model bench the block fit. A bench run alone, or under a fault whose patch changes a netlist, makes its own. A JSON float reads back exactly, so the bench that reads the fit prints the same figures as the one that made it. In the ss run below the gain bench, started 20 s after the loop bench, ended 48 s later with 0.1 CPU-s of ngspice. The key holds neither the ngspice nor the PDK version, so after an update of either `build/shared_fits/` must be removed by hand. A fresh clone has none.
 
 ## Results
 
