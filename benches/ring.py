@@ -178,17 +178,17 @@ def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=
     """Start the ring at every (band, vctrl) point, in one deck, and measure at least cycles periods.
 
     The first call at a supply and temperature runs the first point alone and sizes the rest from it.
-    With by_bits it runs the first point of the lowest band in PROBE_BANDS alone, then the first point
-    of each other probe band sized from it, and sizes the rest from the DAC bits' weights they give. A run that counted fewer
-    periods, or took fewer than STEPS_PER_CYCLE steps a period, is rerun once sized from its own
-    frequency.
+    With by_bits it runs the first point of the lowest band in PROBE_BANDS alone, then the first
+    point of each other probe band sized from it, and sizes the rest from the DAC bits' weights they
+    give. A run that counted fewer periods, or took fewer than STEPS_PER_CYCLE steps a period, is
+    rerun once sized from its own frequency.
     """
     if includes is None:
         includes = spicerun.include_lines()
     points = list(points)
 
-    # The first run, on the rough estimate alone, scales the probes of the other DAC bits, and
-    # those size every later run
+    # The first run, on the rough estimate alone, scales the probes of the other DAC bits (if any),
+    # and those size every later run
     key = (vdd, temp)
     results = [None] * len(points)
     if key not in _speed:
