@@ -19,42 +19,42 @@ The datasheet (`doc/datasheet.md`) gives the pins, registers, bring-up sequence,
 
 ## Results
 
-The figures below come from `signoff run` on both configurations in the clean-clone CI run of 1ba1049, at the three corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). They are the specification's rows, then the project's rows on the current path and the repairs of the design review, and the drawn core's own row. The datasheet holds every row. A figure in bold misses its limit and stands on the pending list. The source column says where a figure comes from: the extracted layout (the drawn ring core's extraction, with the other blocks as schematics), the schematic (transistors with junction areas and estimated wire loads), or the behavioural model fitted at that corner to blocks that include the extracted ring.
+The figures below come from `signoff run` on both configurations in the clean-clone CI run of 5350487, at the three corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). They are the specification's rows, then the project's rows on the current path and the repairs of the design review, and the drawn core's own row. The datasheet holds every row. A figure in bold misses its limit and stands on the pending list. The source column says where a figure comes from: the extracted layout (the drawn ring core's extraction, with the other blocks as schematics), the schematic (transistors with junction areas and estimated wire loads), or the behavioural model fitted at that corner to blocks that include the extracted ring.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at 0.45 V (MHz) | ≤ 400 | 209.4 | 166.9 | 265.2 | extracted layout, ring bench |
-| Highest frequency, band 15 at vdd − 0.5 V (MHz) | ≥ 750 | 1433.2 | 1110.8 | 1860.4 | extracted layout, ring bench |
+| Lowest frequency, band 0 at 0.45 V (MHz) | ≤ 400 | 209.4 | 166.9 | 265.3 | extracted layout, ring bench |
+| Highest frequency, band 15 at vdd − 0.5 V (MHz) | ≥ 750 | 1432.4 | 1110.7 | 1859.7 | extracted layout, ring bench |
 | Least band overlap (%) | ≥ 10 | 75.3 | 76.5 | 75.2 | extracted layout, ring bench |
 | Random jitter at 750 MHz, 10 kHz to 25 MHz (ps) | ≤ 12 (ss), stretch ≤ 10 (tt) | 4.371 | 5.959 | – | model, estimate |
-| Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 71.40 | 80.01 | 93.79 | model, estimate |
+| Jitter for 20 mV of ripple at 1 MHz (ps) | printed | 71.45 | 79.41 | 95.92 | model, estimate |
 | Power at 750 MHz (mW) | ≤ 14 (tt) | 4.024 | – | – | extracted layout, loop's transistor run |
-| Reference spur at 750 MHz, worst of 8 mismatch samples (dBc) | ≤ −35 | −90.86 | −91.93 | −95.84 | extracted layout (Kvco), pump bench |
-| Static phase error (ps) | ≤ 150 | 22.04 | 30.27 | 19.48 | schematic, loop's settling run |
-| Bandwidth at N = 8 and 15 (MHz) | 1.5 to 3.5 | 2.148, 2.344 | 1.907, 1.766 | 2.670, 2.491 | model |
-| Phase margin at N = 8 and 15 (°) | ≥ 50 | 64.41, 63.62 | 64.92, 65.63 | 62.53, 63.05 | model |
+| Reference spur at 750 MHz, worst of 8 mismatch samples (dBc) | ≤ −35 | −90.85 | −91.93 | −95.66 | extracted layout (Kvco), pump bench |
+| Static phase error (ps) | ≤ 150 | 21.92 | 30.14 | 20.32 | schematic, loop's settling run |
+| Bandwidth at N = 8 and 15 (MHz) | 1.5 to 3.5 | 2.143, 2.331 | 1.908, 1.769 | 2.663, 2.498 | model |
+| Phase margin at N = 8 and 15 (°) | ≥ 50 | 64.43, 63.68 | 64.92, 65.62 | 62.55, 63.03 | model |
 | Cold start to lock, bring-up code (µs) | ≤ 25 | 8.50 | 8.66 | 8.50 | model |
 | clk_out duty cycle at 750 MHz, over 10 mismatch samples (%) | 45 to 55 | 47.57 to 48.54 | 47.66 to 48.93 | 47.77 to 48.63 | extracted layout, buffer bench |
 | Loop locked on transistors at 750 MHz, N = 15 | 1 | 1 | 1 | 1 | loop, both runs |
-| Model against transistors, phase step (%) | ≤ 20 | 12.87 | 13.89 | 12.20 | model against the loop's transistor run |
+| Model against transistors, phase step (%) | ≤ 20 | 12.33 | 13.95 | 10.96 | model against the loop's transistor run |
 | Bring-up code locks at N = 8 and 15, and reports an exhausted search | 1, 1 | 1, 1 | 1, 1 | 1, 1 | model |
 | Logic bench failed checks, exhaust flagged, reset unknowns | 0, 1, 0 | 0, 1, 0 | – | – | Icarus |
 | Logic after the stock flow: violations, setup and hold slack (ns), derate (%) | 0, ≥ 0, ≥ 0, ≥ 5 | 0, 0.315, 0.086, 5.0 | – | – | OpenROAD flow, its slow and fast corners |
-| d ln f/d vdd at 750 MHz, current path and ring free (1/V) | ≤ 0.05 | **0.0705** | **0.0603** | **0.0982** | extracted layout, model bench's pair at vdd ± 10 mV |
+| d ln f/d vdd at 750 MHz, current path and ring free (1/V) | ≤ 0.05 | **0.0701** | **0.0599** | **0.1008** | extracted layout, model bench's pair at vdd ± 10 mV |
 | Largest d ln I/d vdd of the bias's unit currents, 1.71 to 1.89 V (1/V) | ≤ 0.05 | 0.0337 | 0.0400 | 0.0341 | schematic, bias bench |
 | Fractional I_core noise at 1 MHz, VI and source (1e-15/Hz) | ≤ 1.2 | 0.542 | 0.868 | 0.381 | schematic, noise bench |
 | VI sinks' least V_DS − V_DSAT, 0.45 V to vdd − 0.5 V (V) | ≥ 0.1 | 0.184 | 0.176 | 0.219 | schematic, noise bench |
-| UP to DN, 0.45 V to vdd − 0.4 V, worst of 8 samples (%) | ≤ 5 | 2.58 | 2.39 | 2.73 | schematic, pump bench (the row held tt alone in this run, ss and ff as the bench printed them) |
-| Held band: least room of the bandwidth (MHz), least margin (°) | 1.5 to 3.5, ≥ 50 | 1.721, 63.45 | 1.705, 63.62 | 1.619, 61.64 | model, held locks from ring runs at both extremes |
+| UP to DN, 0.45 V to vdd − 0.4 V, worst of 8 samples (%) | ≤ 5 | 2.58 | 2.39 | 2.73 | schematic, pump bench |
+| Held band: least room of the bandwidth (MHz), least margin (°) | 1.5 to 3.5, ≥ 50 | 1.719, 63.41 | 1.702, 63.25 | 1.616, 61.62 | model, held locks from ring runs at both extremes |
 | Loop locks from vctrl at vdd − 0.4 V | 1 | 1 | 1 | 1 | model |
 | Buffer current with en low, worst of 10 samples (µA) | ≤ 10 | 0.0021 | 0.034 | 0.0005 | schematic, buffer bench |
 | Ring core alone, band 15 over band 0 at one gate voltage | ≥ 1.875 | 3.810 | 3.575 | 3.947 | extracted layout, ringcore bench |
 
 The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error comes from the settling run, and the power and the model's agreement from the transistor run.
 
-The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The supply-ripple figure follows the ring's supply sensitivity, which fell from 0.365/V at tt to 0.0705/V when the gate line was raised, the legs were cascoded and the bias's sinks were cascoded, but still misses the project's 0.05/V (`doc/notes/vi-supply-rejection.md`).
+The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The supply-ripple figure follows the ring's supply sensitivity, which fell from 0.365/V at tt to 0.0701/V when the gate line was raised, the legs were cascoded and the bias's sinks were cascoded, but still misses the project's 0.05/V (`doc/notes/vi-supply-rejection.md`).
 
-In the clean-clone CI run of 6142972, with an empty HOME, `make test` took 181.5 CPU-minutes and the whole of `.ci/run` 35 min 4 s on 8 cores, both just over the 180 CPU-minute and 35-minute lines (listed as ci_budget). The filter fault reruns the short gain bench, and the longest remaining run is the DAC fault's ring bench at ff.
+In the clean-clone CI run of 5350487, with an empty HOME, `make test` took 173.2 CPU-minutes and the whole of `.ci/run` 33 min 30 s on 8 cores, against the 180 CPU-minute and 35-minute lines. The ring runs start their operating points from nodesets, the ring bench sizes its band table from the DAC bits' measured weights, and the loop, gain and model benches at a corner share one fit of the blocks (`doc/notes/bench-cpu.md`). The filter fault reruns the short gain bench.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 

@@ -89,28 +89,28 @@ The sign-off corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and
 ## Performance
 
 <!-- results table: written by tools/datasheet_table.py -->
-Figures of the clean-clone CI run of 6142972 (`make test`, tt, ss and ff; the least to the greatest of the samples where a row has a mismatch run).
+Figures of the clean-clone CI run of 5350487.
 
 | Row | What | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency reached, over all bands | ≤ 400 MHz | 209.4 | 166.9 | 265.2 | extracted ring, other blocks schematic (ring bench) |
-| range_high | highest frequency reached, over all bands | ≥ 750 MHz | 1433 | 1111 | 1860 | extracted ring, other blocks schematic (ring bench) |
+| range_low | lowest frequency reached, over all bands | ≤ 400 MHz | 209.4 | 166.9 | 265.3 | extracted ring, other blocks schematic (ring bench) |
+| range_high | highest frequency reached, over all bands | ≥ 750 MHz | 1432 | 1111 | 1860 | extracted ring, other blocks schematic (ring bench) |
 | band_overlap | least overlap of adjacent bands, as a share of a band's span | ≥ 10 % | 75.3 | 76.5 | 75.2 | extracted ring, other blocks schematic (ring bench) |
 | jitter | integrated random jitter at 750 MHz, 10 kHz to 25 MHz | ≤ 12 ps | – | 5.959 | – | model fitted at the corner, estimate (model bench) |
 | jitter_typical | integrated random jitter at 750 MHz, typical corner | ≤ 10 ps (stretch) | 4.371 | – | – | model fitted at the corner, estimate (model bench) |
-| ripple_jitter | jitter for 20 mV of supply ripple at 1 MHz, printed | printed (stretch) | 71.4 | 80.01 | 93.79 | model fitted at the corner, estimate (model bench) |
+| ripple_jitter | jitter for 20 mV of supply ripple at 1 MHz, printed | printed (stretch) | 71.45 | 79.41 | 95.92 | model fitted at the corner, estimate (model bench) |
 | power | power at 750 MHz, whole loop in lock | ≤ 14 mW | 4.024 | – | – | transistors, extracted ring (loop bench) |
-| spur | reference spur at 750 MHz | ≤ −35 dBc | −109 to −90.86 | −100.3 to −91.93 | −115.1 to −95.84 | schematic pump and filter, extracted ring's gain (pump bench) |
-| static_phase_error | static phase error at the PFD inputs, magnitude | ≤ 150 ps | 22.04 | 30.27 | 19.48 | loop bench's settling run: transistor bias, pfd, cp and lf with the fitted oscillator and divider |
-| bandwidth_n8 | loop bandwidth at N = 8 | 1.5 to 3.5 MHz | 2.148 | 1.907 | 2.67 | model fitted at the corner (model bench) |
-| bandwidth_n15 | loop bandwidth at N = 15 | 1.5 to 3.5 MHz | 2.344 | 1.766 | 2.491 | model fitted at the corner (model bench) |
-| phase_margin_n8 | phase margin at N = 8 | ≥ 50 deg | 64.41 | 64.92 | 62.53 | model fitted at the corner (model bench) |
-| phase_margin_n15 | phase margin at N = 15 | ≥ 50 deg | 63.62 | 65.63 | 63.05 | model fitted at the corner (model bench) |
+| spur | reference spur at 750 MHz | ≤ −35 dBc | −108.3 to −90.85 | −100.2 to −91.93 | −115 to −95.66 | schematic pump and filter, extracted ring's gain (pump bench) |
+| static_phase_error | static phase error at the PFD inputs, magnitude | ≤ 150 ps | 21.92 | 30.14 | 20.32 | loop bench's settling run: transistor bias, pfd, cp and lf with the fitted oscillator and divider |
+| bandwidth_n8 | loop bandwidth at N = 8 | 1.5 to 3.5 MHz | 2.143 | 1.908 | 2.663 | model fitted at the corner (model bench) |
+| bandwidth_n15 | loop bandwidth at N = 15 | 1.5 to 3.5 MHz | 2.331 | 1.769 | 2.498 | model fitted at the corner (model bench) |
+| phase_margin_n8 | phase margin at N = 8 | ≥ 50 deg | 64.43 | 64.92 | 62.55 | model fitted at the corner (model bench) |
+| phase_margin_n15 | phase margin at N = 15 | ≥ 50 deg | 63.68 | 65.62 | 63.03 | model fitted at the corner (model bench) |
 | cold_start | cold start to lock, driven by the bring-up code | ≤ 25 us | 8.5 | 8.66 | 8.5 | model fitted at the corner (model bench) |
 | duty | output duty cycle at 750 MHz | 45 to 55 % | 47.57 to 48.54 | 47.66 to 48.93 | 47.77 to 48.63 | extracted ring, other blocks schematic (buffer bench) |
 | lock_typical | whole loop on transistors reaches and holds lock at 750 MHz, typical corner | ≥ 1 | 1 | – | – | transistors, extracted ring (loop bench) |
 | lock_corners | whole loop on transistors reaches and holds lock at 750 MHz | ≥ 1 | 1 | 1 | 1 | transistors, extracted ring (loop bench) |
-| model_agreement | largest gap between the model's and the transistors' phase-step responses, as a share of the step | ≤ 20 % | 12.87 | 13.89 | 12.2 | transistors, extracted ring (loop bench) |
+| model_agreement | largest gap between the model's and the transistors' phase-step responses, as a share of the step | ≤ 20 % | 12.33 | 13.95 | 10.96 | transistors, extracted ring (loop bench) |
 | firmware_lock | the bring-up code locks the model at N = 8 and N = 15 | ≥ 1 | 1 | 1 | 1 | model fitted at the corner (model bench) |
 | firmware_exhaust | the bring-up code reports failure when the band search runs out of codes | ≥ 1 | 1 | 1 | 1 | model fitted at the corner (model bench) |
 | logic_bench | failed checks in the logic's self-checking bench, closed around the model | ≤ 0 | 0 | – | – | RTL in Icarus (logic bench) |
@@ -120,11 +120,11 @@ Figures of the clean-clone CI run of 6142972 (`make test`, tt, ss and ff; the le
 | flow_setup | worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.3147 | – | – | stock OpenROAD flow (flow bench) |
 | flow_hold | worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.0863 | – | – | stock OpenROAD flow (flow bench) |
 | flow_derate | on-chip variation derate that the timer reports it applied | ≥ 5 % | 5 | – | – | stock OpenROAD flow (flow bench) |
-| band0_vmid | band 0 at vctrl = vmid, so the search never needs the compliance edges | ≤ 377 MHz | 282 | 229.8 | 353.5 | extracted ring, other blocks schematic (ring bench) |
-| band15_vmid | band 15 at vctrl = vmid | ≥ 795 MHz | 1064 | 835.5 | 1356 | extracted ring, other blocks schematic (ring bench) |
+| band0_vmid | band 0 at vctrl = vmid, so the search never needs the compliance edges | ≤ 377 MHz | 282 | 229.8 | 353.4 | extracted ring, other blocks schematic (ring bench) |
+| band15_vmid | band 15 at vctrl = vmid | ≥ 795 MHz | 1064 | 835.6 | 1356 | extracted ring, other blocks schematic (ring bench) |
 | vring_headroom | core node voltage at 940 MHz | ≤ 1.26 V | – | 1.079 | – | extracted ring, other blocks schematic (ring bench) |
 | source_saturation | the current source's V_SD - V_DSAT at 940 MHz | ≥ 0.1 V | 0.145 | 0.14 | 0.137 | extracted ring, other blocks schematic (ring bench) |
-| band_temperature | least distance of vctrl inside 0.45 V to vdd - 0.5 V when the band chosen at vmid at -40 C is held at 125 C and the reverse, at N = 8 and 15 | ≥ 50 mV | 264.5 | 221.5 | 305.4 | extracted ring, other blocks schematic (temperature bench) |
+| band_temperature | least distance of vctrl inside 0.45 V to vdd - 0.5 V when the band chosen at vmid at -40 C is held at 125 C and the reverse, at N = 8 and 15 | ≥ 50 mV | 263.3 | 220.7 | 305.4 | extracted ring, other blocks schematic (temperature bench) |
 | divider_counts | moduli of 8 to 15 that count wrong at 1.3 times the ring's fastest frequency, from a ring run at the same corner | ≤ 0 | 0 | 0 | 0 | schematic (divider bench) |
 | buffer_off_current | the buffer's supply current with en low, from an operating point with tap held low as a stopped ring leaves it | ≤ 10 uA | 0.001701 to 0.002082 | 0.02886 to 0.03401 | 0.0004067 to 0.0004838 | extracted ring, other blocks schematic (buffer bench) |
 | preset_settled | vctrl's distance from vmid at the first band count, from every node at 0 V | ≤ 10 mV | 0.0012 | 0.0061 | 0.0001 | schematic (preset bench) |
@@ -137,15 +137,15 @@ Figures of the clean-clone CI run of 6142972 (`make test`, tt, ss and ff; the le
 | vi_current_noise | fractional I_core noise density at 1 MHz from the VI and the source legs, band 10 at vmid | ≤ 1.2 1e-15/Hz | 0.5421 | 0.8676 | 0.3805 | schematic, .noise (noise bench) |
 | vi_sink_margin | least V_DS - V_DSAT of the VI's gate-line sinks | ≥ 0.1 V | 0.1836 | 0.1759 | 0.2187 | schematic, .noise (noise bench) |
 | preset_unit_current | I_unit's distance from its settled value over the first band count, from every node at 0 V | ≤ 1 % | 0.1059 | 0.6553 | 0.0404 | schematic (preset bench) |
-| spe_settled | slope of the phase error over the last 10 reference cycles of the settling run, ps per cycle | −0.1 to 0.1 ps | 0.0069 | 0.0571 | −0.0077 | loop bench's settling run |
-| supply_sensitivity | d ln f / d vdd at 750 MHz and N = 15 in the band the search picks, from ring runs at vdd - 10 mV and vdd + 10 mV with bias, vi, ring_osc and the buffer free | −0.05 to 0.05 1/V | 0.0705 | 0.0603 | 0.0982 | extracted ring, bias, vi and buffer schematic, free-running pair at vdd ± 10 mV (model bench) |
-| bandwidth_held | crossover with the least room of the four cases at N = 8 and 15, band chosen at -40 C held at 125 C and the reverse, at the lock voltage found on ring runs there | 1.5 to 3.5 MHz | 1.721 | 1.705 | 1.619 | model fitted at the corner, held lock from ring runs at both temperature extremes (model bench) |
-| phase_margin_held | least phase margin of the same four cases | ≥ 50 deg | 63.45 | 63.62 | 61.64 | model fitted at the corner, held lock from ring runs at both temperature extremes (model bench) |
+| spe_settled | slope of the phase error over the last 10 reference cycles of the settling run, ps per cycle | −0.1 to 0.1 ps | 0.0092 | 0.0505 | 0.0026 | loop bench's settling run |
+| supply_sensitivity | d ln f / d vdd at 750 MHz and N = 15 in the band the search picks, from ring runs at vdd - 10 mV and vdd + 10 mV with bias, vi, ring_osc and the buffer free | −0.05 to 0.05 1/V | 0.0701 | 0.0599 | 0.1008 | extracted ring, bias, vi and buffer schematic, free-running pair at vdd ± 10 mV (model bench) |
+| bandwidth_held | crossover with the least room of the four cases at N = 8 and 15, band chosen at -40 C held at 125 C and the reverse, at the lock voltage found on ring runs there | 1.5 to 3.5 MHz | 1.719 | 1.702 | 1.616 | model fitted at the corner, held lock from ring runs at both temperature extremes (model bench) |
+| phase_margin_held | least phase margin of the same four cases | ≥ 50 deg | 63.41 | 63.25 | 61.62 | model fitted at the corner, held lock from ring runs at both temperature extremes (model bench) |
 | top_start | the loop at N = 15 in the cold start's band and code, with vctrl and vc1 starting at vdd - 0.4 V and the pump as fitted over vctrl, locks within 10 us | ≥ 1 | 1 | 1 | 1 | model fitted at the corner (model bench) |
 | cosim_lock | with fb aligned to ref, the bring-up code in the d_cosim harness reads lock and returns success | ≥ 1 | 1 | – | – | RTL and bring-up code in ngspice (cosim bench) |
 | cosim_exhaust | with fb slow in every band, the bring-up code in the d_cosim harness returns a failure after cal_fail | ≥ 1 | 1 | – | – | RTL and bring-up code in ngspice (cosim bench) |
-| gain_bandwidth | loop bandwidth at N = 15 in the band that the search picks, from the model's search fit of the blocks at the corner | 1.5 to 3.5 MHz | 2.341 | 1.768 | 2.493 | model's search fit at the corner (gain bench) |
-| gain_margin | phase margin at N = 15 in the band that the search picks, from the model's search fit | ≥ 50 deg | 63.63 | 65.62 | 63.05 | model's search fit at the corner (gain bench) |
+| gain_bandwidth | loop bandwidth at N = 15 in the band that the search picks, from the model's search fit of the blocks at the corner | 1.5 to 3.5 MHz | 2.332 | 1.768 | 2.491 | model's search fit at the corner (gain bench) |
+| gain_margin | phase margin at N = 15 in the band that the search picks, from the model's search fit | ≥ 50 deg | 63.67 | 65.63 | 63.05 | model's search fit at the corner (gain bench) |
 | core_span | frequency of band 15 over that of band 0 on the drawn core alone, with its gate line held at one voltage | ≥ 1.875 | 3.81 | 3.575 | 3.947 | extracted ring core alone (ringcore bench) |
 <!-- end of results table -->
 

@@ -295,3 +295,7 @@ That is about 1,550 CPU-s, or 26 CPU-minutes, of the 184 that `make test` would 
 - Nodesets for the jitter estimate's sensitivity runs. The supply sensitivity is a difference of 8 ppm between two runs, so any move in their start would show in the row, and their five operating points are about 3% of the run.
 - Sharing the model bench's full fit with the loop and gain benches. The loop's search fit holds the same points, but the model runs them in other decks with other steps, so the figures would have moved by the fit's scatter in every bench.
 
+
+### In CI
+
+The clean-clone CI run of 5350487, which holds these cuts and the settling deck's reltol of 1e-5, took 173.2 CPU-minutes for `make test` and 33 min 30 s for the whole of `.ci/run` on 8 cores (spec stage 1404 s, faults stage 562 s). The machine also carried other simulations during part of that run, so the CPU figure is above the 158 estimated from single-bench runs. Every figure of the run is in the README's results table.
