@@ -838,9 +838,10 @@ def logic_icp_code(band, divide, path=ROOT / "rtl" / "pll_icp_table.sv"):
     except OSError as error:
         raise FitError(f"cannot read the logic's pump table: {error}")
     found = re.findall(r"\{4'd(\d+),\s*3'd(\d+)\}\s*:\s*icp\s*=\s*4'd(\d+)", text)
-    table = {(int(b), int(n)): int(code) for b, n, code in found}
-    if len(table) != 128:
-        raise FitError(f"{path}: {len(table)} entries in the pump table, need 128")
+    # the current-mode case comes first, the vmode case after it
+    table = {(int(b), int(n)): int(code) for b, n, code in found[:128]}
+    if len(table) != 128 or len(found) not in (128, 256):
+        raise FitError(f"{path}: {len(found)} entries in the pump table, need 128 for each mode")
     return table[(band, divide - 8)]
 
 

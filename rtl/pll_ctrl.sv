@@ -2,6 +2,7 @@
 // The sequencer starts the bias and preset, searches the band by counting fb, sets the pump
 // code from the table and closes the loop. The lock detector then watches 16-cycle windows of
 // fb edges and the phase test, and the register block gives the bus access to all of it.
+// In vmode the ring's band inputs sit at 15 and the chosen band goes to the regulator on band_reg.
 module pll_ctrl (
     // ref is a keyword in SystemVerilog, so the port name is escaped
     input  logic       \ref ,
@@ -22,6 +23,8 @@ module pll_ctrl (
     output logic       en_cp,
     output logic       preset,
     output logic [3:0] band,
+    output logic [3:0] band_reg,
+    output logic       vmode,
     output logic [3:0] icp,
     output logic [2:0] n,
     output logic       lock,
@@ -39,6 +42,7 @@ module pll_ctrl (
     logic             auto_recal;
     logic             band_override;
     logic             icp_override;
+    logic             vmode_value;
     logic [2:0]       div_value;
     logic [3:0]       band_value;
     logic [3:0]       icp_value;
@@ -119,12 +123,14 @@ module pll_ctrl (
         .cal_fail     (cal_fail),
         .edge_band    (edge_band),
         .state        (state),
-        .band_in_use  (band),
+        .band_in_use  (band_reg),
         .icp_in_use   (icp),
+        .loop_open    (!en_cp),
         .start        (start),
         .auto_recal   (auto_recal),
         .band_override(band_override),
         .icp_override (icp_override),
+        .vmode        (vmode_value),
         .div_value    (div_value),
         .band_value   (band_value),
         .icp_value    (icp_value)
@@ -134,21 +140,27 @@ module pll_ctrl (
     assign band_select = band_override ? band_value : search_band;
 
     pll_icp_table icp_table (
+        .mode(vmode_value),
         .band(band_select),
         .n   (n),
         .icp (table_icp)
     );
 
     // analog codes
+    // N follows DIV only at start, so a search that auto_recal starts keeps the N it locked at.
     always_ff @(posedge \ref  or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            band <= '0;
-            icp  <= '0;
-            n    <= '0;
+            band     <= '0;
+            band_reg <= '0;
+            vmode    <= 1'b0;
+            icp      <= '0;
+            n        <= '0;
         end else begin
-            band <= band_select;
-            icp  <= icp_override ? icp_value : table_icp;
-            if (!en_cp) n <= div_value;
+            band     <= vmode_value ? 4'd15 : band_select;
+            band_reg <= band_select;
+            vmode    <= vmode_value;
+            icp      <= icp_override ? icp_value : table_icp;
+            if (start) n <= div_value;
         end
     end
 

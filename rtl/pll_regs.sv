@@ -3,7 +3,7 @@ module pll_regs (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [2:0] bus_addr,
-    // bus_wdata[7:4] is unused by every register
+    // bus_wdata[7:5] is unused by every register
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [7:0] bus_wdata,
     /* verilator lint_on UNUSEDSIGNAL */
@@ -19,11 +19,13 @@ module pll_regs (
     input  logic [2:0] state,
     input  logic [3:0] band_in_use,
     input  logic [3:0] icp_in_use,
+    input  logic       loop_open,
 
     output logic       start,
     output logic       auto_recal,
     output logic       band_override,
     output logic       icp_override,
+    output logic       vmode,
     output logic [2:0] div_value,
     output logic [3:0] band_value,
     output logic [3:0] icp_value
@@ -44,6 +46,7 @@ module pll_regs (
             auto_recal    <= 1'b0;
             band_override <= 1'b0;
             icp_override  <= 1'b0;
+            vmode         <= 1'b0;
             div_value     <= '0;
             band_value    <= '0;
             icp_value     <= '0;
@@ -55,6 +58,8 @@ module pll_regs (
                         auto_recal    <= bus_wdata[1];
                         band_override <= bus_wdata[2];
                         icp_override  <= bus_wdata[3];
+                        // the feed changes only while the pump is off
+                        if (loop_open) vmode <= bus_wdata[4];
                     end
                     DIV:     div_value  <= bus_wdata[2:0];
                     BAND:    band_value <= bus_wdata[3:0];
@@ -68,7 +73,7 @@ module pll_regs (
     // reads
     always_comb begin
         case (bus_addr)
-            CTRL:    read_value = {4'd0, icp_override, band_override, auto_recal, 1'b0};
+            CTRL:    read_value = {3'd0, vmode, icp_override, band_override, auto_recal, 1'b0};
             DIV:     read_value = {5'd0, div_value};
             STATUS:  read_value = {state, edge_band, cal_fail, cal_busy, lost, lock};
             BAND:    read_value = {4'd0, band_in_use};

@@ -3,7 +3,8 @@
 // the MSB: each step waits 8 cycles and counts fb over 32, and clears the trial bit when the
 // count is above 32. Two more counts compare the result with the band above and keep the one
 // nearer 32. It then closes the loop and waits for lock, raising cal_fail after 500 cycles
-// without lock, or when lock is lost in a band at the end of the range.
+// without lock, or when lock is lost in a band at the end of the range. In a band at the end of
+// the range lock is reported only after the detector has held it for 2048 cycles.
 module pll_sequencer #(
     parameter int WIDTH = 8
 ) (
@@ -36,14 +37,18 @@ module pll_sequencer #(
     localparam logic [2:0] ACQUIRE = 3'd4;
     localparam logic [2:0] LOCKED  = 3'd5;
     localparam logic [2:0] FAIL    = 3'd6;
+    localparam logic [2:0] CONFIRM = 3'd7;
 
     localparam int BIAS_CYCLES   = 64;
     localparam int SETTLE_CYCLES = 8;
     localparam int COUNT_CYCLES  = 32;
     localparam int LOCK_LIMIT    = 500;
     localparam int TARGET        = 32;
+    // longer than one slip period of a loop saturated 0.05% off, so the window count sees the slip
+    localparam int HOLD_CYCLES   = 2048;
 
     logic [8:0]       timer;
+    logic [10:0]      hold;
     logic [1:0]       bit_index;
     logic             upper;
     logic [WIDTH-1:0] mark;
@@ -71,6 +76,7 @@ module pll_sequencer #(
         if (!rst_n) begin
             state       <= IDLE;
             timer       <= '0;
+            hold        <= '0;
             band        <= '0;
             bit_index   <= '0;
             upper       <= 1'b0;
@@ -143,11 +149,25 @@ module pll_sequencer #(
                 end
 
                 ACQUIRE: begin
+                    hold <= '0;
                     if (locked) begin
-                        state <= LOCKED;
+                        state <= edge_band ? CONFIRM : LOCKED;
                     end else if (timer == 9'(LOCK_LIMIT - 1)) begin
                         state    <= FAIL;
                         cal_fail <= 1'b1;
+                    end
+                end
+
+                // A loop saturated by a few hundredths of a percent passes four windows after each
+                // slip, so in an end band the detector must hold lock for a whole slip period first.
+                CONFIRM: begin
+                    timer <= '0;
+                    hold  <= hold + 1'b1;
+                    if (!locked) begin
+                        state    <= FAIL;
+                        cal_fail <= 1'b1;
+                    end else if (hold == 11'(HOLD_CYCLES - 1)) begin
+                        state <= LOCKED;
                     end
                 end
 
@@ -190,8 +210,8 @@ module pll_sequencer #(
             bias_fast <= state == BIAS || state == SEARCH || state == COMPARE;
             preset    <= state == BIAS || state == SEARCH || state == COMPARE;
             cal_busy  <= state == BIAS || state == SEARCH || state == COMPARE;
-            en_cp     <= state == ACQUIRE || state == LOCKED || state == FAIL;
-            lock_run  <= state == ACQUIRE || state == LOCKED;
+            en_cp     <= state == ACQUIRE || state == CONFIRM || state == LOCKED || state == FAIL;
+            lock_run  <= state == ACQUIRE || state == CONFIRM || state == LOCKED;
             lock      <= state == LOCKED && locked;
         end
     end

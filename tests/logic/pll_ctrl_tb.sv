@@ -16,13 +16,18 @@ module pll_ctrl_tb;
     localparam logic [7:0] AUTO_RECAL = 8'h02;
     localparam logic [7:0] BAND_OVERRIDE = 8'h04;
     localparam logic [7:0] ICP_OVERRIDE = 8'h08;
+    localparam logic [7:0] VMODE = 8'h10;
 
     localparam logic [2:0] SEARCH = 3'd2;
     localparam logic [2:0] COMPARE = 3'd3;
     localparam logic [2:0] LOCKED = 3'd5;
+    localparam logic [2:0] CONFIRM = 3'd7;
 
     // start, bias wait, six counts, then the 500-cycle lock limit
     localparam int OUTCOME_CYCLES = 2 + 64 + 6 * 40 + 520;
+    // a lock in band 0 or 15 with edge set is reported only after the detector has held it this long
+    localparam int HOLD_CYCLES = 2048;
+    localparam int EDGE_OUTCOME_CYCLES = OUTCOME_CYCLES + HOLD_CYCLES + 4;
 
     logic       ref_clk = 1'b0;
     logic       rst_n;
@@ -32,8 +37,10 @@ module pll_ctrl_tb;
     logic       bus_re;
     logic [7:0] bus_rdata;
     logic       en_bias, bias_fast, en_ring, en_cp, preset;
-    logic [3:0] band, icp;
+    logic [3:0] band, band_reg, icp;
+    logic [3:0] model_band;
     logic [2:0] n;
+    logic       vmode;
     logic       lock, cal_fail;
     logic       fb, up, dn, ref_late, fb_late;
 
@@ -56,6 +63,8 @@ module pll_ctrl_tb;
         .en_cp    (en_cp),
         .preset   (preset),
         .band     (band),
+        .band_reg (band_reg),
+        .vmode    (vmode),
         .icp      (icp),
         .n        (n),
         .lock     (lock),
@@ -68,7 +77,7 @@ module pll_ctrl_tb;
         .en_ring (en_ring),
         .en_cp   (en_cp),
         .preset  (preset),
-        .band    (band),
+        .band    (model_band),
         .icp     (icp),
         .n       (n),
         .fb      (fb),
@@ -77,6 +86,10 @@ module pll_ctrl_tb;
         .ref_late(ref_late),
         .fb_late (fb_late)
     );
+
+    // No vmode oscillator is fitted yet. In vmode the regulator's band inputs set VRING's centre, so
+    // the model follows band_reg there with the current-mode table as a stand-in.
+    assign model_band = vmode === 1'b1 ? band_reg : band;
 
     always #(REF_HALF_NS) ref_clk = ~ref_clk;
 
@@ -93,6 +106,9 @@ module pll_ctrl_tb;
     int         lock_rises = 0;
     int         closed_cycles = 0;
     int         closed_at_fail = -1;
+    int         closed_at_lock = -1;
+    int         detector_rises = 0;
+    logic       last_detector = 1'b0;
     logic [2:0] last_state = 3'd0;
     logic       last_lock = 1'b0;
 
@@ -102,13 +118,17 @@ module pll_ctrl_tb;
         if (last_lock === 1'b0 && lock === 1'b1) lock_rises++;
         closed_cycles = en_cp === 1'b1 ? closed_cycles + 1 : 0;
         if (cal_fail === 1'b1 && closed_at_fail < 0) closed_at_fail = closed_cycles;
+        if (lock === 1'b1 && closed_at_lock < 0) closed_at_lock = closed_cycles;
+        if (last_detector === 1'b0 && dut.locked === 1'b1) detector_rises++;
         last_state <= dut.state;
         last_lock <= lock;
+        last_detector <= dut.locked;
     end
 
     logic [7:0] saved [0:4];
 
-    wire [25:0] outputs = {bus_rdata, en_bias, bias_fast, en_ring, en_cp, preset, band, icp, n, lock, cal_fail};
+    wire [30:0] outputs = {bus_rdata, en_bias, bias_fast, en_ring, en_cp, preset, band, band_reg, vmode, icp, n, lock,
+                           cal_fail};
 
     // helpers
     task automatic check(input string what, input bit ok, input string detail);
@@ -173,7 +193,9 @@ module pll_ctrl_tb;
         searches = 0;
         lock_drops = 0;
         lock_rises = 0;
+        detector_rises = 0;
         closed_at_fail = -1;
+        closed_at_lock = -1;
     endtask
 
     task automatic wait_outcome(input int limit, output int taken);
@@ -194,12 +216,16 @@ module pll_ctrl_tb;
     endfunction
 
     // the chosen band must be within one count of the best band at vmid
-    task automatic check_band(input int n_total);
+    task automatic check_chosen(input int chosen, input int n_total);
         real best = 1e9;
         for (int b = 0; b < 16; b++)
             if (distance(count_at_vmid(b, n_total)) < best) best = distance(count_at_vmid(b, n_total));
-        check("band_nearest", distance(count_at_vmid(band, n_total)) <= best + 1.0,
-              $sformatf("band %0d counts %.2f, best is %.2f from 32", band, count_at_vmid(band, n_total), best));
+        check("band_nearest", distance(count_at_vmid(chosen, n_total)) <= best + 1.0,
+              $sformatf("band %0d counts %.2f, best is %.2f from 32", chosen, count_at_vmid(chosen, n_total), best));
+    endtask
+
+    task automatic check_band(input int n_total);
+        check_chosen(band, n_total);
     endtask
 
     task automatic check_status(input string what, input logic [7:0] mask, input logic [7:0] expected);
@@ -213,10 +239,19 @@ module pll_ctrl_tb;
         int taken;
         begin_case(name, n_total, scale);
         write_reg(CTRL, START);
-        wait_outcome(OUTCOME_CYCLES, taken);
-        $display("# %s: band %0d, icp %0d, edge %b, lock after %0d cycles", name, band, icp, dut.edge_band, taken);
+        wait_outcome(EDGE_OUTCOME_CYCLES, taken);
+        $display("# %s: band %0d, icp %0d, edge %b, lock after %0d cycles, %0d after closing", name, band, icp,
+                 dut.edge_band, taken, closed_at_lock);
         check("lock", lock === 1'b1 && cal_fail === 1'b0, $sformatf("lock %b cal_fail %b after %0d cycles", lock, cal_fail, taken));
-        check("lock_time", taken <= 2 + 64 + 240 + 500, $sformatf("%0d cycles", taken));
+        if (dut.edge_band === 1'b1) begin
+            check("lock_time", taken <= OUTCOME_CYCLES + HOLD_CYCLES, $sformatf("%0d cycles", taken));
+            check("lock_held_off", closed_at_lock >= HOLD_CYCLES + 64,
+                  $sformatf("lock %0d cycles after closing", closed_at_lock));
+        end else begin
+            check("lock_time", taken <= 2 + 64 + 240 + 500, $sformatf("%0d cycles", taken));
+        end
+        check("current_mode", vmode === 1'b0 && band_reg === band, $sformatf("vmode %b, band %0d, band_reg %0d",
+              vmode, band, band_reg));
         check_band(n_total);
         check("searched_once", searches == 1, $sformatf("%0d searches", searches));
         cycles(hold);
@@ -236,8 +271,8 @@ module pll_ctrl_tb;
             fail_cycles++;
         end
         cycles(run - fail_cycles);
-        $display("# %s: band %0d, lost %b, lock asserted %0d times, cal_fail %0d cycles after start, %0d after closing",
-                 name, band, dut.lost, lock_rises, fail_cycles, closed_at_fail);
+        $display("# %s: band %0d, lost %b, lock asserted %0d times, detector locked %0d times, cal_fail %0d cycles after start, %0d after closing",
+                 name, band, dut.lost, lock_rises, detector_rises, fail_cycles, closed_at_fail);
         check("cal_fail", cal_fail === 1'b1, $sformatf("cal_fail %b", cal_fail));
         check("no_lock_at_end", lock === 1'b0, $sformatf("lock %b", lock));
         check("band", band == 4'(expected_band), $sformatf("band %0d", band));
@@ -301,7 +336,7 @@ module pll_ctrl_tb;
         bit loaded;
         real f0_low, f0_mid, f1_mid, f15_mid, f15_high;
         logic [7:0] value;
-        logic [25:0] outputs_before;
+        logic [30:0] outputs_before;
         logic [2:0] address;
         int chosen;
 
@@ -365,9 +400,10 @@ module pll_ctrl_tb;
 
         // band 15 saturated just short of the target, with auto_recal
         fail_case("saturated_0p5pct", 15, scale_for(15, f15_high / 0.995), START | AUTO_RECAL, 2500, 15, 1, 502);
-        // Here lock may assert for a while before the phase test sees the drift of 10 ps a cycle,
-        // so cal_fail may come up to 200 cycles after the lock limit.
-        fail_case("saturated_0p05pct", 15, scale_for(15, f15_high / 0.9995), START | AUTO_RECAL, 3000, 15, 0, 700);
+        // The detector may pass four windows before the phase test sees the drift of 10 ps a cycle,
+        // so cal_fail may come up to 200 cycles after the lock limit, but lock must never assert.
+        fail_case("saturated_0p05pct", 15, scale_for(15, f15_high / 0.9995), START | AUTO_RECAL, 3000, 15, 1, 700);
+        check("detector_passed", detector_rises > 0, "the detector never passed four windows, so the hold was not exercised");
 
         // fb a few picoseconds from ref, both orders, over 200 windows, with 5 ps of jitter so
         // that edges fall on both sides of ref's
@@ -385,7 +421,7 @@ module pll_ctrl_tb;
         // a loss in a band at the end of the range fails instead of searching again
         begin_case("loss_in_edge_band", 15, scale_for(15, $sqrt(f15_mid * f15_high)));
         write_reg(CTRL, START | AUTO_RECAL);
-        wait_outcome(OUTCOME_CYCLES, taken);
+        wait_outcome(EDGE_OUTCOME_CYCLES, taken);
         check("lock", lock === 1'b1 && dut.edge_band === 1'b1, $sformatf("lock %b edge %b", lock, dut.edge_band));
         cycles(100);
         model.kick(3.0);
@@ -446,19 +482,62 @@ module pll_ctrl_tb;
             check("no_restart", searches == 0 && band == 4'(chosen), $sformatf("%0d searches, band %0d", searches, band));
         end
 
-        // N written while locked is held until the next start
-        lock_case("n_while_locked", 8, 1.0, 50);
+        // N written while locked is held through a search that auto_recal starts, until the next start
+        begin_case("n_while_locked", 8, 1.0);
+        write_reg(CTRL, START | AUTO_RECAL);
+        wait_outcome(OUTCOME_CYCLES, taken);
+        check("lock", lock === 1'b1 && cal_fail === 1'b0, $sformatf("lock %b cal_fail %b", lock, cal_fail));
         write_reg(DIV, 8'd7);
         cycles(100);
         check("n_held", n == 3'd0 && lock === 1'b1, $sformatf("n %0d lock %b", n, lock));
         read_reg(DIV, value);
         check("div_read", value == 8'd7, $sformatf("DIV %h", value));
-        write_reg(CTRL, START);
+        model.kick(3.0);
+        cycles(20);
+        check("lock_dropped", lock === 1'b0, $sformatf("lock %b", lock));
+        wait_outcome(OUTCOME_CYCLES, taken);
+        check("relock_n8", lock === 1'b1 && cal_fail === 1'b0 && searches == 2,
+              $sformatf("lock %b cal_fail %b, %0d searches", lock, cal_fail, searches));
+        check("n_kept", n == 3'd0, $sformatf("n %0d", n));
+        check_band(8);
+        write_reg(CTRL, START | AUTO_RECAL);
         cycles(4);
         check("n_applied", n == 3'd7, $sformatf("n %0d", n));
         wait_outcome(OUTCOME_CYCLES, taken);
         check("relock_n15", lock === 1'b1 && cal_fail === 1'b0, $sformatf("lock %b cal_fail %b", lock, cal_fail));
         check_band(15);
+
+        // vmode is taken only while the loop is open; the ring's band sits at 15 and the search
+        // drives band_reg
+        begin_case("vmode", 12, 1.0);
+        write_reg(CTRL, START | VMODE);
+        wait_outcome(OUTCOME_CYCLES, taken);
+        $display("# vmode: band_reg %0d, band %0d, icp %0d, lock after %0d cycles", band_reg, band, icp, taken);
+        check("lock", lock === 1'b1 && cal_fail === 1'b0, $sformatf("lock %b cal_fail %b", lock, cal_fail));
+        check("searched_once", searches == 1, $sformatf("%0d searches", searches));
+        check("ring_band_15", vmode === 1'b1 && band == 4'd15, $sformatf("vmode %b band %0d", vmode, band));
+        check_chosen(band_reg, 12);
+        check("icp_from_vmode_table", icp == dut.table_icp, $sformatf("icp %0d, table %0d", icp, dut.table_icp));
+        read_reg(CTRL, value);
+        check("ctrl_read", value == 8'h10, $sformatf("CTRL %h", value));
+        read_reg(BAND, value);
+        check("band_read", value == 8'(band_reg), $sformatf("BAND %h, band_reg %0d", value, band_reg));
+        chosen = band_reg;
+        write_reg(CTRL, AUTO_RECAL);
+        cycles(3);
+        read_reg(CTRL, value);
+        check("closed_write_kept", value == 8'h12 && vmode === 1'b1 && band == 4'd15 && lock === 1'b1,
+              $sformatf("CTRL %h vmode %b band %0d lock %b", value, vmode, band, lock));
+        // a start from a closed loop keeps the mode, and a write in the bias wait takes it
+        write_reg(CTRL, START);
+        cycles(3);
+        check("start_keeps_mode", vmode === 1'b1 && en_cp === 1'b0, $sformatf("vmode %b en_cp %b", vmode, en_cp));
+        write_reg(CTRL, 8'h00);
+        cycles(2);
+        check("open_write_taken", vmode === 1'b0 && dut.state == 3'd1, $sformatf("vmode %b state %0d", vmode, dut.state));
+        wait_outcome(OUTCOME_CYCLES, taken);
+        check("relock_current", lock === 1'b1 && vmode === 1'b0 && band == band_reg && band == 4'(chosen),
+              $sformatf("lock %b vmode %b band %0d band_reg %0d, was %0d", lock, vmode, band, band_reg, chosen));
 
         // writes to unused addresses change nothing
         case_name = "unused_address";
@@ -483,7 +562,7 @@ module pll_ctrl_tb;
             check($sformatf("unchanged_%0d", addr), value === saved[addr], $sformatf("%h, was %h", value, saved[addr]));
         end
         read_reg(CTRL, value);
-        check("outputs_unchanged", outputs[17:0] === outputs_before[17:0], $sformatf("%b, was %b", outputs, outputs_before));
+        check("outputs_unchanged", outputs[22:0] === outputs_before[22:0], $sformatf("%b, was %b", outputs, outputs_before));
 
         // reset while locked
         #2.3;
