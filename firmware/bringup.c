@@ -2,7 +2,7 @@
 #include "pll.h"
 #include "platform.h"
 
-int pll_bringup(unsigned n, bool auto_recal, struct pll_report *report)
+int pll_bringup(unsigned n, bool auto_recal, bool vmode, struct pll_report *report)
 {
     struct pll_report local = {0, 0, 0};
     struct pll_report *out = report ? report : &local;
@@ -20,14 +20,20 @@ int pll_bringup(unsigned n, bool auto_recal, struct pll_report *report)
     pll_reset(1);
     wait_cycles(PLL_RESET_RELEASE);
 
-    /* divider, then start; the logic takes n only while the loop is open */
+    /* divider, then start; the logic copies n at start */
     bus_write(PLL_REG_DIV, (uint8_t)((n - PLL_N_MIN) & PLL_DIV_MASK));
     if (auto_recal)
         ctrl |= PLL_CTRL_AUTO_RECAL;
+    if (vmode)
+        ctrl |= PLL_CTRL_VMODE;
     bus_write(PLL_REG_CTRL, ctrl);
 
+    /* The logic takes vmode only while the loop is open, so read back the mode in use. */
+    if (vmode && !(bus_read(PLL_REG_CTRL) & PLL_CTRL_VMODE))
+        result = PLL_ERR_MODE;
+
     /* poll; cal_fail is tested first so that a failed calibration never reads as lock */
-    while (out->polls < PLL_POLL_LIMIT) {
+    while (result != PLL_ERR_MODE && out->polls < PLL_POLL_LIMIT) {
         status = bus_read(PLL_REG_STATUS);
         out->polls++;
         if (status & PLL_STATUS_CAL_FAIL) {

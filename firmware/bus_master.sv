@@ -6,7 +6,7 @@ module bus_master #(
     parameter bit AUTO_RECAL = 1'b1
 ) (
     input  logic       ref_clk,
-    input  logic [2:0] req,
+    input  logic [3:0] req,
     input  logic [7:0] bus_rdata,
     output logic       rst_n,
     output logic [2:0] bus_addr,
@@ -39,7 +39,7 @@ module bus_master #(
     end
 
     always_ff @(posedge ref_clk) begin
-        fw_step({29'd0, req}, {31'd0, AUTO_RECAL}, {24'd0, bus_rdata},
+        fw_step({28'd0, req}, {31'd0, AUTO_RECAL}, {24'd0, bus_rdata},
                 step_rst_n, step_addr, step_wdata, step_we, step_re, step_done, step_fail,
                 step_lock_seen);
         rst_n <= step_rst_n[0];

@@ -20,6 +20,7 @@ static struct {
     int finished;
     unsigned n;
     int auto_recal;
+    int vmode;
     int result;
     int rst_n;
     int addr;
@@ -73,7 +74,7 @@ void wait_cycles(unsigned cycles)
 
 static void firmware_main(void)
 {
-    harness.result = pll_bringup(harness.n, harness.auto_recal != 0, 0);
+    harness.result = pll_bringup(harness.n, harness.auto_recal != 0, harness.vmode != 0, 0);
     harness.finished = 1;
 }
 
@@ -94,6 +95,7 @@ void fw_step(int req, int auto_recal, int rdata,
         harness.started = 1;
         harness.n = PLL_N_MIN + ((unsigned)req & PLL_DIV_MASK);
         harness.auto_recal = auto_recal;
+        harness.vmode = (req >> 3) & 1;
         getcontext(&firmware_context);
         firmware_context.uc_stack.ss_sp = firmware_stack;
         firmware_context.uc_stack.ss_size = sizeof firmware_stack;

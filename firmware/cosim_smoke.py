@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Smoke runs of pll_cosim.so in ngspice: fb aligned must lock, fb slow at every band must fail."""
+"""Smoke runs of pll_cosim.so in ngspice: fb aligned must lock in either mode, fb slow at every band must fail."""
 
 import argparse
 import os
@@ -10,14 +10,17 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CASES = os.path.join(ROOT, "tests", "cases")
 DECKS = {"lock": os.path.join(CASES, "cosim_smoke.cir"),
-         "exhaust": os.path.join(CASES, "cosim_exhaust.cir")}
+         "exhaust": os.path.join(CASES, "cosim_exhaust.cir"),
+         "vmode": os.path.join(CASES, "cosim_vmode.cir")}
 
 sys.path.insert(0, HERE)
 import build_cosim  # noqa: E402
 
 OUTPUTS = ["en_bias", "bias_fast", "en_ring", "en_cp", "preset", "band3", "band2", "band1",
            "band0", "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0", "lock", "cal_fail",
-           "rst_n", "fw_done", "fw_fail", "lock_seen"]
+           "rst_n", "fw_done", "fw_fail", "lock_seen", "vmode", "breg3", "breg2", "breg1", "breg0"]
+BAND = ["band3", "band2", "band1", "band0"]
+BAND_REG = ["breg3", "breg2", "breg1", "breg0"]
 
 # req in the deck, N = 12
 EXPECTED_N = {"n2": 1, "n1": 0, "n0": 0}
@@ -104,8 +107,17 @@ def final_n(events):
         raise SmokeError(f"n ended at {final}, expected {EXPECTED_N}")
 
 
-def check_lock(events):
+def final_code(events, names):
+    return [events[name][-1][1] for name in names]
+
+
+def check_lock(events, vmode=False):
     changes = checked_changes(events)
+    if not vmode:
+        if any(state != 0 for _, state in events["vmode"]):
+            raise SmokeError("vmode was raised in current mode")
+        if final_code(events, BAND_REG) != final_code(events, BAND):
+            raise SmokeError(f"band_reg ended at {final_code(events, BAND_REG)}, band at {final_code(events, BAND)}")
 
     for name in ("fw_fail", "cal_fail"):
         if any(state != 0 for _, state in events[name]):
@@ -149,7 +161,22 @@ def check_exhaust(events):
     return changes
 
 
-CHECKS = {"lock": check_lock, "exhaust": check_exhaust}
+def check_vmode(events):
+    """A lock as in check_lock, with vmode taken by the start write and the ring's band at 15."""
+    changes = check_lock(events, vmode=True)
+    vmode_rise = rise_time(changes, "vmode")
+    if any(state != 1 for time, state in events["vmode"] if time > vmode_rise):
+        raise SmokeError("vmode fell after it rose")
+    if vmode_rise > rise_time(changes, "en_bias"):
+        raise SmokeError(f"vmode rose at {vmode_rise * 1e9:.1f} ns, after en_bias")
+    if final_code(events, BAND) != [1, 1, 1, 1]:
+        raise SmokeError(f"the ring's band ended at {final_code(events, BAND)} in vmode, not 15")
+    if None in final_code(events, BAND_REG):
+        raise SmokeError("band_reg ended unknown")
+    return changes
+
+
+CHECKS = {"lock": check_lock, "exhaust": check_exhaust, "vmode": check_vmode}
 
 
 def report(changes):

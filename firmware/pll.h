@@ -17,6 +17,7 @@
 #define PLL_CTRL_AUTO_RECAL     0x02u
 #define PLL_CTRL_BAND_OVERRIDE  0x04u
 #define PLL_CTRL_ICP_OVERRIDE   0x08u
+#define PLL_CTRL_VMODE          0x10u
 
 /* STATUS bits */
 #define PLL_STATUS_LOCK         0x01u
@@ -37,11 +38,12 @@
 #define PLL_RESET_HOLD     4u
 #define PLL_RESET_RELEASE  4u
 
-/* The sequence takes about 820 cycles to reach cal_fail in the worst case
- * (bias wait, six counts, then 500 cycles without lock), so the default
- * bound of 256 polls at 8 cycles each leaves room for one restart. */
+/* A lock in band 0 or 15 with edge set is reported about 2870 cycles after
+ * start in the worst case (bias wait, six counts, up to 500 cycles to the
+ * first lock, then the logic's 2048-cycle hold), so 512 polls at 8 cycles
+ * each leave about 1200 cycles to spare. */
 #ifndef PLL_POLL_LIMIT
-#define PLL_POLL_LIMIT  256u
+#define PLL_POLL_LIMIT  512u
 #endif
 #define PLL_POLL_GAP    6u
 
@@ -50,6 +52,7 @@
 #define PLL_ERR_N_RANGE   1
 #define PLL_ERR_CAL_FAIL  2
 #define PLL_ERR_TIMEOUT   3
+#define PLL_ERR_MODE      4
 
 struct pll_report {
     uint8_t status;    /* last STATUS read */
@@ -57,6 +60,6 @@ struct pll_report {
     unsigned polls;    /* STATUS reads made */
 };
 
-int pll_bringup(unsigned n, bool auto_recal, struct pll_report *report);
+int pll_bringup(unsigned n, bool auto_recal, bool vmode, struct pll_report *report);
 
 #endif

@@ -811,6 +811,8 @@ def phase_step(folder, fit, band, v_lock, f_open_hz, ref_lead_s, n, stop_s, max_
 HARNESS_OUTPUTS = ["en_bias", "bias_fast", "en_ring", "en_cp", "preset", "b3", "b2", "b1", "b0",
                    "c3", "c2", "c1", "c0", "n2", "n1", "n0", "lock", "cal_fail", "rst_n",
                    "fw_done", "fw_fail", "lock_seen"]
+# vmode and vreg's band code, left unconnected because no deck models the voltage-fed mode yet
+HARNESS_UNUSED = ["vmode", "r3", "r2", "r1", "r0"]
 WATCHED = ["rst_n", "lock", "cal_fail", "fw_done", "fw_fail", "lock_seen"]
 CODES = ["b3", "b2", "b1", "b0", "c3", "c2", "c1", "c0"]
 COLD_STOP = 30e-6
@@ -847,10 +849,11 @@ def logic_icp_code(band, divide, path=ROOT / "rtl" / "pll_icp_table.sv"):
 
 def cold_start_deck(fit, osdi, library, divide, scale=1.0, stop=COLD_STOP, save="cold.txt"):
     """Reset released by the bring-up code, every analog node at 0 V, codes from the logic."""
-    request = dict(zip(["req2", "req1", "req0"], bits(divide - 8, 3)))
+    request = {"req3": 0} | dict(zip(["req2", "req1", "req0"], bits(divide - 8, 3)))
     constants = "\n".join(f"a{pin} {pin} {'logic_high' if level else 'logic_low'}" for pin, level in request.items())
     analog = " ".join(f"{pin}_a" for pin in HARNESS_OUTPUTS)
     digital = " ".join(HARNESS_OUTPUTS)
+    unused = " ".join(HARNESS_UNUSED)
     watched = " ".join(f"v({pin}_a)" for pin in WATCHED + CODES)
     high = T_REF / 2 - 50e-12
     return f"""* loop model, cold start under the bring-up code
@@ -861,7 +864,7 @@ alate_ref ref ref_late late_ref
 alate_fb fbd fb_late late_fb
 .model late_ref d_buffer(rise_delay={fit.late[0]:.4e} fall_delay={fit.late[0]:.4e})
 .model late_fb d_buffer(rise_delay={fit.late[1]:.4e} fall_delay={fit.late[1]:.4e})
-afirmware [ref fbd up dn ref_late fb_late req2 req1 req0] [{digital}] pll_logic
+afirmware [ref fbd up dn ref_late fb_late req3 req2 req1 req0] [{digital} {unused}] pll_logic
 .model pll_logic d_cosim simulation="{library}" delay=10p
 aoutputs [{digital}] [{analog}] to_analog
 npump up_a dn_a en_cp_a preset_a en_bias_a c3_a c2_a c1_a c0_a vctrl vc1 pump_fit
@@ -931,6 +934,8 @@ def cold_start(folder, fit, osdi, library, divide, scale=1.0, name="cold"):
 OUT_OF_REACH = 0.8
 SATURATED = 0.995
 TOO_FAST = 1.25
+# band 15 saturated so slightly that the lock windows pass between slips
+SATURATED_FINE = 0.9995
 
 
 def locked_cleanly(events):
@@ -940,6 +945,11 @@ def locked_cleanly(events):
 
 def failure_reported(events):
     return events["fw_done"] is not None and events["fw_fail"] is not None and events["lock_seen"] is None
+
+
+def saturation_reported(events):
+    """The bring-up code returned a failure, and neither it nor the logic ever showed lock."""
+    return failure_reported(events) and events["lock"] is None
 
 
 def bringup_figures(starts, exhausts):
@@ -977,6 +987,11 @@ def exhaust_scales(fit):
     bottom = band_reach(fit, 0)[0]
     return {"slow": (15, OUT_OF_REACH * 15 * F_REF / top), "fast": (8, TOO_FAST * 8 * F_REF / bottom),
             "saturated": (15, SATURATED * 15 * F_REF / top)}
+
+
+def fine_saturation_scale(fit):
+    """Oscillator scale for band 15 saturated 0.05% slow at N = 15, from the same reach."""
+    return 15, SATURATED_FINE * 15 * F_REF / band_reach(fit, 15)[1]
 
 
 # recovery from the top of vctrl
@@ -1245,6 +1260,15 @@ def model_bench():
         exhausts[case] = cold_start(folder, fit, osdi, library, divide, scale, name=f"exhaust_{case}")
         print(f"exhaust_{case}_reported = {int(failure_reported(exhausts[case]))}")
 
+    # band 15 saturated 0.05% slow, which passes the lock windows between slips
+    before = spicerun.child_cpu_seconds()
+    divide, scale = fine_saturation_scale(fit)
+    fine = cold_start(folder, fit, osdi, library, divide, scale, name="saturated_0p05")
+    for pin in ("lock", "cal_fail", "fw_done"):
+        if fine[pin] is not None and fine["rst_n"] is not None:
+            print(f"saturated_0p05_{pin}_us = {(fine[pin] - fine['rst_n']) * 1e6:.3f}")
+    print(f"saturated_0p05_cpu_s = {spicerun.child_cpu_seconds() - before:.1f}")
+
     # recovery from vctrl and vc1 parked near the top
     top = top_start(folder, fit, osdi, points[15]["band"], points[15]["icp_code"], 15)
     print(f"top_start_vctrl_v = {top['start']:.3f}")
@@ -1280,6 +1304,7 @@ def model_bench():
         print(f"lock_us = {summary['lock_us']:.3f}")
     print(f"fw_locked = {summary['fw_locked']}")
     print(f"fw_exhaust_reported = {summary['fw_exhaust_reported']}")
+    print(f"fw_saturated_0p05_reported = {int(saturation_reported(fine))}")
 
     # random jitter is an estimate from .noise and the ring's impulse sensitivity
     figures = jitter_figures(folder, fit, points)

@@ -63,7 +63,7 @@ def test_parse_eprint_refuses_garbled_tables(text):
 def good_events():
     """A clean bring-up: every output settles low except those the sequence raises."""
     rises = {"rst_n": 100e-9, "n2": 220e-9, "en_bias": 240e-9, "bias_fast": 240e-9,
-             "en_ring": 240e-9, "band3": 1.5e-6, "en_cp": 6.3e-6, "lock": 7.6e-6,
+             "en_ring": 240e-9, "band3": 1.5e-6, "breg3": 1.5e-6, "en_cp": 6.3e-6, "lock": 7.6e-6,
              "lock_seen": 7.64e-6, "fw_done": 7.68e-6}
     events = {name: [(0.0, 0)] for name in cosim_smoke.OUTPUTS}
     for name, time in rises.items():
@@ -94,10 +94,47 @@ def bad(edit):
     bad(lambda e: e.__setitem__("preset", [(0.0, 0), (240e-9, 1)])),
     bad(lambda e: (e.__setitem__("n2", [(0.0, 0)]), e.__setitem__("n0", [(0.0, 0), (220e-9, 1)]))),
     bad(lambda e: e.__setitem__("rst_n", [(0.0, 0), (300e-9, 1)])),
+    bad(lambda e: e.__setitem__("vmode", [(0.0, 0), (200e-9, 1)])),
+    bad(lambda e: e.__setitem__("breg3", [(0.0, 0)])),
+    bad(lambda e: e.__setitem__("breg0", [(0.0, 0), (1.5e-6, 1)])),
 ])
 def test_check_refuses_a_broken_sequence(events):
     with pytest.raises(SmokeError):
         cosim_smoke.check_lock(events)
+
+
+def vmode_events():
+    """A clean bring-up in vmode: vmode taken with the start write, the ring's band at 15, band 6 on band_reg."""
+    events = good_events()
+    events["vmode"] = [(0.0, 0), (230e-9, 1)]
+    for name in cosim_smoke.BAND:
+        events[name] = [(0.0, 0), (250e-9, 1)]
+    events["breg3"] = [(0.0, 0)]
+    events["breg2"] = [(0.0, 0), (1.5e-6, 1)]
+    events["breg1"] = [(0.0, 0), (1.5e-6, 1)]
+    return events
+
+
+def test_vmode_check_passes_a_clean_sequence():
+    changes = cosim_smoke.check_vmode(vmode_events())
+    assert changes["vmode"] == (0, (230e-9, 1))
+    with pytest.raises(SmokeError):
+        cosim_smoke.check_lock(vmode_events())
+
+
+@pytest.mark.parametrize("edit", [
+    lambda e: e.__setitem__("vmode", [(0.0, 0)]),
+    lambda e: e.__setitem__("vmode", [(0.0, 0), (230e-9, 1), (5e-6, 0)]),
+    lambda e: e.__setitem__("vmode", [(0.0, 0), (300e-9, 1)]),
+    lambda e: e.__setitem__("band0", [(0.0, 0), (250e-9, 1), (1e-6, 0)]),
+    lambda e: e.__setitem__("breg1", [(0.0, 0), (1.5e-6, None)]),
+    lambda e: e.__setitem__("fw_fail", [(0.0, 0), (7.68e-6, 1)]),
+])
+def test_vmode_check_refuses_a_broken_sequence(edit):
+    events = vmode_events()
+    edit(events)
+    with pytest.raises(SmokeError):
+        cosim_smoke.check_vmode(events)
 
 
 def exhausted_events():

@@ -11,8 +11,9 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 FIRMWARE = os.path.join(ROOT, "firmware")
 MOCK = os.path.join(ROOT, "tests", "firmware", "mock_platform.c")
 
-OK, N_RANGE, CAL_FAIL, TIMEOUT = 0, 1, 2, 3
+OK, N_RANGE, CAL_FAIL, TIMEOUT, MODE = 0, 1, 2, 3, 4
 BUSY, LOCK, CAL_FAIL_BIT, EDGE = 0x04, 0x01, 0x08, 0x10
+VMODE = 0x10
 
 
 def header_value(name):
@@ -55,8 +56,9 @@ def mock(tmp_path_factory):
     return program
 
 
-def bringup(mock, n, auto_recal, band, statuses):
-    result = subprocess.run([mock, str(n), str(auto_recal), str(band), *map(str, statuses)],
+def bringup(mock, n, auto_recal, band, statuses, vmode=0, refused=None):
+    options = ["-k", str(refused)] if refused is not None else []
+    result = subprocess.run([mock, *options, str(n), str(auto_recal), str(vmode), str(band), *map(str, statuses)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return parse_log(result.stdout)
@@ -86,11 +88,34 @@ def test_lock_sequence(mock):
     assert final == {"code": OK, "band": 9, "status": LOCK, "polls": 3}
 
 
-@pytest.mark.parametrize("n, auto_recal, div, ctrl", [
-    (8, 0, 0, 0x01), (8, 1, 0, 0x03), (12, 0, 4, 0x01), (15, 0, 7, 0x01)])
-def test_divider_and_start_bits(mock, n, auto_recal, div, ctrl):
-    accesses, final = bringup(mock, n, auto_recal, 3, [LOCK])
+@pytest.mark.parametrize("n, auto_recal, vmode, div, ctrl", [
+    (8, 0, 0, 0, 0x01), (8, 1, 0, 0, 0x03), (12, 0, 0, 4, 0x01), (15, 0, 0, 7, 0x01),
+    (8, 0, 1, 0, 0x11), (13, 1, 1, 5, 0x13)])
+def test_divider_and_start_bits(mock, n, auto_recal, vmode, div, ctrl):
+    accesses, final = bringup(mock, n, auto_recal, 3, [LOCK], vmode)
     assert bus(accesses)[:2] == [("write", 1, div), ("write", 0, ctrl)]
+    assert final["code"] == OK
+
+
+def test_vmode_reads_back_the_mode_in_use(mock):
+    accesses, final = bringup(mock, 12, 1, 6, [BUSY, LOCK], vmode=1)
+    assert bus(accesses) == [("write", 1, 4), ("write", 0, 0x13), ("read", 0, 0x12),
+                             ("read", 2, BUSY), ("read", 2, LOCK), ("read", 3, 6)]
+    assert final == {"code": OK, "band": 6, "status": LOCK, "polls": 2}
+
+
+def test_current_mode_does_not_read_ctrl(mock):
+    accesses, _ = bringup(mock, 12, 1, 6, [LOCK], vmode=0)
+    assert ("read", 0) not in [access[:2] for access in accesses]
+
+
+def test_vmode_refused_by_the_logic(mock):
+    accesses, final = bringup(mock, 12, 0, 6, [LOCK], vmode=1, refused=VMODE)
+    assert final["code"] == MODE
+    assert status_reads(accesses) == []
+    assert bus(accesses)[-2:] == [("read", 0, 0x00), ("read", 3, 6)]
+    # a refused bit that was never asked for changes nothing
+    _, final = bringup(mock, 12, 0, 6, [LOCK], vmode=0, refused=VMODE)
     assert final["code"] == OK
 
 
@@ -137,11 +162,18 @@ def test_n_out_of_range_touches_nothing(mock, n):
 
 def test_return_codes_are_distinct():
     codes = [header_value(name) for name in
-             ("PLL_OK", "PLL_ERR_N_RANGE", "PLL_ERR_CAL_FAIL", "PLL_ERR_TIMEOUT")]
-    assert codes == [OK, N_RANGE, CAL_FAIL, TIMEOUT]
+             ("PLL_OK", "PLL_ERR_N_RANGE", "PLL_ERR_CAL_FAIL", "PLL_ERR_TIMEOUT", "PLL_ERR_MODE")]
+    assert codes == [OK, N_RANGE, CAL_FAIL, TIMEOUT, MODE]
 
 
-@pytest.mark.parametrize("arguments", [["15", "1", "9"], ["15", "1", "9", "0x1zz"], ["15", "2", "9", "1"]])
+def test_poll_covers_a_held_lock_in_an_end_band():
+    # bias wait, six counts, 500 cycles to the first lock and the logic's 2048-cycle hold
+    worst = 2 + 64 + 6 * 40 + 500 + 2048
+    assert header_value("PLL_POLL_LIMIT") * (header_value("PLL_POLL_GAP") + 2) > worst
+
+
+@pytest.mark.parametrize("arguments", [["15", "1", "0", "9"], ["15", "1", "0", "9", "0x1zz"], ["15", "2", "0", "9", "1"],
+                                       ["15", "1", "2", "9", "1"], ["-k", "0x1zz", "15", "1", "0", "9", "1"]])
 def test_mock_refuses_bad_script(mock, arguments):
     result = subprocess.run([mock, *arguments], capture_output=True, text=True)
     assert result.returncode != 0

@@ -245,6 +245,18 @@ def test_logic_table_is_read_and_checked(tmp_path):
         modelfit.logic_icp_code(5, 10, path)
 
 
+def test_logic_table_takes_the_current_mode_half(tmp_path):
+    current = [f"{{4'd{b}, 3'd{n}}}: icp = 4'd{(b + n) % 16};" for b in range(16) for n in range(8)]
+    vmode = [f"{{4'd{b}, 3'd{n}}}: icp = 4'd{(b + 2 * n + 1) % 16};" for b in range(16) for n in range(8)]
+    path = tmp_path / "table.sv"
+    path.write_text("\n".join(current + ["if (mode) begin"] + vmode))
+    assert modelfit.logic_icp_code(5, 10, path) == 7
+    assert modelfit.logic_icp_code(3, 15, path) == 10
+    path.write_text("\n".join(current + vmode[:50]))
+    with pytest.raises(FitError):
+        modelfit.logic_icp_code(5, 10, path)
+
+
 # phase errors and bring-up outcomes
 
 def test_edge_errors_sign_and_pairing():
@@ -287,6 +299,25 @@ def test_bringup_figures_need_runs():
         modelfit.bringup_figures({}, {"slow": events(fail=True)})
     with pytest.raises(MeasureError):
         modelfit.bringup_figures({8: events(0.05e-6, rst=0.1e-6)}, {"slow": events(fail=True)})
+
+
+def test_saturation_reported_needs_a_failure_and_no_lock_anywhere():
+    assert modelfit.saturation_reported(events(fail=True))
+    assert not modelfit.saturation_reported(events(12e-6))
+    # the logic showed lock for a while, even though the bring-up code never read it
+    glimpse = events(fail=True) | {"lock": 10e-6}
+    assert modelfit.failure_reported(glimpse) and not modelfit.saturation_reported(glimpse)
+    with pytest.raises(KeyError):
+        modelfit.saturation_reported({"fw_done": 16e-6, "fw_fail": 16e-6, "lock_seen": None})
+
+
+def test_fine_saturation_scale_puts_band_15_just_short():
+    fit = modelfit.Fit(fit_data())
+    divide, scale = modelfit.fine_saturation_scale(fit)
+    assert divide == 15
+    assert scale * fit.frequency(15, 1.3) == pytest.approx(0.9995 * 750e6)
+    humped = HumpedBands()
+    assert modelfit.fine_saturation_scale(humped)[1] * 800e6 == pytest.approx(0.9995 * 750e6, rel=1e-5)
 
 
 def test_exhaust_scales_put_the_ring_where_asked():
