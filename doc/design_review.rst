@@ -235,13 +235,13 @@ Review of the landed design at the crossings
    * - 29
      - With band 15 saturated 0.05% slow, lock is high for 36 cycles and the bring-up code reports success before cal_fail rises.
      - serious
-     - Planned: lock held off while edge is set, or the bring-up code keeps polling for a slip period. Not built yet.
-     - The logic bench's 0.05% case checks that lock is off at its end and that cal_fail rises. The review's case, with lock high for 36 cycles and the bring-up code reading it, is not run yet. Pending ``review_saturated_report``.
+     - Built. With edge set, the sequencer holds a first lock in a state of its own (CONFIRM) and shows lock only after the detector has held it for 2048 cycles, longer than one slip period at 0.05%. A drop there raises cal_fail. A legitimate lock in band 0 or 15 is reported about 41 µs later (``doc/logic.md``, Lock in an end band).
+     - Logic bench case ``saturated_0p05pct`` with auto_recal, which fails on any lock and checks that the detector did pass four windows, beside the 0.5% case (row ``logic_bench``). Model row ``firmware_saturated_0p05``: the same case from a cold start under the bring-up code, which must return a failure with lock never shown.
    * - 30
      - A DIV written while locked with auto_recal set is applied by the next hardware search after a loss of lock.
      - serious
-     - Planned: DIV copied into the running N only on start. Not built yet.
-     - The n_while_locked logic case with auto_recal set, not built yet, pending ``review_div_while_locked``.
+     - Built. n takes DIV only at a start write.
+     - Logic bench case ``n_while_locked`` with auto_recal set: DIV written while locked, a 3 ns phase step, a second search that relocks with n unchanged, then n applied at the next start (row ``logic_bench``).
    * - 31
      - The divider bench clocks at a fixed 1937 MHz, 1.18 times f_high at ff, not 1.3 times.
      - moderate
