@@ -4,7 +4,7 @@ The logic in `rtl/` brings the loop up, picks the ring's band, sets the pump cur
 
 | Module | File | Does |
 |---|---|---|
-| pll_ctrl | `rtl/pll_ctrl.sv` | top; registers the band, icp and n outputs |
+| pll_ctrl | `rtl/pll_ctrl.sv` | top; registers the band, band_reg, vmode, icp and n outputs |
 | pll_reset_sync | `rtl/pll_reset_sync.sv` | asynchronous assert, release on the second clock edge |
 | pll_fb_counter | `rtl/pll_fb_counter.sv` | 8-bit Gray count of fb edges, synchronised on the falling edge of ref |
 | pll_phase_check | `rtl/pll_phase_check.sv` | samples up on ref_late and dn on fb_late |
@@ -45,7 +45,7 @@ Every output comes straight from a flip-flop, so the analog blocks never see a d
 | 4 | ICP (rw) | read: pump code in use; write: override value [3:0] |
 | 5 to 7 | none | read 0; writes change nothing |
 
-The n output takes DIV at a start write and at no other time. A DIV write while the loop runs is kept in the register, and a search that auto_recal starts after a loss of lock keeps the N it was locked at. Before, n followed DIV whenever the pump was off, so such a search applied a DIV written while locked and the loop relocked at a frequency nobody had started (Design review of the architecture, finding 30). lost is sticky and is cleared by start or reset. cal_busy is high from start until the loop closes. With band_override set, the sequencer skips the search and closes the loop in the BAND register's band. With icp_override set, icp comes from the ICP register instead of the table. Both overrides act on the outputs at once, so clearing icp_override on a running loop returns icp to the table's code.
+The n output takes DIV at a start write and at no other time. A DIV write while the loop runs is kept in the register, and a search that auto_recal starts after a loss of lock keeps the N it was locked at, so a DIV written while locked can't move the loop to a frequency that no start asked for (Design review of the architecture, finding 30). lost is sticky and is cleared by start or reset. cal_busy is high from start until the loop closes. With band_override set, the sequencer skips the search and closes the loop in the BAND register's band. With icp_override set, icp comes from the ICP register instead of the table. Both overrides act on the outputs at once, so clearing icp_override on a running loop returns icp to the table's code.
 
 ## Sequence
 
