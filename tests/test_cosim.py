@@ -179,21 +179,21 @@ def test_smoke_runs_in_ngspice(tmp_path):
 
 
 CLASS_HEADER = """class alignas(VL_CACHE_LINE_BYTES) Vlng VL_NOT_FINAL : public VerilatedModel {
-    VL_IN16(&pins_in,8,0);
-    VL_OUT(&pins_out,21,0);
+    VL_IN16(&pins_in,9,0);
+    VL_OUT(&pins_out,26,0);
 """
 
 
 def test_port_tables_from_class_header(tmp_path):
     (tmp_path / "Vlng.h").write_text(CLASS_HEADER)
     ports = cosim_smoke.build_cosim.port_headers(str(tmp_path))
-    assert ports["IN"] == ["VL_DATA(16,pins_in,8,0)"]
-    assert (tmp_path / "outputs.h").read_text().splitlines()[1] == "VL_DATA(,pins_out,21,0)"
+    assert ports["IN"] == ["VL_DATA(16,pins_in,9,0)"]
+    assert (tmp_path / "outputs.h").read_text().splitlines()[1] == "VL_DATA(,pins_out,26,0)"
     assert (tmp_path / "inouts.h").read_text().count("VL_DATA") == 0
 
 
 @pytest.mark.parametrize("header", [
-    CLASS_HEADER.replace("VL_OUT(&pins_out,21,0);", ""),
+    CLASS_HEADER.replace("VL_OUT(&pins_out,26,0);", ""),
     CLASS_HEADER + "    VL_IN8(&req,2,0);\n",
     CLASS_HEADER + "    VL_INOUT8(&pad,0,0);\n",
 ])
