@@ -6,4 +6,4 @@ With band 15 saturated 0.05% slow, the detector passed four windows in the 80 or
 
 The n output followed DIV whenever en_cp was low. A loss of lock with auto_recal set sends the sequencer back to BIAS, so a DIV written while locked reached the divider in the search that followed. n now takes DIV at a start write only. On the old rule the n_while_locked case with auto_recal fails n_kept (n 7) and band_nearest.
 
-The model bench ran the case on 6c90774 at tt and at both crossings (`signoff sim crossings/pll.toml model --corner ss_cold` and `--corner ff_hot_low`), model fitted to the schematic with the extracted ring. fw_saturated_0p05_reported was 1 at all three. At ff_hot_low cal_fail came 8.94 µs after release, well before the 500-cycle limit, so there the detector locked and dropped inside CONFIRM. The case took 7.9 CPU-s at tt and 7.0 at ff_hot_low. Every other figure of the model bench at tt matched a run of 727ebe8 in the same way to its printed digits, and at ss_cold the bands, lock times and bring-up figures matched the crossing run recorded in `doc/crossings.md`.
+The model bench ran the case on 6c90774 at tt and at both crossings (`signoff sim crossings/pll.toml model --corner ss_cold` and `--corner ff_hot_low`), model fitted to the schematic with the extracted ring. fw_saturated_0p05_reported was 1 at all three. At ff_hot_low cal_fail came 8.94 µs after release, well before the 500-cycle limit, so there the detector locked and dropped inside CONFIRM. The case took 7.9 CPU-s at tt and 7.0 at ff_hot_low. Every other figure of the model bench at tt matched a run of 727ebe8 to its printed digits, and at ss_cold the bands, lock times and bring-up figures matched the crossing run recorded in `doc/crossings.md`.
