@@ -22,8 +22,9 @@ SUPPLY_RANGE = (1.71, 1.89)
 SUPPLY_STEP = 0.01
 
 
-# reference diodes of vi and cp
+# reference diodes of vi, cp and vreg
 LOADS = """xload_vi i_vi_load i_vi_load vddl vddl sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_reg i_reg_load i_reg_load vddl vddl sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_cp1 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cp2 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cp3 i_cp_load i_cp_load vddl vddl sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -50,7 +51,7 @@ vbias vddb 0 dc {vdd} {ac}
 {stimulus.DRIVER}
 {stimulus.driver("en", "en_src")}
 {stimulus.driver("fast", "fast_src")}
-xdut vddb 0 en fast i_vi i_cp vmid bias
+xdut vddb 0 en fast i_vi i_cp i_reg vmid bias
 """
 
 
@@ -63,9 +64,10 @@ def startup_deck(vdd, temp):
 ven en_src 0 PWL(0 0 {rise:g}n 0 {rise + 0.1:g}n {vdd})
 vfast fast_src 0 PWL(0 0 {rise:g}n 0 {rise + 0.1:g}n {vdd} {fall:g}n {vdd} {fall + 0.1:g}n 0)
 
-* reference diodes of vi and cp
+* reference diodes of vi, cp and vreg
 vsense_vi i_vi_load i_vi 0
 vsense_cp i_cp_load i_cp 0
+vsense_reg i_reg_load i_reg 0
 {LOADS}
 
 * preset switches into the loop filter, closed with en
@@ -97,6 +99,7 @@ ven en_src 0 dc {vdd}
 vfast fast_src 0 dc 0
 vport_vi i_vi 0 dc {vdd - 0.8:.3f}
 vport_cp i_cp 0 dc {vdd - 0.8:.3f}
+vport_reg i_reg 0 dc {vdd - 0.8:.3f}
 
 * I_VI as a voltage for the noise analysis
 hnoise noise_out 0 vport_vi 1
@@ -114,6 +117,7 @@ echo "fig vmid_free $&v(vmid)"
 echo "fig idd_on $&i(vbias)"
 echo "fig i_vi_ref $&i(vport_vi)"
 echo "fig i_cp_ref $&i(vport_cp)"
+echo "fig i_reg_ref $&i(vport_reg)"
 alter vdrain dc=0
 op
 echo "fig vmid_loaded $&v(vmid)"
@@ -122,11 +126,14 @@ alter vdrain dc={VMID_RATIO * vdd:.4f}
 
 alter vport_vi dc={COMPLIANCE_V}
 alter vport_cp dc={COMPLIANCE_V}
+alter vport_reg dc={COMPLIANCE_V}
 op
 echo "fig i_vi_low $&i(vport_vi)"
 echo "fig i_cp_low $&i(vport_cp)"
+echo "fig i_reg_low $&i(vport_reg)"
 alter vport_vi dc={vdd - 0.8:.3f}
 alter vport_cp dc={vdd - 0.8:.3f}
+alter vport_reg dc={vdd - 0.8:.3f}
 
 ac dec 40 100 10meg
 let ratio = mag(v(xdut.vf) / v(xdut.sd))
@@ -167,10 +174,11 @@ vload vddl vdd 0
 vbias vddb vdd 0
 ven en vdd 0
 vfast fast 0 0
-xdut vddb 0 en fast i_vi i_cp vmid bias
+xdut vddb 0 en fast i_vi i_cp i_reg vmid bias
 
 vsense_vi i_vi_load i_vi 0
 vsense_cp i_cp_load i_cp 0
+vsense_reg i_reg_load i_reg 0
 {LOADS}
 .control
 set wr_singlescale
@@ -315,8 +323,8 @@ def main():
 
     log_text = spicerun.run(static_deck(vdd, temp), folder, "static")
     values = echoed(log_text)
-    needed = ["i_vi_ref", "i_cp_ref", "i_vi_low", "i_cp_low", "vmid_free", "vmid_loaded", "drain_current",
-              "idd_on", "filter_hz", "idd_off", "i_vi_off", "i_cp_off"]
+    needed = ["i_vi_ref", "i_cp_ref", "i_reg_ref", "i_vi_low", "i_cp_low", "i_reg_low", "vmid_free", "vmid_loaded",
+              "drain_current", "idd_on", "filter_hz", "idd_off", "i_vi_off", "i_cp_off"]
     needed += [f"i_{port}_{t}" for t in TEMPERATURES for port in ("vi", "cp")]
     missing = [name for name in needed if name not in values]
     if missing:
@@ -333,6 +341,9 @@ def main():
         figures[f"i_cp_{label}c_ua"] = -1e6 * values[f"i_cp_{t}"]
     figures["i_vi_low_pct"] = 100 * (values["i_vi_low"] / values["i_vi_ref"] - 1)
     figures["i_cp_low_pct"] = 100 * (values["i_cp_low"] / values["i_cp_ref"] - 1)
+    figures["i_reg_ua"] = -1e6 * values["i_reg_ref"]
+    figures["i_reg_ratio"] = values["i_reg_ref"] / values["i_vi_ref"]
+    figures["i_reg_low_pct"] = 100 * (values["i_reg_low"] / values["i_reg_ref"] - 1)
 
     noise = noise_fraction(os.path.join(folder, "noise.dat"), -values["i_vi_ref"], (1e4, 1e6, 1e7))
     figures["i_vi_noise_10k_per_hz"] = noise[0]

@@ -76,12 +76,14 @@ def deck(vdd, temp, includes, band, vctrl, step, stop, name, tap_start):
     ]
     lines += [stimulus.line(pin, vdd if (band >> bit) & 1 else 0) for bit, pin in enumerate(("b0", "b1", "b2", "b3"))]
     lines += [
-        "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
+        "xbias vdd 0 en_bias fast i_vi i_cp i_reg vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         *pumpdiode.diode_lines(),
-        "xvi vdd 0 en fast i_vi vctrl vgp vcas vi",
+        "* vreg's input diode on i_reg",
+        stimulus.reg_load(),
+        "xvi vdd 0 en fast 0 i_vi vctrl vgp vcas vi",
         "cwire_vgp vgp 0 10f",
-        "xring vdd 0 en b3 b2 b1 b0 vgp vcas tap ring_osc",
+        "xring vdd 0 en b3 b2 b1 b0 vgp vcas vring tap ring_osc",
         "xbuffer vdd 0 en tap clk_out clk_div buffer",
         "cload_clk_out clk_out 0 100f",
         "* first cell of the divider chain, dividing by 2",

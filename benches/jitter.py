@@ -168,9 +168,10 @@ def noise_tree(vectors):
 def ring_deck(vdd, temp, band, vctrl, body, title):
     """Bias, vi and ring with the real feed, the buffer on the tap and the divider's input as a load."""
     bits = band_bits(band)
-    nets = {"vdd": "vdd", "vss": "0", "en": "hi", "fast": "lo", "i_vi": "i_vi", "i_cp": "i_cp",
-            "vmid": "vmid", "vctrl": "vctrl", "vgp": "vgp", "vcas": "vcas"}
-    ring_nets = {"vdd": "vdd_ring", "vss": "0", "en": "en", "vgp": "vgp", "vcas": "vcas", "tap": "tap"}
+    nets = {"vdd": "vdd", "vss": "0", "en": "hi", "fast": "lo", "vmode": "0", "i_vi": "i_vi", "i_cp": "i_cp",
+            "i_reg": "i_reg", "vmid": "vmid", "vctrl": "vctrl", "vgp": "vgp", "vcas": "vcas"}
+    ring_nets = {"vdd": "vdd_ring", "vss": "0", "en": "en", "vgp": "vgp", "vcas": "vcas", "vring": "vring",
+                 "tap": "tap"}
     ring_nets |= {name: ("hi" if level else "lo") for name, level in bits.items()}
     lines = [
         f"* {title}",
@@ -185,8 +186,9 @@ def ring_deck(vdd, temp, band, vctrl, body, title):
         stimulus.line("lo", 0),
         stimulus.line("en", vdd),
         instance("xbias", "bias", nets),
-        "* the pump's input diode",
+        "* the pump's and vreg's input diodes",
         *pumpdiode.diode_lines(),
+        stimulus.reg_load(),
         instance("xvi", "vi", nets | {"en": "en"}),
         instance("xring", "ring_osc", ring_nets),
         "xbuffer vdd 0 hi tap clk_out clk_div buffer",
@@ -216,7 +218,7 @@ def sensitivity_runs(folder, vdd, temp, band, vctrl, f_out):
     for label, (supply, control_v) in points.items():
         control += [f"alter vdd dc={supply:.4f}", f"alter vctrl dc={control_v:.5f}",
                     f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                    f"wrdata sense_{label}.txt v(tap) v(xring.vring) i(vcore)", "destroy all"]
+                    f"wrdata sense_{label}.txt v(tap) v(vring) i(vcore)", "destroy all"]
     control += ["rusage all", ".endc"]
     spicerun.run(ring_deck(vdd, temp, band, vctrl, "\n".join(control), "ring sensitivity runs"),
                  folder, "sense")
@@ -224,7 +226,7 @@ def sensitivity_runs(folder, vdd, temp, band, vctrl, f_out):
     results = {}
     for label in points:
         data = spicerun.read_wrdata(os.path.join(folder, f"sense_{label}.txt"),
-                                    ["v(tap)", "v(xring.vring)", "i(vcore)"])
+                                    ["v(tap)", "v(vring)", "i(vcore)"])
         results[label] = ring_point(data)
     return results
 
@@ -243,7 +245,7 @@ def supply_sensitivity(points):
 def ring_point(data):
     time = data["time"]
     settled = time >= START
-    vring = float(np.mean(data["v(xring.vring)"][settled]))
+    vring = float(np.mean(data["v(vring)"][settled]))
     rises = measure.crossings(time, data["v(tap)"], 0.5 * vring, "rise")
     rises = rises[rises >= START]
     if rises.size < 5:
@@ -258,7 +260,7 @@ def ring_point(data):
                      / (rises[-1] - rises[0]))
 
     i_core = cycle_mean(data["i(vcore)"])
-    vring = cycle_mean(data["v(xring.vring)"])
+    vring = cycle_mean(data["v(vring)"])
     if not i_core > 0:
         raise EstimateError(f"I_core of {i_core:g} A is not positive")
     return {"f": frequency, "i_core": i_core, "vring": vring}
@@ -301,8 +303,8 @@ def isf_run(folder, vdd, temp, band, vctrl, f_ring):
     stop = kicks[-1]["time"] + (KICK_SPACING + 1) * period
     step = period / ISF_STEPS
     sources = [kick_source("ikick_node", "0", "xring.ring3", [k for k in kicks if k["family"] != "pair"]),
-               kick_source("ikick_pair", "xring.vring", "xring.ring3", [k for k in kicks if k["family"] == "pair"])]
-    vectors = "v(tap) v(xring.ring2) v(xring.ring3) v(xring.vring)"
+               kick_source("ikick_pair", "vring", "xring.ring3", [k for k in kicks if k["family"] == "pair"])]
+    vectors = "v(tap) v(xring.ring2) v(xring.ring3) v(vring)"
     body = "\n".join(sources + [
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
@@ -317,7 +319,7 @@ def isf_run(folder, vdd, temp, band, vctrl, f_ring):
 def analyse_isf(data, kicks, period):
     time = data["time"]
     settled = time >= START
-    level = 0.5 * float(np.mean(data["v(xring.vring)"][settled]))
+    level = 0.5 * float(np.mean(data["v(vring)"][settled]))
     rises = measure.crossings(time, data["v(tap)"], level, "rise")
     rises = rises[rises >= START]
     times = np.array([kick["time"] for kick in kicks])
@@ -333,7 +335,8 @@ def analyse_isf(data, kicks, period):
         before = times[chosen] - 0.5 * KICK_TOP - KICK_EDGE - 1e-12
         result[family] = {
             "phase": phases[chosen], "h": shifts[chosen] / KICK_CHARGE,
-            "bias": {name: np.interp(before, time, data[f"v(xring.{name})"]) for name in ("ring2", "ring3", "vring")},
+            "bias": {name: np.interp(before, time, data[f"v({node})"])
+                     for name, node in (("ring2", "xring.ring2"), ("ring3", "xring.ring3"), ("vring", "vring"))},
         }
 
     # Linearity: each doubled kick against the single kick just before it, as one regression
@@ -417,8 +420,8 @@ def current_path_noise(folder, vdd, temp, loop, vring):
     (bias and vi_source, each a fractional density on freq) and top (group, device, 1/Hz at 1 MHz).
     """
     bits = band_bits(loop["band"])
-    nets = {"vdd": "vdd", "vss": "0", "en": "hi", "fast": "lo", "i_vi": "i_vi", "i_cp": "i_cp",
-            "vmid": "vmid", "vctrl": "vctrl", "vgp": "vgp", "vcas": "vcas"}
+    nets = {"vdd": "vdd", "vss": "0", "en": "hi", "fast": "lo", "vmode": "0", "i_vi": "i_vi", "i_cp": "i_cp",
+            "i_reg": "i_reg", "vmid": "vmid", "vctrl": "vctrl", "vgp": "vgp", "vcas": "vcas"}
 
     # Legs in the ring's order: four base legs, then 1, 2, 4 and 8 for the band bits
     selects = ["vcas"] * 4
@@ -442,8 +445,9 @@ def current_path_noise(folder, vdd, temp, loop, vring):
         stimulus.line("hi", vdd),
         stimulus.line("lo", 0),
         instance("xbias", "bias", nets),
-        "* the pump's input diode",
+        "* the pump's and vreg's input diodes",
         *pumpdiode.diode_lines(),
+        stimulus.reg_load(),
         instance("xvi", "vi", nets),
         *legs,
         "cwire_vgp vgp 0 30f  $ the ring's and the route's estimates",
@@ -499,7 +503,7 @@ def pump_noise(folder, vdd, temp, loop):
     if code not in range(16):
         raise EstimateError(f"pump code {code!r} is not 0 to 15")
     nets = {"vdd": "vdd", "vss": "0", "en": "hi", "fast": "lo", "preset": "lo", "i_vi": "i_vi",
-            "i_cp": "i_cp", "vmid": "vmid", "up": "hi", "upb": "lo", "dn": "hi", "dnb": "lo",
+            "i_cp": "i_cp", "i_reg": "i_reg", "vmid": "vmid", "up": "hi", "upb": "lo", "dn": "hi", "dnb": "lo",
             "vctrl": "vctrl_held", "vc1": "vc1_held"}
     nets |= {f"icp{bit}": ("hi" if (code >> bit) & 1 else "lo") for bit in range(4)}
     lines = [
@@ -514,6 +518,7 @@ def pump_noise(folder, vdd, temp, loop):
         stimulus.line("lo", 0),
         instance("xbias", "bias", nets),
         "XMvi_load i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ the vi's input diode",
+        stimulus.reg_load(),
         instance("xcp", "cp", nets),
         f"vheld vctrl_held 0 {loop['vctrl']:.5f}",
         f"vc1 vc1_held 0 {loop['vctrl']:.5f}",
@@ -741,9 +746,9 @@ def sensitivity_point(folder, vdd, temp, band, vctrl, f_out, name):
     stop = START + 12 * period
     body = "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
                       f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                      f"wrdata {name}.txt v(tap) v(xring.vring) i(vcore)", ".endc"])
+                      f"wrdata {name}.txt v(tap) v(vring) i(vcore)", ".endc"])
     spicerun.run(ring_deck(vdd, temp, band, vctrl, body, "vctrl search"), folder, name)
-    data = spicerun.read_wrdata(os.path.join(folder, f"{name}.txt"), ["v(tap)", "v(xring.vring)", "i(vcore)"])
+    data = spicerun.read_wrdata(os.path.join(folder, f"{name}.txt"), ["v(tap)", "v(vring)", "i(vcore)"])
     return ring_point(data)["f"]
 
 

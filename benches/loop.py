@@ -52,7 +52,7 @@ MAX_STEP = {"tt": 18e-12, "ss": 18e-12, "ff": 18e-12}
 SWEEP = [27e-12, 18e-12, 12e-12, 9e-12]
 SWEEP_STOP = 250e-9
 
-PINS = ["ref", "en_bias", "bias_fast", "en_ring", "en_cp", "preset", "b3", "b2", "b1", "b0",
+PINS = ["ref", "en_bias", "bias_fast", "en_ring", "en_cp", "preset", "vmode", "b3", "b2", "b1", "b0",
         "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0"]
 
 
@@ -72,7 +72,7 @@ def deck(vdd, band, icp_code, vctrl, stop, step, ref_rises=None, close_at=None,
     static = dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(icp_code, 4)))
     static |= dict(zip(["n2", "n1", "n0"], bits(N_CODE, 3)))
     # The operating point starts with the bias settled, so bias_fast stays low and the filter stays in
-    static |= {"en_bias": 1, "bias_fast": 0, "preset": 0}
+    static |= {"en_bias": 1, "bias_fast": 0, "preset": 0, "vmode": 0}
     static |= dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
     tie = {pin: ("tie_high" if level else "tie_low") for pin, level in static.items()}
 
@@ -309,7 +309,8 @@ def settling_deck(fit, osdi, vdd, band, icp_code, vctrl, scale, stop, rises, clo
 vsup vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 {chr(10).join(lines)}
-xbias vdd 0 tie_high tie_low i_vi i_cp vmid bias
+xbias vdd 0 tie_high tie_low i_vi i_cp i_reg vmid bias
+{stimulus.reg_load()}
 xpfd vdd 0 ref fb up upb dn dnb ref_late fb_late pfd
 xcp vdd 0 en_cp tie_low {pump_codes} i_cp vmid up upb dn dnb vctrl vc1 cp
 xlf vctrl vc1 0 lf

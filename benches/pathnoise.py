@@ -28,8 +28,12 @@ SINKS = ("xmfix", "xmgm")
 SINK_MODEL = "msky130_fd_pr__nfet_01v8"
 MARGIN_POINTS = 9
 
+# vmode's gate line, held from 0.35 V to vdd less 0.5 V in 50 mV steps
+VMODE_VGP = (0.35, 0.5, 0.05)
+
 # Top-level instances of the noise deck and the group each one belongs to
-GROUPS = {"xbias": "bias", "xvi": "vi_source", "xleg": "vi_source", "xd_": "bench", "xmcp_load": "bench"}
+GROUPS = {"xbias": "bias", "xvi": "vi_source", "xleg": "vi_source", "xd_": "bench", "xmcp_load": "bench",
+          "xmreg_load": "bench"}
 
 # A device's own noise reaches the output through the noise1 plot that .noise writes when its
 # pts_per_summary argument is given: one vector for each noise generator of each device.
@@ -49,7 +53,7 @@ def legs_for(band):
     return 4 + band
 
 
-def circuit(vdd, temp, includes, vctrl, legs, vi_supply):
+def circuit(vdd, temp, includes, vctrl, legs, vi_supply, vmode="0"):
     """Bias, pump load, VI and source legs into a held core node; vctrl carries the AC drive."""
     lines = [includes, stimulus.DRIVER, f".temp {temp}", f"vdd vdd 0 {vdd}"]
     if vi_supply != "vdd":
@@ -58,10 +62,12 @@ def circuit(vdd, temp, includes, vctrl, legs, vi_supply):
         f"vctrl vctrl 0 dc {0.5 * vdd if vctrl is None else vctrl:.4f} ac 1",
         stimulus.line("en", vdd),
         stimulus.line("fast", 0),
-        "xbias vdd 0 en fast i_vi i_cp vmid bias",
+        "xbias vdd 0 en fast i_vi i_cp i_reg vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         *pumpdiode.diode_lines(),
-        f"xvi {vi_supply} 0 en fast i_vi vctrl vgp vcas vi",
+        "* vreg's input diode on i_reg",
+        stimulus.reg_load(),
+        f"xvi {vi_supply} 0 en fast {vmode} i_vi vctrl vgp vcas vi",
         "cwire_vgp vgp 0 10f",
     ]
     lines.append(stimulus.leg_copy())
@@ -263,6 +269,25 @@ def tuning_deck(vdd, temp, includes, vctrl_points, margin_vctrl=()):
     return "\n".join(lines) + "\n"
 
 
+def vmode_deck(vdd, temp, includes):
+    """The VI in vmode with every leg on and the gate line held by a swept source, as vreg's OTA holds it."""
+    lines = [
+        "* vi in vmode, gate line held",
+        *circuit(vdd, temp, includes, None, legs_for(15), "vdd", vmode="vmode"),
+        stimulus.line("vmode", vdd),
+        f"vhold vgp 0 dc {VMODE_VGP[0]}",
+        ".control",
+        *AT_VMID,
+        f"dc vhold {VMODE_VGP[0]} {vdd - VMODE_VGP[1]:.3f} {VMODE_VGP[2]}",
+        "let load = abs(vhold#branch)",
+        "let load_max = vecmax(load)",
+        'echo "fig vmode_load $&load_max"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def sink_margins(log_text, margin_vctrl):
     """Least V_DS - V_DSAT of each sink over the vctrl points, with the vctrl where it falls."""
     if not margin_vctrl:
@@ -310,6 +335,8 @@ def main():
     margins = sink_margins(log_text, margin_vctrl)
     weakest = min(margins, key=lambda sink: margins[sink][0])
 
+    vmode_load = echoed(spicerun.run(vmode_deck(vdd, temp, spicerun.include_lines()), folder, "vmode"), "vmode_load")
+
     for name in sorted(shares, key=shares.get, reverse=True)[:8]:
         print(f"# {name}: {shares[name] / UNIT:.3f}e-15/Hz, {100 * shares[name] / total:.1f}%")
     print(f"# largest device: {largest}")
@@ -326,6 +353,7 @@ def main():
     print(f"gate_line_mhz = {1e-6 * echoed(log_text, 'gate_hz'):.1f}")
     print(f"filter_khz = {1e-3 * echoed(log_text, 'filter_hz'):.2f}")
     print(f"vi_sink_margin_v = {margins[weakest][0]:.4f}")
+    print(f"vmode_vgp_load_ua = {1e6 * vmode_load:.3f}")
 
 
 if __name__ == "__main__":

@@ -265,15 +265,16 @@ def ring_deck(vdd, runs, at_vmid, name):
     for pin, level in (("en_bias", vdd), ("fast", 0), ("en", vdd), ("b0", 0), ("b1", 0), ("b2", 0), ("b3", 0)):
         lines.append(stimulus.line(pin, level))
     lines += [
-        "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
+        "xbias vdd 0 en_bias fast i_vi i_cp i_reg vmid bias",
+        stimulus.reg_load(),
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         *pumpdiode.diode_lines("xmcp_load"),
-        f"xvi vdd 0 en fast i_vi {vctrl} vgp vcas vi",
-        "xring vdd 0 en b3 b2 b1 b0 vgp vcas tap ring_osc",
+        f"xvi vdd 0 en fast 0 i_vi {vctrl} vgp vcas vi",
+        "xring vdd 0 en b3 b2 b1 b0 vgp vcas vring tap ring_osc",
         f"cbuffer_input tap 0 {BUFFER_INPUT:.3e}",
         f".ic v({ring.START_NODE})=0",
         f".options {RING_OPTIONS}",
-        ".save v(tap) v(xring.vring) v(vmid)",
+        ".save v(tap) v(vring) v(vmid)",
         ".control", "set wr_singlescale", "set wr_vecnames",
     ]
     for index, (band, level, step, stop) in enumerate(runs):
@@ -281,7 +282,7 @@ def ring_deck(vdd, runs, at_vmid, name):
         if not at_vmid:
             lines.append(f"alter vctrl dc={level:.5f}")
         lines += [f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
-                  f"wrdata {name}_{index}.txt v(tap) v(xring.vring) v(vmid)", "destroy all"]
+                  f"wrdata {name}_{index}.txt v(tap) v(vring) v(vmid)", "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -290,7 +291,7 @@ def ring_period(data, step):
     steps a period and the run's vmid."""
     time = measure._vector(data["time"], "time", 2)
     tap, vring, vmid = (measure._vector(data[column], column, time.size)
-                        for column in ("v(tap)", "v(xring.vring)", "v(vmid)"))
+                        for column in ("v(tap)", "v(vring)", "v(vmid)"))
     late = time >= 0.5 * time[-1]
     rises = measure.crossings(time, tap, 0.5 * float(np.mean(vring[late])), "rise")
     if rises.size < ring.SKIP_CYCLES + 2:
@@ -318,7 +319,7 @@ class Ring:
         name = f"ring{self.count}"
         self.count += 1
         spicerun.run(ring_deck(self.vdd, runs, at_vmid, name), self.folder, name)
-        columns = ["v(tap)", "v(xring.vring)", "v(vmid)"]
+        columns = ["v(tap)", "v(vring)", "v(vmid)"]
         return [ring_period(spicerun.read_wrdata(self.folder / f"{name}_{index}.txt", columns), run[2])
                 for index, run in enumerate(runs)]
 
@@ -406,7 +407,8 @@ def pump_deck(vdd, code, vctrl, offsets, name):
     lines += [stimulus.line(pin, level) for pin, level in static]
     lines += [stimulus.line("ref", loop.reference_wave(ref, vdd)), stimulus.line("fb", loop.reference_wave(fb, vdd))]
     lines += [
-        "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
+        "xbias vdd 0 en_bias fast i_vi i_cp i_reg vmid bias",
+        stimulus.reg_load(),
         "xpfd vdd 0 ref fb up upb dn dnb ref_late fb_late pfd",
         "xcp vdd 0 en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp",
         "xlf vctrl vc1 0 lf",
@@ -546,7 +548,8 @@ def match_deck(vdd, codes, name):
     lines += [stimulus.line(pin, level) for pin, level in static]
     lines += [stimulus.line(pin, pwl(points)) for pin, points in waves.items() if pin != "vctrl"]
     lines += [
-        "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
+        "xbias vdd 0 en_bias fast i_vi i_cp i_reg vmid bias",
+        stimulus.reg_load(),
         "xcp vdd 0 en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp",
         "xvi_input vdd 0 vctrl i_vi vi_input",
         "cwire_vctrl vctrl 0 5f",

@@ -36,7 +36,7 @@ OPTIONS = "\n.options method=trap reltol=1e-3\n"
 
 # The extracted ring keeps no leg's inner node, so the source's margin comes from a copy of one leg
 # at the run's mean vgp and VRING
-COLUMNS = ["v(tap)", "v(xring.vring)", "v(vdd)", "v(vgp)"]
+COLUMNS = ["v(tap)", "v(vring)", "v(vdd)", "v(vgp)"]
 
 
 def deck_head(vdd, temp, includes):
@@ -56,11 +56,13 @@ def deck_head(vdd, temp, includes):
         stimulus.line("b2", 0),
         stimulus.line("b3", 0),
         stimulus.line("nsel", 0),
-        "xbias vdd 0 en_bias fast i_vi i_cp vmid bias",
+        "xbias vdd 0 en_bias fast i_vi i_cp i_reg vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         *pumpdiode.diode_lines(),
-        "xvi vdd 0 en fast i_vi vctrl vgp vcas vi",
-        "xring vdd 0 en b3 b2 b1 b0 vgp vcas tap ring_osc",
+        "* vreg's input diode on i_reg",
+        stimulus.reg_load(),
+        "xvi vdd 0 en fast 0 i_vi vctrl vgp vcas vi",
+        "xring vdd 0 en b3 b2 b1 b0 vgp vcas vring tap ring_osc",
         "xbuffer vdd 0 en tap clk_out clk_div buffer",
         "cload_clk_out clk_out 0 100f",
         "xdiv vdd 0 clk_div nsel nsel nsel fb div",

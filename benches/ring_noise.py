@@ -335,7 +335,7 @@ def operating_point(folder, vdd, temp, band, vctrl):
 def run_ring(folder, vdd, temp, band, vctrl, period, periods, name, sources=(), vectors=None):
     step = period / STEPS_PER_PERIOD
     stop = jitter.START + (SETTLE_PERIODS + periods) * period
-    vectors = vectors or ["v(tap)", "v(xring.vring)"]
+    vectors = vectors or ["v(tap)", "v(vring)"]
     body = "\n".join([*sources, ".control", "set wr_singlescale", "set wr_vecnames",
                       f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "rusage all",
                       f"wrdata {name}.txt {' '.join(vectors)}", ".endc"])
@@ -346,7 +346,7 @@ def run_ring(folder, vdd, temp, band, vctrl, period, periods, name, sources=(), 
 def settled_edges(data, period):
     time = data["time"]
     settled = time >= jitter.START + SETTLE_PERIODS * period
-    level = 0.5 * float(np.mean(data["v(xring.vring)"][settled]))
+    level = 0.5 * float(np.mean(data["v(vring)"][settled]))
     edges = edge_times(time, data["v(tap)"], level)
     return edges[edges >= jitter.START + SETTLE_PERIODS * period]
 
@@ -355,7 +355,7 @@ def cycle_points(data, edges, count=TABLE_POINTS):
     """Node voltages at count points evenly spread over the last whole period."""
     start, stop = edges[-2], edges[-1]
     times = start + (stop - start) * np.arange(count) / count
-    return {name: np.interp(times, data["time"], data[f"v({name})"]) for name in NODES + ["xring.vring"]}
+    return {name: np.interp(times, data["time"], data[f"v({name})"]) for name in NODES + ["vring"]}
 
 
 def noise_sources(folder, vdd, temp, points, gain):
@@ -367,7 +367,7 @@ def noise_sources(folder, vdd, temp, points, gain):
     tables, slopes = {}, []
     for stage in range(STAGES):
         inner, outer = NODES[stage], NODES[(stage + 1) % STAGES]
-        bias = {"ring2": points[inner], "ring3": points[outer], "vring": points["xring.vring"]}
+        bias = {"ring2": points[inner], "ring3": points[outer], "vring": points["vring"]}
         noise = jitter.device_noise(os.path.join(folder, f"stage{stage + 1}"), vdd, temp, bias, bias)
         for kind in ("n", "p"):
             white, flicker = stage_levels(noise["freq"], noise[kind])
@@ -376,7 +376,7 @@ def noise_sources(folder, vdd, temp, points, gain):
             tables[label] = {"white": white.tolist(), "flicker": flicker.tolist(), "angle": angles.tolist()}
             white_table = envelope_table(angles, np.sqrt(gain * white))
             flicker_table = envelope_table(angles, np.sqrt(gain * flicker))
-            plus, minus = (outer, "0") if kind == "n" else ("xring.vring", outer)
+            plus, minus = (outer, "0") if kind == "n" else ("vring", outer)
             sources.append(f"b{label} {plus} {minus} i={pwl_function(argument, white_table)}*v(w{label})"
                            f"+{pwl_function(argument, flicker_table)}*v(f{label})")
     return sources, tables, float(np.mean(slopes))
@@ -463,7 +463,7 @@ def main(argv=None):
 
     # noiseless run: frequency, cycle points, numerical floor
     period = 1.0 / F_TARGET
-    vectors = ["v(tap)", "v(xring.vring)", "i(vcore)"] + [f"v({name})" for name in NODES[1:]]
+    vectors = ["v(tap)", "v(vring)", "i(vcore)"] + [f"v({name})" for name in NODES[1:]]
     quiet, stats = run_ring(folder, vdd, temp, band, vctrl, period, FLOOR_PERIODS, "quiet", vectors=vectors)
     edges = settled_edges(quiet, period)
     floor = float(np.std(period_deviations(edges)[0]))

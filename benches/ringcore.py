@@ -71,7 +71,7 @@ def band_deck(vdd, temp, vgp, vcas, includes, lengths):
         f"vcas vcas 0 {vcas:.4f}",
         f"ven en 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.05}n {vdd})",
         *(f"v{pin} {pin} 0 0" for pin in ("b0", "b1", "b2", "b3")),
-        "xring vdd 0 en b3 b2 b1 b0 vgp vcas tap ring_osc",
+        "xring vdd 0 en b3 b2 b1 b0 vgp vcas vring tap ring_osc",
         ".save v(tap)",
         ring.OPTIONS,
         ".control",

@@ -73,3 +73,9 @@ def leg_device(name, path=LEG_SCHEMATIC):
                 raise LegError(f"device {fields[0]} of the leg in {path} has no model")
             return " ".join(fields[5:])
     raise LegError(f"the leg in {path} has no device {name}")
+
+
+def reg_load(supply="vdd", node="i_reg", label="XMreg_load"):
+    """A PMOS diode on the bias's vreg unit current, as vreg's input mirror will load it, for decks without vreg."""
+    return (f"{label} {node} {node} {supply} {supply} sky130_fd_pr__pfet_01v8 W=20 L=2 "
+            "ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as vi's XMref")

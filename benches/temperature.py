@@ -196,7 +196,7 @@ def fixed_deck(vdd, temp, includes, currents):
         *diode,
         "isink vgp 0 dc 100u",
         f"xcascode vdd 0 vgp vcas {stimulus.CASCODE}",
-        "xring vdd_core 0 en b3 b2 b1 b0 vgp vcas tap ring_osc",
+        "xring vdd_core 0 en b3 b2 b1 b0 vgp vcas vring tap ring_osc",
         "xbuffer vdd 0 en tap clk_out clk_div buffer",
         "cload_clk_out clk_out 0 100f",
         "xdiv vdd 0 clk_div nsel nsel nsel fb div",
@@ -212,7 +212,7 @@ def fixed_deck(vdd, temp, includes, currents):
         control += [
             f"alter isink dc={diode_current:.4e}",
             f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
-            f"wrdata fixed_{index}.txt v(tap) v(xring.vring) i(vcore)",
+            f"wrdata fixed_{index}.txt v(tap) v(vring) i(vcore)",
             "destroy all",
         ]
     control += [".endc", ".end"]
@@ -221,7 +221,7 @@ def fixed_deck(vdd, temp, includes, currents):
 
 def core_point(data):
     """Frequency, mean I_core and mean VRING over the whole cycles after the ring's first SKIP_CYCLES."""
-    time, tap, vring = data["time"], data["v(tap)"], data["v(xring.vring)"]
+    time, tap, vring = data["time"], data["v(tap)"], data["v(vring)"]
     current = -data["i(vcore)"]
     late = time >= 0.5 * time[-1]
     if np.count_nonzero(late) < 2:
@@ -262,7 +262,7 @@ def run_fixed(vdd, temp, folder, includes):
     deck = fixed_deck(vdd, temp, includes, FIXED_CORE_CURRENTS)
     sub = os.path.join(folder, name)
     spicerun.run(deck, sub, name)
-    columns = ["v(tap)", "v(xring.vring)", "i(vcore)"]
+    columns = ["v(tap)", "v(vring)", "i(vcore)"]
     return [core_point(spicerun.read_wrdata(os.path.join(sub, f"fixed_{index}.txt"), columns))
             for index in range(len(FIXED_CORE_CURRENTS))]
 

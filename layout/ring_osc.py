@@ -14,6 +14,7 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "lvtn": (125, 44),
 }
 LABEL_LAYERS = {"met1": (68, 5), "met2": (69, 5)}
+PIN_LAYERS = {"met1": (68, 16)}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -367,6 +368,11 @@ rect("npc", ISLAND_X0 + 0.44, VGP_Y - 0.185, last_leg + ISLAND_PITCH + 0.81, VGP
 rect("li", first_leg + 0.46, VGP_Y - 0.115, last_leg + 0.79, VGP_Y + 0.115)
 rect("met2", first_leg + 0.465, VGP_Y - 0.13, last_leg + 0.785, VGP_Y + 0.13)
 label("met2", "vgp", ISLAND_X0 + ISLAND_PITCH * (ISLANDS // 2) + 0.625, VGP_Y)
+
+# vring pin: the VRING bus carried on to the right edge, for vreg's sense line and capacitor
+rect("met1", TAP_RIGHT - 0.1, BUS_BOTTOM, WIDTH, BUS_TOP)
+top.shapes(layout.layer(*PIN_LAYERS["met1"])).insert(db.Box(nm(WIDTH - 0.5), nm(BUS_BOTTOM), nm(WIDTH), nm(BUS_TOP)))
+label("met1", "vring", WIDTH - 0.25, 0.5 * (BUS_BOTTOM + BUS_TOP))
 
 # Low-Vt implant over the whole source row, dummies included, so every source sees the same edge
 rect("lvtn", ISLAND_X0 - 0.3, SOURCE_BOTTOM - 0.25, last_leg + ISLAND_PITCH + 1.55, SOURCE_TOP + 0.25)

@@ -371,7 +371,8 @@ def pump_deck(vdd, temp, table=True):
 .temp {temp}
 vdd vdd 0 {vdd}
 {chr(10).join(lines)}
-xbias vdd 0 en_bias fast i_vi i_cp vmid bias
+xbias vdd 0 en_bias fast i_vi i_cp i_reg vmid bias
+{stimulus.reg_load()}
 xcp vdd 0 en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp
 xlf vctrl vc1 0 lf
 * the VI's input diode on i_vi

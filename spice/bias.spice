@@ -16,7 +16,7 @@ XM d g s s sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM d g s s sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ an eighth of Mn_1's width at the same L, about 0.42 uA at 27 C
 .ends bias_eighth
 
-.subckt bias vdd vss en fast i_vi i_cp vmid
+.subckt bias vdd vss en fast i_vi i_cp i_reg vmid
 
 * enable
 XMi_p enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static logic, minimum size
@@ -189,6 +189,14 @@ XUvi_1 vi_d vf vss bias_unit  $ four units, 20 uA
 XUvi_2 vi_d vf vss bias_unit
 XUvi_3 vi_d vf vss bias_unit
 XUvi_4 vi_d vf vss bias_unit
+
+* vreg unit current, a copy of the vi sink on the same filtered line
+XMreg_cas_1 i_reg vcn reg_d vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMreg_cas_2 i_reg vcn reg_d vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XUreg_1 reg_d vf vss bias_unit
+XUreg_2 reg_d vf vss bias_unit
+XUreg_3 reg_d vf vss bias_unit
+XUreg_4 reg_d vf vss bias_unit
 
 * vmid divider
 * 20 of 41 units below vref give 0.4878 vdd, which is 0.486 vdd plus the systematic offset of the

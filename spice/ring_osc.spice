@@ -7,7 +7,7 @@ XMsrc mid vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=
 XMsw vring sel mid vdd sky130_fd_pr__pfet_01v8 W=48 L=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ about 0.13 V of V_DSAT at 125 C, so it fits over the source's margin under VRING
 .ends ring_osc_leg
 
-.subckt ring_osc vdd vss en b3 b2 b1 b0 vgp vcas tap
+.subckt ring_osc vdd vss en b3 b2 b1 b0 vgp vcas vring tap
 
 * enable and band inverters
 XMpen enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

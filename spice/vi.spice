@@ -20,7 +20,7 @@ XCcas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pF
 cwire_cas_n cas_n vss 2f
 .ends vi_cascode
 
-.subckt vi vdd vss en fast i_vi vctrl vgp vcas
+.subckt vi vdd vss en fast vmode i_vi vctrl vgp vcas
 
 * bias input
 XMref i_vi i_vi vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ keeps i_vi near 0.5 V, 0.2 V above the bias sinks' compliance, and L = 2 halves the copies' drift with vdd
@@ -74,21 +74,38 @@ XMgmen gmb nref vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=8
 * gate-line switch
 * While en is low the sinks run into a park diode of the gate line's size, so their drain stays near its
 * running voltage. Mfix's drain falling into deep triode would kick gfix by about 0.2 V through the channel
-* charge, and the filter would take some 100 us to recover.
-XMen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static logic, minimum size
-XMen_n enb en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMsw vgp en sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ about 10 mV at 0.6 mA
-XMpark_sw park enb sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same drop as XMsw
+* charge, and the filter would take some 100 us to recover. In vmode they park too, because vreg then
+* drives the gate line.
+XMm_p vmodeb vmode vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static logic, minimum size
+XMm_n vmodeb vmode vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrun_pa runb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrun_pb runb vmodeb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrun_na runb en run_x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series, so twice the inverter's width
+XMrun_nb run_x vmodeb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrun_p run runb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives XMsw's 9 um2 of gate
+XMrun_n run runb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsw vgp run sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ about 10 mV at 0.6 mA
+XMpark_sw park runb sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same drop as XMsw
 XMpark park park vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.8 ad=27.84 as=27.84 pd=192.6 ps=192.6  $ six source units in one, so the same V_SG as the gate line
 
 * gate-line diode, units of the ring's source leg
-XMd1 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd2 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd3 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd4 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd5 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd6 vgp vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMoff vgp en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The drains stay on vgp and only the gates are switched, so no switch sits in the diode's current path.
+* The gate switch carries only gate charge, but its own thermal noise lands on vgp as it would in series
+* with the diode's gate, so it is wide.
+XMd1 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd2 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd3 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd4 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd5 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd6 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMdg_n vgp vmodeb dg vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ low Vt, since vgp sits near 0.9 V
+XMdg_p vgp vmode dg vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMdg_off dg vmodeb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the diode gates at vdd in vmode
+
+* pull-up while off
+* The series device keeps vgp free in vmode even if en falls, so it never fights vreg.
+XMoff vgp en off_s vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoff_mode off_s vmode vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode gate bias for the ring's source legs
 xcascode vdd vss vgp vcas vi_cascode
@@ -98,5 +115,6 @@ cwire_sink sink vss 20f
 cwire_park park vss 5f
 cwire_gfix gfix vss 10f
 cwire_vgp vgp vss 10f
+cwire_dg dg vss 5f
 cwire_vcas vcas vss 10f
 .ends vi

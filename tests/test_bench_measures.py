@@ -203,7 +203,7 @@ def ring_data(stop=30e-9):
     rises = np.concatenate((0.3e-9 + 2.5e-9 * np.arange(3), 7.8e-9 + 1.25e-9 * np.arange(40)))
     early = t < 7.8e-9
     tap = np.where(early, pulses(t, rises[:3], 1.25e-9, 1.6), pulses(t, rises[3:], 0.625e-9, 1.1))
-    return {"time": t, "v(tap)": tap, "v(xring.vring)": np.where(early, 1.6, 1.1), "v(vdd)": np.full(t.size, 1.8),
+    return {"time": t, "v(tap)": tap, "v(vring)": np.where(early, 1.6, 1.1), "v(vdd)": np.full(t.size, 1.8),
             "v(vgp)": np.where(early, 0.3, 0.45)}
 
 
@@ -731,14 +731,25 @@ def test_pll_instances_match_their_ports():
     ports = {}
     for path in spice.glob("*.spice"):
         ports |= subckt_ports(path)
-    nets = {}
+    nets, devices = {}, []
     for line in (spice / "pll.spice").read_text().splitlines():
-        fields = line.lower().split()
-        if fields and fields[0].startswith("x"):
+        fields = line.split("$")[0].lower().split()
+        if len(fields) > 5 and fields[5].startswith("sky130_fd_pr__"):
+            devices.append(fields)
+        elif fields and fields[0].startswith("x"):
             assert len(fields) - 2 == len(ports[fields[-1]]), fields[0]
             nets[fields[0]] = dict(zip(ports[fields[-1]], fields[1:-1]))
     assert nets["xvi"]["vcas"] == nets["xring"]["vcas"] == "vcas"
     assert nets["xvi"]["vgp"] == nets["xring"]["vgp"]
+    top = ports["pll"]
+    assert nets["xvi"]["vmode"] == "vmode" and "vmode" in top
+    assert nets["xring"]["vring"] not in top
+
+    # i_reg, with no vreg yet, ends on a pfet diode from vdd
+    i_reg = nets["xbias"]["i_reg"]
+    loads = [fields for fields in devices if i_reg in fields[1:5]]
+    assert len(loads) == 1 and loads[0][1] == loads[0][2] == i_reg and loads[0][3] == "vdd"
+    assert "pfet" in loads[0][5]
 
 
 def test_headroom_band_takes_its_target():

@@ -310,8 +310,8 @@ def test_deck_sets_band_start_and_loads():
     assert re.search(r"^vs_b1 s_b1 0 0$", text, re.M) and re.search(r"^vs_b2 s_b2 0 0$", text, re.M)
     assert re.search(r"^vctrl vctrl 0 0.9123$", text, re.M)
     assert ".ic v(xring.ring1)=0 v(tap)=0.5200" in text
-    assert "xvi vdd 0 en fast i_vi vctrl vgp vcas vi" in text
-    assert "xring vdd 0 en b3 b2 b1 b0 vgp vcas tap ring_osc" in text
+    assert "xvi vdd 0 en fast 0 i_vi vctrl vgp vcas vi" in text
+    assert "xring vdd 0 en b3 b2 b1 b0 vgp vcas vring tap ring_osc" in text
     assert "xbuffer vdd 0 en tap clk_out clk_div buffer" in text
     assert re.search(r"^cload_clk_out clk_out 0 100f$", text, re.M)
     assert len(re.findall(r"^x\S+ vdd 0 clk_div .* div23$", text, re.M)) == 1

@@ -156,7 +156,7 @@ def synthetic_ring(kicks, period, sensitivity):
         shift += step
     tap = 0.5 + 0.5 * np.sin(2 * np.pi * (time - offset) / period)
     level = np.ones(time.size)
-    return {"time": time, "v(tap)": tap, "v(xring.vring)": level,
+    return {"time": time, "v(tap)": tap, "v(vring)": level,
             "v(xring.ring2)": 0.3 * level, "v(xring.ring3)": 0.7 * level}
 
 
@@ -215,7 +215,7 @@ def test_plot_refuses_a_garbled_spectrum_file(tmp_path):
 def test_ring_point_of_a_known_wave():
     time = np.arange(0, 60e-9, 5e-12)
     tap = 0.54 + 0.54 * np.sin(2 * np.pi * 750e6 * time)
-    data = {"time": time, "v(tap)": tap, "v(xring.vring)": np.full(time.size, 1.08),
+    data = {"time": time, "v(tap)": tap, "v(vring)": np.full(time.size, 1.08),
             "i(vcore)": 1.1e-3 + 0.2e-3 * np.sin(2 * np.pi * 1.5e9 * time)}
     point = jitter.ring_point(data)
     assert point["f"] == pytest.approx(750e6, rel=1e-4)
@@ -225,7 +225,7 @@ def test_ring_point_of_a_known_wave():
 
 def test_ring_point_fails_on_a_stopped_ring():
     time = np.arange(0, 60e-9, 5e-12)
-    data = {"time": time, "v(tap)": np.full(time.size, 0.1), "v(xring.vring)": np.full(time.size, 1.08),
+    data = {"time": time, "v(tap)": np.full(time.size, 0.1), "v(vring)": np.full(time.size, 1.08),
             "i(vcore)": np.full(time.size, 1e-3)}
     with pytest.raises((EstimateError, jitter.measure.MeasureError)):
         jitter.ring_point(data)

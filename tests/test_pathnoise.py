@@ -243,7 +243,7 @@ def test_tuning_deck_reads_every_sink_at_every_point():
 
 def test_source_legs_sit_at_the_cascode_bias_of_the_vi():
     text = "\n".join(pathnoise.circuit(1.8, 27, "* models", 0.9, 3, "vdd_vi"))
-    assert "xvi vdd_vi 0 en fast i_vi vctrl vgp vcas vi" in text
+    assert "xvi vdd_vi 0 en fast 0 i_vi vctrl vgp vcas vi" in text
     assert len(re.findall(rf"^xleg\d vdd_vi vgp vcas core {stimulus.LEG_COPY}$", text, re.M)) == 3
     assert stimulus.CASCODE not in text
 
@@ -254,7 +254,7 @@ def test_preset_legs_sit_at_the_cascode_bias_of_the_vi(monkeypatch, tmp_path):
         path.write_text("* cells\n")
         monkeypatch.setenv(variable, str(path))
     text = preset.deck(1.8, settled=True)
-    assert "xvi vdd 0 en_ring fast i_vi vctrl vgp vcas vi" in text
+    assert "xvi vdd 0 en_ring fast 0 i_vi vctrl vgp vcas vi" in text
     legs = re.findall(rf"^xleg\d+ vdd vgp (\S+) core {stimulus.LEG_COPY}$", text, re.M)
     assert len(legs) == preset.LEGS and set(legs) == {"vcas"}
 

@@ -187,7 +187,7 @@ def test_ring_period_of_a_known_tap():
     period = 1 / 750e6
     t = np.arange(0, 12 * period, period / 60)
     tap = 0.55 + 0.5 * np.sin(2 * np.pi * t / period - 1)
-    data = {"time": t, "v(tap)": tap, "v(xring.vring)": np.full_like(t, 1.1), "v(vmid)": np.full_like(t, 0.874)}
+    data = {"time": t, "v(tap)": tap, "v(vring)": np.full_like(t, 1.1), "v(vmid)": np.full_like(t, 0.874)}
     result = pump.ring_period(data, period / 60)
     assert result["f"] == pytest.approx(750e6, rel=1e-4)
     assert result["cycles"] == 12 - 1 - 3
@@ -197,7 +197,7 @@ def test_ring_period_of_a_known_tap():
 
 def test_ring_period_fails_on_a_stopped_ring():
     t = np.linspace(0, 10e-9, 500)
-    data = {"time": t, "v(tap)": np.zeros_like(t), "v(xring.vring)": np.full_like(t, 1.1), "v(vmid)": np.zeros_like(t)}
+    data = {"time": t, "v(tap)": np.zeros_like(t), "v(vring)": np.full_like(t, 1.1), "v(vmid)": np.zeros_like(t)}
     with pytest.raises(MeasureError):
         pump.ring_period(data, 20e-12)
 
@@ -206,7 +206,7 @@ def test_ring_period_fails_on_a_stopped_ring():
 
 def test_pump_deck_offsets_and_windows(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt vi vdd vss en fast i_vi vctrl vgp vcas\n"
+    netlist.write_text(".subckt vi vdd vss en fast vmode i_vi vctrl vgp vcas\n"
                        "XMref i_vi i_vi vdd vdd p w=8 l=1\nXMgm gmd vctrl gms vss n w=60 l=1\n"
                        "XRgm gms gmb vss r w=1 l=1.4\nXMfold gmd gmd vdd vdd p w=40 l=0.5\n.ends vi\n")
     header = tmp_path / "header.spice"

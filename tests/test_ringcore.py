@@ -91,7 +91,7 @@ def test_band_deck_sets_both_bands():
     assert deck.index("wrdata band0.txt") < deck.index("wrdata band15.txt")
     assert "vgp vgp 0 0.9700" in deck
     assert "vcas vcas 0 0.4100" in deck
-    assert "xring vdd 0 en b3 b2 b1 b0 vgp vcas tap ring_osc" in deck
+    assert "xring vdd 0 en b3 b2 b1 b0 vgp vcas vring tap ring_osc" in deck
 
 
 VI_TEXT = """* vi
@@ -100,7 +100,7 @@ VI_TEXT = """* vi
 XMcas vdd vgp vcas vss sky130_fd_pr__nfet_01v8_lvt W=32 L=1  $ follower
 XRcas vcas vss vss sky130_fd_pr__res_high_po w=0.35 l=23
 .ends vi_cascode
-.subckt vi vdd vss en fast i_vi vctrl vgp vcas
+.subckt vi vdd vss en fast vmode i_vi vctrl vgp vcas
 xcascode vdd vss vgp vcas vi_cascode
 .ends vi
 """

@@ -185,7 +185,7 @@ def fixed_wave(stop=40e-9, period=2e-9):
     # the first three cycles draw more, which the skip must leave out
     early = t < temperature.ring.SKIP_CYCLES * period
     current = np.where(early, -3e-3, -1e-3 + 2e-4 * np.sin(2 * np.pi * t / period))
-    return {"time": t, "v(tap)": tap, "v(xring.vring)": np.full(t.size, 1.1), "i(vcore)": current}
+    return {"time": t, "v(tap)": tap, "v(vring)": np.full(t.size, 1.1), "i(vcore)": current}
 
 
 def test_core_point_known_answer():
@@ -266,6 +266,6 @@ def test_bench_known_answer(bench_output):
 def test_fixed_deck_biases_the_ring_like_the_vi():
     text = temperature.fixed_deck(1.8, 27, "* models", [1e-3])
     assert f"xcascode vdd 0 vgp vcas {stimulus.CASCODE}" in text
-    assert "xring vdd_core 0 en b3 b2 b1 b0 vgp vcas tap ring_osc" in text
+    assert "xring vdd_core 0 en b3 b2 b1 b0 vgp vcas vring tap ring_osc" in text
     diodes = re.findall(r"^XMd\d vgp vgp vdd vdd (.*)$", text, re.M)
     assert diodes == [stimulus.leg_device("xmsrc")] * 4
