@@ -179,7 +179,7 @@ XRf_3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=230
 XRf_4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=230
 XRf_5 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=230
 XRf_6 rf5 vf vss sky130_fd_pr__res_high_po w=0.35 l=230
-XCf vf vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67  $ 9 pF, corner 12.5 kHz at tt and 16.5 kHz with passives low; MIM so it can sit over the resistors
+XCf vf vss sky130_fd_pr__cap_mim_m3_1 w=66.2 l=66.2  $ 8.8 pF, corner 12.5 kHz at tt and 16.5 kHz with passives low, with the gates of both sinks on vf; MIM so it can sit over the resistors
 XMf_bypass bx fast vf vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, because it passes 0.7 V with little overdrive at ss and -40 C
 
 * vi unit current

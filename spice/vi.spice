@@ -84,23 +84,22 @@ XMrun_na runb en run_x vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 XMrun_nb run_x vmodeb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrun_p run runb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives XMsw's 9 um2 of gate
 XMrun_n run runb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsw vgp run sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ about 10 mV at 0.6 mA
+XMsw diode run sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ about 10 mV at 0.6 mA
 XMpark_sw park runb sink vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ same drop as XMsw
 XMpark park park vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.8 ad=27.84 as=27.84 pd=192.6 ps=192.6  $ six source units in one, so the same V_SG as the gate line
 
 * gate-line diode, units of the ring's source leg
-* The drains stay on vgp and only the gates are switched, so no switch sits in the diode's current path.
-* The gate switch carries only gate charge, but its own thermal noise lands on vgp as it would in series
-* with the diode's gate, so it is wide.
-XMd1 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd2 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd3 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd4 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd5 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMd6 vgp dg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMdg_n vgp vmodeb dg vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ low Vt, since vgp sits near 0.9 V
-XMdg_p vgp vmode dg vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMdg_off dg vmodeb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the diode gates at vdd in vmode
+* The gates sit on vgp and the drains close the diode through a switch that vmode opens. The switch carries
+* only vgp's charging current, so it adds no drop, and its noise reaches the legs only through the diodes'
+* drain conductance. A switch on the gates instead put its thermal noise straight onto vgp.
+XMd1 diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd2 diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd3 diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd4 diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd5 diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMd6 diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMclose_n diode vmodeb vgp vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low Vt, since vgp sits near 1 V
+XMclose_p diode vmode vgp vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ for vgp near vdd while en is low
 
 * pull-up while off
 * The series device keeps vgp free in vmode even if en falls, so it never fights vreg.
@@ -115,6 +114,6 @@ cwire_sink sink vss 20f
 cwire_park park vss 5f
 cwire_gfix gfix vss 10f
 cwire_vgp vgp vss 10f
-cwire_dg dg vss 5f
+cwire_diode diode vss 5f
 cwire_vcas vcas vss 10f
 .ends vi
