@@ -353,7 +353,7 @@ def main():
     print(f"gate_line_mhz = {1e-6 * echoed(log_text, 'gate_hz'):.1f}")
     print(f"filter_khz = {1e-3 * echoed(log_text, 'filter_hz'):.2f}")
     print(f"vi_sink_margin_v = {margins[weakest][0]:.4f}")
-    print(f"vmode_vgp_load_ua = {1e6 * vmode_load:.3f}")
+    print(f"vmode_vgp_load_ua = {1e6 * vmode_load:.3g}")
 
 
 if __name__ == "__main__":

@@ -98,8 +98,7 @@ XMd3 diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd
 XMd4 diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMd5 diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMd6 diode vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMclose_n diode vmodeb vgp vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low Vt, since vgp sits near 1 V
-XMclose_p diode vmode vgp vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ for vgp near vdd while en is low
+XMclose diode vmodeb vgp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ low Vt for 0.2 V of overdrive with vgp up to 1.07 V at 1.71 V
 
 * pull-up while off
 * The series device keeps vgp free in vmode even if en falls, so it never fights vreg.
