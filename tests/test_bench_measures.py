@@ -169,6 +169,19 @@ def test_echoed_figures():
         bias.echoed("fig filter_hz $&filter_hz\n")
 
 
+
+def test_every_bias_deck_loads_the_vreg_unit(monkeypatch, tmp_path):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{variable}.spice"
+        path.write_text("* cells\n")
+        monkeypatch.setenv(variable, str(path))
+    for deck in (bias.startup_deck(1.8, 27), bias.static_deck(1.8, 27), bias.supply_deck(1.8, 27)):
+        assert "xdut vddb 0 en fast i_vi i_cp i_reg vmid bias" in deck
+        assert re.search(r"^(vsense_reg i_reg_load i_reg 0|vport_reg i_reg 0 dc 1.000)$", deck, re.M)
+    static = bias.static_deck(1.8, 27)
+    assert 'echo "fig i_reg_ref $&i(vport_reg)"' in static and 'echo "fig i_reg_low $&i(vport_reg)"' in static
+    assert static.index("alter vport_reg dc=0.3") < static.index('echo "fig i_reg_low')
+
 def noise_file(folder, density=None, rows=51):
     frequency = np.logspace(3, 8, rows)
     density = 1e-12 + 1e-19 * frequency if density is None else density

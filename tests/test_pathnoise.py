@@ -266,3 +266,48 @@ def test_sinks_are_the_vi_devices_on_the_gate_line():
         fields = [line.split() for line in body.splitlines() if line.split()[:1] == [sink]]
         assert len(fields) == 1, sink
         assert fields[0][1] == "sink" and fields[0][5] == pathnoise.SINK_MODEL[1:]
+
+
+# vmode: the gate line's load with the VI parked
+
+def test_vmode_deck_parks_the_vi_and_holds_the_gate_line():
+    deck = pathnoise.vmode_deck(1.8, 27, "* models")
+    assert "xvi vdd 0 en fast vmode i_vi vctrl vgp vcas vi" in deck
+    assert re.search(r"^vs_vmode s_vmode 0 1.8$", deck, re.M)
+    assert re.search(r"^vhold vgp 0 dc 0.35$", deck, re.M)
+    assert "dc vhold 0.35 1.300 0.05" in deck
+    assert 'echo "fig vmode_load $&load_max"' in deck
+    legs = re.findall(rf"^xleg\d+ vdd vgp vcas core {stimulus.LEG_COPY}$", deck, re.M)
+    assert len(legs) == pathnoise.legs_for(15)
+
+
+def test_current_mode_decks_tie_vmode_low():
+    for deck in (pathnoise.deck(1.8, 27, 10, 0.9, "* models", "noise.raw"),
+                 pathnoise.tuning_deck(1.8, 27, "* models", (0.45,))):
+        assert "xvi vdd_vi 0 en fast 0 i_vi" in deck or "xvi vdd 0 en fast 0 i_vi" in deck
+        assert "vs_vmode" not in deck
+
+
+def test_vreg_load_is_a_bench_device():
+    assert pathnoise.group_of("xmreg_load") == "bench"
+    line = stimulus.reg_load("vdd_vi").split("$")[0].split()
+    assert line[1:5] == ["i_reg", "i_reg", "vdd_vi", "vdd_vi"] and "pfet" in line[5]
+    with pytest.raises(NoiseError):
+        pathnoise.echoed("fig vmode_load\n", "vmode_load")
+
+
+def test_vi_diodes_close_only_through_a_vmode_switch():
+    vi = (pathlib.Path(pathnoise.BENCHES).parent / "spice" / "vi.spice").read_text().lower()
+    body = vi.split(".subckt vi vdd")[1].split(".ends vi")[0]
+    devices = [line.split("$")[0].split() for line in body.splitlines() if line.startswith("xm")]
+    diodes = [fields for fields in devices if re.fullmatch(r"xmd\d", fields[0])]
+    assert len(diodes) == 6 and all(fields[2] == "vgp" for fields in diodes)
+    drain = {fields[1] for fields in diodes}
+    assert len(drain) == 1 and drain != {"vgp"}
+    (drain,) = drain
+
+    # every path from the diodes' drains to vgp is a switch gated by vmode or its inverse
+    bridges = [fields for fields in devices if {fields[1], fields[3]} == {drain, "vgp"}]
+    assert bridges and all(fields[2] in ("vmodeb", "vmode") for fields in bridges)
+    sink_switch = [fields for fields in devices if fields[0] == "xmsw"]
+    assert sink_switch[0][1] == drain
