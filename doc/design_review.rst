@@ -293,8 +293,8 @@ Review of the supply rejection, fallback mode and quadrature output
    * - 38
      - vmode through the VI's en pulls vgp to vdd and loads the OTA with about 2 mS.
      - serious
-     - Planned: a vmode input of vi, and the ring's band inputs at 15 in vmode. Not built yet.
-     - Pending ``fallback_mode``.
+     - vi's vmode input parks the sinks, holds the pull-up off and opens the diodes' drain switch. The logic drives the ring's band to 15 in vmode and the searched band out on band_reg. vreg itself is not built yet.
+     - The noise bench prints vgp's DC load in vmode (under 1 nA at tt, ss and ff, 9 nA at ff, 125 °C, 1.71 V; ``doc/notes/vmode-hooks.md``), and the logic bench checks the band outputs. vreg's current waits for vreg (pending ``fallback_mode``).
    * - 39
      - A vmode reference from a bias sink is noisy and follows vdd.
      - serious

@@ -68,12 +68,12 @@ The rows that are not met yet, and the parts that are not built yet, are listed 
 
 | Block | File | Ports |
 |---|---|---|
-| bias | `spice/bias.spice` | vdd vss en fast i_vi i_cp vmid |
+| bias | `spice/bias.spice` | vdd vss en fast i_vi i_cp i_reg vmid |
 | pfd | `spice/pfd.spice` | vdd vss ref fb up upb dn dnb ref_late fb_late |
 | cp | `spice/cp.spice` | vdd vss en preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 |
 | lf | `spice/lf.spice` | vctrl vc1 vss |
-| vi | `spice/vi.spice` | vdd vss en fast i_vi vctrl vgp vcas |
-| ring_osc | `spice/ring_osc.spice` | vdd vss en b3 b2 b1 b0 vgp vcas tap |
+| vi | `spice/vi.spice` | vdd vss en fast vmode i_vi vctrl vgp vcas |
+| ring_osc | `spice/ring_osc.spice` | vdd vss en b3 b2 b1 b0 vgp vcas vring tap |
 | buffer | `spice/buffer.spice` | vdd vss en in clk_out clk_div |
 | div23 | `spice/div23.spice` | vdd vss clk p modin modout out |
 

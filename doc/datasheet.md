@@ -30,6 +30,7 @@ The analog macro `pll` (`spice/pll.spice`):
 | vdd, vss | supply | | 1.8 V ±5% |
 | ref | in | reference clock | 50 MHz, CMOS levels, shared with the controller's ref |
 | en_bias, bias_fast, en_ring, en_cp, preset | in | controller | analog enables |
+| vmode | in | controller vmode | voltage-fed fallback mode at vi; vreg is not in the macro yet |
 | b3 to b0 | in | controller band | band code, b3 the MSB |
 | icp3 to icp0 | in | controller icp | pump code, I_cp = 8 + 2·icp µA |
 | n2 to n0 | in | controller n | N − 8 |
@@ -45,6 +46,7 @@ The controller `pll_ctrl` (`rtl/pll_ctrl.sv`) has the macro's control pins as ou
 | rst_n | in | 1 | asynchronous reset, released synchronously to ref |
 | bus_addr, bus_wdata, bus_we, bus_re | in | 3, 8, 1, 1 | register bus, ref domain |
 | bus_rdata | out | 8 | valid one cycle after bus_re |
+| band_reg | out | 4 | the chosen band, for vreg's band inputs (equal to band in current mode) |
 | lock, cal_fail | out | 1 each | status, also in STATUS |
 
 Every controller output comes straight from a flip-flop, and every flip-flop is cleared by reset.
@@ -53,23 +55,23 @@ Every controller output comes straight from a flip-flop, and every flip-flop is 
 
 | Addr | Register | Bits |
 |---|---|---|
-| 0 | CTRL (rw) | [0] start (write 1; reads 0), [1] auto_recal, [2] band_override, [3] icp_override |
-| 1 | DIV (rw) | [2:0] n = N − 8, taken while the loop is open |
+| 0 | CTRL (rw) | [0] start (write 1; reads 0), [1] auto_recal, [2] band_override, [3] icp_override, [4] vmode (taken only while the loop is open; reads the mode in use) |
+| 1 | DIV (rw) | [2:0] n = N − 8, taken into the loop at a start write only |
 | 2 | STATUS (ro) | [0] lock, [1] lost (sticky), [2] cal_busy, [3] cal_fail, [4] edge, [7:5] state |
 | 3 | BAND (rw) | read: band in use; write: override value [3:0] |
 | 4 | ICP (rw) | read: pump code in use; write: override value [3:0] |
 
-edge is set when the loop was closed in band 0 or 15 off its count target. With auto_recal set, a loss of lock outside the edge bands starts a new search. The sequence states and the full register behaviour are in `doc/logic.md`.
+edge is set when the loop was closed in band 0 or 15 off its count target. Lock is then shown only after the detector has held it for 2048 cycles, so a band saturated by a few hundredths of a percent is never reported locked. With auto_recal set, a loss of lock outside the edge bands starts a new search. The sequence states and the full register behaviour are in `doc/logic.md`.
 
 ## Bring-up
 
-`pll_bringup(n, auto_recal, &report)` in `firmware/bringup.c` does the whole sequence:
+`pll_bringup(n, auto_recal, vmode, &report)` in `firmware/bringup.c` does the whole sequence:
 
 1. refuse N outside 8 to 15 before touching the bus;
 2. hold rst_n low for 5 reference cycles, release it and wait 5 more;
-3. write DIV with N − 8, then CTRL with start (and auto_recal when asked);
-4. poll STATUS every 8 cycles, at most 256 times, testing cal_fail before lock;
-5. read BAND and return `PLL_OK`, `PLL_ERR_CAL_FAIL` or `PLL_ERR_TIMEOUT`.
+3. write DIV with N − 8, then CTRL with start (and auto_recal and vmode when asked), and in vmode read CTRL back;
+4. poll STATUS every 8 cycles, at most 512 times, testing cal_fail before lock;
+5. read BAND and return `PLL_OK`, `PLL_ERR_CAL_FAIL`, `PLL_ERR_TIMEOUT` or `PLL_ERR_MODE` (the logic did not take vmode).
 
 In the controller's own timing, lock comes 368 reference cycles after the start write at the earliest. The cold start figure in the table below runs from the release of reset with every analog node discharged to the lock bit read by the code.
 
