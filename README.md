@@ -93,7 +93,7 @@ The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-
 | preset | `benches/preset.py` | vctrl_error_mv and i_unit_error_pct at the first band count, from every node at 0 V |
 | bias | `benches/bias.py` | settle_ns after en with fast high, the unit currents over temperature, vmid, and the largest d ln I/d vdd of the unit currents over 1.71 to 1.89 V |
 | pfd_late | `benches/pfd_late.py` | the late taps' delay and their mismatch |
-| model | `benches/loop.py model` | bandwidth and phase margin at N = 8 and 15, and at the lock voltage of a band chosen at one temperature extreme and held at the other (bw_held_mhz, pm_held_deg), lock_us from a cold start under the bring-up code, fw_locked, fw_exhaust_reported, top_start_locked from vctrl at vdd − 0.4 V, the jitter estimate by source, ripple_jitter_ps and supply_sensitivity_per_v (d ln f/d vdd at 750 MHz) |
+| model | `benches/loop.py model` | bandwidth and phase margin at N = 8 and 15, and at the lock voltage of a band chosen at one temperature extreme and held at the other (bw_held_mhz, pm_held_deg), lock_us from a cold start under the bring-up code, fw_locked, fw_exhaust_reported, fw_saturated_0p05_reported (band 15 saturated 0.05% slow), top_start_locked from vctrl at vdd − 0.4 V, the jitter estimate by source, ripple_jitter_ps and supply_sensitivity_per_v (d ln f/d vdd at 750 MHz) |
 | gain | `benches/loop.py gain` | bw15_mhz and pm15_deg at N = 15 in the band that the search picks, from the model's search fit alone (the fit of the loop bench), with the fitted R, C1 and C2; the short bench that the filter fault reruns |
 | loop | `benches/loop.py loop` | a phase step at N = 15 in two runs: locked from both, spe_ps and spe_slope_ps from the settling run (behavioural oscillator and divider), power_mw and agree_pct (against the model's run of the same step) from the transistor run |
 | pump | `benches/pump.py` | spur_dbc over 8 mismatch samples from kvco_mhz_per_v (in the band that the search picks for N = 15) and ripple_uv from a run at phase_offset_ps, where the pump's net charge is zero, beside the interpolated ripple; updn_mismatch_pct, the worst UP to DN gap from 0.45 V to vdd − 0.4 V; cpu_s |

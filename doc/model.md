@@ -81,6 +81,8 @@ Every model run starts from all analog nodes at 0 V and ref starting low. The br
 
 fw_exhaust_reported is 1 when the bring-up code returns a failure in all three, with lock_seen never raised.
 
+A fourth case sets band 15 at vctrl_high 0.05% slow, as in the design review's finding 29, where a slip comes only once in about 2,000 cycles. fw_saturated_0p05_reported is 1 when the bring-up code returns a failure there with lock_seen never raised.
+
 The top-start case runs the loop at N = 15 with the band and pump code of the cold start tied, the preset off and the pump on, and vctrl and vc1 starting at vdd − 0.4 V. top_start_locked is 1 when, after 10 µs, every one of the last 10 reference edges has its fb edge and the phase error moves by less than 20 ps over them. The ring starts fast up there, so only the DN side can bring it back.
 
 rj_ps and ripple_jitter_ps come from `benches/jitter.py`'s estimate, called with the fitted loop at N = 15. They are estimates and say so. The same estimate runs the ring with bias, vi and the buffer at the lock voltage with vdd 10 mV either side, and supply_sensitivity_per_v is ln(f_high/f_low)/(20 mV) from that pair. It is a static figure of transistor runs, not an estimate.
