@@ -299,3 +299,5 @@ That is about 1,550 CPU-s, or 26 CPU-minutes, of the 184 that `make test` would 
 ### In CI
 
 The clean-clone CI run of 5350487, which holds these cuts and the settling deck's reltol of 1e-5, took 173.2 CPU-minutes for `make test` and 33 min 30 s for the whole of `.ci/run` on 8 cores (spec stage 1404 s, faults stage 562 s). The machine also carried other simulations during part of that run, so the CPU figure is above the 158 estimated from single-bench runs. Every figure of the run is in the README's results table.
+
+The clean-clone CI run of 91d18a2, which adds the logic's vmode and end-band hold and the vmode hooks in vi, bias and ring_osc (about 1 CPU-minute by the single-bench runs), took 233.9 CPU-minutes and 41 min 59 s (spec stage 1907 s, faults stage 552 s). Every deck took longer. The ring bench's band-table deck at tt, unchanged by those commits, took 113.1 CPU-s in the run of 5350487 and 183.2 in that of 91d18a2, and the same deck of 5350487 run alone afterwards took 146.2 CPU-s with about half of the cores busy. The flow, whose logic grew by one state, took 244 and 426 CPU-s. The host's speed therefore moved by up to 1.6 times between runs of the same decks, and the budget holds on the host of the first run but not of the second (pending ci_budget).
