@@ -348,3 +348,68 @@ Review of the delay-locked quadrature line
      - serious
      - Planned: each sample's lock control from open-loop points, one closed-loop run a corner.
      - Pending ``quadrature_output``.
+
+Review of the fallback mode as first built
+------------------------------------------
+
+One fresh reviewer read the specification, the plan and the design notes of the first vreg, the vmode hooks and the logic's vmode, with short transistor runs of its own. The findings are in full in ``doc/notes/review-fallback-mode.md``. vreg and its benches are not on the main line yet, so none of these has a test in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 47
+     - In vmode band 0 starts at 463.8 MHz at ss, −40 °C, 1.71 V, so N = 8 and 9 can't lock there, and at tt and ff the low N end in band 0 with edge set, where the 2048-cycle hold shows lock at about 49.6 µs.
+     - serious
+     - Open: place vreg's bands so that the search never needs an end band at any corner, as the current mode's range rule does.
+     - Pending ``review_vmode_bands``.
+   * - 48
+     - The diode-referred reference falls −2.04 mV/K against −1.19 mV/K for the VRING of 750 MHz, so a band held across the temperature range loses lock after about 30 to 50 K.
+     - serious
+     - Open: a temperature slope of the ladder current or of its diode that matches the ring's; a held-band row in vmode.
+     - Pending ``review_vmode_temperature``.
+   * - 49
+     - k moves from 0.042 to 0.159 over corners and vctrl, against 0.12.
+     - moderate
+     - Open: refer the k pair's zero to a point that follows vctrl's range.
+     - Pending ``review_vmode_k``.
+   * - 50
+     - The vmode benches as first built add about 18 CPU-minutes before the fit, loop and comparison.
+     - serious
+     - Open: one sweep of the reference with a few held-VRING ring runs in place of the 32-point table.
+     - Pending ``fallback_mode``.
+   * - 51
+     - vreg's noise is 16.4 nV/√Hz at 1 MHz and 27.0 at 100 kHz at ss, against about 4; the VRING pair alone gives 9.3.
+     - moderate
+     - None within 0.5 mA; the comparison prints the regulator's share.
+     - Pending ``vreg_noise``.
+   * - 52
+     - The regulation rows read band 10 at vmid (51.6° at ss); near 400 MHz the margin is 46.6° and at the bottom of the range 39.4°.
+     - minor
+     - Open: read the rows at the ends of the locking range.
+     - Pending ``review_vmode_margin_ends``.
+   * - 53
+     - The diode's body on vdd cancels the ring's body term only at DC, because the 10 kHz filter blocks it at 1 MHz.
+     - moderate
+     - Open: vmode's supply figure at DC and at 1 MHz.
+     - Pending ``fallback_mode`` (the comparison).
+   * - 54
+     - With en low, vreg's output gate leaks 3.9 to 5.8 µA into vgp at ff, 125 °C, 1.71 V.
+     - minor
+     - Open: a longer or stacked off device on the output gate; current-mode figures rerun with vreg on vgp.
+     - Pending ``review_vreg_leak``.
+   * - 55
+     - vreg draws 0.514 mA at ff with vctrl at 0.45 V, and vgp reaches 1.386 V in vmode.
+     - minor
+     - Open: read the current and vgp over vctrl and the bands.
+     - Pending ``review_vreg_current_ends``.
+   * - 56
+     - With fast high the band reference follows a band change with about 0.5 µs, so 54 of a 72 mV step is missing after the search's 160 ns wait.
+     - serious
+     - Open: a faster tap path while fast is high, or a longer wait in the vmode search.
+     - Pending ``review_vmode_search_settling``.
