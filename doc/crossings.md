@@ -47,6 +47,21 @@ The supply figure fell by nearly eight times but still misses its line. At ss_co
 
 Over 10 samples the buffer's duty cycle stays between 46.86% (ss_cold) and 49.59% (ff_hot_low), and 47.41 to 48.96% at sf and fs, and the buffer draws at most 1.59 µA with en low (ff_hot_low). The divider counts every modulus at 1.3 times the ring's fastest frequency at each crossing (1543.6 MHz at ss_cold to 2072.1 MHz at tt_rc_low). The bias settles within 901.9 ns at worst (ss_cold), the late taps stay between 1.001 and 1.21 ns, and the pump's spur stays under −89 dBc.
 
+## After the vmode hooks
+
+vi's vmode input, the bias's i_reg and the ring's vring port changed those three blocks and the top after the runs above, so each block's shortest bench was run again at ss_cold and ff_hot_low with `signoff sim crossings/pll.toml BENCH --corner X` (schematic, the ring extracted). The ring, preset and noise runs were made on 03c81e8 and the bias runs on b83b4b6. Every row is met at both crossings, and every figure is within the bench's tolerance of the results above.
+
+| Bench | Crossing | Figures |
+|---|---|---|
+| ring | ss_cold | f_low 195.6 MHz, f_high 1187.3 MHz, overlap 63.8%, f15_vmid 918.9 MHz, VRING 1.258 V at 940 MHz, source 0.144 V out of triode |
+| ring | ff_hot_low | f_low 227.9 MHz, f_high 1438.9 MHz, overlap 79.5%, VRING 0.925 V at 940 MHz, source 0.111 V out of triode |
+| preset | ss_cold | I_unit 0.73% off at the first band count |
+| preset | ff_hot_low | I_unit 1.38% off at the first band count, the listed crossing_preset_hot_low (1.38% before the hooks) |
+| noise | ss_cold | vi_source_noise 0.5371e-15/Hz, gate-line pole 246.9 MHz, vgp's load in vmode under 1 nA |
+| noise | ff_hot_low | vi_source_noise 0.7525e-15/Hz, gate-line pole 181.0 MHz, vgp's load in vmode 9 nA |
+| bias | ss_cold | settle 901.9 ns, d ln I/d vdd 0.04707/V, I_VI 24.52 uA |
+| bias | ff_hot_low | settle 582 ns, d ln I/d vdd 0.03341/V, I_VI 16.29 uA |
+
 ## Every result
 
 The table below is written by `tools/crossings.py` (`build/crossings/table.md`) from the logs of those runs. Status and figure are as `signoff sim` printed them, and each bench's own printed figures follow its rows.
