@@ -53,6 +53,9 @@ TAP_START_SHARE = 0.29
 VECTORS = ("v(tap)", "v(clk_out)", "v(clk_div)")
 OPTIONS = ".options method=trap reltol=1e-3"
 
+# The runs' nodesets, from one op of the deck a sample
+OP_KEY = "buffer bench deck"
+
 # supply currents with en low, by the names that the off deck echoes
 OFF_CURRENTS = ("buffer", "divider")
 
@@ -186,8 +189,12 @@ class Runs:
         self.level = None
 
     def vmid(self):
+        """The bias's vmid, from the op whose node voltages every run of this sample starts from."""
         if self.level is None:
-            self.level = ring.bias_vmid(self.vdd, self.temp, self.folder, self.includes)
+            guess = deck(self.vdd, self.temp, self.includes, 0, modelfit.VMID_RATIO * self.vdd, 1e-12, 1e-11, "op",
+                         TAP_START_SHARE * self.vdd)
+            voltages = spicerun.operating_point(guess, self.folder, "op", key=OP_KEY)
+            self.level = ring.checked_vmid(voltages, self.vdd, "op")
         return self.level
 
     def run(self, name, band, vctrl, tap_start, estimate, skip=ring.SKIP_CYCLES, cycles=ring.CYCLES,
@@ -203,7 +210,9 @@ class Runs:
             # run_length counts the ring bench's own skip in
             step, stop = ring.run_length(estimate, skip - ring.SKIP_CYCLES + cycles, slow, fast)
             text = deck(self.vdd, self.temp, self.includes, band, vctrl, step, stop, run_name, tap_start)
-            spicerun.run(text, self.folder, run_name)
+            # The runs differ from the op's deck only in vctrl, the band and tap's start, so its node
+            # voltages are a close guess for each of their operating points
+            spicerun.run(spicerun.with_nodesets(text, self.folder, "op", key=OP_KEY), self.folder, run_name)
             data = spicerun.read_wrdata(os.path.join(self.folder, run_name + ".txt"), VECTORS)
             result = analyse(data, self.vdd, step, skip)
             if result["cycles"] >= cycles and result["steps_per_cycle"] >= ring.STEPS_PER_CYCLE:

@@ -73,22 +73,26 @@ def deck_head(vdd, temp, includes):
     return "\n".join(lines)
 
 
-def bias_vmid(vdd, temp, folder, includes=None, name="vmid"):
-    """The bias's own vmid at the operating point of this bench's deck."""
-    if includes is None:
-        includes = spicerun.include_lines()
-    control = ["", ".save v(vmid)", ".control", "op", 'echo "fig vmid $&v(vmid)"', ".endc", ".end", ""]
-    log = spicerun.run(deck_head(vdd, temp, includes) + OPTIONS + "\n".join(control), folder, name)
-    found = re.findall(r"^fig vmid (\S+)", log, re.M)
-    if len(found) != 1:
-        raise measure.MeasureError(f"{name}: the log has {len(found)} values of vmid")
-    try:
-        vmid = float(found[0])
-    except ValueError:
-        raise measure.MeasureError(f"{name}: vmid is not a number ({found[0]})")
+def checked_vmid(voltages, vdd, name):
+    """vmid from an operating point's node voltages, which must lie near mid-supply."""
+    if "vmid" not in voltages:
+        raise measure.MeasureError(f"{name}: the operating point has no vmid")
+    vmid = measure._scalar(voltages["vmid"], "vmid")
     if not 0.3 * vdd < vmid < 0.7 * vdd:
         raise measure.MeasureError(f"{name}: vmid of {vmid:.4f} V is far from mid-supply")
     return vmid
+
+
+def bias_vmid(vdd, temp, folder, includes=None, name="vmid"):
+    """The bias's own vmid at the operating point of this bench's deck.
+
+    It is read from the op that the ring runs of the same deck take their nodesets from, so the
+    bench pays for one cold operating point instead of two.
+    """
+    if includes is None:
+        includes = spicerun.include_lines()
+    deck = deck_head(vdd, temp, includes) + OPTIONS + ".control\n.endc\n.end\n"
+    return checked_vmid(spicerun.operating_point(deck, folder, name + "_op"), vdd, name)
 
 
 # The ring's current is 4 units plus 1, 2, 4 and 8 for the DAC bits, and its frequency goes about

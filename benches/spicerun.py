@@ -80,7 +80,8 @@ def run(deck_text, folder, name, max_minutes=30):
 
 # Operating points from nodesets
 
-# Circuit text of a deck, up to its .control block, and the .nodeset cards found for it
+# Node voltages of an operating point, by the circuit text of a deck up to its .control block (or by a
+# bench's own key)
 _nodesets = {}
 
 IC_PAIR = re.compile(r"v\(([^)]+)\)\s*=\s*(\S+)", re.I)
@@ -94,6 +95,24 @@ def circuit_lines(deck_text):
         if line.split()[:1] and line.split()[0].lower() in (".control", ".end"):
             return lines[:index], lines[index:]
     raise SimulationError("the deck has no .control block or .end")
+
+
+def held_nodes(circuit):
+    """{node: value} of the .ic cards of a circuit."""
+    held = {}
+    for line in circuit:
+        word = line.split()[:1]
+        if not word or word[0].lower() != ".ic":
+            continue
+        pairs = IC_PAIR.findall(line)
+        if not pairs:
+            raise SimulationError(f"cannot read the initial condition {line.strip()}")
+        for node, value in pairs:
+            try:
+                held[node] = float(value)
+            except ValueError:
+                raise SimulationError(f"cannot read the initial condition {line.strip()}")
+    return held
 
 
 def operating_point_deck(circuit):
@@ -116,37 +135,54 @@ def operating_point_deck(circuit):
     return "\n".join(lines + [".control", "op", "print all", ".endc", ".end", ""])
 
 
-def nodeset_cards(log_text):
-    """.nodeset cards for the node voltages that `print all` wrote after an op."""
-    cards = []
+def node_voltages(log_text):
+    """{node: V} for the node voltages that `print all` wrote after an op."""
+    voltages = {}
     for line in log_text.splitlines():
         found = PRINTED.match(line.strip())
         if not found or "#" in found.group(1):
             continue
         try:
-            value = float(found.group(2))
+            voltages[found.group(1)] = float(found.group(2))
         except ValueError:
             raise SimulationError(f"garbled operating point line: {line.strip()}")
-        cards.append(f".nodeset v({found.group(1)})={value:.7e}")
-    if not cards:
+    if not voltages:
         raise SimulationError("the operating point printed no node voltage")
-    return cards
+    return voltages
 
 
-def with_nodesets(deck_text, folder, name):
+def nodeset_cards(log_text):
+    """.nodeset cards for the node voltages that `print all` wrote after an op."""
+    return [f".nodeset v({node})={value:.7e}" for node, value in node_voltages(log_text).items()]
+
+
+def operating_point(deck_text, folder, name, key=None):
+    """Node voltages of an op of deck_text's circuit with its .ic nodes held, run once a process for
+    that circuit, or for key where a bench gives one."""
+    circuit, _ = circuit_lines(deck_text)
+    key = "\n".join(circuit) if key is None else key
+    if key not in _nodesets:
+        _nodesets[key] = node_voltages(run(operating_point_deck(circuit), folder, name))
+    return _nodesets[key]
+
+
+def with_nodesets(deck_text, folder, name, key=None):
     """deck_text with a .nodeset card for every node, from an op of its circuit run once a process.
 
     Without them every operating point of a run, and every op after an alter, starts cold and takes
     some 1000 Newton iterations of gmin stepping, a quarter of a short ring run. From the nodesets
     it takes under 20, and the solution is the same within the Newton tolerance. The .ic nodes are
     held by sources in that op, as the transient's own operating point holds them.
+
+    With a key, every deck of the process under that key takes the cards of the first one's op, so
+    decks that differ only in a source level or an .ic value share one op run. A node that the deck
+    holds by .ic gets the deck's own value.
     """
     circuit, rest = circuit_lines(deck_text)
-    key = "\n".join(circuit)
-    if key not in _nodesets:
-        log = run(operating_point_deck(circuit), folder, name)
-        _nodesets[key] = nodeset_cards(log)
-    return "\n".join(circuit + ["* operating point guess"] + _nodesets[key] + rest) + "\n"
+    voltages = dict(operating_point(deck_text, folder, name, key))
+    voltages.update((node, value) for node, value in held_nodes(circuit).items() if node in voltages)
+    cards = [f".nodeset v({node})={value:.7e}" for node, value in voltages.items()]
+    return "\n".join(circuit + ["* operating point guess"] + cards + rest) + "\n"
 
 
 def bench_cpu_seconds():

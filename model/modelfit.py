@@ -595,28 +595,81 @@ def netlist_lines(path):
     return [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
 
 
-def shared_key(kind, values):
+def subckt_blocks(lines):
+    """{name: lines} of every .subckt in a netlist's lines, with continuation lines joined."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    blocks, name = {}, None
+    for line in joined:
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            name = words[1]
+            blocks[name] = []
+        if name is not None:
+            blocks[name].append(line)
+        if words[:1] == [".ends"]:
+            name = None
+    return blocks
+
+
+def used_subckts(blocks, roots):
+    """Names of the subckts that roots are or instantiate, at any depth."""
+    used, waiting = set(), [root.lower() for root in roots]
+    while waiting:
+        name = waiting.pop()
+        if name in used or name not in blocks:
+            continue
+        used.add(name)
+        for line in blocks[name][1:]:
+            words = [word for word in line.lower().split() if "=" not in word]
+            if words and words[0].startswith("x"):
+                waiting.append(words[-1])
+    return used
+
+
+def shared_key(kind, values, cells=None):
     """A digest of kind, values, the run's header and netlist and the project's sources, or None
-    outside signoff (no header or netlist set)."""
+    outside signoff (no header or netlist set).
+
+    With cells, only the subckts of the netlist that those cells hold enter, and no source of a
+    cell outside them, so a change to another cell leaves the key as it was.
+    """
     digest = hashlib.sha256(repr((kind, tuple(values))).encode())
+    left_out = set()
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = os.environ.get(variable)
         if not path or not os.path.isfile(path):
             return None
-        digest.update("\n".join(netlist_lines(path)).encode())
+        lines = netlist_lines(path)
+        if cells is not None and variable == "SIGNOFF_NETLIST":
+            blocks = subckt_blocks(lines)
+            missing = [cell for cell in cells if cell.lower() not in blocks]
+            if missing:
+                raise FitError(f"the netlist has no subckt {', '.join(missing)}")
+            used = used_subckts(blocks, cells)
+            left_out = set(blocks) - used
+            lines = [line for name in sorted(used) for line in blocks[name]]
+        digest.update("\n".join(lines).encode())
     for pattern in SHARED_SOURCES:
         for path in sorted(ROOT.glob(pattern)):
+            if path.suffix == ".spice" and path.stem.lower() in left_out:
+                continue
             digest.update(path.name.encode() + path.read_bytes())
     return digest.hexdigest()[:24]
 
 
-def shared_fit(kind, values, make, folder=None):
+def shared_fit(kind, values, make, folder=None, cells=None):
     """make() run once for the bench processes that ask for the same kind and values on the same
     netlists and sources, so the model, loop and gain benches at a corner fit the blocks once and
     the loop and gain benches share one search fit. The first process holds a lock while it makes
-    the dictionary, and the others wait and read the JSON it leaves.
+    the dictionary, and the others wait and read the JSON it leaves. With cells, only those cells
+    of the netlist count (shared_key).
     """
-    key = shared_key(kind, values)
+    key = shared_key(kind, values, cells)
     if key is None:
         return make()
     folder = Path(folder or SHARED_FOLDER)
@@ -678,29 +731,47 @@ def make_fit(folder, vdd, temp, corner="tt"):
     return data
 
 
+# The cells that the ring decks hold
+RING_CELLS = ("bias", "vi", "ring_osc", "buffer", "div23")
+
+
+def search_ring(folder, vdd, temp, vmid, divide):
+    """The search fit's ring runs: the bands at vmid as the search for N = divide asks for them, then
+    the shape points of the band that it ends in. Returns {"band", "at_vmid": {band: f}, "shape": [f]},
+    the shape's frequencies in the order of shape_vctrl."""
+    at_vmid = {}
+
+    def frequency(band):
+        if band not in at_vmid:
+            at_vmid[band] = ring_points([(band, vmid)], vdd, temp, folder, f"fit_vmid{band}")[0]
+        return at_vmid[band]
+
+    band = search_path(divide - 8, frequency)
+    shape = ring_points([(band, v) for v in shape_vctrl(vmid, vdd)], vdd, temp, folder, "fit_shape")
+    return {"band": band, "at_vmid": {str(trial): f for trial, f in at_vmid.items()}, "shape": shape}
+
+
 def make_search_fit(folder, vdd, temp, corner, divide):
     """The part of the fit that one operating point uses, written to folder/fit.json.
 
     The ring runs at vmid one band at a time along the search for N = divide, then at the shape
     points of the band that the search ends in. The pump mismatch is the one at the pump code that
     the logic's table gives there. Returns the dictionary, marked partial.
+
+    The ring runs depend on the ring's cells and on vmid alone, which every deck rounds to 0.1 mV,
+    so they are shared under that key. A fault in another cell (the filter's) reads them back from
+    the run without it.
     """
     blocks = shared_fit("blocks", (vdd, temp), lambda: fit_blocks(folder, vdd, temp))
     vmid = blocks["vmid"]
-
-    # bands at vmid as the search asks for them
-    table = {}
-
-    def at_vmid(band):
-        if band not in table:
-            table[band] = {vmid: ring_points([(band, vmid)], vdd, temp, folder, f"fit_vmid{band}")[0]}
-        return table[band][vmid]
-
-    band = search_path(divide - 8, at_vmid)
-
-    # tuning curve of that band
-    extra = [(band, v) for v in shape_vctrl(vmid, vdd)]
-    for (_, v), f in zip(extra, ring_points(extra, vdd, temp, folder, "fit_shape")):
+    ring = shared_fit("search_ring", (vdd, temp, f"{vmid:.4f}", divide),
+                      lambda: search_ring(folder, vdd, temp, vmid, divide), cells=RING_CELLS)
+    band = ring["band"]
+    table = {int(trial): {vmid: f} for trial, f in ring["at_vmid"].items()}
+    points = shape_vctrl(vmid, vdd)
+    if band not in table or len(ring["shape"]) != len(points):
+        raise FitError("the search fit's ring runs do not hold the band and shape points that the fit needs")
+    for v, f in zip(points, ring["shape"]):
         table[band][v] = f
     shape, residual = band_shape(table, band, vmid)
     slope = [shape[0] if trial == band else None for trial in range(16)]

@@ -282,9 +282,14 @@ def fake_ngspice(frequency, calls, garble=False):
     return run
 
 
+def no_nodesets(text, folder, name, key=None):
+    return text
+
+
 def test_run_is_rerun_when_its_step_was_too_coarse(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(spicerun, "run", fake_ngspice(lambda band, vctrl: 1.3 * 750e6, calls))
+    monkeypatch.setattr(spicerun, "with_nodesets", no_nodesets)
     runs = duty.Runs(VDD, 27, str(tmp_path), "")
     result = runs.run("search1", 9, 0.9, 0.52, 750e6)
     assert [name for name, _ in calls] == ["search1", "search1_again"]
@@ -296,12 +301,42 @@ def test_run_is_rerun_when_its_step_was_too_coarse(monkeypatch, tmp_path):
 def test_run_fails_on_garbled_or_missing_output(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(spicerun, "run", fake_ngspice(lambda band, vctrl: 750e6, calls, garble=True))
+    monkeypatch.setattr(spicerun, "with_nodesets", no_nodesets)
     runs = duty.Runs(VDD, 27, str(tmp_path), "")
     with pytest.raises(SimulationError):
         runs.run("search1", 9, 0.9, 0.52, 750e6)
     monkeypatch.setattr(spicerun, "run", lambda text, folder, name: None)
     with pytest.raises(SimulationError):
         runs.run("search2", 9, 0.9, 0.52, 750e6)
+
+
+def test_runs_of_a_sample_share_one_operating_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(spicerun, "_nodesets", {})
+    decks = []
+
+    def fake(text, folder, name):
+        decks.append((name, text))
+        if name == "op":
+            return "vmid = 8.7000000000e-01\ntap = 5.2200000000e-01\nvgp = 9.1000000000e-01\nvdd#branch = -1e-3\n"
+        return fake_ngspice(lambda band, vctrl: 750e6, [])(text, folder, name)
+
+    monkeypatch.setattr(spicerun, "run", fake)
+    runs = duty.Runs(VDD, 27, str(tmp_path), "")
+    assert runs.vmid() == pytest.approx(0.87)
+    runs.run("search0", 9, 0.87, 0.52, 750e6)
+    runs.run("search1", 4, 0.95, 0.61, 750e6)
+    assert [name for name, _ in decks] == ["op", "search0", "search1"]
+    first, second = decks[1][1], decks[2][1]
+    assert ".nodeset v(vgp)=9.1000000e-01" in first and ".nodeset v(vgp)=9.1000000e-01" in second
+    # tap's guess is each run's own start, as its .ic holds it
+    assert ".nodeset v(tap)=5.2000000e-01" in first and ".nodeset v(tap)=6.1000000e-01" in second
+
+
+def test_vmid_far_from_mid_supply_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(spicerun, "_nodesets", {})
+    monkeypatch.setattr(spicerun, "run", lambda text, folder, name: "vmid = 1.7000000000e+00\n")
+    with pytest.raises(MeasureError):
+        duty.Runs(VDD, 27, str(tmp_path), "").vmid()
 
 
 def test_deck_sets_band_start_and_loads():

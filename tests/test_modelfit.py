@@ -716,3 +716,81 @@ def test_garbled_shared_fit_fails(tmp_path, netlists):
         path.write_text('{"r_ohm": 24')
     with pytest.raises(FitError):
         modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared")
+
+
+RING_NETLIST = """* The cells of bench gain
+.subckt ring_osc vdd vss vgp vring tap
+xleg1 vdd vgp vring ring_osc_leg
++ w=1
+.ends ring_osc
+.subckt ring_osc_leg vdd vgp vring
+xm1 vring vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+.ends ring_osc_leg
+.subckt lf a b
+r1 a b 24k
+.ends lf
+"""
+
+
+def test_shared_key_of_some_cells_ignores_the_others(tmp_path, netlists):
+    netlists.write_text(RING_NETLIST)
+    key = modelfit.shared_key("search_ring", (1.8, 27.0), cells=["ring_osc"])
+    assert key != modelfit.shared_key("search_ring", (1.8, 27.0))
+
+    # the filter's change leaves the ring's key, and changes the whole netlist's
+    whole = modelfit.shared_key("search_ring", (1.8, 27.0))
+    netlists.write_text(RING_NETLIST.replace("24k", "2.4k"))
+    assert modelfit.shared_key("search_ring", (1.8, 27.0), cells=["ring_osc"]) == key
+    assert modelfit.shared_key("search_ring", (1.8, 27.0)) != whole
+
+    # a child of the ring counts, and so does a continuation line
+    netlists.write_text(RING_NETLIST.replace("w=4 l=1", "w=2 l=1"))
+    assert modelfit.shared_key("search_ring", (1.8, 27.0), cells=["ring_osc"]) != key
+    netlists.write_text(RING_NETLIST.replace("+ w=1", "+ w=2"))
+    assert modelfit.shared_key("search_ring", (1.8, 27.0), cells=["ring_osc"]) != key
+
+
+def test_shared_key_needs_every_cell_it_names(tmp_path, netlists):
+    netlists.write_text(RING_NETLIST)
+    with pytest.raises(FitError):
+        modelfit.shared_key("search_ring", (1.8, 27.0), cells=["ring_osc", "bias"])
+
+
+def test_used_subckts_follow_instances_at_any_depth():
+    blocks = modelfit.subckt_blocks(RING_NETLIST.splitlines())
+    assert sorted(blocks) == ["lf", "ring_osc", "ring_osc_leg"]
+    assert modelfit.used_subckts(blocks, ["ring_osc"]) == {"ring_osc", "ring_osc_leg"}
+    assert modelfit.used_subckts(blocks, ["lf"]) == {"lf"}
+
+
+def test_search_fit_reads_the_ring_runs_of_a_run_without_the_fault(tmp_path, netlists, monkeypatch):
+    netlists.write_text(RING_NETLIST.replace(
+        ".subckt lf", ".subckt bias a\n.ends bias\n.subckt vi a\n.ends vi\n.subckt buffer a\n.ends buffer\n"
+                      ".subckt div23 a\n.ends div23\n.subckt lf"))
+    monkeypatch.setattr(modelfit, "SHARED_FOLDER", tmp_path / "shared")
+    monkeypatch.setattr(modelfit, "logic_icp_code", lambda band, divide: 3)
+    vmid = 0.87412
+    blocks = {"vmid": vmid, "vctrl_low": 0.45, "vctrl_high": 1.3, "icp_a": [10e-6] * 16,
+              "pump_mismatch_by_code": [0.0] * 16, "pump_table": None, "r_ohm": 24e3, "c1_f": 20e-12,
+              "c2_f": 0.5e-12, "pfd_reset_s": 200e-12, "pfd_gain": 1.2, "pfd_late_s": [1e-9, 1e-9]}
+    calls = []
+
+    def ring_points(points, vdd, temp, folder, name, cycles=6):
+        calls.append(name)
+        return [750e6 * (4 + band) / 12 * (1 + 0.8 * (v - vmid) + 0.1 * (v - vmid) ** 2) for band, v in points]
+
+    monkeypatch.setattr(modelfit, "ring_points", ring_points)
+    monkeypatch.setattr(modelfit, "fit_blocks", lambda folder, vdd, temp: dict(blocks))
+    first = modelfit.make_search_fit(tmp_path, 1.8, 27.0, "tt", 15)
+    made = len(calls)
+    assert made > 1 and calls[-1] == "fit_shape"
+
+    # the filter's fault changes the blocks' key only, and the ring runs are read back
+    netlists.write_text(netlists.read_text().replace("24k", "2.4k"))
+    again = modelfit.make_search_fit(tmp_path, 1.8, 27.0, "tt", 15)
+    assert len(calls) == made and again["bands"] == first["bands"] and again["shape"] == first["shape"]
+
+    # a ring fault runs them again
+    netlists.write_text(netlists.read_text().replace("w=4 l=1", "w=2 l=1"))
+    modelfit.make_search_fit(tmp_path, 1.8, 27.0, "tt", 15)
+    assert len(calls) == 2 * made

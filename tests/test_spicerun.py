@@ -207,3 +207,24 @@ def test_with_nodesets_runs_the_op_once_for_a_circuit(tmp_path, monkeypatch):
     again = spicerun.with_nodesets(DIVIDER_DECK.replace("tran 10p 1n", "tran 10p 2n"), str(tmp_path), "guess")
     assert not (tmp_path / "guess.log").exists()
     assert again.replace("tran 10p 2n", "tran 10p 1n") == first
+
+
+def test_with_nodesets_under_a_key_shares_the_first_op(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicerun, "_nodesets", {})
+    first = spicerun.with_nodesets(DIVIDER_DECK, str(tmp_path), "guess", key="divider")
+    (tmp_path / "guess.log").unlink()
+    other = DIVIDER_DECK.replace("V1 in 0 1.8", "V1 in 0 1.5").replace("v(low)=0.3", "v(low)=0.25")
+    again = spicerun.with_nodesets(other, str(tmp_path), "guess", key="divider")
+    assert not (tmp_path / "guess.log").exists()
+    # the free nodes keep the first op's values, the held one takes this deck's own
+    assert ".nodeset v(in)=1.8000000e+00" in again and ".nodeset v(mid)=5.0000000e-01" in again
+    assert ".nodeset v(low)=2.5000000e-01" in again and ".nodeset v(low)=3.0000000e-01" not in again
+    assert spicerun.operating_point(other, str(tmp_path), "guess", key="divider")["low"] == pytest.approx(0.3)
+
+
+def test_held_nodes_reads_every_pair_and_rejects_garbled_values():
+    assert spicerun.held_nodes([".ic v(a)=0 v(xring.ring1)=0.5", "R1 a 0 1k"]) == {"a": 0.0, "xring.ring1": 0.5}
+    with pytest.raises(SimulationError):
+        spicerun.held_nodes([".ic v(a)=zero"])
+    with pytest.raises(SimulationError):
+        spicerun.held_nodes([".ic a=0"])
