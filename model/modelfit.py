@@ -550,11 +550,16 @@ def ring_points(points, vdd, temp, folder, name, cycles=ring.CYCLES):
     return [result["f"] for result in results]
 
 
+# The cell that the PFD's fit deck holds
+PFD_CELLS = ("pfd",)
+
+
 def fit_blocks(folder, vdd, temp):
     """Pump, filter and PFD runs: every entry of the fit besides the ring's."""
     vmid, icp, mismatch, shares = fit_pump(folder, vdd, temp)
     r, c1, c2 = fit_filter(folder, vmid, temp)
-    reset, pfd_gain, late = fit_pfd(folder, vdd, temp)
+    # The PFD's run holds the pfd alone, so a fault in another cell reads it back
+    reset, pfd_gain, late = shared_fit("pfd", (vdd, temp), lambda: fit_pfd(folder, vdd, temp), cells=PFD_CELLS)
     return {"vdd": vdd, "temp": temp, "vmid": vmid, "vctrl_low": VCTRL_LOW, "vctrl_high": vdd - HEADROOM,
             "icp_a": icp, "pump_mismatch_by_code": mismatch, "pump_table": shares, "r_ohm": r, "c1_f": c1,
             "c2_f": c2, "pfd_reset_s": reset, "pfd_gain": pfd_gain, "pfd_late_s": late}

@@ -794,3 +794,26 @@ def test_search_fit_reads_the_ring_runs_of_a_run_without_the_fault(tmp_path, net
     netlists.write_text(netlists.read_text().replace("w=4 l=1", "w=2 l=1"))
     modelfit.make_search_fit(tmp_path, 1.8, 27.0, "tt", 15)
     assert len(calls) == 2 * made
+
+
+def test_fit_blocks_reads_the_pfd_fit_back_under_a_filter_change(tmp_path, netlists, monkeypatch):
+    netlists.write_text(RING_NETLIST.replace(".subckt lf", ".subckt pfd a\nxinv a b pfd_inv\n.ends pfd\n"
+                                                           ".subckt pfd_inv a b\n.ends pfd_inv\n.subckt lf"))
+    monkeypatch.setattr(modelfit, "SHARED_FOLDER", tmp_path / "shared")
+    monkeypatch.setattr(modelfit, "fit_pump", lambda folder, vdd, temp: (0.87, [1e-5] * 16, [0.0] * 16, None))
+    monkeypatch.setattr(modelfit, "fit_filter", lambda folder, vmid, temp: (24e3, 20e-12, 0.5e-12))
+    calls = []
+
+    def fit_pfd(folder, vdd, temp):
+        calls.append(1)
+        return 214.2e-12, 1.224, [1.001e-9, 1.002e-9]
+
+    monkeypatch.setattr(modelfit, "fit_pfd", fit_pfd)
+    first = modelfit.fit_blocks(tmp_path, 1.8, 27.0)
+    netlists.write_text(netlists.read_text().replace("24k", "2.4k"))
+    again = modelfit.fit_blocks(tmp_path, 1.8, 27.0)
+    assert calls == [1] and again["pfd_reset_s"] == first["pfd_reset_s"] == 214.2e-12
+    assert list(again["pfd_late_s"]) == [1.001e-9, 1.002e-9]
+    netlists.write_text(netlists.read_text().replace(".subckt pfd_inv a b", ".subckt pfd_inv a b c"))
+    modelfit.fit_blocks(tmp_path, 1.8, 27.0)
+    assert calls == [1, 1]
