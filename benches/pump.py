@@ -260,10 +260,8 @@ def ring_deck(vdd, runs, at_vmid, name):
     """
     vctrl = "vmid" if at_vmid else "vctrl"
     lines = ["* pump bench, ring gain", spicerun.include_lines(), stimulus.DRIVER, f"vdd vdd 0 {vdd}"]
-    # Every run alters vctrl before its transient, so the source's own level is fixed, and the
-    # decks of each kind share one circuit and one op for their nodesets
     if not at_vmid:
-        lines.append(f"vctrl vctrl 0 {modelfit.VMID_RATIO * vdd:.5f}")
+        lines.append(f"vctrl vctrl 0 {runs[0][1]:.5f}")
     for pin, level in (("en_bias", vdd), ("fast", 0), ("en", vdd), ("b0", 0), ("b1", 0), ("b2", 0), ("b3", 0)):
         lines.append(stimulus.line(pin, level))
     lines += [
@@ -320,9 +318,7 @@ class Ring:
             runs.append((band, level, step, stop))
         name = f"ring{self.count}"
         self.count += 1
-        deck = ring_deck(self.vdd, runs, at_vmid, name)
-        op_name = "ring_vmid_op" if at_vmid else "ring_op"
-        spicerun.run(spicerun.with_nodesets(deck, self.folder, op_name), self.folder, name)
+        spicerun.run(ring_deck(self.vdd, runs, at_vmid, name), self.folder, name)
         columns = ["v(tap)", "v(vring)", "v(vmid)"]
         return [ring_period(spicerun.read_wrdata(self.folder / f"{name}_{index}.txt", columns), run[2])
                 for index, run in enumerate(runs)]

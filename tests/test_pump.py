@@ -6,7 +6,6 @@ import numpy as np
 import pytest
 
 import pump
-import spicerun
 from measure import MeasureError
 
 F = 50e6
@@ -226,20 +225,6 @@ def test_pump_deck_offsets_and_windows(monkeypatch, tmp_path):
     assert np.array(fb) - np.array(ref) == pytest.approx(expected, abs=1e-18)
     assert "v(xpfd.upn)=1.8" in deck and "v(vctrl)=0.910000" in deck
     assert " m=" not in deck.lower()
-
-
-@pytest.mark.parametrize("at_vmid", [True, False])
-def test_ring_decks_of_a_kind_share_their_circuit(monkeypatch, tmp_path, at_vmid):
-    header = tmp_path / "header.spice"
-    header.write_text("* models\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    one = pump.ring_deck(1.8, [(9, 0.85, 2e-11, 1e-8)], at_vmid, "ring0")
-    two = pump.ring_deck(1.8, [(8, 0.95, 3e-11, 2e-8), (8, 0.99, 3e-11, 2e-8)], at_vmid, "ring1")
-    assert spicerun.circuit_lines(one)[0] == spicerun.circuit_lines(two)[0]
-    # each run still sets its own band and vctrl
-    assert "alter vs_b0 dc=1.8" in one and "alter vs_b3 dc=1.8" in two and "alter vs_b0 dc=0" in two
-    assert ("alter vctrl dc=0.99000" in two) != at_vmid
 
 
 def test_import_does_not_run_main(monkeypatch, capsys):
