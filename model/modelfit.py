@@ -348,12 +348,12 @@ def echoed(log_text, tag):
     return rows
 
 
-def pump_deck(vdd, temp, table=True):
+def pump_deck(vdd, temp, table=True, codes=ICP_CODES):
     static = {"en_bias": vdd, "fast": 0, "en_cp": vdd, "preset": 0,
               "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "icp3": 0, "icp2": 0, "icp1": 0, "icp0": 0}
     lines = [stimulus.line(pin, level) for pin, level in static.items()]
     control = ["op", "let vm = v(vmid)", "echo fitpoint vmid $&vm", "alter vhold dc = $&vm"]
-    for code in ICP_CODES:
+    for code in codes:
         control += [f"alter vs_icp{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(4)]
         for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
             control += [f"alter vs_up dc={vdd * up}", f"alter vs_upb dc={vdd * (1 - up)}",
@@ -408,33 +408,46 @@ def pump_table(vctrl, up, dn, vmid_index):
             "dn": [float(x) for x in np.clip(dn / dn[vmid_index], 0, None)]}
 
 
-def fit_pump(folder, vdd, temp, table=True):
-    """Pump current by code (mean of UP and DN), the mismatch by code, vmid from the bias block, and
-    the table of UP and DN over vctrl at PUMP_TABLE_CODE (None when table is false)."""
-    log = spicerun.run(spicerun.with_nodesets(pump_deck(vdd, temp, table), folder, "fit_pump_op"), folder, "fit_pump")
+def pump_run(folder, vdd, temp, table, codes, name="fit_pump"):
+    """One run of the pump deck: vmid, {(side, code): current} and the table points."""
+    deck = spicerun.with_nodesets(pump_deck(vdd, temp, table, codes), folder, "fit_pump_op")
+    log = spicerun.run(deck, folder, name)
     rows = echoed(log, "fitpoint")
     points = {(key[0], int(key[1])): value for key, value in echoed(log, "fittable")}
     if len(points) != (2 * PUMP_TABLE_SIZE if table else 0):
         raise spicerun.SimulationError(f"pump fit printed {len(points)} table points")
     vmid = [value for key, value in rows if key == ["vmid"]]
     currents = {(key[0], int(key[1])): value for key, value in rows if len(key) == 2}
-    if len(vmid) != 1 or len(currents) != 2 * len(ICP_CODES):
-        raise spicerun.SimulationError(f"pump fit printed {len(rows)} of {2 * len(ICP_CODES) + 1} points")
+    if len(vmid) != 1 or sorted(currents) != sorted((side, code) for code in codes for side in ("up", "dn")):
+        raise spicerun.SimulationError(f"pump fit printed {len(rows)} of {2 * len(codes) + 1} points")
+    return vmid[0], currents, points
 
-    # UP pushes current into the held node, so it reads positive and DN negative
-    icp, mismatch = [], []
-    for code in ICP_CODES:
+
+def pump_currents(currents, codes):
+    """Pump current (mean of UP and DN) and mismatch at each code, from pump_run's currents."""
+    icp, mismatch = {}, {}
+    for code in codes:
         up, dn = currents[("up", code)], -currents[("dn", code)]
         if not (up > 0 and dn > 0):
             raise measure.MeasureError(f"pump code {code}: UP {up:.3e} A, DN {dn:.3e} A, not both sourcing and sinking")
-        icp.append(0.5 * (up + dn))
-        mismatch.append((up - dn) / dn)
+        icp[code] = 0.5 * (up + dn)
+        mismatch[code] = (up - dn) / dn
+    return icp, mismatch
+
+
+def fit_pump(folder, vdd, temp, table=True):
+    """Pump current by code (mean of UP and DN), the mismatch by code, vmid from the bias block, and
+    the table of UP and DN over vctrl at PUMP_TABLE_CODE (None when table is false)."""
+    vmid, currents, points = pump_run(folder, vdd, temp, table, ICP_CODES)
+    by_code, mismatch_by_code = pump_currents(currents, ICP_CODES)
+    icp = [by_code[code] for code in ICP_CODES]
+    mismatch = [mismatch_by_code[code] for code in ICP_CODES]
     if not table:
-        return vmid[0], icp, mismatch, None
+        return vmid, icp, mismatch, None
     grid = range(PUMP_TABLE_SIZE)
     shares = pump_table(pump_table_vctrl(vdd), [points[("up", k)] for k in grid], [points[("dn", k)] for k in grid],
                         len(PUMP_TABLE_LOW))
-    return vmid[0], icp, mismatch, shares
+    return vmid, icp, mismatch, shares
 
 
 def filter_deck(vmid, temp):
@@ -1201,13 +1214,23 @@ class HeldTemperature:
         self.label = temperature_label(temp)
         self.points = 0
         if temp == float(fit.data["temp"]):
-            self.vmid, self.icp, self.filter = fit.vmid, fit.icp_a, (fit.r, fit.c1, fit.c2)
+            self.vmid, self.icp, self.filter = fit.vmid, dict(enumerate(fit.icp_a)), (fit.r, fit.c1, fit.c2)
             self.measured = dict(enumerate(fit.f_vmid))
             return
+        # vmid first, for the search, and the pump only at the codes that the held cases use
         sub = self.folder / f"held_{self.label}"
-        self.vmid, self.icp, _, _ = fit_pump(sub, fit.vdd, temp, table=False)
+        self.vmid, _, _ = pump_run(sub, fit.vdd, temp, False, (), "fit_pump_vmid")
+        self.icp = {}
         self.filter = fit_filter(sub, self.vmid, temp)
         self.measured = {}
+
+    def pump(self, codes):
+        """Pump currents at codes, {code: A}, run once for the codes not known yet."""
+        missing = sorted(set(codes) - set(self.icp))
+        if missing:
+            _, currents, _ = pump_run(self.folder / f"held_{self.label}", self.fit.vdd, self.temp, False, missing)
+            self.icp.update(pump_currents(currents, missing)[0])
+        return {code: self.icp[code] for code in codes}
 
     def ring(self, points, name):
         self.points += len(points)
@@ -1307,12 +1330,14 @@ def held_figures(folder, fit):
     results = {}
     for held, state in states.items():
         held_here = {key: (band, key[0] * F_REF) for key, band in cases.items() if key[2] == held}
-        for key, lock in held_locks(state, held_here).items():
-            band, divide = cases[key], key[0]
-            code = logic_icp_code(band, divide)
-            f_c, margin = crossover(state.icp[code], lock["kvco"], divide, *state.filter)
+        locks = held_locks(state, held_here)
+        codes = {key: logic_icp_code(cases[key], key[0]) for key in locks}
+        icp = state.pump(set(codes.values()))
+        for key, lock in locks.items():
+            band, divide, code = cases[key], key[0], codes[key]
+            f_c, margin = crossover(icp[code], lock["kvco"], divide, *state.filter)
             results[key] = {"band": band, "vctrl": lock["vctrl"], "offset": lock["vctrl"] - state.vmid,
-                            "kvco": lock["kvco"], "icp_code": code, "icp": state.icp[code], "bw": f_c, "pm": margin}
+                            "kvco": lock["kvco"], "icp_code": code, "icp": icp[code], "bw": f_c, "pm": margin}
     missing = [key for key in cases if key not in results]
     return cases, results, missing, sum(state.points for state in states.values())
 

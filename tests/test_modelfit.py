@@ -1,10 +1,12 @@
 import copy
 import math
+import re
 
 import numpy as np
 import pytest
 
 import modelfit
+import spicerun
 from measure import MeasureError
 from modelfit import FitError
 from spicerun import SimulationError
@@ -817,3 +819,50 @@ def test_fit_blocks_reads_the_pfd_fit_back_under_a_filter_change(tmp_path, netli
     netlists.write_text(netlists.read_text().replace(".subckt pfd_inv a b", ".subckt pfd_inv a b c"))
     modelfit.fit_blocks(tmp_path, 1.8, 27.0)
     assert calls == [1, 1]
+
+
+def fake_pump_run(decks, drop=None):
+    """Logs for the pump decks: UP of code k is (10 + k) uA and DN 1% less, echoed for every code asked."""
+    def run(text, folder, name):
+        decks.append((name, text))
+        if "print all" in text:
+            return "vmid = 8.7000000000e-01\ni_vi = 1.1000000000e+00\n"
+        lines = ["fitpoint vmid 0.87"]
+        for side, code in re.findall(r'^echo fitpoint (up|dn) (\d+) ', text, re.M):
+            if (side, int(code)) == drop:
+                continue
+            current = (10 + int(code)) * 1e-6
+            lines.append(f"fitpoint {side} {code} {current if side == 'up' else -0.99 * current:.6e}")
+        return "\n".join(lines) + "\n"
+    return run
+
+
+def test_held_pump_runs_only_the_codes_asked(tmp_path, netlists, monkeypatch):
+    fit = modelfit.Fit(fit_data())
+    decks = []
+    monkeypatch.setattr(spicerun, "_nodesets", {})
+    monkeypatch.setattr(spicerun, "run", fake_pump_run(decks))
+    monkeypatch.setattr(modelfit, "fit_filter", lambda folder, vmid, temp: (24e3, 20e-12, 0.5e-12))
+    state = modelfit.HeldTemperature(tmp_path, fit, 125.0)
+    assert state.vmid == pytest.approx(0.87)
+    assert [name for name, _ in decks] == ["fit_pump_op", "fit_pump_vmid"]
+    assert "echo fitpoint up" not in decks[1][1]
+
+    icp = state.pump({3, 2})
+    assert icp == {2: pytest.approx(0.995 * 12e-6), 3: pytest.approx(0.995 * 13e-6)}
+    assert [name for name, _ in decks][2:] == ["fit_pump"]
+    assert sorted(set(re.findall(r"^echo fitpoint (?:up|dn) (\d+) ", decks[2][1], re.M))) == ["2", "3"]
+    # known codes run nothing more, and a new one runs alone
+    state.pump({2})
+    state.pump({2, 4})
+    assert len(decks) == 4 and re.findall(r"^echo fitpoint up (\d+) ", decks[3][1], re.M) == ["4"]
+
+
+def test_held_pump_fails_on_a_missing_code(tmp_path, netlists, monkeypatch):
+    fit = modelfit.Fit(fit_data())
+    monkeypatch.setattr(spicerun, "_nodesets", {})
+    monkeypatch.setattr(spicerun, "run", fake_pump_run([], drop=("dn", 3)))
+    monkeypatch.setattr(modelfit, "fit_filter", lambda folder, vmid, temp: (24e3, 20e-12, 0.5e-12))
+    state = modelfit.HeldTemperature(tmp_path, fit, 125.0)
+    with pytest.raises(SimulationError):
+        state.pump({3})
