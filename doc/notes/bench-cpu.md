@@ -301,3 +301,87 @@ That is about 1,550 CPU-s, or 26 CPU-minutes, of the 184 that `make test` would 
 The clean-clone CI run of 5350487, which holds these cuts and the settling deck's reltol of 1e-5, took 173.2 CPU-minutes for `make test` and 33 min 30 s for the whole of `.ci/run` on 8 cores (spec stage 1404 s, faults stage 562 s). The machine also carried other simulations during part of that run, so the CPU figure is above the 158 estimated from single-bench runs. Every figure of the run is in the README's results table.
 
 The clean-clone CI run of 91d18a2, which adds the logic's vmode and end-band hold and the vmode hooks in vi, bias and ring_osc (about 1 CPU-minute by the single-bench runs), took 233.9 CPU-minutes and 41 min 59 s (spec stage 1907 s, faults stage 552 s). Every deck took longer. The ring bench's band-table deck at tt, unchanged by those commits, took 113.1 CPU-s in the run of 5350487 and 183.2 in that of 91d18a2, and the same deck of 5350487 run alone afterwards took 146.2 CPU-s with about half of the cores busy. The flow, whose logic grew by one state, took 244 and 426 CPU-s. The host's speed therefore moved by up to 1.6 times between runs of the same decks, and the budget holds on the host of the first run but not of the second (pending ci_budget).
+
+## Single-bench runs of 35fe090 and the whole CI
+
+Every bench of signoff/pll.toml was run once at tt on 35fe090 with `signoff sim -j 1 signoff/pll.toml BENCH --corner tt` under `/usr/bin/time`, one or two side by side, on the shared eight-core machine while other simulations ran beside them. The CPU column is user and system time of the whole `signoff sim`. The CPU of one deck moved by up to 1.5 times between runs (the pump's gain deck of 1,857 time points took 9.7 to 14.9 CPU-s in different samples and runs), so the data rows, the number of ngspice decks and the number of decks whose operating point fell back to gmin stepping are listed beside it. Those three do not depend on the load.
+
+| Bench | CPU at tt (s) | Data rows | ngspice decks | Decks with a cold operating point |
+|---|---|---|---|---|
+| model | 1126.0 | 1,460,065 (1,365,000 of them the behavioural cold starts) | 34 | 12 |
+| loop | 1076.6 | 221,834 | 10 | 4 |
+| pump, 8 samples | 960.8 | 93,973 | 66 | 56 |
+| buffer, 10 samples | 709.6 | 51,741 | 58 | 49 |
+| ring | 308.1 | 23,295 | 10 | 2 |
+| temperature | 268.6 | 15,570 | 28 | 6 |
+| gain, alone | 108.5 | 11,103 | 10 | 3 |
+| divider | 59.9 | 42,332 | 3 | 2 |
+| preset | 22.5 | 2,178 | 2 | 1 |
+| pfd_late | 18.9 | 32,086 | 1 | 0 |
+| noise | 16.7 | 473 | 3 | 3 |
+| bias | 11.8 | 6,324 | 3 | 3 |
+| logic (no corners) | 20.7 | | | |
+| cosim (no corners) | 19.8 | | | |
+| flow (no corners) | 419.0 | | | |
+| pytest (`make check`) | 35.9 | | | |
+
+The four long benches hold 84% of a corner, and in each of them the time is in transient device evaluation. In the loop's open run, for example, the matrix load took 96 of its 136 analysis seconds. A deck read (netlist loading, subckt expansion and parsing) costs about 1.7 s, and a cold operating point 0.6 s on the buffer's deck and 1.5 s on the ring bench's, both measured on a quiet moment from the same deck with and without its nodesets. The largest single runs are the loop's settling run (422 CPU-s, 48,903 time points at reltol 1e-5, about 340 a reference cycle even when settled, most of them at the PFD and pump edges), its closed transistor run (400 CPU-s, 18,833 points at the 18 ps step) and the model's impulse-sensitivity run (313 CPU-s, 36,779 points).
+
+Under `signoff run` the gain bench reads the loop bench's search fit, so it costs about 1 CPU-s in the spec stage, and the loop bench reads the model bench's block fit. The whole CI, estimated from these runs as tt three times over, plus the faults' reruns at every corner (the ring bench three times for dac_leg_once, the gain bench alone three times for lf_resistor_tenth and the logic bench once for band_search_inverted), the corner-free benches, pytest and `make gds`, comes to:
+
+| Part | CPU (s) |
+|---|---|
+| benches with corners, 3 × 4,581 | 13,743 |
+| logic, cosim and flow | 459 |
+| dac_leg_once, ring bench × 3 | 924 |
+| lf_resistor_tenth, gain bench × 3 | 326 |
+| band_search_inverted, logic bench | 21 |
+| pytest and `make gds` | 37 |
+| whole of signoff/pll.toml and the tests | 15,510, or 258.5 CPU-minutes |
+
+signoff/ring_osc.toml (DRC, LVS, extraction, the ringcore bench and the layout_via fault's LVS) was not run, because its checks only run under `signoff run`. The estimate is above both clean-clone runs (173.2 and 233.9 CPU-minutes), because this machine was loaded and slower a time point than either host. Its shares are what the cuts below are scaled by.
+
+## Cuts on 35fe090
+
+**The filter fault's gain bench.** Under lf_resistor_tenth the gain bench made its whole search fit again, because the shared fits were keyed on the whole netlist and every spice file. The search fit's ring runs and the PFD's fit hold no filter, so they are now shared under a key of the cells that their decks hold and those cells' children (`modelfit.shared_key(..., cells=...)`, RING_CELLS and PFD_CELLS), with vmid in the key to the 0.1 mV that every ring deck sets. The fault's copy of the build holds the spec stage's shared fits, so the fault reruns only the pump and filter fits. The ring runs of a ring fault, or the PFD fit of a PFD change, are made again, as before. The pump fit keeps the whole netlist in its key, since its deck holds the filter.
+
+| lf_resistor_tenth's gain bench, tt | Before | After |
+|---|---|---|
+| CPU (s) | 75.8 (119.8 in a second, loaded run) | 16.3 |
+| data rows | 11,103 | 65 |
+| ngspice decks | 10 | 3 |
+| kvco_mhz_per_v | 630.25 | 630.25 |
+| r_kohm | 2.900 | 2.900 |
+| bw15_mhz (limit 1.5 to 3.5) | 0.904 | 0.904 |
+| pm15_deg (limit 50) | 14.53 | 14.53 |
+
+The after run is a copy of the worktree with the patch applied and the build/shared_fits of a clean gain run at tt, as the faults stage copies the project and its build. That clean run printed the same figures as before to the last digit (band 8, vctrl_lock_v 0.90552, kvco 630.25, bw15_mhz 2.331, pm15_deg 63.68). The saving is about 60 CPU-s a corner here, some 3 CPU-minutes in all.
+
+**The buffer bench's operating points.** Every run of a buffer sample (the vmid run, the short runs and the final runs) started from a cold operating point, because each deck's vctrl, band and tap start differ. One op of the buffer's own deck now gives vmid and the nodesets of every run of the sample (`spicerun.with_nodesets(..., key=...)`), and a node that a run holds by .ic takes that run's value. Over the 10 samples at tt the decks with a cold operating point fell from 49 to 17 (the op runs and the off decks) with the same 58 decks and 51,741 against 51,738 data rows, and the CPU from 709.6 to 531.1 s. Most of that CPU difference is load. A cold op of this deck costs about 0.6 s, and the op deck (2.3 to 3.2 s) takes the place of the vmid deck (3.1 to 5.5 s), so the saving is about 3 CPU-s a sample, or 30 a corner.
+
+| Buffer, tt | Before | After |
+|---|---|---|
+| duty_pct, least and greatest of 10 (limit 45 to 55) | 47.54, 48.87 | 47.54, 48.87 |
+| duty_pct, largest move of a sample | | 0.01 (samples 4, 5 and 9) |
+| f_out_mhz, largest move | | 0.22 (sample 8, 747.95 to 748.17) |
+| vctrl_v, largest move (V) | | 0.0003 |
+| div_duty_pct, off_current_ua, div_off_current_ua, band | | the same in every sample |
+
+Four samples printed the same digits. In the others the short runs moved by some 1e-4 in frequency with the new start, as every ring run does (see the nodesets above), and the search's next vctrl followed. The final run stops anywhere within 0.5% of 750 MHz, so f_out_mhz moves inside its own tolerance, and the duty moved by at most 0.01 points against 0.0127 for 0.5% of the least sample's margin of 2.54 points.
+
+**vmid from the ring deck's nodeset op.** The ring, temperature and buffer benches read vmid from an op deck of their own and then ran a second op of the same circuit for the ring runs' nodesets. `ring.bias_vmid` now reads vmid from that second op. The ring bench runs 9 decks instead of 10 and the temperature bench 26 instead of 28 at tt, and every figure of both printed the same digits (ring: f_low_mhz 209.4, f_high_mhz 1432.4, overlap_pct 75.3, f0_vmid_mhz 281.9, f15_vmid_mhz 1063.5, vring_v 1.114, triode_margin_v 0.145 and the rest; temperature: hold_margin_mv 263.3, ring_speedup_pct 15.14 and every case's vctrl). The decks left out took 3.1 s (ring) and 3.8 and 7.8 s (temperature) at tt.
+
+**The held temperatures' pump.** The model bench's two held temperatures ran the pump deck at all 16 codes, 33 operating points each, of which the held cases use one or two codes, and at −40 °C all 32 code points fell back to gmin stepping. Each now runs one op for vmid, which the search needs first, and then the pump at the codes its cases use. At tt held_m40c/fit_pump and held_125c/fit_pump took 20.7 and 8.5 CPU-s before, and 1.2 + 2.1 and 1.2 + 2.2 CPU-s after.
+
+## Tried and left out on 35fe090
+
+- Nodesets for the pump bench's ring decks, with the vctrl source at a fixed level so that the decks of each kind share one circuit. The two op decks cost as much as the cold operating points they replaced (ring_cpu_s 32.3 and 28.1 before, 33.9 and 31.4 after in the first two samples), and kvco_mhz_per_v moved from 641.32 to 641.70 (6e-4) and ripple_uv from 0.8720 to 0.8722 (2.3e-4, against the pump runs' reltol of 3e-5). The change was reverted.
+- `.options bypass=1` on a ring deck gave no gain (7.9 and 8.6 s for bypass 0 and 1) and 736 instead of 740 time points.
+- Moving dac_leg_once to the gain bench. Under the fault band 15 holds 12 units, as band 8 does in the good ring, so at N = 15 the search ends in band 15 near the same vctrl, with pump code 2 instead of 3, and the crossover would sit near 2.0 MHz, inside its row. The temperature bench would fail at ss, where band 15 no longer reaches 750 MHz at −40 °C, but it costs about as much as the ring bench there. The fault stays on band_overlap.
+- A shorter settling window on the buffer's final runs. Read over 16 periods, the duty still rose by 0.003 to 0.01 points from the window after 28 periods to the one after 32 in every sample.
+- Skipping the random-jitter runs at ff, where no jitter row is set (313 CPU-s of impulse-sensitivity run at tt). The crossings configuration reads the jitter rows at ss_cold, so the bench can't tell from its corner whether the estimate is needed, and the datasheet prints the ff estimate.
+- Decks that two benches both compute. Hashing every run of the single-bench runs (circuit and analysis, with the run folder and output names left out) found only the loop and gain benches' search fit and the model and gain benches' PFD fit, which `signoff run` already shares.
+
+## What this leaves
+
+On the shares above the cuts save about 3 CPU-minutes in the faults stage (the filter fault) and about 3 in the spec stage (buffer 30, ring and temperature 4 to 6, model 22 CPU-s a corner), some 6 CPU-minutes of the 258.5 estimated here, or about 4 of the fast host's 173.2. That is far short of the 30 CPU-minutes the fallback mode and the quadrature DLL need. What remains is transient device evaluation of runs whose length and step are set by what they measure: the mismatch samples of the pump and buffer benches (8 and 10, set by their rows), the loop's settling run at reltol 1e-5 and its closed run at the 18 ps step, the open run whose first 90 ns the closed run repeats, and the jitter estimate's runs, which the notes above keep as they are because their figures move with the step and the start.
