@@ -343,6 +343,8 @@ signoff/ring_osc.toml (DRC, LVS, extraction, the ringcore bench and the layout_v
 
 ## Cuts on 35fe090
 
+The before runs are those of the table above, on 35fe090. The after runs are `signoff sim` of the same bench and corner on 66ad6f2 (the buffer bench's on a8fe7f5, whose buffer, ring and spicerun code is the same), under the same kind of load.
+
 **The filter fault's gain bench.** Under lf_resistor_tenth the gain bench made its whole search fit again, because the shared fits were keyed on the whole netlist and every spice file. The search fit's ring runs and the PFD's fit hold no filter, so they are now shared under a key of the cells that their decks hold and those cells' children (`modelfit.shared_key(..., cells=...)`, RING_CELLS and PFD_CELLS), with vmid in the key to the 0.1 mV that every ring deck sets. The fault's copy of the build holds the spec stage's shared fits, so the fault reruns only the pump and filter fits. The ring runs of a ring fault, or the PFD fit of a PFD change, are made again, as before. The pump fit keeps the whole netlist in its key, since its deck holds the filter.
 
 | lf_resistor_tenth's gain bench, tt | Before | After |
@@ -367,11 +369,13 @@ The after run is a copy of the worktree with the patch applied and the build/sha
 | vctrl_v, largest move (V) | | 0.0003 |
 | div_duty_pct, off_current_ua, div_off_current_ua, band | | the same in every sample |
 
-Four samples printed the same digits. In the others the short runs moved by some 1e-4 in frequency with the new start, as every ring run does (see the nodesets above), and the search's next vctrl followed. The final run stops anywhere within 0.5% of 750 MHz, so f_out_mhz moves inside its own tolerance, and the duty moved by at most 0.01 points against 0.0127 for 0.5% of the least sample's margin of 2.54 points.
+At ff, with two samples (`--samples 2`, the first two of the row's ten), every deck still fell back to gmin stepping before and after: at −40 °C Newton does not converge from the nodesets either, so there the cut saves only the difference between the vmid deck and the op deck. Sample 1 moved from 748.73 to 748.79 MHz and from 0.8805 to 0.8806 V, and every other figure of both samples printed the same digits (duty_pct 48.87 and 48.43, div_duty_pct 49.83 and 49.31, off_current_ua 0.0004783 and 0.0004209).
+
+Four samples at tt printed the same digits. In the others the short runs moved by some 1e-4 in frequency with the new start, as every ring run does (see the nodesets above), and the search's next vctrl followed. The final run stops anywhere within 0.5% of 750 MHz, so f_out_mhz moves inside its own tolerance, and the duty moved by at most 0.01 points against 0.0127 for 0.5% of the least sample's margin of 2.54 points.
 
 **vmid from the ring deck's nodeset op.** The ring, temperature and buffer benches read vmid from an op deck of their own and then ran a second op of the same circuit for the ring runs' nodesets. `ring.bias_vmid` now reads vmid from that second op. The ring bench runs 9 decks instead of 10 and the temperature bench 26 instead of 28 at tt, and every figure of both printed the same digits (ring: f_low_mhz 209.4, f_high_mhz 1432.4, overlap_pct 75.3, f0_vmid_mhz 281.9, f15_vmid_mhz 1063.5, vring_v 1.114, triode_margin_v 0.145 and the rest; temperature: hold_margin_mv 263.3, ring_speedup_pct 15.14 and every case's vctrl). The decks left out took 3.1 s (ring) and 3.8 and 7.8 s (temperature) at tt.
 
-**The held temperatures' pump.** The model bench's two held temperatures ran the pump deck at all 16 codes, 33 operating points each, of which the held cases use one or two codes, and at −40 °C all 32 code points fell back to gmin stepping. Each now runs one op for vmid, which the search needs first, and then the pump at the codes its cases use. At tt held_m40c/fit_pump and held_125c/fit_pump took 20.7 and 8.5 CPU-s before, and 1.2 + 2.1 and 1.2 + 2.2 CPU-s after.
+**The held temperatures' pump.** The model bench's two held temperatures ran the pump deck at all 16 codes, 33 operating points each, of which the held cases use one or two codes, and at −40 °C all 32 code points fell back to gmin stepping. Each now runs one op for vmid, which the search needs first, and then the pump at the codes its cases use. At tt held_m40c/fit_pump and held_125c/fit_pump took 20.7 and 8.5 CPU-s before, and 1.2 + 2.1 and 1.2 + 2.2 CPU-s after (3 and 5 operating points in the code runs). All 79 figures of the model bench printed the same digits, among them bw_held_mhz 1.719, pm_held_deg 63.30, rj_ps 4.372, ripple_jitter_ps 71.426, supply_sensitivity_per_v 0.0701 and lock_us 8.500. The whole bench took 1126.0 CPU-s before and 794.2 after, most of the difference being load.
 
 ## Tried and left out on 35fe090
 
