@@ -54,7 +54,7 @@ The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The supply-ripple figure follows the ring's supply sensitivity, which fell from 0.365/V at tt to 0.0701/V when the gate line was raised, the legs were cascoded and the bias's sinks were cascoded, but still misses the project's 0.05/V (`doc/notes/vi-supply-rejection.md`).
 
-In the clean-clone CI run of 5350487, with an empty HOME, `make test` took 173.2 CPU-minutes and the whole of `.ci/run` 33 min 30 s on 8 cores, against the 180 CPU-minute and 35-minute lines. The ring runs start their operating points from nodesets, the ring bench sizes its band table from the DAC bits' measured weights, and the loop, gain and model benches at a corner share one fit of the blocks (`doc/notes/bench-cpu.md`). The filter fault reruns the short gain bench.
+In the clean-clone CI run of 5350487, with an empty HOME, `make test` took 173.2 CPU-minutes and the whole of `.ci/run` 33 min 30 s on 8 cores, against the 180 CPU-minute and 35-minute lines. The ring runs start their operating points from nodesets, the ring bench sizes its band table from the DAC bits' measured weights, and the loop, gain and model benches at a corner share one fit of the blocks (`doc/notes/bench-cpu.md`). The filter fault reruns the short gain bench, which reads back the spec stage's ring runs and PFD fit, since neither holds the filter.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
