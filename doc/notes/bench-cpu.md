@@ -357,7 +357,7 @@ The before runs are those of the table above, on 35fe090. The after runs are `si
 | bw15_mhz (limit 1.5 to 3.5) | 0.904 | 0.904 |
 | pm15_deg (limit 50) | 14.53 | 14.53 |
 
-The after run is a copy of the worktree with the patch applied and the build/shared_fits of a clean gain run at tt, as the faults stage copies the project and its build. That clean run printed the same figures as before to the last digit (band 8, vctrl_lock_v 0.90552, kvco 630.25, bw15_mhz 2.331, pm15_deg 63.68). The saving is about 60 CPU-s a corner here, some 3 CPU-minutes in all.
+The after run is a copy of the worktree with the patch applied and the build/shared_fits of a clean gain run at tt, as the faults stage copies the project and its build. That clean run printed the same figures as before to the last digit (band 8, vctrl_lock_v 0.90552, kvco 630.25, bw15_mhz 2.331, pm15_deg 63.68). At ff, where the gain bench costs most, the fault's run went from 130.8 to 36.5 CPU-s (11,948 against 65 data rows, 11 against 3 decks) and printed the same figures before and after: band 5, vctrl_lock_v 0.96153, kvco 610.98, r_kohm 2.440, bw15_mhz 1.077 and pm15_deg 11.97. The clean gain run at ff that left the shared fits printed bw15_mhz 2.490 and pm15_deg 63.05. The saving is about 60 CPU-s a corner at tt and 94 at ff here, some 4 CPU-minutes in all.
 
 **The buffer bench's operating points.** Every run of a buffer sample (the vmid run, the short runs and the final runs) started from a cold operating point, because each deck's vctrl, band and tap start differ. One op of the buffer's own deck now gives vmid and the nodesets of every run of the sample (`spicerun.with_nodesets(..., key=...)`), and a node that a run holds by .ic takes that run's value. Over the 10 samples at tt the decks with a cold operating point fell from 49 to 17 (the op runs and the off decks) with the same 58 decks and 51,741 against 51,738 data rows, and the CPU from 709.6 to 531.1 s. Most of that CPU difference is load. A cold op of this deck costs about 0.6 s, and the op deck (2.3 to 3.2 s) takes the place of the vmid deck (3.1 to 5.5 s), so the saving is about 3 CPU-s a sample, or 30 a corner.
 
@@ -373,7 +373,7 @@ At ff, with two samples (`--samples 2`, the first two of the row's ten), every d
 
 Four samples at tt printed the same digits. In the others the short runs moved by some 1e-4 in frequency with the new start, as every ring run does (see the nodesets above), and the search's next vctrl followed. The final run stops anywhere within 0.5% of 750 MHz, so f_out_mhz moves inside its own tolerance, and the duty moved by at most 0.01 points against 0.0127 for 0.5% of the least sample's margin of 2.54 points.
 
-**vmid from the ring deck's nodeset op.** The ring, temperature and buffer benches read vmid from an op deck of their own and then ran a second op of the same circuit for the ring runs' nodesets. `ring.bias_vmid` now reads vmid from that second op. The ring bench runs 9 decks instead of 10 and the temperature bench 26 instead of 28 at tt, and every figure of both printed the same digits (ring: f_low_mhz 209.4, f_high_mhz 1432.4, overlap_pct 75.3, f0_vmid_mhz 281.9, f15_vmid_mhz 1063.5, vring_v 1.114, triode_margin_v 0.145 and the rest; temperature: hold_margin_mv 263.3, ring_speedup_pct 15.14 and every case's vctrl). The decks left out took 3.1 s (ring) and 3.8 and 7.8 s (temperature) at tt.
+**vmid from the ring deck's nodeset op.** The ring, temperature and buffer benches read vmid from an op deck of their own and then ran a second op of the same circuit for the ring runs' nodesets. `ring.bias_vmid` now reads vmid from that second op. The ring bench runs 9 decks instead of 10 and the temperature bench 26 instead of 28 at tt, and every figure of both printed the same digits (ring: f_low_mhz 209.4, f_high_mhz 1432.4, overlap_pct 75.3, f0_vmid_mhz 281.9, f15_vmid_mhz 1063.5, vring_v 1.114, triode_margin_v 0.145 and the rest; temperature: hold_margin_mv 263.3, ring_speedup_pct 15.14 and every case's vctrl). The decks left out took 3.1 s (ring) and 3.8 and 7.8 s (temperature) at tt. At ff, the costliest corner of both, the ring bench ran 13 decks instead of 14 and the temperature bench 31 instead of 33, and again every figure printed the same digits (ring: f_low_mhz 265.2, f_high_mhz 1859.7, overlap_pct 75.2, band_940 12, f_940_mhz 939.0, vring_v 1.118, triode_margin_v 0.137; temperature: hold_margin_mv 305.5 and every case's band and vctrl).
 
 **The held temperatures' pump.** The model bench's two held temperatures ran the pump deck at all 16 codes, 33 operating points each, of which the held cases use one or two codes, and at −40 °C all 32 code points fell back to gmin stepping. Each now runs one op for vmid, which the search needs first, and then the pump at the codes its cases use. At tt held_m40c/fit_pump and held_125c/fit_pump took 20.7 and 8.5 CPU-s before, and 1.2 + 2.1 and 1.2 + 2.2 CPU-s after (3 and 5 operating points in the code runs). All 79 figures of the model bench printed the same digits, among them bw_held_mhz 1.719, pm_held_deg 63.30, rj_ps 4.372, ripple_jitter_ps 71.426, supply_sensitivity_per_v 0.0701 and lock_us 8.500. The whole bench took 1126.0 CPU-s before and 794.2 after, most of the difference being load.
 
@@ -388,4 +388,4 @@ Four samples at tt printed the same digits. In the others the short runs moved b
 
 ## What this leaves
 
-On the shares above the cuts save about 3 CPU-minutes in the faults stage (the filter fault) and about 3 in the spec stage (buffer 30, ring and temperature 4 to 6, model 22 CPU-s a corner), some 6 CPU-minutes of the 258.5 estimated here, or about 4 of the fast host's 173.2. That is far short of the 30 CPU-minutes the fallback mode and the quadrature DLL need. What remains is transient device evaluation of runs whose length and step are set by what they measure: the mismatch samples of the pump and buffer benches (8 and 10, set by their rows), the loop's settling run at reltol 1e-5 and its closed run at the 18 ps step, the open run whose first 90 ns the closed run repeats, and the jitter estimate's runs, which the notes above keep as they are because their figures move with the step and the start.
+On the shares above the cuts save about 4 CPU-minutes in the faults stage (the filter fault) and about 3 in the spec stage (buffer 30, ring and temperature 4 to 6, model 22 CPU-s a corner), some 7 CPU-minutes of the 258.5 estimated here, or about 5 of the fast host's 173.2. That is far short of the 30 CPU-minutes the fallback mode and the quadrature DLL need. What remains is transient device evaluation of runs whose length and step are set by what they measure: the mismatch samples of the pump and buffer benches (8 and 10, set by their rows), the loop's settling run at reltol 1e-5 and its closed run at the 18 ps step, the open run whose first 90 ns the closed run repeats, and the jitter estimate's runs, which the notes above keep as they are because their figures move with the step and the start.
