@@ -425,6 +425,7 @@ def pump_run(folder, vdd, temp, table, codes, name="fit_pump"):
 
 def pump_currents(currents, codes):
     """Pump current (mean of UP and DN) and mismatch at each code, from pump_run's currents."""
+    # UP pushes current into the held node, so it reads positive and DN negative
     icp, mismatch = {}, {}
     for code in codes:
         up, dn = currents[("up", code)], -currents[("dn", code)]
