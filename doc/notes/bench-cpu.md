@@ -375,7 +375,7 @@ Four samples at tt printed the same digits. In the others the short runs moved b
 
 **vmid from the ring deck's nodeset op.** The ring, temperature and buffer benches read vmid from an op deck of their own and then ran a second op of the same circuit for the ring runs' nodesets. `ring.bias_vmid` now reads vmid from that second op. The ring bench runs 9 decks instead of 10 and the temperature bench 26 instead of 28 at tt, and every figure of both printed the same digits (ring: f_low_mhz 209.4, f_high_mhz 1432.4, overlap_pct 75.3, f0_vmid_mhz 281.9, f15_vmid_mhz 1063.5, vring_v 1.114, triode_margin_v 0.145 and the rest; temperature: hold_margin_mv 263.3, ring_speedup_pct 15.14 and every case's vctrl). The decks left out took 3.1 s (ring) and 3.8 and 7.8 s (temperature) at tt. At ff, the costliest corner of both, the ring bench ran 13 decks instead of 14 and the temperature bench 31 instead of 33, and again every figure printed the same digits (ring: f_low_mhz 265.2, f_high_mhz 1859.7, overlap_pct 75.2, band_940 12, f_940_mhz 939.0, vring_v 1.118, triode_margin_v 0.137; temperature: hold_margin_mv 305.5 and every case's band and vctrl).
 
-**The held temperatures' pump.** The model bench's two held temperatures ran the pump deck at all 16 codes, 33 operating points each, of which the held cases use one or two codes, and at −40 °C all 32 code points fell back to gmin stepping. Each now runs one op for vmid, which the search needs first, and then the pump at the codes its cases use. At tt held_m40c/fit_pump and held_125c/fit_pump took 20.7 and 8.5 CPU-s before, and 1.2 + 2.1 and 1.2 + 2.2 CPU-s after (3 and 5 operating points in the code runs). All 79 figures of the model bench printed the same digits, among them bw_held_mhz 1.719, pm_held_deg 63.30, rj_ps 4.372, ripple_jitter_ps 71.426, supply_sensitivity_per_v 0.0701 and lock_us 8.500. The whole bench took 1126.0 CPU-s before and 794.2 after, most of the difference being load.
+**The held temperatures' pump.** The model bench's two held temperatures ran the pump deck at all 16 codes, 33 operating points each, of which the held cases use one or two codes, and at −40 °C all 32 code points fell back to gmin stepping. Each now runs one op for vmid, which the search needs first, and then the pump at the codes its cases use. At tt held_m40c/fit_pump and held_125c/fit_pump took 20.7 and 8.5 CPU-s before, and 1.2 + 2.1 and 1.2 + 2.2 CPU-s after (3 and 5 operating points in the code runs). All 79 figures of the model bench printed the same digits, among them bw_held_mhz 1.719, pm_held_deg 63.30, rj_ps 4.372, ripple_jitter_ps 71.426, supply_sensitivity_per_v 0.0701 and lock_us 8.500. The whole bench took 1126.0 CPU-s before and 794.2 after, most of the difference being load. At ff, where the bench costs most, the held case at −40 °C uses the corner's own fit, and held_125c/fit_pump went from 4.3 CPU-s (33 points) to 0.9 + 1.4 (1 and 3). All 79 figures printed the same digits again, among them bw_held_mhz 1.617, pm_held_deg 61.63, rj_ps 3.713, ripple_jitter_ps 95.802, supply_sensitivity_per_v 0.1007 and fw_exhaust_reported 1, and the bench took 844.2 and 851.8 CPU-s in two runs side by side.
 
 ## Tried and left out on 35fe090
 
