@@ -35,26 +35,29 @@ XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.
 XMpb_off pb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * band reference: a ring-type PMOS diode at the ring's current density, less a ladder drop
-XMref_1 s pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ three units into the diode node
-XMref_2 s pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMref_3 s pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMpr_feed pr nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpr pr pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=4 ad=116 as=116 pd=800.6 ps=800.6  $ separate master for the diode feed, long and wide so its copies stay within 5% at 0.22 V across them (ss, -40 C)
+XMpr_off pr en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref_1 s pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=4 ad=116 as=116 pd=800.6 ps=800.6  $ three units into the diode node, two through the diode and one down the ladder
+XMref_2 s pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=4 ad=116 as=116 pd=800.6 ps=800.6
+XMref_3 s pr vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=4 ad=116 as=116 pd=800.6 ps=800.6
 XMd vss vss s vdd sky130_fd_pr__pfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ the ring's PMOS with its body on vdd, at two units
-XRtop s t15 vss sky130_fd_pr__res_high_po w=0.35 l=8.8  $ about 9.7 kohm, the drop that cancels the unit current's spread in the diode at mid band
-XRl15 t15 t14 vss sky130_fd_pr__res_high_po w=2 l=1.5  $ about 0.55 kohm, 12 mV a band at one unit
-XRl14 t14 t13 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl13 t13 t12 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl12 t12 t11 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl11 t11 t10 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl10 t10 t9 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl9 t9 t8 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl8 t8 t7 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl7 t7 t6 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl6 t6 t5 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl5 t5 t4 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl4 t4 t3 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl3 t3 t2 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl2 t2 t1 vss sky130_fd_pr__res_high_po w=2 l=1.5
-XRl1 t1 t0 vss sky130_fd_pr__res_high_po w=2 l=1.5
+XRtop s t15 vss sky130_fd_pr__res_high_po w=0.35 l=5.9  $ about 6.8 kohm, with half the ladder the drop that cancels the unit current's spread in the diode at mid band
+XRl15 t15 t14 vss sky130_fd_pr__res_high_po w=2 l=4.5  $ about 0.93 kohm, 20 mV a band at tt, so the table spans the range rule with room for the reference's corner error
+XRl14 t14 t13 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl13 t13 t12 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl12 t12 t11 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl11 t11 t10 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl10 t10 t9 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl9 t9 t8 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl8 t8 t7 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl7 t7 t6 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl6 t6 t5 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl5 t5 t4 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl4 t4 t3 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl3 t3 t2 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl2 t2 t1 vss sky130_fd_pr__res_high_po w=2 l=4.5
+XRl1 t1 t0 vss sky130_fd_pr__res_high_po w=2 l=4.5
 XMlad_1 t0 nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit down the ladder
 
 * tap tree
@@ -161,38 +164,42 @@ XRkf4 rk3 vk vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCk vk vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF with 0.8 Mohm, about 40 kHz
 
 * fold sources
-XMfa_1 fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ three units a side: main pair's 1.5, the k pair's 1 and the cascode branch's 0.5
+XMfa_1 fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ four units a side: main pair's 2.5, the k pair's 1 and the cascode branch's 0.5
 XMfa_2 fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMfa_3 fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMfa_4 fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMfb_1 fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMfb_2 fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMfb_3 fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMfb_4 fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * main pair
-XM1a fa vring tm vss sky130_fd_pr__nfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ VRING side
-XM1b fb vcf tm vss sky130_fd_pr__nfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ reference side
-XMtm_1 tm nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ three units
+XM1a fa vring tm vss sky130_fd_pr__nfet_01v8 W=48 L=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ VRING side, wide for weak inversion
+XM1b fb vcf tm vss sky130_fd_pr__nfet_01v8 W=48 L=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ reference side
+XMtm_1 tm nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ five units, the most the 0.5 mA line leaves at ff
 XMtm_2 tm nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtm_3 tm nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtm_4 tm nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtm_5 tm nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * k pair
-XMka fa vk ska vss sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ native devices, so the pair still conducts with vctrl at 0.45 V at every corner
-XMkb fb vctrl skb vss sky130_fd_pr__nfet_03v3_nvt W=2 L=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRkd ska skb vss sky130_fd_pr__res_high_po w=0.35 l=12  $ degeneration that sets k against the main pair's gm
+XMka fa vk ska vss sky130_fd_pr__nfet_03v3_nvt W=6 L=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ native devices, so the pair still conducts with vctrl at 0.45 V at every corner; W = 6 keeps k near 0.1 against the wider main pair
+XMkb fb vctrl skb vss sky130_fd_pr__nfet_03v3_nvt W=6 L=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRkd ska skb vss sky130_fd_pr__res_high_po w=0.35 l=6  $ degeneration that sets k against the main pair's gm
 XMska_1 ska nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ separate tails, so neither side starves at the ends of vctrl
 XMskb_1 skb nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascodes
 XMpca ca pc fa vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMpcb vo pc fb vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMpc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ cascode bias, fold nodes about 0.25 V under vdd
-XMpc_s pc nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ cascode bias at a quarter unit, fold nodes about 0.25 V under vdd
+XMpc_s pc nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnca ca nc ma vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMncb vo nc mb vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMna ma ca vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnb2 mb ca vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnc_s nc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMnc nc nc vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low-voltage cascode bias for the NMOS mirror
+XMnc_s nc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMnc nc nc vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low-voltage cascode bias for the NMOS mirror, a quarter unit
 
 * output switch and park
 XMo_n vo en vgp vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ output switch onto the gate line
