@@ -123,11 +123,14 @@ XMs3_0_ln m2_0 b3n vt vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145
 XMs3_0_lp m2_0 b3h vt vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference buffer
-XMbuf_p bd vt bt vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unity-gain buffer, so the filter's capacitor charges in tens of ns while fast is high
-XMbuf_n vb vb bt vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMbuf_p bd vt bt vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unity-gain buffer, wide for weak inversion
+XMbuf_n vb vb bt vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMbuf_ld bd bd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbuf_lo vb bd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbuf_t_1 bt nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit
+XMbuf_fs bt fast bf vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two more units while fast is high, for the band search's settling
+XMbuf_f_1 bf nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbuf_f_2 bf nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCbuf vb vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  $ 1 pF, keeps the buffer stable when the filter resistor isolates its load
 
 * reference filter
@@ -147,7 +150,7 @@ XRf13 rf12 rf13 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRf14 rf13 rf14 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRf15 rf14 rf15 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRf16 rf15 vcf vss sky130_fd_pr__res_high_po w=0.35 l=200
-XCf vcf vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF, corner near 5 kHz
+XCf vcf vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ 3.2 pF, corner near 15 kHz; small, so the buffer settles a four-band step within 1 mV in 160 ns
 XMfast_n vb fast vcf vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shorts the filter while fast is high
 XMfast_p vb fastb vcf vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
