@@ -30,8 +30,10 @@ HELD_SKIP = 2
 HELD_CYCLES = 3
 HELD_STEP_S = 8e-12
 START_NODE = "xring.ring1"
-# band 10 at vmid runs near 600 MHz at every corner, so its runs are sized for 450 MHz
+# band 10 at vmid runs near 600 MHz at every corner, so its runs are sized for 450 MHz, and the runs
+# placed at 400 MHz for 250 MHz
 NEAR_SLOWEST_HZ = 450e6
+FAR_SLOWEST_HZ = 250e6
 
 # A first guess of the ring's load for the operating points, which place the ring runs. The regulated VRING,
 # k and vreg's current move by well under 1% with the load, as the loop's gain is near 45 dB
@@ -140,6 +142,14 @@ def voltage_for(held, target_hz):
     nearest = np.argsort(np.abs(logs - np.log(target_hz)))[:2]
     (v0, v1), (l0, l1) = volts[sorted(nearest)], logs[sorted(nearest)]
     return float(v0 + (np.log(target_hz) - l0) * (v1 - v0) / (l1 - l0))
+
+
+def frequency_at(pair, volt):
+    """Ring frequency at a VRING, ln f straight through two held runs."""
+    if len(pair) != 2 or pair[0][0] == pair[1][0]:
+        raise VregError("a frequency is placed from exactly two held runs at different VRING")
+    (v0, f0), (v1, f1) = pair
+    return float(np.exp(np.log(f0) + (volt - v0) * (np.log(f1) - np.log(f0)) / (v1 - v0)))
 
 
 # Decks
@@ -461,7 +471,14 @@ def main():
                          NEAR_SLOWEST_HZ)
         low_volt = voltage_for([(v, f) for v, f, _ in near], LOW_MHZ * 1e6)
         far = held_runs(vdd, temp, includes, [low_volt - HELD_STEP_V, low_volt + HELD_STEP_V], folder, "held_low",
-                        0.85 * LOW_MHZ * 1e6)
+                        FAR_SLOWEST_HZ)
+
+        # ln f bends down towards the ring's threshold, so a point placed from the runs near band 10 can land
+        # well under 400 MHz; then one more pair is run where the first pair places it
+        if abs(np.log(far[0][1] * far[1][1]) / 2 - np.log(LOW_MHZ * 1e6)) > np.log(1.15):
+            low_volt = voltage_for([(v, f) for v, f, _ in far], LOW_MHZ * 1e6)
+            far = held_runs(vdd, temp, includes, [low_volt - HELD_STEP_V, low_volt + HELD_STEP_V], folder,
+                            "held_low2", FAR_SLOWEST_HZ)
         held = near + far
         load = load_points([(v, i) for v, _, i in held])
         low_volt = voltage_for([(v, f) for v, f, _ in held], LOW_MHZ * 1e6)
@@ -510,7 +527,7 @@ def main():
     print(f"low_point_band = {low_band}")
     print(f"low_point_vctrl_v = {low_vctrl:.3f}")
     print(f"low_point_vring_v = {loop_low['vring']:.3f}")
-    print(f"low_point_ring_mhz = {np.exp(np.interp(loop_low['vring'], [v for v, _, _ in far], np.log([f for _, f, _ in far]))) / 1e6:.1f}")
+    print(f"low_point_ring_mhz = {frequency_at([(v, f) for v, f, _ in far], loop_low['vring']) / 1e6:.1f}")
     print(f"vring_b10_v = {loop_b10['vring']:.3f}")
     print(f"loop_unity_mhz = {worse['unity'] / 1e6:.2f}")
     print(f"loop_margin_deg = {min(loop_b10['margin'], loop_low['margin']):.1f}")

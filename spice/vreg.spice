@@ -151,8 +151,8 @@ XRf14 rf13 rf14 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRf15 rf14 rf15 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRf16 rf15 vcf vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCf vcf vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ 3.2 pF, corner near 15 kHz; small, so the buffer settles a four-band step within 1 mV in 160 ns
-XMfast_n vb fast vcf vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shorts the filter while fast is high
-XMfast_p vb fastb vcf vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfast_n vb fast vcf vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ shorts the filter while fast is high
+XMfast_p vb fastb vcf vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, because at W = 4 its body effect at ss, -40 C left the falling step 5 mV short after 160 ns
 
 * k reference
 XMkref_1 kd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58

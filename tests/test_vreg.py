@@ -223,3 +223,11 @@ def test_bits_of_a_band():
     assert vreg.bits(6, 1.8) == [0, 1.8, 1.8, 0]
     with pytest.raises(VregError):
         vreg.bits(16, 1.8)
+
+
+def test_frequency_at_follows_ln_f_beyond_the_runs():
+    pair = [(1.0, 400e6), (1.04, 400e6 * np.exp(0.32))]
+    assert vreg.frequency_at(pair, 1.02) == pytest.approx(400e6 * np.exp(0.16))
+    assert vreg.frequency_at(pair, 0.98) == pytest.approx(400e6 * np.exp(-0.16))
+    with pytest.raises(VregError):
+        vreg.frequency_at(pair[:1], 1.0)

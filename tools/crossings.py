@@ -30,6 +30,7 @@ RUNS = (
     + [(LOOP, "bias", "bias", corner) for corner in RANGE_CROSSINGS]
     + [(LOOP, "pfd_late", "pfd", corner) for corner in RANGE_CROSSINGS]
     + [(CORE, "ringcore", "ring_osc (drawn)", corner) for corner in RANGE_CROSSINGS]
+    + [(LOOP, "vreg", "vreg", corner) for corner in REPAIR_CROSSINGS]
 )
 
 UNMEASURED_LINE = re.compile(r"^row (\w+), (not measured): (.+)$")
