@@ -474,8 +474,9 @@ def main():
                         FAR_SLOWEST_HZ)
 
         # ln f bends down towards the ring's threshold, so a point placed from the runs near band 10 can land
-        # well under 400 MHz; then one more pair is run where the first pair places it
-        if abs(np.log(far[0][1] * far[1][1]) / 2 - np.log(LOW_MHZ * 1e6)) > np.log(1.15):
+        # well under 400 MHz; when 400 MHz lies more than 10% outside the pair, one more pair is run where
+        # the first pair places it
+        if not far[0][1] / 1.1 < LOW_MHZ * 1e6 < far[1][1] * 1.1:
             low_volt = voltage_for([(v, f) for v, f, _ in far], LOW_MHZ * 1e6)
             far = held_runs(vdd, temp, includes, [low_volt - HELD_STEP_V, low_volt + HELD_STEP_V], folder,
                             "held_low2", FAR_SLOWEST_HZ)
@@ -498,7 +499,7 @@ def main():
         leak = float(found[0])
 
         # reference settling: finals from operating points with fast high at both bands
-        start_ns, step_ns = 50.0, 400.0
+        start_ns, step_ns = 30.0, 250.0
         control = [".control"]
         for band in SETTLE_BANDS:
             control += [f"alter vs_b{bit} dc = {level}" for bit, level in enumerate(bits(band, vdd))]
@@ -510,7 +511,8 @@ def main():
             raise VregError("finals: the reference lines are missing")
         finals = [float(found[str(band)][0]) for band in SETTLE_BANDS]
         current_fast = max(float(found[str(band)][1]) for band in SETTLE_BANDS)
-        spicerun.run(seeded(settle_deck(vdd, temp, includes, load, vmid, start_ns, step_ns, start_ns + 2 * step_ns),
+        stop_ns = start_ns + step_ns + SETTLE_NS + 10
+        spicerun.run(seeded(settle_deck(vdd, temp, includes, load, vmid, start_ns, step_ns, stop_ns),
                             cards), folder, "settle")
         wave = spicerun.read_wrdata(os.path.join(folder, "settle.txt"), ["v(xreg.vcf)"])
         moments = [(start_ns + SETTLE_NS) * 1e-9, (start_ns + step_ns + SETTLE_NS) * 1e-9]
