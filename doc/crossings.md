@@ -21,6 +21,7 @@ The sign-off corners pair slow process with hot and low supply, and fast process
 | pfd | pfd_late | the first four |
 | cp | pump, 8 mismatch samples | ss_cold and ff_hot_low |
 | current path and pump on the model | model | ss_cold |
+| vreg | vreg | ss_cold and ff_hot_low |
 
 ## Results
 
@@ -61,6 +62,17 @@ vi's vmode input, the bias's i_reg and the ring's vring port changed those three
 | noise | ff_hot_low | vi_source_noise 0.7525e-15/Hz, gate-line pole 181.0 MHz, vgp's load in vmode 9 nA |
 | bias | ss_cold | settle 901.9 ns, d ln I/d vdd 0.04707/V, I_VI 24.52 uA |
 | bias | ff_hot_low | settle 582 ns, d ln I/d vdd 0.03341/V, I_VI 16.29 uA |
+
+## vreg
+
+The regulation bench of vreg was run at both crossings on d2872f4 with `signoff sim crossings/pll.toml vreg --corner X` (schematic of bias, vi, buffer and vreg, the ring extracted). Its rows and their figures at the sign-off corners are in `doc/notes/vreg-design.md`.
+
+| Crossing | Unity at the 400 MHz point | Margin | Current | Settle | Noise at 1 MHz | k ratio |
+|---|---|---|---|---|---|---|
+| ss_cold | 27.18 MHz, met | 59.9°, met | 0.409 mA, met | 0.234 mV, met | 17.36 nV/√Hz, missed | 1.410, met |
+| ff_hot_low | 17.91 MHz, missed | 66.4°, met | 0.298 mA, met | 0.306 mV, met | 23.43 nV/√Hz, missed | 1.583, missed |
+
+The misses are listed in `signoff/pending` under the rows themselves (pll:spec:vreg_loop_unity, vreg_noise and vreg_k_ratio). The unity frequency at ff_hot_low is as low as at ss because the unit current is as low there (16.2 µA), and the k ratio is widest there because the k pair's one-unit tails starve first.
 
 ## Every result
 

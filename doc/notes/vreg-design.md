@@ -1,13 +1,13 @@
-# vreg, first cut
+# vreg
 
-vreg holds the ring's core node VRING at a reference in the voltage-fed fallback mode. The reference is V_c(band) + k·(vctrl − V_k), and the block drives the gate line vgp through a switch while every source leg of the ring is on. This note records the design as first committed (992c988) and the scratch runs behind it. Every figure below is from the schematic of bias, vi and vreg with the extracted ring, run in scratch decks under /work/runs/h-vreg/s, unless it says otherwise. The regulation bench, the fault and the top-level wiring are not built yet (see the end).
+vreg holds the ring's core node VRING at a reference in the voltage-fed fallback mode. The reference is V_c(band) + k·(vctrl − V_k), and the block drives the gate line vgp through a switch while every source leg of the ring is on. This note describes the design as committed on d2872f4, its figures from the regulation bench, and the attempts behind it. Bench figures are from the schematic of bias, vi, buffer and vreg with the extracted ring. Scratch figures (marked as such) come from decks under the working area of this block, with the same models and the extracted ring.
 
 ## Ports
 
 | Port | Use |
 |---|---|
 | en | vmode, high in the fallback mode |
-| fast | the bias's fast, shorts the reference filter |
+| fast | the bias's fast; shorts the reference filter and speeds up its buffer |
 | b3 b2 b1 b0 | band_reg, picks V_c |
 | i_ref | the bias's i_reg sink, into a PMOS diode of vi's XMref size |
 | vctrl | the loop filter, seen only at a gate |
@@ -16,45 +16,79 @@ vreg holds the ring's core node VRING at a reference in the voltage-fed fallback
 
 ## Design
 
-**Band reference.** The ring's VRING at a fixed frequency follows a PMOS of the ring's own type, body on vdd, at the ring's current density. With VRING held by a source on the extracted ring, VRING at 750 MHz is 1.075, 1.027, 1.091, 1.222 and 0.878 V at tt, ss, ff, ss_cold and ff_hot_low, and a pfet_01v8 diode of W/L = 2/0.15 at a fixed 40 µA (source on the node, gate and drain on vss, body on vdd) gives 1.079, 1.027, 1.088, 1.228 and 0.873 V. The bias's unit current is not fixed, though: it is 21.5, 15.1, 28.1, 24.6 and 16.2 µA at the five corners. Fed from it, the diode's voltage spreads about twice as far as the ring's need. We feed the diode node with three units, send one of them down the band ladder to a sink, and take the taps below the node. The ladder drop rises with the unit current as the diode's voltage does, so the two cancel to first order at mid band (W = 0.7 µm, about 13 kΩ to mid band, within 16 mV of the need at every corner in an ideal-mirror search). A binary tree of transmission gates picks the tap, a unity-gain buffer drives the filter (3.2 MΩ, 10 pF, about 5 kHz), and fast shorts the filter resistor so the capacitor is charged by the buffer.
+**Band reference.** At a fixed current, a pfet_01v8 diode of the ring's own type with its body on vdd follows the VRING that the ring needs for a given frequency to within a few mV at all five corners. The bias's unit current is not fixed, though (21.5, 15.1, 28.1, 24.6 and 16.2 µA at tt, ss, ff, ss_cold and ff_hot_low). We feed the diode node with three units, send one of them down the band ladder to a sink, and take the taps below the node, so the ladder drop rises with the unit current as the diode's voltage does. The three feed devices copy their own low-Vt master of W/L = 400/4 rather than the shared 48/1 unit. At ss, −40 °C the diode node sits within 0.22 V of vdd, and the short copies lost 12% of their current there. The ladder is 6.8 kΩ to the top tap and then 15 segments of about 0.93 kΩ, 20 mV a band at tt. The span is wide on purpose. It covers the range rule at every corner with 28 mV or more to spare, although the middle of the table still sits up to 81 mV below the middle of the need (ss_cold). A binary tree of transmission gates picks the tap, a unity-gain buffer drives the filter (3.2 MΩ and 3.2 pF, about 15 kHz), and fast shorts the filter resistor through a wide transmission gate. While fast is high the buffer's tail runs at three units instead of one.
 
-**k path.** A native NMOS pair (nfet_03v3_nvt, L = 0.9 µm) compares vctrl with V_k, with a resistor between its sources and a tail unit on each side, and sums its current into the fold nodes of the OTA. The native devices conduct with vctrl at 0.45 V at every corner. V_k comes from an NMOS diode near its zero-temperature point, less a ladder drop that cancels the unit current's spread. It lies between 0.84 and 0.87 V at the five corners in the search, and does not follow vdd.
+**k path.** A native NMOS pair (nfet_03v3_nvt, W/L = 6/0.9) compares vctrl with V_k, with a resistor between its sources and a one-unit tail on each side, and sums its current into the fold nodes of the OTA. V_k comes from an NMOS diode near its zero-temperature point, less a ladder drop that cancels the unit current's spread, and it does not follow vdd.
 
-**OTA and loop.** The main pair (W/L = 16/0.35, three tail units) compares VRING with the filtered reference in a folded cascode with low-Vt PMOS fold sources and a low-voltage NMOS cascode mirror. The output drives vgp, whose legs' gates make it the dominant pole. The second pole is the ring's conductance against 20 pF of MIM on VRING, whose bottom-plate switch puts a zero near it.
+**OTA and loop.** The main pair (W/L = 48/0.35, five tail units, weak inversion) compares VRING with the filtered reference in a folded cascode with four-unit fold sources a side and quarter-unit cascode biases. The output drives vgp, whose legs' gates make it the dominant pole. The second pole is the ring's conductance against 20 pF of MIM on VRING.
 
 **Off state.** With en low every copy of the unit is off, the output switch is open, and vo is parked on i_ref, so both halves of the switch sit at least 0.3 V beyond their thresholds. The decoupling's bottom plate floats behind its switch.
 
-## Figures of the first cut
+## Regulation bench
 
-The loop figures come from an .ac broken at vgp by Tian's two injections, with the ring core stopped and replaced by a secant conductance read off the held-VRING runs near the regulated VRING (not yet from two runs at the regulated point, as the bench is to do).
+`benches/vreg.py` holds bias, vi in vmode, the extracted ring stopped with every leg on, and vreg. The running ring's current is a pwl load on VRING taken from held-VRING runs of the same ring at the same corner, 20 mV either side of band 10 at vmid and of the VRING that gives 400 MHz. A second pair is run when the first pair places 400 MHz more than 10% outside itself. The loop is broken at vgp with Tian's voltage and current injections. The k and current figures come from operating points at vctrl = 0.45 V, halfway and vdd − 0.5 V at bands 0 and 15, with a first-guess load that moves VRING by well under 1 mV. The settling run steps band_reg from 6 to 10 and back with fast high and reads vcf 160 ns after each step against its operating point. The noise is the closed loop's output noise at VRING at band 10 and vmid.
 
-| Corner | Point | VRING (V) | DC gain (dB) | Unity (MHz) | Margin (°) |
-|---|---|---|---|---|---|
-| tt | band 10 at vmid | 1.06 | 44.2 | 18.6 | 72.5 |
-| ss | band 10 at vmid | 1.02 | 40.4 | 11.1 | 74.5 |
-| ff | band 10 at vmid | 1.10 | 46.5 | 27.0 | 71.2 |
-| ss | band 4 at vmid (about 400 MHz) | 0.93 | 40.6 | 11.7 | 72.8 |
+Every operating point of this circuit takes gmin stepping, even from nodesets of a neighbouring point or from the previous point of a DC sweep. The bias alone shows the same in a DC sweep. The bench therefore keeps its points few and seeds each deck from one op.
 
-Regulated VRING from operating points (ring as a fixed conductance), frequency from the held-VRING runs, k = ΔVRING/Δvctrl between the end of vctrl and vmid, and vreg's supply current including its input diode:
+The table gives the bench's figures on d2872f4 (`signoff sim signoff/pll.toml vreg`, and `crossings/pll.toml` for the two crossings). The margin is the lower of the two points, and CPU is the bench's own count on a host shared with other runs.
 
-| Corner | band 0 at vmid (MHz) | band 15 at vmid (MHz) | k, band 0 and 15 | current (mA) |
+| Corner | Unity, band 10 (MHz) | Unity, 400 MHz point (MHz) | Margin (°) | Current (mA) | Current, fast high (mA) | Settle (mV) | Noise 1 MHz / 100 kHz (nV/√Hz) | k min to max | k ratio | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 28.73 | 27.01 | 63.2 | 0.377 | 0.416 | 0.117 | 18.95 / 66.2 | 0.084 to 0.112 | 1.327 | 69.5 |
+| ss | 18.03 | 17.24 | 66.1 | 0.268 | 0.296 | 0.176 | 23.08 / 64.3 | 0.100 to 0.147 | 1.473 | 55.3 |
+| ff | 41.50 | 39.76 | 61.1 | 0.491 | 0.543 | 0.067 | 17.79 / 74.9 | 0.078 to 0.095 | 1.219 | 73.7 |
+| ss_cold | 27.86 | 27.18 | 59.9 | 0.409 | 0.455 | 0.234 | 17.36 / 58.9 | 0.071 to 0.100 | 1.410 | 68.5 |
+| ff_hot_low | 20.55 | 17.91 | 66.4 | 0.298 | 0.327 | 0.306 | 23.43 / 78.4 | 0.100 to 0.158 | 1.583 | 50.0 |
+
+With en low, vgp swept from 0.4 to 1.2 V and VRING held at 0.6·vdd, vreg's current into vgp is at most 43 pA (ss and ff_hot_low) and about 1 pA at the cold corners and tt. In a scratch AC run at 10 MHz of bias and vreg with en low, vreg adds 197 to 199 fF to VRING at the five corners (168 fF in the first cut, before the main pair grew to W = 48), under the 0.3 pF allowance, and draws only its input diode's unit.
+
+The rows met at every corner are the margin, the current and the settling. The unity frequency misses at ss and ff_hot_low, the k ratio at ff_hot_low and the noise everywhere (see below).
+
+## Band placement
+
+The range rule (band 0 at vmid at most 377 MHz, band 15 at vmid at least 795 MHz) was checked in scratch decks on the committed reference, by operating points of the regulated VRING with the ring as a pwl load, against the VRING that the extracted ring needs for 377 and 795 MHz in held-VRING runs.
+
+| Corner | band 0 at vmid (V) | needed for 377 MHz (V) | band 15 at vmid (V) | needed for 795 MHz (V) |
 |---|---|---|---|---|
-| tt | 243 | 851 | 0.127, 0.114 | 0.325 |
-| ss | 324 | 708 | 0.160, 0.141 | 0.232 |
-| ff | 242 | 1103 | 0.111, 0.102 | 0.423 |
-| ss_cold | under 377 | 512 | 0.107, 0.095 | 0.347 |
-| ff_hot_low | 530 | 909 | 0.136, 0.154 | 0.260 |
+| tt | 0.870 | at most 0.989 | 1.164 | at least 1.086 |
+| ss | 0.824 | at most 0.920 | 1.070 | at least 1.042 |
+| ff | 0.886 | at most 1.021 | 1.208 | at least 1.098 |
+| ss_cold | 0.926 | at most 1.150 | 1.294 | at least 1.232 |
+| ff_hot_low | 0.745 | at most 0.777 | 0.946 | at least 0.891 |
 
-With en low and vgp swept from 0.4 to 1.2 V, vreg's current into vgp is at most 0.043 nA (ss and ff_hot_low), against 3.9 to 5.8 µA in the earlier build's output gate. VRING sees 0.168 pF from vreg with en low (AC at 10 MHz, all five corners), under the 0.3 pF allowance.
+The tightest ends are band 15 at ss (28 mV over) and band 0 at ff_hot_low (32 mV under). At 6/V near 750 MHz, 28 mV is about 18% in frequency. The vmode bench's own band table will be the figure of record.
 
-## What fails
+## Attempts
 
-- The band table misses the range rule at ss (band 15 at vmid 708 MHz), ss_cold (512 MHz) and ff_hot_low (band 0 at vmid 530 MHz). The ladder's drop is a unit current through res_high_po, which moves by about ±22% over the corners, so the cancellation that holds at mid band overshoots at the ends of the ladder. A ladder current set by a resistor of the same type across a fixed voltage would remove the spread and is the next attempt.
-- The loop's unity frequency is 11.1 to 11.7 MHz at ss against 20 MHz, with 72° of margin to spare. More main-pair current or less capacitance on vgp trades margin for bandwidth.
-- Noise, the reference's settling with fast high, and the k ratio from ring runs have not been measured.
+**Band placement.** The first cut (992c988) missed at ss (band 15 23 mV short), ss_cold (52 mV short) and ff_hot_low (band 0 45 mV high).
+
+1. Diode feed from its own master of W/L = 192/2: ss −22, ss_cold −28, ff_hot_low +38 mV. The copies still lost 7.5% at ss_cold.
+2. Master and copies of W/L = 400/4: ss −23, ss_cold −14, ff_hot_low +31 mV, copies within 5%.
+3. Ladder segments from 12 to 20 mV a band at tt, top resistor shortened to hold the mid tap: met at all five corners (table above).
+
+**Loop unity at ss.** Scratch .ac with the ring as a fixed conductance, band 10 at vmid.
+
+1. Main pair W from 16 to 48: 12.2 to 13.4 MHz (tt 20.5 to 23.1).
+2. Five tail units instead of three, fold sources four a side: 17.7 MHz, 0.483 mA at ff. The diode's master was fed from a half-unit device here, and its narrow-width shift lowered the diode node by 30 mV. The master went back to a full unit, paid for by quarter-unit cascode biases: 18.8 MHz, 0.489 mA at ff.
+3. k pair widened to W = 6 to bring k back to about 0.1: 18.0 MHz in scratch, and in the bench 17.24 MHz at ss and 17.91 MHz at ff_hot_low, both at the 400 MHz point.
+
+The unity frequency is about gm1·gm_legs/(2π·C_gp·g_ring). The ring fixes the second factor and the gate line's capacitance, and the main pair is in weak inversion, so gm1 follows its current. The current is capped at ff, where the unit is 28 µA and vreg draws 0.49 mA, while at ss and ff_hot_low the unit is 15 to 16 µA. A bias for the OTA that rises with temperature would give the hot corners more and the cold ones less. It has not been tried.
+
+**Settling.** With the 20 mV bands a four-band step is 60 to 100 mV.
+
+1. The first cut's 10 pF filter capacitor and W = 8 buffer at one unit: 18.1 mV at tt (bench, 9ed27b1).
+2. Filter capacitor of 3.2 pF and a W = 16 buffer: 0.8 and 1.2 mV at tt, 3.3 and 3.7 mV at ss (scratch, rising and falling step).
+3. Two more tail units while fast is high (9e55471): 0.075 mV at tt and 0.29 mV at ss in the bench, but 5.07 mV at ss_cold on the falling step. There the filter switch's PMOS (W = 4) had too little overdrive with its body on vdd, and vcf trailed the buffer by 45 mV after 30 ns. At W = 16 (037ff8a) the falling step is 0.20 mV short in scratch.
+
+The extra tail units cost 0.03 to 0.05 mA while fast is high (table above). fast is high only through the bias wait, the band search and the compare step.
+
+**k ratio.** At ff_hot_low k runs from 0.100 to 0.158, a ratio of 1.583. The k pair's tails carry one unit a side, and the differential current that the pair can steer is that unit. To stay linear over 0.45 V of vctrl at k = 0.12 against the five-unit main pair, each tail would need about 2.8 units at ff_hot_low. The current budget at ff has no room for it. Summing k into the reference path, where it would not scale with the main pair's gm, is the next attempt.
+
+**Noise.** At 1 MHz the noise at VRING is 19 to 23 nV/√Hz, against about 4 (9.1 to 16.5 in the first cut). Below the loop's unity frequency VRING carries the OTA's input-referred noise. The fold sources, the k pair's tails and the NMOS mirror inject their current noise straight into the fold nodes, where it is referred to VRING through the main pair's gm. The wider k pair and its lower degeneration added to it. No attempt was made on the noise in this round. The 100 kHz figure (58 to 78 nV/√Hz) is flicker noise from the same devices.
 
 ## Failures met on the way
 
 - The enable switch of the first unit copy was an NMOS in its drain. At ss, −40 °C its source sat at 0.83 V, and body effect left it too little overdrive to pass the unit, so every bias line ran at half current. It is now a PMOS.
-- Half units made as half-width devices ratioed by up to 12% wrong (narrow-width threshold shift), which moved the ladder's sink off its unit. Every ratioed copy now repeats the same unit device, and only bias voltages use half-width devices.
-- Low-Vt PMOS copies of W/L = 16/1 went into triode with 0.27 V across them at ss, −40 °C. The units are now 48/1.
+- Half units made as half-width devices ratioed by up to 12% wrong (narrow-width threshold shift). Every ratioed copy repeats the same unit device, and only bias voltages use narrower devices. A half-unit feed of the diode's master failed the same way in the attempts above.
+- Low-Vt PMOS copies of W/L = 16/1 went into triode with 0.27 V across them at ss, −40 °C. The bias copies are 48/1, and the diode feed 400/4.
+- The falling band step at ss, −40 °C, through the filter switch (above).
