@@ -35,8 +35,7 @@ START_NODE = "xring.ring1"
 NEAR_SLOWEST_HZ = 450e6
 FAR_SLOWEST_HZ = 250e6
 
-# A first guess of the ring's load for the operating points, which place the ring runs. The regulated VRING,
-# k and vreg's current move by well under 1% with the load, as the loop's gain is near 45 dB
+# A first guess of the ring's load, only for the op that seeds every deck and places the first ring runs
 GUESS_LOAD = ((0.8, 0.0), (1.0, 0.9e-3), (1.3, 3.0e-3))
 
 OPTIONS = ".options method=trap reltol=1e-3"
@@ -218,16 +217,14 @@ def seeded(deck_text, cards):
 SWEEP_STEPS = 2
 
 
-def sweep_deck(vdd, temp, includes, load, bands, top, vmid):
-    """vctrl swept from 0.45 V to vdd - 0.5 V at each band, then band 10 at vmid."""
+def sweep_deck(vdd, temp, includes, load, bands, top):
+    """vctrl swept from 0.45 V to vdd - 0.5 V at each band."""
     step = (top - VCTRL_LOW) / SWEEP_STEPS
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for band in bands:
         control += [f"alter vs_b{bit} dc = {level}" for bit, level in enumerate(bits(band, vdd))]
         control += [f"dc vctrl {VCTRL_LOW} {top + step / 2:.5f} {step:.5f}",
                     f"wrdata sweep_b{band}.txt v(vring) i(vsupply)"]
-    control += [f"alter vs_b{bit} dc = {level}" for bit, level in enumerate(bits(LOOP_BAND, vdd))]
-    control += [f"alter vctrl dc = {vmid:.5f}", "op", 'echo "fig centre $&v(vring)"']
     return "\n".join(regulated_circuit(vdd, temp, includes, load) + control + [".endc", ".end", ""])
 
 
@@ -252,17 +249,19 @@ def read_sweep(path, vmid, top):
 
 
 def seed_op(vdd, temp, includes, folder):
-    """nodeset cards from one cold op of the regulated circuit, and the bias's vmid there."""
+    """nodeset cards from one cold op of the regulated circuit, and the bias's vmid and VRING there."""
     circuit, _ = spicerun.circuit_lines("\n".join(regulated_circuit(vdd, temp, includes, list(GUESS_LOAD))
                                                   + [".end"]))
     log = spicerun.run(spicerun.operating_point_deck(circuit), folder, "seed")
-    found = re.findall(r"^vmid = (\S+)$", log, re.M)
-    if len(found) != 1:
-        raise VregError("seed: the op printed no single vmid")
-    vmid = float(found[0])
-    if not 0.3 * vdd < vmid < 0.7 * vdd:
-        raise VregError(f"seed: vmid of {vmid:.4f} V is far from mid-supply")
-    return spicerun.nodeset_cards(log), vmid
+    values = {}
+    for name in ("vmid", "vring"):
+        found = re.findall(rf"^{name} = (\S+)$", log, re.M)
+        if len(found) != 1:
+            raise VregError(f"seed: the op printed no single {name}")
+        values[name] = float(found[0])
+    if not 0.3 * vdd < values["vmid"] < 0.7 * vdd:
+        raise VregError(f"seed: vmid of {values['vmid']:.4f} V is far from mid-supply")
+    return spicerun.nodeset_cards(log), values["vmid"], values["vring"]
 
 
 def held_deck(vdd, temp, includes, volts, name, slowest_hz):
@@ -452,21 +451,8 @@ def main():
     try:
         includes = spicerun.include_lines()
 
-        # bands 0 and 15 over vctrl, and band 10
-        cards, vmid = seed_op(vdd, temp, includes, folder)
-        log = spicerun.run(seeded(sweep_deck(vdd, temp, includes, list(GUESS_LOAD), (0, 15), top, vmid), cards),
-                           folder, "sweep")
-        band0, band15 = (read_sweep(os.path.join(folder, f"sweep_b{band}.txt"), vmid, top) for band in (0, 15))
-        found = re.findall(r"^fig centre (\S+)$", log, re.M)
-        if len(found) != 1:
-            raise VregError("sweep: no line for band 10 at vmid")
-        centre = float(found[0])
-        ks = band0["k"] + band15["k"]
-        if min(ks) <= 0:
-            raise VregError(f"k is not positive everywhere ({', '.join(f'{k:.3f}' for k in ks)})")
-        current = max(band0["current"], band15["current"])
-
-        # the ring's load around band 10 and around 400 MHz
+        # the ring's load around band 10 (the seed's VRING, within k times 30 mV of vmid's) and around 400 MHz
+        cards, vmid, centre = seed_op(vdd, temp, includes, folder)
         near = held_runs(vdd, temp, includes, [centre - HELD_STEP_V, centre + HELD_STEP_V], folder, "held_b10",
                          NEAR_SLOWEST_HZ)
         low_volt = voltage_for([(v, f) for v, f, _ in near], LOW_MHZ * 1e6)
@@ -483,6 +469,14 @@ def main():
         held = near + far
         load = load_points([(v, i) for v, _, i in held])
         low_volt = voltage_for([(v, f) for v, f, _ in held], LOW_MHZ * 1e6)
+
+        # bands 0 and 15 over vctrl
+        spicerun.run(seeded(sweep_deck(vdd, temp, includes, load, (0, 15), top), cards), folder, "sweep")
+        band0, band15 = (read_sweep(os.path.join(folder, f"sweep_b{band}.txt"), vmid, top) for band in (0, 15))
+        ks = band0["k"] + band15["k"]
+        if min(ks) <= 0:
+            raise VregError(f"k is not positive everywhere ({', '.join(f'{k:.3f}' for k in ks)})")
+        current = max(band0["current"], band15["current"])
 
         # the band and vctrl that put VRING at the 400 MHz point
         step = (band15["vring"] - band0["vring"]) / 15
