@@ -156,7 +156,8 @@ XMfast_p vb fastb vcf vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd
 
 * k reference
 XMkref_1 kd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMkd kd kd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ NMOS diode near its zero-temperature point at half a unit, for the k pair's reference
+XMkref_h kd pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ half unit
+XMkd kd kd vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS diode near its zero-temperature point, for the k pair's reference
 XRk kd kr vss sky130_fd_pr__res_high_po w=0.35 l=12.5  $ about 13 kohm at half a unit, cancels the unit current's spread in XMkd
 XMksink kr nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half unit
 XRkf1 kr rk1 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -166,7 +167,7 @@ XRkf4 rk3 vk vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCk vk vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF with 0.8 Mohm, about 40 kHz
 
 * fold sources
-XMfa_1 fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ four and a quarter units a side: main pair's 2.5, the k pair's 1.5 and the cascode branch's 0.25
+XMfa_1 fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ four units a side: main pair's 2.5, the k pair's 1 and the cascode branch's 0.5
 XMfa_2 fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMfa_3 fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMfa_4 fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
@@ -174,8 +175,6 @@ XMfb_1 fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=9
 XMfb_2 fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMfb_3 fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMfb_4 fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMfa_q fa pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMfb_q fb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * main pair
 XM1a fa vring tm vss sky130_fd_pr__nfet_01v8 W=48 L=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ VRING side, wide for weak inversion
@@ -189,11 +188,9 @@ XMtm_5 tm nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=
 * k pair
 XMka fa vk ska vss sky130_fd_pr__nfet_03v3_nvt W=6 L=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ native devices, so the pair still conducts with vctrl at 0.45 V at every corner; W = 6 keeps k near 0.1 against the wider main pair
 XMkb fb vctrl skb vss sky130_fd_pr__nfet_03v3_nvt W=6 L=0.9 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XRkd ska skb vss sky130_fd_pr__res_high_po w=0.35 l=12  $ about 13 kohm, the degeneration that sets k against the main pair's gm
-XMska_1 ska nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ separate tails of one and a half units, so neither side starves at the ends of vctrl
+XRkd ska skb vss sky130_fd_pr__res_high_po w=0.35 l=6  $ degeneration that sets k against the main pair's gm
+XMska_1 ska nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ separate tails, so neither side starves at the ends of vctrl
 XMskb_1 skb nb vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMska_h ska nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMskb_h skb nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascodes
 XMpca ca pc fa vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
