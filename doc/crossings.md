@@ -65,14 +65,14 @@ vi's vmode input, the bias's i_reg and the ring's vring port changed those three
 
 ## vreg
 
-The regulation bench of vreg was run at both crossings on d2872f4 with `signoff sim crossings/pll.toml vreg --corner X` (schematic of bias, vi, buffer and vreg, the ring extracted). Its rows and their figures at the sign-off corners are in `doc/notes/vreg-design.md`.
+The regulation bench of vreg was run at both crossings on fe11d16 with `signoff sim crossings/pll.toml vreg --corner X` (schematic of bias, vi, buffer and vreg, the ring extracted). Its rows and their figures at the sign-off corners are in `doc/notes/vreg-design.md`.
 
-| Crossing | Unity at the 400 MHz point | Margin | Current | Settle | Noise at 1 MHz | k ratio |
+| Crossing | Unity, lower of the two points | Margin | Current | Settle | Noise at 1 MHz | k ratio |
 |---|---|---|---|---|---|---|
-| ss_cold | 27.18 MHz, met | 59.9°, met | 0.409 mA, met | 0.234 mV, met | 17.36 nV/√Hz, missed | 1.410, met |
-| ff_hot_low | 17.91 MHz, missed | 66.4°, met | 0.298 mA, met | 0.306 mV, met | 23.43 nV/√Hz, missed | 1.583, missed |
+| ss_cold | 27.68 MHz, met | 59.1°, met | 0.409 mA, met | 0.234 mV, met | 17.36 nV/√Hz, missed | 1.408, met |
+| ff_hot_low | 16.00 MHz, missed | 69.6°, met | 0.298 mA, met | 0.305 mV, met | 23.42 nV/√Hz, missed | 1.452, met |
 
-The misses are listed in `signoff/pending` under the rows themselves (pll:spec:vreg_loop_unity, vreg_noise and vreg_k_ratio). The unity frequency at ff_hot_low is as low as at ss because the unit current is as low there (16.2 µA), and the k ratio is widest there because the k pair's one-unit tails starve first.
+The two misses are listed in `signoff/pending` under the rows themselves (pll:spec:vreg_loop_unity and pll:spec:vreg_noise). The unity frequency at ff_hot_low is as low as at ss because the unit current is as low there (16.2 µA).
 
 ## Every result
 
