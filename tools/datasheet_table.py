@@ -24,6 +24,7 @@ SOURCES = {
     "bias": "schematic (bias bench)",
     "pfd_late": "schematic (pfd_late bench)",
     "noise": "schematic, .noise (noise bench)",
+    "vreg": "schematic, the extracted ring as the load of its own held runs (vreg bench)",
     "loop": "transistors, extracted ring (loop bench)",
     "model": "model fitted at the corner (model bench)",
     "gain": "model's search fit at the corner (gain bench)",

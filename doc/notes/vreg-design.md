@@ -44,6 +44,8 @@ With en low, vgp swept from 0.4 to 1.2 V and VRING held at 0.6·vdd, vreg's curr
 
 The rows met at every corner are the margin, the current, the settling and the k ratio. The unity frequency misses at ss and ff_hot_low and the noise everywhere (see below). The bench's CPU is 52 to 77 s a corner against an aim of 60, on a host shared with other runs. The operating points, each with gmin stepping, take about a third of it.
 
+The fault vreg_inputs_swapped (`tests/faults/vreg_inputs_swapped.patch`) swaps the main pair's VRING and reference gates. Applied to a copy of fe11d16 and run at tt, the loop latches with VRING at 0.14 V, the bench stops at its first ring run, and vreg_loop_unity and every other vreg row are reported as not measured, which fails them.
+
 ## Band placement
 
 The range rule (band 0 at vmid at most 377 MHz, band 15 at vmid at least 795 MHz) was checked in scratch decks on fe11d16, by operating points of the regulated VRING with the ring as a pwl load, against the VRING that the extracted ring needs for 377 and 795 MHz in held-VRING runs.
