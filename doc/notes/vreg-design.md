@@ -92,7 +92,7 @@ The extra tail units cost 0.03 to 0.05 mA while fast is high (table above). fast
 
 Summing k into the reference path, where it would not scale with the main pair's gm, is the next attempt.
 
-**Noise.** At 1 MHz the noise at VRING is 17 to 24 nV/√Hz, against about 4 (9.1 to 16.5 in the first cut). Below the loop's unity frequency VRING carries the OTA's input-referred noise. The fold sources, the k pair's tails and the NMOS mirror inject their current noise straight into the fold nodes, where it is referred to VRING through the main pair's gm. The wider k pair and its lower degeneration added to it. No attempt was made on the noise in this round. The 100 kHz figure (58 to 78 nV/√Hz) is flicker noise from the same devices.
+**Noise.** At 1 MHz the noise at VRING is 17 to 24 nV/√Hz against about 4 (9.1 to 16.5 in the first cut). Below the loop's unity frequency VRING carries the OTA's input-referred noise. A .noise breakdown at tt at 1 MHz (scratch, on the bench's band-10 deck of fe11d16) puts 80% of the power in the main pair's flicker noise, about 11 nV/√Hz from each device of W/L = 48/0.35. The filter resistor gives 3.6 nV/√Hz (4%), more than before because its capacitor went from 10 to 3.2 pF for the settling, and the fold sources and the NMOS mirror 7%. Lengthening the main pair to L = 0.7 and 1 µm lowers the total only to 17.1 and 16.7 nV/√Hz (scratch), while its gate adds to VRING's capacitance with en low, so it was not kept. A PMOS input pair, with its lower flicker noise, would need the fold turned over. The 100 kHz figure (58 to 78 nV/√Hz) is the same flicker noise.
 
 ## Failures met on the way
 
