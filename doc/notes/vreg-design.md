@@ -86,7 +86,7 @@ The extra tail units cost 0.03 to 0.05 mA while fast is high (table above). fast
 
 **k ratio.** The k pair's tails carry one unit a side, and the differential current that the pair can steer is that unit. To stay linear over 0.45 V of vctrl at k = 0.12 against the five-unit main pair, each tail would need about 2.8 units at ff_hot_low, where the unit is smallest.
 
-1. Native pair widened from W = 2 to 6 (9e55471), to bring k back to about 0.1 next to the wider main pair: 1.583 at ff_hot_low in the bench, with a first-guess ring load that left the OTA near its top at band 0. Taken with the ring's measured load, the same circuit gives 1.452 there (fe11d16), and the row is met at every corner.
+1. Native pair widened from W = 2 to 6 (9e55471), to bring k back to about 0.1 next to the wider main pair: 1.583 at ff_hot_low in the bench, whose points then used a first-guess ring load (none below 0.8 V) in place of the ring's measured one. Taken with the ring's measured load, the same circuit gives 1.452 there (fe11d16), and the row is met at every corner.
 2. Tails of one and a half units and twice the degeneration, paid for by a half-unit k reference and quarter-unit cascode branches (cc75823): k ratio 1.19 to 1.38 at the five corners. But the cascode branches' lower gm put the fold nodes' pole near the crossover, and the unity frequency fell to 16.2 MHz at ss and 10.7 MHz at ss_cold. The change was taken back (fe11d16).
 3. A half-unit feed of the shared PMOS master from two stacked unit devices, to pay for the cascode branches instead: the stack gave well under half a unit, the fold sources fell short of the pairs, and the unity frequency at ss fell to 13.5 MHz (scratch). Not kept.
 
