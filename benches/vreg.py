@@ -23,8 +23,8 @@ SETTLE_NS = 160.0
 NOISE_HZ = (1e5, 1e6)
 OFF_VGP = (0.4, 1.2, 0.1)
 
-# Held-VRING ring runs, 20 mV either side of the point. From the third cycle the period is within 0.2%
-# of its settled value, against the 20 mV steps' 15% in frequency
+# Held-VRING ring runs, 20 mV either side of the point, about 15% apart in frequency. The ring started
+# from its op is within 0.15% of its settled period from the third cycle, as the ring bench found
 HELD_STEP_V = 0.02
 HELD_SKIP = 2
 HELD_CYCLES = 3
