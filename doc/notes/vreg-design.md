@@ -42,7 +42,7 @@ The table gives the bench's figures on fe11d16 (`signoff sim signoff/pll.toml vr
 
 With en low, vgp swept from 0.4 to 1.2 V and VRING held at 0.6·vdd, vreg's current into vgp is at most 43 pA (ss and ff_hot_low) and about 1 pA at the cold corners and tt. In a scratch AC run at 10 MHz of bias and vreg with en low, vreg adds 197 to 199 fF to VRING at the five corners (168 fF in the first cut, before the main pair grew to W = 48), under the 0.3 pF allowance, and draws only its input diode's unit.
 
-The rows met at every corner are the margin, the current, the settling and the k ratio. The unity frequency misses at ss and ff_hot_low and the noise everywhere (see below). The bench's CPU is 52 to 77 s a corner against an aim of 60, on a host shared with other runs, and the user and system time of `signoff sim` was 65, 54, 79, 79 and 57 s at tt, ss, ff, ss_cold and ff_hot_low. The operating points, each with gmin stepping, take about a third of it. At tt, ss and ff the bench adds about 3.3 CPU-minutes to `make test`, and its fault about 8 s, as the faulty bench stops at its first ring run.
+The rows met at every corner are the margin, the current, the settling and the k ratio. The unity frequency misses at ss and ff_hot_low and the noise everywhere (see below). The bench's CPU is 52 to 77 s a corner against an aim of 60, on a host shared with other runs, and the user and system time of `signoff sim` was 65, 54, 79, 79 and 57 s at tt, ss, ff, ss_cold and ff_hot_low. The operating points, each with gmin stepping, take about a third of it. At tt, ss and ff the bench adds about 3.3 CPU-minutes to `make test`, and its fault about 19 s at each corner it runs, as the faulty bench stops after its first ring runs.
 
 The fault vreg_inputs_swapped (`tests/faults/vreg_inputs_swapped.patch`) swaps the main pair's VRING and reference gates. Applied to a copy of fe11d16 and run at tt, the loop latches with VRING at 0.14 V, the bench stops at its first ring run, and vreg_loop_unity and every other vreg row are reported as not measured, which fails them.
 
