@@ -210,8 +210,6 @@ def seeded(deck_text, cards):
     return "\n".join(circuit + ["* operating point guess"] + cards + rest) + "\n"
 
 
-
-
 # vctrl at 0.45 V, halfway (within 3 mV of vmid at every corner) and vdd - 0.5 V. Every point of this
 # circuit takes gmin stepping, also from nodesets or the last point of a sweep, so the points are few.
 SWEEP_STEPS = 2
@@ -498,7 +496,8 @@ def main():
         for band in SETTLE_BANDS:
             control += [f"alter vs_b{bit} dc = {level}" for bit, level in enumerate(bits(band, vdd))]
             control += ["op", f'echo "fig vcf {band} $&v(xreg.vcf) $&i(vsupply)"']
-        text = "\n".join(regulated_circuit(vdd, temp, includes, load, fast=vdd, vctrl=vmid) + control + [".endc", ".end", ""])
+        circuit = regulated_circuit(vdd, temp, includes, load, fast=vdd, vctrl=vmid)
+        text = "\n".join(circuit + control + [".endc", ".end", ""])
         found = {band: (vcf, supply) for band, vcf, supply in
                  re.findall(r"^fig vcf (\d+) (\S+) (\S+)$", spicerun.run(seeded(text, cards), folder, "finals"), re.M)}
         if sorted(found) != sorted(str(band) for band in SETTLE_BANDS):
