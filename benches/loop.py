@@ -52,7 +52,8 @@ MAX_STEP = {"tt": 18e-12, "ss": 18e-12, "ff": 18e-12}
 SWEEP = [27e-12, 18e-12, 12e-12, 9e-12]
 SWEEP_STOP = 250e-9
 
-PINS = ["ref", "en_bias", "bias_fast", "en_ring", "en_cp", "preset", "vmode", "b3", "b2", "b1", "b0",
+PINS = ["ref", "en_bias", "bias_fast", "en_ring", "en_cp", "preset", "vmode", "r3", "r2", "r1", "r0",
+        "b3", "b2", "b1", "b0",
         "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0"]
 
 
@@ -72,7 +73,7 @@ def deck(vdd, band, icp_code, vctrl, stop, step, ref_rises=None, close_at=None,
     static = dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(icp_code, 4)))
     static |= dict(zip(["n2", "n1", "n0"], bits(N_CODE, 3)))
     # The operating point starts with the bias settled, so bias_fast stays low and the filter stays in
-    static |= {"en_bias": 1, "bias_fast": 0, "preset": 0, "vmode": 0}
+    static |= {"en_bias": 1, "bias_fast": 0, "preset": 0, "vmode": 0, "r3": 0, "r2": 0, "r1": 0, "r0": 0}
     static |= dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
     tie = {pin: ("tie_high" if level else "tie_low") for pin, level in static.items()}
 

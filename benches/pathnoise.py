@@ -28,12 +28,13 @@ SINKS = ("xmfix", "xmgm")
 SINK_MODEL = "msky130_fd_pr__nfet_01v8"
 MARGIN_POINTS = 9
 
-# vmode's gate line, held from 0.35 V to vdd less 0.5 V in 50 mV steps
-VMODE_VGP = (0.35, 0.5, 0.05)
+# vmode's gate line, held from 0.35 to 1.4 V in 50 mV steps, because vreg puts it near 1.39 V for
+# band 0 at 0.45 V at ff, 125 C, 1.71 V
+VMODE_VGP = (0.35, 1.4, 0.05)
 
 # Top-level instances of the noise deck and the group each one belongs to
 GROUPS = {"xbias": "bias", "xvi": "vi_source", "xleg": "vi_source", "xd_": "bench", "xmcp_load": "bench",
-          "xmreg_load": "bench"}
+          "xmreg_load": "bench", "xreg": "vi_source"}
 
 # A device's own noise reaches the output through the noise1 plot that .noise writes when its
 # pts_per_summary argument is given: one vector for each noise generator of each device.
@@ -65,8 +66,8 @@ def circuit(vdd, temp, includes, vctrl, legs, vi_supply, vmode="0"):
         "xbias vdd 0 en fast i_vi i_cp i_reg vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         *pumpdiode.diode_lines(),
-        "* vreg's input diode on i_reg",
-        stimulus.reg_load(),
+        "* vreg with en low on i_reg, vgp and the core node; in vmode the held vgp stands for it",
+        stimulus.vreg_off(vring="core") if vmode == "0" else stimulus.reg_load(),
         f"xvi {vi_supply} 0 en fast {vmode} i_vi vctrl vgp vcas vi",
         "cwire_vgp vgp 0 10f",
     ]
@@ -278,7 +279,7 @@ def vmode_deck(vdd, temp, includes):
         f"vhold vgp 0 dc {VMODE_VGP[0]}",
         ".control",
         *AT_VMID,
-        f"dc vhold {VMODE_VGP[0]} {vdd - VMODE_VGP[1]:.3f} {VMODE_VGP[2]}",
+        f"dc vhold {VMODE_VGP[0]} {VMODE_VGP[1]} {VMODE_VGP[2]}",
         "let load = abs(vhold#branch)",
         "let load_max = vecmax(load)",
         'echo "fig vmode_load $&load_max"',

@@ -65,7 +65,7 @@ rsup vdd_src vdd 0.1
 {chr(10).join(lines)}
 
 xbias vdd 0 en_bias fast i_vi i_cp i_reg vmid bias
-{stimulus.reg_load()}
+{stimulus.vreg_off(vring="core")}
 xcp vdd 0 en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp
 xlf vctrl vc1 0 lf
 xvi vdd 0 en_ring fast 0 i_vi vctrl vgp vcas vi

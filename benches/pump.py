@@ -266,7 +266,7 @@ def ring_deck(vdd, runs, at_vmid, name):
         lines.append(stimulus.line(pin, level))
     lines += [
         "xbias vdd 0 en_bias fast i_vi i_cp i_reg vmid bias",
-        stimulus.reg_load(),
+        stimulus.vreg_off(vctrl=vctrl),
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         *pumpdiode.diode_lines("xmcp_load"),
         f"xvi vdd 0 en fast 0 i_vi {vctrl} vgp vcas vi",

@@ -39,7 +39,7 @@ OPTIONS = "\n.options method=trap reltol=1e-3\n"
 COLUMNS = ["v(tap)", "v(vring)", "v(vdd)", "v(vgp)"]
 
 
-def deck_head(vdd, temp, includes):
+def deck_head(vdd, temp, includes, regulator=True):
     lines = [
         "* ring bench",
         includes,
@@ -59,8 +59,8 @@ def deck_head(vdd, temp, includes):
         "xbias vdd 0 en_bias fast i_vi i_cp i_reg vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         *pumpdiode.diode_lines(),
-        "* vreg's input diode on i_reg",
-        stimulus.reg_load(),
+        "* vreg with en low on i_reg, vgp and VRING",
+        stimulus.vreg_off() if regulator else stimulus.reg_load(),
         "xvi vdd 0 en fast 0 i_vi vctrl vgp vcas vi",
         "xring vdd 0 en b3 b2 b1 b0 vgp vcas vring tap ring_osc",
         "xbuffer vdd 0 en tap clk_out clk_div buffer",
@@ -288,6 +288,49 @@ def source_margin(result, temp, folder, name, includes=None):
     return result["vdd"] - figures["mid"] - abs(figures["vdsat"])
 
 
+# vreg's load on VRING with en low, read at 10 MHz on the held core node
+LOAD_HZ = 10e6
+
+
+def vring_load_deck(vdd, temp, includes, vctrl, vring, regulator):
+    """Band 15 with VRING held at vring and driven with 1 V of AC; vreg off, or its input diode alone."""
+    control = [f"alter vs_{pin} dc={vdd}" for pin in ("b0", "b1", "b2", "b3")]
+    control += [
+        f"alter vctrl dc={vctrl:.4f}",
+        f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
+        f"let load = imag(-i(vhold)) / (2 * pi * {LOAD_HZ:g})",
+        'echo "fig load $&load"',
+    ]
+    return "\n".join([
+        deck_head(vdd, temp, includes, regulator),
+        f"vhold vring 0 dc {vring:.4f} ac 1",
+        ".save i(vhold)",
+        OPTIONS,
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def vring_capacitance(vdd, temp, folder, vctrl, vring, regulator, includes=None):
+    """Capacitance on the held core node (F), read from its AC current."""
+    if includes is None:
+        includes = spicerun.include_lines()
+    name = "vring_load" if regulator else "vring_bare"
+    log = spicerun.run(vring_load_deck(vdd, temp, includes, vctrl, vring, regulator), folder, name)
+    found = re.findall(r"^fig load (\S+)", log, re.M)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{name}: the log has {len(found)} values of the load")
+    try:
+        load = float(found[0])
+    except ValueError:
+        raise measure.MeasureError(f"{name}: the load is not a number ({found[0]})")
+    if not 0 < load < 1e-9:
+        raise measure.MeasureError(f"{name}: {load:.4g} F on VRING is not a capacitance")
+    return load
+
+
 def headroom_band(f_min, f_max, target_mhz=HEADROOM_MHZ):
     """The highest band whose range holds the target (940 MHz unless given), or None."""
     target = target_mhz * 1e6
@@ -384,6 +427,11 @@ def main():
     print(f"overlap_pct = {overlap:.1f}")
     print(f"f0_vmid_mhz = {table[(0, vmid)]['f'] / 1e6:.1f}")
     print(f"f15_vmid_mhz = {table[(15, vmid)]['f'] / 1e6:.1f}")
+
+    held = table[(15, vmid)]["vring"]
+    loaded, bare = (vring_capacitance(vdd, temp, folder, vmid, held, regulator) for regulator in (True, False))
+    print(f"# VRING held at {held:.3f} V, band 15 at vmid: {1e12 * loaded:.3f} pF with vreg, {1e12 * bare:.3f} pF without")
+    print(f"vring_load_pf = {1e12 * (loaded - bare):.3f}")
 
     if found_750 is not None:
         print(f"band_750 = {band_750}")

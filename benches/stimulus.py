@@ -76,6 +76,11 @@ def leg_device(name, path=LEG_SCHEMATIC):
 
 
 def reg_load(supply="vdd", node="i_reg", label="XMreg_load"):
-    """A PMOS diode on the bias's vreg unit current, as vreg's input mirror will load it, for decks without vreg."""
+    """A PMOS diode on the bias's vreg unit current, as vreg's input mirror loads it, for decks without vreg."""
     return (f"{label} {node} {node} {supply} {supply} sky130_fd_pr__pfet_01v8 W=20 L=2 "
             "ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as vi's XMref")
+
+
+def vreg_off(fast="fast", vctrl="vctrl", vring="vring", vgp="vgp", node="i_reg", supply="vdd", label="xreg"):
+    """vreg as current mode leaves it: en and its band inputs held low, on i_reg, vctrl, the core node and vgp."""
+    return f"{label} {supply} 0 0 {fast} 0 0 0 0 {node} {vctrl} {vring} {vgp} vreg"
