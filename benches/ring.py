@@ -331,6 +331,13 @@ def vring_capacitance(vdd, temp, folder, vctrl, vring, regulator, includes=None)
     return load
 
 
+def vreg_load(vdd, temp, folder, vctrl, vring, includes=None):
+    """Capacitance that vreg adds on the held core node, with the totals with and without it (F)."""
+    loaded, bare = (vring_capacitance(vdd, temp, folder, vctrl, vring, regulator, includes)
+                    for regulator in (True, False))
+    return loaded - bare, loaded, bare
+
+
 def headroom_band(f_min, f_max, target_mhz=HEADROOM_MHZ):
     """The highest band whose range holds the target (940 MHz unless given), or None."""
     target = target_mhz * 1e6
@@ -429,9 +436,9 @@ def main():
     print(f"f15_vmid_mhz = {table[(15, vmid)]['f'] / 1e6:.1f}")
 
     held = table[(15, vmid)]["vring"]
-    loaded, bare = (vring_capacitance(vdd, temp, folder, vmid, held, regulator) for regulator in (True, False))
+    added, loaded, bare = vreg_load(vdd, temp, folder, vmid, held)
     print(f"# VRING held at {held:.3f} V, band 15 at vmid: {1e12 * loaded:.3f} pF with vreg, {1e12 * bare:.3f} pF without")
-    print(f"vring_load_pf = {1e12 * (loaded - bare):.3f}")
+    print(f"vring_load_pf = {1e12 * added:.3f}")
 
     if found_750 is not None:
         print(f"band_750 = {band_750}")

@@ -726,6 +726,44 @@ def test_source_margin_rejects_a_missing_or_doubled_value(monkeypatch, log):
         ring.source_margin({"vdd": 1.8, "vgp": 0.47, "vring": 1.1}, 27, "unused", "margin", includes="")
 
 
+# vreg's load on the held core node
+
+def load_run(decks, loaded=1.05e-12, bare=0.87e-12):
+    def run(deck, folder, name):
+        decks.append(deck)
+        return f"Circuit: ring bench\nfig load {loaded if re.search(r'^xreg ', deck, re.M) else bare}\n"
+    return run
+
+
+def test_vreg_load_is_the_difference_with_and_without_vreg(monkeypatch):
+    decks = []
+    monkeypatch.setattr(ring.spicerun, "run", load_run(decks))
+    added, loaded, bare = ring.vreg_load(1.8, 27, "unused", 0.874, 1.11, includes="* cells")
+    assert added == pytest.approx(0.18e-12) and loaded == pytest.approx(1.05e-12) and bare == pytest.approx(0.87e-12)
+    with_vreg, without = decks
+    assert re.search(r"^xreg vdd 0 0 fast 0 0 0 0 i_reg vctrl vring vgp vreg$", with_vreg, re.M)
+    assert "XMreg_load" not in with_vreg and "XMreg_load i_reg i_reg vdd vdd" in without
+    assert not re.search(r"^xreg ", without, re.M)
+    for deck in decks:
+        assert "vhold vring 0 dc 1.1100 ac 1" in deck and "alter vctrl dc=0.8740" in deck
+        assert all(f"alter vs_{pin} dc=1.8" in deck for pin in ("b0", "b1", "b2", "b3"))
+        assert "ac lin 1 1e+07 1e+07" in deck and "2 * pi * 1e+07" in deck
+
+
+@pytest.mark.parametrize("log", ["fig load\n", "fig load 1e-12\nfig load 1e-12\n", "fig load -2e-13\n",
+                                 "fig load abc\n", "no figure\n", "fig load 3e-6\n"])
+def test_vring_capacitance_rejects_a_bad_reading(monkeypatch, log):
+    monkeypatch.setattr(ring.spicerun, "run", lambda deck, folder, name: log)
+    with pytest.raises(MeasureError):
+        ring.vring_capacitance(1.8, 27, "unused", 0.874, 1.11, True, includes="* cells")
+
+
+def test_ring_decks_hold_vreg_off():
+    deck = ring.deck_head(1.8, 27, "* cells")
+    assert re.search(r"^xreg vdd 0 0 fast 0 0 0 0 i_reg vctrl vring vgp vreg$", deck, re.M)
+    assert "XMreg_load" not in deck
+
+
 LEG_SCHEMATIC = """* a ring
 .subckt ring_osc_leg vdd vgp sel vring
 * the source
@@ -816,11 +854,26 @@ def test_pll_instances_match_their_ports():
     assert nets["xvi"]["vmode"] == "vmode" and "vmode" in top
     assert nets["xring"]["vring"] not in top
 
-    # i_reg, with no vreg yet, ends on a pfet diode from vdd
-    i_reg = nets["xbias"]["i_reg"]
-    loads = [fields for fields in devices if i_reg in fields[1:5]]
-    assert len(loads) == 1 and loads[0][1] == loads[0][2] == i_reg and loads[0][3] == "vdd"
-    assert "pfet" in loads[0][5]
+    # vreg on the bias's i_reg, the gate line and the core node, enabled by vmode, band from r3..r0
+    reg = nets["xreg"]
+    assert reg["i_ref"] == nets["xbias"]["i_reg"] and reg["fast"] == nets["xbias"]["fast"] == "bias_fast"
+    assert reg["en"] == "vmode" and reg["vgp"] == nets["xvi"]["vgp"] and reg["vring"] == nets["xring"]["vring"]
+    assert reg["vctrl"] == nets["xcp"]["vctrl"] == nets["xvi"]["vctrl"]
+    assert [reg[pin] for pin in ("b3", "b2", "b1", "b0")] == ["r3", "r2", "r1", "r0"]
+    assert top[top.index("vmode"):top.index("vmode") + 5] == ["vmode", "r3", "r2", "r1", "r0"]
+    assert not [fields for fields in devices if reg["i_ref"] in fields[1:5]]
+
+
+def test_loop_ties_the_vreg_pins_low(monkeypatch):
+    monkeypatch.setattr(loop.spicerun, "include_lines", lambda: "* kit")
+    spice = Path(stimulus.LEG_SCHEMATIC).parent
+    top = subckt_ports(spice / "pll.spice")["pll"]
+    assert top[2:2 + len(loop.PINS)] == loop.PINS
+    text = loop.deck(1.8, 7, 3, 0.9, 10e-9, 18e-12)
+    fields = next(line.split() for line in text.splitlines() if line.startswith("xpll "))
+    pins = dict(zip(top, fields[1:-1]))
+    assert [pins[pin] for pin in ("vmode", "r3", "r2", "r1", "r0")] == ["tie_low"] * 5
+    assert [pins[pin] for pin in ("b3", "b2", "b1", "b0")] == ["tie_low", "tie_high", "tie_high", "tie_high"]
 
 
 def test_headroom_band_takes_its_target():

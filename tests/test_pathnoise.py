@@ -275,7 +275,8 @@ def test_vmode_deck_parks_the_vi_and_holds_the_gate_line():
     assert "xvi vdd 0 en fast vmode i_vi vctrl vgp vcas vi" in deck
     assert re.search(r"^vs_vmode s_vmode 0 1.8$", deck, re.M)
     assert re.search(r"^vhold vgp 0 dc 0.35$", deck, re.M)
-    assert "dc vhold 0.35 1.300 0.05" in deck
+    assert "dc vhold 0.35 1.4 0.05" in deck
+    assert "XMreg_load i_reg i_reg vdd vdd" in deck and not re.search(r"^xreg ", deck, re.M)
     assert 'echo "fig vmode_load $&load_max"' in deck
     legs = re.findall(rf"^xleg\d+ vdd vgp vcas core {stimulus.LEG_COPY}$", deck, re.M)
     assert len(legs) == pathnoise.legs_for(15)
@@ -286,6 +287,24 @@ def test_current_mode_decks_tie_vmode_low():
                  pathnoise.tuning_deck(1.8, 27, "* models", (0.45,))):
         assert "xvi vdd_vi 0 en fast 0 i_vi" in deck or "xvi vdd 0 en fast 0 i_vi" in deck
         assert "vs_vmode" not in deck
+
+
+def test_current_mode_decks_hold_vreg_off_on_the_core_node():
+    for deck in (pathnoise.deck(1.8, 27, 10, 0.9, "* models", "noise.raw"),
+                 pathnoise.tuning_deck(1.8, 27, "* models", (0.45,))):
+        assert re.search(r"^xreg vdd 0 0 fast 0 0 0 0 i_reg vctrl core vgp vreg$", deck, re.M)
+        assert "XMreg_load" not in deck
+    assert pathnoise.group_of("xreg.xm1a") == "vi_source"
+
+
+def test_vreg_off_follows_the_subcircuit_ports():
+    vreg = (pathlib.Path(pathnoise.BENCHES).parent / "spice" / "vreg.spice").read_text().lower()
+    ports = next(line.split()[2:] for line in vreg.splitlines() if line.split()[:2] == [".subckt", "vreg"])
+    fields = stimulus.vreg_off(fast="lo", vctrl="vmid", vring="held", vgp="gate").split()
+    assert fields[0] == "xreg" and fields[-1] == "vreg" and len(fields) == len(ports) + 2
+    nets = dict(zip(ports, fields[1:-1]))
+    assert nets == {"vdd": "vdd", "vss": "0", "en": "0", "fast": "lo", "b3": "0", "b2": "0", "b1": "0", "b0": "0",
+                    "i_ref": "i_reg", "vctrl": "vmid", "vring": "held", "vgp": "gate"}
 
 
 def test_vreg_load_is_a_bench_device():
