@@ -76,6 +76,7 @@ The rows that are not met yet, and the parts that are not built yet, are listed 
 | ring_osc | `spice/ring_osc.spice` | vdd vss en b3 b2 b1 b0 vgp vcas vring tap |
 | buffer | `spice/buffer.spice` | vdd vss en in clk_out clk_div |
 | div23 | `spice/div23.spice` | vdd vss clk p modin modout out |
+| vreg | `spice/vreg.spice` | vdd vss en fast b3 b2 b1 b0 i_ref vctrl vring vgp |
 
 `spice/div.spice` chains the three 2/3 cells (N = 8 + 4·n2 + 2·n1 + n0) and `spice/pll.spice` is the whole analog loop. Both are included by the benches and are not cells of their own. The pfd's late taps are ref and fb delayed about 1 ns, for the logic's phase test, and pll brings them out with up, dn and fb for the logic (its pins are in the datasheet).
 

@@ -30,7 +30,8 @@ The analog macro `pll` (`spice/pll.spice`):
 | vdd, vss | supply | | 1.8 V ±5% |
 | ref | in | reference clock | 50 MHz, CMOS levels, shared with the controller's ref |
 | en_bias, bias_fast, en_ring, en_cp, preset | in | controller | analog enables |
-| vmode | in | controller vmode | voltage-fed fallback mode at vi; vreg is not in the macro yet |
+| vmode | in | controller vmode | voltage-fed fallback mode, to vi's vmode and vreg's en |
+| r3 to r0 | in | controller band_reg | vreg's band code, r3 the MSB; vreg ignores it while vmode is low |
 | b3 to b0 | in | controller band | band code, b3 the MSB |
 | icp3 to icp0 | in | controller icp | pump code, I_cp = 8 + 2·icp µA |
 | n2 to n0 | in | controller n | N − 8 |
@@ -46,7 +47,7 @@ The controller `pll_ctrl` (`rtl/pll_ctrl.sv`) has the macro's control pins as ou
 | rst_n | in | 1 | asynchronous reset, released synchronously to ref |
 | bus_addr, bus_wdata, bus_we, bus_re | in | 3, 8, 1, 1 | register bus, ref domain |
 | bus_rdata | out | 8 | valid one cycle after bus_re |
-| band_reg | out | 4 | the chosen band, for vreg's band inputs (equal to band in current mode) |
+| band_reg | out | 4 | the chosen band, to the macro's r3 to r0 (equal to band in current mode) |
 | lock, cal_fail | out | 1 each | status, also in STATUS |
 
 Every controller output comes straight from a flip-flop, and every flip-flop is cleared by reset.
