@@ -10,7 +10,7 @@ The voltage-fed fallback mode needs three things from the existing blocks before
 | bias | vdd vss en fast i_vi i_cp i_reg vmid | i_reg, a unit sink for vreg |
 | ring_osc | vdd vss en b3 b2 b1 b0 vgp vcas vring tap | vring, the core node |
 
-Every deck and netlist that holds these blocks ties vmode to 0 and ends i_reg on a PMOS diode from vdd of XMref's size (`stimulus.reg_load`), which is the load that vreg's input mirror will present. spice/pll.spice has a top-level vmode pin on the vi instance and holds the same diode on i_reg until vreg is added. The loop bench ties vmode low.
+Every deck and netlist that holds these blocks ties vmode to 0. Until vreg was placed they ended i_reg on a PMOS diode from vdd of XMref's size (`stimulus.reg_load`), the load that vreg's input mirror presents. The decks that hold the ring now carry vreg itself with en low, and pll.spice holds it as xreg (see the last section). The loop bench ties vmode low.
 
 ## vi in vmode
 
@@ -78,3 +78,84 @@ This leaves 0.72 pF of the 2 pF budget at ss for the vring wire and vreg's switc
 - A transmission gate between vgp and the diodes' gates (W = 40 um low-Vt NMOS and PMOS) worked but raised vi_source_noise at tt from 0.5421 to 0.5715 (5.4%) and lowered gate_line_mhz from 217.1 to 202.5. With no current through it at low frequency, its thermal noise sits in series with the diodes' gates and so appears on vgp whole. Moving the switch into the diodes' drain-to-gate connection leaves its noise on the drain node, where only the diodes' drain conductance sees it.
 - The drain switch was first a low-Vt transmission gate of W = 10 um. In vmode its PMOS half sits at V_SG = 0 and leaked 4.4 uA from vgp at ff_hot_low. The NMOS alone has at least 0.2 V of overdrive with vgp up to 1.07 V at 1.71 V, so the PMOS half was dropped and the NMOS widened to 20 um.
 - pfet_01v8_lvt has no model below L = 0.35 um ("could not find a valid modelname").
+
+## vreg in the top and in the current-mode decks
+
+spice/pll.spice holds vreg as xreg, and the macro gains the pins r3 to r0 after vmode, which carry the logic's band_reg. In current mode vreg's en is low, so the band code is ignored.
+
+| vreg port | Net in pll |
+|---|---|
+| en | vmode |
+| fast | bias_fast |
+| b3 b2 b1 b0 | r3 r2 r1 r0 |
+| i_ref | i_reg, the bias's unit sink |
+| vctrl | vctrl |
+| vring | vring, the ring's core node |
+| vgp | vgp |
+
+Every bench deck that holds the bias with the ring or its source legs now carries vreg with en and its band inputs tied low (`stimulus.vreg_off`), on i_reg, vctrl, vgp and the core node (VRING, or the held node `core` where the legs are copied). These are the decks of the ring, buffer, preset and noise benches, the pump bench's ring decks and the jitter estimate's ring and current-path decks. Through the ring bench's deck the temperature, divider and tuning benches and the model fit's ring runs carry it too, and their cell lists in signoff/pll.toml name vreg. The decks without the ring keep the diode: the pump's ripple, match and fit decks, the loop's settling run and the jitter estimate's pump noise. The noise bench's vmode deck keeps it as well, because its held vgp stands for vreg's OTA. The loop bench drives the top from sources and ties vmode and r3 to r0 low. The model's cold-start harness leaves vmode and r3 to r0 unconnected, because the model has no vmode oscillator yet. The noise bench counts vreg's devices with the VI and the source legs. At tt they give 3e-10 of the 0.5422e-15/Hz at 1 MHz.
+
+vreg is on h-vreg's cut of 9ed27b1 in every run below, except where a row names 80307a5 (the cut of 93bd192). Main is 35fe090, run with `signoff sim` in a clean worktree at the same time. Every figure is from the schematic of the blocks with the extracted ring core.
+
+### Figures against main
+
+Noise bench, main against 1b3e1b1:
+
+| Figure | tt | ff, 125 °C, 1.71 V |
+|---|---|---|
+| vi_source_noise (1e-15/Hz) | 0.5422 / 0.5422 | 0.7525 / 0.7525 |
+| bias_noise (1e-15/Hz) | 0.0010 / 0.0010 | 0.0098 / 0.0098 |
+| i_unit_ua | 88.35 / 88.35 | 78.20 / 78.20 |
+| i_unit_low_ratio, i_unit_high_ratio | 0.7171, 1.4718 / same | 0.6565, 1.4877 / same |
+| vi_supply_ma | 0.6318 / 0.6318 | 0.5421 / 0.5421 |
+| vi_sink_margin_v | 0.1836 / 0.1836 | 0.2160 / 0.2160 |
+| filter_khz | 11.48 / 11.48 | 12.64 / 12.64 |
+| gate_line_mhz | 229.9 / 227.8 | 181.0 / 179.2 |
+| vmode_vgp_load_ua | 4.3e-6 / 4.3e-6 | 0.0093 / 0.0093 |
+
+Only the gate-line pole moves, by 0.9% at tt and 1.0% at the hot crossing. The noise bench is a set of operating points and small-signal runs, which repeat to the printed digit, so this is vreg's own load. The drains of its output switch (XMo_n, W = 10 um, and XMo_p, W = 20 um) sit on vgp. vmode_vgp_load_ua is now swept from 0.35 to 1.4 V and prints the same figure, because its largest current lies at the low end.
+
+vreg's off-state leak at the hot crossing is too small to move i_unit_ua or vi_source_noise. In a scratch deck of the bias and vreg with en low, vgp held from 0.35 to 1.4 V and the core node at 0.6 vdd, vreg draws at most 0.66 nA from vgp at ff, 125 °C, 1.71 V and 1.2 pA at tt (1b3e1b1).
+
+Ring bench at tt, main against this branch:
+
+| Figure | Main | 80307a5 | 1b3e1b1 |
+|---|---|---|---|
+| f_low_mhz | 209.4 | 209.2 | 209.2 |
+| f_high_mhz | 1432.4 | 1432.3 | 1432.1 |
+| overlap_pct | 75.3 | 75.3 | 75.3 |
+| f0_vmid_mhz | 281.9 | 281.7 | 281.7 |
+| f15_vmid_mhz | 1063.5 | 1063.3 | 1063.3 |
+| f_750_mhz, vring_750_v, triode_margin_750_v | 753.4, 1.076, 0.151 | 753.2, 1.076, 0.151 | 753.2, 1.076, 0.151 |
+| f_940_mhz, vring_v, triode_margin_v | 943.3, 1.114, 0.145 | 943.1, 1.114, 0.145 | 943.2, 1.114, 0.145 |
+| vring_load_pf | – | 0.167 | 0.196 |
+
+Every frequency is 0.01 to 0.1% lower, within the bench's reltol of 1e-3. The band 0 run at 0.45 V from the bench's own deck, repeated at reltol 1e-4 with and without vreg (scratch), gives 209.341 MHz without it, 209.314 MHz with the cut of 93bd192 (−0.013%) and 209.282 MHz with that of 9ed27b1 (−0.029%). At 1e-3 the same pair is 0.077% apart, so most of the printed step is the bench's numerical noise.
+
+vring_load_pf is the capacitance that vreg adds on VRING with en low. The ring bench holds VRING at its mean in band 15 at vmid, drives it with 1 V of AC at 10 MHz, and reads the capacitance from the source's current with vreg and again with the diode in its place. The total is 1.063 pF with vreg and 0.867 pF without at tt. The project row vring_load is at most 0.3 pF. The wider main pair of 9ed27b1 (XM1a, W = 48 um) adds 0.03 pF, and the scratch deck with VRING held at 1.11 V gives 0.196 pF at ss and 0.197 pF at ff as well.
+
+Preset bench at tt, main against 1b3e1b1:
+
+| Figure | Main | 1b3e1b1 |
+|---|---|---|
+| i_unit_error_pct | 0.1047 | 0.1600 (0.1541 on 80307a5) |
+| vctrl_error_mv | 0.0012 | 0.0020 |
+| vc1_error_mv | 0.0023 | 0.0026 |
+| vctrl_ready_us | 0.603 | 0.605 |
+| supply_ma | 2.0057 | 2.0057 |
+| i_unit_ua | 88.344 | 88.344 |
+
+i_unit_error_pct moves beyond the bench's noise, but I_core itself does not move. The bench reads the largest distance of i(vcore) from its settled value over the first count. In both runs that distance is an alternation of sign from one 1 ns step to the next, which is trapezoidal ringing of the held source's current. Its alternating part is 0.103% on main and 0.157% with vreg. The mean of each pair of neighbouring steps stays within 0.0052% (main) and 0.0046% (vreg) of the settled value. With vreg's fast input tied low in a scratch copy of the deck (cut of 93bd192), the figure went back to 0.1057%. The ringing therefore follows vreg's gates on the fast line, whose falling edge comes 0.44 us before the count. The row is met either way (1% line), and the bench's reading is listed in signoff/pending.
+
+### CPU
+
+vreg with en low adds 140 MOSFETs and 38 resistor segments to every deck that holds the ring (133 and 38 in the cut of 93bd192), more than the bias itself (63 and 51). In the ring decks nothing in it moves, but every time point still evaluates it. One band 0 run from the ring bench's deck at tt took 15.2 and 15.3 CPU-s with vreg against 10.1 and 10.6 without, and 22.2 against 14.1 in a busier pair (back-to-back runs, shared host). These scratch runs carried the cut of 93bd192.
+
+| Bench at tt, user CPU (s) | Main | This branch |
+|---|---|---|
+| ring | 240 | 464 (80307a5), 353 (1b3e1b1) |
+| noise | 14 | 25 (80307a5), 18 (1b3e1b1) |
+| preset | 16 | 26 (80307a5), 18 (1b3e1b1) |
+| noise at ff, 125 °C, 1.71 V | 11 | 21 (80307a5), 16 (1b3e1b1) |
+
+The load on the host moved between these runs, so the per-deck pairs are the better measure: about 1.5 times on a ring deck. In the 727ebe8 CI run the benches with ring decks (model, pump, loop, buffer, ring, temperature, gain, divider and the two faults' reruns) took about 170 CPU-minutes of ngspice (doc/notes/bench-cpu.md), and part of each is decks without the ring. At 1.5 times on the ring decks, `make test` would grow by some 40 to 85 CPU-minutes (estimate, not run), over its 180-minute line either way. This is listed in signoff/pending.
