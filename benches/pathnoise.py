@@ -66,7 +66,7 @@ def circuit(vdd, temp, includes, vctrl, legs, vi_supply, vmode="0"):
         "xbias vdd 0 en fast i_vi i_cp i_reg vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         *pumpdiode.diode_lines(),
-        "* vreg with en low on i_reg, vgp and the core node; in vmode the held vgp stands for it",
+        "* vreg with en low on i_reg, vgp and the core node, or in vmode its input diode alone",
         stimulus.vreg_off(vring="core") if vmode == "0" else stimulus.reg_load(),
         f"xvi {vi_supply} 0 en fast {vmode} i_vi vctrl vgp vcas vi",
         "cwire_vgp vgp 0 10f",
@@ -271,7 +271,10 @@ def tuning_deck(vdd, temp, includes, vctrl_points, margin_vctrl=()):
 
 
 def vmode_deck(vdd, temp, includes):
-    """The VI in vmode with every leg on and the gate line held by a swept source, as vreg's OTA holds it."""
+    """The VI in vmode with every leg on and the gate line held by a swept source, as vreg's OTA holds it.
+
+    The held gate line stands for vreg, so the deck keeps only vreg's input diode on i_reg.
+    """
     lines = [
         "* vi in vmode, gate line held",
         *circuit(vdd, temp, includes, None, legs_for(15), "vdd", vmode="vmode"),

@@ -59,7 +59,7 @@ def deck_head(vdd, temp, includes, regulator=True):
         "xbias vdd 0 en_bias fast i_vi i_cp i_reg vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         *pumpdiode.diode_lines(),
-        "* vreg with en low on i_reg, vgp and VRING",
+        "* vreg with en low on i_reg, vgp and VRING, or its input diode alone",
         stimulus.vreg_off() if regulator else stimulus.reg_load(),
         "xvi vdd 0 en fast 0 i_vi vctrl vgp vcas vi",
         "xring vdd 0 en b3 b2 b1 b0 vgp vcas vring tap ring_osc",
