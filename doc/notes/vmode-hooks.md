@@ -93,9 +93,9 @@ spice/pll.spice holds vreg as xreg, and the macro gains the pins r3 to r0 after 
 | vring | vring, the ring's core node |
 | vgp | vgp |
 
-Every bench deck that holds the bias with the ring or its source legs now carries vreg with en and its band inputs tied low (`stimulus.vreg_off`), on i_reg, vctrl, vgp and the core node (VRING, or the held node `core` where the legs are copied). These are the decks of the ring, buffer, preset and noise benches, the pump bench's ring decks and the jitter estimate's ring and current-path decks. Through the ring bench's deck the temperature, divider and tuning benches and the model fit's ring runs carry it too, and their cell lists in signoff/pll.toml name vreg. The decks without the ring keep the diode: the pump's ripple, match and fit decks, the loop's settling run and the jitter estimate's pump noise. The noise bench's vmode deck keeps it as well, because its held vgp stands for vreg's OTA. The loop bench drives the top from sources and ties vmode and r3 to r0 low. The model's cold-start harness leaves vmode and r3 to r0 unconnected, because the model has no vmode oscillator yet. The noise bench counts vreg's devices with the VI and the source legs. At tt they give 3e-10 of the 0.5422e-15/Hz at 1 MHz.
+Every bench deck that holds the bias with the ring or its source legs now carries vreg with en and its band inputs tied low (`stimulus.vreg_off`), on i_reg, vctrl, vgp and the core node (VRING, or the held node `core` where the legs are copied). These are the decks of the ring, buffer, preset and noise benches, the pump bench's ring decks and the jitter estimate's ring and current-path decks. Through the ring bench's deck the temperature, divider and tuning benches and the model fit's ring runs carry it too, and their cell lists in signoff/pll.toml name vreg. The decks without the ring keep the diode: the pump's ripple, match and fit decks, the loop's settling run and the jitter estimate's pump noise. The noise bench's vmode deck keeps it as well, because its held vgp stands for vreg's OTA. The loop bench drives the top from sources and ties vmode and r3 to r0 low. The model's cold-start harness leaves vmode and r3 to r0 unconnected, because the model has no vmode oscillator yet. The noise bench counts vreg's devices with the VI and the source legs. At tt they add 3e-25/Hz at 1 MHz, against 0.5422e-15/Hz in all.
 
-vreg is on h-vreg's cut of 9ed27b1 in every run below, except where a row names 80307a5 (the cut of 93bd192). Main is 35fe090, run with `signoff sim` in a clean worktree at the same time. Every figure is from the schematic of the blocks with the extracted ring core.
+Every run below holds vreg as committed in 9ed27b1, except where a row names 80307a5, which holds the cut of 93bd192. Main is 35fe090, run with `signoff sim` in a clean worktree at the same time. Every figure is from the schematic of the blocks with the extracted ring core.
 
 ### Figures against main
 
