@@ -132,6 +132,19 @@ Ring bench at tt, main against this branch:
 
 Every frequency is 0.01 to 0.1% lower, within the bench's reltol of 1e-3. The band 0 run at 0.45 V from the bench's own deck, repeated at reltol 1e-4 with and without vreg (scratch), gives 209.341 MHz without it, 209.314 MHz with the cut of 93bd192 (−0.013%) and 209.282 MHz with that of 9ed27b1 (−0.029%). At 1e-3 the same pair is 0.077% apart, so most of the printed step is the bench's numerical noise.
 
+The ring bench at ss and ff on 139f5d7, against the datasheet's figures from the clean-clone CI run of 5350487:
+
+| Figure | ss | ff |
+|---|---|---|
+| f_low_mhz | 166.9 / 166.8 | 265.3 / 265.1 |
+| f_high_mhz | 1110.7 / 1110.7 | 1859.7 / 1859.3 |
+| overlap_pct | 76.5 / 76.4 | 75.2 / 75.3 |
+| f0_vmid_mhz | 229.8 / 229.7 | 353.4 / 353.1 |
+| f15_vmid_mhz | 835.6 / 835.5 | 1356 / 1355.6 |
+| vring_v at 940 MHz | 1.079 / 1.079 | – / 1.119 |
+| triode_margin_v | 0.140 / 0.140 | 0.137 / 0.137 |
+| vring_load_pf | – / 0.197 | – / 0.197 |
+
 vring_load_pf is the capacitance that vreg adds on VRING with en low. The ring bench holds VRING at its mean in band 15 at vmid, drives it with 1 V of AC at 10 MHz, and reads the capacitance from the source's current with vreg and again with the diode in its place. The total is 1.063 pF with vreg and 0.867 pF without at tt. The project row vring_load is at most 0.3 pF. The wider main pair of 9ed27b1 (XM1a, W = 48 um) adds 0.03 pF, and the scratch deck with VRING held at 1.11 V gives 0.196 pF at ss and 0.197 pF at ff as well.
 
 Preset bench at tt, main against 1b3e1b1:
@@ -154,6 +167,7 @@ vreg with en low adds 140 MOSFETs and 38 resistor segments to every deck that ho
 | Bench at tt, user CPU (s) | Main | This branch |
 |---|---|---|
 | ring | 240 | 464 (80307a5), 353 (1b3e1b1) |
+| ring at ss, ff | 285, 293 (727ebe8's CI run, ngspice alone) | 374, 568 (139f5d7) |
 | noise | 14 | 25 (80307a5), 18 (1b3e1b1) |
 | preset | 16 | 26 (80307a5), 18 (1b3e1b1) |
 | noise at ff, 125 °C, 1.71 V | 11 | 21 (80307a5), 16 (1b3e1b1) |
