@@ -39,7 +39,7 @@ OPTIONS = "\n.options method=trap reltol=1e-3\n"
 COLUMNS = ["v(tap)", "v(vring)", "v(vdd)", "v(vgp)"]
 
 
-def deck_head(vdd, temp, includes, regulator=True):
+def deck_head(vdd, temp, includes, vreg="ports"):
     lines = [
         "* ring bench",
         includes,
@@ -59,8 +59,8 @@ def deck_head(vdd, temp, includes, regulator=True):
         "xbias vdd 0 en_bias fast i_vi i_cp i_reg vmid bias",
         "* the pump's input diode, so the bias sees its usual load on i_cp",
         *pumpdiode.diode_lines(),
-        "* vreg with en low on i_reg, vgp and VRING, or its input diode alone",
-        stimulus.vreg_off() if regulator else stimulus.reg_load(),
+        "* vreg with en low on i_reg, vgp and VRING (its port load or the whole block), or its input diode alone",
+        stimulus.reg_load() if vreg == "diode" else stimulus.vreg_off(whole=vreg == "whole"),
         "xvi vdd 0 en fast 0 i_vi vctrl vgp vcas vi",
         "xring vdd 0 en b3 b2 b1 b0 vgp vcas vring tap ring_osc",
         "xbuffer vdd 0 en tap clk_out clk_div buffer",
@@ -293,7 +293,7 @@ LOAD_HZ = 10e6
 
 
 def vring_load_deck(vdd, temp, includes, vctrl, vring, regulator):
-    """Band 15 with VRING held at vring and driven with 1 V of AC; vreg off, or its input diode alone."""
+    """Band 15 with VRING held at vring and driven with 1 V of AC; the whole of vreg off, or its input diode alone."""
     control = [f"alter vs_{pin} dc={vdd}" for pin in ("b0", "b1", "b2", "b3")]
     control += [
         f"alter vctrl dc={vctrl:.4f}",
@@ -302,7 +302,7 @@ def vring_load_deck(vdd, temp, includes, vctrl, vring, regulator):
         'echo "fig load $&load"',
     ]
     return "\n".join([
-        deck_head(vdd, temp, includes, regulator),
+        deck_head(vdd, temp, includes, "whole" if regulator else "diode"),
         f"vhold vring 0 dc {vring:.4f} ac 1",
         ".save i(vhold)",
         OPTIONS,
