@@ -758,9 +758,11 @@ def test_vring_capacitance_rejects_a_bad_reading(monkeypatch, log):
         ring.vring_capacitance(1.8, 27, "unused", 0.874, 1.11, True, includes="* cells")
 
 
-def test_ring_decks_hold_vreg_off():
+def test_ring_decks_hold_vreg_port_load():
     deck = ring.deck_head(1.8, 27, "* cells")
-    assert re.search(r"^xreg vdd 0 0 fast 0 0 0 0 i_reg vctrl vring vgp vreg$", deck, re.M)
+    assert re.search(r"^xreg vdd 0 i_reg vring vgp vreg_port_load$", deck, re.M)
+    assert re.search(r"^\.subckt vreg_port_load vdd vss i_ref vring vgp$", deck, re.M)
+    assert not re.search(r" vreg$", deck, re.M)
     assert "XMreg_load" not in deck
 
 

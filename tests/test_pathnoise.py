@@ -292,7 +292,7 @@ def test_current_mode_decks_tie_vmode_low():
 def test_current_mode_decks_hold_vreg_off_on_the_core_node():
     for deck in (pathnoise.deck(1.8, 27, 10, 0.9, "* models", "noise.raw"),
                  pathnoise.tuning_deck(1.8, 27, "* models", (0.45,))):
-        assert re.search(r"^xreg vdd 0 0 fast 0 0 0 0 i_reg vctrl core vgp vreg$", deck, re.M)
+        assert re.search(r"^xreg vdd 0 i_reg core vgp vreg_port_load$", deck, re.M)
         assert "XMreg_load" not in deck
     assert pathnoise.group_of("xreg.xm1a") == "vi_source"
 
@@ -300,7 +300,7 @@ def test_current_mode_decks_hold_vreg_off_on_the_core_node():
 def test_vreg_off_follows_the_subcircuit_ports():
     vreg = (pathlib.Path(pathnoise.BENCHES).parent / "spice" / "vreg.spice").read_text().lower()
     ports = next(line.split()[2:] for line in vreg.splitlines() if line.split()[:2] == [".subckt", "vreg"])
-    fields = stimulus.vreg_off(fast="lo", vctrl="vmid", vring="held", vgp="gate").split()
+    fields = stimulus.vreg_off(fast="lo", vctrl="vmid", vring="held", vgp="gate", whole=True).split()
     assert fields[0] == "xreg" and fields[-1] == "vreg" and len(fields) == len(ports) + 2
     nets = dict(zip(ports, fields[1:-1]))
     assert nets == {"vdd": "vdd", "vss": "0", "en": "0", "fast": "lo", "b3": "0", "b2": "0", "b1": "0", "b0": "0",
