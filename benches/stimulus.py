@@ -81,12 +81,12 @@ def reg_load(supply="vdd", node="i_reg", label="XMreg_load"):
             "ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as vi's XMref")
 
 
-# vreg's devices on vgp, VRING and i_ref, as they sit with en low. With en low nothing else in vreg
-# moves, yet its 140 MOSFETs cost every ring deck about half its CPU again, so the current-mode decks
-# hold these devices alone, copied from the schematic at run time. Their other nodes go where the whole
-# block's operating point puts them (tt and ff at 125 C, 1.71 V): enb and the idle copy drain at vdd,
-# the fold node fa within 40 mV of vdd, and the tail node tm at 1.4 V, above VRING, which is tied to vdd
-# as well because XM1a is off either way. vo stays parked on i_ref through XMpark and cb on XMcs.
+# vreg's devices on vgp, VRING and i_ref, as they sit with en low. Nothing else in vreg moves with en
+# low, yet its 146 MOSFETs cost a ring deck 1.5 to 3 times its CPU, so the current-mode decks hold
+# these devices alone, copied from the schematic when the deck is written. Their other nodes go where
+# the whole block's operating point puts them (tt, and ff at 125 C, 1.71 V): enb and the idle copy drain
+# at vdd, the fold node fa within 40 mV of vdd. The tail node tm sits at 1.4 V, above VRING, and is tied
+# to vdd as well because XM1a is off either way. vo stays parked on i_ref through XMpark, cb on XMcs.
 VREG_SCHEMATIC = os.path.join(os.path.dirname(LEG_SCHEMATIC), "vreg.spice")
 VREG_PORT_LOAD = "vreg_port_load"
 VREG_PORT_DEVICES = (

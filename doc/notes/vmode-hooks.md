@@ -93,9 +93,9 @@ spice/pll.spice holds vreg as xreg, and the macro gains the pins r3 to r0 after 
 | vring | vring, the ring's core node |
 | vgp | vgp |
 
-Every bench deck that holds the bias with the ring or its source legs now carries vreg with en and its band inputs tied low (`stimulus.vreg_off`), on i_reg, vctrl, vgp and the core node (VRING, or the held node `core` where the legs are copied). These are the decks of the ring, buffer, preset and noise benches, the pump bench's ring decks and the jitter estimate's ring and current-path decks. Through the ring bench's deck the temperature, divider and tuning benches and the model fit's ring runs carry it too, and their cell lists in signoff/pll.toml name vreg. The decks without the ring keep the diode: the pump's ripple, match and fit decks, the loop's settling run and the jitter estimate's pump noise. The noise bench's vmode deck keeps it as well, because its held vgp stands for vreg's OTA. The loop bench drives the top from sources and ties vmode and r3 to r0 low. The model's cold-start harness leaves vmode and r3 to r0 unconnected, because the model has no vmode oscillator yet. The noise bench counts vreg's devices with the VI and the source legs. At tt they add 3e-25/Hz at 1 MHz, against 0.5422e-15/Hz in all.
+Every bench deck that holds the bias with the ring or its source legs now carries vreg with en low (`stimulus.vreg_off`) on i_reg, vgp and the core node (VRING, or the held node `core` where the legs are copied). These are the decks of the ring, buffer, preset and noise benches, the pump bench's ring decks and the jitter estimate's ring and current-path decks. Through the ring bench's deck the temperature, divider and tuning benches and the model fit's ring runs carry it too, and their cell lists in signoff/pll.toml name vreg. The decks hold only vreg's devices on those three nets, its port load (last section). The whole block is held by pll.spice, and so by the loop bench's transistor run, and by the ring bench's vring_load_pf deck, which measures the block's own load on VRING. The decks without the ring keep the diode: the pump's ripple, match and fit decks, the loop's settling run and the jitter estimate's pump noise. The noise bench's vmode deck keeps it as well, because its held vgp stands for vreg's OTA. The loop bench drives the top from sources and ties vmode and r3 to r0 low. The model's cold-start harness leaves vmode and r3 to r0 unconnected, because the model has no vmode oscillator yet. The noise bench counts vreg's devices with the VI and the source legs. At tt they add 3e-25/Hz at 1 MHz, against 0.5422e-15/Hz in all.
 
-Every run below holds vreg as committed in 9ed27b1, except where a row names 80307a5, which holds the cut of 93bd192. Main is 35fe090, run with `signoff sim` in a clean worktree at the same time. Every figure is from the schematic of the blocks with the extracted ring core.
+Every run in this section holds the whole of vreg with en low, as committed in 9ed27b1, except where a row names 80307a5, which holds the cut of 93bd192. Main is 35fe090, run with `signoff sim` in a clean worktree at the same time. Every figure is from the schematic of the blocks with the extracted ring core.
 
 ### Figures against main
 
@@ -172,4 +172,65 @@ vreg with en low adds 140 MOSFETs and 38 resistor segments to every deck that ho
 | preset | 16 | 26 (80307a5), 18 (1b3e1b1) |
 | noise at ff, 125 °C, 1.71 V | 11 | 21 (80307a5), 16 (1b3e1b1) |
 
-The load on the host moved between these runs, so the per-deck pairs are the better measure: about 1.5 times on a ring deck. In the 727ebe8 CI run the benches with ring decks (model, pump, loop, buffer, ring, temperature, gain, divider and the two faults' reruns) took about 170 CPU-minutes of ngspice (doc/notes/bench-cpu.md), and part of each is decks without the ring. At 1.5 times on the ring decks, `make test` would grow by some 40 to 85 CPU-minutes (estimate, not run), over its 180-minute line either way. This is listed in signoff/pending.
+The load on the host moved between these runs, so the per-deck pairs are the better measure: about 1.5 times on a ring deck. In the 727ebe8 CI run the benches with ring decks (model, pump, loop, buffer, ring, temperature, gain, divider and the two faults' reruns) took about 170 CPU-minutes of ngspice (doc/notes/bench-cpu.md), and part of each is decks without the ring. At 1.5 times on the ring decks, `make test` would grow by some 40 to 85 CPU-minutes (estimate, not run), over its 180-minute line either way. The decks therefore hold vreg's port load instead (next section).
+
+## vreg's port load in the current-mode decks
+
+With en low nothing inside vreg moves, and only its devices on vgp, VRING and i_ref load the current-mode circuit. The whole block cost every ring deck 1.5 to 2.9 times its CPU (section above and the table below), so the current-mode decks hold those devices alone, as the subckt vreg_port_load (vdd vss i_ref vring vgp). `stimulus.vreg_port_load` copies their lines from spice/vreg.spice by instance name when the deck is written, so a change of size in vreg reaches every deck. A missing or renamed device, a device on a node that the port load does not place, or a new device of vreg on one of the three nets stops the bench with an error. tests/test_vreg_port_load.py checks the copied lines against the schematic.
+
+| Device | In vreg | Other nodes in the port load |
+|---|---|---|
+| XMin | input diode on i_ref | as in vreg |
+| XMcopy | unit copy, gate on i_ref | drain (copy) at vdd |
+| XMo_n, XMo_p | output switch, vo onto vgp | gates at vss and vdd |
+| XMpark, cwire_vo | holds vo on i_ref | gate at vdd |
+| XCdec1 to XCdec4 | 20 pF on VRING | bottom plate cb |
+| XMcs, cwire_cb | bottom-plate switch and its wire | gate at vss |
+| XM1a | main pair's VRING device | drain (fa) and source (tm) at vdd |
+
+The ties follow the whole block's operating point with en low (bias and vreg, VRING at 1.1 V, vgp at 0.8 V, at tt and at ff, 125 °C, 1.71 V, scratch). There enb sits at vdd, copy within 2 mV of vdd and fa within 37 mV of vdd. The tail node tm sits at 1.42 V (tt) and 1.38 V (ff, 125 °C, 1.71 V), held up by XM1b from the filtered reference near vdd, so XM1a's source is above its gate and the device is off. Tied to vdd it stays off. The two wire capacitors are vreg's own estimates for vo and cb and come along with their nodes. vreg's gates on fast and vctrl (the filter switch, the fast line's inverter and XMbuf_fs, and the k pair's XMkb) are left out. In the decks both lines come from bench sources or the bias's buffered vmid.
+
+### Same load as the block
+
+The whole block and the port load were compared on e846d31 in a scratch deck of vreg alone: i_ref held at the bias's diode voltage with en low (0.5235 V at tt, 0.6083 V at ff, 125 °C, 1.71 V), VRING at the ring bench's vring_v (1.114 and 0.925 V), vctrl at 0.9 V. The capacitances come from an .ac at 10 MHz with 1 V on one node at a time, the currents from a DC sweep of vgp from 0.35 to 1.4 V in 50 mV steps.
+
+| Figure | tt, whole / port load | ff, 125 °C, 1.71 V, whole / port load |
+|---|---|---|
+| Capacitance on VRING, vgp at 0.8 V (fF) | 196.2 / 199.1 | 198.6 / 200.2 |
+| Capacitance on vgp at 0.35, 0.7, 1.05 and 1.4 V (fF) | 16.20, 16.09, 16.38, 17.10 in both | 15.30, 15.28, 15.71, 17.01 in both |
+| Largest current at vgp | 0.118 pA in both | 0.663 / 0.662 nA (at 1.4 V) |
+| Largest difference in vgp's current | 0.004 pA | 0.08 pA |
+| Current out of i_ref (uA) | 21.534 / 21.534 | 16.198 / 16.210 |
+
+The port load has 1.5% more capacitance on VRING at tt and 0.8% at the hot crossing, inside the 2% that we allowed. XM1a's overlap capacitances see fa and tm as AC ground in the port load, where in the block both are high-impedance nodes held only by off devices. vgp's capacitance agrees to the printed digit. The current into vgp agrees within 0.1 pA, and the current out of i_ref within 0.07%.
+
+### CPU and figures
+
+One band 0 run from the ring bench's deck at tt (the table_first deck of e846d31), run three times in turn with main's input diode, the whole block and the port load (user CPU, scratch, shared host):
+
+| Load on i_reg, vgp and VRING | User CPU (s) | Band 0 at 0.45 V (MHz) |
+|---|---|---|
+| Main's input diode | 6.57, 6.32, 5.69 | 209.399 |
+| The whole of vreg | 18.29, 14.61, 15.17 | 209.205 |
+| The port load | 6.14, 5.81, 7.15 | 209.235 |
+
+The same three on the cells of 4417486 (vreg of d2872f4) took 6.47, 6.77, 6.68 against 16.20, 20.12, 15.17 and 6.48, 6.36, 5.37 s.
+
+The ring bench at tt, run side by side with main (35fe090, a clean worktree) on e846d31 with the port load:
+
+| Figure | Main | Port load |
+|---|---|---|
+| f_low_mhz | 209.4 | 209.2 |
+| f_high_mhz | 1432.4 | 1432.3 |
+| overlap_pct | 75.3 | 75.3 |
+| f0_vmid_mhz | 281.9 | 281.7 |
+| f15_vmid_mhz | 1063.5 | 1063.3 |
+| f_750_mhz, vring_750_v, triode_margin_750_v | 753.4, 1.076, 0.151 | 753.2, 1.076, 0.151 |
+| f_940_mhz, vring_v, triode_margin_v | 943.3, 1.114, 0.145 | 943.2, 1.114, 0.145 |
+| vring_load_pf (whole block) | – | 0.196 |
+| User and system CPU of `signoff sim` (s) | 158.3 | 167.7 |
+| ngspice CPU of the decks that both run (s) | 155.3 | 160.0 |
+
+These are the figures of the whole block to the printed digit (section above), 0.01 to 0.1% under main's, within the bench's reltol of 1e-3. The bench's CPU is 6% over main's, 3% on the decks that both run, and the rest is the vring_load_pf pair (4.6 s), which still holds the whole block. The same bench run alone a few minutes earlier took 235 CPU-s on 4417486 and 201 CPU-s on e846d31, so only side-by-side runs compare.
+
+The noise bench at tt with the port load prints the figures of the whole block to the digit (gate_line_mhz 227.8 against main's 229.9, vi_source_noise 0.5422) in 12.0 CPU-s, and the preset bench gives i_unit_error_pct 0.1283 against 0.1047 on main and 0.1600 with the whole block, with vctrl_error_mv 0.0012 and vc1_error_mv 0.0023 as on main, in 13.1 CPU-s (e846d31). The port load has no gate on the fast line, so part of the ringing's rise with the whole block came from those gates. What is left of the rise was not traced.
