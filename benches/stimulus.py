@@ -82,7 +82,7 @@ def reg_load(supply="vdd", node="i_reg", label="XMreg_load"):
 
 
 # vreg's devices on vgp, VRING and i_ref, as they sit with en low. Nothing else in vreg moves with en
-# low, yet its 146 MOSFETs cost a ring deck 1.5 to 3 times its CPU, so the current-mode decks hold
+# low, yet its 140-odd MOSFETs cost a ring deck 1.5 to 3 times its CPU, so the current-mode decks hold
 # these devices alone, copied from the schematic when the deck is written. Their other nodes go where
 # the whole block's operating point puts them (tt, and ff at 125 C, 1.71 V): enb and the idle copy drain
 # at vdd, the fold node fa within 40 mV of vdd. The tail node tm sits at 1.4 V, above VRING, and is tied

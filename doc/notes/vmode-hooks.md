@@ -192,31 +192,29 @@ The ties follow the whole block's operating point with en low (bias and vreg, VR
 
 ### Same load as the block
 
-The whole block and the port load were compared on e846d31 in a scratch deck of vreg alone: i_ref held at the bias's diode voltage with en low (0.5235 V at tt, 0.6083 V at ff, 125 °C, 1.71 V), VRING at the ring bench's vring_v (1.114 and 0.925 V), vctrl at 0.9 V. The capacitances come from an .ac at 10 MHz with 1 V on one node at a time, the currents from a DC sweep of vgp from 0.35 to 1.4 V in 50 mV steps.
+The whole block and the port load were compared on 4597507 in a scratch deck of vreg alone: i_ref held at the bias's diode voltage with en low (0.5235 V at tt, 0.6083 V at ff, 125 °C, 1.71 V), VRING at the ring bench's vring_v (1.114 and 0.925 V), vctrl at 0.9 V. The capacitances come from an .ac at 10 MHz with 1 V on one node at a time, the currents from a DC sweep of vgp from 0.35 to 1.4 V in 50 mV steps.
 
 | Figure | tt, whole / port load | ff, 125 °C, 1.71 V, whole / port load |
 |---|---|---|
-| Capacitance on VRING, vgp at 0.8 V (fF) | 196.2 / 199.1 | 198.6 / 200.2 |
+| Capacitance on VRING, vgp at 0.8 V (fF) | 196.3 / 199.1 | 197.8 / 200.2 |
 | Capacitance on vgp at 0.35, 0.7, 1.05 and 1.4 V (fF) | 16.20, 16.09, 16.38, 17.10 in both | 15.30, 15.28, 15.71, 17.01 in both |
 | Largest current at vgp | 0.118 pA in both | 0.663 / 0.662 nA (at 1.4 V) |
-| Largest difference in vgp's current | 0.004 pA | 0.08 pA |
+| Largest difference in vgp's current | 0.004 pA | 0.07 pA |
 | Current out of i_ref (uA) | 21.534 / 21.534 | 16.198 / 16.210 |
 
-The port load has 1.5% more capacitance on VRING at tt and 0.8% at the hot crossing, inside the 2% that we allowed. XM1a's overlap capacitances see fa and tm as AC ground in the port load, where in the block both are high-impedance nodes held only by off devices. vgp's capacitance agrees to the printed digit. The current into vgp agrees within 0.1 pA, and the current out of i_ref within 0.07%.
+The port load has 1.4% more capacitance on VRING at tt and 1.2% at the hot crossing, inside the 2% that we allowed. XM1a's overlap capacitances see fa and tm as AC ground in the port load, where in the block both are high-impedance nodes held only by off devices. vgp's capacitance agrees to the printed digit. The current into vgp agrees within 0.1 pA, and the current out of i_ref within 0.07%. The vreg of e846d31 (wider k pair tails, since reverted) gave the same figures except 196.2 and 198.6 fF on VRING for the whole block.
 
 ### CPU and figures
 
-One band 0 run from the ring bench's deck at tt (the table_first deck of e846d31), run three times in turn with main's input diode, the whole block and the port load (user CPU, scratch, shared host):
+One band 0 run from the ring bench's deck at tt (its table_first deck), run three times in turn with main's input diode, the whole block and the port load (user CPU, scratch, shared host):
 
-| Load on i_reg, vgp and VRING | User CPU (s) | Band 0 at 0.45 V (MHz) |
-|---|---|---|
-| Main's input diode | 6.57, 6.32, 5.69 | 209.399 |
-| The whole of vreg | 18.29, 14.61, 15.17 | 209.205 |
-| The port load | 6.14, 5.81, 7.15 | 209.235 |
+| Load on i_reg, vgp and VRING | User CPU on 4597507 (s) | On 4417486 (s) | Band 0 at 0.45 V on 4597507 (MHz) |
+|---|---|---|---|
+| Main's input diode | 5.08, 7.62, 5.10 | 6.47, 6.77, 6.68 | 209.399 |
+| The whole of vreg | 14.71, 15.32, 13.18 | 16.20, 20.12, 15.17 | 209.198 |
+| The port load | 6.21, 6.26, 5.41 | 6.48, 6.36, 5.37 | 209.235 |
 
-The same three on the cells of 4417486 (vreg of d2872f4) took 6.47, 6.77, 6.68 against 16.20, 20.12, 15.17 and 6.48, 6.36, 5.37 s.
-
-The ring bench at tt, run side by side with main (35fe090, a clean worktree) on e846d31 with the port load:
+The ring bench at tt, run side by side with main (35fe090, a clean worktree), on 4597507 with the port load:
 
 | Figure | Main | Port load |
 |---|---|---|
@@ -228,9 +226,9 @@ The ring bench at tt, run side by side with main (35fe090, a clean worktree) on 
 | f_750_mhz, vring_750_v, triode_margin_750_v | 753.4, 1.076, 0.151 | 753.2, 1.076, 0.151 |
 | f_940_mhz, vring_v, triode_margin_v | 943.3, 1.114, 0.145 | 943.2, 1.114, 0.145 |
 | vring_load_pf (whole block) | – | 0.196 |
-| User and system CPU of `signoff sim` (s) | 158.3 | 167.7 |
-| ngspice CPU of the decks that both run (s) | 155.3 | 160.0 |
+| User and system CPU of `signoff sim` (s) | 184.7 | 193.8 |
+| ngspice CPU of the decks that both run (s) | 181.6 | 186.1 |
 
-These are the figures of the whole block to the printed digit (section above), 0.01 to 0.1% under main's, within the bench's reltol of 1e-3. The bench's CPU is 6% over main's, 3% on the decks that both run, and the rest is the vring_load_pf pair (4.6 s), which still holds the whole block. The same bench run alone a few minutes earlier took 235 CPU-s on 4417486 and 201 CPU-s on e846d31, so only side-by-side runs compare.
+These are the figures of the whole block to the printed digit (section above), 0.01 to 0.1% under main's, within the bench's reltol of 1e-3. The bench's CPU is 5% over main's, 2.5% on the decks that both run, and the rest is the vring_load_pf pair (4.4 s), which still holds the whole block. A side-by-side pair on e846d31 gave 158.3 against 167.7 CPU-s (3% on the shared decks), and the same bench run alone took 201 to 235 CPU-s, so only side-by-side runs compare.
 
-The noise bench at tt with the port load prints the figures of the whole block to the digit (gate_line_mhz 227.8 against main's 229.9, vi_source_noise 0.5422) in 12.0 CPU-s, and the preset bench gives i_unit_error_pct 0.1283 against 0.1047 on main and 0.1600 with the whole block, with vctrl_error_mv 0.0012 and vc1_error_mv 0.0023 as on main, in 13.1 CPU-s (e846d31). The port load has no gate on the fast line, so part of the ringing's rise with the whole block came from those gates. What is left of the rise was not traced.
+The noise bench at tt with the port load prints the figures of the whole block to the digit (gate_line_mhz 227.8 against main's 229.9, vi_source_noise 0.5422) in 11.2 CPU-s. The preset bench gives i_unit_error_pct 0.1283 against 0.1047 on main and 0.1600 with the whole block, with vctrl_error_mv 0.0012 and vc1_error_mv 0.0023 as on main, in 11.4 CPU-s (both on 4597507 and on e846d31). The port load has no gate on the fast line, so part of the ringing's rise with the whole block came from those gates. What is left of the rise was not traced.
