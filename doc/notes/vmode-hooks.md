@@ -231,4 +231,4 @@ The ring bench at tt, run side by side with main (35fe090, a clean worktree), on
 
 These are the figures of the whole block to the printed digit (section above), 0.01 to 0.1% under main's, within the bench's reltol of 1e-3. The bench's CPU is 5% over main's, 2.5% on the decks that both run, and the rest is the vring_load_pf pair (4.4 s), which still holds the whole block. A side-by-side pair on e846d31 gave 158.3 against 167.7 CPU-s (3% on the shared decks), and the same bench run alone took 201 to 235 CPU-s, so only side-by-side runs compare.
 
-The noise bench at tt with the port load prints the figures of the whole block to the digit (gate_line_mhz 227.8 against main's 229.9, vi_source_noise 0.5422) in 11.2 CPU-s. The preset bench gives i_unit_error_pct 0.1283 against 0.1047 on main and 0.1600 with the whole block, with vctrl_error_mv 0.0012 and vc1_error_mv 0.0023 as on main, in 11.4 CPU-s (both on 4597507 and on e846d31). The port load has no gate on the fast line, so part of the ringing's rise with the whole block came from those gates. What is left of the rise was not traced.
+The noise bench at tt with the port load prints the figures of the whole block to the digit (gate_line_mhz 227.8 against main's 229.9, vi_source_noise 0.5422) in 11.3 CPU-s. The preset bench gives i_unit_error_pct 0.1283 against 0.1047 on main and 0.1600 with the whole block, with vctrl_error_mv 0.0012 and vc1_error_mv 0.0023 as on main, in 11.2 CPU-s (both on 4597507 and on e846d31). The port load has no gate on the fast line, so part of the ringing's rise with the whole block came from those gates. What is left of the rise was not traced.
