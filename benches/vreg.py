@@ -23,8 +23,8 @@ SETTLE_NS = 160.0
 NOISE_HZ = (1e5, 1e6)
 OFF_VGP = (0.4, 1.2, 0.1)
 
-# Held-VRING ring runs, 20 mV either side of the point. From the third cycle the period is within 0.2%
-# of its settled value, against the 20 mV steps' 15% in frequency
+# Held-VRING ring runs, 20 mV either side of the point, about 15% apart in frequency. The ring started
+# from its op is within 0.15% of its settled period from the third cycle, as the ring bench found
 HELD_STEP_V = 0.02
 HELD_SKIP = 2
 HELD_CYCLES = 3
@@ -208,8 +208,6 @@ def seeded(deck_text, cards):
     """
     circuit, rest = spicerun.circuit_lines(deck_text)
     return "\n".join(circuit + ["* operating point guess"] + cards + rest) + "\n"
-
-
 
 
 # vctrl at 0.45 V, halfway (within 3 mV of vmid at every corner) and vdd - 0.5 V. Every point of this
@@ -498,7 +496,8 @@ def main():
         for band in SETTLE_BANDS:
             control += [f"alter vs_b{bit} dc = {level}" for bit, level in enumerate(bits(band, vdd))]
             control += ["op", f'echo "fig vcf {band} $&v(xreg.vcf) $&i(vsupply)"']
-        text = "\n".join(regulated_circuit(vdd, temp, includes, load, fast=vdd, vctrl=vmid) + control + [".endc", ".end", ""])
+        circuit = regulated_circuit(vdd, temp, includes, load, fast=vdd, vctrl=vmid)
+        text = "\n".join(circuit + control + [".endc", ".end", ""])
         found = {band: (vcf, supply) for band, vcf, supply in
                  re.findall(r"^fig vcf (\d+) (\S+) (\S+)$", spicerun.run(seeded(text, cards), folder, "finals"), re.M)}
         if sorted(found) != sorted(str(band) for band in SETTLE_BANDS):
