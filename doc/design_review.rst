@@ -352,7 +352,7 @@ Review of the delay-locked quadrature line
 Review of the fallback mode as first built
 ------------------------------------------
 
-One fresh reviewer read the specification, the plan and the design notes of the first vreg, the vmode hooks and the logic's vmode, with short transistor runs of its own. The findings are in full in ``doc/notes/review-fallback-mode.md``. vreg and its benches are not on the main line yet, so none of these has a test in CI.
+One fresh reviewer read the specification, the plan and the design notes of the first vreg, the vmode hooks and the logic's vmode, with short transistor runs of its own. The findings are in full in ``doc/notes/review-fallback-mode.md``. The sources of that first vreg never reached the main line, so vreg was designed again with these findings as its requirements (``doc/notes/vreg-design.md``). The fixes below are the second design's, and the figures come from the vreg bench on fe11d16 (schematic of bias, vi, buffer and vreg with the extracted ring).
 
 .. list-table::
    :header-rows: 1
@@ -376,8 +376,8 @@ One fresh reviewer read the specification, the plan and the design notes of the 
    * - 49
      - k moves from 0.042 to 0.159 over corners and vctrl, against 0.12.
      - moderate
-     - Open: refer the k pair's zero to a point that follows vctrl's range.
-     - Pending ``review_vmode_k``.
+     - The k pair is a native pair on its own tails, compared with a reference near 0.85 V that follows neither the diode nor vdd. Within a corner k moves by at most 1.47 times, but over the five corners it runs from 0.071 to 0.161.
+     - vreg_k_ratio at every corner. Pending ``review_vmode_k`` for the spread across corners.
    * - 50
      - The vmode benches as first built add about 18 CPU-minutes before the fit, loop and comparison.
      - serious
@@ -386,30 +386,30 @@ One fresh reviewer read the specification, the plan and the design notes of the 
    * - 51
      - vreg's noise is 16.4 nV/√Hz at 1 MHz and 27.0 at 100 kHz at ss, against about 4; the VRING pair alone gives 9.3.
      - moderate
-     - None within 0.5 mA; the comparison prints the regulator's share.
-     - Pending ``vreg_noise``.
+     - None within 0.5 mA. The second design gives 17.4 to 23.4 nV/√Hz at 1 MHz, 80% of it the main pair's flicker noise at tt, and the comparison prints the regulator's share.
+     - vreg_noise on the vreg bench, pending with its best figure.
    * - 52
      - The regulation rows read band 10 at vmid (51.6° at ss); near 400 MHz the margin is 46.6° and at the bottom of the range 39.4°.
      - minor
-     - Open: read the rows at the ends of the locking range.
-     - Pending ``review_vmode_margin_ends``.
+     - The rows take the worse of band 10 at vmid and the point that runs the ring at 400 MHz, with the ring's load from its own held-VRING runs at that point. The margin is 59.1 to 69.6°, and the unity frequency at the 400 MHz point is 16.0 MHz at ff, 125 °C, 1.71 V and 17.3 MHz at ss.
+     - vreg_loop_unity and vreg_loop_margin. vreg_loop_unity is pending at ss.
    * - 53
      - The diode's body on vdd cancels the ring's body term only at DC, because the 10 kHz filter blocks it at 1 MHz.
      - moderate
      - Open: vmode's supply figure at DC and at 1 MHz.
      - Pending ``fallback_mode`` (the comparison).
    * - 54
-     - With en low, vreg's output gate leaks 3.9 to 5.8 µA into vgp at ff, 125 °C, 1.71 V.
+     - With en low, the first vreg's output gate leaks 3.9 to 5.8 µA into vgp at ff, 125 °C, 1.71 V.
      - minor
-     - Open: a longer or stacked off device on the output gate; current-mode figures rerun with vreg on vgp.
-     - Pending ``review_vreg_leak``.
+     - With en low the output switch's inner side is parked on i_ref and the switches are standard-Vt, so vreg drives at most 43 pA into vgp. Every current-mode deck holds vreg's port devices with en low, and the ring, noise and preset figures stay within their benches' numerical noise (``doc/notes/vmode-hooks.md``).
+     - off_leak_ua on the vreg bench, and vring_load on the ring bench.
    * - 55
      - vreg draws 0.514 mA at ff with vctrl at 0.45 V, and vgp reaches 1.386 V in vmode.
      - minor
-     - Open: read the current and vgp over vctrl and the bands.
-     - Pending ``review_vreg_current_ends``.
+     - The current row reads bands 0 and 15 at both ends of vctrl, 0.491 mA at most (ff). With fast high vreg draws 0.543 mA at ff, which no row covers.
+     - vreg_current on the vreg bench. Pending ``vreg_fast_current``.
    * - 56
      - With fast high the band reference follows a band change with about 0.5 µs, so 54 of a 72 mV step is missing after the search's 160 ns wait.
      - serious
-     - Open: a faster tap path while fast is high, or a longer wait in the vmode search.
-     - Pending ``review_vmode_search_settling``.
+     - A buffer with two extra tail units while fast is high drives a 3.2 pF filter capacitor, so the reference is within 0.07 to 0.31 mV 160 ns after a four-band step.
+     - vreg_settle on the vreg bench.
