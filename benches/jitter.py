@@ -266,7 +266,7 @@ def ring_point(data):
     return {"f": frequency, "i_core": i_core, "vring": vring}
 
 
-def kick_schedule(period):
+def kick_schedule(period, spacing=KICK_SPACING):
     """Kicks into the ring node, each eighth one followed by a doubled kick, then kicks from VRING into it.
 
     The node kicks stand for the NMOS, whose channel noise flows from the node to ground, and the
@@ -280,7 +280,7 @@ def kick_schedule(period):
             plan.append(("double", 2 * KICK_CHARGE, k / RING_KICKS))
     plan += [("pair", KICK_CHARGE, k / RING_KICKS) for k in range(RING_KICKS)]
     first = START + 3 * period
-    return [{"time": first + (k * KICK_SPACING + phase) * period, "family": family, "charge": charge}
+    return [{"time": first + (k * spacing + phase) * period, "family": family, "charge": charge}
             for k, (family, charge, phase) in enumerate(plan)]
 
 
@@ -297,10 +297,12 @@ def kick_source(label, plus, minus, kicks):
     return f"{label} {plus} {minus} pwl({' '.join(points)})"
 
 
-def isf_run(folder, vdd, temp, band, vctrl, f_ring):
+def isf_run(folder, vdd, temp, band, vctrl, f_ring, deck=None, spacing=KICK_SPACING, settle=SETTLE_PERIODS):
+    """The kick transient and its sensitivities. deck(body, title), when given, replaces ring_deck at
+    this point, for a ring fed another way, and spacing and settle (periods) suit its slowest node."""
     period = 1.0 / f_ring
-    kicks = kick_schedule(period)
-    stop = kicks[-1]["time"] + (KICK_SPACING + 1) * period
+    kicks = kick_schedule(period, spacing)
+    stop = kicks[-1]["time"] + (spacing + 1) * period
     step = period / ISF_STEPS
     sources = [kick_source("ikick_node", "0", "xring.ring3", [k for k in kicks if k["family"] != "pair"]),
                kick_source("ikick_pair", "vring", "xring.ring3", [k for k in kicks if k["family"] == "pair"])]
@@ -311,19 +313,23 @@ def isf_run(folder, vdd, temp, band, vctrl, f_ring):
         "rusage all",
         f"wrdata isf.txt {vectors}",
         ".endc"])
-    log = spicerun.run(ring_deck(vdd, temp, band, vctrl, body, "ring impulse sensitivity"), folder, "isf")
+    if deck is None:
+        text = ring_deck(vdd, temp, band, vctrl, body, "ring impulse sensitivity")
+    else:
+        text = deck(body, "ring impulse sensitivity")
+    log = spicerun.run(text, folder, "isf")
     data = spicerun.read_wrdata(os.path.join(folder, "isf.txt"), vectors.split())
-    return analyse_isf(data, kicks, period), spicerun.stats(log)
+    return analyse_isf(data, kicks, period, settle), spicerun.stats(log)
 
 
-def analyse_isf(data, kicks, period):
+def analyse_isf(data, kicks, period, settle=SETTLE_PERIODS):
     time = data["time"]
     settled = time >= START
     level = 0.5 * float(np.mean(data["v(vring)"][settled]))
     rises = measure.crossings(time, data["v(tap)"], level, "rise")
     rises = rises[rises >= START]
     times = np.array([kick["time"] for kick in kicks])
-    shifts, phases, residual = phasenoise.kick_shifts(rises, times, SETTLE_PERIODS * period)
+    shifts, phases, residual = phasenoise.kick_shifts(rises, times, settle * period)
 
     def select(family):
         return np.array([k for k, kick in enumerate(kicks) if kick["family"] == family])
@@ -392,6 +398,18 @@ def device_noise(folder, vdd, temp, node_bias, pair_bias):
     return result
 
 
+def ring_phase_noise(freq, f_out, isf, noise):
+    """White and flicker S_phi (rad^2/Hz) of the free-running ring's own devices, all five stages."""
+    node, pair = isf["node"], isf["pair"]
+
+    # The NMOS pulls its noise out of the node, so it sees the node kicks with the sign turned
+    n_white, n_flicker = phasenoise.modulated_phase_noise(freq, f_out, node["phase"], -node["h"],
+                                                          noise["n"]["white"], noise["n"]["flicker"])
+    p_white, p_flicker = phasenoise.modulated_phase_noise(freq, f_out, pair["phase"], pair["h"],
+                                                          noise["p"]["white"], noise["p"]["flicker"])
+    return STAGES * (n_white + p_white), STAGES * (n_flicker + p_flicker)
+
+
 def ring_device_lines(path=stimulus.LEG_SCHEMATIC):
     """Stage 3's NMOS and PMOS lines, copied from the ring's schematic with their nodes replaced.
 
@@ -413,12 +431,9 @@ def ring_device_lines(path=stimulus.LEG_SCHEMATIC):
     return lines
 
 
-def current_path_noise(folder, vdd, temp, loop, vring):
-    """Fractional I_core noise (1/Hz) of bias, and of vi with the source legs, with VRING held.
-
-    Returns freq (Hz), i_core (A), per_vdd (I_core's change per volt of vdd at 1 MHz, A/V), groups
-    (bias and vi_source, each a fractional density on freq) and top (group, device, 1/Hz at 1 MHz).
-    """
+def current_path_circuit(vdd, temp, loop, vring):
+    """Bias, vi and the 4 + band source legs into the core node held at vring by vheld, as deck lines
+    up to the .control block, with a unit AC source on vctrl."""
     bits = band_bits(loop["band"])
     nets = {"vdd": "vdd", "vss": "0", "en": "hi", "fast": "lo", "vmode": "0", "i_vi": "i_vi", "i_cp": "i_cp",
             "i_reg": "i_reg", "vmid": "vmid", "vctrl": "vctrl", "vgp": "vgp", "vcas": "vcas"}
@@ -435,7 +450,7 @@ def current_path_noise(folder, vdd, temp, loop, vring):
     except stimulus.LegError as error:
         raise EstimateError(str(error))
 
-    lines = [
+    return [
         "* current path into the core node held at its operating voltage",
         spicerun.include_lines(),
         stimulus.DRIVER,
@@ -453,6 +468,16 @@ def current_path_noise(folder, vdd, temp, loop, vring):
         "cwire_vgp vgp 0 30f  $ the ring's and the route's estimates",
         f"vheld vring_held 0 {vring:.5f}",
         "hsense out 0 vheld 1",
+    ]
+
+
+def current_path_noise(folder, vdd, temp, loop, vring):
+    """Fractional I_core noise (1/Hz) of bias, and of vi with the source legs, with VRING held.
+
+    Returns freq (Hz), i_core (A), per_vdd (I_core's change per volt of vdd at 1 MHz, A/V), groups
+    (bias and vi_source, each a fractional density on freq) and top (group, device, 1/Hz at 1 MHz).
+    """
+    lines = current_path_circuit(vdd, temp, loop, vring) + [
         ".control", "op", 'echo "fig i_core $&i(vheld)"',
         f"noise v(out) vctrl {NOISE_SWEEP} 1", "setplot previous", "set filetype=ascii",
         "write path_noise.raw",
@@ -595,16 +620,9 @@ def estimate(folder, vdd, temp, loop, path_noise=None):
     noise = device_noise(folder, vdd, temp, node["bias"], pair["bias"])
     freq = noise["freq"]
 
-    # The NMOS pulls its noise out of the node, so it sees the node kicks with the sign turned
-    n_white, n_flicker = phasenoise.modulated_phase_noise(freq, f_out, node["phase"], -node["h"],
-                                                          noise["n"]["white"], noise["n"]["flicker"])
-    p_white, p_flicker = phasenoise.modulated_phase_noise(freq, f_out, pair["phase"], pair["h"],
-                                                          noise["p"]["white"], noise["p"]["flicker"])
     error = np.abs(phasenoise.transfers(freq, loop)["vco"]) ** 2
-    spectra = {
-        "ring_white": STAGES * (n_white + p_white) * error,
-        "ring_flicker": STAGES * (n_flicker + p_flicker) * error,
-    }
+    white, flicker = ring_phase_noise(freq, f_out, isf, noise)
+    spectra = {"ring_white": white * error, "ring_flicker": flicker * error}
 
     # current path
     path = check_path_noise((path_noise or current_path_noise)(folder, vdd, temp, loop, op["vring"]))
@@ -682,13 +700,18 @@ def estimate(folder, vdd, temp, loop, path_noise=None):
             "path_top": path["top"]}
 
 
-def save_spectra(path, result, corner, run):
+def save_spectra(path, result, corner, run, loop=None):
+    """Write the spectra and figures as JSON, with the loop they went through when given. Returns the record."""
     record = {"corner": corner, "run": run, "f_low": F_LOW, "f_high": F_HIGH,
               "freq": [float(f) for f in result["freq"]],
               "spectra": {name: [float(v) for v in values] for name, values in result["spectra"].items()},
               "figures": result["figures"]}
+    if loop is not None:
+        record["loop"] = {key: (int(value) if key in ("n", "band", "icp_code") else float(value))
+                          for key, value in loop.items()}
     with open(path, "w") as handle:
         json.dump(record, handle)
+    return record
 
 
 def report(result):

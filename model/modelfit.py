@@ -638,6 +638,37 @@ def shared_fit(kind, values, make, folder=None):
         return data
 
 
+def shared_publish(kind, values, record, folder=None):
+    """Leave record for any later bench process that asks shared_record for the same kind, values,
+    netlists and sources. Nothing is left outside signoff."""
+    key = shared_key(kind, values)
+    if key is None:
+        return None
+    folder = Path(folder or SHARED_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = folder / f"{kind}_{key}.json"
+    partial = result.with_suffix(".part")
+    with open(partial, "w") as handle:
+        json.dump(record, handle)
+    os.replace(partial, result)
+    return result
+
+
+def shared_record(kind, values, folder=None):
+    """The record that shared_publish left for this kind, values, netlists and sources, or None."""
+    key = shared_key(kind, values)
+    if key is None:
+        return None
+    result = Path(folder or SHARED_FOLDER) / f"{kind}_{key}.json"
+    if not result.is_file():
+        return None
+    try:
+        with open(result) as handle:
+            return json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise FitError(f"cannot read the shared record {result}: {error}")
+
+
 def save_fit(folder, data):
     with open(Path(folder) / "fit.json", "w") as handle:
         json.dump(data, handle, indent=1)
@@ -1261,7 +1292,10 @@ def jitter_figures(folder, fit, points):
     except jitter.EstimateError as error:
         raise spicerun.SimulationError(f"jitter estimate: {error}")
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    jitter.save_spectra(Path(folder) / "phase_noise.json", result, corner, f"model bench at {corner}")
+    record = jitter.save_spectra(Path(folder) / "phase_noise.json", result, corner, f"model bench at {corner}", loop)
+
+    # the mode comparison takes the current mode's estimate from here rather than run it again
+    shared_publish("estimate", (fit.vdd, float(fit.data["temp"]), corner), record)
     return result["figures"]
 
 
