@@ -56,6 +56,15 @@ def _at(freq, density, f):
     return float(math.exp(math.log(d1) + math.log(d2 / d1) * math.log(f / f1) / math.log(f2 / f1)))
 
 
+def density_at(freq, density, f):
+    """A sampled density at f, interpolated on log scales; f must lie on the grid's span."""
+    freq, density = spectrum(freq, density)
+    f = _number(f, "frequency")
+    if not freq[0] <= f <= freq[-1]:
+        raise NoiseError(f"{f:g} Hz is outside the spectrum ({freq[0]:g} to {freq[-1]:g} Hz)")
+    return _at(freq, density, f)
+
+
 def integrate(freq, density, f_low, f_high):
     """Integral of a sampled one-sided density from f_low to f_high."""
     freq, density = spectrum(freq, density)

@@ -927,15 +927,18 @@ def build_logic(folder):
     return Path(shared)
 
 
-def logic_icp_code(band, divide, path=ROOT / "rtl" / "pll_icp_table.sv"):
-    """The pump code that the logic's table gives for a band and N."""
+def logic_icp_code(band, divide, path=ROOT / "rtl" / "pll_icp_table.sv", vmode=False):
+    """The pump code that the logic's table gives for a band and N, in the current mode or in vmode."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise FitError(f"cannot read the logic's pump table: {error}")
     found = re.findall(r"\{4'd(\d+),\s*3'd(\d+)\}\s*:\s*icp\s*=\s*4'd(\d+)", text)
     # the current-mode case comes first, the vmode case after it
-    table = {(int(b), int(n)): int(code) for b, n, code in found[:128]}
+    if vmode and len(found) != 256:
+        raise FitError(f"{path}: {len(found)} entries in the pump table, so it has no vmode half")
+    half = found[128:] if vmode else found[:128]
+    table = {(int(b), int(n)): int(code) for b, n, code in half}
     if len(table) != 128 or len(found) not in (128, 256):
         raise FitError(f"{path}: {len(found)} entries in the pump table, need 128 for each mode")
     return table[(band, divide - 8)]
