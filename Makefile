@@ -9,10 +9,11 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS = build/signoff/pll.sim.loop/spec
 MODEL_RUN = build/signoff/pll.sim.model
 TUNING_RUN = build/signoff/pll.sim.tuning
+COMPARE_RUN = build/signoff/pll_studies.sim.compare
 # the commit that a run is made at, taken before it starts, for its plots
 STAMP = commit=$$($(PYTHON) tools/run_stamp.py)
 
-.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise cold-start tuning datasheet-plots cosim gds layout-image crossings flow ring-noise
+.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise cold-start tuning datasheet-plots cosim gds layout-image crossings flow ring-noise compare
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -75,6 +76,12 @@ datasheet-plots: setup gds
 ring-noise: setup gds
 	RING_NOISE_BAND=$(BAND) RING_NOISE_VCTRL=$(VCTRL) RING_NOISE_PERIODS=$(PERIODS) \
 	  signoff sim $(CONFIG) ring_noise --corner tt
+
+# the current feed against vmode at tt and ss, and doc/img/mode_phase_noise.png (doc/notes/mode-comparison.md)
+compare: setup gds
+	$(STAMP) && signoff sim studies/pll.toml compare --corner tt,ss && \
+	$(PYTHON) benches/mode_noise_plot.py $(COMPARE_RUN) doc/img/mode_phase_noise.png --corners tt ss \
+	  --target "make $@" --commit $$commit
 
 # logic and bring-up code as build/cosim/pll_cosim.so, then the harness smoke run
 cosim:

@@ -296,3 +296,15 @@ def test_record_holds_both_modes_for_the_plot():
     found = json.loads(json.dumps(compare.record("ss", {"current": mode, "vmode": mode}, {"x": 1.0})))
     assert found["corner"] == "ss" and sorted(found["modes"]) == ["current", "vmode"]
     assert len(found["modes"]["vmode"]["spectra"]["bias"]) == FREQ.size
+
+
+def test_compare_bench_holds_the_model_bench_cells_so_it_can_take_its_estimate():
+    import tomllib
+    from pathlib import Path
+
+    root = Path(compare.__file__).resolve().parent.parent
+    benches = {}
+    for config in ("signoff/pll.toml", "studies/pll.toml"):
+        with open(root / config, "rb") as handle:
+            benches |= {bench["name"]: bench for bench in tomllib.load(handle).get("bench", [])}
+    assert sorted(benches["compare"]["cell"]) == sorted(benches["model"]["cell"])
