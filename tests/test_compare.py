@@ -308,3 +308,20 @@ def test_compare_bench_holds_the_model_bench_cells_so_it_can_take_its_estimate()
         with open(root / config, "rb") as handle:
             benches |= {bench["name"]: bench for bench in tomllib.load(handle).get("bench", [])}
     assert sorted(benches["compare"]["cell"]) == sorted(benches["model"]["cell"])
+
+
+def test_model_bench_leaves_its_estimate_for_the_comparison(tmp_path, monkeypatch, netlist):
+    from types import SimpleNamespace
+
+    netlist(["bias"])
+    monkeypatch.setattr(modelfit, "SHARED_FOLDER", tmp_path / "shared")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    result = {"freq": FREQ, "spectra": {"bias": np.ones(FREQ.size)}, "figures": {"rj_ps": 5.9}}
+    monkeypatch.setattr(jitter, "estimate", lambda folder, vdd, temp, loop: result)
+    fit = SimpleNamespace(vdd=1.71, data={"temp": 125}, r=24e3, c1=20e-12, c2=0.5e-12, reset=272e-12)
+    points = {15: {"band": 12, "vctrl": 0.88, "kvco": 450e6, "icp": 21e-6, "icp_code": 7}}
+    assert modelfit.jitter_figures(tmp_path, fit, points) == {"rj_ps": 5.9}
+    found = modelfit.shared_record("estimate", (1.71, 125.0, "ss"))
+    assert found["loop"]["band"] == 12 and found["loop"]["kvco_hz_per_v"] == pytest.approx(450e6)
+    assert found["figures"]["rj_ps"] == 5.9 and found["corner"] == "ss"
+    assert modelfit.shared_record("estimate", (1.71, 125.0, "tt")) is None
