@@ -62,8 +62,11 @@ RING_NODE_CAP = "1p"
 CLK_DIV_LOAD = jitter.CLK_DIV_LOAD
 OPTIONS = jitter.OPTIONS
 
-# vmode feed groups by instance; vreg's ladder devices by name
-LADDER_DEVICE = re.compile(r"\.xreg\.x?(m|r)?(lad|dio|ref|tap|cf|rf)", re.I)
+# vreg's reference by device label: its bias lines, the diode and ladder, the tap tree, the buffer and
+# filter, and the k reference. Every other device of vreg counts as the OTA.
+LADDER_DEVICE = re.compile(r"x(mi_\w+|min|mcopy(_sw)?|mnb(_off)?|mpb(_feed|_off)?|mref_\d+|md|rtop|rl\d+|mlad_\d+"
+                           r"|ms\d+_\d+_[hl][np]|mbuf_\w+|cbuf|rf\d+|cf|mfast_[np]|mkref_\w+|mkd|rk|mksink|rkf\d+|ck)",
+                           re.I)
 
 CURRENT_SOURCES = ("ring_flicker", "ring_white", "bias", "vi_source", "pump", "resistor")
 VMODE_SOURCES = ("ring_flicker", "ring_white", "bias", "vi_source", "regulator", "ladder", "pump", "resistor")
@@ -234,7 +237,12 @@ def ring_runs(folder, vdd, temp, feed, points, name, f_guess=F_OUT, steps=SENSE_
             control.append(f"alter iheld dc={moves.get('current', held[1]):.6e}")
         control += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}_{label}.txt {vectors}", "destroy all"]
     control += ["rusage all", ".endc"]
-    spicerun.run(deck(vdd, temp, feed, "\n".join(control), f"ring runs {name}", subckts), folder, name)
+    text = deck(vdd, temp, feed, "\n".join(control), f"ring runs {name}", subckts)
+
+    # Every op after an alter starts cold, so a deck of several runs starts them from nodesets
+    if len(points) > 1:
+        text = spicerun.with_nodesets(text, folder, name + "_op")
+    spicerun.run(text, folder, name)
 
     results = {}
     for label in points:
@@ -594,7 +602,8 @@ def feed_group(name):
     if ".xbias." in dotted:
         return "bias"
     if ".xreg." in dotted:
-        return "ladder" if LADDER_DEVICE.search(dotted) else "regulator"
+        label = dotted.split(".xreg.", 1)[1].split(".")[0]
+        return "ladder" if LADDER_DEVICE.fullmatch(label) else "regulator"
     if ".xvi." in dotted or ".xleg" in dotted:
         return "vi_source"
     raise CompareError(f"device {name} of the vmode feed belongs to no group")

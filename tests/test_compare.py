@@ -169,19 +169,24 @@ def test_feed_groups_by_instance_and_ladder_name():
     assert compare.feed_group("m.xbias.xmn1.msky130_fd_pr__nfet_01v8") == "bias"
     assert compare.feed_group("m.xleg3.xmsrc.msky130_fd_pr__pfet_01v8_lvt") == "vi_source"
     assert compare.feed_group("m.xvi.xmref.msky130_fd_pr__pfet_01v8") == "vi_source"
-    assert compare.feed_group("r.xreg.xrlad3.rbody") == "ladder"
-    assert compare.feed_group("m.xreg.xmin1.msky130_fd_pr__nfet_01v8") == "regulator"
+    assert compare.feed_group("r.xreg.xrl3.rbody") == "ladder"
+    assert compare.feed_group("m.xreg.xmref_2.msky130_fd_pr__pfet_01v8_lvt") == "ladder"
+    assert compare.feed_group("m.xreg.xms2_1_hn.msky130_fd_pr__nfet_01v8") == "ladder"
+    assert compare.feed_group("r.xreg.xrkf3.rbody") == "ladder"
+    assert compare.feed_group("r.xreg.xrkd.rbody") == "regulator"
+    assert compare.feed_group("m.xreg.xm1a.msky130_fd_pr__nfet_01v8") == "regulator"
+    assert compare.feed_group("m.xreg.xmnb2.msky130_fd_pr__nfet_01v8") == "regulator"
     with pytest.raises(CompareError, match="no group"):
         compare.feed_group("m.xcp.xmup.msky130_fd_pr__pfet_01v8")
 
 
 def test_group_noise_sums_and_needs_every_group():
     devices = {name: {"total": np.array([value]), "flicker": np.zeros(1)} for name, value in (
-        ("m.xbias.xm1.x", 1.0), ("m.xreg.xmin1.x", 2.0), ("m.xreg.xmin2.x", 3.0), ("r.xreg.xrlad1.rbody", 4.0),
+        ("m.xbias.xm1.x", 1.0), ("m.xreg.xm1a.x", 2.0), ("m.xreg.xm1b.x", 3.0), ("r.xreg.xrl1.rbody", 4.0),
         ("m.xleg0.xmsrc.x", 5.0))}
     groups = compare.group_noise(devices)
     assert groups["regulator"] == pytest.approx([5.0]) and groups["ladder"] == pytest.approx([4.0])
-    del devices["r.xreg.xrlad1.rbody"]
+    del devices["r.xreg.xrl1.rbody"]
     with pytest.raises(CompareError, match="ladder"):
         compare.group_noise(devices)
 
