@@ -53,9 +53,18 @@ SEARCH_SLOWEST = 250e6
 SEARCH_FASTEST = 2.3e9
 
 # VRING sits on vreg's decoupling capacitor behind the regulation loop, whose answer to a kick lasts some
-# tens of ns, so the vmode kicks are spaced further apart than the current mode's and settle longer.
-VMODE_KICK_SPACING = 24
-VMODE_KICK_SETTLE = 18
+# 40 ns, so the vmode kicks are spaced further apart than the current mode's and settle longer. Half as
+# many points of the cycle keep the run near 100,000 time points.
+VMODE_KICK_SPACING = 34
+VMODE_KICK_SETTLE = 28
+VMODE_KICK_PHASES = 16
+
+# A regulated ring started from its operating point takes some 80 ns to settle within 0.1%, because the
+# metastable ring of the operating point draws another current than the running one; 60 ns leaves about
+# 0.4%, which a band count can't see. Started with VRING and vgp at a nearby run's values it settles
+# within a few cycles.
+VMODE_START = 60e-9
+VMODE_IC_START = 30e-9
 
 # the ring's own node capacitance on VRING, an estimate from the extraction (about 0.7 to 1.3 pF)
 RING_NODE_CAP = "1p"
@@ -171,7 +180,7 @@ def deck(vdd, temp, feed, body, title, subckts=None):
         "cload_clk_out clk_out 0 100f",
         f"cload_clk_div clk_div 0 {CLK_DIV_LOAD}  $ the first divider cell's clock gates",
         "cwire_vgp vgp 0 10f",
-        ".ic v(xring.ring1)=0",
+        ".ic v(xring.ring1)=0" + "".join(f" v({node})={value:.5f}" for node, value in feed.get("start", {}).items()),
         OPTIONS,
         body,
         ".end",
@@ -187,20 +196,21 @@ def cycle_mean(time, rises, values):
     return float((np.interp(rises[-1], time, charge) - np.interp(rises[0], time, charge)) / (rises[-1] - rises[0]))
 
 
-def run_figures(data, held=False):
-    """Frequency, VRING, I_core, the supply current and the held node's current over whole cycles."""
+def run_figures(data, held=False, start=START):
+    """Frequency, VRING, vgp, I_core, the supply current and the held node's current over whole cycles after start."""
     time = measure._vector(data["time"], "time", 2)
-    settled = time >= START
+    settled = time >= start
     if np.count_nonzero(settled) < 2:
-        raise CompareError(f"the run ends before {START:g} s")
+        raise CompareError(f"the run ends before {start:g} s")
     level = 0.5 * float(np.mean(data["v(vring)"][settled]))
     rises = measure.crossings(time, data["v(tap)"], level, "rise")
-    rises = rises[rises >= START]
+    rises = rises[rises >= start]
     if rises.size < 5:
-        raise CompareError(f"only {rises.size} ring cycles after {START:g} s")
+        raise CompareError(f"only {rises.size} ring cycles after {start:g} s")
     result = {
         "f": (rises.size - 1) / (rises[-1] - rises[0]),
         "vring": cycle_mean(time, rises, data["v(vring)"]),
+        "vgp": cycle_mean(time, rises, data["v(vgp)"]),
         "i_core": cycle_mean(time, rises, data["i(vcore)"]),
         "i_supply": -cycle_mean(time, rises, data["i(vdd)"]),
         "cycles": int(rises.size - 1),
@@ -218,9 +228,10 @@ def ring_runs(folder, vdd, temp, feed, points, name, f_guess=F_OUT, steps=SENSE_
     vring (the held VRING) and current (the held current)."""
     held = feed.get("held")
     holds_vring = held is not None and held[0] == "vring"
+    start = run_start(feed)
     step = 1.0 / (f_guess * steps)
-    stop = START + (cycles + 3) * 1.1 / f_guess
-    vectors = "v(tap) v(vring) i(vcore) i(vdd)" + (" i(vheld)" if holds_vring else "")
+    stop = start + (cycles + 3) * 1.1 / f_guess
+    vectors = "v(tap) v(vring) v(vgp) i(vcore) i(vdd)" + (" i(vheld)" if holds_vring else "")
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for label, moves in points.items():
         unknown = set(moves) - {"vdd", "vctrl", "vring", "current"}
@@ -247,8 +258,15 @@ def ring_runs(folder, vdd, temp, feed, points, name, f_guess=F_OUT, steps=SENSE_
     results = {}
     for label in points:
         data = spicerun.read_wrdata(os.path.join(folder, f"{name}_{label}.txt"), vectors.split())
-        results[label] = run_figures(data, holds_vring)
+        results[label] = run_figures(data, holds_vring, start)
     return results
+
+
+def run_start(feed):
+    """Where a run's measurement starts: late for a regulated ring started from its operating point."""
+    if feed["mode"] != "voltage" or feed.get("held") is not None:
+        return START
+    return VMODE_IC_START if feed.get("start") else VMODE_START
 
 
 def secant(evaluate, start, slope, target, bounds, runs=SEARCH_RUNS, tolerance=SEARCH_TOLERANCE):
@@ -479,11 +497,11 @@ def held_point(folder, vdd, temp, corner, subckts):
 
 
 def ring_terms(folder, vdd, temp, feed, f_ring, spacing=jitter.KICK_SPACING, settle=jitter.SETTLE_PERIODS,
-               subckts=None):
+               phases=jitter.RING_KICKS, subckts=None):
     """Free-running white and flicker S_phi of the ring's devices, from kicks and frozen devices in this feed."""
     isf, stats = jitter.isf_run(str(folder), vdd, temp, feed["band"], feed["vctrl"], f_ring,
                                 deck=lambda body, title: deck(vdd, temp, feed, body, title, subckts),
-                                spacing=spacing, settle=settle)
+                                spacing=spacing, settle=settle, phases=phases)
     noise = jitter.device_noise(str(folder), vdd, temp, isf["node"]["bias"], isf["pair"]["bias"])
     white, flicker = jitter.ring_phase_noise(noise["freq"], F_OUT, isf, noise)
     node_dc, _ = phasenoise.isf_stats(isf["node"]["phase"], isf["node"]["h"])
@@ -531,27 +549,32 @@ def sized_run(folder, vdd, temp, feed, name, guess, subckts):
 def vmode_lock(folder, vdd, temp, subckts):
     """vreg's band from the logic's search at vmid for N = 15, and vctrl for 750 MHz in it."""
     vmid = bias_vmid(folder, vdd, temp, subckts)
-    known = {}
+    known, runs_at_vmid = {}, {}
 
     def at_vmid(band):
         if band not in known:
             feed = {"mode": "voltage", "band": band, "vctrl": vmid}
             run = sized_run(folder, vdd, temp, feed, f"search_band{band}", guess_frequency(known, band), subckts)
             known[band] = run["f"]
+            runs_at_vmid[band] = run
             progress(f"vmode band {band} at vmid: {run['f'] / 1e6:.1f} MHz")
         return known[band]
 
     band = modelfit.search_path(DIVIDE - 8, at_vmid)
+    runs = {vmid: runs_at_vmid[band]}
 
     def frequency(vctrl, attempt):
-        feed = {"mode": "voltage", "band": band, "vctrl": vctrl}
-        run = sized_run(folder, vdd, temp, feed, f"vctrl_search{attempt}", F_OUT, subckts)
-        progress(f"vmode band {band}, vctrl {vctrl:.4f} V: {run['f'] / 1e6:.2f} MHz")
-        return run["f"]
+        nearest_run = runs[min(runs, key=lambda known_vctrl: abs(known_vctrl - vctrl))]
+        feed = {"mode": "voltage", "band": band, "vctrl": vctrl,
+                "start": {"vring": nearest_run["vring"], "vgp": nearest_run["vgp"]}}
+        runs[vctrl] = sized_run(folder, vdd, temp, feed, f"vctrl_search{attempt}", F_OUT, subckts)
+        progress(f"vmode band {band}, vctrl {vctrl:.4f} V: {runs[vctrl]['f'] / 1e6:.2f} MHz")
+        return runs[vctrl]["f"]
 
     start = vmid + (F_OUT - known[band]) / VMODE_KVCO_HZ_PER_V
     vctrl, _ = secant(frequency, start, VMODE_KVCO_HZ_PER_V, F_OUT, (modelfit.VCTRL_LOW, vdd - modelfit.HEADROOM))
-    return {"band": band, "vctrl": vctrl, "vmid": vmid, "at_vmid": known}
+    return {"band": band, "vctrl": vctrl, "vmid": vmid, "at_vmid": known,
+            "start": {"vring": runs[vctrl]["vring"], "vgp": runs[vctrl]["vgp"]}}
 
 
 def feed_circuit(vdd, temp, band, vctrl, load, subckts):
@@ -648,7 +671,7 @@ def vmode_loop(cmode_loop, point, kvco, blocks):
 def voltage_mode(folder, vdd, temp, cmode, held, subckts):
     folder.mkdir(parents=True, exist_ok=True)
     point = vmode_lock(folder, vdd, temp, subckts)
-    feed = {"mode": "voltage", "band": point["band"], "vctrl": point["vctrl"]}
+    feed = {"mode": "voltage", "band": point["band"], "vctrl": point["vctrl"], "start": point["start"]}
     points = {"op": {}, "vctrl_low": {"vctrl": point["vctrl"] - VCTRL_STEP},
               "vctrl_high": {"vctrl": point["vctrl"] + VCTRL_STEP},
               "vdd_low": {"vdd": vdd - VDD_STEP}, "vdd_high": {"vdd": vdd + VDD_STEP}}
@@ -662,7 +685,8 @@ def voltage_mode(folder, vdd, temp, cmode, held, subckts):
     loop = vmode_loop(cmode["loop"], point, kvco, blocks)
 
     # ring devices with VRING regulated and decoupled
-    terms = ring_terms(folder, vdd, temp, feed, op["f"], VMODE_KICK_SPACING, VMODE_KICK_SETTLE, subckts)
+    terms = ring_terms(folder, vdd, temp, dict(feed, start={"vring": op["vring"], "vgp": op["vgp"]}), op["f"],
+                       VMODE_KICK_SPACING, VMODE_KICK_SETTLE, VMODE_KICK_PHASES, subckts)
     progress("vmode: kicks and frozen devices")
     freq = terms["freq"]
 

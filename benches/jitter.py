@@ -266,19 +266,19 @@ def ring_point(data):
     return {"f": frequency, "i_core": i_core, "vring": vring}
 
 
-def kick_schedule(period, spacing=KICK_SPACING):
+def kick_schedule(period, spacing=KICK_SPACING, phases=RING_KICKS):
     """Kicks into the ring node, each eighth one followed by a doubled kick, then kicks from VRING into it.
 
     The node kicks stand for the NMOS, whose channel noise flows from the node to ground, and the
     pair kicks for the PMOS, whose channel noise moves charge from VRING into the node.
     """
     plan = []
-    for k in range(RING_KICKS):
-        plan.append(("node", KICK_CHARGE, k / RING_KICKS))
+    for k in range(phases):
+        plan.append(("node", KICK_CHARGE, k / phases))
         # a doubled kick right after its single partner, at the same point of the cycle
         if k % DOUBLE_EVERY == 0:
-            plan.append(("double", 2 * KICK_CHARGE, k / RING_KICKS))
-    plan += [("pair", KICK_CHARGE, k / RING_KICKS) for k in range(RING_KICKS)]
+            plan.append(("double", 2 * KICK_CHARGE, k / phases))
+    plan += [("pair", KICK_CHARGE, k / phases) for k in range(phases)]
     first = START + 3 * period
     return [{"time": first + (k * spacing + phase) * period, "family": family, "charge": charge}
             for k, (family, charge, phase) in enumerate(plan)]
@@ -297,11 +297,12 @@ def kick_source(label, plus, minus, kicks):
     return f"{label} {plus} {minus} pwl({' '.join(points)})"
 
 
-def isf_run(folder, vdd, temp, band, vctrl, f_ring, deck=None, spacing=KICK_SPACING, settle=SETTLE_PERIODS):
+def isf_run(folder, vdd, temp, band, vctrl, f_ring, deck=None, spacing=KICK_SPACING, settle=SETTLE_PERIODS,
+            phases=RING_KICKS):
     """The kick transient and its sensitivities. deck(body, title), when given, replaces ring_deck at
     this point, for a ring fed another way, and spacing and settle (periods) suit its slowest node."""
     period = 1.0 / f_ring
-    kicks = kick_schedule(period, spacing)
+    kicks = kick_schedule(period, spacing, phases)
     stop = kicks[-1]["time"] + (spacing + 1) * period
     step = period / ISF_STEPS
     sources = [kick_source("ikick_node", "0", "xring.ring3", [k for k in kicks if k["family"] != "pair"]),

@@ -55,7 +55,7 @@ def test_guess_frequency_follows_a_line_through_the_nearest_bands():
 def square_run(frequency, vring=1.08, i_core=1.1e-3, i_supply=2.2e-3, i_held=None, stop=60e-9):
     time = np.arange(0, stop, 1e-12)
     tap = np.where(np.sin(2 * np.pi * frequency * time) > 0, 1.2, 0.0)
-    data = {"time": time, "v(tap)": tap, "v(vring)": np.full(time.size, vring),
+    data = {"time": time, "v(tap)": tap, "v(vring)": np.full(time.size, vring), "v(vgp)": np.full(time.size, 0.9),
             "i(vcore)": np.full(time.size, i_core), "i(vdd)": np.full(time.size, -i_supply)}
     if i_held is not None:
         data["i(vheld)"] = np.full(time.size, -i_held)
