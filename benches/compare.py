@@ -622,7 +622,10 @@ def feed_circuit(vdd, temp, band, vctrl, load, subckts):
 def feed_group(name):
     """vmode feed group of a device in the noise tree."""
     dotted = f".{name}"
-    if ".xbias." in dotted:
+    if ".xd_" in dotted:
+        return "drivers"
+    # the pump's input diode stands on the bias's i_cp sink
+    if ".xbias." in dotted or ".xmcp_load." in dotted:
         return "bias"
     if ".xreg." in dotted:
         label = dotted.split(".xreg.", 1)[1].split(".")[0]
@@ -633,7 +636,11 @@ def feed_group(name):
 
 
 def group_noise(devices):
-    """Noise power of the vmode feed at VRING (V^2/Hz) by group; every group must have a device."""
+    """Noise power of the vmode feed at VRING (V^2/Hz) by group; every group must have a device.
+
+    The bench's logic drivers hold vreg's and vi's control pins and are not part of the feed, so they
+    are left out, and they fail the run if they reach a thousandth of the rest anywhere.
+    """
     groups = {}
     for name, device in devices.items():
         group = feed_group(name)
@@ -641,6 +648,9 @@ def group_noise(devices):
     missing = [group for group in ("bias", "regulator", "ladder", "vi_source") if group not in groups]
     if missing:
         raise CompareError(f"no device of the vmode feed falls in {', '.join(missing)}")
+    drivers = groups.pop("drivers", 0.0)
+    if np.any(drivers > 1e-3 * sum(groups.values())):
+        raise CompareError("the bench's logic drivers reach VRING with noise of their own")
     return groups
 
 

@@ -176,6 +176,7 @@ def test_feed_groups_by_instance_and_ladder_name():
     assert compare.feed_group("r.xreg.xrkd.rbody") == "regulator"
     assert compare.feed_group("m.xreg.xm1a.msky130_fd_pr__nfet_01v8") == "regulator"
     assert compare.feed_group("m.xreg.xmnb2.msky130_fd_pr__nfet_01v8") == "regulator"
+    assert compare.feed_group("m.xd_hi.xn1.msky130_fd_pr__nfet_01v8") == "drivers"
     with pytest.raises(CompareError, match="no group"):
         compare.feed_group("m.xcp.xmup.msky130_fd_pr__pfet_01v8")
 
@@ -186,6 +187,12 @@ def test_group_noise_sums_and_needs_every_group():
         ("m.xleg0.xmsrc.x", 5.0))}
     groups = compare.group_noise(devices)
     assert groups["regulator"] == pytest.approx([5.0]) and groups["ladder"] == pytest.approx([4.0])
+    devices["m.xd_hi.xn1.x"] = {"total": np.array([1e-3]), "flicker": np.zeros(1)}
+    assert sorted(compare.group_noise(devices)) == ["bias", "ladder", "regulator", "vi_source"]
+    devices["m.xd_hi.xn1.x"]["total"] = np.array([1.0])
+    with pytest.raises(CompareError, match="drivers"):
+        compare.group_noise(devices)
+    del devices["m.xd_hi.xn1.x"]
     del devices["r.xreg.xrl1.rbody"]
     with pytest.raises(CompareError, match="ladder"):
         compare.group_noise(devices)
