@@ -79,7 +79,7 @@ ring-noise: setup gds
 
 # the current feed against vmode at tt and ss, and doc/img/mode_phase_noise.png (doc/notes/mode-comparison.md)
 compare: setup gds
-	$(STAMP) && signoff sim studies/pll.toml compare --corner tt,ss && \
+	$(STAMP) && signoff sim -j 2 studies/pll.toml compare --corner tt,ss && \
 	$(PYTHON) benches/mode_noise_plot.py $(COMPARE_RUN) doc/img/mode_phase_noise.png --corners tt ss \
 	  --target "make $@" --commit $$commit
 
