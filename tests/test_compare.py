@@ -337,3 +337,40 @@ def test_model_bench_leaves_its_estimate_for_the_comparison(tmp_path, monkeypatc
     assert found["loop"]["band"] == 12 and found["loop"]["kvco_hz_per_v"] == pytest.approx(450e6)
     assert found["figures"]["rj_ps"] == 5.9 and found["corner"] == "ss"
     assert modelfit.shared_record("estimate", (1.71, 125.0, "tt")) is None
+
+
+def test_voltage_mode_assembles_its_figures_from_the_runs(tmp_path, monkeypatch):
+    def run(f, vring=1.03, i_core=1.0e-3):
+        return {"f": f, "vring": vring, "vgp": 0.97, "i_core": i_core, "i_supply": 2.0e-3, "cycles": 20}
+
+    runs = {"op": run(750e6), "vctrl_low": run(745e6), "vctrl_high": run(756e6),
+            "vdd_low": run(751.5e6), "vdd_high": run(748.5e6)}
+    monkeypatch.setattr(compare, "vmode_lock", lambda *a: {"band": 13, "vctrl": 0.86, "vmid": 0.83,
+                                                          "start": {"vring": 1.03, "vgp": 0.97}})
+    monkeypatch.setattr(compare, "ring_runs", lambda *a, **k: runs)
+    monkeypatch.setattr(modelfit, "shared_fit", lambda *a: {"icp_a": [20e-6 + 1e-6 * k for k in range(16)]})
+    monkeypatch.setattr(modelfit, "logic_icp_code", lambda band, divide, vmode=False: 5 if vmode else 6)
+    white = np.full(FREQ.size, 1e-3) / FREQ ** 2
+    monkeypatch.setattr(compare, "ring_terms", lambda *a, **k: {
+        "freq": FREQ, "ring_white": white, "ring_flicker": white, "isf_vring_dc": -20.0, "linearity": 1.01,
+        "residual_ps": 0.02, "steps": 100000})
+    groups = {name: np.full(FREQ.size, 1e-16) for name in ("bias", "vi_source", "regulator", "ladder")}
+    monkeypatch.setattr(compare, "feed_noise", lambda *a: {
+        "freq": FREQ, "groups": groups, "vring": 1.03, "vgp": 0.97,
+        "supply": {"low": complex(0.1, 0), "ripple": complex(0.01, 0.01)}, "impedance": 0.5})
+    monkeypatch.setattr(jitter, "pump_noise", lambda *a: {"freq": FREQ, "white": np.full(FREQ.size, 1e-22),
+                                                          "flicker": np.zeros(FREQ.size), "i_net": 0.0})
+    held = {"runs": {"op": {"i_held": 1e-3}}, "vring": 1.03, "conductance": 7e-3, "body_current": 1e-4,
+            "kring": 4e9, "body": -0.4}
+    result = compare.voltage_mode(tmp_path, 1.71, 125.0, {"loop": dict(LOOP)}, held, set())
+    figures = result["figures"]
+    assert figures["kvco_mhz_per_v"] == pytest.approx(550.0)
+    assert figures["supply_dc_per_v"] == pytest.approx(math.log(748.5 / 751.5) / 0.02)
+    assert figures["supply_low_per_v"] == pytest.approx(abs(4e9 * 0.1 / 750e6 - 0.4))
+    assert figures["power_mw"] == pytest.approx(3.42)
+    assert figures["vring_noise_1m_nv"] == pytest.approx(20.0)
+    assert result["loop"]["icp_code"] == 5 and result["loop"]["icp_a"] == pytest.approx(25e-6)
+    assert figures["isf_vring_dc_expected_s_per_c"] == pytest.approx(-4e9 * 0.5 / 750e6)
+    # each feed group gives Kring^2 S_v / f^2 free-running
+    assert result["free"]["regulator"] == pytest.approx(16e18 * 1e-16 / FREQ ** 2)
+    assert figures["rj_ps"] > figures["rj_ring_ps"] > 0
