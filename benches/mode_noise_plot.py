@@ -66,7 +66,7 @@ def dbc(density):
 
 
 def plot(records, out, caption):
-    figure, grid = plt.subplots(len(records), 2, figsize=(8.0, 3.1 * len(records)), dpi=80, sharex=True,
+    figure, grid = plt.subplots(len(records), 2, figsize=(8.0, 3.1 * len(records)), dpi=72, sharex=True,
                                 squeeze=False)
     for row, (record, freq) in enumerate(records):
         band = (freq >= record["f_low"] * 0.999) & (freq <= record["f_high"] * 1.001)
