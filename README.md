@@ -3,17 +3,20 @@
 hydrofeed-ring-pll is a clock-multiplying PLL for the PHY of a stacked-memory interface on a SKY130 1.8 V die. It takes a 50 MHz reference and gives 400 to 750 MHz with an integer N from 8 to 15, from −40 to 125 °C. Its five-stage inverter ring is fed by a large-gate-area PMOS current source rather than a regulated voltage. With the core node left free, a slow drift in one device is answered by the opposite drift in every other stage, which lowers the ring's flicker-driven close-in jitter (Grözing and Berroth, "Reduction of CMOS Inverter Ring Oscillator Close-In Phase Noise by Current Mode Instead of Voltage Mode Supply", section II.B).
 
 ```
- ref ──┐      up,upb  ┌────┐ vctrl ┌────┐ vgp ┌──────────────────────┐ vring  ┌────────┐ clk_out
+ ref ──┐      up,upb  ┌────┐ vctrl ┌────┐ vgp ┌──────────────────────┐  tap   ┌────────┐ clk_out
        ├─►[pfd]──────►│ cp ├───┬──►│ vi ├────►│ ring_osc             ├───────►│ buffer ├────────►
- fb ───┘   │  up,dn   └────┘  [lf] └────┘     │ source + DAC + ring  │  tap   └───┬────┘
-  ▲        │ ref_late,fb_late ▲ icp, preset   └──────▲ band─────────┘            │ clk_div
-  │        ▼                  │                      │                           ▼
+ fb ───┘   │  up,dn   └────┘  [lf] └────┘  ┌─►│ source + DAC + ring  │        └───┬────┘
+  ▲        │ ref_late,fb_late ▲ icp,   │   │  └──▲ band──────┬───────┘            │ clk_div
+  │        │                  │ preset │   │vgp  │           │ vring              │
+  │        │                  │        └──►┌┴────┴─┐◄────────┘                    │
+  │        │                  │    vctrl   │ vreg  │ vmode only: VRING regulated  │
+  │        ▼                  │            └───▲───┘ band_reg, vmode              ▼
   │     logic (ref domain): sequencer, band search, icp table, lock ◄── registers ◄── C bring-up
   └──── fb ◄──────────────────────────── [div: 3 × div23] ◄─────────────────────────┘
-              bias: beta multiplier → unit currents for vi and cp, vmid for the preset
+              bias: beta multiplier → unit currents for vi, cp and vreg, vmid for the preset
 ```
 
-The loop is a tri-state PFD, a current-steering charge pump with replica bias, and a second-order passive filter (24 kΩ, 20 pF, 0.5 pF). The filter voltage sets the ring's current through a V-to-I converter, and a 4-bit DAC of extra source legs picks one of 16 bands, so the core current is (4 + band) units. A level-restoring buffer brings the ring to full rail, and three TSPC 2/3 cells divide it back to the reference. Synthesisable logic clocked by the reference brings the loop up, searches the band, sets the pump current from a table over band and N, and watches lock with a count and a phase test. C bring-up code drives it through a small register bus.
+The loop is a tri-state PFD, a current-steering charge pump with replica bias, and a second-order passive filter (24 kΩ, 20 pF, 0.5 pF). The filter voltage sets the ring's current through a V-to-I converter, and a 4-bit DAC of extra source legs picks one of 16 bands, so the core current is (4 + band) units. A level-restoring buffer brings the ring to full rail, and three TSPC 2/3 cells divide it back to the reference. Synthesisable logic clocked by the reference brings the loop up, searches the band, sets the pump current from a table over band and N, and watches lock with a count and a phase test. C bring-up code drives it through a small register bus. In the voltage-fed fallback mode (CTRL.vmode) the VI parks its sinks, every source leg is on, and vreg holds VRING at a reference picked by the band and moved by vctrl, so the same ring and loop run as a conventional regulated ring PLL (`doc/notes/vreg-design.md`).
 
 The datasheet (`doc/datasheet.md`) gives the pins, registers, bring-up sequence, operating conditions and every row with its figure at each corner. The crossings of the specified ranges that no sign-off corner holds are recorded in `doc/crossings.md`, and the release check in `doc/release.md`.
 
