@@ -144,46 +144,75 @@ def run_length(estimate, cycles=CYCLES, slow=1.0, fast=1.0):
     return step, stop
 
 
-def point_commands(name, index, band, vctrl, vdd, step, stop):
-    commands = [f"alter vs_{pin} dc={vdd if (band >> bit) & 1 else 0}"
-                for bit, pin in enumerate(("b0", "b1", "b2", "b3"))]
-    commands += [
-        f"alter vctrl dc={vctrl:.4f}",
+class BandDeck:
+    """The ring bench's own deck, with a point's band and vctrl set by alter.
+
+    Another deck for run_points gives the same members: its circuit (head), the alters of one point,
+    a rough frequency to size the run, the vectors it writes and the figures read from them.
+    """
+
+    columns = COLUMNS
+
+    def key(self, vdd, temp):
+        return (vdd, temp)
+
+    def head(self, vdd, temp, includes):
+        return deck_head(vdd, temp, includes)
+
+    def alters(self, point, vdd):
+        band, vctrl = point
+        commands = [f"alter vs_{pin} dc={vdd if (band >> bit) & 1 else 0}"
+                    for bit, pin in enumerate(("b0", "b1", "b2", "b3"))]
+        return commands + [f"alter vctrl dc={vctrl:.4f}"]
+
+    def expected(self, point, vdd):
+        return expected_frequency(*point, vdd)
+
+    def analyse(self, data, step):
+        return analyse(data, self.columns, step)
+
+
+BAND_DECK = BandDeck()
+
+
+def point_commands(name, index, point, vdd, step, stop, deck=BAND_DECK):
+    return deck.alters(point, vdd) + [
         f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
-        f"wrdata {name}_{index}.txt {' '.join(COLUMNS)}",
+        f"wrdata {name}_{index}.txt {' '.join(deck.columns)}",
         "destroy all",
     ]
-    return commands
 
 
-# Measured over expected frequency, by (vdd, temp), from the first run of this bench process
+# Measured over expected frequency, by the deck's key (vdd and temp for the band deck), from the first
+# run of this bench process
 _speed = {}
 
 
-def simulate(points, lengths, vdd, temp, folder, name, includes):
+def simulate(points, lengths, vdd, temp, folder, name, includes, deck=BAND_DECK):
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, ((band, vctrl), (step, stop)) in enumerate(zip(points, lengths)):
-        control += point_commands(name, index, band, vctrl, vdd, step, stop)
+    for index, (point, (step, stop)) in enumerate(zip(points, lengths)):
+        control += point_commands(name, index, point, vdd, step, stop, deck)
     control += [".endc", ".end"]
-    deck = deck_head(vdd, temp, includes) + OPTIONS + "\n".join(control) + "\n"
-    spicerun.run(spicerun.with_nodesets(deck, folder, name + "_op"), folder, name)
+    text = deck.head(vdd, temp, includes) + OPTIONS + "\n".join(control) + "\n"
+    spicerun.run(spicerun.with_nodesets(text, folder, name + "_op"), folder, name)
 
     results = []
-    columns = COLUMNS
     for index, (step, _) in enumerate(lengths):
-        data = spicerun.read_wrdata(os.path.join(folder, f"{name}_{index}.txt"), columns)
-        results.append(analyse(data, columns, step))
+        data = spicerun.read_wrdata(os.path.join(folder, f"{name}_{index}.txt"), deck.columns)
+        results.append(deck.analyse(data, step))
     return results
 
 
-def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=CYCLES, by_bits=False):
+def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=CYCLES, by_bits=False,
+               deck=BAND_DECK):
     """Start the ring at every (band, vctrl) point, in one deck, and measure at least cycles periods.
 
     The first call at a supply and temperature runs the first point alone and sizes the rest from it.
     With by_bits it runs the first point of the lowest band in PROBE_BANDS alone, then the first
     point of each other probe band sized from it, and sizes the rest from the DAC bits' weights they
     give. A run that counted fewer periods, or took fewer than STEPS_PER_CYCLE steps a period, is
-    rerun once sized from its own frequency.
+    rerun once sized from its own frequency. deck sets the circuit and what a point is, the band
+    deck unless given.
     """
     if includes is None:
         includes = spicerun.include_lines()
@@ -191,31 +220,31 @@ def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=
 
     # The first run, on the rough estimate alone, scales the probes of the other DAC bits (if any),
     # and those size every later run
-    key = (vdd, temp)
+    key = deck.key(vdd, temp)
     results = [None] * len(points)
     if key not in _speed:
         probes = [0]
         if by_bits:
             probes = sorted({next(index for index, point in enumerate(points) if point[0] == band)
                              for band in PROBE_BANDS if any(point[0] == band for point in points)}) or [0]
-        guesses = {index: expected_frequency(*points[index], vdd) for index in probes}
+        guesses = {index: deck.expected(points[index], vdd) for index in probes}
         lead = probes[0]
         results[lead] = simulate([points[lead]], [run_length(guesses[lead], cycles, slow)], vdd, temp, folder,
-                                 name + "_first", includes)[0]
+                                 name + "_first", includes, deck)[0]
         scale = results[lead]["f"] / guesses[lead]
         bits = probes[1:]
         if bits:
             found = simulate([points[index] for index in bits],
                              [run_length(scale * guesses[index], cycles, slow) for index in bits],
-                             vdd, temp, folder, name + "_bits", includes)
+                             vdd, temp, folder, name + "_bits", includes, deck)
             for index, result in zip(bits, found):
                 results[index] = result
         _speed[key] = band_speeds({points[index][0]: results[index]["f"] / guesses[index] for index in probes})
     rest = [index for index, result in enumerate(results) if result is None]
     if rest:
-        lengths = [run_length(_speed[key][points[index][0]] * expected_frequency(*points[index], vdd), cycles, slow)
+        lengths = [run_length(_speed[key][points[index][0]] * deck.expected(points[index], vdd), cycles, slow)
                    for index in rest]
-        found = simulate([points[index] for index in rest], lengths, vdd, temp, folder, name, includes)
+        found = simulate([points[index] for index in rest], lengths, vdd, temp, folder, name, includes, deck)
         for index, result in zip(rest, found):
             results[index] = result
 
@@ -223,7 +252,8 @@ def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=
              if result["cycles"] < cycles or result["steps_per_cycle"] < STEPS_PER_CYCLE]
     if retry:
         lengths = [run_length(results[index]["f"], cycles, 1.2 * slow) for index in retry]
-        again = simulate([points[index] for index in retry], lengths, vdd, temp, folder, name + "_again", includes)
+        again = simulate([points[index] for index in retry], lengths, vdd, temp, folder, name + "_again", includes,
+                         deck)
         for index, result in zip(retry, again):
             if result["cycles"] < cycles or result["steps_per_cycle"] < STEPS_PER_CYCLE:
                 raise measure.MeasureError(f"{name}: band {points[index][0]} at {points[index][1]:.3f} V counted "

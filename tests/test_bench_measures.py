@@ -244,7 +244,7 @@ def fake_simulate(frequency):
     """A stand-in for one deck: every run counts the periods that fit, at the step it was given."""
     calls = []
 
-    def simulate(points, lengths, vdd, temp, folder, name, includes):
+    def simulate(points, lengths, vdd, temp, folder, name, includes, deck=None):
         calls.append((name, list(points), list(lengths)))
         results = []
         for (band, vctrl), (step, stop) in zip(points, lengths):
