@@ -264,7 +264,8 @@ def run_points(points, vdd, temp, folder, name, slow=1.0, includes=None, cycles=
 
 
 def analyse(data, columns, step):
-    """Frequency over the whole periods after SKIP_CYCLES rises, and the means of VRING and vgp over them."""
+    """Frequency over the whole periods after SKIP_CYCLES rises, the means of VRING and vgp over them,
+    and the first and last rise of those periods."""
     time = measure._vector(data["time"], "time", 2)
     tap, vring, supply, vgp = (measure._vector(data[column], column, time.size) for column in columns)
     late = time >= 0.5 * time[-1]
@@ -279,7 +280,8 @@ def analyse(data, columns, step):
     window = (time >= first) & (time <= last)
     return {"f": frequency, "cycles": cycles, "vring": float(np.mean(vring[window])),
             "vgp": float(np.mean(vgp[window])), "vdd": float(np.mean(supply[window])),
-            "steps_per_cycle": 1.0 / (frequency * measure._scalar(step, "time step"))}
+            "steps_per_cycle": 1.0 / (frequency * measure._scalar(step, "time step")),
+            "first": float(first), "last": float(last)}
 
 
 def margin_deck(vdd, temp, vgp, vring, includes):
