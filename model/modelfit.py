@@ -874,8 +874,9 @@ def phase_step(folder, fit, band, v_lock, f_open_hz, ref_lead_s, n, stop_s, max_
 HARNESS_OUTPUTS = ["en_bias", "bias_fast", "en_ring", "en_cp", "preset", "b3", "b2", "b1", "b0",
                    "c3", "c2", "c1", "c0", "n2", "n1", "n0", "lock", "cal_fail", "rst_n",
                    "fw_done", "fw_fail", "lock_seen"]
-# vmode and vreg's band code, left unconnected because no deck models the voltage-fed mode yet
-HARNESS_UNUSED = ["vmode", "r3", "r2", "r1", "r0"]
+# vmode and vreg's band code. A current-mode deck leaves them unconnected, and in a vmode deck the
+# oscillator takes its band from them, as vreg does, while the ring's band pins sit at 15.
+HARNESS_VMODE = ["vmode", "r3", "r2", "r1", "r0"]
 WATCHED = ["rst_n", "lock", "cal_fail", "fw_done", "fw_fail", "lock_seen"]
 CODES = ["b3", "b2", "b1", "b0", "c3", "c2", "c1", "c0"]
 COLD_STOP = 30e-6
@@ -896,28 +897,31 @@ def build_logic(folder):
     return Path(shared)
 
 
-def logic_icp_code(band, divide, path=ROOT / "rtl" / "pll_icp_table.sv"):
-    """The pump code that the logic's table gives for a band and N."""
+def logic_icp_code(band, divide, path=ROOT / "rtl" / "pll_icp_table.sv", vmode=False):
+    """The pump code that the logic's table gives for a band and N, from its vmode half with vmode."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise FitError(f"cannot read the logic's pump table: {error}")
     found = re.findall(r"\{4'd(\d+),\s*3'd(\d+)\}\s*:\s*icp\s*=\s*4'd(\d+)", text)
     # the current-mode case comes first, the vmode case after it
-    table = {(int(b), int(n)): int(code) for b, n, code in found[:128]}
-    if len(table) != 128 or len(found) not in (128, 256):
+    half = found[128:] if vmode else found[:128]
+    table = {(int(b), int(n)): int(code) for b, n, code in half}
+    if len(table) != 128 or len(found) not in ((256,) if vmode else (128, 256)):
         raise FitError(f"{path}: {len(found)} entries in the pump table, need 128 for each mode")
     return table[(band, divide - 8)]
 
 
-def cold_start_deck(fit, osdi, library, divide, scale=1.0, stop=COLD_STOP, save="cold.txt"):
-    """Reset released by the bring-up code, every analog node at 0 V, codes from the logic."""
-    request = {"req3": 0} | dict(zip(["req2", "req1", "req0"], bits(divide - 8, 3)))
+def cold_start_deck(fit, osdi, library, divide, scale=1.0, stop=COLD_STOP, save="cold.txt", vmode=False):
+    """Reset released by the bring-up code, every analog node at 0 V, codes from the logic. With vmode
+    the bring-up code asks for vmode and the oscillator follows vreg's band code."""
+    request = {"req3": int(vmode)} | dict(zip(["req2", "req1", "req0"], bits(divide - 8, 3)))
     constants = "\n".join(f"a{pin} {pin} {'logic_high' if level else 'logic_low'}" for pin, level in request.items())
-    analog = " ".join(f"{pin}_a" for pin in HARNESS_OUTPUTS)
-    digital = " ".join(HARNESS_OUTPUTS)
-    unused = " ".join(HARNESS_UNUSED)
-    watched = " ".join(f"v({pin}_a)" for pin in WATCHED + CODES)
+    bridged = HARNESS_OUTPUTS + (HARNESS_VMODE if vmode else [])
+    analog = " ".join(f"{pin}_a" for pin in bridged)
+    digital = " ".join(bridged)
+    band_pins = " ".join(f"{pin}_a" for pin in (HARNESS_VMODE[1:] if vmode else CODES[:4]))
+    watched = " ".join(f"v({pin}_a)" for pin in WATCHED + CODES + (HARNESS_VMODE if vmode else []))
     high = T_REF / 2 - 50e-12
     return f"""* loop model, cold start under the bring-up code
 vref ref_a 0 pulse(0 {fit.vdd} 10n 50p 50p {high:.4e} {T_REF})
@@ -927,12 +931,12 @@ alate_ref ref ref_late late_ref
 alate_fb fbd fb_late late_fb
 .model late_ref d_buffer(rise_delay={fit.late[0]:.4e} fall_delay={fit.late[0]:.4e})
 .model late_fb d_buffer(rise_delay={fit.late[1]:.4e} fall_delay={fit.late[1]:.4e})
-afirmware [ref fbd up dn ref_late fb_late req3 req2 req1 req0] [{digital} {unused}] pll_logic
+afirmware [ref fbd up dn ref_late fb_late req3 req2 req1 req0] [{" ".join(HARNESS_OUTPUTS + HARNESS_VMODE)}] pll_logic
 .model pll_logic d_cosim simulation="{library}" delay=10p
 aoutputs [{digital}] [{analog}] to_analog
 npump up_a dn_a en_cp_a preset_a en_bias_a c3_a c2_a c1_a c0_a vctrl vc1 pump_fit
 {filter_lines(fit)}
-nvco vctrl en_ring_a b3_a b2_a b1_a b0_a n2_a n1_a n0_a fb vco_fit
+nvco vctrl en_ring_a {band_pins} n2_a n1_a n0_a fb vco_fit
 {model_cards(fit, scale)}
 .ic v(vctrl)=0 v(vc1)=0
 .options method=trap
@@ -976,17 +980,27 @@ def first_rise(time, values, level=0.5):
     return float(time[above[0]]) if above.size else None
 
 
-def cold_start(folder, fit, osdi, library, divide, scale=1.0, name="cold"):
+def cold_start(folder, fit, osdi, library, divide, scale=1.0, name="cold", vmode=False):
     """One cold start. Returns when rst_n, lock, cal_fail, fw_done, fw_fail and lock_seen first rose
-    (None if never), with vctrl, the band and the pump code at the end of the run."""
-    spicerun.run(cold_start_deck(fit, osdi, library, divide, scale, save=f"{name}.txt"), folder, name)
-    columns = ["v(ref_a)", "v(fb)", "v(vctrl)"] + [f"v({pin}_a)" for pin in WATCHED + CODES]
+    (None if never), with vctrl, the band and the pump code at the end of the run. With vmode the band
+    is vreg's (band_reg), and the ring's band and the vmode output at the end are returned as well."""
+    spicerun.run(cold_start_deck(fit, osdi, library, divide, scale, save=f"{name}.txt", vmode=vmode), folder, name)
+    pins = WATCHED + CODES + (HARNESS_VMODE if vmode else [])
+    columns = ["v(ref_a)", "v(fb)", "v(vctrl)"] + [f"v({pin}_a)" for pin in pins]
     wave = read_wave(Path(folder) / f"{name}.txt", columns)
     events = {pin: first_rise(wave["time"], wave[f"v({pin}_a)"]) for pin in WATCHED}
     events["vctrl_end"] = float(wave["v(vctrl)"][-1])
-    final = [int(wave[f"v({pin}_a)"][-1] > 0.5) for pin in CODES]
-    events["band"] = final[0] * 8 + final[1] * 4 + final[2] * 2 + final[3]
-    events["icp_code"] = final[4] * 8 + final[5] * 4 + final[6] * 2 + final[7]
+    final = {pin: int(wave[f"v({pin}_a)"][-1] > 0.5) for pin in pins}
+
+    def code(names):
+        return sum(final[pin] << (len(names) - 1 - index) for index, pin in enumerate(names))
+
+    events["band"] = code(CODES[:4])
+    events["icp_code"] = code(CODES[4:])
+    if vmode:
+        events["ring_band"] = events["band"]
+        events["band"] = code(HARNESS_VMODE[1:])
+        events["vmode_on"] = bool(final["vmode"])
     return events
 
 
