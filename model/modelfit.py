@@ -595,28 +595,63 @@ def netlist_lines(path):
     return [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
 
 
-def shared_key(kind, values):
-    """A digest of kind, values, the run's header and netlist and the project's sources, or None
-    outside signoff (no header or netlist set)."""
+# The subckts that the block fits simulate, so that benches with other cells around them share the fit
+BLOCK_CELLS = ("bias", "pfd", "cp", "lf")
+
+
+def cell_lines(path, cells):
+    """The lines of the named subckts of a netlist and of every subckt they use, comments left out."""
+    bodies, name = {}, None
+    for line in netlist_lines(path):
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            name = words[1]
+            bodies[name] = [line]
+        elif name is not None:
+            bodies[name].append(line)
+            if words[:1] == [".ends"]:
+                name = None
+    wanted, queue = set(), [cell.lower() for cell in cells]
+    while queue:
+        cell = queue.pop()
+        if cell in wanted:
+            continue
+        if cell not in bodies:
+            raise FitError(f"{path} has no subckt {cell}")
+        wanted.add(cell)
+        for line in bodies[cell][1:]:
+            words = line.lower().split()
+            if words and words[0].startswith("x"):
+                queue += [word for word in words[1:] if word in bodies]
+    return [line for cell in sorted(wanted) for line in bodies[cell]]
+
+
+def shared_key(kind, values, cells=None):
+    """A digest of kind, values, the run's header and netlist (only the subckts cells and what they use,
+    when given) and the project's sources, or None outside signoff (no header or netlist set)."""
     digest = hashlib.sha256(repr((kind, tuple(values))).encode())
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = os.environ.get(variable)
         if not path or not os.path.isfile(path):
             return None
-        digest.update("\n".join(netlist_lines(path)).encode())
+        if cells is not None and variable == "SIGNOFF_NETLIST":
+            digest.update("\n".join(cell_lines(path, cells)).encode())
+        else:
+            digest.update("\n".join(netlist_lines(path)).encode())
     for pattern in SHARED_SOURCES:
         for path in sorted(ROOT.glob(pattern)):
             digest.update(path.name.encode() + path.read_bytes())
     return digest.hexdigest()[:24]
 
 
-def shared_fit(kind, values, make, folder=None):
+def shared_fit(kind, values, make, folder=None, cells=None):
     """make() run once for the bench processes that ask for the same kind and values on the same
-    netlists and sources, so the model, loop and gain benches at a corner fit the blocks once and
-    the loop and gain benches share one search fit. The first process holds a lock while it makes
-    the dictionary, and the others wait and read the JSON it leaves.
+    netlists and sources, so the model, loop, gain and vmode benches at a corner fit the blocks once
+    and the loop and gain benches share one search fit. With cells only those subckts of the netlist
+    count. The first process holds a lock while it makes the dictionary, and the others wait and read
+    the JSON it leaves.
     """
-    key = shared_key(kind, values)
+    key = shared_key(kind, values, cells)
     if key is None:
         return make()
     folder = Path(folder or SHARED_FOLDER)
@@ -645,7 +680,7 @@ def save_fit(folder, data):
 
 def make_fit(folder, vdd, temp, corner="tt"):
     """Every block run of the fit, written to folder/fit.json. Returns the dictionary."""
-    blocks = shared_fit("blocks", (vdd, temp), lambda: fit_blocks(folder, vdd, temp))
+    blocks = shared_fit("blocks", (vdd, temp), lambda: fit_blocks(folder, vdd, temp), cells=BLOCK_CELLS)
     vmid = blocks["vmid"]
 
     # every band at vmid, for the search
@@ -685,7 +720,7 @@ def make_search_fit(folder, vdd, temp, corner, divide):
     points of the band that the search ends in. The pump mismatch is the one at the pump code that
     the logic's table gives there. Returns the dictionary, marked partial.
     """
-    blocks = shared_fit("blocks", (vdd, temp), lambda: fit_blocks(folder, vdd, temp))
+    blocks = shared_fit("blocks", (vdd, temp), lambda: fit_blocks(folder, vdd, temp), cells=BLOCK_CELLS)
     vmid = blocks["vmid"]
 
     # bands at vmid as the search asks for them

@@ -716,3 +716,28 @@ def test_garbled_shared_fit_fails(tmp_path, netlists):
         path.write_text('{"r_ohm": 24')
     with pytest.raises(FitError):
         modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared")
+
+
+def test_shared_block_fit_counts_only_its_cells(tmp_path, netlists):
+    make, calls = counted(24e3)
+    netlists.write_text("* The cells of bench model\n.subckt lf a b\nr1 a b 24k\nxr a b half\n.ends lf\n"
+                        ".subckt half a b\nr1 a b 12k\n.ends half\n")
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared", cells=["lf"])
+    # another bench holds one more cell around the same ones
+    netlists.write_text(netlists.read_text() + ".subckt vreg a b\nr1 a b 1k\n.ends vreg\n")
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared", cells=["lf"])
+    assert len(calls) == 1
+    # a change in a subckt that a fitted cell uses makes the fit again
+    netlists.write_text(netlists.read_text().replace("12k", "1.2k"))
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared", cells=["lf"])
+    assert len(calls) == 2
+    with pytest.raises(FitError):
+        modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared", cells=["cp"])
+
+
+def test_cell_lines_follow_the_subckts_used(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt top a\nxa a mid\nr1 a 0 1k\n.ends top\n.subckt mid a\nr2 a 0 2k\n.ends mid\n"
+                    "* a comment\n.subckt other a\nr3 a 0 3k\n.ends other\n")
+    lines = modelfit.cell_lines(path, ["top"])
+    assert ".subckt other a" not in lines and "r2 a 0 2k" in lines and "r1 a 0 1k" in lines
