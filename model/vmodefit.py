@@ -1,5 +1,6 @@
 """The vmode oscillator fit and the loop model in vmode."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -76,6 +77,11 @@ def make_fit(corner, blocks, table, vmid):
             "pump_mismatch": blocks["pump_mismatch_by_code"][code], "shape": shape, "shape_residual": residual}
     modelfit.Fit(data)
     return data
+
+
+def save_fit(folder, data):
+    with open(Path(folder) / FIT_NAME, "w") as handle:
+        json.dump(data, handle, indent=1)
 
 
 # loop model in vmode
