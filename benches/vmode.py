@@ -72,7 +72,15 @@ class HeldDeck:
         return held_frequency(point[1] - self.shift)
 
     def analyse(self, data, step):
-        result = ring.analyse(data, self.columns[:4], step)
+        try:
+            result = ring.analyse(data, self.columns[:4], step)
+        except measure.MeasureError:
+            # A run far slower than its rough size counts too few periods. Its last whole period sizes
+            # the rerun that run_points makes of a run with no counted period.
+            rises = measure.crossings(data["time"], data["v(tap)"], 0.5 * float(np.mean(data["v(vring)"])), "rise")
+            if rises.size < 2:
+                raise
+            return {"f": 1.0 / (rises[-1] - rises[-2]), "cycles": 0, "steps_per_cycle": 0.0}
         result["i_ring"] = measure.average(data["time"], -data["i(vhold_vring)"], result["first"], result["last"])
         return result
 

@@ -38,8 +38,8 @@ def fit_bands(table, vmid):
         at_vmid = [v for v in points if abs(v - vmid) < 1e-6]
         if len(at_vmid) != 1:
             raise FitError(f"band {band} has {len(at_vmid)} points at vmid")
-        if len(points) < 4:
-            raise FitError(f"band {band} has {len(points)} points, the cubic needs 4")
+        if len(points) < 3:
+            raise FitError(f"band {band} has {len(points)} points, its slope needs 3")
         f_vmid.append(float(points[at_vmid[0]]))
     if np.any(np.diff(f_vmid) <= 0):
         raise FitError("the vmode bands at vmid do not rise with the band")
