@@ -224,7 +224,7 @@ def test_ring_analyse_after_skip():
     # rises at 0.3, 2.8, 5.3, then every 1.25 ns from 7.8 ns: 17 whole periods up to 29.05 ns
     result = ring.analyse(ring_data(), RING_COLUMNS, 20e-12)
     assert result == pytest.approx({"f": 800e6, "cycles": 17, "vring": 1.1, "vgp": 0.45, "vdd": 1.8,
-                                    "steps_per_cycle": 62.5}, rel=1e-3)
+                                    "steps_per_cycle": 62.5, "first": 7.8e-9, "last": 29.05e-9}, rel=1e-3)
 
 
 def test_ring_analyse_counts_whole_periods_only():

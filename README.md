@@ -101,6 +101,7 @@ The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-
 | cosim | `firmware/cosim_smoke.py` | the bring-up code in its d_cosim harness with digital stimuli, logic only |
 | flow | `benches/flow.py` | route_violations, setup_slack_ns, hold_slack_ns and derate_pct of the logic after the stock OpenROAD flow on sky130hd, at its slow and fast corners (`doc/notes/logic-flow.md`) |
 | tuning | `benches/tuning_plot.py bench` | the tuning curves of bands 0, 3, 7, 11 and 15 for the datasheet plot; no row uses it, so `signoff run` leaves it out |
+| vmode | `benches/vmode.py` | the voltage-fed mode: f_low_mhz, f_high_mhz, overlap_pct, f0_vmid_mhz and f15_vmid_mhz from vreg's regulated VRING at DC and the ring run at held VRING; shortcut_error_pct against the whole chain with vreg regulating the running ring (bands 0, 8 and 15 at vmid); hold_margin_mv for a band held across temperature; the vmode fit (`vmode_fit.json`) and the model's bw8_mhz, bw15_mhz, pm8_deg, pm15_deg, lock_us, fw_locked and fw_exhaust_reported in vmode (`doc/notes/vmode-bench.md`) |
 | ringcore | `benches/ringcore.py` | span_ratio of band 15 over band 0 on the extracted ring core alone, vgp held at the voltage of one source leg at 80 uA, with f0_mhz, f15_mhz and vgp_v (`signoff/ring_osc.toml`) |
 
 Every bench simulates the blocks at the corner through the netlists that signoff hands it, so the model's fit moves with any change to a block. Each command bench exits non-zero when a simulation fails or a figure can't be read.
