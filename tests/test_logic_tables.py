@@ -114,11 +114,12 @@ def test_vmode_half_repeats_the_current_fit_without_its_own(tmp_path):
 
 
 def test_generated_table_is_the_committed_one(tmp_path):
-    """The committed table is regenerated from the fit that its header names."""
+    """The committed table is regenerated from the fits that its header names."""
     committed = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "pll_icp_table.sv")
     fit = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "fit_tt.json")
+    vmode_fit = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "vmode_fit_tt.json")
     output = tmp_path / "table.sv"
-    icp_table.main([fit, str(output)])
+    icp_table.main(["--vmode-fit", vmode_fit, fit, str(output)])
     with open(committed) as handle:
         assert output.read_text() == handle.read()
 
