@@ -17,23 +17,23 @@ Operating points after an `alter` need about 0.25 CPU-s each under the project's
 
 `signoff sim signoff/pll.toml vmode` on the commits named, schematic with the extracted ring.
 
-| Figure | tt (1230d74) | ss (1230d74) | ff | Row |
+| Figure | tt (a1ac232) | ss (a1ac232) | ff (ca3dd84) | Row |
 |---|---|---|---|---|
-| f_low_mhz | 31.9 | 86.8 | FF_LOW | ≤ 400 |
-| f_high_mhz | 1433.9 | 1108.6 | FF_HIGH | ≥ 750 |
-| overlap_pct | 75.0 | 81.8 | FF_OVERLAP | ≥ 10 |
-| f0_vmid_mhz | 68.7 | 149.4 | FF_F0 | ≤ 377 |
-| f15_vmid_mhz | 1210.6 | 910.4 | FF_F15 | ≥ 795 |
-| shortcut_error_pct | 0.447 | 0.431 | FF_SHORT | ≤ 1 |
-| hold_margin_mv | −100 (at most) | −100 (at most) | FF_HOLD | ≥ 50 |
-| bw8_mhz, bw15_mhz | 2.738, 1.828 | 2.250, **1.395** | FF_BW | 1.5 to 3.5 |
-| pm8_deg, pm15_deg | 61.73, 65.40 | 62.91, 66.98 | FF_PM | ≥ 50 |
-| lock_us | 8.86 | 8.86 | FF_LOCK | ≤ 25 |
-| fw_locked, fw_exhaust_reported | 1, 1 | 1, 1 | FF_FW | 1, 1 |
-| fit_residual_pct | 49.5 | 18.0 | FF_RES | printed |
-| CPU (user + system, s) | 541.7 | 412.8 | FF_CPU | |
+| f_low_mhz | 31.9 | 86.8 | 9.8 | ≤ 400 |
+| f_high_mhz | 1433.9 | 1108.6 | 1835.6 | ≥ 750 |
+| overlap_pct | 75.0 | 81.8 | 70.8 | ≥ 10 |
+| f0_vmid_mhz | 68.7 | 149.4 | 25.6 | ≤ 377 |
+| f15_vmid_mhz | 1210.6 | 910.4 | 1575.6 | ≥ 795 |
+| shortcut_error_pct | 0.447 | 0.431 | 0.749 | ≤ 1 |
+| hold_margin_mv | **−100** (at most) | **−100** (at most) | **−100** (at most) | ≥ 50 |
+| bw8_mhz, bw15_mhz | 1.862, 2.117 | 1.532, 2.050 | 2.902, 2.243 | 1.5 to 3.5 |
+| pm8_deg, pm15_deg | 65.32, 64.53 | 66.60, 64.12 | 61.74, 63.60 | ≥ 50 |
+| lock_us | 8.86 | 9.02 | 8.70 | ≤ 25 |
+| fw_locked, fw_exhaust_reported | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| fit_residual_pct | 49.5 | 18.0 | 104.0 | printed |
+| CPU, user + system (s) | 471.8 | 411.5 | 607.8 | |
 
-The tt and ss runs used the pump table whose vmode half still repeated the current mode's. The vmode half is now generated from the tt run's fit (`tests/cases/vmode_fit_tt.json`), and the ff run used it.
+Every run holds the vmode half of the pump table generated from the tt fit. An earlier run on 1230d74, whose vmode half still repeated the current mode's, gave the same table and bw8_mhz 2.738 and bw15_mhz 1.828 at tt, and bw15_mhz 1.395 at ss (pump code 2 at both N), so the generated half is what brings N = 15 at ss back inside the row. At ff the lowest bands run at tens of MHz (band 0 from 9.8 MHz at 0.45 V), where VRING sits near the sum of the ring's thresholds.
 
 The whole chain against the table at vmid (MHz):
 
@@ -44,7 +44,15 @@ The whole chain against the table at vmid (MHz):
 
 VRING agrees within 0.3 mV at every point, and its drift over the measured periods is under 0.5 mV. The rest of the gap is the ring's frequency at a held VRING against a regulated one with its ripple (about 20 mV peak to peak at band 15 at tt) and the held curve's interpolation, which scratch runs of 24 held points at tt put at up to 0.3% with six runs over 0.38 V.
 
-FULLCHECK
+The shortcut was checked once against the whole chain in all 16 bands at vmid, in scratch runs of the bench's own table and `regulated_run` (the same decks, `/work/runs` only, not committed) on 1230d74. The band edges at 0.45 V and vdd − 0.5 V were not run in the whole chain, for time.
+
+| Corner | Largest gap over 16 bands at vmid | Where | Gap at bands 0, 8, 15 | CPU (s) |
+|---|---|---|---|---|
+| tt | 0.649% | band 13, full chain slower | +0.288, −0.242, −0.447% | 326 |
+| ss | 0.449% | band 9, full chain slower | −0.140, −0.438, −0.279% | 336 |
+| ff | 1.960% | band 4, full chain faster | +0.750, +0.601, −0.486% | 779 |
+
+At tt the gap runs from +0.54% in the low bands to −0.65% in bands 11 to 14, so the three bands of the bench see most of it but not its largest value. At ff bands 2 to 7 (67 to 431 MHz) miss the 1% line, with the whole chain up to 1.96% faster, while the bench's three bands stay within 0.75%. There the held runs span 9.8 MHz to 1.8 GHz at seven points, and the steepest part of f(VRING) falls between runs, so the held curve's interpolation is the likely cause; denser held runs near the ring's threshold were not tried.
 
 ## Failures and fixes
 
@@ -55,6 +63,6 @@ FULLCHECK
 ## Unmet
 
 - **hold_margin_mv** is at most −100 mV at tt and ss: for N = 8 the band taken at vmid at −40 °C (band 8 at tt, 9 at ss) needs vctrl below 0.35 V at 125 °C, and the band taken at 125 °C (4 at tt, 6 at ss) needs vctrl above vdd − 0.4 V at −40 °C. At N = 15 the same band serves both extremes with 325 mV or more to spare. vreg's reference follows the ring's need near 750 MHz but not near 400 MHz, where VRING sits closer to the sum of the thresholds. vreg owns the circuit, so the row is recorded as unmet.
-- **bw15_mhz at ss** is 1.395 MHz with the pump table whose vmode half repeated the current mode's. The generated vmode half is not yet measured at ss.
-- **fit_residual_pct** is 49.5% at tt: the cubic fitted in the searched bands does not follow band 0 from vmid down to 0.45 V, where the ring is near its threshold (31.9 MHz). The model's lock points at N = 8 and 15 lie in the fitted bands.
-- **CPU.** The bench took 541.7 CPU-s at tt and 412.8 at ss against the aim of about 300 a corner. The temperature extremes take 107 to 221 CPU-s, the table 68 to 139, the whole-chain runs about 63 and the model part 100 to 176, of which the block fit is about 75 when no other bench has made it.
+- **fit_residual_pct** is 49.5% at tt and 104% at ff: the cubic fitted in the searched bands does not follow band 0 from vmid down to 0.45 V, where the ring is near its threshold (31.9 and 9.8 MHz). The model's lock points at N = 8 and 15 lie in the bands whose cubic is fitted in full.
+- **The shortcut below 450 MHz at ff** misses 1% in six bands of the 16-band check (largest 1.96% at band 4), though shortcut_error_pct, read at bands 0, 8 and 15, is 0.749%.
+- **CPU.** The bench took 471.8 CPU-s at tt, 411.5 at ss and 607.8 at ff against the aim of about 300 a corner, so the three corners take about 24.9 CPU-minutes of vmode's 25. The temperature extremes take 76 to 203 CPU-s, the table 67 to 243, the whole-chain runs 51 to 109 and the model part 147 to 178, of which the block fit is about 75 when no other bench at the corner has made it first. The runs were made on the shared machine with other simulations running.
