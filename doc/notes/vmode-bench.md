@@ -4,7 +4,7 @@ In vmode the ring's band inputs sit at 15, every source leg is on and vreg drive
 
 ## Method
 
-1. **Held ring.** The extracted ring runs at band 15 with VRING held by a bench source and vgp held at vdd, so the legs are off and the source carries the core current. Six or seven runs span the regulated VRING of the compliance range's corners, 10 mV past each end. Between runs, ln f and ln I_core follow a cubic through the four nearest runs. A run in the middle goes first, and the rough curve shifted through it sizes the others (`ring.run_points` with the held deck).
+1. **Held ring.** The extracted ring runs at band 15 with VRING held by a bench source and vgp held at vdd, so the legs are off and the source carries the core current. Seven to nine runs span the regulated VRING of the compliance range's corners, 10 mV past each end (at the temperature extremes, the bands at vmid and the two targets, 20 mV past). Between runs, ln f and ln I_core follow a cubic through the four nearest runs. A run in the middle goes first, and the rough curve shifted through it sizes the others (`ring.run_points` with the held deck).
 2. **vreg at DC.** bias, vi in vmode, vreg and a copy of the 19 legs form the regulation deck. Four corners (bands 0 and 15 at both ends of vctrl) are closed on a rough resistor load, which gives a straight estimate of VRING and vgp over band and vctrl. The legs' current over vgp is read on a grid. Every point of the table is then run with VRING and vgp held: two VRING values 4 mV either side of the estimate give vreg's output current and its slope, and a third operating point at a few probe points gives its slope in vgp. The regulated point is where vreg's current is zero while the legs carry the ring's own mean current at that VRING, from the held runs.
 3. **Table.** f(band, vctrl) is the held curve at the regulated VRING. The rows read every band at 0.45 V, vmid and vdd − 0.5 V.
 4. **Whole chain.** Bands 0, 8 and 15 at vmid run as the whole vmode chain: bias, vi, vreg regulating the running extracted ring, buffer and divider, started from the table's VRING and vgp. The frequency is taken over the last half of 12 periods, and VRING's drift between the two halves is printed. shortcut_error_pct is the largest gap to the table.
