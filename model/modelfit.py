@@ -614,6 +614,10 @@ def netlist_lines(path):
     return [line for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
 
 
+# The subckts that the block fits simulate, so that benches with other cells around them share the fit
+BLOCK_CELLS = ("bias", "pfd", "cp", "lf")
+
+
 def subckt_blocks(lines):
     """{name: lines} of every .subckt in a netlist's lines, with continuation lines joined."""
     joined = []
@@ -654,11 +658,11 @@ def shared_key(kind, values, cells=None):
     """A digest of kind, values, the run's header and netlist and the project's sources, or None
     outside signoff (no header or netlist set).
 
-    With cells, only the subckts of the netlist that those cells hold enter, and no source of a
-    cell outside them, so a change to another cell leaves the key as it was.
+    With cells, only the subckts of the netlist that those cells hold enter, and of the SPICE sources
+    only theirs, so a change to another cell, or another cell in the bench, leaves the key as it was.
     """
     digest = hashlib.sha256(repr((kind, tuple(values))).encode())
-    left_out = set()
+    used = None
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = os.environ.get(variable)
         if not path or not os.path.isfile(path):
@@ -670,12 +674,11 @@ def shared_key(kind, values, cells=None):
             if missing:
                 raise FitError(f"the netlist has no subckt {', '.join(missing)}")
             used = used_subckts(blocks, cells)
-            left_out = set(blocks) - used
             lines = [line for name in sorted(used) for line in blocks[name]]
         digest.update("\n".join(lines).encode())
     for pattern in SHARED_SOURCES:
         for path in sorted(ROOT.glob(pattern)):
-            if path.suffix == ".spice" and path.stem.lower() in left_out:
+            if used is not None and path.suffix == ".spice" and path.stem.lower() not in used:
                 continue
             digest.update(path.name.encode() + path.read_bytes())
     return digest.hexdigest()[:24]
@@ -683,10 +686,10 @@ def shared_key(kind, values, cells=None):
 
 def shared_fit(kind, values, make, folder=None, cells=None):
     """make() run once for the bench processes that ask for the same kind and values on the same
-    netlists and sources, so the model, loop and gain benches at a corner fit the blocks once and
-    the loop and gain benches share one search fit. The first process holds a lock while it makes
-    the dictionary, and the others wait and read the JSON it leaves. With cells, only those cells
-    of the netlist count (shared_key).
+    netlists and sources, so the model, loop, gain and vmode benches at a corner fit the blocks once
+    and the loop and gain benches share one search fit. The first process holds a lock while it
+    makes the dictionary, and the others wait and read the JSON it leaves. With cells, only those
+    cells of the netlist count (shared_key).
     """
     key = shared_key(kind, values, cells)
     if key is None:
@@ -748,7 +751,7 @@ def save_fit(folder, data):
 
 def make_fit(folder, vdd, temp, corner="tt"):
     """Every block run of the fit, written to folder/fit.json. Returns the dictionary."""
-    blocks = shared_fit("blocks", (vdd, temp), lambda: fit_blocks(folder, vdd, temp))
+    blocks = shared_fit("blocks", (vdd, temp), lambda: fit_blocks(folder, vdd, temp), cells=BLOCK_CELLS)
     vmid = blocks["vmid"]
 
     # every band at vmid, for the search
@@ -812,7 +815,7 @@ def make_search_fit(folder, vdd, temp, corner, divide):
     so they are shared under that key. A fault in another cell (the filter's) reads them back from
     the run without it.
     """
-    blocks = shared_fit("blocks", (vdd, temp), lambda: fit_blocks(folder, vdd, temp))
+    blocks = shared_fit("blocks", (vdd, temp), lambda: fit_blocks(folder, vdd, temp), cells=BLOCK_CELLS)
     vmid = blocks["vmid"]
     ring = shared_fit("search_ring", (vdd, temp, f"{vmid:.4f}", divide),
                       lambda: search_ring(folder, vdd, temp, vmid, divide), cells=RING_CELLS)
@@ -995,8 +998,9 @@ def phase_step(folder, fit, band, v_lock, f_open_hz, ref_lead_s, n, stop_s, max_
 HARNESS_OUTPUTS = ["en_bias", "bias_fast", "en_ring", "en_cp", "preset", "b3", "b2", "b1", "b0",
                    "c3", "c2", "c1", "c0", "n2", "n1", "n0", "lock", "cal_fail", "rst_n",
                    "fw_done", "fw_fail", "lock_seen"]
-# vmode and vreg's band code, left unconnected because no deck models the voltage-fed mode yet
-HARNESS_UNUSED = ["vmode", "r3", "r2", "r1", "r0"]
+# vmode and vreg's band code. A current-mode deck leaves them unconnected, and in a vmode deck the
+# oscillator takes its band from them, as vreg does, while the ring's band pins sit at 15.
+HARNESS_VMODE = ["vmode", "r3", "r2", "r1", "r0"]
 WATCHED = ["rst_n", "lock", "cal_fail", "fw_done", "fw_fail", "lock_seen"]
 CODES = ["b3", "b2", "b1", "b0", "c3", "c2", "c1", "c0"]
 COLD_STOP = 30e-6
@@ -1034,14 +1038,16 @@ def logic_icp_code(band, divide, path=ROOT / "rtl" / "pll_icp_table.sv", vmode=F
     return table[(band, divide - 8)]
 
 
-def cold_start_deck(fit, osdi, library, divide, scale=1.0, stop=COLD_STOP, save="cold.txt"):
-    """Reset released by the bring-up code, every analog node at 0 V, codes from the logic."""
-    request = {"req3": 0} | dict(zip(["req2", "req1", "req0"], bits(divide - 8, 3)))
+def cold_start_deck(fit, osdi, library, divide, scale=1.0, stop=COLD_STOP, save="cold.txt", vmode=False):
+    """Reset released by the bring-up code, every analog node at 0 V, codes from the logic. With vmode
+    the bring-up code asks for vmode and the oscillator follows vreg's band code."""
+    request = {"req3": int(vmode)} | dict(zip(["req2", "req1", "req0"], bits(divide - 8, 3)))
     constants = "\n".join(f"a{pin} {pin} {'logic_high' if level else 'logic_low'}" for pin, level in request.items())
-    analog = " ".join(f"{pin}_a" for pin in HARNESS_OUTPUTS)
-    digital = " ".join(HARNESS_OUTPUTS)
-    unused = " ".join(HARNESS_UNUSED)
-    watched = " ".join(f"v({pin}_a)" for pin in WATCHED + CODES)
+    bridged = HARNESS_OUTPUTS + (HARNESS_VMODE if vmode else [])
+    analog = " ".join(f"{pin}_a" for pin in bridged)
+    digital = " ".join(bridged)
+    band_pins = " ".join(f"{pin}_a" for pin in (HARNESS_VMODE[1:] if vmode else CODES[:4]))
+    watched = " ".join(f"v({pin}_a)" for pin in WATCHED + CODES + (HARNESS_VMODE if vmode else []))
     high = T_REF / 2 - 50e-12
     return f"""* loop model, cold start under the bring-up code
 vref ref_a 0 pulse(0 {fit.vdd} 10n 50p 50p {high:.4e} {T_REF})
@@ -1051,12 +1057,12 @@ alate_ref ref ref_late late_ref
 alate_fb fbd fb_late late_fb
 .model late_ref d_buffer(rise_delay={fit.late[0]:.4e} fall_delay={fit.late[0]:.4e})
 .model late_fb d_buffer(rise_delay={fit.late[1]:.4e} fall_delay={fit.late[1]:.4e})
-afirmware [ref fbd up dn ref_late fb_late req3 req2 req1 req0] [{digital} {unused}] pll_logic
+afirmware [ref fbd up dn ref_late fb_late req3 req2 req1 req0] [{" ".join(HARNESS_OUTPUTS + HARNESS_VMODE)}] pll_logic
 .model pll_logic d_cosim simulation="{library}" delay=10p
 aoutputs [{digital}] [{analog}] to_analog
 npump up_a dn_a en_cp_a preset_a en_bias_a c3_a c2_a c1_a c0_a vctrl vc1 pump_fit
 {filter_lines(fit)}
-nvco vctrl en_ring_a b3_a b2_a b1_a b0_a n2_a n1_a n0_a fb vco_fit
+nvco vctrl en_ring_a {band_pins} n2_a n1_a n0_a fb vco_fit
 {model_cards(fit, scale)}
 .ic v(vctrl)=0 v(vc1)=0
 .options method=trap
@@ -1100,17 +1106,27 @@ def first_rise(time, values, level=0.5):
     return float(time[above[0]]) if above.size else None
 
 
-def cold_start(folder, fit, osdi, library, divide, scale=1.0, name="cold"):
+def cold_start(folder, fit, osdi, library, divide, scale=1.0, name="cold", vmode=False):
     """One cold start. Returns when rst_n, lock, cal_fail, fw_done, fw_fail and lock_seen first rose
-    (None if never), with vctrl, the band and the pump code at the end of the run."""
-    spicerun.run(cold_start_deck(fit, osdi, library, divide, scale, save=f"{name}.txt"), folder, name)
-    columns = ["v(ref_a)", "v(fb)", "v(vctrl)"] + [f"v({pin}_a)" for pin in WATCHED + CODES]
+    (None if never), with vctrl, the band and the pump code at the end of the run. With vmode the band
+    is vreg's (band_reg), and the ring's band and the vmode output at the end are returned as well."""
+    spicerun.run(cold_start_deck(fit, osdi, library, divide, scale, save=f"{name}.txt", vmode=vmode), folder, name)
+    pins = WATCHED + CODES + (HARNESS_VMODE if vmode else [])
+    columns = ["v(ref_a)", "v(fb)", "v(vctrl)"] + [f"v({pin}_a)" for pin in pins]
     wave = read_wave(Path(folder) / f"{name}.txt", columns)
     events = {pin: first_rise(wave["time"], wave[f"v({pin}_a)"]) for pin in WATCHED}
     events["vctrl_end"] = float(wave["v(vctrl)"][-1])
-    final = [int(wave[f"v({pin}_a)"][-1] > 0.5) for pin in CODES]
-    events["band"] = final[0] * 8 + final[1] * 4 + final[2] * 2 + final[3]
-    events["icp_code"] = final[4] * 8 + final[5] * 4 + final[6] * 2 + final[7]
+    final = {pin: int(wave[f"v({pin}_a)"][-1] > 0.5) for pin in pins}
+
+    def code(names):
+        return sum(final[pin] << (len(names) - 1 - index) for index, pin in enumerate(names))
+
+    events["band"] = code(CODES[:4])
+    events["icp_code"] = code(CODES[4:])
+    if vmode:
+        events["ring_band"] = events["band"]
+        events["band"] = code(HARNESS_VMODE[1:])
+        events["vmode_on"] = bool(final["vmode"])
     return events
 
 

@@ -768,7 +768,8 @@ def test_used_subckts_follow_instances_at_any_depth():
 def test_search_fit_reads_the_ring_runs_of_a_run_without_the_fault(tmp_path, netlists, monkeypatch):
     netlists.write_text(RING_NETLIST.replace(
         ".subckt lf", ".subckt bias a\n.ends bias\n.subckt vi a\n.ends vi\n.subckt buffer a\n.ends buffer\n"
-                      ".subckt div23 a\n.ends div23\n.subckt lf"))
+                      ".subckt div23 a\n.ends div23\n.subckt pfd a\n.ends pfd\n.subckt cp a\n.ends cp\n"
+                      ".subckt lf"))
     monkeypatch.setattr(modelfit, "SHARED_FOLDER", tmp_path / "shared")
     monkeypatch.setattr(modelfit, "logic_icp_code", lambda band, divide: 3)
     vmid = 0.87412
@@ -866,3 +867,28 @@ def test_held_pump_fails_on_a_missing_code(tmp_path, netlists, monkeypatch):
     state = modelfit.HeldTemperature(tmp_path, fit, 125.0)
     with pytest.raises(SimulationError):
         state.pump({3})
+
+
+def test_shared_block_fit_counts_only_its_cells(tmp_path, netlists):
+    make, calls = counted(24e3)
+    netlists.write_text("* The cells of bench model\n.subckt lf a b\nr1 a b 24k\nxr a b half\n.ends lf\n"
+                        ".subckt half a b\nr1 a b 12k\n.ends half\n")
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared", cells=["lf"])
+    # another bench holds one more cell around the same ones
+    netlists.write_text(netlists.read_text() + ".subckt vreg a b\nr1 a b 1k\n.ends vreg\n")
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared", cells=["lf"])
+    assert len(calls) == 1
+    # a change in a subckt that a fitted cell uses makes the fit again
+    netlists.write_text(netlists.read_text().replace("12k", "1.2k"))
+    modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared", cells=["lf"])
+    assert len(calls) == 2
+    with pytest.raises(FitError):
+        modelfit.shared_fit("blocks", (1.8, 27.0), make, tmp_path / "shared", cells=["cp"])
+
+
+def test_used_subckts_follow_the_instances(tmp_path):
+    lines = (".subckt top a\nxa a mid\nr1 a 0 1k\n.ends top\n.subckt mid a\nr2 a 0 2k\n.ends mid\n"
+             ".subckt other a\nr3 a 0 3k\n.ends other\n").splitlines()
+    blocks = modelfit.subckt_blocks(lines)
+    assert modelfit.used_subckts(blocks, ["top"]) == {"top", "mid"}
+    assert modelfit.used_subckts(blocks, ["other"]) == {"other"}

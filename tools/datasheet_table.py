@@ -25,6 +25,7 @@ SOURCES = {
     "pfd_late": "schematic (pfd_late bench)",
     "noise": "schematic, .noise (noise bench)",
     "vreg": "schematic, the extracted ring as the load of its own held runs (vreg bench)",
+    "vmode": "extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench)",
     "loop": "transistors, extracted ring (loop bench)",
     "model": "model fitted at the corner (model bench)",
     "gain": "model's search fit at the corner (gain bench)",
