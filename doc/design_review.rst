@@ -366,23 +366,23 @@ One fresh reviewer read the specification, the plan and the design notes of the 
    * - 47
      - In vmode band 0 starts at 463.8 MHz at ss, −40 °C, 1.71 V, so N = 8 and 9 can't lock there, and at tt and ff the low N end in band 0 with edge set, where the 2048-cycle hold shows lock at about 49.6 µs.
      - serious
-     - Open: place vreg's bands so that the search never needs an end band at any corner, as the current mode's range rule does.
-     - Pending ``review_vmode_bands``.
+     - The band reference is a PMOS of the ring's type fed from its own master under a ladder of 20 mV a band, so band 0 at vmid runs at 25.6 to 149.4 MHz and band 15 at vmid at 910.4 to 1575.6 MHz at tt, ss and ff, and the cold start in vmode locks in 8.70 to 9.02 µs (vmode bench, a1ac232 and ca3dd84).
+     - vmode_band0_vmid, vmode_band15_vmid and the vmode cold-start row at every corner. Pending ``review_vmode_bands`` for the crossings.
    * - 48
      - The diode-referred reference falls −2.04 mV/K against −1.19 mV/K for the VRING of 750 MHz, so a band held across the temperature range loses lock after about 30 to 50 K.
      - serious
-     - Open: a temperature slope of the ladder current or of its diode that matches the ring's; a held-band row in vmode.
-     - Pending ``review_vmode_temperature``.
+     - The reference diode is chosen to follow the ring's VRING at a fixed current, and band 10 at vmid now moves −1.11 mV/K at ss against the ring's −1.19. At N = 15 the held band keeps 128 mV or more, but at N = 8 the band taken at one extreme needs vctrl outside its range at the other.
+     - vmode_band_temperature on the vmode bench, pending.
    * - 49
      - k moves from 0.042 to 0.159 over corners and vctrl, against 0.12.
      - moderate
-     - The k pair is a native pair on its own tails, compared with a reference near 0.85 V that follows neither the diode nor vdd. Within a corner k moves by at most 1.47 times, but over the five corners it runs from 0.071 to 0.161.
-     - vreg_k_ratio at every corner. Pending ``review_vmode_k`` for the spread across corners.
+     - The k pair is a native pair on its own tails, compared with a reference near 0.85 V that follows neither the diode nor vdd. Within a corner k moves by at most 1.47 times. Over the five corners it runs from 0.071 to 0.161, and the vmode half of the pump table, generated from the tt fit, keeps the bandwidth in vmode at 1.53 to 2.90 MHz with at least 61.7° at tt, ss and ff.
+     - vreg_k_ratio, and the vmode bandwidth and margin rows at N = 8 and 15.
    * - 50
      - The vmode benches as first built add about 18 CPU-minutes before the fit, loop and comparison.
      - serious
-     - Open: one sweep of the reference with a few held-VRING ring runs in place of the 32-point table.
-     - Pending ``fallback_mode``.
+     - The vmode bench solves vreg at DC with VRING held and runs the ring at seven to nine held VRING values a temperature, checked against the whole chain in three bands. It still takes 411.5 to 607.8 CPU-s a corner, and the vreg bench about 60 more.
+     - make test prints its CPU total. Pending ``vmode_bench_cpu`` and ``ci_budget``.
    * - 51
      - vreg's noise is 16.4 nV/√Hz at 1 MHz and 27.0 at 100 kHz at ss, against about 4; the VRING pair alone gives 9.3.
      - moderate
