@@ -101,10 +101,12 @@ The logic is in `rtl/` (top `pll_ctrl`, described in `doc/logic.md`), the bring-
 | gain | `benches/loop.py gain` | bw15_mhz and pm15_deg at N = 15 in the band that the search picks, from the model's search fit alone (the fit of the loop bench), with the fitted R, C1 and C2; the short bench that the filter fault reruns |
 | loop | `benches/loop.py loop` | a phase step at N = 15 in two runs: locked from both, spe_ps and spe_slope_ps from the settling run (behavioural oscillator and divider), power_mw and agree_pct (against the model's run of the same step) from the transistor run |
 | pump | `benches/pump.py` | spur_dbc over 8 mismatch samples from kvco_mhz_per_v (in the band that the search picks for N = 15) and ripple_uv from a run at phase_offset_ps, where the pump's net charge is zero, beside the interpolated ripple; updn_mismatch_pct, the worst UP to DN gap from 0.45 V to vdd − 0.4 V; cpu_s |
+| compare | `benches/compare.py` | the current feed against the fallback mode at 750 MHz, by source, with L(100 kHz), L(1 MHz), d ln f/d vdd and power in each mode; in `studies/pll.toml`, never part of the sign-off run (`make compare`, `doc/notes/mode-comparison.md`) |
 | logic | `benches/logic.py` | failures, exhaust_flagged and reset_unknowns from the logic's self-checking testbench in Icarus |
 | cosim | `firmware/cosim_smoke.py` | the bring-up code in its d_cosim harness with digital stimuli, logic only |
 | flow | `benches/flow.py` | route_violations, setup_slack_ns, hold_slack_ns and derate_pct of the logic after the stock OpenROAD flow on sky130hd, at its slow and fast corners (`doc/notes/logic-flow.md`) |
 | tuning | `benches/tuning_plot.py bench` | the tuning curves of bands 0, 3, 7, 11 and 15 for the datasheet plot; no row uses it, so `signoff run` leaves it out |
+| vreg | `benches/vreg.py` | the fallback mode's regulation loop broken at vgp (loop_unity_mhz, loop_margin_deg, the worse of band 10 at vmid and the 400 MHz point), current_ma over bands 0 and 15 at both ends of vctrl, current_fast_ma, off_leak_ua into vgp with en low, settle_mv of the band reference 160 ns after a four-band step with fast high, noise_1mhz_nv and noise_100khz_nv at VRING, and k_ratio of dVRING/dvctrl (`doc/notes/vreg-design.md`) |
 | vmode | `benches/vmode.py` | the voltage-fed mode: f_low_mhz, f_high_mhz, overlap_pct, f0_vmid_mhz and f15_vmid_mhz from vreg's regulated VRING at DC and the ring run at held VRING; shortcut_error_pct against the whole chain with vreg regulating the running ring (bands 0, 8 and 15 at vmid); hold_margin_mv for a band held across temperature; the vmode fit (`vmode_fit.json`) and the model's bw8_mhz, bw15_mhz, pm8_deg, pm15_deg, lock_us, fw_locked and fw_exhaust_reported in vmode (`doc/notes/vmode-bench.md`) |
 | ringcore | `benches/ringcore.py` | span_ratio of band 15 over band 0 on the extracted ring core alone, vgp held at the voltage of one source leg at 80 uA, with f0_mhz, f15_mhz and vgp_v (`signoff/ring_osc.toml`) |
 
