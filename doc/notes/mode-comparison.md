@@ -24,64 +24,65 @@ d ln f/d vdd at 1 MHz is |G_feed + T_ring|, where G_feed is the feed's complex a
 
 ## Results
 
-The run is `make compare` at c538f3e (bench `compare` in `studies/pll.toml`, tt and ss), on the extracted ring core with the schematic bias, vi, vreg (its first cut), buffer and pump, at 750 MHz and N = 15. No model bench estimate existed for these netlists, so the current-mode estimate was made at the search fit's operating point, which is the band and lock voltage that the model bench uses (its rj of 4.373 ps at tt and 5.957 ps at ss is the README's figure to the digit). "Current" is the current feed, "vmode" the voltage-fed fallback mode.
+The run is `make compare` at 9913217 (bench `compare` in `studies/pll.toml`, tt and ss), on the extracted ring core with the schematic bias, vi, vreg (its second design, `doc/notes/vreg-design.md`), buffer and pump, at 750 MHz and N = 15. No model bench estimate existed for these netlists, so the current-mode estimate was made at the search fit's operating point, which is the band and lock voltage that the model bench uses. At 9913217 the logic's vmode pump half still repeated the current mode's table. "Current" is the current feed, "vmode" the voltage-fed fallback mode.
 
 | Figure | tt, current | tt, vmode | ss, current | ss, vmode |
 |---|---|---|---|---|
-| Random jitter, locked, 10 kHz to 25 MHz (ps) | 4.373 | 30.457 | 5.957 | 32.494 |
-| from the ring's devices (ps) | 0.592 | 2.719 | 0.799 | 2.662 |
-| from the feed (ps) | 2.720 | 30.150 | 3.797 | 32.117 |
-| from the pump and filter resistor (ps) | 2.715 | 2.686 | 4.054 | 3.648 |
-| L(100 kHz), free-running (dBc/Hz) | −72.3 | −51.6 | −72.2 | −53.3 |
-| feed's share at 100 kHz (%) | 99.1 | 99.4 | 98.4 | 99.5 |
-| ring's devices alone at 100 kHz (dBc/Hz) | −92.7 | −74.1 | −90.3 | −76.1 |
-| L(1 MHz), free-running (dBc/Hz) | −99.6 | −79.4 | −98.2 | −80.3 |
-| feed's share at 1 MHz (%) | 96.1 | 99.2 | 95.9 | 99.3 |
-| ring's devices alone at 1 MHz (dBc/Hz) | −113.7 | −100.6 | −112.1 | −102.1 |
-| d ln f/d vdd at DC (1/V) | 0.0705 | 0.6890 | 0.0599 | 0.4619 |
-| d ln f/d vdd at 1 MHz (1/V) | 0.0601 | 0.3726 | 0.0468 | 0.3900 |
-| ring's own term: fixed current, or body term with VRING held (1/V) | 0.0023 | −0.3894 | −0.0073 | −0.4061 |
-| feed and ring's term at 10 Hz, against the DC pair (1/V) | 0.0729 | 0.7327 | 0.0626 | 0.5430 |
-| Power of bias, vi, vreg, ring and buffer (mW) | 3.826 | 4.319 | 3.267 | 3.669 |
-| Kvco (MHz/V) | 630.3 | 561.0 | 661.5 | 549.3 |
-| band, vctrl (V) | 8, 0.9055 | 13, 0.8627 | 12, 0.8621 | 15, 0.9051 |
+| Random jitter, locked, 10 kHz to 25 MHz (ps) | 4.397 | 19.716 | 5.967 | 21.910 |
+| from the ring's devices (ps) | 0.746 | 1.973 | 0.871 | 3.256 |
+| from the feed (ps) | 2.718 | 19.328 | 3.794 | 21.264 |
+| of which vreg's OTA, and its reference ladder (ps) | – | 18.53, 5.47 | – | 20.56, 5.41 |
+| from the pump and filter resistor (ps) | 2.718 | 2.692 | 4.056 | 3.646 |
+| L(100 kHz), free-running (dBc/Hz) | −72.3 | −52.7 | −72.2 | −55.3 |
+| feed's share at 100 kHz (%) | 98.7 | 99.8 | 98.2 | 98.6 |
+| ring's devices alone at 100 kHz (dBc/Hz) | −91.0 | −79.4 | −89.7 | −73.7 |
+| L(1 MHz), free-running (dBc/Hz) | −99.5 | −83.5 | −98.2 | −84.1 |
+| feed's share at 1 MHz (%) | 93.9 | 99.1 | 95.2 | 97.6 |
+| ring's devices alone at 1 MHz (dBc/Hz) | −111.7 | −103.9 | −111.4 | −100.3 |
+| d ln f/d vdd at DC (1/V) | 0.0699 | 0.4101 | 0.0592 | 0.2874 |
+| d ln f/d vdd at 1 MHz (1/V) | 0.0592 | 0.3395 | 0.0467 | 0.3700 |
+| ring's own term: fixed current, or body term with VRING held (1/V) | 0.0013 | −0.3894 | −0.0074 | −0.4061 |
+| feed and ring's term at 10 Hz, against the DC pair (1/V) | 0.0719 | 0.4036 | 0.0625 | 0.3267 |
+| Power of bias, vi, vreg, ring and buffer (mW) | 3.827 | 4.503 | 3.267 | 3.716 |
+| Kvco (MHz/V) | 631.4 | 563.8 | 662.0 | 548.5 |
+| band, vctrl (V) | 8, 0.9058 | 10, 0.9547 | 12, 0.8621 | 12, 0.8897 |
 
 vmode less the current mode:
 
 | Difference | tt | ss |
 |---|---|---|
-| Random jitter (ps) | 26.08 | 26.54 |
-| L(100 kHz), whole (dB) | 20.7 | 18.9 |
-| L(100 kHz), ring's devices alone (dB) | 18.7 | 14.1 |
-| L(1 MHz), whole (dB) | 20.2 | 17.9 |
-| L(1 MHz), ring's devices alone (dB) | 13.0 | 10.0 |
-| Power (mW) | 0.49 | 0.40 |
+| Random jitter (ps) | 15.32 | 15.94 |
+| L(100 kHz), whole (dB) | 19.6 | 16.9 |
+| L(100 kHz), ring's devices alone (dB) | 11.5 | 16.0 |
+| L(1 MHz), whole (dB) | 16.0 | 14.0 |
+| L(1 MHz), ring's devices alone (dB) | 7.8 | 11.1 |
+| Power (mW) | 0.68 | 0.45 |
 
 ![Phase noise by source in both modes](../img/mode_phase_noise.png)
 
-The current feed buys about 18 to 21 dB of free-running phase noise and some 26 ps of locked jitter here, far more than the paper's 4 to 6 dB. Most of it is not the ring. vmode's feed is vreg's OTA, whose main pair sets VRING's noise at 75.2 and 30.6 nV/√Hz at 100 kHz and 1 MHz at tt (80.2 and 35.8 at ss), against the 4 nV/√Hz of its plan. Through the ring's slope of 4.95 GHz/V at tt (3.80 at ss) that gives 30 and 32 ps by itself. The current mode's feed (VI and source legs) is also the largest part of its free-running noise, but at 2.7 to 3.8 ps locked. vreg's noise is its first cut's and has no row yet, so the whole-mode difference describes this regulator and not a regulator at its budget.
+The current feed buys about 17 to 20 dB of free-running phase noise at 100 kHz and some 15 to 16 ps of locked jitter here, far more than the paper's 4 to 6 dB. Most of it is not the ring. vmode's feed is vreg's OTA, whose main pair puts 66.2 and 19.0 nV/√Hz on VRING at 100 kHz and 1 MHz at tt (63.8 and 22.9 at ss), against the 4 nV/√Hz of its plan (the vreg_noise row is pending). Through the ring's slope of 4.95 GHz/V at tt (3.80 at ss) that gives 18.5 and 20.6 ps by itself. The current mode's feed (VI and source legs) is also the largest part of its free-running noise, but at 2.7 to 3.8 ps locked. The whole-mode difference therefore describes this regulator and not a regulator at its budget.
 
-The ring's own devices are the part that the paper's theory is about. With VRING held exactly they are 16.7 dB (tt) and 15.0 dB (ss) worse at 100 kHz than current-fed, and 11.4 and 10.4 dB worse at 1 MHz. With VRING regulated by vreg and decoupled the figures are 18.7 and 14.1 dB at 100 kHz and 13.0 and 10.0 dB at 1 MHz. The gap is largest where the ring's flicker sets the noise, as the paper's section II.B expects, and larger than its 4 to 9 dB because the current mode's reduction factor R is 0.12 to 0.15 here (`doc/notes/jitter-estimate.md`).
+The ring's own devices are the part that the paper's theory is about. With VRING held exactly they are 14.9 dB (tt) and 14.4 dB (ss) worse at 100 kHz than current-fed, and 9.4 and 9.7 dB worse at 1 MHz. With VRING regulated by vreg and decoupled the figures are 11.5 and 16.0 dB at 100 kHz and 7.8 and 11.1 dB at 1 MHz, but these rest on the vmode kicks, which are the weakest part of the run (see the checks). The gap is largest where the ring's flicker sets the noise, as the paper's section II.B expects, and larger than its 4 to 9 dB because the current mode's reduction factor R is 0.12 to 0.15 here (`doc/notes/jitter-estimate.md`).
 
-The supply figure follows the same pattern. The ring's PMOS bodies alone give −0.389/V at tt and −0.406/V at ss with VRING held, against 0.002 and −0.007/V for the ring at a fixed current. vreg then adds VRING's own answer to vdd (0.188 V/V at DC at ss), which has the other sign, so the DC figure is 0.69/V at tt and 0.46/V at ss and the 1 MHz figure 0.37 and 0.39/V, five to eight times the current mode's. The sum at 10 Hz agrees with the DC pair within 6% at tt and 18% at ss, so the 1 MHz figures, which rest on the same linear model, carry that much uncertainty.
+The supply figure follows the same pattern. The ring's PMOS bodies alone give −0.389/V at tt and −0.406/V at ss with VRING held, against 0.001 and −0.007/V for the ring at a fixed current. vreg then adds VRING's own answer to vdd, which has the other sign, so the DC figure is 0.41/V at tt and 0.29/V at ss and the 1 MHz figure 0.34 and 0.37/V, five to eight times the current mode's. The sum at 10 Hz agrees with the DC pair within 2% at tt and 14% at ss, so the 1 MHz figures, which rest on the same linear model, carry that much uncertainty.
 
 ## Checks in the run
 
 | Check | tt | ss |
 |---|---|---|
 | VRING held for 750 MHz (V) | 1.0746 | 1.0295 |
-| vmode's mean VRING in the ring run, and in the feed's operating point (V) | 1.0754, 1.0755 | 1.0301, 1.0301 |
-| vreg's output impedance at 10 Hz (Ω) | 0.39 | 0.57 |
-| VRING's DC sensitivity from the vmode kicks, and from −Kring·Z/f (s/C) | 58.4, −2.6 | 3.8, −2.9 |
-| Doubled vmode kick over twice the single (1) | 1.198 | 0.901 |
-| Doubled kick with VRING held | 1.089 | 1.055 |
-| vmode loop: pump code, crossover (MHz), margin (°) | 2, 1.80, 65.5 | 2, 1.48, 66.8 |
+| vmode's mean VRING in the ring run, and in the feed's operating point (V) | 1.0752, 1.0754 | 1.0300, 1.0300 |
+| vreg's output impedance at 10 Hz (Ω) | 0.32 | 0.47 |
+| VRING's DC sensitivity from the vmode kicks, and from −Kring·Z/f (s/C) | 21.2, −2.1 | 52.4, −2.4 |
+| Doubled vmode kick over twice the single (1) | 1.011 | 0.767 |
+| Doubled kick with VRING held | 1.089 | 1.056 |
+| vmode loop: pump code, crossover (MHz), margin (°) | 2, 1.81, 65.4 | 2, 1.48, 66.8 |
 
-The vmode kicks are the weakest part. VRING's DC sensitivity should be near zero behind the regulator, and the kicks give 58 s/C at tt (against the current mode's −770 s/C), and the doubled kicks stray 10 to 20% from linear, because a kick's slow tail through the regulation loop is read against the ring's period drift over 34 periods. We take the vmode ring term as good to about 20% (under 1 dB), which does not move the comparison. The vmode pump code is the logic's vmode half, which still repeats the current mode's table, so the vmode loop's crossover at ss (1.48 MHz) sits just under the specification's 1.5 MHz. A vmode pump table from a vmode fit would move it, and with it the pump and filter shares, by a small amount.
+The vmode kicks are the weakest part. VRING's DC sensitivity should be near zero behind the regulator, and the kicks give 21 s/C at tt and 52 s/C at ss (against the current mode's −770 s/C), and the doubled kick at ss strays 23% from linear, because a kick's slow tail through the regulation loop is read against the ring's period drift over 34 periods. We take the vmode ring term as good to about 20% at tt and no better than 30% at ss (about 1 dB), which moves the ring's share but not the whole-mode comparison, where vreg's noise is six to ten times the ring's. The vmode pump code in this run is the logic's vmode half as it stood at 9913217, a copy of the current mode's table, so the vmode loop's crossover at ss (1.48 MHz) sits just under the specification's 1.5 MHz. The vmode half is now generated from the vmode fit (`doc/notes/vmode-bench.md`), which moves the pump and filter shares by a small amount; the comparison was not rerun on it.
 
 ## Cost
 
-`make compare` took 3644 CPU-seconds and 32 minutes for both corners, on a machine shared with other simulations. The bench printed cpu_s of 1858 at tt and 1774 at ss. Of the tt run, 336 CPU-s went to the current-mode estimate, which a model bench run on the same netlists would have saved, about 420 to the held-VRING runs and kicks, and about 1020 to the vmode ring runs and kicks (117,797 time points). The bench is not run by CI.
+`make compare` took 2207 CPU-seconds at tt and 2097 at ss (the bench's own cpu_s) and about 48 minutes for both corners, on a machine shared with a CI run and other simulations. The bench is not run by CI.
 
 ## Failures met on the way
 
@@ -92,8 +93,8 @@ The vmode kicks are the weakest part. VRING's DC sensitivity should be near zero
 ## What was not run
 
 - Corners other than tt and ss, and the crossings.
-- The vmode fit of the model, and so the vmode loop's cold start. Kvco in vmode comes from the pair of ring runs.
+- The vmode fit of the model. Kvco in vmode comes from the pair of ring runs.
 - Any noisy transient in vmode. The current mode's ring term was checked against one (`make ring-noise`); the vmode ring term was not.
 - The divider and buffers' noise in either mode (a 2 ps allowance).
 - The reuse of a model bench estimate in a real run. The model bench now leaves its estimate and holds vreg in its cells so that the comparison's netlists match, and a test covers the hand-over, but no model bench ran on these netlists before this comparison, so the comparison made its own.
-- vreg is its first cut (992c988), whose band table misses the range rule at ss and whose loop unity frequency at ss is about 11 MHz against 20 (`doc/notes/vreg-design.md`). Its noise has no row yet.
+- The vmode pump half generated from the vmode fit, which reached the main line after this run.
