@@ -293,13 +293,13 @@ Review of the supply rejection, fallback mode and quadrature output
    * - 38
      - vmode through the VI's en pulls vgp to vdd and loads the OTA with about 2 mS.
      - serious
-     - vi's vmode input parks the sinks, holds the pull-up off and opens the diodes' drain switch. The logic drives the ring's band to 15 in vmode and the searched band out on band_reg. vreg itself is not built yet.
-     - The noise bench prints vgp's DC load in vmode (under 1 nA at tt, ss and ff, 9 nA at ff, 125 °C, 1.71 V; ``doc/notes/vmode-hooks.md``), and the logic bench checks the band outputs. vreg's current waits for vreg (pending ``fallback_mode``).
+     - vi's vmode input parks the sinks, holds the pull-up off and opens the diodes' drain switch. The logic drives the ring's band to 15 in vmode and the searched band out on band_reg, which drives vreg's band inputs in the top.
+     - The noise bench prints vgp's DC load in vmode up to 1.4 V (``doc/notes/vmode-hooks.md``), the logic bench checks the band outputs, and the vreg bench's vreg_current row reads bands 0 and 15 at both ends of vctrl.
    * - 39
      - A vmode reference from a bias sink is noisy and follows vdd.
      - serious
-     - Planned: a filtered ladder reference with a fast bypass, and the body term printed on its own. Not built yet.
-     - Pending ``fallback_mode``.
+     - vreg's band reference is a ladder under a PMOS of the ring's type, buffered into a filter of 3.2 MΩ and 3.2 pF that fast bypasses, and it takes nothing from vmid. The comparison prints the ring's body term with VRING held on its own (−0.389/V at tt, −0.406/V at ss) beside vmode's supply figure at DC and 1 MHz.
+     - vreg_settle on the vreg bench, and ``make compare`` (``doc/notes/mode-comparison.md``).
    * - 40
      - Neither cascode width first planned keeps the source out of triode at ss.
      - serious
@@ -308,8 +308,8 @@ Review of the supply rejection, fallback mode and quadrature output
    * - 41
      - The new benches would pass the 180 CPU-minute line.
      - serious
-     - Planned: vmode in a bench of its own within 25 CPU-minutes, and the quadrature line's samples from open-loop points.
-     - make test prints its CPU total. Pending ``fallback_mode`` and ``quadrature_output``.
+     - vmode runs in the vmode and vreg benches of its own, and the comparison and the vmode loop outside CI. The two benches took about 25 and 3.3 CPU-minutes over the three corners, over the 25 planned. The quadrature line is not built.
+     - make test prints its CPU total. Pending ``vmode_bench_cpu``, ``ci_budget`` and ``quadrature_output``.
 
 Review of the delay-locked quadrature line
 ------------------------------------------
@@ -396,8 +396,8 @@ One fresh reviewer read the specification, the plan and the design notes of the 
    * - 53
      - The diode's body on vdd cancels the ring's body term only at DC, because the 10 kHz filter blocks it at 1 MHz.
      - moderate
-     - Open: vmode's supply figure at DC and at 1 MHz.
-     - Pending ``fallback_mode`` (the comparison).
+     - The comparison prints vmode's supply figure at DC and at 1 MHz (0.410 and 0.340/V at tt, 0.287 and 0.370/V at ss) with the body term on its own.
+     - ``make compare`` at tt and ss, outside CI.
    * - 54
      - With en low, the first vreg's output gate leaks 3.9 to 5.8 µA into vgp at ff, 125 °C, 1.71 V.
      - minor
