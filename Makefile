@@ -12,7 +12,7 @@ TUNING_RUN = build/signoff/pll.sim.tuning
 # the commit that a run is made at, taken before it starts, for its plots
 STAMP = commit=$$($(PYTHON) tools/run_stamp.py)
 
-.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise cold-start tuning datasheet-plots cosim gds layout-image crossings flow ring-noise
+.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise cold-start tuning datasheet-plots cosim gds layout-image crossings flow ring-noise loop-vmode
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -27,6 +27,11 @@ check:
 signoff: gds
 	cat signoff/pending
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the loop bench's settling and transistor runs in vmode (doc/notes/loop-vmode.md), tt unless CORNER is given
+CORNER ?= tt
+loop-vmode: setup gds
+	signoff sim studies/pll.toml loop_vmode --corner $(CORNER)
 
 # whole loop at tt, with the lock-transient plot
 # The plot is drawn even when signoff sim fails, and the target then names the rows that were not met.

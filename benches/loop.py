@@ -52,7 +52,8 @@ MAX_STEP = {"tt": 18e-12, "ss": 18e-12, "ff": 18e-12}
 SWEEP = [27e-12, 18e-12, 12e-12, 9e-12]
 SWEEP_STOP = 250e-9
 
-PINS = ["ref", "en_bias", "bias_fast", "en_ring", "en_cp", "preset", "vmode", "b3", "b2", "b1", "b0",
+PINS = ["ref", "en_bias", "bias_fast", "en_ring", "en_cp", "preset", "vmode", "r3", "r2", "r1", "r0",
+        "b3", "b2", "b1", "b0",
         "icp3", "icp2", "icp1", "icp0", "n2", "n1", "n0"]
 
 
@@ -61,19 +62,27 @@ def bits(value, width):
 
 
 def deck(vdd, band, icp_code, vctrl, stop, step, ref_rises=None, close_at=None,
-         save=("ref", "fb", "clk_out")):
+         save=("ref", "fb", "clk_out"), vmode=None):
     """One transient of the whole loop.
 
     The preset is low, vctrl and vc1 start at vctrl by .ic and hold on the filter while the pump is
-    off, and close_at enables the pump (never, without it).
+    off, and close_at enables the pump (never, without it). vmode, a dictionary of the regulated
+    vring and vgp, runs the loop in vmode with band on vreg's band pins and the ring's at 15.
     """
     if ref_rises is None:
         ref_rises = REF_START + T_REF * np.arange(int(stop / T_REF) + 1)
     static = dict(zip(["icp3", "icp2", "icp1", "icp0"], bits(icp_code, 4)))
     static |= dict(zip(["n2", "n1", "n0"], bits(N_CODE, 3)))
     # The operating point starts with the bias settled, so bias_fast stays low and the filter stays in
-    static |= {"en_bias": 1, "bias_fast": 0, "preset": 0, "vmode": 0}
+    static |= {"en_bias": 1, "bias_fast": 0, "preset": 0, "vmode": 0, "r3": 0, "r2": 0, "r1": 0, "r0": 0}
     static |= dict(zip(["b3", "b2", "b1", "b0"], bits(band, 4)))
+    start = f"v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f} v(xpll.xring.ring1)=0"
+    title = f"whole loop, band {band}, pump code {icp_code}"
+    if vmode is not None:
+        static |= {"vmode": 1} | dict(zip(["r3", "r2", "r1", "r0"], bits(band, 4)))
+        static |= dict(zip(["b3", "b2", "b1", "b0"], bits(15, 4)))
+        start += f" v(xpll.vring)={vmode['vring']:.5f} v(xpll.vgp)={vmode['vgp']:.5f}"
+        title = f"whole loop in vmode, vreg band {band}, pump code {icp_code}"
     tie = {pin: ("tie_high" if level else "tie_low") for pin, level in static.items()}
 
     lines = [stimulus.line("high", vdd, "tie_high", "vdrv"), stimulus.line("low", 0, "tie_low", "vdrv")]
@@ -86,7 +95,7 @@ def deck(vdd, band, icp_code, vctrl, stop, step, ref_rises=None, close_at=None,
     lines.append(stimulus.line("ref", reference_wave(ref_rises, vdd), supply="vdrv"))
     ports = " ".join(tie.get(pin, pin) for pin in PINS)
     vectors = " ".join(f"v({name})" for name in save)
-    return f"""* whole loop, band {band}, pump code {icp_code}
+    return f"""* {title}
 {spicerun.include_lines()}
 .include "{ROOT / 'spice' / 'div.spice'}"
 .include "{ROOT / 'spice' / 'pll.spice'}"
@@ -96,7 +105,7 @@ vdrv vdrv 0 {vdd}
 {chr(10).join(lines)}
 xpll vdd 0 {ports} clk_out fb up dn ref_late fb_late pll
 cload clk_out 0 100f
-.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f} v(xpll.xring.ring1)=0
+.ic {start}
 .options method=trap
 .save {vectors} i(vsup)
 .control
@@ -380,9 +389,9 @@ def settling_run(folder, fit, point, f_open, latency, vdd):
             "steps": spicerun.stats(log)["steps"]}
 
 
-def transistor_run(folder, fit, point, vdd, step):
+def transistor_run(folder, fit, point, vdd, step, vmode=None):
     """Every block as transistors: a short open run at the lock voltage, then the same deck closed
-    with a REF_LEAD phase step, for TR_CYCLES reference cycles after the step."""
+    with a REF_LEAD phase step, for TR_CYCLES reference cycles after the step. vmode goes to deck."""
     band, vctrl, code = point["band"], point["vctrl"], point["icp_code"]
     target = N_DIV * F_REF
 
@@ -391,7 +400,7 @@ def transistor_run(folder, fit, point, vdd, step):
     rises = REF_START + T_REF * np.arange(int(open_stop / T_REF) + 1)
     before = cpu_seconds()
     spicerun.run(deck(vdd, band, code, vctrl, open_stop, step, rises,
-                      save=("ref", "fb", "clk_out", "up", "dn")), folder, "open")
+                      save=("ref", "fb", "clk_out", "up", "dn"), vmode=vmode), folder, "open")
     open_cpu = cpu_seconds() - before
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "v(up)", "v(dn)"])
     os.replace(folder / "loop.txt", folder / "open.txt")
@@ -410,7 +419,7 @@ def transistor_run(folder, fit, point, vdd, step):
     stop = close_at + T_REF / 2 + TR_CYCLES * T_REF + T_REF / 4
     before = cpu_seconds()
     log = spicerun.run(deck(vdd, band, code, vctrl, stop, step, rises, close_at,
-                            save=("ref", "fb", "clk_out", "xpll.vctrl")), folder, "closed")
+                            save=("ref", "fb", "clk_out", "xpll.vctrl"), vmode=vmode), folder, "closed")
     closed_cpu = cpu_seconds() - before
     wave = spicerun.read_wrdata(folder / "loop.txt", ["v(ref)", "v(fb)", "v(clk_out)", "v(xpll.vctrl)", "i(vsup)"])
     ref_edges, fb_edges = edges(wave, "v(ref)", vdd), edges(wave, "v(fb)", vdd)

@@ -1,6 +1,6 @@
 * hydrofeed-ring-pll analog loop
 
-.subckt pll vdd vss ref en_bias bias_fast en_ring en_cp preset vmode b3 b2 b1 b0 icp3 icp2 icp1 icp0 n2 n1 n0 clk_out fb up dn ref_late fb_late
+.subckt pll vdd vss ref en_bias bias_fast en_ring en_cp preset vmode r3 r2 r1 r0 b3 b2 b1 b0 icp3 icp2 icp1 icp0 n2 n1 n0 clk_out fb up dn ref_late fb_late
 xbias vdd vss en_bias bias_fast i_vi i_cp i_reg vmid bias
 xpfd vdd vss ref fb up upb dn dnb ref_late fb_late pfd
 xcp vdd vss en_cp preset icp3 icp2 icp1 icp0 i_cp vmid up upb dn dnb vctrl vc1 cp
@@ -9,9 +9,7 @@ xvi vdd vss en_ring bias_fast vmode i_vi vctrl vgp vcas vi
 xring vdd vss en_ring b3 b2 b1 b0 vgp vcas vring tap ring_osc
 xbuffer vdd vss en_ring tap clk_out clk_div buffer
 xdiv vdd vss clk_div n2 n1 n0 fb div
-
-* vreg's input diode, in its place until vreg is added
-XMreg_load i_reg i_reg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as vi's XMref, so the sink sees its running drain voltage
+xreg vdd vss vmode bias_fast r3 r2 r1 r0 i_reg vctrl vring vgp vreg
 
 * top-level routing estimates
 cwire_vctrl vctrl vss 5f

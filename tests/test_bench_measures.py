@@ -816,11 +816,26 @@ def test_pll_instances_match_their_ports():
     assert nets["xvi"]["vmode"] == "vmode" and "vmode" in top
     assert nets["xring"]["vring"] not in top
 
-    # i_reg, with no vreg yet, ends on a pfet diode from vdd
-    i_reg = nets["xbias"]["i_reg"]
-    loads = [fields for fields in devices if i_reg in fields[1:5]]
-    assert len(loads) == 1 and loads[0][1] == loads[0][2] == i_reg and loads[0][3] == "vdd"
-    assert "pfet" in loads[0][5]
+    # vreg on the bias's i_reg, the gate line and the core node, enabled by vmode, band from r3..r0
+    reg = nets["xreg"]
+    assert reg["i_ref"] == nets["xbias"]["i_reg"] and reg["fast"] == nets["xbias"]["fast"] == "bias_fast"
+    assert reg["en"] == "vmode" and reg["vgp"] == nets["xvi"]["vgp"] and reg["vring"] == nets["xring"]["vring"]
+    assert reg["vctrl"] == nets["xcp"]["vctrl"] == nets["xvi"]["vctrl"]
+    assert [reg[pin] for pin in ("b3", "b2", "b1", "b0")] == ["r3", "r2", "r1", "r0"]
+    assert top[top.index("vmode"):top.index("vmode") + 5] == ["vmode", "r3", "r2", "r1", "r0"]
+    assert not [fields for fields in devices if reg["i_ref"] in fields[1:5]]
+
+
+def test_loop_ties_the_vreg_pins_low(monkeypatch):
+    monkeypatch.setattr(loop.spicerun, "include_lines", lambda: "* kit")
+    spice = Path(stimulus.LEG_SCHEMATIC).parent
+    top = subckt_ports(spice / "pll.spice")["pll"]
+    assert top[2:2 + len(loop.PINS)] == loop.PINS
+    text = loop.deck(1.8, 7, 3, 0.9, 10e-9, 18e-12)
+    fields = next(line.split() for line in text.splitlines() if line.startswith("xpll "))
+    pins = dict(zip(top, fields[1:-1]))
+    assert [pins[pin] for pin in ("vmode", "r3", "r2", "r1", "r0")] == ["tie_low"] * 5
+    assert [pins[pin] for pin in ("b3", "b2", "b1", "b0")] == ["tie_low", "tie_high", "tie_high", "tie_high"]
 
 
 def test_headroom_band_takes_its_target():
