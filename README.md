@@ -130,6 +130,7 @@ These targets are run outside CI and their results are recorded in the documents
 | `make loopstep` | the open-loop time-step runs of `doc/notes/loop-step.md` |
 | `make cosim` | the d_cosim harness in `build/cosim`, and its smoke decks |
 | `make ring-noise` | the ring at tt with seeded device noise, against the jitter estimate's ring term (`doc/notes/jitter-estimate.md`) |
+| `make loop-vmode` | the loop bench's settling and transistor runs in vmode at tt, or at `CORNER=ss` and the others (`doc/notes/loop-vmode.md`) |
 
 Each plot names the make target and the commit it was drawn at.
 
