@@ -56,6 +56,33 @@ def operating_point(fit, table):
     return point, start
 
 
+# The trim run reads the ring's frequency after VRING has settled from its start
+TRIM_STOP = 60e-9
+TRIM_FROM = 20e-9
+TRIM_REACH = 0.05
+
+
+def trim(folder, fit, point, start, table, vdd, step):
+    """The lock voltage moved so that the transistor ring runs at N f_ref, from one short open run.
+
+    The vmode table reads the ring at a held VRING, and the whole chain with vreg regulating runs
+    some 0.2 to 0.5% slower, which the transistor run would take as a frequency step. The new
+    point keeps the band and the pump code, and VRING and vgp start from the table at its vctrl.
+    """
+    band, vctrl, code = point["band"], point["vctrl"], point["icp_code"]
+    spicerun.run(loop.deck(vdd, band, code, vctrl, TRIM_STOP, step, save=("clk_out",), vmode=start), folder, "trim")
+    wave = spicerun.read_wrdata(Path(folder) / "loop.txt", ["v(clk_out)"])
+    os.replace(Path(folder) / "loop.txt", Path(folder) / "trim.txt")
+    f_trim = measure.frequency(wave["time"], wave["v(clk_out)"], vdd / 2, start=TRIM_FROM)
+    if not point["kvco"] > 0:
+        raise measure.MeasureError(f"Kvco {point['kvco']:.3g} Hz/V at the lock voltage cannot trim it")
+    shift = (loop.N_DIV * loop.F_REF - f_trim) / point["kvco"]
+    if abs(shift) > TRIM_REACH:
+        raise measure.MeasureError(f"the trim run at {f_trim / 1e6:.3f} MHz asks for {1e3 * shift:.1f} mV on vctrl")
+    moved = dict(point, vctrl=vctrl + shift, kvco=fit.kvco(band, vctrl + shift))
+    return f_trim, moved, {"vring": table.vring_at(band, vctrl + shift), "vgp": table.vgp_at(band, vctrl + shift)}
+
+
 def main():
     folder, vdd, temp = modelfit.environment()
     corner = os.environ["SIGNOFF_CORNER"]
@@ -76,6 +103,14 @@ def main():
     print(f"vring_start_v = {start['vring']:.5f}")
     print(f"vgp_start_v = {start['vgp']:.5f}")
     print(f"fit_lock_mhz = {fit.frequency(point['band'], point['vctrl']) / 1e6:.3f}")
+
+    # the lock voltage of the transistor ring
+    f_trim, point, start = trim(folder, fit, point, start, table, vdd, loop.MAX_STEP[corner])
+    trim_cpu = loop.cpu_seconds() - before - fit_cpu
+    print(f"trim_mhz = {f_trim / 1e6:.4f}")
+    print(f"vctrl_start_v = {point['vctrl']:.5f}")
+    print(f"vring_trim_v = {start['vring']:.5f}")
+    print(f"vgp_trim_v = {start['vgp']:.5f}")
 
     # transistors, started in lock
     transistors = loop.transistor_run(folder, fit, point, vdd, loop.MAX_STEP[corner], vmode=start)
@@ -104,6 +139,7 @@ def main():
 
     # CPU
     print(f"fit_cpu_s = {fit_cpu:.1f}")
+    print(f"trim_cpu_s = {trim_cpu:.1f}")
     print(f"open_cpu_s = {transistors['open_cpu']:.1f}")
     print(f"closed_cpu_s = {transistors['closed_cpu']:.1f}")
     print(f"settle_cpu_s = {settle_cpu:.1f}")

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import numpy as np
+
 import pytest
 
 import loop
@@ -75,3 +77,52 @@ def test_operating_point_takes_the_vmode_pump_code_and_the_regulated_start():
 def test_operating_point_without_the_band_in_the_table_fails():
     with pytest.raises(MeasureError):
         loop_vmode.operating_point(StubFit(8), band_table(9))
+
+
+class TrimFit:
+    def kvco(self, band, vctrl):
+        return 5e8 + 1e8 * vctrl
+
+
+def fake_ring(monkeypatch, freq):
+    """spicerun.run writes a clk_out square wave at freq in place of ngspice."""
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        time = np.arange(0, loop_vmode.TRIM_STOP, 1 / (40 * freq))
+        wave = np.where(np.sin(2 * np.pi * freq * time) > 0, 1.8, 0.0)
+        np.savetxt(folder / "loop.txt", np.column_stack([time, wave]), header="time v(clk_out)", comments="")
+        return ""
+    monkeypatch.setattr(loop_vmode.spicerun, "run", run)
+    return calls
+
+
+@pytest.mark.parametrize("freq, shift", [(745e6, 0.010), (753e6, -0.006)])
+def test_trim_moves_vctrl_toward_the_target(no_kit, monkeypatch, tmp_path, freq, shift):
+    calls = fake_ring(monkeypatch, freq)
+    point = {"band": 8, "vctrl": 0.8, "kvco": 5e8, "icp_code": 2}
+    f_trim, moved, start = loop_vmode.trim(tmp_path, TrimFit(), point, {"vring": 1.0, "vgp": 0.6},
+                                           band_table(8), 1.8, 18e-12)
+    assert f_trim == pytest.approx(freq, rel=1e-3)
+    assert moved["vctrl"] == pytest.approx(0.8 + shift, abs=2e-4)
+    assert moved["kvco"] == pytest.approx(5e8 + 1e8 * moved["vctrl"])
+    assert moved["icp_code"] == 2 and moved["band"] == 8
+    assert start["vring"] == pytest.approx(1.0 + 0.1 * moved["vctrl"])
+    assert start["vgp"] == pytest.approx(0.9 - 0.3 * moved["vctrl"])
+    assert "v(xpll.vring)=1.00000 v(xpll.vgp)=0.60000" in calls[0]
+
+
+@pytest.mark.parametrize("freq, kvco", [(745e6, 0.0), (700e6, 5e8)])
+def test_trim_without_a_usable_gain_or_too_far_fails(no_kit, monkeypatch, tmp_path, freq, kvco):
+    fake_ring(monkeypatch, freq)
+    point = {"band": 8, "vctrl": 0.8, "kvco": kvco, "icp_code": 2}
+    with pytest.raises(MeasureError):
+        loop_vmode.trim(tmp_path, TrimFit(), point, {"vring": 1.0, "vgp": 0.6}, band_table(8), 1.8, 18e-12)
+
+
+def test_trim_without_its_waveform_fails(no_kit, monkeypatch, tmp_path):
+    monkeypatch.setattr(loop_vmode.spicerun, "run", lambda text, folder, name: "")
+    point = {"band": 8, "vctrl": 0.8, "kvco": 5e8, "icp_code": 2}
+    with pytest.raises(loop_vmode.spicerun.SimulationError):
+        loop_vmode.trim(tmp_path, TrimFit(), point, {"vring": 1.0, "vgp": 0.6}, band_table(8), 1.8, 18e-12)
