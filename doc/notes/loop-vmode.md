@@ -54,4 +54,4 @@ The settled error of the settling run (25.0 ps) is well inside the specification
 - Only tt has been run. ss and ff have not.
 - The settling run keeps the VI's transconductor gate on vctrl but not vreg's input pair, whose gate is the other transistor load on vctrl in vmode.
 - VRING is not saved in the transistor run, so its ripple and drift there are not printed. The open frequency's agreement with the trim run (745.5 MHz at 20 to 60 ns against 745.8 MHz at 60 to 111 ns in the run without the trim) shows that the regulated start holds.
-- The current mode's loop deck is unchanged by this bench. The text of one of its decks was compared with that of the main line's loop bench and came out the same, and the current mode's loop bench was not run again.
+- The current mode's loop deck ties vmode and r3 to r0 low and is otherwise the loop bench's as before. One of its decks was compared with the deck of the loop bench at 2073274, where `spice/pll.spice` first held xreg, and came out the same. The current mode's loop bench was not run again.
