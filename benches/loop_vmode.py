@@ -66,7 +66,7 @@ def trim(folder, fit, point, start, table, vdd, step):
     """The lock voltage moved so that the transistor ring runs at N f_ref, from one short open run.
 
     The vmode table reads the ring at a held VRING, and the whole chain with vreg regulating runs
-    some 0.2 to 0.5% slower, which the transistor run would take as a frequency step. The new
+    about half a percent slower, which the transistor run would take as a frequency step. The new
     point keeps the band and the pump code, and VRING and vgp start from the table at its vctrl.
     """
     band, vctrl, code = point["band"], point["vctrl"], point["icp_code"]

@@ -6,7 +6,7 @@ In vmode the ring's band pins sit at 15, vreg's band pins (r3 to r0, band_reg) c
 
 1. **vmode fit.** The bench makes the vmode table at the corner's temperature as the vmode bench does (`doc/notes/vmode-bench.md`, steps 1 to 3 and 6): every band at 0.45 V, vmid and vdd − 0.5 V, and the fit's points in the bands that the search takes for N = 8 and 15. The temperature extremes and the whole-chain check are left to the vmode bench. The block fit is shared with the other benches of the corner.
 2. **Operating point.** The fit's band search at N = 15 gives band_reg, the fit gives the lock voltage and Kvco, and the pump code is read from the vmode half of `rtl/pll_icp_table.sv`. VRING and vgp start from the table's regulated values at that vctrl by `.ic`.
-3. **Trim.** One open run of 60 ns on transistors at that point reads the ring's frequency after 20 ns, and vctrl moves by the gap over the fit's Kvco. VRING and vgp are taken again from the table at the new vctrl. The table reads the ring at a held VRING, and the whole chain with vreg regulating runs 0.2 to 0.5% slower (the vmode bench's whole-chain check), which the transistor run would otherwise take as a frequency step.
+3. **Trim.** One open run of 60 ns on transistors at that point reads the ring's frequency after 20 ns, and vctrl moves by the gap over the fit's Kvco. VRING and vgp are taken again from the table at the new vctrl. The table reads the ring at a held VRING, and the whole chain with vreg regulating runs slower (by 0.24 to 0.45% in the vmode bench's whole-chain check at vmid, and by 0.59% here), which the transistor run would otherwise take as a frequency step.
 4. **Transistor run.** `spice/pll.spice` with vmode high, band_reg on r3 to r0 and the ring's band pins high, started from the trimmed point. The open run, the phase placement, the closed run of 12 reference cycles and the count and sign checks are the loop bench's own (`loop.transistor_run`, with the deck's vmode start).
 5. **Settling run.** The loop bench's settling deck with the vmode fit's oscillator on band_reg, scaled to the transistor run's open frequency, 2.5 µs after the step.
 
