@@ -24,6 +24,7 @@ SOURCES = {
     "bias": "schematic (bias bench)",
     "pfd_late": "schematic (pfd_late bench)",
     "noise": "schematic, .noise (noise bench)",
+    "vmode": "extracted ring at held VRING, schematic bias, vi and vreg at DC, and the model fitted to them (vmode bench)",
     "loop": "transistors, extracted ring (loop bench)",
     "model": "model fitted at the corner (model bench)",
     "gain": "model's search fit at the corner (gain bench)",
