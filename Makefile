@@ -13,7 +13,7 @@ COMPARE_RUN = build/signoff/pll_studies.sim.compare
 # the commit that a run is made at, taken before it starts, for its plots
 STAMP = commit=$$($(PYTHON) tools/run_stamp.py)
 
-.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise cold-start tuning datasheet-plots cosim gds layout-image crossings flow ring-noise compare
+.PHONY: setup test check signoff loop loopstep ring buffer divider preset bias noise temperature model pump phase-noise cold-start tuning datasheet-plots cosim gds layout-image crossings flow ring-noise compare loop-vmode
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -28,6 +28,11 @@ check:
 signoff: gds
 	cat signoff/pending
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the loop bench's settling and transistor runs in vmode (doc/notes/loop-vmode.md), tt unless CORNER is given
+CORNER ?= tt
+loop-vmode: setup gds
+	signoff sim studies/pll.toml loop_vmode --corner $(CORNER)
 
 # whole loop at tt, with the lock-transient plot
 # The plot is drawn even when signoff sim fails, and the target then names the rows that were not met.
