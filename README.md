@@ -22,7 +22,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, registers, bring-up sequence,
 
 ## Results
 
-The figures below come from `signoff run` on both configurations in the clean-clone CI run of 5350487, at the three corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). They are the specification's rows, then the project's rows on the current path and the repairs of the design review, and the drawn core's own row. The datasheet holds every row. A figure in bold misses its limit and stands on the pending list. The source column says where a figure comes from: the extracted layout (the drawn ring core's extraction, with the other blocks as schematics), the schematic (transistors with junction areas and estimated wire loads), or the behavioural model fitted at that corner to blocks that include the extracted ring.
+The figures below come from `signoff run` on both configurations in the clean-clone CI run of 5350487, at the three corners tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, −40 °C, passives low). They are the specification's rows, then the project's rows on the current path and the repairs of the design review, and the drawn core's own row. The vmode and vreg rows that follow come from the clean-clone CI run of caf8c90, and the vmode loop from `make loop-vmode` (`doc/notes/loop-vmode.md`). The datasheet holds every row. A figure in bold misses its limit and stands on the pending list. The source column says where a figure comes from: the extracted layout (the drawn ring core's extraction, with the other blocks as schematics), the schematic (transistors with junction areas and estimated wire loads), or the behavioural model fitted at that corner to blocks that include the extracted ring.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -52,12 +52,25 @@ The figures below come from `signoff run` on both configurations in the clean-cl
 | Loop locks from vctrl at vdd − 0.4 V | 1 | 1 | 1 | 1 | model |
 | Buffer current with en low, worst of 10 samples (µA) | ≤ 10 | 0.0021 | 0.034 | 0.0005 | schematic, buffer bench |
 | Ring core alone, band 15 over band 0 at one gate voltage | ≥ 1.875 | 3.810 | 3.575 | 3.947 | extracted layout, ringcore bench |
+| vmode: lowest and highest frequency (MHz) | ≤ 400, ≥ 750 | 31.9, 1433.9 | 86.8, 1108.6 | 9.8, 1835.6 | extracted ring at held VRING with schematic vreg at DC, vmode bench |
+| vmode: least band overlap (%) | ≥ 10 | 75.0 | 81.8 | 70.8 | vmode bench |
+| vmode: band 0 and band 15 at vmid (MHz) | ≤ 377, ≥ 795 | 68.7, 1210.6 | 149.4, 910.4 | 25.6, 1575.6 | vmode bench |
+| vmode: held band, least room of vctrl (mV) | ≥ 50 | **−100.0** | **−100.0** | **−100.0** | vmode bench, both temperature extremes |
+| vmode: bandwidth at N = 8 and 15 (MHz) | 1.5 to 3.5 | 1.862, 2.117 | 1.532, 2.050 | 2.902, 2.243 | model with the vmode fit |
+| vmode: phase margin at N = 8 and 15 (°) | ≥ 50 | 65.32, 64.53 | 66.60, 64.12 | 61.74, 63.60 | model with the vmode fit |
+| vmode: cold start to lock, bring-up code (µs) | ≤ 25 | 8.86 | 9.02 | 8.70 | model with the vmode fit |
+| vreg: regulation loop's unity frequency (MHz) and margin (°) | ≥ 20, ≥ 45 | 27.04, 63.2 | **17.32**, 66.0 | 39.64, 61.2 | schematic, vreg bench |
+| vreg: current (mA) | ≤ 0.5 | 0.377 | 0.268 | 0.491 | schematic, vreg bench |
+| vreg: noise at VRING at 1 MHz (nV/√Hz) | ≤ 4 | **18.95** | **23.07** | **17.79** | schematic, vreg bench |
+| vreg: largest over smallest k | ≤ 1.5 | 1.325 | 1.471 | 1.216 | schematic, vreg bench |
+| vreg's load on VRING in the current mode (pF) | ≤ 0.3 | 0.196 | 0.197 | 0.197 | schematic vreg, ring bench |
+| vmode loop locked on transistors at 750 MHz, N = 15 | 1 | 1 | – | – | `make loop-vmode` at 2e4b45d, outside CI |
 
 The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error comes from the settling run, and the power and the model's agreement from the transistor run.
 
 The jitter figures are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench combines the ring's impulse sensitivity from small charge kicks with .noise of the ring devices, the current path (bias, VI and source legs), the pump and the filter resistor, each taken through the fitted loop (`doc/notes/jitter-estimate.md`). The divider and buffers enter as the budget's 2 ps allowance. The supply-ripple figure follows the ring's supply sensitivity, which fell from 0.365/V at tt to 0.0701/V when the gate line was raised, the legs were cascoded and the bias's sinks were cascoded, but still misses the project's 0.05/V (`doc/notes/vi-supply-rejection.md`).
 
-In the clean-clone CI run of 5350487, with an empty HOME, `make test` took 173.2 CPU-minutes and the whole of `.ci/run` 33 min 30 s on 8 cores, against the 180 CPU-minute and 35-minute lines. The ring runs start their operating points from nodesets, the ring bench sizes its band table from the DAC bits' measured weights, and the loop, gain and model benches at a corner share one fit of the blocks (`doc/notes/bench-cpu.md`). The filter fault reruns the short gain bench, which reads back the spec stage's ring runs and PFD fit, since neither holds the filter.
+In the clean-clone CI run of 5350487, with an empty HOME, `make test` took 173.2 CPU-minutes and the whole of `.ci/run` 33 min 30 s on 8 cores, against the 180 CPU-minute and 35-minute lines. With vreg and the vmode benches, the clean-clone run of caf8c90 took 212.7 CPU-minutes and 43 min 41 s, on a host shared with two other simulations, so both lines are listed as missed (`ci_budget` in `signoff/pending`). The ring runs start their operating points from nodesets, the ring bench sizes its band table from the DAC bits' measured weights, and the loop, gain and model benches at a corner share one fit of the blocks (`doc/notes/bench-cpu.md`). The filter fault reruns the short gain bench, which reads back the spec stage's ring runs and PFD fit, since neither holds the filter.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
@@ -65,7 +78,7 @@ In the clean-clone CI run of 5350487, with an empty HOME, `make test` took 173.2
 
 ![Tuning curves at tt, ss and ff on the extracted ring](doc/img/tuning_corners.png)
 
-The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which CI prints. Every row of the specification is met at every corner. The one open row is the project's supply sensitivity. The datasheet's plots section explains each plot and adds phase noise at tt and the cold start.
+The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which CI prints. Every row of the specification is met at every corner. The open rows are the project's supply sensitivity and, in the fallback mode, vreg's unity frequency at ss, vreg's noise and the vmode band held across temperature. The datasheet's plots section explains each plot and adds phase noise at tt and the cold start.
 
 ## Current feed against the fallback mode
 

@@ -92,63 +92,85 @@ The sign-off corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and
 ## Performance
 
 <!-- results table: written by tools/datasheet_table.py -->
-Figures of the clean-clone CI run of 5350487.
+Figures of the clean-clone CI run of caf8c90.
 
 | Row | What | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency reached, over all bands | ≤ 400 MHz | 209.4 | 166.9 | 265.3 | extracted ring, other blocks schematic (ring bench) |
-| range_high | highest frequency reached, over all bands | ≥ 750 MHz | 1432 | 1111 | 1860 | extracted ring, other blocks schematic (ring bench) |
-| band_overlap | least overlap of adjacent bands, as a share of a band's span | ≥ 10 % | 75.3 | 76.5 | 75.2 | extracted ring, other blocks schematic (ring bench) |
-| jitter | integrated random jitter at 750 MHz, 10 kHz to 25 MHz | ≤ 12 ps | – | 5.959 | – | model fitted at the corner, estimate (model bench) |
-| jitter_typical | integrated random jitter at 750 MHz, typical corner | ≤ 10 ps (stretch) | 4.371 | – | – | model fitted at the corner, estimate (model bench) |
-| ripple_jitter | jitter for 20 mV of supply ripple at 1 MHz, printed | printed (stretch) | 71.45 | 79.41 | 95.92 | model fitted at the corner, estimate (model bench) |
-| power | power at 750 MHz, whole loop in lock | ≤ 14 mW | 4.024 | – | – | transistors, extracted ring (loop bench) |
-| spur | reference spur at 750 MHz | ≤ −35 dBc | −108.3 to −90.85 | −100.2 to −91.93 | −115 to −95.66 | schematic pump and filter, extracted ring's gain (pump bench) |
-| static_phase_error | static phase error at the PFD inputs, magnitude | ≤ 150 ps | 21.92 | 30.14 | 20.32 | loop bench's settling run: transistor bias, pfd, cp and lf with the fitted oscillator and divider |
-| bandwidth_n8 | loop bandwidth at N = 8 | 1.5 to 3.5 MHz | 2.143 | 1.908 | 2.663 | model fitted at the corner (model bench) |
-| bandwidth_n15 | loop bandwidth at N = 15 | 1.5 to 3.5 MHz | 2.331 | 1.769 | 2.498 | model fitted at the corner (model bench) |
+| range_low | lowest frequency reached, over all bands | ≤ 400 MHz | 209.2 | 166.8 | 265.1 | extracted ring, other blocks schematic (ring bench) |
+| range_high | highest frequency reached, over all bands | ≥ 750 MHz | 1432 | 1111 | 1859 | extracted ring, other blocks schematic (ring bench) |
+| band_overlap | least overlap of adjacent bands, as a share of a band's span | ≥ 10 % | 75.3 | 76.4 | 75.2 | extracted ring, other blocks schematic (ring bench) |
+| jitter | integrated random jitter at 750 MHz, 10 kHz to 25 MHz | ≤ 12 ps | – | 5.967 | – | model fitted at the corner, estimate (model bench) |
+| jitter_typical | integrated random jitter at 750 MHz, typical corner | ≤ 10 ps (stretch) | 4.397 | – | – | model fitted at the corner, estimate (model bench) |
+| ripple_jitter | jitter for 20 mV of supply ripple at 1 MHz, printed | printed (stretch) | 71.05 | 78.6 | 82.19 | model fitted at the corner, estimate (model bench) |
+| power | power at 750 MHz, whole loop in lock | ≤ 14 mW | 4.064 | – | – | transistors, extracted ring (loop bench) |
+| spur | reference spur at 750 MHz | ≤ −35 dBc | −105.4 to −92.23 | −100.8 to −90.5 | −108.3 to −94.02 | schematic pump and filter, extracted ring's gain (pump bench) |
+| static_phase_error | static phase error at the PFD inputs, magnitude | ≤ 150 ps | 21.94 | 30.23 | 20.34 | loop bench's settling run: transistor bias, pfd, cp and lf with the fitted oscillator and divider |
+| bandwidth_n8 | loop bandwidth at N = 8 | 1.5 to 3.5 MHz | 2.144 | 1.908 | 2.664 | model fitted at the corner (model bench) |
+| bandwidth_n15 | loop bandwidth at N = 15 | 1.5 to 3.5 MHz | 2.339 | 1.77 | 2.924 | model fitted at the corner (model bench) |
 | phase_margin_n8 | phase margin at N = 8 | ≥ 50 deg | 64.43 | 64.92 | 62.55 | model fitted at the corner (model bench) |
-| phase_margin_n15 | phase margin at N = 15 | ≥ 50 deg | 63.68 | 65.62 | 63.03 | model fitted at the corner (model bench) |
-| cold_start | cold start to lock, driven by the bring-up code | ≤ 25 us | 8.5 | 8.66 | 8.5 | model fitted at the corner (model bench) |
-| duty | output duty cycle at 750 MHz | 45 to 55 % | 47.57 to 48.54 | 47.66 to 48.93 | 47.77 to 48.63 | extracted ring, other blocks schematic (buffer bench) |
+| phase_margin_n15 | phase margin at N = 15 | ≥ 50 deg | 63.64 | 65.62 | 61.66 | model fitted at the corner (model bench) |
+| cold_start | cold start to lock, driven by the bring-up code | ≤ 25 us | 8.5 | 8.66 | 8.34 | model fitted at the corner (model bench) |
+| duty | output duty cycle at 750 MHz | 45 to 55 % | 47.52 to 48.82 | 47.59 to 49.33 | 47.81 to 48.89 | extracted ring, other blocks schematic (buffer bench) |
 | lock_typical | whole loop on transistors reaches and holds lock at 750 MHz, typical corner | ≥ 1 | 1 | – | – | transistors, extracted ring (loop bench) |
 | lock_corners | whole loop on transistors reaches and holds lock at 750 MHz | ≥ 1 | 1 | 1 | 1 | transistors, extracted ring (loop bench) |
-| model_agreement | largest gap between the model's and the transistors' phase-step responses, as a share of the step | ≤ 20 % | 12.33 | 13.95 | 10.96 | transistors, extracted ring (loop bench) |
+| model_agreement | largest gap between the model's and the transistors' phase-step responses, as a share of the step | ≤ 20 % | 12.73 | 13.35 | 12.7 | transistors, extracted ring (loop bench) |
 | firmware_lock | the bring-up code locks the model at N = 8 and N = 15 | ≥ 1 | 1 | 1 | 1 | model fitted at the corner (model bench) |
 | firmware_exhaust | the bring-up code reports failure when the band search runs out of codes | ≥ 1 | 1 | 1 | 1 | model fitted at the corner (model bench) |
 | logic_bench | failed checks in the logic's self-checking bench, closed around the model | ≤ 0 | 0 | – | – | RTL in Icarus (logic bench) |
 | logic_exhaust | the bench's case where calibration can't succeed raises the failure flag | ≥ 1 | 1 | – | – | RTL in Icarus (logic bench) |
 | logic_reset | outputs unknown after reset | ≤ 0 | 0 | – | – | RTL in Icarus (logic bench) |
 | flow_violations | routing and DRC violations after the stock OpenROAD flow | ≤ 0 | 0 | – | – | stock OpenROAD flow (flow bench) |
-| flow_setup | worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.3147 | – | – | stock OpenROAD flow (flow bench) |
-| flow_hold | worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.0863 | – | – | stock OpenROAD flow (flow bench) |
+| flow_setup | worst setup slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.3084 | – | – | stock OpenROAD flow (flow bench) |
+| flow_hold | worst hold slack at the slow and fast corners with a 5% derate | ≥ 0 ns | 0.0919 | – | – | stock OpenROAD flow (flow bench) |
 | flow_derate | on-chip variation derate that the timer reports it applied | ≥ 5 % | 5 | – | – | stock OpenROAD flow (flow bench) |
-| band0_vmid | band 0 at vctrl = vmid, so the search never needs the compliance edges | ≤ 377 MHz | 282 | 229.8 | 353.4 | extracted ring, other blocks schematic (ring bench) |
-| band15_vmid | band 15 at vctrl = vmid | ≥ 795 MHz | 1064 | 835.6 | 1356 | extracted ring, other blocks schematic (ring bench) |
+| vreg_loop_unity | unity-gain frequency of vreg's loop broken at vgp by Tian's two injections, the lower of band 10 at vmid and the point that runs the ring at 400 MHz, with the stopped ring's current taken from its own held-VRING runs | ≥ 20 MHz | 27.04 | 17.32 | 39.64 | schematic, the extracted ring as the load of its own held runs (vreg bench) |
+| vreg_loop_margin | phase margin of the same loop, the lower of the two points | ≥ 45 deg | 63.2 | 66 | 61.2 | schematic, the extracted ring as the load of its own held runs (vreg bench) |
+| vreg_current | vreg's supply current with its input diode and fast low, the most of bands 0 and 15 at vctrl = 0.45 V and vdd - 0.5 V | ≤ 0.5 mA | 0.377 | 0.268 | 0.491 | schematic, the extracted ring as the load of its own held runs (vreg bench) |
+| vreg_settle | error of the band reference 160 ns after a four-band step, band 6 to 10 and back, with fast high, so the search counts on a settled VRING | ≤ 1 mV | 0.117 | 0.176 | 0.067 | schematic, the extracted ring as the load of its own held runs (vreg bench) |
+| vreg_noise | noise density at VRING at 1 MHz with the loop closed at band 10 and vmid, every device of bias, vi and vreg counted, for 3 ps of jitter at d ln f/d VRING near 6/V | ≤ 4 nV/sqrt(Hz) | 18.95 | 23.07 | 17.79 | schematic, the extracted ring as the load of its own held runs (vreg bench) |
+| vreg_k_ratio | largest over smallest k = dVRING/dvctrl from vmid to 0.45 V and to vdd - 0.5 V at bands 0 and 15; the vmode pump table holds one Kvco a band, and Kvco in vmode is to stay within 1.5 times the current mode's, so k may move no further than that | ≤ 1.5 | 1.325 | 1.471 | 1.216 | schematic, the extracted ring as the load of its own held runs (vreg bench) |
+| band0_vmid | band 0 at vctrl = vmid, so the search never needs the compliance edges | ≤ 377 MHz | 281.7 | 229.8 | 353.2 | extracted ring, other blocks schematic (ring bench) |
+| band15_vmid | band 15 at vctrl = vmid | ≥ 795 MHz | 1063 | 835.5 | 1356 | extracted ring, other blocks schematic (ring bench) |
 | vring_headroom | core node voltage at 940 MHz | ≤ 1.26 V | – | 1.079 | – | extracted ring, other blocks schematic (ring bench) |
 | source_saturation | the current source's V_SD - V_DSAT at 940 MHz | ≥ 0.1 V | 0.145 | 0.14 | 0.137 | extracted ring, other blocks schematic (ring bench) |
-| band_temperature | least distance of vctrl inside 0.45 V to vdd - 0.5 V when the band chosen at vmid at -40 C is held at 125 C and the reverse, at N = 8 and 15 | ≥ 50 mV | 263.3 | 220.7 | 305.4 | extracted ring, other blocks schematic (temperature bench) |
+| vring_load | capacitance that vreg adds on VRING with en low, from the held core node's current at 10 MHz with and without vreg, band 15 at vmid at VRING's mean there | ≤ 0.3 pF | 0.196 | 0.197 | 0.197 | extracted ring, other blocks schematic (ring bench) |
+| band_temperature | least distance of vctrl inside 0.45 V to vdd - 0.5 V when the band chosen at vmid at -40 C is held at 125 C and the reverse, at N = 8 and 15 | ≥ 50 mV | 263.7 | 221.2 | 305.7 | extracted ring, other blocks schematic (temperature bench) |
 | divider_counts | moduli of 8 to 15 that count wrong at 1.3 times the ring's fastest frequency, from a ring run at the same corner | ≤ 0 | 0 | 0 | 0 | schematic (divider bench) |
 | buffer_off_current | the buffer's supply current with en low, from an operating point with tap held low as a stopped ring leaves it | ≤ 10 uA | 0.001701 to 0.002082 | 0.02886 to 0.03401 | 0.0004067 to 0.0004838 | extracted ring, other blocks schematic (buffer bench) |
 | preset_settled | vctrl's distance from vmid at the first band count, from every node at 0 V | ≤ 10 mV | 0.0012 | 0.0061 | 0.0001 | schematic (preset bench) |
-| pump_match | worst |UP - DN| over their mean from vctrl = 0.45 V to vdd - 0.4 V, at the lowest and highest pump codes of the logic's table, bias block on i_cp | ≤ 5 % | 0.526 to 2.575 | 0.488 to 2.391 | 0.598 to 2.728 | schematic pump and filter, extracted ring's gain (pump bench) |
-| bias_settled | the VI's unit current within 1% of its final value after en, with fast high | ≤ 1000 ns | 692.3 | 912.8 | 510 | schematic (bias bench) |
+| pump_match | worst |UP - DN| over their mean from vctrl = 0.45 V to vdd - 0.4 V, at the lowest and highest pump codes of the logic's table, bias block on i_cp | ≤ 5 % | 0.859 to 3.124 | 0.961 to 2.971 | 0.928 to 3.193 | schematic pump and filter, extracted ring's gain (pump bench) |
+| bias_settled | the VI's unit current within 1% of its final value after en, with fast high | ≤ 1000 ns | 694.3 | 914.8 | 512 | schematic (bias bench) |
 | bias_supply_sensitivity | largest size of d ln I/d vdd of I_VI and I_CP over 1.71 to 1.89 V at the corner's temperature, every supply swept together into the reference diodes of vi and cp | ≤ 0.05 1/V | 0.03374 | 0.04 | 0.03413 | schematic (bias bench) |
 | late_tap | ref to ref_late in the pfd block; less the reset pulse, it is the phase test's threshold, which must stay clear of the static phase error | 0.6 to 1.6 ns | 1.001 | 1.297 | 0.76 | schematic (pfd_late bench) |
 | late_tap_mismatch | difference between the ref and fb late taps, so the phase test is alike for fb late and early | ≤ 20 ps | 0.1 | 0.2 | 0 | schematic (pfd_late bench) |
-| bias_current_noise | fractional I_core noise density at 1 MHz from the bias devices, band 10 at vmid | ≤ 1.2 1e-15/Hz | 0.001 | 0.0037 | 0.0007 | schematic, .noise (noise bench) |
-| vi_current_noise | fractional I_core noise density at 1 MHz from the VI and the source legs, band 10 at vmid | ≤ 1.2 1e-15/Hz | 0.5421 | 0.8676 | 0.3805 | schematic, .noise (noise bench) |
+| bias_current_noise | fractional I_core noise density at 1 MHz from the bias devices, band 10 at vmid | ≤ 1.2 1e-15/Hz | 0.001 | 0.0038 | 0.0007 | schematic, .noise (noise bench) |
+| vi_current_noise | fractional I_core noise density at 1 MHz from the VI and the source legs, band 10 at vmid | ≤ 1.2 1e-15/Hz | 0.5422 | 0.8679 | 0.3805 | schematic, .noise (noise bench) |
 | vi_sink_margin | least V_DS - V_DSAT of the VI's gate-line sinks | ≥ 0.1 V | 0.1836 | 0.1759 | 0.2187 | schematic, .noise (noise bench) |
-| preset_unit_current | I_unit's distance from its settled value over the first band count, from every node at 0 V | ≤ 1 % | 0.1059 | 0.6553 | 0.0404 | schematic (preset bench) |
-| spe_settled | slope of the phase error over the last 10 reference cycles of the settling run, ps per cycle | −0.1 to 0.1 ps | 0.0092 | 0.0505 | 0.0026 | loop bench's settling run |
-| supply_sensitivity | d ln f / d vdd at 750 MHz and N = 15 in the band the search picks, from ring runs at vdd - 10 mV and vdd + 10 mV with bias, vi, ring_osc and the buffer free | −0.05 to 0.05 1/V | 0.0701 | 0.0599 | 0.1008 | extracted ring, bias, vi and buffer schematic, free-running pair at vdd ± 10 mV (model bench) |
-| bandwidth_held | crossover with the least room of the four cases at N = 8 and 15, band chosen at -40 C held at 125 C and the reverse, at the lock voltage found on ring runs there | 1.5 to 3.5 MHz | 1.719 | 1.702 | 1.616 | model fitted at the corner, held lock from ring runs at both temperature extremes (model bench) |
-| phase_margin_held | least phase margin of the same four cases | ≥ 50 deg | 63.41 | 63.25 | 61.62 | model fitted at the corner, held lock from ring runs at both temperature extremes (model bench) |
+| preset_unit_current | I_unit's distance from its settled value over the first band count, from every node at 0 V | ≤ 1 % | 0.1283 | 0.6898 | 0.0425 | schematic (preset bench) |
+| spe_settled | slope of the phase error over the last 10 reference cycles of the settling run, ps per cycle | −0.1 to 0.1 ps | 0.0089 | 0.0543 | −0.0014 | loop bench's settling run |
+| supply_sensitivity | d ln f / d vdd at 750 MHz and N = 15 in the band the search picks, from ring runs at vdd - 10 mV and vdd + 10 mV with bias, vi, ring_osc and the buffer free | −0.05 to 0.05 1/V | 0.07 | 0.0594 | 0.1032 | extracted ring, bias, vi and buffer schematic, free-running pair at vdd ± 10 mV (model bench) |
+| bandwidth_held | crossover with the least room of the four cases at N = 8 and 15, band chosen at -40 C held at 125 C and the reverse, at the lock voltage found on ring runs there | 1.5 to 3.5 MHz | 1.719 | 1.708 | 1.617 | model fitted at the corner, held lock from ring runs at both temperature extremes (model bench) |
+| phase_margin_held | least phase margin of the same four cases | ≥ 50 deg | 63.22 | 63.87 | 61.65 | model fitted at the corner, held lock from ring runs at both temperature extremes (model bench) |
 | top_start | the loop at N = 15 in the cold start's band and code, with vctrl and vc1 starting at vdd - 0.4 V and the pump as fitted over vctrl, locks within 10 us | ≥ 1 | 1 | 1 | 1 | model fitted at the corner (model bench) |
+| firmware_saturated_0p05 | with band 15 saturated 0.05% slow at N = 15, the bring-up code returns a failure and neither it nor the logic ever shows lock | ≥ 1 | 1 | 1 | 1 | model fitted at the corner (model bench) |
+| vmode_range_low | lowest frequency in vmode over all bands at vctrl = 0.45 V, from vreg's regulated VRING at DC and the extracted ring at held VRING | ≤ 400 MHz | 31.9 | 86.8 | 9.8 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_range_high | highest frequency in vmode over all bands at vctrl = vdd - 0.5 V, by the same method | ≥ 750 MHz | 1434 | 1109 | 1836 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_band_overlap | least overlap of adjacent bands in vmode, as a share of a band's span | ≥ 10 % | 75 | 81.8 | 70.8 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_band0_vmid | band 0 at vctrl = vmid in vmode, so the search never needs the compliance edges | ≤ 377 MHz | 68.7 | 149.4 | 25.6 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_band15_vmid | band 15 at vctrl = vmid in vmode | ≥ 795 MHz | 1211 | 910.4 | 1576 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_shortcut | largest gap between the whole chain with vreg regulating the running ring and the table's DC-plus-held-ring figure, bands 0, 8 and 15 at vmid | ≤ 1 % | 0.447 | 0.431 | 0.749 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_band_temperature | least distance of vctrl inside 0.45 V to vdd - 0.5 V when the vmode band chosen at vmid at -40 C is held at 125 C and the reverse, at N = 8 and 15 | ≥ 50 mV | −100 | −100 | −100 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_bandwidth_n8 | loop bandwidth in vmode at N = 8, in the band and pump code that the logic chose in the cold start | 1.5 to 3.5 MHz | 1.862 | 1.532 | 2.902 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_bandwidth_n15 | loop bandwidth in vmode at N = 15 | 1.5 to 3.5 MHz | 2.117 | 2.05 | 2.243 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_phase_margin_n8 | phase margin in vmode at N = 8 | ≥ 50 deg | 65.32 | 66.6 | 61.74 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_phase_margin_n15 | phase margin in vmode at N = 15 | ≥ 50 deg | 64.53 | 64.12 | 63.6 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_cold_start | cold start to lock in vmode at N = 8 and 15, the worse of the two, driven by the bring-up code with vmode requested | ≤ 25 us | 8.86 | 9.02 | 8.7 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_firmware_lock | the bring-up code takes vmode and locks the model at N = 8 and 15, with the ring's band at 15 and the chosen band on band_reg | ≥ 1 | 1 | 1 | 1 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
+| vmode_firmware_exhaust | in vmode the bring-up code reports failure for a ring out of reach at N = 15, too fast at N = 8 and band 15 saturated 0.5% slow | ≥ 1 | 1 | 1 | 1 | extracted ring at held VRING with schematic vreg at DC, and the model's vmode fit (vmode bench) |
 | cosim_lock | with fb aligned to ref, the bring-up code in the d_cosim harness reads lock and returns success | ≥ 1 | 1 | – | – | RTL and bring-up code in ngspice (cosim bench) |
 | cosim_exhaust | with fb slow in every band, the bring-up code in the d_cosim harness returns a failure after cal_fail | ≥ 1 | 1 | – | – | RTL and bring-up code in ngspice (cosim bench) |
-| gain_bandwidth | loop bandwidth at N = 15 in the band that the search picks, from the model's search fit of the blocks at the corner | 1.5 to 3.5 MHz | 2.332 | 1.768 | 2.491 | model's search fit at the corner (gain bench) |
-| gain_margin | phase margin at N = 15 in the band that the search picks, from the model's search fit | ≥ 50 deg | 63.67 | 65.63 | 63.05 | model's search fit at the corner (gain bench) |
+| gain_bandwidth | loop bandwidth at N = 15 in the band that the search picks, from the model's search fit of the blocks at the corner | 1.5 to 3.5 MHz | 2.334 | 1.769 | 2.486 | model's search fit at the corner (gain bench) |
+| gain_margin | phase margin at N = 15 in the band that the search picks, from the model's search fit | ≥ 50 deg | 63.66 | 65.62 | 63.06 | model's search fit at the corner (gain bench) |
 | core_span | frequency of band 15 over that of band 0 on the drawn core alone, with its gate line held at one voltage | ≥ 1.875 | 3.81 | 3.575 | 3.947 | extracted ring core alone (ringcore bench) |
 <!-- end of results table -->
 
