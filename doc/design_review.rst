@@ -49,7 +49,7 @@ First review of the plan
      - At N = 8 in a low band the bandwidth fell to 1.58 MHz, and the margin to 52° with the passives at ss.
      - serious if alpha moves at a corner
      - f_c is centred at 2.1 MHz, C1/C2 is 40, the gate-line pole is above 100 MHz, the pump LSB is 2 µA on a 4-bit code, and the search keeps the nearer of two bands.
-     - Model rows ``bandwidth_n8``, ``bandwidth_n15``, ``phase_margin_n8`` and ``phase_margin_n15`` at every corner, in the band and pump code that the logic picks in the cold start.
+     - Model rows ``bandwidth_n8``, ``bandwidth_n15``, ``phase_margin_n8`` and ``phase_margin_n15`` at every corner, in the band and pump code that the logic picks in the cold start. The model's detector gain is 1 against the PFD's 1.22, so the transistor loop crosses over about 1.2 times higher, over 3.5 MHz at ff for N = 15 in band 6. Pending ``pfd_gain_model``.
    * - 8
      - vctrl was not settled at the first count, because the preset charged C1 through R from a resistor divider.
      - serious with a weak vmid

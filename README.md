@@ -34,7 +34,7 @@ The figures below come from `signoff run` on both configurations in the clean-cl
 | Power at 750 MHz (mW) | ≤ 14 (tt) | 4.024 | – | – | extracted layout, loop's transistor run |
 | Reference spur at 750 MHz, worst of 8 mismatch samples (dBc) | ≤ −35 | −90.85 | −91.93 | −95.66 | extracted layout (Kvco), pump bench |
 | Static phase error (ps) | ≤ 150 | 21.92 | 30.14 | 20.32 | schematic, loop's settling run |
-| Bandwidth at N = 8 and 15 (MHz) | 1.5 to 3.5 | 2.143, 2.331 | 1.908, 1.769 | 2.663, 2.498 | model |
+| Bandwidth at N = 8 and 15 (MHz) | 1.5 to 3.5 | 2.143, 2.331 | 1.908, 1.769 | 2.663, 2.498 in band 5 | model |
 | Phase margin at N = 8 and 15 (°) | ≥ 50 | 64.43, 63.68 | 64.92, 65.62 | 62.55, 63.03 | model |
 | Cold start to lock, bring-up code (µs) | ≤ 25 | 8.50 | 8.66 | 8.50 | model |
 | clk_out duty cycle at 750 MHz, over 10 mismatch samples (%) | 45 to 55 | 47.57 to 48.54 | 47.66 to 48.93 | 47.77 to 48.63 | extracted layout, buffer bench |
@@ -65,6 +65,8 @@ The figures below come from `signoff run` on both configurations in the clean-cl
 | vreg: largest over smallest k | ≤ 1.5 | 1.325 | 1.471 | 1.216 | schematic, vreg bench |
 | vreg's load on VRING in the current mode (pF) | ≤ 0.3 | 0.196 | 0.197 | 0.197 | schematic vreg, ring bench |
 | vmode loop locked on transistors at 750 MHz, N = 15 | 1 | 1 | – | – | `make loop-vmode` at 2e4b45d, outside CI |
+
+At ff the search for N = 15 keeps band 5 or band 6, depending on where the fb edges fall in its count, so the bandwidth there was 2.498 MHz in band 5 in this run and 2.924 MHz in band 6 in the clean-clone CI run of caf8c90. The datasheet gives what the PFD's gain of about 1.2 near lock does to these model figures on transistors.
 
 The whole transistor loop took about 40 CPU-minutes a corner under CI's load, so the loop bench makes the two runs that the specification allows in its place (`doc/notes/loop-two-runs.md`). The settling run has the transistor bias, pfd, cp and lf with the behavioural oscillator and divider fitted at the corner, and runs 2.5 µs after a 0.5 ns phase step. The transistor run has every block as transistors, starts in lock with the same step, and runs 12 reference cycles, in which it must show one fb edge for each reference edge and a correction of the right sign. The loop counts as locked only when both runs pass. The static phase error comes from the settling run, and the power and the model's agreement from the transistor run.
 

@@ -35,7 +35,7 @@ The analog macro `pll` (`spice/pll.spice`):
 | b3 to b0 | in | controller band | band code, b3 the MSB |
 | icp3 to icp0 | in | controller icp | pump code, I_cp = 8 + 2·icp µA |
 | n2 to n0 | in | controller n | N − 8 |
-| clk_out | out | PHY clock tree | 400 to 750 MHz, benches load it with 100 fF |
+| clk_out | out | PHY clock tree | 400 to 750 MHz into at most 100 fF, the load that the buffer, divider and loop benches use. A larger clock tree needs its own root buffer, because a heavier load slows clk_out's edges and can take the duty cycle outside the duty row's 45 to 55% at ss, 1.71 V and −40 °C |
 | fb | out | controller fb | divider output, 50 MHz in lock |
 | up, dn | out | controller up, dn | PFD outputs for the phase test |
 | ref_late, fb_late | out | controller ref_late, fb_late | ref and fb delayed about 1 ns |
@@ -85,7 +85,7 @@ In the controller's own timing, lock comes 368 reference cycles after the start 
 | Reference frequency | | 50 | | MHz |
 | N | 8 | | 15 | |
 | Output frequency | 400 | | 750 | MHz |
-| clk_out load | | 100 | | fF |
+| clk_out load | | | 100 | fF |
 
 The sign-off corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). The crossings that the range allows but no sign-off corner holds are recorded in `doc/crossings.md`.
 
@@ -174,6 +174,8 @@ Figures of the clean-clone CI run of caf8c90.
 | core_span | frequency of band 15 over that of band 0 on the drawn core alone, with its gate line held at one voltage | ≥ 1.875 | 3.81 | 3.575 | 3.947 | extracted ring core alone (ringcore bench) |
 <!-- end of results table -->
 
+The bandwidth and phase-margin rows (bandwidth_n8, bandwidth_n15, phase_margin_n8, phase_margin_n15, bandwidth_held, phase_margin_held, gain_bandwidth, gain_margin and the vmode ones) are the model's, with a detector gain of 1. The transistor PFD's gain near zero offset is 1.22 to 1.24 over the corners ("PFD reset delay and dead zone"), so the transistor loop crosses over about 1.2 times higher, with about 2° less margin ("Behavioural loop model", Fits). At ff the search for N = 15 keeps band 5 or band 6, depending on where the fb edges fall in its count, and bandwidth_n15 follows the band. It is 2.924 MHz in band 6 in this run and was 2.498 MHz in band 5 in the clean-clone CI run of 5350487. In band 6 the transistor loop's crossover, about 1.2 times 2.924 MHz, is over the specification's 3.5 MHz.
+
 A dash marks a corner where the row is not set. The spur and duty rows give the least and greatest of their mismatch samples, so the spur's worst is the greatest. The random-jitter estimate also runs at ff, where it gave 3.998 ps in the same run, but no row is set there. The crossings of the specified range that no sign-off corner holds are in `doc/crossings.md`, where every row is met except the VI's fast port at ss, −40 °C and 1.71 V and the VI's noise at ff, 1.71 V and 125 °C. At ss, −40 °C and 1.71 V band 15 stops at 938.2 MHz, so the ring's 940 MHz headroom point does not exist there, and the source's headroom holds at 750 MHz instead (VRING 1.224 V, 0.178 V out of triode).
 
 ## Plots
@@ -204,7 +206,7 @@ The drawn ring core, 37.5 × 61.6 µm, 2308.5 µm² (`make layout-image`, `layou
 
 ## Open items
 
-The loop's configuration is open on one project row, the supply sensitivity. The ring's frequency moves 0.0705/V with vdd at tt on the free-running pair at 750 MHz (model bench at 05369f1, extracted ring with the bias, VI and buffer as schematics), against the project's 0.05/V, down from 0.365/V before the gate line was raised and the legs were cascoded. Every row of the specification is met at tt, ss and ff. `signoff/pending` lists the open row, the findings of the design reviews whose fixes are not built yet, and the later work of the specification. The ones an integrator should know about are these:
+The loop's configuration is open on one project row, the supply sensitivity. The ring's frequency moves 0.0705/V with vdd at tt on the free-running pair at 750 MHz (model bench at 05369f1, extracted ring with the bias, VI and buffer as schematics), against the project's 0.05/V, down from 0.365/V before the gate line was raised and the legs were cascoded. The voltage-fed fallback mode misses three rows, the held band at N = 8 (vmode_band_temperature) and vreg's unity frequency and noise (vreg_loop_unity, vreg_noise). Every other row is met at tt, ss and ff on the source that the results table names. `signoff/pending` lists the open rows, the findings of the design reviews whose fixes are not built yet, and the later work of the specification. The ones an integrator should know about are these:
 
 | Item | Effect |
 |---|---|
@@ -213,4 +215,6 @@ The loop's configuration is open on one project row, the supply sensitivity. The
 | divider with the ring off | the buffer parks clk_div low, but the divider chain still draws 41 to 230 µA through floating TSPC nodes |
 | pump table | kept from the fit made before the raised gate line, because a table regenerated on the new fit would leave the held band at ff below 1.5 MHz (`doc/notes/icp-table-corners.md`) |
 | phase-test threshold after the flow | the port buffers of the placed logic lower the threshold to about 0.8 ns at ss and 0.55 ns at ff, still well clear of the static phase error |
-| voltage-fed fallback mode and quadrature output | later work, not built |
+| bandwidth on transistors | the bandwidth, margin and held-band rows are the model's with a detector gain of 1, and the transistor loop crosses over about 1.2 times higher. At ff for N = 15 in band 6, which the search can keep instead of band 5, that is over the specification's 3.5 MHz |
+| voltage-fed fallback mode | built, with its transistor loop run only outside CI and at tt alone, and with the three rows above missed |
+| quadrature output | later work, not built |

@@ -44,7 +44,7 @@ The fit is written to `$SIGNOFF_DIR/fit.json` in the project's fit format, with 
 
 The transistor loop bench fits only what its operating point uses (`modelfit.make_search_fit`). It makes the same pump, filter and PFD runs, runs the ring at vmid one band at a time as the search for N = 15 asks for them, and then measures the shape of the band the search ends in. Its pump mismatch is the one at the pump code that the logic's table gives there. That fit is marked partial, and `Fit` refuses any band that it does not hold.
 
-The PFD's gain near zero offset is 1.22 in the transistor run (see the PFD note), and the model's is 1. It only shows as a slightly faster phase-step response near lock, and bandwidth and margin are computed without it.
+The PFD's gain near zero offset is 1.22 in the transistor run (see the PFD note), and the model's is 1. Bandwidth and margin are computed without it, so the transistor loop crosses over about 1.2 times higher than the model's figures. In the tt example under Bandwidth and margin, a detector gain of 1.22 moves the crossover from 2.119 to 2.561 MHz and the margin from 64.52° to 62.62° (G(s) below with that example's values, in a scratch calculation that is not committed).
 
 ## Bandwidth and margin
 
